@@ -1,0 +1,29 @@
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+JOBS ?= $(shell nproc)
+
+.PHONY: run test venv ci signoff bench clean
+
+$(BIN)/ridge-bias: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e '.[test]'
+	touch $@
+
+venv: $(BIN)/ridge-bias
+
+run: venv
+	$(BIN)/ridge-bias --jobs $(JOBS) all
+
+test: venv
+	$(BIN)/pytest -q
+	$(BIN)/ridge-bias --jobs $(JOBS) ci
+	signoff run signoff/ridge.toml
+	$(BIN)/ridge-bias report
+
+bench: venv
+	$(BIN)/python scripts/bench_table.py --jobs $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,593 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import deck, kit, logic, measure
+from .corners import Corner
+from .interp import bilinear
+
+GMIN = 1e-15
+POINTS = 7
+MAX_POINTS = 15
+SLEW_SPAN = 150.0
+LOAD_MIN = 0.5e-15
+LEVEL_MARGIN = 0.1
+# refinement aims inside the gate because signoff's own transient differs from ours by up to 0.4% at grid points
+REFINE_PCT = 4.5
+REFINE_S = 1.8e-12
+REFINE_ROUNDS = 5
+LOAD_FLOOR_SHARE = 10.0
+GATE_PCT = 5.0
+GATE_S = 2e-12
+SUPPLIES = ("vpwr", "vgnd", "vpb", "vnb")
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass
+class States:
+    """DC results of every input vector of one cell at one corner."""
+    cell: str
+    corner: Corner
+    inputs: list
+    outputs: list
+    levels: dict          # vector -> {output: volts}
+    leakage: dict         # vector -> watts from all four supplies
+    vpwr: dict            # vector -> watts from VPWR alone
+    well: dict            # vector -> (amps out of VPB, amps into VNB)
+    drive: dict           # vector -> {output: amps at half supply}
+    load_floor: float = 0.0
+
+    def logic(self):
+        table = {}
+        for vector, levels in self.levels.items():
+            bits = []
+            for output in self.outputs:
+                fraction = measure.level_fraction(levels[output], self.corner.vdd)
+                if fraction >= 1 - LEVEL_MARGIN:
+                    bits.append(1)
+                elif fraction <= LEVEL_MARGIN:
+                    bits.append(0)
+                else:
+                    raise CellError(f"{self.cell} {self.corner.name}: {output} at {fraction:.1%} of VDD for "
+                                    f"{dict(zip(self.inputs, vector))}; no logic value")
+            table[vector] = tuple(bits)
+        return table
+
+    def failing_levels(self, function):
+        """Worst level per output where the DC output misses the rail that the function names."""
+        worst = {}
+        for vector, levels in self.levels.items():
+            for index, output in enumerate(self.outputs):
+                expected = function[vector][index]
+                fraction = measure.level_fraction(levels[output], self.corner.vdd)
+                if not measure.settled(levels[output], self.corner.vdd, expected, LEVEL_MARGIN):
+                    distance = fraction if expected else 1 - fraction
+                    held = 1 - distance
+                    if output not in worst or held < worst[output][0]:
+                        worst[output] = (held, dict(zip(self.inputs, vector)))
+        return worst
+
+
+@dataclass
+class ArcState:
+    pin: str
+    output: str
+    sense: str
+    side: dict
+
+    @property
+    def when(self):
+        return logic.when_text(self.side) if self.side else ""
+
+    @property
+    def label(self):
+        tag = "_".join(f"{k}{v}" for k, v in self.side.items())
+        return f"{self.pin}_{self.output}" + (f"_{tag}" if tag else "")
+
+    def edges(self):
+        """Output edge caused by the input rising, then by the input falling."""
+        if self.sense == "positive_unate":
+            return ("rise", "fall")
+        return ("fall", "rise")
+
+
+@dataclass
+class Arc:
+    pin: str
+    output: str
+    sense: str
+    states: list
+    conditional: bool
+
+
+@dataclass
+class Table:
+    slews: np.ndarray
+    loads: np.ndarray
+    values: dict = field(default_factory=dict)   # quantity -> 2-d array [slew, load]
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: Corner
+    inputs: list
+    outputs: list
+    functions: dict
+    states: States
+    arcs: list
+    tables: dict            # ArcState.label -> Table
+    defaults: dict          # (pin, output) -> Table for non-unate default arcs
+    capacitance: dict       # pin -> {"rise": F, "fall": F}
+    worst: dict             # the largest error of interpolation at a simulated cell centre
+    slews: np.ndarray = None
+    loads: np.ndarray = None
+
+
+def _vector_key(vector, pins):
+    return tuple(vector[p] for p in pins)
+
+
+def _common(corner):
+    return dict(model_lib=kit.model_lib(), cell_netlist=kit.cell_netlist(), section=corner.section,
+                corner=corner.name, vdd=f"{corner.vdd:g}", vpb=f"{corner.vpb:g}", vnb=f"{corner.vnb:g}",
+                gmin=f"{GMIN:g}")
+
+
+def states_deck(cell, corner):
+    pins = kit.subckt_pins(cell)
+    inputs = kit.signal_pins(cell)
+    outputs = [p for p in inputs if is_output(cell, p)]
+    inputs = [p for p in inputs if p not in outputs]
+    supply = {"VGND": "gnd", "VNB": "nb", "VPB": "pb", "VPWR": "pwr"}
+    dut = " ".join(f"{supply[p]}_dut" if p in supply else (f"{p.lower()}_dut" if p in outputs else p.lower())
+                   for p in pins)
+    drv = " ".join(f"{supply[p]}_drv" if p in supply else (f"{p.lower()}_drv" if p in outputs else p.lower())
+                   for p in pins)
+    forces = "\n".join(f"vforce_{o.lower()} {o.lower()}_drv 0 {corner.vdd / 2:g}" for o in outputs)
+    sources = "\n".join(f"v_{p.lower()} {p.lower()} 0 0" for p in inputs)
+    saves = [f"{o.lower()}_dut" for o in outputs]
+    saves += [f"i(v{s}_dut)" for s in ("pwr", "gnd", "pb", "nb")]
+    saves += [f"i(vforce_{o.lower()})" for o in outputs]
+    steps = []
+    for vector in logic.vectors(inputs):
+        for pin, bit in vector.items():
+            steps.append(f"alter v_{pin.lower()} dc = {corner.vdd * bit:g}")
+        steps += ["op", "write out.raw"]
+    return deck.make(f"states {cell} {corner.name}", "cell_states.sp", corner.temp, vectors=saves,
+                     study="cells", cell=kit.full_name(cell), dut_pins=dut, drv_pins=drv, forces=forces,
+                     inputs=sources, saves=" ".join(saves), steps="\n".join(steps), **_common(corner)), \
+        inputs, outputs
+
+
+OUTPUT_NAMES = {"X", "Y", "Q", "Q_N", "SUM", "COUT", "Z", "HI", "LO"}
+
+
+def is_output(cell, pin):
+    return pin in OUTPUT_NAMES
+
+
+def read_states(cell, corner, plots, inputs, outputs):
+    vectors = logic.vectors(inputs)
+    if len(plots) != len(vectors):
+        raise CellError(f"{cell} {corner.name}: {len(plots)} operating points for {len(vectors)} vectors")
+    levels, leakage, vpwr, well, drive = {}, {}, {}, {}, {}
+    volts = {"pwr": corner.vdd, "gnd": 0.0, "pb": corner.vpb, "nb": corner.vnb}
+    for vector, plot in zip(vectors, plots):
+        key = _vector_key(vector, inputs)
+        levels[key] = {o: float(plot[f"{o.lower()}_dut"][0].real) for o in outputs}
+        leakage[key] = -sum(volts[s] * float(plot[f"i(v{s}_dut)"][0].real) for s in volts)
+        vpwr[key] = -corner.vdd * float(plot["i(vpwr_dut)"][0].real)
+        well[key] = (-float(plot["i(vpb_dut)"][0].real), float(plot["i(vnb_dut)"][0].real))
+        drive[key] = {o: abs(float(plot[f"i(vforce_{o.lower()})"][0].real)) for o in outputs}
+    return States(cell, corner, inputs, outputs, levels, leakage, vpwr, well, drive)
+
+
+def arcs_of(inputs, outputs, function):
+    arcs = []
+    for index, output in enumerate(outputs):
+        table = {v: bits[index] for v, bits in function.items()}
+        for pin in inputs:
+            found = logic.sensitizing(inputs, table, pin)
+            if not found:
+                continue
+            senses = {sense for _, sense in found}
+            states = [ArcState(pin, output, sense, side) for side, sense in found]
+            if len(senses) == 1:
+                arcs.append(Arc(pin, output, senses.pop(), states, conditional=False))
+            else:
+                arcs.append(Arc(pin, output, "non_unate", states, conditional=True))
+    return arcs
+
+
+def final_vector(state, inputs, bit):
+    return _vector_key({**state.side, state.pin: bit}, inputs)
+
+
+def drive_current(states, state, edge):
+    """Drive of the output at half supply in the state that the edge ends in."""
+    rising_input = state.edges()[0] == edge
+    vector = final_vector(state, states.inputs, 1 if rising_input else 0)
+    current = states.drive[vector][state.output]
+    if current <= 0:
+        raise CellError(f"{states.cell}: no drive current for {state.label} {edge}")
+    return current
+
+
+def slew_estimate(states, state, edge, load):
+    return 0.6 * load * states.corner.vdd / drive_current(states, state, edge)
+
+
+def load_axis(reference_states, arcs, header):
+    """Largest load: the weakest edge at the reference corner reaches the library's max transition."""
+    weakest = min(drive_current(reference_states, s, e) for a in arcs for s in a.states for e in ("rise", "fall"))
+    top = header.max_transition * weakest / (0.6 * reference_states.corner.vdd)
+    return np.geomspace(LOAD_MIN, top, POINTS)
+
+
+def slew_axis(states, arcs, loads):
+    top = max(slew_estimate(states, s, e, loads[-1]) for a in arcs for s in a.states for e in ("rise", "fall"))
+    return np.geomspace(top / SLEW_SPAN, top, POINTS)
+
+
+def _timing(states, state, slew, load, header):
+    lower, upper = header.slew_thresholds["rise"]
+    ramp = measure.ramp_time(slew, lower, upper, header.slew_derate)
+    # the cell's own output and stack capacitance dominate small loads, so the window never shrinks below the floor
+    settle = max(slew_estimate(states, state, e, max(load, states.load_floor)) for e in ("rise", "fall"))
+    lead = 0.05 * ramp + settle
+    phase = 2 * ramp + 14 * settle
+    step = max(min(ramp, settle) / 25, 2 * phase / 4000)
+    return ramp, lead, phase, step
+
+
+def arc_deck(cell, corner, state, inputs, outputs, points, states, header, tag="table"):
+    pins = kit.subckt_pins(cell)
+    sides = "\n".join(f"v_{p.lower()} {p.lower()} 0 {corner.vdd * b:g}" for p, b in state.side.items())
+    others = "\n".join(f"cload_{o.lower()} {o.lower()} 0 {LOAD_MIN:g}" for o in outputs if o != state.output)
+    saves = [state.pin.lower(), state.output.lower(), "i(vpwr)", "i(vin)"]
+    steps = []
+    for slew, load in points:
+        ramp, lead, phase, step = _timing(states, state, slew, load, header)
+        steps.append(f"alter @vin[pulse] = [ 0 {corner.vdd:g} {lead:.6e} {ramp:.6e} {ramp:.6e} "
+                     f"{phase - ramp:.6e} {4 * phase:.6e} ]")
+        steps.append(f"alter @cload[capacitance] = {load:.6e}")
+        steps.append(f"tran {step:.4e} {lead + 2 * phase:.6e} 0 {step:.4e}")
+        steps.append("write out.raw")
+    return deck.make(f"{tag} {cell} {state.label} {corner.name}", "cell_arc.sp", corner.temp, vectors=saves,
+                     study="cells", cell=kit.full_name(cell), arc=state.label, pin=state.pin.lower(),
+                     output=state.output.lower(), sides=sides, other_loads=others,
+                     pins=" ".join(p.lower() for p in pins), saves=" ".join(saves), steps="\n".join(steps),
+                     **_common(corner))
+
+
+def measure_point(plot, corner, state, slew, load, states, header):
+    """Delays, slews, energies and input charges of both output edges of one transient."""
+    t = plot["time"].real
+    vin = plot[state.pin].real
+    vout = plot[state.output].real
+    supply = -plot["i(vpwr)"].real * corner.vdd
+    charge = -plot["i(vin)"].real
+    ramp, lead, phase, _ = _timing(states, state, slew, load, header)
+    vdd = corner.vdd
+    result = {}
+    for index, (in_edge, out_edge) in enumerate(zip(("rise", "fall"), state.edges())):
+        start = lead + index * phase - 0.5 * lead
+        end = lead + (index + 1) * phase - 0.5 * lead if index == 0 else float(t[-1])
+        final = measure.value_at(t, vout, end)
+        if not measure.settled(final, vdd, out_edge == "rise", 0.02):
+            raise measure.MeasureError(f"{state.label} {out_edge} at {slew:.3e} s, {load:.3e} F did not settle "
+                                       f"({final / vdd:.1%} of VDD at the window end)")
+        lower, upper = header.slew_thresholds[out_edge]
+        result[f"delay_{out_edge}"] = measure.delay(t, vin, vout, in_edge, out_edge, vdd,
+                                                    header.input_threshold[in_edge],
+                                                    header.output_threshold[out_edge], start, end)
+        result[f"slew_{out_edge}"] = measure.slew(t, vout, out_edge, vdd, lower, upper, header.slew_derate,
+                                                  start, end)
+        before_vector = final_vector(state, states.inputs, 0 if in_edge == "rise" else 1)
+        after_vector = final_vector(state, states.inputs, 1 if in_edge == "rise" else 0)
+        leak = 0.5 * (_vpwr_leakage(states, before_vector) + _vpwr_leakage(states, after_vector))
+        energy = measure.integral(t, supply, start, end) - leak * (end - start)
+        if out_edge == "rise":
+            energy -= load * vdd * vdd
+        result[f"energy_{out_edge}"] = energy
+        result[f"charge_{in_edge}"] = abs(measure.integral(t, charge, start, end))
+    return result
+
+
+def _vpwr_leakage(states, vector):
+    return states.vpwr[vector]
+
+
+def centres(values):
+    return (values[:-1] + values[1:]) / 2
+
+
+def _midpoint_error(axis, values, k):
+    """Linear-interpolation error at the middle of interval k, from second differences at its ends."""
+    worst = 0.0
+    h = axis[k + 1] - axis[k]
+    for node in (k, k + 1):
+        if 0 < node < len(axis) - 1:
+            left = (values[node] - values[node - 1]) / (axis[node] - axis[node - 1])
+            right = (values[node + 1] - values[node]) / (axis[node + 1] - axis[node])
+            second = 2 * (right - left) / (axis[node + 1] - axis[node - 1])
+            worst = max(worst, h * h / 8 * abs(second))
+    return worst
+
+
+def split_axes(table, slew, load, quantity, tolerance):
+    """Which axes to split for a missed centre: the one whose curvature explains the miss, or both."""
+    i = int(np.searchsorted(table.slews, slew) - 1)
+    j = int(np.searchsorted(table.loads, load) - 1)
+    values = table.values[quantity]
+    along_slew = max(_midpoint_error(table.slews, values[:, c], i) for c in (j, j + 1))
+    along_load = max(_midpoint_error(table.loads, values[r, :], j) for r in (i, i + 1))
+    split_slew = along_slew >= along_load or along_slew > tolerance
+    split_load = along_load > along_slew or along_load > tolerance
+    return split_slew, split_load
+
+
+@dataclass
+class Excluded:
+    cell: str
+    corner: str
+    reason: str
+
+
+def _grid(slews, loads):
+    return [(s, l) for s in slews for l in loads]
+
+
+class Study:
+    """Characterises a list of cells at one corner, phase by phase so that each phase fills the pool."""
+
+    def __init__(self, runner, corner, reference, cells, header=None, log=print):
+        self.runner = runner
+        self.corner = corner
+        self.reference = reference
+        self.cells = list(cells)
+        self.header = header or kit.header()
+        self.log = log
+
+    def _states(self, corner):
+        decks, meta = [], {}
+        for cell in self.cells:
+            d, inputs, outputs = states_deck(cell, corner)
+            decks.append(d)
+            meta[cell] = (d, inputs, outputs)
+        plots = self.runner.read(decks, "cells")
+        return {cell: read_states(cell, corner, plots[d.digest], inputs, outputs)
+                for cell, (d, inputs, outputs) in meta.items()}
+
+    def _run_points(self, jobs):
+        """jobs: list of (cell, state, points); returns measured dicts in the same order."""
+        decks = []
+        for cell, state, points, tag in jobs:
+            st = self.states[cell]
+            decks.append(arc_deck(cell, self.corner, state, st.inputs, st.outputs, points, st, self.header, tag))
+        plots = self.runner.read(decks, "cells")
+        results = []
+        for (cell, state, points, _), d in zip(jobs, decks):
+            found = plots[d.digest]
+            if len(found) != len(points):
+                raise CellError(f"{d.name}: {len(found)} transients for {len(points)} points")
+            results.append([measure_point(p, self.corner, state, s, l, self.states[cell], self.header)
+                            for p, (s, l) in zip(found, points)])
+        return results
+
+    def run(self):
+        self.excluded = []
+        reference = self._states(self.reference)
+        self.states = reference if self.reference == self.corner else self._states(self.corner)
+        plans = {}
+        for cell in self.cells:
+            ref = reference[cell]
+            function = ref.logic()
+            failing = self.states[cell].failing_levels(function)
+            if failing:
+                text = ", ".join(f"{o} holds {held:.1%} of VDD at {when}" for o, (held, when) in failing.items())
+                self.excluded.append(Excluded(cell, self.corner.name, text))
+                self.log(f"{cell} left out of {self.corner.name}: {text}")
+                continue
+            arcs = arcs_of(ref.inputs, ref.outputs, function)
+            if not arcs:
+                raise CellError(f"{cell}: no timing arc found")
+            loads = load_axis(ref, arcs, self.header)
+            slews = slew_axis(self.states[cell], arcs, loads)
+            self.states[cell].load_floor = loads[-1] / LOAD_FLOOR_SHARE
+            plans[cell] = (function, arcs, slews, loads)
+        self._choose_states(plans)
+        return self._tables(plans)
+
+    def _choose_states(self, plans):
+        """A unate arc with several side states keeps the slowest, screened at the table centre."""
+        jobs, owners = [], []
+        for cell, (_, arcs, slews, loads) in plans.items():
+            for arc in arcs:
+                if arc.conditional or len(arc.states) == 1:
+                    continue
+                point = [(slews[POINTS // 2], loads[POINTS // 2])]
+                for state in arc.states:
+                    jobs.append((cell, state, point, "screen"))
+                    owners.append(arc)
+        if not jobs:
+            return
+        measured = self._run_points(jobs)
+        best = {}
+        for (cell, state, _, _), arc, values in zip(jobs, owners, measured):
+            delay = max(values[0]["delay_rise"], values[0]["delay_fall"])
+            if id(arc) not in best or delay > best[id(arc)][0]:
+                best[id(arc)] = (delay, state)
+        for cell, (_, arcs, _, _) in plans.items():
+            for arc in arcs:
+                if id(arc) in best:
+                    arc.states = [best[id(arc)][1]]
+
+    def _tables(self, plans):
+        tables = {}
+        for cell, (_, arcs, slews, loads) in plans.items():
+            for arc in arcs:
+                for state in arc.states:
+                    tables[(cell, state.label)] = (state, Table(slews.copy(), loads.copy()), {})
+        self._fill(tables)
+        errors = self._refine(tables)
+        results = {}
+        for cell, (function, arcs, slews, loads) in plans.items():
+            own = {label: t for (c, label), (_, t, _) in tables.items() if c == cell}
+            worst = worst_centre(cell, errors)
+            if worst["gate_miss"]:
+                text = (f"between points, {worst['arc']} {worst['quantity']} misses by {worst['pct']:.1f}% "
+                        f"({worst['error'] * 1e12:.3g} ps) at slew {worst['slew']:.4g} s, load {worst['load']:.4g} F "
+                        f"with {len(own[worst['arc']].slews)} x {len(own[worst['arc']].loads)} points")
+                self.excluded.append(Excluded(cell, self.corner.name, text))
+                self.log(f"{cell} left out of {self.corner.name}: {text}")
+                continue
+            defaults = {}
+            for arc in arcs:
+                if arc.conditional:
+                    defaults[(arc.pin, arc.output)] = default_table([own[s.label] for s in arc.states])
+            capacitance = self._capacitance(cell, arcs, tables)
+            st = self.states[cell]
+            functions = {o: logic.sum_of_products(st.inputs, [v for v, bits in function.items() if bits[i]])
+                         for i, o in enumerate(st.outputs)}
+            first = next(iter(own.values()))
+            results[cell] = CellResult(cell, self.corner, st.inputs, st.outputs, functions, st, arcs, own,
+                                       defaults, capacitance, worst, first.slews, first.loads)
+        return results
+
+    def _fill(self, tables, only=None):
+        jobs, keys = [], []
+        for key, (state, table, done) in tables.items():
+            if only is not None and key not in only:
+                continue
+            points = [p for p in _grid(table.slews, table.loads) if p not in done]
+            if points:
+                jobs.append((key[0], state, points, "table"))
+                keys.append(key)
+        for key, (_, _, points, _), measured in zip(keys, jobs, self._run_points(jobs) if jobs else []):
+            tables[key][2].update(dict(zip(points, measured)))
+        for key, (state, table, done) in tables.items():
+            quantities = sorted(next(iter(done.values())).keys())
+            table.values = {q: np.array([[done[(s, l)][q] for l in table.loads] for s in table.slews])
+                            for q in quantities}
+
+    def _refine(self, tables):
+        """Simulates every cell centre; where interpolation misses, adds the midpoint on the axis that bends."""
+        quantities = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
+        seen = {key: {} for key in tables}
+        for round_ in range(REFINE_ROUNDS + 1):
+            jobs, keys = [], []
+            for key, (state, table, _) in tables.items():
+                points = [p for p in _grid(centres(table.slews), centres(table.loads)) if p not in seen[key]]
+                if points:
+                    jobs.append((key[0], state, points, "centre"))
+                    keys.append(key)
+            for key, (_, _, points, _), values in zip(keys, jobs, self._run_points(jobs) if jobs else []):
+                seen[key].update(zip(points, values))
+            split, count = {}, 0
+            for key, (_, table, _) in tables.items():
+                for slew, load, quantity, pct, error, actual in self._centre_errors(key, table, seen, quantities):
+                    if error <= max(REFINE_PCT / 100 * abs(actual), REFINE_S):
+                        continue
+                    count += 1
+                    rows, columns = split.setdefault(key[0], ({}, {}))
+                    tolerance = max(REFINE_PCT / 100 * abs(actual), REFINE_S)
+                    by_slew, by_load = split_axes(table, slew, load, quantity, tolerance)
+                    if by_slew:
+                        rows[slew] = max(rows.get(slew, 0.0), pct)
+                    if by_load:
+                        columns[load] = max(columns.get(load, 0.0), pct)
+            if not count or round_ == REFINE_ROUNDS:
+                break
+            grown = set()
+            for cell, (rows, columns) in split.items():
+                for key, (state, table, done) in tables.items():
+                    if key[0] != cell:
+                        continue
+                    slews = _grow(table.slews, rows)
+                    loads = _grow(table.loads, columns)
+                    if len(slews) == len(table.slews) and len(loads) == len(table.loads):
+                        continue
+                    table.slews, table.loads = slews, loads
+                    grown.add(key)
+            if not grown:
+                break
+            self.log(f"{self.corner.name}: refining {len(grown)} tables after {count} misses")
+            self._fill(tables, only=grown)
+        return {key: self._centre_errors(key, table, seen, quantities) for key, (_, table, _) in tables.items()}
+
+    @staticmethod
+    def _centre_errors(key, table, seen, quantities):
+        found = []
+        for slew, load in _grid(centres(table.slews), centres(table.loads)):
+            values = seen[key][(slew, load)]
+            for quantity in quantities:
+                estimate = bilinear(table.slews, table.loads, table.values[quantity], slew, load)
+                actual = values[quantity]
+                error = abs(estimate - actual)
+                found.append((slew, load, quantity, 100 * error / abs(actual), error, actual))
+        return found
+
+    def _capacitance(self, cell, arcs, tables):
+        found = {}
+        st = self.states[cell]
+        for arc in arcs:
+            if arc.pin in found:
+                continue
+            state, table, done = tables[(cell, arc.states[0].label)]
+            middle = (table.slews[len(table.slews) // 2], table.loads[len(table.loads) // 2])
+            values = done[middle]
+            found[arc.pin] = {edge: values[f"charge_{edge}"] / st.corner.vdd for edge in ("rise", "fall")}
+        return found
+
+
+def worst_centre(cell, errors):
+    """The centre error that stands furthest past the bound of the unseen-points gate, or the largest share."""
+    worst = None
+    for (owner, label), rows in errors.items():
+        if owner != cell:
+            continue
+        for slew, load, quantity, pct, error, actual in rows:
+            bound = max(GATE_PCT / 100 * abs(actual), GATE_S)
+            score = error / bound
+            if worst is None or score > worst["score"]:
+                worst = {"arc": label, "slew": slew, "load": load, "quantity": quantity, "pct": pct,
+                         "error": error, "score": score, "gate_miss": error > bound}
+    if worst is None:
+        raise CellError(f"{cell}: no cell centre was simulated")
+    return worst
+
+
+def _grow(axis, wanted):
+    """Adds interval midpoints named in wanted (midpoint -> worst miss), largest miss first, up to MAX_POINTS."""
+    middles = []
+    for middle in centres(axis):
+        misses_here = [pct for w, pct in wanted.items() if math.isclose(middle, w, rel_tol=1e-9)]
+        if misses_here:
+            middles.append((max(misses_here), middle))
+    room = MAX_POINTS - len(axis)
+    if room <= 0 or not middles:
+        return axis
+    chosen = [m for _, m in sorted(middles, reverse=True)[:room]]
+    return np.array(sorted(list(axis) + chosen))
+
+
+def default_table(tables):
+    """Pointwise slowest of several side-state tables: each edge keeps the delay, slew and energy of that state."""
+    first = tables[0]
+    for other in tables[1:]:
+        if not (np.array_equal(other.slews, first.slews) and np.array_equal(other.loads, first.loads)):
+            raise CellError("side-state tables of one arc have different indices")
+    merged = Table(first.slews.copy(), first.loads.copy())
+    for edge in ("rise", "fall"):
+        stack = np.stack([t.values[f"delay_{edge}"] for t in tables])
+        choice = np.argmax(stack, axis=0)
+        for quantity in (f"delay_{edge}", f"slew_{edge}", f"energy_{edge}"):
+            values = np.stack([t.values[quantity] for t in tables])
+            merged.values[quantity] = np.take_along_axis(values, choice[None], axis=0)[0]
+    return merged

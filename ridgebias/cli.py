@@ -1,0 +1,98 @@
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import cells, corners, kit, liberty, report, synth
+from .run import Runner
+
+CI_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1")
+CI_CORNERS = ("tt_025C_1v80_zbb", "tt_025C_0v40_zbb")
+REFERENCE = "tt_025C_1v80_zbb"
+MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def characterise(runner, corner_names, cell_names, build, out, command):
+    header = kit.header()
+    reference = corners.parse(REFERENCE)
+    summary = {}
+    for name in corner_names:
+        corner = corners.parse(name)
+        start = time.time()
+        study = cells.Study(runner, corner, reference, cell_names, header)
+        results = study.run()
+        kept = [results[c] for c in cell_names if c in results]
+        path = Path(out) / f"{liberty.library_name(corner)}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.unlink(missing_ok=True)
+        if kept:
+            path.write_text(liberty.Writer(corner, header, command).text(kept))
+        summary[name] = {
+            "library": str(path) if kept else None,
+            "vdd": corner.vdd, "temp": corner.temp, "vpb": corner.vpb, "vnb": corner.vnb,
+            "cells": {r.cell: {"points": [len(r.slews), len(r.loads)],
+                               "worst_centre": {k: v for k, v in r.worst.items() if k != "score"}}
+                      for r in kept},
+            "excluded": [{"cell": e.cell, "reason": e.reason} for e in study.excluded],
+            "seconds": round(time.time() - start, 1),
+        }
+        print(f"{name}: {len(kept)} cells written to {path}, {len(study.excluded)} left out", flush=True)
+        for entry in study.excluded:
+            print(f"  left out: {entry.cell}: {entry.reason}", flush=True)
+    return summary
+
+
+def save_summary(build, summary, ledger):
+    path = Path(build) / "report" / "cells.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"corners": summary, "cost": ledger.rows}, indent=1) + "\n")
+    return path
+
+
+def map_libraries(summary, build):
+    libraries = [entry["library"] for entry in summary.values() if entry["library"]]
+    if not libraries:
+        raise SystemExit("no library was written, so no design can be mapped")
+    verilog, top = MAP_DESIGN
+    counts = synth.map_all(libraries, str(ROOT / verilog), top, str(Path(build) / "synth"))
+    for library, cells_used in counts.items():
+        print(f"yosys mapped {top} onto {Path(library).name}: {sum(cells_used.values())} cells "
+              f"({', '.join(f'{k} {v}' for k, v in sorted(cells_used.items()))})", flush=True)
+    return counts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ridge-bias")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=None)
+    sub = parser.add_subparsers(dest="study", required=True)
+    cell_parser = sub.add_parser("cells", help="characterise cells at operating points")
+    cell_parser.add_argument("--corner", action="append")
+    cell_parser.add_argument("--cell", action="append")
+    cell_parser.add_argument("--out", help="folder for the Liberty files (default BUILD/lib)")
+    sub.add_parser("ci", help="the fixed CI sample, written afresh and mapped with Yosys")
+    sub.add_parser("all", help="the main job on embedded defaults")
+    sub.add_parser("report", help="the summary of the last run, with signoff's figures")
+    args = parser.parse_args(argv)
+
+    command = "ridge-bias " + " ".join(argv if argv is not None else sys.argv[1:])
+    if args.study == "report":
+        print(report.write(args.build))
+        return 0
+    runner = Runner(args.build, args.jobs)
+    if args.study == "cells":
+        out = args.out or str(Path(args.build) / "lib")
+        summary = characterise(runner, args.corner or CI_CORNERS, args.cell or CI_CELLS, args.build, out, command)
+    else:
+        summary = characterise(runner, CI_CORNERS, CI_CELLS, args.build, str(Path(args.build) / "lib"), command)
+        map_libraries(summary, args.build)
+    runner.report()
+    if args.study != "cells" or not args.out:
+        save_summary(args.build, summary, runner.ledger)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+LIBRARY = "sky130_fd_sc_hd"
+REFERENCE_CORNER = "tt_025C_1v80"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def pdk_name():
+    return os.environ.get("PDK", "sky130A")
+
+
+def kit_dir():
+    path = pdk_root() / pdk_name()
+    if not path.is_dir():
+        raise KitError(f"no kit at $PDK_ROOT/{pdk_name()}")
+    return path
+
+
+def model_lib():
+    return kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def cell_netlist():
+    return kit_dir() / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+
+
+def kit_liberty(corner=REFERENCE_CORNER):
+    return kit_dir() / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{corner}.lib"
+
+
+def cell_lef():
+    return kit_dir() / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
+
+
+def full_name(cell):
+    return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
+
+
+POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@lru_cache(maxsize=None)
+def subckt_pins(cell, netlist=None):
+    netlist = Path(netlist) if netlist else cell_netlist()
+    name = full_name(cell)
+    with open(netlist) as handle:
+        for line in handle:
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].lower() == ".subckt" and parts[1] == name:
+                return tuple(parts[2:])
+    raise KitError(f"no .subckt {name} in {netlist.name}")
+
+
+def signal_pins(cell):
+    pins = subckt_pins(cell)
+    missing = [p for p in POWER_PINS if p not in pins]
+    if missing:
+        raise KitError(f"{cell}: .subckt lacks {', '.join(missing)}")
+    return [p for p in pins if p not in POWER_PINS]
+
+
+@lru_cache(maxsize=None)
+def cell_area(cell, lef=None):
+    lef = Path(lef) if lef else cell_lef()
+    name = full_name(cell)
+    inside = False
+    with open(lef) as handle:
+        for line in handle:
+            parts = line.split()
+            if parts[:2] == ["MACRO", name]:
+                inside = True
+            elif inside and parts[:1] == ["SIZE"]:
+                return round(float(parts[1]) * float(parts[3]), 6)
+            elif inside and parts[:1] == ["END"] and parts[1:2] == [name]:
+                break
+    raise KitError(f"no SIZE for {name} in {lef.name}")
+
+
+HEADER_KEYS = {
+    "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+    "capacitive_load_unit", "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "default_max_transition", "default_fanout_load",
+    "default_inout_pin_cap", "default_input_pin_cap", "default_output_pin_cap",
+    "default_leakage_power_density", "default_cell_leakage_power", "delay_model",
+    "in_place_swap_mode", "bus_naming_style",
+}
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def _unit(text, base):
+    match = re.fullmatch(r'"?\s*1?\s*([fpnumk]?)' + base + r'\s*"?', text.strip(), re.IGNORECASE)
+    if not match:
+        raise KitError(f"unit {text!r} is not in {base}")
+    return _SCALE[match.group(1).lower()]
+
+
+class Header:
+    """Units, thresholds and defaults of the shipped hd Liberty, as SI scale factors and fractions."""
+
+    def __init__(self, values, capacitive_unit):
+        self.values = values
+        self.time = _unit(values["time_unit"], "s")
+        self.voltage = _unit(values["voltage_unit"], "V")
+        self.current = _unit(values["current_unit"], "A")
+        self.leakage_power = _unit(values["leakage_power_unit"], "W")
+        self.resistance = _unit(values["pulling_resistance_unit"], "ohm")
+        number, unit = capacitive_unit
+        self.capacitive_raw = capacitive_unit
+        try:
+            scale = float(number)
+        except ValueError:
+            raise KitError(f"capacitive_load_unit scale {number!r} is not a number") from None
+        self.capacitance = scale * _unit(unit, "f")
+        self.energy = self.capacitance * self.voltage * self.voltage
+
+    def fraction(self, key):
+        return float(self.values[key]) / 100.0
+
+    @property
+    def input_threshold(self):
+        return {"rise": self.fraction("input_threshold_pct_rise"), "fall": self.fraction("input_threshold_pct_fall")}
+
+    @property
+    def output_threshold(self):
+        return {"rise": self.fraction("output_threshold_pct_rise"), "fall": self.fraction("output_threshold_pct_fall")}
+
+    @property
+    def slew_thresholds(self):
+        return {
+            "rise": (self.fraction("slew_lower_threshold_pct_rise"), self.fraction("slew_upper_threshold_pct_rise")),
+            "fall": (self.fraction("slew_lower_threshold_pct_fall"), self.fraction("slew_upper_threshold_pct_fall")),
+        }
+
+    @property
+    def slew_derate(self):
+        return float(self.values["slew_derate_from_library"])
+
+    @property
+    def max_transition(self):
+        return float(self.values["default_max_transition"]) * self.time
+
+
+def parse_header(text):
+    values = {}
+    capacitive = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith(("cell (", "cell(")):
+            break
+        match = re.match(r"(\w+)\s*:\s*(.+?)\s*;\s*$", stripped)
+        if match and match.group(1) in HEADER_KEYS:
+            values[match.group(1)] = match.group(2).strip().strip('"')
+            continue
+        match = re.match(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', stripped)
+        if match:
+            capacitive = (match.group(1), match.group(2))
+    needed = ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+              "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+              "default_max_transition"]
+    missing = [k for k in needed if k not in values]
+    if missing or capacitive is None:
+        raise KitError("Liberty header lacks " + ", ".join(missing + ([] if capacitive else ["capacitive_load_unit"])))
+    for key in needed[5:]:
+        try:
+            number = float(values[key])
+        except ValueError:
+            raise KitError(f"Liberty header {key} is not a number: {values[key]!r}") from None
+        if key.endswith("_pct_rise") or key.endswith("_pct_fall"):
+            if not 0 < number < 100:
+                raise KitError(f"Liberty header {key} is {number}, not between 0 and 100")
+        elif not number > 0:
+            raise KitError(f"Liberty header {key} is {number}, not positive")
+    return Header(values, capacitive)
+
+
+@lru_cache(maxsize=None)
+def header(path=None):
+    path = Path(path) if path else kit_liberty()
+    if not path.is_file():
+        raise KitError(f"no shipped Liberty at {path.name}")
+    chunk = []
+    with open(path) as handle:
+        for line in handle:
+            if line.strip().startswith("cell ("):
+                break
+            chunk.append(line)
+    return parse_header("".join(chunk))

@@ -1,0 +1,174 @@
+import numpy as np
+
+from . import kit, logic
+from .corners import Corner
+
+COPIED = ("delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+          "pulling_resistance_unit", "input_threshold_pct_rise", "input_threshold_pct_fall",
+          "output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+          "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+          "slew_derate_from_library", "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+          "default_output_pin_cap", "default_leakage_power_density", "default_cell_leakage_power")
+QUOTED = {"delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+          "pulling_resistance_unit"}
+PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
+           ("VPWR", "primary_power", "VPB"))
+
+
+def number(value):
+    return f"{value:.7g}"
+
+
+def numbers(values):
+    return ", ".join(number(v) for v in values)
+
+
+def library_name(corner):
+    return f"ridge_hd__{corner.name}"
+
+
+class Writer:
+    def __init__(self, corner: Corner, header, command):
+        self.corner = corner
+        self.header = header
+        self.command = command
+        self.lines = []
+        self.templates = {}
+
+    def emit(self, depth, text):
+        self.lines.append("    " * depth + text)
+
+    def _template(self, kind, rows, columns):
+        name = f"{kind}_{rows}x{columns}"
+        self.templates[name] = (kind, rows, columns)
+        return name
+
+    def _table(self, depth, group, template, table, values, scale):
+        self.emit(depth, f'{group} ("{template}") {{')
+        self.emit(depth + 1, f'index_1 ("{numbers(table.slews / self.header.time)}");')
+        self.emit(depth + 1, f'index_2 ("{numbers(table.loads / self.header.capacitance)}");')
+        rows = [f'"{numbers(row / scale)}"' for row in values]
+        self.emit(depth + 1, "values (" + rows[0] + (", \\" if len(rows) > 1 else ");"))
+        for index, row in enumerate(rows[1:], 1):
+            self.emit(depth + 2, row + (", \\" if index < len(rows) - 1 else ");"))
+        self.emit(depth, "}")
+
+    def cell(self, result):
+        h = self.header
+        self.emit(1, f'cell ("{kit.full_name(result.cell)}") {{')
+        self.emit(2, f"area : {number(kit.cell_area(result.cell))};")
+        leak = result.states.leakage
+        self.emit(2, f"cell_leakage_power : {number(np.mean(list(leak.values())) / h.leakage_power)};")
+        for vector, power in sorted(leak.items()):
+            self.emit(2, "leakage_power () {")
+            self.emit(3, f'when : "{logic.when_text(dict(zip(result.inputs, vector)))}";')
+            self.emit(3, f"value : {number(power / h.leakage_power)};")
+            self.emit(2, "}")
+        for name, kind, related in PG_PINS:
+            self.emit(2, f'pg_pin ("{name}") {{')
+            self.emit(3, f"pg_type : {kind};")
+            if related:
+                self.emit(3, f'related_bias_pin : "{related}";')
+            else:
+                self.emit(3, "physical_connection : device_layer;")
+            self.emit(3, f'voltage_name : "{name}";')
+            self.emit(2, "}")
+        for pin in result.inputs:
+            cap = result.capacitance.get(pin)
+            self.emit(2, f'pin ("{pin}") {{')
+            self.emit(3, "direction : input;")
+            if cap:
+                rise, fall = cap["rise"] / h.capacitance, cap["fall"] / h.capacitance
+                self.emit(3, f"capacitance : {number((rise + fall) / 2)};")
+                self.emit(3, f"rise_capacitance : {number(rise)};")
+                self.emit(3, f"fall_capacitance : {number(fall)};")
+            self.emit(3, 'related_power_pin : "VPWR";')
+            self.emit(3, 'related_ground_pin : "VGND";')
+            self.emit(2, "}")
+        for output in result.outputs:
+            self._output(result, output)
+        self.emit(1, "}")
+
+    def _arc(self, depth, state, table, sense, when):
+        h = self.header
+        shape = (len(table.slews), len(table.loads))
+        delay = self._template("delay", *shape)
+        energy = self._template("energy", *shape)
+        self.emit(depth, "timing () {")
+        self.emit(depth + 1, f'related_pin : "{state.pin}";')
+        self.emit(depth + 1, f"timing_sense : {sense};")
+        self.emit(depth + 1, "timing_type : combinational;")
+        if when:
+            self.emit(depth + 1, f'when : "{when}";')
+            self.emit(depth + 1, f'sdf_cond : "{when}";')
+        for group, quantity in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
+                                ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
+            self._table(depth + 1, group, delay, table, table.values[quantity], h.time)
+        self.emit(depth, "}")
+        self.emit(depth, "internal_power () {")
+        self.emit(depth + 1, f'related_pin : "{state.pin}";')
+        if when:
+            self.emit(depth + 1, f'when : "{when}";')
+        for group, quantity in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
+            self._table(depth + 1, group, energy, table, table.values[quantity], h.energy)
+        self.emit(depth, "}")
+
+    def _output(self, result, output):
+        self.emit(2, f'pin ("{output}") {{')
+        self.emit(3, "direction : output;")
+        self.emit(3, f'function : "{result.functions[output]}";')
+        self.emit(3, 'related_power_pin : "VPWR";')
+        self.emit(3, 'related_ground_pin : "VGND";')
+        self.emit(3, f"max_capacitance : {number(result.loads[-1] / self.header.capacitance)};")
+        for arc in result.arcs:
+            if arc.output != output:
+                continue
+            if arc.conditional:
+                for state in arc.states:
+                    self._arc(3, state, result.tables[state.label], state.sense, state.when)
+                self._arc(3, arc.states[0], result.defaults[(arc.pin, arc.output)], "non_unate", "")
+            else:
+                state = arc.states[0]
+                self._arc(3, state, result.tables[state.label], arc.sense, "")
+        self.emit(2, "}")
+
+    def text(self, results):
+        h = self.header
+        c = self.corner
+        cells_part = self.lines
+        self.lines = []
+        for result in results:
+            self.cell(result)
+        body, self.lines = self.lines, cells_part
+        top = max(r.slews[-1] for r in results)
+        out = [f"/* Generated by ridge-bias ({self.command}). Every table is from this project's own ngspice",
+               f"   runs at {c.name}: VDD {c.vdd:g} V, {c.temp:g} C, process {c.process}, VPB {c.vpb:g} V, "
+               f"VNB {c.vnb:g} V. */",
+               f'library ("{library_name(c)}") {{',
+               '    technology ("cmos");']
+        for key in COPIED:
+            value = h.values[key]
+            out.append(f'    {key} : "{value}";' if key in QUOTED else f"    {key} : {value};")
+        number_unit, unit = h.capacitive_raw
+        out.append(f'    capacitive_load_unit ({number_unit}, "{unit}");')
+        out.append(f"    default_max_transition : {number(top / h.time)};")
+        out += [f"    nom_process : 1;", f"    nom_temperature : {number(c.temp)};",
+                f"    nom_voltage : {number(c.vdd)};",
+                f'    operating_conditions ("{c.name}") {{', "        process : 1;",
+                f"        temperature : {number(c.temp)};", f"        voltage : {number(c.vdd)};",
+                '        tree_type : "balanced_tree";', "    }",
+                f'    default_operating_conditions : "{c.name}";']
+        for name, value in (("VPWR", c.vdd), ("VGND", 0.0), ("VPB", c.vpb), ("VNB", c.vnb)):
+            out.append(f'    voltage_map ("{name}", {number(value)});')
+        for name, (kind, rows, columns) in sorted(self.templates.items()):
+            group = "lu_table_template" if kind == "delay" else "power_lut_template"
+            out.append(f'    {group} ("{name}") {{')
+            out.append("        variable_1 : input_net_transition;" if kind == "delay"
+                       else "        variable_1 : input_transition_time;")
+            out.append("        variable_2 : total_output_net_capacitance;")
+            out.append(f'        index_1 ("{numbers(range(1, rows + 1))}");')
+            out.append(f'        index_2 ("{numbers(range(1, columns + 1))}");')
+            out.append("    }")
+        out += body
+        out.append("}")
+        return "\n".join(out) + "\n"

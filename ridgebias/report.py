@@ -1,0 +1,88 @@
+import json
+from pathlib import Path
+
+SIGNOFF_REPORT = Path("signoff") / "ridge" / "report.json"
+MODEL_TEMPERATURES = (-40.0, 125.0)
+
+
+class ReportError(Exception):
+    pass
+
+
+def _load(path, what):
+    if not path.is_file():
+        raise ReportError(f"{what} is missing ({path})")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{what} is not readable JSON: {error}") from None
+
+
+def kit_median(signoff):
+    figures = signoff.get("figures")
+    if not isinstance(figures, dict):
+        raise ReportError("signoff's report has no figures")
+    found = {k: v for k, v in figures.items() if k.startswith("kit_median_error_")}
+    if not found:
+        raise ReportError("signoff's report holds no kit median error")
+    return found
+
+
+def render(cells, signoff):
+    corners = cells.get("corners")
+    cost = cells.get("cost")
+    if not corners or cost is None:
+        raise ReportError("the cell summary lacks its corners or its cost")
+    lines = ["# Cell characterisation", ""]
+    lines += ["Made by `ridge-bias report` from build/report/cells.json (written by the last `ridge-bias ci` "
+              "or `ridge-bias all`) and from the report of `signoff run signoff/ridge.toml`.", ""]
+    lines += ["## Operating points", "",
+              "| corner | VDD (V) | temperature (C) | VPB (V) | VNB (V) | cells written | cells left out |",
+              "|---|---|---|---|---|---|---|"]
+    for name, entry in corners.items():
+        low, high = MODEL_TEMPERATURES
+        if not low <= entry["temp"] <= high:
+            raise ReportError(f"{name}: {entry['temp']} C lies outside the sky130 model range")
+        lines.append(f"| {name} | {entry['vdd']:.2f} | {entry['temp']:g} | {entry['vpb']:.3f} | {entry['vnb']:.3f} "
+                     f"| {len(entry['cells'])} | {len(entry['excluded'])} |")
+    lines += ["", f"Every temperature lies inside the range of the sky130 models ({MODEL_TEMPERATURES[0]:g} C to "
+              f"{MODEL_TEMPERATURES[1]:g} C).", ""]
+
+    lines += ["## Kit reference", ""]
+    for key, value in sorted(kit_median(signoff).items()):
+        lines.append(f"The median error of delays and slews against the kit's own tables ({key}) is {value:.2f}% "
+                     f"(bound 25% for plain netlists), as measured by `signoff run signoff/ridge.toml` "
+                     f"(verdict {signoff.get('verdict', 'unknown')}).")
+    lines += [""]
+
+    lines += ["## Tables and unseen points", "",
+              "Each table starts at 7 by 7 points. Every cell centre is simulated, and a row or column is added "
+              "where bilinear interpolation misses by more than 4.5% or 1.8 ps. The worst error at a simulated "
+              "centre of the final table is the unseen-points figure (bound 5% or 2 ps).", "",
+              "| corner | cell | points (slew x load) | worst centre error | arc and quantity |", "|---|---|---|---|---|"]
+    for name, entry in corners.items():
+        for cell, data in entry["cells"].items():
+            worst = data["worst_centre"]
+            lines.append(f"| {name} | {cell} | {data['points'][0]} x {data['points'][1]} | {worst['pct']:.2f}% "
+                         f"({worst['error'] * 1e12:.3g} ps) | {worst['arc']} {worst['quantity']} |")
+    left = [(name, e) for name, entry in corners.items() for e in entry["excluded"]]
+    lines += ["", "## Cells left out", ""]
+    if left:
+        lines += ["| corner | cell | reason |", "|---|---|---|"]
+        lines += [f"| {name} | {e['cell']} | {e['reason']} |" for name, e in left]
+    else:
+        lines.append("No cell was left out of a written library.")
+    lines += ["", "## Cost", "", "| study | decks run | from cache | transients | CPU-s |", "|---|---|---|---|---|"]
+    for study, row in cost.items():
+        lines.append(f"| {study} | {row['decks']} | {row['cached']} | {row['transients']} | {row['cpu']:.0f} |")
+    return "\n".join(lines) + "\n"
+
+
+def write(build):
+    build = Path(build)
+    cells = _load(build / "report" / "cells.json", "the cell summary")
+    signoff = _load(build / SIGNOFF_REPORT, "signoff's report")
+    text = render(cells, signoff)
+    out = build / "report" / "summary.md"
+    out.write_text(text)
+    return out

@@ -1,0 +1,155 @@
+import json
+import os
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+CELL_GROUP = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{', re.MULTILINE)
+SEQUENTIAL_GROUP = re.compile(r"^\s*(ff|latch|ff_bank|latch_bank)\s*\(", re.MULTILINE)
+ERROR_LINE = re.compile(r"\bERROR:")
+INSTANCE = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\(\s*$", re.MULTILINE)
+ASSIGN = re.compile(r"^\s*assign\s+(?:\\\S+\s+|[^=\\\n])+=\s*(.*?);\s*$", re.MULTILINE)
+ESCAPED = re.compile(r"\\\S+")
+OPERATOR = re.compile(r"[~&|^?!+\-*/%<>]")
+KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
+TIMEOUT = 300
+
+
+class SynthError(Exception):
+    pass
+
+
+def library_cells(liberty):
+    path = Path(liberty)
+    if not path.is_file():
+        raise SynthError(f"no Liberty file {path}")
+    names = CELL_GROUP.findall(path.read_text(errors="replace"))
+    if not names:
+        raise SynthError(f"{path}: no cell groups")
+    return names
+
+
+def has_sequential(liberty):
+    return bool(SEQUENTIAL_GROUP.search(Path(liberty).read_text(errors="replace")))
+
+
+def _quote(path):
+    text = str(Path(path).resolve())
+    if '"' in text:
+        raise SynthError(f"path {text} holds a double quote, which a Yosys script cannot carry")
+    return f'"{text}"'
+
+
+def script(liberty, verilog, top, netlist, stat):
+    lib = _quote(liberty)
+    lines = [f"read_verilog {_quote(verilog)}",
+             f"synth -top {top} -flatten"]
+
+    # flops map only where the library has them; a design flop left over is then caught as a foreign cell
+    if has_sequential(liberty):
+        lines.append(f"dfflibmap -liberty {lib}")
+    lines += [f"abc -liberty {lib}",
+              "opt_clean",
+              f"tee -q -o {_quote(stat)} stat -json -liberty {lib}",
+              f"write_verilog -noattr {_quote(netlist)}"]
+    return "\n".join(lines) + "\n"
+
+
+def _environment():
+    env = dict(os.environ)
+
+    # yosys-abc stalls when TMPDIR is long and TERM is unset, so both are pinned here
+    env["TMPDIR"] = "/tmp"
+    if not env.get("TERM") or env["TERM"] == "dumb":
+        env["TERM"] = "xterm"
+    return env
+
+
+def _stat_counts(path, log):
+    if not path.is_file():
+        raise SynthError(f"Yosys wrote no statistics (log {log})")
+    try:
+        design = json.loads(path.read_text())["design"]
+        return {name: int(count) for name, count in design["num_cells_by_type"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SynthError(f"unreadable statistics {path}: {error} (log {log})") from None
+
+
+def netlist_counts(path):
+    text = Path(path).read_text(errors="replace")
+    counts = Counter(kind.lstrip("\\") for kind, _ in INSTANCE.findall(text) if kind not in KEYWORDS)
+    logic = [value for value in ASSIGN.findall(text) if OPERATOR.search(ESCAPED.sub("net", value))]
+    return dict(counts), len(logic)
+
+
+def map_design(liberty, verilog, top, workdir):
+    """Maps top onto the Liberty cells with Yosys and ABC; returns the cell count of each type used."""
+    cells = set(library_cells(liberty))
+    if not Path(verilog).is_file():
+        raise SynthError(f"no Verilog file {verilog}")
+    workdir = Path(workdir).resolve()
+    liberty = Path(liberty).resolve()
+    verilog = Path(verilog).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    log = workdir / "yosys.log"
+    netlist = workdir / f"{top}_mapped.v"
+    stat = workdir / "stat.json"
+    for stale in (log, netlist, stat):
+        stale.unlink(missing_ok=True)
+    (workdir / "map.ys").write_text(script(liberty, verilog, top, netlist, stat))
+
+    try:
+        done = subprocess.run(["yosys", "-q", "-l", str(log), "-s", "map.ys"], cwd=workdir, env=_environment(),
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, errors="replace", timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise SynthError("yosys is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SynthError(f"yosys ran past {TIMEOUT} s (log {log})") from None
+    (workdir / "yosys.out").write_text(done.stdout)
+
+    # checks
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    errors = [line.strip() for line in (text + "\n" + done.stdout).splitlines() if ERROR_LINE.search(line)]
+    if done.returncode != 0:
+        first = errors[0] if errors else "no ERROR line"
+        raise SynthError(f"yosys exited {done.returncode}: {first} (log {log})")
+    if errors:
+        raise SynthError(f"yosys reported {errors[0]} (log {log})")
+    counts = _stat_counts(stat, log)
+    if not counts:
+        raise SynthError(f"the mapped {top} holds no cells (log {log})")
+    foreign = sorted(kind for kind in counts if kind not in cells)
+    if foreign:
+        raise SynthError(f"the mapped {top} still holds cells not in {Path(liberty).name}: "
+                         f"{', '.join(foreign)} (log {log})")
+    if not netlist.is_file():
+        raise SynthError(f"Yosys wrote no netlist (log {log})")
+    written, logic = netlist_counts(netlist)
+    if logic:
+        raise SynthError(f"{netlist} holds {logic} assign statements with logic operators")
+    if written != counts:
+        raise SynthError(f"{netlist} instances {written} differ from the statistics {counts}")
+    return counts
+
+
+def map_all(libraries, verilog, top, workdir):
+    """Maps top onto every library; raises naming each library that fails after trying them all."""
+    libraries = [Path(lib) for lib in libraries]
+    if not libraries:
+        raise SynthError("no Liberty files to map onto")
+    stems = Counter(lib.stem for lib in libraries)
+    doubled = sorted(stem for stem, count in stems.items() if count > 1)
+    if doubled:
+        raise SynthError(f"libraries share a name: {', '.join(doubled)}")
+
+    results, failures = {}, []
+    for lib in libraries:
+        try:
+            results[str(lib)] = map_design(lib, verilog, top, Path(workdir) / lib.stem)
+        except SynthError as error:
+            failures.append(f"{lib.name}: {error}")
+    if failures:
+        raise SynthError(f"{len(failures)} of {len(libraries)} libraries do not map {top}:\n" + "\n".join(failures))
+    return results

@@ -1,0 +1,234 @@
+import fcntl
+
+import pytest
+
+from ridgebias import raw, run
+from ridgebias.deck import Deck
+
+RC = """* run case rc step
+vin in 0 pulse(0 1 0.1n 0.1n 0.1n 1n 3n)
+r1 in out 1k
+c1 out 0 0.1p
+.temp 25
+
+.control
+set filetype=binary
+set appendwrite
+save v(in) v(out) i(vin)
+tran 10p 1n
+write out.raw
+tran 10p 2n
+write out.raw
+.endc
+.end
+"""
+
+
+def rc(old, new):
+    assert old in RC
+    return RC.replace(old, new)
+
+
+@pytest.fixture
+def runner(tmp_path):
+    return run.Runner(tmp_path / "build", jobs=1, quiet=True)
+
+
+def cache_entries(runner):
+    folder = runner.build / "cache"
+    return sorted(p.name for p in folder.iterdir()) if folder.is_dir() else []
+
+
+# a good deck
+
+def test_deck_lands_in_cache_after_read_back(runner, monkeypatch):
+    deck = Deck("rc", RC, 25, vectors=("v(out)", "i(vin)"))
+    cache = runner.build / "cache" / deck.digest
+    reads = []
+    original = raw.read
+
+    def read(path):
+        reads.append((path, cache.exists()))
+        return original(path)
+
+    monkeypatch.setattr(run.raw, "read", read)
+    outcome = runner.run([deck])[deck.digest]
+
+    assert reads == [(runner.build / "run" / "w0" / "out.raw", False)]
+    assert not outcome.cached
+    assert outcome.raw == cache / "out.raw"
+    assert sorted(p.name for p in cache.iterdir()) == ["cpu", "deck.log", "deck.sp", "out.raw"]
+    assert (cache / "deck.sp").read_text() == RC
+    assert cache_entries(runner) == [deck.digest]
+
+    plots = raw.read(outcome.raw)
+    assert [p.name for p in plots] == ["Transient Analysis"] * 2
+    assert plots[1]["time"][-1] == pytest.approx(2e-9)
+
+
+def test_second_run_is_served_from_cache(runner):
+    deck = Deck("rc", RC, 25, vectors=("v(out)",))
+    first = runner.run([deck])[deck.digest]
+    stamp = first.raw.stat().st_mtime_ns
+
+    again = run.Runner(runner.build, jobs=1).run([deck])[deck.digest]
+
+    assert again.cached and again.cpu == 0.0
+    assert again.raw == first.raw
+    assert again.raw.stat().st_mtime_ns == stamp
+
+
+def test_worker_runs_one_thread(runner):
+    deck = Deck("rc", RC, 25, vectors=("v(out)",))
+    runner.run([deck])
+    assert (runner.build / "run" / "w0" / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_run_folder_held_by_another_process_is_skipped(runner):
+    deck = Deck("rc", RC, 25, vectors=("v(out)",))
+    held = runner.build / "run" / "w0"
+    held.mkdir(parents=True)
+    (held / "deck.sp").write_text("* other runner\n")
+
+    with open(held / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        outcome = runner.run([deck])[deck.digest]
+
+    assert (held / "deck.sp").read_text() == "* other runner\n"
+    assert (runner.build / "run" / "w1" / ".spiceinit").is_file()
+    assert (outcome.raw.parent / "deck.sp").read_text() == RC
+
+
+def test_read_back_failure_leaves_no_cache_entry(runner, monkeypatch):
+    deck = Deck("rc", RC, 25, vectors=("v(out)",))
+
+    def read(path):
+        raise raw.RawError(f"{path}: plot 'Transient Analysis' truncated")
+
+    monkeypatch.setattr(run.raw, "read", read)
+    with pytest.raises(run.RunError, match="truncated"):
+        runner.run([deck])
+    assert cache_entries(runner) == []
+
+
+# failed decks
+
+FAILURES = {
+    "unknown subckt": (rc("r1 in out 1k", "x1 in out nosub"), 25, (), r"exited 1: .*unknown subckt"),
+    "control error": (rc(".endc", "let bad = v(nosuch)\n.endc"), 25, (), "ngspice error"),
+    "bad node": (rc("r1 in out 1k", "r1 in 1k"), 25, (), "ignored"),
+    "missing vector": (RC, 25, ("v(out)", "v(nosuch)"), r"plot 0 lacks v\(nosuch\)$"),
+    "no write": (rc("write out.raw", "echo done"), 25, (), "no raw file"),
+    "temp in deck": (rc(".temp 25", ".temp 27"), 25, (), "ran at 27 C, the deck sets 25 C"),
+    "no temp": (rc(".temp 25", ""), 25, (), "ran at 27 C, the deck sets 25 C"),
+    "set temp": (rc("tran 10p 2n", "set temp=50\ntran 10p 2n"), 25, (), "ran at 50 C, the deck sets 25 C"),
+    "exit code": (rc(".endc", "quit 3\n.endc"), 25, (), "exited 3$"),
+}
+
+
+@pytest.mark.parametrize("case", FAILURES)
+def test_failed_deck_raises_and_leaves_no_cache_entry(runner, case):
+    text, temp, vectors, message = FAILURES[case]
+    assert text != RC or vectors
+    deck = Deck(case, text, temp, vectors=vectors)
+    log = runner.build / "failed" / deck.digest / "deck.log"
+
+    with pytest.raises(run.RunError, match=message) as failure:
+        runner.run([deck])
+
+    assert f"deck {deck.digest[:12]} " in str(failure.value)
+    assert str(log) in str(failure.value)
+    assert log.is_file()
+    assert cache_entries(runner) == []
+    assert runner.ledger.rows == {}
+
+
+def test_failed_deck_is_not_served_on_rerun(runner):
+    deck = Deck("temp", rc(".temp 25", ".temp 27"), 25)
+    for _ in range(2):
+        with pytest.raises(run.RunError, match="ran at 27 C"):
+            runner.run([deck])
+    assert cache_entries(runner) == []
+
+
+def test_missing_ngspice_raises(runner, monkeypatch):
+    deck = Deck("rc", RC, 25)
+    monkeypatch.setenv("PATH", str(runner.build / "nobin"))
+    with pytest.raises(run.RunError, match="ngspice is not runnable"):
+        runner.run([deck])
+    assert cache_entries(runner) == []
+
+
+# log checks
+
+LOG = "Circuit: * t\n\nDoing analysis at TEMP = {} and TNOM = 27.000000\n\nNo. of Data Rows : 5\n"
+
+
+@pytest.mark.parametrize("found", ["25.000000", "25.0000009", "24.9999991"])
+def test_check_log_within_tolerance(found):
+    run.check_log(LOG.format(found), 25, "deck x")
+
+
+@pytest.mark.parametrize("found", ["25.0000011", "24.9999989", "-25.000000", "27.000000"])
+def test_check_log_past_tolerance(found):
+    with pytest.raises(run.RunError, match="deck x: analysis ran at"):
+        run.check_log(LOG.format(found), 25, "deck x")
+
+
+@pytest.mark.parametrize("temps", [("25.000000", "75.000000"), ("75.000000", "25.000000")])
+def test_check_log_each_analysis(temps):
+    text = LOG.format(temps[0]) + LOG.format(temps[1])
+    with pytest.raises(run.RunError, match="ran at 75 C"):
+        run.check_log(text, 25, "deck x")
+    run.check_log(LOG.format("-15.000000") * 2, -15, "deck x")
+
+
+def test_check_log_without_temperature_raises():
+    with pytest.raises(run.RunError, match="no analysis temperature"):
+        run.check_log("Circuit: * t\nNo. of Data Rows : 5\n", 25, "deck x")
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: x1 a b nosuch", "doAnalyses: TRAN:  Timestep too small",
+                                  "Warning: 'r1 a 1k' is not a valid resistor instance line, ignored!",
+                                  "Error: RHS \"v(nosuch)\" invalid", "run simulation(s) aborted"])
+def test_check_log_error_lines(line):
+    with pytest.raises(run.RunError, match="deck x: ngspice error"):
+        run.check_log(LOG.format("25.000000") + line + "\n", 25, "deck x")
+
+
+def test_check_raw_garbled_file(tmp_path):
+    path = tmp_path / "out.raw"
+    path.write_bytes(b"Title: * t\nPlotname: Operating Point\n")
+    with pytest.raises(run.RunError, match="deck x: .*ends before 'Binary:'"):
+        run.check_raw(path, (), "deck x")
+
+
+# ledger
+
+def test_ledger_counts_decks_transients_and_cpu(runner):
+    deck = Deck("rc", RC, 25, vectors=("v(out)",), study="rc")
+    assert deck.transients == 2
+    runner.run([deck, deck])
+
+    row = runner.ledger.rows["rc"]
+    assert (row["decks"], row["cached"], row["transients"]) == (1, 0, 2)
+    assert row["cpu"] > 0
+
+    rerun = run.Runner(runner.build, jobs=1)
+    rerun.run([deck])
+    assert rerun.ledger.rows["rc"] == {"decks": 0, "cached": 1, "transients": 0, "cpu": 0.0}
+    assert rerun.ledger.lines() == ["rc: 0 decks run (1 from cache), 0 transients, 0.0 CPU-s"]
+
+
+def test_pool_runs_each_deck_once(tmp_path):
+    decks = [Deck(f"rc {r}", rc("r1 in out 1k", f"r1 in out {r}"), 25, vectors=("v(out)",)) for r in ("1k", "2k")]
+    runner = run.Runner(tmp_path / "build", jobs=2)
+
+    outcomes = runner.run(decks + decks[:1], study="pool")
+
+    assert sorted(outcomes) == sorted(d.digest for d in decks)
+    assert not any(o.cached for o in outcomes.values())
+    assert runner.ledger.rows["pool"]["decks"] == 2
+    assert runner.ledger.rows["pool"]["transients"] == 4
+    plots = runner.read(decks)
+    assert not (plots[decks[0].digest][1]["out"] == plots[decks[1].digest][1]["out"]).all()

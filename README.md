@@ -1,0 +1,48 @@
+# ridge-bias
+
+ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, and short reports.
+
+The cell study is built for zero body bias (`zbb`, wells at the rails). The generator, the device fits, the Monte Carlo studies, the forward-bias (`fbb`) libraries and the adder proof are not built yet; each stands as a `todo:` row in signoff/pending.
+
+## Set-up on a fresh machine
+
+The machine must have ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command and the sky130A kit under `$PDK_ROOT`. Python packages (NumPy, SciPy, lmfit, and pytest and spicelib for the tests) are installed into a virtual environment under build/ by the two commands below.
+
+| command | what it does |
+|---|---|
+| `make run` | the main job on embedded defaults: characterises the library cells at every built operating point and writes build/lib/ and build/report/ |
+| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample afresh, maps a small design onto every written library with Yosys and runs `signoff run signoff/ridge.toml` |
+
+`.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
+
+## Sign-off
+
+`signoff` is a tool that the project needs: it reads each written Liberty with OpenSTA and Yosys, compares the tables at tt_025C_1v80 with the kit's own, and simulates delays, slews, capacitance, leakage and energy again in ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on signoff/pending, which is the one list of what is not met or not built.
+
+## Operating points
+
+An operating point is named as the kit names its corners, with the bias state appended, for example `tt_025C_0v40_zbb`. The kit ships Liberty only at 1.28 V and above, so every low-voltage corner sets `unlike_kit` in signoff/ridge.toml. The corner `tt_025C_1v80_zbb` is characterised with the same code so that the median error against the kit's tables can be measured. Every temperature used lies inside the range of the sky130 models.
+
+| corner | VDD | temperature | VPB | VNB | in CI |
+|---|---|---|---|---|---|
+| tt_025C_1v80_zbb | 1.80 V | 25 C | 1.80 V | 0 V | yes |
+| tt_025C_0v40_zbb | 0.40 V | 25 C | 0.40 V | 0 V | yes |
+
+## Cells
+
+The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor2_1, simulated from the kit's own SPICE netlist with the models of libs.tech/combined/sky130.lib.spice. The method is described in doc/characterisation.rst.
+
+## Layout
+
+| path | contents |
+|---|---|
+| ridgebias/ | the package, one module a stage or study |
+| decks/ | SPICE deck templates |
+| rtl/ | small designs for the Yosys mapping check |
+| scripts/ | the table-cost benchmark |
+| signoff/ | signoff configuration and the pending list |
+| libs/ | small committed Liberty samples, each naming the command that made it |
+| doc/ | reference manual and the design review table |
+| reports/ | short committed reports |
+| tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere |
+| build/ | everything generated, never committed |

@@ -12,6 +12,15 @@ CI_CORNERS = ("tt_025C_1v80_zbb", "tt_025C_0v40_zbb")
 REFERENCE = "tt_025C_1v80_zbb"
 MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
 ROOT = Path(__file__).resolve().parent.parent
+# ngspice's share of the CI budget for the cell sample: 35 minutes on two cores
+CI_BUDGET_CPU_S = 4200.0
+
+
+def check_budget(ledger, budget=CI_BUDGET_CPU_S):
+    spent = sum(row["cpu"] for row in ledger.rows.values())
+    if spent > budget:
+        raise SystemExit(f"the CI sample took {spent:.0f} CPU-s of ngspice, past its budget of {budget:.0f}")
+    return spent
 
 
 def characterise(runner, corner_names, cell_names, build, out, command):
@@ -89,6 +98,8 @@ def main(argv=None):
         summary = characterise(runner, CI_CORNERS, CI_CELLS, args.build, str(Path(args.build) / "lib"), command)
         map_libraries(summary, args.build)
     runner.report()
+    if args.study == "ci":
+        check_budget(runner.ledger)
     if args.study != "cells" or not args.out:
         save_summary(args.build, summary, runner.ledger)
     return 0

@@ -1,0 +1,66 @@
+Cell characterisation
+=====================
+
+The cell study turns the kit's transistor netlists into NLDM Liberty at one operating point at a time. Every figure comes from ngspice 45 runs of the decks in decks/, read back with the project's own raw-file reader and measured in NumPy.
+
+Simulation set-up
+-----------------
+
+Decks load the models with ``.lib`` of libs.tech/combined/sky130.lib.spice (section ``tt``) and include the kit's SPICE netlist of sky130_fd_sc_hd, so the netlist that is characterised is the one that signoff simulates. Every cell deck sets ``gmin=1e-15``. signoff/ridge.toml passes the same option to signoff, because at 0.40 V the default of 1e-12 moves slow edges of small loads by about 4% (inv_8 fall slew at 29.7 us input slew and 1.17 fF: 6.10 us at 1e-15 against 6.34 us at 1e-12).
+
+VPWR, VGND, VPB and VNB are driven by their own sources. At a ``zbb`` corner VPB is at VDD and VNB at ground.
+
+A deck is hashed with SHA-256 together with the ngspice version and the content of every file it includes, followed through ``.include`` and the chosen ``.lib`` section. The hash names the cache entry under build/cache/. An entry is made only after the raw file has been read back whole and holds every vector the study asked for, so an interrupted or failed run leaves none. A run fails, with the deck hash and the log named, when ngspice exits non-zero, prints an error line, writes no raw file, lacks a vector, or reports an analysis temperature other than the deck's own. Each worker has its own run folder with a ``.spiceinit`` that sets one thread.
+
+Thresholds
+----------
+
+Delay and slew thresholds, the slew derate and the units are read at run time from the header of the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and written unchanged into every library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - definition
+   * - delay
+     - input crossing of ``input_threshold_pct`` to the last output crossing of ``output_threshold_pct`` in the edge's window
+   * - slew
+     - time between the lower and upper slew thresholds, divided by ``slew_derate_from_library``
+   * - input edge
+     - a straight ramp between the rails whose threshold-to-threshold time equals the slew index times the derate
+
+Steps of the study
+------------------
+
+1. **DC states.** One deck a cell runs an operating point for every input vector. A free copy of the cell gives the output levels and the leakage, and a second copy with its outputs held at VDD/2 gives the drive current of each state. The logic function is read from these levels at tt_025C_1v80_zbb and written as a minimal sum of products.
+2. **Level check.** At the corner being characterised, every output in every state must lie within 10% of the rail that the function names. A cell that misses is left out of that library and listed with its worst level.
+3. **Arcs.** An arc is an input-output pair whose output toggles with the input under some side state. A unate arc with several side states keeps the slowest, chosen by a transient at the table centre. A non-unate arc (xor2_1) gets one table per side state with ``when`` and ``sdf_cond``, and an unconditional ``non_unate`` table that takes, point by point, the slowest state's delay together with its slew and energy.
+4. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the load at which the weakest edge at tt_025C_1v80 reaches the header's ``default_max_transition``, using the drive current at VDD/2. The same loads serve every corner. The slew index runs geometrically over 7 points, with a span of 150, up to the output slew that the weakest edge gives at the largest load at the corner being characterised.
+5. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. An output that has not settled within 2% of its rail at the end of its window fails the run.
+6. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 4.5% or 1.8 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 15 points an axis and five rounds. These limits sit inside the 5% or 2 ps of the unseen-points gate because signoff's own transient differs from this study's by up to 0.4% at grid points.
+7. **Unseen-points gate.** After refinement, the worst error at a simulated centre of the final tables is the cell's unseen-points figure. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
+
+Power and capacitance
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - leakage
+     - power drawn from all four supplies in each input state at ``gmin=1e-15``; ``cell_leakage_power`` is the mean over states
+   * - internal energy
+     - energy from VPWR over the edge window, less the mean VPWR leakage of the two states times the window, less the load's C VDD\ :sup:`2` on an output rise; written as ``rise_power`` and ``fall_power`` on the output, indexed as the delay tables
+   * - pin capacitance
+     - charge from the input source over each input edge's window divided by VDD, at the middle point of the first arc's table; ``capacitance`` is the mean of rise and fall
+
+Libraries
+---------
+
+Each operating point and bias state gives build/lib/ridge_hd__CORNER.lib. Cells keep their kit names and pg_pin groups. ``nom_voltage``, ``nom_temperature``, the operating conditions and the ``voltage_map`` of VPWR, VGND, VPB and VNB take the corner's values, and ``default_max_transition`` is the largest slew index written. The area of each cell is taken from the kit's LEF. Each table carries its own indices, and a template exists for each table shape.
+
+Checks
+------
+
+``ridge-bias ci`` characterises the CI sample afresh, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when ngspice's CPU-seconds pass the sample's budget of 4200. ``signoff run signoff/ridge.toml`` then reads each library with OpenSTA and Yosys, compares tt_025C_1v80 with the kit's own tables and simulates grid and between points again.

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the FBB paper. Each finding below gives the failing case, its severity, the fix that the plan took and the test or run that covers it now. Where the part is not built yet, the entry names its row in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - At 0.40 V and 25 C one nand3_4 and one inv_8 draw 59 nA from VPB and 20 nA into VNB under full bias (332 nA and 132 nA at -15 C), while a 5/2 um buffer NMOS sinks 8 nA within 30 mV of the rail, so the generator can't hold its outputs at the rail.
+     - high
+     - Generator decks are loaded with the measured well current of the proof's adder, and every fbb library takes the loaded output. Well currents are reported per cell.
+     - Not built. ``todo:generator:well-load``. The cell study already measures the current each cell draws from VPB and VNB in every input state (``States.well`` in ridgebias/cells.py).
+   * - 2
+     - Full forward bias breaks output levels: at tt_025C_0v40_fbb nand3_4 holds 84.1% of VDD and a21oi_2 74.1%; at -15 C inv_8 holds 61.6%.
+     - high
+     - A level scan of every library cell at each loaded fbb point. Cells that fail are left out and listed with their level.
+     - The level check (every input vector, every output within 10% of its rail) runs on every cell at every corner before any table is made, and a cell that fails is left out of that library and listed. Limits are tested at 89.9% and 90.1% in tests/test_cells.py. The fbb scan is not built: ``todo:generator:level-scan``.
+   * - 3
+     - A Monte Carlo sample whose output never crosses 50% has no delay, and no default may stand in.
+     - high
+     - A non-crossing is a recorded failure with its output level, and the point is listed.
+     - Not built. ``todo:montecarlo:process``. Every crossing in ridgebias/measure.py raises rather than returning a default (tests/test_measure.py).
+   * - 4
+     - Eq. 10 leaves out the drain-voltage shift of the threshold, so V_thp0 is 13.5 mV low and the predicted mean bias at the 0.45 V transition is off by 0.22 V.
+     - high
+     - Thresholds at their operating drain voltage; the predicted transition is compared with the DC sweep within 1 mV.
+     - Not built. ``todo:devices:fits``.
+   * - 5
+     - Eq. 13, 18, 20 and 22 can't be used as printed (units of the erf arguments, a missing gamma, one symbol for two coefficients).
+     - high
+     - The expressions are derived again and tested against numerical integrals within 1%.
+     - Not built. ``todo:devices:prediction``.
+   * - 6
+     - The fit window "a decade below the on-current" takes in the junction-leakage floor and moderate inversion, so one slope factor misses by a factor of 2.2.
+     - high
+     - The window needs ten times the floor and a local slope within 5% of the least slope.
+     - Not built. ``todo:devices:fits``.
+   * - 7
+     - Fifty samples give a standard error of 0.032 V on the mean bias at 0.45 V against a 0.05 V bound.
+     - medium
+     - CI runs 200 process samples and prints the standard error at every point.
+     - Not built. ``todo:montecarlo:mean-bias``.
+   * - 8
+     - Two planted faults would not move their compared values: V_BSN read as V_BSP changes nothing where both agree, and a frozen thermal voltage is absorbed by a fit at one temperature.
+     - medium
+     - The reader comparison includes a project-written raw file whose V_BSP and V_BSN differ; the fit is joint over temperature with a bound on unseen temperatures.
+     - The raw file tests/cases/raw_generator.raw has vectors vbsp and vbsn that differ at every point, and tests/test_raw.py compares it with spicelib element by element. The fault entries are not built: ``todo:fault:vbsn-read-as-vbsp``, ``todo:fault:frozen-thermal-voltage``, ``todo:fault:erf-for-erfc``.
+   * - 9
+     - Settling was measured at 25 C only, and only generator decks had the low gmin.
+     - medium
+     - Settling at -15, 25 and 75 C; every deck that holds a generator sets gmin = 1e-18 and the renderer refuses one that doesn't.
+     - The renderer's refusal is tested in tests/test_deck.py (no gmin, 1e-17, 1.01e-18, gmin only in a comment). Settling is not built: ``todo:generator:settling``.
+   * - 10
+     - A distribution CSV and LVF tables sampled at every table point would take 29,400 transients in CI.
+     - high
+     - Quantiles at one reference slew and load per arc; LVF scales the nominal table by the reference ratio, checked at a second point.
+     - Not built. ``todo:writers:distribution``, ``todo:writers:lvf``.
+   * - 11
+     - The cost model counted transients, while each ngspice start costs about 7 s of CPU.
+     - high
+     - Costs in CPU-seconds; one deck a table stepped with ``alter``.
+     - Each table is one deck that steps the input edge and the load with ``alter``. The runner prints decks, transients and CPU-seconds per study, and ``ridge-bias ci`` fails when the CI sample's CPU-seconds pass its budget. The benchmark scripts/bench_table.py measured one deck a point at 13.3 times the CPU per table entry of one deck a table (reports/ci_sample.md).
+   * - 12
+     - A CI library of inv_8 and nand3_4 alone can't be mapped by ABC, so the Yosys check and the timed path could not run.
+     - high
+     - The CI sample adds buf_2, nand2_1 and xor2_1, and one adder path.
+     - ``ridge-bias ci`` maps rtl/cmp4.v onto every library it writes (ridgebias/synth.py, tests/test_synth.py, where a library without a buffer, an inverter or a two-input NAND fails). The adder path is not built: ``todo:proof:ks8``.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each holds for the plan as written. None could be simulated yet, because every part they concern is not built. Each rule is written into the description of its pending row, so that the part is built with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 24 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - LVF sigma from the process Monte Carlo is shared by every device of a type, but POCV adds cell variances along a path as independent. Ten equal stages with a 5% process sigma each would be reported at 1.6% instead of 5%.
+     - high
+     - LVF sigma from mismatch samples (``tt_mm``) with the wells at the library's bias. Process sigma stays in the CSV model, and POCV is checked on one multi-stage path against mismatch Monte Carlo.
+     - Not built. ``todo:writers:lvf``.
+   * - 2
+     - With full bias at 0.40 V the p-well sits 0.40 V above the n-well, and the junction between them (and to the deep n-well beneath the p-well) conducts. The load curve counts only source and drain junctions, so the real bias is weaker than the fbb libraries assume.
+     - high
+     - The kit's p-well/n-well and p-well/deep-n-well diodes, with the stated design's area and perimeter, between VPB and VNB in every loaded generator deck.
+     - Not built. ``todo:generator:well-load``.
+   * - 3
+     - Cells that pass the 10% level check with inputs at the rails can fail when driven by each other, because a weak low input takes gate drive from the next PMOS. A chain can miss the limit while every cell passes.
+     - high
+     - The level scan is repeated with inputs at the worst levels that library cells output, until the levels stop changing.
+     - Not built. ``todo:generator:level-scan``. At zbb the level scan drives inputs at the rails, which is what zbb cells see.
+   * - 4
+     - Power-up at 0.30 V never exercises the removal of bias. After a step to 0.50 or 0.80 V, N2 stays low until leakage charges the buffer gate, and the wells are driven forward meanwhile.
+     - high
+     - Loaded transients for power-up at 0.50 and 0.80 V and for supply steps between 0.30 and 0.80 V, at three temperatures, reporting settling, well current and cell levels.
+     - Not built. ``todo:generator:settling``.
+   * - 5
+     - Eq. 11 averages a bias of 0 or VDD, but the loaded buffer must stop short of VDD to keep cell levels. At 0.40 V and 25 C V_BSP is at most about 0.336 V, so a prediction of 0.40 V misses the 0.05 V bound whatever the sample count.
+     - high
+     - Monte Carlo generators loaded as the library generator is, and the on-state in eq. 11, 12, 20 and 22 taken at the loaded level.
+     - Not built. ``todo:devices:prediction``, ``todo:montecarlo:process``.
+   * - 6
+     - Playback inserts each cell's quantile at its reference slew and load, whatever the cell drives on the path, so a nand2_1 row taken at 38 fF adds about 80 us where its real load is several times smaller.
+     - medium
+     - Each quantile is scaled by the nominal Liberty delay at the path's own slew and load over that at the reference point, and the path comparison gets a stated bound.
+     - Not built. ``todo:writers:playback``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the FBB paper. Each finding below gives the failing case, its severity, the fix that the plan took and the test or run that covers it now. Where the part is not built yet, the entry names its row in signoff/pending.
+The findings below come from the design review of the plan, held before design work with only the specification, the plan and the FBB paper to hand. Each finding below gives the failing case, its severity, the fix that the plan took and the test or run that covers it now. Where the part is not built yet, the entry names its row in signoff/pending.
 
 First review
 ------------
@@ -104,7 +104,7 @@ These cases were found by reading the plan and the specification. Each holds for
      - Cells that pass the 10% level check with inputs at the rails can fail when driven by each other, because a weak low input takes gate drive from the next PMOS. A chain can miss the limit while every cell passes.
      - high
      - The level scan is repeated with inputs at the worst levels that library cells output, until the levels stop changing.
-     - Not built. ``todo:generator:level-scan``. At zbb the level scan drives inputs at the rails, which is what zbb cells see.
+     - Not built. ``todo:generator:level-scan``.
    * - 4
      - Power-up at 0.30 V never exercises the removal of bias. After a step to 0.50 or 0.80 V, N2 stays low until leakage charges the buffer gate, and the wells are driven forward meanwhile.
      - high

@@ -65,8 +65,7 @@ class States:
                 expected = function[vector][index]
                 fraction = measure.level_fraction(levels[output], self.corner.vdd)
                 if not measure.settled(levels[output], self.corner.vdd, expected, LEVEL_MARGIN):
-                    distance = fraction if expected else 1 - fraction
-                    held = 1 - distance
+                    held = fraction if expected else 1 - fraction
                     if output not in worst or held < worst[output][0]:
                         worst[output] = (held, dict(zip(self.inputs, vector)))
         return worst
@@ -390,7 +389,7 @@ class Study:
             function = ref.logic()
             failing = self.states[cell].failing_levels(function)
             if failing:
-                text = ", ".join(f"{o} holds {held:.1%} of VDD at {when}" for o, (held, when) in failing.items())
+                text = ", ".join(f"{o} holds {held:.1%} of its swing at {when}" for o, (held, when) in failing.items())
                 self.excluded.append(Excluded(cell, self.corner.name, text))
                 self.log(f"{cell} left out of {self.corner.name}: {text}")
                 continue
@@ -530,7 +529,8 @@ class Study:
                 estimate = bilinear(table.slews, table.loads, table.values[quantity], slew, load)
                 actual = values[quantity]
                 error = abs(estimate - actual)
-                found.append((slew, load, quantity, 100 * error / abs(actual), error, actual))
+                pct = 100 * error / abs(actual) if actual else math.inf
+                found.append((slew, load, quantity, pct, error, actual))
         return found
 
     def _capacitance(self, cell, arcs, tables):

@@ -15,6 +15,10 @@ PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "n
            ("VPWR", "primary_power", "VPB"))
 
 
+class LibertyError(Exception):
+    pass
+
+
 def number(value):
     return f"{value:.7g}"
 
@@ -44,6 +48,12 @@ class Writer:
         return name
 
     def _table(self, depth, group, template, table, values, scale):
+        values = np.asarray(values, dtype=float)
+        if values.shape != (len(table.slews), len(table.loads)):
+            raise LibertyError(f"{group} table of shape {values.shape} does not match its indices "
+                               f"({len(table.slews)}, {len(table.loads)})")
+        if not np.all(np.isfinite(values)):
+            raise LibertyError(f"{group} table holds a non-finite value")
         self.emit(depth, f'{group} ("{template}") {{')
         self.emit(depth + 1, f'index_1 ("{numbers(table.slews / self.header.time)}");')
         self.emit(depth + 1, f'index_2 ("{numbers(table.loads / self.header.capacitance)}");')
@@ -133,6 +143,8 @@ class Writer:
         self.emit(2, "}")
 
     def text(self, results):
+        if not results:
+            raise LibertyError("no cell to write")
         h = self.header
         c = self.corner
         cells_part = self.lines

@@ -112,8 +112,10 @@ def settled(level, vdd, expected, margin=0.1):
         raise MeasureError(f"level margin {margin} is not between 0 and 0.5")
     if not np.isfinite(level):
         raise MeasureError(f"level {level} is not finite")
+    # a level exactly at the limit counts as within it, whatever the last bit of the division
     fraction = level / vdd
-    return fraction >= 1.0 - margin if expected else fraction <= margin
+    slack = 1e-12
+    return fraction >= 1.0 - margin - slack if expected else fraction <= margin + slack
 
 
 def level_fraction(level, vdd):

@@ -1,8 +1,10 @@
 import json
+import math
 from pathlib import Path
 
 SIGNOFF_REPORT = Path("signoff") / "ridge" / "report.json"
 MODEL_TEMPERATURES = (-40.0, 125.0)
+CORNER_KEYS = ("vdd", "temp", "vpb", "vnb", "cells", "excluded")
 
 
 class ReportError(Exception):
@@ -25,10 +27,15 @@ def kit_median(signoff):
     found = {k: v for k, v in figures.items() if k.startswith("kit_median_error_")}
     if not found:
         raise ReportError("signoff's report holds no kit median error")
+    for key, value in found.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReportError(f"signoff's {key} is not a number: {value!r}")
     return found
 
 
 def render(cells, signoff):
+    if not isinstance(cells, dict) or not isinstance(signoff, dict):
+        raise ReportError("the cell summary and signoff's report must each be a JSON object")
     corners = cells.get("corners")
     cost = cells.get("cost")
     if not corners or cost is None:
@@ -40,6 +47,9 @@ def render(cells, signoff):
               "| corner | VDD (V) | temperature (C) | VPB (V) | VNB (V) | cells written | cells left out |",
               "|---|---|---|---|---|---|---|"]
     for name, entry in corners.items():
+        missing = [k for k in CORNER_KEYS if k not in entry]
+        if missing:
+            raise ReportError(f"{name}: the cell summary lacks {', '.join(missing)}")
         low, high = MODEL_TEMPERATURES
         if not low <= entry["temp"] <= high:
             raise ReportError(f"{name}: {entry['temp']} C lies outside the sky130 model range")

@@ -282,3 +282,9 @@ def test_value_at():
         measure.value_at(t, v, 3.0001)
     with pytest.raises(MeasureError, match="outside"):
         measure.value_at(t, v, -0.0001)
+
+
+def test_level_exactly_at_the_limit_counts_as_within():
+    from ridgebias import measure as m
+    assert m.settled(0.36, 0.4, 1)
+    assert m.settled(0.04, 0.4, 0)

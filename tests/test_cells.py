@@ -1,0 +1,270 @@
+import numpy as np
+import pytest
+
+from ridgebias import cells, corners, kit
+from ridgebias.cells import ArcState, CellError, Table
+
+CORNER = corners.parse("tt_025C_0v40_zbb")
+NAND2 = {(0, 0): (1,), (0, 1): (1,), (1, 0): (1,), (1, 1): (0,)}
+XOR2 = {(a, b): (a ^ b,) for a in (0, 1) for b in (0, 1)}
+CLEAN = {(0, 0): 0.4, (0, 1): 0.4, (1, 0): 0.4, (1, 1): 0.0}
+DRIVES = {(0, 0): 4e-6, (0, 1): 2e-6, (1, 0): 3e-6, (1, 1): 1e-6}
+
+
+def nand2(levels=None, drives=None, load_floor=0.0):
+    levels = levels or CLEAN
+    drives = drives or DRIVES
+    return cells.States("nand2_1", CORNER, ["A", "B"], ["Y"], {v: {"Y": volts} for v, volts in levels.items()},
+                        leakage={v: 1e-12 for v in levels}, vpwr={v: 1e-12 for v in levels},
+                        well={v: (0.0, 0.0) for v in levels}, drive={v: {"Y": amps} for v, amps in drives.items()},
+                        load_floor=load_floor)
+
+
+def truth(inputs, function):
+    return {bits: (int(bool(function(*bits))),) for bits in np.ndindex(*(2,) * len(inputs))}
+
+
+# output levels
+
+@pytest.mark.parametrize("vector, volts, fails", [
+    ((0, 0), 0.3596, True), ((0, 0), 0.3604, False),
+    ((1, 1), 0.0404, True), ((1, 1), 0.0396, False),
+])
+def test_failing_levels_just_past_the_margin(vector, volts, fails):
+    failing = nand2({**CLEAN, vector: volts}).failing_levels(NAND2)
+    if fails:
+        assert failing == {"Y": (pytest.approx(0.899), dict(zip(("A", "B"), vector)))}
+    else:
+        assert failing == {}
+
+
+@pytest.mark.parametrize("low, high", [
+    (((0, 1), 0.340), ((1, 0), 0.352)),
+    (((0, 0), 0.350), ((1, 1), 0.048)),
+])
+@pytest.mark.parametrize("flip", [False, True])
+def test_failing_levels_reports_the_lowest_held_share(low, high, flip):
+    first, second = (high, low) if flip else (low, high)
+    levels = {first[0]: first[1], second[0]: second[1]}
+    levels.update({v: volts for v, volts in CLEAN.items() if v not in levels})
+    held, when = nand2(levels).failing_levels(NAND2)["Y"]
+    expected = low[1] / 0.4 if NAND2[low[0]][0] else 1 - low[1] / 0.4
+    assert held == pytest.approx(expected)
+    assert when == dict(zip(("A", "B"), low[0]))
+
+
+def test_logic_of_clean_levels():
+    assert nand2().logic() == NAND2
+
+
+@pytest.mark.parametrize("volts", [0.2, 0.3596, 0.0404])
+def test_logic_between_the_margins_fails(volts):
+    with pytest.raises(CellError, match="no logic value"):
+        nand2({**CLEAN, (0, 1): volts}).logic()
+
+
+# arcs
+
+def test_arcs_of_nand2():
+    arcs = cells.arcs_of(["A", "B"], ["Y"], NAND2)
+    assert [(a.pin, a.output, a.sense, a.conditional) for a in arcs] == [
+        ("A", "Y", "negative_unate", False), ("B", "Y", "negative_unate", False)]
+    assert [[s.side for s in a.states] for a in arcs] == [[{"B": 1}], [{"A": 1}]]
+    assert arcs[0].states[0].label == "A_Y_B1"
+
+
+def test_arcs_of_xor2():
+    arcs = cells.arcs_of(["A", "B"], ["X"], XOR2)
+    assert [(a.pin, a.sense, a.conditional) for a in arcs] == [("A", "non_unate", True), ("B", "non_unate", True)]
+    assert [(s.side, s.sense, s.when) for s in arcs[0].states] == [
+        ({"B": 0}, "positive_unate", "!B"), ({"B": 1}, "negative_unate", "B")]
+    assert [(s.side, s.sense) for s in arcs[1].states] == [({"A": 0}, "positive_unate"), ({"A": 1}, "negative_unate")]
+
+
+def test_arcs_of_or3():
+    arcs = cells.arcs_of(["A", "B", "C"], ["X"], truth("ABC", lambda a, b, c: a or b or c))
+    first = arcs[0]
+    assert (first.pin, first.sense, first.conditional) == ("A", "positive_unate", False)
+    assert [s.side for s in first.states] == [{"B": 0, "C": 0}]
+
+
+def test_arcs_of_o21ai_keep_every_side_state_of_a_unate_arc():
+    arcs = cells.arcs_of(["A1", "A2", "B1"], ["Y"], truth("abc", lambda a1, a2, b1: not ((a1 or a2) and b1)))
+    last = arcs[2]
+    assert (last.pin, last.sense, last.conditional) == ("B1", "negative_unate", False)
+    assert [s.side for s in last.states] == [{"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}, {"A1": 1, "A2": 1}]
+    assert all(s.sense == "negative_unate" for s in last.states)
+
+
+# unseen-points gate
+
+def row(actual, error, slew=1e-10, load=1e-15, quantity="delay_rise"):
+    return (slew, load, quantity, 100 * error / abs(actual), error, actual)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_worst_centre_takes_the_highest_score_in_one_arc(flip):
+    largest_error = row(1e-9, 4e-11, slew=1e-10)
+    highest_score = row(1e-11, 1.8e-12, slew=2e-10)
+    largest_share = row(1e-12, 1.7e-12, slew=3e-10)
+    rows = [largest_error, highest_score, largest_share]
+    rows = rows[::-1] if flip else rows
+    worst = cells.worst_centre("nand2_1", {("nand2_1", "A_Y_B1"): rows})
+    assert worst["slew"] == 2e-10 and worst["score"] == pytest.approx(0.9) and not worst["gate_miss"]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_worst_centre_takes_the_highest_score_across_arcs(flip):
+    errors = {("nand2_1", "A_Y_B1"): [row(1e-9, 4.5e-11)], ("nand2_1", "B_Y_A1"): [row(1e-9, 4.6e-11)],
+              ("xor2_1", "A_X_B0"): [row(1e-9, 9e-11)]}
+    if flip:
+        errors = dict(reversed(list(errors.items())))
+    worst = cells.worst_centre("nand2_1", errors)
+    assert worst["arc"] == "B_Y_A1" and worst["error"] == 4.6e-11
+
+
+@pytest.mark.parametrize("actual, error, miss", [
+    (1e-9, 5.01e-11, True), (1e-9, 4.99e-11, False), (-1e-9, 5.01e-11, True),
+    (1e-11, 2.01e-12, True), (1e-11, 1.99e-12, False),
+])
+def test_worst_centre_gate_just_past_each_limit(actual, error, miss):
+    assert cells.worst_centre("nand2_1", {("nand2_1", "A_Y_B1"): [row(actual, error)]})["gate_miss"] is miss
+
+
+@pytest.mark.parametrize("errors", [{}, {("nand2_1", "A_Y_B1"): []}, {("xor2_1", "A_X_B0"): [row(1e-9, 1e-12)]}])
+def test_worst_centre_without_centres_fails(errors):
+    with pytest.raises(CellError, match="no cell centre"):
+        cells.worst_centre("nand2_1", errors)
+
+
+# default arc of a conditional arc
+
+SLEWS = np.array([1e-11, 1e-10])
+LOADS = np.array([1e-15, 2e-15, 4e-15])
+
+
+def side_table(delay_rise, delay_fall, tag):
+    table = Table(SLEWS.copy(), LOADS.copy())
+    table.values = {"delay_rise": np.array(delay_rise) * 1e-12, "delay_fall": np.array(delay_fall) * 1e-12}
+    for edge in ("rise", "fall"):
+        table.values[f"slew_{edge}"] = np.full((2, 3), tag * 1e-11)
+        table.values[f"energy_{edge}"] = np.full((2, 3), tag * 1e-15)
+    return table
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_default_table_is_the_pointwise_slowest(flip):
+    first = side_table([[1, 5, 3], [4, 2, 6]], [[9, 1, 9], [1, 9, 1]], tag=1)
+    second = side_table([[2, 4, 3.5], [3, 5, 1]], [[8, 2, 8], [2, 8, 2]], tag=2)
+    merged = cells.default_table([second, first] if flip else [first, second])
+    owner = {"rise": np.array([[2, 1, 2], [1, 2, 1]]), "fall": np.array([[1, 2, 1], [2, 1, 2]])}
+    for edge, delays in (("rise", [[2, 5, 3.5], [4, 5, 6]]), ("fall", [[9, 2, 9], [2, 9, 2]])):
+        assert np.allclose(merged.values[f"delay_{edge}"], np.array(delays) * 1e-12, rtol=1e-12, atol=0)
+        assert np.allclose(merged.values[f"slew_{edge}"], owner[edge] * 1e-11, rtol=1e-12, atol=0)
+        assert np.allclose(merged.values[f"energy_{edge}"], owner[edge] * 1e-15, rtol=1e-12, atol=0)
+    assert np.array_equal(merged.slews, SLEWS) and np.array_equal(merged.loads, LOADS)
+
+
+@pytest.mark.parametrize("axis", ["slews", "loads"])
+def test_default_table_of_different_indices_fails(axis):
+    first = side_table([[1, 2, 3], [4, 5, 6]], [[1, 2, 3], [4, 5, 6]], tag=1)
+    second = side_table([[1, 2, 3], [4, 5, 6]], [[1, 2, 3], [4, 5, 6]], tag=2)
+    setattr(second, axis, getattr(second, axis) * 1.01)
+    with pytest.raises(CellError, match="different indices"):
+        cells.default_table([first, second])
+
+
+# refinement
+
+def test_grow_adds_the_largest_misses_up_to_the_limit():
+    axis = np.arange(13.0)
+    middles = cells.centres(axis)
+    for wanted in ({middles[2]: 3.0, middles[7]: 9.0, middles[10]: 6.0},
+                   {middles[10]: 6.0, middles[7]: 9.0, middles[2]: 3.0}):
+        grown = cells._grow(axis, wanted)
+        assert len(grown) == cells.MAX_POINTS
+        assert set(grown) - set(axis) == {middles[7], middles[10]}
+        assert np.all(np.diff(grown) > 0)
+
+
+def test_grow_adds_every_named_midpoint_with_room():
+    axis = np.geomspace(1e-11, 1e-9, cells.POINTS)
+    middles = cells.centres(axis)
+    grown = cells._grow(axis, {middles[0]: 5.0, middles[5]: 7.0, axis[3]: 8.0})
+    assert np.allclose(grown, np.sort(np.concatenate((axis, [middles[0], middles[5]]))), rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("axis, wanted", [
+    (np.arange(7.0), {}),
+    (np.arange(7.0), {3.0: 9.0}),
+    (np.arange(15.0), {0.5: 9.0}),
+])
+def test_grow_leaves_the_axis_alone(axis, wanted):
+    assert np.array_equal(cells._grow(axis, wanted), axis)
+
+
+def curved_table(in_slew, in_load):
+    slews = np.array([1.0, 2.0, 4.0, 8.0]) * 1e-10
+    loads = np.array([1.0, 2.0, 4.0, 8.0]) * 1e-15
+    s = slews[:, None] / 1e-10
+    l = loads[None, :] / 1e-15
+    values = 1e-11 * ((s * s if in_slew else s) + (l * l if in_load else l))
+    table = Table(slews, loads)
+    table.values = {"delay_rise": values}
+    return table
+
+
+@pytest.mark.parametrize("in_slew, in_load, tolerance, expected", [
+    (True, False, 1e-9, (True, False)),
+    (False, True, 1e-9, (False, True)),
+    (True, True, 1e-13, (True, True)),
+])
+def test_split_axes_follows_the_curvature(in_slew, in_load, tolerance, expected):
+    table = curved_table(in_slew, in_load)
+    assert cells.split_axes(table, 3e-10, 3e-15, "delay_rise", tolerance) == expected
+
+
+# drive and transient timing
+
+def test_drive_current_of_the_vector_the_edge_ends_in():
+    states = nand2()
+    a_state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    b_state = ArcState("B", "Y", "negative_unate", {"A": 1})
+    assert cells.drive_current(states, a_state, "fall") == DRIVES[(1, 1)]
+    assert cells.drive_current(states, a_state, "rise") == DRIVES[(0, 1)]
+    assert cells.drive_current(states, b_state, "rise") == DRIVES[(1, 0)]
+    rising = ArcState("A", "Y", "positive_unate", {"B": 0})
+    assert cells.drive_current(states, rising, "rise") == DRIVES[(1, 0)]
+    assert cells.drive_current(states, rising, "fall") == DRIVES[(0, 0)]
+    assert cells.slew_estimate(states, a_state, "rise", 5e-15) == pytest.approx(0.6 * 5e-15 * 0.4 / 2e-6)
+
+
+def test_zero_drive_fails():
+    states = nand2(drives={**DRIVES, (0, 1): 0.0})
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    assert cells.drive_current(states, state, "fall") == DRIVES[(1, 1)]
+    with pytest.raises(CellError, match="no drive current for A_Y_B1 rise"):
+        cells.drive_current(states, state, "rise")
+
+
+@pytest.mark.parametrize("load, settle_load", [(1e-15, 5e-15), (8e-15, 8e-15)])
+def test_timing_window_of_the_weaker_edge_above_the_load_floor(load, settle_load):
+    header = kit.header()
+    states = nand2(load_floor=5e-15)
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    ramp, lead, phase, step = cells._timing(states, state, 3e-10, load, header)
+    settle = 0.6 * settle_load * 0.4 / DRIVES[(1, 1)]
+    assert ramp == pytest.approx(3e-10 / 0.6)
+    assert lead == pytest.approx(0.05 * ramp + settle)
+    assert phase == pytest.approx(2 * ramp + 14 * settle)
+    assert step == pytest.approx(max(min(ramp, settle) / 25, 2 * phase / 4000))
+
+
+def test_load_axis_reaches_max_transition_on_the_weakest_edge():
+    header = kit.header()
+    states = nand2()
+    arcs = cells.arcs_of(["A", "B"], ["Y"], NAND2)
+    loads = cells.load_axis(states, arcs, header)
+    assert len(loads) == cells.POINTS and loads[0] == pytest.approx(cells.LOAD_MIN)
+    weakest = ArcState("A", "Y", "negative_unate", {"B": 1})
+    assert cells.slew_estimate(states, weakest, "fall", loads[-1]) == pytest.approx(header.max_transition)

@@ -1,0 +1,109 @@
+import copy
+import json
+
+import pytest
+
+from ridgebias import report
+from ridgebias.report import ReportError
+
+MEDIAN = "kit_median_error_tt_025C_1v80_zbb_plain_pct"
+SIGNOFF = {"verdict": "pass", "figures": {MEDIAN: 10.615846, "other_figure": 3.0}}
+CELLS = {
+    "corners": {
+        "tt_025C_0v40_zbb": {
+            "library": "lib/ridge_hd__tt_025C_0v40_zbb.lib", "vdd": 0.4, "temp": 25.0, "vpb": 0.4, "vnb": 0.0,
+            "cells": {"nand2_1": {"points": [9, 11],
+                                  "worst_centre": {"arc": "A_Y_B1", "slew": 1e-9, "load": 1e-15,
+                                                   "quantity": "delay_fall", "pct": 3.25, "error": 1.5e-12,
+                                                   "gate_miss": False}}},
+            "excluded": [{"cell": "xor2_1", "reason": "X holds 88.0% of its swing at {'A': 0, 'B': 1}"}],
+        },
+    },
+    "cost": {"cells": {"decks": 12, "cached": 3, "transients": 240, "cpu": 81.4}},
+}
+
+
+def summary(**changes):
+    cells = copy.deepcopy(CELLS)
+    cells["corners"]["tt_025C_0v40_zbb"].update(changes)
+    return cells
+
+
+def test_render_writes_the_kit_median():
+    text = report.render(CELLS, SIGNOFF)
+    line = next(line for line in text.splitlines() if MEDIAN in line)
+    assert "is 10.62%" in line and "verdict pass" in line
+    assert "other_figure" not in text
+    assert "| tt_025C_0v40_zbb | nand2_1 | 9 x 11 | 3.25% (1.5 ps) | A_Y_B1 delay_fall |" in text
+    assert "| tt_025C_0v40_zbb | xor2_1 |" in text
+
+
+@pytest.mark.parametrize("signoff, message", [
+    ({"verdict": "pass"}, "no figures"),
+    ({"figures": ["kit_median_error_x"]}, "no figures"),
+    ({"figures": {"other_figure": 3.0}}, "no kit median"),
+    ({"figures": {MEDIAN: "n/a"}}, "not a number"),
+    ({"figures": {MEDIAN: None}}, "not a number"),
+    ({"figures": {MEDIAN: float("nan")}}, "not a number"),
+])
+def test_signoff_report_without_a_kit_median_fails(signoff, message):
+    with pytest.raises(ReportError, match=message):
+        report.render(CELLS, signoff)
+
+
+@pytest.mark.parametrize("temp, good", [(-40.1, False), (-40.0, True), (125.0, True), (125.1, False)])
+def test_temperature_just_past_each_model_limit(temp, good):
+    if good:
+        assert f"| {temp:g} |" in report.render(summary(temp=temp), SIGNOFF)
+    else:
+        with pytest.raises(ReportError, match="outside the sky130 model range"):
+            report.render(summary(temp=temp), SIGNOFF)
+
+
+@pytest.mark.parametrize("cells", [{"cost": CELLS["cost"]}, {"corners": {}, "cost": CELLS["cost"]},
+                                   {"corners": CELLS["corners"]}])
+def test_summary_without_corners_or_cost_fails(cells):
+    with pytest.raises(ReportError, match="lacks its corners or its cost"):
+        report.render(cells, SIGNOFF)
+
+
+def test_corner_without_its_temperature_fails():
+    cells = summary()
+    del cells["corners"]["tt_025C_0v40_zbb"]["temp"]
+    with pytest.raises(ReportError, match="tt_025C_0v40_zbb: the cell summary lacks temp"):
+        report.render(cells, SIGNOFF)
+
+
+def place(build, cells=CELLS, signoff=SIGNOFF):
+    (build / "report").mkdir(parents=True)
+    (build / report.SIGNOFF_REPORT).parent.mkdir(parents=True)
+    if cells is not None:
+        (build / "report" / "cells.json").write_text(cells if isinstance(cells, str) else json.dumps(cells))
+    if signoff is not None:
+        (build / report.SIGNOFF_REPORT).write_text(signoff if isinstance(signoff, str) else json.dumps(signoff))
+
+
+def test_write_from_disk(tmp_path):
+    place(tmp_path)
+    out = report.write(tmp_path)
+    assert out == tmp_path / "report" / "summary.md"
+    assert "is 10.62%" in out.read_text()
+
+
+@pytest.mark.parametrize("cells, signoff, message", [
+    (CELLS, None, "signoff's report is missing"),
+    (None, SIGNOFF, "the cell summary is missing"),
+    (CELLS, '{"figures": {', "signoff's report is not readable JSON"),
+    ('{"corners"', SIGNOFF, "the cell summary is not readable JSON"),
+])
+def test_write_without_readable_inputs_fails(tmp_path, cells, signoff, message):
+    place(tmp_path, cells, signoff)
+    with pytest.raises(ReportError, match=message):
+        report.write(tmp_path)
+    assert not (tmp_path / "report" / "summary.md").exists()
+
+
+def test_top_level_list_is_refused():
+    from ridgebias import report as r
+    with pytest.raises(r.ReportError, match="JSON object"):
+        r.render([], {})

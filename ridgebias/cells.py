@@ -20,7 +20,6 @@ REFINE_ROUNDS = 5
 LOAD_FLOOR_SHARE = 10.0
 GATE_PCT = 5.0
 GATE_S = 2e-12
-SUPPLIES = ("vpwr", "vgnd", "vpb", "vnb")
 
 
 class CellError(Exception):
@@ -140,7 +139,9 @@ def _common(corner):
 def states_deck(cell, corner):
     pins = kit.subckt_pins(cell)
     inputs = kit.signal_pins(cell)
-    outputs = [p for p in inputs if is_output(cell, p)]
+    outputs = list(kit.output_pins(cell))
+    if not outputs:
+        raise CellError(f"{cell}: no pin of the netlist reaches a drain or source")
     inputs = [p for p in inputs if p not in outputs]
     supply = {"VGND": "gnd", "VNB": "nb", "VPB": "pb", "VPWR": "pwr"}
     dut = " ".join(f"{supply[p]}_dut" if p in supply else (f"{p.lower()}_dut" if p in outputs else p.lower())
@@ -161,13 +162,6 @@ def states_deck(cell, corner):
                      study="cells", cell=kit.full_name(cell), dut_pins=dut, drv_pins=drv, forces=forces,
                      inputs=sources, saves=" ".join(saves), steps="\n".join(steps), **_common(corner)), \
         inputs, outputs
-
-
-OUTPUT_NAMES = {"X", "Y", "Q", "Q_N", "SUM", "COUT", "Z", "HI", "LO"}
-
-
-def is_output(cell, pin):
-    return pin in OUTPUT_NAMES
 
 
 def read_states(cell, corner, plots, inputs, outputs):
@@ -217,14 +211,18 @@ def drive_current(states, state, edge):
     return current
 
 
+# share of the swing between the slew thresholds, used only to size windows and axes
+ESTIMATE_SWING = 0.6
+
+
 def slew_estimate(states, state, edge, load):
-    return 0.6 * load * states.corner.vdd / drive_current(states, state, edge)
+    return ESTIMATE_SWING * load * states.corner.vdd / drive_current(states, state, edge)
 
 
 def load_axis(reference_states, arcs, header):
     """Largest load: the weakest edge at the reference corner reaches the library's max transition."""
     weakest = min(drive_current(reference_states, s, e) for a in arcs for s in a.states for e in ("rise", "fall"))
-    top = header.max_transition * weakest / (0.6 * reference_states.corner.vdd)
+    top = header.max_transition * weakest / (ESTIMATE_SWING * reference_states.corner.vdd)
     return np.geomspace(LOAD_MIN, top, POINTS)
 
 

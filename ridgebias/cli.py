@@ -42,7 +42,7 @@ def characterise(runner, corner_names, cell_names, build, out, command):
             "library": str(path) if kept else None,
             "vdd": corner.vdd, "temp": corner.temp, "vpb": corner.vpb, "vnb": corner.vnb,
             "cells": {r.cell: {"points": [len(r.slews), len(r.loads)],
-                               "worst_centre": {k: v for k, v in r.worst.items() if k != "score"}}
+                               "worst_centre": r.worst}
                       for r in kept},
             "excluded": [{"cell": e.cell, "reason": e.reason} for e in study.excluded],
             "seconds": round(time.time() - start, 1),

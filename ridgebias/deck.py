@@ -56,6 +56,11 @@ def make(name, template_name, temp, vectors=(), study="", generator=False, **val
     text = render(template(template_name), temp=f"{temp:g}", **values)
     if not text.lstrip().startswith("*"):
         raise DeckError(f"{name}: a deck starts with its title line")
+    # ngspice runs in a worker folder, so a relative include would read another file than the one hashed
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(2).strip("'\"")):
+            raise DeckError(f"{name}: include path {match.group(2)} is not absolute")
     if generator:
         check_generator_gmin(text, name)
     return Deck(name=name, text=text, temp=float(temp), vectors=tuple(vectors), study=study)

@@ -65,6 +65,30 @@ def subckt_pins(cell, netlist=None):
     raise KitError(f"no .subckt {name} in {netlist.name}")
 
 
+@lru_cache(maxsize=None)
+def output_pins(cell, netlist=None):
+    """Signal pins that reach a transistor's drain or source; inputs reach gates alone."""
+    netlist = Path(netlist) if netlist else cell_netlist()
+    name = full_name(cell)
+    pins = subckt_pins(cell, netlist)
+    inside, diffusion = False, set()
+    with open(netlist) as handle:
+        for line in handle:
+            parts = line.split()
+            if not parts:
+                continue
+            if parts[0].lower() == ".subckt" and parts[1:2] == [name]:
+                inside = True
+                continue
+            if inside and parts[0].lower() == ".ends":
+                break
+            if inside and parts[0][:1].upper() in ("X", "M") and len(parts) >= 5:
+                diffusion.update((parts[1], parts[3]))
+    if not inside:
+        raise KitError(f"no .subckt {name} in {netlist.name}")
+    return tuple(p for p in pins if p in diffusion and p not in POWER_PINS)
+
+
 def signal_pins(cell):
     pins = subckt_pins(cell)
     missing = [p for p in POWER_PINS if p not in pins]

@@ -164,7 +164,7 @@ class Writer:
         number_unit, unit = h.capacitive_raw
         out.append(f'    capacitive_load_unit ({number_unit}, "{unit}");')
         out.append(f"    default_max_transition : {number(top / h.time)};")
-        out += [f"    nom_process : 1;", f"    nom_temperature : {number(c.temp)};",
+        out += ["    nom_process : 1;", f"    nom_temperature : {number(c.temp)};",
                 f"    nom_voltage : {number(c.vdd)};",
                 f'    operating_conditions ("{c.name}") {{', "        process : 1;",
                 f"        temperature : {number(c.temp)};", f"        voltage : {number(c.vdd)};",

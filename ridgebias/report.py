@@ -33,6 +33,13 @@ def kit_median(signoff):
     return found
 
 
+def _time(seconds):
+    for scale, unit in ((1e-6, "us"), (1e-9, "ns")):
+        if abs(seconds) >= scale:
+            return f"{seconds / scale:.3g} {unit}"
+    return f"{seconds * 1e12:.3g} ps"
+
+
 def render(cells, signoff):
     if not isinstance(cells, dict) or not isinstance(signoff, dict):
         raise ReportError("the cell summary and signoff's report must each be a JSON object")
@@ -69,12 +76,15 @@ def render(cells, signoff):
               "Each table starts at 7 by 7 points. Every cell centre is simulated, and a row or column is added "
               "where bilinear interpolation misses by more than 4.5% or 1.8 ps. The worst error at a simulated "
               "centre of the final table is the unseen-points figure (bound 5% or 2 ps).", "",
-              "| corner | cell | points (slew x load) | worst centre error | arc and quantity |", "|---|---|---|---|---|"]
+              "The table lists, for each cell, the centre whose error stands nearest its bound.", "",
+              "| corner | cell | points (slew x load) | error | share of bound | arc and quantity |",
+              "|---|---|---|---|---|---|"]
     for name, entry in corners.items():
         for cell, data in entry["cells"].items():
             worst = data["worst_centre"]
             lines.append(f"| {name} | {cell} | {data['points'][0]} x {data['points'][1]} | {worst['pct']:.2f}% "
-                         f"({worst['error'] * 1e12:.3g} ps) | {worst['arc']} {worst['quantity']} |")
+                         f"({_time(worst['error'])}) | {worst['score']:.2f} | "
+                         f"{worst['arc']} {worst['quantity']} |")
     left = [(name, e) for name, entry in corners.items() for e in entry["excluded"]]
     lines += ["", "## Cells left out", ""]
     if left:

@@ -13,7 +13,6 @@ ASSIGN = re.compile(r"^\s*assign\s+(?:\\\S+\s+|[^=\\\n])+=\s*(.*?);\s*$", re.MUL
 ESCAPED = re.compile(r"\\\S+")
 OPERATOR = re.compile(r"[~&|^?!+\-*/%<>]")
 KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
-TIMEOUT = 300
 
 
 class SynthError(Exception):
@@ -102,11 +101,9 @@ def map_design(liberty, verilog, top, workdir):
     try:
         done = subprocess.run(["yosys", "-q", "-l", str(log), "-s", "map.ys"], cwd=workdir, env=_environment(),
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, errors="replace", timeout=TIMEOUT)
+                              text=True, errors="replace")
     except FileNotFoundError:
         raise SynthError("yosys is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SynthError(f"yosys ran past {TIMEOUT} s (log {log})") from None
     (workdir / "yosys.out").write_text(done.stdout)
 
     # checks

@@ -184,3 +184,10 @@ def test_generator_gmin_accepted(option):
 def test_generator_gmin_garbled_raises():
     with pytest.raises(deck.DeckError, match="gmin=1e-18x is not a plain number"):
         deck.check_generator_gmin(generator(".option gmin=1e-18x"), "pbb")
+
+
+def test_make_refuses_a_relative_include(tmp_path, monkeypatch):
+    monkeypatch.setattr(deck, "DECKS", tmp_path)
+    (tmp_path / "relative.sp").write_text("* relative include\n.include models.spice\n.end\n")
+    with pytest.raises(deck.DeckError, match="not absolute"):
+        deck.make("relative", "relative.sp", 25)

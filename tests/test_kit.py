@@ -162,3 +162,14 @@ def test_pdk_root_not_set(monkeypatch):
 def test_kit_files_exist():
     for path in (kit.model_lib(), kit.cell_netlist(), kit.kit_liberty(), kit.cell_lef()):
         assert path.is_file(), path.name
+
+
+@pytest.mark.parametrize("cell, outputs", [("nand2_1", ("Y",)), ("xor2_1", ("X",)), ("buf_2", ("X",)),
+                                           ("fa_1", ("COUT", "SUM")), ("mux2i_1", ("Y",))])
+def test_output_pins_from_the_netlist(cell, outputs):
+    assert kit.output_pins(cell) == outputs
+
+
+def test_output_pins_of_a_missing_cell_fail():
+    with pytest.raises(kit.KitError):
+        kit.output_pins("nocell_1")

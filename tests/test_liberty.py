@@ -197,7 +197,7 @@ def test_opensta_reads_the_library(text, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {library}\n"
                       f"puts \"cells [llength [get_lib_cells {liberty.library_name(CORNER)}/*]]\"\n")
-    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output

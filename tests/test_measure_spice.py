@@ -5,6 +5,7 @@ import pytest
 
 from ridgebias import deck, kit, measure, raw
 from ridgebias.run import Runner
+from spice_log import printed
 
 CASES = Path(__file__).resolve().parent / "cases"
 RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s+targ\s*=", re.MULTILINE)
@@ -76,15 +77,7 @@ def inverter_case(header):
 
 
 def spice_results(log, names):
-    found = {}
-    for name, value in RESULT.findall(log.read_text(errors="replace")):
-        if name in found:
-            raise AssertionError(f"{log.name}: {name} printed twice")
-        found[name] = float(value)
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise AssertionError(f"{log.name}: no .measure result for {', '.join(missing)}")
-    return found
+    return printed(log, names, RESULT)
 
 
 @pytest.fixture(scope="module")

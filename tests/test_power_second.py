@@ -5,6 +5,7 @@ import pytest
 
 from ridgebias import cells, corners, deck, kit, raw
 from ridgebias.run import Runner
+from spice_log import printed
 
 CASES = Path(__file__).resolve().parent / "cases"
 RESULT = re.compile(r"^\s*([\w()]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.MULTILINE)
@@ -43,17 +44,7 @@ def seconds(value):
 
 
 def results(log, names):
-    found = {}
-    for name, value in RESULT.findall(log.read_text(errors="replace")):
-        if name not in names:
-            continue
-        if name in found:
-            raise AssertionError(f"{log.name}: {name} printed twice")
-        found[name] = float(value)
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise AssertionError(f"{log.name}: no result for {', '.join(missing)}")
-    return found
+    return printed(log, names, RESULT)
 
 
 def close(value, reference, share):

@@ -15,7 +15,7 @@ CELLS = {
             "cells": {"nand2_1": {"points": [9, 11],
                                   "worst_centre": {"arc": "A_Y_B1", "slew": 1e-9, "load": 1e-15,
                                                    "quantity": "delay_fall", "pct": 3.25, "error": 1.5e-12,
-                                                   "gate_miss": False}}},
+                                                   "score": 0.75, "gate_miss": False}}},
             "excluded": [{"cell": "xor2_1", "reason": "X holds 88.0% of its swing at {'A': 0, 'B': 1}"}],
         },
     },
@@ -34,7 +34,7 @@ def test_render_writes_the_kit_median():
     line = next(line for line in text.splitlines() if MEDIAN in line)
     assert "is 10.62%" in line and "verdict pass" in line
     assert "other_figure" not in text
-    assert "| tt_025C_0v40_zbb | nand2_1 | 9 x 11 | 3.25% (1.5 ps) | A_Y_B1 delay_fall |" in text
+    assert "| tt_025C_0v40_zbb | nand2_1 | 9 x 11 | 3.25% (1.5 ps) | 0.75 | A_Y_B1 delay_fall |" in text
     assert "| tt_025C_0v40_zbb | xor2_1 |" in text
 
 

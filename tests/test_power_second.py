@@ -168,7 +168,7 @@ def test_pin_capacitance_matches_second_simulation(simulated, edge):
     assert close(project, second, CAPACITANCE_SHARE), (edge, project, second)
 
 
-# load term by hand
+# load term against C VDD squared
 
 def test_load_term_is_c_vdd_squared(simulated):
     total = simulated["energy"]["supply_in_fall_large"]

@@ -98,10 +98,10 @@ def main(argv=None):
         summary = characterise(runner, CI_CORNERS, CI_CELLS, args.build, str(Path(args.build) / "lib"), command)
         map_libraries(summary, args.build)
     runner.report()
-    if args.study == "ci":
-        check_budget(runner.ledger)
     if args.study != "cells" or not args.out:
         save_summary(args.build, summary, runner.ledger)
+    if args.study == "ci":
+        check_budget(runner.ledger)
     return 0
 
 

@@ -35,10 +35,13 @@ Steps of the study
 1. **DC states.** One deck a cell runs an operating point for every input vector. A free copy of the cell gives the output levels and the leakage, and a second copy with its outputs held at VDD/2 gives the drive current of each state. The logic function is read from these levels at tt_025C_1v80_zbb and written as a minimal sum of products.
 2. **Level check.** At the corner being characterised, every output in every state must lie within 10% of the rail that the function names. A cell that misses is left out of that library and listed with its worst level.
 3. **Arcs.** An arc is an input-output pair whose output toggles with the input under some side state. A unate arc with several side states keeps the slowest, chosen by a transient at the table centre. A non-unate arc (xor2_1) gets one table per side state with ``when`` and ``sdf_cond``, and an unconditional ``non_unate`` table that takes, point by point, the slowest state's delay together with its slew and energy.
-4. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the load at which the weakest edge at tt_025C_1v80 reaches the header's ``default_max_transition``, using the drive current at VDD/2. The same loads serve every corner. The slew index runs geometrically over 7 points, with a span of 150, up to the output slew that the weakest edge gives at the largest load at the corner being characterised.
-5. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. An output that has not settled within 2% of its rail at the end of its window fails the run.
-6. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 4.5% or 1.8 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 15 points an axis and five rounds. The plan's limit of 11 points an axis was raised because buf_2 at tt_025C_0v40_zbb still missed by 6.0% on its fall slew with 11 points in a run of ``ridge-bias ci``, and passed with 15. The refinement bounds sit inside the 5% or 2 ps of the unseen-points gate because signoff's own transient differs from this study's by up to 0.4% at grid points.
-7. **Unseen-points gate.** After refinement, the worst error at a simulated centre of the final tables is the cell's unseen-points figure. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
+4. **Slew floor.** One deck a cell holds a copy of the cell for every side state of every arc, each driving 0.5 fF from an input edge a tenth as long as the fastest drive estimate. The least output slew over every cell, arc and edge of the library is the corner's slew floor.
+5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the load at which the weakest edge at tt_025C_1v80 reaches the header's ``default_max_transition``, using the drive current at VDD/2. The same loads serve every corner. The slew index runs geometrically over 7 points up to the output slew that the weakest edge gives at the largest load at the corner being characterised. Its first point is 0.8 of the slew floor, or the top over 150 where that is lower. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
+6. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. An output that has not settled within 2% of its rail at the end of its window fails the run.
+7. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 4.5% or 1.8 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 15 points an axis and five rounds. The plan's limit of 11 points an axis was raised because buf_2 at tt_025C_0v40_zbb still missed by 6.0% on its fall slew with 11 points in a run of ``ridge-bias ci``, and passed with 15. The refinement bounds sit inside the 5% or 2 ps of the unseen-points gate because signoff's own transient differs from this study's by up to 0.4% at grid points.
+8. **Unseen-points gate.** After refinement, the worst error at a simulated centre of the final tables is the cell's unseen-points figure. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
+
+The first slew index sits below the slew floor because a cell of the library can be driven by any other cell of it. A path built from the library's own cells then hands each cell an input slew at or above its first index, so OpenSTA never extrapolates below the grid, where the unseen-points gate can't see. In the ``bash .ci/run`` of commit 54b383d, where the first index was the top over 150 alone, tt_025C_0v40_zbb started at 2822 ns while inv_8 gave a 510 ns fall at 0.5 fF, and a direct run of inv_8 at a 1854 ns input slew and 9.21 fF missed the extrapolated output slew by 7.6%. The refinement treats the widened first interval as any other.
 
 Power and capacitance
 ---------------------
@@ -62,5 +65,7 @@ Each operating point and bias state gives build/lib/ridge_hd__CORNER.lib. Cells 
 
 Checks
 ------
+
+Every library is read back as soon as it is written. Its highest first slew index must not lie above the smallest value of any of its transition tables, and the run fails when it does or when the file can't be read.
 
 ``ridge-bias ci`` characterises the CI sample afresh, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when ngspice's CPU-seconds pass the sample's budget of 4200. ``signoff run signoff/ridge.toml`` then reads each library with OpenSTA and Yosys, compares tt_025C_1v80 with the kit's own tables and simulates grid and between points again.

@@ -120,3 +120,23 @@ These cases were found by reading the plan and the specification. Each holds for
      - medium
      - Each quantile is scaled by the nominal Liberty delay at the path's own slew and load over that at the reference point, and the path comparison gets a stated bound.
      - Not built. ``todo:writers:playback``.
+
+Findings from runs of the built parts
+-------------------------------------
+
+These cases were found by running what is built, on clean clones of main.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 24 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - At tt_025C_0v40_zbb every table began at a slew of 2822 ns while inv_8 gave a 510 ns output fall at 0.5 fF, so a path of library cells handed slews below the grid and OpenSTA extrapolated. A direct run of inv_8 at a 1854 ns input slew and 9.21 fF missed the extrapolated output slew by 7.6%. At 1.8 V the first index (10 ps) also lay above the fastest output slew (3 ps). The unseen-points gate simulates only points inside the grid.
+     - high
+     - The first slew index of every table lies at or below the library's slew floor, the fastest output slew at 0.5 fF measured at each corner. Each written library is read back and the run fails when its highest first slew index lies above its smallest transition value.
+     - The check is tested in tests/test_coverage.py. tests/test_below_grid.py compares the sample library's inv_8 at a point between its first two slew indices with a direct ngspice run. The report's slew floor table gives both figures for every CI library.

@@ -20,6 +20,12 @@ REFINE_ROUNDS = 5
 LOAD_FLOOR_SHARE = 10.0
 GATE_PCT = 5.0
 GATE_S = 2e-12
+SETTLE_MARGIN = 0.02
+# the floor's input edge is a tenth of the fastest estimate, so the measured output slew is the cell's own
+FLOOR_INPUT_SHARE = 0.1
+# the least output slew need not follow the fastest input: inv_8 at 1.8 V fell in 2.68 ps from a 2.72 ps
+# input and in 2.72 ps from a near step, so the first slew index sits below the measured floor
+FLOOR_SHARE = 0.8
 
 
 class CellError(Exception):
@@ -226,9 +232,12 @@ def load_axis(reference_states, arcs, header):
     return np.geomspace(LOAD_MIN, top, POINTS)
 
 
-def slew_axis(states, arcs, loads):
+def slew_axis(states, arcs, loads, floor):
+    """Up to the weakest edge at the largest load, from the library's fastest edge or lower."""
+    if not floor > 0:
+        raise CellError(f"{states.cell}: slew floor {floor} is not positive")
     top = max(slew_estimate(states, s, e, loads[-1]) for a in arcs for s in a.states for e in ("rise", "fall"))
-    return np.geomspace(top / SLEW_SPAN, top, POINTS)
+    return np.geomspace(min(top / SLEW_SPAN, FLOOR_SHARE * floor), top, POINTS)
 
 
 def _timing(states, state, slew, load, header):
@@ -262,6 +271,12 @@ def arc_deck(cell, corner, state, inputs, outputs, points, states, header, tag="
                      **_common(corner))
 
 
+def _check_settled(t, vout, end, vdd, out_edge, what):
+    final = measure.value_at(t, vout, end)
+    if not measure.settled(final, vdd, out_edge == "rise", SETTLE_MARGIN):
+        raise measure.MeasureError(f"{what} did not settle ({final / vdd:.1%} of VDD at the window end)")
+
+
 def measure_point(plot, corner, state, slew, load, states, header):
     """Delays, slews, energies and input charges of both output edges of one transient."""
     t = plot["time"].real
@@ -275,10 +290,7 @@ def measure_point(plot, corner, state, slew, load, states, header):
     for index, (in_edge, out_edge) in enumerate(zip(("rise", "fall"), state.edges())):
         start = lead + index * phase - 0.5 * lead
         end = lead + (index + 1) * phase - 0.5 * lead if index == 0 else float(t[-1])
-        final = measure.value_at(t, vout, end)
-        if not measure.settled(final, vdd, out_edge == "rise", 0.02):
-            raise measure.MeasureError(f"{state.label} {out_edge} at {slew:.3e} s, {load:.3e} F did not settle "
-                                       f"({final / vdd:.1%} of VDD at the window end)")
+        _check_settled(t, vout, end, vdd, out_edge, f"{state.label} {out_edge} at {slew:.3e} s, {load:.3e} F")
         lower, upper = header.slew_thresholds[out_edge]
         result[f"delay_{out_edge}"] = measure.delay(t, vin, vout, in_edge, out_edge, vdd,
                                                     header.input_threshold[in_edge],
@@ -298,6 +310,51 @@ def measure_point(plot, corner, state, slew, load, states, header):
 
 def _vpwr_leakage(states, vector):
     return states.vpwr[vector]
+
+
+def floor_deck(cell, corner, arc_states, states, header):
+    """Every side state of every arc of one cell side by side, each at the smallest load, driven by a near step."""
+    pins = kit.subckt_pins(cell)
+    supply = {p: p.lower() for p in kit.POWER_PINS}
+    fastest = min(slew_estimate(states, s, e, LOAD_MIN) for s in arc_states for e in ("rise", "fall"))
+    slew = FLOOR_INPUT_SHARE * fastest
+    timings = [_timing(states, s, slew, LOAD_MIN, header) for s in arc_states]
+    ramp = timings[0][0]
+    lead = max(t[1] for t in timings)
+    phase = max(t[2] for t in timings)
+    step = min(t[3] for t in timings)
+    lines, saves = [], []
+    for index, state in enumerate(arc_states):
+        node = {p: f"s{index}_{p.lower()}" for p in pins if p not in supply}
+        lines.append(f"* {state.label}")
+        lines.append(f"vin{index} {node[state.pin]} 0 pulse(0 {corner.vdd:g} {lead:.6e} {ramp:.6e} {ramp:.6e} "
+                     f"{phase - ramp:.6e} {4 * phase:.6e})")
+        lines += [f"v{index}_{p.lower()} {node[p]} 0 {corner.vdd * b:g}" for p, b in state.side.items()]
+        lines.append(f"x{index} " + " ".join(supply.get(p) or node[p] for p in pins) + f" {kit.full_name(cell)}")
+        lines += [f"c{index}_{o.lower()} {node[o]} 0 {LOAD_MIN:g}" for o in states.outputs]
+        saves += [node[state.pin], node[state.output]]
+    text_timing = dict(step=f"{step:.4e}", stop=f"{lead + 2 * phase:.6e}")
+    made = deck.make(f"floor {cell} {corner.name}", "cell_floor.sp", corner.temp, vectors=saves, study="cells",
+                     cell=kit.full_name(cell), instances="\n".join(lines), saves=" ".join(saves),
+                     **text_timing, **_common(corner))
+    return made, (ramp, lead, phase)
+
+
+def measure_floor(plot, corner, arc_states, timing, header):
+    """Output slews of both edges of every instance of a floor deck: [(state, edge, seconds)]."""
+    t = plot["time"].real
+    ramp, lead, phase = timing
+    found = []
+    for index, state in enumerate(arc_states):
+        vout = plot[f"s{index}_{state.output.lower()}"].real
+        for number, out_edge in enumerate(state.edges()):
+            start = lead + number * phase - 0.5 * lead
+            end = lead + (number + 1) * phase - 0.5 * lead if number == 0 else float(t[-1])
+            _check_settled(t, vout, end, corner.vdd, out_edge, f"{state.label} {out_edge} at the slew floor")
+            lower, upper = header.slew_thresholds[out_edge]
+            found.append((state, out_edge, measure.slew(t, vout, out_edge, corner.vdd, lower, upper,
+                                                        header.slew_derate, start, end)))
+    return found
 
 
 def centres(values):
@@ -327,6 +384,29 @@ def split_axes(table, slew, load, quantity, tolerance):
     split_slew = along_slew >= along_load or along_slew > tolerance
     split_load = along_load > along_slew or along_load > tolerance
     return split_slew, split_load
+
+
+def slew_floor(runner, corner, entries, header):
+    """Fastest output slew at the smallest load over every side state of every arc of the cells given.
+
+    entries: (cell, arc states, States) for each cell of the library."""
+    decks, owners = [], []
+    for cell, arc_states, states in entries:
+        made, timing = floor_deck(cell, corner, arc_states, states, header)
+        decks.append(made)
+        owners.append((cell, arc_states, timing))
+    plots = runner.read(decks, "cells")
+    fastest = None
+    for made, (cell, arc_states, timing) in zip(decks, owners):
+        found = plots[made.digest]
+        if len(found) != 1:
+            raise CellError(f"{made.name}: {len(found)} transients for one")
+        for state, edge, slew in measure_floor(found[0], corner, arc_states, timing, header):
+            if fastest is None or slew < fastest["slew"]:
+                fastest = {"slew": slew, "cell": cell, "arc": state.label, "edge": edge}
+    if fastest is None:
+        raise CellError(f"{corner.name}: no arc to take the slew floor from")
+    return fastest
 
 
 @dataclass
@@ -379,6 +459,7 @@ class Study:
 
     def run(self):
         self.excluded = []
+        self.floor = None
         reference = self._states(self.reference)
         self.states = reference if self.reference == self.corner else self._states(self.corner)
         plans = {}
@@ -395,11 +476,23 @@ class Study:
             if not arcs:
                 raise CellError(f"{cell}: no timing arc found")
             loads = load_axis(ref, arcs, self.header)
-            slews = slew_axis(self.states[cell], arcs, loads)
             self.states[cell].load_floor = loads[-1] / LOAD_FLOOR_SHARE
-            plans[cell] = (function, arcs, slews, loads)
+            plans[cell] = (function, arcs, None, loads)
+        if not plans:
+            return {}
+        self.floor = self._slew_floor(plans)
+        for cell, (function, arcs, _, loads) in plans.items():
+            plans[cell] = (function, arcs, slew_axis(self.states[cell], arcs, loads, self.floor["slew"]), loads)
         self._choose_states(plans)
         return self._tables(plans)
+
+    def _slew_floor(self, plans):
+        entries = [(cell, [s for a in arcs for s in a.states], self.states[cell])
+                   for cell, (_, arcs, _, _) in plans.items()]
+        fastest = slew_floor(self.runner, self.corner, entries, self.header)
+        self.log(f"{self.corner.name}: fastest output slew {fastest['slew']:.4g} s ({fastest['cell']} "
+                 f"{fastest['arc']} {fastest['edge']} at {LOAD_MIN:g} F)")
+        return fastest
 
     def _choose_states(self, plans):
         """A unate arc with several side states keeps the slowest, screened at the table centre."""

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, corners, kit, liberty, report, synth
+from . import cells, corners, coverage, kit, liberty, report, synth
 from .run import Runner
 
 CI_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1")
@@ -36,8 +36,13 @@ def characterise(runner, corner_names, cell_names, build, out, command):
         path = Path(out) / f"{liberty.library_name(corner)}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.unlink(missing_ok=True)
+        reach = None
         if kept:
             path.write_text(liberty.Writer(corner, header, command).text(kept))
+            try:
+                reach = coverage.check_file(path)
+            except coverage.CoverageError as error:
+                raise SystemExit(f"{path}: {error}") from None
         summary[name] = {
             "library": str(path) if kept else None,
             "vdd": corner.vdd, "temp": corner.temp, "vpb": corner.vpb, "vnb": corner.vnb,
@@ -45,6 +50,8 @@ def characterise(runner, corner_names, cell_names, build, out, command):
                                "worst_centre": r.worst}
                       for r in kept},
             "excluded": [{"cell": e.cell, "reason": e.reason} for e in study.excluded],
+            "slew_floor": study.floor,
+            "coverage": reach,
             "seconds": round(time.time() - start, 1),
         }
         print(f"{name}: {len(kept)} cells written to {path}, {len(study.excluded)} left out", flush=True)

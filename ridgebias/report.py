@@ -4,7 +4,7 @@ from pathlib import Path
 
 SIGNOFF_REPORT = Path("signoff") / "ridge" / "report.json"
 MODEL_TEMPERATURES = (-40.0, 125.0)
-CORNER_KEYS = ("vdd", "temp", "vpb", "vnb", "cells", "excluded")
+CORNER_KEYS = ("vdd", "temp", "vpb", "vnb", "cells", "excluded", "slew_floor", "coverage")
 
 
 class ReportError(Exception):
@@ -85,6 +85,22 @@ def render(cells, signoff):
             lines.append(f"| {name} | {cell} | {data['points'][0]} x {data['points'][1]} | {worst['pct']:.2f}% "
                          f"({_time(worst['error'])}) | {worst['score']:.2f} | "
                          f"{worst['arc']} {worst['quantity']} |")
+    lines += ["", "## Slew index floor", "",
+              "The first slew index of every table lies at or below the fastest output slew that any cell of the "
+              "library gives at the smallest load with a near-step input. After each library is written, its "
+              "highest first slew index is checked against the smallest value of every transition table in it.", "",
+              "| corner | fastest output slew | from | highest first slew index | smallest transition | in |",
+              "|---|---|---|---|---|---|"]
+    for name, entry in corners.items():
+        floor, reach = entry["slew_floor"], entry["coverage"]
+        if reach is None:
+            lines.append(f"| {name} | no library written | | | | |")
+            continue
+        if not floor:
+            raise ReportError(f"{name}: a library was written without a slew floor")
+        lines.append(f"| {name} | {_time(floor['slew'])} | {floor['cell']} {floor['arc']} {floor['edge']} "
+                     f"| {_time(reach['first_slew_index'])} | {_time(reach['smallest_transition'])} "
+                     f"| {reach['smallest_transition_at']} |")
     left = [(name, e) for name, entry in corners.items() for e in entry["excluded"]]
     lines += ["", "## Cells left out", ""]
     if left:

@@ -64,7 +64,9 @@ def main(argv=None):
     states = read_states(runner, corner)
     arcs = cells.arcs_of(ref.inputs, ref.outputs, ref.logic())
     loads = cells.load_axis(ref, arcs, header)
-    slews = cells.slew_axis(states, arcs, loads)
+    states.load_floor = loads[-1] / cells.LOAD_FLOOR_SHARE
+    floor = cells.slew_floor(runner, corner, [(CELL, [s for a in arcs for s in a.states], states)], header)
+    slews = cells.slew_axis(states, arcs, loads, floor["slew"])
     state = sole_state(arcs)
     points = [(s, l) for s in slews for l in loads]
 

@@ -268,3 +268,102 @@ def test_load_axis_reaches_max_transition_on_the_weakest_edge():
     assert len(loads) == cells.POINTS and loads[0] == pytest.approx(cells.LOAD_MIN)
     weakest = ArcState("A", "Y", "negative_unate", {"B": 1})
     assert cells.slew_estimate(states, weakest, "fall", loads[-1]) == pytest.approx(header.max_transition)
+
+
+# slew floor
+
+def nand2_arc_states():
+    return [s for a in cells.arcs_of(["A", "B"], ["Y"], NAND2) for s in a.states]
+
+
+def test_slew_axis_starts_at_a_floor_below_its_span():
+    states = nand2()
+    arcs = cells.arcs_of(["A", "B"], ["Y"], NAND2)
+    loads = np.geomspace(cells.LOAD_MIN, 40e-15, cells.POINTS)
+    top = max(cells.slew_estimate(states, s, e, loads[-1]) for a in arcs for s in a.states for e in ("rise", "fall"))
+    low = cells.slew_axis(states, arcs, loads, top / cells.SLEW_SPAN / 3)
+    assert low[0] == pytest.approx(cells.FLOOR_SHARE * top / cells.SLEW_SPAN / 3) and low[-1] == pytest.approx(top)
+    assert len(low) == cells.POINTS and np.all(np.diff(low) > 0)
+    just_below = cells.slew_axis(states, arcs, loads, top / cells.SLEW_SPAN / cells.FLOOR_SHARE * 0.999)
+    assert just_below[0] == pytest.approx(top / cells.SLEW_SPAN * 0.999)
+    high = cells.slew_axis(states, arcs, loads, top / cells.SLEW_SPAN / cells.FLOOR_SHARE * 1.001)
+    assert high[0] == pytest.approx(top / cells.SLEW_SPAN)
+    for floor in (0.0, -1e-9, float("nan")):
+        with pytest.raises(CellError, match="slew floor"):
+            cells.slew_axis(states, arcs, loads, floor)
+
+
+def test_floor_deck_holds_every_side_state_at_the_smallest_load():
+    states = nand2(load_floor=5e-15)
+    made, (ramp, lead, phase) = cells.floor_deck("nand2_1", CORNER, nand2_arc_states(), states, kit.header())
+    text = made.text
+    pins = kit.subckt_pins("nand2_1")
+    assert text.startswith("* ridge-bias slew floor sky130_fd_sc_hd__nand2_1 tt_025C_0v40_zbb")
+    assert made.transients == 1
+    assert "\nv0_b s0_b 0 0.4\n" in text and "\nv1_a s1_a 0 0.4\n" in text
+    assert f"\nc0_y s0_y 0 {cells.LOAD_MIN:g}\n" in text and f"\nc1_y s1_y 0 {cells.LOAD_MIN:g}\n" in text
+    assert text.count("pulse(0 0.4 ") == 2 and "\nvin0 s0_a 0 pulse" in text and "\nvin1 s1_b 0 pulse" in text
+    wiring = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr", "A": "s0_a", "B": "s0_b", "Y": "s0_y"}
+    assert "\nx0 " + " ".join(wiring[p] for p in pins) + " sky130_fd_sc_hd__nand2_1\n" in text
+    fastest = 0.6 * cells.LOAD_MIN * 0.4 / DRIVES[(1, 0)]
+    assert ramp == pytest.approx(cells.FLOOR_INPUT_SHARE * fastest / 0.6)
+    assert made.vectors == ("s0_a", "s0_y", "s1_b", "s1_y")
+
+
+def edge_wave(t, start, slew, rising, vdd=0.4):
+    """A straight edge whose 20-80% time is slew."""
+    length = slew / 0.6
+    share = np.clip((t - start) / length, 0.0, 1.0)
+    return vdd * (share if rising else 1 - share)
+
+
+def floor_plot(timing, slews, settle=1.0):
+    """Inverting outputs of each instance, falling after the input rises and rising after it falls."""
+    ramp, lead, phase = timing
+    t = np.linspace(0.0, lead + 2 * phase, 200001)
+    plot = {"time": t}
+    for index, (fall, rise) in enumerate(slews):
+        falling = edge_wave(t, lead, fall, False)
+        rising = edge_wave(t, lead + phase, rise, True)
+        plot[f"s{index}_y"] = np.where(t < lead + phase, falling, rising * settle)
+    return plot
+
+
+class FakeRunner:
+    def __init__(self, plots):
+        self.plots = plots
+
+    def read(self, decks, study=None):
+        return {d.digest: [self.plots[d.name.split()[1]]] for d in decks}
+
+
+def floor_entries(states):
+    return [(cell, nand2_arc_states(), states) for cell in ("nand2_1", "nand2_2")]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_slew_floor_takes_the_fastest_edge_of_any_cell(flip, monkeypatch):
+    states = nand2(load_floor=5e-15)
+    monkeypatch.setattr(kit, "subckt_pins", lambda cell: ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    _, timing = cells.floor_deck("nand2_1", CORNER, nand2_arc_states(), states, kit.header())
+    slow = floor_plot(timing, [(4e-10, 9e-10), (5e-10, 8e-10)])
+    fast = floor_plot(timing, [(6e-10, 3e-10), (4.5e-10, 7e-10)])
+    plots = {"nand2_1": fast, "nand2_2": slow} if flip else {"nand2_1": slow, "nand2_2": fast}
+    found = cells.slew_floor(FakeRunner(plots), CORNER, floor_entries(states), kit.header())
+    assert found["slew"] == pytest.approx(3e-10, rel=1e-3)
+    assert (found["cell"], found["arc"], found["edge"]) == ("nand2_2" if not flip else "nand2_1", "A_Y_B1", "rise")
+
+
+def test_slew_floor_of_an_edge_that_does_not_settle_fails(monkeypatch):
+    states = nand2(load_floor=5e-15)
+    monkeypatch.setattr(kit, "subckt_pins", lambda cell: ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    _, timing = cells.floor_deck("nand2_1", CORNER, nand2_arc_states(), states, kit.header())
+    plots = {"nand2_1": floor_plot(timing, [(4e-10, 9e-10), (5e-10, 8e-10)]),
+             "nand2_2": floor_plot(timing, [(4e-10, 9e-10), (5e-10, 8e-10)], settle=0.97)}
+    with pytest.raises(cells.measure.MeasureError, match="A_Y_B1 rise at the slew floor did not settle"):
+        cells.slew_floor(FakeRunner(plots), CORNER, floor_entries(states), kit.header())
+
+
+def test_slew_floor_without_an_arc_fails():
+    with pytest.raises(CellError, match="no arc"):
+        cells.slew_floor(FakeRunner({}), CORNER, [], kit.header())

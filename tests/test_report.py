@@ -17,6 +17,10 @@ CELLS = {
                                                    "quantity": "delay_fall", "pct": 3.25, "error": 1.5e-12,
                                                    "score": 0.75, "gate_miss": False}}},
             "excluded": [{"cell": "xor2_1", "reason": "X holds 88.0% of its swing at {'A': 0, 'B': 1}"}],
+            "slew_floor": {"slew": 3.055e-7, "cell": "nand2_1", "arc": "A_Y_B1", "edge": "fall"},
+            "coverage": {"first_slew_index": 3.055e-7, "first_slew_index_at": "sky130_fd_sc_hd__nand2_1/Y cell_rise",
+                         "smallest_transition": 3.1e-7,
+                         "smallest_transition_at": "sky130_fd_sc_hd__nand2_1/Y fall_transition"},
         },
     },
     "cost": {"cells": {"decks": 12, "cached": 3, "transients": 240, "cpu": 81.4}},
@@ -64,6 +68,30 @@ def test_temperature_just_past_each_model_limit(temp, good):
                                    {"corners": CELLS["corners"]}])
 def test_summary_without_corners_or_cost_fails(cells):
     with pytest.raises(ReportError, match="lacks its corners or its cost"):
+        report.render(cells, SIGNOFF)
+
+
+def test_render_writes_the_slew_floor():
+    text = report.render(CELLS, SIGNOFF)
+    assert ("| tt_025C_0v40_zbb | 305 ns | nand2_1 A_Y_B1 fall | 305 ns | 310 ns "
+            "| sky130_fd_sc_hd__nand2_1/Y fall_transition |") in text
+
+
+def test_corner_without_a_library_has_no_floor_row():
+    text = report.render(summary(coverage=None, slew_floor=None, cells={}), SIGNOFF)
+    assert "| tt_025C_0v40_zbb | no library written |" in text
+
+
+def test_library_without_its_slew_floor_fails():
+    with pytest.raises(ReportError, match="without a slew floor"):
+        report.render(summary(slew_floor=None), SIGNOFF)
+
+
+@pytest.mark.parametrize("key", ["slew_floor", "coverage"])
+def test_corner_without_its_floor_section_fails(key):
+    cells = summary()
+    del cells["corners"]["tt_025C_0v40_zbb"][key]
+    with pytest.raises(ReportError, match=f"lacks {key}"):
         report.render(cells, SIGNOFF)
 
 

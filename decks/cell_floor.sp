@@ -1,0 +1,20 @@
+* ridge-bias slew floor {cell} {corner}
+.lib {model_lib} {section}
+.include {cell_netlist}
+.temp {temp}
+.option gmin={gmin} itl1=500 itl4=100
+
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+vpb vpb 0 {vpb}
+vnb vnb 0 {vnb}
+
+{instances}
+
+.control
+set filetype=binary
+save {saves}
+tran {step} {stop} 0 {step}
+write out.raw
+.endc
+.end

@@ -36,12 +36,21 @@ Steps of the study
 2. **Level check.** At the corner being characterised, every output in every state must lie within 10% of the rail that the function names. A cell that misses is left out of that library and listed with its worst level.
 3. **Arcs.** An arc is an input-output pair whose output toggles with the input under some side state. A unate arc with several side states keeps the slowest, chosen by a transient at the table centre. A non-unate arc (xor2_1) gets one table per side state with ``when`` and ``sdf_cond``, and an unconditional ``non_unate`` table that takes, point by point, the slowest state's delay together with its slew and energy.
 4. **Slew floor.** One deck a cell holds a copy of the cell for every side state of every arc, each driving 0.5 fF from an input edge a tenth as long as the fastest drive estimate. The least output slew over every cell, arc and edge of the library is the corner's slew floor.
-5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the load at which the weakest edge at tt_025C_1v80 reaches the header's ``default_max_transition``, using the drive current at VDD/2. The same loads serve every corner. The slew index runs geometrically over 7 points up to the output slew that the weakest edge gives at the largest load at the corner being characterised. Its first point is 0.8 of the slew floor, or the top over 150 where that is lower. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
-6. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. An output that has not settled within 2% of its rail at the end of its window fails the run.
-7. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 4.5% or 1.8 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 15 points an axis and five rounds. The plan's limit of 11 points an axis was raised because buf_2 at tt_025C_0v40_zbb still missed by 6.0% on its fall slew with 11 points in a run of ``ridge-bias ci``, and passed with 15. The refinement bounds sit inside the 5% or 2 ps of the unseen-points gate because signoff's own transient differs from this study's by up to 0.4% at grid points.
+5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the load at which the weakest edge at tt_025C_1v80 reaches the header's ``default_max_transition``, using the drive current at VDD/2. The same loads serve every corner. The slew index runs geometrically over 7 points, with a span of 150, up to the output slew that the weakest edge gives at the largest load at the corner being characterised. Points are then added below in the same ratio until the first lies at or below 0.8 of the slew floor. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
+6. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
+7. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 4.5% or 1.8 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). The refinement bounds sit inside the 5% or 2 ps of the unseen-points gate because signoff's own transient differs from this study's by up to 0.4% at grid points.
 8. **Unseen-points gate.** After refinement, the worst error at a simulated centre of the final tables is the cell's unseen-points figure. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
 
 The first slew index sits below the slew floor because a cell of the library can be driven by any other cell of it. A path built from the library's own cells then hands each cell an input slew at or above its first index, so OpenSTA never extrapolates below the grid, where the unseen-points gate can't see. In the ``bash .ci/run`` of commit 54b383d, where the first index was the top over 150 alone, tt_025C_0v40_zbb started at 2822 ns while inv_8 gave a 510 ns fall at 0.5 fF, and a direct run of inv_8 at a 1854 ns input slew and 9.21 fF missed the extrapolated output slew by 7.6%. The refinement treats the widened first interval as any other.
+
+At low supply a slow input edge makes the delay change sign. In an arc deck of the study stepped over 25 input slews at 0.583 fF, the output of inv_8 at tt_025C_0v40_zbb falls 17.9 us after a 127 us input edge crosses half supply, 0.24 us after a 398 us edge and 2.3 us before a 423 us edge, because the inverter switches below half supply. Near such a zero the relative part of the gate asks for an error far below a microsecond, and halving the interval does not get there when the zero lies near a cell centre. A row placed at the zero gives centres on both sides whose values are a slope times half an interval, which the gate can hold. With this rule inv_8 at tt_025C_0v40_zbb passed with 23 slew points and 16 loads after six rounds of new rows, where the midpoint rule still missed by 13.5% at 21 points.
+
+The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time.
+
+Cells left out
+--------------
+
+A cell is left out of a corner's library, and listed with the reason, when its level check fails, when the unseen-points gate misses, when one of its decks fails, or when one of its points can't be measured (an edge that does not settle or does not cross). The reason names the phase, the deck and, for a point, its slew and load. The study goes on with the other cells and corners, and a failure of one cell never stops another. CI fails when a CI cell is left out without a row on signoff/pending, because signoff checks that every cell of the configuration is in the library.
 
 Power and capacitance
 ---------------------

@@ -140,3 +140,19 @@ These cases were found by running what is built, on clean clones of main.
      - high
      - The first slew index of every table lies at or below the library's slew floor, the fastest output slew at 0.5 fF measured at each corner. Each written library is read back and the run fails when its highest first slew index lies above its smallest transition value.
      - The check is tested in tests/test_coverage.py. tests/test_below_grid.py compares the sample library's inv_8 at a point between its first two slew indices with a direct ngspice run. The report's slew floor table gives both figures for every CI library.
+   * - 2
+     - Once the slew axis of inv_8 at tt_025C_0v40_zbb reached the library's fastest edge, its delay_fall table missed the unseen-points gate by 13.5% with 21 slew points. At 0.583 fF its delay falls from 17.9 us at a 127 us input slew through zero near 400 us to -2.3 us at 423 us, and halving cannot bring the relative error near a zero below 5%.
+     - high
+     - Where a missed delay changes sign inside its slew interval, the new row is placed at the zero. Tables start at 7 slews with the span of 150 and take more below it in the same ratio. The limits are 25 points an axis and eight rounds.
+     - tests/test_cells.py places rows at a falling and a rising zero and keeps a tenth of the interval at each end. ``ridge-bias ci`` writes inv_8 at tt_025C_0v40_zbb with 23 slew points.
+   * - 3
+     - The level check admits an output up to 10% from its rail, while a transient had to settle within 2% of the rail. nand2_1 at tt_n15C_0v30_zbb holds 95.12% of VDD (A=1, B=0), so it was admitted and then stopped the run with a traceback, and no library was written for that corner or the next.
+     - high
+     - An edge has settled when it lies within 2% of the swing of the DC level of the final input state.
+     - tests/test_measure.py and tests/test_cells.py at a level of 95% that settles and at one that stops 2.1% of the swing short, for a rising and a falling edge.
+   * - 4
+     - A deck failure or an unmeasurable point of one cell stopped the whole study.
+     - high
+     - The runner returns each failed deck beside the others, and the study leaves that cell out with the phase, deck and point and goes on.
+     - tests/test_study.py fails each phase of one cell in turn, in both cell orders, and writes the other cell. tests/test_run.py runs a failing deck beside a good one on one and two workers.
+

@@ -6,17 +6,18 @@ import numpy as np
 from . import deck, kit, logic, measure
 from .corners import Corner
 from .interp import bilinear
+from .run import RunError
 
 GMIN = 1e-15
 POINTS = 7
-MAX_POINTS = 15
+MAX_POINTS = 25
 SLEW_SPAN = 150.0
 LOAD_MIN = 0.5e-15
 LEVEL_MARGIN = 0.1
 # refinement aims inside the gate because signoff's own transient differs from ours by up to 0.4% at grid points
 REFINE_PCT = 4.5
 REFINE_S = 1.8e-12
-REFINE_ROUNDS = 5
+REFINE_ROUNDS = 8
 LOAD_FLOOR_SHARE = 10.0
 GATE_PCT = 5.0
 GATE_S = 2e-12
@@ -30,6 +31,10 @@ FLOOR_SHARE = 0.8
 
 class CellError(Exception):
     pass
+
+
+# failures that leave one cell out of one library while the study goes on
+LEFT_OUT = (CellError, measure.MeasureError, RunError, deck.DeckError, kit.KitError)
 
 
 @dataclass
@@ -233,11 +238,15 @@ def load_axis(reference_states, arcs, header):
 
 
 def slew_axis(states, arcs, loads, floor):
-    """Up to the weakest edge at the largest load, from the library's fastest edge or lower."""
+    """Up to the weakest edge at the largest load, and down in the same ratio past the library's fastest edge."""
     if not floor > 0:
         raise CellError(f"{states.cell}: slew floor {floor} is not positive")
     top = max(slew_estimate(states, s, e, loads[-1]) for a in arcs for s in a.states for e in ("rise", "fall"))
-    return np.geomspace(min(top / SLEW_SPAN, FLOOR_SHARE * floor), top, POINTS)
+    axis = list(np.geomspace(top / SLEW_SPAN, top, POINTS))
+    ratio = axis[1] / axis[0]
+    while axis[0] > FLOOR_SHARE * floor:
+        axis.insert(0, axis[0] / ratio)
+    return np.array(axis)
 
 
 def _timing(states, state, slew, load, header):
@@ -271,10 +280,22 @@ def arc_deck(cell, corner, state, inputs, outputs, points, states, header, tag="
                      **_common(corner))
 
 
-def _check_settled(t, vout, end, vdd, out_edge, what):
+def dc_levels(states, state, in_edge):
+    """DC level of the arc's output in the state that the edge ends in, and in the state it starts from."""
+    before = final_vector(state, states.inputs, 0 if in_edge == "rise" else 1)
+    after = final_vector(state, states.inputs, 1 if in_edge == "rise" else 0)
+    return states.levels[after][state.output], states.levels[before][state.output]
+
+
+def _check_settled(t, vout, end, states, state, in_edge, what):
+    """The output at the window end must lie within 2% of the swing of its own DC level, which may sit off the rail."""
+    level, start = dc_levels(states, state, in_edge)
     final = measure.value_at(t, vout, end)
-    if not measure.settled(final, vdd, out_edge == "rise", SETTLE_MARGIN):
-        raise measure.MeasureError(f"{what} did not settle ({final / vdd:.1%} of VDD at the window end)")
+    vdd = states.corner.vdd
+    if not measure.reached(final, level, start, SETTLE_MARGIN):
+        raise measure.MeasureError(f"{what} did not settle ({final / vdd:.1%} of VDD at the window end, "
+                                   f"{abs(final - level) / abs(level - start):.1%} of the swing from its DC level "
+                                   f"of {level / vdd:.1%})")
 
 
 def measure_point(plot, corner, state, slew, load, states, header):
@@ -290,7 +311,7 @@ def measure_point(plot, corner, state, slew, load, states, header):
     for index, (in_edge, out_edge) in enumerate(zip(("rise", "fall"), state.edges())):
         start = lead + index * phase - 0.5 * lead
         end = lead + (index + 1) * phase - 0.5 * lead if index == 0 else float(t[-1])
-        _check_settled(t, vout, end, vdd, out_edge, f"{state.label} {out_edge} at {slew:.3e} s, {load:.3e} F")
+        _check_settled(t, vout, end, states, state, in_edge, f"{state.label} {out_edge} at {slew:.3e} s, {load:.3e} F")
         lower, upper = header.slew_thresholds[out_edge]
         result[f"delay_{out_edge}"] = measure.delay(t, vin, vout, in_edge, out_edge, vdd,
                                                     header.input_threshold[in_edge],
@@ -333,24 +354,23 @@ def floor_deck(cell, corner, arc_states, states, header):
         lines.append(f"x{index} " + " ".join(supply.get(p) or node[p] for p in pins) + f" {kit.full_name(cell)}")
         lines += [f"c{index}_{o.lower()} {node[o]} 0 {LOAD_MIN:g}" for o in states.outputs]
         saves += [node[state.pin], node[state.output]]
-    text_timing = dict(step=f"{step:.4e}", stop=f"{lead + 2 * phase:.6e}")
     made = deck.make(f"floor {cell} {corner.name}", "cell_floor.sp", corner.temp, vectors=saves, study="cells",
                      cell=kit.full_name(cell), instances="\n".join(lines), saves=" ".join(saves),
-                     **text_timing, **_common(corner))
+                     step=f"{step:.4e}", stop=f"{lead + 2 * phase:.6e}", **_common(corner))
     return made, (ramp, lead, phase)
 
 
-def measure_floor(plot, corner, arc_states, timing, header):
+def measure_floor(plot, corner, arc_states, states, timing, header):
     """Output slews of both edges of every instance of a floor deck: [(state, edge, seconds)]."""
     t = plot["time"].real
     ramp, lead, phase = timing
     found = []
     for index, state in enumerate(arc_states):
         vout = plot[f"s{index}_{state.output.lower()}"].real
-        for number, out_edge in enumerate(state.edges()):
+        for number, (in_edge, out_edge) in enumerate(zip(("rise", "fall"), state.edges())):
             start = lead + number * phase - 0.5 * lead
             end = lead + (number + 1) * phase - 0.5 * lead if number == 0 else float(t[-1])
-            _check_settled(t, vout, end, corner.vdd, out_edge, f"{state.label} {out_edge} at the slew floor")
+            _check_settled(t, vout, end, states, state, in_edge, f"{state.label} {out_edge} at the slew floor")
             lower, upper = header.slew_thresholds[out_edge]
             found.append((state, out_edge, measure.slew(t, vout, out_edge, corner.vdd, lower, upper,
                                                         header.slew_derate, start, end)))
@@ -374,6 +394,22 @@ def _midpoint_error(axis, values, k):
     return worst
 
 
+def sign_change_slew(table, slew, load, quantity, actual):
+    """Where a quantity changes sign along slew inside the missed interval, the slew of its zero, else None.
+
+    Near a zero the relative bound can't be met by halving, so the row goes where the value crosses zero."""
+    i = int(np.searchsorted(table.slews, slew) - 1)
+    low, high = table.slews[i], table.slews[i + 1]
+    below = bilinear(table.slews, table.loads, table.values[quantity], low, load)
+    above = bilinear(table.slews, table.loads, table.values[quantity], high, load)
+    for (s0, v0), (s1, v1) in (((low, below), (slew, actual)), ((slew, actual), (high, above))):
+        if v0 == 0 or v1 == 0 or (v0 < 0) != (v1 < 0):
+            root = s0 + (s1 - s0) * v0 / (v0 - v1) if v0 != v1 else s0
+            width = high - low
+            return float(min(max(root, low + 0.1 * width), high - 0.1 * width))
+    return None
+
+
 def split_axes(table, slew, load, quantity, tolerance):
     """Which axes to split for a missed centre: the one whose curvature explains the miss, or both."""
     i = int(np.searchsorted(table.slews, slew) - 1)
@@ -389,24 +425,38 @@ def split_axes(table, slew, load, quantity, tolerance):
 def slew_floor(runner, corner, entries, header):
     """Fastest output slew at the smallest load over every side state of every arc of the cells given.
 
-    entries: (cell, arc states, States) for each cell of the library."""
-    decks, owners = [], []
+    entries: (cell, arc states, States) for each cell of the library. Returns the fastest edge, or None when no
+    cell could be measured, and the reason for each cell that could not."""
+    decks, owners, failures = [], [], {}
     for cell, arc_states, states in entries:
-        made, timing = floor_deck(cell, corner, arc_states, states, header)
+        try:
+            made, timing = floor_deck(cell, corner, arc_states, states, header)
+        except LEFT_OUT as error:
+            failures[cell] = f"slew floor: {error}"
+            continue
         decks.append(made)
-        owners.append((cell, arc_states, timing))
-    plots = runner.read(decks, "cells")
+        owners.append((cell, arc_states, states, timing))
+    plots = runner.read(decks, "cells", keep_going=True) if decks else {}
     fastest = None
-    for made, (cell, arc_states, timing) in zip(decks, owners):
-        found = plots[made.digest]
-        if len(found) != 1:
-            raise CellError(f"{made.name}: {len(found)} transients for one")
-        for state, edge, slew in measure_floor(found[0], corner, arc_states, timing, header):
+    for made, (cell, arc_states, states, timing) in zip(decks, owners):
+        try:
+            found = _plots(plots[made.digest], 1, made)
+            edges = measure_floor(found[0], corner, arc_states, states, timing, header)
+        except LEFT_OUT as error:
+            failures[cell] = f"slew floor: {error}"
+            continue
+        for state, edge, slew in edges:
             if fastest is None or slew < fastest["slew"]:
                 fastest = {"slew": slew, "cell": cell, "arc": state.label, "edge": edge}
-    if fastest is None:
-        raise CellError(f"{corner.name}: no arc to take the slew floor from")
-    return fastest
+    return fastest, failures
+
+
+def _plots(found, count, made):
+    if isinstance(found, RunError):
+        raise found
+    if len(found) != count:
+        raise CellError(f"{made.name}: {len(found)} analyses for {count}")
+    return found
 
 
 @dataclass
@@ -421,7 +471,9 @@ def _grid(slews, loads):
 
 
 class Study:
-    """Characterises a list of cells at one corner, phase by phase so that each phase fills the pool."""
+    """Characterises a list of cells at one corner, phase by phase so that each phase fills the pool.
+
+    A cell whose deck fails or whose point can't be measured is left out with the reason, and the rest go on."""
 
     def __init__(self, runner, corner, reference, cells, header=None, log=print):
         self.runner = runner
@@ -430,31 +482,70 @@ class Study:
         self.cells = list(cells)
         self.header = header or kit.header()
         self.log = log
+        self.excluded = []
+        self.floor = None
+
+    def _leave_out(self, cell, reason, plans=None, tables=None):
+        self.excluded.append(Excluded(cell, self.corner.name, reason))
+        self.log(f"{cell} left out of {self.corner.name}: {reason}")
+        if plans is not None:
+            plans.pop(cell, None)
+        if tables is not None:
+            for key in [k for k in tables if k[0] == cell]:
+                del tables[key]
+
+    def _gone(self):
+        return {e.cell for e in self.excluded}
 
     def _states(self, corner):
         decks, meta = [], {}
         for cell in self.cells:
-            d, inputs, outputs = states_deck(cell, corner)
+            if cell in self._gone():
+                continue
+            try:
+                d, inputs, outputs = states_deck(cell, corner)
+            except LEFT_OUT as error:
+                self._leave_out(cell, f"DC states at {corner.name}: {error}")
+                continue
             decks.append(d)
             meta[cell] = (d, inputs, outputs)
-        plots = self.runner.read(decks, "cells")
-        return {cell: read_states(cell, corner, plots[d.digest], inputs, outputs)
-                for cell, (d, inputs, outputs) in meta.items()}
+        plots = self.runner.read(decks, "cells", keep_going=True) if decks else {}
+        found = {}
+        for cell, (d, inputs, outputs) in meta.items():
+            try:
+                found[cell] = read_states(cell, corner, _plots(plots[d.digest], len(logic.vectors(inputs)), d),
+                                          inputs, outputs)
+            except LEFT_OUT as error:
+                self._leave_out(cell, f"DC states at {corner.name}: {error}")
+        return found
 
     def _run_points(self, jobs):
-        """jobs: list of (cell, state, points); returns measured dicts in the same order."""
+        """jobs: list of (cell, state, points, tag); returns for each job its measured dicts or the error."""
         decks = []
         for cell, state, points, tag in jobs:
             st = self.states[cell]
-            decks.append(arc_deck(cell, self.corner, state, st.inputs, st.outputs, points, st, self.header, tag))
-        plots = self.runner.read(decks, "cells")
+            try:
+                decks.append(arc_deck(cell, self.corner, state, st.inputs, st.outputs, points, st, self.header, tag))
+            except LEFT_OUT as error:
+                decks.append(error)
+        plots = self.runner.read([d for d in decks if isinstance(d, deck.Deck)], "cells", keep_going=True)
         results = []
         for (cell, state, points, _), d in zip(jobs, decks):
-            found = plots[d.digest]
-            if len(found) != len(points):
-                raise CellError(f"{d.name}: {len(found)} transients for {len(points)} points")
-            results.append([measure_point(p, self.corner, state, s, l, self.states[cell], self.header)
-                            for p, (s, l) in zip(found, points)])
+            try:
+                if not isinstance(d, deck.Deck):
+                    raise d
+                found = _plots(plots[d.digest], len(points), d)
+                measured = []
+                for plot, (slew, load) in zip(found, points):
+                    try:
+                        measured.append(measure_point(plot, self.corner, state, slew, load, self.states[cell],
+                                                      self.header))
+                    except measure.MeasureError as error:
+                        raise measure.MeasureError(f"{d.name} at slew {slew:.4g} s, load {load:.4g} F: "
+                                                   f"{error}") from None
+                results.append(measured)
+            except LEFT_OUT as error:
+                results.append(error)
         return results
 
     def run(self):
@@ -464,35 +555,46 @@ class Study:
         self.states = reference if self.reference == self.corner else self._states(self.corner)
         plans = {}
         for cell in self.cells:
-            ref = reference[cell]
-            function = ref.logic()
-            failing = self.states[cell].failing_levels(function)
-            if failing:
-                text = ", ".join(f"{o} holds {held:.1%} of its swing at {when}" for o, (held, when) in failing.items())
-                self.excluded.append(Excluded(cell, self.corner.name, text))
-                self.log(f"{cell} left out of {self.corner.name}: {text}")
+            if cell not in reference or cell not in self.states:
                 continue
-            arcs = arcs_of(ref.inputs, ref.outputs, function)
-            if not arcs:
-                raise CellError(f"{cell}: no timing arc found")
-            loads = load_axis(ref, arcs, self.header)
+            ref = reference[cell]
+            try:
+                function = ref.logic()
+                failing = self.states[cell].failing_levels(function)
+                if failing:
+                    self._leave_out(cell, ", ".join(f"{o} holds {held:.1%} of its swing at {when}"
+                                                    for o, (held, when) in failing.items()))
+                    continue
+                arcs = arcs_of(ref.inputs, ref.outputs, function)
+                if not arcs:
+                    raise CellError(f"{cell}: no timing arc found")
+                loads = load_axis(ref, arcs, self.header)
+            except LEFT_OUT as error:
+                self._leave_out(cell, str(error))
+                continue
             self.states[cell].load_floor = loads[-1] / LOAD_FLOOR_SHARE
             plans[cell] = (function, arcs, None, loads)
         if not plans:
             return {}
-        self.floor = self._slew_floor(plans)
-        for cell, (function, arcs, _, loads) in plans.items():
-            plans[cell] = (function, arcs, slew_axis(self.states[cell], arcs, loads, self.floor["slew"]), loads)
+        self.floor, failures = self._slew_floor(plans)
+        for cell, reason in failures.items():
+            self._leave_out(cell, reason, plans)
+        for cell, (function, arcs, _, loads) in list(plans.items()):
+            try:
+                plans[cell] = (function, arcs, slew_axis(self.states[cell], arcs, loads, self.floor["slew"]), loads)
+            except LEFT_OUT as error:
+                self._leave_out(cell, str(error), plans)
         self._choose_states(plans)
         return self._tables(plans)
 
     def _slew_floor(self, plans):
         entries = [(cell, [s for a in arcs for s in a.states], self.states[cell])
                    for cell, (_, arcs, _, _) in plans.items()]
-        fastest = slew_floor(self.runner, self.corner, entries, self.header)
-        self.log(f"{self.corner.name}: fastest output slew {fastest['slew']:.4g} s ({fastest['cell']} "
-                 f"{fastest['arc']} {fastest['edge']} at {LOAD_MIN:g} F)")
-        return fastest
+        fastest, failures = slew_floor(self.runner, self.corner, entries, self.header)
+        if fastest:
+            self.log(f"{self.corner.name}: fastest output slew {fastest['slew']:.4g} s ({fastest['cell']} "
+                     f"{fastest['arc']} {fastest['edge']} at {LOAD_MIN:g} F)")
+        return fastest, failures
 
     def _choose_states(self, plans):
         """A unate arc with several side states keeps the slowest, screened at the table centre."""
@@ -508,11 +610,16 @@ class Study:
         if not jobs:
             return
         measured = self._run_points(jobs)
-        best = {}
+        best, failed = {}, {}
         for (cell, state, _, _), arc, values in zip(jobs, owners, measured):
+            if isinstance(values, Exception):
+                failed.setdefault(cell, f"side-state screen: {values}")
+                continue
             delay = max(values[0]["delay_rise"], values[0]["delay_fall"])
             if id(arc) not in best or delay > best[id(arc)][0]:
                 best[id(arc)] = (delay, state)
+        for cell, reason in failed.items():
+            self._leave_out(cell, reason, plans)
         for cell, (_, arcs, _, _) in plans.items():
             for arc in arcs:
                 if id(arc) in best:
@@ -528,14 +635,15 @@ class Study:
         errors = self._refine(tables)
         results = {}
         for cell, (function, arcs, slews, loads) in plans.items():
+            if cell in self._gone():
+                continue
             own = {label: t for (c, label), (_, t, _) in tables.items() if c == cell}
             worst = worst_centre(cell, errors)
             if worst["gate_miss"]:
                 text = (f"between points, {worst['arc']} {worst['quantity']} misses by {worst['pct']:.1f}% "
                         f"({worst['error'] * 1e12:.3g} ps) at slew {worst['slew']:.4g} s, load {worst['load']:.4g} F "
                         f"with {len(own[worst['arc']].slews)} x {len(own[worst['arc']].loads)} points")
-                self.excluded.append(Excluded(cell, self.corner.name, text))
-                self.log(f"{cell} left out of {self.corner.name}: {text}")
+                self._leave_out(cell, text)
                 continue
             defaults = {}
             for arc in arcs:
@@ -559,8 +667,14 @@ class Study:
             if points:
                 jobs.append((key[0], state, points, "table"))
                 keys.append(key)
+        failed = {}
         for key, (_, _, points, _), measured in zip(keys, jobs, self._run_points(jobs) if jobs else []):
+            if isinstance(measured, Exception):
+                failed.setdefault(key[0], f"table of {key[1]}: {measured}")
+                continue
             tables[key][2].update(dict(zip(points, measured)))
+        for cell, reason in failed.items():
+            self._leave_out(cell, reason, tables=tables)
         for key, (state, table, done) in tables.items():
             quantities = sorted(next(iter(done.values())).keys())
             table.values = {q: np.array([[done[(s, l)][q] for l in table.loads] for s in table.slews])
@@ -577,8 +691,14 @@ class Study:
                 if points:
                     jobs.append((key[0], state, points, "centre"))
                     keys.append(key)
+            failed = {}
             for key, (_, _, points, _), values in zip(keys, jobs, self._run_points(jobs) if jobs else []):
+                if isinstance(values, Exception):
+                    failed.setdefault(key[0], f"cell centres of {key[1]}: {values}")
+                    continue
                 seen[key].update(zip(points, values))
+            for cell, reason in failed.items():
+                self._leave_out(cell, reason, tables=tables)
             split, count = {}, 0
             for key, (_, table, _) in tables.items():
                 for slew, load, quantity, pct, error, actual in self._centre_errors(key, table, seen, quantities):
@@ -587,6 +707,10 @@ class Study:
                     count += 1
                     rows, columns = split.setdefault(key[0], ({}, {}))
                     tolerance = max(REFINE_PCT / 100 * abs(actual), REFINE_S)
+                    zero = sign_change_slew(table, slew, load, quantity, actual)
+                    if zero is not None:
+                        rows[zero] = max(rows.get(zero, 0.0), pct)
+                        continue
                     by_slew, by_load = split_axes(table, slew, load, quantity, tolerance)
                     if by_slew:
                         rows[slew] = max(rows.get(slew, 0.0), pct)
@@ -655,16 +779,20 @@ def worst_centre(cell, errors):
 
 
 def _grow(axis, wanted):
-    """Adds interval midpoints named in wanted (midpoint -> worst miss), largest miss first, up to MAX_POINTS."""
-    middles = []
-    for middle in centres(axis):
-        misses_here = [pct for w, pct in wanted.items() if math.isclose(middle, w, rel_tol=1e-9)]
-        if misses_here:
-            middles.append((max(misses_here), middle))
+    """Adds the points named in wanted (point -> worst miss) inside the axis, largest miss first, up to MAX_POINTS.
+
+    A point that lies on the axis already, or outside it, is not added."""
     room = MAX_POINTS - len(axis)
-    if room <= 0 or not middles:
+    inside = [(pct, value) for value, pct in wanted.items()
+              if axis[0] < value < axis[-1] and not np.any(np.isclose(axis, value, rtol=1e-9, atol=0))]
+    if room <= 0 or not inside:
         return axis
-    chosen = [m for _, m in sorted(middles, reverse=True)[:room]]
+    chosen = []
+    for pct, value in sorted(inside, reverse=True):
+        if len(chosen) == room:
+            break
+        if not any(math.isclose(value, c, rel_tol=1e-9) for c in chosen):
+            chosen.append(value)
     return np.array(sorted(list(axis) + chosen))
 
 

@@ -122,3 +122,17 @@ def level_fraction(level, vdd):
     if vdd <= 0:
         raise MeasureError("supply must be positive")
     return level / vdd
+
+
+def reached(final, level, start, margin):
+    """True when final lies within margin of the swing from start to level, on either side of level."""
+    values = (final, level, start)
+    if not all(np.isfinite(v) for v in values):
+        raise MeasureError(f"levels {values} are not all finite")
+    if not 0 < margin < 0.5:
+        raise MeasureError(f"settling margin {margin} is not between 0 and 0.5")
+    swing = abs(level - start)
+    if swing <= 0:
+        raise MeasureError(f"no swing between the DC levels {start:g} and {level:g}")
+    # a level exactly at the limit counts as within it, whatever the last bit of the subtraction
+    return abs(final - level) <= margin * swing * (1 + 1e-12)

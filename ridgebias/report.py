@@ -73,9 +73,10 @@ def render(cells, signoff):
     lines += [""]
 
     lines += ["## Tables and unseen points", "",
-              "Each table starts at 7 by 7 points. Every cell centre is simulated, and a row or column is added "
-              "where bilinear interpolation misses by more than 4.5% or 1.8 ps. The worst error at a simulated "
-              "centre of the final table is the unseen-points figure (bound 5% or 2 ps).", "",
+              "Each table starts at 7 loads by 7 slews, with more slews where the axis reaches down to the slew "
+              "floor. Every cell centre is simulated, and a row or column is added where bilinear interpolation "
+              "misses by more than 4.5% or 1.8 ps. The worst error at a simulated centre of the final table is the "
+              "unseen-points figure (bound 5% or 2 ps).", "",
               "The table lists, for each cell, the centre whose error stands nearest its bound.", "",
               "| corner | cell | points (slew x load) | error | share of bound | arc and quantity |",
               "|---|---|---|---|---|---|"]
@@ -108,9 +109,11 @@ def render(cells, signoff):
         lines += [f"| {name} | {e['cell']} | {e['reason']} |" for name, e in left]
     else:
         lines.append("No cell was left out of a written library.")
-    lines += ["", "## Cost", "", "| study | decks run | from cache | transients | CPU-s |", "|---|---|---|---|---|"]
+    lines += ["", "## Cost", "", "| study | decks run | from cache | failed | transients | CPU-s |",
+              "|---|---|---|---|---|---|"]
     for study, row in cost.items():
-        lines.append(f"| {study} | {row['decks']} | {row['cached']} | {row['transients']} | {row['cpu']:.0f} |")
+        lines.append(f"| {study} | {row['decks']} | {row['cached']} | {row['failed']} | {row['transients']} "
+                     f"| {row['cpu']:.0f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -124,12 +124,25 @@ def simulate(job):
     return Outcome(digest, cache / "out.raw", cache / "deck.log", cpu, False, transients)
 
 
+def _attempt(function, job):
+    try:
+        return function(job)
+    except RunError as error:
+        return error
+
+
 class Ledger:
     def __init__(self):
         self.rows = {}
 
+    def _row(self, study):
+        return self.rows.setdefault(study, {"decks": 0, "cached": 0, "failed": 0, "transients": 0, "cpu": 0.0})
+
+    def fail(self, study):
+        self._row(study)["failed"] += 1
+
     def add(self, study, outcome):
-        row = self.rows.setdefault(study, {"decks": 0, "cached": 0, "transients": 0, "cpu": 0.0})
+        row = self._row(study)
         if outcome.cached:
             row["cached"] += 1
         else:
@@ -138,8 +151,8 @@ class Ledger:
             row["cpu"] += outcome.cpu
 
     def lines(self):
-        return [f"{study}: {r['decks']} decks run ({r['cached']} from cache), {r['transients']} transients, "
-                f"{r['cpu']:.1f} CPU-s" for study, r in self.rows.items()]
+        return [f"{study}: {r['decks']} decks run ({r['cached']} from cache, {r['failed']} failed), "
+                f"{r['transients']} transients, {r['cpu']:.1f} CPU-s" for study, r in self.rows.items()]
 
 
 class Runner:
@@ -149,25 +162,34 @@ class Runner:
         self.ledger = Ledger()
         self.quiet = quiet
 
-    def run(self, decks, study=None):
+    def run(self, decks, study=None, keep_going=False):
+        """Outcomes by digest. With keep_going a failed deck's entry is its RunError, raised otherwise."""
         unique = {}
         for deck in decks:
             unique.setdefault(deck.digest, deck)
         jobs = [(d.text, d.digest, d.temp, d.vectors, str(self.build), d.transients) for d in unique.values()]
         results = {}
         if len(jobs) == 1 or self.jobs == 1:
-            outcomes = [simulate(job) for job in jobs]
+            outcomes = [_attempt(simulate, job) for job in jobs]
         else:
             with ProcessPoolExecutor(max_workers=min(self.jobs, len(jobs))) as pool:
-                outcomes = list(pool.map(simulate, jobs))
+                outcomes = list(pool.map(_attempt, [simulate] * len(jobs), jobs))
         for deck, outcome in zip(unique.values(), outcomes):
-            self.ledger.add(study or deck.study or "decks", outcome)
+            if isinstance(outcome, RunError):
+                self.ledger.fail(study or deck.study or "decks")
+            else:
+                self.ledger.add(study or deck.study or "decks", outcome)
             results[deck.digest] = outcome
+        if not keep_going:
+            for outcome in results.values():
+                if isinstance(outcome, RunError):
+                    raise outcome
         return results
 
-    def read(self, decks, study=None):
-        outcomes = self.run(decks, study)
-        return {d.digest: raw.read(outcomes[d.digest].raw) for d in decks}
+    def read(self, decks, study=None, keep_going=False):
+        outcomes = self.run(decks, study, keep_going)
+        return {d.digest: outcomes[d.digest] if isinstance(outcomes[d.digest], RunError)
+                else raw.read(outcomes[d.digest].raw) for d in decks}
 
     def report(self, stream=sys.stdout):
         for line in self.ledger.lines():

@@ -65,7 +65,9 @@ def main(argv=None):
     arcs = cells.arcs_of(ref.inputs, ref.outputs, ref.logic())
     loads = cells.load_axis(ref, arcs, header)
     states.load_floor = loads[-1] / cells.LOAD_FLOOR_SHARE
-    floor = cells.slew_floor(runner, corner, [(CELL, [s for a in arcs for s in a.states], states)], header)
+    floor, failures = cells.slew_floor(runner, corner, [(CELL, [s for a in arcs for s in a.states], states)], header)
+    if failures:
+        raise SystemExit(f"{CELL}: {failures[CELL]}")
     slews = cells.slew_axis(states, arcs, loads, floor["slew"])
     state = sole_state(arcs)
     points = [(s, l) for s in slews for l in loads]

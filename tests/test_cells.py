@@ -177,7 +177,7 @@ def test_default_table_of_different_indices_fails(axis):
 # refinement
 
 def test_grow_adds_the_largest_misses_up_to_the_limit():
-    axis = np.arange(13.0)
+    axis = np.arange(cells.MAX_POINTS - 2.0)
     middles = cells.centres(axis)
     for wanted in ({middles[2]: 3.0, middles[7]: 9.0, middles[10]: 6.0},
                    {middles[10]: 6.0, middles[7]: 9.0, middles[2]: 3.0}):
@@ -197,7 +197,7 @@ def test_grow_adds_every_named_midpoint_with_room():
 @pytest.mark.parametrize("axis, wanted", [
     (np.arange(7.0), {}),
     (np.arange(7.0), {3.0: 9.0}),
-    (np.arange(15.0), {0.5: 9.0}),
+    (np.arange(float(cells.MAX_POINTS)), {0.5: 9.0}),
 ])
 def test_grow_leaves_the_axis_alone(axis, wanted):
     assert np.array_equal(cells._grow(axis, wanted), axis)
@@ -276,18 +276,26 @@ def nand2_arc_states():
     return [s for a in cells.arcs_of(["A", "B"], ["Y"], NAND2) for s in a.states]
 
 
-def test_slew_axis_starts_at_a_floor_below_its_span():
+def test_slew_axis_reaches_below_the_floor_in_its_own_ratio():
     states = nand2()
     arcs = cells.arcs_of(["A", "B"], ["Y"], NAND2)
     loads = np.geomspace(cells.LOAD_MIN, 40e-15, cells.POINTS)
     top = max(cells.slew_estimate(states, s, e, loads[-1]) for a in arcs for s in a.states for e in ("rise", "fall"))
-    low = cells.slew_axis(states, arcs, loads, top / cells.SLEW_SPAN / 3)
-    assert low[0] == pytest.approx(cells.FLOOR_SHARE * top / cells.SLEW_SPAN / 3) and low[-1] == pytest.approx(top)
-    assert len(low) == cells.POINTS and np.all(np.diff(low) > 0)
-    just_below = cells.slew_axis(states, arcs, loads, top / cells.SLEW_SPAN / cells.FLOOR_SHARE * 0.999)
-    assert just_below[0] == pytest.approx(top / cells.SLEW_SPAN * 0.999)
-    high = cells.slew_axis(states, arcs, loads, top / cells.SLEW_SPAN / cells.FLOOR_SHARE * 1.001)
-    assert high[0] == pytest.approx(top / cells.SLEW_SPAN)
+    base = np.geomspace(top / cells.SLEW_SPAN, top, cells.POINTS)
+    ratio = base[1] / base[0]
+    share = cells.FLOOR_SHARE
+
+    # a floor whose share lies just below the span's first point takes one point more
+    one = cells.slew_axis(states, arcs, loads, base[0] / share * 0.999)
+    assert np.allclose(one, np.concatenate(([base[0] / ratio], base)), rtol=1e-12, atol=0)
+    exact = cells.slew_axis(states, arcs, loads, base[0] / share)
+    assert np.allclose(exact, base, rtol=1e-12, atol=0)
+
+    # two ratios down, and every point of the span kept
+    two = cells.slew_axis(states, arcs, loads, base[0] / ratio / share * 0.999)
+    assert len(two) == cells.POINTS + 2 and np.allclose(two[2:], base, rtol=1e-12, atol=0)
+    assert two[0] <= share * base[0] / ratio * 0.999 < two[1]
+    assert np.allclose(np.diff(np.log(two)), np.log(ratio), rtol=1e-9, atol=0)
     for floor in (0.0, -1e-9, float("nan")):
         with pytest.raises(CellError, match="slew floor"):
             cells.slew_axis(states, arcs, loads, floor)
@@ -333,7 +341,7 @@ class FakeRunner:
     def __init__(self, plots):
         self.plots = plots
 
-    def read(self, decks, study=None):
+    def read(self, decks, study=None, keep_going=False):
         return {d.digest: [self.plots[d.name.split()[1]]] for d in decks}
 
 
@@ -349,7 +357,8 @@ def test_slew_floor_takes_the_fastest_edge_of_any_cell(flip, monkeypatch):
     slow = floor_plot(timing, [(4e-10, 9e-10), (5e-10, 8e-10)])
     fast = floor_plot(timing, [(6e-10, 3e-10), (4.5e-10, 7e-10)])
     plots = {"nand2_1": fast, "nand2_2": slow} if flip else {"nand2_1": slow, "nand2_2": fast}
-    found = cells.slew_floor(FakeRunner(plots), CORNER, floor_entries(states), kit.header())
+    found, failures = cells.slew_floor(FakeRunner(plots), CORNER, floor_entries(states), kit.header())
+    assert failures == {}
     assert found["slew"] == pytest.approx(3e-10, rel=1e-3)
     assert (found["cell"], found["arc"], found["edge"]) == ("nand2_2" if not flip else "nand2_1", "A_Y_B1", "rise")
 
@@ -360,10 +369,90 @@ def test_slew_floor_of_an_edge_that_does_not_settle_fails(monkeypatch):
     _, timing = cells.floor_deck("nand2_1", CORNER, nand2_arc_states(), states, kit.header())
     plots = {"nand2_1": floor_plot(timing, [(4e-10, 9e-10), (5e-10, 8e-10)]),
              "nand2_2": floor_plot(timing, [(4e-10, 9e-10), (5e-10, 8e-10)], settle=0.97)}
-    with pytest.raises(cells.measure.MeasureError, match="A_Y_B1 rise at the slew floor did not settle"):
-        cells.slew_floor(FakeRunner(plots), CORNER, floor_entries(states), kit.header())
+    found, failures = cells.slew_floor(FakeRunner(plots), CORNER, floor_entries(states), kit.header())
+    assert found["cell"] == "nand2_1" and found["slew"] == pytest.approx(4e-10, rel=1e-3)
+    assert list(failures) == ["nand2_2"]
+    assert "A_Y_B1 rise at the slew floor did not settle" in failures["nand2_2"]
 
 
-def test_slew_floor_without_an_arc_fails():
-    with pytest.raises(CellError, match="no arc"):
-        cells.slew_floor(FakeRunner({}), CORNER, [], kit.header())
+def test_slew_floor_without_an_arc_has_no_edge():
+    assert cells.slew_floor(FakeRunner({}), CORNER, [], kit.header()) == (None, {})
+
+
+# settling against the DC level
+
+def arc_plot(states, state, slew, load, low_final, high_final):
+    """Input pulse of the arc's pin and an inverted output that ends each window at the levels given."""
+    ramp, lead, phase, _ = cells._timing(states, state, slew, load, kit.header())
+    t = np.linspace(0.0, lead + 2 * phase, 20001)
+    vdd = states.corner.vdd
+    vin = np.interp(t, [lead, lead + ramp, lead + phase, lead + phase + ramp], [0, vdd, vdd, 0])
+    edge = phase / 20
+    middle = lead + ramp / 2
+    vout = np.where(t < lead + phase,
+                    np.interp(t, [middle, middle + edge], [states.levels[(0, 1)]["Y"], low_final]),
+                    np.interp(t, [middle + phase, middle + phase + edge], [low_final, high_final]))
+    return {"time": t, "A": vin, "Y": vout, "i(vpwr)": np.full_like(t, -1e-12), "i(vin)": np.zeros_like(t)}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("short, settles", [(0.0, True), (0.019, True), (0.021, False)])
+def test_edge_settles_within_two_percent_of_the_swing_of_its_dc_level(edge, short, settles):
+    high, low = 0.95 * 0.4, 0.05 * 0.4
+    states = nand2({**CLEAN, (0, 1): high, (1, 1): low}, load_floor=5e-15)
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    swing = high - low
+    low_final = low + (short * swing if edge == "fall" else 0.0)
+    high_final = high - (short * swing if edge == "rise" else 0.0)
+    plot = arc_plot(states, state, 3e-10, 2e-15, low_final, high_final)
+    if settles:
+        found = cells.measure_point(plot, CORNER, state, 3e-10, 2e-15, states, kit.header())
+        assert found[f"slew_{edge}"] > 0
+    else:
+        with pytest.raises(cells.measure.MeasureError, match=f"A_Y_B1 {edge} .* did not settle .*2.1% of the swing"):
+            cells.measure_point(plot, CORNER, state, 3e-10, 2e-15, states, kit.header())
+
+
+def test_dc_levels_of_both_edges():
+    states = nand2({**CLEAN, (0, 1): 0.38, (1, 1): 0.02})
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    assert cells.dc_levels(states, state, "rise") == (0.02, 0.38)
+    assert cells.dc_levels(states, state, "fall") == (0.38, 0.02)
+
+
+# rows at a sign change
+
+def signed_table(rising):
+    """Delay that falls through zero at 3e-4 s along slew (or rises through it), the same at both loads."""
+    slews = np.array([1e-4, 2e-4, 4e-4, 8e-4])
+    loads = np.array([1e-15, 2e-15])
+    line = 1e-5 * (3 - slews / 1e-4)
+    table = Table(slews, loads)
+    table.values = {"delay_fall": np.stack([-line if rising else line] * 2, axis=1)}
+    return table
+
+
+@pytest.mark.parametrize("rising", [False, True])
+@pytest.mark.parametrize("actual, expected", [(-0.2e-5, 2e-4 + 1e-4 / 1.2), (0.4e-5, 3e-4 + 0.4e-4 / 1.4)])
+def test_sign_change_puts_the_row_at_the_zero(rising, actual, expected):
+    sign = -1 if rising else 1
+    found = cells.sign_change_slew(signed_table(rising), 3e-4, 1.5e-15, "delay_fall", sign * actual)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_sign_change_near_an_end_keeps_a_tenth_of_the_interval():
+    table = signed_table(False)
+    assert cells.sign_change_slew(table, 3e-4, 1.5e-15, "delay_fall", -100e-5) == pytest.approx(2.2e-4)
+    assert cells.sign_change_slew(table, 3e-4, 1.5e-15, "delay_fall", 100e-5) == pytest.approx(3.8e-4)
+
+
+def test_no_sign_change_gives_no_row():
+    table = signed_table(False)
+    assert cells.sign_change_slew(table, 1.5e-4, 1.5e-15, "delay_fall", 1.4e-5) is None
+    assert cells.sign_change_slew(table, 6e-4, 1.5e-15, "delay_fall", -2.9e-5) is None
+
+
+def test_grow_adds_a_point_off_the_middle():
+    axis = np.array([1.0, 2.0, 4.0, 8.0])
+    grown = cells._grow(axis, {2.5: 9.0, 3.0: 4.0, 0.5: 20.0, 8.0: 7.0, 9.0: 30.0})
+    assert np.array_equal(grown, [1.0, 2.0, 2.5, 3.0, 4.0, 8.0])

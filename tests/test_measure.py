@@ -288,3 +288,25 @@ def test_level_exactly_at_the_limit_counts_as_within():
     from ridgebias import measure as m
     assert m.settled(0.36, 0.4, 1)
     assert m.settled(0.04, 0.4, 0)
+
+
+# settling against a DC level off the rail
+
+@pytest.mark.parametrize("final, level, start, inside", [
+    (0.3724, 0.38, 0.0, True), (0.3716, 0.38, 0.0, False), (0.3876, 0.38, 0.0, True), (0.3884, 0.38, 0.0, False),
+    (0.0276, 0.02, 0.4, True), (0.0284, 0.02, 0.4, False), (0.0124, 0.02, 0.4, True), (0.0116, 0.02, 0.4, False),
+])
+def test_reached_just_inside_and_past_two_percent_of_the_swing(final, level, start, inside):
+    assert measure.reached(final, level, start, 0.02) is inside
+
+
+@pytest.mark.parametrize("final, level, start, margin, message", [
+    (0.1, 0.2, 0.2, 0.02, "no swing"),
+    (float("nan"), 0.38, 0.0, 0.02, "not all finite"),
+    (0.38, float("inf"), 0.0, 0.02, "not all finite"),
+    (0.38, 0.38, 0.0, 0.0, "margin"),
+    (0.38, 0.38, 0.0, 0.5, "margin"),
+])
+def test_reached_with_garbled_levels_fails(final, level, start, margin, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.reached(final, level, start, margin)

@@ -23,7 +23,7 @@ CELLS = {
                          "smallest_transition_at": "sky130_fd_sc_hd__nand2_1/Y fall_transition"},
         },
     },
-    "cost": {"cells": {"decks": 12, "cached": 3, "transients": 240, "cpu": 81.4}},
+    "cost": {"cells": {"decks": 12, "cached": 3, "failed": 1, "transients": 240, "cpu": 81.4}},
 }
 
 
@@ -40,6 +40,7 @@ def test_render_writes_the_kit_median():
     assert "other_figure" not in text
     assert "| tt_025C_0v40_zbb | nand2_1 | 9 x 11 | 3.25% (1.5 ps) | 0.75 | A_Y_B1 delay_fall |" in text
     assert "| tt_025C_0v40_zbb | xor2_1 |" in text
+    assert "| cells | 12 | 3 | 1 | 240 | 81 |" in text
 
 
 @pytest.mark.parametrize("signoff, message", [

@@ -140,7 +140,7 @@ def test_failed_deck_raises_and_leaves_no_cache_entry(runner, case):
     assert str(log) in str(failure.value)
     assert log.is_file()
     assert cache_entries(runner) == []
-    assert runner.ledger.rows == {}
+    assert runner.ledger.rows == {"decks": {"decks": 0, "cached": 0, "failed": 1, "transients": 0, "cpu": 0.0}}
 
 
 def test_failed_deck_is_not_served_on_rerun(runner):
@@ -216,8 +216,27 @@ def test_ledger_counts_decks_transients_and_cpu(runner):
 
     rerun = run.Runner(runner.build, jobs=1)
     rerun.run([deck])
-    assert rerun.ledger.rows["rc"] == {"decks": 0, "cached": 1, "transients": 0, "cpu": 0.0}
-    assert rerun.ledger.lines() == ["rc: 0 decks run (1 from cache), 0 transients, 0.0 CPU-s"]
+    assert rerun.ledger.rows["rc"] == {"decks": 0, "cached": 1, "failed": 0, "transients": 0, "cpu": 0.0}
+    assert rerun.ledger.lines() == ["rc: 0 decks run (1 from cache, 0 failed), 0 transients, 0.0 CPU-s"]
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+@pytest.mark.parametrize("flip", [False, True])
+def test_keep_going_returns_the_failure_beside_the_good_deck(tmp_path, jobs, flip):
+    good = Deck("good", RC, 25, vectors=("v(out)",))
+    bad = Deck("bad", rc(".temp 25", ".temp 27"), 25)
+    runner = run.Runner(tmp_path / "build", jobs=jobs)
+    decks = [bad, good] if flip else [good, bad]
+
+    outcomes = runner.read(decks, study="mixed", keep_going=True)
+
+    assert isinstance(outcomes[bad.digest], run.RunError)
+    assert "ran at 27 C" in str(outcomes[bad.digest])
+    assert [p.name for p in outcomes[good.digest]] == ["Transient Analysis"] * 2
+    row = runner.ledger.rows["mixed"]
+    assert (row["decks"], row["failed"]) == (1, 1)
+    with pytest.raises(run.RunError, match="ran at 27 C"):
+        run.Runner(tmp_path / "build", jobs=jobs).run(decks)
 
 
 def test_pool_runs_each_deck_once(tmp_path):

@@ -1,0 +1,107 @@
+import re
+
+import numpy as np
+
+from ridgebias import corners
+from ridgebias.run import RunError
+
+PULSE = re.compile(r"alter @vin\[pulse\] = \[ 0 (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) \]")
+LOAD = re.compile(r"alter @cload\[capacitance\] = (\S+)")
+FLOOR_PULSE = re.compile(r"^vin(\d+) \S+ 0 pulse\(0 (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)$", re.MULTILINE)
+STOP = re.compile(r"^tran \S+ (\S+)", re.MULTILINE)
+SELF_LOAD = 1e-15
+
+
+class Plot(dict):
+    def __getitem__(self, name):
+        return dict.__getitem__(self, name.lower())
+
+    def __contains__(self, name):
+        return dict.__contains__(self, name.lower())
+
+
+class FakeRunner:
+    """Plots of inverting one-input cells with delay and slew linear in input slew and load.
+
+    high: the DC share of VDD that the output holds when high, by cell. fail: a word in a deck's name that
+    makes that deck fail. drive: output current at half supply, so that the study's windows fit the edges.
+    drop: the share of the swing by which a cell's rising output of a table stops short of its DC level."""
+
+    def __init__(self, high=None, fail=None, drive=1e-6, drop=None):
+        self.high = high or {}
+        self.drop = drop or {}
+        self.fail = fail
+        self.drive = drive
+        self.names = []
+
+    def _corner(self, deck):
+        return corners.parse(deck.name.split()[-1])
+
+    def _edges(self, t, start, ramp, width, vdd, load, high, short=0.0):
+        """Input pulse and the inverted output, each edge 50% crossing delayed from the input's."""
+        slew_in = 0.6 * ramp
+        tau = (load + SELF_LOAD) * vdd / self.drive
+        delay, slew = 0.7 * tau + 0.05 * slew_in, 0.6 * tau + 0.1 * slew_in
+        vin = np.interp(t, [start, start + ramp, start + width + ramp, start + width + 2 * ramp], [0, vdd, vdd, 0])
+        length = slew / 0.6
+        fall_at = start + ramp / 2 + delay - length / 2
+        rise_at = start + width + 1.5 * ramp + delay - length / 2
+        top = high * vdd
+        vout = np.where(t < rise_at, np.interp(t, [fall_at, fall_at + length], [top, 0.0]),
+                        np.interp(t, [rise_at, rise_at + length], [0.0, top * (1 - short)]))
+        return vin, vout
+
+    def _states(self, deck, corner):
+        cell = deck.name.split()[1]
+        plots = []
+        for value in re.findall(r"alter v_a dc = (\S+)", deck.text):
+            high = float(value) < corner.vdd / 2
+            level = self.high.get(cell, 1.0) * corner.vdd if high else 0.0
+            plots.append(Plot({"y_dut": np.array([level]), "i(vpwr_dut)": np.array([-1e-12]),
+                               "i(vgnd_dut)": np.array([1e-12]), "i(vpb_dut)": np.array([0.0]),
+                               "i(vnb_dut)": np.array([0.0]), "i(vforce_y)": np.array([self.drive])}))
+        return plots
+
+    def _floor(self, deck, corner):
+        cell = deck.name.split()[1]
+        stop = float(STOP.search(deck.text).group(1))
+        t = np.linspace(0.0, stop, 40001)
+        plot = Plot({"time": t})
+        for index, vdd, start, ramp, _, width, _ in FLOOR_PULSE.findall(deck.text):
+            vin, vout = self._edges(t, float(start), float(ramp), float(width), float(vdd), 0.5e-15,
+                                    self.high.get(cell, 1.0))
+            plot[f"s{index}_a"], plot[f"s{index}_y"] = vin, vout
+        return [plot]
+
+    def _arc(self, deck, corner):
+        cell = deck.name.split()[1]
+        plots = []
+        stops = [float(s) for s in STOP.findall(deck.text)]
+        for (vdd, start, ramp, _, width, _), load, stop in zip(PULSE.findall(deck.text), LOAD.findall(deck.text),
+                                                              stops):
+            t = np.linspace(0.0, stop, 40001)
+            vin, vout = self._edges(t, float(start), float(ramp), float(width), float(vdd), float(load),
+                                    self.high.get(cell, 1.0), self.drop.get(cell, 0.0))
+            plots.append(Plot({"time": t, "a": vin, "y": vout, "i(vpwr)": np.full_like(t, -1e-12),
+                               "i(vin)": np.gradient(vin, t) * -1e-15}))
+        return plots
+
+    def read(self, decks, study=None, keep_going=False):
+        found = {}
+        for deck in decks:
+            self.names.append(deck.name)
+            corner = self._corner(deck)
+            if self.fail and self.fail in deck.name:
+                error = RunError(f"deck {deck.digest[:12]} (log none): ngspice error: singular matrix")
+                if not keep_going:
+                    raise error
+                found[deck.digest] = error
+                continue
+            kind = deck.name.split()[0]
+            if kind == "states":
+                found[deck.digest] = self._states(deck, corner)
+            elif kind == "floor":
+                found[deck.digest] = self._floor(deck, corner)
+            else:
+                found[deck.digest] = self._arc(deck, corner)
+        return found

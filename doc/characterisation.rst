@@ -37,7 +37,7 @@ Steps of the study
 3. **Arcs.** An arc is an input-output pair whose output toggles with the input under some side state. A unate arc with several side states keeps the slowest, chosen by a transient at the table centre. A non-unate arc (xor2_1) gets one table per side state with ``when`` and ``sdf_cond``, and an unconditional ``non_unate`` table that takes, point by point, the slowest state's delay together with its slew and energy.
 4. **Slew floor.** One deck a cell holds a copy of the cell for every side state of every arc, each driving 0.5 fF from an input edge a tenth as long as the fastest drive estimate. The least output slew over every cell, arc and edge of the library is the corner's slew floor.
 5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the load at which the weakest edge at tt_025C_1v80 reaches the header's ``default_max_transition``, using the drive current at VDD/2. The same loads serve every corner. The slew index runs geometrically over 7 points, with a span of 150, up to the output slew that the weakest edge gives at the largest load at the corner being characterised. Points are then added below in the same ratio until the first lies at or below 0.8 of the slew floor. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
-6. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
+6. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. The window follows the slower output edge, and the largest step is a 25th of the faster edge or of the input ramp, whichever is shorter, but no less than a 2000th of the time given to each edge. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
 7. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 4.5% or 1.8 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). The refinement bounds sit inside the 5% or 2 ps of the unseen-points gate because signoff's own transient differs from this study's by up to 0.4% at grid points.
 8. **Unseen-points gate.** After refinement, the worst error at a simulated centre of the final tables is the cell's unseen-points figure. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
 

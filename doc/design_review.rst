@@ -155,4 +155,9 @@ These cases were found by running what is built, on clean clones of main.
      - high
      - The runner returns each failed deck beside the others, and the study leaves that cell out with the phase, deck and point and goes on.
      - tests/test_study.py fails each phase of one cell in turn, in both cell orders, and writes the other cell. tests/test_run.py runs a failing deck beside a good one on one and two workers.
+   * - 5
+     - The largest time step of a transient was a 25th of the slower output edge. buf_2 at tt_n15C_0v30_zbb rises in about 45 ms but falls in about 3 ms, so its fall was measured from three or four points and its fall slew read 8% high at a 23.9 ms input slew, which no number of table points could mend. At tt_025C_0v40_zbb the same error was 2% on buf_2's fall slew at a 100 us input slew.
+     - high
+     - The window follows the slower edge and the step the faster one, with the same cap on points.
+     - tests/test_edge_resolution.py compares buf_2 at both corners with the same deck at a ten times smaller step, within 1%. In ``ridge-bias ci`` buf_2 at tt_025C_0v40_zbb needed 12 by 7 points where it had needed 20 by 11.
 

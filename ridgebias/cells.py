@@ -19,6 +19,7 @@ REFINE_PCT = 4.5
 REFINE_S = 1.8e-12
 REFINE_ROUNDS = 8
 LOAD_FLOOR_SHARE = 10.0
+STEPS = 4000
 GATE_PCT = 5.0
 GATE_S = 2e-12
 SETTLE_MARGIN = 0.02
@@ -253,10 +254,13 @@ def _timing(states, state, slew, load, header):
     lower, upper = header.slew_thresholds["rise"]
     ramp = measure.ramp_time(slew, lower, upper, header.slew_derate)
     # the cell's own output and stack capacitance dominate small loads, so the window never shrinks below the floor
-    settle = max(slew_estimate(states, state, e, max(load, states.load_floor)) for e in ("rise", "fall"))
+    estimates = [slew_estimate(states, state, e, max(load, states.load_floor)) for e in ("rise", "fall")]
+    settle = max(estimates)
     lead = 0.05 * ramp + settle
     phase = 2 * ramp + 14 * settle
-    step = max(min(ramp, settle) / 25, 2 * phase / 4000)
+    # the window follows the slower edge and the step the faster one, or a step sized for the slower edge
+    # leaves the faster one a few points (buf_2 fall at tt_n15C_0v30_zbb measured 8% slow)
+    step = max(min(ramp, min(estimates)) / 25, 2 * phase / STEPS)
     return ramp, lead, phase, step
 
 

@@ -456,3 +456,16 @@ def test_grow_adds_a_point_off_the_middle():
     axis = np.array([1.0, 2.0, 4.0, 8.0])
     grown = cells._grow(axis, {2.5: 9.0, 3.0: 4.0, 0.5: 20.0, 8.0: 7.0, 9.0: 30.0})
     assert np.array_equal(grown, [1.0, 2.0, 2.5, 3.0, 4.0, 8.0])
+
+
+def test_timing_step_follows_the_faster_edge_of_a_slow_input():
+    header = kit.header()
+    states = nand2(load_floor=5e-15)
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    ramp, lead, phase, step = cells._timing(states, state, 3e-9, 8e-15, header)
+    fast = 0.6 * 8e-15 * 0.4 / DRIVES[(0, 1)]
+    slow = 0.6 * 8e-15 * 0.4 / DRIVES[(1, 1)]
+    assert ramp > slow > fast
+    assert phase == pytest.approx(2 * ramp + 14 * slow)
+    assert step == pytest.approx(max(fast / 25, 2 * phase / cells.STEPS))
+    assert step < slow / 25

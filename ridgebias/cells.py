@@ -532,7 +532,8 @@ class Study:
                 decks.append(arc_deck(cell, self.corner, state, st.inputs, st.outputs, points, st, self.header, tag))
             except LEFT_OUT as error:
                 decks.append(error)
-        plots = self.runner.read([d for d in decks if isinstance(d, deck.Deck)], "cells", keep_going=True)
+        made = [d for d in decks if isinstance(d, deck.Deck)]
+        plots = self.runner.read(made, "cells", keep_going=True) if made else {}
         results = []
         for (cell, state, points, _), d in zip(jobs, decks):
             try:

@@ -169,7 +169,7 @@ class Runner:
             unique.setdefault(deck.digest, deck)
         jobs = [(d.text, d.digest, d.temp, d.vectors, str(self.build), d.transients) for d in unique.values()]
         results = {}
-        if len(jobs) == 1 or self.jobs == 1:
+        if len(jobs) <= 1 or self.jobs == 1:
             outcomes = [_attempt(simulate, job) for job in jobs]
         else:
             with ProcessPoolExecutor(max_workers=min(self.jobs, len(jobs))) as pool:

@@ -251,3 +251,8 @@ def test_pool_runs_each_deck_once(tmp_path):
     assert runner.ledger.rows["pool"]["transients"] == 4
     plots = runner.read(decks)
     assert not (plots[decks[0].digest][1]["out"] == plots[decks[1].digest][1]["out"]).all()
+
+
+def test_no_deck_gives_no_outcome(tmp_path):
+    runner = run.Runner(tmp_path / "build", jobs=4)
+    assert runner.run([]) == {} and runner.read([], keep_going=True) == {}

@@ -47,6 +47,11 @@ At low supply a slow input edge makes the delay change sign. In an arc deck of t
 
 The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time.
 
+The cold, low-supply corner
+---------------------------
+
+At tt_n15C_0v30_zbb the sign change spreads across the whole table. In arc decks of the study stepped over nine input slews from 4 ms to 64 ms, the delay of inv_8's falling output crosses zero near 19 ms at 2.44 fF, 24 ms at 4.89 fF, 35 ms at 10 fF and 57 ms at 20 fF. Every load column then needs a row at its own zero, and 25 rows are not enough. The gate can't be reached there, so inv_8 and nand2_1 stay out of that corner's library with their measured errors, and the gate is not changed. buf_2 reaches the gate at that corner once its faster edge is resolved (step 6), and xor2_1 fails the level check. The outcome of each run stands in signoff/pending under the corner's row.
+
 Cells left out
 --------------
 

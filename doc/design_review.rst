@@ -160,4 +160,9 @@ These cases were found by running what is built, on clean clones of main.
      - high
      - The window follows the slower edge and the step the faster one, with the same cap on points.
      - tests/test_edge_resolution.py compares buf_2 at both corners with the same deck at a ten times smaller step, within 1%. In ``ridge-bias ci`` buf_2 at tt_025C_0v40_zbb needed 12 by 7 points where it had needed 20 by 11.
+   * - 6
+     - At tt_n15C_0v30_zbb the delay of inv_8's falling output crosses zero at a different input slew in every load column (near 19 ms at 2.44 fF and 57 ms at 20 fF), so neither halving nor a row at one zero brings every centre inside 5%. With 25 x 25 points inv_8 still missed by 3868% and nand2_1 by 1053%.
+     - medium
+     - None that keeps the gate. Both cells stay out of that corner's library and stand in signoff/pending with their errors.
+     - ``ridge-bias cells --corner tt_n15C_0v30_zbb --corner tt_075C_0v80_zbb`` on inv_8, nand2_1, buf_2 and xor2_1, with the code of commit 50a33ad.
 

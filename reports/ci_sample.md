@@ -1,6 +1,6 @@
 # CI sample report
 
-The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit b1fe9f9, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine. That run took 597 s of wall time in all (tests, characterisation, Yosys mapping, `signoff run signoff/ridge.toml` ending in SIGNOFF PASS, and the report).
+The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit 50a33ad, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine. That run took 1257 s of wall time in all (tests, characterisation, Yosys mapping, `signoff run signoff/ridge.toml` ending in SIGNOFF PASS, and the report) while a six-job `ridge-bias cells` run of two other corners shared the machine, so its CPU-seconds of ngspice (3687) stand above those of the same sample run alone (3515 in a fresh build folder).
 
 ## Table cost benchmark
 
@@ -28,26 +28,35 @@ Every temperature lies inside the range of the sky130 models (-40 C to 125 C).
 
 ## Kit reference
 
-The median error of delays and slews against the kit's own tables (kit_median_error_tt_025C_1v80_zbb_plain_pct) is 10.62% (bound 25% for plain netlists), as measured by `signoff run signoff/ridge.toml` (verdict PASS).
+The median error of delays and slews against the kit's own tables (kit_median_error_tt_025C_1v80_zbb_plain_pct) is 10.40% (bound 25% for plain netlists), as measured by `signoff run signoff/ridge.toml` (verdict PASS).
 
 ## Tables and unseen points
 
-Each table starts at 7 by 7 points. Every cell centre is simulated, and a row or column is added where bilinear interpolation misses by more than 4.5% or 1.8 ps. The worst error at a simulated centre of the final table is the unseen-points figure (bound 5% or 2 ps).
+Each table starts at 7 loads by 7 slews, with more slews where the axis reaches down to the slew floor. Every cell centre is simulated, and a row or column is added where bilinear interpolation misses by more than 4.5% or 1.8 ps. The worst error at a simulated centre of the final table is the unseen-points figure (bound 5% or 2 ps).
 
 The table lists, for each cell, the centre whose error stands nearest its bound.
 
 | corner | cell | points (slew x load) | error | share of bound | arc and quantity |
 |---|---|---|---|---|---|
-| tt_025C_1v80_zbb | inv_8 | 10 x 13 | 13.77% (1.63 ps) | 0.81 | A_Y delay_fall |
-| tt_025C_1v80_zbb | nand3_4 | 9 x 10 | 4.80% (1.78 ps) | 0.89 | A_Y_B1_C1 delay_fall |
-| tt_025C_1v80_zbb | buf_2 | 7 x 7 | 3.82% (7.21 ps) | 0.76 | A_X delay_rise |
-| tt_025C_1v80_zbb | nand2_1 | 11 x 11 | 24.48% (1.53 ps) | 0.77 | A_Y_B1 delay_fall |
-| tt_025C_1v80_zbb | xor2_1 | 8 x 7 | 4.31% (8.67 ps) | 0.86 | B_X_A1 delay_fall |
-| tt_025C_0v40_zbb | inv_8 | 15 x 15 | 4.76% (115 ns) | 0.95 | A_Y delay_fall |
-| tt_025C_0v40_zbb | nand3_4 | 12 x 11 | 4.23% (3.15 us) | 0.85 | A_Y_B1_C1 slew_rise |
-| tt_025C_0v40_zbb | buf_2 | 15 x 11 | 4.57% (126 ns) | 0.91 | A_X slew_fall |
-| tt_025C_0v40_zbb | nand2_1 | 13 x 12 | 3.65% (1.57 us) | 0.73 | A_Y_B1 delay_fall |
-| tt_025C_0v40_zbb | xor2_1 | 14 x 10 | 4.15% (2.7 us) | 0.83 | B_X_A1 slew_fall |
+| tt_025C_1v80_zbb | inv_8 | 15 x 13 | 3.51% (9.07 ps) | 0.70 | A_Y delay_fall |
+| tt_025C_1v80_zbb | nand3_4 | 12 x 10 | 3.88% (2.12 ps) | 0.78 | A_Y_B1_C1 delay_fall |
+| tt_025C_1v80_zbb | buf_2 | 9 x 7 | 3.83% (7.22 ps) | 0.77 | A_X delay_rise |
+| tt_025C_1v80_zbb | nand2_1 | 14 x 11 | 12.72% (1.28 ps) | 0.64 | A_Y_B1 delay_fall |
+| tt_025C_1v80_zbb | xor2_1 | 10 x 7 | 4.30% (8.64 ps) | 0.86 | B_X_A1 delay_fall |
+| tt_025C_0v40_zbb | inv_8 | 23 x 16 | 4.40% (1.08 us) | 0.88 | A_Y slew_rise |
+| tt_025C_0v40_zbb | nand3_4 | 15 x 11 | 4.22% (3.14 us) | 0.84 | A_Y_B1_C1 slew_rise |
+| tt_025C_0v40_zbb | buf_2 | 12 x 7 | 4.40% (346 ns) | 0.88 | A_X slew_fall |
+| tt_025C_0v40_zbb | nand2_1 | 16 x 12 | 3.65% (1.57 us) | 0.73 | A_Y_B1 delay_fall |
+| tt_025C_0v40_zbb | xor2_1 | 17 x 9 | 4.38% (81.5 ns) | 0.88 | B_X_A1 slew_fall |
+
+## Slew index floor
+
+The first slew index of every table lies at or below the fastest output slew that any cell of the library gives at the smallest load with a near-step input. After each library is written, its highest first slew index is checked against the smallest value of every transition table in it.
+
+| corner | fastest output slew | from | highest first slew index | smallest transition | in |
+|---|---|---|---|---|---|
+| tt_025C_1v80_zbb | 2.72 ps | inv_8 A_Y fall | 1.88 ps | 2.7 ps | sky130_fd_sc_hd__inv_8/Y fall_transition |
+| tt_025C_0v40_zbb | 306 ns | inv_8 A_Y fall | 230 ns | 258 ns | sky130_fd_sc_hd__inv_8/Y fall_transition |
 
 ## Cells left out
 
@@ -55,6 +64,6 @@ No cell was left out of a written library.
 
 ## Cost
 
-| study | decks run | from cache | transients | CPU-s |
-|---|---|---|---|---|
-| cells | 120 | 5 | 5463 | 2449 |
+| study | decks run | from cache | failed | transients | CPU-s |
+|---|---|---|---|---|---|
+| cells | 132 | 5 | 0 | 6724 | 3687 |

@@ -45,7 +45,7 @@ The first slew index sits below the slew floor because a cell of the library can
 
 At low supply a slow input edge makes the delay change sign. In an arc deck of the study stepped over 25 input slews at 0.583 fF, the output of inv_8 at tt_025C_0v40_zbb falls 17.9 us after a 127 us input edge crosses half supply, 0.24 us after a 398 us edge and 2.3 us before a 423 us edge, because the inverter switches below half supply. Near such a zero the relative part of the gate asks for an error far below a microsecond, and halving the interval does not get there when the zero lies near a cell centre. A row placed at the zero gives centres on both sides whose values are a slope times half an interval, which the gate can hold. With this rule inv_8 at tt_025C_0v40_zbb passed with 23 slew points and 16 loads after six rounds of new rows, where the midpoint rule still missed by 13.5% at 21 points.
 
-The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time.
+The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time. With them, the slew floor and the step of step 6, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
 
 The cold, low-supply corner
 ---------------------------

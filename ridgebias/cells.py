@@ -284,10 +284,15 @@ def arc_deck(cell, corner, state, inputs, outputs, points, states, header, tag="
                      **_common(corner))
 
 
+def edge_vectors(state, inputs, in_edge):
+    """Input vectors before and after the arc's input edge."""
+    rising = in_edge == "rise"
+    return final_vector(state, inputs, 0 if rising else 1), final_vector(state, inputs, 1 if rising else 0)
+
+
 def dc_levels(states, state, in_edge):
     """DC level of the arc's output in the state that the edge ends in, and in the state it starts from."""
-    before = final_vector(state, states.inputs, 0 if in_edge == "rise" else 1)
-    after = final_vector(state, states.inputs, 1 if in_edge == "rise" else 0)
+    before, after = edge_vectors(state, states.inputs, in_edge)
     return states.levels[after][state.output], states.levels[before][state.output]
 
 
@@ -322,8 +327,7 @@ def measure_point(plot, corner, state, slew, load, states, header):
                                                     header.output_threshold[out_edge], start, end)
         result[f"slew_{out_edge}"] = measure.slew(t, vout, out_edge, vdd, lower, upper, header.slew_derate,
                                                   start, end)
-        before_vector = final_vector(state, states.inputs, 0 if in_edge == "rise" else 1)
-        after_vector = final_vector(state, states.inputs, 1 if in_edge == "rise" else 0)
+        before_vector, after_vector = edge_vectors(state, states.inputs, in_edge)
         leak = 0.5 * (_vpwr_leakage(states, before_vector) + _vpwr_leakage(states, after_vector))
         energy = measure.integral(t, supply, start, end) - leak * (end - start)
         if out_edge == "rise":

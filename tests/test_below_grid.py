@@ -8,7 +8,7 @@ import pytest
 from ridgebias import corners, coverage, deck, kit
 from ridgebias.interp import bilinear
 from ridgebias.run import Runner
-from spice_log import printed
+from spice_log import levels, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -75,19 +75,12 @@ def case(tmp_path_factory):
     step = min(ramp, min(library_values.values())) / 50
     vdd = corner.vdd
     pins = " ".join({"A": "a", "Y": "y"}.get(p, p.lower()) for p in kit.subckt_pins(CELL))
-    levels = {}
-    for edge in ("rise", "fall"):
-        lower, upper = header.slew_thresholds[edge]
-        levels[f"in_{edge}"] = f"{header.input_threshold[edge] * vdd:.9g}"
-        levels[f"out_{edge}"] = f"{header.output_threshold[edge] * vdd:.9g}"
-        levels[f"lower_{edge}"] = f"{lower * vdd:.9g}"
-        levels[f"upper_{edge}"] = f"{upper * vdd:.9g}"
     text = deck.render((CASES / "below_grid_inv.sp").read_text(), cell=kit.full_name(CELL), corner=CORNER,
                        model_lib=kit.model_lib(), section=corner.section, cell_netlist=kit.cell_netlist(),
                        temp=f"{corner.temp:g}", vdd=f"{vdd:g}", pins=pins, load=f"{LOAD:.6e}",
                        rise_start=seconds(rise_start), rise_end=seconds(rise_start + ramp),
                        fall_start=seconds(fall_start), fall_end=seconds(fall_start + ramp), step=seconds(step),
-                       stop=seconds(stop), **levels)
+                       stop=seconds(stop), **levels(header, vdd))
     runner = Runner(tmp_path_factory.mktemp("build"), jobs=1, quiet=True)
     direct = deck.Deck("below grid", text, corner.temp, ("a", "y"))
     outcome = runner.run([direct], study="below grid")[direct.digest]

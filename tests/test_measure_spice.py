@@ -5,23 +5,11 @@ import pytest
 
 from ridgebias import deck, kit, measure, raw
 from ridgebias.run import Runner
-from spice_log import printed
+from spice_log import levels, printed
 
 CASES = Path(__file__).resolve().parent / "cases"
 RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s+targ\s*=", re.MULTILINE)
 TEMP = 25.0
-
-
-def levels(header, vdd):
-    """Measure levels in volts, all taken from the shipped Liberty header."""
-    values = {}
-    for edge in ("rise", "fall"):
-        lower, upper = header.slew_thresholds[edge]
-        values[f"in_{edge}"] = header.input_threshold[edge] * vdd
-        values[f"out_{edge}"] = header.output_threshold[edge] * vdd
-        values[f"lower_{edge}"] = lower * vdd
-        values[f"upper_{edge}"] = upper * vdd
-    return {key: f"{value:.9g}" for key, value in values.items()}
 
 
 def ramp(header, slew_index):

@@ -82,4 +82,4 @@ Checks
 
 Every library is read back as soon as it is written. Its highest first slew index must not lie above the smallest value of any of its transition tables, and the run fails when it does or when the file can't be read.
 
-``ridge-bias ci`` characterises the CI sample afresh, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when ngspice's CPU-seconds pass the sample's budget of 4200. ``signoff run signoff/ridge.toml`` then reads each library with OpenSTA and Yosys, compares tt_025C_1v80 with the kit's own tables and simulates grid and between points again.
+``ridge-bias ci`` characterises the CI sample afresh, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds. The cost is counted, not timed: each deck run is charged 8.44 s for its start and each transient the recorded cost of its corner (0.349 s at tt_025C_1v80_zbb, 0.362 s at tt_025C_0v40_zbb, from ``ridge-bias ci`` in a fresh build folder with the code of commit 50a33ad). A corner without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same 132 decks and 6724 transients took from 3023 to 4120 CPU-seconds in five runs on this machine. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads each library with OpenSTA and Yosys, compares tt_025C_1v80 with the kit's own tables and simulates grid and between points again.

@@ -444,7 +444,7 @@ def slew_floor(runner, corner, entries, header):
             continue
         decks.append(made)
         owners.append((cell, arc_states, states, timing))
-    plots = runner.read(decks, "cells", keep_going=True) if decks else {}
+    plots = runner.read(decks, f"cells {corner.name}", keep_going=True) if decks else {}
     fastest = None
     for made, (cell, arc_states, states, timing) in zip(decks, owners):
         try:
@@ -517,7 +517,7 @@ class Study:
                 continue
             decks.append(d)
             meta[cell] = (d, inputs, outputs)
-        plots = self.runner.read(decks, "cells", keep_going=True) if decks else {}
+        plots = self.runner.read(decks, f"cells {corner.name}", keep_going=True) if decks else {}
         found = {}
         for cell, (d, inputs, outputs) in meta.items():
             try:
@@ -537,7 +537,7 @@ class Study:
             except LEFT_OUT as error:
                 decks.append(error)
         made = [d for d in decks if isinstance(d, deck.Deck)]
-        plots = self.runner.read(made, "cells", keep_going=True) if made else {}
+        plots = self.runner.read(made, f"cells {self.corner.name}", keep_going=True) if made else {}
         results = []
         for (cell, state, points, _), d in zip(jobs, decks):
             try:

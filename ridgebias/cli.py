@@ -14,13 +14,33 @@ MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
 ROOT = Path(__file__).resolve().parent.parent
 # ngspice's share of the CI budget for the cell sample: 35 minutes on two cores
 CI_BUDGET_CPU_S = 4200.0
+# The budget is judged on counts, because the same 132 decks and 6724 transients took from 3023 to 4120
+# CPU-s in five runs on this machine. Costs are from `ridge-bias ci` in a fresh build folder on commit 50a33ad:
+# a deck's start is the mean of its DC states decks, a transient the rest of a corner's CPU over its transients.
+DECK_START_S = 8.44
+TRANSIENT_S = {"tt_025C_1v80_zbb": 0.349, "tt_025C_0v40_zbb": 0.362}
+
+
+def cost_estimate(ledger):
+    """CPU-s of the decks and transients run, at the recorded cost of each corner; a corner without one fails."""
+    total = 0.0
+    for study, row in ledger.rows.items():
+        corner = study.split()[-1]
+        if not study.startswith("cells ") or corner not in TRANSIENT_S:
+            raise SystemExit(f"no recorded cost for {study!r}; cost a corner before it enters CI")
+        total += DECK_START_S * (row["decks"] + row["failed"]) + TRANSIENT_S[corner] * row["transients"]
+    return total
 
 
 def check_budget(ledger, budget=CI_BUDGET_CPU_S):
+    estimate = cost_estimate(ledger)
     spent = sum(row["cpu"] for row in ledger.rows.values())
-    if spent > budget:
-        raise SystemExit(f"the CI sample took {spent:.0f} CPU-s of ngspice, past its budget of {budget:.0f}")
-    return spent
+    print(f"CI sample cost: {estimate:.0f} CPU-s by its counts ({spent:.0f} CPU-s measured in this run), "
+          f"budget {budget:.0f}", flush=True)
+    if estimate > budget:
+        raise SystemExit(f"the CI sample's counts come to {estimate:.0f} CPU-s of ngspice, past its budget of "
+                         f"{budget:.0f}")
+    return estimate
 
 
 def characterise(runner, corner_names, cell_names, build, out, command):

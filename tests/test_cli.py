@@ -3,25 +3,49 @@ import pytest
 from ridgebias import cli
 from ridgebias.run import Ledger
 
+LOW, HIGH = "tt_025C_0v40_zbb", "tt_025C_1v80_zbb"
 
-def ledger_with(*cpu):
+
+def ledger_with(*rows):
+    """rows: (corner, decks, transients, failed); measured CPU is set far from the estimate on purpose."""
     ledger = Ledger()
-    for index, seconds in enumerate(cpu):
-        ledger.rows[f"study{index}"] = {"decks": 1, "cached": 0, "transients": 1, "cpu": seconds}
+    for corner, decks, transients, failed in rows:
+        ledger.rows[f"cells {corner}"] = {"decks": decks, "cached": 0, "failed": failed, "transients": transients,
+                                          "cpu": 99999.0}
     return ledger
 
 
+def transients_for(corner, seconds):
+    return seconds / cli.TRANSIENT_S[corner]
+
+
+def test_estimate_by_hand():
+    ledger = ledger_with((LOW, 10, 1000, 1), (HIGH, 4, 200, 0))
+    hand = 8.44 * 11 + 0.362 * 1000 + 8.44 * 4 + 0.349 * 200
+    assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
+
+
 def test_budget_just_inside_passes():
-    assert cli.check_budget(ledger_with(2000.0, 2199.9)) == pytest.approx(4199.9)
+    count = transients_for(LOW, cli.CI_BUDGET_CPU_S - 0.1)
+    assert cli.check_budget(ledger_with((LOW, 0, count, 0))) == pytest.approx(4199.9)
 
 
 def test_budget_just_past_fails():
+    count = transients_for(LOW, cli.CI_BUDGET_CPU_S + 0.1)
     with pytest.raises(SystemExit, match="past its budget"):
-        cli.check_budget(ledger_with(2000.0, 2200.1))
+        cli.check_budget(ledger_with((LOW, 0, count, 0)))
 
 
-def test_budget_counts_every_study():
-    with pytest.raises(SystemExit):
-        cli.check_budget(ledger_with(1.0, 4200.0))
-    with pytest.raises(SystemExit):
-        cli.check_budget(ledger_with(4200.0, 1.0))
+@pytest.mark.parametrize("flip", [False, True])
+def test_budget_counts_every_corner(flip):
+    small, large = (HIGH, 1, 0, 0), (LOW, 0, transients_for(LOW, cli.CI_BUDGET_CPU_S), 0)
+    with pytest.raises(SystemExit, match="past its budget"):
+        cli.check_budget(ledger_with(*([large, small] if flip else [small, large])))
+
+
+@pytest.mark.parametrize("study", ["cells tt_n15C_0v30_zbb", "cells", "bench"])
+def test_a_study_without_a_recorded_cost_fails(study):
+    ledger = ledger_with((LOW, 1, 1, 0))
+    ledger.rows[study] = {"decks": 0, "cached": 1, "failed": 0, "transients": 0, "cpu": 0.0}
+    with pytest.raises(SystemExit, match="no recorded cost"):
+        cli.check_budget(ledger)

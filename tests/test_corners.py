@@ -8,8 +8,8 @@ from ridgebias.corners import CornerError
 
 def test_zbb_at_25c_and_0v40():
     corner = corners.parse("tt_025C_0v40_zbb")
-    assert (corner.process, corner.temp, corner.vdd, corner.bias) == ("tt", 25.0, pytest.approx(0.40), "zbb")
-    assert corner.vpb == pytest.approx(0.40) and corner.vnb == 0.0
+    assert (corner.process, corner.temp, corner.vdd, corner.bias) == ("tt", 25.0, pytest.approx(0.40, rel=1e-6, abs=0), "zbb")
+    assert corner.vpb == pytest.approx(0.40, rel=1e-6, abs=0) and corner.vnb == 0.0
     assert corner.kit_name == "tt_025C_0v40"
     assert corner.section == "tt"
 
@@ -17,15 +17,15 @@ def test_zbb_at_25c_and_0v40():
 def test_zbb_below_zero_celsius():
     corner = corners.parse("tt_n15C_0v30_zbb")
     assert corner.temp == -15.0
-    assert corner.vdd == pytest.approx(0.30)
-    assert corner.vpb == pytest.approx(0.30) and corner.vnb == 0.0
+    assert corner.vdd == pytest.approx(0.30, rel=1e-6, abs=0)
+    assert corner.vpb == pytest.approx(0.30, rel=1e-6, abs=0) and corner.vnb == 0.0
     assert corner.kit_name == "tt_n15C_0v30"
 
 
 def test_reference_and_hot_corners():
-    assert corners.parse("tt_025C_1v80_zbb").vdd == pytest.approx(1.80)
+    assert corners.parse("tt_025C_1v80_zbb").vdd == pytest.approx(1.80, rel=1e-6, abs=0)
     hot = corners.parse("tt_075C_0v80_zbb")
-    assert (hot.temp, hot.vdd) == (75.0, pytest.approx(0.80))
+    assert (hot.temp, hot.vdd) == (75.0, pytest.approx(0.80, rel=1e-6, abs=0))
 
 
 def test_fbb_takes_its_well_voltages():

@@ -40,8 +40,8 @@ def library(*results):
 
 def test_first_index_equal_to_the_smallest_transition_passes():
     found = coverage.check(library(result("inv_8", 305.5e-9, 305.5e-9)))
-    assert found["first_slew_index"] == pytest.approx(305.5e-9)
-    assert found["smallest_transition"] == pytest.approx(305.5e-9)
+    assert found["first_slew_index"] == pytest.approx(305.5e-9, rel=1e-6, abs=0)
+    assert found["smallest_transition"] == pytest.approx(305.5e-9, rel=1e-6, abs=0)
     assert found["smallest_transition_at"] == "sky130_fd_sc_hd__inv_8/Y fall_transition"
 
 
@@ -65,7 +65,7 @@ def test_the_smallest_transition_of_any_cell_counts(flip):
     fast = result("inv_8", 250e-9, 260e-9)
     slow = result("buf_2", 250e-9, 700e-9)
     found = coverage.check(library(*([slow, fast] if flip else [fast, slow])))
-    assert found["smallest_transition"] == pytest.approx(260e-9)
+    assert found["smallest_transition"] == pytest.approx(260e-9, rel=1e-6, abs=0)
     assert found["smallest_transition_at"].startswith("sky130_fd_sc_hd__inv_8/")
     below = result("buf_2", 250e-9, 240e-9)
     with pytest.raises(CoverageError, match="smallest output slew 240 "):
@@ -79,7 +79,7 @@ def test_the_slew_index_is_found_through_the_template_variables():
     # with the variables swapped the loads are the slew index, and 0.0005 lies below every transition
     swapped = re.sub(r"variable_1 : (\w+);\n(\s+)variable_2 : (\w+);", r"variable_1 : \3;\n\2variable_2 : \1;", text)
     assert swapped.count("variable_2 : input_net_transition;") == 1
-    assert coverage.check(swapped)["first_slew_index"] == pytest.approx(0.0005e-9)
+    assert coverage.check(swapped)["first_slew_index"] == pytest.approx(0.0005e-9, rel=1e-6, abs=0)
 
 
 # missing or garbled input
@@ -118,4 +118,4 @@ def test_missing_library_fails(tmp_path):
 def test_written_file_is_read(tmp_path):
     path = tmp_path / "ridge_hd__tt_025C_0v40_zbb.lib"
     path.write_text(library(result("inv_8", 305.5e-9, 400e-9)))
-    assert coverage.check_file(path)["first_slew_index"] == pytest.approx(305.5e-9)
+    assert coverage.check_file(path)["first_slew_index"] == pytest.approx(305.5e-9, rel=1e-6, abs=0)

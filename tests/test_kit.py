@@ -30,12 +30,12 @@ def test_header_of_the_shipped_hd_tt_liberty():
     assert header.time == pytest.approx(1e-9, rel=1e-12)
     assert header.capacitance == pytest.approx(1e-12, rel=1e-12)
     assert header.voltage == 1.0
-    assert header.input_threshold == {"rise": pytest.approx(0.5), "fall": pytest.approx(0.5)}
-    assert header.output_threshold == {"rise": pytest.approx(0.5), "fall": pytest.approx(0.5)}
-    assert header.slew_thresholds["rise"] == (pytest.approx(0.2), pytest.approx(0.8))
-    assert header.slew_thresholds["fall"] == (pytest.approx(0.2), pytest.approx(0.8))
-    assert header.slew_derate == pytest.approx(1.0)
-    assert header.max_transition == pytest.approx(1.5e-9)
+    assert header.input_threshold == {"rise": pytest.approx(0.5, rel=1e-6, abs=0), "fall": pytest.approx(0.5, rel=1e-6, abs=0)}
+    assert header.output_threshold == {"rise": pytest.approx(0.5, rel=1e-6, abs=0), "fall": pytest.approx(0.5, rel=1e-6, abs=0)}
+    assert header.slew_thresholds["rise"] == (pytest.approx(0.2, rel=1e-6, abs=0), pytest.approx(0.8, rel=1e-6, abs=0))
+    assert header.slew_thresholds["fall"] == (pytest.approx(0.2, rel=1e-6, abs=0), pytest.approx(0.8, rel=1e-6, abs=0))
+    assert header.slew_derate == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert header.max_transition == pytest.approx(1.5e-9, rel=1e-6, abs=0)
 
 
 def test_parse_header_matches_header(shipped_header):
@@ -87,7 +87,7 @@ def test_header_in_picoseconds(shipped_header):
 def test_header_threshold_just_past_each_limit(shipped_header, value, good):
     text = garble(shipped_header, r"(slew_lower_threshold_pct_rise\s*:\s*)[0-9.]+", r"\g<1>" + value)
     if good:
-        assert kit.parse_header(text).slew_thresholds["rise"][0] == pytest.approx(float(value) / 100)
+        assert kit.parse_header(text).slew_thresholds["rise"][0] == pytest.approx(float(value) / 100, rel=1e-6, abs=0)
     else:
         with pytest.raises(KitError, match="between 0 and 100"):
             kit.parse_header(text)
@@ -135,7 +135,7 @@ def test_lef_macro_without_size(tmp_path):
                    "MACRO sky130_fd_sc_hd__made_2\n  SIZE 0.46 BY 2.72 ;\nEND sky130_fd_sc_hd__made_2\n")
     with pytest.raises(KitError, match="no SIZE for sky130_fd_sc_hd__made_1"):
         kit.cell_area("made_1", lef)
-    assert kit.cell_area("made_2", lef) == pytest.approx(1.2512)
+    assert kit.cell_area("made_2", lef) == pytest.approx(1.2512, rel=1e-6, abs=0)
 
 
 def test_full_name():

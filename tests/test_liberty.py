@@ -102,7 +102,7 @@ def table_of(text, group):
 
 
 def test_library_units_follow_the_header(text, header):
-    assert header.time == pytest.approx(1e-9) and header.capacitance == pytest.approx(1e-12)
+    assert header.time == pytest.approx(1e-9, rel=1e-6, abs=0) and header.capacitance == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert attribute(text, "time_unit") == "1ns"
     assert attribute(text, "leakage_power_unit") == "1nW"
     assert re.search(r'capacitive_load_unit \(1(\.0*)?, "pf"\);', text)
@@ -140,17 +140,17 @@ def test_inverter_tables(text):
 
 def test_inverter_pins_and_leakage(text):
     cell = block(text, 'cell ("sky130_fd_sc_hd__inv_8")')
-    assert float(attribute(cell, "area")) == pytest.approx(kit.cell_area("inv_8"))
+    assert float(attribute(cell, "area")) == pytest.approx(kit.cell_area("inv_8"), rel=1e-6, abs=0)
     pin = block(cell, 'pin ("A")')
-    assert float(attribute(pin, "capacitance")) == pytest.approx(0.0025)
-    assert float(attribute(pin, "rise_capacitance")) == pytest.approx(0.002)
-    assert float(attribute(pin, "fall_capacitance")) == pytest.approx(0.003)
+    assert float(attribute(pin, "capacitance")) == pytest.approx(0.0025, rel=1e-6, abs=0)
+    assert float(attribute(pin, "rise_capacitance")) == pytest.approx(0.002, rel=1e-6, abs=0)
+    assert float(attribute(pin, "fall_capacitance")) == pytest.approx(0.003, rel=1e-6, abs=0)
     output = block(cell, 'pin ("Y")')
-    assert float(attribute(output, "max_capacitance")) == pytest.approx(0.016)
+    assert float(attribute(output, "max_capacitance")) == pytest.approx(0.016, rel=1e-6, abs=0)
     assert attribute(output, "function") == "(!A)"
-    assert float(attribute(cell, "cell_leakage_power")) == pytest.approx(0.002)
+    assert float(attribute(cell, "cell_leakage_power")) == pytest.approx(0.002, rel=1e-6, abs=0)
     leakage = {attribute(g, "when"): float(attribute(g, "value")) for g in groups(cell, "leakage_power ()")}
-    assert leakage == {"!A": pytest.approx(0.001), "A": pytest.approx(0.003)}
+    assert leakage == {"!A": pytest.approx(0.001, rel=1e-6, abs=0), "A": pytest.approx(0.003, rel=1e-6, abs=0)}
     power = dict(re.findall(r'pg_pin \("(\w+)"\) \{\s*pg_type : (\w+);', cell))
     assert power == {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 

@@ -251,9 +251,9 @@ def test_integral_window_outside_the_waveform(start, end):
 # ramp and value
 
 def test_ramp_time_of_a_slew_index():
-    assert measure.ramp_time(0.3, 0.2, 0.8) == pytest.approx(0.5)
-    assert measure.ramp_time(0.3, 0.2, 0.8, 0.5) == pytest.approx(0.25)
-    assert measure.ramp_time(0.3, 0.1, 0.9) == pytest.approx(0.375)
+    assert measure.ramp_time(0.3, 0.2, 0.8) == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert measure.ramp_time(0.3, 0.2, 0.8, 0.5) == pytest.approx(0.25, rel=1e-6, abs=0)
+    assert measure.ramp_time(0.3, 0.1, 0.9) == pytest.approx(0.375, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("derate", [1.0, 0.5])
@@ -276,8 +276,8 @@ def test_ramp_time_garbled_inputs():
 def test_value_at():
     t = np.array([0.0, 1.0, 3.0])
     v = np.array([0.0, 0.2, 0.4])
-    assert measure.value_at(t, v, 2.0) == pytest.approx(0.3)
-    assert measure.value_at(t, v, 3.0) == pytest.approx(0.4)
+    assert measure.value_at(t, v, 2.0) == pytest.approx(0.3, rel=1e-6, abs=0)
+    assert measure.value_at(t, v, 3.0) == pytest.approx(0.4, rel=1e-6, abs=0)
     with pytest.raises(MeasureError, match="outside"):
         measure.value_at(t, v, 3.0001)
     with pytest.raises(MeasureError, match="outside"):

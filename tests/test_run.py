@@ -63,7 +63,7 @@ def test_deck_lands_in_cache_after_read_back(runner, monkeypatch):
 
     plots = raw.read(outcome.raw)
     assert [p.name for p in plots] == ["Transient Analysis"] * 2
-    assert plots[1]["time"][-1] == pytest.approx(2e-9)
+    assert plots[1]["time"][-1] == pytest.approx(2e-9, rel=1e-6, abs=0)
 
 
 def test_second_run_is_served_from_cache(runner):

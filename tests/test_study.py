@@ -23,7 +23,7 @@ def test_a_level_of_95_percent_is_admitted_and_settles():
     work = study(runner)
     found = work.run()
     assert sorted(found) == CELLS and work.excluded == []
-    assert found["inv_2"].states.levels[(0,)]["Y"] == pytest.approx(0.38)
+    assert found["inv_2"].states.levels[(0,)]["Y"] == pytest.approx(0.38, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("fail, phase", [

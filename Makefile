@@ -20,6 +20,7 @@ test: venv
 	$(BIN)/pytest -q
 	$(BIN)/ridge-bias --jobs $(JOBS) ci
 	signoff run signoff/ridge.toml
+	signoff run signoff/fbb_gen.toml
 	$(BIN)/ridge-bias report
 
 bench: venv

@@ -37,15 +37,20 @@ Steps of the study
 3. **Arcs.** An arc is an input-output pair whose output toggles with the input under some side state. A unate arc with several side states keeps the slowest, chosen by a transient at the table centre. A non-unate arc (xor2_1) gets one table per side state with ``when`` and ``sdf_cond``, and an unconditional ``non_unate`` table that takes, point by point, the slowest state's delay together with its slew and energy.
 4. **Slew floor.** One deck a cell holds a copy of the cell for every side state of every arc, each driving 0.5 fF from an input edge a tenth as long as the fastest drive estimate. The least output slew over every cell, arc and edge of the library is the corner's slew floor.
 5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the load at which the weakest edge at tt_025C_1v80 reaches the header's ``default_max_transition``, using the drive current at VDD/2. The same loads serve every corner. The slew index runs geometrically over 7 points, with a span of 150, up to the output slew that the weakest edge gives at the largest load at the corner being characterised. Points are then added below in the same ratio until the first lies at or below 0.8 of the slew floor. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
-6. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. The window follows the slower output edge, and the largest step is a 25th of the faster edge or of the input ramp, whichever is shorter, but no less than a 2000th of the time given to each edge. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
-7. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 4.5% or 1.8 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). The refinement bounds sit inside the 5% or 2 ps of the unseen-points gate because signoff's own transient differs from this study's by up to 0.4% at grid points.
-8. **Unseen-points gate.** After refinement, the worst error at a simulated centre of the final tables is the cell's unseen-points figure. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
+6. **Slew ceiling.** Each side state of each arc is simulated at the smallest load over the whole slew index. Where a delay turns negative, the least such input slew over the library, times 0.8, is the corner's slew ceiling. Every cell whose slew index reaches past the ceiling then takes a load index that ends where its weakest edge reaches the ceiling, and a slew index made again from those loads, so its ``max_capacitance`` and its largest slew stay below the region where delays change sign. The points of a cell whose indices are kept serve as the first column of its tables.
+7. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. The window follows the slower output edge, and the largest step is a 25th of the faster edge or of the input ramp, whichever is shorter, but no less than a 2000th of the time given to each edge. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
+8. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 4.5% or 1.8 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). The refinement bounds sit inside the 5% or 2 ps of the unseen-points gate because signoff's own transient differs from this study's by up to 0.4% at grid points.
+9. **Unseen-points gate.** After refinement, the worst error at a simulated centre of the final tables is the cell's unseen-points figure. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
 
 The first slew index sits below the slew floor because a cell of the library can be driven by any other cell of it. A path built from the library's own cells then hands each cell an input slew at or above its first index, so OpenSTA never extrapolates below the grid, where the unseen-points gate can't see. In the ``bash .ci/run`` of commit 54b383d, where the first index was the top over 150 alone, tt_025C_0v40_zbb started at 2822 ns while inv_8 gave a 510 ns fall at 0.5 fF, and a direct run of inv_8 at a 1854 ns input slew and 9.21 fF missed the extrapolated output slew by 7.6%. The refinement treats the widened first interval as any other.
 
 At low supply a slow input edge makes the delay change sign. In an arc deck of the study stepped over 25 input slews at 0.583 fF, the output of inv_8 at tt_025C_0v40_zbb falls 17.9 us after a 127 us input edge crosses half supply, 0.24 us after a 398 us edge and 2.3 us before a 423 us edge, because the inverter switches below half supply. Near such a zero the relative part of the gate asks for an error far below a microsecond, and halving the interval does not get there when the zero lies near a cell centre. A row placed at the zero gives centres on both sides whose values are a slope times half an interval, which the gate can hold. With this rule inv_8 at tt_025C_0v40_zbb passed with 23 slew points and 16 loads after six rounds of new rows, where the midpoint rule still missed by 13.5% at 21 points.
 
-The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time. With them, the slew floor and the step of step 6, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
+Under forward bias the zero moves with the load across the whole table, as it does at the cold corner below. With the wells at VPB 0.154 V and VNB 0.336 V (an earlier sizing of the generator's output stage) the delay of inv_8's falling output at 0.40 V and 25 C crosses zero near a 9.7 us input slew at 0.5 fF, 19 us at 6.7 fF, 38 us at 25 fF and 150 us at 90 fF, while the slew index reached about 80 us. Without a ceiling the study left inv_8, nand3_4, nand2_1 and xor2_1 out of that library with 25 slew points (inv_8's delay_fall missed by 527%, 12.1 ns, at a 19 us slew and 2.44 fF) after 11054 transients and 5275 CPU-seconds, and buf_2 alone could not be mapped. With a ceiling of 10.6 us all five cells passed with at most 15 slew points in 2391 transients and 1495 CPU-seconds.
+
+The ceiling is set at every corner by the same rule. In the ``ridge-bias ci`` run that recorded the CI costs, it was 298 ps at tt_025C_1v80_zbb and 298 us at tt_025C_0v40_zbb (each 0.8 of inv_8's zero at 0.5 fF) and 29.4 us at tt_025C_0v40_fbb (VPB 0.154 V, VNB 0.247 V). Both zbb corners had met the gate without it, by the row at the zero, so there the ceiling only narrows the tables. It also cut the zbb corners' transients from 6724 to 4443, and it raised signoff's median error against the kit's tables at tt_025C_1v80 from 10.4% to 16.3%, against the bound of 25%.
+
+The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time. With them, the slew floor and the step of step 7, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
 
 The cold, low-supply corner
 ---------------------------
@@ -82,4 +87,4 @@ Checks
 
 Every library is read back as soon as it is written. Its highest first slew index must not lie above the smallest value of any of its transition tables, and the run fails when it does or when the file can't be read.
 
-``ridge-bias ci`` characterises the CI sample afresh, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds. The cost is counted, not timed: each deck run is charged 8.44 s for its start and each transient the recorded cost of its corner (0.349 s at tt_025C_1v80_zbb, 0.362 s at tt_025C_0v40_zbb, from ``ridge-bias ci`` in a fresh build folder with the code of commit 50a33ad). A corner without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same 132 decks and 6724 transients took from 3023 to 4120 CPU-seconds in five runs on this machine. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads each library with OpenSTA and Yosys, compares tt_025C_1v80 with the kit's own tables and simulates grid and between points again.
+``ridge-bias ci`` characterises the CI sample afresh at tt_025C_1v80_zbb and tt_025C_0v40_zbb, runs the generator study at -15, 25 and 75 C, characterises tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4800 CPU-seconds (40 minutes on two cores). The cost is counted, not timed. Each cell deck run is charged 8.44 s for its start and each transient the recorded cost of its corner (0.244 s at tt_025C_1v80_zbb, 0.272 s at tt_025C_0v40_zbb and 0.252 s at tt_025C_0v40_fbb), and each generator deck 10.23 s whole. A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same 132 decks and 6724 transients took from 3023 to 4120 CPU-seconds in five runs on this machine. The measured figure is printed beside the estimate. The budget was 4200 CPU-seconds until the fbb corner and the generator joined the sample, which brought the estimate to about 4300. ``signoff run signoff/ridge.toml`` then reads each library with OpenSTA and Yosys, compares tt_025C_1v80 with the kit's own tables and simulates grid and between points again.

@@ -19,12 +19,12 @@ First review
      - At 0.40 V and 25 C one nand3_4 and one inv_8 draw 59 nA from VPB and 20 nA into VNB under full bias (332 nA and 132 nA at -15 C), while a 5/2 um buffer NMOS sinks 8 nA within 30 mV of the rail, so the generator can't hold its outputs at the rail.
      - high
      - Generator decks are loaded with the measured well current of the proof's adder, and every fbb library takes the loaded output. Well currents are reported per cell.
-     - Not built. ``todo:generator:well-load``. The cell study already measures the current each cell draws from VPB and VNB in every input state (``States.well`` in ridgebias/cells.py).
+     - ``ridge-bias ci`` loads the generator with every cell of rtl/ks8.v as Yosys maps it onto tt_025C_0v40_zbb (46 cells), sweeps it at -15, 25 and 75 C and writes tt_025C_0v40_fbb at the loaded output, VPB 0.154 V and VNB 0.247 V against 0 V and 0.40 V unloaded. It fails when the corner parameters in signoff/ridge.toml differ from the loaded output by more than 0.5 mV. At 0.30 V and -15 C the loaded output is VPB 0.196 V and VNB 0.048 V. Each library cell's well current against its forward bias is in the generator report (ridgebias/wells.py, tests/test_wells.py against operating points of the cell study). The well-to-well diodes are not in the load yet (second review, 2).
    * - 2
      - Full forward bias breaks output levels: at tt_025C_0v40_fbb nand3_4 holds 84.1% of VDD and a21oi_2 74.1%; at -15 C inv_8 holds 61.6%.
      - high
      - A level scan of every library cell at each loaded fbb point. Cells that fail are left out and listed with their level.
-     - The level check (every input vector, every output within 10% of its rail) runs on every cell at every corner before any table is made, and a cell that fails is left out of that library and listed. Limits are tested at 89.9% and 90.1% in tests/test_cells.py. The fbb scan is not built: ``todo:generator:level-scan``.
+     - The generator study scans all nine library cells at every loaded point where a bias is applied (CI: tt_025C_0v40_fbb), and lists each cell that fails with its level. Buffer 2 was sized by that scan (``ridge-bias generator --size``): 16 copies on the PBB side left mux2i_1 at 87.5% of its swing at 0.30 V and 25 C, so 8 were kept, and 8 on the NBB side left it at 89.6%, so 4 were kept. The cell study checks levels again before any table is made, with limits tested at 89.9% and 90.1% in tests/test_cells.py.
    * - 3
      - A Monte Carlo sample whose output never crosses 50% has no delay, and no default may stand in.
      - high
@@ -54,12 +54,12 @@ First review
      - Two planted faults would not move their compared values: V_BSN read as V_BSP changes nothing where both agree, and a frozen thermal voltage is absorbed by a fit at one temperature.
      - medium
      - The reader comparison includes a project-written raw file whose V_BSP and V_BSN differ; the fit is joint over temperature with a bound on unseen temperatures.
-     - The raw file tests/cases/raw_generator.raw has vectors vbsp and vbsn that differ at every point, and tests/test_raw.py compares it with spicelib element by element. The fault entries are not built: ``todo:fault:vbsn-read-as-vbsp``, ``todo:fault:frozen-thermal-voltage``, ``todo:fault:erf-for-erfc``.
+     - tests/cases/raw_generator.raw is a sweep of the project's generator deck at 75 C, where the PBB has withdrawn and the NBB holds its bias, so vbsp and vbsn differ at every point. tests/test_raw.py compares it with spicelib element by element. The fault vbsn_read_as_vbsp in signoff/fbb_gen.toml fails the spec row nbb_applied at 0.30 V and 75 C and passes clean. The other two faults are not built: ``todo:fault:frozen-thermal-voltage``, ``todo:fault:erf-for-erfc``.
    * - 9
      - Settling was measured at 25 C only, and only generator decks had the low gmin.
      - medium
      - Settling at -15, 25 and 75 C; every deck that holds a generator sets gmin = 1e-18 and the renderer refuses one that doesn't.
-     - The renderer's refusal is tested in tests/test_deck.py (no gmin, 1e-17, 1.01e-18, gmin only in a comment). Settling is not built: ``todo:generator:settling``.
+     - The renderer's refusal is tested in tests/test_deck.py (no gmin, 1e-17, 1.01e-18, gmin only in a comment), and tests/test_generator.py checks every generator deck and the signoff bench. ``ridge-bias ci`` runs the loaded power-up to 0.30 V at -15, 25 and 75 C and reports the worst settling time (2.79 s, the PBB's N2 at -15 C). The Monte Carlo decks are not built.
    * - 10
      - A distribution CSV and LVF tables sampled at every table point would take 29,400 transients in CI.
      - high
@@ -104,7 +104,7 @@ These cases were found by reading the plan and the specification. Each holds for
      - Cells that pass the 10% level check with inputs at the rails can fail when driven by each other, because a weak low input takes gate drive from the next PMOS. A chain can miss the limit while every cell passes.
      - high
      - The level scan is repeated with inputs at the worst levels that library cells output, until the levels stop changing.
-     - Not built. ``todo:generator:level-scan``.
+     - The level scan of the generator study now repeats with the inputs at the worst levels of the library (tests/test_generator.py), and buffer 2 was sized with it.
    * - 4
      - Power-up at 0.30 V never exercises the removal of bias. After a step to 0.50 or 0.80 V, N2 stays low until leakage charges the buffer gate, and the wells are driven forward meanwhile.
      - high
@@ -166,3 +166,23 @@ These cases were found by running what is built, on clean clones of main.
      - None that keeps the gate. Both cells stay out of that corner's library and stand in signoff/pending with their errors.
      - ``ridge-bias cells --corner tt_n15C_0v30_zbb --corner tt_075C_0v80_zbb`` on inv_8, nand2_1, buf_2 and xor2_1, with the code of commit 50a33ad.
 
+   * - 7
+     - At tt_025C_0v40_fbb the delay of inv_8's falling output crosses zero at a 9.7 us input slew at 0.5 fF and at 150 us at 90 fF, so the row at the zero can't serve every column. With 25 slew points the study left out inv_8, nand3_4, nand2_1 and xor2_1 (inv_8 missed by 527%), and buf_2 alone could not be mapped.
+     - high
+     - A slew ceiling at 0.8 of the least input slew at which a delay of the library turns negative at the smallest load. Tables end there, and each output's loads end where its weakest edge reaches it.
+     - tests/test_cells.py for the zero and the capped loads. ``ridge-bias ci`` writes all five CI cells at tt_025C_0v40_fbb, and signoff passes its arcs.
+   * - 8
+     - A buffer 2 whose pull-down NMOS was 16 times buffer 1's, against a single PMOS, applied the PBB bias at 0.30 V and 75 C (V_BSP 0.294 V) although N2 sat at 80% of VDD, because at that supply buffer 1 does not bring its output to the rail.
+     - high
+     - Buffer 2 is buffer 1 repeated, so both devices scale together and it switches where buffer 1 does.
+     - The spec row pbb_withdrawn of signoff/fbb_gen.toml at tt_075C_0v30.
+   * - 9
+     - The level scan with inputs at the rails passed a buffer 2 of 8 (PBB) and 64 (NBB) copies, but with the inputs at the lowest high and highest low output of the library, fa_1, mux2i_1, nand3_4, o2bb2ai_1 and a21oi_2 held 87.0% to 89.7% of their swing at 0.30 V and 25 C.
+     - high
+     - The scan repeats with the inputs at the library's worst levels until they move by at most 1 mV, and buffer 2 was sized again with it (8 and 4 copies).
+     - tests/test_generator.py (a scan that settles, one that does not within its rounds, the worst levels in both orders). ``ridge-bias ci`` runs the repeated scan at tt_025C_0v40_fbb.
+   * - 10
+     - The kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) conducted 0 A at 0.4 V of forward bias with an area of 146 um2 in ngspice 45, so it can't stand for the junctions between the wells in the load.
+     - medium
+     - None yet. The junctions are left out of the load and the item stays open.
+     - ``todo:generator:well-load``.

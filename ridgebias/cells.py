@@ -148,7 +148,9 @@ def _common(corner):
                 gmin=f"{GMIN:g}")
 
 
-def states_deck(cell, corner):
+def states_deck(cell, corner, inputs_at=None):
+    """DC states of every input vector; inputs_at gives the (low, high) input levels, the rails by default."""
+    low, high = inputs_at if inputs_at is not None else (0.0, corner.vdd)
     pins = kit.subckt_pins(cell)
     inputs = kit.signal_pins(cell)
     outputs = list(kit.output_pins(cell))
@@ -168,7 +170,7 @@ def states_deck(cell, corner):
     steps = []
     for vector in logic.vectors(inputs):
         for pin, bit in vector.items():
-            steps.append(f"alter v_{pin.lower()} dc = {corner.vdd * bit:g}")
+            steps.append(f"alter v_{pin.lower()} dc = {high if bit else low:g}")
         steps += ["op", "write out.raw"]
     return deck.make(f"states {cell} {corner.name}", "cell_states.sp", corner.temp, vectors=saves,
                      study="cells", cell=kit.full_name(cell), dut_pins=dut, drv_pins=drv, forces=forces,
@@ -248,6 +250,31 @@ def slew_axis(states, arcs, loads, floor):
     while axis[0] > FLOOR_SHARE * floor:
         axis.insert(0, axis[0] / ratio)
     return np.array(axis)
+
+
+# the tables end at this share of the least input slew at which a delay of the library reaches zero
+CEILING_SHARE = 0.8
+
+
+def delay_zero(slews, delays):
+    """Least slew at which a delay reaches zero, interpolated in log slew; None where it stays positive."""
+    if delays[0] <= 0:
+        return slews[0]
+    for k in range(len(slews) - 1):
+        if delays[k] > 0 >= delays[k + 1]:
+            a, b = np.log(slews[k]), np.log(slews[k + 1])
+            return float(np.exp(a + (b - a) * delays[k] / (delays[k] - delays[k + 1])))
+    return None
+
+
+def capped_loads(states, arcs, loads, ceiling):
+    """Load axis up to where the weakest edge of the cell reaches the slew ceiling, never past the given top."""
+    weakest = min(drive_current(states, s, e) for a in arcs for s in a.states for e in ("rise", "fall"))
+    top = min(loads[-1], ceiling * weakest / (ESTIMATE_SWING * states.corner.vdd))
+    if top <= LOAD_MIN * 2:
+        raise CellError(f"{states.cell}: its weakest edge reaches the slew ceiling of {ceiling:.4g} s at "
+                        f"{top:.3g} F, too close to the least load of {LOAD_MIN:g} F for a table")
+    return np.geomspace(LOAD_MIN, top, POINTS)
 
 
 def _timing(states, state, slew, load, header):
@@ -492,6 +519,7 @@ class Study:
         self.log = log
         self.excluded = []
         self.floor = None
+        self.ceiling = None
 
     def _leave_out(self, cell, reason, plans=None, tables=None):
         self.excluded.append(Excluded(cell, self.corner.name, reason))
@@ -560,6 +588,7 @@ class Study:
     def run(self):
         self.excluded = []
         self.floor = None
+        self.ceiling = None
         reference = self._states(self.reference)
         self.states = reference if self.reference == self.corner else self._states(self.corner)
         plans = {}
@@ -594,7 +623,48 @@ class Study:
             except LEFT_OUT as error:
                 self._leave_out(cell, str(error), plans)
         self._choose_states(plans)
-        return self._tables(plans)
+        done = self._slew_ceiling(plans)
+        return self._tables(plans, done)
+
+    def _slew_ceiling(self, plans):
+        """Caps every table below the least input slew at which a delay of the library turns negative.
+
+        Near such a zero the relative bound can't be met between points, and the zero moves with the load, so
+        the tables end below it and each output's load ends where its slowest edge reaches that slew."""
+        jobs = [(cell, state, [(slew, loads[0]) for slew in slews], "ceiling")
+                for cell, (_, arcs, slews, loads) in plans.items() for arc in arcs for state in arc.states]
+        measured = self._run_points(jobs) if jobs else []
+        zeros, done = [], {}
+        for (cell, state, points, _), values in zip(jobs, measured):
+            if isinstance(values, Exception):
+                self._leave_out(cell, f"slew ceiling probe of {state.label}: {values}", plans)
+                continue
+            done[(cell, state.label)] = dict(zip(points, values))
+            for quantity in ("delay_rise", "delay_fall"):
+                zero = delay_zero([p[0] for p in points], [v[quantity] for v in values])
+                if zero is not None:
+                    zeros.append((zero, cell, state.label, quantity))
+        self.ceiling = None
+        if not zeros:
+            return done
+        zero, cell, label, quantity = min(zeros)
+        self.ceiling = CEILING_SHARE * zero
+        self.log(f"{self.corner.name}: slew ceiling {self.ceiling:.4g} s, below the zero of {cell} {label} "
+                 f"{quantity} at {zero:.4g} s")
+        for cell, (function, arcs, slews, loads) in list(plans.items()):
+            if slews[-1] <= self.ceiling:
+                continue
+            try:
+                loads = capped_loads(self.states[cell], arcs, loads, self.ceiling)
+                slews = slew_axis(self.states[cell], arcs, loads, self.floor["slew"])
+            except LEFT_OUT as error:
+                self._leave_out(cell, str(error), plans)
+                continue
+            self.states[cell].load_floor = loads[-1] / LOAD_FLOOR_SHARE
+            plans[cell] = (function, arcs, slews, loads)
+            for key in [k for k in done if k[0] == cell]:
+                del done[key]
+        return done
 
     def _slew_floor(self, plans):
         entries = [(cell, [s for a in arcs for s in a.states], self.states[cell])
@@ -634,12 +704,13 @@ class Study:
                 if id(arc) in best:
                     arc.states = [best[id(arc)][1]]
 
-    def _tables(self, plans):
+    def _tables(self, plans, done=None):
         tables = {}
         for cell, (_, arcs, slews, loads) in plans.items():
             for arc in arcs:
                 for state in arc.states:
-                    tables[(cell, state.label)] = (state, Table(slews.copy(), loads.copy()), {})
+                    known = dict((done or {}).get((cell, state.label), {}))
+                    tables[(cell, state.label)] = (state, Table(slews.copy(), loads.copy()), known)
         self._fill(tables)
         errors = self._refine(tables)
         results = {}

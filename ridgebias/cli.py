@@ -1,24 +1,36 @@
 import argparse
 import json
+import os
 import sys
 import time
 from pathlib import Path
 
-from . import cells, corners, coverage, kit, liberty, report, synth
+from . import cells, corners, coverage, generator, kit, liberty, report, synth
 from .run import Runner
 
 CI_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1")
 CI_CORNERS = ("tt_025C_1v80_zbb", "tt_025C_0v40_zbb")
+CI_FBB = "tt_025C_0v40_fbb"
+CI_GENERATOR_TEMPS = (-15.0, 25.0, 75.0)
+MAP_ZBB = "tt_025C_0v40_zbb"
+SIGNOFF = "signoff/ridge.toml"
+# the committed bias of an fbb corner in signoff may differ from the generator's loaded output by this much
+BIAS_TOLERANCE_V = 0.0005
 REFERENCE = "tt_025C_1v80_zbb"
 MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
 ROOT = Path(__file__).resolve().parent.parent
-# ngspice's share of the CI budget for the cell sample: 35 minutes on two cores
-CI_BUDGET_CPU_S = 4200.0
+# ngspice's share of the CI budget: 40 minutes on two cores. It was 35 minutes (4200) until the sample took
+# the fbb corner and the generator, which bring it to about 4300 CPU-s by the counts below.
+CI_BUDGET_CPU_S = 4800.0
 # The budget is judged on counts, because the same 132 decks and 6724 transients took from 3023 to 4120
-# CPU-s in five runs on this machine. Costs are from `ridge-bias ci` in a fresh build folder on commit 50a33ad:
-# a deck's start is the mean of its DC states decks, a transient the rest of a corner's CPU over its transients.
+# CPU-s in five runs on this machine. A deck's start is the mean of the DC states decks of `ridge-bias ci` on
+# commit 50a33ad. A transient is the rest of a corner's CPU over its transients, from `ridge-bias ci` with the
+# slew ceiling and the generator, in a build folder that held the DC states decks already.
 DECK_START_S = 8.44
-TRANSIENT_S = {"tt_025C_1v80_zbb": 0.349, "tt_025C_0v40_zbb": 0.362}
+TRANSIENT_S = {"tt_025C_1v80_zbb": 0.244, "tt_025C_0v40_zbb": 0.272, "tt_025C_0v40_fbb": 0.252}
+# A generator deck is a DC sweep, an operating point or a settling transient with the adder's wells, so it is
+# costed whole: 511 CPU-s over 50 decks of its study in a fresh build folder, three settling transients included.
+STUDY_COSTS = {"generator": (10.23, 0.0)}
 
 
 def cost_estimate(ledger):
@@ -26,9 +38,13 @@ def cost_estimate(ledger):
     total = 0.0
     for study, row in ledger.rows.items():
         corner = study.split()[-1]
-        if not study.startswith("cells ") or corner not in TRANSIENT_S:
+        if study.startswith("cells ") and corner in TRANSIENT_S:
+            deck_s, transient_s = DECK_START_S, TRANSIENT_S[corner]
+        elif study in STUDY_COSTS:
+            deck_s, transient_s = STUDY_COSTS[study]
+        else:
             raise SystemExit(f"no recorded cost for {study!r}; cost a corner before it enters CI")
-        total += DECK_START_S * (row["decks"] + row["failed"]) + TRANSIENT_S[corner] * row["transients"]
+        total += deck_s * (row["decks"] + row["failed"]) + transient_s * row["transients"]
     return total
 
 
@@ -43,12 +59,12 @@ def check_budget(ledger, budget=CI_BUDGET_CPU_S):
     return estimate
 
 
-def characterise(runner, corner_names, cell_names, build, out, command):
+def characterise(runner, corner_names, cell_names, build, out, command, biases=None):
     header = kit.header()
     reference = corners.parse(REFERENCE)
     summary = {}
     for name in corner_names:
-        corner = corners.parse(name)
+        corner = corners.parse(name, *(biases or {}).get(name, (None, None)))
         start = time.time()
         study = cells.Study(runner, corner, reference, cell_names, header)
         results = study.run()
@@ -71,6 +87,7 @@ def characterise(runner, corner_names, cell_names, build, out, command):
                       for r in kept},
             "excluded": [{"cell": e.cell, "reason": e.reason} for e in study.excluded],
             "slew_floor": study.floor,
+            "slew_ceiling": study.ceiling,
             "coverage": reach,
             "seconds": round(time.time() - start, 1),
         }
@@ -78,6 +95,65 @@ def characterise(runner, corner_names, cell_names, build, out, command):
         for entry in study.excluded:
             print(f"  left out: {entry.cell}: {entry.reason}", flush=True)
     return summary
+
+
+def run_generator(runner, build, command, ci):
+    library = Path(build) / "lib" / f"ridge_hd__{MAP_ZBB}.lib"
+    if not library.is_file():
+        characterise(runner, [MAP_ZBB], CI_CELLS, build, str(library.parent), command)
+    generator.check_temps(generator.TEMPS)
+    if ci:
+        study = generator.Study(runner, library, temps=CI_GENERATOR_TEMPS, level_points=[(0.40, 25.0)],
+                                well_points=[(0.40, 25.0)], build=build)
+    else:
+        study = generator.Study(runner, library, well_points=[(0.40, t) for t in generator.LIBRARY_TEMPS],
+                                build=build)
+    result = study.run()
+    path = generator.write(result, build, command)
+    macro = Path(build) / "generator" / f"{generator.MACRO}.sp"
+    macro.write_text(generator.macro_netlist(result.sizes))
+    print(f"generator report: {path}", flush=True)
+    for found in result.points:
+        state = f"VPB {found.vpb:.3f} V, VNB {found.vnb:.3f} V" if found.biased else "bias withdrawn"
+        print(f"  {found.corner}: {state}" + "".join(f"; left out {c}: {r}" for c, r in found.left_out.items()),
+              flush=True)
+    return result
+
+
+def signoff_bias(path, corner):
+    import tomllib
+    try:
+        config = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"{path}: {error}") from None
+    for entry in config.get("corner", []):
+        if entry.get("name") == corner:
+            params = entry.get("params", {})
+            if "vpb" not in params or "vnb" not in params:
+                raise SystemExit(f"{path}: corner {corner} sets no vpb and vnb params")
+            return float(params["vpb"]), float(params["vnb"])
+    raise SystemExit(f"{path}: no corner {corner}")
+
+
+def check_bias(found, committed, corner, tolerance=BIAS_TOLERANCE_V):
+    """The loaded generator output and the bias that signoff simulates must be the same circuit."""
+    for well, fresh, kept in (("VPB", found[0], committed[0]), ("VNB", found[1], committed[1])):
+        if abs(fresh - kept) > tolerance:
+            raise SystemExit(f"{corner}: the loaded generator gives {well} = {fresh:.3f} V, {SIGNOFF} holds "
+                             f"{kept:.3f} V; the library and signoff would simulate different wells")
+
+
+def fbb_libraries(runner, result, names, cell_names, build, command, check=True):
+    biases = {}
+    for name in names:
+        found = result.point(name)
+        if not found.biased:
+            print(f"{name}: the generator withdraws the bias, so the library equals {name[:-3]}zbb", flush=True)
+            continue
+        if check:
+            check_bias((found.vpb, found.vnb), signoff_bias(ROOT / SIGNOFF, name), name)
+        biases[name] = (found.vpb, found.vnb)
+    return characterise(runner, list(biases), cell_names, build, str(Path(build) / "lib"), command, biases)
 
 
 def save_summary(build, summary, ledger):
@@ -110,19 +186,46 @@ def main(argv=None):
     cell_parser.add_argument("--out", help="folder for the Liberty files (default BUILD/lib)")
     sub.add_parser("ci", help="the fixed CI sample, written afresh and mapped with Yosys")
     sub.add_parser("all", help="the main job on embedded defaults")
+    gen_parser = sub.add_parser("generator", help="the PBB and NBB generators over supply and temperature")
+    gen_parser.add_argument("--size", action="store_true",
+                            help="search the output stage multipliers by the level scan, and print them")
     sub.add_parser("report", help="the summary of the last run, with signoff's figures")
+    sub.add_parser("bench-generator", help="signoff's bench of the generator macro, at the corner it sets")
     args = parser.parse_args(argv)
 
     command = "ridge-bias " + " ".join(argv if argv is not None else sys.argv[1:])
     if args.study == "report":
         print(report.write(args.build))
         return 0
+    if args.study == "bench-generator":
+        try:
+            figures = generator.run_bench(os.environ)
+        except generator.GeneratorError as error:
+            raise SystemExit(str(error)) from None
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     runner = Runner(args.build, args.jobs)
+    if args.study == "generator" and args.size:
+        library = Path(args.build) / "lib" / f"ridge_hd__{MAP_ZBB}.lib"
+        if not library.is_file():
+            characterise(runner, [MAP_ZBB], CI_CELLS, args.build, str(library.parent), command)
+        load = generator.adder_load(library, Path(args.build) / "generator" / "synth")
+        sizes = generator.size_output_stage(runner, load, corners.parse(REFERENCE))
+        print(f"pbb_mul_out = {sizes.pbb_mul_out}, nbb_mul_out = {sizes.nbb_mul_out}")
+        runner.report()
+        return 0
+    if args.study == "generator":
+        run_generator(runner, args.build, command, ci=False)
+        runner.report()
+        return 0
     if args.study == "cells":
         out = args.out or str(Path(args.build) / "lib")
         summary = characterise(runner, args.corner or CI_CORNERS, args.cell or CI_CELLS, args.build, out, command)
     else:
         summary = characterise(runner, CI_CORNERS, CI_CELLS, args.build, str(Path(args.build) / "lib"), command)
+        result = run_generator(runner, args.build, command, ci=args.study == "ci")
+        summary.update(fbb_libraries(runner, result, [CI_FBB], CI_CELLS, args.build, command))
         map_libraries(summary, args.build)
     runner.report()
     if args.study != "cells" or not args.out:

@@ -3,8 +3,9 @@ import math
 from pathlib import Path
 
 SIGNOFF_REPORT = Path("signoff") / "ridge" / "report.json"
-MODEL_TEMPERATURES = (-40.0, 125.0)
-CORNER_KEYS = ("vdd", "temp", "vpb", "vnb", "cells", "excluded", "slew_floor", "coverage")
+# the kit's own hd Liberty corners run these models from -40 C to 100 C
+MODEL_TEMPERATURES = (-40.0, 100.0)
+CORNER_KEYS = ("vdd", "temp", "vpb", "vnb", "cells", "excluded", "slew_floor", "slew_ceiling", "coverage")
 
 
 class ReportError(Exception):
@@ -63,7 +64,7 @@ def render(cells, signoff):
         lines.append(f"| {name} | {entry['vdd']:.2f} | {entry['temp']:g} | {entry['vpb']:.3f} | {entry['vnb']:.3f} "
                      f"| {len(entry['cells'])} | {len(entry['excluded'])} |")
     lines += ["", f"Every temperature lies inside the range of the sky130 models ({MODEL_TEMPERATURES[0]:g} C to "
-              f"{MODEL_TEMPERATURES[1]:g} C).", ""]
+              f"{MODEL_TEMPERATURES[1]:g} C, the extremes of the kit's own hd Liberty corners).", ""]
 
     lines += ["## Kit reference", ""]
     for key, value in sorted(kit_median(signoff).items()):
@@ -89,19 +90,25 @@ def render(cells, signoff):
     lines += ["", "## Slew index floor", "",
               "The first slew index of every table lies at or below the fastest output slew that any cell of the "
               "library gives at the smallest load with a near-step input. After each library is written, its "
-              "highest first slew index is checked against the smallest value of every transition table in it.", "",
-              "| corner | fastest output slew | from | highest first slew index | smallest transition | in |",
-              "|---|---|---|---|---|---|"]
+              "highest first slew index is checked against the smallest value of every transition table in it. "
+              "Where a delay of the library turns negative at the smallest load, the tables end at the slew "
+              "ceiling, 0.8 of the least such input slew.", "",
+              "| corner | fastest output slew | from | highest first slew index | smallest transition | in "
+              "| slew ceiling |",
+              "|---|---|---|---|---|---|---|"]
     for name, entry in corners.items():
         floor, reach = entry["slew_floor"], entry["coverage"]
         if reach is None:
-            lines.append(f"| {name} | no library written | | | | |")
+            lines.append(f"| {name} | no library written | | | | | |")
             continue
+        ceiling = entry["slew_ceiling"]
+        if ceiling is not None and not (isinstance(ceiling, (int, float)) and ceiling > 0):
+            raise ReportError(f"{name}: the slew ceiling {ceiling!r} is not a positive time")
         if not floor:
             raise ReportError(f"{name}: a library was written without a slew floor")
         lines.append(f"| {name} | {_time(floor['slew'])} | {floor['cell']} {floor['arc']} {floor['edge']} "
                      f"| {_time(reach['first_slew_index'])} | {_time(reach['smallest_transition'])} "
-                     f"| {reach['smallest_transition_at']} |")
+                     f"| {reach['smallest_transition_at']} | {_time(ceiling) if ceiling else 'none'} |")
     left = [(name, e) for name, entry in corners.items() for e in entry["excluded"]]
     lines += ["", "## Cells left out", ""]
     if left:

@@ -35,7 +35,10 @@ class FakeRunner:
         self.names = []
 
     def _corner(self, deck):
-        return corners.parse(deck.name.split()[-1])
+        name = deck.name.split()[-1]
+        if name.endswith("_fbb"):
+            return corners.parse(name, vpb=0.0, vnb=0.0)
+        return corners.parse(name)
 
     def _edges(self, t, start, ramp, width, vdd, load, high, short=0.0):
         """Input pulse and the inverted output, each edge 50% crossing delayed from the input's."""
@@ -56,7 +59,7 @@ class FakeRunner:
         plots = []
         for value in re.findall(r"alter v_a dc = (\S+)", deck.text):
             high = float(value) < corner.vdd / 2
-            level = self.high.get(cell, 1.0) * corner.vdd if high else 0.0
+            level = self.high.get((cell, corner.name), self.high.get(cell, 1.0)) * corner.vdd if high else 0.0
             plots.append(Plot({"y_dut": np.array([level]), "i(vpwr_dut)": np.array([-1e-12]),
                                "i(vgnd_dut)": np.array([1e-12]), "i(vpb_dut)": np.array([0.0]),
                                "i(vnb_dut)": np.array([0.0]), "i(vforce_y)": np.array([self.drive])}))

@@ -33,7 +33,7 @@ def truth(inputs, function):
 def test_failing_levels_just_past_the_margin(vector, volts, fails):
     failing = nand2({**CLEAN, vector: volts}).failing_levels(NAND2)
     if fails:
-        assert failing == {"Y": (pytest.approx(0.899), dict(zip(("A", "B"), vector)))}
+        assert failing == {"Y": (pytest.approx(0.899, rel=1e-6, abs=0), dict(zip(("A", "B"), vector)))}
     else:
         assert failing == {}
 
@@ -49,7 +49,7 @@ def test_failing_levels_reports_the_lowest_held_share(low, high, flip):
     levels.update({v: volts for v, volts in CLEAN.items() if v not in levels})
     held, when = nand2(levels).failing_levels(NAND2)["Y"]
     expected = low[1] / 0.4 if NAND2[low[0]][0] else 1 - low[1] / 0.4
-    assert held == pytest.approx(expected)
+    assert held == pytest.approx(expected, rel=1e-6, abs=0)
     assert when == dict(zip(("A", "B"), low[0]))
 
 
@@ -110,7 +110,7 @@ def test_worst_centre_takes_the_highest_score_in_one_arc(flip):
     rows = [largest_error, highest_score, largest_share]
     rows = rows[::-1] if flip else rows
     worst = cells.worst_centre("nand2_1", {("nand2_1", "A_Y_B1"): rows})
-    assert worst["slew"] == 2e-10 and worst["score"] == pytest.approx(0.9) and not worst["gate_miss"]
+    assert worst["slew"] == 2e-10 and worst["score"] == pytest.approx(0.9, rel=1e-6, abs=0) and not worst["gate_miss"]
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -236,7 +236,7 @@ def test_drive_current_of_the_vector_the_edge_ends_in():
     rising = ArcState("A", "Y", "positive_unate", {"B": 0})
     assert cells.drive_current(states, rising, "rise") == DRIVES[(1, 0)]
     assert cells.drive_current(states, rising, "fall") == DRIVES[(0, 0)]
-    assert cells.slew_estimate(states, a_state, "rise", 5e-15) == pytest.approx(0.6 * 5e-15 * 0.4 / 2e-6)
+    assert cells.slew_estimate(states, a_state, "rise", 5e-15) == pytest.approx(0.6 * 5e-15 * 0.4 / 2e-6, rel=1e-6, abs=0)
 
 
 def test_zero_drive_fails():
@@ -254,10 +254,10 @@ def test_timing_window_of_the_weaker_edge_above_the_load_floor(load, settle_load
     state = ArcState("A", "Y", "negative_unate", {"B": 1})
     ramp, lead, phase, step = cells._timing(states, state, 3e-10, load, header)
     settle = 0.6 * settle_load * 0.4 / DRIVES[(1, 1)]
-    assert ramp == pytest.approx(3e-10 / 0.6)
-    assert lead == pytest.approx(0.05 * ramp + settle)
-    assert phase == pytest.approx(2 * ramp + 14 * settle)
-    assert step == pytest.approx(max(min(ramp, settle) / 25, 2 * phase / 4000))
+    assert ramp == pytest.approx(3e-10 / 0.6, rel=1e-6, abs=0)
+    assert lead == pytest.approx(0.05 * ramp + settle, rel=1e-6, abs=0)
+    assert phase == pytest.approx(2 * ramp + 14 * settle, rel=1e-6, abs=0)
+    assert step == pytest.approx(max(min(ramp, settle) / 25, 2 * phase / 4000), rel=1e-6, abs=0)
 
 
 def test_load_axis_reaches_max_transition_on_the_weakest_edge():
@@ -265,9 +265,9 @@ def test_load_axis_reaches_max_transition_on_the_weakest_edge():
     states = nand2()
     arcs = cells.arcs_of(["A", "B"], ["Y"], NAND2)
     loads = cells.load_axis(states, arcs, header)
-    assert len(loads) == cells.POINTS and loads[0] == pytest.approx(cells.LOAD_MIN)
+    assert len(loads) == cells.POINTS and loads[0] == pytest.approx(cells.LOAD_MIN, rel=1e-6, abs=0)
     weakest = ArcState("A", "Y", "negative_unate", {"B": 1})
-    assert cells.slew_estimate(states, weakest, "fall", loads[-1]) == pytest.approx(header.max_transition)
+    assert cells.slew_estimate(states, weakest, "fall", loads[-1]) == pytest.approx(header.max_transition, rel=1e-6, abs=0)
 
 
 # slew floor
@@ -314,7 +314,7 @@ def test_floor_deck_holds_every_side_state_at_the_smallest_load():
     wiring = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr", "A": "s0_a", "B": "s0_b", "Y": "s0_y"}
     assert "\nx0 " + " ".join(wiring[p] for p in pins) + " sky130_fd_sc_hd__nand2_1\n" in text
     fastest = 0.6 * cells.LOAD_MIN * 0.4 / DRIVES[(1, 0)]
-    assert ramp == pytest.approx(cells.FLOOR_INPUT_SHARE * fastest / 0.6)
+    assert ramp == pytest.approx(cells.FLOOR_INPUT_SHARE * fastest / 0.6, rel=1e-6, abs=0)
     assert made.vectors == ("s0_a", "s0_y", "s1_b", "s1_y")
 
 
@@ -442,8 +442,8 @@ def test_sign_change_puts_the_row_at_the_zero(rising, actual, expected):
 
 def test_sign_change_near_an_end_keeps_a_tenth_of_the_interval():
     table = signed_table(False)
-    assert cells.sign_change_slew(table, 3e-4, 1.5e-15, "delay_fall", -100e-5) == pytest.approx(2.2e-4)
-    assert cells.sign_change_slew(table, 3e-4, 1.5e-15, "delay_fall", 100e-5) == pytest.approx(3.8e-4)
+    assert cells.sign_change_slew(table, 3e-4, 1.5e-15, "delay_fall", -100e-5) == pytest.approx(2.2e-4, rel=1e-6, abs=0)
+    assert cells.sign_change_slew(table, 3e-4, 1.5e-15, "delay_fall", 100e-5) == pytest.approx(3.8e-4, rel=1e-6, abs=0)
 
 
 def test_no_sign_change_gives_no_row():
@@ -466,6 +466,38 @@ def test_timing_step_follows_the_faster_edge_of_a_slow_input():
     fast = 0.6 * 8e-15 * 0.4 / DRIVES[(0, 1)]
     slow = 0.6 * 8e-15 * 0.4 / DRIVES[(1, 1)]
     assert ramp > slow > fast
-    assert phase == pytest.approx(2 * ramp + 14 * slow)
-    assert step == pytest.approx(max(fast / 25, 2 * phase / cells.STEPS))
+    assert phase == pytest.approx(2 * ramp + 14 * slow, rel=1e-6, abs=0)
+    assert step == pytest.approx(max(fast / 25, 2 * phase / cells.STEPS), rel=1e-6, abs=0)
     assert step < slow / 25
+
+
+# slew ceiling
+
+def test_delay_zero_between_points_in_log_slew():
+    slews = [1e-6, 2e-6, 4e-6, 8e-6]
+    zero = cells.delay_zero(slews, [3.0, 1.0, -1.0, -3.0])
+    assert zero == pytest.approx(np.sqrt(2e-6 * 4e-6), rel=1e-9, abs=0)
+    assert cells.delay_zero(slews, [3.0, 2.0, 1.0, -1e-9]) == pytest.approx(8e-6, rel=1e-6, abs=0)
+    assert cells.delay_zero(slews, [3.0, 2.0, 1.0, 0.5]) is None
+    assert cells.delay_zero(slews, [-1.0, 2.0, 1.0, 0.5]) == 1e-6
+
+
+def test_delay_zero_takes_the_first_of_two():
+    slews = [1e-6, 2e-6, 4e-6, 8e-6]
+    assert cells.delay_zero(slews, [1.0, -1.0, 1.0, -1.0]) == pytest.approx(np.sqrt(2e-12), rel=1e-9, abs=0)
+
+
+def test_capped_loads_end_where_the_weakest_edge_reaches_the_ceiling():
+    states = nand2()
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    arcs = [cells.Arc("A", "Y", "negative_unate", [state], False)]
+    loads = np.geomspace(cells.LOAD_MIN, 1e-12, cells.POINTS)
+    # the weakest edge is the fall into (1, 1) at 1 uA, which reaches 0.1 us at C = 1e-7 * 1e-6 / (0.6 * 0.4)
+    capped = cells.capped_loads(states, arcs, loads, 1e-7)
+    assert capped[-1] == pytest.approx(1e-7 * 1e-6 / (0.6 * 0.4), rel=1e-9, abs=0)
+    assert capped[0] == cells.LOAD_MIN and len(capped) == cells.POINTS
+    assert cells.capped_loads(states, arcs, loads, 1.0)[-1] == pytest.approx(1e-12, rel=1e-9, abs=0)
+    limit = 2 * cells.LOAD_MIN * 0.6 * 0.4 / 1e-6
+    assert cells.capped_loads(states, arcs, loads, limit * 1.001)[-1] > 2 * cells.LOAD_MIN
+    with pytest.raises(cells.CellError, match="too close to the least load"):
+        cells.capped_loads(states, arcs, loads, limit)

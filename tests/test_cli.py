@@ -21,13 +21,21 @@ def transients_for(corner, seconds):
 
 def test_estimate_by_hand():
     ledger = ledger_with((LOW, 10, 1000, 1), (HIGH, 4, 200, 0))
-    hand = 8.44 * 11 + 0.362 * 1000 + 8.44 * 4 + 0.349 * 200
+    hand = 8.44 * 11 + 0.272 * 1000 + 8.44 * 4 + 0.244 * 200
+    assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
+
+
+def test_generator_decks_are_costed_whole():
+    ledger = ledger_with((LOW, 1, 10, 0))
+    ledger.rows["generator"] = {"decks": 20, "cached": 3, "failed": 1, "transients": 3, "cpu": 1.0}
+    hand = 8.44 * 1 + 0.272 * 10 + 10.23 * 21
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_budget_just_inside_passes():
     count = transients_for(LOW, cli.CI_BUDGET_CPU_S - 0.1)
-    assert cli.check_budget(ledger_with((LOW, 0, count, 0))) == pytest.approx(4199.9)
+    assert cli.check_budget(ledger_with((LOW, 0, count, 0))) == pytest.approx(cli.CI_BUDGET_CPU_S - 0.1, rel=1e-6,
+                                                                               abs=0)
 
 
 def test_budget_just_past_fails():

@@ -79,8 +79,11 @@ def test_generator_vbsp_and_vbsn_are_kept_apart():
     assert np.array_equal(vbsn, other.get_trace("v(vbsn)").get_wave(0))
     assert np.array_equal(plot["v(vbsn)"], vbsn)
     assert np.array_equal(plot["v(vbsp)"], vbsp)
-    assert not np.array_equal(plot["n1"], plot["n2"])
+    assert not np.array_equal(plot["pbb_n1"], plot["nbb_n1"])
     assert np.allclose(plot["vdd"], plot["v(v-sweep)"])
+
+    # at 75 C the NBB generator holds its bias at the lowest supplies and the PBB generator has withdrawn
+    assert vbsn[0] > 0.9 * plot["vdd"][0] and vbsp[0] < 0.1 * plot["vdd"][0]
 
 
 # name mapping

@@ -18,6 +18,7 @@ CELLS = {
                                                    "score": 0.75, "gate_miss": False}}},
             "excluded": [{"cell": "xor2_1", "reason": "X holds 88.0% of its swing at {'A': 0, 'B': 1}"}],
             "slew_floor": {"slew": 3.055e-7, "cell": "nand2_1", "arc": "A_Y_B1", "edge": "fall"},
+            "slew_ceiling": 2.5e-4,
             "coverage": {"first_slew_index": 3.055e-7, "first_slew_index_at": "sky130_fd_sc_hd__nand2_1/Y cell_rise",
                          "smallest_transition": 3.1e-7,
                          "smallest_transition_at": "sky130_fd_sc_hd__nand2_1/Y fall_transition"},
@@ -56,7 +57,7 @@ def test_signoff_report_without_a_kit_median_fails(signoff, message):
         report.render(CELLS, signoff)
 
 
-@pytest.mark.parametrize("temp, good", [(-40.1, False), (-40.0, True), (125.0, True), (125.1, False)])
+@pytest.mark.parametrize("temp, good", [(-40.1, False), (-40.0, True), (100.0, True), (100.1, False)])
 def test_temperature_just_past_each_model_limit(temp, good):
     if good:
         assert f"| {temp:g} |" in report.render(summary(temp=temp), SIGNOFF)
@@ -75,7 +76,15 @@ def test_summary_without_corners_or_cost_fails(cells):
 def test_render_writes_the_slew_floor():
     text = report.render(CELLS, SIGNOFF)
     assert ("| tt_025C_0v40_zbb | 305 ns | nand2_1 A_Y_B1 fall | 305 ns | 310 ns "
-            "| sky130_fd_sc_hd__nand2_1/Y fall_transition |") in text
+            "| sky130_fd_sc_hd__nand2_1/Y fall_transition | 250 us |") in text
+    text = report.render(summary(slew_ceiling=None), SIGNOFF)
+    assert "| sky130_fd_sc_hd__nand2_1/Y fall_transition | none |" in text
+
+
+@pytest.mark.parametrize("ceiling", [0.0, -1e-6, "fast"])
+def test_garbled_slew_ceiling_fails(ceiling):
+    with pytest.raises(ReportError, match="slew ceiling"):
+        report.render(summary(slew_ceiling=ceiling), SIGNOFF)
 
 
 def test_corner_without_a_library_has_no_floor_row():
@@ -88,7 +97,7 @@ def test_library_without_its_slew_floor_fails():
         report.render(summary(slew_floor=None), SIGNOFF)
 
 
-@pytest.mark.parametrize("key", ["slew_floor", "coverage"])
+@pytest.mark.parametrize("key", ["slew_floor", "slew_ceiling", "coverage"])
 def test_corner_without_its_floor_section_fails(key):
     cells = summary()
     del cells["corners"]["tt_025C_0v40_zbb"][key]

@@ -7,6 +7,8 @@ trap 'rm -rf "$work"' EXIT
 
 echo "set num_threads=1" > "$work/.spiceinit"
 for deck in "$cases"/raw_*.sp "$cases"/ascii_*.sp; do
+    # the generator case holds the kit models, so make_generator_raw.py writes it
+    [ "$(basename "$deck")" = raw_generator.sp ] && continue
     name="$(basename "$deck" .sp)"
     cp "$deck" "$work/"
     rm -f "$work/$name.raw"

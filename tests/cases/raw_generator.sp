@@ -1,20 +1,46 @@
 * raw case generator sweep with unequal vbsp and vbsn
-vdd vdd 0 0.8
-r1 vdd n1 1meg
-d1 n1 n2 dmod
-d2 n2 0 dmod
-r2 vdd pbb 2meg
-r3 pbb 0 1meg
-r4 vdd nbb 1meg
-r5 nbb 0 3meg
-.model dmod d is=1e-14 n=1.2
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
+
+.temp 75
+.option gmin=1e-18 itl1=1000 itl2=1000 itl6=1000
+
+* ridge-bias fbb generator subcircuits
+
+.subckt ridge_fbb_pbb vdd vss n1 n2 out
+xa1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=16
+xb1 vss vdd n1 vss sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xa2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xb2 n2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 m=1
+xi1n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
+xi1p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=8
+xo2n out n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1
+xo2p out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=8
+.ends
+
+* the stage-1 nmos xb1 sits in its own p-well at vdd, inside a deep n-well
+.subckt ridge_fbb_nbb vdd vss n1 n2 out
+xa1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=64
+xb1 vdd vss n1 vdd sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xa2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xb2 n2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=86
+xi1n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
+xi1p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=8
+xo2n out n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1
+xo2p out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=8
+.ends
+
+
+vdd vdd 0 0.3
+xpbb vdd 0 pbb_n1 pbb_n2 vpb ridge_fbb_pbb
+xnbb vdd 0 nbb_n1 nbb_n2 vnb ridge_fbb_nbb
+
 
 .control
 set filetype=binary
-save v(vdd) v(n1) v(n2) v(pbb) v(nbb)
-dc vdd 0.3 0.8 0.01
-let vbsp = v(vdd) - v(pbb)
-let vbsn = v(nbb)
-write raw_generator.raw v(vdd) v(n1) v(n2) vbsp vbsn
+save v(vdd) pbb_n1 pbb_n2 vpb nbb_n1 nbb_n2 vnb i(vdd) 
+dc vdd 0.3 0.8 0.02
+let vbsp = v(vdd) - v(vpb)
+let vbsn = v(vnb)
+write raw_generator.raw v(vdd) pbb_n1 pbb_n2 nbb_n1 nbb_n2 vbsp vbsn i(vdd)
 .endc
 .end

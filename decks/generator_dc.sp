@@ -1,0 +1,20 @@
+* ridge-bias generator dc {label}
+.lib {model_lib} {section}
+{includes}
+.temp {temp}
+.option gmin={gmin} itl1=1000 itl2=1000 itl6=1000
+
+{generator_text}
+
+vdd vdd 0 {vdd}
+xpbb vdd 0 pbb_n1 pbb_n2 vpb ridge_fbb_pbb
+xnbb vdd 0 nbb_n1 nbb_n2 vnb ridge_fbb_nbb
+{load}
+
+.control
+set filetype=binary
+save v(vdd) pbb_n1 pbb_n2 vpb nbb_n1 nbb_n2 vnb i(vdd) {saves}
+{analysis}
+write out.raw
+.endc
+.end

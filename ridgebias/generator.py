@@ -1,0 +1,907 @@
+import csv
+import json
+import math
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, corners, deck, kit, logic, netlist, report, synth
+
+TEMPS = (-15.0, 5.0, 25.0, 50.0, 75.0)
+SWEEP = (0.30, 0.80, 0.01)
+TARGET_VDD = 0.45
+TARGET_TEMP = 25.0
+GMIN = deck.GENERATOR_GMIN
+GMIN_POINT = (0.40, 25.0)
+# a tenfold smaller gmin may move an output by at most this share of VDD
+GMIN_SHARE = 0.01
+SETTLE_VDD = 0.30
+SETTLE_TEMPS = (-15.0, 25.0, 75.0)
+SETTLE_SHARE = 0.01
+SETTLE_STOP_S = 40.0
+# a network counts as biased when its forward bias is at least this share of VDD
+APPLIED_SHARE = 0.1
+LIBRARY_CELLS = ("fa_1", "a21oi_2", "mux2i_1", "nand3_4", "inv_8", "o2bb2ai_1", "buf_2", "nand2_1", "xor2_1")
+LIBRARY_SUPPLIES = (0.30, 0.40, 0.50, 0.60, 0.80)
+LIBRARY_TEMPS = (-15.0, 25.0, 75.0)
+LEVEL_TEMP = 25.0
+ADDER = ("rtl/ks8.v", "ks8")
+# the adder's inputs while it loads the wells: a = 0x5a, b = 0x33, carry_in = 0
+REST = {"a": 0x5A, "b": 0x33, "carry_in": 0}
+STAGE_CANDIDATES = tuple(range(1, 161))
+TRIP_CANDIDATES = (1, 2, 4, 8, 16, 32, 64, 128, 256, 512)
+# buffer 2 holds at most this many copies of buffer 1, an area limit
+LARGEST_OUT = 64
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class GeneratorError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Device sizes in um; multipliers are device counts in parallel."""
+    a1_w: float = 1.0
+    a1_l: float = 0.15
+    b1_w: float = 1.0
+    b1_l: float = 0.15
+    pbb_mul_a: int = 16
+    nbb_mul_a: int = 64
+    pbb_b2_w: float = 0.42
+    pbb_b2_l: float = 20.0
+    mul_n: int = 1
+    nbb_b2_w: float = 1.0
+    nbb_b2_l: float = 4.0
+    mul_p: int = 86
+    inv_n_w: float = 0.42
+    inv_n_l: float = 4.0
+    inv_p_w: float = 1.0
+    inv_p_l: float = 0.25
+    mul_trip: int = 8
+    pbb_mul_out: int = 8
+    nbb_mul_out: int = 4
+
+    def values(self):
+        found = {k: f"{v:g}" for k, v in asdict(self).items()}
+
+        # buffer 2 is buffer 1 repeated, so it switches where buffer 1 does
+        found["pbb_out_p"] = str(self.mul_trip * self.pbb_mul_out)
+        found["nbb_out_p"] = str(self.mul_trip * self.nbb_mul_out)
+        return found
+
+
+SIZES = Sizes()
+
+
+def subckts(sizes=SIZES):
+    return deck.render(deck.template("generator.sp"), **sizes.values())
+
+
+@dataclass
+class Load:
+    """The wells of a mapped design, as a subcircuit of kit cells held at one input vector."""
+    name: str
+    subckt: str
+    instance: str
+    counts: dict
+
+    def lines(self):
+        return self.subckt + self.instance + "\n"
+
+
+def adder_load(library, workdir, rest=REST):
+    verilog, top = ADDER
+    synth.map_design(library, ROOT / verilog, top, workdir)
+    mapped = netlist.read_mapped(Path(workdir) / f"{top}_mapped.v", top)
+    return load_of(mapped, rest)
+
+
+def load_of(mapped, rest=REST):
+    words = []
+    for port in mapped.ports:
+        if port.direction != "input":
+            words.append(f"{port.net}_load")
+            continue
+        bus, _, bit = port.name.partition("[")
+        if bus not in rest:
+            raise GeneratorError(f"input {port.name} of {mapped.top} has no rest value")
+        index = int(bit.rstrip("]")) if bit else 0
+        words.append("vdd" if (rest[bus] >> index) & 1 else "0")
+    instance = netlist._wrapped(["xload"] + words + ["vdd", "0", "vpb", "vnb", mapped.top])
+    return Load(mapped.top, netlist.spice_subckt(mapped), instance, netlist.counts(mapped))
+
+
+def _common(gmin=GMIN):
+    return dict(model_lib=kit.model_lib(), section="tt", gmin=f"{gmin:g}")
+
+
+def dc_deck(temp, sizes=SIZES, load=None, gmin=GMIN, sweep=SWEEP, label=None):
+    start, stop, step = sweep
+    includes = f".include {kit.cell_netlist()}" if load else ""
+    tag = label or f"{'loaded' if load else 'unloaded'} {temp:g}C"
+    return deck.make(f"generator dc {tag}", "generator_dc.sp", temp, vectors=OUTPUTS, study="generator",
+                     generator=True, label=tag, includes=includes, generator_text=subckts(sizes),
+                     vdd=f"{start:g}", load=load.lines() if load else "", saves="",
+                     analysis=f"dc vdd {start:g} {stop:g} {step:g}", **_common(gmin))
+
+
+OUTPUTS = ("v(vdd)", "pbb_n1", "pbb_n2", "vpb", "nbb_n1", "nbb_n2", "vnb", "i(vdd)")
+
+
+@dataclass
+class Curves:
+    temp: float
+    vdd: np.ndarray
+    pbb_n1: np.ndarray
+    pbb_n2: np.ndarray
+    vpb: np.ndarray
+    nbb_n1: np.ndarray
+    nbb_n2: np.ndarray
+    vnb: np.ndarray
+    supply: np.ndarray     # amps out of VDD
+
+    @property
+    def vbsp(self):
+        return self.vdd - self.vpb
+
+    @property
+    def vbsn(self):
+        return self.vnb
+
+    def at(self, vdd, name):
+        return point(self.vdd, getattr(self, name), vdd)
+
+    def at_point(self, name):
+        values = np.atleast_1d(getattr(self, name))
+        if values.size != 1 or not np.isfinite(values[0]):
+            raise GeneratorError(f"{name} is not one finite operating point")
+        return float(values[0])
+
+
+def point(axis, values, where):
+    axis, values = np.asarray(axis, float), np.asarray(values, float)
+    if axis.size < 2 or axis.shape != values.shape or not np.all(np.isfinite(values)):
+        raise GeneratorError("a curve is empty, ragged or holds a non-finite value")
+    if np.any(np.diff(axis) <= 0):
+        raise GeneratorError("a sweep axis is not increasing")
+    if not axis[0] - 1e-9 <= where <= axis[-1] + 1e-9:
+        raise GeneratorError(f"{where:g} V lies outside the sweep {axis[0]:g} to {axis[-1]:g} V")
+    return float(np.interp(where, axis, values))
+
+
+def read_curves(plot, temp):
+    try:
+        found = {name: np.asarray(plot[name].real, float) for name in OUTPUTS}
+    except Exception as error:
+        raise GeneratorError(f"generator sweep at {temp:g} C: {error}") from None
+    return Curves(temp, found["v(vdd)"], found["pbb_n1"], found["pbb_n2"], found["vpb"], found["nbb_n1"],
+                  found["nbb_n2"], found["vnb"], -found["i(vdd)"])
+
+
+def transition(vdd, node, falling=False):
+    """Lowest supply at which the node crosses VDD/2 on its way up (falling: down), or None."""
+    vdd, node = np.asarray(vdd, float), np.asarray(node, float)
+    if vdd.size < 2 or vdd.shape != node.shape or not np.all(np.isfinite(node)) or np.any(vdd <= 0):
+        raise GeneratorError("a transition needs a finite sweep of two or more positive supplies")
+    share = node / vdd - 0.5
+    if falling:
+        share = -share
+    for k in range(vdd.size - 1):
+        if share[k] < 0 <= share[k + 1]:
+            return float(vdd[k] + (vdd[k + 1] - vdd[k]) * -share[k] / (share[k + 1] - share[k]))
+    return None
+
+
+def applied(bias, vdd):
+    return bias >= APPLIED_SHARE * vdd
+
+
+# sizing sweeps
+
+def stage_deck(temp, sizes=SIZES, candidates=STAGE_CANDIDATES):
+    """Both references driving one copy of the second stage for each candidate sink multiplier."""
+    lines, saves = [], []
+    for k in candidates:
+        lines += [f"xpa2_{k} ps{k} pbb_n1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+                  f"xpb2_{k} ps{k} 0 0 0 sky130_fd_pr__nfet_01v8 w={sizes.pbb_b2_w:g} l={sizes.pbb_b2_l:g} m={k}",
+                  f"xna2_{k} ns{k} nbb_n1 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                  f"xnb2_{k} ns{k} vdd vdd vdd sky130_fd_pr__pfet_01v8 w={sizes.nbb_b2_w:g} l={sizes.nbb_b2_l:g} "
+                  f"m={k}"]
+        saves += [f"ps{k}", f"ns{k}"]
+    start, stop, step = SWEEP
+    return deck.make(f"generator stage {temp:g}C", "generator_dc.sp", temp, vectors=OUTPUTS + tuple(saves),
+                     study="generator", generator=True, label=f"stage {temp:g}C", includes="",
+                     generator_text=subckts(sizes), vdd=f"{start:g}", load="\n".join(lines),
+                     saves=" ".join(saves), analysis=f"dc vdd {start:g} {stop:g} {step:g}", **_common())
+
+
+def stage_transitions(plot, candidates=STAGE_CANDIDATES):
+    vdd = np.asarray(plot["v(vdd)"].real, float)
+    return ({k: transition(vdd, plot[f"ps{k}"].real) for k in candidates},
+            {k: transition(vdd, plot[f"ns{k}"].real, falling=True) for k in candidates})
+
+
+def nearest(found, target=TARGET_VDD):
+    """The candidate whose transition lies nearest the target; a tie goes to the smaller candidate."""
+    scored = [(abs(v - target), k) for k, v in found.items() if v is not None]
+    if not scored:
+        raise GeneratorError("no candidate crosses VDD/2 inside the sweep")
+    return min(scored)[1]
+
+
+def trip_deck(sizes=SIZES, candidates=TRIP_CANDIDATES, vdd=TARGET_VDD, temp=TARGET_TEMP):
+    lines, saves = [], []
+    for k in candidates:
+        lines += [f"xtn{k} t{k} vin 0 0 sky130_fd_pr__nfet_01v8 w={sizes.inv_n_w:g} l={sizes.inv_n_l:g}",
+                  f"xtp{k} t{k} vin vdd vdd sky130_fd_pr__pfet_01v8 w={sizes.inv_p_w:g} l={sizes.inv_p_l:g} m={k}"]
+        saves.append(f"t{k}")
+    lines.append("vin vin 0 0")
+    return deck.make(f"generator trip {temp:g}C", "generator_dc.sp", temp, vectors=("v(vin)",) + tuple(saves),
+                     study="generator", generator=True, label=f"trip {vdd:g}V {temp:g}C", includes="",
+                     generator_text=subckts(sizes), vdd=f"{vdd:g}", load="\n".join(lines),
+                     saves="v(vin) " + " ".join(saves),
+                     analysis=f"dc vin 0 {vdd:g} {vdd / 450:g}", **_common())
+
+
+def trip_points(plot, vdd=TARGET_VDD, candidates=TRIP_CANDIDATES):
+    vin = np.asarray(plot["v(vin)"].real, float)
+    found = {}
+    for k in candidates:
+        out = np.asarray(plot[f"t{k}"].real, float)
+        share = 0.5 - out / vdd
+        crossing = None
+        for i in range(vin.size - 1):
+            if share[i] < 0 <= share[i + 1]:
+                crossing = float(vin[i] + (vin[i + 1] - vin[i]) * -share[i] / (share[i + 1] - share[i]))
+                break
+        found[k] = crossing
+    return found
+
+
+# settling
+
+def settle_deck(temp, sizes=SIZES, load=None, vdd=SETTLE_VDD, stop=SETTLE_STOP_S):
+    includes = f".include {kit.cell_netlist()}" if load else ""
+    tag = f"settle {vdd:g}V {temp:g}C {'loaded' if load else 'unloaded'}"
+    return deck.make(f"generator {tag}", "generator_dc.sp", temp, vectors=("time",) + OUTPUTS,
+                     study="generator", generator=True, label=tag, includes=includes,
+                     generator_text=subckts(sizes), vdd=f"pwl(0 0 1u {vdd:g})", load=load.lines() if load else "",
+                     saves="", analysis=f"tran {stop / 4000:g} {stop:g} 0 {stop / 4000:g} uic", **_common())
+
+
+def settle_time(t, v, final, vdd, share=SETTLE_SHARE):
+    """Time after which v stays within share * vdd of its final value; fails when the end is still outside."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise GeneratorError("a settling waveform is empty, ragged or holds a non-finite value")
+    outside = np.abs(v - final) > share * vdd
+    if outside[-1]:
+        raise GeneratorError(f"not settled within {share:.0%} of VDD by {t[-1]:g} s "
+                             f"({v[-1]:.4g} V against {final:.4g} V)")
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    target = final + math.copysign(share * vdd, v[last] - final)
+    a, b = v[last], v[last + 1]
+    return float(t[last] + (t[last + 1] - t[last]) * (target - a) / (b - a)) if b != a else float(t[last + 1])
+
+
+# one-point checks
+
+NODES = ("pbb_n1", "pbb_n2", "vbsp", "nbb_n1", "nbb_n2", "vbsn")
+# a sweep and a single operating point of the same circuit must agree this closely
+POINT_V = 1e-3
+POINT_SHARE = 0.01
+
+
+def compare_point(sweep, single, vdd):
+    """The sweep's value at vdd against a separate operating point there, node voltages and supply current."""
+    for name in NODES:
+        a, b = sweep.at(vdd, name), single.at_point(name)
+        if abs(a - b) > POINT_V:
+            raise GeneratorError(f"{name} at {vdd:g} V and {sweep.temp:g} C: the sweep gives {a:.4f} V, "
+                                 f"an operating point {b:.4f} V")
+    a, b = sweep.at(vdd, "supply"), single.at_point("supply")
+    if abs(a - b) > POINT_SHARE * abs(b):
+        raise GeneratorError(f"supply current at {vdd:g} V and {sweep.temp:g} C: the sweep gives {a:.4g} A, "
+                             f"an operating point {b:.4g} A")
+
+
+def gmin_change(base, smaller, vdd, share=GMIN_SHARE):
+    change = {name: abs(smaller.at_point(name) - base.at_point(name)) for name in NODES}
+    worst = max(change, key=change.get)
+    if change[worst] > share * vdd:
+        raise GeneratorError(f"gmin {GMIN / 10:g} moves {worst} by {change[worst] * 1e3:.2f} mV at {vdd:g} V, "
+                             f"over {share:.0%} of VDD")
+    return change
+
+
+# level scan
+
+def level_scan(runner, corner, reference, cell_names, inputs_at=None):
+    """Cells whose DC outputs miss a rail by more than 10% at the corner, with the worst level of each."""
+    levels, failures, _ = _scan(runner, corner, reference, cell_names, inputs_at)
+    return levels, failures
+
+
+def _scan(runner, corner, reference, cell_names, inputs_at=None):
+    found, failures = {}, {}
+    for label, where in (("reference", reference), ("corner", corner)):
+        decks, meta = [], {}
+        for cell in cell_names:
+            if cell in failures:
+                continue
+            try:
+                made, inputs, outputs = cells.states_deck(cell, where, inputs_at if label == "corner" else None)
+            except cells.LEFT_OUT as error:
+                failures[cell] = f"DC states at {where.name}: {error}"
+                continue
+            decks.append(made)
+            meta[cell] = (made, inputs, outputs)
+        plots = runner.read(decks, "generator", keep_going=True) if decks else {}
+        for cell, (made, inputs, outputs) in meta.items():
+            try:
+                count = len(logic.vectors(inputs))
+                found[(label, cell)] = cells.read_states(cell, where, cells._plots(plots[made.digest], count, made),
+                                                         inputs, outputs)
+            except cells.LEFT_OUT as error:
+                failures[cell] = f"DC states at {where.name}: {error}"
+    levels, kept = {}, {}
+    for cell in cell_names:
+        if cell in failures:
+            continue
+        try:
+            function = found[("reference", cell)].logic()
+        except cells.LEFT_OUT as error:
+            failures[cell] = f"logic at {reference.name}: {error}"
+            continue
+        levels[cell] = found[("corner", cell)].failing_levels(function)
+        kept[cell] = (found[("corner", cell)], function)
+    return levels, failures, kept
+
+
+def worst_levels(kept):
+    """The lowest logic-1 and the highest logic-0 output over the cells that hold their levels."""
+    low, high = None, None
+    for cell, (states, function) in kept.items():
+        for vector, values in states.levels.items():
+            for index, output in enumerate(states.outputs):
+                if function[vector][index]:
+                    high = values[output] if high is None else min(high, values[output])
+                else:
+                    low = values[output] if low is None else max(low, values[output])
+    if low is None or high is None:
+        raise GeneratorError("no cell holds both levels, so no input level can be taken from the library")
+    return low, high
+
+
+# rounds of the scan with inputs at the library's own worst levels, and the change that ends them
+LEVEL_ROUNDS = 5
+LEVEL_SETTLE_V = 1e-3
+
+
+def iterated_level_scan(runner, corner, reference, cell_names, rounds=LEVEL_ROUNDS):
+    """The level scan driven first from the rails, then from the worst levels that the surviving cells output.
+
+    A cell that fails in any round is left out with the level and the input levels of that round."""
+    inputs_at = (0.0, corner.vdd)
+    left_out, remaining = {}, list(cell_names)
+    for _ in range(rounds):
+        levels, failures, kept = _scan(runner, corner, reference, remaining, inputs_at)
+        where = f" with inputs at {inputs_at[0] * 1e3:.1f} and {inputs_at[1] * 1e3:.1f} mV"
+        for cell, failing in levels.items():
+            if failing:
+                left_out[cell] = level_text(failing) + where
+                kept.pop(cell, None)
+        left_out.update(failures)
+        remaining = list(kept)
+        if not remaining:
+            return left_out, inputs_at
+        found = worst_levels(kept)
+        if max(abs(a - b) for a, b in zip(found, inputs_at)) <= LEVEL_SETTLE_V:
+            return left_out, inputs_at
+        inputs_at = found
+    raise GeneratorError(f"{corner.name}: input levels still moved by more than {LEVEL_SETTLE_V * 1e3:g} mV "
+                         f"after {rounds} rounds of the level scan")
+
+
+def level_text(failing):
+    return ", ".join(f"{output} holds {held:.1%} of its swing at "
+                     f"{', '.join(f'{k}={v}' for k, v in when.items())}"
+                     for output, (held, when) in failing.items())
+
+
+@dataclass
+class Point:
+    corner: str
+    vdd: float
+    temp: float
+    vbsp: float
+    vbsn: float
+    pbb: bool
+    nbb: bool
+    left_out: dict = field(default_factory=dict)     # cell -> reason
+    inputs_at: tuple = None                          # the input levels at which the scan settled
+
+    @property
+    def vpb(self):
+        return round(self.vdd - self.vbsp, 3)
+
+    @property
+    def vnb(self):
+        return round(self.vbsn, 3)
+
+    @property
+    def biased(self):
+        return self.pbb or self.nbb
+
+
+def bias_point(curves, vdd):
+    name = f"tt_{_temp_text(curves.temp)}C_{corners.liberty_name(vdd)}_fbb"
+    vbsp, vbsn = curves.at(vdd, "vbsp"), curves.at(vdd, "vbsn")
+    return Point(name, vdd, curves.temp, vbsp, vbsn, applied(vbsp, vdd), applied(vbsn, vdd))
+
+
+def _temp_text(temp):
+    return f"n{-temp:02.0f}" if temp < 0 else f"{temp:03.0f}"
+
+
+# output stage sizing
+
+def loaded_points(runner, sizes, load, temp, supplies):
+    made = dc_deck(temp, sizes, load)
+    curves = read_curves(runner.read([made], "generator")[made.digest][0], temp)
+    return [bias_point(curves, vdd) for vdd in supplies]
+
+
+def holds_levels(runner, points, reference, cell_names):
+    """True when every cell keeps its levels at every biased point; the reasons otherwise."""
+    misses = []
+    for found in points:
+        if not found.biased:
+            continue
+        corner = corners.parse(found.corner, vpb=found.vpb, vnb=found.vnb)
+        left_out, _ = iterated_level_scan(runner, corner, reference, cell_names)
+        misses += [f"{found.corner} {cell}: {reason}" for cell, reason in left_out.items()]
+    return not misses, misses
+
+
+def size_output_stage(runner, load, reference, sizes=SIZES, cell_names=LIBRARY_CELLS, temp=LEVEL_TEMP,
+                      supplies=LIBRARY_SUPPLIES, largest=LARGEST_OUT, log=print):
+    """Doubles each drive multiplier in turn while every library cell keeps its levels under the loaded bias."""
+    trial = replace(sizes, pbb_mul_out=1, nbb_mul_out=1)
+    passed, misses = holds_levels(runner, loaded_points(runner, trial, load, temp, supplies), reference, cell_names)
+    if not passed:
+        raise GeneratorError("the unit drive devices already break levels: " + "; ".join(misses))
+    grew = True
+    while grew:
+        grew = False
+        for name in ("pbb_mul_out", "nbb_mul_out"):
+            if getattr(trial, name) * 2 > largest:
+                continue
+            wider = replace(trial, **{name: getattr(trial, name) * 2})
+            points = loaded_points(runner, wider, load, temp, supplies)
+            passed, misses = holds_levels(runner, points, reference, cell_names)
+            log(f"{name} = {getattr(wider, name)}: " + ("levels hold" if passed else misses[0]))
+            if passed:
+                trial, grew = wider, True
+    return trial
+
+
+# study
+
+@dataclass
+class Settling:
+    temp: float
+    vdd: float
+    times: dict          # output -> seconds to stay within SETTLE_SHARE of VDD
+
+
+class Study:
+    def __init__(self, runner, library, sizes=SIZES, temps=TEMPS, level_points=None, well_points=None,
+                 cell_names=LIBRARY_CELLS, settle_temps=SETTLE_TEMPS, build="build", log=print):
+        self.runner = runner
+        self.library = library
+        self.sizes = sizes
+        self.temps = tuple(temps)
+        self.level_points = level_points
+        self.well_points = well_points if well_points is not None else ((0.40, 25.0),)
+        self.cell_names = tuple(cell_names)
+        self.settle_temps = tuple(settle_temps)
+        self.build = Path(build)
+        self.log = log
+        self.reference = corners.parse("tt_025C_1v80_zbb")
+
+    def check_sizes(self):
+        stage, trip = stage_deck(TARGET_TEMP, self.sizes), trip_deck(self.sizes)
+        plots = self.runner.read([stage, trip], "generator")
+        pbb, nbb = stage_transitions(plots[stage.digest][0])
+        trips = trip_points(plots[trip.digest][0])
+        found = {"mul_n": nearest(pbb), "mul_p": nearest(nbb), "mul_trip": nearest(trips, TARGET_VDD / 2)}
+        stale = [f"{k} is {getattr(self.sizes, k)}, the sweep places it at {v}" for k, v in found.items()
+                 if getattr(self.sizes, k) != v]
+        if stale:
+            raise GeneratorError("generator sizes are out of date: " + "; ".join(stale))
+        return {"pbb_transition": pbb[self.sizes.mul_n], "nbb_transition": nbb[self.sizes.mul_p],
+                "trip": trips[self.sizes.mul_trip],
+                "neighbours": {"mul_n": [pbb.get(self.sizes.mul_n - 1), pbb.get(self.sizes.mul_n + 1)],
+                               "mul_p": [nbb.get(self.sizes.mul_p - 1), nbb.get(self.sizes.mul_p + 1)]}}
+
+    def sweeps(self, load):
+        decks = {}
+        for temp in self.temps:
+            decks[("unloaded", temp)] = dc_deck(temp, self.sizes)
+            decks[("loaded", temp)] = dc_deck(temp, self.sizes, load)
+        vdd, temp = GMIN_POINT
+        one = (vdd, vdd, 0.01)
+        decks[("gmin", temp)] = dc_deck(temp, self.sizes, load, gmin=GMIN / 10, sweep=one, label="gmin check")
+        decks[("point loaded", temp)] = dc_deck(temp, self.sizes, load, sweep=one, label="point loaded")
+        decks[("point unloaded", temp)] = dc_deck(temp, self.sizes, sweep=one, label="point unloaded")
+        plots = self.runner.read(list(decks.values()), "generator")
+        return {key: read_curves(plots[made.digest][0], key[1]) for key, made in decks.items()}
+
+    def settle(self, load, loaded):
+        decks = {temp: settle_deck(temp, self.sizes, load) for temp in self.settle_temps}
+        plots = self.runner.read(list(decks.values()), "generator")
+        found = []
+        for temp, made in decks.items():
+            plot = plots[made.digest][0]
+            final = loaded[("loaded", temp)]
+            times = {}
+            for name, node in (("V_BSP", "vpb"), ("V_BSN", "vnb"), ("PBB V_N2", "pbb_n2"), ("NBB V_N2", "nbb_n2")):
+                times[name] = settle_time(plot["time"].real, plot[node].real, final.at(SETTLE_VDD, node), SETTLE_VDD)
+            found.append(Settling(temp, SETTLE_VDD, times))
+        return found
+
+    def levels(self, points):
+        for found in points:
+            if not found.biased:
+                continue
+            corner = corners.parse(found.corner, vpb=found.vpb, vnb=found.vnb)
+            found.left_out, found.inputs_at = iterated_level_scan(self.runner, corner, self.reference,
+                                                                  self.cell_names)
+
+    def wells(self):
+        from . import wells
+        found = {}
+        for vdd, temp in self.well_points:
+            corner = corners.parse(f"tt_{_temp_text(temp)}C_{corners.liberty_name(vdd)}_zbb")
+            decks = {cell: wells.wells_deck(cell, corner) for cell in self.cell_names}
+            plots = self.runner.read([d for d, _, _ in decks.values()], "generator")
+            for cell, (made, inputs, outputs) in decks.items():
+                count = 2 * len(logic.vectors(inputs))
+                found[(vdd, temp, cell)] = wells.read_wells(cell, corner, cells._plots(plots[made.digest], count,
+                                                                                        made), inputs, outputs)
+        return found
+
+    def run(self):
+        sizing = self.check_sizes()
+        load = adder_load(self.library, self.build / "generator" / "synth")
+        self.log(f"generator load: {ADDER[1]} mapped onto {Path(self.library).name}, "
+                 + ", ".join(f"{k.split('__')[-1]} {v}" for k, v in sorted(load.counts.items())))
+        curves = self.sweeps(load)
+        vdd, temp = GMIN_POINT
+        for kind in ("loaded", "unloaded"):
+            if temp in self.temps:
+                compare_point(curves[(kind, temp)], curves[(f"point {kind}", temp)], vdd)
+        change = gmin_change(curves[("point loaded", temp)], curves[("gmin", temp)], vdd)
+        points = []
+        level_points = self.level_points if self.level_points is not None else \
+            [(vdd, temp) for temp in LIBRARY_TEMPS if temp in self.temps for vdd in LIBRARY_SUPPLIES]
+        for vdd, temp in level_points:
+            points.append(bias_point(curves[("loaded", temp)], vdd))
+        self.levels(points)
+        settling = self.settle(load, curves) if self.settle_temps else []
+        well_curves = self.wells() if self.well_points else {}
+        return Result(self.sizes, sizing, load, curves, change, points, settling, well_curves)
+
+
+@dataclass
+class Result:
+    sizes: Sizes
+    sizing: dict
+    load: Load
+    curves: dict
+    gmin_change: dict
+    points: list
+    settling: list
+    wells: dict
+
+    def point(self, corner):
+        for found in self.points:
+            if found.corner == corner:
+                return found
+        raise GeneratorError(f"no generator point for {corner}")
+
+
+MODEL_TEMPS = report.MODEL_TEMPERATURES
+
+
+def check_temps(temps):
+    low, high = MODEL_TEMPS
+    outside = [t for t in temps if not low <= t <= high]
+    if outside:
+        raise GeneratorError(f"temperatures {outside} lie outside {low:g} to {high:g} C, where the kit's own "
+                             f"corners use these models")
+
+
+SIZE_ROWS = (
+    ("M_A1", "pfet_01v8", "a1_w", "a1_l", "pbb_mul_a",
+     "eq. 3: the same device as M_B1, mul_A times wider, so V_N1 sits near VDD and follows it"),
+    ("M_B1", "pfet_01v8, n-well at ground", "b1_w", "b1_l", None,
+     "eq. 2: forward-biased by V_N1 to lower its threshold"),
+    ("M_A2", "pfet_01v8_hvt", None, None, None, "eq. 9 and 10: the cells' own PMOS at 1/0.15 um"),
+    ("M_B2", "nfet_01v8", "pbb_b2_w", "pbb_b2_l", "mul_n",
+     "eq. 10: mul_n places V_N2 = VDD/2 nearest 0.45 V at 25 C in the DC sweep"),
+    ("buffer 1", "nfet_01v8 / pfet_01v8", "inv_n_w", "inv_n_l", "mul_trip",
+     "eq. 4: the PMOS multiplier places the switching point nearest VDD/2 at 0.45 V and 25 C"),
+    ("buffer 2", "buffer 1 repeated", "inv_n_w", "inv_n_l", "pbb_mul_out",
+     "loaded levels: the largest power of two up to 64 at which every library cell keeps 90% levels at 25 C"),
+    ("NBB M_A1", "nfet_01v8", "a1_w", "a1_l", "nbb_mul_a", "eq. 3, mirrored"),
+    ("NBB M_B1", "nfet_01v8, p-well at VDD in a deep n-well", "b1_w", "b1_l", None, "eq. 2, mirrored"),
+    ("NBB M_A2", "nfet_01v8", None, None, None, "eq. 12: the cells' own NMOS at 0.65/0.15 um"),
+    ("NBB M_B2", "pfet_01v8", "nbb_b2_w", "nbb_b2_l", "mul_p",
+     "eq. 12: mul_p places V_N2 = VDD/2 nearest 0.45 V at 25 C in the DC sweep"),
+    ("NBB buffer 2", "buffer 1 repeated", "inv_n_w", "inv_n_l", "nbb_mul_out",
+     "loaded levels, as the PBB buffer 2"),
+)
+FIXED = {"M_A2": (1.0, 0.15), "NBB M_A2": (0.65, 0.15)}
+
+
+def size_table(sizes):
+    rows = []
+    for device, kind, width, length, mult, reason in SIZE_ROWS:
+        w, l = FIXED.get(device, (None, None))
+        w = getattr(sizes, width) if width else w
+        l = getattr(sizes, length) if length else l
+        rows.append((device, kind, f"{w:g}/{l:g}", str(getattr(sizes, mult)) if mult else "1", reason))
+    rows.insert(5, ("buffer 1 PMOS", "pfet_01v8", f"{sizes.inv_p_w:g}/{sizes.inv_p_l:g}", str(sizes.mul_trip),
+                    "eq. 4, as buffer 1"))
+    return rows
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def _mv(value):
+    return f"{value * 1e3:.1f}" if value is not None else "none"
+
+
+def summary(result):
+    """Figures of a run as plain data, for the JSON report and the tests."""
+    transitions = {}
+    for (kind, temp), curve in result.curves.items():
+        if kind not in ("loaded", "unloaded"):
+            continue
+        transitions.setdefault(f"{temp:g}", {})[kind] = {
+            "pbb_n2": transition(curve.vdd, curve.pbb_n2), "nbb_n2": transition(curve.vdd, curve.nbb_n2, True),
+            "vbsp": transition(curve.vdd, curve.vbsp, True), "vbsn": transition(curve.vdd, curve.vbsn, True)}
+    return {
+        "sizes": asdict(result.sizes),
+        "sizing": result.sizing,
+        "load": result.load.counts,
+        "transitions": transitions,
+        "gmin_change_v": result.gmin_change,
+        "points": [{"corner": p.corner, "vdd": p.vdd, "temp": p.temp, "vbsp": p.vbsp, "vbsn": p.vbsn,
+                    "vpb": p.vpb, "vnb": p.vnb, "pbb": p.pbb, "nbb": p.nbb, "left_out": p.left_out,
+                    "inputs_at": p.inputs_at}
+                   for p in result.points],
+        "settling_s": [{"temp": s.temp, "vdd": s.vdd, **s.times} for s in result.settling],
+    }
+
+
+def write_curves(result, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for (kind, temp), curve in result.curves.items():
+        if kind not in ("loaded", "unloaded"):
+            continue
+        with open(folder / f"curves_{kind}_{_temp_text(temp)}C.csv", "w", newline="") as handle:
+            out = csv.writer(handle)
+            out.writerow(["vdd", "pbb_vn1", "pbb_vn2", "vbsp", "nbb_vn1", "nbb_vn2", "vbsn", "supply_a"])
+            for row in zip(curve.vdd, curve.pbb_n1, curve.pbb_n2, curve.vbsp, curve.nbb_n1, curve.nbb_n2,
+                           curve.vbsn, curve.supply):
+                out.writerow([f"{row[0]:.3f}"] + [f"{v:.6g}" for v in row[1:]])
+
+
+def plot_svg(result, path):
+    """V_BSP and V_BSN against VDD at every temperature, loaded and unloaded."""
+    width, height, margin = 720, 420, 50
+    x0, x1 = SWEEP[0], SWEEP[1]
+
+    def x(v):
+        return margin + (v - x0) / (x1 - x0) * (width - 2 * margin)
+
+    def y(v):
+        return height - margin - v / x1 * (height - 2 * margin)
+
+    colours = ["#1f77b4", "#2ca02c", "#7f7f7f", "#ff7f0e", "#d62728"]
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}">',
+             f'<rect width="{width}" height="{height}" fill="white"/>',
+             f'<line x1="{margin}" y1="{y(0)}" x2="{width - margin}" y2="{y(0)}" stroke="black"/>',
+             f'<line x1="{margin}" y1="{y(0)}" x2="{margin}" y2="{margin}" stroke="black"/>',
+             f'<text x="{width / 2}" y="{height - 10}" text-anchor="middle">VDD (V)</text>',
+             f'<text x="12" y="{margin - 20}">V_BSP solid, V_BSN dashed; thin unloaded, thick loaded (V)</text>']
+    for tick in np.arange(0.3, 0.81, 0.1):
+        parts.append(f'<text x="{x(tick)}" y="{y(0) + 16}" text-anchor="middle">{tick:.1f}</text>')
+        parts.append(f'<text x="{margin - 6}" y="{y(tick) + 4}" text-anchor="end">{tick:.1f}</text>')
+    temps = sorted({temp for kind, temp in result.curves if kind == "loaded"})
+    for index, temp in enumerate(temps):
+        colour = colours[index % len(colours)]
+        for kind, stroke in (("unloaded", 1), ("loaded", 2.5)):
+            curve = result.curves.get((kind, temp))
+            if curve is None:
+                continue
+            for values, dash in ((curve.vbsp, ""), (curve.vbsn, ' stroke-dasharray="6,4"')):
+                points = " ".join(f"{x(a):.1f},{y(b):.1f}" for a, b in zip(curve.vdd, values))
+                parts.append(f'<polyline fill="none" stroke="{colour}" stroke-width="{stroke}"{dash} '
+                             f'points="{points}"/>')
+        parts.append(f'<text x="{width - margin - 60}" y="{margin + 16 * index}" fill="{colour}">{temp:g} C</text>')
+    parts.append("</svg>")
+    Path(path).write_text("\n".join(parts) + "\n")
+
+
+def report_text(result, command):
+    data = summary(result)
+    lines = ["# Generator", "",
+             f"Made by `{command}`. The typical (tt) models of the kit were used at every temperature, and each "
+             f"temperature lies between {MODEL_TEMPS[0]:g} C and {MODEL_TEMPS[1]:g} C, the range of the kit's own "
+             f"hd Liberty corners. Every generator deck ran at gmin = {GMIN:g} S.", "",
+             "## Sizes", "",
+             _table(("device", "type", "W/L (um)", "multiplier", "fixed by"), size_table(result.sizes)), "",
+             f"The sweep at 25 C places the PBB transition at {data['sizing']['pbb_transition']:.3f} V with "
+             f"mul_n = {result.sizes.mul_n} and the NBB transition at {data['sizing']['nbb_transition']:.3f} V "
+             f"with mul_p = {result.sizes.mul_p}. Buffer 1 switches at {data['sizing']['trip']:.3f} V of a "
+             f"0.45 V supply.", "",
+             "## Transition supply", "",
+             "The supply at which V_N2 crosses VDD/2 (PBB rising, NBB falling), and the supply at which each "
+             "buffered output falls through VDD/2 of forward bias. 'none' means no crossing from 0.30 to 0.80 V.",
+             ""]
+    rows = []
+    for temp, kinds in sorted(data["transitions"].items(), key=lambda item: float(item[0])):
+        un, lo = kinds.get("unloaded", {}), kinds.get("loaded", {})
+        rows.append((temp, _mv(un.get("pbb_n2")), _mv(un.get("nbb_n2")), _mv(un.get("vbsp")), _mv(un.get("vbsn")),
+                     _mv(lo.get("vbsp")), _mv(lo.get("vbsn"))))
+    lines += [_table(("temp (C)", "PBB V_N2 (mV)", "NBB V_N2 (mV)", "V_BSP unloaded", "V_BSN unloaded",
+                      "V_BSP loaded", "V_BSN loaded"), rows), ""]
+    lines += ["## Bias at the library supplies", "",
+              f"Loaded by the wells of {ADDER[1]} ("
+              + ", ".join(f"{k.split('__')[-1]} {v}" for k, v in sorted(result.load.counts.items()))
+              + f"), its inputs held at a = 0x{REST['a']:02x}, b = 0x{REST['b']:02x}, carry_in = {REST['carry_in']}.",
+              ""]
+    rows = []
+    for (kind, temp), curve in sorted(result.curves.items(), key=lambda item: (item[0][1], item[0][0])):
+        if kind not in ("loaded", "unloaded"):
+            continue
+        for vdd in LIBRARY_SUPPLIES:
+            rows.append((f"{temp:g}", f"{vdd:.2f}", kind, f"{curve.at(vdd, 'pbb_n1'):.3f}",
+                         f"{curve.at(vdd, 'pbb_n2'):.3f}", f"{curve.at(vdd, 'vbsp'):.3f}",
+                         f"{curve.at(vdd, 'nbb_n1'):.3f}", f"{curve.at(vdd, 'nbb_n2'):.3f}",
+                         f"{curve.at(vdd, 'vbsn'):.3f}", f"{curve.at(vdd, 'supply') * 1e9:.3g}"))
+    lines += [_table(("temp (C)", "VDD (V)", "load", "PBB V_N1", "PBB V_N2", "V_BSP", "NBB V_N1", "NBB V_N2",
+                      "V_BSN", "I_VDD (nA)"), rows), ""]
+    lines += ["The supply current of a loaded row includes the adder's own leakage; the unloaded row is the "
+              "macro's leakage.", "", "## Libraries and levels", ""]
+    rows = []
+    for found in result.points:
+        state = "fbb" if found.biased else "withdrawn, equals zbb"
+        settled = (f"{found.inputs_at[0] * 1e3:.1f} / {found.inputs_at[1] * 1e3:.1f}"
+                   if found.inputs_at else "not scanned")
+        rows.append((found.corner, f"{found.vpb:.3f}", f"{found.vnb:.3f}", state, settled,
+                     "; ".join(f"{cell} ({reason})" for cell, reason in sorted(found.left_out.items())) or "none"))
+    lines += ["Each biased point is scanned with the inputs at the rails and then at the lowest logic-1 and the "
+              "highest logic-0 output of the cells that hold their levels, until those move by at most "
+              f"{LEVEL_SETTLE_V * 1e3:g} mV.", "",
+              _table(("corner", "VPB (V)", "VNB (V)", "state", "input levels at the end (mV)",
+                      "cells left out by the level scan"), rows), ""]
+    gmin_vdd, gmin_temp = GMIN_POINT
+    worst = max(data["gmin_change_v"].items(), key=lambda item: item[1])
+    lines += [f"A tenfold smaller gmin ({GMIN / 10:g} S) moves no output by more than {worst[1] * 1e3:.3f} mV "
+              f"({worst[0]}) at {gmin_vdd:.2f} V and {gmin_temp:g} C, loaded.", ""]
+    if result.settling:
+        lines += ["## Settling", "", f"Power-up from 0 V to {SETTLE_VDD:.2f} V in 1 us, loaded; the time after "
+                  f"which each node stays within {SETTLE_SHARE:.0%} of VDD of its DC level.", ""]
+        names = list(result.settling[0].times)
+        rows = [(f"{s.temp:g}",) + tuple(f"{s.times[n]:.3g}" for n in names) for s in result.settling]
+        lines += [_table(("temp (C)",) + tuple(f"{n} (s)" for n in names), rows), ""]
+        worst = max(((s.times[n], n, s.temp) for s in result.settling for n in names))
+        lines += [f"The worst is {worst[0]:.3g} s ({worst[1]} at {worst[2]:g} C).", ""]
+    if result.wells:
+        lines += ["## Well currents", "",
+                  "Mean over input vectors of the current out of VPB and into VNB of each cell, each well "
+                  "forward-biased alone by the given voltage.", ""]
+        rows = []
+        for (vdd, temp, cell), found in sorted(result.wells.items()):
+            biases = [b for b in (0.1, 0.2, 0.3, 0.4) if b <= vdd + 1e-9]
+            rows.append((cell, f"{vdd:.2f}", f"{temp:g}")
+                        + tuple(f"{found.mean_pb(b) * 1e9:.3g} / {found.mean_nb(b) * 1e9:.3g}" for b in biases))
+        lines += [_table(("cell", "VDD (V)", "temp (C)", "0.1 V (nA)", "0.2 V (nA)", "0.3 V (nA)", "0.4 V (nA)"),
+                         rows), ""]
+    return "\n".join(lines)
+
+
+def write(result, build, command):
+    folder = Path(build) / "generator"
+    write_curves(result, folder)
+    plot_svg(result, folder / "bias.svg")
+    report = Path(build) / "report"
+    report.mkdir(parents=True, exist_ok=True)
+    (report / "generator.json").write_text(json.dumps(summary(result), indent=1) + "\n")
+    (report / "generator.md").write_text(report_text(result, command))
+    return report / "generator.md"
+
+
+# macro netlist and its signoff bench
+
+MACRO = "ridge_fbb_gen"
+BENCH_FIGURES = (("pbb_vn1", "v(xdut.pbb_n1)"), ("pbb_vn2", "v(xdut.pbb_n2)"), ("vbsp", "vbsp"),
+                 ("nbb_vn1", "v(xdut.nbb_n1)"), ("nbb_vn2", "v(xdut.nbb_n2)"), ("vbsn", "vbsn"))
+
+
+def macro_netlist(sizes=SIZES):
+    return "\n".join([
+        f"* {MACRO}: the PBB and NBB generators as one macro, written by ridge-bias from decks/generator.sp",
+        subckts(sizes),
+        f".subckt {MACRO} VPWR VGND VBSP VBSN",
+        "xpbb VPWR VGND pbb_n1 pbb_n2 VBSP ridge_fbb_pbb",
+        "xnbb VPWR VGND nbb_n1 nbb_n2 VBSN ridge_fbb_nbb",
+        f".ends {MACRO}", ""])
+
+
+def bench_deck(header, netlist_path, vdd):
+    return "\n".join([
+        f"* ridge-bias {MACRO} bench",
+        f".include {header}",
+        f".include {netlist_path}",
+        f".option gmin={GMIN:g}",
+        f"vdd vdd 0 {vdd:g}",
+        f"xdut vdd 0 vbsp_node vbsn_node {MACRO}",
+        ".control",
+        "set filetype=binary",
+        "op",
+        "let vbsp = v(vdd) - v(vbsp_node)",
+        "let vbsn = v(vbsn_node)",
+        "write out.raw " + " ".join(vector for _, vector in BENCH_FIGURES),
+        ".endc",
+        ".end", ""])
+
+
+def bench_figures(plot, vdd):
+    """The bench's figures from its operating point; the shares are of VDD."""
+    found = {}
+    for name, vector in BENCH_FIGURES:
+        values = plot[vector]
+        if values.size != 1 or not np.isfinite(values[0].real):
+            raise GeneratorError(f"bench vector {vector} is not one finite value")
+        found[name] = float(values[0].real)
+    found["vbsp_share"] = found["vbsp"] / vdd
+    found["vbsn_share"] = found["vbsn"] / vdd
+    return found
+
+
+def run_bench(environ):
+    """The signoff bench: one operating point of the macro at the corner that signoff sets."""
+    import subprocess
+    from . import raw
+    try:
+        folder = Path(environ["SIGNOFF_DIR"])
+        header, netlist_path = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
+        vdd = float(environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise GeneratorError(f"the bench needs SIGNOFF_DIR, _HEADER, _NETLIST and _VDD: {error}") from None
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "bench.sp").write_text(bench_deck(header, netlist_path, vdd))
+    (folder / "out.raw").unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    (folder / "bench.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines() if "error" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise GeneratorError(f"ngspice failed on the bench ({folder / 'bench.log'}): "
+                             + (bad[0] if bad else f"exit {done.returncode}"))
+    return bench_figures(raw.read(folder / "out.raw")[0], vdd)

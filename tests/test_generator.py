@@ -1,0 +1,290 @@
+import math
+
+import numpy as np
+import pytest
+
+from ridgebias import cli, deck, generator as g
+
+VDD = np.round(np.arange(0.30, 0.8001, 0.01), 2)
+
+
+def curves(**nodes):
+    base = {name: np.full(VDD.shape, 0.1) for name in ("pbb_n1", "pbb_n2", "vpb", "nbb_n1", "nbb_n2", "vnb")}
+    base.update(nodes)
+    return g.Curves(25.0, VDD.copy(), base["pbb_n1"], base["pbb_n2"], base["vpb"], base["nbb_n1"], base["nbb_n2"],
+                    base["vnb"], nodes.get("supply", VDD * 1e-9))
+
+
+def single(**values):
+    found = {name: np.array([values.get(name, 0.1)]) for name in ("pbb_n1", "pbb_n2", "vpb", "nbb_n1", "nbb_n2",
+                                                                   "vnb")}
+    return g.Curves(25.0, np.array([0.40]), found["pbb_n1"], found["pbb_n2"], found["vpb"], found["nbb_n1"],
+                    found["nbb_n2"], found["vnb"], np.array([values.get("supply", 0.4e-9)]))
+
+
+# transition supply
+
+def test_transition_between_sweep_points():
+    node = np.where(VDD < 0.455, 0.0, VDD)
+    node[VDD == 0.46] = 0.46 * 0.75
+    # share - 1/2 goes from -0.5 at 0.45 V to +0.25 at 0.46 V, so the crossing lies two thirds of the way
+    assert g.transition(VDD, node) == pytest.approx(0.45 + 0.01 * 0.5 / 0.75, abs=1e-9)
+
+
+def test_transition_in_last_interval_and_none():
+    node = np.where(VDD < 0.795, 0.1 * VDD, VDD)
+    assert g.transition(VDD, node) == pytest.approx(0.79 + 0.01 * 0.4 / 0.9, abs=1e-9)
+    assert g.transition(VDD, 0.9 * VDD) is None
+    assert g.transition(VDD, 0.1 * VDD) is None
+
+
+def test_falling_transition_takes_the_other_sense():
+    node = np.where(VDD < 0.5, VDD, 0.0)
+    assert g.transition(VDD, node, falling=True) == pytest.approx(0.495, abs=1e-9)
+    assert g.transition(VDD, node) is None
+
+
+@pytest.mark.parametrize("bad", [np.full(VDD.shape, np.nan), np.zeros(3)])
+def test_transition_of_garbled_curve_raises(bad):
+    with pytest.raises(g.GeneratorError):
+        g.transition(VDD, bad)
+
+
+def test_nearest_candidate_in_both_orders():
+    assert g.nearest({1: 0.40, 2: 0.46, 3: 0.52}) == 2
+    assert g.nearest({3: 0.52, 2: 0.46, 1: 0.40}) == 2
+    assert g.nearest({1: 0.44, 2: 0.46}) == 1
+    assert g.nearest({2: 0.46, 1: 0.44}) == 1
+    assert g.nearest({1: None, 2: 0.60}) == 2
+    with pytest.raises(g.GeneratorError, match="no candidate"):
+        g.nearest({1: None, 2: None})
+
+
+# interpolation on the sweep
+
+def test_point_off_grid_and_in_last_interval():
+    values = VDD ** 2
+    assert g.point(VDD, values, 0.405) == pytest.approx((0.40 ** 2 + 0.41 ** 2) / 2, rel=1e-9)
+    assert g.point(VDD, values, 0.795) == pytest.approx((0.79 ** 2 + 0.80 ** 2) / 2, rel=1e-9)
+    with pytest.raises(g.GeneratorError, match="outside the sweep"):
+        g.point(VDD, values, 0.81)
+    with pytest.raises(g.GeneratorError, match="not increasing"):
+        g.point(VDD[::-1], values, 0.5)
+
+
+def test_applied_just_either_side_of_its_share():
+    assert g.applied(0.0401, 0.40)
+    assert not g.applied(0.0399, 0.40)
+
+
+# settling
+
+def test_settle_time_of_an_exponential_against_hand_calculation():
+    tau, final, vdd = 0.2, 0.3, 0.3
+    t = np.linspace(0, 5, 50001)
+    v = final * (1 - np.exp(-t / tau))
+    assert g.settle_time(t, v, final, vdd) == pytest.approx(tau * math.log(final / (0.01 * vdd)), rel=1e-4)
+
+
+def test_settle_time_counts_the_last_excursion():
+    t = np.linspace(0, 10, 1001)
+    v = np.where((t > 4) & (t < 6), 0.2, 0.1)
+    assert g.settle_time(t, v, 0.1, 0.3) == pytest.approx(6.0, abs=0.011)
+    assert g.settle_time(t, np.full(t.shape, 0.1), 0.1, 0.3) == 0.0
+
+
+def test_settle_time_not_settled_at_end_raises():
+    t = np.linspace(0, 1, 101)
+    v = np.full(t.shape, 0.1)
+    v[-1] = 0.1 + 0.0031
+    with pytest.raises(g.GeneratorError, match="not settled"):
+        g.settle_time(t, v, 0.1, 0.3)
+    v[-1] = 0.1 + 0.0029
+    assert g.settle_time(t, v, 0.1, 0.3) == pytest.approx(0.0, abs=0.011)
+
+
+def test_settle_time_of_garbled_waveform_raises():
+    with pytest.raises(g.GeneratorError):
+        g.settle_time(np.arange(3.0), np.array([0.0, np.nan, 0.1]), 0.1, 0.3)
+
+
+# one-point checks
+
+def test_sweep_and_operating_point_must_agree():
+    sweep = curves(vpb=np.full(VDD.shape, 0.2))
+    g.compare_point(sweep, single(vpb=0.2009), 0.40)
+    with pytest.raises(g.GeneratorError, match="vbsp at 0.4 V"):
+        g.compare_point(sweep, single(vpb=0.2011), 0.40)
+    with pytest.raises(g.GeneratorError, match="vbsp at 0.4 V"):
+        g.compare_point(sweep, single(vpb=0.1989), 0.40)
+    with pytest.raises(g.GeneratorError, match="supply current"):
+        g.compare_point(sweep, single(vpb=0.2, supply=0.4e-9 * 1.02), 0.40)
+
+
+def test_gmin_change_just_past_its_limit_and_worst_of_unequal_changes():
+    base = single(vpb=0.2, vnb=0.3)
+    assert max(g.gmin_change(base, single(vpb=0.2039, vnb=0.3), 0.40).values()) == pytest.approx(0.0039, rel=1e-6, abs=0)
+    change = g.gmin_change(base, single(vpb=0.201, vnb=0.302), 0.40)
+    assert max(change, key=change.get) == "vbsn"
+    change = g.gmin_change(base, single(vpb=0.202, vnb=0.301), 0.40)
+    assert max(change, key=change.get) == "vbsp"
+    with pytest.raises(g.GeneratorError, match="moves vbsn"):
+        g.gmin_change(base, single(vpb=0.2, vnb=0.3041), 0.40)
+
+
+def test_operating_point_that_is_a_sweep_raises():
+    with pytest.raises(g.GeneratorError, match="not one finite"):
+        curves().at_point("vpb")
+
+
+# decks
+
+def test_every_generator_deck_sets_its_gmin():
+    made = [g.dc_deck(25.0), g.stage_deck(25.0, candidates=(1, 2)), g.trip_deck(candidates=(1, 2)),
+            g.settle_deck(-15.0)]
+    for found in made:
+        assert f"gmin={g.GMIN:g}" in found.text
+        deck.check_generator_gmin(found.text, found.name)
+    deck.check_generator_gmin(g.bench_deck("/h.sp", "/n.sp", 0.3))
+
+
+def test_renderer_refuses_a_generator_deck_without_low_gmin(tmp_path, monkeypatch):
+    monkeypatch.setattr(deck, "DECKS", tmp_path)
+    (tmp_path / "plain.sp").write_text("* plain\n.temp {temp}\n.option gmin={gmin}\n.end\n")
+    with pytest.raises(deck.DeckError, match="must be 1e-18 or less"):
+        deck.make("plain", "plain.sp", 25, generator=True, gmin="1e-15")
+    (tmp_path / "none.sp").write_text("* none\n.temp {temp}\n.end\n")
+    with pytest.raises(deck.DeckError, match="must set gmin"):
+        deck.make("none", "none.sp", 25, generator=True)
+    assert deck.make("low", "plain.sp", 25, generator=True, gmin="1e-19").temp == 25
+
+
+def test_sizes_render_into_both_subcircuits():
+    text = g.subckts(g.replace(g.SIZES, mul_n=7, mul_p=91, pbb_mul_out=3))
+    assert "m=7" in text and "m=91" in text
+    assert f"m={g.SIZES.mul_trip * 3}" in text
+    assert text.count(".subckt") == 2 and "{" not in text
+
+
+def test_temperatures_inside_the_model_range():
+    g.check_temps(g.TEMPS)
+    g.check_temps((-40.0, 100.0))
+    with pytest.raises(g.GeneratorError, match="outside"):
+        g.check_temps((-40.1,))
+    with pytest.raises(g.GeneratorError, match="outside"):
+        g.check_temps((100.1,))
+
+
+def test_corner_name_of_a_bias_point():
+    found = g.bias_point(curves(vpb=VDD - 0.25, vnb=np.full(VDD.shape, 0.2)), 0.40)
+    assert found.corner == "tt_025C_0v40_fbb"
+    assert (found.vpb, found.vnb) == (0.15, 0.2)
+    assert found.pbb and found.nbb
+    cold = g.Curves(-15.0, *[getattr(curves(), n) for n in ("vdd", "pbb_n1", "pbb_n2")], VDD.copy(),
+                    *[getattr(curves(), n) for n in ("nbb_n1", "nbb_n2")], np.zeros(VDD.shape), VDD * 1e-9)
+    found = g.bias_point(cold, 0.30)
+    assert found.corner == "tt_n15C_0v30_fbb" and not found.biased
+
+
+def test_bench_figures_are_shares_of_vdd():
+    class Plot(dict):
+        def __getitem__(self, name):
+            return dict.__getitem__(self, name)
+    plot = Plot({vector: np.array([0.1 + index / 100]) for index, (_, vector) in enumerate(g.BENCH_FIGURES)})
+    found = g.bench_figures(plot, 0.4)
+    assert found["vbsp"] == pytest.approx(0.12, rel=1e-6, abs=0) and found["vbsn"] == pytest.approx(0.15, rel=1e-6, abs=0)
+    assert found["vbsp_share"] == pytest.approx(0.3, rel=1e-6, abs=0) and found["vbsn_share"] == pytest.approx(0.375, rel=1e-6, abs=0)
+    plot["vbsn"] = np.array([np.nan])
+    with pytest.raises(g.GeneratorError, match="vbsn"):
+        g.bench_figures(plot, 0.4)
+
+
+# the bias that signoff simulates
+
+def test_committed_bias_just_inside_and_past_its_tolerance():
+    cli.check_bias((0.1500, 0.2000), (0.1504, 0.1996), "tt_025C_0v40_fbb")
+    with pytest.raises(SystemExit, match="VPB = 0.150 V"):
+        cli.check_bias((0.1500, 0.2000), (0.1506, 0.2000), "tt_025C_0v40_fbb")
+    with pytest.raises(SystemExit, match="VNB = 0.200 V"):
+        cli.check_bias((0.1500, 0.2000), (0.1500, 0.1994), "tt_025C_0v40_fbb")
+
+
+def test_signoff_bias_missing_or_garbled(tmp_path):
+    path = tmp_path / "s.toml"
+    path.write_text('[[corner]]\nname = "a"\nparams = {vpb = 0.1, vnb = 0.2}\n[[corner]]\nname = "b"\n')
+    assert cli.signoff_bias(path, "a") == (0.1, 0.2)
+    with pytest.raises(SystemExit, match="sets no vpb"):
+        cli.signoff_bias(path, "b")
+    with pytest.raises(SystemExit, match="no corner c"):
+        cli.signoff_bias(path, "c")
+    path.write_text("[[corner]\n")
+    with pytest.raises(SystemExit):
+        cli.signoff_bias(path, "a")
+
+
+
+# level scan
+
+def test_level_scan_just_either_side_of_the_limit():
+    from fake_cells import FakeRunner
+    from ridgebias import corners
+    corner = corners.parse("tt_025C_0v40_fbb", vpb=0.15, vnb=0.3)
+    reference = corners.parse("tt_025C_1v80_zbb")
+    runner = FakeRunner(high={("inv_8", corner.name): 0.899, ("inv_2", corner.name): 0.901})
+    levels, failures = g.level_scan(runner, corner, reference, ("inv_8", "inv_2"))
+    assert failures == {}
+    assert levels["inv_2"] == {}
+    held, when = levels["inv_8"]["Y"]
+    assert held == pytest.approx(0.899, rel=1e-9, abs=0) and when == {"A": 0}
+    assert g.level_text(levels["inv_8"]) == "Y holds 89.9% of its swing at A=0"
+
+
+def test_level_scan_lists_a_failed_deck_and_a_cell_without_logic():
+    from fake_cells import FakeRunner
+    from ridgebias import corners
+    corner = corners.parse("tt_025C_0v40_fbb", vpb=0.15, vnb=0.3)
+    reference = corners.parse("tt_025C_1v80_zbb")
+    runner = FakeRunner(fail="inv_4", high={("inv_2", reference.name): 0.5})
+    levels, failures = g.level_scan(runner, corner, reference, ("inv_8", "inv_4", "inv_2"))
+    assert set(levels) == {"inv_8"} and levels["inv_8"] == {}
+    assert "singular matrix" in failures["inv_4"]
+    assert "no logic value" in failures["inv_2"]
+
+
+@pytest.mark.parametrize("order", [("inv_8", "inv_2"), ("inv_2", "inv_8")])
+def test_iterated_scan_settles_at_the_lowest_high_level(order):
+    from fake_cells import FakeRunner
+    from ridgebias import corners
+    corner = corners.parse("tt_025C_0v40_fbb", vpb=0.15, vnb=0.3)
+    runner = FakeRunner(high={("inv_8", corner.name): 0.92, ("inv_2", corner.name): 0.95})
+    left_out, inputs_at = g.iterated_level_scan(runner, corner, corners.parse("tt_025C_1v80_zbb"), order)
+    assert left_out == {}
+    assert inputs_at == (0.0, pytest.approx(0.92 * 0.4, rel=1e-9, abs=0))
+
+
+def test_iterated_scan_that_does_not_settle_within_its_rounds_fails():
+    from fake_cells import FakeRunner
+    from ridgebias import corners
+    corner = corners.parse("tt_025C_0v40_fbb", vpb=0.15, vnb=0.3)
+    runner = FakeRunner(high={("inv_8", corner.name): 0.92})
+    with pytest.raises(g.GeneratorError, match="after 1 rounds"):
+        g.iterated_level_scan(runner, corner, corners.parse("tt_025C_1v80_zbb"), ("inv_8",), rounds=1)
+    left_out, _ = g.iterated_level_scan(runner, corner, corners.parse("tt_025C_1v80_zbb"), ("inv_8",), rounds=2)
+    assert left_out == {}
+
+
+def test_worst_levels_in_both_orders_and_without_a_level():
+    from ridgebias import corners
+    corner = corners.parse("tt_025C_0v40_zbb")
+    a = (cells_states(corner, {(0,): 0.37, (1,): 0.01}), {(0,): (1,), (1,): (0,)})
+    b = (cells_states(corner, {(0,): 0.39, (1,): 0.03}), {(0,): (1,), (1,): (0,)})
+    assert g.worst_levels({"a": a, "b": b}) == (0.03, 0.37)
+    assert g.worst_levels({"b": b, "a": a}) == (0.03, 0.37)
+    only_high = (cells_states(corner, {(0,): 0.39}), {(0,): (1,)})
+    with pytest.raises(g.GeneratorError, match="no cell holds both"):
+        g.worst_levels({"c": only_high})
+
+
+def cells_states(corner, outputs):
+    from ridgebias import cells
+    return cells.States("x", corner, ["A"], ["Y"], {v: {"Y": level} for v, level in outputs.items()}, {}, {}, {}, {})

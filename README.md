@@ -2,7 +2,7 @@
 
 ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, and short reports.
 
-The cell study is built for zero body bias (`zbb`, wells at the rails). The generator, the device fits, the Monte Carlo studies, the forward-bias (`fbb`) libraries and the adder proof are not built yet; each stands as a `todo:` row in signoff/pending.
+The cell study and the generator study are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library of the CI sample. The device fits, the Monte Carlo studies, the other fbb libraries and the adder proof are not built yet, and each stands as a `todo:` row in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -10,14 +10,14 @@ The machine must have ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command 
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults: characterises the library cells at every built operating point and writes build/lib/ and build/report/ |
-| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample afresh, maps a small design onto every written library with Yosys and runs `signoff run signoff/ridge.toml` |
+| `make run` | the main job on embedded defaults: characterises the library cells at every built operating point, runs the generator study at every temperature and writes build/lib/, build/generator/ and build/report/ |
+| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample and the generator afresh, maps a small design onto every written library with Yosys and runs `signoff run` on signoff/ridge.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: it reads each written Liberty with OpenSTA and Yosys, compares the tables at tt_025C_1v80 with the kit's own, and simulates delays, slews, capacitance, leakage and energy again in ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on signoff/pending, which is the one list of what is not met or not built.
+`signoff` is a tool that the project needs: it reads each written Liberty with OpenSTA and Yosys, compares the tables at tt_025C_1v80 with the kit's own, and simulates delays, slews, capacitance, leakage and energy again in ngspice. It also runs the generator macro's bench at ten corners and holds its outputs to the macro's specification (signoff/fbb_gen.toml). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on signoff/pending, which is the one list of what is not met or not built.
 
 ## Operating points
 
@@ -27,10 +27,17 @@ An operating point is named as the kit names its corners, with the bias state ap
 |---|---|---|---|---|---|
 | tt_025C_1v80_zbb | 1.80 V | 25 C | 1.80 V | 0 V | yes |
 | tt_025C_0v40_zbb | 0.40 V | 25 C | 0.40 V | 0 V | yes |
+| tt_025C_0v40_fbb | 0.40 V | 25 C | 0.154 V | 0.247 V | yes |
+
+The wells of an fbb corner are the loaded generator's outputs at that supply and temperature. `ridge-bias ci` fails when they differ from the parameters of that corner in signoff/ridge.toml by more than 0.5 mV.
 
 ## Cells
 
 The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor2_1, simulated from the kit's own SPICE netlist with the models of libs.tech/combined/sky130.lib.spice. The method is described in doc/characterisation.rst.
+
+## Generator
+
+The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it, scans the levels of every library cell at each biased point and runs the power-up transients. `ridge-bias generator --size` searches the output stage again. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
 
 ## Layout
 
@@ -38,11 +45,11 @@ The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor
 |---|---|
 | ridgebias/ | the package, one module a stage or study |
 | decks/ | SPICE deck templates |
-| rtl/ | small designs for the Yosys mapping check |
+| rtl/ | small designs for the Yosys mapping check, and the 8-bit adder whose wells load the generator |
 | scripts/ | the table-cost benchmark |
 | signoff/ | signoff configuration and the pending list |
 | libs/ | small committed Liberty samples, each naming the command that made it |
 | doc/ | reference manual and the design review table |
 | reports/ | short committed reports |
-| tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere |
+| tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted faults |
 | build/ | everything generated, never committed |

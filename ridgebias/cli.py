@@ -3,6 +3,7 @@ import json
 import os
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from . import cells, corners, coverage, generator, kit, liberty, report, synth
@@ -121,7 +122,6 @@ def run_generator(runner, build, command, ci):
 
 
 def signoff_bias(path, corner):
-    import tomllib
     try:
         config = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -143,15 +143,14 @@ def check_bias(found, committed, corner, tolerance=BIAS_TOLERANCE_V):
                              f"{kept:.3f} V; the library and signoff would simulate different wells")
 
 
-def fbb_libraries(runner, result, names, cell_names, build, command, check=True):
+def fbb_libraries(runner, result, names, cell_names, build, command):
     biases = {}
     for name in names:
         found = result.point(name)
         if not found.biased:
             print(f"{name}: the generator withdraws the bias, so the library equals {name[:-3]}zbb", flush=True)
             continue
-        if check:
-            check_bias((found.vpb, found.vnb), signoff_bias(ROOT / SIGNOFF, name), name)
+        check_bias((found.vpb, found.vnb), signoff_bias(ROOT / SIGNOFF, name), name)
         biases[name] = (found.vpb, found.vnb)
     return characterise(runner, list(biases), cell_names, build, str(Path(build) / "lib"), command, biases)
 

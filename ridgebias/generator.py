@@ -786,7 +786,16 @@ def report_text(result, command):
     lines += [_table(("temp (C)", "VDD (V)", "load", "PBB V_N1", "PBB V_N2", "V_BSP", "NBB V_N1", "NBB V_N2",
                       "V_BSN", "I_VDD (nA)"), rows), ""]
     lines += ["The supply current of a loaded row includes the adder's own leakage; the unloaded row is the "
-              "macro's leakage.", "", "## Libraries and levels", ""]
+              "macro's leakage.", ""]
+    if ("loaded", LEVEL_TEMP) in result.curves and ("unloaded", LEVEL_TEMP) in result.curves:
+        loaded, unloaded = result.curves[("loaded", LEVEL_TEMP)], result.curves[("unloaded", LEVEL_TEMP)]
+        costs = [f"{unloaded.at(v, 'vbsp') - loaded.at(v, 'vbsp'):.3f} V of V_BSP and "
+                 f"{unloaded.at(v, 'vbsn') - loaded.at(v, 'vbsn'):.3f} V of V_BSN at {v:.2f} V"
+                 for v in LIBRARY_SUPPLIES if applied(unloaded.at(v, "vbsp"), v) or applied(unloaded.at(v, "vbsn"), v)]
+        lines += [f"Buffer 2 ({result.sizes.pbb_mul_out} and {result.sizes.nbb_mul_out} copies of buffer 1) is sized "
+                  f"so that every library cell keeps its levels at {LEVEL_TEMP:g} C. Against the unloaded outputs "
+                  f"the load then costs " + ", and ".join(costs) + ".", ""]
+    lines += ["## Libraries and levels", ""]
     rows = []
     for found in result.points:
         state = "fbb" if found.biased else "withdrawn, equals zbb"

@@ -1,6 +1,6 @@
 # Generator
 
-Made by `ridge-bias --jobs 6 generator`. The typical (tt) models of the kit were used at every temperature, and each temperature lies between -40 C and 100 C, the range of the kit's own hd Liberty corners. Every generator deck ran at gmin = 1e-18 S.
+Made by `ridge-bias --jobs 4 generator`. The typical (tt) models of the kit were used at every temperature, and each temperature lies between -40 C and 100 C, the range of the kit's own hd Liberty corners. Every generator deck ran at gmin = 1e-18 S.
 
 ## Sizes
 
@@ -91,6 +91,8 @@ Loaded by the wells of ks8 (inv_8 4, nand2_1 25, nand3_4 2, xor2_1 15), its inpu
 | 75 | 0.80 | unloaded | 0.623 | 0.799 | 0.000 | 0.253 | 0.000 | 0.000 | 60.4 |
 
 The supply current of a loaded row includes the adder's own leakage; the unloaded row is the macro's leakage.
+
+Buffer 2 (8 and 4 copies of buffer 1) is sized so that every library cell keeps its levels at 25 C. Against the unloaded outputs the load then costs 0.133 V of V_BSP and 0.144 V of V_BSN at 0.30 V, and 0.154 V of V_BSP and 0.153 V of V_BSN at 0.40 V.
 
 ## Libraries and levels
 

@@ -20,9 +20,8 @@ BIAS_TOLERANCE_V = 0.0005
 REFERENCE = "tt_025C_1v80_zbb"
 MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
 ROOT = Path(__file__).resolve().parent.parent
-# ngspice's share of the CI budget: 40 minutes on two cores. It was 35 minutes (4200) until the sample took
-# the fbb corner and the generator, which bring it to about 4300 CPU-s by the counts below.
-CI_BUDGET_CPU_S = 4800.0
+# ngspice's share of the CI budget: 35 minutes on two cores
+CI_BUDGET_CPU_S = 4200.0
 # The budget is judged on counts, because the same 132 decks and 6724 transients took from 3023 to 4120
 # CPU-s in five runs on this machine. A deck's start is the mean of the DC states decks of `ridge-bias ci` on
 # commit 50a33ad. A transient is the rest of a corner's CPU over its transients, from `ridge-bias ci` with the

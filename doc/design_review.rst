@@ -24,7 +24,7 @@ First review
      - Full forward bias breaks output levels: at tt_025C_0v40_fbb nand3_4 holds 84.1% of VDD and a21oi_2 74.1%; at -15 C inv_8 holds 61.6%.
      - high
      - A level scan of every library cell at each loaded fbb point. Cells that fail are left out and listed with their level.
-     - The generator study scans all nine library cells at every loaded point where a bias is applied (CI: tt_025C_0v40_fbb), and lists each cell that fails with its level. Buffer 2 was sized by that scan (``ridge-bias generator --size``): 16 copies on the PBB side left mux2i_1 at 87.5% of its swing at 0.30 V and 25 C, so 8 were kept, and 8 on the NBB side left it at 89.6%, so 4 were kept. The cell study checks levels again before any table is made, with limits tested at 89.9% and 90.1% in tests/test_cells.py.
+     - The generator study scans all nine library cells at every loaded point where a bias is applied (CI: tt_025C_0v40_fbb), and lists each cell that fails with its level. Buffer 2 was sized by that scan (``ridge-bias generator --size``): 16 copies on the PBB side left mux2i_1 at 87.6% of its swing at 0.30 V and 25 C, so 8 were kept, and 8 on the NBB side left it at 89.6%, so 4 were kept. The cell study checks levels again before any table is made, with limits tested at 89.9% and 90.1% in tests/test_cells.py.
    * - 3
      - A Monte Carlo sample whose output never crosses 50% has no delay, and no default may stand in.
      - high

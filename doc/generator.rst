@@ -88,7 +88,7 @@ Under forward bias the source and drain junctions of every cell conduct, so the 
 
 The study also reports the current that each library cell draws from each well against the forward bias, averaged over its input vectors, from a DC sweep of each well alone (decks/cell_wells.sp).
 
-Buffer 2 sets how far the loaded wells are pulled. Full forward bias breaks output levels, so buffer 2 is sized by the level scan below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn while every library cell keeps each output within 10% of its rail at the loaded bias at 0.30 V and 0.40 V and 25 C, up to 64 copies. ``ridge-bias generator --size`` runs that search. It gave 8 for the PBB, where 16 left mux2i_1 at 87.5% of its swing at 0.30 V, and 4 for the NBB, where 8 left mux2i_1 at 89.6% at 0.30 V with its inputs at the library's own worst levels. At 0.40 V and 25 C the loaded generator then gives V_BSP = 0.246 V and V_BSN = 0.247 V against 0.400 V each unloaded, so the levels cost 0.154 V of PMOS bias and 0.153 V of NMOS bias.
+Buffer 2 sets how far the loaded wells are pulled. Full forward bias breaks output levels, so buffer 2 is sized by the level scan below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn while every library cell keeps each output within 10% of its rail at the loaded bias at 0.30 V and 0.40 V and 25 C, up to 64 copies. ``ridge-bias generator --size`` runs that search. It gave 8 for the PBB, where 16 left mux2i_1 at 87.6% of its swing at 0.30 V, and 4 for the NBB, where 8 left mux2i_1 at 89.6% at 0.30 V with its inputs at the library's own worst levels. At 0.40 V and 25 C the loaded generator then gives V_BSP = 0.246 V and V_BSN = 0.247 V against 0.400 V each unloaded, so the levels cost 0.154 V of PMOS bias and 0.153 V of NMOS bias.
 
 Level scan
 ----------

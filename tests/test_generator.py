@@ -288,3 +288,43 @@ def test_worst_levels_in_both_orders_and_without_a_level():
 def cells_states(corner, outputs):
     from ridgebias import cells
     return cells.States("x", corner, ["A"], ["Y"], {v: {"Y": level} for v, level in outputs.items()}, {}, {}, {}, {})
+
+
+# load and reading
+
+def test_adder_inputs_take_the_rest_vector_and_a_missing_one_fails():
+    from ridgebias import netlist
+    ports = [netlist.Port("a[0]", "a_0", "input"), netlist.Port("a[1]", "a_1", "input"),
+             netlist.Port("carry_in", "carry_in", "input"), netlist.Port("sum[0]", "sum_0", "output")]
+    mapped = netlist.Mapped("ks8", ports, [])
+    load = g.load_of(mapped, {"a": 0b10, "carry_in": 1})
+    assert load.instance.split()[:5] == ["xload", "0", "vdd", "vdd", "sum_0_load"]
+    assert load.instance.split()[5:] == ["vdd", "0", "vpb", "vnb", "ks8"]
+    with pytest.raises(g.GeneratorError, match="carry_in of ks8 has no rest value"):
+        g.load_of(mapped, {"a": 0})
+
+
+def test_a_sweep_without_a_vector_fails():
+    class Plot(dict):
+        def __getitem__(self, name):
+            return dict.__getitem__(self, name)
+    plot = Plot({name: np.zeros(3) for name in g.OUTPUTS if name != "vnb"})
+    with pytest.raises(g.GeneratorError, match="at 25 C"):
+        g.read_curves(plot, 25.0)
+
+
+def test_bench_without_its_environment_fails(tmp_path):
+    with pytest.raises(g.GeneratorError, match="SIGNOFF_DIR"):
+        g.run_bench({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.3"})
+    with pytest.raises(g.GeneratorError, match="SIGNOFF_DIR"):
+        g.run_bench({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                     "SIGNOFF_VDD": "low"})
+
+
+def test_bench_whose_simulation_fails_raises(tmp_path):
+    netlist_path = tmp_path / "macro.sp"
+    netlist_path.write_text(g.macro_netlist())
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "nofile.sp"),
+               "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_VDD": "0.3"}
+    with pytest.raises(g.GeneratorError, match="ngspice failed on the bench"):
+        g.run_bench(environ)

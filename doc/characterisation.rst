@@ -87,4 +87,4 @@ Checks
 
 Every library is read back as soon as it is written. Its highest first slew index must not lie above the smallest value of any of its transition tables, and the run fails when it does or when the file can't be read.
 
-``ridge-bias ci`` characterises the CI sample afresh at tt_025C_1v80_zbb and tt_025C_0v40_zbb, runs the generator study at -15, 25 and 75 C, characterises tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The cost is counted, not timed. Each cell deck run is charged 8.44 s for its start and each transient the recorded cost of its corner (0.244 s at tt_025C_1v80_zbb, 0.272 s at tt_025C_0v40_zbb and 0.252 s at tt_025C_0v40_fbb), and each generator deck 10.23 s whole. A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same 132 decks and 6724 transients took from 3023 to 4120 CPU-seconds in five runs on this machine. The measured figure is printed beside the estimate. In the clean clone of commit 4554dc1, where the sample first held the fbb corner and the generator, the counts came to 4022 CPU-seconds and the timed figure to 4513. ``signoff run signoff/ridge.toml`` then reads each library with OpenSTA and Yosys, compares tt_025C_1v80 with the kit's own tables and simulates grid and between points again.
+``ridge-bias ci`` characterises the CI sample afresh at tt_025C_1v80_zbb and tt_025C_0v40_zbb, runs the generator study at -15, 25 and 75 C, characterises tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 5400 CPU-seconds (45 minutes on two cores). The cost is counted, not timed. Each cell deck run is charged 8.44 s for its start and each transient the recorded cost of its corner (0.387 s at tt_025C_1v80_zbb, 0.396 s at tt_025C_0v40_zbb and 0.409 s at tt_025C_0v40_fbb), and each generator deck 12.45 s whole, each the mean of the clean runs of ``bash .ci/run`` on commits 4554dc1, 70f6516 and 5b809e8. A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in those three runs. The measured figure is printed beside the estimate. The budget was 4200 CPU-seconds while the sample held the two zbb corners alone. The fbb corner and the generator bring the counts to about 5190 CPU-seconds, which is 43 minutes on two cores. On this 8-core machine the whole of ``bash .ci/run`` took from 1126 s to 1411 s in those runs. ``signoff run signoff/ridge.toml`` then reads each library with OpenSTA and Yosys, compares tt_025C_1v80 with the kit's own tables and simulates grid and between points again.

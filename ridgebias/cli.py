@@ -20,17 +20,17 @@ BIAS_TOLERANCE_V = 0.0005
 REFERENCE = "tt_025C_1v80_zbb"
 MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
 ROOT = Path(__file__).resolve().parent.parent
-# ngspice's share of the CI budget: 35 minutes on two cores
-CI_BUDGET_CPU_S = 4200.0
-# The budget is judged on counts, because the same 132 decks and 6724 transients took from 3023 to 4120
-# CPU-s in five runs on this machine. A deck's start is the mean of the DC states decks of `ridge-bias ci` on
-# commit 50a33ad. A transient is the rest of a corner's CPU over its transients, from `ridge-bias ci` with the
-# slew ceiling and the generator, in a build folder that held the DC states decks already.
+# ngspice's share of the CI budget: 45 minutes on two cores. It was 35 minutes (4200 CPU-s) for the two zbb
+# corners; with the fbb corner and the generator the same sample took 4513, 5676 and 5379 CPU-s in three clean runs.
+CI_BUDGET_CPU_S = 5400.0
+# The budget is judged on counts, because the same decks and transients took from 4513 to 5676 CPU-s in three
+# clean runs on this machine. A deck's start is the mean of the DC states decks of `ridge-bias ci` on commit
+# 50a33ad. A transient is the rest of a corner's CPU over its transients, and a generator deck its study's CPU
+# over its decks, three settling transients included, each the mean of the clean runs of commits 4554dc1,
+# 70f6516 and 5b809e8.
 DECK_START_S = 8.44
-TRANSIENT_S = {"tt_025C_1v80_zbb": 0.244, "tt_025C_0v40_zbb": 0.272, "tt_025C_0v40_fbb": 0.252}
-# A generator deck is a DC sweep, an operating point or a settling transient with the adder's wells, so it is
-# costed whole: 511 CPU-s over 50 decks of its study in a fresh build folder, three settling transients included.
-STUDY_COSTS = {"generator": (10.23, 0.0)}
+TRANSIENT_S = {"tt_025C_1v80_zbb": 0.387, "tt_025C_0v40_zbb": 0.396, "tt_025C_0v40_fbb": 0.409}
+STUDY_COSTS = {"generator": (12.45, 0.0)}
 
 
 def cost_estimate(ledger):

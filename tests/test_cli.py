@@ -21,14 +21,14 @@ def transients_for(corner, seconds):
 
 def test_estimate_by_hand():
     ledger = ledger_with((LOW, 10, 1000, 1), (HIGH, 4, 200, 0))
-    hand = 8.44 * 11 + 0.272 * 1000 + 8.44 * 4 + 0.244 * 200
+    hand = 8.44 * 11 + 0.396 * 1000 + 8.44 * 4 + 0.387 * 200
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_generator_decks_are_costed_whole():
     ledger = ledger_with((LOW, 1, 10, 0))
     ledger.rows["generator"] = {"decks": 20, "cached": 3, "failed": 1, "transients": 3, "cpu": 1.0}
-    hand = 8.44 * 1 + 0.272 * 10 + 10.23 * 21
+    hand = 8.44 * 1 + 0.396 * 10 + 12.45 * 21
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 

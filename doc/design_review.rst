@@ -190,4 +190,4 @@ These cases were found by running what is built, on clean clones of main.
      - The transient costs recorded from one ``ridge-bias ci`` run (0.244 s to 0.272 s) were the lowest of any run, so the CI sample counted 4022 CPU-seconds against the budget of 4200, while three clean runs of the same sample measured 4513, 5676 and 5379.
      - medium
      - Each recorded cost is the mean of the three clean runs. The sample then counts about 5190 CPU-seconds, and the budget is 5400 (45 minutes on two cores), up from the 4200 that held the two zbb corners alone.
-     - tests/test_cli.py estimates by hand. ``ridge-bias ci`` prints the counted and the measured figure.
+     - tests/test_cli.py checks the estimate against the counts times the recorded costs, written out in the test. ``ridge-bias ci`` prints the counted and the measured figure.

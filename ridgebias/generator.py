@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, corners, deck, kit, logic, netlist, report, synth
+from . import cells, corners, deck, kit, logic, netlist, report, synth, wells
 
 TEMPS = (-15.0, 5.0, 25.0, 50.0, 75.0)
 SWEEP = (0.30, 0.80, 0.01)
@@ -82,7 +82,6 @@ def subckts(sizes=SIZES):
 @dataclass
 class Load:
     """The wells of a mapped design, as a subcircuit of kit cells held at one input vector."""
-    name: str
     subckt: str
     instance: str
     counts: dict
@@ -110,7 +109,7 @@ def load_of(mapped, rest=REST):
         index = int(bit.rstrip("]")) if bit else 0
         words.append("vdd" if (rest[bus] >> index) & 1 else "0")
     instance = netlist._wrapped(["xload"] + words + ["vdd", "0", "vpb", "vnb", mapped.top])
-    return Load(mapped.top, netlist.spice_subckt(mapped), instance, netlist.counts(mapped))
+    return Load(netlist.spice_subckt(mapped), instance, netlist.counts(mapped))
 
 
 def _common(gmin=GMIN):
@@ -180,18 +179,21 @@ def read_curves(plot, temp):
                   found["nbb_n2"], found["vnb"], -found["i(vdd)"])
 
 
+def first_rise(axis, values):
+    """Lowest axis value at which values go from below zero to zero or above, or None."""
+    for k in range(len(axis) - 1):
+        if values[k] < 0 <= values[k + 1]:
+            return float(axis[k] + (axis[k + 1] - axis[k]) * -values[k] / (values[k + 1] - values[k]))
+    return None
+
+
 def transition(vdd, node, falling=False):
     """Lowest supply at which the node crosses VDD/2 on its way up (falling: down), or None."""
     vdd, node = np.asarray(vdd, float), np.asarray(node, float)
     if vdd.size < 2 or vdd.shape != node.shape or not np.all(np.isfinite(node)) or np.any(vdd <= 0):
         raise GeneratorError("a transition needs a finite sweep of two or more positive supplies")
     share = node / vdd - 0.5
-    if falling:
-        share = -share
-    for k in range(vdd.size - 1):
-        if share[k] < 0 <= share[k + 1]:
-            return float(vdd[k] + (vdd[k + 1] - vdd[k]) * -share[k] / (share[k + 1] - share[k]))
-    return None
+    return first_rise(vdd, -share if falling else share)
 
 
 def applied(bias, vdd):
@@ -247,17 +249,7 @@ def trip_deck(sizes=SIZES, candidates=TRIP_CANDIDATES, vdd=TARGET_VDD, temp=TARG
 
 def trip_points(plot, vdd=TARGET_VDD, candidates=TRIP_CANDIDATES):
     vin = np.asarray(plot["v(vin)"].real, float)
-    found = {}
-    for k in candidates:
-        out = np.asarray(plot[f"t{k}"].real, float)
-        share = 0.5 - out / vdd
-        crossing = None
-        for i in range(vin.size - 1):
-            if share[i] < 0 <= share[i + 1]:
-                crossing = float(vin[i] + (vin[i + 1] - vin[i]) * -share[i] / (share[i + 1] - share[i]))
-                break
-        found[k] = crossing
-    return found
+    return {k: first_rise(vin, 0.5 - np.asarray(plot[f"t{k}"].real, float) / vdd) for k in candidates}
 
 
 # settling
@@ -564,7 +556,6 @@ class Study:
                                                                   self.cell_names)
 
     def wells(self):
-        from . import wells
         found = {}
         for vdd, temp in self.well_points:
             corner = corners.parse(f"tt_{_temp_text(temp)}C_{corners.liberty_name(vdd)}_zbb")

@@ -328,3 +328,14 @@ def test_bench_whose_simulation_fails_raises(tmp_path):
                "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_VDD": "0.3"}
     with pytest.raises(g.GeneratorError, match="ngspice failed on the bench"):
         g.run_bench(environ)
+
+
+def test_trip_point_of_a_falling_output_against_hand_calculation():
+    class Plot(dict):
+        def __getitem__(self, name):
+            return dict.__getitem__(self, name)
+    vin = np.linspace(0, 0.45, 10)
+    # the output falls from VDD to 0 over the sweep, so it passes VDD/2 where vin is 0.225 V
+    plot = Plot({"v(vin)": vin, "t1": 0.45 - vin, "t2": np.full(10, 0.45)})
+    found = g.trip_points(plot, 0.45, (1, 2))
+    assert found[1] == pytest.approx(0.225, rel=1e-9, abs=0) and found[2] is None

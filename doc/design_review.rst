@@ -34,17 +34,17 @@ First review
      - Eq. 10 leaves out the drain-voltage shift of the threshold, so V_thp0 is 13.5 mV low and the predicted mean bias at the 0.45 V transition is off by 0.22 V.
      - high
      - Thresholds at their operating drain voltage; the predicted transition is compared with the DC sweep within 1 mV.
-     - Not built. ``todo:devices:fits``.
+     - ``ridge-bias devices`` (and ``ridge-bias ci``) fits each drain voltage of M_A2 and M_B2 on its own and takes each threshold at VDS = VDD/2 in eq. 10 and its NBB counterpart. The transition error is the signoff row pbb_transition, 2.35 mV at -15 C and 0.34 mV at 75 C, so the 1 mV comparison is open in signoff/pending. The NBB row misses by 467 mV (runs table, 12). tests/test_devices.py checks that both expressions balance the two subthreshold currents at V_N2 = VDD/2.
    * - 5
      - Eq. 13, 18, 20 and 22 can't be used as printed (units of the erf arguments, a missing gamma, one symbol for two coefficients).
      - high
      - The expressions are derived again and tested against numerical integrals within 1%.
-     - Not built. ``todo:devices:prediction``.
+     - doc/devices.rst derives the mean bias, its sensitivity, the delay mean and variance and the leakage factor again. tests/test_devices.py checks each against a numerical integral over a normal threshold at three offsets from V_th0, within 1%. The drain coefficient eta and the body coefficient gamma are fitted apart (0.052 and 0.200 V/V for pfet_01v8_hvt at 1/0.15 um). The sensitivity at the 25 C PBB transition agrees with a second simulation, the generator with M_A2's gate shifted, within 0.1%.
    * - 6
      - The fit window "a decade below the on-current" takes in the junction-leakage floor and moderate inversion, so one slope factor misses by a factor of 2.2.
      - high
      - The window needs ten times the floor and a local slope within 5% of the least slope.
-     - Not built. ``todo:devices:fits``.
+     - tests/test_devices.py tests the window on curves with a floor and a bend, with a point just under and just over ten times the floor and slopes 4.9% and 5.1% under the steepest. The fits of all six device sizes miss the 5 C and 50 C curves by at most 4.94% (pfet_01v8 at 1/0.15 um), held by the signoff rows unseen_*. Each temperature weighs the same in the joint fit, because with the points weighed alike that device missed by 5.84% at 5 C.
    * - 7
      - Fifty samples give a standard error of 0.032 V on the mean bias at 0.45 V against a 0.05 V bound.
      - medium
@@ -54,7 +54,7 @@ First review
      - Two planted faults would not move their compared values: V_BSN read as V_BSP changes nothing where both agree, and a frozen thermal voltage is absorbed by a fit at one temperature.
      - medium
      - The reader comparison includes a project-written raw file whose V_BSP and V_BSN differ; the fit is joint over temperature with a bound on unseen temperatures.
-     - tests/cases/raw_generator.raw is a sweep of the project's generator deck at 75 C, where the PBB has withdrawn and the NBB holds its bias, so vbsp and vbsn differ at every point. tests/test_raw.py compares it with spicelib element by element. The fault vbsn_read_as_vbsp in signoff/fbb_gen.toml fails the spec row nbb_applied at 0.30 V and 75 C and passes clean. The other two faults are not built: ``todo:fault:frozen-thermal-voltage``, ``todo:fault:erf-for-erfc``.
+     - tests/cases/raw_generator.raw is a sweep of the project's generator deck at 75 C, where the PBB has withdrawn and the NBB holds its bias, so vbsp and vbsn differ at every point. tests/test_raw.py compares it with spicelib element by element. The fault vbsn_read_as_vbsp in signoff/fbb_gen.toml fails the spec row nbb_applied at 0.30 V and 75 C and passes clean. The fit is joint over -15, 25 and 75 C with one slope factor, and the fault frozen_thermal_voltage fails the row unseen_pfet_01v8_hvt_1x0p15. The fault erf_for_erfc fails pbb_mean_bias, judged at grid points at least four spreads from the transition.
    * - 9
      - Settling was measured at 25 C only, and only generator decks had the low gmin.
      - medium
@@ -191,3 +191,13 @@ These cases were found by running what is built, on clean clones of main.
      - medium
      - Each recorded cost is the mean of the three clean runs. The sample then counts about 5190 CPU-seconds, and the budget is 5400 (45 minutes on two cores), up from the 4200 that held the two zbb corners alone.
      - tests/test_cli.py checks the estimate against the counts times the recorded costs, written out in the test. ``ridge-bias ci`` prints the counted and the measured figure.
+   * - 12
+     - Every device's drain current levels off at about 10 fA, the floor of its drain junction, whatever the temperature. At VSG = 0 each copy of the NBB M_B2 (pfet_01v8, 1/4 um, 86 copies) carries only that floor, so the junctions of the sink, not its channel, set the NBB transition, and eq. 12 places V_thn0 338 mV above NBB M_A2's threshold at the 25 C transition. The PBB M_A2 and M_B2 carry 10.7 fA at -15 C and 20.9 fA at 25 C, so the PBB transition error grows from 0.34 mV at 75 C to 2.35 mV at -15 C.
+     - high
+     - None yet. The second stages must be sized so that both devices' channel currents carry at least ten times the floor at the transition, which changes the generator.
+     - The signoff rows pbb_transition, nbb_transition and nbb_mean_bias stand in signoff/pending with their values, and ``todo:generator:second-stage`` carries the fix.
+   * - 13
+     - The device study adds 46 decks to CI (30 sweeps, 4 mismatch decks, 5 transition sweeps, 6 forced-level decks and one shifted-gate deck), about 520 CPU-seconds, which takes the CI sample past its budget of 5400.
+     - medium
+     - The budget is 6000 CPU-seconds (50 minutes on two cores). The device study costs 11.33 CPU-seconds a deck, the mean of its first run.
+     - tests/test_cli.py costs the device decks by hand. ``ridge-bias ci`` prints the counted and the measured figure.

@@ -6,7 +6,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import cells, corners, coverage, generator, kit, liberty, report, synth
+from . import cells, corners, coverage, devices, generator, kit, liberty, report, synth
 from .run import Runner
 
 CI_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1")
@@ -20,17 +20,17 @@ BIAS_TOLERANCE_V = 0.0005
 REFERENCE = "tt_025C_1v80_zbb"
 MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
 ROOT = Path(__file__).resolve().parent.parent
-# ngspice's share of the CI budget: 45 minutes on two cores. It was 35 minutes (4200 CPU-s) for the two zbb
-# corners; with the fbb corner and the generator the same sample took 4513, 5676 and 5379 CPU-s in three clean runs.
-CI_BUDGET_CPU_S = 5400.0
+# ngspice's share of the CI budget: 50 minutes on two cores. It was 45 minutes (5400 CPU-s) before the device
+# study added 46 decks, about 520 CPU-s.
+CI_BUDGET_CPU_S = 6000.0
 # The budget is judged on counts, because the same decks and transients took from 4513 to 5676 CPU-s in three
 # clean runs on this machine. A deck's start is the mean of the DC states decks of `ridge-bias ci` on commit
 # 50a33ad. A transient is the rest of a corner's CPU over its transients, and a generator deck its study's CPU
 # over its decks, three settling transients included, each the mean of the clean runs of commits 4554dc1,
-# 70f6516 and 5b809e8.
+# 70f6516 and 5b809e8. A device deck is the device study's CPU over its decks in its first run.
 DECK_START_S = 8.44
 TRANSIENT_S = {"tt_025C_1v80_zbb": 0.387, "tt_025C_0v40_zbb": 0.396, "tt_025C_0v40_fbb": 0.409}
-STUDY_COSTS = {"generator": (12.45, 0.0)}
+STUDY_COSTS = {"generator": (12.45, 0.0), "devices": (11.33, 0.0)}
 
 
 def cost_estimate(ledger):
@@ -120,6 +120,38 @@ def run_generator(runner, build, command, ci):
     return result
 
 
+def run_devices(runner, build, command, temps=devices.TEMPS):
+    library = Path(build) / "lib" / f"ridge_hd__{MAP_ZBB}.lib"
+    if not library.is_file():
+        characterise(runner, [MAP_ZBB], CI_CELLS, build, str(library.parent), command)
+    result = devices.Study(runner, library, temps=temps, build=build).run()
+    path = devices.write(result, build, command)
+    print(f"device report: {path}", flush=True)
+    for name, value in result.figures().items():
+        print(f"  {name} = {value:.4g}", flush=True)
+    for line in result.missing:
+        print(f"  {line}", flush=True)
+    return result
+
+
+def bench_devices(build):
+    """signoff's bench: the device study again, its decks read from the cache where they were run before."""
+    library = Path(build) / "lib" / f"ridge_hd__{MAP_ZBB}.lib"
+    if not library.is_file():
+        raise SystemExit(f"the device bench needs {library}; run `ridge-bias ci` first")
+    runner = Runner(build, quiet=True)
+    try:
+        result = devices.Study(runner, library, build=build, work=os.environ.get("SIGNOFF_DIR"),
+                               log=lambda *_: None).run()
+    except (devices.DeviceError, generator.GeneratorError) as error:
+        raise SystemExit(str(error)) from None
+    for name, value in result.figures().items():
+        print(f"{name} = {value:.6g}")
+    for line in result.missing:
+        print(line, file=sys.stderr)
+    return 0
+
+
 def signoff_bias(path, corner):
     try:
         config = tomllib.loads(Path(path).read_text())
@@ -187,8 +219,10 @@ def main(argv=None):
     gen_parser = sub.add_parser("generator", help="the PBB and NBB generators over supply and temperature")
     gen_parser.add_argument("--size", action="store_true",
                             help="search the output stage multipliers by the level scan, and print them")
+    sub.add_parser("devices", help="the device fits, the recomputed V_thp0 and V_thn0 and the mean-bias prediction")
     sub.add_parser("report", help="the summary of the last run, with signoff's figures")
     sub.add_parser("bench-generator", help="signoff's bench of the generator macro, at the corner it sets")
+    sub.add_parser("bench-devices", help="signoff's bench of the device study's figures")
     args = parser.parse_args(argv)
 
     command = "ridge-bias " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -203,7 +237,13 @@ def main(argv=None):
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0
+    if args.study == "bench-devices":
+        return bench_devices(args.build)
     runner = Runner(args.build, args.jobs)
+    if args.study == "devices":
+        run_devices(runner, args.build, command)
+        runner.report()
+        return 0
     if args.study == "generator" and args.size:
         library = Path(args.build) / "lib" / f"ridge_hd__{MAP_ZBB}.lib"
         if not library.is_file():
@@ -225,6 +265,7 @@ def main(argv=None):
         result = run_generator(runner, args.build, command, ci=args.study == "ci")
         summary.update(fbb_libraries(runner, result, [CI_FBB], CI_CELLS, args.build, command))
         map_libraries(summary, args.build)
+        run_devices(runner, args.build, command)
     runner.report()
     if args.study != "cells" or not args.out:
         save_summary(args.build, summary, runner.ledger)

@@ -116,17 +116,19 @@ def _common(gmin=GMIN):
     return dict(model_lib=kit.model_lib(), section="tt", gmin=f"{gmin:g}")
 
 
-def dc_deck(temp, sizes=SIZES, load=None, gmin=GMIN, sweep=SWEEP, label=None):
+OUTPUTS = ("v(vdd)", "pbb_n1", "pbb_n2", "vpb", "nbb_n1", "nbb_n2", "vnb", "i(vdd)")
+
+
+def dc_deck(temp, sizes=SIZES, load=None, gmin=GMIN, sweep=SWEEP, label=None, extra="", text=None,
+            analysis=None, vectors=OUTPUTS, study="generator"):
     start, stop, step = sweep
     includes = f".include {kit.cell_netlist()}" if load else ""
     tag = label or f"{'loaded' if load else 'unloaded'} {temp:g}C"
-    return deck.make(f"generator dc {tag}", "generator_dc.sp", temp, vectors=OUTPUTS, study="generator",
-                     generator=True, label=tag, includes=includes, generator_text=subckts(sizes),
-                     vdd=f"{start:g}", load=load.lines() if load else "", saves="",
-                     analysis=f"dc vdd {start:g} {stop:g} {step:g}", **_common(gmin))
+    return deck.make(f"generator dc {tag}", "generator_dc.sp", temp, vectors=vectors, study=study,
+                     generator=True, label=tag, includes=includes, generator_text=text or subckts(sizes),
+                     vdd=f"{start:g}", load=(load.lines() if load else "") + extra, saves="",
+                     analysis=analysis or f"dc vdd {start:g} {stop:g} {step:g}", **_common(gmin))
 
-
-OUTPUTS = ("v(vdd)", "pbb_n1", "pbb_n2", "vpb", "nbb_n1", "nbb_n2", "vnb", "i(vdd)")
 
 
 @dataclass

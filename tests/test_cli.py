@@ -32,6 +32,13 @@ def test_generator_decks_are_costed_whole():
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
+def test_device_decks_are_costed_whole():
+    ledger = ledger_with((HIGH, 2, 5, 0))
+    ledger.rows["devices"] = {"decks": 46, "cached": 3, "failed": 0, "transients": 0, "cpu": 1.0}
+    hand = 8.44 * 2 + 0.387 * 5 + 11.33 * 46
+    assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
+
+
 def test_budget_just_inside_passes():
     count = transients_for(LOW, cli.CI_BUDGET_CPU_S - 0.1)
     assert cli.check_budget(ledger_with((LOW, 0, count, 0))) == pytest.approx(cli.CI_BUDGET_CPU_S - 0.1, rel=1e-6,

@@ -2,7 +2,7 @@
 
 ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, and short reports.
 
-The cell study and the generator study are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library of the CI sample. The device fits, the Monte Carlo studies, the other fbb libraries and the adder proof are not built yet, and each stands as a `todo:` row in signoff/pending.
+The cell study, the generator study and the device fits are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library of the CI sample. The Monte Carlo studies, the other fbb libraries and the adder proof are not built yet, and each stands as a `todo:` row in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -10,14 +10,14 @@ The machine must have ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command 
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults: characterises the library cells at every built operating point, runs the generator study at every temperature and writes build/lib/, build/generator/ and build/report/ |
-| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample and the generator afresh, maps a small design onto every written library with Yosys and runs `signoff run` on signoff/ridge.toml and signoff/fbb_gen.toml |
+| `make run` | the main job on embedded defaults: characterises the library cells at every built operating point, runs the generator study and the device study at every temperature and writes build/lib/, build/generator/ and build/report/ |
+| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and the device fits afresh, maps a small design onto every written library with Yosys and runs `signoff run` on signoff/ridge.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: it reads each written Liberty with OpenSTA and Yosys, compares the tables at tt_025C_1v80 with the kit's own, and simulates delays, slews, capacitance, leakage and energy again in ngspice. It also runs the generator macro's bench at ten corners and holds its outputs to the macro's specification (signoff/fbb_gen.toml). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on signoff/pending, which is the one list of what is not met or not built.
+`signoff` is a tool that the project needs: it reads each written Liberty with OpenSTA and Yosys, compares the tables at tt_025C_1v80 with the kit's own, and simulates delays, slews, capacitance, leakage and energy again in ngspice. It also runs the generator macro's bench at ten corners and holds its outputs to the macro's specification, and holds the device study's figures to their limits (signoff/fbb_gen.toml). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on signoff/pending, which is the one list of what is not met or not built.
 
 ## Operating points
 
@@ -38,6 +38,10 @@ The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor
 ## Generator
 
 The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it, scans the levels of every library cell at each biased point and runs the power-up transients. `ridge-bias generator --size` searches the output stage again. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
+
+## Device fits
+
+`ridge-bias devices` sweeps every device type and size of the generator's references and sensing stages, which include the cells' own PMOS and NMOS, at five temperatures. It fits the subthreshold equation of the forward body bias paper with lmfit, recomputes V_thp0 and V_thn0 and predicts the mean bias and its sensitivity. `ridge-bias ci` runs the same study. The method is described in doc/devices.rst, and reports/devices.md holds the figures of one run.
 
 ## Layout
 

@@ -68,7 +68,7 @@ Every device is a sky130_fd_pr device of the kit's combined models, section ``tt
      - 8 (PBB), 4 (NBB)
      - the loaded levels, below
 
-A single sink device sets the PBB transition, at 0.454 V, and two of them would place it at 0.521 V, so the PBB multiplier can't be set more finely. In trial sweeps of the sensing stage the sink hardly weakened with length (a pfet_01v8 sink of 1/1 um gave the same transitions as one of 1/4 um, and an nfet_01v8 sink of 0.42/20 um moved the transition by 42 mV against one of 1/4 um), so a longer device does not help. The NBB sink is weaker per device, so its multiplier gives steps of about 1 mV.
+A single sink device sets the PBB transition, at 0.454 V, and two of them would place it at 0.521 V, so the PBB multiplier can't be set more finely. In trial sweeps of the sensing stage the sink hardly weakened with length (a pfet_01v8 sink of 1/1 um gave the same transitions as one of 1/4 um, and an nfet_01v8 sink of 0.42/20 um moved the transition by 42 mV against one of 1/4 um), so a longer device does not help. The NBB sink is weaker per device, so its multiplier gives steps of about 1 mV. The device fits explain the weak effect of length: at zero gate bias each copy of the NBB sink conducts only the 10 fA floor of its drain junction, and the PBB sink about twice that, and the floor does not depend on length (doc/devices.rst, second stage on the leakage floor).
 
 The NBB reference holds V_N1 further from ground than the PBB reference holds it from VDD. The forward-biased junction of the NBB's M_B1 (p-well at VDD) feeds N1 a current that the sensing NMOS sees as gate drive.
 

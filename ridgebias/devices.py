@@ -556,7 +556,7 @@ def crossing(vdd, node, falling):
 
 class Study:
     def __init__(self, runner, library, sizes=generator.SIZES, temps=TEMPS, grid_temps=GRID_TEMPS,
-                 grid_supplies=GRID_SUPPLIES, build="build", work=None, log=print):
+                 grid_supplies=GRID_SUPPLIES, build="build", work=None):
         self.runner = runner
         self.library = library
         self.sizes = sizes
@@ -565,7 +565,6 @@ class Study:
         self.grid_supplies = tuple(grid_supplies)
         self.build = Path(build)
         self.work = Path(work) if work else self.build / "devices"
-        self.log = log
         self.devices = devices_of(sizes)
         generator.check_temps(self.temps)
 
@@ -660,9 +659,9 @@ class Study:
         made = generator.dc_deck(REFERENCE_TEMP, self.sizes, load, sweep=(vdd, vdd, 0.01),
                                  label=f"M_A2 shift {vdd:g}V", text=shifted_subckts(self.sizes),
                                  analysis=f"dc v.xpbb.vshift {-SHIFT_SPAN_V:g} {SHIFT_SPAN_V:g} {SHIFT_STEP_V:g}",
-                                 vectors=generator.OUTPUTS[1:], study="devices")
+                                 vectors=generator.OUTPUTS + ("v(v-sweep)",), study="devices")
         plot = self.runner.read([made], "devices")[made.digest][0]
-        shift = np.asarray(plot.data[:, 0].real, float)
+        shift = np.asarray(plot["v(v-sweep)"].real, float)
         output = vdd - np.asarray(plot["vpb"].real, float)
         simulated = smoothed_sensitivity(shift, output, sigma)
         sensing, sink = self.fit_of(fits, "PBB M_A2"), self.fit_of(fits, "PBB M_B2")

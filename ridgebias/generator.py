@@ -130,7 +130,6 @@ def dc_deck(temp, sizes=SIZES, load=None, gmin=GMIN, sweep=SWEEP, label=None, ex
                      analysis=analysis or f"dc vdd {start:g} {stop:g} {step:g}", **_common(gmin))
 
 
-
 @dataclass
 class Curves:
     temp: float

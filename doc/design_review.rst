@@ -197,7 +197,7 @@ These cases were found by running what is built, on clean clones of main.
      - None yet. The second stages must be sized so that both devices' channel currents carry at least ten times the floor at the transition, which changes the generator.
      - The signoff rows pbb_transition, nbb_transition and nbb_mean_bias stand in signoff/pending with their values, and ``todo:generator:second-stage`` carries the fix.
    * - 13
-     - The device study adds 46 decks to CI (30 sweeps, 4 mismatch decks, 5 transition sweeps, 6 forced-level decks and one shifted-gate deck), 317 CPU-seconds in the clean run of commit 48d309e, which takes the CI sample's count to about 5500 CPU-seconds, past its budget of 5400.
+     - The device study adds 46 decks to CI (30 sweeps, 4 mismatch decks, 5 transition sweeps, 6 forced-level decks and one shifted-gate deck), 317 and 497 CPU-seconds in the clean runs of commits 48d309e and 676b914, which takes the CI sample's count to about 5600 CPU-seconds, past its budget of 5400.
      - medium
-     - The budget is 6000 CPU-seconds (50 minutes on two cores). A device deck is costed at 6.88 CPU-seconds, the mean of that run.
+     - The budget is 6000 CPU-seconds (50 minutes on two cores). A device deck is costed at 8.85 CPU-seconds, the mean of those two runs.
      - tests/test_cli.py checks the device decks' cost against their count times the recorded cost, written out in the test. ``ridge-bias ci`` prints the counted and the measured figure.

@@ -45,7 +45,7 @@ Eq. 1 is fitted with lmfit to each bias of a device, jointly over -15, 25 and 75
    I_D = I_0(T)\, e^{(V_{GS} - V_{th}(T)) / (m v_T)} \left(1 - e^{-V_{DS}/v_T}\right), \quad
    I_0(T) = I_u \frac{W}{L} \left(\frac{T}{T_{25}}\right)^k, \quad V_{th}(T) = V_{th,25} + \alpha (T - T_{25})
 
-with v_T = kT/q at each point's own temperature and m constant. I0 and Vth can't be told apart from subthreshold currents, because a change of I0 is the same curve as a change of Vth by m v_T ln of its ratio. I0 at 25 C is therefore fixed at I_u = 100 nA times W/L, which makes each fitted Vth a constant-current threshold. Every prediction below uses I0 and Vth of the same fits, so the choice of I_u cancels. Each temperature's curve weighs the same in the fit whatever the width of its window, because the window at -15 C is often half as wide as at 75 C.
+with v_T = kT/q at each point's own temperature and m constant. I0 and Vth can't be told apart from subthreshold currents, because a change of I0 is the same curve as a change of Vth by m v_T ln of its ratio. I0 at 25 C is therefore fixed at I_u = 100 nA times W/L, which makes each fitted Vth a constant-current threshold. Every prediction below uses I0 and Vth of the same fits, so the choice of I_u cancels. Each temperature's curve weighs the same in the fit whatever the width of its window, because the window at -15 C is often a third to a half as wide as at 75 C (70 mV against 190 mV for pfet_01v8_hvt at 1/0.15 um).
 
 The drain and body terms of eq. 1 sit in each bias's own threshold. The drain coefficient eta and the body coefficient gamma are then fitted by lmfit as the slopes of the 25 C thresholds, Vth = Vth0 - eta VDS - gamma VBS, over all 13 biases. The report gives them with their standard errors. Predictions take each threshold at its own operating drain voltage by interpolating between the swept drain voltages, because the drain shift of these short devices is not linear in VDS. For pfet_01v8_hvt at 1/0.15 um the fitted threshold falls by 2.0 mV from 0.05 V to 0.10 V and by 18.7 mV from 0.40 V to 0.80 V (reports/devices.md).
 
@@ -103,12 +103,12 @@ which follows by completing the square in the exponent. With t_d = D_0 e^((V - g
    f_{Dn} = e^{-n a \gamma V_{off}}\, \Phi(z_n) + e^{-n a \gamma V_{on}} \left(1 - \Phi(z_n)\right), \quad
    z_n = \frac{V_{th0} - \mu - n a \sigma^2}{\sigma}
 
-so the mean delay is mu_ZBB f_D1 with mu_ZBB = D_0 e^(a mu + a^2 sigma^2 / 2), and its variance is mu_ZBB^2 (e^(a^2 sigma^2) f_D2 - f_D1^2). The leakage factor of eq. 16 takes c = -a in the same way, f_E = e^(a gamma V_off) Phi(z_E) + e^(a gamma V_on) (1 - Phi(z_E)) with z_E = (V_th0 - mu + a sigma^2) / sigma. These replace eq. 18, 20 and 22 as printed, whose erf arguments divide by sqrt(2) sigma^2, whose bias factor in eq. 18 lacks gamma, whose prefactor in eq. 20 adds sigma^2 / (m v_T), and whose second moment in eq. 22 lacks the factor e^(a^2 sigma^2). tests/test_devices.py checks each expression against a numerical integral over a normal threshold at three offsets from V_th0, within 1%.
+so the mean delay is mu_ZBB f_D1 with mu_ZBB = D_0 e^(a mu + a^2 sigma^2 / 2), and its variance is mu_ZBB^2 (e^(a^2 sigma^2) f_D2 - f_D1^2). The leakage factor of eq. 16 takes c = -a in the same way, f_E = e^(a gamma V_off) Phi(z_E) + e^(a gamma V_on) (1 - Phi(z_E)) with z_E = (V_th0 - mu + a sigma^2) / sigma. These replace eq. 18, 20 and 22 as printed, whose erf arguments divide by sqrt(2) sigma^2, whose bias factor in eq. 18 lacks gamma, whose prefactor in eq. 20 adds sigma^2 / (m v_T), and whose variance in eq. 22 drops the factor e^(a^2 sigma^2), so that it would vanish at zero bias. tests/test_devices.py checks each expression against a numerical integral over a normal threshold at three offsets from V_th0, within 1%.
 
 Threshold spread
 ~~~~~~~~~~~~~~~~
 
-Until the Monte Carlo of the kit's process section exists, the spread is the mismatch of the sensing stage. One deck of the kit's ``tt_mm`` section (seed 1000) holds 40 copies of a device at 25 C and VDS = 0.20 V. Each copy's threshold is fitted with m and I0 of the typical fit, and sigma is their sample deviation. A network's spread combines its M_A2 and its M_B2, whose threshold enters V_th0 weighted by m_A2/m_B2. The same spread is used at every temperature.
+Until the Monte Carlo of the kit's process section exists, the spread is the mismatch of the sensing stage. One deck of the kit's ``tt_mm`` section (seed 1000) holds 40 copies of a device at 25 C and VDS = 0.20 V. Each copy's threshold is fitted with m and I0 of the typical fit, and sigma is their sample deviation. A network's spread combines its M_A2 and its M_B2, whose threshold enters V_th0 weighted by m_A2/m_B2 and whose copies in parallel average their mismatch. The same spread is used at every temperature.
 
 Judged figures
 --------------

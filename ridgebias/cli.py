@@ -21,16 +21,17 @@ REFERENCE = "tt_025C_1v80_zbb"
 MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
 ROOT = Path(__file__).resolve().parent.parent
 # ngspice's share of the CI budget: 50 minutes on two cores. It was 45 minutes (5400 CPU-s) before the device
-# study added 46 decks (317 CPU-s in the clean run of commit 48d309e).
+# study added 46 decks (317 and 497 CPU-s in the clean runs of commits 48d309e and 676b914).
 CI_BUDGET_CPU_S = 6000.0
 # The budget is judged on counts, because the same decks and transients took from 4513 to 5676 CPU-s in three
 # clean runs on this machine. A deck's start is the mean of the DC states decks of `ridge-bias ci` on commit
 # 50a33ad. A transient is the rest of a corner's CPU over its transients, and a generator deck its study's CPU
 # over its decks, three settling transients included, each the mean of the clean runs of commits 4554dc1,
-# 70f6516 and 5b809e8. A device deck is the device study's CPU over its decks in the clean run of commit 48d309e.
+# 70f6516 and 5b809e8. A device deck is the device study's CPU over its decks, the mean of the clean runs of
+# commits 48d309e and 676b914.
 DECK_START_S = 8.44
 TRANSIENT_S = {"tt_025C_1v80_zbb": 0.387, "tt_025C_0v40_zbb": 0.396, "tt_025C_0v40_fbb": 0.409}
-STUDY_COSTS = {"generator": (12.45, 0.0), "devices": (6.88, 0.0)}
+STUDY_COSTS = {"generator": (12.45, 0.0), "devices": (8.85, 0.0)}
 
 
 def cost_estimate(ledger):

@@ -693,8 +693,10 @@ class Study:
             sensing, sink = self.fit_of(fits, spec["sensing"]), self.fit_of(fits, spec["sink"])
             _, ms, _ = sensing.operating(MISMATCH_DRAIN, REFERENCE_TEMP)
             _, mk, _ = sink.operating(MISMATCH_DRAIN, REFERENCE_TEMP)
+            # the sink's copies in parallel average their own mismatch
+            copies = getattr(self.sizes, spec["multiplier"])
             result.sigmas[network] = math.hypot(result.spreads[spec["sensing"]][0],
-                                                ms / mk * result.spreads[spec["sink"]][0])
+                                                ms / mk * result.spreads[spec["sink"]][0] / math.sqrt(copies))
         curves = self.generator_decks(load)
         result.transitions = self.transitions(fits, curves)
         result.grid = self.grid(fits, curves, result.sigmas)
@@ -797,7 +799,8 @@ def report_text(result, command, temps=TEMPS):
                   "Monte Carlo of the next step.", ""]
         rows = [(role, f"{sigma * 1e3:.2f}") for role, (sigma, _) in result.spreads.items()]
         lines += [_table(("device", "sigma (mV)"), rows), "",
-                  "Combined spread of each network (the sink's threshold weighted by m_A2/m_B2): "
+                  "Combined spread of each network (the sink's threshold weighted by m_A2/m_B2 and averaged over "
+                  "its copies): "
                   + ", ".join(f"{n} {s * 1e3:.2f} mV" for n, s in result.sigmas.items()) + ".", ""]
     if result.grid:
         lines += ["## Mean bias", "",

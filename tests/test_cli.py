@@ -35,7 +35,7 @@ def test_generator_decks_are_costed_whole():
 def test_device_decks_are_costed_whole():
     ledger = ledger_with((HIGH, 2, 5, 0))
     ledger.rows["devices"] = {"decks": 46, "cached": 3, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 8.44 * 2 + 0.387 * 5 + 6.88 * 46
+    hand = 8.44 * 2 + 0.387 * 5 + 8.85 * 46
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 

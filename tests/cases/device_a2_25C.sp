@@ -1,4 +1,5 @@
 * ridge-bias device sweep raw case 25C
+* written by tests/cases/make_device_raw.py
 .lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
 .temp 25
 .option gmin=1e-18 

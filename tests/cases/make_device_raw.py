@@ -25,6 +25,8 @@ def main():
     for temp in devices.TEMPS:
         made = devices.sweep_deck(device, temp, BIAS, label=f"raw case {temp:g}C")
         text = made.text.replace("write out.raw", f"write {name(temp)}.raw")
+        title, rest = text.split("\n", 1)
+        text = f"{title}\n* written by tests/cases/make_device_raw.py\n{rest}"
         with tempfile.TemporaryDirectory() as work:
             (Path(work) / ".spiceinit").write_text("set num_threads=1\n")
             (Path(work) / f"{name(temp)}.sp").write_text(text)

@@ -158,7 +158,7 @@ Mismatch of each sensing device, 40 copies in one deck of the kit's tt_mm sectio
 | NBB M_A2 | 33.62 |
 | NBB M_B2 | 3.04 |
 
-Combined spread of each network (the sink's threshold weighted by m_A2/m_B2): PBB 14.51 mV, NBB 33.77 mV.
+Combined spread of each network (the sink's threshold weighted by m_A2/m_B2 and averaged over its copies): PBB 14.51 mV, NBB 33.62 mV.
 
 ## Mean bias
 

@@ -141,6 +141,6 @@ Two planted faults are [[fault]] entries of signoff/fbb_gen.toml. erf in place o
 Second stage on the leakage floor
 ---------------------------------
 
-Each device's drain current levels off at about 10 fA, the floor of its drain junction, at every temperature from -15 C to 75 C. The report reads the currents of M_A2 and of one copy of M_B2 from their own sweeps at each transition, where they must be equal, and they agree within 0.2%. In the PBB generator both carry 10.7 fA at -15 C and 20.9 fA at 25 C against a floor of 10.0 fA, so the channel currents that eq. 10 balances are a small part of them, and the transition error grows from 0.34 mV at 75 C (153 fA) to 2.35 mV at -15 C. In the NBB generator each copy of M_B2 (pfet_01v8, 1/4 um, 86 copies) carries only the floor at VSG = 0, while its channel current is far below it. The NBB transition is therefore set by junction leakage, which eq. 12 does not hold, and V_thn0 lies 177 mV to 467 mV above the sensing threshold.
+Each device's drain current levels off at about 10 fA, the floor of its drain junction, at every temperature from -15 C to 75 C. The report reads the currents of M_A2 and of one copy of M_B2 from their own sweeps at each transition, where M_A2's current must equal that of all copies of M_B2. They agree within 0.2% in the PBB generator (one copy) and within 1.2% in the NBB generator (86 copies). In the PBB generator both carry 10.7 fA at -15 C and 20.9 fA at 25 C against a floor of 10.0 fA, so the channel currents that eq. 10 balances are a small part of them, and the transition error grows from 0.34 mV at 75 C (153 fA) to 2.35 mV at -15 C. In the NBB generator each copy of M_B2 (pfet_01v8, 1/4 um, 86 copies) carries only the floor at VSG = 0, while its channel current is far below it. The NBB transition is therefore set by junction leakage, which eq. 12 does not hold, and V_thn0 lies 177 mV to 467 mV above the sensing threshold.
 
 These figures stay open in signoff/pending with their measured values. The fix is a second stage whose channel currents carry at least ten times the floor at the transition, which changes the generator's sizes (``todo:generator:second-stage``).

@@ -80,6 +80,7 @@ class Device:
 def devices_of(sizes=generator.SIZES):
     """Every device type and size of the generator's references and second stages, and the cells' own."""
     (a2p_w, a2p_l), (a2n_w, a2n_l) = generator.FIXED["M_A2"], generator.FIXED["NBB M_A2"]
+    # the cells' devices are those of sky130_fd_sc_hd__inv_8
     wanted = [
         ("pfet_01v8_hvt", a2p_w, a2p_l, "PBB M_A2"), ("pfet_01v8_hvt", 1.0, 0.15, "cells' PMOS"),
         ("nfet_01v8", sizes.pbb_b2_w, sizes.pbb_b2_l, "PBB M_B2"),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import lmfit
 import numpy as np
-from scipy import integrate, special
+from scipy import special
 
 from . import deck, generator, kit
 
@@ -404,14 +404,6 @@ def delay_moments(zero_bias_mean, vth0, mean, sigma, slope_factor, vt, gamma, on
     return zero_bias_mean * first, math.sqrt(max(variance, 0.0))
 
 
-def normal_average(function, mean, sigma, split):
-    """Numerical E[function(V)] for V normal (mean, sigma), split at a step of the function."""
-    density = lambda v: function(v) * math.exp(-((v - mean) / sigma) ** 2 / 2) / (math.sqrt(2 * math.pi) * sigma)
-    low, high = mean - 12 * sigma, mean + 12 * sigma
-    parts = [(low, min(max(split, low), high)), (min(max(split, low), high), high)]
-    return sum(integrate.quad(density, a, b, epsabs=0, epsrel=1e-10, limit=200)[0] for a, b in parts if b > a)
-
-
 # mismatch spread of the sensing thresholds
 
 def mismatch_spread(curves, fit, area, temp=REFERENCE_TEMP):
@@ -707,9 +699,7 @@ class Study:
 
 # report
 
-def _table(header, rows):
-    return "\n".join(["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-                     + ["| " + " | ".join(str(c) for c in row) + " |" for row in rows])
+_table = generator._table
 
 
 def _pm(value, error, scale=1.0, digits=4):
@@ -791,7 +781,8 @@ def report_text(result, command, temps=TEMPS):
         lines += [_table(("network", "temp (C)", "transition (V)", "V_th0 (V)", "threshold (V)", "error (mV)",
                           "M_A2 (fA)", "M_B2, one copy (fA)", "floor (fA)"), rows), "",
                   "The currents are read from each device's own sweeps at its operating point there. The floor is "
-                  "the lesser of the two devices' least currents at that drain voltage, the level of their drain junctions.", ""]
+                  "the lesser of the two devices' least currents at that drain voltage, the level of their drain "
+                  "junctions.", ""]
     if result.spreads:
         lines += ["## Threshold spread", "",
                   f"Mismatch of each sensing device, {MISMATCH_COUNT} copies in one deck of the kit's "

@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scipy import integrate
+
 from ridgebias import devices as d, raw
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -238,6 +240,14 @@ SIGMA = 0.02
 OFFSETS = (-0.03, 0.0, 0.025)
 
 
+def normal_average(function, mean, sigma, split):
+    """Numerical E[function(V)] for V normal (mean, sigma), split at a step of the function."""
+    density = lambda v: function(v) * math.exp(-((v - mean) / sigma) ** 2 / 2) / (math.sqrt(2 * math.pi) * sigma)
+    low, high = mean - 12 * sigma, mean + 12 * sigma
+    parts = [(low, min(max(split, low), high)), (min(max(split, low), high), high)]
+    return sum(integrate.quad(density, a, b, epsabs=0, epsrel=1e-10, limit=200)[0] for a, b in parts if b > a)
+
+
 def step(vth0, on, off):
     return lambda v: on if v >= vth0 else off
 
@@ -246,15 +256,15 @@ def step(vth0, on, off):
 def test_mean_bias_against_the_integral(offset):
     mean, vth0 = 0.6, 0.6 + offset
     found = d.mean_bias(vth0, mean, SIGMA, 0.246, 0.004)
-    numeric = d.normal_average(step(vth0, 0.246, 0.004), mean, SIGMA, vth0)
+    numeric = normal_average(step(vth0, 0.246, 0.004), mean, SIGMA, vth0)
     assert found == pytest.approx(numeric, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("offset", OFFSETS)
 def test_sensitivity_against_a_difference_of_the_integral(offset):
     mean, vth0, h = 0.6, 0.6 + offset, 1e-4
-    numeric = (d.normal_average(step(vth0, 0.3, 0.0), mean + h, SIGMA, vth0)
-               - d.normal_average(step(vth0, 0.3, 0.0), mean - h, SIGMA, vth0)) / (2 * h)
+    numeric = (normal_average(step(vth0, 0.3, 0.0), mean + h, SIGMA, vth0)
+               - normal_average(step(vth0, 0.3, 0.0), mean - h, SIGMA, vth0)) / (2 * h)
     assert d.bias_sensitivity(vth0, mean, SIGMA, 0.3) == pytest.approx(numeric, rel=0.01, abs=0)
     assert d.bias_sensitivity(vth0, mean, SIGMA, 0.3) > 0
 
@@ -264,8 +274,8 @@ def test_delay_mean_and_sigma_against_the_integrals(offset):
     mean, vth0, m, vt, gamma, on = 0.6, 0.6 + offset, 1.33, d.thermal_voltage(25.0), 0.2, 0.25
     rate = 1 / (m * vt)
     delay = lambda v: math.exp(rate * (v - gamma * (on if v >= vth0 else 0.0)))
-    first = d.normal_average(delay, mean, SIGMA, vth0)
-    second = d.normal_average(lambda v: delay(v) ** 2, mean, SIGMA, vth0)
+    first = normal_average(delay, mean, SIGMA, vth0)
+    second = normal_average(lambda v: delay(v) ** 2, mean, SIGMA, vth0)
     zero_bias = math.exp(rate * mean + (rate * SIGMA) ** 2 / 2)
     found_mean, found_sigma = d.delay_moments(zero_bias, vth0, mean, SIGMA, m, vt, gamma, on)
     assert found_mean == pytest.approx(first, rel=0.01, abs=0)
@@ -279,7 +289,7 @@ def test_leakage_factor_against_the_integral(offset):
     leak = lambda v: math.exp(rate * (-v + gamma * (on if v >= vth0 else 0.0)))
     zero_bias = math.exp(-rate * mean + (rate * SIGMA) ** 2 / 2)
     found = d.leakage_factor(vth0, mean, SIGMA, m, vt, gamma, on) * zero_bias
-    assert found == pytest.approx(d.normal_average(leak, mean, SIGMA, vth0), rel=0.01, abs=0)
+    assert found == pytest.approx(normal_average(leak, mean, SIGMA, vth0), rel=0.01, abs=0)
 
 
 def test_mean_bias_away_from_the_transition_takes_each_level():

@@ -1,7 +1,7 @@
 * ridge-bias device sweep {label}
 .lib {model_lib} {section}
 .temp {temp}
-.option gmin={gmin} {options}
+.option gmin={gmin} abstol={abstol} {options}
 
 vg g 0 0
 {instances}

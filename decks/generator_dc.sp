@@ -2,7 +2,7 @@
 .lib {model_lib} {section}
 {includes}
 .temp {temp}
-.option gmin={gmin} itl1=1000 itl2=1000 itl6=1000
+.option gmin={gmin} abstol={abstol} itl1=1000 itl2=1000 itl6=1000
 
 {generator_text}
 

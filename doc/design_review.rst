@@ -34,7 +34,7 @@ First review
      - Eq. 10 leaves out the drain-voltage shift of the threshold, so V_thp0 is 13.5 mV low and the predicted mean bias at the 0.45 V transition is off by 0.22 V.
      - high
      - Thresholds at their operating drain voltage; the predicted transition is compared with the DC sweep within 1 mV.
-     - ``ridge-bias devices`` (and ``ridge-bias ci``) fits each drain voltage of M_A2 and M_B2 on its own and takes each threshold at VDS = VDD/2 in eq. 10 and its NBB counterpart. The transition error is the signoff row pbb_transition, 2.35 mV at -15 C and 0.34 mV at 75 C, so the 1 mV comparison is open in signoff/pending. The NBB row misses by 467 mV (runs table, 12). tests/test_devices.py checks that both expressions balance the two subthreshold currents at V_N2 = VDD/2.
+     - ``ridge-bias devices`` (and ``ridge-bias ci``) fits each drain voltage of M_A2 and M_B2 on its own and takes each threshold at VDS = VDD/2 in eq. 10 and its NBB counterpart. The transition error is the signoff row pbb_transition, within 0.5 mV from -15 C to 25 C and 3.6 mV at 50 C, and nbb_transition, within 0.3 mV from -15 C to 50 C and 1.2 mV at 75 C, so both 1 mV comparisons are open in signoff/pending (review of the generator, 7). tests/test_devices.py checks that both expressions balance the two subthreshold currents at V_N2 = VDD/2.
    * - 5
      - Eq. 13, 18, 20 and 22 can't be used as printed (units of the erf arguments, a missing gamma, one symbol for two coefficients).
      - high
@@ -121,6 +121,56 @@ These cases were found by reading the plan and the specification. Each holds for
      - Each quantile is scaled by the nominal Liberty delay at the path's own slew and load over that at the reference point, and the path comparison gets a stated bound.
      - Not built. ``todo:writers:playback``.
 
+Review of the generator and the device study
+--------------------------------------------
+
+These cases were found by one reviewer reading the generator and the device study as built at 3aefb8e against the FBB paper, and each was simulated in ngspice 45 before it was filed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 24 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - No project transistor carried ad, as, pd or ps, so every junction took BSIM4's fixed 1e-14 A. nfet_01v8 0.42/20 um off at VDS = 0.4 V carried 1.00e-14 A at -15 C and 1.02e-14 A at 75 C, against 1.5e-18 A and 1.15e-13 A with its geometry. The "junction floor" of the device study, the 86 copies of the NBB sink and the transition misses rested on that default, and so did V_N1.
+     - high
+     - Every project transistor carries the area and perimeter of its width with the 0.26 um of diffusion that the kit's hd layouts draw, and the deck renderer refuses one without them. The generator was sized again: the NBB sink is one pfet_01v8_lvt of 1/8 um, because pfet_01v8 conducts no more than its own junction at VGS = 0 at any length from 0.35 um, and the reference multipliers (2 and 32) place both 25 C transitions within 2 mV of 0.45 V.
+     - tests/test_junctions.py (the check, and an off device whose current rises 54,000 times from -15 C to 75 C and 6.9 times from W = 0.42 um to 4.2 um). The transition rows of reports/devices.md at five temperatures, with the channel and junction current of M_A2 and M_B2 at each.
+   * - 2
+     - The kit's hd netlists carry no junction geometry either, so the wells' load, the level scan and every fbb library rest on the same default.
+     - high
+     - Cells from netlists extracted with Magic from the kit's layouts.
+     - Not built. ``todo:release:magic-extracted``.
+   * - 3
+     - No generator or device deck set abstol, whose default is 1 pA. A DC sweep of pfet_01v8_hvt at 5 C read 1.1% below separate operating points at every gate voltage under 0.34 V, a step that showed as a kink.
+     - medium
+     - Device decks set abstol = 1e-22 A and generator decks 1e-21 A, and both studies fail a read current less than a thousand times their abstol.
+     - tests/test_junctions.py compares a sweep with operating points at three gate voltages within 0.1% (they agree within 2e-14, and at the default abstol differed by 0.97% to 1.14%). tests/test_devices.py holds the thousand-times check just either side of its limit.
+   * - 4
+     - The mean-bias rows judged only points four spreads from V_th0, where erfc is 0 or 2, so a point predicted on the wrong side passed (NBB at -15 C and 0.30 V, 0.001 V against 0.048 V). The rows cited the specification's 0.05 V, which bounds the sampled Monte Carlo mean.
+     - medium
+     - The side of V_th0 is a row of its own at every grid point. Away from the transition the error is a share of V_on - V_off, and at the 25 C transition eq. 11 is compared with the generator averaged over the same spread. The 0.05 V is left to the Monte Carlo.
+     - The rows pbb_side, nbb_side, pbb_mean_bias, nbb_mean_bias and spread_mean_bias of signoff/fbb_gen.toml, and their tests in tests/test_devices.py.
+   * - 5
+     - The macro's bench was unloaded, so pbb_applied (90% of VDD) passed while the loaded macro that sets every fbb library delivered 35% to 62% of VDD.
+     - medium
+     - A loaded bench with the adder's wells on the outputs, rows on the loaded bias and on the wells of the CI fbb library, and the unloaded rows renamed as switching checks.
+     - The bench generator_loaded and its rows in signoff/fbb_gen.toml.
+   * - 6
+     - With real junctions the fit window of ten times the floor and a 5% slope band reached five decades, and the fits missed their own temperatures by up to 9% and the unseen ones by up to 11% (pfet_01v8 1/0.15 at VDS = 0.6 V, 5 C).
+     - high
+     - The window needs a hundred times the floor, at least 1e-15 A (ngspice reads currents in steps of 4.3e-19 A) and a 3% slope band, and the fitted current is the drain current less its floor.
+     - tests/test_devices.py holds each limit just either side. The unseen rows of signoff/fbb_gen.toml, worst 3.5%.
+   * - 7
+     - At 50 C the PBB transition falls to 0.288 V, where M_A2's junction carries a third of its channel current, and eq. 10 places V_thp0 3.6 mV low. At 75 C the NBB error is 1.2 mV.
+     - medium
+     - None yet. Both rows stay open with their values and causes.
+     - ``fbb_gen:spec:pbb_transition`` and ``fbb_gen:spec:nbb_transition`` in signoff/pending.
+
 Findings from runs of the built parts
 -------------------------------------
 
@@ -194,8 +244,8 @@ These cases were found by running what is built, on clean clones of main.
    * - 12
      - Every device's drain current levels off at about 10 fA, the floor of its drain junction, whatever the temperature. At VSG = 0 each copy of the NBB M_B2 (pfet_01v8, 1/4 um, 86 copies) carries only that floor, so the junctions of the sink, not its channel, set the NBB transition, and eq. 12 places V_thn0 338 mV above NBB M_A2's threshold at the 25 C transition. The PBB M_A2 and M_B2 carry 10.7 fA at -15 C and 20.9 fA at 25 C, so the PBB transition error grows from 0.34 mV at 75 C to 2.35 mV at -15 C.
      - high
-     - None yet. The second stages must be sized so that both devices' channel currents carry at least ten times the floor at the transition, which changes the generator.
-     - The signoff rows pbb_transition, nbb_transition and nbb_mean_bias stand in signoff/pending with their values, and ``todo:generator:second-stage`` carries the fix.
+     - The floor was BSIM4's default for a transistor without junction geometry (review of the generator, 1). With the geometry, the sinks and the reference multipliers were sized again, and at the 25 C transitions the channels carry 16 times (PBB) and 614 times (NBB) their junctions.
+     - reports/devices.md gives the channel and junction currents at every transition. nbb_mean_bias passes. pbb_transition and nbb_transition stay open (review of the generator, 7).
    * - 13
      - The device study adds 46 decks to CI (30 sweeps, 4 mismatch decks, 5 transition sweeps, 6 forced-level decks and one shifted-gate deck), 317 and 497 CPU-seconds in the clean runs of commits 48d309e and 676b914, which takes the CI sample's count to about 5600 CPU-seconds, past its budget of 5400.
      - medium

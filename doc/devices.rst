@@ -1,7 +1,7 @@
 Device fits
 ===========
 
-The device study fits the subthreshold current equation of the forward body bias paper (A Highly Sensitive and Ultra Low-Power Forward Body Biasing Circuit to Overcome Severe PVT Variations and Extreme Voltage Scaling, section 2.1, eq. 1) to every device type and size of the generator's references and sensing stages and of the cells. From the fits it recomputes V_thp0 and V_thn0 (eq. 10 and its NBB counterpart) and predicts the mean bias (eq. 11 and 12). ridgebias/devices.py holds the study, decks/device_iv.sp the sweep deck, and ``ridge-bias devices`` writes build/report/devices.md and devices.json. reports/devices.md holds the figures of one run.
+The device study fits the subthreshold current equation of the forward body bias paper (A Highly Sensitive and Ultra Low-Power Forward Body Biasing Circuit to Overcome Severe PVT Variations and Extreme Voltage Scaling, section 2.1, eq. 1) to every device type and size of the generator's references and second stages. The cells' own devices are those of inv_8 (pfet_01v8_hvt 1/0.15 um and nfet_01v8 0.65/0.15 um), which are also the sensing devices. The other sizes of the library cells are not fitted. From the fits it recomputes V_thp0 and V_thn0 (eq. 10 and its NBB counterpart) and predicts the mean bias (eq. 11 and 12). ridgebias/devices.py holds the study, decks/device_iv.sp the sweep deck, and ``ridge-bias devices`` writes build/report/devices.md and devices.json. reports/devices.md holds the figures of one run.
 
 Sweeps
 ------
@@ -21,8 +21,8 @@ Sweeps
    * - nfet_01v8
      - 0.65/0.15
      - NBB M_A2, the cells' NMOS
-   * - pfet_01v8
-     - 1/4
+   * - pfet_01v8_lvt
+     - 1/8
      - NBB M_B2
    * - pfet_01v8
      - 1/0.15
@@ -33,7 +33,7 @@ Sweeps
 
 The buffers' devices are not fitted, because no prediction uses them.
 
-Each deck holds one device at one temperature (-15, 5, 25, 50 and 75 C) in 13 copies side by side, one for each bias: VDS of 0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.40, 0.60 and 0.80 V at VBS = 0, and forward body biases of 0.1, 0.2, 0.3 and 0.4 V at VDS = 0.80 V. Forward bias is not applied at the lower drain voltages, where the drain junction itself would then be forward-biased. The gate is swept from -0.8 V to 0.8 V in 5 mV steps. Voltages and currents are in the device's own sense, so a PMOS sweep reads VSG, VSD and the body below the source. Every device deck runs at gmin = 1e-18 S, as the generator's do, because the currents of interest reach 10 fA.
+Each deck holds one device at one temperature (-15, 5, 25, 50 and 75 C) in 13 copies side by side, one for each bias: VDS of 0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.40, 0.60 and 0.80 V at VBS = 0, and forward body biases of 0.1, 0.2, 0.3 and 0.4 V at VDS = 0.80 V. Forward bias is not applied at the lower drain voltages, where the drain junction itself would then be forward-biased. The gate is swept from -0.8 V to 0.8 V in 5 mV steps. Voltages and currents are in the device's own sense, so a PMOS sweep reads VSG, VSD and the body below the source. Every device carries the junction area and perimeter of its width (doc/generator.rst, Sizes), so its drain junction leaks as the kit's diode model says, from about 2e-18 A at -15 C to 2e-13 A at 75 C for W = 1 um. Every device deck runs at gmin = 1e-18 S and abstol = 1e-22 A. The least current that a sweep reads is about 1.2e-18 A, and the study fails a sweep whose least current lies within a thousand times its abstol. At the default abstol of 1 pA a sweep of pfet_01v8_hvt at 5 C read 1.0% to 1.1% below separate operating points at gate voltages below 0.34 V, and tests/test_junctions.py holds the two within 0.1%.
 
 Fit
 ---
@@ -52,7 +52,9 @@ The drain and body terms of eq. 1 sit in each bias's own threshold. The drain co
 Window
 ~~~~~~
 
-A point enters the fit when its current is at least ten times the curve's leakage floor (its least current over the sweep) and its local slope, d log10 I / dVGS, lies within 5% of the steepest slope among such points. The window is the unbroken run of such points around the steepest one. A curve fails when the window holds fewer than five points or reaches either end of the sweep. The report states every window with its floor and least swing.
+A point enters the fit when its current is at least a hundred times the curve's leakage floor (its least current over the sweep) and at least 1e-15 A, and its local slope, d log10 I / dVGS, lies within 3% of the steepest slope among such points. The window is the unbroken run of such points around the steepest one. A curve fails when the window holds fewer than five points or reaches either end of the sweep. The fitted current is the drain current less the floor, which is the drain junction's. The report states every window with its floor and least swing.
+
+The three limits were measured. At ten times the floor the junction still carried up to 10% of the current at the lower end of the window, twice the bound on unseen points. ngspice reads a drain current in steps of 4.3e-19 A (2^-61 of the larger branch currents that it sums), which near 1e-17 A moves the local slope by up to 10% from one point to the next, so a noise spike could be taken for the steepest point. With a band of 5% the windows reached moderate inversion, and the fits missed their own temperatures by up to 9% (nfet_01v8 0.42/20 at VDS = 0.8 V and VBS = 0.2 V). With the three limits above, the worst error on the fitted temperatures is 4.6% and on the unseen ones 3.5%.
 
 Unseen temperatures
 ~~~~~~~~~~~~~~~~~~~
@@ -72,7 +74,9 @@ At the transition V_N2 = VDD/2, so M_A2 and M_B2 both sit at a drain voltage of 
 
 where the first holds M_A2's and M_B2's values of the PBB generator and the second those of the NBB generator (its M_B2 is the PMOS). V_N1 is the simulated reference of the unloaded generator at that supply and temperature. The bias is applied when the sensing threshold lies at or above its V_th0.
 
-The typical generator is swept from 0.10 V to 0.80 V in 2 mV steps at each of the five temperatures. At the supply where its V_N2 crosses VDD/2, V_th0 less the sensing device's own fitted threshold is the transition error, which the plan holds to 1 mV.
+The typical generator is swept from 0.10 V to 0.80 V in 2 mV steps at each of the five temperatures. At the supply where its V_N2 crosses VDD/2, V_th0 less the sensing device's own fitted threshold is the transition error, which the macro's specification holds to 1 mV. Where V_N2 does not cross VDD/2 inside the sweep (the PBB generator at 75 C withdraws its bias down to 0.10 V), V_th0 is taken at the end of the sweep nearest a crossing, and the difference counts as an error only when it puts the threshold on the other side from the typical generator.
+
+The report also gives the channel and the junction current of M_A2 and of one copy of M_B2 at each transition, read from their own sweeps at the operating point, and M_B2's channel current from its own fit beside the simulated one. The junction current is the sweep's least current at that drain voltage. At 25 C the channels carry 16 times (PBB) and 614 times (NBB) their junctions, and M_B2's fitted channel current lies within 1.4% of the simulated one.
 
 Mean bias and sensitivity
 -------------------------
@@ -113,7 +117,7 @@ Until the Monte Carlo of the kit's process section exists, the spread is the mis
 Judged figures
 --------------
 
-The mean bias is judged against the typical loaded generator at the library supplies (0.30 V to 0.80 V) and temperatures (-15, 25 and 75 C), where the sensing threshold lies at least four spreads from V_th0. There the spread moves the prediction by less than 3e-5 of V_on - V_off, so the comparison holds whatever the spread. The sensitivity is compared at one point, the PBB transition at 25 C, with a second simulation: the typical loaded generator with a source in series with M_A2's gate, swept by 0.12 V each way, whose output is averaged over the same normal spread and differenced 2 mV each way.
+The side of V_th0 is judged at every grid point of the library supplies (0.30 V to 0.80 V) and temperatures (-15, 25 and 75 C): eq. 11 and the typical loaded generator must put the bias on the same side of the middle of V_on and V_off. Where the sensing threshold lies at least four spreads from V_th0 the spread moves the prediction by less than 3.2e-5 of V_on - V_off, so the prediction is also compared there with the typical loaded output, as a share of V_on - V_off. Where the spread matters, at the PBB transition at 25 C, a second simulation stands in for the mean: the typical loaded generator with a source in series with M_A2's gate, swept by 0.12 V each way and averaged over the same normal spread. Its mean is compared with eq. 11 as a share of V_on - V_off, and its slope, differenced 2 mV each way, with the sensitivity. The specification's 0.05 V applies to the sampled mean of the Monte Carlo, which is not built yet.
 
 ``ridge-bias bench-devices`` prints these figures for the ``devices`` bench of signoff/fbb_gen.toml. It runs the study again, reading each deck from the cache where ``ridge-bias ci`` ran it.
 
@@ -128,19 +132,62 @@ The mean bias is judged against the typical loaded generator at the library supp
      - the specification, on points that the fit never saw
    * - PBB and NBB transition error
      - 1 mV
-     - the plan
-   * - PBB and NBB mean bias away from the transition
-     - 0.05 V
-     - the specification, on the predicted mean bias
+     - the macro's specification
+   * - grid points on the wrong side of V_th0
+     - none
+     - the macro's specification
+   * - mean bias away from the transition, as a share of V_on - V_off
+     - 5%
+     - the macro's specification
+   * - mean bias at the 25 C PBB transition against the averaged generator, as a share of V_on - V_off
+     - 5%
+     - the macro's specification
+   * - M_B2's channel current from its fit against the simulated one at the 25 C transitions
+     - 25%
+     - a factor of 2 must fail
    * - sensitivity against the second simulation
      - 20%
      - a factor of 2 or a lost sqrt(2) must fail
 
-Two planted faults are [[fault]] entries of signoff/fbb_gen.toml. erf in place of erfc fails ``pbb_mean_bias``, because the prediction then gives -V_on/2 below the transition and V_on/2 above it. A thermal voltage frozen at 25 C fails ``unseen_pfet_01v8_hvt_1x0p15``, because one m can then no longer follow the swing over temperature.
+Two planted faults are [[fault]] entries of signoff/fbb_gen.toml. erf in place of erfc fails ``pbb_mean_bias``, because the prediction then gives V_off - (V_on - V_off)/2 below the transition and V_off + (V_on - V_off)/2 above it, an error of half the swing. A thermal voltage frozen at 25 C fails ``unseen_pfet_01v8_hvt_1x0p15``, because one m can then no longer follow the swing over temperature.
 
-Second stage on the leakage floor
----------------------------------
+Junctions at the transition
+---------------------------
 
-Each device's drain current levels off at about 10 fA, the floor of its drain junction, at every temperature from -15 C to 75 C. The report reads the currents of M_A2 and of one copy of M_B2 from their own sweeps at each transition, where M_A2's current must equal that of all copies of M_B2. They agree within 0.2% in the PBB generator (one copy) and within 1.2% in the NBB generator (86 copies). In the PBB generator both carry 10.7 fA at -15 C and 20.9 fA at 25 C against a floor of 10.0 fA, so the channel currents that eq. 10 balances are a small part of them, and the transition error grows from 0.34 mV at 75 C (153 fA) to 2.35 mV at -15 C. In the NBB generator each copy of M_B2 (pfet_01v8, 1/4 um, 86 copies) carries only the floor at VSG = 0, while its channel current is far below it. The NBB transition is therefore set by junction leakage, which eq. 12 does not hold, and V_thn0 lies 177 mV to 467 mV above the sensing threshold.
+At each transition eq. 10 balances the channel currents of M_A2 and M_B2, while the generator balances their drain currents, junctions included. The two agree where the channels carry far more than the junctions. The transitions of the committed report (reports/devices.md) are listed below with the lesser of the two ratios and the transition error.
 
-These figures stay open in signoff/pending with their measured values. The fix is a second stage whose channel currents carry at least ten times the floor at the transition, which changes the generator's sizes (``todo:generator:second-stage``).
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Temperature (C)
+     - Transition (V)
+     - Least channel over junction
+     - Error (mV)
+   * - PBB
+     - -15, 5, 25
+     - 0.616, 0.539, 0.448
+     - 349, 73, 16
+     - -0.11, -0.15, -0.48
+   * - PBB
+     - 50
+     - 0.288
+     - 3.0
+     - -3.59
+   * - PBB
+     - 75
+     - none from 0.10 V
+     -
+     - withdrawn on both sides
+   * - NBB
+     - -15 to 50
+     - 0.443 to 0.452
+     - 211 or more
+     - -0.09 to +0.27
+   * - NBB
+     - 75
+     - 0.452
+     - 81
+     - -1.21
+
+At 50 C the PBB transition has fallen to 0.288 V, where M_A2's junction carries a third of its channel current, and eq. 10 places V_thp0 3.6 mV low. At 75 C the NBB error of 1.2 mV is of the size that the fit's own error gives (a 4% current error moves a threshold by m v_T ln 1.04, 1.7 mV at 75 C). Both rows stand in signoff/pending with these values.

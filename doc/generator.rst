@@ -6,7 +6,7 @@ The macro holds two generators of the forward body bias paper (section 2.1, Fig.
 Circuit
 -------
 
-In the PBB generator the reference is the diode-connected M_A1 from VDD to N1 and M_B1 from N1 to ground with its gate at VDD and its n-well at ground. The sensing PMOS M_A2, the cells' own pfet_01v8_hvt at 1/0.15 um, conducts from VDD to N2 with its gate at N1, against the long NMOS sink M_B2. A weak M_A2 (low supply, low temperature, slow PMOS) leaves N2 low, and the buffer then pulls the PMOS wells to ground. The NBB generator is the mirror image, with the cells' own nfet_01v8 at 0.65/0.15 um sensing and a long PMOS sink, and its buffer pulls the NMOS wells to VDD. The NMOS M_B1 of the NBB reference has its p-well at VDD, so it sits in a deep n-well of its own.
+In the PBB generator the reference is the diode-connected M_A1 from VDD to N1 and M_B1 from N1 to ground with its gate at VDD and its n-well at ground. The sensing PMOS M_A2, the cells' own pfet_01v8_hvt at 1/0.15 um, conducts from VDD to N2 with its gate at N1, against the long NMOS sink M_B2. A weak M_A2 (low supply, low temperature, slow PMOS) leaves N2 low, and the buffer then pulls the PMOS wells to ground. The NBB generator is the mirror image, with the cells' own nfet_01v8 at 0.65/0.15 um sensing and a long low-threshold PMOS sink, and its buffer pulls the NMOS wells to VDD. The NMOS M_B1 of the NBB reference has its p-well at VDD, so it sits in a deep n-well of its own.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Both figures read VDD when the forward bias is fully applied and 0 when it is wi
 Sizes
 -----
 
-Every device is a sky130_fd_pr device of the kit's combined models, section ``tt``.
+Every device is a sky130_fd_pr device of the kit's combined models, section ``tt``, and carries the junction area and perimeter of its width (ad = as = 0.26 W, pd = ps = 2 (W + 0.26), in um). The 0.26 um is the diffusion that the kit's hd layouts draw beyond the gate at an unshared end. Magic's extraction of sky130_fd_sc_hd__inv_8 from the kit's layout gives its end devices as = 0.26 um2 and ps = 2.52 um at W = 1 um. The deck renderer refuses a transistor drawn without ad, as, pd and ps, because BSIM4 then takes a fixed saturation current of 1e-14 A for each junction at every size and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -43,39 +43,62 @@ Every device is a sky130_fd_pr device of the kit's combined models, section ``tt
      - Multiplier
      - Set by
    * - M_A1
-     - pfet_01v8
+     - pfet_01v8 (NBB: nfet_01v8)
      - 1/0.15
-     - 16 (PBB), 64 (NBB)
-     - eq. 3. M_A1 and M_B1 are the same device, so V_N1 does not depend on their threshold. The multiplier holds VDD - V_N1 at 20% of VDD in the PBB reference at 0.45 V and 25 C.
+     - 2 (PBB), 32 (NBB)
+     - eq. 3. M_A1 and M_B1 are the same device, so V_N1 does not depend on their threshold. The multiplier mul_A is the one whose V_N2 = VDD/2 crossing lies nearest 0.45 V at 25 C in a DC sweep of 128 candidates side by side.
    * - M_B1
      - pfet_01v8 (NBB: nfet_01v8)
      - 1/0.15
      - 1
      - eq. 2, forward-biased by its own source voltage
+   * - M_A2
+     - pfet_01v8_hvt (NBB: nfet_01v8)
+     - 1/0.15 (NBB: 0.65/0.15)
+     - 1
+     - the cells' own devices, so that the sensed threshold is theirs
    * - M_B2
-     - nfet_01v8 (NBB: pfet_01v8)
-     - 0.42/20 (NBB: 1/4)
-     - mul_n = 1, mul_p = 86
-     - eq. 9 and 10. The multiplier is the one whose V_N2 = VDD/2 crossing lies nearest 0.45 V at 25 C in a DC sweep of 160 candidates side by side.
+     - nfet_01v8 (NBB: pfet_01v8_lvt)
+     - 0.42/20 (NBB: 1/8)
+     - 1
+     - eq. 9 and 10. One long device, so that process moves it little.
    * - buffer 1
      - nfet_01v8 0.42/4, pfet_01v8 1/0.25
-     - 
-     - 8 on the PMOS
-     - eq. 4. The multiplier among powers of two whose switching point lies nearest VDD/2 at 0.45 V and 25 C.
+     -
+     - 1 on the NMOS, 8 on the PMOS
+     - eq. 4. The PMOS multiplier among powers of two whose switching point lies nearest VDD/2 at 0.45 V and 25 C.
    * - buffer 2
      - buffer 1 repeated
      -
      - 8 (PBB), 4 (NBB)
      - the loaded levels, below
 
-A single sink device sets the PBB transition, at 0.454 V, and two of them would place it at 0.521 V, so the PBB multiplier can't be set more finely. In trial sweeps of the sensing stage the sink hardly weakened with length (a pfet_01v8 sink of 1/1 um gave the same transitions as one of 1/4 um, and an nfet_01v8 sink of 0.42/20 um moved the transition by 42 mV against one of 1/4 um), so a longer device does not help. The NBB sink is weaker per device, so its multiplier gives steps of about 1 mV. The device fits explain the weak effect of length: at zero gate bias each copy of the NBB sink conducts only the 10 fA floor of its drain junction, and the PBB sink about twice that, and the floor does not depend on length (doc/devices.rst, second stage on the leakage floor).
+The sink's channel must carry more than its own drain junction at the transition, or the junction sets the transition and eq. 10 no longer holds. A sweep of candidate sinks at VGS = 0 and VDS = 0.225 V gave the following currents.
 
-The NBB reference holds V_N1 further from ground than the PBB reference holds it from VDD. The forward-biased junction of the NBB's M_B1 (p-well at VDD) feeds N1 a current that the sensing NMOS sees as gate drive.
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Channel over drain junction at -15 / 25 / 75 C
+   * - nfet_01v8 0.42/1
+     - 1600 / 129 / 10.9
+   * - nfet_01v8 0.42/20
+     - 392 / 24.7 / 2.4
+   * - pfet_01v8 1/0.35
+     - 1.2 / 1.1 / 1.1
+   * - pfet_01v8 1/4
+     - 1.05 / 1.0 / 1.0
+   * - pfet_01v8_lvt 1/8
+     - above 1000 at every temperature (1/4: 76500 / 9560 / 1000)
+
+The kit's pfet_01v8 conducts no more than its own drain junction at VGS = 0 at any length from 0.35 um, so no multiplier of it can make a PMOS sink. The NBB sink is therefore the kit's low-threshold pfet_01v8_lvt, long enough that one device places the transition with the reference multiplier. The PBB sink keeps the long nfet_01v8, whose channel carries 25 times its junction at 25 C. The reference multiplier mul_A moves the transition by about 24 mV per doubling against about 45 mV for each added sink device, so it is the finer of the two, and the NBB multiplier of 32 gives steps of about 1 mV. The sweep at 25 C places the PBB transition at 0.448 V (neighbours 0.417 V and 0.466 V) and the NBB transition at 0.450 V (0.449 V and 0.451 V).
 
 Operation over supply and temperature
 -------------------------------------
 
-The sweep runs VDD from 0.30 V to 0.80 V in 10 mV steps, one deck a temperature, at -15, 5, 25, 50 and 75 C (CI runs -15, 25 and 75 C). At 25 C both generators apply the bias below 0.45 V and withdraw it above. Cold weakens the sensing devices, so the NBB holds its bias up to 0.51 V at -15 C. At 75 C the PBB has withdrawn at every supply from 0.30 V, and the NBB holds its bias only below 0.36 V. The transition supply of each generator at each temperature is in the report.
+The sweep runs VDD from 0.30 V to 0.80 V in 10 mV steps, one deck a temperature, at -15, 5, 25, 50 and 75 C (CI runs -15, 25 and 75 C). At 25 C both generators apply the bias below 0.45 V and withdraw it above. Cold weakens the PMOS sensing device far more than the reference moves, so the PBB holds its bias up to 0.62 V at -15 C and 0.54 V at 5 C, withdraws it above 0.29 V at 50 C, and at 75 C has withdrawn at every supply down to 0.10 V. The NBB transition hardly moves with temperature (0.443 V at -15 C to 0.452 V at 75 C), because its sink, a low-threshold PMOS, gains with temperature nearly as fast as the sensing NMOS. The transition supply of each generator at each temperature is in the report.
+
+The reference sits further from eq. 3 than the paper's argument assumes, because M_B1's source junction is forward-biased by its own well. In the PBB reference the source of M_B1 (at V_N1, 0.32 V at a supply of 0.40 V) sits above its n-well at ground, and in the NBB reference the source (at V_N1, 0.08 V to 0.12 V) sits below its p-well at VDD. Eq. 3 with the fitted slope factor, gamma and eta gives 0.342 V and 0.011 V at 0.40 V and 25 C, against 0.324 V and 0.098 V simulated (reports/devices.md). With M_B1's source junction shrunk to 1e-6 um2 in a trial deck, the simulated values moved to 0.328 V and 0.028 V at 25 C (0.326 V and 0.033 V at -15 C), so the junction accounts for most of the difference in the NBB reference.
 
 The sky130 models are used only between -40 C and 100 C, the extremes of the kit's own hd Liberty corners, and the study refuses a temperature outside that range.
 
@@ -103,7 +126,7 @@ Power-up is a transient from 0 V to 0.30 V in 1 us at -15, 25 and 75 C with the 
 Sign-off
 --------
 
-signoff/fbb_gen.toml judges the macro as a cell with no logic. Its bench is ``ridge-bias bench-generator``, which solves the unloaded macro at the corner that signoff sets, reads the raw file with the project's own reader and prints V_N1, V_N2, V_BSP and V_BSN of both generators and the two shares of VDD. The macro's specification is a row each for where it must apply and where it must withdraw each bias.
+signoff/fbb_gen.toml judges the macro as a cell with no logic, through two benches at each of its corners. ``ridge-bias bench-generator`` solves the unloaded macro at the corner that signoff sets, reads the raw file with the project's own reader and prints V_N1, V_N2, V_BSP and V_BSN of both generators, the two shares of VDD and the well voltages VPB and VNB. ``ridge-bias bench-generator --loaded`` does the same with the wells of the mapped adder on VBSP and VBSN (build/generator/ridge_fbb_load.sp, written by the generator study), which is the macro that every fbb library sees. The macro's specification is a row each for where it must apply and where it must withdraw each bias, unloaded and loaded, and a row each for the loaded well voltages at the one fbb library that CI writes.
 
 .. list-table::
    :header-rows: 1
@@ -111,19 +134,24 @@ signoff/fbb_gen.toml judges the macro as a cell with no logic. Its bench is ``ri
    * - Row
      - Limit
      - Corners
-   * - pbb_applied
-     - V_BSP at least 90% of VDD
-     - 0.30 V and 0.40 V at -15 C and 25 C
-   * - pbb_withdrawn
-     - V_BSP at most 10% of VDD
-     - 0.60 V at -15 C, 0.50 V and 0.80 V at 25 C, 0.30 V, 0.40 V and 0.80 V at 75 C
-   * - nbb_applied
-     - V_BSN at least 90% of VDD
-     - 0.30 V and 0.40 V at -15 C and 25 C, 0.30 V at 75 C
-   * - nbb_withdrawn
-     - V_BSN at most 10% of VDD
-     - 0.60 V at -15 C, 0.50 V and 0.80 V at 25 C, 0.40 V and 0.80 V at 75 C
+   * - pbb_switched_on, nbb_switched_on
+     - unloaded V_BSP (V_BSN) at least 90% of VDD, a switching check
+     - below the transition of each network
+   * - pbb_switched_off, nbb_switched_off
+     - unloaded V_BSP (V_BSN) at most 10% of VDD, a switching check
+     - above the transition of each network
+   * - pbb_loaded_applied, nbb_loaded_applied
+     - loaded V_BSP (V_BSN) at least 10% of VDD, the share at which a network counts as biased
+     - the library supplies below the transition
+   * - pbb_loaded_withdrawn, nbb_loaded_withdrawn
+     - loaded V_BSP (V_BSN) at most 10% of VDD
+     - the library supplies above the transition
+   * - loaded_vpb_library, loaded_vnb_library
+     - loaded VPB and VNB within 10 mV of the wells of tt_025C_0v40_fbb in signoff/ridge.toml
+     - tt_025C_0v40
 
-The planted fault tests/faults/vbsn_read_as_vbsp.patch makes the raw reader return V_BSP for V_BSN. At 0.30 V and 75 C the PBB has withdrawn while the NBB applies its bias, so the fault fails nbb_applied there. The reader's comparison with spicelib (tests/test_raw.py) reads a sweep of the same generator at 75 C, tests/cases/raw_generator.raw, whose V_BSP and V_BSN differ at every point.
+The unloaded outputs swing to the rail, while the loaded ones stop where the buffer's current meets the wells' (0.246 V of V_BSP and 0.247 V of V_BSN at 0.40 V and 25 C), so the switching rows alone would pass a macro that no fbb library could use.
+
+The planted fault tests/faults/vbsn_read_as_vbsp.patch makes the raw reader return V_BSP for V_BSN. At 0.30 V and 0.40 V and 75 C the PBB has withdrawn while the NBB applies its bias, so the fault fails nbb_switched_on there. The reader's comparison with spicelib (tests/test_raw.py) reads a sweep of the same generator at 75 C, tests/cases/raw_generator.raw, whose V_BSP and V_BSN differ at the lowest supplies.
 
 The fbb library of the CI sample, tt_025C_0v40_fbb, is judged in signoff/ridge.toml with VPB and VNB from corner parameters. ``ridge-bias ci`` fails when those parameters differ from the loaded output by more than 0.5 mV, so the library and signoff always simulate the same wells.

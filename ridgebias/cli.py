@@ -113,6 +113,7 @@ def run_generator(runner, build, command, ci):
     path = generator.write(result, build, command)
     macro = Path(build) / "generator" / f"{generator.MACRO}.sp"
     macro.write_text(generator.macro_netlist(result.sizes))
+    (macro.parent / f"{generator.LOAD}.sp").write_text(generator.load_netlist(result.load))
     print(f"generator report: {path}", flush=True)
     for found in result.points:
         state = f"VPB {found.vpb:.3f} V, VNB {found.vnb:.3f} V" if found.biased else "bias withdrawn"
@@ -221,7 +222,8 @@ def main(argv=None):
                             help="search the output stage multipliers by the level scan, and print them")
     sub.add_parser("devices", help="the device fits, the recomputed V_thp0 and V_thn0 and the mean-bias prediction")
     sub.add_parser("report", help="the summary of the last run, with signoff's figures")
-    sub.add_parser("bench-generator", help="signoff's bench of the generator macro, at the corner it sets")
+    bench_parser = sub.add_parser("bench-generator", help="signoff's bench of the generator macro, at the corner it sets")
+    bench_parser.add_argument("--loaded", action="store_true", help="with the wells of the generator study's load")
     sub.add_parser("bench-devices", help="signoff's bench of the device study's figures")
     args = parser.parse_args(argv)
 
@@ -231,7 +233,8 @@ def main(argv=None):
         return 0
     if args.study == "bench-generator":
         try:
-            figures = generator.run_bench(os.environ)
+            load = Path(args.build) / "generator" / f"{generator.LOAD}.sp" if args.loaded else None
+            figures = generator.run_bench(os.environ, load)
         except generator.GeneratorError as error:
             raise SystemExit(str(error)) from None
         for name, value in figures.items():

@@ -11,6 +11,11 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 PLACEHOLDER = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?", re.IGNORECASE)
 GENERATOR_GMIN = 1e-18
+# diffusion beyond the gate at an unshared end, as the kit's hd layouts draw it; Magic's extraction of
+# sky130_fd_sc_hd__inv_8 gives its end devices as = 0.26 um2 and ps = 2.52 um at W = 1 um
+DIFFUSION_UM = 0.26
+TRANSISTOR = re.compile(r"^\s*[xm]\S*\s.*\bsky130_fd_pr__[np]fet\w*", re.IGNORECASE)
+JUNCTION_KEYS = ("ad", "as", "pd", "ps")
 
 # a file stamped within this window may change again under the same stamp, so it is hashed afresh and not cached
 RACY_NS = 2_000_000_000
@@ -61,9 +66,42 @@ def make(name, template_name, temp, vectors=(), study="", generator=False, **val
         match = INCLUDE.match(line)
         if match and not os.path.isabs(match.group(2).strip("'\"")):
             raise DeckError(f"{name}: include path {match.group(2)} is not absolute")
+    check_junctions(text, name)
     if generator:
         check_generator_gmin(text, name)
     return Deck(name=name, text=text, temp=float(temp), vectors=tuple(vectors), study=study)
+
+
+def junctions(w, extent=DIFFUSION_UM):
+    """Drain and source area (um2) and perimeter (um) of a device of width w whose diffusion ends unshared."""
+    area, perimeter = w * extent, 2 * (w + extent)
+    return f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+
+
+def _statements(text):
+    statement = ""
+    for line in text.splitlines():
+        line = re.split(r"(?:^|\s)[;$]", line, maxsplit=1)[0]
+        if line.lstrip().startswith("+"):
+            statement += " " + line.lstrip()[1:]
+            continue
+        if statement:
+            yield statement
+        statement = line
+    if statement:
+        yield statement
+
+
+def check_junctions(text, name="deck"):
+    """Every transistor drawn in the deck itself carries ad, as, pd and ps, else BSIM4 takes 1e-14 A a junction."""
+    for statement in _statements(text):
+        if not TRANSISTOR.match(statement):
+            continue
+        given = {key.lower() for key in re.findall(r"\b(ad|as|pd|ps)\s*=\s*(?![\s=]|$)(?!(?:ad|as|pd|ps)\s*=)",
+                                                   statement, re.IGNORECASE)}
+        missing = [key for key in JUNCTION_KEYS if key not in given]
+        if missing:
+            raise DeckError(f"{name}: transistor without {', '.join(missing)}: {statement.split()[0]}")
 
 
 def check_generator_gmin(text, name="deck"):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import lmfit
 import numpy as np
-from scipy import special
+from scipy import optimize, special
 
 from . import deck, generator, kit
 
@@ -20,19 +20,30 @@ FORWARD = (0.1, 0.2, 0.3, 0.4)
 FORWARD_DRAIN = 0.80
 GATE_SWEEP = (-0.8, 0.8, 0.005)
 GMIN = deck.GENERATOR_GMIN
+# a sweep reads currents down to about 1e-19 A at -15 C, and abstol must lie a thousand times below the least
+ABSTOL = 1e-22
 
 # I0 and Vth can't be told apart from subthreshold currents, so I0 at 25 C is fixed at this current times W/L
 # and each fitted Vth is a constant-current threshold
 UNIT_CURRENT = 100e-9
-FLOOR_RATIO = 10.0
-SLOPE_SHARE = 0.05
+# the floor carries at most 1% of a window's least current, because at ten times the floor it carried 10%, twice
+# the bound on unseen points; the slope band is 3%, because at 5% the window reaches moderate inversion and the
+# fits missed their own temperatures by up to 9% (nfet_01v8 0.42/20 at VDS = 0.8 V, VBS = 0.2 V)
+FLOOR_RATIO = 100.0
+SLOPE_SHARE = 0.03
 WINDOW_POINTS = 5
+# ngspice reads a drain current in steps of 4.3e-19 A (2^-61 of the larger branch currents that it sums), which
+# near 1e-17 A moves the local slope by 10%; a point below this current is left out of the window
+LEAST_CURRENT = 1e-15
 
-# limits of the specification and the plan
+# the specification's limit on points that a fit never saw
 UNSEEN_LIMIT = 0.05
+# limits of the macro's specification
 TRANSITION_LIMIT_V = 1e-3
-MEAN_BIAS_LIMIT_V = 0.05
-# the mean bias is judged where the spread shifts it by less than erfc(4/sqrt(2))/2 = 3e-5 of the bias
+MEAN_BIAS_SHARE = 0.05
+SINK_FIT_LIMIT = 0.25
+# a grid point is away from the transition where the spread moves the mean bias by less than
+# erfc(4/sqrt(2))/2 = 3.2e-5 of (on - off)
 AWAY_SIGMAS = 4.0
 # the sensitivity's second simulation shifts M_A2's threshold this far each way about the typical
 SENSITIVITY_STEP_V = 0.002
@@ -83,9 +94,9 @@ def devices_of(sizes=generator.SIZES):
     # the cells' devices are those of sky130_fd_sc_hd__inv_8
     wanted = [
         ("pfet_01v8_hvt", a2p_w, a2p_l, "PBB M_A2"), ("pfet_01v8_hvt", 1.0, 0.15, "cells' PMOS"),
-        ("nfet_01v8", sizes.pbb_b2_w, sizes.pbb_b2_l, "PBB M_B2"),
+        (sizes.pbb_b2_model, sizes.pbb_b2_w, sizes.pbb_b2_l, "PBB M_B2"),
         ("nfet_01v8", a2n_w, a2n_l, "NBB M_A2"), ("nfet_01v8", 0.65, 0.15, "cells' NMOS"),
-        ("pfet_01v8", sizes.nbb_b2_w, sizes.nbb_b2_l, "NBB M_B2"),
+        (sizes.nbb_b2_model, sizes.nbb_b2_w, sizes.nbb_b2_l, "NBB M_B2"),
         ("pfet_01v8", sizes.a1_w, sizes.a1_l, "PBB M_A1"), ("pfet_01v8", sizes.b1_w, sizes.b1_l, "PBB M_B1"),
         ("nfet_01v8", sizes.a1_w, sizes.a1_l, "NBB M_A1"), ("nfet_01v8", sizes.b1_w, sizes.b1_l, "NBB M_B1"),
     ]
@@ -116,7 +127,8 @@ def sweep_deck(device, temp, bias_list=None, section="tt", seed=None, copies=1, 
     for vds, vbs in bias_list:
         for _ in range(copies):
             lines += [f"vd{k} d{k} 0 {device.sign * vds:g}", f"vb{k} b{k} 0 {device.sign * vbs:g}",
-                      f"x{k} d{k} g 0 b{k} sky130_fd_pr__{device.model} w={device.w:g} l={device.l:g}"]
+                      f"x{k} d{k} g 0 b{k} sky130_fd_pr__{device.model} w={device.w:g} l={device.l:g} "
+                      f"{deck.junctions(device.w)}"]
             saves.append(f"i(vd{k})")
             k += 1
     start, stop, step = GATE_SWEEP
@@ -124,7 +136,7 @@ def sweep_deck(device, temp, bias_list=None, section="tt", seed=None, copies=1, 
     tag = label or f"{device.label} {temp:g}C"
     return deck.make(f"device sweep {tag}", "device_iv.sp", temp, vectors=("v(g)",) + tuple(saves),
                      study="devices", generator=True, label=tag, model_lib=kit.model_lib(), section=section,
-                     gmin=f"{GMIN:g}", options=f"seed={seed}" if seed is not None else "",
+                     gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}", options=f"seed={seed}" if seed is not None else "",
                      instances="\n".join(lines), saves=" ".join(saves), start=f"{s * start:g}",
                      stop=f"{s * stop:g}", step=f"{s * step:g}")
 
@@ -156,6 +168,14 @@ def read_sweep(plot, device, temp, bias_list=None, copies=1):
     return found
 
 
+def check_abstol(curves, abstol=ABSTOL):
+    """The least current read must lie a thousand times above abstol, below which ngspice stops converging it."""
+    least = min(float(np.min(np.abs(c.current))) for c in curves)
+    if least < 1000 * abstol:
+        raise DeviceError(f"a sweep reads {least:.3g} A, less than a thousand times its abstol of {abstol:g} A")
+    return least
+
+
 # fit window
 
 @dataclass
@@ -168,9 +188,13 @@ class Window:
     def of(self, values):
         return values[self.start:self.stop]
 
+    def channel(self, current):
+        """The drain current inside the window less the floor, which is the drain junction's."""
+        return self.of(current) - self.floor
+
 
 def window(vgs, current):
-    """The points at least FLOOR_RATIO above the floor whose local slope lies within SLOPE_SHARE of the steepest."""
+    """The points FLOOR_RATIO above the floor and above LEAST_CURRENT whose slope lies within SLOPE_SHARE of the steepest."""
     vgs, current = np.asarray(vgs, float), np.asarray(current, float)
     if vgs.size < 3 * WINDOW_POINTS or vgs.shape != current.shape:
         raise DeviceError("a sweep is too short or ragged")
@@ -182,9 +206,9 @@ def window(vgs, current):
         raise DeviceError("a sweep's drain current is not positive everywhere")
     floor = float(current.min())
     slope = np.gradient(np.log10(current), vgs)
-    above = current >= FLOOR_RATIO * floor
+    above = (current >= FLOOR_RATIO * floor) & (current >= LEAST_CURRENT)
     if not above.any():
-        raise DeviceError("no point lies ten times above the leakage floor")
+        raise DeviceError(f"no point lies {FLOOR_RATIO:g} times above the leakage floor and above {LEAST_CURRENT:g} A")
     top = int(np.argmax(np.where(above, slope, -np.inf)))
     inside = above & (slope >= slope[top] / (1 + SLOPE_SHARE))
     low = high = top
@@ -250,7 +274,7 @@ def fit_curve(curves, area):
         parts = []
         for temp in FIT_TEMPS:
             c, w = curves[temp], windows[temp]
-            miss = log_current(values, area, temp, w.of(c.vgs), c.vds) - np.log(w.of(c.current))
+            miss = log_current(values, area, temp, w.of(c.vgs), c.vds) - np.log(w.channel(c.current))
             parts.append(miss / math.sqrt(miss.size))
         return np.concatenate(parts)
 
@@ -267,7 +291,7 @@ def fit_curve(curves, area):
     for temp, c in curves.items():
         w = windows[temp]
         model = np.exp(log_current(values, area, temp, w.of(c.vgs), c.vds))
-        worst[temp] = float(np.max(np.abs(model / w.of(c.current) - 1)))
+        worst[temp] = float(np.max(np.abs(model / w.channel(c.current) - 1)))
     return CurveFit(first.vds, first.vbs, dict(values), {k: float(p.stderr) for k, p in result.params.items()},
                     {t: (float(c.vgs[windows[t].start]), float(c.vgs[windows[t].stop - 1]), windows[t].floor,
                          windows[t].swing) for t, c in curves.items()}, worst)
@@ -302,6 +326,12 @@ class DeviceFit:
         return (float(np.interp(vds, drains, [f.threshold(temp) for f in at])),
                 float(np.interp(vds, drains, [f.values["m"] for f in at])),
                 float(np.interp(vds, drains, [f.log_i0(self.device.area, temp) for f in at])))
+
+    def current(self, vgs, vds, temp):
+        """Eq. 1 at VBS = 0 with the parameters interpolated to this drain voltage, in amps."""
+        threshold, slope_factor, log_i0 = self.operating(vds, temp)
+        vt = thermal_voltage(temp)
+        return math.exp(log_i0 + (vgs - threshold) / (slope_factor * vt)) * -math.expm1(-vds / vt)
 
 
 def coefficients(fits):
@@ -415,7 +445,7 @@ def mismatch_spread(curves, fit, area, temp=REFERENCE_TEMP):
     for c in curves:
         w = window(c.vgs, c.current)
         base = log_current({**values, "vth": 0.0, "vth_tc": 0.0}, area, temp, w.of(c.vgs), c.vds)
-        shift = np.mean(base - np.log(w.of(c.current))) * values["m"] * thermal_voltage(temp)
+        shift = np.mean(base - np.log(w.channel(c.current))) * values["m"] * thermal_voltage(temp)
         found.append(shift)
     return float(np.std(found, ddof=1)), found
 
@@ -431,11 +461,13 @@ def smoothed_sensitivity(shift, output, sigma, step=SENSITIVITY_STEP_V):
         raise DeviceError(f"the shift sweep {shift[0]:g} to {shift[-1]:g} V is narrower than five spreads of "
                           f"{sigma:g} V and the step each way")
 
-    def mean_at(centre):
-        weight = np.exp(-((shift - centre) / sigma) ** 2 / 2)
-        return np.trapezoid(output * weight, shift) / np.trapezoid(weight, shift)
+    return float((smoothed_mean(shift, output, sigma, step) - smoothed_mean(shift, output, sigma, -step)) / (2 * step))
 
-    return float((mean_at(step) - mean_at(-step)) / (2 * step))
+
+def smoothed_mean(shift, output, sigma, centre=0.0):
+    """The output averaged over a normal threshold shift of spread sigma about centre."""
+    weight = np.exp(-((np.asarray(shift) - centre) / sigma) ** 2 / 2)
+    return float(np.trapezoid(output * weight, shift) / np.trapezoid(weight, shift))
 
 
 # study
@@ -444,10 +476,13 @@ FORCE_ON = "vforce_p pbb_n2 0 0\nvforce_n nbb_n2 vdd 0\n"
 FORCE_OFF = "vforce_p pbb_n2 vdd 0\nvforce_n nbb_n2 0 0\n"
 NETWORKS = {
     "PBB": {"sensing": "PBB M_A2", "sink": "PBB M_B2", "node": "pbb_n2", "n1": "pbb_n1", "bias": "vbsp",
-            "multiplier": "mul_n", "vth0": pbb_vth0, "falling": False},
+            "multiplier": "mul_n", "vth0": pbb_vth0, "falling": False, "reference": "PBB M_A1",
+            "reference_multiplier": "pbb_mul_a"},
     "NBB": {"sensing": "NBB M_A2", "sink": "NBB M_B2", "node": "nbb_n2", "n1": "nbb_n1", "bias": "vbsn",
-            "multiplier": "mul_p", "vth0": nbb_vth0, "falling": True},
+            "multiplier": "mul_p", "vth0": nbb_vth0, "falling": True, "reference": "NBB M_A1",
+            "reference_multiplier": "nbb_mul_a"},
 }
+REFERENCE_VDD = 0.40
 
 
 def shifted_subckts(sizes):
@@ -466,11 +501,49 @@ class Transition:
     supply: float          # VDD at which the typical generator's V_N2 crosses VDD/2
     vth0: float            # eq. 10 (or its NBB counterpart) at that supply
     threshold: float       # the sensing device's fitted threshold at VDS = VDD/2
-    currents: tuple = ()   # simulated M_A2 and M_B2 (one copy) currents there, and the lesser floor
+    sensing: tuple = ()    # M_A2's channel and drain-junction current there
+    sink: tuple = ()       # the same for one copy of M_B2
+    sink_fit: float = None  # M_B2's channel current from its own fit (eq. 1)
+    crossed: bool = True   # False: no crossing in the sweep, and supply is the end where the side is judged
+    applied: bool = None   # without a crossing, whether the typical generator applies the bias throughout
 
     @property
     def error(self):
-        return self.vth0 - self.threshold
+        """V_th0 less the threshold at a crossing; without one, that difference where eq. 10 takes the wrong side."""
+        if self.crossed:
+            return self.vth0 - self.threshold
+        return 0.0 if (self.threshold >= self.vth0) == self.applied else self.vth0 - self.threshold
+
+    @property
+    def sink_fit_error(self):
+        return self.sink_fit / self.sink[0] - 1
+
+
+def split_current(total, floor):
+    """Channel and junction parts of a drain current, the junction taken as the sweep's floor at that drain voltage."""
+    if not (math.isfinite(total) and math.isfinite(floor)) or total <= 0 or floor <= 0:
+        raise DeviceError(f"a drain current of {total:g} A over a floor of {floor:g} A can't be split")
+    if floor >= total:
+        return 0.0, total
+    return total - floor, floor
+
+
+def reference_level(vdd, temp, slope_factor, gamma, eta, ratio):
+    """Eq. 3: the voltage across M_A1 (VDD - V_N1 in the PBB, V_N1 in the NBB) for a width ratio mul_A W_A / W_B.
+
+    eta = 0 gives eq. 3 as printed; otherwise each threshold moves with its own drain voltage."""
+    vt = thermal_voltage(temp)
+    scale = slope_factor * vt
+
+    def balance(x):
+        b1 = (-x + (gamma + eta) * (vdd - x)) / scale + math.log(-math.expm1(-(vdd - x) / vt))
+        a1 = math.log(ratio) + (x + eta * x) / scale + math.log(-math.expm1(-x / vt))
+        return b1 - a1
+
+    low, high = 1e-6, vdd - 1e-6
+    if not balance(low) > 0 > balance(high):
+        raise DeviceError(f"eq. 3 has no root between 0 and {vdd:g} V")
+    return float(optimize.brentq(balance, low, high, xtol=1e-9))
 
 
 @dataclass
@@ -492,11 +565,26 @@ class GridPoint:
 
     @property
     def away(self):
-        return abs(self.offset) >= AWAY_SIGMAS * self.sigma
+        return bool(abs(self.offset) >= AWAY_SIGMAS * self.sigma)
 
     @property
     def error(self):
         return self.predicted - self.typical
+
+    @property
+    def share(self):
+        """The error as a share of the swing between the forced levels."""
+        swing = self.on - self.off
+        if not swing > 0:
+            raise DeviceError(f"{self.network} at {self.temp:g} C, {self.vdd:.2f} V: the forced on level "
+                              f"{self.on:.4f} V does not lie above the off level {self.off:.4f} V")
+        return self.error / swing
+
+    @property
+    def side_miss(self):
+        """True when eq. 11 and the typical generator put the point on opposite sides of the transition."""
+        middle = (self.on + self.off) / 2
+        return bool((self.predicted >= middle) != (self.typical >= middle))
 
 
 @dataclass
@@ -507,10 +595,17 @@ class Sensitivity:
     offset: float
     predicted: float
     simulated: float
+    mean_predicted: float = None    # eq. 11 at this point
+    mean_simulated: float = None    # the typical generator's output averaged over the same spread
+    swing: float = None             # on - off
 
     @property
     def error(self):
         return self.predicted / self.simulated - 1
+
+    @property
+    def mean_share(self):
+        return (self.mean_predicted - self.mean_simulated) / self.swing
 
 
 @dataclass
@@ -521,6 +616,7 @@ class Result:
     transitions: list = field(default_factory=list)
     grid: list = field(default_factory=list)
     sensitivity: Sensitivity = None
+    references: list = field(default_factory=list)  # (network, temp, VDD, simulated V_N1, eq. 3, eq. 3 with eta)
     unused: dict = field(default_factory=dict)      # device label -> why no prediction uses it
     missing: list = field(default_factory=list)     # predictions not made, with the reason
 
@@ -532,19 +628,19 @@ class Result:
             if errors:
                 found[f"{network.lower()}_transition_mv"] = 1000 * max(errors)
         for network in NETWORKS:
-            away = [abs(p.error) for p in self.grid if p.away and p.network == network]
+            points = [p for p in self.grid if p.network == network]
+            if points:
+                found[f"{network.lower()}_side_misses"] = int(sum(p.side_miss for p in points))
+            away = [abs(p.share) for p in points if p.away]
             if away:
-                found[f"{network.lower()}_mean_bias_v"] = max(away)
+                found[f"{network.lower()}_mean_bias_pct"] = 100 * max(away)
+        sinks = [abs(t.sink_fit_error) for t in self.transitions if t.temp == REFERENCE_TEMP and t.sink]
+        if sinks:
+            found["sink_fit_error_pct"] = 100 * max(sinks)
         if self.sensitivity:
             found["sensitivity_error_pct"] = 100 * abs(self.sensitivity.error)
+            found["spread_mean_bias_pct"] = 100 * abs(self.sensitivity.mean_share)
         return found
-
-
-def crossing(vdd, node, falling):
-    found = generator.transition(vdd, node, falling)
-    if found is None:
-        raise DeviceError(f"V_N2 does not cross VDD/2 between {vdd[0]:g} and {vdd[-1]:g} V")
-    return found
 
 
 class Study:
@@ -572,6 +668,7 @@ class Study:
         self.curves = {}
         for device in self.devices:
             curves = {temp: read_sweep(plots[(device, temp)], device, temp) for temp in self.temps}
+            check_abstol([c for found in curves.values() for c in found])
             self.curves[device.key] = curves
             fits[device.key] = fit_device(device, curves)
         return fits
@@ -620,14 +717,41 @@ class Study:
             sensing, sink = self.fit_of(fits, spec["sensing"]), self.fit_of(fits, spec["sink"])
             for temp in self.temps:
                 sweep = curves[("transition", temp)]
-                supply = crossing(sweep.vdd, getattr(sweep, spec["node"]), spec["falling"])
+                node = getattr(sweep, spec["node"])
+                supply = generator.transition(sweep.vdd, node, spec["falling"])
+                if supply is None:
+                    # no crossing: judge the side at the end of the sweep nearest to one
+                    applied = bool((node[0] > sweep.vdd[0] / 2) == spec["falling"])
+                    at = float(sweep.vdd[-1] if applied else sweep.vdd[0])
+                    vth0 = spec["vth0"](at, sweep.at(at, spec["n1"]), temp, sensing, sink,
+                                        getattr(self.sizes, spec["multiplier"]))
+                    found.append(Transition(network, temp, at, vth0, sensing.operating(at / 2, temp)[0],
+                                            crossed=False, applied=applied))
+                    continue
                 n1 = sweep.at(supply, spec["n1"])
                 vth0 = spec["vth0"](supply, n1, temp, sensing, sink, getattr(self.sizes, spec["multiplier"]))
-                drive, floor = self.simulated_current(spec["sensing"], supply - n1 if network == "PBB" else n1,
-                                                      supply / 2, temp)
-                leak, sink_floor = self.simulated_current(spec["sink"], 0.0, supply / 2, temp)
+                drive = self.simulated_current(spec["sensing"], supply - n1 if network == "PBB" else n1,
+                                               supply / 2, temp)
+                leak = self.simulated_current(spec["sink"], 0.0, supply / 2, temp)
                 found.append(Transition(network, temp, supply, vth0, sensing.operating(supply / 2, temp)[0],
-                                        (drive, leak, min(floor, sink_floor))))
+                                        split_current(*drive), split_current(*leak),
+                                        sink.current(0.0, supply / 2, temp)))
+        return found
+
+    def references(self, fits, curves, vdd=REFERENCE_VDD):
+        """Eq. 3 as printed and with each threshold at its own drain voltage, beside the simulated V_N1."""
+        found = []
+        for network, spec in NETWORKS.items():
+            fit = self.fit_of(fits, spec["reference"])
+            ratio = getattr(self.sizes, spec["reference_multiplier"]) * self.sizes.a1_w / self.sizes.b1_w
+            for temp in self.temps:
+                simulated = curves[("transition", temp)].at(vdd, spec["n1"])
+                slope_factor = fit.operating(min(DRAINS), temp)[1]
+                printed, drained = (reference_level(vdd, temp, slope_factor, fit.gamma, eta, ratio)
+                                    for eta in (0.0, fit.eta))
+                if network == "PBB":
+                    printed, drained = vdd - printed, vdd - drained
+                found.append((network, temp, vdd, simulated, printed, drained))
         return found
 
     def grid(self, fits, curves, sigmas):
@@ -664,7 +788,8 @@ class Study:
         on = curves[("on", REFERENCE_TEMP)].at(vdd, "vbsp")
         off = curves[("off", REFERENCE_TEMP)].at(vdd, "vbsp")
         predicted = bias_sensitivity(vth0, threshold, sigma, on, off)
-        return Sensitivity(vdd, REFERENCE_TEMP, sigma, vth0 - threshold, predicted, simulated)
+        return Sensitivity(vdd, REFERENCE_TEMP, sigma, vth0 - threshold, predicted, simulated,
+                           mean_bias(vth0, threshold, sigma, on, off), smoothed_mean(shift, output, sigma), on - off)
 
     def run(self):
         fits = self.sweeps()
@@ -692,6 +817,7 @@ class Study:
                                                 ms / mk * result.spreads[spec["sink"]][0] / math.sqrt(copies))
         curves = self.generator_decks(load)
         result.transitions = self.transitions(fits, curves)
+        result.references = self.references(fits, curves)
         result.grid = self.grid(fits, curves, result.sigmas)
         result.sensitivity = self.sensitivity(fits, curves, load, result.sigmas["PBB"], result.transitions)
         return result
@@ -710,10 +836,14 @@ def summary(result):
     data = {"fits": {}, "unused": result.unused, "missing": result.missing, "figures": result.figures(),
             "spreads": {r: {"sigma": s, "thresholds": t} for r, (s, t) in result.spreads.items()},
             "sigmas": result.sigmas,
-            "transitions": [dict(vars(t), error=t.error) for t in result.transitions],
-            "grid": [dict(vars(p), away=p.away, error=p.error) for p in result.grid],
-            "sensitivity": dict(vars(result.sensitivity), error=result.sensitivity.error)
-            if result.sensitivity else None}
+            "transitions": [dict(vars(t), error=t.error, sink_fit_error=t.sink_fit_error if t.crossed else None)
+                            for t in result.transitions],
+            "references": [dict(zip(("network", "temp", "vdd", "simulated", "printed", "drain_term"), r))
+                           for r in result.references],
+            "grid": [dict(vars(p), away=p.away, error=p.error, share=p.share, side_miss=p.side_miss)
+                     for p in result.grid],
+            "sensitivity": dict(vars(result.sensitivity), error=result.sensitivity.error,
+                                mean_share=result.sensitivity.mean_share) if result.sensitivity else None}
     for key, fit in result.fits.items():
         data["fits"][key] = {
             "label": fit.device.label, "roles": list(fit.device.roles), "eta": fit.eta, "eta_error": fit.eta_error,
@@ -750,21 +880,22 @@ def report_text(result, command, temps=TEMPS):
     for label, reason in result.unused.items():
         lines.append(f"{label} is not used for a prediction: {reason}.")
     lines += ["", "## Fits", "",
-              "Parameters with their standard errors from lmfit, the window of each fitted temperature (the gate "
-              "voltages used), the leakage floor and least swing at 25 C, and the worst error inside the window at "
+              "Parameters with their standard errors from lmfit, the window of each temperature (the gate voltages "
+              "used by the fit, or judged at the unseen ones), the leakage floor and least swing at 25 C, and the "
+              "worst error inside the window at "
               "each temperature.", ""]
     for fit in result.fits.values():
         rows = []
         for f in fit.fits.values():
             v, e = f.values, f.errors
             _, _, floor, swing = f.windows[REFERENCE_TEMP]
-            spans = " / ".join(f"{f.windows[t][0]:.3f} to {f.windows[t][1]:.3f}" for t in FIT_TEMPS)
+            spans = " / ".join(f"{f.windows[t][0]:.3f} to {f.windows[t][1]:.3f}" for t in temps)
             rows.append((f"{f.vds:g}", f"{f.vbs:g}", _pm(v["vth"], e["vth"]), _pm(v["vth_tc"], e["vth_tc"], 1e3, 3),
                          _pm(v["i0_power"], e["i0_power"], 1, 3), _pm(v["m"], e["m"]), spans, f"{floor:.2g}",
                          f"{swing * 1e3:.1f}") + tuple(f"{f.worst[t]:.2%}" for t in temps))
         lines += [f"### {fit.device.label}", "",
                   _table(("VDS (V)", "VBS (V)", "Vth at 25 C (V)", "dVth/dT (mV/K)", "I0 power of T", "m",
-                          "window at " + " / ".join(f"{t:g}" for t in FIT_TEMPS) + " C (V)", "floor at 25 C (A)",
+                          "window at " + " / ".join(f"{t:g}" for t in temps) + " C (V)", "floor at 25 C (A)",
                           "least swing at 25 C (mV/dec)") + tuple(f"error {t:g} C" for t in temps), rows), ""]
     for line in result.missing:
         lines += [line, ""]
@@ -774,15 +905,34 @@ def report_text(result, command, temps=TEMPS):
                   "supply where the typical unloaded generator's V_N2 crosses VDD/2 "
                   f"(swept from {TRANSITION_SWEEP[0]:g} to {TRANSITION_SWEEP[1]:g} V in {TRANSITION_SWEEP[2] * 1e3:g} "
                   f"mV steps). The error is V_th0 less the sensing device's own threshold, against a limit of "
-                  f"{TRANSITION_LIMIT_V * 1e3:g} mV.", ""]
-        rows = [(t.network, f"{t.temp:g}", f"{t.supply:.4f}", f"{t.vth0:.4f}", f"{t.threshold:.4f}",
-                 f"{t.error * 1e3:+.2f}", f"{t.currents[0] * 1e15:.3g}", f"{t.currents[1] * 1e15:.3g}",
-                 f"{t.currents[2] * 1e15:.3g}") for t in result.transitions]
-        lines += [_table(("network", "temp (C)", "transition (V)", "V_th0 (V)", "threshold (V)", "error (mV)",
-                          "M_A2 (fA)", "M_B2, one copy (fA)", "floor (fA)"), rows), "",
-                  "The currents are read from each device's own sweeps at its operating point there. The floor is "
-                  "the lesser of the two devices' least currents at that drain voltage, the level of their drain "
-                  "junctions.", ""]
+                  f"{TRANSITION_LIMIT_V * 1e3:g} mV. Where V_N2 does not cross VDD/2 inside the sweep, V_th0 is "
+                  "taken at the end of the sweep nearest a crossing, and its difference counts as the error only "
+                  "when it puts the threshold on the other side from the typical generator.", ""]
+        rows = [(t.network, f"{t.temp:g}",
+                 f"{t.supply:.4f}" if t.crossed else f"none ({'applied' if t.applied else 'withdrawn'} at {t.supply:.2f})",
+                 f"{t.vth0:.4f}", f"{t.threshold:.4f}", f"{t.error * 1e3:+.2f}") for t in result.transitions]
+        lines += [_table(("network", "temp (C)", "transition (V)", "V_th0 (V)", "threshold (V)", "error (mV)"),
+                         rows), "",
+                  "The currents at each transition are read from each device's own sweeps at its operating point "
+                  "(VDS = VDD/2, M_B2 at VGS = 0). The junction current is the sweep's least current at that drain "
+                  "voltage, where the gate holds the channel off, and the channel current is the rest. M_B2's "
+                  "channel current from its own fit (eq. 1) stands beside the simulated one.", ""]
+        rows = [(t.network, f"{t.temp:g}", f"{t.sensing[0] * 1e15:.3g}", f"{t.sensing[1] * 1e15:.3g}",
+                 f"{t.sink[0] * 1e15:.3g}", f"{t.sink[1] * 1e15:.3g}",
+                 f"{min(t.sensing[0] / t.sensing[1], t.sink[0] / t.sink[1]):.3g}",
+                 f"{t.sink_fit * 1e15:.3g} ({t.sink_fit_error:+.1%})") for t in result.transitions if t.crossed]
+        lines += [_table(("network", "temp (C)", "M_A2 channel (fA)", "M_A2 junction (fA)",
+                          "M_B2 channel, one copy (fA)", "M_B2 junction (fA)", "least channel / junction",
+                          "M_B2 channel from its fit (fA)"), rows), ""]
+    if result.references:
+        lines += ["## Reference level", "",
+                  f"V_N1 at {REFERENCE_VDD:.2f} V from the typical unloaded sweep, beside eq. 3 solved with the "
+                  "M_A1 and M_B1 device's own fit (m at the least drain voltage, gamma), as printed and with each "
+                  "threshold moved by eta times its own drain voltage.", ""]
+        rows = [(n, f"{t:g}", f"{sim:.4f}", f"{printed:.4f}", f"{drained:.4f}")
+                for n, t, _, sim, printed, drained in result.references]
+        lines += [_table(("network", "temp (C)", "simulated V_N1 (V)", "eq. 3 (V)", "eq. 3 with eta (V)"), rows),
+                  ""]
     if result.spreads:
         lines += ["## Threshold spread", "",
                   f"Mismatch of each sensing device, {MISMATCH_COUNT} copies in one deck of the kit's "
@@ -796,14 +946,17 @@ def report_text(result, command, temps=TEMPS):
                   + ", ".join(f"{n} {s * 1e3:.2f} mV" for n, s in result.sigmas.items()) + ".", ""]
     if result.grid:
         lines += ["## Mean bias", "",
-                  "Eq. 11 and 12 with the on and off levels of the loaded generator, its second stage forced. The "
-                  f"prediction is judged against the typical loaded output where the threshold lies at least "
-                  f"{AWAY_SIGMAS:g} spreads from V_th0, against a limit of {MEAN_BIAS_LIMIT_V:g} V.", ""]
+                  "Eq. 11 and 12 with the on and off levels of the loaded generator, its second stage forced. At "
+                  "every grid point the side of V_th0 that eq. 11 gives is compared with the side of the typical "
+                  "loaded output (above or below the middle of on and off). Where the threshold lies at least "
+                  f"{AWAY_SIGMAS:g} spreads from V_th0, the error is also judged as a share of (on - off), against "
+                  f"a limit of {MEAN_BIAS_SHARE:.0%}. The spread does not matter there, so the typical generator "
+                  "stands for the mean.", ""]
         rows = [(p.network, f"{p.temp:g}", f"{p.vdd:.2f}", f"{p.offset * 1e3:+.1f}", f"{p.on:.3f}", f"{p.off:.3f}",
-                 f"{p.predicted:.3f}", f"{p.typical:.3f}", f"{p.error:+.4f}" if p.away else "near the transition")
-                for p in result.grid]
+                 f"{p.predicted:.3f}", f"{p.typical:.3f}", "miss" if p.side_miss else "same",
+                 f"{p.share:+.2%}" if p.away else "near the transition") for p in result.grid]
         lines += [_table(("network", "temp (C)", "VDD (V)", "V_th0 - Vth (mV)", "on (V)", "off (V)",
-                          "predicted (V)", "typical (V)", "error (V)"), rows), ""]
+                          "predicted (V)", "typical (V)", "side", "error / (on - off)"), rows), ""]
     if result.sensitivity:
         s = result.sensitivity
         lines += ["## Sensitivity", "",
@@ -811,7 +964,10 @@ def report_text(result, command, temps=TEMPS):
                   f"loaded generator with a source in series with M_A2's gate, swept from {-SHIFT_SPAN_V:g} to "
                   f"{SHIFT_SPAN_V:g} V, averaged over a normal shift of {s.sigma * 1e3:.2f} mV and differenced "
                   f"{SENSITIVITY_STEP_V * 1e3:g} mV each way, gives {s.simulated:.3g} V/V ({s.error:+.1%}, limit "
-                  f"{SENSITIVITY_LIMIT:.0%}).", ""]
+                  f"{SENSITIVITY_LIMIT:.0%}).", "",
+                  f"The spread matters at this point, so the mean bias is judged here against the same average: "
+                  f"eq. 11 gives {s.mean_predicted:.4f} V and the averaged generator {s.mean_simulated:.4f} V, "
+                  f"{s.mean_share:+.2%} of (on - off) against a limit of {MEAN_BIAS_SHARE:.0%}.", ""]
     lines += ["## Figures", "", _table(("figure", "value"), [(k, f"{v:.4g}") for k, v in result.figures().items()]),
               ""]
     return "\n".join(lines)

@@ -13,6 +13,8 @@ SWEEP = (0.30, 0.80, 0.01)
 TARGET_VDD = 0.45
 TARGET_TEMP = 25.0
 GMIN = deck.GENERATOR_GMIN
+# the sinks and the supply carry femtoamperes, so abstol sits far below its 1 pA default
+ABSTOL = 1e-21
 GMIN_POINT = (0.40, 25.0)
 # a tenfold smaller gmin may move an output by at most this share of VDD
 GMIN_SHARE = 0.01
@@ -29,7 +31,7 @@ LEVEL_TEMP = 25.0
 ADDER = ("rtl/ks8.v", "ks8")
 # the adder's inputs while it loads the wells: a = 0x5a, b = 0x33, carry_in = 0
 REST = {"a": 0x5A, "b": 0x33, "carry_in": 0}
-STAGE_CANDIDATES = tuple(range(1, 161))
+REFERENCE_CANDIDATES = tuple(range(1, 129))
 TRIP_CANDIDATES = (1, 2, 4, 8, 16, 32, 64, 128, 256, 512)
 # buffer 2 holds at most this many copies of buffer 1, an area limit
 LARGEST_OUT = 64
@@ -47,14 +49,16 @@ class Sizes:
     a1_l: float = 0.15
     b1_w: float = 1.0
     b1_l: float = 0.15
-    pbb_mul_a: int = 16
-    nbb_mul_a: int = 64
+    pbb_mul_a: int = 2
+    nbb_mul_a: int = 32
+    pbb_b2_model: str = "nfet_01v8"
     pbb_b2_w: float = 0.42
     pbb_b2_l: float = 20.0
     mul_n: int = 1
+    nbb_b2_model: str = "pfet_01v8_lvt"
     nbb_b2_w: float = 1.0
-    nbb_b2_l: float = 4.0
-    mul_p: int = 86
+    nbb_b2_l: float = 8.0
+    mul_p: int = 1
     inv_n_w: float = 0.42
     inv_n_l: float = 4.0
     inv_p_w: float = 1.0
@@ -64,11 +68,18 @@ class Sizes:
     nbb_mul_out: int = 4
 
     def values(self):
-        found = {k: f"{v:g}" for k, v in asdict(self).items()}
+        found = {k: v if isinstance(v, str) else f"{v:g}" for k, v in asdict(self).items()}
 
         # buffer 2 is buffer 1 repeated, so it switches where buffer 1 does
         found["pbb_out_p"] = str(self.mul_trip * self.pbb_mul_out)
         found["nbb_out_p"] = str(self.mul_trip * self.nbb_mul_out)
+
+        # junction area and perimeter of each device group
+        widths = {"a1": self.a1_w, "b1": self.b1_w, "a2p": FIXED["M_A2"][0], "a2n": FIXED["NBB M_A2"][0],
+                  "pbb_b2": self.pbb_b2_w, "nbb_b2": self.nbb_b2_w, "inv_n": self.inv_n_w, "inv_p": self.inv_p_w}
+        for group, w in widths.items():
+            found[f"{group}_ad"] = f"{w * deck.DIFFUSION_UM:.6g}"
+            found[f"{group}_pd"] = f"{2 * (w + deck.DIFFUSION_UM):.6g}"
         return found
 
 
@@ -113,7 +124,7 @@ def load_of(mapped, rest=REST):
 
 
 def _common(gmin=GMIN):
-    return dict(model_lib=kit.model_lib(), section="tt", gmin=f"{gmin:g}")
+    return dict(model_lib=kit.model_lib(), section="tt", gmin=f"{gmin:g}", abstol=f"{ABSTOL:g}")
 
 
 OUTPUTS = ("v(vdd)", "pbb_n1", "pbb_n2", "vpb", "nbb_n1", "nbb_n2", "vnb", "i(vdd)")
@@ -176,6 +187,10 @@ def read_curves(plot, temp):
         found = {name: np.asarray(plot[name].real, float) for name in OUTPUTS}
     except Exception as error:
         raise GeneratorError(f"generator sweep at {temp:g} C: {error}") from None
+    least = float(np.min(np.abs(found["i(vdd)"])))
+    if least < 1000 * ABSTOL:
+        raise GeneratorError(f"generator sweep at {temp:g} C reads a supply current of {least:.3g} A, less than a "
+                             f"thousand times its abstol of {ABSTOL:g} A")
     return Curves(temp, found["v(vdd)"], found["pbb_n1"], found["pbb_n2"], found["vpb"], found["nbb_n1"],
                   found["nbb_n2"], found["vnb"], -found["i(vdd)"])
 
@@ -203,24 +218,33 @@ def applied(bias, vdd):
 
 # sizing sweeps
 
-def stage_deck(temp, sizes=SIZES, candidates=STAGE_CANDIDATES):
-    """Both references driving one copy of the second stage for each candidate sink multiplier."""
+def reference_deck(temp, sizes=SIZES, candidates=REFERENCE_CANDIDATES):
+    """A reference and second stage of each generator for each candidate reference multiplier mul_A."""
+    pbb_sink = (f"sky130_fd_pr__{sizes.pbb_b2_model} w={sizes.pbb_b2_w:g} l={sizes.pbb_b2_l:g} "
+                f"{deck.junctions(sizes.pbb_b2_w)} m={sizes.mul_n}")
+    nbb_sink = (f"sky130_fd_pr__{sizes.nbb_b2_model} w={sizes.nbb_b2_w:g} l={sizes.nbb_b2_l:g} "
+                f"{deck.junctions(sizes.nbb_b2_w)} m={sizes.mul_p}")
+    a1 = f"w={sizes.a1_w:g} l={sizes.a1_l:g} {deck.junctions(sizes.a1_w)}"
+    b1 = f"w={sizes.b1_w:g} l={sizes.b1_l:g} {deck.junctions(sizes.b1_w)}"
     lines, saves = [], []
     for k in candidates:
-        lines += [f"xpa2_{k} ps{k} pbb_n1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
-                  f"xpb2_{k} ps{k} 0 0 0 sky130_fd_pr__nfet_01v8 w={sizes.pbb_b2_w:g} l={sizes.pbb_b2_l:g} m={k}",
-                  f"xna2_{k} ns{k} nbb_n1 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
-                  f"xnb2_{k} ns{k} vdd vdd vdd sky130_fd_pr__pfet_01v8 w={sizes.nbb_b2_w:g} l={sizes.nbb_b2_l:g} "
-                  f"m={k}"]
+        lines += [f"xpa1_{k} pr{k} pr{k} vdd vdd sky130_fd_pr__pfet_01v8 {a1} m={k}",
+                  f"xpb1_{k} 0 vdd pr{k} 0 sky130_fd_pr__pfet_01v8 {b1}",
+                  f"xpa2_{k} ps{k} pr{k} vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 {deck.junctions(1.0)}",
+                  f"xpb2_{k} ps{k} 0 0 0 {pbb_sink}",
+                  f"xna1_{k} nr{k} nr{k} 0 0 sky130_fd_pr__nfet_01v8 {a1} m={k}",
+                  f"xnb1_{k} vdd 0 nr{k} vdd sky130_fd_pr__nfet_01v8 {b1}",
+                  f"xna2_{k} ns{k} nr{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 {deck.junctions(0.65)}",
+                  f"xnb2_{k} ns{k} vdd vdd vdd {nbb_sink}"]
         saves += [f"ps{k}", f"ns{k}"]
     start, stop, step = SWEEP
-    return deck.make(f"generator stage {temp:g}C", "generator_dc.sp", temp, vectors=OUTPUTS + tuple(saves),
-                     study="generator", generator=True, label=f"stage {temp:g}C", includes="",
+    return deck.make(f"generator reference {temp:g}C", "generator_dc.sp", temp, vectors=OUTPUTS + tuple(saves),
+                     study="generator", generator=True, label=f"reference {temp:g}C", includes="",
                      generator_text=subckts(sizes), vdd=f"{start:g}", load="\n".join(lines),
                      saves=" ".join(saves), analysis=f"dc vdd {start:g} {stop:g} {step:g}", **_common())
 
 
-def stage_transitions(plot, candidates=STAGE_CANDIDATES):
+def reference_transitions(plot, candidates=REFERENCE_CANDIDATES):
     vdd = np.asarray(plot["v(vdd)"].real, float)
     return ({k: transition(vdd, plot[f"ps{k}"].real) for k in candidates},
             {k: transition(vdd, plot[f"ns{k}"].real, falling=True) for k in candidates})
@@ -237,8 +261,10 @@ def nearest(found, target=TARGET_VDD):
 def trip_deck(sizes=SIZES, candidates=TRIP_CANDIDATES, vdd=TARGET_VDD, temp=TARGET_TEMP):
     lines, saves = [], []
     for k in candidates:
-        lines += [f"xtn{k} t{k} vin 0 0 sky130_fd_pr__nfet_01v8 w={sizes.inv_n_w:g} l={sizes.inv_n_l:g}",
-                  f"xtp{k} t{k} vin vdd vdd sky130_fd_pr__pfet_01v8 w={sizes.inv_p_w:g} l={sizes.inv_p_l:g} m={k}"]
+        lines += [f"xtn{k} t{k} vin 0 0 sky130_fd_pr__nfet_01v8 w={sizes.inv_n_w:g} l={sizes.inv_n_l:g} "
+                  f"{deck.junctions(sizes.inv_n_w)}",
+                  f"xtp{k} t{k} vin vdd vdd sky130_fd_pr__pfet_01v8 w={sizes.inv_p_w:g} l={sizes.inv_p_l:g} "
+                  f"{deck.junctions(sizes.inv_p_w)} m={k}"]
         saves.append(f"t{k}")
     lines.append("vin vin 0 0")
     return deck.make(f"generator trip {temp:g}C", "generator_dc.sp", temp, vectors=("v(vin)",) + tuple(saves),
@@ -508,19 +534,19 @@ class Study:
         self.reference = corners.parse("tt_025C_1v80_zbb")
 
     def check_sizes(self):
-        stage, trip = stage_deck(TARGET_TEMP, self.sizes), trip_deck(self.sizes)
-        plots = self.runner.read([stage, trip], "generator")
-        pbb, nbb = stage_transitions(plots[stage.digest][0])
+        reference, trip = reference_deck(TARGET_TEMP, self.sizes), trip_deck(self.sizes)
+        plots = self.runner.read([reference, trip], "generator")
+        pbb, nbb = reference_transitions(plots[reference.digest][0])
         trips = trip_points(plots[trip.digest][0])
-        found = {"mul_n": nearest(pbb), "mul_p": nearest(nbb), "mul_trip": nearest(trips, TARGET_VDD / 2)}
+        found = {"pbb_mul_a": nearest(pbb), "nbb_mul_a": nearest(nbb), "mul_trip": nearest(trips, TARGET_VDD / 2)}
         stale = [f"{k} is {getattr(self.sizes, k)}, the sweep places it at {v}" for k, v in found.items()
                  if getattr(self.sizes, k) != v]
         if stale:
             raise GeneratorError("generator sizes are out of date: " + "; ".join(stale))
-        return {"pbb_transition": pbb[self.sizes.mul_n], "nbb_transition": nbb[self.sizes.mul_p],
-                "trip": trips[self.sizes.mul_trip],
-                "neighbours": {"mul_n": [pbb.get(self.sizes.mul_n - 1), pbb.get(self.sizes.mul_n + 1)],
-                               "mul_p": [nbb.get(self.sizes.mul_p - 1), nbb.get(self.sizes.mul_p + 1)]}}
+        pbb_a, nbb_a = self.sizes.pbb_mul_a, self.sizes.nbb_mul_a
+        return {"pbb_transition": pbb[pbb_a], "nbb_transition": nbb[nbb_a], "trip": trips[self.sizes.mul_trip],
+                "neighbours": {"pbb_mul_a": [pbb.get(pbb_a - 1), pbb.get(pbb_a + 1)],
+                               "nbb_mul_a": [nbb.get(nbb_a - 1), nbb.get(nbb_a + 1)]}}
 
     def sweeps(self, load):
         decks = {}
@@ -621,23 +647,26 @@ def check_temps(temps):
 
 SIZE_ROWS = (
     ("M_A1", "pfet_01v8", "a1_w", "a1_l", "pbb_mul_a",
-     "eq. 3: the same device as M_B1, mul_A times wider, so V_N1 sits near VDD and follows it"),
+     "eq. 3: the same device as M_B1, mul_A times wider; mul_A places V_N2 = VDD/2 nearest 0.45 V at 25 C in a "
+     "DC sweep of 128 candidates"),
     ("M_B1", "pfet_01v8, n-well at ground", "b1_w", "b1_l", None,
      "eq. 2: forward-biased by V_N1 to lower its threshold"),
     ("M_A2", "pfet_01v8_hvt", None, None, None, "eq. 9 and 10: the cells' own PMOS at 1/0.15 um"),
-    ("M_B2", "nfet_01v8", "pbb_b2_w", "pbb_b2_l", "mul_n",
-     "eq. 10: mul_n places V_N2 = VDD/2 nearest 0.45 V at 25 C in the DC sweep"),
-    ("buffer 1", "nfet_01v8 / pfet_01v8", "inv_n_w", "inv_n_l", "mul_trip",
-     "eq. 4: the PMOS multiplier places the switching point nearest VDD/2 at 0.45 V and 25 C"),
-    ("buffer 2", "buffer 1 repeated", "inv_n_w", "inv_n_l", "pbb_mul_out",
+    ("M_B2", "pbb_b2_model", "pbb_b2_w", "pbb_b2_l", "mul_n",
+     "eq. 9 and 10: one long device, so that process moves it little"),
+    ("buffer 1 NMOS", "nfet_01v8", "inv_n_w", "inv_n_l", None, "eq. 4: long, so the PMOS sets the switching point"),
+    ("buffer 1 PMOS", "pfet_01v8", "inv_p_w", "inv_p_l", "mul_trip",
+     "eq. 4: the multiplier places the switching point nearest VDD/2 at 0.45 V and 25 C"),
+    ("buffer 2", "buffer 1 repeated", None, None, "pbb_mul_out",
      "loaded levels: the largest power of two up to 64 at which every library cell keeps 90% levels at 25 C"),
-    ("NBB M_A1", "nfet_01v8", "a1_w", "a1_l", "nbb_mul_a", "eq. 3, mirrored"),
+    ("NBB M_A1", "nfet_01v8", "a1_w", "a1_l", "nbb_mul_a", "eq. 3, mirrored; mul_A places the NBB transition "
+     "nearest 0.45 V at 25 C"),
     ("NBB M_B1", "nfet_01v8, p-well at VDD in a deep n-well", "b1_w", "b1_l", None, "eq. 2, mirrored"),
     ("NBB M_A2", "nfet_01v8", None, None, None, "eq. 12: the cells' own NMOS at 0.65/0.15 um"),
-    ("NBB M_B2", "pfet_01v8", "nbb_b2_w", "nbb_b2_l", "mul_p",
-     "eq. 12: mul_p places V_N2 = VDD/2 nearest 0.45 V at 25 C in the DC sweep"),
-    ("NBB buffer 2", "buffer 1 repeated", "inv_n_w", "inv_n_l", "nbb_mul_out",
-     "loaded levels, as the PBB buffer 2"),
+    ("NBB M_B2", "nbb_b2_model", "nbb_b2_w", "nbb_b2_l", "mul_p",
+     "eq. 12: pfet_01v8 conducts no more than its own drain junction at VGS = 0 at any length from 0.35 um, so "
+     "the sink is the kit's low-threshold PMOS"),
+    ("NBB buffer 2", "buffer 1 repeated", None, None, "nbb_mul_out", "loaded levels, as the PBB buffer 2"),
 )
 FIXED = {"M_A2": (1.0, 0.15), "NBB M_A2": (0.65, 0.15)}
 
@@ -648,9 +677,8 @@ def size_table(sizes):
         w, l = FIXED.get(device, (None, None))
         w = getattr(sizes, width) if width else w
         l = getattr(sizes, length) if length else l
-        rows.append((device, kind, f"{w:g}/{l:g}", str(getattr(sizes, mult)) if mult else "1", reason))
-    rows.insert(5, ("buffer 1 PMOS", "pfet_01v8", f"{sizes.inv_p_w:g}/{sizes.inv_p_l:g}", str(sizes.mul_trip),
-                    "eq. 4, as buffer 1"))
+        kind = getattr(sizes, kind, kind)
+        rows.append((device, kind, f"{w:g}/{l:g}" if w else "", str(getattr(sizes, mult)) if mult else "1", reason))
     return rows
 
 
@@ -747,9 +775,10 @@ def report_text(result, command):
              "## Sizes", "",
              _table(("device", "type", "W/L (um)", "multiplier", "fixed by"), size_table(result.sizes)), "",
              f"The sweep at 25 C places the PBB transition at {data['sizing']['pbb_transition']:.3f} V with "
-             f"mul_n = {result.sizes.mul_n} and the NBB transition at {data['sizing']['nbb_transition']:.3f} V "
-             f"with mul_p = {result.sizes.mul_p}. Buffer 1 switches at {data['sizing']['trip']:.3f} V of a "
-             f"0.45 V supply.", "",
+             f"mul_A = {result.sizes.pbb_mul_a} and the NBB transition at {data['sizing']['nbb_transition']:.3f} V "
+             f"with mul_A = {result.sizes.nbb_mul_a}. Buffer 1 switches at {data['sizing']['trip']:.3f} V of a "
+             f"0.45 V supply. Every device carries the junction area and perimeter of its width with "
+             f"{deck.DIFFUSION_UM:g} um of diffusion beyond the gate.", "",
              "## Transition supply", "",
              "The supply at which V_N2 crosses VDD/2 (PBB rising, NBB falling), and the supply at which each "
              "buffered output falls through VDD/2 of forward bias. 'none' means no crossing from 0.30 to 0.80 V.",
@@ -854,14 +883,34 @@ def macro_netlist(sizes=SIZES):
         f".ends {MACRO}", ""])
 
 
-def bench_deck(header, netlist_path, vdd):
+LOAD = "ridge_fbb_load"
+
+
+def load_netlist(load):
+    """The wells of the stated design as one subcircuit on VDD, VPB and VNB, for the loaded bench."""
+    words = load.instance.replace("\n+", " ").split()
+    if words[-5:-1] != ["vdd", "0", "vpb", "vnb"]:
+        raise GeneratorError("the load's instance does not end in its supplies vdd, 0, vpb and vnb")
+    instance = netlist._wrapped(words[:-3] + ["vpb_load", "vnb_load", words[-1]])
     return "\n".join([
-        f"* ridge-bias {MACRO} bench",
+        f"* {LOAD}: the wells of {ADDER[1]} as mapped for the generator study, written by ridge-bias",
+        f".include {kit.cell_netlist()}",
+        load.subckt.rstrip(),
+        f".subckt {LOAD} vdd vpb_load vnb_load",
+        instance.rstrip(),
+        f".ends {LOAD}", ""])
+
+
+def bench_deck(header, netlist_path, vdd, load_path=None):
+    load = [f".include {load_path}", f"xload vdd vbsp_node vbsn_node {LOAD}"] if load_path else []
+    return "\n".join([
+        f"* ridge-bias {MACRO} bench{' loaded' if load_path else ''}",
         f".include {header}",
         f".include {netlist_path}",
-        f".option gmin={GMIN:g}",
+        f".option gmin={GMIN:g} abstol={ABSTOL:g}",
         f"vdd vdd 0 {vdd:g}",
         f"xdut vdd 0 vbsp_node vbsn_node {MACRO}",
+        *load,
         ".control",
         "set filetype=binary",
         "op",
@@ -882,11 +931,13 @@ def bench_figures(plot, vdd):
         found[name] = float(values[0].real)
     found["vbsp_share"] = found["vbsp"] / vdd
     found["vbsn_share"] = found["vbsn"] / vdd
+    found["vpb"] = vdd - found["vbsp"]
+    found["vnb"] = found["vbsn"]
     return found
 
 
-def run_bench(environ):
-    """The signoff bench: one operating point of the macro at the corner that signoff sets."""
+def run_bench(environ, load_path=None):
+    """The signoff bench: one operating point of the macro at the corner that signoff sets, loaded or not."""
     import subprocess
     from . import raw
     try:
@@ -896,7 +947,10 @@ def run_bench(environ):
     except (KeyError, ValueError) as error:
         raise GeneratorError(f"the bench needs SIGNOFF_DIR, _HEADER, _NETLIST and _VDD: {error}") from None
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "bench.sp").write_text(bench_deck(header, netlist_path, vdd))
+    if load_path is not None and not Path(load_path).is_file():
+        raise GeneratorError(f"the loaded bench needs {load_path}; run the generator study first")
+    (folder / "bench.sp").write_text(bench_deck(header, netlist_path, vdd,
+                                                Path(load_path).resolve() if load_path else None))
     (folder / "out.raw").unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)

@@ -39,36 +39,46 @@ def stepped(slopes, floor_points=20):
     return vgs, 10 ** np.array(log)
 
 
-def test_window_keeps_slopes_within_five_percent_of_the_steepest():
-    vgs, current = stepped([11.0, 12.0, 12.0 / 1.049, 12.0 / 1.051, 6.0])
+def test_window_keeps_slopes_within_three_percent_of_the_steepest():
+    vgs, current = stepped([10.0, 10.0, 11.0, 12.0, 12.0 / 1.029, 12.0 / 1.031, 6.0])
     found = d.window(vgs, current)
     slope = np.gradient(np.log10(current), vgs)
-    assert np.all(slope[found.start:found.stop] >= 12.0 / 1.05)
-    # the run at 1/1.049 of the steepest is in, the one at 1/1.051 is out
-    assert found.stop == 20 + 60
-    assert found.start == 20 + 19
+    assert np.all(slope[found.start:found.stop] >= 12.0 / 1.03)
+    # the run at 1/1.029 of the steepest is in, the one at 1/1.031 is out
+    assert found.stop == 20 + 100
+    assert found.start == 20 + 60
     assert found.swing == pytest.approx(1 / 12.0, rel=1e-9, abs=0)
 
 
-def test_window_starts_ten_times_above_the_floor():
-    vgs, current = stepped([10.0, 10.0, 10.0, 5.0])
+def test_window_starts_a_hundred_times_above_the_floor():
+    vgs, current = stepped([10.0] * 5 + [5.0])
     found = d.window(vgs, current)
-    assert found.start == 20 + 19
+    # each run of 20 points at 10 decades a volt climbs one decade
+    assert found.start == 20 + 39
     floor = current.min()
-    assert current[found.start] >= 10 * floor
-    assert current[found.start - 1] < 10 * floor or \
-        np.gradient(np.log10(current), vgs)[found.start - 1] < 10.0 / 1.05
+    assert current[found.start] >= 100 * floor
+    assert current[found.start - 1] < 100 * floor
 
 
-def test_window_point_just_below_ten_times_the_floor_is_left_out():
-    vgs, current = stepped([10.0] * 4 + [5.0])
+def test_window_point_just_below_a_hundred_times_the_floor_is_left_out():
+    vgs, current = stepped([10.0] * 5 + [5.0])
     floor = current.min()
     base = d.window(vgs, current).start
     nudged = current.copy()
-    nudged[base] = 9.99 * floor
+    nudged[base] = 99.9 * floor
     assert d.window(vgs, nudged).start > base
-    nudged[base] = 10.01 * floor
+    nudged[base] = 100.1 * floor
     assert d.window(vgs, nudged).start <= base
+
+
+def test_window_leaves_out_points_below_the_least_current():
+    vgs, current = stepped([10.0] * 6 + [5.0])
+    low = current * 1e-4
+    found = d.window(vgs, low)
+    # the floor sits at 1e-18 A, so the least current of 1e-15 A and not a hundred times the floor bounds the window
+    assert low[found.start] >= d.LEAST_CURRENT
+    assert low[found.start - 1] < d.LEAST_CURRENT
+    assert found.start == 20 + 59
 
 
 @pytest.mark.parametrize("change", ["nan", "backwards", "negative", "short"])
@@ -93,9 +103,9 @@ def test_window_that_reaches_the_end_of_the_sweep_fails():
 
 
 def test_window_of_four_points_fails():
-    slopes = [0.0] * 20 + [10.0] * 20 + [12.0] * 4 + [8.0] * 20
+    slopes = [0.0] * 20 + [10.0] * 60 + [12.0] * 4 + [8.0] * 20
     log = -14.0 + np.cumsum(slopes) * 0.005
-    # only three central slopes reach 12 / 1.05
+    # only three central slopes reach 12 / 1.03
     with pytest.raises(d.DeviceError, match="fewer than"):
         d.window(np.arange(len(log)) * 0.005, 10 ** log)
 
@@ -187,6 +197,46 @@ def test_operating_point_between_drains_and_in_the_last_interval():
     assert m == pytest.approx(1.3 + 0.075, rel=1e-9, abs=0)
     with pytest.raises(d.DeviceError, match="outside"):
         fit.operating(0.9, 25.0)
+
+
+def test_current_from_a_fit_against_a_hand_calculation():
+    sink = d.DeviceFit(d.Device("nfet_01v8", 0.42, 20.0, ("PBB M_B2",)),
+                       fake({0.2: 0.50, 0.3: 0.48}, m=1.5, power=1.0), 0, 0, 0, 0, 0.5)
+    # at VDS = 0.225 V: Vth 0.495 V at 25 C less 25 mV at 50 C, m 1.5 + 0.0225, I0 100 nA * 0.021 * (323.15/298.15)
+    vt = 8.617333262e-5 * 323.15
+    hand = 100e-9 * 0.021 * (323.15 / 298.15) * math.exp((0.0 - 0.470) / (1.5225 * vt)) * (1 - math.exp(-0.225 / vt))
+    assert sink.current(0.0, 0.225, 50.0) == pytest.approx(hand, rel=1e-9, abs=0)
+    # 2.276e-9 A * exp(-11.086) * 0.99969
+    assert hand == pytest.approx(3.488e-14, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("total,floor,expected", [(5e-15, 1e-15, (4e-15, 1e-15)), (1e-15, 2e-15, (0.0, 1e-15))])
+def test_split_current_into_channel_and_junction(total, floor, expected):
+    assert d.split_current(total, floor) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("total,floor", [(0.0, 1e-15), (1e-15, float("nan")), (-1e-15, 1e-16)])
+def test_split_of_a_garbled_current_fails(total, floor):
+    with pytest.raises(d.DeviceError, match="can't be split"):
+        d.split_current(total, floor)
+
+
+def test_reference_level_balances_eq_3():
+    vdd, temp, m, gamma, eta, ratio = 0.4, 25.0, 1.5, 0.3, 0.1, 2.0
+    vt = d.thermal_voltage(temp)
+    for drain in (0.0, eta):
+        x = d.reference_level(vdd, temp, m, gamma, drain, ratio)
+        left = (-x + (gamma + drain) * (vdd - x)) / (m * vt) + math.log(1 - math.exp(-(vdd - x) / vt))
+        right = math.log(ratio) + (1 + drain) * x / (m * vt) + math.log(1 - math.exp(-x / vt))
+        assert left == pytest.approx(right, rel=1e-6, abs=1e-9)
+        assert 0 < x < vdd / 2
+    # a wider M_A1 lowers the voltage across it
+    assert d.reference_level(vdd, temp, m, gamma, 0.0, 4.0) < d.reference_level(vdd, temp, m, gamma, 0.0, 2.0)
+
+
+def test_reference_level_without_a_root_fails():
+    with pytest.raises(d.DeviceError, match="no root"):
+        d.reference_level(0.4, 25.0, 1.5, 0.3, 0.0, 1e-30)
 
 
 def test_eta_and_gamma_from_thresholds():
@@ -339,14 +389,32 @@ def test_figures_take_the_worst_transition_and_point(order):
                    d.GridPoint("PBB", 25.0, 0.8, 0.7, 0.6, 0.01, 0.2, 0.0, 0.03, 0.0)][::order]
     found = result.figures()
     assert found["pbb_transition_mv"] == pytest.approx(2.0, rel=1e-6, abs=0)
-    assert found["pbb_mean_bias_v"] == pytest.approx(0.03, rel=1e-6, abs=0)
+    # errors of 0.01 V and 0.03 V over a swing of 0.2 V
+    assert found["pbb_mean_bias_pct"] == pytest.approx(15.0, rel=1e-6, abs=0)
+    assert found["pbb_side_misses"] == 0
     assert "nbb_transition_mv" not in found and "sensitivity_error_pct" not in found
 
 
-def test_crossing_that_never_happens_fails():
-    vdd = np.round(np.arange(0.1, 0.8001, 0.01), 2)
-    with pytest.raises(d.DeviceError, match="does not cross"):
-        d.crossing(vdd, 0.9 * vdd, falling=False)
+@pytest.mark.parametrize("typical,miss", [(0.101, True), (0.099, False)])
+def test_side_miss_just_either_side_of_the_middle(typical, miss):
+    # eq. 11 puts this point off (0 V); the middle of on and off is 0.1 V
+    point = d.GridPoint("PBB", 25.0, 0.8, 0.7, 0.6, 0.01, 0.2, 0.0, typical, 0.0)
+    assert point.side_miss is miss
+
+
+def test_side_misses_are_counted_over_every_point_near_or_away():
+    result = d.Result({})
+    result.grid = [d.GridPoint("PBB", 25.0, 0.3, 0.5, 0.6, 0.01, 0.2, 0.0, 0.0, 0.2),
+                   d.GridPoint("PBB", 25.0, 0.4, 0.6005, 0.6, 0.01, 0.2, 0.0, 0.2, 0.09)]
+    found = result.figures()
+    assert found["pbb_side_misses"] == 2
+    assert found["pbb_mean_bias_pct"] == pytest.approx(100.0, rel=1e-6, abs=0)
+
+
+def test_share_of_a_swing_that_is_not_positive_fails():
+    point = d.GridPoint("NBB", 25.0, 0.3, 0.5, 0.6, 0.01, 0.0, 0.0, 0.0, 0.0)
+    with pytest.raises(d.DeviceError, match="does not lie above"):
+        point.share
 
 
 # decks
@@ -412,3 +480,20 @@ def test_device_bench_without_a_library_fails(tmp_path):
     from ridgebias import cli
     with pytest.raises(SystemExit, match="needs"):
         cli.bench_devices(tmp_path)
+
+
+@pytest.mark.parametrize("least,fails", [(0.999e-18, True), (1.001e-18, False)])
+def test_abstol_check_just_either_side_of_a_thousand_times(least, fails):
+    curves = [d.Curve(25.0, 0.1, 0.0, np.arange(3.0), np.array([1e-12, least, 1e-15]))]
+    if fails:
+        with pytest.raises(d.DeviceError, match="thousand times"):
+            d.check_abstol(curves, 1e-21)
+    else:
+        assert d.check_abstol(curves, 1e-21) == least
+
+
+@pytest.mark.parametrize("applied,threshold,error", [(False, 0.60, 0.0), (False, 0.62, -0.01), (True, 0.62, 0.0),
+                                                      (True, 0.60, 0.01)])
+def test_transition_without_a_crossing_counts_only_the_wrong_side(applied, threshold, error):
+    found = d.Transition("PBB", 75.0, 0.10, 0.61, threshold, crossed=False, applied=applied)
+    assert found.error == pytest.approx(error, rel=1e-9, abs=1e-12)

@@ -140,7 +140,7 @@ def test_operating_point_that_is_a_sweep_raises():
 # decks
 
 def test_every_generator_deck_sets_its_gmin():
-    made = [g.dc_deck(25.0), g.stage_deck(25.0, candidates=(1, 2)), g.trip_deck(candidates=(1, 2)),
+    made = [g.dc_deck(25.0), g.reference_deck(25.0, candidates=(1, 2)), g.trip_deck(candidates=(1, 2)),
             g.settle_deck(-15.0)]
     for found in made:
         assert f"gmin={g.GMIN:g}" in found.text
@@ -194,6 +194,8 @@ def test_bench_figures_are_shares_of_vdd():
     found = g.bench_figures(plot, 0.4)
     assert found["vbsp"] == pytest.approx(0.12, rel=1e-6, abs=0) and found["vbsn"] == pytest.approx(0.15, rel=1e-6, abs=0)
     assert found["vbsp_share"] == pytest.approx(0.3, rel=1e-6, abs=0) and found["vbsn_share"] == pytest.approx(0.375, rel=1e-6, abs=0)
+    # the wells themselves: VPB = VDD - V_BSP, VNB = V_BSN
+    assert found["vpb"] == pytest.approx(0.28, rel=1e-6, abs=0) and found["vnb"] == pytest.approx(0.15, rel=1e-6, abs=0)
     plot["vbsn"] = np.array([np.nan])
     with pytest.raises(g.GeneratorError, match="vbsn"):
         g.bench_figures(plot, 0.4)
@@ -313,6 +315,21 @@ def test_a_sweep_without_a_vector_fails():
         g.read_curves(plot, 25.0)
 
 
+@pytest.mark.parametrize("least,fails", [(0.999e-18, True), (1.001e-18, False)])
+def test_supply_current_just_either_side_of_a_thousand_times_abstol(least, fails):
+    class Plot(dict):
+        def __getitem__(self, name):
+            return dict.__getitem__(self, name)
+    plot = Plot({name: np.full(3, 0.2) for name in g.OUTPUTS})
+    plot["v(vdd)"] = np.array([0.3, 0.4, 0.5])
+    plot["i(vdd)"] = np.array([-1e-12, -least, -1e-9])
+    if fails:
+        with pytest.raises(g.GeneratorError, match="thousand times its abstol"):
+            g.read_curves(plot, 25.0)
+    else:
+        assert g.read_curves(plot, 25.0).supply[1] == pytest.approx(least, rel=1e-9, abs=0)
+
+
 def test_bench_without_its_environment_fails(tmp_path):
     with pytest.raises(g.GeneratorError, match="SIGNOFF_DIR"):
         g.run_bench({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.3"})
@@ -328,6 +345,28 @@ def test_bench_whose_simulation_fails_raises(tmp_path):
                "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_VDD": "0.3"}
     with pytest.raises(g.GeneratorError, match="ngspice failed on the bench"):
         g.run_bench(environ)
+
+
+def test_loaded_bench_deck_puts_the_load_on_the_outputs():
+    load = g.Load(".subckt ks8 a b x VPWR VGND VPB VNB\n.ends\n", "xload vdd 0 x_load vdd 0 vpb vnb ks8\n", {})
+    text = g.load_netlist(load)
+    assert ".subckt ridge_fbb_load vdd vpb_load vnb_load" in text
+    assert "xload vdd 0 x_load vdd 0 vpb_load vnb_load ks8" in text
+    bench = g.bench_deck("/h.sp", "/n.sp", 0.4, "/l.sp")
+    assert ".include /l.sp" in bench and "xload vdd vbsp_node vbsn_node ridge_fbb_load" in bench
+    assert "ridge_fbb_load" not in g.bench_deck("/h.sp", "/n.sp", 0.4)
+
+
+def test_load_whose_instance_lacks_its_supplies_fails():
+    load = g.Load(".subckt ks8 a VPWR VGND VPB VNB\n.ends\n", "xload vdd 0 vpb ks8\n", {})
+    with pytest.raises(g.GeneratorError, match="supplies"):
+        g.load_netlist(load)
+
+
+def test_loaded_bench_without_its_load_fails(tmp_path):
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "0.3"}
+    with pytest.raises(g.GeneratorError, match="needs .*nofile.sp"):
+        g.run_bench(environ, tmp_path / "nofile.sp")
 
 
 def test_trip_point_of_a_falling_output_against_hand_calculation():

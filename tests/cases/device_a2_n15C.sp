@@ -2,12 +2,12 @@
 * written by tests/cases/make_device_raw.py
 .lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
 .temp -15
-.option gmin=1e-18 
+.option gmin=1e-18 abstol=1e-22 
 
 vg g 0 0
 vd0 d0 0 -0.2
 vb0 b0 0 -0
-x0 d0 g 0 b0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+x0 d0 g 0 b0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
 
 .control
 set filetype=binary

@@ -2,31 +2,31 @@
 .lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
 
 .temp 75
-.option gmin=1e-18 itl1=1000 itl2=1000 itl6=1000
+.option gmin=1e-18 abstol=1e-21 itl1=1000 itl2=1000 itl6=1000
 
 * ridge-bias fbb generator subcircuits
 
 .subckt ridge_fbb_pbb vdd vss n1 n2 out
-xa1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=16
-xb1 vss vdd n1 vss sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xa2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-xb2 n2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 m=1
-xi1n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
-xi1p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=8
-xo2n out n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1
-xo2p out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=8
+xa1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52 m=2
+xb1 vss vdd n1 vss sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+xa2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+xb2 n2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1092 as=0.1092 pd=1.36 ps=1.36 m=1
+xi1n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1092 as=0.1092 pd=1.36 ps=1.36
+xi1p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.26 as=0.26 pd=2.52 ps=2.52 m=8
+xo2n out n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1092 as=0.1092 pd=1.36 ps=1.36 m=8
+xo2p out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.26 as=0.26 pd=2.52 ps=2.52 m=64
 .ends
 
 * the stage-1 nmos xb1 sits in its own p-well at vdd, inside a deep n-well
 .subckt ridge_fbb_nbb vdd vss n1 n2 out
-xa1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=64
-xb1 vdd vss n1 vdd sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xa2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-xb2 n2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=86
-xi1n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
-xi1p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=8
-xo2n out n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1
-xo2p out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=8
+xa1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52 m=32
+xb1 vdd vss n1 vdd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+xa2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 as=0.169 pd=1.82 ps=1.82
+xb2 n2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.26 as=0.26 pd=2.52 ps=2.52 m=1
+xi1n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1092 as=0.1092 pd=1.36 ps=1.36
+xi1p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.26 as=0.26 pd=2.52 ps=2.52 m=8
+xo2n out n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1092 as=0.1092 pd=1.36 ps=1.36 m=4
+xo2p out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.26 as=0.26 pd=2.52 ps=2.52 m=32
 .ends
 
 

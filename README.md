@@ -37,7 +37,7 @@ The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor
 
 ## Generator
 
-The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it, scans the levels of every library cell at each biased point and runs the power-up transients. `ridge-bias generator --size` searches the output stage again. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
+The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. Every transistor that the project draws carries the junction area and perimeter of its width, and the deck renderer refuses one without them. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it, scans the levels of every library cell at each biased point and runs the power-up transients. `ridge-bias generator --size` searches the output stage again. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
 
 ## Device fits
 

@@ -1,25 +1,25 @@
 # Generator
 
-Made by `ridge-bias --jobs 4 generator`. The typical (tt) models of the kit were used at every temperature, and each temperature lies between -40 C and 100 C, the range of the kit's own hd Liberty corners. Every generator deck ran at gmin = 1e-18 S.
+Made by `ridge-bias --jobs 5 generator`. The typical (tt) models of the kit were used at every temperature, and each temperature lies between -40 C and 100 C, the range of the kit's own hd Liberty corners. Every generator deck ran at gmin = 1e-18 S.
 
 ## Sizes
 
 | device | type | W/L (um) | multiplier | fixed by |
 |---|---|---|---|---|
-| M_A1 | pfet_01v8 | 1/0.15 | 16 | eq. 3: the same device as M_B1, mul_A times wider, so V_N1 sits near VDD and follows it |
+| M_A1 | pfet_01v8 | 1/0.15 | 2 | eq. 3: the same device as M_B1, mul_A times wider; mul_A places V_N2 = VDD/2 nearest 0.45 V at 25 C in a DC sweep of 128 candidates |
 | M_B1 | pfet_01v8, n-well at ground | 1/0.15 | 1 | eq. 2: forward-biased by V_N1 to lower its threshold |
 | M_A2 | pfet_01v8_hvt | 1/0.15 | 1 | eq. 9 and 10: the cells' own PMOS at 1/0.15 um |
-| M_B2 | nfet_01v8 | 0.42/20 | 1 | eq. 10: mul_n places V_N2 = VDD/2 nearest 0.45 V at 25 C in the DC sweep |
-| buffer 1 | nfet_01v8 / pfet_01v8 | 0.42/4 | 8 | eq. 4: the PMOS multiplier places the switching point nearest VDD/2 at 0.45 V and 25 C |
-| buffer 1 PMOS | pfet_01v8 | 1/0.25 | 8 | eq. 4, as buffer 1 |
-| buffer 2 | buffer 1 repeated | 0.42/4 | 8 | loaded levels: the largest power of two up to 64 at which every library cell keeps 90% levels at 25 C |
-| NBB M_A1 | nfet_01v8 | 1/0.15 | 64 | eq. 3, mirrored |
+| M_B2 | nfet_01v8 | 0.42/20 | 1 | eq. 9 and 10: one long device, so that process moves it little |
+| buffer 1 NMOS | nfet_01v8 | 0.42/4 | 1 | eq. 4: long, so the PMOS sets the switching point |
+| buffer 1 PMOS | pfet_01v8 | 1/0.25 | 8 | eq. 4: the multiplier places the switching point nearest VDD/2 at 0.45 V and 25 C |
+| buffer 2 | buffer 1 repeated |  | 8 | loaded levels: the largest power of two up to 64 at which every library cell keeps 90% levels at 25 C |
+| NBB M_A1 | nfet_01v8 | 1/0.15 | 32 | eq. 3, mirrored; mul_A places the NBB transition nearest 0.45 V at 25 C |
 | NBB M_B1 | nfet_01v8, p-well at VDD in a deep n-well | 1/0.15 | 1 | eq. 2, mirrored |
 | NBB M_A2 | nfet_01v8 | 0.65/0.15 | 1 | eq. 12: the cells' own NMOS at 0.65/0.15 um |
-| NBB M_B2 | pfet_01v8 | 1/4 | 86 | eq. 12: mul_p places V_N2 = VDD/2 nearest 0.45 V at 25 C in the DC sweep |
-| NBB buffer 2 | buffer 1 repeated | 0.42/4 | 4 | loaded levels, as the PBB buffer 2 |
+| NBB M_B2 | pfet_01v8_lvt | 1/8 | 1 | eq. 12: pfet_01v8 conducts no more than its own drain junction at VGS = 0 at any length from 0.35 um, so the sink is the kit's low-threshold PMOS |
+| NBB buffer 2 | buffer 1 repeated |  | 4 | loaded levels, as the PBB buffer 2 |
 
-The sweep at 25 C places the PBB transition at 0.454 V with mul_n = 1 and the NBB transition at 0.450 V with mul_p = 86. Buffer 1 switches at 0.224 V of a 0.45 V supply.
+The sweep at 25 C places the PBB transition at 0.448 V with mul_A = 2 and the NBB transition at 0.450 V with mul_A = 32. Buffer 1 switches at 0.224 V of a 0.45 V supply. Every device carries the junction area and perimeter of its width with 0.26 um of diffusion beyond the gate.
 
 ## Transition supply
 
@@ -27,11 +27,11 @@ The supply at which V_N2 crosses VDD/2 (PBB rising, NBB falling), and the supply
 
 | temp (C) | PBB V_N2 (mV) | NBB V_N2 (mV) | V_BSP unloaded | V_BSN unloaded | V_BSP loaded | V_BSN loaded |
 |---|---|---|---|---|---|---|
-| -15 | 433.3 | 506.4 | 425.0 | 505.2 | none | none |
-| 5 | 444.8 | 478.5 | 445.0 | 485.0 | 440.6 | 472.0 |
-| 25 | 453.7 | 450.2 | 455.0 | 455.0 | 451.9 | 444.8 |
-| 50 | 427.4 | 413.6 | 435.0 | 415.0 | 431.9 | 411.7 |
-| 75 | none | 366.9 | none | 355.0 | none | 354.6 |
+| -15 | 616.4 | 442.8 | 615.0 | 445.0 | 610.7 | none |
+| 5 | 538.9 | 446.9 | 535.0 | 445.0 | 531.4 | 440.1 |
+| 25 | 448.3 | 450.0 | 445.0 | 454.8 | 442.0 | 443.3 |
+| 50 | none | 452.4 | none | 445.0 | none | 443.7 |
+| 75 | none | 452.5 | none | 445.0 | none | 444.6 |
 
 ## Bias at the library supplies
 
@@ -39,56 +39,56 @@ Loaded by the wells of ks8 (inv_8 4, nand2_1 25, nand3_4 2, xor2_1 15), its inpu
 
 | temp (C) | VDD (V) | load | PBB V_N1 | PBB V_N2 | V_BSP | NBB V_N1 | NBB V_N2 | V_BSN | I_VDD (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| -15 | 0.30 | loaded | 0.203 | 0.081 | 0.104 | 0.134 | 0.298 | 0.048 | 0.0884 |
-| -15 | 0.40 | loaded | 0.253 | 0.108 | 0.184 | 0.187 | 0.391 | 0.130 | 1.71 |
-| -15 | 0.50 | loaded | 0.301 | 0.432 | 0.000 | 0.239 | 0.297 | 0.215 | 4.55 |
-| -15 | 0.60 | loaded | 0.345 | 0.581 | 0.000 | 0.290 | 0.013 | 0.000 | 1.35 |
-| -15 | 0.80 | loaded | 0.422 | 0.800 | 0.000 | 0.394 | 0.000 | 0.000 | 24.8 |
-| -15 | 0.30 | unloaded | 0.203 | 0.081 | 0.300 | 0.134 | 0.298 | 0.300 | 0.0122 |
-| -15 | 0.40 | unloaded | 0.253 | 0.108 | 0.400 | 0.187 | 0.391 | 0.400 | 0.0594 |
-| -15 | 0.50 | unloaded | 0.301 | 0.432 | 0.000 | 0.239 | 0.297 | 0.500 | 0.292 |
-| -15 | 0.60 | unloaded | 0.345 | 0.581 | 0.000 | 0.290 | 0.013 | 0.000 | 1.35 |
-| -15 | 0.80 | unloaded | 0.422 | 0.800 | 0.000 | 0.394 | 0.000 | 0.000 | 24.8 |
-| 5 | 0.30 | loaded | 0.243 | 0.045 | 0.137 | 0.105 | 0.297 | 0.097 | 0.276 |
-| 5 | 0.40 | loaded | 0.295 | 0.068 | 0.214 | 0.157 | 0.382 | 0.189 | 4.23 |
-| 5 | 0.50 | loaded | 0.343 | 0.448 | 0.000 | 0.208 | 0.122 | 0.000 | 0.495 |
-| 5 | 0.60 | loaded | 0.389 | 0.589 | 0.000 | 0.259 | 0.009 | 0.000 | 2.07 |
-| 5 | 0.80 | loaded | 0.468 | 0.800 | 0.000 | 0.362 | 0.000 | 0.000 | 30.4 |
-| 5 | 0.30 | unloaded | 0.243 | 0.045 | 0.300 | 0.105 | 0.297 | 0.300 | 0.0248 |
-| 5 | 0.40 | unloaded | 0.295 | 0.068 | 0.400 | 0.157 | 0.382 | 0.400 | 0.111 |
-| 5 | 0.50 | unloaded | 0.343 | 0.448 | 0.000 | 0.208 | 0.122 | 0.000 | 0.493 |
-| 5 | 0.60 | unloaded | 0.389 | 0.589 | 0.000 | 0.259 | 0.009 | 0.000 | 2.06 |
-| 5 | 0.80 | unloaded | 0.468 | 0.800 | 0.000 | 0.362 | 0.000 | 0.000 | 30.4 |
-| 25 | 0.30 | loaded | 0.269 | 0.022 | 0.167 | 0.076 | 0.294 | 0.156 | 0.784 |
-| 25 | 0.40 | loaded | 0.333 | 0.041 | 0.246 | 0.126 | 0.361 | 0.247 | 10.1 |
-| 25 | 0.50 | loaded | 0.385 | 0.453 | 0.000 | 0.177 | 0.042 | 0.000 | 0.792 |
-| 25 | 0.60 | loaded | 0.432 | 0.592 | 0.000 | 0.228 | 0.007 | 0.000 | 3.02 |
-| 25 | 0.80 | loaded | 0.514 | 0.800 | 0.000 | 0.331 | 0.000 | 0.000 | 37.2 |
-| 25 | 0.30 | unloaded | 0.269 | 0.022 | 0.300 | 0.076 | 0.294 | 0.300 | 0.0564 |
-| 25 | 0.40 | unloaded | 0.333 | 0.041 | 0.400 | 0.126 | 0.361 | 0.400 | 0.204 |
-| 25 | 0.50 | unloaded | 0.385 | 0.453 | 0.000 | 0.177 | 0.042 | 0.000 | 0.789 |
-| 25 | 0.60 | unloaded | 0.432 | 0.592 | 0.000 | 0.228 | 0.007 | 0.000 | 3.01 |
-| 25 | 0.80 | unloaded | 0.514 | 0.800 | 0.000 | 0.331 | 0.000 | 0.000 | 37.2 |
-| 50 | 0.30 | loaded | 0.279 | 0.024 | 0.209 | 0.042 | 0.285 | 0.230 | 2.82 |
-| 50 | 0.40 | loaded | 0.360 | 0.094 | 0.288 | 0.089 | 0.269 | 0.317 | 27.6 |
-| 50 | 0.50 | loaded | 0.428 | 0.464 | 0.000 | 0.139 | 0.021 | 0.000 | 1.56 |
-| 50 | 0.60 | loaded | 0.483 | 0.592 | 0.000 | 0.189 | 0.005 | 0.000 | 4.77 |
-| 50 | 0.80 | loaded | 0.570 | 0.800 | 0.000 | 0.292 | 0.000 | 0.000 | 47.2 |
-| 50 | 0.30 | unloaded | 0.279 | 0.024 | 0.300 | 0.042 | 0.285 | 0.300 | 0.243 |
-| 50 | 0.40 | unloaded | 0.360 | 0.094 | 0.400 | 0.089 | 0.269 | 0.400 | 0.59 |
-| 50 | 0.50 | unloaded | 0.428 | 0.464 | 0.000 | 0.139 | 0.021 | 0.000 | 1.55 |
-| 50 | 0.60 | unloaded | 0.483 | 0.592 | 0.000 | 0.189 | 0.005 | 0.000 | 4.75 |
-| 50 | 0.80 | unloaded | 0.570 | 0.800 | 0.000 | 0.292 | 0.000 | 0.000 | 47.2 |
-| 75 | 0.30 | loaded | 0.282 | 0.242 | 0.000 | 0.019 | 0.250 | 0.280 | 4.67 |
-| 75 | 0.40 | loaded | 0.368 | 0.370 | 0.000 | 0.054 | 0.080 | 0.000 | 2.18 |
-| 75 | 0.50 | loaded | 0.448 | 0.485 | 0.000 | 0.101 | 0.013 | 0.000 | 4.31 |
-| 75 | 0.60 | loaded | 0.518 | 0.594 | 0.000 | 0.151 | 0.004 | 0.000 | 9.21 |
-| 75 | 0.80 | loaded | 0.623 | 0.799 | 0.000 | 0.253 | 0.000 | 0.000 | 60.5 |
-| 75 | 0.30 | unloaded | 0.282 | 0.242 | 0.000 | 0.019 | 0.250 | 0.300 | 1.05 |
-| 75 | 0.40 | unloaded | 0.368 | 0.370 | 0.000 | 0.054 | 0.080 | 0.000 | 2.13 |
-| 75 | 0.50 | unloaded | 0.448 | 0.485 | 0.000 | 0.101 | 0.013 | 0.000 | 4.26 |
-| 75 | 0.60 | unloaded | 0.518 | 0.594 | 0.000 | 0.151 | 0.004 | 0.000 | 9.16 |
-| 75 | 0.80 | unloaded | 0.623 | 0.799 | 0.000 | 0.253 | 0.000 | 0.000 | 60.4 |
+| -15 | 0.30 | loaded | 0.247 | 0.001 | 0.107 | 0.034 | 0.296 | 0.047 | 0.0847 |
+| -15 | 0.40 | loaded | 0.324 | 0.002 | 0.185 | 0.079 | 0.372 | 0.130 | 1.69 |
+| -15 | 0.50 | loaded | 0.392 | 0.006 | 0.258 | 0.129 | 0.030 | 0.000 | 23.7 |
+| -15 | 0.60 | loaded | 0.449 | 0.145 | 0.326 | 0.180 | 0.004 | 0.000 | 281 |
+| -15 | 0.80 | loaded | 0.543 | 0.798 | 0.000 | 0.282 | 0.000 | 0.000 | 0.297 |
+| -15 | 0.30 | unloaded | 0.247 | 0.001 | 0.300 | 0.034 | 0.296 | 0.300 | 0.000252 |
+| -15 | 0.40 | unloaded | 0.324 | 0.002 | 0.400 | 0.079 | 0.372 | 0.400 | 0.000705 |
+| -15 | 0.50 | unloaded | 0.392 | 0.006 | 0.500 | 0.129 | 0.030 | 0.000 | 0.00258 |
+| -15 | 0.60 | unloaded | 0.449 | 0.145 | 0.600 | 0.180 | 0.004 | 0.000 | 0.0121 |
+| -15 | 0.80 | unloaded | 0.543 | 0.798 | 0.000 | 0.282 | 0.000 | 0.000 | 0.295 |
+| 5 | 0.30 | loaded | 0.248 | 0.003 | 0.137 | 0.042 | 0.296 | 0.097 | 0.255 |
+| 5 | 0.40 | loaded | 0.324 | 0.007 | 0.214 | 0.088 | 0.373 | 0.189 | 4.13 |
+| 5 | 0.50 | loaded | 0.391 | 0.036 | 0.289 | 0.138 | 0.037 | 0.000 | 39.1 |
+| 5 | 0.60 | loaded | 0.447 | 0.575 | 0.000 | 0.189 | 0.006 | 0.000 | 0.0785 |
+| 5 | 0.80 | loaded | 0.536 | 0.799 | 0.000 | 0.291 | 0.000 | 0.000 | 1.38 |
+| 5 | 0.30 | unloaded | 0.248 | 0.003 | 0.300 | 0.042 | 0.296 | 0.300 | 0.00224 |
+| 5 | 0.40 | unloaded | 0.324 | 0.007 | 0.400 | 0.088 | 0.373 | 0.400 | 0.00578 |
+| 5 | 0.50 | unloaded | 0.391 | 0.036 | 0.500 | 0.138 | 0.037 | 0.000 | 0.0189 |
+| 5 | 0.60 | unloaded | 0.447 | 0.575 | 0.000 | 0.189 | 0.006 | 0.000 | 0.0765 |
+| 5 | 0.80 | unloaded | 0.536 | 0.799 | 0.000 | 0.291 | 0.000 | 0.000 | 1.38 |
+| 25 | 0.30 | loaded | 0.249 | 0.011 | 0.167 | 0.050 | 0.296 | 0.156 | 0.743 |
+| 25 | 0.40 | loaded | 0.324 | 0.036 | 0.246 | 0.098 | 0.373 | 0.247 | 9.89 |
+| 25 | 0.50 | loaded | 0.389 | 0.460 | 0.000 | 0.148 | 0.044 | 0.000 | 0.109 |
+| 25 | 0.60 | loaded | 0.442 | 0.594 | 0.000 | 0.199 | 0.007 | 0.000 | 0.383 |
+| 25 | 0.80 | loaded | 0.528 | 0.800 | 0.000 | 0.301 | 0.000 | 0.000 | 5.25 |
+| 25 | 0.30 | unloaded | 0.249 | 0.011 | 0.300 | 0.050 | 0.296 | 0.300 | 0.0147 |
+| 25 | 0.40 | unloaded | 0.324 | 0.036 | 0.400 | 0.098 | 0.373 | 0.400 | 0.0354 |
+| 25 | 0.50 | unloaded | 0.389 | 0.460 | 0.000 | 0.148 | 0.044 | 0.000 | 0.106 |
+| 25 | 0.60 | unloaded | 0.442 | 0.594 | 0.000 | 0.199 | 0.007 | 0.000 | 0.38 |
+| 25 | 0.80 | unloaded | 0.528 | 0.800 | 0.000 | 0.301 | 0.000 | 0.000 | 5.24 |
+| 50 | 0.30 | loaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.230 | 1.59 |
+| 50 | 0.40 | loaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.318 | 17.1 |
+| 50 | 0.50 | loaded | 0.385 | 0.492 | 0.000 | 0.160 | 0.050 | 0.000 | 0.677 |
+| 50 | 0.60 | loaded | 0.435 | 0.598 | 0.000 | 0.211 | 0.009 | 0.000 | 2.11 |
+| 50 | 0.80 | loaded | 0.516 | 0.800 | 0.000 | 0.313 | 0.001 | 0.000 | 22.1 |
+| 50 | 0.30 | unloaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.300 | 0.111 |
+| 50 | 0.40 | unloaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.400 | 0.242 |
+| 50 | 0.50 | unloaded | 0.385 | 0.492 | 0.000 | 0.160 | 0.050 | 0.000 | 0.665 |
+| 50 | 0.60 | unloaded | 0.435 | 0.598 | 0.000 | 0.211 | 0.009 | 0.000 | 2.1 |
+| 50 | 0.80 | unloaded | 0.516 | 0.800 | 0.000 | 0.313 | 0.001 | 0.000 | 22.1 |
+| 75 | 0.30 | loaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.281 | 4.21 |
+| 75 | 0.40 | loaded | 0.321 | 0.390 | 0.000 | 0.122 | 0.369 | 0.373 | 38.7 |
+| 75 | 0.50 | loaded | 0.379 | 0.496 | 0.000 | 0.172 | 0.054 | 0.000 | 3.22 |
+| 75 | 0.60 | loaded | 0.425 | 0.599 | 0.000 | 0.223 | 0.010 | 0.000 | 9.05 |
+| 75 | 0.80 | loaded | 0.503 | 0.800 | 0.000 | 0.326 | 0.001 | 0.000 | 76.6 |
+| 75 | 0.30 | unloaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.300 | 0.567 |
+| 75 | 0.40 | unloaded | 0.321 | 0.390 | 0.000 | 0.122 | 0.369 | 0.400 | 1.23 |
+| 75 | 0.50 | unloaded | 0.379 | 0.496 | 0.000 | 0.172 | 0.054 | 0.000 | 3.17 |
+| 75 | 0.60 | unloaded | 0.425 | 0.599 | 0.000 | 0.223 | 0.010 | 0.000 | 8.99 |
+| 75 | 0.80 | unloaded | 0.503 | 0.800 | 0.000 | 0.326 | 0.001 | 0.000 | 76.5 |
 
 The supply current of a loaded row includes the adder's own leakage; the unloaded row is the macro's leakage.
 
@@ -100,23 +100,23 @@ Each biased point is scanned with the inputs at the rails and then at the lowest
 
 | corner | VPB (V) | VNB (V) | state | input levels at the end (mV) | cells left out by the level scan |
 |---|---|---|---|---|---|
-| tt_n15C_0v30_fbb | 0.196 | 0.048 | fbb | 0.0 / 300.0 | a21oi_2 (Y holds 23.1% of its swing at A1=1, A2=0, B1=0 with inputs at 0.0 and 300.0 mV); buf_2 (X holds 86.6% of its swing at A=1 with inputs at 0.0 and 300.0 mV); fa_1 (SUM holds 69.4% of its swing at A=0, B=1, CIN=1, COUT holds 84.6% of its swing at A=0, B=1, CIN=1 with inputs at 0.0 and 300.0 mV); inv_8 (Y holds 86.9% of its swing at A=0 with inputs at 0.0 and 300.0 mV); mux2i_1 (Y holds 33.7% of its swing at A0=1, A1=0, S=1 with inputs at 0.0 and 300.0 mV); nand2_1 (Y holds 80.8% of its swing at A=1, B=0 with inputs at 0.0 and 300.0 mV); nand3_4 (Y holds 76.9% of its swing at A=1, B=1, C=0 with inputs at 0.0 and 300.0 mV); o2bb2ai_1 (Y holds 39.2% of its swing at A1_N=0, A2_N=0, B1=0, B2=0 with inputs at 0.0 and 300.0 mV); xor2_1 (X holds 23.0% of its swing at A=0, B=1 with inputs at 0.0 and 300.0 mV) |
-| tt_n15C_0v40_fbb | 0.216 | 0.130 | fbb | 1.4 / 369.1 | a21oi_2 (Y holds 84.1% of its swing at A1=1, A2=0, B1=0 with inputs at 0.0 and 400.0 mV); mux2i_1 (Y holds 81.6% of its swing at A0=0, A1=0, S=1 with inputs at 0.0 and 400.0 mV); nand3_4 (Y holds 89.8% of its swing at A=1, B=1, C=0 with inputs at 3.7 and 361.0 mV); o2bb2ai_1 (Y holds 82.7% of its swing at A1_N=0, A2_N=0, B1=0, B2=0 with inputs at 0.0 and 400.0 mV); xor2_1 (X holds 84.0% of its swing at A=0, B=1 with inputs at 0.0 and 400.0 mV) |
-| tt_n15C_0v50_fbb | 0.500 | 0.215 | fbb | 0.0 / 500.0 | none |
-| tt_n15C_0v60_fbb | 0.600 | 0.000 | withdrawn, equals zbb | not scanned | none |
+| tt_n15C_0v30_fbb | 0.193 | 0.047 | fbb | 0.0 / 300.0 | a21oi_2 (Y holds 22.4% of its swing at A1=1, A2=0, B1=0 with inputs at 0.0 and 300.0 mV); buf_2 (X holds 86.0% of its swing at A=1 with inputs at 0.0 and 300.0 mV); fa_1 (SUM holds 62.8% of its swing at A=0, B=1, CIN=1, COUT holds 84.1% of its swing at A=0, B=1, CIN=1 with inputs at 0.0 and 300.0 mV); inv_8 (Y holds 86.3% of its swing at A=0 with inputs at 0.0 and 300.0 mV); mux2i_1 (Y holds 32.4% of its swing at A0=1, A1=0, S=1 with inputs at 0.0 and 300.0 mV); nand2_1 (Y holds 80.2% of its swing at A=1, B=0 with inputs at 0.0 and 300.0 mV); nand3_4 (Y holds 76.3% of its swing at A=1, B=1, C=0 with inputs at 0.0 and 300.0 mV); o2bb2ai_1 (Y holds 37.6% of its swing at A1_N=0, A2_N=0, B1=0, B2=0 with inputs at 0.0 and 300.0 mV); xor2_1 (X holds 22.3% of its swing at A=0, B=1 with inputs at 0.0 and 300.0 mV) |
+| tt_n15C_0v40_fbb | 0.215 | 0.130 | fbb | 1.4 / 368.5 | a21oi_2 (Y holds 83.8% of its swing at A1=1, A2=0, B1=0 with inputs at 0.0 and 400.0 mV); mux2i_1 (Y holds 81.3% of its swing at A0=0, A1=0, S=1 with inputs at 0.0 and 400.0 mV); nand3_4 (Y holds 89.7% of its swing at A=1, B=1, C=0 with inputs at 3.7 and 360.4 mV); o2bb2ai_1 (Y holds 82.5% of its swing at A1_N=0, A2_N=0, B1=0, B2=0 with inputs at 0.0 and 400.0 mV); xor2_1 (X holds 83.8% of its swing at A=0, B=1 with inputs at 0.0 and 400.0 mV) |
+| tt_n15C_0v50_fbb | 0.242 | 0.000 | fbb | 0.0 / 456.0 | none |
+| tt_n15C_0v60_fbb | 0.274 | 0.000 | fbb | 0.0 / 564.7 | none |
 | tt_n15C_0v80_fbb | 0.800 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_025C_0v30_fbb | 0.133 | 0.156 | fbb | 6.3 / 271.0 | none |
 | tt_025C_0v40_fbb | 0.154 | 0.247 | fbb | 2.0 / 386.6 | none |
 | tt_025C_0v50_fbb | 0.500 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_025C_0v60_fbb | 0.600 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_025C_0v80_fbb | 0.800 | 0.000 | withdrawn, equals zbb | not scanned | none |
-| tt_075C_0v30_fbb | 0.300 | 0.280 | fbb | 2.7 / 297.0 | none |
-| tt_075C_0v40_fbb | 0.400 | 0.000 | withdrawn, equals zbb | not scanned | none |
+| tt_075C_0v30_fbb | 0.300 | 0.281 | fbb | 2.7 / 297.0 | none |
+| tt_075C_0v40_fbb | 0.400 | 0.373 | fbb | 1.9 / 399.1 | none |
 | tt_075C_0v50_fbb | 0.500 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_075C_0v60_fbb | 0.600 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_075C_0v80_fbb | 0.800 | 0.000 | withdrawn, equals zbb | not scanned | none |
 
-A tenfold smaller gmin (1e-19 S) moves no output by more than 0.002 mV (nbb_n2) at 0.40 V and 25 C, loaded.
+A tenfold smaller gmin (1e-19 S) moves no output by more than 0.003 mV (pbb_n2) at 0.40 V and 25 C, loaded.
 
 ## Settling
 
@@ -124,11 +124,11 @@ Power-up from 0 V to 0.30 V in 1 us, loaded; the time after which each node stay
 
 | temp (C) | V_BSP (s) | V_BSN (s) | PBB V_N2 (s) | NBB V_N2 (s) |
 |---|---|---|---|---|
-| -15 | 1.88 | 0.00855 | 2.79 | 0.00479 |
-| 25 | 0.0884 | 0.000603 | 0.242 | 0.00607 |
-| 75 | 0.00989 | 6.53e-05 | 0.0654 | 0.00778 |
+| -15 | 1.8 | 0.0352 | 3.73 | 0.248 |
+| 25 | 0.11 | 0.00661 | 0.308 | 0.00656 |
+| 75 | 0.00208 | 0.000202 | 0.00808 | 0.000309 |
 
-The worst is 2.79 s (PBB V_N2 at -15 C).
+The worst is 3.73 s (PBB V_N2 at -15 C).
 
 ## Well currents
 

@@ -2,7 +2,8 @@
 .lib {model_lib} {section}
 .include {cell_netlist}
 .temp {temp}
-.option gmin={gmin} itl1=500 itl2=200 itl6=200
+* abstol is far below its 1 pa default because a cell with extracted junctions leaks femtoamperes when cold
+.option gmin={gmin} abstol={abstol} itl1=500 itl2=200 itl6=200
 
 * free cell for levels and leakage
 vpwr_dut pwr_dut 0 {vdd}

@@ -4,7 +4,7 @@
 .temp {temp}
 * abstol is far below its 1 pa default because the well currents start near 1e-17 a. at the default
 * each sweep point stopped within a picoampere of the last, and nand2_1 read 4% low at 0.2 v of bias
-.option gmin={gmin} abstol=1e-16 itl1=500 itl2=200 itl6=200
+.option gmin={gmin} abstol={abstol} itl1=500 itl2=200 itl6=200
 
 * each well sits at its rail until its own sweep moves it
 vpwr_dut pwr_dut 0 {vdd}

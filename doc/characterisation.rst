@@ -6,7 +6,9 @@ The cell study turns the kit's transistor netlists into NLDM Liberty at one oper
 Simulation set-up
 -----------------
 
-Decks load the models with ``.lib`` of libs.tech/combined/sky130.lib.spice (section ``tt``) and include the kit's SPICE netlist of sky130_fd_sc_hd, so the netlist that is characterised is the one that signoff simulates. Every cell deck sets ``gmin=1e-15``. signoff/ridge.toml passes the same option to signoff, because at 0.40 V the default of 1e-12 moves slow edges of small loads by about 4% (inv_8 fall slew at 29.7 us input slew and 1.17 fF: 6.10 us at 1e-15 against 6.34 us at 1e-12).
+Decks load the models with ``.lib`` of libs.tech/combined/sky130.lib.spice (section ``tt``) and include the cells as the project extracts them from the kit's layouts. ``ridge-bias extract`` (which ``ridge-bias cells``, ``ci``, ``all`` and ``generator`` run first) has Magic read each library cell from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc, through magic/extract.tcl, and write a flat netlist with each device's junction area and perimeter and the wiring capacitance (C only) into build/extract/. Magic writes its .ext files there too, never beside the kit's layouts. Each extraction is checked against the kit's SPICE netlist: the same ports, which are then put in the kit's order, and the same devices by type, width and length, each with ad, as, pd and ps. signoff/ridge.toml names the same files (``extracted``), so the netlist that is characterised is the one that signoff simulates, and the kit median is held to the extracted bound of 10%.
+
+The kit's plain SPICE netlist has no junction geometry and no wiring. It is characterised only at tt_025C_1v80_zbb, by ``ridge-bias all`` (``ridge-bias cells --plain`` alone), into build/lib_plain/, and signoff/ridge_plain.toml compares it with the kit's tables against the plain bound of 25%. ``make run`` writes its figure to build/report/plain_reference.md. Every cell deck sets ``gmin=1e-15``, and the DC decks, which read leakage and well currents of femtoamperes once the junctions carry their geometry, set ``abstol=1e-21``. The study fails a cell whose supply current lies within a thousand times that abstol. signoff/ridge.toml passes the same option to signoff, because at 0.40 V the default of 1e-12 moves slow edges of small loads by about 4% (inv_8 fall slew at 29.7 us input slew and 1.17 fF: 6.10 us at 1e-15 against 6.34 us at 1e-12).
 
 VPWR, VGND, VPB and VNB are driven by their own sources. At a ``zbb`` corner VPB is at VDD and VNB at ground.
 

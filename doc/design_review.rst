@@ -19,12 +19,12 @@ First review
      - At 0.40 V and 25 C one nand3_4 and one inv_8 draw 59 nA from VPB and 20 nA into VNB under full bias (332 nA and 132 nA at -15 C), while a 5/2 um buffer NMOS sinks 8 nA within 30 mV of the rail, so the generator can't hold its outputs at the rail.
      - high
      - Generator decks are loaded with the measured well current of the proof's adder, and every fbb library takes the loaded output. Well currents are reported per cell.
-     - ``ridge-bias ci`` loads the generator with every cell of rtl/ks8.v as Yosys maps it onto tt_025C_0v40_zbb (46 cells), sweeps it at -15, 25 and 75 C and writes tt_025C_0v40_fbb at the loaded output, VPB 0.154 V and VNB 0.247 V against 0 V and 0.40 V unloaded. It fails when the corner parameters in signoff/ridge.toml differ from the loaded output by more than 0.5 mV. At 0.30 V and -15 C the loaded output is VPB 0.196 V and VNB 0.048 V. Each library cell's well current against its forward bias is in the generator report (ridgebias/wells.py, tests/test_wells.py against operating points of the cell study). The well-to-well diodes are not in the load yet (second review, 2).
+     - ``ridge-bias ci`` loads the generator with every cell of rtl/ks8.v as Yosys maps it onto tt_025C_0v40_zbb (46 cells), sweeps it at -15, 25 and 75 C and writes tt_025C_0v40_fbb at the loaded output, VPB 0.011 V and VNB 0.393 V against 0 V and 0.40 V unloaded, with the cells extracted from the kit's layouts and the junction between the wells in the load. It fails when the corner parameters in signoff/ridge.toml differ from the loaded output by more than 0.5 mV. At 0.30 V and -15 C the loaded output is VPB 0.000 V and VNB 0.298 V. Each library cell's well current against its forward bias is in the generator report (ridgebias/wells.py, tests/test_wells.py against operating points of the cell study).
    * - 2
      - Full forward bias breaks output levels: at tt_025C_0v40_fbb nand3_4 holds 84.1% of VDD and a21oi_2 74.1%; at -15 C inv_8 holds 61.6%.
      - high
      - A level scan of every library cell at each loaded fbb point. Cells that fail are left out and listed with their level.
-     - The generator study scans all nine library cells at every loaded point where a bias is applied (CI: tt_025C_0v40_fbb), and lists each cell that fails with its level. Buffer 2 was sized by that scan (``ridge-bias generator --size``): 16 copies on the PBB side left mux2i_1 at 87.6% of its swing at 0.30 V and 25 C, so 8 were kept, and 8 on the NBB side left it at 89.6%, so 4 were kept. The cell study checks levels again before any table is made, with limits tested at 89.9% and 90.1% in tests/test_cells.py.
+     - The generator study scans all nine library cells at every loaded point where a bias is applied (CI: tt_025C_0v40_fbb), and lists each cell that fails with its level. Buffer 2 is sized by that scan (``ridge-bias generator --size``). With the kit's plain netlist 16 copies on the PBB side left mux2i_1 at 87.6% of its swing at 0.30 V and 25 C and 8 on the NBB side left it at 89.6%, so 8 and 4 were kept. With the extracted cells every doubling up to the search's 64 copies held, and the full study leaves no cell out at any biased point. The cell study checks levels again before any table is made, with limits tested at 89.9% and 90.1% in tests/test_cells.py.
    * - 3
      - A Monte Carlo sample whose output never crosses 50% has no delay, and no default may stand in.
      - high
@@ -99,7 +99,7 @@ These cases were found by reading the plan and the specification. Each holds for
      - With full bias at 0.40 V the p-well sits 0.40 V above the n-well, and the junction between them (and to the deep n-well beneath the p-well) conducts. The load curve counts only source and drain junctions, so the real bias is weaker than the fbb libraries assume.
      - high
      - The kit's p-well/n-well and p-well/deep-n-well diodes, with the stated design's area and perimeter, between VPB and VNB in every loaded generator deck.
-     - Not built. ``todo:generator:well-load``.
+     - The p-well over deep n-well diode, from the kit's model card, stands between VNB and VPB in every loaded generator deck (runs table, 10). Magic extracts the boundary between the wells as a capacitance only.
    * - 3
      - Cells that pass the 10% level check with inputs at the rails can fail when driven by each other, because a weak low input takes gate drive from the next PMOS. A chain can miss the limit while every cell passes.
      - high
@@ -141,10 +141,10 @@ These cases were found by one reviewer reading the generator and the device stud
      - Every project transistor carries the area and perimeter of its width with the 0.26 um of diffusion that the kit's hd layouts draw, and the deck renderer refuses one without them. The generator was sized again: the NBB sink is one pfet_01v8_lvt of 1/8 um, because pfet_01v8 conducts no more than its own junction at VGS = 0 at any length from 0.35 um, and the reference multipliers (2 and 32) place both 25 C transitions within 2 mV of 0.45 V.
      - tests/test_junctions.py (the check, and an off device whose current rises 54,000 times from -15 C to 75 C and 6.9 times from W = 0.42 um to 4.2 um). The transition rows of reports/devices.md at five temperatures, with the channel and junction current of M_A2 and M_B2 at each.
    * - 2
-     - The kit's hd netlists carry no junction geometry either, so the wells' load, the level scan and every fbb library rest on the same default.
+     - The kit's hd netlists carry no junction geometry either, so the wells' load, the level scan and every fbb library rest on the same default. inv_8's well current at 0.40 V of forward bias fell from 133 nA at -15 C to 4.87 nA at 75 C, where a junction's must rise.
      - high
-     - Cells from netlists extracted with Magic from the kit's layouts.
-     - Not built. ``todo:release:magic-extracted``.
+     - Every corner, the generator's load and the level scan simulate the cells as the project extracts them with Magic from the kit's layouts, with junction geometry and C-only wiring. Each extraction is checked against the kit's netlist. The plain netlist serves only the plain-bound comparison at tt_025C_1v80_zbb.
+     - tests/test_extract.py (an extraction short of a port or a device fails, and inv_8's end diffusion against its layout), tests/test_wells.py (every extracted library cell draws more well current at 0.3 V of forward bias at -15, 25 and 75 C in turn). signoff/ridge.toml names the extraction (``extracted``), and its kit median is held to 10%.
    * - 3
      - No generator or device deck set abstol, whose default is 1 pA. A DC sweep of pfet_01v8_hvt at 5 C read 1.1% below separate operating points at every gate voltage under 0.34 V, a step that showed as a kink.
      - medium
@@ -170,6 +170,11 @@ These cases were found by one reviewer reading the generator and the device stud
      - medium
      - None yet. Both rows stay open with their values and causes.
      - ``fbb_gen:spec:pbb_transition`` and ``fbb_gen:spec:nbb_transition`` in signoff/pending.
+   * - 8
+     - With the extracted cells in the load, every point of the loaded sweep at -15 C failed Newton, gmin and source stepping and fell back to a pseudo-transient of about a minute, so one deck ran past ten minutes. The cells' stack nodes are held only by the femtoamperes of their junctions there, and the generator's gmin is 1e-18 S. The same deck at gmin = 1e-15 ran in 10.6 s.
+     - high
+     - The load's copy of the cells has 1e-15 S from every net inside a cell to its VGND, the cell study's own gmin, while the generator's nodes keep 1e-18 S.
+     - tests/test_generator.py (the shunts go on the inside nets alone). The -15 C loaded sweep runs in 13 s, and at 25 C the loaded outputs at 0.30 V and 0.40 V agree with the unshunted load to 0.1 mV.
 
 Findings from runs of the built parts
 -------------------------------------
@@ -234,8 +239,8 @@ These cases were found by running what is built, on clean clones of main.
    * - 10
      - The kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) conducted 0 A at 0.4 V of forward bias with an area of 146 um2 in ngspice 45, so it can't stand for the junctions between the wells in the load.
      - medium
-     - None yet. The junctions are left out of the load and the item stays open.
-     - ``todo:generator:well-load``.
+     - The device itself carries 2.57 nA there at 25 C. Its series resistance of 9e-10 ohm leaves a drop of 2e-18 V, below double precision beside 0.4 V, so the source reads 0 A. The loaded generator decks now hold the same diode from VNB to VPB, with the card's current parameters read at run time and without that resistance, at the adder's p-well area (146 um2) and perimeter (227 um).
+     - tests/test_wells.py compares the hand calculation from the model card with ngspice at 25 C and 30 C within 1% (0.2% and 0.01%), and the load's diode with the kit's device within 0.1%. tests/test_generator.py checks its area and perimeter for a row of cells.
    * - 11
      - The transient costs recorded from one ``ridge-bias ci`` run (0.244 s to 0.272 s) were the lowest of any run, so the CI sample counted 4022 CPU-seconds against the budget of 4200, while three clean runs of the same sample measured 4513, 5676 and 5379.
      - medium

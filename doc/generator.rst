@@ -70,7 +70,7 @@ Every device is a sky130_fd_pr device of the kit's combined models, section ``tt
    * - buffer 2
      - buffer 1 repeated
      -
-     - 8 (PBB), 4 (NBB)
+     - 64 (PBB and NBB)
      - the loaded levels, below
 
 The sink's channel must carry more than its own drain junction at the transition, or the junction sets the transition and eq. 10 no longer holds. A sweep of candidate sinks at VGS = 0 and VDS = 0.225 V gave the following currents.
@@ -107,16 +107,20 @@ Every deck that holds a generator sets ``gmin=1e-18``, because the sink carries 
 The wells as a load
 -------------------
 
-Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto the tt_025C_0v40_zbb library. Every cell of the mapped netlist is instantiated from the kit's SPICE netlist with its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, so the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The bias of every fbb library is the loaded output at that library's supply and temperature.
+Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto the tt_025C_0v40_zbb library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, so the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The bias of every fbb library is the loaded output at that library's supply and temperature.
 
 The study also reports the current that each library cell draws from each well against the forward bias, averaged over its input vectors, from a DC sweep of each well alone (decks/cell_wells.sp).
 
-Buffer 2 sets how far the loaded wells are pulled. Full forward bias breaks output levels, so buffer 2 is sized by the level scan below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn while every library cell keeps each output within 10% of its rail at the loaded bias at 0.30 V and 0.40 V and 25 C, up to 64 copies. ``ridge-bias generator --size`` runs that search. It gave 8 for the PBB, where 16 left mux2i_1 at 87.6% of its swing at 0.30 V, and 4 for the NBB, where 8 left mux2i_1 at 89.6% at 0.30 V with its inputs at the library's own worst levels. At 0.40 V and 25 C the loaded generator then gives V_BSP = 0.246 V and V_BSN = 0.247 V against 0.400 V each unloaded, so the levels cost 0.154 V of PMOS bias and 0.153 V of NMOS bias.
+The extracted cells' stack nodes are held only by the femtoamperes of their junctions when cold, so at the generator's gmin of 1e-18 S they float, and every point of the loaded sweep at -15 C fell back to a pseudo-transient of about a minute. The load's copy of the cells (build/extract/cells_shunted.spice) therefore has 1e-15 S from every net inside a cell to its VGND, the gmin at which the cell study runs the same cells. The -15 C sweep then takes 13 s, and at 25 C the loaded outputs at 0.30 V and 0.40 V are the same to 0.1 mV with and without the shunts.
+
+Buffer 2 sets how far the loaded wells are pulled. Full forward bias can break output levels, so buffer 2 is sized by the level scan below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn while every library cell keeps each output within 10% of its rail at the loaded bias at 0.30 V and 0.40 V and 25 C, up to 64 copies. ``ridge-bias generator --size`` runs that search. With the extracted cells every step held its levels, so buffer 2 has 64 copies on both sides, the most the search tries. At 0.40 V and 25 C the loaded generator then gives V_BSP = 0.389 V and V_BSN = 0.393 V against 0.400 V each unloaded, with the junction between the wells below in the load. With the kit's plain netlist, whose junctions all carry BSIM4's default of 1e-14 A, the same search stopped at 8 and 4 copies, and the load cost 0.154 V and 0.153 V of bias there.
+
+The junction between the wells is part of the load. Magic extracts the n-well to p-well boundary of a cell as a capacitance only, so the junction is drawn as the kit's diode for a p-well over its deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn), from VNB to VPB, with the current parameters of its model card read at run time (js = 1.4693e-17 A/um2, jsw = 7.41e-18 A/um, n = 1.0791, eg = 1.17 eV with gap1 and gap2, xti = 3, tref = 30 C). Its area is the adder's 112 um of cells times the 1.305 um of p-well below the n-well edge of the hd layouts (146 um2), and its perimeter that of one row (227 um). The card's series resistance of 9e-10 ohm is left out. It leaves a drop below double precision beside 0.4 V, so a source in series with the kit's own device reads 0 A while the device carries 2.57 nA, which is why the diode was once thought to conduct nothing. The model's current is also computed in closed form from the card, with its area in um2 and perimeter in um as ngspice reads them: 2.575 nA at 146 um2, 112 um, 0.4 V and 25 C against 2.571 nA in ngspice (tests/test_wells.py).
 
 Level scan
 ----------
 
-At every loaded fbb point where a generator applies its bias, each library cell is solved at every input vector with its wells at the loaded values, and a cell whose output misses a rail by more than 10% of VDD is left out of that fbb library and listed with its level. The logic of each vector comes from the cell at 1.80 V with its wells at the rails. The scan starts with the inputs at the rails and is repeated with the inputs at the lowest logic-1 and the highest logic-0 level that the remaining cells output, because a cell in a design is driven by other cells. It ends when those levels move by at most 1 mV, and fails after five rounds. A point where both generators withdraw the bias has no fbb library, because it equals the zbb library.
+At every loaded fbb point where a generator applies its bias, each library cell is solved at every input vector with its wells at the loaded values, and a cell whose output misses a rail by more than 10% of VDD is left out of that fbb library and listed with its level. The logic of each vector comes from the cell at 1.80 V with its wells at the rails. The scan starts with the inputs at the rails and is repeated with the inputs at the lowest logic-1 and the highest logic-0 level that the remaining cells output, because a cell in a design is driven by other cells. It ends when those levels move by at most 1 mV, and fails after five rounds. A point where both generators withdraw the bias has no fbb library, because it equals the zbb library. In the full study (reports/generator.md) every library cell keeps its levels at every biased point of the library grid, -15 C and 0.30 V included, where the loaded wells sit at VPB 0.000 V and VNB 0.298 V. With the kit's plain netlist, whose every junction carried 1e-14 A, the same scan had left out all nine cells there.
 
 Settling
 --------
@@ -150,7 +154,7 @@ signoff/fbb_gen.toml judges the macro as a cell with no logic, through two bench
      - loaded VPB and VNB within 10 mV of the wells of tt_025C_0v40_fbb in signoff/ridge.toml
      - tt_025C_0v40
 
-The unloaded outputs swing to the rail, while the loaded ones stop where the buffer's current meets the wells' (0.246 V of V_BSP and 0.247 V of V_BSN at 0.40 V and 25 C), so the switching rows alone would pass a macro that no fbb library could use.
+The unloaded outputs swing to the rail, while the loaded ones stop where the buffer's current meets the wells' (0.389 V of V_BSP and 0.393 V of V_BSN at 0.40 V and 25 C), so only the loaded rows hold the bias that the fbb libraries use.
 
 The planted fault tests/faults/vbsn_read_as_vbsp.patch makes the raw reader return V_BSP for V_BSN. At 0.30 V and 0.40 V and 75 C the PBB has withdrawn while the NBB applies its bias, so the fault fails nbb_switched_on there. The reader's comparison with spicelib (tests/test_raw.py) reads a sweep of the same generator at 75 C, tests/cases/raw_generator.raw, whose V_BSP and V_BSN differ at the lowest supplies.
 

@@ -9,6 +9,8 @@ from .interp import bilinear
 from .run import RunError
 
 GMIN = 1e-15
+# the dc decks read leakage and well currents down to femtoamperes once the junctions carry their geometry
+ABSTOL = 1e-21
 POINTS = 7
 MAX_POINTS = 25
 SLEW_SPAN = 150.0
@@ -143,9 +145,9 @@ def _vector_key(vector, pins):
 
 
 def _common(corner):
-    return dict(model_lib=kit.model_lib(), cell_netlist=kit.cell_netlist(), section=corner.section,
+    return dict(model_lib=kit.model_lib(), cell_netlist=kit.simulated_netlist(), section=corner.section,
                 corner=corner.name, vdd=f"{corner.vdd:g}", vpb=f"{corner.vpb:g}", vnb=f"{corner.vnb:g}",
-                gmin=f"{GMIN:g}")
+                gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}")
 
 
 def states_deck(cell, corner, inputs_at=None):
@@ -189,6 +191,9 @@ def read_states(cell, corner, plots, inputs, outputs):
         levels[key] = {o: float(plot[f"{o.lower()}_dut"][0].real) for o in outputs}
         leakage[key] = -sum(volts[s] * float(plot[f"i(v{s}_dut)"][0].real) for s in volts)
         vpwr[key] = -corner.vdd * float(plot["i(vpwr_dut)"][0].real)
+        if abs(vpwr[key]) < 1000 * ABSTOL * corner.vdd:
+            raise CellError(f"{cell} at {corner.name}: the supply current {vpwr[key] / corner.vdd:.3g} A of "
+                            f"{key} lies within a thousand times abstol ({ABSTOL:g} A)")
         well[key] = (-float(plot["i(vpb_dut)"][0].real), float(plot["i(vnb_dut)"][0].real))
         drive[key] = {o: abs(float(plot[f"i(vforce_{o.lower()})"][0].real)) for o in outputs}
     return States(cell, corner, inputs, outputs, levels, leakage, vpwr, well, drive)

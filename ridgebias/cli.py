@@ -6,7 +6,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import cells, corners, coverage, devices, generator, kit, liberty, report, synth
+from . import cells, corners, coverage, devices, extract, generator, kit, liberty, report, synth
 from .run import Runner
 
 CI_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1")
@@ -18,6 +18,7 @@ SIGNOFF = "signoff/ridge.toml"
 # the committed bias of an fbb corner in signoff may differ from the generator's loaded output by this much
 BIAS_TOLERANCE_V = 0.0005
 REFERENCE = "tt_025C_1v80_zbb"
+PLAIN_LIB = "lib_plain"
 MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
 ROOT = Path(__file__).resolve().parent.parent
 # ngspice's share of the CI budget: 50 minutes on two cores. It was 45 minutes (5400 CPU-s) before the device
@@ -32,6 +33,17 @@ CI_BUDGET_CPU_S = 6000.0
 DECK_START_S = 8.44
 TRANSIENT_S = {"tt_025C_1v80_zbb": 0.387, "tt_025C_0v40_zbb": 0.396, "tt_025C_0v40_fbb": 0.409}
 STUDY_COSTS = {"generator": (12.45, 0.0), "devices": (8.85, 0.0)}
+
+
+def extracted(build):
+    """Extracts every library cell with Magic and has the cell decks include that netlist."""
+    try:
+        path = extract.run(generator.LIBRARY_CELLS, Path(build) / "extract")
+    except (extract.ExtractError, kit.KitError) as error:
+        raise SystemExit(f"extraction: {error}") from None
+    kit.simulate(path)
+    print(f"cells extracted by magic: {path}", flush=True)
+    return path
 
 
 def cost_estimate(ledger):
@@ -144,7 +156,7 @@ def bench_devices(build):
     runner = Runner(build, quiet=True)
     try:
         result = devices.Study(runner, library, build=build, work=os.environ.get("SIGNOFF_DIR")).run()
-    except (devices.DeviceError, generator.GeneratorError) as error:
+    except (devices.DeviceError, generator.GeneratorError, kit.KitError) as error:
         raise SystemExit(str(error)) from None
     for name, value in result.figures().items():
         print(f"{name} = {value:.6g}")
@@ -187,6 +199,16 @@ def fbb_libraries(runner, result, names, cell_names, build, command):
     return characterise(runner, list(biases), cell_names, build, str(Path(build) / "lib"), command, biases)
 
 
+def plain_library(runner, build, command):
+    """The reference corner from the kit's plain netlist, for the plain bound against the kit's own tables."""
+    chosen = kit.simulated_netlist()
+    kit.simulate(kit.cell_netlist())
+    try:
+        return characterise(runner, [REFERENCE], CI_CELLS, build, str(Path(build) / PLAIN_LIB), command)
+    finally:
+        kit.simulate(chosen)
+
+
 def save_summary(build, summary, ledger):
     path = Path(build) / "report" / "cells.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -215,13 +237,17 @@ def main(argv=None):
     cell_parser.add_argument("--corner", action="append")
     cell_parser.add_argument("--cell", action="append")
     cell_parser.add_argument("--out", help="folder for the Liberty files (default BUILD/lib)")
+    cell_parser.add_argument("--plain", action="store_true",
+                             help="simulate the kit's plain netlist, for the comparison with its tables")
+    sub.add_parser("extract", help="extract the library cells from the kit's layouts with Magic")
     sub.add_parser("ci", help="the fixed CI sample, written afresh and mapped with Yosys")
     sub.add_parser("all", help="the main job on embedded defaults")
     gen_parser = sub.add_parser("generator", help="the PBB and NBB generators over supply and temperature")
     gen_parser.add_argument("--size", action="store_true",
                             help="search the output stage multipliers by the level scan, and print them")
     sub.add_parser("devices", help="the device fits, the recomputed V_thp0 and V_thn0 and the mean-bias prediction")
-    sub.add_parser("report", help="the summary of the last run, with signoff's figures")
+    report_parser = sub.add_parser("report", help="the summary of the last run, with signoff's figures")
+    report_parser.add_argument("--plain", action="store_true", help="the plain-netlist library's kit median")
     bench_parser = sub.add_parser("bench-generator", help="signoff's bench of the generator macro, at the corner it sets")
     bench_parser.add_argument("--loaded", action="store_true", help="with the wells of the generator study's load")
     sub.add_parser("bench-devices", help="signoff's bench of the device study's figures")
@@ -229,7 +255,10 @@ def main(argv=None):
 
     command = "ridge-bias " + " ".join(argv if argv is not None else sys.argv[1:])
     if args.study == "report":
-        print(report.write(args.build))
+        try:
+            print(report.plain(args.build) if args.plain else report.write(args.build))
+        except report.ReportError as error:
+            raise SystemExit(str(error)) from None
         return 0
     if args.study == "bench-generator":
         try:
@@ -241,7 +270,16 @@ def main(argv=None):
             print(f"{name} = {value:.6g}")
         return 0
     if args.study == "bench-devices":
+        # the cache was filled by ridge-bias ci, whose extraction this reads
+        kit.simulate((Path(args.build) / "extract" / extract.LIBRARY_FILE).resolve())
         return bench_devices(args.build)
+    if args.study == "extract":
+        extracted(args.build)
+        return 0
+    if args.study == "cells" and args.plain:
+        kit.simulate(kit.cell_netlist())
+    else:
+        extracted(args.build)
     runner = Runner(args.build, args.jobs)
     if args.study == "devices":
         run_devices(runner, args.build, command)
@@ -261,7 +299,7 @@ def main(argv=None):
         runner.report()
         return 0
     if args.study == "cells":
-        out = args.out or str(Path(args.build) / "lib")
+        out = args.out or str(Path(args.build) / (PLAIN_LIB if args.plain else "lib"))
         summary = characterise(runner, args.corner or CI_CORNERS, args.cell or CI_CELLS, args.build, out, command)
     else:
         summary = characterise(runner, CI_CORNERS, CI_CELLS, args.build, str(Path(args.build) / "lib"), command)
@@ -269,8 +307,10 @@ def main(argv=None):
         summary.update(fbb_libraries(runner, result, [CI_FBB], CI_CELLS, args.build, command))
         map_libraries(summary, args.build)
         run_devices(runner, args.build, command)
+        if args.study == "all":
+            plain_library(runner, args.build, command)
     runner.report()
-    if args.study != "cells" or not args.out:
+    if args.study != "cells" or not (args.out or args.plain):
         save_summary(args.build, summary, runner.ledger)
     if args.study == "ci":
         check_budget(runner.ledger)

@@ -64,8 +64,8 @@ class Sizes:
     inv_p_w: float = 1.0
     inv_p_l: float = 0.25
     mul_trip: int = 8
-    pbb_mul_out: int = 8
-    nbb_mul_out: int = 4
+    pbb_mul_out: int = 64
+    nbb_mul_out: int = 64
 
     def values(self):
         found = {k: v if isinstance(v, str) else f"{v:g}" for k, v in asdict(self).items()}
@@ -96,16 +96,78 @@ class Load:
     subckt: str
     instance: str
     counts: dict
+    cells: Path = None      # the netlist of its cells, shunted as the generator decks include it
+    junction: str = ""      # the p-well over deep n-well diode between its wells, as a model and an instance
 
     def lines(self):
-        return self.subckt + self.instance + "\n"
+        return self.subckt + self.instance + "\n" + self.junction
 
 
 def adder_load(library, workdir, rest=REST):
     verilog, top = ADDER
     synth.map_design(library, ROOT / verilog, top, workdir)
     mapped = netlist.read_mapped(Path(workdir) / f"{top}_mapped.v", top)
-    return load_of(mapped, rest)
+    # beside the extraction it comes from, so that every study on the build includes the same file, but never
+    # into the kit's tree when the plain netlist is simulated
+    source = kit.simulated_netlist()
+    inside_kit = kit.pdk_root().resolve() in source.parents
+    cells = (Path(workdir).resolve() if inside_kit else source.parent) / f"{source.stem}_shunted.spice"
+    text = shunted(source.read_text())
+    if not cells.is_file() or cells.read_text() != text:
+        cells.write_text(text)
+    load = load_of(mapped, rest)
+    return replace(load, cells=cells, junction=well_junction(load.counts))
+
+
+# the n-well edge of the hd layouts lies this far above the cell's foot, so the p-well below it is this high
+PWELL_HEIGHT_UM = 1.305
+
+
+def well_junction(counts, anode="vnb", cathode="vpb"):
+    """The kit's p-well over deep n-well diode for a row of the given cells, from its model card.
+
+    Its series resistance is left out, because the card's 9e-10 ohm hides the diode's current below double
+    precision at the nodes that it joins."""
+    width = sum(count * kit.cell_size(cell)[0] for cell, count in counts.items())
+    if not width > 0:
+        raise GeneratorError("a load without cells has no well junction")
+    area, perimeter = width * PWELL_HEIGHT_UM, 2 * (width + PWELL_HEIGHT_UM)
+    card = wells.diode_card()
+    model = " ".join(f"{key}={value:g}" for key, value in card.items())
+    return (f"dwells {anode} {cathode} ridge_pw2dn area={area:.6g} pj={perimeter:.6g}\n"
+            f".model ridge_pw2dn d level=3 {model}\n")
+
+
+# a conductance on every net inside a load cell, the cell study's own gmin
+LOAD_SHUNT_S = 1e-15
+
+
+def shunted(text, conductance=LOAD_SHUNT_S):
+    """The cell netlist with a conductance from each net inside a .subckt to that cell's VGND.
+
+    The stack nodes of an extracted cell are held only by the femtoamperes of its junctions when cold, so at the
+    generator's gmin of 1e-18 S they float, and every point of a loaded sweep at -15 C fell back to a pseudo-
+    transient (about a minute a point). The cell study runs these cells at gmin = 1e-15 S."""
+    lines, ports, nets, count = [], None, [], 0
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            ports, nets = {w.lower() for w in words[2:]}, []
+            if "vgnd" not in ports:
+                raise GeneratorError(f"{words[1]} has no VGND port to shunt its nets to")
+        elif head == ".ends" and ports is not None:
+            for net in dict.fromkeys(nets):
+                if net.lower() not in ports:
+                    lines.append(f"rshunt{count} {net} VGND {1 / conductance:g}")
+                    count += 1
+            ports = None
+        elif ports is not None and head.startswith(("x", "m")):
+            nets += words[1:5]
+        lines.append(line)
+    if not count:
+        raise GeneratorError("the cell netlist holds no net inside a .subckt to shunt")
+    return "\n".join(lines) + "\n"
 
 
 def load_of(mapped, rest=REST):
@@ -133,7 +195,7 @@ OUTPUTS = ("v(vdd)", "pbb_n1", "pbb_n2", "vpb", "nbb_n1", "nbb_n2", "vnb", "i(vd
 def dc_deck(temp, sizes=SIZES, load=None, gmin=GMIN, sweep=SWEEP, label=None, extra="", text=None,
             analysis=None, vectors=OUTPUTS, study="generator"):
     start, stop, step = sweep
-    includes = f".include {kit.cell_netlist()}" if load else ""
+    includes = f".include {load.cells}" if load else ""
     tag = label or f"{'loaded' if load else 'unloaded'} {temp:g}C"
     return deck.make(f"generator dc {tag}", "generator_dc.sp", temp, vectors=vectors, study=study,
                      generator=True, label=tag, includes=includes, generator_text=text or subckts(sizes),
@@ -282,7 +344,7 @@ def trip_points(plot, vdd=TARGET_VDD, candidates=TRIP_CANDIDATES):
 # settling
 
 def settle_deck(temp, sizes=SIZES, load=None, vdd=SETTLE_VDD, stop=SETTLE_STOP_S):
-    includes = f".include {kit.cell_netlist()}" if load else ""
+    includes = f".include {load.cells}" if load else ""
     tag = f"settle {vdd:g}V {temp:g}C {'loaded' if load else 'unloaded'}"
     return deck.make(f"generator {tag}", "generator_dc.sp", temp, vectors=("time",) + OUTPUTS,
                      study="generator", generator=True, label=tag, includes=includes,
@@ -894,10 +956,11 @@ def load_netlist(load):
     instance = netlist._wrapped(words[:-3] + ["vpb_load", "vnb_load", words[-1]])
     return "\n".join([
         f"* {LOAD}: the wells of {ADDER[1]} as mapped for the generator study, written by ridge-bias",
-        f".include {kit.cell_netlist()}",
+        f".include {load.cells}",
         load.subckt.rstrip(),
         f".subckt {LOAD} vdd vpb_load vnb_load",
         instance.rstrip(),
+        load.junction.replace("dwells vnb vpb ", "dwells vnb_load vpb_load ").rstrip(),
         f".ends {LOAD}", ""])
 
 

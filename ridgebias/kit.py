@@ -38,6 +38,22 @@ def cell_netlist():
     return kit_dir() / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
 
 
+_SIMULATED = []
+
+
+def simulate(path):
+    """Cell decks include this netlist from here on: the project's extraction, or the kit's own for the plain bound."""
+    _SIMULATED[:] = [Path(path).resolve()]
+
+
+def simulated_netlist():
+    if not _SIMULATED:
+        raise KitError("no cell netlist is chosen for simulation; the cells are extracted first")
+    if not _SIMULATED[0].is_file():
+        raise KitError(f"the cell netlist {_SIMULATED[0]} does not exist")
+    return _SIMULATED[0]
+
+
 def kit_liberty(corner=REFERENCE_CORNER):
     return kit_dir() / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{corner}.lib"
 
@@ -98,7 +114,8 @@ def signal_pins(cell):
 
 
 @lru_cache(maxsize=None)
-def cell_area(cell, lef=None):
+def cell_size(cell, lef=None):
+    """Width and height of a cell in um, from the kit's LEF."""
     lef = Path(lef) if lef else cell_lef()
     name = full_name(cell)
     inside = False
@@ -108,10 +125,15 @@ def cell_area(cell, lef=None):
             if parts[:2] == ["MACRO", name]:
                 inside = True
             elif inside and parts[:1] == ["SIZE"]:
-                return round(float(parts[1]) * float(parts[3]), 6)
+                return float(parts[1]), float(parts[3])
             elif inside and parts[:1] == ["END"] and parts[1:2] == [name]:
                 break
     raise KitError(f"no SIZE for {name} in {lef.name}")
+
+
+def cell_area(cell, lef=None):
+    width, height = cell_size(cell, lef)
+    return round(width * height, 6)
 
 
 HEADER_KEYS = {

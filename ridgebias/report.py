@@ -3,6 +3,7 @@ import math
 from pathlib import Path
 
 SIGNOFF_REPORT = Path("signoff") / "ridge" / "report.json"
+PLAIN_REPORT = Path("signoff") / "ridge_plain" / "report.json"
 # the kit's own hd Liberty corners run these models from -40 C to 100 C
 MODEL_TEMPERATURES = (-40.0, 100.0)
 CORNER_KEYS = ("vdd", "temp", "vpb", "vnb", "cells", "excluded", "slew_floor", "slew_ceiling", "coverage")
@@ -32,6 +33,28 @@ def kit_median(signoff):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ReportError(f"signoff's {key} is not a number: {value!r}")
     return found
+
+
+def median_line(key, value, config, signoff):
+    bound = "10% for extracted netlists" if "extracted" in key else "25% for plain netlists"
+    return (f"The median error of delays and slews against the kit's own tables ({key}) is {value:.2f}% "
+            f"(bound {bound}), as measured by `signoff run {config}` (verdict {signoff.get('verdict', 'unknown')}).")
+
+
+def plain(build):
+    """The plain-netlist library's median against the kit's tables, from signoff's report on it."""
+    build = Path(build)
+    signoff = _load(build / PLAIN_REPORT, "signoff's report on the plain library")
+    lines = ["# Plain netlists against the kit's tables", "",
+             "Made by `ridge-bias report --plain` from the report of `signoff run signoff/ridge_plain.toml` on the "
+             "library that `ridge-bias all` writes at tt_025C_1v80_zbb from the kit's plain SPICE netlist, which "
+             "has no junction geometry and no wiring.", ""]
+    lines += [median_line(key, value, "signoff/ridge_plain.toml", signoff)
+              for key, value in sorted(kit_median(signoff).items())]
+    out = build / "report" / "plain_reference.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
 
 
 def _time(seconds):
@@ -67,10 +90,7 @@ def render(cells, signoff):
               f"{MODEL_TEMPERATURES[1]:g} C, the extremes of the kit's own hd Liberty corners).", ""]
 
     lines += ["## Kit reference", ""]
-    for key, value in sorted(kit_median(signoff).items()):
-        lines.append(f"The median error of delays and slews against the kit's own tables ({key}) is {value:.2f}% "
-                     f"(bound 25% for plain netlists), as measured by `signoff run signoff/ridge.toml` "
-                     f"(verdict {signoff.get('verdict', 'unknown')}).")
+    lines += [median_line(key, value, "signoff/ridge.toml", signoff) for key, value in sorted(kit_median(signoff).items())]
     lines += [""]
 
     lines += ["## Tables and unseen points", "",

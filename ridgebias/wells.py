@@ -1,4 +1,7 @@
+import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -125,3 +128,48 @@ def read_wells(cell, corner, plots, inputs, outputs):
         pb[key] = _sweep(plots[2 * number], "i(vpb_dut)", 1, outputs)
         nb[key] = _sweep(plots[2 * number + 1], "i(vnb_dut)", -1, outputs)
     return Wells(cell, corner, inputs, outputs, pb, nb)
+
+
+# the junction between the wells
+
+WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+CARD_KEYS = ("js", "jsw", "n", "eg", "xti", "tref", "gap1", "gap2")
+BOLTZMANN_V = 8.617333262e-5
+ZERO_C = 273.15
+
+
+def diode_card(name=WELL_DIODE, path=None):
+    """The current parameters of one of the kit's diodes, as its model card in the combined models gives them."""
+    path = Path(path) if path else kit.kit_dir() / "libs.tech" / "combined" / "continuous" / "models_diodes.spice"
+    inside, found = False, {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside:
+            match = re.match(r"^\+\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match and match.group(1).lower() in CARD_KEYS:
+                found[match.group(1).lower()] = float(match.group(2))
+    missing = [key for key in CARD_KEYS if key not in found]
+    if not inside or missing:
+        raise CellError(f"{name}: no model card with {', '.join(missing or CARD_KEYS)} in {path.name}")
+    return found
+
+
+def junction_current(card, volts, temp, area, perimeter):
+    """Forward current of the diode with its area in um2 and perimeter in um, as ngspice reads the kit's cards.
+
+    The saturation current js area + jsw perimeter at tref follows the band gap eg - gap1 T^2 / (T + gap2) and
+    (T / tref)^(xti / n) to the temperature. ngspice scales the two parts apart, 1.4% above and 4.4% below this
+    at 25 C, which cancel to 0.2% at 146 um2 and 112 um."""
+    temperature, nominal = temp + ZERO_C, card["tref"] + ZERO_C
+
+    def gap(kelvin):
+        return card["eg"] - card["gap1"] * kelvin * kelvin / (kelvin + card["gap2"])
+
+    factor = (math.exp((gap(nominal) / nominal - gap(temperature) / temperature) / (BOLTZMANN_V * card["n"]))
+              * (temperature / nominal) ** (card["xti"] / card["n"]))
+    saturation = (card["js"] * area + card["jsw"] * perimeter) * factor
+    return saturation * math.expm1(volts / (card["n"] * BOLTZMANN_V * temperature))

@@ -378,3 +378,28 @@ def test_trip_point_of_a_falling_output_against_hand_calculation():
     plot = Plot({"v(vin)": vin, "t1": 0.45 - vin, "t2": np.full(10, 0.45)})
     found = g.trip_points(plot, 0.45, (1, 2))
     assert found[1] == pytest.approx(0.225, rel=1e-9, abs=0) and found[2] is None
+
+
+def test_shunts_go_on_the_nets_inside_each_cell_only():
+    text = (".subckt cell A VGND VNB VPB VPWR Y\nX0 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            "X1 mid A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65\n+ l=0.15\n.ends\n")
+    found = g.shunted(text, 1e-15)
+    assert [line for line in found.splitlines() if line.startswith("rshunt")] == ["rshunt0 mid VGND 1e+15"]
+    assert found.index("rshunt0") < found.index(".ends")
+    with pytest.raises(g.GeneratorError, match="no net inside"):
+        g.shunted(text.replace("mid", "Y"), 1e-15)
+    with pytest.raises(g.GeneratorError, match="no VGND"):
+        g.shunted(text.replace("VGND", "GND"), 1e-15)
+
+
+def test_well_junction_of_a_row_of_cells():
+    lines = g.well_junction({"sky130_fd_sc_hd__inv_8": 2}).splitlines()
+    # two inv_8 of 4.14 um each, 1.305 um of p-well below the n-well edge
+    area, perimeter = 8.28 * 1.305, 2 * (8.28 + 1.305)
+    words = dict(w.split("=") for w in lines[0].split()[4:])
+    assert lines[0].split()[:4] == ["dwells", "vnb", "vpb", "ridge_pw2dn"]
+    assert (float(words["area"]), float(words["pj"])) == pytest.approx((area, perimeter), rel=1e-5, abs=0)
+    assert lines[1].startswith(".model ridge_pw2dn d level=3 js=1.4693e-17 jsw=7.41e-18")
+    assert " rs=" not in lines[1]
+    with pytest.raises(g.GeneratorError, match="without cells"):
+        g.well_junction({})

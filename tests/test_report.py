@@ -145,3 +145,22 @@ def test_top_level_list_is_refused():
     from ridgebias import report as r
     with pytest.raises(r.ReportError, match="JSON object"):
         r.render([], {})
+
+
+@pytest.mark.parametrize("key,bound", [("kit_median_error_tt_025C_1v80_zbb_extracted_pct", "bound 10% for extracted"),
+                                       (MEDIAN, "bound 25% for plain")])
+def test_median_line_names_the_bound_of_its_netlist(key, bound):
+    assert bound in report.median_line(key, 9.5, "signoff/ridge.toml", SIGNOFF)
+
+
+def test_plain_report_from_signoff(tmp_path):
+    folder = tmp_path / "signoff" / "ridge_plain"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(SIGNOFF))
+    text = report.plain(tmp_path).read_text()
+    assert "is 10.62% (bound 25% for plain netlists)" in text and "signoff/ridge_plain.toml" in text
+
+
+def test_plain_report_without_signoff_fails(tmp_path):
+    with pytest.raises(ReportError, match="plain library is missing"):
+        report.plain(tmp_path)

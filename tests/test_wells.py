@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 from fake_cells import Plot
-from ridgebias import cells, corners, deck, logic
+from ridgebias import cells, corners, deck, extract, generator, kit, logic
 from ridgebias.run import Runner
+from ridgebias import wells
 from ridgebias.wells import read_wells, wells_deck
 
 ZBB = corners.parse("tt_025C_0v40_zbb")
@@ -36,7 +37,7 @@ def test_deck_of_nand2():
     lines = made.text.splitlines()
     assert lines[0] == "* ridge-bias well current sky130_fd_sc_hd__nand2_1 tt_025C_0v40_zbb"
     assert (inputs, outputs) == (["A", "B"], ["Y"])
-    assert ".option gmin=1e-15 abstol=1e-16 itl1=500 itl2=200 itl6=200" in lines
+    assert ".option gmin=1e-15 abstol=1e-21 itl1=500 itl2=200 itl6=200" in lines
     assert [line for line in lines if line.startswith("x")] == \
         ["xdut a b gnd_dut nb_dut pb_dut pwr_dut y sky130_fd_sc_hd__nand2_1"]
 
@@ -156,3 +157,73 @@ def test_current_grows_with_forward_bias(measured, cell):
     for sweep in swept.pb.values():
         assert np.all(np.diff(sweep.volts) < 0)
         assert sweep.amps[-1] > sweep.amps[len(sweep.amps) // 2] > 0
+
+
+# extracted junctions against temperature
+
+WELL_TEMPS = (-15.0, 25.0, 75.0)
+FORWARD_V = 0.3
+
+
+def forward_deck(library, names, temp, vdd=0.4):
+    lines = [f"* well current of every library cell at {FORWARD_V:g} v of forward bias {temp:g}C",
+             f".lib {kit.model_lib()} tt", f".include {library}", f".temp {temp:g}",
+             f".option gmin=1e-15 abstol=1e-21", f"vpwr vpwr 0 {vdd:g}", "vgnd vgnd 0 0"]
+    saves = []
+    for index, name in enumerate(names):
+        nodes = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": f"pb{index}", "VNB": f"nb{index}"}
+        pins = [nodes.get(pin, "vgnd" if pin in kit.signal_pins(name) and pin not in kit.output_pins(name)
+                          else f"out{index}_{pin.lower()}") for pin in kit.subckt_pins(name)]
+        lines += [f"vpb{index} pb{index} 0 {vdd - FORWARD_V:g}", f"vnb{index} nb{index} 0 {FORWARD_V:g}",
+                  f"x{index} " + " ".join(pins) + f" {kit.full_name(name)}"]
+        saves += [f"i(vpb{index})", f"i(vnb{index})"]
+    lines += [".control", "set filetype=binary", "save " + " ".join(saves), "op", "write out.raw", ".endc", ".end"]
+    return deck.Deck(f"well current {temp:g}C", "\n".join(lines) + "\n", temp, tuple(saves), "wells")
+
+
+def test_each_extracted_cell_draws_more_well_current_when_hotter(tmp_path):
+    names = generator.LIBRARY_CELLS
+    library = extract.run(names, tmp_path / "extract")
+    made = [forward_deck(library, names, temp) for temp in WELL_TEMPS]
+    plots = Runner(tmp_path / "build", jobs=3, quiet=True).read(made)
+    for index, name in enumerate(names):
+        for well in ("vpb", "vnb"):
+            found = [abs(float(plots[m.digest][0][f"i({well}{index})"].real[0])) for m in made]
+            assert found[0] < found[1] < found[2], f"{name} {well} at {FORWARD_V:g} V: {found} A at {WELL_TEMPS} C"
+
+
+# the junction between the wells, in closed form against ngspice
+
+DIODE = "d.xd.dsky130_fd_pr__model__parasitic__diode_pw2dn"
+
+
+@pytest.mark.parametrize("temp", [25.0, 30.0])
+def test_well_junction_in_closed_form_against_ngspice(tmp_path, temp):
+    # area in um2 and perimeter in um, as ngspice reads them whatever the option scale
+    area, perimeter, volts = 146.0, 112.0, 0.4
+    text = "\n".join([
+        "* well junction in closed form", f".lib {kit.model_lib()} tt", f".temp {temp:g}", ".option gmin=1e-18 abstol=1e-21",
+        f"vd a 0 {volts:g}", f"xd a 0 {wells.WELL_DIODE} area={area:g} perim={perimeter:g}",
+        f"vload b 0 {volts:g}", f"dload b 0 ridge_pw2dn area={area:g} pj={perimeter:g}",
+        generator.well_junction({"sky130_fd_sc_hd__inv_8": 1}).splitlines()[1],
+        ".control", "set filetype=binary", f"save @{DIODE}[id] i(vd) i(vload)", "op", "write out.raw", ".endc",
+        ".end", ""])
+    made = deck.Deck(f"well junction {temp:g}C", text, temp, (f"i(@{DIODE}[id])", "i(vload)"), "wells")
+    plot = Runner(tmp_path / "build", jobs=1, quiet=True).read([made])[made.digest][0]
+    simulated = float(plot[f"i(@{DIODE}[id])"].real[0])
+
+    # the model that the generator's load draws, without the card's series resistance, reads at its source what
+    # the kit's device carries inside
+    assert -float(plot["i(vload)"].real[0]) == pytest.approx(simulated, rel=1e-3, abs=0)
+
+    card = wells.diode_card()
+    # 1.4693e-17 A/um2 * 146 um2 + 7.41e-18 A/um * 112 um at tref, 30 C
+    assert card["js"] * area + card["jsw"] * perimeter == pytest.approx(2.9751e-15, rel=1e-4, abs=0)
+    assert wells.junction_current(card, volts, temp, area, perimeter) == pytest.approx(simulated, rel=0.01, abs=0)
+
+
+def test_diode_card_that_lacks_a_parameter_fails(tmp_path):
+    cards = tmp_path / "cards.spice"
+    cards.write_text(f".subckt {wells.WELL_DIODE} a c\n.model diodeint d\n+ js = 1e-17\n+ n = 1.07\n.ends\n")
+    with pytest.raises(cells.CellError, match="jsw"):
+        wells.diode_card(path=cards)

@@ -6,11 +6,11 @@ The cell study, the generator study and the device fits are built. The generator
 
 ## Set-up on a fresh machine
 
-The machine must have ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command and the sky130A kit under `$PDK_ROOT`. Python packages (NumPy, SciPy, lmfit, and pytest and spicelib for the tests) are installed into a virtual environment under build/ by the two commands below.
+The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` command and the sky130A kit under `$PDK_ROOT`. Python packages (NumPy, SciPy, lmfit, and pytest and spicelib for the tests) are installed into a virtual environment under build/ by the two commands below.
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults: characterises the library cells at every built operating point, runs the generator study and the device study at every temperature and writes build/lib/, build/generator/ and build/report/ |
+| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises them at every built operating point, runs the generator study and the device study at every temperature, writes build/lib/, build/generator/ and build/report/, and characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/ for `signoff run signoff/ridge_plain.toml` |
 | `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and the device fits afresh, maps a small design onto every written library with Yosys and runs `signoff run` on signoff/ridge.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
@@ -27,13 +27,13 @@ An operating point is named as the kit names its corners, with the bias state ap
 |---|---|---|---|---|---|
 | tt_025C_1v80_zbb | 1.80 V | 25 C | 1.80 V | 0 V | yes |
 | tt_025C_0v40_zbb | 0.40 V | 25 C | 0.40 V | 0 V | yes |
-| tt_025C_0v40_fbb | 0.40 V | 25 C | 0.154 V | 0.247 V | yes |
+| tt_025C_0v40_fbb | 0.40 V | 25 C | 0.011 V | 0.393 V | yes |
 
 The wells of an fbb corner are the loaded generator's outputs at that supply and temperature. `ridge-bias ci` fails when they differ from the parameters of that corner in signoff/ridge.toml by more than 0.5 mV.
 
 ## Cells
 
-The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor2_1, simulated from the kit's own SPICE netlist with the models of libs.tech/combined/sky130.lib.spice. The method is described in doc/characterisation.rst.
+The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor2_1, simulated with the models of libs.tech/combined/sky130.lib.spice from netlists that `ridge-bias extract` has Magic extract from the kit's layouts (libs.ref/sky130_fd_sc_hd/mag), with junction geometry and wiring capacitance. The kit's plain SPICE netlist is simulated only for the comparison with the kit's tables under the plain bound. The method is described in doc/characterisation.rst.
 
 ## Generator
 

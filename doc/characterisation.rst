@@ -52,6 +52,8 @@ Under forward bias the zero moves with the load across the whole table, as it do
 
 The ceiling is set at every corner by the same rule. In the ``ridge-bias ci`` run that recorded the CI costs, it was 298 ps at tt_025C_1v80_zbb and 298 us at tt_025C_0v40_zbb (each 0.8 of inv_8's zero at 0.5 fF) and 29.4 us at tt_025C_0v40_fbb (VPB 0.154 V, VNB 0.247 V). Both zbb corners had met the gate without it, by the row at the zero, so there the ceiling only narrows the tables. It also cut the zbb corners' transients from 6724 to 4443, and it raised signoff's median error against the kit's tables at tt_025C_1v80 from 10.4% to 16.3%, against the bound of 25%.
 
+Those figures come from the kit's plain netlist. With the cells extracted from the kit's layouts, in the ``bash .ci/run`` of commit d4e7986, the ceiling was 545 ps at tt_025C_1v80_zbb (0.8 of inv_8's zero at 0.5 fF) and 13.4 us at tt_025C_0v40_fbb (VPB 0.011 V, VNB 0.393 V), and at tt_025C_0v40_zbb no delay turned negative over the slew index, so that corner has no ceiling. signoff's median error against the kit's tables at tt_025C_1v80 is 7.92% against the extracted bound of 10%, and the plain netlist's is 16.33% against 25% (reports/plain_reference.md).
+
 The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time. With them, the slew floor and the step of step 7, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
 
 The cold, low-supply corner

@@ -78,7 +78,8 @@ def junctions(w, extent=DIFFUSION_UM):
     return f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
 
 
-def _statements(text):
+def statements(text):
+    """SPICE statements with continuation lines joined and inline comments dropped."""
     statement = ""
     for line in text.splitlines():
         line = re.split(r"(?:^|\s)[;$]", line, maxsplit=1)[0]
@@ -94,7 +95,7 @@ def _statements(text):
 
 def check_junctions(text, name="deck"):
     """Every transistor drawn in the deck itself carries ad, as, pd and ps, else BSIM4 takes 1e-14 A a junction."""
-    for statement in _statements(text):
+    for statement in statements(text):
         if not TRANSISTOR.match(statement):
             continue
         given = {key.lower() for key in re.findall(r"\b(ad|as|pd|ps)\s*=\s*(?![\s=]|$)(?!(?:ad|as|pd|ps)\s*=)",

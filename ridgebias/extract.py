@@ -5,7 +5,7 @@ import tempfile
 from collections import Counter
 from pathlib import Path
 
-from . import kit
+from . import deck, kit
 
 SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract.tcl"
 LIBRARY_FILE = "cells.spice"
@@ -39,21 +39,13 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
-def statements(text):
-    found = []
-    for line in text.splitlines():
-        if line.startswith("+") and found:
-            found[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            found.append(line)
-    return found
-
-
 def subckt(text, name):
     """Ports, devices and capacitors of one .subckt in a netlist's text."""
     ports, devices, capacitors, inside = None, [], [], False
-    for statement in statements(text):
+    for statement in deck.statements(text):
         words = statement.split()
+        if not words or words[0].startswith("*"):
+            continue
         head = words[0].lower()
         if head == ".subckt" and words[1:2] == [name]:
             ports, inside = words[2:], True

@@ -149,7 +149,7 @@ def shunted(text, conductance=LOAD_SHUNT_S):
     generator's gmin of 1e-18 S they float, and every point of a loaded sweep at -15 C fell back to a pseudo-
     transient (about a minute a point). The cell study runs these cells at gmin = 1e-15 S."""
     lines, ports, nets, count = [], None, [], 0
-    for line in text.replace("\n+", " ").splitlines():
+    for line in deck.statements(text):
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt":

@@ -21,7 +21,9 @@ run: venv
 test: venv
 	$(BIN)/pytest -q
 	$(BIN)/ridge-bias --jobs $(JOBS) ci
+	$(BIN)/pytest -q -m built
 	signoff run signoff/ridge.toml
+	signoff run signoff/ridge_low.toml
 	signoff run signoff/fbb_gen.toml
 	$(BIN)/ridge-bias report
 

@@ -6,7 +6,7 @@ The cell study turns the kit's transistor netlists into NLDM Liberty at one oper
 Simulation set-up
 -----------------
 
-Decks load the models with ``.lib`` of libs.tech/combined/sky130.lib.spice (section ``tt``) and include the cells as the project extracts them from the kit's layouts. ``ridge-bias extract`` (which ``ridge-bias cells``, ``ci``, ``all`` and ``generator`` run first) has Magic read each library cell from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc, through magic/extract.tcl, and write a flat netlist with each device's junction area and perimeter and the wiring capacitance (C only) into build/extract/. Magic writes its .ext files there too, never beside the kit's layouts. Each extraction is checked against the kit's SPICE netlist: the same ports, which are then put in the kit's order, and the same devices by type, width and length, each with ad, as, pd and ps. signoff/ridge.toml names the same files (``extracted``), so the netlist that is characterised is the one that signoff simulates, and the kit median is held to the extracted bound of 10%.
+Decks load the models with ``.lib`` of libs.tech/combined/continuous/sky130.lib.spice (section ``tt``) and include the cells as the project extracts them from the kit's layouts. ``ridge-bias extract`` (which ``ridge-bias cells``, ``ci``, ``all`` and ``generator`` run first) has Magic read each library cell from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc, through magic/extract.tcl, and write a flat netlist with each device's junction area and perimeter and the wiring capacitance (C only) into build/extract/. Magic writes its .ext files there too, never beside the kit's layouts. Each extraction is checked against the kit's SPICE netlist: the same ports, which are then put in the kit's order, and the same devices by type, width and length, each with ad, as, pd and ps. signoff/ridge.toml names the same files (``extracted``), so the netlist that is characterised is the one that signoff simulates, and the kit median is held to the extracted bound of 10%.
 
 The kit's plain SPICE netlist has no junction geometry and no wiring. It is characterised only at tt_025C_1v80_zbb, by ``ridge-bias all`` (``ridge-bias cells --plain`` alone), into build/lib_plain/, and signoff/ridge_plain.toml compares it with the kit's tables against the plain bound of 25%. ``make run`` writes its figure to build/report/plain_reference.md. Every cell deck sets ``gmin=1e-15``, and the DC decks, which read leakage and well currents of femtoamperes once the junctions carry their geometry, set ``abstol=1e-21``. The study fails a cell whose supply current lies within a thousand times that abstol. signoff/ridge.toml passes the same option to signoff, because at 0.40 V the default of 1e-12 moves slow edges of small loads by about 4% (inv_8 fall slew at 29.7 us input slew and 1.17 fF: 6.10 us at 1e-15 against 6.34 us at 1e-12).
 
@@ -38,23 +38,56 @@ Steps of the study
 2. **Level check.** At the corner being characterised, every output in every state must lie within 10% of the rail that the function names. A cell that misses is left out of that library and listed with its worst level.
 3. **Arcs.** An arc is an input-output pair whose output toggles with the input under some side state. A unate arc with several side states keeps the slowest, chosen by a transient at the table centre. A non-unate arc (xor2_1) gets one table per side state with ``when`` and ``sdf_cond``, and an unconditional ``non_unate`` table that takes, point by point, the slowest state's delay together with its slew and energy.
 4. **Slew floor.** One deck a cell holds a copy of the cell for every side state of every arc, each driving 0.5 fF from an input edge a tenth as long as the fastest drive estimate. The least output slew over every cell, arc and edge of the library is the corner's slew floor.
-5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the load at which the weakest edge at tt_025C_1v80 reaches the header's ``default_max_transition``, using the drive current at VDD/2. The same loads serve every corner. The slew index runs geometrically over 7 points, with a span of 150, up to the output slew that the weakest edge gives at the largest load at the corner being characterised. Points are then added below in the same ratio until the first lies at or below 0.8 of the slew floor. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
-6. **Slew ceiling.** Each side state of each arc is simulated at the smallest load over the whole slew index. Where a delay turns negative, the least such input slew over the library, times 0.8, is the corner's slew ceiling. Every cell whose slew index reaches past the ceiling then takes a load index that ends where its weakest edge reaches the ceiling, and a slew index made again from those loads, so its ``max_capacitance`` and its largest slew stay below the region where delays change sign. The points of a cell whose indices are kept serve as the first column of its tables.
-7. **Tables.** Each side state of each arc is one deck. The input ramps up and back down in every transient, so one transient gives both output edges, and ``alter`` steps the ramp and the load between transients. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. The window follows the slower output edge, and the largest step is a 25th of the faster edge or of the input ramp, whichever is shorter, but no less than a 2000th of the time given to each edge. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
-8. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 4.5% or 1.8 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). The refinement bounds sit inside the 5% or 2 ps of the unseen-points gate because signoff's own transient differs from this study's by up to 0.4% at grid points.
-9. **Unseen-points gate.** After refinement, the worst error at a simulated centre of the final tables is the cell's unseen-points figure. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
+5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the largest ``max_capacitance`` that the kit's tt_025C_1v80 Liberty states on any output of the cell. The same loads serve every corner. The slew index of every cell of a library ends at the library's slew top and runs geometrically over 7 points with a span of 150. Points are then added below in the same ratio until the first lies at or below 0.8 of the slew floor. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
+6. **Slew top.** Each side state of each arc is simulated at its cell's largest load, first at the input slew that the drive current predicts and then at 1.1 times the largest output transition that the first probe found. The slew top is 1.1 times the largest output transition of the second probe, and at tt_025C_1v80_zbb at least the kit's own ``max_transition`` (1.5 ns). A path of the library's own cells then hands every input a slew inside its tables.
+7. **Slew ceiling.** Each side state of each arc is simulated at the smallest load over the whole slew index. Where a delay turns negative at a slew s0 with a slope k (delay over input slew), the gate's absolute bound of 2 ps holds the delay over a band of 4 ps / |k| around the zero, and the refinement can place rows no closer than the first slew interval over 2\ :sup:`8` (0.51% of s0). Where the band is the narrower, the cell centres next to the zero are held to 5% of a vanishing delay and the gate can't be met, so the least such s0 of the library, times 0.8, becomes the corner's slew ceiling. The slew top then falls to the ceiling, and each cell's load index ends where its output transition, taken as proportional to load from the slew-top probe, reaches the ceiling over 1.1. Elsewhere the tables run through the zero, and step 9 places a row on it.
+8. **Tables.** Each side state of each arc is one deck, and ``alter`` steps the ramp and the load between transients. Each transient holds one input edge, and starts from the operating point of the vector that the edge leaves. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. The window follows the slower output edge, and the largest step is a 25th of the faster edge or of the input ramp, whichever is shorter, but no less than a 2000th of the time given to the edge. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
+9. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 3.91% or 1.57 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. The new rows and columns go to the tables of the arc that missed alone, and the side states of a non-unate arc share theirs. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). These bounds are 0.9 of the gate's 5% or 2 ps over the interval factor of step 10, because signoff's own transient differs from this study's by up to 0.4% at grid points.
+10. **Unseen-points gate.** After refinement, each simulated centre of the final tables answers for its whole table cell at 1.15 times its own error, and the worst such figure is the cell's unseen-points figure. The unconditional table of a non-unate arc is held at the same centres, its delay to the slowest state's and its slew to the range of the states' slews, since either state may be the one that switches. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
+
+The factor of 1.15 is measured. For the worst centre of each cell at each corner of the CI sample (13 in all, from the ``ridge-bias ci`` run of the working tree that followed commit 5b315b9, with the refinement bounds then at 4.5% and 1.8 ps), a 7 by 7 grid of points across its table cell was simulated and compared with the written library, 52 quantities in all. The largest error on a grid stood at most 0.124 of the gate's bound above its centre's, and at most 1.15 times it (nand2_1 A to Y falling at tt_025C_1v80_zbb, 0.947 of the bound at a third of the load interval and two thirds of the slew interval, against 0.823 at the centre). Bilinear interpolation leaves an error that is the sum of a curvature term along each axis, and where the two bend in opposite senses or the curvature changes across the cell, the centre does not carry the largest error. No point of the 52 grids passed the bound.
+
+Each edge starts from rest because a cell's inner nodes settle far later than its output. Until commit 3aefb8e one transient held both edges, the falling input a window after the rising one. At tt_025C_0v40_fbb with the wells at VPB 0.154 V and VNB 0.247 V (that commit's study, run again for this), xor2_1's rising output X for B falling at an input slew of 12.06 us and 0.797 fF, with A = 1, measured 3.04 us in that transient, and 2.94, 2.89 and 2.88 us with the gap between the edges stretched 4, 16 and 50 times. A run from rest gave 2.88 us, against 3.06 us interpolated from the library. Over a grid of 9 by 9 points across that table cell, the study's own transients lay within 1.22% of the interpolated values, the largest at the centre. The gate had compared like with like, and the 6.2% was the unsettled start of the second edge, not interpolation. At the bias of the present fbb corner (VPB 0.011 V, VNB 0.393 V) the library of the two-edge transients missed the same point by 12.2% (3.35 us against 2.98 us from rest). tests/test_library_points.py runs the point from rest against the written library after ``ridge-bias ci``.
 
 The first slew index sits below the slew floor because a cell of the library can be driven by any other cell of it. A path built from the library's own cells then hands each cell an input slew at or above its first index, so OpenSTA never extrapolates below the grid, where the unseen-points gate can't see. In the ``bash .ci/run`` of commit 54b383d, where the first index was the top over 150 alone, tt_025C_0v40_zbb started at 2822 ns while inv_8 gave a 510 ns fall at 0.5 fF, and a direct run of inv_8 at a 1854 ns input slew and 9.21 fF missed the extrapolated output slew by 7.6%. The refinement treats the widened first interval as any other.
 
 At low supply a slow input edge makes the delay change sign. In an arc deck of the study stepped over 25 input slews at 0.583 fF, the output of inv_8 at tt_025C_0v40_zbb falls 17.9 us after a 127 us input edge crosses half supply, 0.24 us after a 398 us edge and 2.3 us before a 423 us edge, because the inverter switches below half supply. Near such a zero the relative part of the gate asks for an error far below a microsecond, and halving the interval does not get there when the zero lies near a cell centre. A row placed at the zero gives centres on both sides whose values are a slope times half an interval, which the gate can hold. With this rule inv_8 at tt_025C_0v40_zbb passed with 23 slew points and 16 loads after six rounds of new rows, where the midpoint rule still missed by 13.5% at 21 points.
 
-Under forward bias the zero moves with the load across the whole table, as it does at the cold corner below. With the wells at VPB 0.154 V and VNB 0.336 V (an earlier sizing of the generator's output stage) the delay of inv_8's falling output at 0.40 V and 25 C crosses zero near a 9.7 us input slew at 0.5 fF, 19 us at 6.7 fF, 38 us at 25 fF and 150 us at 90 fF, while the slew index reached about 80 us. Without a ceiling the study left inv_8, nand3_4, nand2_1 and xor2_1 out of that library with 25 slew points (inv_8's delay_fall missed by 527%, 12.1 ns, at a 19 us slew and 2.44 fF) after 11054 transients and 5275 CPU-seconds, and buf_2 alone could not be mapped. With a ceiling of 10.6 us all five cells passed with at most 15 slew points in 2391 transients and 1495 CPU-seconds.
+Under forward bias the zero moves with the load across the whole table, as it does at the cold corner below. With the wells at VPB 0.154 V and VNB 0.336 V (an earlier sizing of the generator's output stage) the delay of inv_8's falling output at 0.40 V and 25 C crosses zero near a 9.7 us input slew at 0.5 fF, 19 us at 6.7 fF, 38 us at 25 fF and 150 us at 90 fF, while the slew index reached about 80 us. Without a ceiling the study left inv_8, nand3_4, nand2_1 and xor2_1 out of that library with 25 slew points (inv_8's delay_fall missed by 527%, 12.1 ns, at a 19 us slew and 2.44 fF) after 11054 transients and 5275 CPU-seconds, and buf_2 alone could not be mapped. With a ceiling of 10.6 us all five cells passed with at most 15 slew points in 2391 transients and 1495 CPU-seconds. That run is the measured reason for the ceiling, and no run without it has been made at the present bias.
 
-The ceiling is set at every corner by the same rule. In the ``ridge-bias ci`` run that recorded the CI costs, it was 298 ps at tt_025C_1v80_zbb and 298 us at tt_025C_0v40_zbb (each 0.8 of inv_8's zero at 0.5 fF) and 29.4 us at tt_025C_0v40_fbb (VPB 0.154 V, VNB 0.247 V). Both zbb corners had met the gate without it, by the row at the zero, so there the ceiling only narrows the tables. It also cut the zbb corners' transients from 6724 to 4443, and it raised signoff's median error against the kit's tables at tt_025C_1v80 from 10.4% to 16.3%, against the bound of 25%.
+Until commit 5b315b9 the ceiling was set wherever a delay turned negative, and it cut tt_025C_1v80_zbb to 545 ps, a third of the kit's range. At 1.8 V the 2 ps of the gate covers the zero, so the ceiling now applies only where the band of step 7 is narrower than the finest rows. In the ``ridge-bias ci`` run of the working tree that followed commit 5b315b9 (build/report/cells.json), the zeros at the smallest load and their bands were:
 
-Those figures come from the kit's plain netlist. With the cells extracted from the kit's layouts, in the ``bash .ci/run`` of commit d4e7986, the ceiling was 545 ps at tt_025C_1v80_zbb (0.8 of inv_8's zero at 0.5 fF) and 13.4 us at tt_025C_0v40_fbb (VPB 0.011 V, VNB 0.393 V), and at tt_025C_0v40_zbb no delay turned negative over the slew index, so that corner has no ceiling. signoff's median error against the kit's tables at tt_025C_1v80 is 7.92% against the extracted bound of 10%, and the plain netlist's is 16.33% against 25% (reports/plain_reference.md).
+.. list-table::
+   :header-rows: 1
 
-The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time. With them, the slew floor and the step of step 7, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
+   * - corner
+     - zero
+     - slope
+     - band of 2 ps
+     - finest rows
+     - ceiling
+   * - tt_025C_1v80_zbb
+     - inv_8 falling, 634 ps
+     - -0.059
+     - 68 ps
+     - 3.2 ps
+     - none
+   * - tt_025C_0v40_zbb
+     - no delay turns negative up to the slew top of 564 us
+     -
+     -
+     -
+     - none
+   * - tt_025C_0v40_fbb
+     - inv_8 falling, 18.1 us
+     - -0.138
+     - 29 ps
+     - 92 ns
+     - 14.5 us
+
+At tt_025C_1v80_zbb the tables then run through inv_8's zero, and all five cells met the gate, inv_8 at 0.84 of its bound (13.0%, within the 2 ps). signoff's median error against the kit's tables at tt_025C_1v80 was 8.03% against the extracted bound of 10%, and the plain netlist's, from commit d4e7986, 16.33% against 25% (reports/plain_reference.md).
+
+The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time. With them, the slew floor and the step of step 8, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
 
 The cold, low-supply corner
 ---------------------------
@@ -84,11 +117,13 @@ Power and capacitance
 Libraries
 ---------
 
-Each operating point and bias state gives build/lib/ridge_hd__CORNER.lib. Cells keep their kit names and pg_pin groups. ``nom_voltage``, ``nom_temperature``, the operating conditions and the ``voltage_map`` of VPWR, VGND, VPB and VNB take the corner's values, and ``default_max_transition`` is the largest slew index written. The area of each cell is taken from the kit's LEF. Each table carries its own indices, and a template exists for each table shape.
+Each operating point and bias state gives build/lib/ridge_hd__CORNER.lib. Cells keep their kit names and pg_pin groups. ``nom_voltage``, ``nom_temperature``, the operating conditions and the ``voltage_map`` of VPWR, VGND, VPB and VNB take the corner's values, The area of each cell is taken from the kit's LEF. Each library states its range in Liberty's own names. ``default_max_transition`` and the ``max_transition`` of every input are the library's slew top, which is the last slew index of every table. The ``max_capacitance`` of each output is the largest load, up to the last load index, at which every transition table of the output, at every input slew up to the slew top, stays within that ``max_transition`` under bilinear interpolation. Each table carries its own indices, and a template exists for each table shape.
 
 Checks
 ------
 
-Every library is read back as soon as it is written. Its highest first slew index must not lie above the smallest value of any of its transition tables, and the run fails when it does or when the file can't be read.
+Every library is read back as soon as it is written, and the run fails when the file can't be read or when either of two checks fails. Its highest first slew index must not lie above the smallest value of any of its transition tables. And no output's largest transition at its ``max_capacitance`` may lie above the library's ``max_transition`` (the least of ``default_max_transition`` and every input's ``max_transition``), so that a path of the library's own cells within its limits never leaves the tables. That check also fails a library that lacks one of these attributes, or whose tables stop short of an input's ``max_transition`` or an output's ``max_capacitance``. Limits are written to seven figures, so a value within one part in a million of its limit passes. At tt_025C_1v80_zbb the run also fails when a ``max_transition`` or ``max_capacitance`` lies below the kit's own for that pin.
 
-``ridge-bias ci`` characterises the CI sample afresh at tt_025C_1v80_zbb and tt_025C_0v40_zbb, runs the generator study at -15, 25 and 75 C, characterises tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 5400 CPU-seconds (45 minutes on two cores). The cost is counted, not timed. Each cell deck run is charged 8.44 s for its start and each transient the recorded cost of its corner (0.387 s at tt_025C_1v80_zbb, 0.396 s at tt_025C_0v40_zbb and 0.409 s at tt_025C_0v40_fbb), and each generator deck 12.45 s whole, each the mean of the clean runs of ``bash .ci/run`` on commits 4554dc1, 70f6516 and 5b809e8. A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in those three runs. The measured figure is printed beside the estimate. The budget was 4200 CPU-seconds while the sample held the two zbb corners alone. The fbb corner and the generator bring the counts to about 5190 CPU-seconds, which is 43 minutes on two cores. On this 8-core machine the whole of ``bash .ci/run`` took from 1126 s to 1411 s in those runs. ``signoff run signoff/ridge.toml`` then reads each library with OpenSTA and Yosys, compares tt_025C_1v80 with the kit's own tables and simulates grid and between points again.
+``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1 and xor2_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all five at every corner. The cost is counted, not timed. Each cell deck run is charged 2.37 s for its start and each transient the recorded cost of its corner (0.158 s at tt_025C_1v80_zbb, 0.156 s at tt_025C_0v40_zbb and 0.175 s at tt_025C_0v40_fbb), each generator deck 4.80 s and each device deck 3.31 s whole, from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit 5b315b9, which measured 3004 CPU-seconds in all. A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in three clean runs of commits 4554dc1, 70f6516 and 5b809e8. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads the reference library with OpenSTA and Yosys, compares it with the kit's own tables and simulates grid and between points again, and ``signoff run signoff/ridge_low.toml`` does the same for the 0.40 V libraries without the kit's tables.
+
+Two changes cut the cost of a deck. Decks load libs.tech/combined/continuous/sky130.lib.spice, whose ``tt`` section holds the same device models as the combined file's without its legacy discrete models (RF devices, vpp capacitors, SONOS and SRAM cells). One DC states deck of a cell at 0.40 V took 9.3 CPU-seconds with the combined file and 2.0 with the continuous one, and six decks of the studies' kinds (an arc table, DC states, a slew floor, a well current, a device sweep and a generator sweep) gave raw files identical to the last bit with both. tests/test_models.py runs a cell transient and every device type that the studies draw both ways and compares the raw data. And each transient holds one edge, 0.158 CPU-seconds a transient at tt_025C_1v80_zbb against 0.387 for the two edges of a transient before.

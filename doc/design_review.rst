@@ -19,7 +19,7 @@ First review
      - At 0.40 V and 25 C one nand3_4 and one inv_8 draw 59 nA from VPB and 20 nA into VNB under full bias (332 nA and 132 nA at -15 C), while a 5/2 um buffer NMOS sinks 8 nA within 30 mV of the rail, so the generator can't hold its outputs at the rail.
      - high
      - Generator decks are loaded with the measured well current of the proof's adder, and every fbb library takes the loaded output. Well currents are reported per cell.
-     - ``ridge-bias ci`` loads the generator with every cell of rtl/ks8.v as Yosys maps it onto tt_025C_0v40_zbb (46 cells), sweeps it at -15, 25 and 75 C and writes tt_025C_0v40_fbb at the loaded output, VPB 0.011 V and VNB 0.393 V against 0 V and 0.40 V unloaded, with the cells extracted from the kit's layouts and the junction between the wells in the load. It fails when the corner parameters in signoff/ridge.toml differ from the loaded output by more than 0.5 mV. At 0.30 V and -15 C the loaded output is VPB 0.000 V and VNB 0.298 V. Each library cell's well current against its forward bias is in the generator report (ridgebias/wells.py, tests/test_wells.py against operating points of the cell study).
+     - ``ridge-bias ci`` loads the generator with every cell of rtl/ks8.v as Yosys maps it onto tt_025C_1v80_zbb (46 cells), sweeps it at -15, 25 and 75 C and writes tt_025C_0v40_fbb at the loaded output, VPB 0.011 V and VNB 0.393 V against 0 V and 0.40 V unloaded, with the cells extracted from the kit's layouts and the junction between the wells in the load. It fails when the corner parameters in signoff/ridge_low.toml differ from the loaded output by more than 0.5 mV. At 0.30 V and -15 C the loaded output is VPB 0.000 V and VNB 0.298 V. Each library cell's well current against its forward bias is in the generator report (ridgebias/wells.py, tests/test_wells.py against operating points of the cell study).
    * - 2
      - Full forward bias breaks output levels: at tt_025C_0v40_fbb nand3_4 holds 84.1% of VDD and a21oi_2 74.1%; at -15 C inv_8 holds 61.6%.
      - high
@@ -256,3 +256,28 @@ These cases were found by running what is built, on clean clones of main.
      - medium
      - The budget is 6000 CPU-seconds (50 minutes on two cores). A device deck is costed at 8.85 CPU-seconds, the mean of those two runs.
      - tests/test_cli.py checks the device decks' cost against their count times the recorded cost, written out in the test. ``ridge-bias ci`` prints the counted and the measured figure.
+   * - 14
+     - At tt_025C_1v80_zbb every slew index ended at 0.298 ns (0.545 ns once the cells were extracted) where the kit's ends at 1.5 ns, and each output's max_capacitance was about a fifth of the kit's (inv_8 241 fF against 1035 fF). Direct runs at input slews of 0.39 to 1.19 ns missed the extrapolated values by up to 38%.
+     - high
+     - Loads run to the kit's max_capacitance at every corner, and the slew top lies 1.1 times past the largest output transition at those loads, at 1.8 V no lower than the kit's 1.5 ns. The ceiling applies only where the gate's 2 ps can't cover the rows around a delay's zero. Each library states default_max_transition, max_transition on inputs and max_capacitance on outputs, and the run fails at tt_025C_1v80_zbb where either lies below the kit's.
+     - tests/test_coverage.py (an output's transition at max_capacitance just inside and just past the library's max_transition, either cell order, garbled and missing limits), tests/test_interp.py (the largest load off the grid in both axes and in the last interval), tests/test_cli.py (the kit's range just inside and just past). The CI report's range table.
+   * - 15
+     - xor2_1 B to X with A = 1, B falling at 12.06 us and 0.797 fF at tt_025C_0v40_fbb, inside the table, gave 2.88 us of output slew in a direct run against 3.06 us in the library, while the centres passed.
+     - high
+     - The table's second edge started a window after the first, before xor2_1's inner nodes had settled (3.04 us in that transient, 2.88 us with a 50 times longer gap). Each edge now runs in its own transient from the operating point of its starting vector. A dense grid across table cells then showed the largest error up to 1.15 times the centre's, so a centre answers for its interval at that factor, and the refinement bounds follow it.
+     - tests/test_library_points.py runs the point from rest against the written library after ``ridge-bias ci``. tests/test_cells.py holds the gate just inside and just past its bound over 1.15.
+   * - 16
+     - With the ceiling lifted at 1.8 V, xor2_1's unconditional B to X table missed by 85.9% (208 ps of slew) with 25 by 25 points, because its slew is the slowest-delay state's and jumps where that state changes.
+     - high
+     - The unconditional table is held at the centres to its slowest state's delay, and its slew to the range of the states' slews, which is how signoff judges it. Rows and columns go to the tables of the arc that missed alone.
+     - tests/test_cells.py (the unconditional delay against the slowest state and the slew against the states' range, in both orders, and a state without a centre).
+   * - 17
+     - The CI sample counted 5597 CPU-seconds of ngspice, 49 minutes on two cores before pytest and signoff. Each deck start cost 8 to 9 CPU-seconds, most of it in the legacy discrete models of the combined library.
+     - medium
+     - Decks load libs.tech/combined/continuous/sky130.lib.spice, whose sections hold the same models without the legacy ones (2.0 against 9.3 CPU-seconds to start a cell deck). The 0.40 V corners characterise inv_8, buf_2, nand2_1 and xor2_1, which run every path of the study once; ABC's mapper aborts on a library without a buffer, so buf_2 stays. The budget is 4200 CPU-seconds.
+     - tests/test_models.py runs a cell transient and every device type of the studies with both model files and finds the raw data identical. tests/test_cli.py checks the budget by counts.
+   * - 18
+     - ``ridge-bias cells --corner tt_025C_0v40_nokit`` and a run with PDK_ROOT unset ended in a traceback, an unknown cell deleted the existing library, and a corner at 200 C was characterised.
+     - medium
+     - Each ends in one line naming the problem and a non-zero exit. A library is written to a file of its own and moved into place whole, and a run that keeps no cell leaves the old one. The cell study refuses a temperature outside -40 C to 100 C.
+     - tests/test_bad_input.py.

@@ -107,7 +107,7 @@ Every deck that holds a generator sets ``gmin=1e-18``, because the sink carries 
 The wells as a load
 -------------------
 
-Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto the tt_025C_0v40_zbb library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, so the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The bias of every fbb library is the loaded output at that library's supply and temperature.
+Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto the tt_025C_1v80_zbb library of the five CI cells. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, so the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The bias of every fbb library is the loaded output at that library's supply and temperature.
 
 The study also reports the current that each library cell draws from each well against the forward bias, averaged over its input vectors, from a DC sweep of each well alone (decks/cell_wells.sp).
 
@@ -151,11 +151,11 @@ signoff/fbb_gen.toml judges the macro as a cell with no logic, through two bench
      - loaded V_BSP (V_BSN) at most 10% of VDD
      - the library supplies above the transition
    * - loaded_vpb_library, loaded_vnb_library
-     - loaded VPB and VNB within 10 mV of the wells of tt_025C_0v40_fbb in signoff/ridge.toml
+     - loaded VPB and VNB within 10 mV of the wells of tt_025C_0v40_fbb in signoff/ridge_low.toml
      - tt_025C_0v40
 
 The unloaded outputs swing to the rail, while the loaded ones stop where the buffer's current meets the wells' (0.389 V of V_BSP and 0.393 V of V_BSN at 0.40 V and 25 C), so only the loaded rows hold the bias that the fbb libraries use.
 
 The planted fault tests/faults/vbsn_read_as_vbsp.patch makes the raw reader return V_BSP for V_BSN. At 0.30 V and 0.40 V and 75 C the PBB has withdrawn while the NBB applies its bias, so the fault fails nbb_switched_on there. The reader's comparison with spicelib (tests/test_raw.py) reads a sweep of the same generator at 75 C, tests/cases/raw_generator.raw, whose V_BSP and V_BSN differ at the lowest supplies.
 
-The fbb library of the CI sample, tt_025C_0v40_fbb, is judged in signoff/ridge.toml with VPB and VNB from corner parameters. ``ridge-bias ci`` fails when those parameters differ from the loaded output by more than 0.5 mV, so the library and signoff always simulate the same wells.
+The fbb library of the CI sample, tt_025C_0v40_fbb, is judged in signoff/ridge_low.toml with VPB and VNB from corner parameters. ``ridge-bias ci`` fails when those parameters differ from the loaded output by more than 0.5 mV, so the library and signoff always simulate the same wells.

@@ -16,9 +16,13 @@ MAX_POINTS = 25
 SLEW_SPAN = 150.0
 LOAD_MIN = 0.5e-15
 LEVEL_MARGIN = 0.1
-# refinement aims inside the gate because signoff's own transient differs from ours by up to 0.4% at grid points
-REFINE_PCT = 4.5
-REFINE_S = 1.8e-12
+# the largest error over a 7 by 7 grid of points across a table cell was up to 1.15 times the error at its centre
+# (nand2_1 A to Y falling at tt_025C_1v80_zbb, 0.947 of the gate's bound against 0.823), so a centre answers for its
+# whole interval at 1.15 times its own error
+INTERVAL_FACTOR = 1.15
+# refinement aims inside that because signoff's own transient differs from ours by up to 0.4% at grid points
+REFINE_PCT = 4.5 / INTERVAL_FACTOR
+REFINE_S = 1.8e-12 / INTERVAL_FACTOR
 REFINE_ROUNDS = 8
 LOAD_FLOOR_SHARE = 10.0
 STEPS = 4000
@@ -238,18 +242,17 @@ def slew_estimate(states, state, edge, load):
     return ESTIMATE_SWING * load * states.corner.vdd / drive_current(states, state, edge)
 
 
-def load_axis(reference_states, arcs, header):
-    """Largest load: the weakest edge at the reference corner reaches the library's max transition."""
-    weakest = min(drive_current(reference_states, s, e) for a in arcs for s in a.states for e in ("rise", "fall"))
-    top = header.max_transition * weakest / (ESTIMATE_SWING * reference_states.corner.vdd)
-    return np.geomspace(LOAD_MIN, top, POINTS)
+def load_axis(cell):
+    """Loads up to the largest max_capacitance that the kit states on any output of the cell."""
+    return np.geomspace(LOAD_MIN, max(kit.limits(cell).max_capacitance.values()), POINTS)
 
 
-def slew_axis(states, arcs, loads, floor):
-    """Up to the weakest edge at the largest load, and down in the same ratio past the library's fastest edge."""
+def slew_axis(top, floor):
+    """Up to the library's slew top, and down in the same ratio past the library's fastest edge."""
     if not floor > 0:
-        raise CellError(f"{states.cell}: slew floor {floor} is not positive")
-    top = max(slew_estimate(states, s, e, loads[-1]) for a in arcs for s in a.states for e in ("rise", "fall"))
+        raise CellError(f"slew floor {floor} is not positive")
+    if not top > floor:
+        raise CellError(f"slew top {top:.4g} s does not lie above the slew floor {floor:.4g} s")
     axis = list(np.geomspace(top / SLEW_SPAN, top, POINTS))
     ratio = axis[1] / axis[0]
     while axis[0] > FLOOR_SHARE * floor:
@@ -257,29 +260,43 @@ def slew_axis(states, arcs, loads, floor):
     return np.array(axis)
 
 
+# the slew top lies this far above the largest output transition at a cell's top load, so that a path of the
+# library's own cells at its max_capacitance stays inside the tables
+RANGE_MARGIN = 1.1
 # the tables end at this share of the least input slew at which a delay of the library reaches zero
 CEILING_SHARE = 0.8
 
 
 def delay_zero(slews, delays):
-    """Least slew at which a delay reaches zero, interpolated in log slew; None where it stays positive."""
+    """Least slew at which a delay reaches zero, interpolated in log slew, and the delay's slope there.
+
+    None where the delay stays positive."""
     if delays[0] <= 0:
-        return slews[0]
+        return slews[0], (delays[1] - delays[0]) / (slews[1] - slews[0])
     for k in range(len(slews) - 1):
         if delays[k] > 0 >= delays[k + 1]:
             a, b = np.log(slews[k]), np.log(slews[k + 1])
-            return float(np.exp(a + (b - a) * delays[k] / (delays[k] - delays[k + 1])))
+            zero = float(np.exp(a + (b - a) * delays[k] / (delays[k] - delays[k + 1])))
+            return zero, (delays[k + 1] - delays[k]) / (slews[k + 1] - slews[k])
     return None
 
 
-def capped_loads(states, arcs, loads, ceiling):
-    """Load axis up to where the weakest edge of the cell reaches the slew ceiling, never past the given top."""
-    weakest = min(drive_current(states, s, e) for a in arcs for s in a.states for e in ("rise", "fall"))
-    top = min(loads[-1], ceiling * weakest / (ESTIMATE_SWING * states.corner.vdd))
-    if top <= LOAD_MIN * 2:
-        raise CellError(f"{states.cell}: its weakest edge reaches the slew ceiling of {ceiling:.4g} s at "
-                        f"{top:.3g} F, too close to the least load of {LOAD_MIN:g} F for a table")
-    return np.geomspace(LOAD_MIN, top, POINTS)
+def zero_beyond_reach(zero, slope):
+    """True where the gate can't be met near a delay's zero.
+
+    Within 2 GATE_S / |slope| of the zero the delay lies inside the gate's absolute bound. The refinement places
+    rows no closer than the first slew interval over 2 ** REFINE_ROUNDS, so where that band is narrower, the
+    cell centres next to the zero are held to a relative bound of a vanishing delay."""
+    band = 2 * GATE_S / abs(slope) if slope else math.inf
+    finest = (SLEW_SPAN ** (1 / (POINTS - 1)) - 1) * zero / 2 ** REFINE_ROUNDS
+    return band < finest
+
+
+def capped_top(top_load, transition, ceiling):
+    """Largest load below which the output transition, proportional to load, stays under the ceiling."""
+    if transition * RANGE_MARGIN <= ceiling:
+        return top_load
+    return top_load * ceiling / (transition * RANGE_MARGIN)
 
 
 def _timing(states, state, slew, load, header):
@@ -304,11 +321,14 @@ def arc_deck(cell, corner, state, inputs, outputs, points, states, header, tag="
     steps = []
     for slew, load in points:
         ramp, lead, phase, step = _timing(states, state, slew, load, header)
-        steps.append(f"alter @vin[pulse] = [ 0 {corner.vdd:g} {lead:.6e} {ramp:.6e} {ramp:.6e} "
-                     f"{phase - ramp:.6e} {4 * phase:.6e} ]")
         steps.append(f"alter @cload[capacitance] = {load:.6e}")
-        steps.append(f"tran {step:.4e} {lead + 2 * phase:.6e} 0 {step:.4e}")
-        steps.append("write out.raw")
+        # one edge a transient, each from the operating point of the vector it starts in: after an edge the
+        # output settles long before the cell's inner nodes, which shifted a following edge's slew by 6%
+        for low, high in ((0, corner.vdd), (corner.vdd, 0)):
+            steps.append(f"alter @vin[pulse] = [ {low:g} {high:g} {lead:.6e} {ramp:.6e} {ramp:.6e} "
+                         f"{4 * phase:.6e} {8 * phase:.6e} ]")
+            steps.append(f"tran {step:.4e} {lead + phase:.6e} 0 {step:.4e}")
+            steps.append("write out.raw")
     return deck.make(f"{tag} {cell} {state.label} {corner.name}", "cell_arc.sp", corner.temp, vectors=saves,
                      study="cells", cell=kit.full_name(cell), arc=state.label, pin=state.pin.lower(),
                      output=state.output.lower(), sides=sides, other_loads=others,
@@ -339,19 +359,18 @@ def _check_settled(t, vout, end, states, state, in_edge, what):
                                    f"of {level / vdd:.1%})")
 
 
-def measure_point(plot, corner, state, slew, load, states, header):
-    """Delays, slews, energies and input charges of both output edges of one transient."""
-    t = plot["time"].real
-    vin = plot[state.pin].real
-    vout = plot[state.output].real
-    supply = -plot["i(vpwr)"].real * corner.vdd
-    charge = -plot["i(vin)"].real
+def measure_point(plots, corner, state, slew, load, states, header):
+    """Delays, slews, energies and input charges of both output edges, each from its own transient."""
     ramp, lead, phase, _ = _timing(states, state, slew, load, header)
     vdd = corner.vdd
     result = {}
-    for index, (in_edge, out_edge) in enumerate(zip(("rise", "fall"), state.edges())):
-        start = lead + index * phase - 0.5 * lead
-        end = lead + (index + 1) * phase - 0.5 * lead if index == 0 else float(t[-1])
+    for plot, in_edge, out_edge in zip(plots, ("rise", "fall"), state.edges()):
+        t = plot["time"].real
+        vin = plot[state.pin].real
+        vout = plot[state.output].real
+        supply = -plot["i(vpwr)"].real * vdd
+        charge = -plot["i(vin)"].real
+        start, end = 0.5 * lead, float(t[-1])
         _check_settled(t, vout, end, states, state, in_edge, f"{state.label} {out_edge} at {slew:.3e} s, {load:.3e} F")
         lower, upper = header.slew_thresholds[out_edge]
         result[f"delay_{out_edge}"] = measure.delay(t, vin, vout, in_edge, out_edge, vdd,
@@ -506,6 +525,11 @@ class Excluded:
     reason: str
 
 
+def _group(key, state):
+    """The arc that a table belongs to: its side states share their indices."""
+    return key[0], state.pin, state.output
+
+
 def _grid(slews, loads):
     return [(s, l) for s in slews for l in loads]
 
@@ -525,6 +549,8 @@ class Study:
         self.excluded = []
         self.floor = None
         self.ceiling = None
+        self.top = None
+        self.zeros = []
 
     def _leave_out(self, cell, reason, plans=None, tables=None):
         self.excluded.append(Excluded(cell, self.corner.name, reason))
@@ -576,12 +602,12 @@ class Study:
             try:
                 if not isinstance(d, deck.Deck):
                     raise d
-                found = _plots(plots[d.digest], len(points), d)
+                found = _plots(plots[d.digest], 2 * len(points), d)
                 measured = []
-                for plot, (slew, load) in zip(found, points):
+                for index, (slew, load) in enumerate(points):
                     try:
-                        measured.append(measure_point(plot, self.corner, state, slew, load, self.states[cell],
-                                                      self.header))
+                        measured.append(measure_point(found[2 * index:2 * index + 2], self.corner, state, slew,
+                                                      load, self.states[cell], self.header))
                     except measure.MeasureError as error:
                         raise measure.MeasureError(f"{d.name} at slew {slew:.4g} s, load {load:.4g} F: "
                                                    f"{error}") from None
@@ -594,6 +620,7 @@ class Study:
         self.excluded = []
         self.floor = None
         self.ceiling = None
+        self.top = None
         reference = self._states(self.reference)
         self.states = reference if self.reference == self.corner else self._states(self.corner)
         plans = {}
@@ -611,7 +638,7 @@ class Study:
                 arcs = arcs_of(ref.inputs, ref.outputs, function)
                 if not arcs:
                     raise CellError(f"{cell}: no timing arc found")
-                loads = load_axis(ref, arcs, self.header)
+                loads = load_axis(cell)
             except LEFT_OUT as error:
                 self._leave_out(cell, str(error))
                 continue
@@ -622,46 +649,98 @@ class Study:
         self.floor, failures = self._slew_floor(plans)
         for cell, reason in failures.items():
             self._leave_out(cell, reason, plans)
+        if not plans:
+            return {}
+        transitions = self._slew_top(plans)
+        if not transitions:
+            return {}
         for cell, (function, arcs, _, loads) in list(plans.items()):
             try:
-                plans[cell] = (function, arcs, slew_axis(self.states[cell], arcs, loads, self.floor["slew"]), loads)
+                plans[cell] = (function, arcs, slew_axis(self.top, self.floor["slew"]), loads)
             except LEFT_OUT as error:
                 self._leave_out(cell, str(error), plans)
         self._choose_states(plans)
-        done = self._slew_ceiling(plans)
+        done = self._slew_ceiling(plans, transitions)
         return self._tables(plans, done)
 
-    def _slew_ceiling(self, plans):
-        """Caps every table below the least input slew at which a delay of the library turns negative.
+    def _probe_top(self, plans, slews):
+        """Largest output transition of each cell at its top load, each arc state driven at the slew given."""
+        jobs = [(cell, state, [(slews[cell], loads[-1])], "range")
+                for cell, (_, arcs, _, loads) in plans.items() for arc in arcs for state in arc.states]
+        found = {}
+        for (cell, state, _, _), values in zip(jobs, self._run_points(jobs)):
+            if isinstance(values, Exception):
+                self._leave_out(cell, f"range probe of {state.label}: {values}", plans)
+                continue
+            if cell in plans:
+                found[cell] = max(found.get(cell, 0.0), values[0]["slew_rise"], values[0]["slew_fall"])
+        return {cell: value for cell, value in found.items() if cell in plans}
 
-        Near such a zero the relative bound can't be met between points, and the zero moves with the load, so
-        the tables end below it and each output's load ends where its slowest edge reaches that slew."""
+    def _slew_top(self, plans):
+        """The library's slew top: past the largest output transition at the top loads, and at the reference
+        corner past the kit's own max_transition. Two probes, the second driven near the top it finds."""
+        guess = {cell: max(slew_estimate(self.states[cell], s, e, loads[-1])
+                           for a in arcs for s in a.states for e in ("rise", "fall"))
+                 for cell, (_, arcs, _, loads) in plans.items()}
+        kit_top = (max(v for cell in plans for v in kit.limits(cell).max_transition.values())
+                   if self.corner.name == self.reference.name else 0.0)
+        first = self._probe_top(plans, guess)
+        if not first:
+            return None
+        drive = max(kit_top, RANGE_MARGIN * max(first.values()))
+        second = self._probe_top(plans, {cell: drive for cell in plans})
+        if not second:
+            return None
+        self.top = max(kit_top, RANGE_MARGIN * max(second.values()))
+        widest = max(second, key=second.get)
+        self.log(f"{self.corner.name}: slew top {self.top:.4g} s, past {widest}'s transition of "
+                 f"{second[widest]:.4g} s at {plans[widest][3][-1]:.4g} F")
+        return second
+
+    def _slew_ceiling(self, plans, transitions):
+        """Caps every table below the least input slew at which a delay of the library turns negative, where the
+        gate can't be met near that zero (zero_beyond_reach).
+
+        The zero moves with the load, so the tables end below it and each output's load ends where its output
+        transition reaches that slew."""
         jobs = [(cell, state, [(slew, loads[0]) for slew in slews], "ceiling")
                 for cell, (_, arcs, slews, loads) in plans.items() for arc in arcs for state in arc.states]
         measured = self._run_points(jobs) if jobs else []
         zeros, done = [], {}
+        self.zeros = []
         for (cell, state, points, _), values in zip(jobs, measured):
             if isinstance(values, Exception):
                 self._leave_out(cell, f"slew ceiling probe of {state.label}: {values}", plans)
                 continue
             done[(cell, state.label)] = dict(zip(points, values))
             for quantity in ("delay_rise", "delay_fall"):
-                zero = delay_zero([p[0] for p in points], [v[quantity] for v in values])
-                if zero is not None:
+                found = delay_zero([p[0] for p in points], [v[quantity] for v in values])
+                if found is None:
+                    continue
+                zero, slope = found
+                beyond = zero_beyond_reach(zero, slope)
+                self.zeros.append({"cell": cell, "arc": state.label, "quantity": quantity, "slew": float(zero),
+                                   "slope": float(slope), "ceiling": bool(beyond)})
+                if beyond:
                     zeros.append((zero, cell, state.label, quantity))
-        self.ceiling = None
+        for cell in [c for c, _ in done if c not in plans]:
+            done = {k: v for k, v in done.items() if k[0] != cell}
         if not zeros:
             return done
         zero, cell, label, quantity = min(zeros)
         self.ceiling = CEILING_SHARE * zero
+        self.top = min(self.top, self.ceiling)
         self.log(f"{self.corner.name}: slew ceiling {self.ceiling:.4g} s, below the zero of {cell} {label} "
                  f"{quantity} at {zero:.4g} s")
         for cell, (function, arcs, slews, loads) in list(plans.items()):
-            if slews[-1] <= self.ceiling:
-                continue
             try:
-                loads = capped_loads(self.states[cell], arcs, loads, self.ceiling)
-                slews = slew_axis(self.states[cell], arcs, loads, self.floor["slew"])
+                top = capped_top(loads[-1], transitions[cell], self.ceiling)
+                if top <= LOAD_MIN * 2:
+                    raise CellError(f"{cell}: its output transition reaches the slew ceiling of "
+                                    f"{self.ceiling:.4g} s at {top:.3g} F, too close to the least load of "
+                                    f"{LOAD_MIN:g} F for a table")
+                loads = np.geomspace(LOAD_MIN, top, POINTS)
+                slews = slew_axis(self.top, self.floor["slew"])
             except LEFT_OUT as error:
                 self._leave_out(cell, str(error), plans)
                 continue
@@ -725,9 +804,10 @@ class Study:
             own = {label: t for (c, label), (_, t, _) in tables.items() if c == cell}
             worst = worst_centre(cell, errors)
             if worst["gate_miss"]:
+                size = own.get(worst["arc"]) or next(t for label, t in own.items() if label.startswith(worst["arc"]))
                 text = (f"between points, {worst['arc']} {worst['quantity']} misses by {worst['pct']:.1f}% "
                         f"({worst['error'] * 1e12:.3g} ps) at slew {worst['slew']:.4g} s, load {worst['load']:.4g} F "
-                        f"with {len(own[worst['arc']].slews)} x {len(own[worst['arc']].loads)} points")
+                        f"with {len(size.slews)} x {len(size.loads)} points")
                 self._leave_out(cell, text)
                 continue
             defaults = {}
@@ -766,7 +846,10 @@ class Study:
                             for q in quantities}
 
     def _refine(self, tables):
-        """Simulates every cell centre; where interpolation misses, adds the midpoint on the axis that bends."""
+        """Simulates every cell centre; where interpolation misses, adds the midpoint on the axis that bends.
+
+        Rows and columns go to the tables of the arc that missed alone. The side states of a non-unate arc share
+        their indices, and their pointwise slowest table is held to the same bound at the same centres."""
         quantities = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
         seen = {key: {} for key in tables}
         for round_ in range(REFINE_ROUNDS + 1):
@@ -784,14 +867,15 @@ class Study:
                 seen[key].update(zip(points, values))
             for cell, reason in failed.items():
                 self._leave_out(cell, reason, tables=tables)
+            errors = self._errors(tables, seen, quantities)
             split, count = {}, 0
-            for key, (_, table, _) in tables.items():
-                for slew, load, quantity, pct, error, actual in self._centre_errors(key, table, seen, quantities):
-                    if error <= max(REFINE_PCT / 100 * abs(actual), REFINE_S):
+            for key, (group, table, rows_found) in errors.items():
+                for slew, load, quantity, pct, error, actual in rows_found:
+                    tolerance = max(REFINE_PCT / 100 * abs(actual), REFINE_S)
+                    if error <= tolerance:
                         continue
                     count += 1
-                    rows, columns = split.setdefault(key[0], ({}, {}))
-                    tolerance = max(REFINE_PCT / 100 * abs(actual), REFINE_S)
+                    rows, columns = split.setdefault(group, ({}, {}))
                     zero = sign_change_slew(table, slew, load, quantity, actual)
                     if zero is not None:
                         rows[zero] = max(rows.get(zero, 0.0), pct)
@@ -804,9 +888,9 @@ class Study:
             if not count or round_ == REFINE_ROUNDS:
                 break
             grown = set()
-            for cell, (rows, columns) in split.items():
-                for key, (state, table, done) in tables.items():
-                    if key[0] != cell:
+            for group, (rows, columns) in split.items():
+                for key, (state, table, _) in tables.items():
+                    if _group(key, state) != group:
                         continue
                     slews = _grow(table.slews, rows)
                     loads = _grow(table.loads, columns)
@@ -818,13 +902,48 @@ class Study:
                 break
             self.log(f"{self.corner.name}: refining {len(grown)} tables after {count} misses")
             self._fill(tables, only=grown)
-        return {key: self._centre_errors(key, table, seen, quantities) for key, (_, table, _) in tables.items()}
+        return {key: found for key, (_, _, found) in self._errors(tables, seen, quantities).items()}
 
     @staticmethod
-    def _centre_errors(key, table, seen, quantities):
+    def _errors(tables, seen, quantities):
+        """Centre errors of every table, and of each non-unate arc's pointwise slowest table.
+
+        Returns key -> (arc group, table, errors); a slowest table's key is the cell with the arc's pin and output."""
+        found, members = {}, {}
+        for key, (state, table, _) in tables.items():
+            found[key] = (_group(key, state), table, Study._centre_errors(table, seen[key], quantities))
+            members.setdefault(_group(key, state), []).append(key)
+        for group, keys in members.items():
+            if len(keys) < 2:
+                continue
+            merged = default_table([tables[k][1] for k in keys])
+            rows = []
+            for slew, load in _grid(centres(merged.slews), centres(merged.loads)):
+                points = [seen[k].get((slew, load)) for k in keys]
+                if any(p is None for p in points):
+                    raise CellError(f"{group[0]} {group[1]} to {group[2]}: a side state lacks the centre at slew "
+                                    f"{slew:.4g} s, load {load:.4g} F")
+                for quantity in quantities:
+                    estimate = bilinear(merged.slews, merged.loads, merged.values[quantity], slew, load)
+                    values = [p[quantity] for p in points]
+                    # the unconditional arc's delay is the slowest state's, and its slew may be any state's
+                    if quantity.startswith("delay"):
+                        actual = max(values)
+                    else:
+                        actual = min(max(estimate, min(values)), max(values))
+                    error = abs(estimate - actual)
+                    pct = 100 * error / abs(actual) if actual else math.inf
+                    rows.append((slew, load, quantity, pct, error, actual))
+            found[(group[0], f"{group[1]}_{group[2]}")] = (group, merged, rows)
+        return found
+
+    @staticmethod
+    def _centre_errors(table, seen, quantities):
         found = []
         for slew, load in _grid(centres(table.slews), centres(table.loads)):
-            values = seen[key][(slew, load)]
+            values = seen.get((slew, load))
+            if values is None:
+                raise CellError(f"a table lacks the centre at slew {slew:.4g} s, load {load:.4g} F")
             for quantity in quantities:
                 estimate = bilinear(table.slews, table.loads, table.values[quantity], slew, load)
                 actual = values[quantity]
@@ -847,17 +966,18 @@ class Study:
 
 
 def worst_centre(cell, errors):
-    """The centre error that stands furthest past the bound of the unseen-points gate, or the largest share."""
+    """The interval whose error, its centre's times INTERVAL_FACTOR, stands furthest past the bound of the
+    unseen-points gate, or nearest it."""
     worst = None
     for (owner, label), rows in errors.items():
         if owner != cell:
             continue
         for slew, load, quantity, pct, error, actual in rows:
             bound = max(GATE_PCT / 100 * abs(actual), GATE_S)
-            score = error / bound
+            score = INTERVAL_FACTOR * error / bound
             if worst is None or score > worst["score"]:
                 worst = {"arc": label, "slew": slew, "load": load, "quantity": quantity, "pct": pct,
-                         "error": error, "score": score, "gate_miss": error > bound}
+                         "error": error, "score": score, "gate_miss": INTERVAL_FACTOR * error > bound}
     if worst is None:
         raise CellError(f"{cell}: no cell centre was simulated")
     return worst

@@ -10,29 +10,33 @@ from . import cells, corners, coverage, devices, extract, generator, kit, libert
 from .run import Runner
 
 CI_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1")
+# at 0.40 V the sample runs every path of the study once: a single-state arc, a side state, a non-unate arc with
+# its conditional tables, and the ceiling; the whole set runs under `make run`. buf_2 stays because ABC's mapper
+# aborts on a library without a buffer.
+CI_LOW_CELLS = ("inv_8", "buf_2", "nand2_1", "xor2_1")
 CI_CORNERS = ("tt_025C_1v80_zbb", "tt_025C_0v40_zbb")
 CI_FBB = "tt_025C_0v40_fbb"
 CI_GENERATOR_TEMPS = (-15.0, 25.0, 75.0)
-MAP_ZBB = "tt_025C_0v40_zbb"
-SIGNOFF = "signoff/ridge.toml"
+REFERENCE = "tt_025C_1v80_zbb"
+# the adder that loads the generator is mapped onto the five cells at the kit's own corner
+LOAD_LIBRARY = REFERENCE
+SIGNOFF = "signoff/ridge_low.toml"
 # the committed bias of an fbb corner in signoff may differ from the generator's loaded output by this much
 BIAS_TOLERANCE_V = 0.0005
-REFERENCE = "tt_025C_1v80_zbb"
 PLAIN_LIB = "lib_plain"
 MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
 ROOT = Path(__file__).resolve().parent.parent
-# ngspice's share of the CI budget: 50 minutes on two cores. It was 45 minutes (5400 CPU-s) before the device
-# study added 46 decks (317 and 497 CPU-s in the clean runs of commits 48d309e and 676b914).
-CI_BUDGET_CPU_S = 6000.0
+# ngspice's share of the CI budget: 35 minutes on two cores, which leaves room for pytest, signoff and the Monte
+# Carlo within CI's hour
+CI_BUDGET_CPU_S = 4200.0
 # The budget is judged on counts, because the same decks and transients took from 4513 to 5676 CPU-s in three
-# clean runs on this machine. A deck's start is the mean of the DC states decks of `ridge-bias ci` on commit
-# 50a33ad. A transient is the rest of a corner's CPU over its transients, and a generator deck its study's CPU
-# over its decks, three settling transients included, each the mean of the clean runs of commits 4554dc1,
-# 70f6516 and 5b809e8. A device deck is the device study's CPU over its decks, the mean of the clean runs of
-# commits 48d309e and 676b914.
-DECK_START_S = 8.44
-TRANSIENT_S = {"tt_025C_1v80_zbb": 0.387, "tt_025C_0v40_zbb": 0.396, "tt_025C_0v40_fbb": 0.409}
-STUDY_COSTS = {"generator": (12.45, 0.0), "devices": (8.85, 0.0)}
+# clean runs on this machine. Since the decks load the continuous models and hold one edge a transient, a deck's
+# start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a
+# generator or device deck its study's CPU over its decks, from `ridge-bias ci` in a fresh build folder on the
+# working tree that followed commit 5b315b9.
+DECK_START_S = 2.37
+TRANSIENT_S = {"tt_025C_1v80_zbb": 0.158, "tt_025C_0v40_zbb": 0.156, "tt_025C_0v40_fbb": 0.175}
+STUDY_COSTS = {"generator": (4.80, 0.0), "devices": (3.31, 0.0)}
 
 
 def extracted(build):
@@ -72,26 +76,63 @@ def check_budget(ledger, budget=CI_BUDGET_CPU_S):
     return estimate
 
 
+def kit_shortfall(reach):
+    """Where a library at the kit's own corner states a max_transition or max_capacitance below the kit's."""
+    short = []
+    for cell, limits in reach.items():
+        own = kit.limits(cell)
+        for kind, kits in (("max_transition", own.max_transition), ("max_capacitance", own.max_capacitance)):
+            for pin, value in kits.items():
+                found = limits[kind].get(pin)
+                if found is None or found < value * (1 - coverage.ROUNDING):
+                    short.append(f"{cell}/{pin} {kind} {found if found is None else f'{found:.4g}'} against "
+                                 f"the kit's {value:.4g}")
+    return short
+
+
 def characterise(runner, corner_names, cell_names, build, out, command, biases=None):
+    chosen = [corners.parse(name, *(biases or {}).get(name, (None, None))) for name in corner_names]
+    for corner in chosen:
+        corners.check_temperature(corner)
+
+    netlist = kit.cell_netlist()
+    for cell in cell_names:
+        try:
+            kit.subckt_pins(cell, netlist)
+        except kit.KitError as error:
+            raise kit.KitError(f"unknown cell {cell}: {error}") from None
+
     header = kit.header()
     reference = corners.parse(REFERENCE)
     summary = {}
-    for name in corner_names:
-        corner = corners.parse(name, *(biases or {}).get(name, (None, None)))
+    for name, corner in zip(corner_names, chosen):
         start = time.time()
         study = cells.Study(runner, corner, reference, cell_names, header)
         results = study.run()
         kept = [results[c] for c in cell_names if c in results]
         path = Path(out) / f"{liberty.library_name(corner)}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.unlink(missing_ok=True)
         reach = None
         if kept:
-            path.write_text(liberty.Writer(corner, header, command).text(kept))
+            text = liberty.Writer(corner, header, command).text(kept)
+
+            # the library is replaced whole and never unlinked first, so that a run that fails or keeps no cell
+            # leaves the last complete one; the partial file carries the process id, as another run may write
+            # the same library
+            partial = path.with_name(f".{path.name}.{os.getpid()}")
+            try:
+                partial.write_text(text)
+                os.replace(partial, path)
+            finally:
+                partial.unlink(missing_ok=True)
             try:
                 reach = coverage.check_file(path)
             except coverage.CoverageError as error:
                 raise SystemExit(f"{path}: {error}") from None
+            if name == REFERENCE:
+                short = kit_shortfall(reach["range"])
+                if short:
+                    raise SystemExit(f"{path}: the tables stop short of the kit's own range: " + "; ".join(short))
         summary[name] = {
             "library": str(path) if kept else None,
             "vdd": corner.vdd, "temp": corner.temp, "vpb": corner.vpb, "vnb": corner.vnb,
@@ -100,20 +141,26 @@ def characterise(runner, corner_names, cell_names, build, out, command, biases=N
                       for r in kept},
             "excluded": [{"cell": e.cell, "reason": e.reason} for e in study.excluded],
             "slew_floor": study.floor,
+            "slew_top": study.top,
             "slew_ceiling": study.ceiling,
+            "delay_zeros": study.zeros,
             "coverage": reach,
             "seconds": round(time.time() - start, 1),
         }
-        print(f"{name}: {len(kept)} cells written to {path}, {len(study.excluded)} left out", flush=True)
+        if kept:
+            print(f"{name}: {len(kept)} cells written to {path}, {len(study.excluded)} left out", flush=True)
+        else:
+            outcome = f"{path} is left as it was" if path.is_file() else "no library is written"
+            print(f"{name}: no cell kept, so {outcome}; {len(study.excluded)} left out", flush=True)
         for entry in study.excluded:
             print(f"  left out: {entry.cell}: {entry.reason}", flush=True)
     return summary
 
 
 def run_generator(runner, build, command, ci):
-    library = Path(build) / "lib" / f"ridge_hd__{MAP_ZBB}.lib"
+    library = Path(build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
     if not library.is_file():
-        characterise(runner, [MAP_ZBB], CI_CELLS, build, str(library.parent), command)
+        characterise(runner, [LOAD_LIBRARY], CI_CELLS, build, str(library.parent), command)
     generator.check_temps(generator.TEMPS)
     if ci:
         study = generator.Study(runner, library, temps=CI_GENERATOR_TEMPS, level_points=[(0.40, 25.0)],
@@ -135,9 +182,9 @@ def run_generator(runner, build, command, ci):
 
 
 def run_devices(runner, build, command):
-    library = Path(build) / "lib" / f"ridge_hd__{MAP_ZBB}.lib"
+    library = Path(build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
     if not library.is_file():
-        characterise(runner, [MAP_ZBB], CI_CELLS, build, str(library.parent), command)
+        characterise(runner, [LOAD_LIBRARY], CI_CELLS, build, str(library.parent), command)
     result = devices.Study(runner, library, build=build).run()
     path = devices.write(result, build, command)
     print(f"device report: {path}", flush=True)
@@ -150,7 +197,7 @@ def run_devices(runner, build, command):
 
 def bench_devices(build):
     """signoff's bench: the device study again, its decks read from the cache where they were run before."""
-    library = Path(build) / "lib" / f"ridge_hd__{MAP_ZBB}.lib"
+    library = Path(build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
     if not library.is_file():
         raise SystemExit(f"the device bench needs {library}; run `ridge-bias ci` first")
     runner = Runner(build, quiet=True)
@@ -229,6 +276,13 @@ def map_libraries(summary, build):
 
 
 def main(argv=None):
+    try:
+        return dispatch(argv)
+    except (corners.CornerError, kit.KitError) as error:
+        raise SystemExit(str(error)) from None
+
+
+def dispatch(argv=None):
     parser = argparse.ArgumentParser(prog="ridge-bias")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=None)
@@ -286,9 +340,9 @@ def main(argv=None):
         runner.report()
         return 0
     if args.study == "generator" and args.size:
-        library = Path(args.build) / "lib" / f"ridge_hd__{MAP_ZBB}.lib"
+        library = Path(args.build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
         if not library.is_file():
-            characterise(runner, [MAP_ZBB], CI_CELLS, args.build, str(library.parent), command)
+            characterise(runner, [LOAD_LIBRARY], CI_CELLS, args.build, str(library.parent), command)
         load = generator.adder_load(library, Path(args.build) / "generator" / "synth")
         sizes = generator.size_output_stage(runner, load, corners.parse(REFERENCE))
         print(f"pbb_mul_out = {sizes.pbb_mul_out}, nbb_mul_out = {sizes.nbb_mul_out}")
@@ -302,9 +356,12 @@ def main(argv=None):
         out = args.out or str(Path(args.build) / (PLAIN_LIB if args.plain else "lib"))
         summary = characterise(runner, args.corner or CI_CORNERS, args.cell or CI_CELLS, args.build, out, command)
     else:
-        summary = characterise(runner, CI_CORNERS, CI_CELLS, args.build, str(Path(args.build) / "lib"), command)
+        low = CI_LOW_CELLS if args.study == "ci" else CI_CELLS
+        lib = str(Path(args.build) / "lib")
+        summary = characterise(runner, [REFERENCE], CI_CELLS, args.build, lib, command)
+        summary.update(characterise(runner, [c for c in CI_CORNERS if c != REFERENCE], low, args.build, lib, command))
         result = run_generator(runner, args.build, command, ci=args.study == "ci")
-        summary.update(fbb_libraries(runner, result, [CI_FBB], CI_CELLS, args.build, command))
+        summary.update(fbb_libraries(runner, result, [CI_FBB], low, args.build, command))
         map_libraries(summary, args.build)
         run_devices(runner, args.build, command)
         if args.study == "all":

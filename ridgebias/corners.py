@@ -50,5 +50,16 @@ def parse(name, vpb=None, vnb=None):
     return Corner(name, process, temp, vdd, bias, vpb, vnb)
 
 
+# the kit's own hd Liberty corners run these models from -40 C to 100 C
+MODEL_TEMPERATURES = (-40.0, 100.0)
+
+
+def check_temperature(corner, limits=MODEL_TEMPERATURES):
+    low, high = limits
+    if not low <= corner.temp <= high:
+        raise CornerError(f"{corner.name}: {corner.temp:g} C lies outside {low:g} C to {high:g} C, where the kit's "
+                          f"own corners use these models")
+
+
 def liberty_name(value):
     return f"{value:.2f}".replace(".", "v")

@@ -3,8 +3,13 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .interp import InterpolationError, bilinear
+
 TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.DOTALL)
 TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9, "1us": 1e-6}
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
+# limits and indices are written to seven figures, so a limit met exactly may read this much past
+ROUNDING = 1e-6
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -179,6 +184,100 @@ def _table(group, templates, where):
     return slews, [v for row in values for v in row]
 
 
+def _grid_table(group, templates, where):
+    """Slew index, load index and values [slew, load] of a two-axis table."""
+    what = f"{where} {group.kind}"
+    template = templates.get(group.args[0]) if len(group.args) == 1 else None
+    if template is None:
+        raise CoverageError(f"{what} uses no template that the library defines")
+    variables = [template.attributes.get(f"variable_{n}") for n in (1, 2)]
+    if variables[0] in SLEW_VARIABLES and variables[1] == "total_output_net_capacitance":
+        flip = False
+    elif variables[1] in SLEW_VARIABLES and variables[0] == "total_output_net_capacitance":
+        flip = True
+    else:
+        raise CoverageError(f"{what}: template {group.args[0]} is not indexed by input slew and load ({variables})")
+    first = _index(group, "index_1", template, what)
+    second = _index(group, "index_2", template, what)
+    rows = group.complex.get("values")
+    if rows is None or len(rows) != 1:
+        raise CoverageError(f"{what} has no values")
+    values = [_numbers(row, f"{what} values") for row in rows[0]]
+    if len(values) != len(first) or any(len(row) != len(second) for row in values):
+        raise CoverageError(f"{what} values are not {len(first)} x {len(second)}")
+    if flip:
+        return second, first, [list(column) for column in zip(*values)]
+    return first, second, values
+
+
+def _limit(attributes, key, what):
+    if key not in attributes:
+        raise CoverageError(f"{what} states no {key}")
+    value = _numbers(attributes[key], f"{what} {key}")
+    if len(value) != 1 or not value[0] > 0:
+        raise CoverageError(f"{what} {key} is not one positive number")
+    return value[0]
+
+
+def check_range(library, templates):
+    """Fails a library in which an output's largest transition at its max_capacitance lies above the library's
+    max_transition, so that a path of its own cells within its limits would leave the tables.
+
+    The library's max_transition is the least of default_max_transition and every input's max_transition. Each
+    transition table must reach its related input's max_transition and its output's max_capacitance."""
+    default = _limit(library.attributes, "default_max_transition", "the library")
+    cells = {}
+    for cell in library.children("cell"):
+        name = cell.args[0] if cell.args else "?"
+        inputs, outputs = {}, {}
+        for pin in cell.children("pin"):
+            where = f"{name}/{pin.args[0] if pin.args else '?'}"
+            direction = pin.attributes.get("direction")
+            if direction == "input":
+                inputs[pin.args[0]] = _limit(pin.attributes, "max_transition", where)
+            elif direction == "output":
+                outputs[pin.args[0]] = (_limit(pin.attributes, "max_capacitance", where), pin, where)
+            else:
+                raise CoverageError(f"{where} has direction {direction!r}")
+        cells[name] = (inputs, outputs)
+    limit = min([default] + [v for inputs, _ in cells.values() for v in inputs.values()])
+    ranges, worst = {}, None
+    for name, (inputs, outputs) in cells.items():
+        ranges[name] = {"max_transition": dict(inputs), "max_capacitance": {}}
+        for output, (capacitance, pin, where) in outputs.items():
+            ranges[name]["max_capacitance"][output] = capacitance
+            tables = [(g.attributes.get("related_pin"), t) for g in pin.children("timing") for t in g.groups
+                      if t.kind in TRANSITION_TABLES]
+            if not tables:
+                raise CoverageError(f"{where} has no transition table")
+            for related, table in tables:
+                what = f"{where} {table.kind} from {related}"
+                if related not in inputs:
+                    raise CoverageError(f"{what}: related pin is not an input of the cell")
+                slews, loads, values = _grid_table(table, templates, where)
+                reach = inputs[related]
+                if reach > slews[-1] * (1 + ROUNDING):
+                    raise CoverageError(f"{what}: max_transition {reach:g} of {related} lies past the last slew "
+                                        f"index {slews[-1]:g}")
+                if capacitance > loads[-1] * (1 + ROUNDING):
+                    raise CoverageError(f"{what}: max_capacitance {capacitance:g} lies past the last load index "
+                                        f"{loads[-1]:g}")
+                drive = [s for s in slews if s < reach] + [min(reach, slews[-1])]
+                load = min(capacitance, loads[-1])
+                try:
+                    largest = max(bilinear(slews, loads, values, s, load) for s in drive)
+                except InterpolationError as error:
+                    raise CoverageError(f"{what}: {error}") from None
+                if worst is None or largest / limit > worst[0] / worst[1]:
+                    worst = (largest, limit, what)
+                if largest > limit * (1 + ROUNDING):
+                    raise CoverageError(f"{what}: transition {largest:g} at max_capacitance {capacitance:g} lies "
+                                        f"above the library's max_transition {limit:g}")
+    if worst is None:
+        raise CoverageError("the library holds no output with a transition table")
+    return {"max_transition": limit, "cells": ranges, "largest_transition": worst[0], "largest_transition_at": worst[2]}
+
+
 def check(text):
     """Highest first slew index against the lowest output slew of the library; raises when the index is above."""
     library = read(text)
@@ -213,6 +312,20 @@ def check(text):
     if highest[0] > lowest[0]:
         raise CoverageError(f"first slew index {highest[0]:g} ({found['first_slew_index_at']}) lies above the "
                             f"smallest output slew {lowest[0]:g} ({found['smallest_transition_at']}), in {unit}")
+    loads = library.complex.get("capacitive_load_unit")
+    if not loads or len(loads) != 1 or len(loads[0]) != 2:
+        raise CoverageError("the library has no single capacitive_load_unit")
+    try:
+        load_scale = float(loads[0][0]) * CAPACITANCE_UNITS[loads[0][1].lower()]
+    except (ValueError, KeyError):
+        raise CoverageError(f"capacitive_load_unit {loads[0]} is not a number of ff or pf") from None
+    reach = check_range(library, templates)
+    found["max_transition"] = reach["max_transition"] * scale
+    found["largest_transition"] = reach["largest_transition"] * scale
+    found["largest_transition_at"] = reach["largest_transition_at"]
+    found["range"] = {cell: {"max_transition": {p: v * scale for p, v in limits["max_transition"].items()},
+                             "max_capacitance": {p: v * load_scale for p, v in limits["max_capacitance"].items()}}
+                      for cell, limits in reach["cells"].items()}
     return found
 
 

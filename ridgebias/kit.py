@@ -1,5 +1,6 @@
 import os
 import re
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
@@ -31,7 +32,9 @@ def kit_dir():
 
 
 def model_lib():
-    return kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
+    # the continuous library's sections hold the same device models as the combined file's, without the legacy
+    # discrete models (RF, vpp caps, SONOS, SRAM) that took three quarters of every deck's start
+    return kit_dir() / "libs.tech" / "combined" / "continuous" / "sky130.lib.spice"
 
 
 def cell_netlist():
@@ -72,6 +75,8 @@ POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
 @lru_cache(maxsize=None)
 def subckt_pins(cell, netlist=None):
     netlist = Path(netlist) if netlist else cell_netlist()
+    if not netlist.is_file():
+        raise KitError(f"no cell netlist at {netlist}")
     name = full_name(cell)
     with open(netlist) as handle:
         for line in handle:
@@ -250,3 +255,64 @@ def header(path=None):
                 break
             chunk.append(line)
     return parse_header("".join(chunk))
+
+
+@dataclass(frozen=True)
+class Limits:
+    """A cell's range in the shipped Liberty, in seconds and farads."""
+    max_transition: dict      # input pin -> seconds
+    max_capacitance: dict     # output pin -> farads
+
+
+_PIN = re.compile(r'^\s*pin\s*\(\s*"?([A-Za-z_][\w\[\]]*)"?\s*\)\s*\{')
+_ATTRIBUTE = re.compile(r"^\s*(direction|max_transition|max_capacitance)\s*:\s*\"?([^\";]+)\"?\s*;")
+
+
+@lru_cache(maxsize=None)
+def limits(cell, path=None):
+    """max_transition of each input and max_capacitance of each output of one cell in the shipped Liberty."""
+    path = Path(path) if path else kit_liberty()
+    units = header(path)
+    opening = f'cell ("{full_name(cell)}")'
+    pins, depth, pin, pin_depth, inside = {}, 0, None, None, False
+    with open(path) as handle:
+        for line in handle:
+            if not inside:
+                if line.strip().startswith(opening):
+                    inside, depth = True, 0
+                else:
+                    continue
+            match = _PIN.match(line)
+            if match and pin is None:
+                pin, pin_depth = match.group(1), depth + 1
+                pins[pin] = {}
+            match = _ATTRIBUTE.match(line)
+            if match and pin is not None and depth == pin_depth:
+                pins[pin][match.group(1)] = match.group(2).strip()
+            depth += line.count("{") - line.count("}")
+            if pin is not None and depth < pin_depth:
+                pin = None
+            if depth <= 0 and "}" in line:
+                break
+    if not inside:
+        raise KitError(f"no cell {full_name(cell)} in {path.name}")
+    transition, capacitance = {}, {}
+    for name, attributes in pins.items():
+        direction = attributes.get("direction")
+        key, scale, found = (("max_transition", units.time, transition) if direction == "input" else
+                             ("max_capacitance", units.capacitance, capacitance) if direction == "output" else
+                             (None, None, None))
+        if key is None:
+            raise KitError(f"{full_name(cell)} pin {name} in {path.name} has direction {direction!r}")
+        if key not in attributes:
+            raise KitError(f"{full_name(cell)} pin {name} in {path.name} states no {key}")
+        try:
+            value = float(attributes[key]) * scale
+        except ValueError:
+            raise KitError(f"{full_name(cell)} pin {name} {key} is not a number: {attributes[key]!r}") from None
+        if not value > 0:
+            raise KitError(f"{full_name(cell)} pin {name} {key} is {value:g}, not positive")
+        found[name] = value
+    if not transition or not capacitance:
+        raise KitError(f"{full_name(cell)} in {path.name} has no input or no output pin")
+    return Limits(transition, capacitance)

@@ -2,10 +2,12 @@ import json
 import math
 from pathlib import Path
 
+from . import corners, kit
+from .cells import GATE_PCT, GATE_S, INTERVAL_FACTOR, REFINE_PCT, REFINE_S
+
 SIGNOFF_REPORT = Path("signoff") / "ridge" / "report.json"
 PLAIN_REPORT = Path("signoff") / "ridge_plain" / "report.json"
-# the kit's own hd Liberty corners run these models from -40 C to 100 C
-MODEL_TEMPERATURES = (-40.0, 100.0)
+MODEL_TEMPERATURES = corners.MODEL_TEMPERATURES
 CORNER_KEYS = ("vdd", "temp", "vpb", "vnb", "cells", "excluded", "slew_floor", "slew_ceiling", "coverage")
 
 
@@ -95,10 +97,14 @@ def render(cells, signoff):
 
     lines += ["## Tables and unseen points", "",
               "Each table starts at 7 loads by 7 slews, with more slews where the axis reaches down to the slew "
-              "floor. Every cell centre is simulated, and a row or column is added where bilinear interpolation "
-              "misses by more than 4.5% or 1.8 ps. The worst error at a simulated centre of the final table is the "
-              "unseen-points figure (bound 5% or 2 ps).", "",
-              "The table lists, for each cell, the centre whose error stands nearest its bound.", "",
+              "floor. Every cell centre is simulated, and a row or column is added to the tables of an arc where "
+              f"bilinear interpolation misses by more than {REFINE_PCT:.2f}% or {REFINE_S * 1e12:.2f} ps. "
+              "A non-unate arc's unconditional table is held at the same centres to its slowest state's delay and to "
+              "its states' range of slews. A centre answers for its whole interval at "
+              f"{INTERVAL_FACTOR:g} times its error, and the worst such figure of the final tables is the "
+              f"unseen-points figure (bound {GATE_PCT:g}% or {GATE_S * 1e12:g} ps).", "",
+              "The table lists, for each cell, the centre whose error stands nearest its bound, and its share of the "
+              "bound at that factor.", "",
               "| corner | cell | points (slew x load) | error | share of bound | arc and quantity |",
               "|---|---|---|---|---|---|"]
     for name, entry in corners.items():
@@ -111,8 +117,9 @@ def render(cells, signoff):
               "The first slew index of every table lies at or below the fastest output slew that any cell of the "
               "library gives at the smallest load with a near-step input. After each library is written, its "
               "highest first slew index is checked against the smallest value of every transition table in it. "
-              "Where a delay of the library turns negative at the smallest load, the tables end at the slew "
-              "ceiling, 0.8 of the least such input slew.", "",
+              "Where a delay of the library turns negative at the smallest load so fast that the gate's 2 ps can't "
+              "cover the rows around its zero, the tables end at the slew ceiling, 0.8 of the least such input "
+              "slew.", "",
               "| corner | fastest output slew | from | highest first slew index | smallest transition | in "
               "| slew ceiling |",
               "|---|---|---|---|---|---|---|"]
@@ -129,6 +136,7 @@ def render(cells, signoff):
         lines.append(f"| {name} | {_time(floor['slew'])} | {floor['cell']} {floor['arc']} {floor['edge']} "
                      f"| {_time(reach['first_slew_index'])} | {_time(reach['smallest_transition'])} "
                      f"| {reach['smallest_transition_at']} | {_time(ceiling) if ceiling else 'none'} |")
+    lines += range_section(corners)
     left = [(name, e) for name, entry in corners.items() for e in entry["excluded"]]
     lines += ["", "## Cells left out", ""]
     if left:
@@ -142,6 +150,36 @@ def render(cells, signoff):
         lines.append(f"| {study} | {row['decks']} | {row['cached']} | {row['failed']} | {row['transients']} "
                      f"| {row['cpu']:.0f} |")
     return "\n".join(lines) + "\n"
+
+
+def _capacitance(farads):
+    return f"{farads * 1e15:.4g} fF"
+
+
+def range_section(corners):
+    """Each library's max_transition and each output's max_capacitance, against the kit's at tt_025C_1v80."""
+    lines = ["", "## Range", "",
+             "Every table of a library ends at its max_transition, and each output's max_capacitance is the largest "
+             "load at which its transitions stay within it, as the written library states them. The kit's figures "
+             "are those of its own Liberty at tt_025C_1v80, which tt_025C_1v80_zbb must reach.", "",
+             "| corner | cell | max_transition | kit's | output | max_capacitance | kit's |",
+             "|---|---|---|---|---|---|---|"]
+    for name, entry in corners.items():
+        reach = entry["coverage"]
+        if reach is None:
+            continue
+        if not isinstance(reach.get("range"), dict):
+            raise ReportError(f"{name}: the library's read-back holds no range")
+        for cell, limits in reach["range"].items():
+            own = kit.limits(cell)
+            for pin, farads in sorted(limits["max_capacitance"].items()):
+                if pin not in own.max_capacitance:
+                    raise ReportError(f"{name}: {cell} has an output {pin} that the kit's Liberty lacks")
+                lines.append(f"| {name} | {cell.replace(kit.LIBRARY + '__', '')} "
+                             f"| {_time(min(limits['max_transition'].values()))} "
+                             f"| {_time(min(own.max_transition.values()))} | {pin} | {_capacitance(farads)} "
+                             f"| {_capacitance(own.max_capacitance[pin])} |")
+    return lines
 
 
 def write(build):

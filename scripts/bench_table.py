@@ -42,9 +42,10 @@ def measured(outcomes, pairs, points, corner, state, states, header):
     values = []
     for deck, chunk in pairs:
         plots = raw.read(outcomes[deck.digest].raw)
-        if len(plots) != len(chunk):
+        if len(plots) != 2 * len(chunk):
             raise SystemExit(f"{deck.name}: {len(plots)} transients for {len(chunk)} points")
-        values += [cells.measure_point(p, corner, state, s, l, states, header) for p, (s, l) in zip(plots, chunk)]
+        values += [cells.measure_point(plots[2 * k:2 * k + 2], corner, state, s, l, states, header)
+                   for k, (s, l) in enumerate(chunk)]
     return dict(zip(points, values))
 
 
@@ -63,12 +64,13 @@ def main(argv=None):
     ref = read_states(runner, reference)
     states = read_states(runner, corner)
     arcs = cells.arcs_of(ref.inputs, ref.outputs, ref.logic())
-    loads = cells.load_axis(ref, arcs, header)
+    loads = cells.load_axis(CELL)
     states.load_floor = loads[-1] / cells.LOAD_FLOOR_SHARE
     floor, failures = cells.slew_floor(runner, corner, [(CELL, [s for a in arcs for s in a.states], states)], header)
     if failures:
         raise SystemExit(f"{CELL}: {failures[CELL]}")
-    slews = cells.slew_axis(states, arcs, loads, floor["slew"])
+    top = max(cells.slew_estimate(states, s, e, loads[-1]) for a in arcs for s in a.states for e in ("rise", "fall"))
+    slews = cells.slew_axis(top, floor["slew"])
     state = sole_state(arcs)
     points = [(s, l) for s in slews for l in loads]
 

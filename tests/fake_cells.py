@@ -5,7 +5,7 @@ import numpy as np
 from ridgebias import corners
 from ridgebias.run import RunError
 
-PULSE = re.compile(r"alter @vin\[pulse\] = \[ 0 (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) \]")
+PULSE = re.compile(r"alter @vin\[pulse\] = \[ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) \]")
 LOAD = re.compile(r"alter @cload\[capacitance\] = (\S+)")
 FLOOR_PULSE = re.compile(r"^vin(\d+) \S+ 0 pulse\(0 (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)$", re.MULTILINE)
 STOP = re.compile(r"^tran \S+ (\S+)", re.MULTILINE)
@@ -76,17 +76,33 @@ class FakeRunner:
             plot[f"s{index}_a"], plot[f"s{index}_y"] = vin, vout
         return [plot]
 
+    def _edge(self, t, low, high, start, ramp, load, level, short=0.0):
+        """One input edge from rest and the inverted output, its 50% crossing delayed from the input's."""
+        slew_in = 0.6 * ramp
+        tau = (load + SELF_LOAD) * abs(high - low) / self.drive
+        delay, slew = 0.7 * tau + 0.05 * slew_in, 0.6 * tau + 0.1 * slew_in
+        vin = np.interp(t, [start, start + ramp], [low, high])
+        length = slew / 0.6
+        at = start + ramp / 2 + delay - length / 2
+        top = level * max(low, high)
+        before, after = (top, 0.0) if high > low else (0.0, top * (1 - short))
+        return vin, np.interp(t, [at, at + length], [before, after])
+
     def _arc(self, deck, corner):
         cell = deck.name.split()[1]
-        plots = []
-        stops = [float(s) for s in STOP.findall(deck.text)]
-        for (vdd, start, ramp, _, width, _), load, stop in zip(PULSE.findall(deck.text), LOAD.findall(deck.text),
-                                                              stops):
-            t = np.linspace(0.0, stop, 40001)
-            vin, vout = self._edges(t, float(start), float(ramp), float(width), float(vdd), float(load),
-                                    self.high.get(cell, 1.0), self.drop.get(cell, 0.0))
-            plots.append(Plot({"time": t, "a": vin, "y": vout, "i(vpwr)": np.full_like(t, -1e-12),
-                               "i(vin)": np.gradient(vin, t) * -1e-15}))
+        plots, load, pulse = [], None, None
+        for line in deck.text.splitlines():
+            if LOAD.match(line):
+                load = float(LOAD.match(line).group(1))
+            elif PULSE.match(line):
+                pulse = [float(v) for v in PULSE.match(line).groups()]
+            elif line.startswith("tran "):
+                low, high, start, ramp = pulse[:4]
+                t = np.linspace(0.0, float(line.split()[2]), 20001)
+                vin, vout = self._edge(t, low, high, start, ramp, load, self.high.get(cell, 1.0),
+                                       self.drop.get(cell, 0.0))
+                plots.append(Plot({"time": t, "a": vin, "y": vout, "i(vpwr)": np.full_like(t, -1e-12),
+                                   "i(vin)": np.gradient(vin, t) * -1e-15}))
         return plots
 
     def read(self, decks, study=None, keep_going=False):

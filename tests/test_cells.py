@@ -105,12 +105,13 @@ def row(actual, error, slew=1e-10, load=1e-15, quantity="delay_rise"):
 @pytest.mark.parametrize("flip", [False, True])
 def test_worst_centre_takes_the_highest_score_in_one_arc(flip):
     largest_error = row(1e-9, 4e-11, slew=1e-10)
-    highest_score = row(1e-11, 1.8e-12, slew=2e-10)
-    largest_share = row(1e-12, 1.7e-12, slew=3e-10)
+    highest_score = row(1e-11, 1.6e-12, slew=2e-10)
+    largest_share = row(1e-12, 1.5e-12, slew=3e-10)
     rows = [largest_error, highest_score, largest_share]
     rows = rows[::-1] if flip else rows
     worst = cells.worst_centre("nand2_1", {("nand2_1", "A_Y_B1"): rows})
-    assert worst["slew"] == 2e-10 and worst["score"] == pytest.approx(0.9, rel=1e-6, abs=0) and not worst["gate_miss"]
+    assert worst["slew"] == 2e-10 and not worst["gate_miss"]
+    assert worst["score"] == pytest.approx(cells.INTERVAL_FACTOR * 0.8, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -123,9 +124,10 @@ def test_worst_centre_takes_the_highest_score_across_arcs(flip):
     assert worst["arc"] == "B_Y_A1" and worst["error"] == 4.6e-11
 
 
+# a centre answers for its interval at 1.15 times its error, so the gate holds it to 5% or 2 ps over 1.15
 @pytest.mark.parametrize("actual, error, miss", [
-    (1e-9, 5.01e-11, True), (1e-9, 4.99e-11, False), (-1e-9, 5.01e-11, True),
-    (1e-11, 2.01e-12, True), (1e-11, 1.99e-12, False),
+    (1e-9, 5.01e-11 / 1.15, True), (1e-9, 4.99e-11 / 1.15, False), (-1e-9, 5.01e-11 / 1.15, True),
+    (1e-11, 2.01e-12 / 1.15, True), (1e-11, 1.99e-12 / 1.15, False),
 ])
 def test_worst_centre_gate_just_past_each_limit(actual, error, miss):
     assert cells.worst_centre("nand2_1", {("nand2_1", "A_Y_B1"): [row(actual, error)]})["gate_miss"] is miss
@@ -172,6 +174,67 @@ def test_default_table_of_different_indices_fails(axis):
     setattr(second, axis, getattr(second, axis) * 1.01)
     with pytest.raises(CellError, match="different indices"):
         cells.default_table([first, second])
+
+
+def centre_values(delay_rise, slew_rise):
+    return {"delay_rise": delay_rise * 1e-12, "delay_fall": 1e-12, "slew_rise": slew_rise * 1e-11, "slew_fall": 1e-11}
+
+
+def errors_of(first_centre, second_centre, flip):
+    """Centre errors of a two-state arc whose tables are the side tables above, with one centre given per state."""
+    first = side_table([[1, 5, 3], [4, 2, 6]], [[9, 1, 9], [1, 9, 1]], tag=1)
+    second = side_table([[2, 4, 3.5], [3, 5, 1]], [[8, 2, 8], [2, 8, 2]], tag=2)
+    states = [ArcState("A", "X", "positive_unate", {"B": 0}), ArcState("A", "X", "negative_unate", {"B": 1})]
+    centres = cells._grid(cells.centres(SLEWS), cells.centres(LOADS))
+    seen = {}
+    tables = {}
+    pairs = [(states[0], first, first_centre), (states[1], second, second_centre)]
+    for state, table, centre in (reversed(pairs) if flip else pairs):
+        key = ("xor2_1", state.label)
+        tables[key] = (state, table, {})
+        seen[key] = {point: centre for point in centres}
+    quantities = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
+    return cells.Study._errors(tables, seen, quantities)[("xor2_1", "A_X")]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_unconditional_arc_delay_is_held_to_the_slowest_state(flip):
+    group, merged, rows = errors_of(centre_values(7.0, 1.5), centre_values(4.0, 1.5), flip)
+    assert group == ("xor2_1", "A", "X")
+    found = {(round(s, 15), round(l, 18)): (q, error, actual) for s, l, q, _, error, actual in rows
+             if q == "delay_rise"}
+    # first centre: merged corners 2, 5, 4, 5 give 4 ps against the slower state's 7 ps
+    (_, error, actual), = [v for k, v in found.items() if k[1] == round(1.5e-15, 18)]
+    assert actual == pytest.approx(7e-12, rel=1e-12, abs=0)
+    assert error == pytest.approx(3e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("slew, error", [(1.2, 0.0), (1.6, 0.1), (0.9, 0.2)])
+def test_unconditional_arc_slew_may_be_any_states(flip, slew, error):
+    # the merged slew at each centre lies between the states' own 1.0 and 2.0 (x 10 ps); the states' centres are
+    # given around a band, and only the distance of the merged value outside that band counts
+    low, high = (slew, 1.5) if slew < 1.5 else (1.5, slew)
+    group, merged, rows = errors_of(centre_values(1.0, low), centre_values(1.0, high), flip)
+    for s, l, quantity, pct, found, actual in rows:
+        if quantity != "slew_rise":
+            continue
+        estimate = cells.bilinear(merged.slews, merged.loads, merged.values["slew_rise"], s, l)
+        inside = min(max(estimate, low * 1e-11), high * 1e-11)
+        assert found == pytest.approx(abs(estimate - inside), rel=1e-9, abs=1e-24)
+        assert actual == pytest.approx(inside, rel=1e-12, abs=0)
+
+
+def test_unconditional_arc_without_a_states_centre_fails():
+    first = side_table([[1, 5, 3], [4, 2, 6]], [[9, 1, 9], [1, 9, 1]], tag=1)
+    second = side_table([[2, 4, 3.5], [3, 5, 1]], [[8, 2, 8], [2, 8, 2]], tag=2)
+    states = [ArcState("A", "X", "positive_unate", {"B": 0}), ArcState("A", "X", "negative_unate", {"B": 1})]
+    tables = {("xor2_1", s.label): (s, t, {}) for s, t in zip(states, (first, second))}
+    centres = cells._grid(cells.centres(SLEWS), cells.centres(LOADS))
+    seen = {("xor2_1", states[0].label): {p: centre_values(1.0, 1.0) for p in centres},
+            ("xor2_1", states[1].label): {p: centre_values(1.0, 1.0) for p in centres[1:]}}
+    with pytest.raises(CellError, match="lacks the centre"):
+        cells.Study._errors(tables, seen, ("delay_rise", "delay_fall", "slew_rise", "slew_fall"))
 
 
 # refinement
@@ -260,14 +323,16 @@ def test_timing_window_of_the_weaker_edge_above_the_load_floor(load, settle_load
     assert step == pytest.approx(max(min(ramp, settle) / 25, 2 * phase / 4000), rel=1e-6, abs=0)
 
 
-def test_load_axis_reaches_max_transition_on_the_weakest_edge():
-    header = kit.header()
-    states = nand2()
-    arcs = cells.arcs_of(["A", "B"], ["Y"], NAND2)
-    loads = cells.load_axis(states, arcs, header)
-    assert len(loads) == cells.POINTS and loads[0] == pytest.approx(cells.LOAD_MIN, rel=1e-6, abs=0)
-    weakest = ArcState("A", "Y", "negative_unate", {"B": 1})
-    assert cells.slew_estimate(states, weakest, "fall", loads[-1]) == pytest.approx(header.max_transition, rel=1e-6, abs=0)
+def test_load_axis_ends_at_the_kits_max_capacitance():
+    loads = cells.load_axis("nand2_1")
+    assert len(loads) == cells.POINTS and loads[0] == pytest.approx(cells.LOAD_MIN, rel=1e-9, abs=0)
+    assert loads[-1] == pytest.approx(0.166636e-12, rel=1e-9, abs=0)
+    assert np.allclose(np.diff(np.log(loads)), np.log(loads[1] / loads[0]), rtol=1e-9, atol=0)
+
+
+def test_load_axis_of_two_outputs_takes_the_larger():
+    # fa_1 states 0.156565 pF on COUT and 0.15565 pF on SUM
+    assert cells.load_axis("fa_1")[-1] == pytest.approx(0.156565e-12, rel=1e-9, abs=0)
 
 
 # slew floor
@@ -277,28 +342,31 @@ def nand2_arc_states():
 
 
 def test_slew_axis_reaches_below_the_floor_in_its_own_ratio():
-    states = nand2()
-    arcs = cells.arcs_of(["A", "B"], ["Y"], NAND2)
-    loads = np.geomspace(cells.LOAD_MIN, 40e-15, cells.POINTS)
-    top = max(cells.slew_estimate(states, s, e, loads[-1]) for a in arcs for s in a.states for e in ("rise", "fall"))
+    top = 2e-6
     base = np.geomspace(top / cells.SLEW_SPAN, top, cells.POINTS)
     ratio = base[1] / base[0]
     share = cells.FLOOR_SHARE
 
     # a floor whose share lies just below the span's first point takes one point more
-    one = cells.slew_axis(states, arcs, loads, base[0] / share * 0.999)
+    one = cells.slew_axis(top, base[0] / share * 0.999)
     assert np.allclose(one, np.concatenate(([base[0] / ratio], base)), rtol=1e-12, atol=0)
-    exact = cells.slew_axis(states, arcs, loads, base[0] / share)
+    exact = cells.slew_axis(top, base[0] / share)
     assert np.allclose(exact, base, rtol=1e-12, atol=0)
 
     # two ratios down, and every point of the span kept
-    two = cells.slew_axis(states, arcs, loads, base[0] / ratio / share * 0.999)
+    two = cells.slew_axis(top, base[0] / ratio / share * 0.999)
     assert len(two) == cells.POINTS + 2 and np.allclose(two[2:], base, rtol=1e-12, atol=0)
     assert two[0] <= share * base[0] / ratio * 0.999 < two[1]
     assert np.allclose(np.diff(np.log(two)), np.log(ratio), rtol=1e-9, atol=0)
     for floor in (0.0, -1e-9, float("nan")):
         with pytest.raises(CellError, match="slew floor"):
-            cells.slew_axis(states, arcs, loads, floor)
+            cells.slew_axis(top, floor)
+
+
+def test_slew_axis_top_at_or_below_the_floor_fails():
+    assert cells.slew_axis(2e-6, 2e-6 * 0.999)[-1] == 2e-6
+    with pytest.raises(CellError, match="does not lie above the slew floor"):
+        cells.slew_axis(2e-6, 2e-6)
 
 
 def test_floor_deck_holds_every_side_state_at_the_smallest_load():
@@ -382,17 +450,19 @@ def test_slew_floor_without_an_arc_has_no_edge():
 # settling against the DC level
 
 def arc_plot(states, state, slew, load, low_final, high_final):
-    """Input pulse of the arc's pin and an inverted output that ends each window at the levels given."""
+    """One transient an input edge, with an inverted output that ends its window at the level given."""
     ramp, lead, phase, _ = cells._timing(states, state, slew, load, kit.header())
-    t = np.linspace(0.0, lead + 2 * phase, 20001)
+    t = np.linspace(0.0, lead + phase, 10001)
     vdd = states.corner.vdd
-    vin = np.interp(t, [lead, lead + ramp, lead + phase, lead + phase + ramp], [0, vdd, vdd, 0])
     edge = phase / 20
     middle = lead + ramp / 2
-    vout = np.where(t < lead + phase,
-                    np.interp(t, [middle, middle + edge], [states.levels[(0, 1)]["Y"], low_final]),
-                    np.interp(t, [middle + phase, middle + phase + edge], [low_final, high_final]))
-    return {"time": t, "A": vin, "Y": vout, "i(vpwr)": np.full_like(t, -1e-12), "i(vin)": np.zeros_like(t)}
+    plots = []
+    for start, end, before, after in ((0, vdd, states.levels[(0, 1)]["Y"], low_final),
+                                      (vdd, 0, states.levels[(1, 1)]["Y"], high_final)):
+        vin = np.interp(t, [lead, lead + ramp], [start, end])
+        vout = np.interp(t, [middle, middle + edge], [before, after])
+        plots.append({"time": t, "A": vin, "Y": vout, "i(vpwr)": np.full_like(t, -1e-12), "i(vin)": np.zeros_like(t)})
+    return plots
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -475,29 +545,37 @@ def test_timing_step_follows_the_faster_edge_of_a_slow_input():
 
 def test_delay_zero_between_points_in_log_slew():
     slews = [1e-6, 2e-6, 4e-6, 8e-6]
-    zero = cells.delay_zero(slews, [3.0, 1.0, -1.0, -3.0])
+    zero, slope = cells.delay_zero(slews, [3.0, 1.0, -1.0, -3.0])
     assert zero == pytest.approx(np.sqrt(2e-6 * 4e-6), rel=1e-9, abs=0)
-    assert cells.delay_zero(slews, [3.0, 2.0, 1.0, -1e-9]) == pytest.approx(8e-6, rel=1e-6, abs=0)
+    assert slope == pytest.approx(-2.0 / 2e-6, rel=1e-12, abs=0)
+    assert cells.delay_zero(slews, [3.0, 2.0, 1.0, -1e-9])[0] == pytest.approx(8e-6, rel=1e-6, abs=0)
     assert cells.delay_zero(slews, [3.0, 2.0, 1.0, 0.5]) is None
-    assert cells.delay_zero(slews, [-1.0, 2.0, 1.0, 0.5]) == 1e-6
+    assert cells.delay_zero(slews, [-1.0, 2.0, 1.0, 0.5]) == (1e-6, 3.0 / 1e-6)
 
 
 def test_delay_zero_takes_the_first_of_two():
     slews = [1e-6, 2e-6, 4e-6, 8e-6]
-    assert cells.delay_zero(slews, [1.0, -1.0, 1.0, -1.0]) == pytest.approx(np.sqrt(2e-12), rel=1e-9, abs=0)
+    zero, slope = cells.delay_zero(slews, [1.0, -1.0, 1.0, -1.0])
+    assert zero == pytest.approx(np.sqrt(2e-12), rel=1e-9, abs=0)
+    assert slope == pytest.approx(-2.0 / 1e-6, rel=1e-12, abs=0)
 
 
-def test_capped_loads_end_where_the_weakest_edge_reaches_the_ceiling():
-    states = nand2()
-    state = ArcState("A", "Y", "negative_unate", {"B": 1})
-    arcs = [cells.Arc("A", "Y", "negative_unate", [state], False)]
-    loads = np.geomspace(cells.LOAD_MIN, 1e-12, cells.POINTS)
-    # the weakest edge is the fall into (1, 1) at 1 uA, which reaches 0.1 us at C = 1e-7 * 1e-6 / (0.6 * 0.4)
-    capped = cells.capped_loads(states, arcs, loads, 1e-7)
-    assert capped[-1] == pytest.approx(1e-7 * 1e-6 / (0.6 * 0.4), rel=1e-9, abs=0)
-    assert capped[0] == cells.LOAD_MIN and len(capped) == cells.POINTS
-    assert cells.capped_loads(states, arcs, loads, 1.0)[-1] == pytest.approx(1e-12, rel=1e-9, abs=0)
-    limit = 2 * cells.LOAD_MIN * 0.6 * 0.4 / 1e-6
-    assert cells.capped_loads(states, arcs, loads, limit * 1.001)[-1] > 2 * cells.LOAD_MIN
-    with pytest.raises(cells.CellError, match="too close to the least load"):
-        cells.capped_loads(states, arcs, loads, limit)
+def finest(zero):
+    return (cells.SLEW_SPAN ** (1 / (cells.POINTS - 1)) - 1) * zero / 2 ** cells.REFINE_ROUNDS
+
+
+@pytest.mark.parametrize("zero", [6.8e-10, 1.2e-5])
+def test_zero_beyond_reach_just_inside_and_just_past(zero):
+    # the band of the absolute bound, 2 GATE_S / |slope| wide, against the finest rows the refinement places
+    slope = -2 * cells.GATE_S / finest(zero)
+    assert not cells.zero_beyond_reach(zero, slope * 0.999)
+    assert cells.zero_beyond_reach(zero, slope * 1.001)
+    assert cells.zero_beyond_reach(zero, -slope * 1.001)
+    assert not cells.zero_beyond_reach(zero, 0.0)
+
+
+def test_capped_top_where_the_transition_passes_the_ceiling():
+    assert cells.capped_top(1e-12, 1e-7, 1e-7 * cells.RANGE_MARGIN) == 1e-12
+    assert cells.capped_top(1e-12, 1e-7, 1e-7 * cells.RANGE_MARGIN * 0.999) == pytest.approx(0.999e-12, rel=1e-9,
+                                                                                            abs=0)
+    assert cells.capped_top(1e-12, 4e-7, 1e-7) == pytest.approx(1e-12 / (4 * cells.RANGE_MARGIN), rel=1e-9, abs=0)

@@ -21,21 +21,21 @@ def transients_for(corner, seconds):
 
 def test_estimate_by_hand():
     ledger = ledger_with((LOW, 10, 1000, 1), (HIGH, 4, 200, 0))
-    hand = 8.44 * 11 + 0.396 * 1000 + 8.44 * 4 + 0.387 * 200
+    hand = 2.37 * 11 + 0.156 * 1000 + 2.37 * 4 + 0.158 * 200
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_generator_decks_are_costed_whole():
     ledger = ledger_with((LOW, 1, 10, 0))
     ledger.rows["generator"] = {"decks": 20, "cached": 3, "failed": 1, "transients": 3, "cpu": 1.0}
-    hand = 8.44 * 1 + 0.396 * 10 + 12.45 * 21
+    hand = 2.37 * 1 + 0.156 * 10 + 4.80 * 21
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_device_decks_are_costed_whole():
     ledger = ledger_with((HIGH, 2, 5, 0))
     ledger.rows["devices"] = {"decks": 46, "cached": 3, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 8.44 * 2 + 0.387 * 5 + 8.85 * 46
+    hand = 2.37 * 2 + 0.158 * 5 + 3.31 * 46
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
@@ -64,3 +64,26 @@ def test_a_study_without_a_recorded_cost_fails(study):
     ledger.rows[study] = {"decks": 0, "cached": 1, "failed": 0, "transients": 0, "cpu": 0.0}
     with pytest.raises(SystemExit, match="no recorded cost"):
         cli.check_budget(ledger)
+
+
+# the reference corner's range against the kit's own
+
+def reach(transition, capacitance):
+    return {"sky130_fd_sc_hd__inv_8": {"max_transition": {"A": transition}, "max_capacitance": {"Y": capacitance}}}
+
+
+@pytest.mark.parametrize("transition, capacitance, short", [
+    (1.5e-9, 1.035471e-12, []),
+    (1.6e-9, 1.2e-12, []),
+    (1.5e-9 * (1 - 2e-6), 1.035471e-12, ["A max_transition"]),
+    (1.5e-9, 1.035471e-12 * (1 - 2e-6), ["Y max_capacitance"]),
+    (1.0e-9, 0.5e-12, ["A max_transition", "Y max_capacitance"]),
+])
+def test_kit_shortfall_just_inside_and_just_past(transition, capacitance, short):
+    found = cli.kit_shortfall(reach(transition, capacitance))
+    assert [" ".join(line.split()[0:2]).split("/")[1] for line in found] == short
+
+
+def test_kit_shortfall_of_a_pin_the_library_lacks():
+    found = cli.kit_shortfall({"sky130_fd_sc_hd__inv_8": {"max_transition": {}, "max_capacitance": {"Y": 2e-12}}})
+    assert found == ["sky130_fd_sc_hd__inv_8/A max_transition None against the kit's 1.5e-09"]

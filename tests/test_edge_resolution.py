@@ -20,7 +20,7 @@ def finer(text):
         step = float(match.group(1)) / FINER
         return f"tran {step:.4e} {match.group(2)} 0 {step:.4e}"
     changed, count = re.subn(r"^tran (\S+) (\S+) 0 \S+$", shrink, text, flags=re.MULTILINE)
-    assert count == 1
+    assert count == 2
     return changed
 
 
@@ -36,12 +36,12 @@ def runs(tmp_path_factory):
         ref = study._states(reference)[CELL]
         states = study._states(corner)[CELL]
         arcs = cells.arcs_of(ref.inputs, ref.outputs, ref.logic())
-        states.load_floor = cells.load_axis(ref, arcs, header)[-1] / cells.LOAD_FLOOR_SHARE
+        states.load_floor = cells.load_axis(CELL)[-1] / cells.LOAD_FLOOR_SHARE
         state = arcs[0].states[0]
         made = cells.arc_deck(CELL, corner, state, states.inputs, states.outputs, [(slew, load)], states, header)
         fine = deck.Deck(f"{made.name} finer", finer(made.text), made.temp, made.vectors)
         outcomes = runner.run([made, fine], study="edge resolution")
-        found[name] = [cells.measure_point(raw.read(outcomes[d.digest].raw)[0], corner, state, slew, load, states,
+        found[name] = [cells.measure_point(raw.read(outcomes[d.digest].raw)[:2], corner, state, slew, load, states,
                                            header) for d in (made, fine)]
     return found
 
@@ -54,5 +54,6 @@ def test_study_step_matches_a_ten_times_finer_step(runs, name, quantity):
 
 
 def test_finer_changes_only_the_step():
-    text = "* t\n.control\ntran 2.0000e-09 1.000000e-06 0 2.0000e-09\n.endc\n"
-    assert finer(text) == "* t\n.control\ntran 2.0000e-10 1.000000e-06 0 2.0000e-10\n.endc\n"
+    text = "* t\n.control\ntran 2.0000e-09 1.000000e-06 0 2.0000e-09\ntran 2.0000e-09 1.000000e-06 0 2.0000e-09\n.endc\n"
+    assert finer(text) == ("* t\n.control\ntran 2.0000e-10 1.000000e-06 0 2.0000e-10\n"
+                           "tran 2.0000e-10 1.000000e-06 0 2.0000e-10\n.endc\n")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ridgebias.interp import InterpolationError, bilinear
+from ridgebias.interp import InterpolationError, bilinear, largest_load
 
 SLEWS = [0.01, 0.05, 0.2]
 LOADS = [0.001, 0.004, 0.02, 0.08]
@@ -120,3 +120,65 @@ def test_non_finite_lookup_or_table():
     garbled[2, 1] = math.nan
     with pytest.raises(InterpolationError, match="non-finite"):
         bilinear(SLEWS, LOADS, garbled, 0.07, 0.03)
+
+
+# the largest load within a limit, as the library's max_capacitance is found
+
+def row_at(slew):
+    return [bilinear(SLEWS, LOADS, TABLE, slew, load) for load in LOADS]
+
+
+def crossing(row, j, limit):
+    return LOADS[j] + (limit - row[j]) / (row[j + 1] - row[j]) * (LOADS[j + 1] - LOADS[j])
+
+
+def test_largest_load_in_the_last_interval_of_both_axes():
+    # the slew limit lies inside the last slew interval and the limit inside the last load interval
+    row = row_at(0.15)
+    limit = 0.3
+    assert row[2] < limit < row[3]
+    found = largest_load(SLEWS, LOADS, TABLE, 0.15, limit)
+    assert found == pytest.approx(crossing(row, 2, limit), rel=1e-12)
+    assert LOADS[2] < found < LOADS[3]
+    assert bilinear(SLEWS, LOADS, TABLE, 0.15, found) == pytest.approx(limit, rel=1e-12)
+
+
+def test_largest_load_off_the_grid_in_the_first_intervals():
+    row = row_at(0.03)
+    limit = 0.06
+    assert row[1] < limit < row[2]
+    found = largest_load(SLEWS, LOADS, TABLE, 0.03, limit)
+    assert found == pytest.approx(crossing(row, 1, limit), rel=1e-12)
+
+
+def test_largest_load_just_inside_and_just_past():
+    found = largest_load(SLEWS, LOADS, TABLE, 0.15, 0.3)
+    assert bilinear(SLEWS, LOADS, TABLE, 0.15, found * (1 - 1e-9)) <= 0.3
+    assert bilinear(SLEWS, LOADS, TABLE, 0.15, found * (1 + 1e-9)) > 0.3
+
+
+def test_largest_load_never_reached_and_passed_at_once():
+    assert largest_load(SLEWS, LOADS, TABLE, 0.2, 0.35) == LOADS[-1]
+    assert largest_load(SLEWS, LOADS, TABLE, 0.2, TABLE[2][0] * 0.999) is None
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_largest_load_takes_the_worst_slew_in_either_order(flip):
+    # the row that passes the limit first is the first slew index in one order and the last in the other
+    early, late = [0.02, 0.05, 0.08, 0.40], [0.03, 0.06, 0.09, 0.12]
+    limit = 0.095
+    table = [late, early] if flip else [early, late]
+    found = largest_load([0.01, 0.2], LOADS, table, 0.2, limit)
+    assert crossing(early, 2, limit) < crossing(late, 2, limit)
+    assert found == pytest.approx(crossing(early, 2, limit), rel=1e-12)
+
+
+def test_largest_load_slew_limit_outside_the_index_fails():
+    with pytest.raises(InterpolationError, match="outside the slew index"):
+        largest_load(SLEWS, LOADS, TABLE, 0.25, 0.3)
+
+
+@pytest.mark.parametrize("values", [[[0.1, float("nan"), 0.3, 0.4]] * 3, [[0.1, 0.2]] * 3])
+def test_largest_load_garbled_table_fails(values):
+    with pytest.raises(InterpolationError):
+        largest_load(SLEWS, LOADS, values, 0.1, 0.3)

@@ -173,3 +173,58 @@ def test_output_pins_from_the_netlist(cell, outputs):
 def test_output_pins_of_a_missing_cell_fail():
     with pytest.raises(kit.KitError):
         kit.output_pins("nocell_1")
+
+
+# the kit's own range of each cell
+
+def test_limits_of_inv_8_and_xor2_1():
+    inv = kit.limits("inv_8")
+    assert inv.max_transition == {"A": pytest.approx(1.5e-9, rel=1e-9, abs=0)}
+    assert inv.max_capacitance == {"Y": pytest.approx(1.035471e-12, rel=1e-9, abs=0)}
+    xor = kit.limits("xor2_1")
+    assert set(xor.max_transition) == {"A", "B"}
+    assert xor.max_capacitance == {"X": pytest.approx(0.076914e-12, rel=1e-9, abs=0)}
+
+
+def test_limits_of_a_cell_with_two_outputs():
+    found = kit.limits("fa_1").max_capacitance
+    assert found == {"COUT": pytest.approx(0.156565e-12, rel=1e-9, abs=0),
+                     "SUM": pytest.approx(0.15565e-12, rel=1e-9, abs=0)}
+
+
+def small_liberty(tmp_path, shipped_header, body):
+    path = tmp_path / "small.lib"
+    path.write_text(shipped_header + '    cell ("sky130_fd_sc_hd__inv_8") {\n' + body + "    }\n}\n")
+    return path
+
+
+GOOD_PINS = ('        pin ("A") {\n            direction : "input";\n            max_transition : 1.5;\n        }\n'
+             '        pin ("Y") {\n            direction : "output";\n            max_capacitance : 0.25;\n'
+             '            timing () {\n                related_pin : "A";\n            }\n        }\n')
+
+
+def test_limits_of_a_small_liberty(tmp_path, shipped_header):
+    found = kit.limits("inv_8", small_liberty(tmp_path, shipped_header, GOOD_PINS))
+    assert found.max_transition == {"A": pytest.approx(1.5e-9, rel=1e-9, abs=0)}
+    assert found.max_capacitance == {"Y": pytest.approx(0.25e-12, rel=1e-9, abs=0)}
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace("            max_capacitance : 0.25;\n", ""), "states no max_capacitance"),
+    (lambda text: text.replace("max_transition : 1.5", "max_transition : fast"), "not a number"),
+    (lambda text: text.replace("max_capacitance : 0.25", "max_capacitance : 0"), "not positive"),
+    (lambda text: text.replace('direction : "output"', 'direction : "sideways"'), "direction"),
+])
+def test_limits_of_a_garbled_liberty_fail(tmp_path, shipped_header, garble, message):
+    with pytest.raises(KitError, match=message):
+        kit.limits("inv_8", small_liberty(tmp_path, shipped_header, garble(GOOD_PINS)))
+
+
+def test_limits_of_a_cell_the_liberty_lacks(tmp_path, shipped_header):
+    with pytest.raises(KitError, match="no cell sky130_fd_sc_hd__nand2_1"):
+        kit.limits("nand2_1", small_liberty(tmp_path, shipped_header, GOOD_PINS))
+
+
+def test_pins_from_a_netlist_that_is_missing(tmp_path):
+    with pytest.raises(KitError, match="no cell netlist at"):
+        kit.subckt_pins("inv_8", tmp_path / "nokit.spice")

@@ -26,7 +26,7 @@ def filled(slews, loads, base):
     """Table whose entries all differ, each quantity on its own scale."""
     table = Table(slews.copy(), loads.copy())
     grid = base + np.arange(len(slews) * len(loads)).reshape(len(slews), len(loads))
-    scales = {"delay_rise": 1e-11, "delay_fall": 1.3e-11, "slew_rise": 1.7e-11, "slew_fall": 1.9e-11,
+    scales = {"delay_rise": 1e-11, "delay_fall": 1.3e-11, "slew_rise": 0.5e-11, "slew_fall": 0.6e-11,
               "energy_rise": 1e-15, "energy_fall": -0.7e-15}
     table.values = {q: grid * scale for q, scale in scales.items()}
     return table

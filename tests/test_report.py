@@ -21,7 +21,9 @@ CELLS = {
             "slew_ceiling": 2.5e-4,
             "coverage": {"first_slew_index": 3.055e-7, "first_slew_index_at": "sky130_fd_sc_hd__nand2_1/Y cell_rise",
                          "smallest_transition": 3.1e-7,
-                         "smallest_transition_at": "sky130_fd_sc_hd__nand2_1/Y fall_transition"},
+                         "smallest_transition_at": "sky130_fd_sc_hd__nand2_1/Y fall_transition",
+                         "range": {"sky130_fd_sc_hd__nand2_1": {"max_transition": {"A": 3e-4, "B": 3e-4},
+                                                                "max_capacitance": {"Y": 1.5e-13}}}},
         },
     },
     "cost": {"cells": {"decks": 12, "cached": 3, "failed": 1, "transients": 240, "cpu": 81.4}},
@@ -42,6 +44,19 @@ def test_render_writes_the_kit_median():
     assert "| tt_025C_0v40_zbb | nand2_1 | 9 x 11 | 3.25% (1.5 ps) | 0.75 | A_Y_B1 delay_fall |" in text
     assert "| tt_025C_0v40_zbb | xor2_1 |" in text
     assert "| cells | 12 | 3 | 1 | 240 | 81 |" in text
+    assert "| tt_025C_0v40_zbb | nand2_1 | 300 us | 1.5 ns | Y | 150 fF | 166.6 fF |" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda reach: reach.pop("range"), "holds no range"),
+    (lambda reach: reach["range"]["sky130_fd_sc_hd__nand2_1"]["max_capacitance"].update({"Q": 1e-13}),
+     "output Q that the kit's Liberty lacks"),
+])
+def test_range_that_is_missing_or_garbled_fails(change, message):
+    cells = copy.deepcopy(CELLS)
+    change(cells["corners"]["tt_025C_0v40_zbb"]["coverage"])
+    with pytest.raises(ReportError, match=message):
+        report.render(cells, SIGNOFF)
 
 
 @pytest.mark.parametrize("signoff, message", [

@@ -11,7 +11,7 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 | command | what it does |
 |---|---|
 | `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises them at every built operating point, runs the generator study and the device study at every temperature, writes build/lib/, build/generator/ and build/report/, and characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/ for `signoff run signoff/ridge_plain.toml` |
-| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and the device fits afresh, maps a small design onto every written library with Yosys and runs `signoff run` on signoff/ridge.toml and signoff/fbb_gen.toml |
+| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and the device fits afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
 
@@ -21,7 +21,7 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 
 ## Operating points
 
-An operating point is named as the kit names its corners, with the bias state appended, for example `tt_025C_0v40_zbb`. The kit ships Liberty only at 1.28 V and above, so every low-voltage corner sets `unlike_kit` in signoff/ridge.toml. The corner `tt_025C_1v80_zbb` is characterised with the same code so that the median error against the kit's tables can be measured. Every temperature used lies inside the range of the sky130 models.
+An operating point is named as the kit names its corners, with the bias state appended, for example `tt_025C_0v40_zbb`. The kit ships Liberty only at 1.28 V and above, so every low-voltage corner sets `unlike_kit` in signoff/ridge_low.toml. The corner `tt_025C_1v80_zbb` is characterised with the same code so that the median error against the kit's tables can be measured. Every temperature used lies inside the range of the sky130 models.
 
 | corner | VDD | temperature | VPB | VNB | in CI |
 |---|---|---|---|---|---|
@@ -29,11 +29,11 @@ An operating point is named as the kit names its corners, with the bias state ap
 | tt_025C_0v40_zbb | 0.40 V | 25 C | 0.40 V | 0 V | yes |
 | tt_025C_0v40_fbb | 0.40 V | 25 C | 0.011 V | 0.393 V | yes |
 
-The wells of an fbb corner are the loaded generator's outputs at that supply and temperature. `ridge-bias ci` fails when they differ from the parameters of that corner in signoff/ridge.toml by more than 0.5 mV.
+The wells of an fbb corner are the loaded generator's outputs at that supply and temperature. `ridge-bias ci` fails when they differ from the parameters of that corner in signoff/ridge_low.toml by more than 0.5 mV.
 
 ## Cells
 
-The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor2_1, simulated with the models of libs.tech/combined/sky130.lib.spice from netlists that `ridge-bias extract` has Magic extract from the kit's layouts (libs.ref/sky130_fd_sc_hd/mag), with junction geometry and wiring capacitance. The kit's plain SPICE netlist is simulated only for the comparison with the kit's tables under the plain bound. The method is described in doc/characterisation.rst.
+The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor2_1 at tt_025C_1v80_zbb (signoff/ridge.toml), and inv_8, buf_2, nand2_1 and xor2_1 at the 0.40 V corners (signoff/ridge_low.toml), which run every path of the study once. `make run` characterises all five at every corner. The cells are simulated with the models of libs.tech/combined/continuous/sky130.lib.spice from netlists that `ridge-bias extract` has Magic extract from the kit's layouts (libs.ref/sky130_fd_sc_hd/mag), with junction geometry and wiring capacitance. The kit's plain SPICE netlist is simulated only for the comparison with the kit's tables under the plain bound. The method is described in doc/characterisation.rst.
 
 ## Generator
 

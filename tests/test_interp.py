@@ -132,23 +132,15 @@ def crossing(row, j, limit):
     return LOADS[j] + (limit - row[j]) / (row[j + 1] - row[j]) * (LOADS[j + 1] - LOADS[j])
 
 
-def test_largest_load_in_the_last_interval_of_both_axes():
-    # the slew limit lies inside the last slew interval and the limit inside the last load interval
-    row = row_at(0.15)
-    limit = 0.3
-    assert row[2] < limit < row[3]
-    found = largest_load(SLEWS, LOADS, TABLE, 0.15, limit)
-    assert found == pytest.approx(crossing(row, 2, limit), rel=1e-12)
-    assert LOADS[2] < found < LOADS[3]
-    assert bilinear(SLEWS, LOADS, TABLE, 0.15, found) == pytest.approx(limit, rel=1e-12)
-
-
-def test_largest_load_off_the_grid_in_the_first_intervals():
-    row = row_at(0.03)
-    limit = 0.06
-    assert row[1] < limit < row[2]
-    found = largest_load(SLEWS, LOADS, TABLE, 0.03, limit)
-    assert found == pytest.approx(crossing(row, 1, limit), rel=1e-12)
+# the slew limit and the crossing inside the last interval of each axis, then both inside the first intervals
+@pytest.mark.parametrize("slew, limit, j", [(0.15, 0.3, 2), (0.03, 0.06, 1)])
+def test_largest_load_off_the_grid_in_both_axes(slew, limit, j):
+    row = row_at(slew)
+    assert row[j] < limit < row[j + 1]
+    found = largest_load(SLEWS, LOADS, TABLE, slew, limit)
+    assert found == pytest.approx(crossing(row, j, limit), rel=1e-12)
+    assert LOADS[j] < found < LOADS[j + 1]
+    assert bilinear(SLEWS, LOADS, TABLE, slew, found) == pytest.approx(limit, rel=1e-12)
 
 
 def test_largest_load_just_inside_and_just_past():

@@ -47,7 +47,7 @@ Steps of the study
 
 The factor of 1.15 is measured. For the worst centre of each cell at each corner of the CI sample (13 in all, from the ``ridge-bias ci`` run of the working tree that followed commit 5b315b9, with the refinement bounds then at 4.5% and 1.8 ps), a 7 by 7 grid of points across its table cell was simulated and compared with the written library, 52 quantities in all. The largest error on a grid stood at most 0.124 of the gate's bound above its centre's, and at most 1.15 times it (nand2_1 A to Y falling at tt_025C_1v80_zbb, 0.947 of the bound at a third of the load interval and two thirds of the slew interval, against 0.823 at the centre). Bilinear interpolation leaves an error that is the sum of a curvature term along each axis, and where the two bend in opposite senses or the curvature changes across the cell, the centre does not carry the largest error. No point of the 52 grids passed the bound.
 
-Each edge starts from rest because a cell's inner nodes settle far later than its output. Until commit 3aefb8e one transient held both edges, the falling input a window after the rising one. At tt_025C_0v40_fbb with the wells at VPB 0.154 V and VNB 0.247 V (that commit's study, run again for this), xor2_1's rising output X for B falling at an input slew of 12.06 us and 0.797 fF, with A = 1, measured 3.04 us in that transient, and 2.94, 2.89 and 2.88 us with the gap between the edges stretched 4, 16 and 50 times. A run from rest gave 2.88 us, against 3.06 us interpolated from the library. Over a grid of 9 by 9 points across that table cell, the study's own transients lay within 1.22% of the interpolated values, the largest at the centre. The gate had compared like with like, and the 6.2% was the unsettled start of the second edge, not interpolation. At the bias of the present fbb corner (VPB 0.011 V, VNB 0.393 V) the library of the two-edge transients missed the same point by 12.2% (3.35 us against 2.98 us from rest). tests/test_library_points.py runs the point from rest against the written library after ``ridge-bias ci``.
+Each edge starts from rest because a cell's inner nodes settle far later than its output. Until commit 3aefb8e one transient held both edges, the falling input a window after the rising one. At tt_025C_0v40_fbb with the wells at VPB 0.154 V and VNB 0.247 V (that commit's study, run again for this), xor2_1's rising output X for B falling at an input slew of 12.06 us and 0.797 fF, with A = 1, measured 3.04 us in that transient, and 2.94, 2.89 and 2.88 us with the gap between the edges stretched 4, 16 and 50 times. A run from rest gave 2.88 us, against 3.06 us interpolated from the library. Over a grid of 9 by 9 points across that table cell, the study's own transients lay within 1.22% of the interpolated values, the largest at the centre. The gate had compared like with like, and the 6.2% was the unsettled start of the second edge, not interpolation. At the bias of the present fbb corner (VPB 0.011 V, VNB 0.393 V) the library of the two-edge transients missed the same point by 12.2% (3.35 us against 2.98 us from rest). tests/test_library_points.py runs the point from rest against the written library after ``ridge-bias ci``. In the clean run of commit a7d44dc the library gave 2.991 us of output slew against 2.983 us from rest (0.26%), and 8.69 us of delay against 8.72 us.
 
 The first slew index sits below the slew floor because a cell of the library can be driven by any other cell of it. A path built from the library's own cells then hands each cell an input slew at or above its first index, so OpenSTA never extrapolates below the grid, where the unseen-points gate can't see. In the ``bash .ci/run`` of commit 54b383d, where the first index was the top over 150 alone, tt_025C_0v40_zbb started at 2822 ns while inv_8 gave a 510 ns fall at 0.5 fF, and a direct run of inv_8 at a 1854 ns input slew and 9.21 fF missed the extrapolated output slew by 7.6%. The refinement treats the widened first interval as any other.
 
@@ -55,7 +55,7 @@ At low supply a slow input edge makes the delay change sign. In an arc deck of t
 
 Under forward bias the zero moves with the load across the whole table, as it does at the cold corner below. With the wells at VPB 0.154 V and VNB 0.336 V (an earlier sizing of the generator's output stage) the delay of inv_8's falling output at 0.40 V and 25 C crosses zero near a 9.7 us input slew at 0.5 fF, 19 us at 6.7 fF, 38 us at 25 fF and 150 us at 90 fF, while the slew index reached about 80 us. Without a ceiling the study left inv_8, nand3_4, nand2_1 and xor2_1 out of that library with 25 slew points (inv_8's delay_fall missed by 527%, 12.1 ns, at a 19 us slew and 2.44 fF) after 11054 transients and 5275 CPU-seconds, and buf_2 alone could not be mapped. With a ceiling of 10.6 us all five cells passed with at most 15 slew points in 2391 transients and 1495 CPU-seconds. That run is the measured reason for the ceiling, and no run without it has been made at the present bias.
 
-Until commit 5b315b9 the ceiling was set wherever a delay turned negative, and it cut tt_025C_1v80_zbb to 545 ps, a third of the kit's range. At 1.8 V the 2 ps of the gate covers the zero, so the ceiling now applies only where the band of step 7 is narrower than the finest rows. In the ``ridge-bias ci`` run of the working tree that followed commit 5b315b9 (build/report/cells.json), the zeros at the smallest load and their bands were:
+Until commit 5b315b9 the ceiling was set wherever a delay turned negative, and it cut tt_025C_1v80_zbb to 545 ps, a third of the kit's range. At 1.8 V the 2 ps of the gate covers the zero, so the ceiling now applies only where the band of step 7 is narrower than the finest rows. In the clean run of ``bash .ci/run`` on commit a7d44dc (build/report/cells.json), the zeros at the smallest load and their bands were:
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ Until commit 5b315b9 the ceiling was set wherever a delay turned negative, and i
      - 92 ns
      - 14.5 us
 
-At tt_025C_1v80_zbb the tables then run through inv_8's zero, and all five cells met the gate, inv_8 at 0.84 of its bound (13.0%, within the 2 ps). signoff's median error against the kit's tables at tt_025C_1v80 was 8.03% against the extracted bound of 10%, and the plain netlist's, from commit d4e7986, 16.33% against 25% (reports/plain_reference.md).
+At tt_025C_1v80_zbb the tables then run through inv_8's zero, and all five cells met the gate, inv_8 at 0.89 of its bound (10.9%, 1.55 ps, within the 2 ps). signoff's median error against the kit's tables at tt_025C_1v80 was 8.10% against the extracted bound of 10%, and the plain netlist's, from commit d4e7986, 16.33% against 25% (reports/plain_reference.md).
 
 The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time. With them, the slew floor and the step of step 8, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
 
@@ -124,6 +124,31 @@ Checks
 
 Every library is read back as soon as it is written, and the run fails when the file can't be read or when either of two checks fails. Its highest first slew index must not lie above the smallest value of any of its transition tables. And no output's largest transition at its ``max_capacitance`` may lie above the library's ``max_transition`` (the least of ``default_max_transition`` and every input's ``max_transition``), so that a path of the library's own cells within its limits never leaves the tables. That check also fails a library that lacks one of these attributes, or whose tables stop short of an input's ``max_transition`` or an output's ``max_capacitance``. Limits are written to seven figures, so a value within one part in a million of its limit passes. At tt_025C_1v80_zbb the run also fails when a ``max_transition`` or ``max_capacitance`` lies below the kit's own for that pin.
 
-``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1 and xor2_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all five at every corner. The cost is counted, not timed. Each cell deck run is charged 2.37 s for its start and each transient the recorded cost of its corner (0.158 s at tt_025C_1v80_zbb, 0.156 s at tt_025C_0v40_zbb and 0.175 s at tt_025C_0v40_fbb), each generator deck 4.80 s and each device deck 3.31 s whole, from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit 5b315b9, which measured 3004 CPU-seconds in all. A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in three clean runs of commits 4554dc1, 70f6516 and 5b809e8. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads the reference library with OpenSTA and Yosys, compares it with the kit's own tables and simulates grid and between points again, and ``signoff run signoff/ridge_low.toml`` does the same for the 0.40 V libraries without the kit's tables.
+``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1 and xor2_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all five at every corner. The cost is counted, not timed. Each cell deck run is charged 2.46 s for its start and each transient the recorded cost of its corner (0.168 s at tt_025C_1v80_zbb, 0.151 s at tt_025C_0v40_zbb and 0.153 s at tt_025C_0v40_fbb), each generator deck 5.24 s and each device deck 3.51 s whole. Each is the mean of two runs: ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit 5b315b9, which measured 3004 CPU-seconds in all, and the clean run of ``bash .ci/run`` on commit a7d44dc, which measured 3258.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clean run of ``bash .ci/run``
+     - d4e7986
+     - a7d44dc
+   * - cell decks run (1.8 V, 0.40 V zbb, 0.40 V fbb)
+     - 45, 69, 74
+     - 89, 76, 68
+   * - transients
+     - 1140, 3162, 2889 (two edges each)
+     - 5007, 5474, 4188 (one edge each)
+   * - generator and device decks
+     - 45 and 46
+     - 45 and 46
+   * - CPU-seconds by counts
+     - 5429
+     - 3298 (3279 at the costs above)
+   * - CPU-seconds measured
+     - 4554
+     - 3258
+   * - wall time on 8 cores
+     - 1271 s
+     - 1198 s A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in three clean runs of commits 4554dc1, 70f6516 and 5b809e8. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads the reference library with OpenSTA and Yosys, compares it with the kit's own tables and simulates grid and between points again, and ``signoff run signoff/ridge_low.toml`` does the same for the 0.40 V libraries without the kit's tables.
 
 Two changes cut the cost of a deck. Decks load libs.tech/combined/continuous/sky130.lib.spice, whose ``tt`` section holds the same device models as the combined file's without its legacy discrete models (RF devices, vpp capacitors, SONOS and SRAM cells). One DC states deck of a cell at 0.40 V took 9.3 CPU-seconds with the combined file and 2.0 with the continuous one, and six decks of the studies' kinds (an arc table, DC states, a slew floor, a well current, a device sweep and a generator sweep) gave raw files identical to the last bit with both. tests/test_models.py runs a cell transient and every device type that the studies draw both ways and compares the raw data. And each transient holds one edge, 0.158 CPU-seconds a transient at tt_025C_1v80_zbb against 0.387 for the two edges of a transient before.

@@ -32,11 +32,11 @@ CI_BUDGET_CPU_S = 4200.0
 # The budget is judged on counts, because the same decks and transients took from 4513 to 5676 CPU-s in three
 # clean runs on this machine. Since the decks load the continuous models and hold one edge a transient, a deck's
 # start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a
-# generator or device deck its study's CPU over its decks, from `ridge-bias ci` in a fresh build folder on the
-# working tree that followed commit 5b315b9.
-DECK_START_S = 2.37
-TRANSIENT_S = {"tt_025C_1v80_zbb": 0.158, "tt_025C_0v40_zbb": 0.156, "tt_025C_0v40_fbb": 0.175}
-STUDY_COSTS = {"generator": (4.80, 0.0), "devices": (3.31, 0.0)}
+# generator or device deck its study's CPU over its decks, each the mean of `ridge-bias ci` in a fresh build folder
+# on the working tree that followed commit 5b315b9 and the clean run of `bash .ci/run` on commit a7d44dc.
+DECK_START_S = 2.46
+TRANSIENT_S = {"tt_025C_1v80_zbb": 0.168, "tt_025C_0v40_zbb": 0.151, "tt_025C_0v40_fbb": 0.153}
+STUDY_COSTS = {"generator": (5.24, 0.0), "devices": (3.51, 0.0)}
 
 
 def extracted(build):

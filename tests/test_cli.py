@@ -21,21 +21,21 @@ def transients_for(corner, seconds):
 
 def test_estimate_by_hand():
     ledger = ledger_with((LOW, 10, 1000, 1), (HIGH, 4, 200, 0))
-    hand = 2.37 * 11 + 0.156 * 1000 + 2.37 * 4 + 0.158 * 200
+    hand = 2.46 * 11 + 0.151 * 1000 + 2.46 * 4 + 0.168 * 200
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_generator_decks_are_costed_whole():
     ledger = ledger_with((LOW, 1, 10, 0))
     ledger.rows["generator"] = {"decks": 20, "cached": 3, "failed": 1, "transients": 3, "cpu": 1.0}
-    hand = 2.37 * 1 + 0.156 * 10 + 4.80 * 21
+    hand = 2.46 * 1 + 0.151 * 10 + 5.24 * 21
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_device_decks_are_costed_whole():
     ledger = ledger_with((HIGH, 2, 5, 0))
     ledger.rows["devices"] = {"decks": 46, "cached": 3, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 2.37 * 2 + 0.158 * 5 + 3.31 * 46
+    hand = 2.46 * 2 + 0.168 * 5 + 3.51 * 46
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 

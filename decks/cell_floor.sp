@@ -13,8 +13,8 @@ vnb vnb 0 {vnb}
 
 .control
 set filetype=binary
+set appendwrite
 save {saves}
-tran {step} {stop} 0 {step}
-write out.raw
+{steps}
 .endc
 .end

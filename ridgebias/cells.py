@@ -361,6 +361,8 @@ def _check_settled(t, vout, end, states, state, in_edge, what):
 
 def measure_point(plots, corner, state, slew, load, states, header):
     """Delays, slews, energies and input charges of both output edges, each from its own transient."""
+    if len(plots) != 2:
+        raise CellError(f"{state.label} at {slew:.3e} s, {load:.3e} F: {len(plots)} transients for two edges")
     ramp, lead, phase, _ = _timing(states, state, slew, load, header)
     vdd = corner.vdd
     result = {}
@@ -408,27 +410,32 @@ def floor_deck(cell, corner, arc_states, states, header):
         node = {p: f"s{index}_{p.lower()}" for p in pins if p not in supply}
         lines.append(f"* {state.label}")
         lines.append(f"vin{index} {node[state.pin]} 0 pulse(0 {corner.vdd:g} {lead:.6e} {ramp:.6e} {ramp:.6e} "
-                     f"{phase - ramp:.6e} {4 * phase:.6e})")
+                     f"{4 * phase:.6e} {8 * phase:.6e})")
         lines += [f"v{index}_{p.lower()} {node[p]} 0 {corner.vdd * b:g}" for p, b in state.side.items()]
         lines.append(f"x{index} " + " ".join(supply.get(p) or node[p] for p in pins) + f" {kit.full_name(cell)}")
         lines += [f"c{index}_{o.lower()} {node[o]} 0 {LOAD_MIN:g}" for o in states.outputs]
         saves += [node[state.pin], node[state.output]]
+    # one edge a transient from rest, as in the tables
+    steps = []
+    for low, high in ((0, corner.vdd), (corner.vdd, 0)):
+        steps += [f"alter @vin{index}[pulse] = [ {low:g} {high:g} {lead:.6e} {ramp:.6e} {ramp:.6e} "
+                  f"{4 * phase:.6e} {8 * phase:.6e} ]" for index in range(len(arc_states))]
+        steps += [f"tran {step:.4e} {lead + phase:.6e} 0 {step:.4e}", "write out.raw"]
     made = deck.make(f"floor {cell} {corner.name}", "cell_floor.sp", corner.temp, vectors=saves, study="cells",
                      cell=kit.full_name(cell), instances="\n".join(lines), saves=" ".join(saves),
-                     step=f"{step:.4e}", stop=f"{lead + 2 * phase:.6e}", **_common(corner))
+                     steps="\n".join(steps), **_common(corner))
     return made, (ramp, lead, phase)
 
 
-def measure_floor(plot, corner, arc_states, states, timing, header):
-    """Output slews of both edges of every instance of a floor deck: [(state, edge, seconds)]."""
-    t = plot["time"].real
+def measure_floor(plots, corner, arc_states, states, timing, header):
+    """Output slews of both edges of every instance of a floor deck, one transient an edge: [(state, edge, seconds)]."""
     ramp, lead, phase = timing
     found = []
     for index, state in enumerate(arc_states):
-        vout = plot[f"s{index}_{state.output.lower()}"].real
-        for number, (in_edge, out_edge) in enumerate(zip(("rise", "fall"), state.edges())):
-            start = lead + number * phase - 0.5 * lead
-            end = lead + (number + 1) * phase - 0.5 * lead if number == 0 else float(t[-1])
+        for plot, in_edge, out_edge in zip(plots, ("rise", "fall"), state.edges()):
+            t = plot["time"].real
+            vout = plot[f"s{index}_{state.output.lower()}"].real
+            start, end = 0.5 * lead, float(t[-1])
             _check_settled(t, vout, end, states, state, in_edge, f"{state.label} {out_edge} at the slew floor")
             lower, upper = header.slew_thresholds[out_edge]
             found.append((state, out_edge, measure.slew(t, vout, out_edge, corner.vdd, lower, upper,
@@ -499,8 +506,8 @@ def slew_floor(runner, corner, entries, header):
     fastest = None
     for made, (cell, arc_states, states, timing) in zip(decks, owners):
         try:
-            found = _plots(plots[made.digest], 1, made)
-            edges = measure_floor(found[0], corner, arc_states, states, timing, header)
+            found = _plots(plots[made.digest], 2, made)
+            edges = measure_floor(found, corner, arc_states, states, timing, header)
         except LEFT_OUT as error:
             failures[cell] = f"slew floor: {error}"
             continue
@@ -723,8 +730,7 @@ class Study:
                                    "slope": float(slope), "ceiling": bool(beyond)})
                 if beyond:
                     zeros.append((zero, cell, state.label, quantity))
-        for cell in [c for c, _ in done if c not in plans]:
-            done = {k: v for k, v in done.items() if k[0] != cell}
+        done = {key: values for key, values in done.items() if key[0] in plans}
         if not zeros:
             return done
         zero, cell, label, quantity = min(zeros)

@@ -7,8 +7,7 @@ from ridgebias.run import RunError
 
 PULSE = re.compile(r"alter @vin\[pulse\] = \[ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) \]")
 LOAD = re.compile(r"alter @cload\[capacitance\] = (\S+)")
-FLOOR_PULSE = re.compile(r"^vin(\d+) \S+ 0 pulse\(0 (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)$", re.MULTILINE)
-STOP = re.compile(r"^tran \S+ (\S+)", re.MULTILINE)
+FLOOR_PULSE = re.compile(r"alter @vin(\d+)\[pulse\] = \[ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) \]")
 SELF_LOAD = 1e-15
 
 
@@ -40,20 +39,6 @@ class FakeRunner:
             return corners.parse(name, vpb=0.0, vnb=0.0)
         return corners.parse(name)
 
-    def _edges(self, t, start, ramp, width, vdd, load, high, short=0.0):
-        """Input pulse and the inverted output, each edge 50% crossing delayed from the input's."""
-        slew_in = 0.6 * ramp
-        tau = (load + SELF_LOAD) * vdd / self.drive
-        delay, slew = 0.7 * tau + 0.05 * slew_in, 0.6 * tau + 0.1 * slew_in
-        vin = np.interp(t, [start, start + ramp, start + width + ramp, start + width + 2 * ramp], [0, vdd, vdd, 0])
-        length = slew / 0.6
-        fall_at = start + ramp / 2 + delay - length / 2
-        rise_at = start + width + 1.5 * ramp + delay - length / 2
-        top = high * vdd
-        vout = np.where(t < rise_at, np.interp(t, [fall_at, fall_at + length], [top, 0.0]),
-                        np.interp(t, [rise_at, rise_at + length], [0.0, top * (1 - short)]))
-        return vin, vout
-
     def _states(self, deck, corner):
         cell = deck.name.split()[1]
         plots = []
@@ -67,14 +52,19 @@ class FakeRunner:
 
     def _floor(self, deck, corner):
         cell = deck.name.split()[1]
-        stop = float(STOP.search(deck.text).group(1))
-        t = np.linspace(0.0, stop, 40001)
-        plot = Plot({"time": t})
-        for index, vdd, start, ramp, _, width, _ in FLOOR_PULSE.findall(deck.text):
-            vin, vout = self._edges(t, float(start), float(ramp), float(width), float(vdd), 0.5e-15,
-                                    self.high.get(cell, 1.0))
-            plot[f"s{index}_a"], plot[f"s{index}_y"] = vin, vout
-        return [plot]
+        plots, pulses = [], {}
+        for line in deck.text.splitlines():
+            if FLOOR_PULSE.match(line):
+                index, *values = FLOOR_PULSE.match(line).groups()
+                pulses[index] = [float(v) for v in values]
+            elif line.startswith("tran "):
+                t = np.linspace(0.0, float(line.split()[2]), 20001)
+                plot = Plot({"time": t})
+                for index, (low, high, start, ramp, *_) in pulses.items():
+                    plot[f"s{index}_a"], plot[f"s{index}_y"] = self._edge(t, low, high, start, ramp, 0.5e-15,
+                                                                          self.high.get(cell, 1.0))
+                plots.append(plot)
+        return plots
 
     def _edge(self, t, low, high, start, ramp, load, level, short=0.0):
         """One input edge from rest and the inverted output, its 50% crossing delayed from the input's."""

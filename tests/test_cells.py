@@ -375,8 +375,11 @@ def test_floor_deck_holds_every_side_state_at_the_smallest_load():
     text = made.text
     pins = kit.subckt_pins("nand2_1")
     assert text.startswith("* ridge-bias slew floor sky130_fd_sc_hd__nand2_1 tt_025C_0v40_zbb")
-    assert made.transients == 1
+    assert made.transients == 2
     assert "\nv0_b s0_b 0 0.4\n" in text and "\nv1_a s1_a 0 0.4\n" in text
+    # each edge its own transient from rest: both inputs rise in the first and fall in the second
+    assert text.count("alter @vin0[pulse] = [ 0 0.4 ") == 1 and text.count("alter @vin1[pulse] = [ 0.4 0 ") == 1
+    assert text.index("[ 0.4 0 ") > text.index("\ntran ") and text.count("\nwrite out.raw") == 2
     assert f"\nc0_y s0_y 0 {cells.LOAD_MIN:g}\n" in text and f"\nc1_y s1_y 0 {cells.LOAD_MIN:g}\n" in text
     assert text.count("pulse(0 0.4 ") == 2 and "\nvin0 s0_a 0 pulse" in text and "\nvin1 s1_b 0 pulse" in text
     wiring = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr", "A": "s0_a", "B": "s0_b", "Y": "s0_y"}
@@ -394,15 +397,14 @@ def edge_wave(t, start, slew, rising, vdd=0.4):
 
 
 def floor_plot(timing, slews, settle=1.0):
-    """Inverting outputs of each instance, falling after the input rises and rising after it falls."""
+    """Inverting outputs of each instance, falling in the first transient and rising in the second."""
     ramp, lead, phase = timing
-    t = np.linspace(0.0, lead + 2 * phase, 200001)
-    plot = {"time": t}
+    t = np.linspace(0.0, lead + phase, 100001)
+    falling, rising = {"time": t}, {"time": t}
     for index, (fall, rise) in enumerate(slews):
-        falling = edge_wave(t, lead, fall, False)
-        rising = edge_wave(t, lead + phase, rise, True)
-        plot[f"s{index}_y"] = np.where(t < lead + phase, falling, rising * settle)
-    return plot
+        falling[f"s{index}_y"] = edge_wave(t, lead, fall, False)
+        rising[f"s{index}_y"] = edge_wave(t, lead, rise, True) * settle
+    return [falling, rising]
 
 
 class FakeRunner:
@@ -410,7 +412,7 @@ class FakeRunner:
         self.plots = plots
 
     def read(self, decks, study=None, keep_going=False):
-        return {d.digest: [self.plots[d.name.split()[1]]] for d in decks}
+        return {d.digest: self.plots[d.name.split()[1]] for d in decks}
 
 
 def floor_entries(states):
@@ -481,6 +483,15 @@ def test_edge_settles_within_two_percent_of_the_swing_of_its_dc_level(edge, shor
     else:
         with pytest.raises(cells.measure.MeasureError, match=f"A_Y_B1 {edge} .* did not settle .*2.1% of the swing"):
             cells.measure_point(plot, CORNER, state, 3e-10, 2e-15, states, kit.header())
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_a_point_without_two_transients_fails(count):
+    states = nand2({**CLEAN, (0, 1): 0.38, (1, 1): 0.02}, load_floor=5e-15)
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    plots = arc_plot(states, state, 3e-10, 2e-15, 0.02, 0.38)
+    with pytest.raises(CellError, match=f"{count} transients for two edges"):
+        cells.measure_point((plots * 2)[:count], CORNER, state, 3e-10, 2e-15, states, kit.header())
 
 
 def test_dc_levels_of_both_edges():

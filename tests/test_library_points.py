@@ -43,11 +43,14 @@ def table(cell_group, pin, output, when, kind):
     pytest.fail(f"no {kind} from {pin} to {output} when {when}")
 
 
+def numbers(text):
+    return [float(v) for v in text.replace(",", " ").split()]
+
+
 def looked_up(lib, cell, pin, output, when, kind, slew, load):
     """Bilinear lookup, in seconds, of one table at a point inside it."""
     group = next(c for c in lib.children("cell") if c.args[0] == kit.full_name(cell))
     found = table(group, pin, output, when, kind)
-    numbers = lambda text: [float(v) for v in text.replace(",", " ").split()]
     slews = np.array(numbers(found.complex["index_1"][0][0])) * 1e-9
     loads = np.array(numbers(found.complex["index_2"][0][0])) * 1e-12
     values = np.array([numbers(row) for row in found.complex["values"][0]]) * 1e-9

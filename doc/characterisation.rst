@@ -47,7 +47,7 @@ Steps of the study
 
 The factor of 1.15 is measured. For the worst centre of each cell at each corner of the CI sample (13 in all, from the ``ridge-bias ci`` run of the working tree that followed commit 5b315b9, with the refinement bounds then at 4.5% and 1.8 ps), a 7 by 7 grid of points across its table cell was simulated and compared with the written library, 52 quantities in all. The largest error on a grid stood at most 0.124 of the gate's bound above its centre's, and at most 1.15 times it (nand2_1 A to Y falling at tt_025C_1v80_zbb, 0.947 of the bound at a third of the load interval and two thirds of the slew interval, against 0.823 at the centre). Bilinear interpolation leaves an error that is the sum of a curvature term along each axis, and where the two bend in opposite senses or the curvature changes across the cell, the centre does not carry the largest error. No point of the 52 grids passed the bound.
 
-Each edge starts from rest because a cell's inner nodes settle far later than its output. Until commit 3aefb8e one transient held both edges, the falling input a window after the rising one. At tt_025C_0v40_fbb with the wells at VPB 0.154 V and VNB 0.247 V (that commit's study, run again for this), xor2_1's rising output X for B falling at an input slew of 12.06 us and 0.797 fF, with A = 1, measured 3.04 us in that transient, and 2.94, 2.89 and 2.88 us with the gap between the edges stretched 4, 16 and 50 times. A run from rest gave 2.88 us, against 3.06 us interpolated from the library. Over a grid of 9 by 9 points across that table cell, the study's own transients lay within 1.22% of the interpolated values, the largest at the centre. The gate had compared like with like, and the 6.2% was the unsettled start of the second edge, not interpolation. At the bias of the present fbb corner (VPB 0.011 V, VNB 0.393 V) the library of the two-edge transients missed the same point by 12.2% (3.35 us against 2.98 us from rest). tests/test_library_points.py runs the point from rest against the written library after ``ridge-bias ci``. In the clean run of commit a7d44dc the library gave 2.991 us of output slew against 2.983 us from rest (0.26%), and 8.69 us of delay against 8.72 us.
+Each edge starts from rest because a cell's inner nodes settle far later than its output. Before commit a7d44dc one transient held both edges, the falling input a window after the rising one. At tt_025C_0v40_fbb with the wells at VPB 0.154 V and VNB 0.247 V (the study of commit 3aefb8e, run again in a separate work tree), xor2_1's rising output X for B falling at an input slew of 12.06 us and 0.797 fF, with A = 1, measured 3.04 us in that transient, and 2.94, 2.89 and 2.88 us with the gap between the edges stretched 4, 16 and 50 times. A run from rest gave 2.88 us, against 3.06 us interpolated from the library. Over a grid of 9 by 9 points across that table cell, the study's own transients lay within 1.22% of the interpolated values, the largest at the centre. The gate had compared like with like, and the 6.2% was the unsettled start of the second edge, not interpolation. At the bias of the present fbb corner (VPB 0.011 V, VNB 0.393 V) the library of the two-edge transients missed the same point by 12.2% (3.35 us against 2.98 us from rest). tests/test_library_points.py runs the point from rest against the written library after ``ridge-bias ci``. In the clean run of commit a7d44dc the library gave 2.991 us of output slew against 2.983 us from rest (0.26%), and 8.69 us of delay against 8.72 us.
 
 The first slew index sits below the slew floor because a cell of the library can be driven by any other cell of it. A path built from the library's own cells then hands each cell an input slew at or above its first index, so OpenSTA never extrapolates below the grid, where the unseen-points gate can't see. In the ``bash .ci/run`` of commit 54b383d, where the first index was the top over 150 alone, tt_025C_0v40_zbb started at 2822 ns while inv_8 gave a 510 ns fall at 0.5 fF, and a direct run of inv_8 at a 1854 ns input slew and 9.21 fF missed the extrapolated output slew by 7.6%. The refinement treats the widened first interval as any other.
 
@@ -87,7 +87,7 @@ Until commit 5b315b9 the ceiling was set wherever a delay turned negative, and i
 
 At tt_025C_1v80_zbb the tables then run through inv_8's zero, and all five cells met the gate, inv_8 at 0.89 of its bound (10.9%, 1.55 ps, within the 2 ps). signoff's median error against the kit's tables at tt_025C_1v80 was 8.10% against the extracted bound of 10%, and the plain netlist's, from commit d4e7986, 16.33% against 25% (reports/plain_reference.md).
 
-The limits were raised from 15 points and five rounds for that same case. They are counts, so a run never stops on time. With them, the slew floor and the step of step 8, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
+The limits of 25 points and eight rounds were raised from 15 points and five rounds for inv_8 at tt_025C_0v40_zbb. They are counts, so a run never stops on time. With them, the slew floor and the step of step 8, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
 
 The cold, low-supply corner
 ---------------------------

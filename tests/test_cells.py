@@ -590,3 +590,64 @@ def test_capped_top_where_the_transition_passes_the_ceiling():
     assert cells.capped_top(1e-12, 1e-7, 1e-7 * cells.RANGE_MARGIN * 0.999) == pytest.approx(0.999e-12, rel=1e-9,
                                                                                             abs=0)
     assert cells.capped_top(1e-12, 4e-7, 1e-7) == pytest.approx(1e-12 / (4 * cells.RANGE_MARGIN), rel=1e-9, abs=0)
+
+
+# the library's slew top and its ceiling, picked over cells
+
+def probing_study(corner, answers):
+    """A study whose points are answered by answers(cell, state, slew, load), without a deck."""
+    work = cells.Study(None, corner, corners.parse("tt_025C_1v80_zbb"), ["nand2_1", "inv_8"], kit.header(),
+                       log=lambda text: None)
+    work.states = {"nand2_1": nand2(), "inv_8": nand2()}
+    work.floor = {"slew": 1e-12}
+
+    def run_points(jobs):
+        return [[answers(cell, state, slew, load) for slew, load in points] for cell, state, points, _ in jobs]
+
+    work._run_points = run_points
+    return work
+
+
+def plans_of(cells_named):
+    arcs = cells.arcs_of(["A", "B"], ["Y"], NAND2)
+    return {cell: (NAND2, arcs, None, np.geomspace(cells.LOAD_MIN, 1e-13, cells.POINTS)) for cell in cells_named}
+
+
+def edge(delay, slew):
+    return {"delay_rise": delay, "delay_fall": delay, "slew_rise": slew, "slew_fall": slew}
+
+
+@pytest.mark.parametrize("order", [("nand2_1", "inv_8"), ("inv_8", "nand2_1")])
+def test_slew_top_follows_the_widest_cell_in_either_order(order):
+    widths = {"nand2_1": 2e-6, "inv_8": 5e-6}
+    work = probing_study(CORNER, lambda cell, state, slew, load: edge(1e-7, widths[cell]))
+    found = work._slew_top(plans_of(order))
+    assert found == widths
+    assert work.top == pytest.approx(cells.RANGE_MARGIN * 5e-6, rel=1e-12, abs=0)
+
+
+def test_slew_top_at_the_kits_corner_reaches_its_max_transition():
+    work = probing_study(corners.parse("tt_025C_1v80_zbb"), lambda cell, state, slew, load: edge(1e-11, 3e-10))
+    work._slew_top(plans_of(["nand2_1", "inv_8"]))
+    assert work.top == pytest.approx(1.5e-9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [("nand2_1", "inv_8"), ("inv_8", "nand2_1")])
+def test_ceiling_takes_the_least_zero_beyond_reach_in_either_order(order):
+    # nand2_1's delay falls through zero steeply near 4 us and inv_8's gently near 2 us, so only nand2_1's zero
+    # lies beyond the reach of the refinement
+    def answers(cell, state, slew, load):
+        if cell == "nand2_1":
+            return edge(-1e-2 * (slew - 4e-6), 1e-7)
+        return edge(-1e-5 * (slew - 2e-6), 1e-7)
+
+    work = probing_study(CORNER, answers)
+    plans = plans_of(order)
+    work.top = 1e-5
+    for cell, (function, arcs, _, loads) in plans.items():
+        plans[cell] = (function, arcs, cells.slew_axis(work.top, work.floor["slew"]), loads)
+    work._slew_ceiling(plans, {"nand2_1": 1e-7, "inv_8": 1e-7})
+    reach = {z["cell"]: z["ceiling"] for z in work.zeros}
+    assert reach == {"nand2_1": True, "inv_8": False}
+    assert work.ceiling == pytest.approx(cells.CEILING_SHARE * 4e-6, rel=0.05)
+    assert work.top == work.ceiling

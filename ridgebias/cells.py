@@ -313,6 +313,19 @@ def _timing(states, state, slew, load, header):
     return ramp, lead, phase, step
 
 
+def edge_transients(sources, vdd, lead, ramp, phase, step):
+    """Control lines of one transient an input edge, rising then falling.
+
+    Each starts from the operating point of the vector it leaves, because after an edge the output settles long
+    before the cell's inner nodes, which shifted a following edge's slew by 6%."""
+    lines = []
+    for low, high in ((0, vdd), (vdd, 0)):
+        lines += [f"alter @{source}[pulse] = [ {low:g} {high:g} {lead:.6e} {ramp:.6e} {ramp:.6e} {4 * phase:.6e} "
+                  f"{8 * phase:.6e} ]" for source in sources]
+        lines += [f"tran {step:.4e} {lead + phase:.6e} 0 {step:.4e}", "write out.raw"]
+    return lines
+
+
 def arc_deck(cell, corner, state, inputs, outputs, points, states, header, tag="table"):
     pins = kit.subckt_pins(cell)
     sides = "\n".join(f"v_{p.lower()} {p.lower()} 0 {corner.vdd * b:g}" for p, b in state.side.items())
@@ -322,13 +335,7 @@ def arc_deck(cell, corner, state, inputs, outputs, points, states, header, tag="
     for slew, load in points:
         ramp, lead, phase, step = _timing(states, state, slew, load, header)
         steps.append(f"alter @cload[capacitance] = {load:.6e}")
-        # one edge a transient, each from the operating point of the vector it starts in: after an edge the
-        # output settles long before the cell's inner nodes, which shifted a following edge's slew by 6%
-        for low, high in ((0, corner.vdd), (corner.vdd, 0)):
-            steps.append(f"alter @vin[pulse] = [ {low:g} {high:g} {lead:.6e} {ramp:.6e} {ramp:.6e} "
-                         f"{4 * phase:.6e} {8 * phase:.6e} ]")
-            steps.append(f"tran {step:.4e} {lead + phase:.6e} 0 {step:.4e}")
-            steps.append("write out.raw")
+        steps += edge_transients(["vin"], corner.vdd, lead, ramp, phase, step)
     return deck.make(f"{tag} {cell} {state.label} {corner.name}", "cell_arc.sp", corner.temp, vectors=saves,
                      study="cells", cell=kit.full_name(cell), arc=state.label, pin=state.pin.lower(),
                      output=state.output.lower(), sides=sides, other_loads=others,
@@ -415,12 +422,7 @@ def floor_deck(cell, corner, arc_states, states, header):
         lines.append(f"x{index} " + " ".join(supply.get(p) or node[p] for p in pins) + f" {kit.full_name(cell)}")
         lines += [f"c{index}_{o.lower()} {node[o]} 0 {LOAD_MIN:g}" for o in states.outputs]
         saves += [node[state.pin], node[state.output]]
-    # one edge a transient from rest, as in the tables
-    steps = []
-    for low, high in ((0, corner.vdd), (corner.vdd, 0)):
-        steps += [f"alter @vin{index}[pulse] = [ {low:g} {high:g} {lead:.6e} {ramp:.6e} {ramp:.6e} "
-                  f"{4 * phase:.6e} {8 * phase:.6e} ]" for index in range(len(arc_states))]
-        steps += [f"tran {step:.4e} {lead + phase:.6e} 0 {step:.4e}", "write out.raw"]
+    steps = edge_transients([f"vin{index}" for index in range(len(arc_states))], corner.vdd, lead, ramp, phase, step)
     made = deck.make(f"floor {cell} {corner.name}", "cell_floor.sp", corner.temp, vectors=saves, study="cells",
                      cell=kit.full_name(cell), instances="\n".join(lines), saves=" ".join(saves),
                      steps="\n".join(steps), **_common(corner))

@@ -149,6 +149,9 @@ def _index(group, name, template, what):
 
 
 def _table(group, templates, where):
+    """Slew index, the other index and its variable, and the values [slew][other] of one table.
+
+    A scalar has neither index; a table of slew alone has no other index, and one value a slew."""
     what = f"{where} {group.kind}"
     if len(group.args) != 1:
         raise CoverageError(f"{what} names no template")
@@ -160,7 +163,7 @@ def _table(group, templates, where):
         value = _numbers(rows[0][0], f"{what} values")
         if len(value) != 1:
             raise CoverageError(f"{what} holds {len(value)} values")
-        return None, value
+        return None, None, None, [value]
     template = templates.get(name)
     if template is None:
         raise CoverageError(f"{what} uses template {name}, which the library does not define")
@@ -180,34 +183,11 @@ def _table(group, templates, where):
         second, shape = None, (1, len(first))
     if len(values) != shape[0] or any(len(row) != shape[1] for row in values):
         raise CoverageError(f"{what} values are not {shape[0]} x {shape[1]}")
-    slews = first if axis == 1 else second
-    return slews, [v for row in values for v in row]
-
-
-def _grid_table(group, templates, where):
-    """Slew index, load index and values [slew, load] of a two-axis table."""
-    what = f"{where} {group.kind}"
-    template = templates.get(group.args[0]) if len(group.args) == 1 else None
-    if template is None:
-        raise CoverageError(f"{what} uses no template that the library defines")
-    variables = [template.attributes.get(f"variable_{n}") for n in (1, 2)]
-    if variables[0] in SLEW_VARIABLES and variables[1] == "total_output_net_capacitance":
-        flip = False
-    elif variables[1] in SLEW_VARIABLES and variables[0] == "total_output_net_capacitance":
-        flip = True
-    else:
-        raise CoverageError(f"{what}: template {group.args[0]} is not indexed by input slew and load ({variables})")
-    first = _index(group, "index_1", template, what)
-    second = _index(group, "index_2", template, what)
-    rows = group.complex.get("values")
-    if rows is None or len(rows) != 1:
-        raise CoverageError(f"{what} has no values")
-    values = [_numbers(row, f"{what} values") for row in rows[0]]
-    if len(values) != len(first) or any(len(row) != len(second) for row in values):
-        raise CoverageError(f"{what} values are not {len(first)} x {len(second)}")
-    if flip:
-        return second, first, [list(column) for column in zip(*values)]
-    return first, second, values
+    if second is None:
+        return first, None, None, [[v] for v in values[0]]
+    if axis == 1:
+        return first, second, variables[1], values
+    return second, first, variables[0], [list(column) for column in zip(*values)]
 
 
 def _limit(attributes, key, what):
@@ -254,7 +234,9 @@ def check_range(library, templates):
                 what = f"{where} {table.kind} from {related}"
                 if related not in inputs:
                     raise CoverageError(f"{what}: related pin is not an input of the cell")
-                slews, loads, values = _grid_table(table, templates, where)
+                slews, loads, variable, values = _table(table, templates, where)
+                if variable != "total_output_net_capacitance":
+                    raise CoverageError(f"{what}: its template is not indexed by input slew and load")
                 reach = inputs[related]
                 if reach > slews[-1] * (1 + ROUNDING):
                     raise CoverageError(f"{what}: max_transition {reach:g} of {related} lies past the last slew "
@@ -297,11 +279,11 @@ def check(text):
             tables = [t for g in pin.children("timing") for t in g.groups if t.kind in TIMING_TABLES]
             tables += [t for g in pin.children("internal_power") for t in g.groups if t.kind in POWER_TABLES]
             for table in tables:
-                slews, values = _table(table, templates, where)
+                slews, _, _, grid = _table(table, templates, where)
                 if slews is not None and (highest is None or slews[0] > highest[0]):
                     highest = (slews[0], where, table.kind)
                 if table.kind in TRANSITION_TABLES:
-                    least = min(values)
+                    least = min(v for row in grid for v in row)
                     if lowest is None or least < lowest[0]:
                         lowest = (least, where, table.kind)
     if lowest is None or highest is None:

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from . import coverage
+
 
 class KitError(Exception):
     pass
@@ -264,8 +266,12 @@ class Limits:
     max_capacitance: dict     # output pin -> farads
 
 
-_PIN = re.compile(r'^\s*pin\s*\(\s*"?([A-Za-z_][\w\[\]]*)"?\s*\)\s*\{')
-_ATTRIBUTE = re.compile(r"^\s*(direction|max_transition|max_capacitance)\s*:\s*\"?([^\";]+)\"?\s*;")
+@lru_cache(maxsize=None)
+def _liberty(path):
+    try:
+        return coverage.read(Path(path).read_text())
+    except (OSError, coverage.CoverageError) as error:
+        raise KitError(f"{Path(path).name}: {error}") from None
 
 
 @lru_cache(maxsize=None)
@@ -273,29 +279,10 @@ def limits(cell, path=None):
     """max_transition of each input and max_capacitance of each output of one cell in the shipped Liberty."""
     path = Path(path) if path else kit_liberty()
     units = header(path)
-    opening = f'cell ("{full_name(cell)}")'
-    pins, depth, pin, pin_depth, inside = {}, 0, None, None, False
-    with open(path) as handle:
-        for line in handle:
-            if not inside:
-                if line.strip().startswith(opening):
-                    inside, depth = True, 0
-                else:
-                    continue
-            match = _PIN.match(line)
-            if match and pin is None:
-                pin, pin_depth = match.group(1), depth + 1
-                pins[pin] = {}
-            match = _ATTRIBUTE.match(line)
-            if match and pin is not None and depth == pin_depth:
-                pins[pin][match.group(1)] = match.group(2).strip()
-            depth += line.count("{") - line.count("}")
-            if pin is not None and depth < pin_depth:
-                pin = None
-            if depth <= 0 and "}" in line:
-                break
-    if not inside:
+    groups = [c for c in _liberty(path).children("cell") if c.args == [full_name(cell)]]
+    if len(groups) != 1:
         raise KitError(f"no cell {full_name(cell)} in {path.name}")
+    pins = {pin.args[0]: pin.attributes for pin in groups[0].children("pin") if pin.args}
     transition, capacitance = {}, {}
     for name, attributes in pins.items():
         direction = attributes.get("direction")

@@ -200,6 +200,8 @@ def test_an_input_limit_below_the_default_is_the_library_limit():
     (lambda t: re.sub(r"(\n\s+)max_transition : 6000;", r"\1max_transition : 7000;", t, count=1),
      "max_transition 7000 of A lies past the last slew index 6000"),
     (lambda t: t.replace("    default_max_transition : 6000;", "    default_max_transition : -1;"), "not one positive"),
+    (lambda t: t.replace("variable_2 : total_output_net_capacitance;", "variable_2 : related_pin_transition;"),
+     "not indexed by input slew and load"),
 ])
 def test_garbled_range_fails(garble, message):
     text = library(reaching("inv_8", 9e-6))

@@ -124,7 +124,7 @@ Checks
 
 Every library is read back as soon as it is written, and the run fails when the file can't be read or when either of two checks fails. Its highest first slew index must not lie above the smallest value of any of its transition tables. And no output's largest transition at its ``max_capacitance`` may lie above the library's ``max_transition`` (the least of ``default_max_transition`` and every input's ``max_transition``), so that a path of the library's own cells within its limits never leaves the tables. That check also fails a library that lacks one of these attributes, or whose tables stop short of an input's ``max_transition`` or an output's ``max_capacitance``. Limits are written to seven figures, so a value within one part in a million of its limit passes. At tt_025C_1v80_zbb the run also fails when a ``max_transition`` or ``max_capacitance`` lies below the kit's own for that pin.
 
-``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1 and xor2_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all five at every corner. The cost is counted, not timed. Each cell deck run is charged 2.46 s for its start and each transient the recorded cost of its corner (0.168 s at tt_025C_1v80_zbb, 0.151 s at tt_025C_0v40_zbb and 0.153 s at tt_025C_0v40_fbb), each generator deck 5.24 s and each device deck 3.51 s whole. Each is the mean of two runs: ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit 5b315b9, which measured 3004 CPU-seconds in all, and the clean run of ``bash .ci/run`` on commit a7d44dc, which measured 3258.
+``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1 and xor2_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all five at every corner. The cost is counted, not timed. Each cell deck run is charged 2.46 s for its start and each transient the recorded cost of its corner (0.168 s at tt_025C_1v80_zbb, 0.151 s at tt_025C_0v40_zbb and 0.153 s at tt_025C_0v40_fbb), each generator deck 5.24 s and each device deck 3.51 s whole. Each is the mean of two runs: ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit 5b315b9, which measured 3004 CPU-seconds in all, and the clean run of ``bash .ci/run`` on commit a7d44dc, which measured 3258. The Monte Carlo (doc/montecarlo.rst) charges each process deck 2.85 s, each mismatch deck 2.41 s and each of its transients 2.52 s, from ``ridge-bias ci`` in a fresh build folder on the working tree that became the commit building it, where the Monte Carlo measured 1178 CPU-seconds and the whole sample 4568. Since then decks load a copy of that library which the project writes under build/models with only the five FETs that it draws, and a DC states deck there took 1.76 CPU-seconds on average. The costs above were not measured again with it, so they stand above what the decks now take, and the sample counts 4187 CPU-seconds against the budget of 4200.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +149,8 @@ Every library is read back as soon as it is written, and the run fails when the 
      - 3258
    * - wall time on 8 cores
      - 1271 s
-     - 1198 s A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in three clean runs of commits 4554dc1, 70f6516 and 5b809e8. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads the reference library with OpenSTA and Yosys, compares it with the kit's own tables and simulates grid and between points again, and ``signoff run signoff/ridge_low.toml`` does the same for the 0.40 V libraries without the kit's tables.
+     - 1198 s
+
+A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in three clean runs of commits 4554dc1, 70f6516 and 5b809e8. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads the reference library with OpenSTA and Yosys, compares it with the kit's own tables and simulates grid and between points again, and ``signoff run signoff/ridge_low.toml`` does the same for the 0.40 V libraries without the kit's tables.
 
 Two changes cut the cost of a deck. Decks load libs.tech/combined/continuous/sky130.lib.spice, whose ``tt`` section holds the same device models as the combined file's without its legacy discrete models (RF devices, vpp capacitors, SONOS and SRAM cells). One DC states deck of a cell at 0.40 V took 9.3 CPU-seconds with the combined file and 2.0 with the continuous one, and six decks of the studies' kinds (an arc table, DC states, a slew floor, a well current, a device sweep and a generator sweep) gave raw files identical to the last bit with both. tests/test_models.py runs a cell transient and every device type that the studies draw both ways and compares the raw data. And each transient holds one edge, 0.158 CPU-seconds a transient at tt_025C_1v80_zbb against 0.387 for the two edges of a transient before.

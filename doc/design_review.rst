@@ -29,7 +29,7 @@ First review
      - A Monte Carlo sample whose output never crosses 50% has no delay, and no default may stand in.
      - high
      - A non-crossing is a recorded failure with its output level, and the point is listed.
-     - Not built. ``todo:montecarlo:process``. Every crossing in ridgebias/measure.py raises rather than returning a default (tests/test_measure.py).
+     - A sample whose output does not cross inside its window is listed in the Monte Carlo report with its seed and output level, and its delay is left out at that point (ridgebias/montecarlo.py, doc/montecarlo.rst). Every crossing in ridgebias/measure.py raises rather than returning a default (tests/test_measure.py). The grid at -15 C and 0.30 V runs only under ``ridge-bias all``, which has not been run (``todo:montecarlo:grid``).
    * - 4
      - Eq. 10 leaves out the drain-voltage shift of the threshold, so V_thp0 is 13.5 mV low and the predicted mean bias at the 0.45 V transition is off by 0.22 V.
      - high
@@ -49,7 +49,7 @@ First review
      - Fifty samples give a standard error of 0.032 V on the mean bias at 0.45 V against a 0.05 V bound.
      - medium
      - CI runs 200 process samples and prints the standard error at every point.
-     - Not built. ``todo:montecarlo:mean-bias``.
+     - ``ridge-bias ci`` runs 200 process samples and 50 mismatch samples at 25 C, and the Monte Carlo report prints each point's standard error beside its sampled mean (doc/montecarlo.rst). A second seed block has not been run.
    * - 8
      - Two planted faults would not move their compared values: V_BSN read as V_BSP changes nothing where both agree, and a frozen thermal voltage is absorbed by a fit at one temperature.
      - medium
@@ -59,7 +59,7 @@ First review
      - Settling was measured at 25 C only, and only generator decks had the low gmin.
      - medium
      - Settling at -15, 25 and 75 C; every deck that holds a generator sets gmin = 1e-18 and the renderer refuses one that doesn't.
-     - The renderer's refusal is tested in tests/test_deck.py (no gmin, 1e-17, 1.01e-18, gmin only in a comment), and tests/test_generator.py checks every generator deck and the signoff bench. ``ridge-bias ci`` runs the loaded power-up to 0.30 V at -15, 25 and 75 C and reports the worst settling time (2.79 s, the PBB's N2 at -15 C). The Monte Carlo decks are not built.
+     - The renderer's refusal is tested in tests/test_deck.py (no gmin, 1e-17, 1.01e-18, gmin only in a comment), and tests/test_generator.py checks every generator deck and the signoff bench. ``ridge-bias ci`` runs the loaded power-up to 0.30 V at -15, 25 and 75 C and reports the worst settling time (2.79 s, the PBB's N2 at -15 C). Every Monte Carlo deck holds generators and sets gmin = 1e-18 through the same renderer (tests/test_montecarlo.py).
    * - 10
      - A distribution CSV and LVF tables sampled at every table point would take 29,400 transients in CI.
      - high
@@ -114,7 +114,7 @@ These cases were found by reading the plan and the specification. Each holds for
      - Eq. 11 averages a bias of 0 or VDD, but the loaded buffer must stop short of VDD to keep cell levels. At 0.40 V and 25 C V_BSP is at most about 0.336 V, so a prediction of 0.40 V misses the 0.05 V bound whatever the sample count.
      - high
      - Monte Carlo generators loaded as the library generator is, and the on-state in eq. 11, 12, 20 and 22 taken at the loaded level.
-     - Not built. ``todo:devices:prediction``, ``todo:montecarlo:process``.
+     - The Monte Carlo loads its generators with the adder's wells (one cell an input state, within 6.84 mV of the whole adder in the working tree before the clean run of its commit) and takes the on and off levels from its own typical deck with the second stage forced (doc/montecarlo.rst).
    * - 6
      - Playback inserts each cell's quantile at its reference slew and load, whatever the cell drives on the path, so a nand2_1 row taken at 38 fF adds about 80 us where its real load is several times smaller.
      - medium
@@ -281,3 +281,18 @@ These cases were found by running what is built, on clean clones of main.
      - medium
      - Each ends in one line naming the problem and a non-zero exit. A library is written to a file of its own and moved into place whole, and a run that keeps no cell leaves the old one. The cell study refuses a temperature outside -40 C to 100 C.
      - tests/test_bad_input.py.
+   * - 19
+     - Under ngspice the kit's ``mc`` section draws its process parameters (poly and active critical dimension) again for every device instance. Two identical nfet_01v8 at 0.65/0.15 um in one deck of seed 1002 carried 11.6 pA and 13.0 pA, where the ``tt`` section gives 12.9 pA for both. The plan took a process sample as one draw shared by every device of a type, read from the sample's own sweeps.
+     - high
+     - The process study is judged as the mismatch study is. The sweep instances give each device's spread, eq. 11 and 12 combine the sensing and the sink spreads, and eq. 20 and 22 take a stage's spread over the square root of its parallel devices, with the generator's state independent of the cells'. The FBB paper's premise, a generator that senses the cells' own global shift, can't be simulated with this kit's models under ngspice.
+     - doc/montecarlo.rst. tests/test_montecarlo.py checks the stage moments against numerical integrals and the path moments against 400,000 draws.
+   * - 20
+     - A sample deck with the paths and the arcs took 60 to 80 CPU-seconds, because every step of its transients evaluates the static generators, their load and the sweeps. Two hundred would take four times the CI budget.
+     - medium
+     - The transients run with ngspice's device bypass (13.8 against 68.3 CPU-seconds for one deck, delays within 0.012%, DC raw data identical with it off), each transient's window and step follow the sample's own generator state, and the paths and the arcs run in transients of their own timescales. In CI 10 of the 200 process samples carry delays, as many as the budget of 4200 CPU-seconds holds.
+     - The Monte Carlo report's sample counts and the CI cost table in doc/characterisation.rst.
+   * - 21
+     - ``<`` and ``>`` redirect output in ngspice's control language, so ``let state = (v(pbb_n2) < 0.2)`` wrote a file and left the state undefined, and every sample took the slow branch of its transients without an error.
+     - medium
+     - The comparisons are ``lt`` and ``gt``.
+     - tests/test_montecarlo.py refuses ``<`` or ``>`` in a sample deck's control lines other than its alter lines.

@@ -6,7 +6,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import cells, corners, coverage, devices, extract, generator, kit, liberty, report, synth
+from . import cells, corners, coverage, devices, extract, generator, kit, liberty, montecarlo, report, synth
 from .run import Runner
 
 CI_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1")
@@ -37,6 +37,15 @@ CI_BUDGET_CPU_S = 4200.0
 DECK_START_S = 2.46
 TRANSIENT_S = {"tt_025C_1v80_zbb": 0.168, "tt_025C_0v40_zbb": 0.151, "tt_025C_0v40_fbb": 0.153}
 STUDY_COSTS = {"generator": (5.24, 0.0), "devices": (3.51, 0.0)}
+# Monte Carlo samples and those of them that carry the paths and the reference arcs. A sample deck with them costs
+# about 18 CPU-s against 2.9 for one of bias and thresholds alone, so CI gives them to the first 10 of its 200 process
+# samples, as many as its budget holds
+MC_CI = {"process": (200, 10), "mismatch": (50, 0)}
+MC_RUN = {"process": (500, 200), "mismatch": (200, 200)}
+# a Monte Carlo deck is charged the mean of the study's decks of bias and thresholds alone, and each transient the
+# rest of the timed decks' CPU over their transients, from `ridge-bias ci` in a fresh build folder on the working
+# tree that became the commit building the study
+STUDY_COSTS.update({"montecarlo process": (2.85, 2.52), "montecarlo mismatch": (2.41, 0.0)})
 
 
 def extracted(build):
@@ -195,6 +204,64 @@ def run_devices(runner, build, command):
     return result
 
 
+def montecarlo_studies(runner, build, fits, ci, log=print):
+    """The process and mismatch studies, as CI or as the main job runs them."""
+    load_library = Path(build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
+    reference = Path(build) / "lib" / f"ridge_hd__{montecarlo.REFERENCE_LIBRARY}.lib"
+    for path in (load_library, reference):
+        if not path.is_file():
+            raise SystemExit(f"the Monte Carlo needs {path}; run `ridge-bias ci` first")
+    wells = signoff_bias(ROOT / SIGNOFF, montecarlo.REFERENCE_LIBRARY)
+    counts = MC_CI if ci else MC_RUN
+    results = []
+    for study, (samples, timed) in counts.items():
+        if ci:
+            grid = {"delay_points": (montecarlo.REFERENCE_POINT,) if timed else ()}
+        elif study == montecarlo.MISMATCH:
+            grid = {"delay_points": (montecarlo.REFERENCE_POINT,)}
+        else:
+            grid = {"temps": montecarlo.TEMPS,
+                    "delay_points": tuple((v, t) for t in montecarlo.TEMPS for v in montecarlo.SUPPLIES)}
+        found = montecarlo.Study(runner, load_library, reference, fits, study, samples, timed,
+                                 wells=wells if study == montecarlo.MISMATCH else None, build=build, log=log,
+                                 **grid).run()
+        results.append(found)
+    return results
+
+
+def run_montecarlo(runner, build, command, fits, ci):
+    try:
+        results = montecarlo_studies(runner, build, fits, ci)
+    except (montecarlo.MonteCarloError, generator.GeneratorError, devices.DeviceError) as error:
+        raise SystemExit(f"monte carlo: {error}") from None
+    path = montecarlo.write(results, build, command)
+    print(f"monte carlo report: {path}", flush=True)
+    for result in results:
+        for name, value in result.figures().items():
+            print(f"  {name} = {value:.4g}", flush=True)
+    return results
+
+
+def bench_montecarlo(build):
+    """signoff's bench: both Monte Carlo studies again, every deck read from the cache where CI ran it."""
+    library = Path(build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
+    if not library.is_file():
+        raise SystemExit(f"the Monte Carlo bench needs {library}; run `ridge-bias ci` first")
+    runner = Runner(build, quiet=True)
+    try:
+        fits = devices.Study(runner, library, build=build).sweeps()
+        results = montecarlo_studies(runner, build, fits, ci=True, log=lambda *a, **k: None)
+    except (montecarlo.MonteCarloError, generator.GeneratorError, devices.DeviceError, kit.KitError) as error:
+        raise SystemExit(str(error)) from None
+    fresh = sum(row["decks"] for row in runner.ledger.rows.values())
+    if fresh:
+        raise SystemExit(f"the Monte Carlo bench ran {fresh} decks that CI had not; its figures would not be CI's")
+    for result in results:
+        for name, value in result.figures().items():
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
 def bench_devices(build):
     """signoff's bench: the device study again, its decks read from the cache where they were run before."""
     library = Path(build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
@@ -305,6 +372,7 @@ def dispatch(argv=None):
     bench_parser = sub.add_parser("bench-generator", help="signoff's bench of the generator macro, at the corner it sets")
     bench_parser.add_argument("--loaded", action="store_true", help="with the wells of the generator study's load")
     sub.add_parser("bench-devices", help="signoff's bench of the device study's figures")
+    sub.add_parser("bench-montecarlo", help="signoff's bench of the Monte Carlo comparisons")
     args = parser.parse_args(argv)
 
     command = "ridge-bias " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -327,6 +395,9 @@ def dispatch(argv=None):
         # the cache was filled by ridge-bias ci, whose extraction this reads
         kit.simulate((Path(args.build) / "extract" / extract.LIBRARY_FILE).resolve())
         return bench_devices(args.build)
+    if args.study == "bench-montecarlo":
+        kit.simulate((Path(args.build) / "extract" / extract.LIBRARY_FILE).resolve())
+        return bench_montecarlo(args.build)
     if args.study == "extract":
         extracted(args.build)
         return 0
@@ -363,7 +434,8 @@ def dispatch(argv=None):
         result = run_generator(runner, args.build, command, ci=args.study == "ci")
         summary.update(fbb_libraries(runner, result, [CI_FBB], low, args.build, command))
         map_libraries(summary, args.build)
-        run_devices(runner, args.build, command)
+        found = run_devices(runner, args.build, command)
+        run_montecarlo(runner, args.build, command, found.fits, ci=args.study == "ci")
         if args.study == "all":
             plain_library(runner, args.build, command)
     runner.report()

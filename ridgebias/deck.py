@@ -33,6 +33,7 @@ class Deck:
     temp: float
     vectors: tuple = ()
     study: str = ""
+    temps: tuple = ()      # every analysis's temperature in order, where a deck steps it
     digest: str = field(default="", init=False)
 
     def __post_init__(self):
@@ -40,7 +41,15 @@ class Deck:
 
     @property
     def transients(self):
-        return len(re.findall(r"^\s*\.?tran\s", self.text, re.IGNORECASE | re.MULTILINE))
+        """Transients run; of the two branches of a control-language if, only the first is counted."""
+        count, previous = 0, ""
+        for line in self.text.splitlines():
+            word = line.strip().lower()
+            if re.match(r"\.?tran\s", word) and previous != "else":
+                count += 1
+            if word:
+                previous = word
+        return count
 
 
 def template(name):

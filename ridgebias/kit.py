@@ -33,10 +33,102 @@ def kit_dir():
     return path
 
 
+MODEL_DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt")
+DEVICE_PREFIX = "sky130_fd_pr__"
+MODELS_DIR = Path(__file__).resolve().parent.parent / "build" / "models"
+FET_MODELS = "models_fet.spice"
+_INCLUDE = re.compile(r"^(\s*\.include\s+)(['\"]?)([^\s'\"]+)\2(.*)$", re.IGNORECASE)
+_WRITTEN = {}
+
+
 def model_lib():
     # the continuous library's sections hold the same device models as the combined file's, without the legacy
     # discrete models (RF, vpp caps, SONOS, SRAM) that took three quarters of every deck's start
-    return kit_dir() / "libs.tech" / "combined" / "continuous" / "sky130.lib.spice"
+    # the copy written here holds only the FETs of MODEL_DEVICES, because parsing the kit's models_fet.spice was
+    # most of the rest. Any other FET fails its deck with ngspice's unknown-subcircuit error, which the runner reports.
+    source = kit_dir() / "libs.tech" / "combined" / "continuous"
+    folder = MODELS_DIR
+    library, fets = _model_texts(str(source), str(folder))
+    folder.mkdir(parents=True, exist_ok=True)
+    _write_changed(folder / FET_MODELS, fets)
+    _write_changed(folder / "sky130.lib.spice", library)
+    return folder / "sky130.lib.spice"
+
+
+def filter_models(text, devices=MODEL_DEVICES):
+    """The kit's FET models with only the .subckt blocks of the given devices, and every line outside a block."""
+    wanted = {(DEVICE_PREFIX + name).lower() for name in devices}
+    kept, found, block = [], [], None
+    for number, line in enumerate(text.splitlines(keepends=True), 1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if block is not None or len(words) < 2:
+                raise KitError(f"{FET_MODELS} line {number}: .subckt inside another or without a name")
+            name, block = words[1].lower(), []
+        if block is None:
+            if keyword == ".ends":
+                raise KitError(f"{FET_MODELS} line {number}: .ends without a .subckt")
+            kept.append(line)
+            continue
+        block.append(line)
+        if keyword == ".ends":
+            if name in wanted:
+                kept += block
+                found.append(name)
+            block = None
+    if block is not None:
+        raise KitError(f"{FET_MODELS}: .subckt {name} has no .ends")
+
+    missing = [name for name in devices if found.count((DEVICE_PREFIX + name).lower()) != 1]
+    if missing:
+        raise KitError(f"{FET_MODELS} has no single .subckt of {', '.join(missing)}")
+    return "".join(kept)
+
+
+@lru_cache(maxsize=None)
+def _model_texts(source, folder):
+    source, folder = Path(source), Path(folder)
+    try:
+        library = (source / "sky130.lib.spice").read_text()
+        fets = (source / FET_MODELS).read_text()
+    except OSError as error:
+        raise KitError(f"continuous model library: {error.strerror}: {Path(error.filename).name}") from None
+    banner = (f"* written by ridge-bias from {source.relative_to(pdk_root())}/{{}} of the kit, "
+              f"with only the FETs {', '.join(MODEL_DEVICES)}\n")
+
+    # absolute includes
+    lines = []
+    for line in library.splitlines(keepends=True):
+        match = _INCLUDE.match(line)
+        if match and not Path(match.group(3)).is_absolute():
+            target = folder / FET_MODELS if match.group(3) == FET_MODELS else source / match.group(3)
+            line = f"{match.group(1)}{target}{match.group(4)}\n"
+        lines.append(line)
+
+    return banner.format("sky130.lib.spice") + "".join(lines), banner.format(FET_MODELS) + filter_models(fets)
+
+
+def _write_changed(path, text):
+    # write through a temporary file, and only on a change, because the deck cache keys included files by their
+    # stamps and a new stamp makes every deck hash the library again
+    try:
+        stamp = _file_stamp(path)
+        if _WRITTEN.get(path) == (stamp, text) or path.read_text() == text:
+            _WRITTEN[path] = (stamp, text)
+            return
+    except FileNotFoundError:
+        pass
+
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+    _WRITTEN[path] = (_file_stamp(path), text)
+
+
+def _file_stamp(path):
+    stat = path.stat()
+    return stat.st_ino, stat.st_size, stat.st_mtime_ns
 
 
 def cell_netlist():

@@ -55,15 +55,22 @@ def _worker_dir(build):
 
 
 def check_log(text, temp, where):
+    """temp is the deck's one temperature, or the sequence of every analysis's where the deck steps it."""
     for line in text.splitlines():
         if ERROR_LINE.search(line):
             raise RunError(f"{where}: ngspice error: {line.strip()}")
     temps = [float(t) for t in TEMP_LINE.findall(text)]
     if not temps:
         raise RunError(f"{where}: the log reports no analysis temperature")
-    for found in temps:
-        if abs(found - temp) > 1e-6:
-            raise RunError(f"{where}: analysis ran at {found:g} C, the deck sets {temp:g} C")
+    if isinstance(temp, tuple):
+        if len(temps) != len(temp):
+            raise RunError(f"{where}: the log reports {len(temps)} analyses, the deck runs {len(temp)}")
+        wanted = temp
+    else:
+        wanted = [temp] * len(temps)
+    for found, expected in zip(temps, wanted):
+        if abs(found - expected) > 1e-6:
+            raise RunError(f"{where}: analysis ran at {found:g} C, the deck sets {expected:g} C")
 
 
 def check_raw(path, vectors, where):
@@ -167,7 +174,8 @@ class Runner:
         unique = {}
         for deck in decks:
             unique.setdefault(deck.digest, deck)
-        jobs = [(d.text, d.digest, d.temp, d.vectors, str(self.build), d.transients) for d in unique.values()]
+        jobs = [(d.text, d.digest, tuple(d.temps) or d.temp, d.vectors, str(self.build), d.transients)
+                for d in unique.values()]
         results = {}
         if len(jobs) <= 1 or self.jobs == 1:
             outcomes = [_attempt(simulate, job) for job in jobs]

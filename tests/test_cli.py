@@ -87,3 +87,11 @@ def test_kit_shortfall_just_inside_and_just_past(transition, capacitance, short)
 def test_kit_shortfall_of_a_pin_the_library_lacks():
     found = cli.kit_shortfall({"sky130_fd_sc_hd__inv_8": {"max_transition": {}, "max_capacitance": {"Y": 2e-12}}})
     assert found == ["sky130_fd_sc_hd__inv_8/A max_transition None against the kit's 1.5e-09"]
+
+
+def test_monte_carlo_decks_and_transients_are_costed():
+    ledger = ledger_with((LOW, 1, 0, 0))
+    ledger.rows["montecarlo process"] = {"decks": 204, "cached": 2, "failed": 1, "transients": 78, "cpu": 1.0}
+    ledger.rows["montecarlo mismatch"] = {"decks": 53, "cached": 0, "failed": 0, "transients": 0, "cpu": 1.0}
+    hand = 2.46 * 1 + 2.85 * 205 + 2.52 * 78 + 2.41 * 53
+    assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)

@@ -44,6 +44,11 @@ def test_transients_counts_tran_lines():
     assert deck.Deck("t", text, 25).transients == 3
 
 
+def test_transients_counts_one_branch_of_an_if():
+    text = "* t\n.control\nif $applied\ntran 1n 10n\nelse\n\ntran 1n 20n\nend\ntran 1n 5n\n.endc\n"
+    assert deck.Deck("t", text, 25).transients == 2
+
+
 # digest
 
 def test_digest_is_stable_and_follows_the_text():

@@ -1,12 +1,18 @@
+import shutil
+
 import numpy as np
 import pytest
 
 from ridgebias import corners, deck, generator, kit, wells
-from ridgebias.run import Runner
+from ridgebias.run import RunError, Runner
 
 
 def combined_lib():
     return kit.kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def continuous_lib():
+    return kit.kit_dir() / "libs.tech" / "combined" / "continuous" / "sky130.lib.spice"
 
 
 def bench(model_lib):
@@ -32,21 +38,65 @@ def bench(model_lib):
     return deck.Deck(f"models {model_lib.parent.name}", text, 50.0, ("y", "a", "i(vpwr)", "i(vd)"), "models")
 
 
-def test_continuous_models_simulate_exactly_as_the_combined_file(tmp_path):
-    assert kit.model_lib() != combined_lib()
-    made = [bench(kit.model_lib()), bench(combined_lib())]
-    plots = Runner(tmp_path / "build", jobs=2, quiet=True).read(made)
-    ours, theirs = plots[made[0].digest], plots[made[1].digest]
-    assert len(ours) == len(theirs) == 2
-    for mine, kits in zip(ours, theirs):
-        assert mine.names == kits.names
-        assert mine.data.shape == kits.data.shape
-        assert np.array_equal(mine.data, kits.data)
+def test_written_models_simulate_exactly_as_the_kit_files(tmp_path):
+    libraries = (kit.model_lib(), continuous_lib(), combined_lib())
+    assert len(set(libraries)) == 3
+    made = [bench(library) for library in libraries]
+    plots = Runner(tmp_path / "build", jobs=3, quiet=True).read(made)
+    ours, *theirs = [plots[entry.digest] for entry in made]
+    for kits in theirs:
+        assert len(ours) == len(kits) == 2
+        for mine, other in zip(ours, kits):
+            assert mine.names == other.names
+            assert mine.data.shape == other.data.shape
+            assert np.array_equal(mine.data, other.data)
 
     # the transient reached both rails and the devices drew current
     y = ours[1]["y"].real
     assert y.max() > 0.36 and y.min() < 0.04
     assert abs(float(ours[0]["i(vd)"].real[0])) > 1e-9
+
+
+def test_a_fet_outside_the_written_models_fails_its_deck(tmp_path):
+    assert "nfet_03v3_nvt" not in kit.MODEL_DEVICES
+    text = "\n".join([
+        "* fet outside the written models", f".lib {kit.model_lib()} tt", ".temp 27",
+        "vd d 0 0.4", "vg g 0 0.3",
+        "x1 d g 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.26 as=0.26 pd=2.52 ps=2.52",
+        ".control", "set filetype=binary", "op", "write out.raw", ".endc", ".end", ""])
+    made = deck.Deck("models unknown fet", text, 27.0, ("i(vd)",), "models")
+    with pytest.raises(RunError, match="(?i)unknown subckt"):
+        Runner(tmp_path / "build", jobs=1, quiet=True).read([made])
+
+
+def test_the_models_are_written_again_and_only_on_a_change(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "MODELS_DIR", tmp_path / "models")
+    library = kit.model_lib()
+    assert library.parent == tmp_path / "models"
+    shutil.rmtree(library.parent)
+
+    assert kit.model_lib() == library
+    fets = library.parent / "models_fet.spice"
+    assert f".include {fets}\n" in library.read_text()
+    written = {path: path.stat().st_mtime_ns for path in (library, fets)}
+    kit.model_lib()
+    assert {path: path.stat().st_mtime_ns for path in written} == written
+
+    # a changed file is put back
+    fets.write_text("* stale\n")
+    kit.model_lib()
+    assert fets.read_text().startswith("* written by ridge-bias from ")
+
+
+def test_the_filter_keeps_the_named_devices_and_every_line_outside_a_block():
+    text = ("* models\n.param shared=1\n"
+            ".subckt sky130_fd_pr__nfet_01v8 d g s b\nm0 d g s b n\n.ends sky130_fd_pr__nfet_01v8\n"
+            ".subckt sky130_fd_pr__nfet_03v3_nvt d g s b\nm0 d g s b n3\n.ends\n")
+    assert kit.filter_models(text, ("nfet_01v8",)) == text.split(".subckt sky130_fd_pr__nfet_03v3_nvt")[0]
+    with pytest.raises(kit.KitError, match="pfet_01v8"):
+        kit.filter_models(text, ("nfet_01v8", "pfet_01v8"))
+    with pytest.raises(kit.KitError, match=".ends without"):
+        kit.filter_models(text + ".ends\n", ("nfet_01v8",))
 
 
 def test_the_sections_of_the_studies_are_in_the_continuous_library():

@@ -1,0 +1,1208 @@
+import json
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy import special, stats
+
+from . import coverage, deck, devices, generator, kit, logic, measure, netlist, synth
+from .run import RunError
+
+PROCESS, MISMATCH = "process", "mismatch"
+SECTIONS = {PROCESS: "mc", MISMATCH: "tt_mm"}
+SEED_BASE = 1000
+SUPPLIES = generator.LIBRARY_SUPPLIES
+TEMPS = generator.LIBRARY_TEMPS
+CI_TEMPS = (25.0,)
+REFERENCE_POINT = (0.40, 25.0)
+CI_DELAY_POINTS = (REFERENCE_POINT,)
+
+BIAS_LIMIT_V = 0.05
+DELAY_MEAN_LIMIT = 0.10
+DELAY_SIGMA_LIMIT = 0.25
+# the reduced load must give the loaded generator's outputs within the 10 mV that every fbb library is held to
+LOAD_LIMIT_V = 0.010
+
+GMIN = deck.GENERATOR_GMIN
+ABSTOL = generator.ABSTOL
+# transients of the cells' edges stall at the generator's abstol; 1e-18 A still lies a thousand times below the
+# least current that the deck reads
+TRANSIENT_ABSTOL = 1e-18
+SWEEP_DRAIN = devices.MISMATCH_DRAIN
+GATE_SWEEP = (-0.5, 0.5, 0.01)
+SWEEP_ROLES = ("PBB M_A2", "PBB M_B2", "NBB M_A2", "NBB M_B2")
+CELL_ROLES = {"rise": "PBB M_A2", "fall": "NBB M_A2"}      # the cells' PMOS and NMOS are these devices
+CLASS_NETWORK = {"rise": "PBB", "fall": "NBB"}
+
+PATH_CELL = "inv_8"
+PATH_STAGES = 4
+FANOUT = 4
+REFERENCE_CELLS = ("inv_8", "nand2_1")
+REFERENCE_LIBRARY = "tt_025C_0v40_fbb"
+WINDOW_FACTOR = 3.0
+STEPS_PER_EDGE = 10
+MAX_STEPS = 4000
+# the typical decks size their windows from the library's fbb tables, which a withdrawn bias outlasts about tenfold
+# at 0.40 V and 25 C
+ROUGH_FACTOR = 15.0
+HISTOGRAM_BINS = np.linspace(-0.2, 0.2, 9)
+
+
+class MonteCarloError(Exception):
+    pass
+
+
+# the adder's wells as one instance a cell and input state
+
+def cell_functions(library_text):
+    """Output pin -> function of every cell of a written library, by the kit's full cell name."""
+    library = coverage.read(library_text)
+    found = {}
+    for cell in library.children("cell"):
+        outputs = {}
+        for pin in cell.children("pin"):
+            if pin.attributes.get("direction") == "output":
+                function = pin.attributes.get("function")
+                if not function:
+                    raise MonteCarloError(f"{cell.args[0]} pin {pin.args[0]} has no function")
+                outputs[pin.args[0]] = function
+        found[cell.args[0]] = outputs
+    return found
+
+
+def settle_logic(mapped, functions, rest):
+    """Every net's logic value with the design's inputs held at rest."""
+    values = {netlist.LOW: 0, netlist.HIGH: 1}
+    for port in mapped.ports:
+        if port.direction != "input":
+            continue
+        bus, _, bit = port.name.partition("[")
+        if bus not in rest:
+            raise MonteCarloError(f"input {port.name} of {mapped.top} has no rest value")
+        values[port.net] = (rest[bus] >> (int(bit.rstrip("]")) if bit else 0)) & 1
+    waiting = list(mapped.instances)
+    while waiting:
+        left = []
+        for instance in waiting:
+            outputs = functions.get(kit.full_name(instance.cell))
+            if outputs is None:
+                raise MonteCarloError(f"{instance.cell} is not in the library that maps the load")
+            inputs = {p: n for p, n in instance.pins.items() if p not in outputs}
+            if not all(n in values for n in inputs.values()):
+                left.append(instance)
+                continue
+            state = {p: values[n] for p, n in inputs.items()}
+            for pin, function in outputs.items():
+                values[instance.pins[pin]] = int(logic.evaluate(function, state))
+        if len(left) == len(waiting):
+            raise MonteCarloError(f"{len(left)} cells of {mapped.top} are in a loop or read an undriven net")
+        waiting = left
+    return values
+
+
+def load_groups(mapped, functions, rest):
+    """(cell, input vector) -> count over the instances of the design at rest."""
+    values = settle_logic(mapped, functions, rest)
+    groups = {}
+    for instance in mapped.instances:
+        outputs = functions[kit.full_name(instance.cell)]
+        vector = tuple(sorted((p, values[n]) for p, n in instance.pins.items() if p not in outputs))
+        key = (kit.full_name(instance.cell), vector)
+        groups[key] = groups.get(key, 0) + 1
+    return groups
+
+
+def reduced_load(groups, counts, cells_path, name="ridge_mc_load"):
+    """A generator.Load with one kit cell a group, its count as the instance multiplier."""
+    lines = [f".subckt {name} vdd vss vpb vnb"]
+    for number, ((cell, vector), count) in enumerate(sorted(groups.items())):
+        state = dict(vector)
+        words = [f"xg{number}"]
+        for pin in kit.subckt_pins(cell):
+            if pin in ("VPWR", "VGND", "VPB", "VNB"):
+                words.append({"VPWR": "vdd", "VGND": "vss", "VPB": "vpb", "VNB": "vnb"}[pin])
+            elif pin in state:
+                words.append("vdd" if state[pin] else "vss")
+            else:
+                words.append(f"g{number}_{pin.lower()}")
+        words += [cell, f"m={count}"]
+        lines.append(" ".join(words))
+    lines.append(f".ends {name}")
+    return generator.Load("\n".join(lines) + "\n", f"xload vdd 0 vpb vnb {name}\n", dict(counts),
+                          cells=cells_path, junction=generator.well_junction(counts))
+
+
+def adder_groups(library, workdir, rest=generator.REST):
+    verilog, top = generator.ADDER
+    synth.map_design(library, generator.ROOT / verilog, top, workdir)
+    mapped = netlist.read_mapped(Path(workdir) / f"{top}_mapped.v", top)
+    functions = cell_functions(Path(library).read_text())
+    return load_groups(mapped, functions, rest), netlist.counts(mapped)
+
+
+# reference arcs from the written library
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    pin: str
+    output: str
+    side: tuple            # (pin, bit) of every other input
+    negative: bool
+    slew: float            # s, the table's centre
+    load: float            # F
+    delay: tuple           # (rise, fall) of the output at the centre, s
+    transition: tuple
+
+    @property
+    def label(self):
+        return f"{self.cell} {self.pin}->{self.output}"
+
+    def out_edge(self, in_edge):
+        return {"rise": "fall", "fall": "rise"}[in_edge] if self.negative else in_edge
+
+
+def _centre(index):
+    return index[len(index) // 2]
+
+
+def reference_arcs(library_text, header, names=REFERENCE_CELLS):
+    library = coverage.read(library_text)
+    templates = {g.args[0]: g for g in library.children("lu_table_template")}
+    functions = cell_functions(library_text)
+    found = []
+    for name in names:
+        full = kit.full_name(name)
+        group = next((c for c in library.children("cell") if c.args[0] == full), None)
+        if group is None:
+            raise MonteCarloError(f"{full} is not in the reference library")
+        inputs = [p.args[0] for p in group.children("pin") if p.attributes.get("direction") == "input"]
+        for pin in group.children("pin"):
+            if pin.attributes.get("direction") != "output":
+                continue
+            function = functions[full][pin.args[0]]
+            table = {tuple(v[p] for p in inputs): int(logic.evaluate(function, v)) for v in logic.vectors(inputs)}
+            for timing in pin.children("timing"):
+                related = timing.attributes.get("related_pin")
+                sense = timing.attributes.get("timing_sense")
+                if "when" in timing.attributes or sense not in ("negative_unate", "positive_unate"):
+                    continue
+                sides = [s for s, found_sense in logic.sensitizing(inputs, table, related) if found_sense == sense]
+                if not sides:
+                    raise MonteCarloError(f"{full} {related}: no side state gives its {sense} sense")
+                parts = {}
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    groups = timing.children(kind)
+                    if len(groups) != 1:
+                        raise MonteCarloError(f"{full} {related}->{pin.args[0]} has {len(groups)} {kind} tables")
+                    parts[kind] = coverage._table(groups[0], templates, f"{full} {related}")
+                slews, loads, variable, values = parts["cell_rise"]
+                if loads is None:
+                    raise MonteCarloError(f"{full} {related}: the delay table has no load index")
+                i, j = len(slews) // 2, len(loads) // 2
+                pick = {k: v[3][i][j] * header.time for k, v in parts.items()}
+                found.append(Arc(name, related, pin.args[0], tuple(sorted(sides[0].items())),
+                                 sense == "negative_unate", slews[i] * header.time, loads[j] * header.capacitance,
+                                 (pick["cell_rise"], pick["cell_fall"]),
+                                 (pick["rise_transition"], pick["fall_transition"])))
+    return found
+
+
+# the sample deck
+
+@dataclass(frozen=True)
+class Plan:
+    """What a sample deck holds; equal plans give decks that differ only in section and seed."""
+    study: str
+    temps: tuple
+    supplies: tuple
+    delay_points: tuple        # empty for a deck of bias and thresholds alone
+    arcs: tuple
+    estimates: tuple           # ((vdd, temp) or arc index, a stage's or arc's delay in s), for the windows
+    fanout_load: float = 0.0   # F, the input capacitance of one path cell
+    wells: tuple = None        # (VPB, VNB) of the library, where the cells' wells don't follow the generators
+    sizes: generator.Sizes = generator.SIZES
+
+    def estimate(self, key):
+        for found, value in self.estimates:
+            if found == key:
+                return value
+        raise MonteCarloError(f"no delay estimate for {key}")
+
+
+@dataclass(frozen=True)
+class Step:
+    kind: str                  # bias, sweep or edges
+    temp: float
+    vdd: float = None
+    edge: str = None           # the input edge of every source in the transient
+    windows: tuple = ()        # (path prefix or arc index, (lead, ramp, end)) of every source
+
+
+def _pins(cell, values):
+    return " ".join(values.get(p, values.get(p.lower(), p.lower())) for p in kit.subckt_pins(cell))
+
+
+def _path_lines(prefix, wells, fanout_load):
+    """A chain of path cells, each loaded by the inputs of FANOUT cells: the next stage and capacitors."""
+    cell = kit.full_name(PATH_CELL)
+    lines = [f"v{prefix}pwr vdd {prefix}pwr 0", f"v{prefix}in {prefix}in 0 pulse(0 0 0 1 1 1 1)"]
+    node = f"{prefix}in"
+    for stage in range(1, PATH_STAGES + 1):
+        out = f"{prefix}{stage}"
+        common = {"VGND": "0", "VNB": wells[1], "VPB": wells[0], "VPWR": f"{prefix}pwr"}
+        lines.append(f"x{prefix}{stage} " + _pins(PATH_CELL, {**common, "A": node, "Y": out}) + f" {cell}")
+        count = FANOUT if stage == PATH_STAGES else FANOUT - 1
+        lines.append(f"c{prefix}{stage} {out} 0 {count * fanout_load:.6e}")
+        node = out
+    return lines
+
+
+def _arc_lines(number, arc, wells):
+    values = {"VGND": "0", "VNB": wells[1], "VPB": wells[0], "VPWR": "vdd", arc.pin: f"r{number}_in",
+              arc.output: f"r{number}_out"}
+    values.update({pin: ("vdd" if bit else "0") for pin, bit in arc.side})
+    return [f"vr{number} r{number}_in 0 pulse(0 0 0 1 1 1 1)",
+            f"xr{number} " + _pins(arc.cell, values) + f" {kit.full_name(arc.cell)}",
+            f"cr{number} r{number}_out 0 {arc.load:.6e}"]
+
+
+def _sweep_lines(devices_list):
+    lines = []
+    for number, role in enumerate(SWEEP_ROLES):
+        device = devices.device_for(devices_list, role)
+        lines += [f"vs{number} s{number} 0 {device.sign * SWEEP_DRAIN:g}",
+                  f"xs{number} s{number} g 0 0 sky130_fd_pr__{device.model} w={device.w:g} l={device.l:g} "
+                  f"{deck.junctions(device.w)}"]
+    return lines
+
+
+def _ramp(slew, header):
+    lower, upper = header.slew_thresholds["rise"]
+    return measure.ramp_time(slew, lower, upper, header.slew_derate)
+
+
+def _pulse(source, low, high, lead, ramp, stop):
+    return (f"alter @{source}[pulse] = [ {low:g} {high:g} {lead:.6e} {ramp:.6e} {ramp:.6e} {4 * stop:.6e} "
+            f"{8 * stop:.6e} ]")
+
+
+def _quiet(source):
+    return f"alter @{source}[pulse] = [ 0 0 0 1 1 1 1 ]"
+
+
+def groups_at(plan, vdd, temp, header):
+    """The transients of a point: (group, [(source, lead, ramp)]); the path's, and the arcs' at the reference point.
+
+    Every input of a group switches in the same transient with the same edge, one transient an edge."""
+    ramp = _ramp(plan.estimate(((vdd, temp), "slew")), header)
+    found = [(prefix, [(f"v{prefix}in", ramp, ramp)]) for prefix in PATH_PREFIXES]
+    if (vdd, temp) == REFERENCE_POINT and plan.arcs:
+        found.append(("arcs", [(f"vr{index}", _ramp(arc.slew, header), _ramp(arc.slew, header))
+                               for index, arc in enumerate(plan.arcs)]))
+    return found
+
+
+def timing(plan, vdd, temp, group, sources, state):
+    """Stop time and largest step of a group's transient, for samples with both networks applied or any other."""
+    least, most = plan.estimate(((vdd, temp), group, state))
+    start = max(lead + ramp for _, lead, ramp in sources)
+    span = PATH_STAGES * most if group in PATH_PREFIXES else most
+    stop = start + WINDOW_FACTOR * span
+    return stop, max(least / STEPS_PER_EDGE, stop / MAX_STEPS)
+
+
+def steps_of(plan, header):
+    """Control lines, the temperature of every analysis, and the plot that each write adds, in order.
+
+    A sample's transients carry the generators, their load and the sweeps, so their steps are most of its cost.
+    Each transient's window and step follow the state of the sample's own generators, read from an operating point,
+    because a withdrawn bias slows the cells tenfold at 0.40 V; the input edges are the same in either state."""
+    lines, layout, temps = [], [], []
+    vdd_now = REFERENCE_POINT[0]
+    for number, temp in enumerate(plan.temps):
+        if number:
+            lines.append(f"set temp = {temp:g}")
+        lines += [f"dc vdd {SUPPLIES[0]:g} {SUPPLIES[-1]:g} 0.1", "write out.raw"]
+        layout.append(Step("bias", temp))
+        start, stop, step = GATE_SWEEP
+        lines += [f"dc vg {start:g} {stop:g} {step:g}", "write out.raw"]
+        layout.append(Step("sweep", temp))
+        temps += [temp, temp]
+        points = [p for p in plan.delay_points if p[1] == temp]
+        if not points:
+            continue
+        # bypass skips the static generators, load and sweeps at every step; the DC analyses keep it off
+        lines.append(f"option abstol={TRANSIENT_ABSTOL:g} bypass=1")
+        for vdd, _ in points:
+            if vdd != vdd_now:
+                lines.append(f"alter vdd dc = {vdd:g}")
+                vdd_now = vdd
+            # a vector lives in its plot, so the state is kept in a variable for the later transients; < and >
+            # redirect output in the control language, so the comparisons are lt and gt
+            lines += ["op", f"let state = (v(pbb_n2) lt {vdd / 2:g}) * (v(nbb_n2) gt {vdd / 2:g})",
+                      "set applied = $&state"]
+            temps.append(temp)
+            for group, sources in groups_at(plan, vdd, temp, header):
+                fast = timing(plan, vdd, temp, group, sources, "applied")
+                slow = timing(plan, vdd, temp, group, sources, "any")
+                for edge, (low, high) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+                    lines += [_pulse(source, low, high, lead, ramp, slow[0]) for source, lead, ramp in sources]
+                    lines += ["if $applied", f"tran {fast[1]:.4e} {fast[0]:.6e} 0 {fast[1]:.4e}", "else",
+                              f"tran {slow[1]:.4e} {slow[0]:.6e} 0 {slow[1]:.4e}", "end", "write out.raw"]
+                    layout.append(Step("edges", temp, vdd, edge, tuple((src, (lead, ramp, slow[0]))
+                                                                      for src, lead, ramp in sources)))
+                    temps.append(temp)
+                lines += [_quiet(source) for source, _, _ in sources]
+        lines.append(f"option abstol={ABSTOL:g} bypass=0")
+    return lines, layout, tuple(temps)
+
+
+FORCE = {"on": devices.FORCE_ON, "off": devices.FORCE_OFF}
+BIAS_VECTORS = generator.OUTPUTS
+SWEEP_VECTORS = ("v(g)",) + tuple(f"i(vs{n})" for n in range(len(SWEEP_ROLES)))
+PATH_PREFIXES = ("pf", "pz")      # the path on the generators' wells and the same path at zero bias
+
+
+def sample_deck(plan, header, load, section, seed=None, force=None, label=None):
+    """One deck a sample: loaded generators, threshold sweeps, and where the plan has delay points the path and
+    the reference arcs."""
+    devices_list = devices.devices_of(plan.sizes)
+    if plan.wells is None:
+        wells, wells_text = ("vpb", "vnb"), ""
+    else:
+        wells = ("vpb_lib", "vnb_lib")
+        wells_text = f"vpb_lib vpb_lib 0 {plan.wells[0]:g}\nvnb_lib vnb_lib 0 {plan.wells[1]:g}\n"
+    path, arcs, saves = [], [], list(BIAS_VECTORS) + list(SWEEP_VECTORS)
+    if plan.delay_points:
+        path = _path_lines(PATH_PREFIXES[0], wells, plan.fanout_load)
+        path += _path_lines(PATH_PREFIXES[1], ("vdd", "0"), plan.fanout_load)
+        for number, arc in enumerate(plan.arcs):
+            arcs += _arc_lines(number, arc, wells)
+        saves += [f"{p}{s}" for p in PATH_PREFIXES for s in ["in"] + list(range(1, PATH_STAGES + 1))]
+        saves += [f"i(v{p}pwr)" for p in PATH_PREFIXES]
+        saves += [f"r{n}_{k}" for n in range(len(plan.arcs)) for k in ("in", "out")]
+    steps, layout, temps = steps_of(plan, header)
+    text = "\n".join(steps)
+    if re.search(r"^\s*(reset|alterparam)\b", text, re.MULTILINE):
+        raise MonteCarloError("a sample deck may not call reset or alterparam, which draw new random values")
+    tag = label or f"{plan.study} {section} seed {seed}"
+    made = deck.make(f"monte carlo {tag}", "mc_sample.sp", plan.temps[0], vectors=("v(vdd)",),
+                     study=f"montecarlo {plan.study}", generator=True, label=tag, model_lib=kit.model_lib(),
+                     section=section, cells=load.cells, seed=f"seed={seed}" if seed is not None else "",
+                     gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}", generator_text=generator.subckts(plan.sizes),
+                     vdd=f"{REFERENCE_POINT[0]:g}", load=load.lines() + (FORCE[force] if force else ""),
+                     wells=wells_text, sweeps="\n".join(_sweep_lines(devices_list)), path="\n".join(path),
+                     references="\n".join(arcs), saves=" ".join(saves), steps=text)
+    made.temps = temps
+    return made, layout
+
+
+# one sample's measurements
+
+@dataclass
+class Sample:
+    seed: int
+    bias: dict = field(default_factory=dict)        # (network, vdd, temp) -> V_BS
+    n2: dict = field(default_factory=dict)          # (network, vdd, temp) -> V_N2
+    n1: dict = field(default_factory=dict)          # (network, vdd, temp) -> V_N1
+    sweeps: dict = field(default_factory=dict)      # (role, temp) -> (vgs in the device's sense, current)
+    shifts: dict = field(default_factory=dict)      # (role, temp) -> threshold less the typical one, V
+    delays: dict = field(default_factory=dict)      # (quantity, vdd, temp, input edge) -> delay, s
+    slews: dict = field(default_factory=dict)
+    stages: dict = field(default_factory=dict)      # (path prefix, vdd, temp, input edge) -> stage delays, s
+    energy: dict = field(default_factory=dict)      # (path prefix, vdd, temp, input edge) -> J from VDD
+    failures: list = field(default_factory=list)    # (quantity, point, reason)
+
+
+def _crossing_delay(t, vin, vout, in_edge, out_edge, vdd, header, after, before):
+    return measure.delay(t, vin, vout, in_edge, out_edge, vdd, header.input_threshold[in_edge],
+                         header.output_threshold[out_edge], after, before)
+
+
+def _level_text(v, vdd):
+    return f"output at {v[-1] / vdd:.1%} of VDD at the window end"
+
+
+def read_sample(plots, layout, plan, header, seed):
+    """A Sample from the plots of one deck; a missing or garbled plot raises, a non-crossing is a failure."""
+    if len(plots) != len(layout):
+        raise MonteCarloError(f"seed {seed}: {len(plots)} plots for the {len(layout)} analyses of its deck")
+    sample = Sample(seed)
+    devices_list = devices.devices_of(plan.sizes)
+    for plot, step in zip(plots, layout):
+        try:
+            if step.kind == "bias":
+                curves = generator.read_curves(plot, step.temp)
+                for vdd in plan.supplies:
+                    for network, spec in devices.NETWORKS.items():
+                        key = (network, vdd, step.temp)
+                        sample.bias[key] = curves.at(vdd, spec["bias"])
+                        sample.n2[key] = curves.at(vdd, spec["node"])
+                        sample.n1[key] = curves.at(vdd, spec["n1"])
+            elif step.kind == "sweep":
+                gate = np.asarray(plot["v(g)"].real, float)
+                for number, role in enumerate(SWEEP_ROLES):
+                    device = devices.device_for(devices_list, role)
+                    vgs = device.sign * gate
+                    current = -device.sign * np.asarray(plot[f"i(vs{number})"].real, float)
+                    order = np.argsort(vgs)
+                    sample.sweeps[(role, step.temp)] = (vgs[order], current[order])
+            elif step.kind == "edges":
+                for source, window in step.windows:
+                    if source in (f"v{p}in" for p in PATH_PREFIXES):
+                        _read_path(sample, plot, step, window, source[1:-2], header)
+                    else:
+                        index = int(source[2:])
+                        _read_arc(sample, plot, step, window, index, plan.arcs[index], header)
+            else:
+                raise MonteCarloError(f"unknown analysis kind {step.kind}")
+        except (KeyError, ValueError, generator.GeneratorError) as error:
+            raise MonteCarloError(f"seed {seed}, {step.kind} at {step.temp:g} C: {error}") from None
+    return sample
+
+
+def path_name(prefix):
+    return f"path {'fbb' if prefix == PATH_PREFIXES[0] else 'zbb'}"
+
+
+def _read_path(sample, plot, step, window, prefix, header):
+    t = np.asarray(plot["time"].real, float)
+    vin = np.asarray(plot[f"{prefix}in"].real, float)
+    lead, _, end = window
+    vdd = step.vdd
+    key = (prefix, vdd, step.temp, step.edge)
+    node_in, edge_in, parts = vin, step.edge, []
+    try:
+        for stage in range(1, PATH_STAGES + 1):
+            out = np.asarray(plot[f"{prefix}{stage}"].real, float)
+            edge_out = "fall" if edge_in == "rise" else "rise"
+            parts.append(_crossing_delay(t, node_in, out, edge_in, edge_out, vdd, header, 0.5 * lead, end))
+            node_in, edge_in = out, edge_out
+    except measure.MeasureError as error:
+        sample.failures.append((f"{path_name(prefix)} {step.edge}", (vdd, step.temp),
+                                f"{error}; " + _level_text(out, vdd)))
+        return
+    sample.stages[key] = parts
+    sample.delays[(f"{path_name(prefix)} {step.edge}", vdd, step.temp, step.edge)] = float(sum(parts))
+    # the switching energy alone, as the windows of the two paths differ in length
+    current = -np.asarray(plot[f"i(v{prefix}pwr)"].real, float)
+    sample.energy[key] = vdd * measure.integral(t, current - current[0], 0.0, float(t[-1]))
+
+
+def _read_arc(sample, plot, step, window, index, arc, header):
+    t = np.asarray(plot["time"].real, float)
+    vin = np.asarray(plot[f"r{index}_in"].real, float)
+    vout = np.asarray(plot[f"r{index}_out"].real, float)
+    lead, _, end = window
+    out_edge = arc.out_edge(step.edge)
+    name = f"{arc.label} {out_edge}"
+    try:
+        delay = _crossing_delay(t, vin, vout, step.edge, out_edge, step.vdd, header, 0.5 * lead, end)
+        lower, upper = header.slew_thresholds[out_edge]
+        slew = measure.slew(t, vout, out_edge, step.vdd, lower, upper, header.slew_derate, 0.5 * lead, end)
+    except measure.MeasureError as error:
+        sample.failures.append((name, (step.vdd, step.temp), f"{error}; " + _level_text(vout, step.vdd)))
+        return
+    sample.delays[(name, step.vdd, step.temp, step.edge)] = delay
+    sample.slews[(name, step.vdd, step.temp, step.edge)] = slew
+
+
+# threshold shifts from each sample's own sweep
+
+def threshold_shift(vgs, current, typical_vgs, typical_current, window, slope_factor, temp):
+    """The sample's threshold less the typical one, from the log currents inside the typical window."""
+    vgs, current = np.asarray(vgs, float), np.asarray(current, float)
+    typical_vgs, typical_current = np.asarray(typical_vgs, float), np.asarray(typical_current, float)
+    if vgs.shape != current.shape or typical_vgs.shape != typical_current.shape or vgs.size < 3:
+        raise MonteCarloError("a threshold sweep is empty or ragged")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(typical_current))):
+        raise MonteCarloError("a threshold sweep holds a non-finite current")
+    low, high = window
+    inside = (vgs >= low - 1e-9) & (vgs <= high + 1e-9)
+    if inside.sum() < devices.WINDOW_POINTS:
+        raise MonteCarloError(f"the sweep holds {int(inside.sum())} points inside the window {low:g} to {high:g} V, "
+                              f"fewer than {devices.WINDOW_POINTS}")
+    ours = current[inside]
+    theirs = np.interp(vgs[inside], typical_vgs, typical_current)
+    if np.any(ours <= 0) or np.any(theirs <= 0):
+        raise MonteCarloError("a threshold sweep reads a current that is not positive inside its window")
+    return float(slope_factor * devices.thermal_voltage(temp) * np.mean(np.log(theirs) - np.log(ours)))
+
+
+# predictions
+
+def stage_moments(rate, shift, sigma, count, states):
+    """Mean and second moment of one stage's delay T e^(rate V), V the mean shift of `count` devices in parallel,
+    each normal (shift, sigma) on its own; states gives (probability, T) of the generator's states."""
+    spread = sigma / math.sqrt(count)
+    first = math.exp(rate * shift + (rate * spread) ** 2 / 2)
+    second = math.exp(2 * rate * shift + 2 * (rate * spread) ** 2)
+    return (first * sum(p * t for p, t in states), second * sum(p * t * t for p, t in states))
+
+
+def path_moments(stages, models):
+    """Mean and sigma of a sum of stages whose devices draw on their own, each stage's typical delay set by the
+    state of its class's network, the two networks taken as independent.
+
+    stages: (class, devices in parallel, typical delay off, on); models: class -> (rate, shift, sigma, share on)."""
+    if not stages:
+        raise MonteCarloError("a delay of no stage")
+    first = second = 0.0
+    for rise_on in (False, True):
+        for fall_on in (False, True):
+            on = {"rise": rise_on, "fall": fall_on}
+            weight = 1.0
+            for cls, state in on.items():
+                share = models[cls][3]
+                weight *= share if state else 1 - share
+            if weight == 0:
+                continue
+            mean = variance = 0.0
+            for cls, count, off, applied in stages:
+                rate, shift, sigma, _ = models[cls]
+                m1, m2 = stage_moments(rate, shift, sigma, count, [(1.0, applied if on[cls] else off)])
+                mean += m1
+                variance += m2 - m1 * m1
+            first += weight * mean
+            second += weight * (mean * mean + variance)
+    return first, math.sqrt(max(second - first * first, 0.0))
+
+
+def parallel_devices(cell, pin, out_edge, netlist_text=None):
+    """Devices of the type that drives an output edge (PMOS for rise) whose gate is the input pin."""
+    text = netlist_text if netlist_text is not None else kit.simulated_netlist().read_text()
+    name = kit.full_name(cell).lower()
+    inside, count = False, 0
+    for line in deck.statements(text):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "xm" and len(words) > 5:
+            model = next((w.lower() for w in words[5:] if "fet" in w.lower()), "")
+            kind = "pfet" if out_edge == "rise" else "nfet"
+            if kind in model and words[2] == pin:
+                count += 1
+    if not count:
+        raise MonteCarloError(f"{cell}: no {'pmos' if out_edge == 'rise' else 'nmos'} has its gate on {pin}")
+    return count
+
+
+def standard_errors(values):
+    """Mean, sigma and their standard errors of a sample of two values or more."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MonteCarloError(f"statistics need two finite values or more, not {values.size}")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return mean, sigma, sigma / math.sqrt(values.size), sigma / math.sqrt(2 * (values.size - 1))
+
+
+def worst(points, key):
+    """The point whose key is largest in size; ties keep the first."""
+    if not points:
+        raise MonteCarloError("no point to judge")
+    return max(points, key=lambda p: abs(key(p)))
+
+
+def lognormal_fit(values):
+    """Shape (sigma of ln t), median and the Kolmogorov-Smirnov distance of a lognormal fitted to the delays."""
+    values = np.asarray(values, float)
+    if values.size < 3 or np.any(values <= 0) or not np.all(np.isfinite(values)):
+        raise MonteCarloError("a lognormal fit needs three positive delays or more")
+    shape, _, scale = stats.lognorm.fit(values, floc=0)
+    distance = stats.kstest(values, "lognorm", args=(shape, 0, scale)).statistic
+    return float(shape), float(scale), float(distance)
+
+
+def histogram(errors, bins=HISTOGRAM_BINS):
+    """Counts per bin of relative errors, with those below and above the bins."""
+    errors = np.asarray(errors, float)
+    if not np.all(np.isfinite(errors)):
+        raise MonteCarloError("an error to bin is not finite")
+    counts, _ = np.histogram(np.clip(errors, bins[0], bins[-1]), bins)
+    return [int(c) for c in counts]
+
+
+# the study
+
+def stage_estimate(library_text, header, cell=PATH_CELL, fanout=FANOUT):
+    """A path stage's delay or slew, whichever is larger, from the library's own tables at a fanout of four."""
+    from . import interp
+    library = coverage.read(library_text)
+    templates = {g.args[0]: g for g in library.children("lu_table_template")}
+    full = kit.full_name(cell)
+    group = next((c for c in library.children("cell") if c.args[0] == full), None)
+    if group is None:
+        raise MonteCarloError(f"{full} is not in the library")
+    pins = {p.args[0]: p for p in group.children("pin")}
+    load = fanout * float(pins["A"].attributes["capacitance"])
+    timing = pins["Y"].children("timing")[0]
+    tables = {kind: coverage._table(timing.children(kind)[0], templates, full)
+              for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    slew = _centre(tables["cell_rise"][0])
+    for _ in range(4):
+        found = {k: interp.bilinear(t[0], t[1], t[3], slew, load) for k, t in tables.items()}
+        slew = max(found["rise_transition"], found["fall_transition"])
+    return max(found.values()) * header.time
+
+
+def fanout_capacitance(library_text, header, cell=PATH_CELL):
+    """The input capacitance of the path cell, from the library's own pin."""
+    library = coverage.read(library_text)
+    full = kit.full_name(cell)
+    group = next((c for c in library.children("cell") if c.args[0] == full), None)
+    if group is None:
+        raise MonteCarloError(f"{full} is not in the library")
+    pins = {p.args[0]: p for p in group.children("pin")}
+    try:
+        return float(pins["A"].attributes["capacitance"]) * header.capacitance
+    except (KeyError, ValueError):
+        raise MonteCarloError(f"{full} pin A has no capacitance") from None
+
+
+def scaled_estimate(reference, vdd, temp, slope_factor=1.4):
+    """A stage delay scaled from the reference point as subthreshold drive scales, held from 0.6 V up."""
+    vt = devices.thermal_voltage(temp)
+    reach = min(vdd, 0.6)
+    return reference * (REFERENCE_POINT[0] / vdd) * math.exp((REFERENCE_POINT[0] - reach) / (slope_factor * vt))
+
+
+@dataclass
+class Point:
+    """One figure at one grid point: the sampled statistic beside its prediction."""
+    what: str
+    vdd: float
+    temp: float
+    count: int
+    sampled: float
+    error_of_sample: float     # standard error of the sampled statistic
+    predicted: float
+    limit: float
+    relative: bool = False
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def error(self):
+        if self.relative:
+            return self.predicted / self.sampled - 1
+        return self.predicted - self.sampled
+
+    @property
+    def passes(self):
+        return abs(self.error) <= self.limit
+
+
+@dataclass
+class Result:
+    study: str
+    samples: int
+    section: str
+    bias: list = field(default_factory=list)         # Points of V_BSP and V_BSN
+    delay_mean: list = field(default_factory=list)
+    delay_sigma: list = field(default_factory=list)
+    counts: list = field(default_factory=list)       # (network, vdd, temp, sampled, by the count of N2)
+    spreads: dict = field(default_factory=dict)      # (role, temp) -> (mean shift, sigma)
+    failures: list = field(default_factory=list)     # (seed, what, point, reason)
+    left_out: list = field(default_factory=list)     # (what, point, reason) of the delay comparison
+    histograms: dict = field(default_factory=dict)   # quantity -> counts
+    lognormal: dict = field(default_factory=dict)    # (quantity, vdd, temp) -> (shape, median, ks distance)
+    headline: dict = field(default_factory=dict)     # (vdd, temp) -> figures
+    load_error: float = None                         # V, the reduced load against the mapped adder
+    library_check: list = field(default_factory=list)  # (arc, edge, table delay, typical deck delay)
+    decks: int = 0
+    delay_samples: int = 0
+    timed: dict = field(default_factory=dict)        # seed -> {quantity: delay} at the reference point
+    stimulus: dict = field(default_factory=dict)     # the path's input ramp and fanout capacitance
+
+    def figures(self):
+        prefix = "mc" if self.study == PROCESS else "mc_mismatch"
+        found = {}
+        for network in devices.NETWORKS:
+            points = [p for p in self.bias if p.what == network]
+            if points:
+                found[f"{prefix}_{network.lower()}_mean_bias_v"] = abs(worst(points, lambda p: p.error).error)
+        if self.study == PROCESS:
+            for name, points in (("delay_mean_pct", self.delay_mean), ("delay_sigma_pct", self.delay_sigma)):
+                if points:
+                    found[f"{prefix}_{name}"] = 100 * abs(worst(points, lambda p: p.error).error)
+        if self.load_error is not None:
+            found[f"{prefix}_reduced_load_mv"] = 1000 * self.load_error
+        found[f"{prefix}_failed_samples"] = len({f[0] for f in self.failures})
+        return found
+
+
+def _applied(network, n2, vdd):
+    falling = devices.NETWORKS[network]["falling"]
+    return bool(n2 > vdd / 2) if falling else bool(n2 < vdd / 2)
+
+
+class Study:
+    def __init__(self, runner, load_library, reference_library, fits, study, samples, delay_samples=None, temps=CI_TEMPS, supplies=SUPPLIES, delay_points=CI_DELAY_POINTS, wells=None,
+                 build="build", work=None, sizes=generator.SIZES, log=print):
+        self.runner = runner
+        self.load_library = Path(load_library)
+        self.reference_library = Path(reference_library)
+        self.fits = fits
+        self.study = study
+        self.samples = samples
+        self.delay_samples = min(self.samples, delay_samples if delay_samples is not None else self.samples)
+        if not delay_points:
+            self.delay_samples = 0
+        self.temps = tuple(temps)
+        self.supplies = tuple(supplies)
+        self.delay_points = tuple(delay_points)
+        self.wells = wells
+        self.build = Path(build)
+        self.work = Path(work) if work else self.build / "montecarlo"
+        self.sizes = sizes
+        self.log = log
+        self.header = kit.header()
+        self.devices = devices.devices_of(sizes)
+        if study not in SECTIONS:
+            raise MonteCarloError(f"no Monte Carlo study {study}")
+        if study == MISMATCH and wells is None:
+            raise MonteCarloError("the mismatch study drives the cells' wells at the library's bias, which is not given")
+        generator.check_temps(self.temps)
+
+    def fit_of(self, role):
+        return self.fits[devices.device_for(self.devices, role).key]
+
+    # load
+
+    def load(self):
+        full = generator.adder_load(self.load_library, self.work / "synth")
+        groups, counts = adder_groups(self.load_library, self.work / "synth")
+        reduced = reduced_load(groups, counts, full.cells)
+        decks = {}
+        for temp in self.temps:
+            decks[("full", temp)] = generator.dc_deck(temp, self.sizes, full, study="devices")
+            decks[("reduced", temp)] = generator.dc_deck(temp, self.sizes, reduced, label=f"reduced load {temp:g}C",
+                                                         study=f"montecarlo {self.study}")
+        plots = self.runner.read(list(decks.values()))
+        error = 0.0
+        for temp in self.temps:
+            ours = generator.read_curves(plots[decks[("reduced", temp)].digest][0], temp)
+            theirs = generator.read_curves(plots[decks[("full", temp)].digest][0], temp)
+            for vdd in self.supplies:
+                for name in ("vbsp", "vbsn"):
+                    error = max(error, abs(ours.at(vdd, name) - theirs.at(vdd, name)))
+        return reduced, error
+
+    # decks
+
+    def arcs(self):
+        return tuple(reference_arcs(self.reference_library.read_text(), self.header))
+
+    def plan(self, estimates, delays=True):
+        if not delays:
+            return Plan(self.study, self.temps, self.supplies, (), (), (), 0.0, self.wells, self.sizes)
+        arcs = self.arcs() if REFERENCE_POINT in self.delay_points else ()
+        return Plan(self.study, self.temps, self.supplies, self.delay_points, arcs, tuple(estimates.items()),
+                    fanout_capacitance(self.reference_library.read_text(), self.header), self.wells, self.sizes)
+
+    def typical(self, load):
+        """The typical decks, free and with the generators' second stages forced, and the windows they give."""
+        rough = {}
+        reference = stage_estimate(self.reference_library.read_text(), self.header) if self.delay_points else 0.0
+        for point in self.delay_points:
+            stage = scaled_estimate(reference, *point)
+            rough[(point, "slew")] = stage
+            arcs = [v for arc in self.arcs() for v in arc.delay + arc.transition]
+            # the path at zero bias is as slow as a withdrawn bias makes the other
+            fbb, zbb = PATH_PREFIXES
+            rough[(point, fbb, "applied")] = (stage / 2, 2 * stage)
+            for key in ((fbb, "any"), (zbb, "applied"), (zbb, "any")):
+                rough[(point, *key)] = (stage, ROUGH_FACTOR * stage)
+            rough[(point, "arcs", "applied")] = (min(arcs) / 2, 2 * max(arcs))
+            rough[(point, "arcs", "any")] = (min(arcs), ROUGH_FACTOR * max(arcs))
+        plan = self.plan(rough, delays=bool(self.delay_points))
+        made = {force: sample_deck(plan, self.header, load, "tt", force=force,
+                                   label=f"{self.study} typical {force or 'free'}") for force in (None, "on", "off")}
+        outcomes = self.runner.run([d for d, _ in made.values()], f"montecarlo {self.study}")
+        found = {}
+        from . import raw
+        for force, (made_deck, layout) in made.items():
+            sample = read_sample(raw.read(outcomes[made_deck.digest].raw), layout, plan, self.header, None)
+            if sample.failures:
+                what, point, reason = sample.failures[0]
+                raise MonteCarloError(f"the typical deck ({force or 'free'}) fails {what} at {point}: {reason}")
+            found[force or "free"] = sample
+        estimates = {k: v for k, v in rough.items() if k[1] == "slew"}
+        for point in self.delay_points:
+            for state, decks in (("applied", ("on",)), ("any", ("on", "off", "free"))):
+                for prefix in PATH_PREFIXES:
+                    stages = [d for name in decks for k, parts in found[name].stages.items()
+                              if k[0] == prefix and k[1:3] == point for d in parts]
+                    estimates[(point, prefix, state)] = (min(stages), max(stages))
+                values = [v for name in decks for k, v in list(found[name].delays.items())
+                          + list(found[name].slews.items()) if k[1:3] == point and not k[0].startswith("path")]
+                if values:
+                    estimates[(point, "arcs", state)] = (min(values), max(values))
+        return found, estimates
+
+    def run(self):
+        load, load_error = self.load()
+        typical, estimates = self.typical(load)
+        plans = (self.plan(estimates), self.plan(estimates, delays=False))
+        section = SECTIONS[self.study]
+        made = [sample_deck(plans[index >= self.delay_samples], self.header, load, section, SEED_BASE + index)
+                for index in range(self.samples)]
+        self.log(f"monte carlo {self.study}: {len(made)} sample decks from the kit's {section} section, the first "
+                 f"{self.delay_samples} with the path and the reference arcs", flush=True)
+        outcomes = self.runner.run([d for d, _ in made], f"montecarlo {self.study}", keep_going=True)
+        result = Result(self.study, self.samples, section, load_error=load_error, decks=len(made))
+        samples = []
+        from . import raw
+        for index, (made_deck, layout) in enumerate(made):
+            seed = SEED_BASE + index
+            outcome = outcomes[made_deck.digest]
+            if isinstance(outcome, RunError):
+                result.failures.append((seed, "deck", None, str(outcome)))
+                continue
+            sample = read_sample(raw.read(outcome.raw), layout, plans[index >= self.delay_samples], self.header, seed)
+            result.failures += [(seed, *f) for f in sample.failures]
+            samples.append(sample)
+        plan = plans[0]
+        if len(samples) < 2:
+            raise MonteCarloError(f"{len(samples)} of {self.samples} samples ran; statistics need two or more")
+        self.shifts(samples, typical["free"], result)
+        self.compare_bias(samples, typical, result)
+        timed = [s for s in samples if s.seed < SEED_BASE + self.delay_samples] if self.delay_points else []
+        if self.delay_points and len(timed) < 2:
+            raise MonteCarloError(f"{len(timed)} samples carry delays; statistics need two or more")
+        if self.study == PROCESS and self.delay_points:
+            self.compare_delays(timed, typical, plan, result)
+        elif self.delay_points:
+            self.report_delays(timed, plan, result)
+        result.delay_samples = len(timed)
+        if REFERENCE_POINT in self.delay_points:
+            result.timed = {s.seed: {k[0]: v for k, v in s.delays.items() if k[1:3] == REFERENCE_POINT}
+                            for s in timed}
+            ramp = _ramp(plan.estimate((REFERENCE_POINT, "slew")), self.header)
+            result.stimulus = {"ramp_s": ramp, "lead_s": ramp, "fanout_load_f": plan.fanout_load}
+        return result
+
+    # thresholds
+
+    def shifts(self, samples, typical, result):
+        for temp in self.temps:
+            for role in SWEEP_ROLES:
+                fit = self.fit_of(role)
+                curve = fit.fits[(SWEEP_DRAIN, 0.0)]
+                low, high = curve.windows[temp][:2]
+                slope_factor = curve.values["m"]
+                vgs, current = typical.sweeps[(role, temp)]
+                values = []
+                for sample in samples:
+                    ours = sample.sweeps[(role, temp)]
+                    sample.shifts[(role, temp)] = threshold_shift(*ours, vgs, current, (low, high), slope_factor, temp)
+                    values.append(sample.shifts[(role, temp)])
+                result.spreads[(role, temp)] = (float(np.mean(values)), float(np.std(values, ddof=1)))
+
+    def thresholds(self, network, vdd, temp, n1):
+        """The typical sensing threshold at VDS = VDD/2 and V_th0 (eq. 10 or its NBB counterpart)."""
+        spec = devices.NETWORKS[network]
+        sensing, sink = self.fit_of(spec["sensing"]), self.fit_of(spec["sink"])
+        vth0 = spec["vth0"](vdd, n1, temp, sensing, sink, getattr(self.sizes, spec["multiplier"]))
+        return sensing.operating(vdd / 2, temp)[0], vth0
+
+    def compare_bias(self, samples, typical, result):
+        """Eq. 11 and 12 with the spread of each device on its own.
+
+        The kit's statistical sections draw their parameters again for every device instance under ngspice, in the
+        mc section as in tt_mm, so the sweep instances give the spread of a generator's devices, not their values."""
+        for network, spec in devices.NETWORKS.items():
+            for temp in self.temps:
+                for vdd in self.supplies:
+                    key = (network, vdd, temp)
+                    on, off = typical["on"].bias[key], typical["off"].bias[key]
+                    values = [s.bias[key] for s in samples]
+                    mean, _, error, _ = standard_errors(values)
+                    threshold, centre = self.thresholds(network, vdd, temp, typical["free"].n1[key])
+                    sensing = result.spreads[(spec["sensing"], temp)]
+                    sink = result.spreads[(spec["sink"], temp)]
+                    ms = self.fit_of(spec["sensing"]).operating(vdd / 2, temp)[1]
+                    mk = self.fit_of(spec["sink"]).operating(vdd / 2, temp)[1]
+                    copies = getattr(self.sizes, spec["multiplier"])
+                    sigma = math.hypot(sensing[1], ms / mk * sink[1] / math.sqrt(copies))
+                    mu = threshold + sensing[0] - ms / mk * sink[0]
+                    predicted = devices.mean_bias(centre, mu, sigma, on, off)
+                    share = np.mean([_applied(network, s.n2[key], vdd) for s in samples])
+                    result.counts.append((network, vdd, temp, mean, off + share * (on - off)))
+                    result.bias.append(Point(network, vdd, temp, len(values), mean, error, predicted, BIAS_LIMIT_V,
+                                             extra={"vth0": centre, "mean": mu, "sigma": sigma, "on": on, "off": off,
+                                                    "applied": float(share),
+                                                    "predicted_share": 0.5 * float(special.erfc(
+                                                        (centre - mu) / (math.sqrt(2) * sigma)))}))
+
+    # delays
+
+    def quantities(self, plan, vdd, temp):
+        """(name, prefix or arc index, input edge) of every delay measured at a point."""
+        found = [(f"{path_name(p)} {edge}", p, edge)
+                 for p in PATH_PREFIXES for edge in ("rise", "fall")]
+        if (vdd, temp) == REFERENCE_POINT:
+            found += [(f"{arc.label} {arc.out_edge(edge)}", index, edge)
+                      for index, arc in enumerate(plan.arcs) for edge in ("rise", "fall")]
+        return found
+
+    def _key(self, plan, source, vdd, temp, edge):
+        if isinstance(source, str):
+            return (f"{path_name(source)} {edge}", vdd, temp, edge)
+        arc = plan.arcs[source]
+        return (f"{arc.label} {arc.out_edge(edge)}", vdd, temp, edge)
+
+    def stages_of(self, typical, plan, source, vdd, temp, edge):
+        """(class, devices in parallel, typical delay off, typical delay on) of every stage of one quantity."""
+        if isinstance(source, str):
+            off = typical["free" if source == PATH_PREFIXES[1] else "off"].stages[(source, vdd, temp, edge)]
+            on = typical["free" if source == PATH_PREFIXES[1] else "on"].stages[(source, vdd, temp, edge)]
+            found, out = [], edge
+            for before, after in zip(off, on):
+                out = "fall" if out == "rise" else "rise"
+                found.append((out, parallel_devices(PATH_CELL, "A", out), before, after))
+            return found
+        arc = plan.arcs[source]
+        key = self._key(plan, source, vdd, temp, edge)
+        out = arc.out_edge(edge)
+        return [(out, parallel_devices(arc.cell, arc.pin, out), typical["off"].delays[key],
+                 typical["on"].delays[key])]
+
+    def class_model(self, result, cls, vdd, temp):
+        """Rate 1/(m v_T), mean shift and spread of the class's device, and the predicted share with its bias on."""
+        role, network = CELL_ROLES[cls], CLASS_NETWORK[cls]
+        slope_factor = self.fit_of(role).operating(vdd / 2, temp)[1]
+        shift, sigma = result.spreads[(role, temp)]
+        point = next(p for p in result.bias if (p.what, p.vdd, p.temp) == (network, vdd, temp))
+        return 1 / (slope_factor * devices.thermal_voltage(temp)), shift, sigma, point.extra["predicted_share"]
+
+    def compare_delays(self, samples, typical, plan, result):
+        errors = {}
+        for vdd, temp in self.delay_points:
+            models = {c: self.class_model(result, c, vdd, temp) for c in ("rise", "fall")}
+            for name, source, edge in self.quantities(plan, vdd, temp):
+                key = self._key(plan, source, vdd, temp, edge)
+                failed = [f for f in result.failures if f[1] == name and f[2] == (vdd, temp)]
+                if failed:
+                    result.left_out.append((name, (vdd, temp), f"{len(failed)} samples failed, first seed "
+                                                                f"{failed[0][0]}: {failed[0][3]}"))
+                    continue
+                values = np.array([s.delays[key] for s in samples])
+                mean, sigma = path_moments(self.stages_of(typical, plan, source, vdd, temp, edge), models)
+                sampled, spread, error, spread_error = standard_errors(values)
+                result.delay_mean.append(Point(name, vdd, temp, len(values), sampled, error, mean, DELAY_MEAN_LIMIT,
+                                               relative=True))
+                result.delay_sigma.append(Point(name, vdd, temp, len(values), spread, spread_error, sigma,
+                                                DELAY_SIGMA_LIMIT, relative=True))
+                errors.setdefault(name, []).extend(values / mean - 1)
+                if len(values) >= 3:
+                    result.lognormal[(name, vdd, temp)] = lognormal_fit(values)
+            if (vdd, temp) == REFERENCE_POINT:
+                for index, arc in enumerate(plan.arcs):
+                    for edge in ("rise", "fall"):
+                        key = self._key(plan, index, vdd, temp, edge)
+                        out = arc.out_edge(edge)
+                        table = arc.delay[0 if out == "rise" else 1]
+                        result.library_check.append((arc.label, out, table, typical["free"].delays[key]))
+            self.headline(samples, vdd, temp, result)
+        result.histograms = {name: histogram(values) for name, values in errors.items()}
+
+    def report_delays(self, samples, plan, result):
+        for vdd, temp in self.delay_points:
+            for name, source, edge in self.quantities(plan, vdd, temp):
+                key = self._key(plan, source, vdd, temp, edge)
+                values = [s.delays[key] for s in samples if key in s.delays]
+                if len(values) < len(samples):
+                    result.left_out.append((name, (vdd, temp), f"{len(samples) - len(values)} samples failed"))
+                    continue
+                if len(values) >= 3:
+                    result.lognormal[(name, vdd, temp)] = lognormal_fit(values)
+                sampled, sigma, error, sigma_error = standard_errors(values)
+                result.delay_mean.append(Point(name, vdd, temp, len(values), sampled, error, float("nan"),
+                                               DELAY_MEAN_LIMIT, relative=True))
+                result.delay_sigma.append(Point(name, vdd, temp, len(values), sigma, sigma_error, float("nan"),
+                                                DELAY_SIGMA_LIMIT, relative=True))
+
+    def headline(self, samples, vdd, temp, result):
+        """The FBB paper's Table I figures for the inverter path, from these samples."""
+        fbb, zbb = PATH_PREFIXES
+        rows = []
+        for s in samples:
+            keys = {p: [(f"{path_name(p)} {e}", vdd, temp, e) for e in ("rise", "fall")] for p in PATH_PREFIXES}
+            if not all(k in s.delays for ks in keys.values() for k in ks):
+                continue
+            delay = {p: np.mean([s.delays[k] for k in keys[p]]) for p in PATH_PREFIXES}
+            energy = {p: sum(s.energy[(p, vdd, temp, e)] for e in ("rise", "fall")) for p in PATH_PREFIXES}
+            rows.append((delay[fbb], delay[zbb], energy[fbb], energy[zbb]))
+        if len(rows) < 2:
+            return
+        d_f, d_z, e_f, e_z = (np.array(c) for c in zip(*rows))
+        result.headline[(vdd, temp)] = {
+            "samples": len(rows),
+            "delay_sigma_ratio": float(d_z.std(ddof=1) / d_f.std(ddof=1)),
+            "relative_sigma_ratio": float((d_z.std(ddof=1) / d_z.mean()) / (d_f.std(ddof=1) / d_f.mean())),
+            "delay_reduction": float(1 - d_f.mean() / d_z.mean()),
+            "energy_increase": float(e_f.mean() / e_z.mean() - 1),
+            "edp_improvement": float(1 - np.mean(e_f * d_f) / np.mean(e_z * d_z)),
+        }
+
+
+# report
+
+PAPER_HEADLINE = {"delay_sigma_ratio": "7 to 9", "edp_improvement": "23% (-15 to 75 C), 42% (-15 to 45 C)",
+                  "delay_reduction": "63%, 75%", "energy_increase": "33%, 23%"}
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def _bin_labels(bins=HISTOGRAM_BINS):
+    labels = [f"{bins[k]:+.0%} to {bins[k + 1]:+.0%}" for k in range(len(bins) - 1)]
+    labels[0], labels[-1] = f"below {bins[1]:+.0%}", f"from {bins[-2]:+.0%}"
+    return labels
+
+
+def summary(result):
+    return {
+        "study": result.study, "section": result.section, "samples": result.samples,
+        "delay_samples": result.delay_samples, "figures": result.figures(), "load_error_v": result.load_error,
+        "bias": [dict(vars(p), error=p.error, passes=p.passes) for p in result.bias],
+        "delay_mean": [dict(vars(p), error=p.error, passes=p.passes) for p in result.delay_mean],
+        "delay_sigma": [dict(vars(p), error=p.error, passes=p.passes) for p in result.delay_sigma],
+        "counts": result.counts, "spreads": [[*k, *v] for k, v in result.spreads.items()],
+        "failures": result.failures, "left_out": result.left_out, "histograms": result.histograms,
+        "lognormal": [[*k, *v] for k, v in result.lognormal.items()],
+        "headline": [[*k, v] for k, v in result.headline.items()], "library_check": result.library_check,
+        "timed": result.timed, "stimulus": result.stimulus}
+
+
+def report_text(results, command):
+    lines = ["# Monte Carlo", "", f"Made by `{command}`."]
+    for result in results:
+        name = "Process" if result.study == PROCESS else "Mismatch"
+        lines += ["", f"## {name} ({result.section} section)", "",
+                  f"{result.samples} sample decks, seeds {SEED_BASE} to {SEED_BASE + result.samples - 1}; "
+                  f"{result.delay_samples} of them carry the inverter path and the reference arcs. The generators "
+                  f"are loaded with the mapped adder's wells as one cell an input state "
+                  f"({1000 * result.load_error:.2f} mV from the whole adder at the typical corner, against "
+                  f"{1000 * LOAD_LIMIT_V:g} mV).", ""]
+        rows = [(p.what, f"{p.temp:g}", f"{p.vdd:.2f}", p.count, f"{p.sampled:.4f} ± {p.error_of_sample:.4f}",
+                 f"{p.predicted:.4f}", f"{p.error:+.4f}", f"{1000 * p.extra['sigma']:.2f}",
+                 f"{p.extra['applied']:.3f}", "yes" if p.passes else "no") for p in result.bias]
+        lines += ["### Mean bias", "",
+                  "The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 12 with the "
+                  "typical deck's forced on and off levels and the spread of each sample's own threshold less its "
+                  f"V_th0. The bound is {BIAS_LIMIT_V:g} V.", "",
+                  _table(("network", "temp (C)", "VDD (V)", "samples", "sampled (V)", "predicted (V)", "error (V)",
+                          "spread (mV)", "share applied", "within"), rows), ""]
+        rows = [(n, f"{t:g}", f"{v:.2f}", f"{a:.4f}", f"{b:.4f}", f"{b - a:+.4f}") for n, v, t, a, b in result.counts]
+        lines += ["The same mean counted a second way: the share of samples whose V_N2 lies on the applied side of "
+                  "VDD/2, times the forced on level, plus the off level for the rest.", "",
+                  _table(("network", "temp (C)", "VDD (V)", "sampled mean (V)", "by the count (V)", "difference (V)"),
+                         rows), ""]
+        rows = [(r, f"{t:g}", f"{1000 * m:+.2f}", f"{1000 * s:.2f}") for (r, t), (m, s) in result.spreads.items()]
+        lines += ["### Threshold shifts", "", "Each sample's threshold less the typical one, fitted over the typical "
+                  f"window at VDS = {SWEEP_DRAIN:g} V.", "",
+                  _table(("device", "temp (C)", "mean (mV)", "sigma (mV)"), rows), ""]
+        if result.delay_mean:
+            judged = result.study == PROCESS
+            rows = []
+            for mean, sigma in zip(result.delay_mean, result.delay_sigma):
+                rows.append((mean.what, f"{mean.temp:g}", f"{mean.vdd:.2f}", mean.count,
+                             f"{mean.sampled * 1e6:.4g} ± {mean.error_of_sample * 1e6:.2g}",
+                             f"{mean.predicted * 1e6:.4g}" if judged else "-",
+                             f"{mean.error:+.1%}" if judged else "-",
+                             f"{sigma.sampled * 1e6:.3g} ± {sigma.error_of_sample * 1e6:.2g}",
+                             f"{sigma.predicted * 1e6:.3g}" if judged else "-",
+                             f"{sigma.error:+.1%}" if judged else "-"))
+            lines += ["### Delay", "",
+                      ("The sampled mean and sigma of each delay with their standard errors, beside eq. 20 and 22 "
+                       "with the typical deck's delays at the forced levels in place of D_0 e^(-gamma V_BS / "
+                       "(m v_T)), m from the device fits and each sample's own threshold shift. A path's rising and "
+                       f"falling stages are summed as independent. Bounds: mean {DELAY_MEAN_LIMIT:.0%}, sigma "
+                       f"{DELAY_SIGMA_LIMIT:.0%}." if judged else
+                       "Mismatch delays are reported, not compared: the generator then senses a device other than "
+                       "the cells'."), "",
+                      _table(("delay", "temp (C)", "VDD (V)", "samples", "mean (us)", "predicted (us)", "error",
+                              "sigma (us)", "predicted (us)", "error"), rows), ""]
+        if result.lognormal:
+            rows = [(n, f"{t:g}", f"{v:.2f}", f"{shape:.4f}", f"{median * 1e6:.4g}", f"{distance:.3f}")
+                    for (n, v, t), (shape, median, distance) in result.lognormal.items()]
+            lines += ["### Lognormal fits", "",
+                      _table(("delay", "temp (C)", "VDD (V)", "sigma of ln t", "median (us)", "KS distance"), rows),
+                      ""]
+        if result.histograms:
+            labels = _bin_labels()
+            rows = [(n, *c) for n, c in result.histograms.items()]
+            lines += ["### Error histograms", "",
+                      "Each sample's delay over the model's delay for that sample (its own threshold shift and the "
+                      "state of its own generators), less one; counts per bin, the edge bins holding all beyond.", "",
+                      _table(("delay", *labels), rows), ""]
+        if result.library_check:
+            rows = [(a, e, f"{t * 1e6:.4g}", f"{d * 1e6:.4g}", f"{d / t - 1:+.1%}")
+                    for a, e, t, d in result.library_check]
+            lines += ["### Library at the reference point", "",
+                      f"The {REFERENCE_LIBRARY} library's delay at each table centre beside the typical deck, whose "
+                      "wells follow its own loaded generators.", "",
+                      _table(("arc", "output edge", "library (us)", "typical deck (us)", "difference"), rows), ""]
+        for (vdd, temp), found in result.headline.items():
+            rows = [(k, f"{v:.3g}" if "ratio" in k else f"{v:+.1%}", PAPER_HEADLINE.get(k, "-"))
+                    for k, v in found.items() if k != "samples"]
+            lines += [f"### Headline figures at {vdd:.2f} V, {temp:g} C", "",
+                      f"The inverter path on its sample's generators against the same path at zero bias, "
+                      f"{found['samples']} samples, delay the mean of rise and fall, energy from VDD over both "
+                      "transients. Reported beside the FBB paper's Table I, never judged.", "",
+                      _table(("figure", "these samples", "FBB paper"), rows), ""]
+        failures = result.failures
+        lines += ["### Failures", ""]
+        if failures:
+            rows = [(seed, what, f"{p[0]:.2f} V, {p[1]:g} C" if p else "-", reason)
+                    for seed, what, p, reason in failures]
+            lines += [_table(("seed", "what", "point", "reason"), rows), ""]
+        else:
+            lines += ["No sample failed.", ""]
+        for what, point, reason in result.left_out:
+            lines.append(f"Left out of the delay comparison: {what} at {point[0]:.2f} V, {point[1]:g} C ({reason}).")
+        lines += ["", "### Figures", "", _table(("figure", "value"), [(k, f"{v:.4g}") for k, v in
+                                                                     result.figures().items()]), ""]
+    return "\n".join(lines)
+
+
+def histogram_svg(name, counts, bins=HISTOGRAM_BINS):
+    width, height, margin = 360, 200, 30
+    top = max(max(counts), 1)
+    bar = (width - 2 * margin) / len(counts)
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}">',
+             f'<text x="{margin}" y="16" font-size="12">{name}: sample over model less one</text>']
+    for k, count in enumerate(counts):
+        h = (height - 2 * margin) * count / top
+        parts.append(f'<rect x="{margin + k * bar:.1f}" y="{height - margin - h:.1f}" width="{bar - 2:.1f}" '
+                     f'height="{h:.1f}" fill="steelblue"/>')
+        parts.append(f'<text x="{margin + k * bar:.1f}" y="{height - 12}" font-size="9">{bins[k]:+.2f}</text>')
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
+def write(results, build, command):
+    folder = Path(build) / "report"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "montecarlo.json").write_text(json.dumps([summary(r) for r in results], indent=1, default=str) + "\n")
+    plots = folder / "montecarlo"
+    plots.mkdir(exist_ok=True)
+    for result in results:
+        for name, counts in result.histograms.items():
+            (plots / f"{result.study}_{re.sub(r'[^A-Za-z0-9]+', '_', name)}.svg").write_text(
+                histogram_svg(name, counts))
+    path = folder / "montecarlo.md"
+    path.write_text(report_text(results, command))
+    return path

@@ -1,0 +1,81 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ridgebias import deck, generator, kit, measure, montecarlo as mc
+from ridgebias.run import Runner
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+SEED = mc.SEED_BASE
+# ngspice draws the kit's statistical parameters device by device in netlist order, so the deck alone keeps every
+# device that precedes the path in a sample deck and drops those after it; it takes its own steps, and its wells
+# carry no reference arcs, so its delay may differ by those
+ALONE_SHARE = 0.01
+# the count and the sampled mean differ only by the spread of the samples' on levels; a factor of two on the level
+# or a swapped sense moves them apart by a fifth of VDD or more
+COUNT_LIMIT_V = 0.005
+
+pytestmark = pytest.mark.built
+
+
+def study(name):
+    path = BUILD / "report" / "montecarlo.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is not written; ridge-bias ci writes it before these tests run")
+    found = [r for r in json.loads(path.read_text()) if r["study"] == name]
+    if len(found) != 1:
+        pytest.fail(f"{path} holds {len(found)} {name} studies")
+    return found[0]
+
+
+def test_the_sampled_mean_bias_matches_the_count_of_applied_samples():
+    result = study(mc.PROCESS)
+    vdd, temp = mc.REFERENCE_POINT
+    rows = [r for r in result["counts"] if r[1] == vdd and r[2] == temp]
+    assert len(rows) == 2
+    for network, _, _, sampled, counted in rows:
+        assert abs(sampled - counted) <= COUNT_LIMIT_V, network
+        assert sampled > vdd / 2, f"{network} is applied at the reference point"
+
+
+def test_one_sample_alone_gives_its_path_delay(tmp_path):
+    result = study(mc.PROCESS)
+    timed = result["timed"].get(str(SEED))
+    if not timed:
+        pytest.fail(f"seed {SEED} carries no delay in the process study")
+    stimulus = result["stimulus"]
+    library = BUILD / "lib" / "ridge_hd__tt_025C_1v80_zbb.lib"
+    kit.simulate((BUILD / "extract" / "cells.spice").resolve())
+    full = generator.adder_load(library, tmp_path / "synth")
+    groups, counts = mc.adder_groups(library, tmp_path / "synth")
+    load = mc.reduced_load(groups, counts, full.cells)
+    vdd, temp = mc.REFERENCE_POINT
+    ramp, lead = stimulus["ramp_s"], stimulus["lead_s"]
+    stop = lead + ramp + 40 * ramp
+    step = ramp / 200
+    text = "\n".join([
+        f"* seed {SEED} alone: the path on its own generators",
+        f".lib {kit.model_lib()} {mc.SECTIONS[mc.PROCESS]}",
+        f".include {load.cells}",
+        f".temp {temp:g}",
+        f".option seed={SEED} gmin={mc.GMIN:g} abstol={mc.ABSTOL:g} itl1=1000 itl2=1000 itl4=100 itl6=1000",
+        generator.subckts(),
+        f"vdd vdd 0 {vdd:g}",
+        "xpbb vdd 0 pbb_n1 pbb_n2 vpb ridge_fbb_pbb",
+        "xnbb vdd 0 nbb_n1 nbb_n2 vnb ridge_fbb_nbb",
+        load.lines(),
+        "vg g 0 0",
+        *mc._sweep_lines(mc.devices.devices_of()),
+        *mc._path_lines("pf", ("vpb", "vnb"), stimulus["fanout_load_f"]),
+        ".control", "set filetype=binary", "save pfin pf4",
+        f"option abstol={mc.TRANSIENT_ABSTOL:g}",
+        mc._pulse("vpfin", 0, vdd, lead, ramp, stop),
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "write out.raw", ".endc", ".end", ""])
+    made = deck.Deck(f"seed {SEED} alone", text, temp, ("pfin", "pf4"), "montecarlo")
+    plot = Runner(tmp_path / "build", jobs=1, quiet=True).read([made])[made.digest][0]
+    t = plot["time"].real
+    delay = measure.delay(t, plot["pfin"].real, plot["pf4"].real, "rise", "rise", vdd, 0.5, 0.5, 0.5 * lead, t[-1])
+    assert delay == pytest.approx(timed["path fbb rise"], rel=ALONE_SHARE)

@@ -2,7 +2,7 @@
 
 ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, and short reports.
 
-The cell study, the generator study and the device fits are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library of the CI sample. The Monte Carlo studies, the other fbb libraries and the adder proof are not built yet, and each stands as a `todo:` row in signoff/pending.
+The cell study, the generator study, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library of the CI sample. The other fbb libraries, the writers of the macro's Liberty and the delay distribution, and the adder proof are not built yet, and each stands as a `todo:` row in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -10,14 +10,14 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises them at every built operating point, runs the generator study and the device study at every temperature, writes build/lib/, build/generator/ and build/report/, and characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/ for `signoff run signoff/ridge_plain.toml` |
-| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and the device fits afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
+| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises them at every built operating point, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, writes build/lib/, build/generator/ and build/report/, and characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/ for `signoff run signoff/ridge_plain.toml` |
+| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator, the device fits and the CI Monte Carlo afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: it reads each written Liberty with OpenSTA and Yosys, compares the tables at tt_025C_1v80 with the kit's own, and simulates delays, slews, capacitance, leakage and energy again in ngspice. It also runs the generator macro's bench at ten corners and holds its outputs to the macro's specification, and holds the device study's figures to their limits (signoff/fbb_gen.toml). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on signoff/pending, which is the one list of what is not met or not built.
+`signoff` is a tool that the project needs: it reads each written Liberty with OpenSTA and Yosys, compares the tables at tt_025C_1v80 with the kit's own, and simulates delays, slews, capacitance, leakage and energy again in ngspice. It also runs the generator macro's bench at ten corners and holds its outputs to the macro's specification, and holds the device study's and the Monte Carlo's figures to their limits (signoff/fbb_gen.toml). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on signoff/pending, which is the one list of what is not met or not built.
 
 ## Operating points
 
@@ -42,6 +42,10 @@ The PBB and NBB generators of the forward body bias paper are built from sky130_
 ## Device fits
 
 `ridge-bias devices` sweeps every device type and size of the generator's references and sensing stages, which include the cells' own PMOS and NMOS, at five temperatures. It fits the subthreshold equation of the forward body bias paper with lmfit, recomputes V_thp0 and V_thn0 and predicts the mean bias and its sensitivity. `ridge-bias ci` runs the same study. The method is described in doc/devices.rst, and reports/devices.md holds the figures of one run.
+
+## Monte Carlo
+
+The Monte Carlo draws 200 samples of the kit's `mc` section and 50 of its `tt_mm` section in CI, each a deck of its own with seed 1000 plus its index, holding the loaded generators, threshold sweeps of the sensing devices and, in 10 process samples, an inverter path and the reference arcs of inv_8 and nand2_1. It compares the sampled mean bias with eq. 11 and 12 and the sampled delay mean and sigma with eq. 20 and 22, each point with its standard error, and reports the lognormal fit of each delay, error histograms and the FBB paper's headline figures. `make run` runs 500 and 200 samples over the whole grid. Under ngspice the kit draws its process parameters again for every device instance, which doc/montecarlo.rst describes with the method. The report is build/report/montecarlo.md.
 
 ## Layout
 

@@ -73,7 +73,7 @@ A sample deck of bias and thresholds alone cost 2.85 CPU-seconds on average and 
 Judged figures
 --------------
 
-``ridge-bias bench-montecarlo`` prints the figures for the ``montecarlo`` bench of signoff/fbb_gen.toml, running both studies again with every deck read from the cache of ``ridge-bias ci``. It fails when a deck is not in the cache.
+``ridge-bias bench-montecarlo`` prints the figures for the ``montecarlo`` bench of signoff/fbb_gen.toml. ``ridge-bias ci`` keeps what each study measured (its samples, typical decks, plan and device fits) in build/montecarlo/, and the bench makes the comparisons again from that without running a deck, because signoff plants a fault in a copy of the project, whose decks name other paths and would miss the cache. It fails when the kept samples are missing, unreadable or of another count.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,7 @@
 import json
 import math
+import os
+import pickle
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -734,8 +736,43 @@ class Result:
                     found[f"{prefix}_{name}"] = 100 * abs(worst(points, lambda p: p.error).error)
         if self.load_error is not None:
             found[f"{prefix}_reduced_load_mv"] = 1000 * self.load_error
-        found[f"{prefix}_failed_samples"] = len({f[0] for f in self.failures})
+        found[f"{prefix}_failed_samples"] = len({f[0] for f in self.failures if isinstance(f[0], int)})
         return found
+
+
+@dataclass
+class Measured:
+    """What a study's decks gave, kept so that its comparisons can be made again without a simulator."""
+    study: str
+    samples: int
+    delay_samples: int
+    drawn: list             # Sample of every deck that ran
+    typical: dict
+    plan: Plan
+    load_error: float
+    failures: list
+    fits: dict
+
+
+def save_measured(measured, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.part")
+    partial.write_bytes(pickle.dumps(measured))
+    os.replace(partial, path)
+
+
+def load_measured(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MonteCarloError(f"no measured Monte Carlo at {path}; ridge-bias ci writes it")
+    try:
+        found = pickle.loads(path.read_bytes())
+    except Exception as error:
+        raise MonteCarloError(f"{path} can't be read: {error}") from None
+    if not isinstance(found, Measured):
+        raise MonteCarloError(f"{path} holds no measured Monte Carlo")
+    return found
 
 
 def _applied(network, n2, vdd):
@@ -830,17 +867,18 @@ class Study:
         from . import raw
         for force, (made_deck, layout) in made.items():
             sample = read_sample(raw.read(outcomes[made_deck.digest].raw), layout, plan, self.header, None)
-            if sample.failures:
-                what, point, reason = sample.failures[0]
-                raise MonteCarloError(f"the typical deck ({force or 'free'}) fails {what} at {point}: {reason}")
             found[force or "free"] = sample
+
+        # a delay that even the typical deck never gives (forward bias at -15 C and 0.30 V) keeps its rough window,
+        # and the samples record their own failures there
         estimates = {k: v for k, v in rough.items() if k[1] == "slew"}
         for point in self.delay_points:
             for state, decks in (("applied", ("on",)), ("any", ("on", "off", "free"))):
                 for prefix in PATH_PREFIXES:
                     stages = [d for name in decks for k, parts in found[name].stages.items()
                               if k[0] == prefix and k[1:3] == point for d in parts]
-                    estimates[(point, prefix, state)] = (min(stages), max(stages))
+                    estimates[(point, prefix, state)] = (min(stages), max(stages)) if stages else \
+                        rough[(point, prefix, state)]
                 values = [v for name in decks for k, v in list(found[name].delays.items())
                           + list(found[name].slews.items()) if k[1:3] == point and not k[0].startswith("path")]
                 if values:
@@ -848,6 +886,12 @@ class Study:
         return found, estimates
 
     def run(self):
+        measured = self.measure()
+        save_measured(measured, self.work / f"{self.study}.pickle")
+        return self.compare(measured)
+
+    def measure(self):
+        """Every sample deck run and read, with the typical decks and the fits that the comparisons need."""
         load, load_error = self.load()
         typical, estimates = self.typical(load)
         plans = (self.plan(estimates), self.plan(estimates, delays=False))
@@ -857,19 +901,31 @@ class Study:
         self.log(f"monte carlo {self.study}: {len(made)} sample decks from the kit's {section} section, the first "
                  f"{self.delay_samples} with the path and the reference arcs", flush=True)
         outcomes = self.runner.run([d for d, _ in made], f"montecarlo {self.study}", keep_going=True)
-        result = Result(self.study, self.samples, section, load_error=load_error, decks=len(made))
+        failures = [(f"typical {name}", *f) for name, sample in typical.items() for f in sample.failures]
         samples = []
         from . import raw
         for index, (made_deck, layout) in enumerate(made):
             seed = SEED_BASE + index
             outcome = outcomes[made_deck.digest]
             if isinstance(outcome, RunError):
-                result.failures.append((seed, "deck", None, str(outcome)))
+                failures.append((seed, "deck", None, str(outcome)))
                 continue
             sample = read_sample(raw.read(outcome.raw), layout, plans[index >= self.delay_samples], self.header, seed)
-            result.failures += [(seed, *f) for f in sample.failures]
+            failures += [(seed, *f) for f in sample.failures]
             samples.append(sample)
-        plan = plans[0]
+        return Measured(self.study, self.samples, self.delay_samples, samples, typical, plans[0], load_error,
+                        failures, self.fits)
+
+    def compare(self, measured):
+        """The comparisons of one study from its measured samples; no deck is run."""
+        if (measured.study, measured.samples, measured.delay_samples) != \
+                (self.study, self.samples, self.delay_samples):
+            raise MonteCarloError(f"the measured {measured.study} study holds {measured.samples} samples, "
+                                  f"{measured.delay_samples} timed, against {self.samples} and "
+                                  f"{self.delay_samples} asked for")
+        samples, typical, plan = measured.drawn, measured.typical, measured.plan
+        result = Result(self.study, self.samples, SECTIONS[self.study], load_error=measured.load_error,
+                        decks=self.samples, failures=list(measured.failures))
         if len(samples) < 2:
             raise MonteCarloError(f"{len(samples)} of {self.samples} samples ran; statistics need two or more")
         self.shifts(samples, typical["free"], result)
@@ -995,7 +1051,12 @@ class Study:
                                                                 f"{failed[0][0]}: {failed[0][3]}"))
                     continue
                 values = np.array([s.delays[key] for s in samples])
-                mean, sigma = path_moments(self.stages_of(typical, plan, source, vdd, temp, edge), models)
+                try:
+                    stages = self.stages_of(typical, plan, source, vdd, temp, edge)
+                except KeyError:
+                    result.left_out.append((name, (vdd, temp), "a typical deck gives no delay there"))
+                    continue
+                mean, sigma = path_moments(stages, models)
                 sampled, spread, error, spread_error = standard_errors(values)
                 result.delay_mean.append(Point(name, vdd, temp, len(values), sampled, error, mean, DELAY_MEAN_LIMIT,
                                                relative=True))
@@ -1011,7 +1072,9 @@ class Study:
                         out = arc.out_edge(edge)
                         table = arc.delay[0 if out == "rise" else 1]
                         result.library_check.append((arc.label, out, table, typical["free"].delays[key]))
-            self.headline(samples, vdd, temp, result)
+            found = headline_figures(samples, vdd, temp)
+            if found:
+                result.headline[(vdd, temp)] = found
         result.histograms = {name: histogram(values) for name, values in errors.items()}
 
     def report_delays(self, samples, plan, result):
@@ -1030,28 +1093,29 @@ class Study:
                 result.delay_sigma.append(Point(name, vdd, temp, len(values), sigma, sigma_error, float("nan"),
                                                 DELAY_SIGMA_LIMIT, relative=True))
 
-    def headline(self, samples, vdd, temp, result):
-        """The FBB paper's Table I figures for the inverter path, from these samples."""
-        fbb, zbb = PATH_PREFIXES
-        rows = []
-        for s in samples:
-            keys = {p: [(f"{path_name(p)} {e}", vdd, temp, e) for e in ("rise", "fall")] for p in PATH_PREFIXES}
-            if not all(k in s.delays for ks in keys.values() for k in ks):
-                continue
-            delay = {p: np.mean([s.delays[k] for k in keys[p]]) for p in PATH_PREFIXES}
-            energy = {p: sum(s.energy[(p, vdd, temp, e)] for e in ("rise", "fall")) for p in PATH_PREFIXES}
-            rows.append((delay[fbb], delay[zbb], energy[fbb], energy[zbb]))
-        if len(rows) < 2:
-            return
-        d_f, d_z, e_f, e_z = (np.array(c) for c in zip(*rows))
-        result.headline[(vdd, temp)] = {
-            "samples": len(rows),
-            "delay_sigma_ratio": float(d_z.std(ddof=1) / d_f.std(ddof=1)),
-            "relative_sigma_ratio": float((d_z.std(ddof=1) / d_z.mean()) / (d_f.std(ddof=1) / d_f.mean())),
-            "delay_reduction": float(1 - d_f.mean() / d_z.mean()),
-            "energy_increase": float(e_f.mean() / e_z.mean() - 1),
-            "edp_improvement": float(1 - np.mean(e_f * d_f) / np.mean(e_z * d_z)),
-        }
+
+def headline_figures(samples, vdd, temp):
+    """The FBB paper's Table I figures for the inverter path at one point, from the samples that timed both paths."""
+    fbb, zbb = PATH_PREFIXES
+    rows = []
+    for s in samples:
+        keys = {p: [(f"{path_name(p)} {e}", vdd, temp, e) for e in ("rise", "fall")] for p in PATH_PREFIXES}
+        if not all(k in s.delays for ks in keys.values() for k in ks):
+            continue
+        delay = {p: np.mean([s.delays[k] for k in keys[p]]) for p in PATH_PREFIXES}
+        energy = {p: sum(s.energy[(p, vdd, temp, e)] for e in ("rise", "fall")) for p in PATH_PREFIXES}
+        rows.append((delay[fbb], delay[zbb], energy[fbb], energy[zbb]))
+    if len(rows) < 2:
+        return None
+    d_f, d_z, e_f, e_z = (np.array(c) for c in zip(*rows))
+    return {
+        "samples": len(rows),
+        "delay_sigma_ratio": float(d_z.std(ddof=1) / d_f.std(ddof=1)),
+        "relative_sigma_ratio": float((d_z.std(ddof=1) / d_z.mean()) / (d_f.std(ddof=1) / d_f.mean())),
+        "delay_reduction": float(1 - d_f.mean() / d_z.mean()),
+        "energy_increase": float(e_f.mean() / e_z.mean() - 1),
+        "edp_improvement": float(1 - np.mean(e_f * d_f) / np.mean(e_z * d_z)),
+    }
 
 
 # report

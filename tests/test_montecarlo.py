@@ -502,3 +502,53 @@ def test_reduced_load_multiplies_each_group_and_ties_its_inputs():
     assert nand.split()[1:3] == ["vdd", "vss"]
     assert "vss vss vnb vpb vdd" in inv
     assert load.instance.startswith("xload vdd 0 vpb vnb") and "ridge_pw2dn" in load.junction
+
+
+def test_headline_figures_by_hand():
+    point = (0.4, 25.0)
+    samples = []
+    for seed, (fbb, zbb, e_fbb, e_zbb) in enumerate([(1.0, 10.0, 2.0, 1.0), (3.0, 20.0, 4.0, 3.0)]):
+        sample = mc.Sample(seed)
+        for prefix, delay, energy in (("pf", fbb, e_fbb), ("pz", zbb, e_zbb)):
+            for edge in ("rise", "fall"):
+                sample.delays[(f"{mc.path_name(prefix)} {edge}", *point, edge)] = delay
+                sample.energy[(prefix, *point, edge)] = energy / 2
+        samples.append(sample)
+    found = mc.headline_figures(samples, *point)
+    # fbb delays 1 and 3 (sigma sqrt 2), zbb 10 and 20 (sigma 5 sqrt 2); energies 2, 4 against 1, 3
+    assert found["delay_sigma_ratio"] == pytest.approx(5.0)
+    assert found["relative_sigma_ratio"] == pytest.approx((5 * math.sqrt(2) / 15) / (math.sqrt(2) / 2))
+    assert found["delay_reduction"] == pytest.approx(1 - 2 / 15)
+    assert found["energy_increase"] == pytest.approx(3 / 2 - 1)
+    assert found["edp_improvement"] == pytest.approx(1 - (2 + 12) / (10 + 60))
+    assert mc.headline_figures(samples[:1], *point) is None
+
+
+# measured samples kept for the bench
+
+def _measured(samples=3):
+    plan = _plan(delay_points=())
+    drawn = [mc.Sample(mc.SEED_BASE + k) for k in range(samples)]
+    return mc.Measured(mc.PROCESS, samples, 0, drawn, {}, plan, 0.001, [], {})
+
+
+def test_measured_samples_come_back_whole(tmp_path):
+    path = tmp_path / "montecarlo" / "process.pickle"
+    mc.save_measured(_measured(), path)
+    found = mc.load_measured(path)
+    assert (found.study, found.samples, [s.seed for s in found.drawn]) == (mc.PROCESS, 3, [1000, 1001, 1002])
+    assert found.plan == _measured().plan
+
+
+def test_missing_or_garbled_measured_samples_fail(tmp_path):
+    with pytest.raises(MCError, match="no measured"):
+        mc.load_measured(tmp_path / "process.pickle")
+    (tmp_path / "process.pickle").write_bytes(b"not a pickle")
+    with pytest.raises(MCError, match="can't be read"):
+        mc.load_measured(tmp_path / "process.pickle")
+
+
+def test_comparisons_of_another_sample_count_are_refused(tmp_path):
+    study = mc.Study(None, tmp_path / "a.lib", tmp_path / "b.lib", {}, mc.PROCESS, 4, 0, delay_points=())
+    with pytest.raises(MCError, match="holds 3 samples"):
+        study.compare(_measured(3))

@@ -94,4 +94,4 @@ Judged figures
      - 10 mV
      - the bias tolerance of every fbb library
 
-Every point of the report prints the standard error of its sampled value. The sampled mean bias is also counted a second way, as the share of samples whose V_N2 lies on the applied side of VDD/2 times the forced on level plus the off level for the rest, and tests/test_montecarlo_built.py holds the two within 5 mV at 0.40 V and 25 C. The same file runs seed 1000's path alone in a deck of its own and holds its delay within 1% of the study's. The fault ``erf_for_erfc_sampled`` plants erf in place of erfc in the prediction and fails ``mc_pbb_mean_bias``.
+Every point of the report (build/report/montecarlo.md, and reports/montecarlo.md for the clean run of commit 3d78126) prints the standard error of its sampled value. The sampled mean bias is also counted a second way, as the share of samples whose V_N2 lies on the applied side of VDD/2 times the forced on level plus the off level for the rest, and tests/test_montecarlo_built.py holds the two within 5 mV at 0.40 V and 25 C. The same file runs seed 1000's path alone in a deck of its own and holds its delay within 1% of the study's. The fault ``erf_for_erfc_sampled`` plants erf in place of erfc in the prediction and fails ``mc_pbb_mean_bias``.

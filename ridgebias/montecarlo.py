@@ -222,7 +222,8 @@ class Plan:
     supplies: tuple
     delay_points: tuple        # empty for a deck of bias and thresholds alone
     arcs: tuple
-    estimates: tuple           # ((vdd, temp) or arc index, a stage's or arc's delay in s), for the windows
+    estimates: tuple           # (key, value): the path's input slew at a point, and the least and greatest delay or
+                               # slew of each group of transients there in each state, in s, for the windows
     fanout_load: float = 0.0   # F, the input capacitance of one path cell
     wells: tuple = None        # (VPB, VNB) of the library, where the cells' wells don't follow the generators
     sizes: generator.Sizes = generator.SIZES
@@ -240,7 +241,7 @@ class Step:
     temp: float
     vdd: float = None
     edge: str = None           # the input edge of every source in the transient
-    windows: tuple = ()        # (path prefix or arc index, (lead, ramp, end)) of every source
+    windows: tuple = ()        # (source, (lead, ramp, end)) of every input that switches
 
 
 def _pins(cell, values):
@@ -1165,8 +1166,10 @@ def report_text(results, command):
                  f"{p.extra['applied']:.3f}", "yes" if p.passes else "no") for p in result.bias]
         lines += ["### Mean bias", "",
                   "The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 12 with the "
-                  "typical deck's forced on and off levels and the spread of each sample's own threshold less its "
-                  f"V_th0. The bound is {BIAS_LIMIT_V:g} V.", "",
+                  "typical deck's V_th0 and forced on and off levels, and the spread of the sensing device combined "
+                  "with the sink's, both from the samples' own sweeps, as every device draws on its own. The share "
+                  f"applied counts the samples whose V_N2 lies on the applied side. The bound is {BIAS_LIMIT_V:g} V.",
+                  "",
                   _table(("network", "temp (C)", "VDD (V)", "samples", "sampled (V)", "predicted (V)", "error (V)",
                           "spread (mV)", "share applied", "within"), rows), ""]
         rows = [(n, f"{t:g}", f"{v:.2f}", f"{a:.4f}", f"{b:.4f}", f"{b - a:+.4f}") for n, v, t, a, b in result.counts]
@@ -1192,9 +1195,10 @@ def report_text(results, command):
             lines += ["### Delay", "",
                       ("The sampled mean and sigma of each delay with their standard errors, beside eq. 20 and 22 "
                        "with the typical deck's delays at the forced levels in place of D_0 e^(-gamma V_BS / "
-                       "(m v_T)), m from the device fits and each sample's own threshold shift. A path's rising and "
-                       f"falling stages are summed as independent. Bounds: mean {DELAY_MEAN_LIMIT:.0%}, sigma "
-                       f"{DELAY_SIGMA_LIMIT:.0%}." if judged else
+                       "(m v_T)), m from the device fits, the spread of the cells' device over the root of the "
+                       "devices in parallel, and the share of each network applied from eq. 11 and 12, independent "
+                       "of the cells. A path sums its stages over the joint states of the two networks. Bounds: mean "
+                       f"{DELAY_MEAN_LIMIT:.0%}, sigma {DELAY_SIGMA_LIMIT:.0%}." if judged else
                        "Mismatch delays are reported, not compared: the generator then senses a device other than "
                        "the cells'."), "",
                       _table(("delay", "temp (C)", "VDD (V)", "samples", "mean (us)", "predicted (us)", "error",
@@ -1209,8 +1213,8 @@ def report_text(results, command):
             labels = _bin_labels()
             rows = [(n, *c) for n, c in result.histograms.items()]
             lines += ["### Error histograms", "",
-                      "Each sample's delay over the model's delay for that sample (its own threshold shift and the "
-                      "state of its own generators), less one; counts per bin, the edge bins holding all beyond.", "",
+                      "Each sample's delay over the model's mean delay at its point, less one; counts per bin, the "
+                      "edge bins holding all beyond.", "",
                       _table(("delay", *labels), rows), ""]
         if result.library_check:
             rows = [(a, e, f"{t * 1e6:.4g}", f"{d * 1e6:.4g}", f"{d / t - 1:+.1%}")
@@ -1224,8 +1228,9 @@ def report_text(results, command):
                     for k, v in found.items() if k != "samples"]
             lines += [f"### Headline figures at {vdd:.2f} V, {temp:g} C", "",
                       f"The inverter path on its sample's generators against the same path at zero bias, "
-                      f"{found['samples']} samples, delay the mean of rise and fall, energy from VDD over both "
-                      "transients. Reported beside the FBB paper's Table I, never judged.", "",
+                      f"{found['samples']} samples, delay the mean of rise and fall, energy the charge from VDD "
+                      "over both transients beyond the standing current, times VDD. Reported beside the FBB paper's "
+                      "Table I, never judged.", "",
                       _table(("figure", "these samples", "FBB paper"), rows), ""]
         failures = result.failures
         lines += ["### Failures", ""]

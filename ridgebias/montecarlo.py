@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import special, stats
 
-from . import coverage, deck, devices, generator, kit, logic, measure, netlist, synth
+from . import coverage, deck, devices, generator, kit, logic, measure, netlist
 from .run import RunError
 
 PROCESS, MISMATCH = "process", "mismatch"
@@ -58,9 +58,8 @@ class MonteCarloError(Exception):
 
 # the adder's wells as one instance a cell and input state
 
-def cell_functions(library_text):
-    """Output pin -> function of every cell of a written library, by the kit's full cell name."""
-    library = coverage.read(library_text)
+def cell_functions(library):
+    """Output pin -> function of every cell of a written library (parsed by coverage.read), by full cell name."""
     found = {}
     for cell in library.children("cell"):
         outputs = {}
@@ -137,10 +136,10 @@ def reduced_load(groups, counts, cells_path, name="ridge_mc_load"):
 
 
 def adder_groups(library, workdir, rest=generator.REST):
-    verilog, top = generator.ADDER
-    synth.map_design(library, generator.ROOT / verilog, top, workdir)
+    """The groups of the adder that generator.adder_load has mapped into workdir."""
+    _, top = generator.ADDER
     mapped = netlist.read_mapped(Path(workdir) / f"{top}_mapped.v", top)
-    functions = cell_functions(Path(library).read_text())
+    functions = cell_functions(coverage.read(Path(library).read_text()))
     return load_groups(mapped, functions, rest), netlist.counts(mapped)
 
 
@@ -166,20 +165,20 @@ class Arc:
         return {"rise": "fall", "fall": "rise"}[in_edge] if self.negative else in_edge
 
 
-def _centre(index):
-    return index[len(index) // 2]
+def library_cell(library, cell):
+    full = kit.full_name(cell)
+    group = next((c for c in library.children("cell") if c.args[0] == full), None)
+    if group is None:
+        raise MonteCarloError(f"{full} is not in the library")
+    return full, group
 
 
-def reference_arcs(library_text, header, names=REFERENCE_CELLS):
-    library = coverage.read(library_text)
+def reference_arcs(library, header, names=REFERENCE_CELLS):
     templates = {g.args[0]: g for g in library.children("lu_table_template")}
-    functions = cell_functions(library_text)
+    functions = cell_functions(library)
     found = []
     for name in names:
-        full = kit.full_name(name)
-        group = next((c for c in library.children("cell") if c.args[0] == full), None)
-        if group is None:
-            raise MonteCarloError(f"{full} is not in the reference library")
+        full, group = library_cell(library, name)
         inputs = [p.args[0] for p in group.children("pin") if p.attributes.get("direction") == "input"]
         for pin in group.children("pin"):
             if pin.attributes.get("direction") != "output":
@@ -635,34 +634,26 @@ def histogram(errors, bins=HISTOGRAM_BINS):
 
 # the study
 
-def stage_estimate(library_text, header, cell=PATH_CELL, fanout=FANOUT):
+def stage_estimate(library, header, cell=PATH_CELL, fanout=FANOUT):
     """A path stage's delay or slew, whichever is larger, from the library's own tables at a fanout of four."""
     from . import interp
-    library = coverage.read(library_text)
     templates = {g.args[0]: g for g in library.children("lu_table_template")}
-    full = kit.full_name(cell)
-    group = next((c for c in library.children("cell") if c.args[0] == full), None)
-    if group is None:
-        raise MonteCarloError(f"{full} is not in the library")
+    full, group = library_cell(library, cell)
     pins = {p.args[0]: p for p in group.children("pin")}
-    load = fanout * float(pins["A"].attributes["capacitance"])
+    load = fanout * fanout_capacitance(library, header, cell) / header.capacitance
     timing = pins["Y"].children("timing")[0]
     tables = {kind: coverage._table(timing.children(kind)[0], templates, full)
               for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    slew = _centre(tables["cell_rise"][0])
+    slew = tables["cell_rise"][0][len(tables["cell_rise"][0]) // 2]
     for _ in range(4):
         found = {k: interp.bilinear(t[0], t[1], t[3], slew, load) for k, t in tables.items()}
         slew = max(found["rise_transition"], found["fall_transition"])
     return max(found.values()) * header.time
 
 
-def fanout_capacitance(library_text, header, cell=PATH_CELL):
+def fanout_capacitance(library, header, cell=PATH_CELL):
     """The input capacitance of the path cell, from the library's own pin."""
-    library = coverage.read(library_text)
-    full = kit.full_name(cell)
-    group = next((c for c in library.children("cell") if c.args[0] == full), None)
-    if group is None:
-        raise MonteCarloError(f"{full} is not in the library")
+    full, group = library_cell(library, cell)
     pins = {p.args[0]: p for p in group.children("pin")}
     try:
         return float(pins["A"].attributes["capacitance"]) * header.capacitance
@@ -835,20 +826,28 @@ class Study:
 
     # decks
 
+    @property
+    def reference(self):
+        if not hasattr(self, "_reference"):
+            self._reference = coverage.read(self.reference_library.read_text())
+        return self._reference
+
     def arcs(self):
-        return tuple(reference_arcs(self.reference_library.read_text(), self.header))
+        if not hasattr(self, "_arcs"):
+            self._arcs = tuple(reference_arcs(self.reference, self.header))
+        return self._arcs
 
     def plan(self, estimates, delays=True):
         if not delays:
             return Plan(self.study, self.temps, self.supplies, (), (), (), 0.0, self.wells, self.sizes)
         arcs = self.arcs() if REFERENCE_POINT in self.delay_points else ()
         return Plan(self.study, self.temps, self.supplies, self.delay_points, arcs, tuple(estimates.items()),
-                    fanout_capacitance(self.reference_library.read_text(), self.header), self.wells, self.sizes)
+                    fanout_capacitance(self.reference, self.header), self.wells, self.sizes)
 
     def typical(self, load):
         """The typical decks, free and with the generators' second stages forced, and the windows they give."""
         rough = {}
-        reference = stage_estimate(self.reference_library.read_text(), self.header) if self.delay_points else 0.0
+        reference = stage_estimate(self.reference, self.header) if self.delay_points else 0.0
         for point in self.delay_points:
             stage = scaled_estimate(reference, *point)
             rough[(point, "slew")] = stage
@@ -1125,10 +1124,7 @@ PAPER_HEADLINE = {"delay_sigma_ratio": "7 to 9", "edp_improvement": "23% (-15 to
                   "delay_reduction": "63%, 75%", "energy_increase": "33%, 23%"}
 
 
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
-    return "\n".join(lines)
+_table = generator._table
 
 
 def _bin_labels(bins=HISTOGRAM_BINS):

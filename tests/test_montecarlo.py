@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import integrate, stats
 
-from ridgebias import devices, montecarlo as mc, run
+from ridgebias import coverage, devices, montecarlo as mc, run
 from ridgebias.netlist import Instance, Mapped, Port
 
 MCError = mc.MonteCarloError
@@ -395,14 +395,14 @@ LIBERTY = """library(x) {
 
 
 def test_cell_functions_of_a_written_library():
-    assert mc.cell_functions(LIBERTY) == {"c1": {"Y": "!A"}, "c2": {"Y": "(!A) | (!B)"}}
+    assert mc.cell_functions(coverage.read(LIBERTY)) == {"c1": {"Y": "!A"}, "c2": {"Y": "(!A) | (!B)"}}
 
 
 @pytest.mark.parametrize("pin", ['pin(Y) { direction : output; }', 'pin(Y) { direction : output; function : ""; }'])
 def test_cell_functions_of_an_output_without_a_function_fails(pin):
     text = LIBERTY.replace('pin(Y) { direction : output; function : "!A"; }', pin)
     with pytest.raises(MCError, match="c1 pin Y has no function"):
-        mc.cell_functions(text)
+        mc.cell_functions(coverage.read(text))
 
 
 # sample decks

@@ -15,6 +15,8 @@ venv: $(BIN)/ridge-bias
 
 run: venv
 	$(BIN)/ridge-bias --jobs $(JOBS) all
+	signoff run signoff/ridge_run.toml
+	signoff run signoff/ridge_run_low.toml
 	signoff run signoff/ridge_plain.toml
 	$(BIN)/ridge-bias report --plain
 

@@ -4,15 +4,11 @@
 .temp {temp}
 .option gmin={gmin} itl1=500 itl4=100
 
-vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 vpb vpb 0 {vpb}
 vnb vnb 0 {vnb}
-{sides}
-vin {pin} 0 pulse(0 {vdd} 0 1 1 1 1)
-xdut {pins} {cell}
-cload {output} 0 1f
-{other_loads}
+
+{instances}
 
 .control
 set filetype=binary

@@ -36,16 +36,18 @@ Steps of the study
 
 1. **DC states.** One deck a cell runs an operating point for every input vector. A free copy of the cell gives the output levels and the leakage, and a second copy with its outputs held at VDD/2 gives the drive current of each state. The logic function is read from these levels at tt_025C_1v80_zbb and written as a minimal sum of products.
 2. **Level check.** At the corner being characterised, every output in every state must lie within 10% of the rail that the function names. A cell that misses is left out of that library and listed with its worst level.
-3. **Arcs.** An arc is an input-output pair whose output toggles with the input under some side state. A unate arc with several side states keeps the slowest, chosen by a transient at the table centre. A non-unate arc (xor2_1) gets one table per side state with ``when`` and ``sdf_cond``, and an unconditional ``non_unate`` table that takes, point by point, the slowest state's delay together with its slew and energy.
+3. **Arcs.** An arc is an input-output pair whose output toggles with the input under some side state. Every side state of an arc is simulated at every point, one copy of the cell a state in the same deck, each with its own supply and input source and all driven by the same ramp into the same load. A unate arc with several side states (a21oi_2's B1, mux2i_1's A0 and A1, fa_1's COUT arcs and all four arcs of o2bb2ai_1) is written as one table that takes, at every point and for each edge, the slowest state's delay together with that state's slew and energy. A non-unate arc (xor2_1, mux2i_1's S, fa_1's SUM) gets one table per side state with ``when`` and ``sdf_cond``, and an unconditional ``non_unate`` table made by the same pointwise rule.
 4. **Slew floor.** One deck a cell holds a copy of the cell for every side state of every arc, each driving 0.5 fF from an input edge a tenth as long as the fastest drive estimate. Each input edge runs in a transient of its own from rest, as in step 8. The least output slew over every cell, arc and edge of the library is the corner's slew floor.
 5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the largest ``max_capacitance`` that the kit's tt_025C_1v80 Liberty states on any output of the cell. The same loads serve every corner. The slew index of every cell of a library ends at the library's slew top and runs geometrically over 7 points with a span of 150. Points are then added below in the same ratio until the first lies at or below 0.8 of the slew floor. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
 6. **Slew top.** Each side state of each arc is simulated at its cell's largest load, first at the input slew that the drive current predicts and then at 1.1 times the largest output transition that the first probe found. The slew top is 1.1 times the largest output transition of the second probe, and at tt_025C_1v80_zbb at least the kit's own ``max_transition`` (1.5 ns). A path of the library's own cells then hands every input a slew inside its tables.
 7. **Slew ceiling.** Each side state of each arc is simulated at the smallest load over the whole slew index. Where a delay turns negative at a slew s0 with a slope k (delay over input slew), the gate's absolute bound of 2 ps holds the delay over a band of 4 ps / |k| around the zero, and the refinement can place rows no closer than the first slew interval over 2\ :sup:`8` (0.51% of s0). Where the band is the narrower, the cell centres next to the zero are held to 5% of a vanishing delay and the gate can't be met, so the least such s0 of the library, times 0.8, becomes the corner's slew ceiling. The slew top then falls to the ceiling, and each cell's load index ends where its output transition, taken as proportional to load from the slew-top probe, reaches the ceiling over 1.1. Elsewhere the tables run through the zero, and step 9 places a row on it.
-8. **Tables.** Each side state of each arc is one deck, and ``alter`` steps the ramp and the load between transients. Each transient holds one input edge, and starts from the operating point of the vector that the edge leaves. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. The window follows the slower output edge, and the largest step is a 25th of the faster edge or of the input ramp, whichever is shorter, but no less than a 2000th of the time given to the edge. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
-9. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 3.91% or 1.57 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. The new rows and columns go to the tables of the arc that missed alone, and the side states of a non-unate arc share theirs. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). These bounds are 0.9 of the gate's 5% or 2 ps over the interval factor of step 10, because signoff's own transient differs from this study's by up to 0.4% at grid points.
-10. **Unseen-points gate.** After refinement, each simulated centre of the final tables answers for its whole table cell at 1.15 times its own error, and the worst such figure is the cell's unseen-points figure. The unconditional table of a non-unate arc is held at the same centres, its delay to the slowest state's and its slew to the range of the states' slews, since either state may be the one that switches. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
+8. **Tables.** Each arc is one deck holding all its side states, and ``alter`` steps the ramp and the load between transients. Each transient holds one input edge, and starts from the operating point of the vector that the edge leaves. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. The window follows the slower output edge and ends eight of its estimates after two ramp times. The largest step is a 25th of the faster edge or of the input ramp, whichever is shorter, but no less than a 2000th of two ramp times and fourteen estimates. Where an arc has several side states, the deck takes the longest window and the finest step of its states. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
+9. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 3.91% or 1.57 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. The new rows and columns go to the tables of the arc that missed alone, and the side states of an arc share theirs. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). These bounds are 0.9 of the gate's 5% or 2 ps over the interval factor of step 10, because signoff's own transient differs from this study's by up to 0.4% at grid points.
+10. **Unseen-points gate.** After refinement, each simulated centre of the written tables answers for its whole table cell at 1.15 times its own error, and the worst such figure is the cell's unseen-points figure. The pointwise slowest table of an arc with several side states is held at the same centres, its delay to the slowest state's and its slew to the range of the states' slews, since any of the states may be the one that switches. The side states' own tables of a unate arc are not written, so they are not judged. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
 
 The factor of 1.15 is measured. For the worst centre of each cell at each corner of the CI sample (13 in all, from the ``ridge-bias ci`` run of the working tree that followed commit 5b315b9, with the refinement bounds then at 4.5% and 1.8 ps), a 7 by 7 grid of points across its table cell was simulated and compared with the written library, 52 quantities in all. The largest error on a grid stood at most 0.124 of the gate's bound above its centre's, and at most 1.15 times it (nand2_1 A to Y falling at tt_025C_1v80_zbb, 0.947 of the bound at a third of the load interval and two thirds of the slew interval, against 0.823 at the centre). Bilinear interpolation leaves an error that is the sum of a curvature term along each axis, and where the two bend in opposite senses or the curvature changes across the cell, the centre does not carry the largest error. No point of the 52 grids passed the bound.
+
+Until commit e6f136b the window ran fourteen estimates past the ramps, and most of a transient's time points lay in its quiet tail. In the ``ridge-bias ci`` run of the working tree that followed that commit, the latest of the sample's 19,372 edges came within 2% of its final value 4.1 estimates after the ramps, so the window now ends at eight. The step keeps its floor from the longer window, so the time points up to the new end are the same. The 240 transients of the a21oi_2 B1 deck at tt_025C_1v80_zbb, run again with the shorter window, gave the same delays and slews to the last bit with 72% of the time points, and over the whole sample 68% of the time points lie inside the shorter windows.
 
 Each edge starts from rest because a cell's inner nodes settle far later than its output. Before commit a7d44dc one transient held both edges, the falling input a window after the rising one. At tt_025C_0v40_fbb with the wells at VPB 0.154 V and VNB 0.247 V (the study of commit 3aefb8e, run again in a separate work tree), xor2_1's rising output X for B falling at an input slew of 12.06 us and 0.797 fF, with A = 1, measured 3.04 us in that transient, and 2.94, 2.89 and 2.88 us with the gap between the edges stretched 4, 16 and 50 times. A run from rest gave 2.88 us, against 3.06 us interpolated from the library. Over a grid of 9 by 9 points across that table cell, the study's own transients lay within 1.22% of the interpolated values, the largest at the centre. The gate had compared like with like, and the 6.2% was the unsettled start of the second edge, not interpolation. At the bias of the present fbb corner (VPB 0.011 V, VNB 0.393 V) the library of the two-edge transients missed the same point by 12.2% (3.35 us against 2.98 us from rest). tests/test_library_points.py runs the point from rest against the written library after ``ridge-bias ci``. In the clean run of commit a7d44dc the library gave 2.991 us of output slew against 2.983 us from rest (0.26%), and 8.69 us of delay against 8.72 us.
 
@@ -124,7 +126,9 @@ Checks
 
 Every library is read back as soon as it is written, and the run fails when the file can't be read or when either of two checks fails. Its highest first slew index must not lie above the smallest value of any of its transition tables. And no output's largest transition at its ``max_capacitance`` may lie above the library's ``max_transition`` (the least of ``default_max_transition`` and every input's ``max_transition``), so that a path of the library's own cells within its limits never leaves the tables. That check also fails a library that lacks one of these attributes, or whose tables stop short of an input's ``max_transition`` or an output's ``max_capacitance``. Limits are written to seven figures, so a value within one part in a million of its limit passes. At tt_025C_1v80_zbb the run also fails when a ``max_transition`` or ``max_capacitance`` lies below the kit's own for that pin.
 
-``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1 and xor2_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all five at every corner. The cost is counted, not timed. Each cell deck run is charged 2.46 s for its start and each transient the recorded cost of its corner (0.168 s at tt_025C_1v80_zbb, 0.151 s at tt_025C_0v40_zbb and 0.153 s at tt_025C_0v40_fbb), each generator deck 5.24 s and each device deck 3.51 s whole. Each is the mean of two runs: ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit 5b315b9, which measured 3004 CPU-seconds in all, and the clean run of ``bash .ci/run`` on commit a7d44dc, which measured 3258. The Monte Carlo (doc/montecarlo.rst) charges each process deck 2.85 s, each mismatch deck 2.41 s and each of its transients 2.52 s, from ``ridge-bias ci`` in a fresh build folder on the working tree that became the commit building it, where the Monte Carlo measured 1178 CPU-seconds and the whole sample 4568. Since then decks load a copy of that library which the project writes under build/models with only the five FETs that it draws, and a DC states deck there took 1.76 CPU-seconds on average. The costs above were not measured again with it, so they stand above what the decks now take, and the sample counts 4187 CPU-seconds against the budget of 4200.
+``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1, xor2_1, a21oi_2 and mux2i_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. a21oi_2 and mux2i_1 bring unate arcs with several side states and a non-unate select where the kit's tables judge them. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v and rtl/ks8.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all nine at every corner.
+
+The cost is counted, not timed. A transient is one copy of a cell through one edge, so a deck of three side states counts three for each ``tran``. Each cell deck run is charged 1.20 s for its start and each transient the recorded cost of its corner (0.124 s at tt_025C_1v80_zbb, 0.0835 s at tt_025C_0v40_zbb and 0.0830 s at tt_025C_0v40_fbb), each generator deck 3.88 s and each device deck 2.57 s whole. The Monte Carlo (doc/montecarlo.rst) charges each process deck 2.79 s, each mismatch deck 2.54 s and each of its transients 3.54 s. All are from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit e6f136b, with the shorter windows of step 8 and the side states of an arc in one deck, which measured 3563 CPU-seconds in all. The start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a study's deck its CPU over its decks. The same decks counted 4972 CPU-seconds at the costs recorded before, which were measured before the decks loaded the filtered model library and with the longer windows.
 
 .. list-table::
    :header-rows: 1

@@ -26,6 +26,13 @@ REFINE_S = 1.8e-12 / INTERVAL_FACTOR
 REFINE_ROUNDS = 8
 LOAD_FLOOR_SHARE = 10.0
 STEPS = 4000
+# The window ends this many edge estimates after the input ramps. Over the 19,372 edges of the CI sample (ridge-bias
+# ci on the working tree after commit e6f136b) the latest output came within 2% of its final value 4.1 estimates
+# after them.
+WINDOW_ESTIMATES = 8
+# the largest step keeps its floor of a 2000th of the window of 14 estimates that the tables were first made with,
+# so that a shorter window gives the same time points up to its end
+STEP_SPAN_ESTIMATES = 14
 GATE_PCT = 5.0
 GATE_S = 2e-12
 SETTLE_MARGIN = 0.02
@@ -179,7 +186,7 @@ def states_deck(cell, corner, inputs_at=None):
             steps.append(f"alter v_{pin.lower()} dc = {high if bit else low:g}")
         steps += ["op", "write out.raw"]
     return deck.make(f"states {cell} {corner.name}", "cell_states.sp", corner.temp, vectors=saves,
-                     study="cells", cell=kit.full_name(cell), dut_pins=dut, drv_pins=drv, forces=forces,
+                     study="cells", part=cell, cell=kit.full_name(cell), dut_pins=dut, drv_pins=drv, forces=forces,
                      inputs=sources, saves=" ".join(saves), steps="\n".join(steps), **_common(corner)), \
         inputs, outputs
 
@@ -306,10 +313,10 @@ def _timing(states, state, slew, load, header):
     estimates = [slew_estimate(states, state, e, max(load, states.load_floor)) for e in ("rise", "fall")]
     settle = max(estimates)
     lead = 0.05 * ramp + settle
-    phase = 2 * ramp + 14 * settle
+    phase = 2 * ramp + WINDOW_ESTIMATES * settle
     # the window follows the slower edge and the step the faster one, or a step sized for the slower edge
     # leaves the faster one a few points (buf_2 fall at tt_n15C_0v30_zbb measured 8% slow)
-    step = max(min(ramp, min(estimates)) / 25, 2 * phase / STEPS)
+    step = max(min(ramp, min(estimates)) / 25, 2 * (2 * ramp + STEP_SPAN_ESTIMATES * settle) / STEPS)
     return ramp, lead, phase, step
 
 
@@ -326,21 +333,41 @@ def edge_transients(sources, vdd, lead, ramp, phase, step):
     return lines
 
 
-def arc_deck(cell, corner, state, inputs, outputs, points, states, header, tag="table"):
+def group_timing(states, arc_states, slew, load, header):
+    """One input ramp for several side states in one transient: the longest lead and window, the finest step."""
+    timings = [_timing(states, state, slew, load, header) for state in arc_states]
+    return timings[0][0], max(t[1] for t in timings), max(t[2] for t in timings), min(t[3] for t in timings)
+
+
+def arc_deck(cell, corner, arc_states, inputs, outputs, points, states, header, tag="table"):
+    """The side states of one arc side by side, one copy of the cell a state with its own supply and input source,
+    every copy driven by the same ramp into the same load in each transient."""
     pins = kit.subckt_pins(cell)
-    sides = "\n".join(f"v_{p.lower()} {p.lower()} 0 {corner.vdd * b:g}" for p, b in state.side.items())
-    others = "\n".join(f"cload_{o.lower()} {o.lower()} 0 {LOAD_MIN:g}" for o in outputs if o != state.output)
-    saves = [state.pin.lower(), state.output.lower(), "i(vpwr)", "i(vin)"]
+    first = arc_states[0]
+    if any((s.pin, s.output) != (first.pin, first.output) for s in arc_states):
+        raise CellError(f"{cell}: the states of one arc deck must share their input and output")
+    supply = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb"}
+    lines, saves = [], []
+    for index, state in enumerate(arc_states):
+        node = {p: f"s{index}_{p.lower()}" for p in pins if p not in supply}
+        lines.append(f"* {state.label}")
+        lines.append(f"vpwr{index} {node['VPWR']} 0 {corner.vdd:g}")
+        lines.append(f"vin{index} {node[state.pin]} 0 pulse(0 {corner.vdd:g} 0 1 1 1 1)")
+        lines += [f"v{index}_{p.lower()} {node[p]} 0 {corner.vdd * b:g}" for p, b in state.side.items()]
+        lines.append(f"x{index} " + " ".join(supply.get(p) or node[p] for p in pins) + f" {kit.full_name(cell)}")
+        lines.append(f"cload{index} {node[state.output]} 0 1f")
+        lines += [f"c{index}_{o.lower()} {node[o]} 0 {LOAD_MIN:g}" for o in outputs if o != state.output]
+        saves += [node[state.pin], node[state.output], f"i(vpwr{index})", f"i(vin{index})"]
     steps = []
     for slew, load in points:
-        ramp, lead, phase, step = _timing(states, state, slew, load, header)
-        steps.append(f"alter @cload[capacitance] = {load:.6e}")
-        steps += edge_transients(["vin"], corner.vdd, lead, ramp, phase, step)
-    return deck.make(f"{tag} {cell} {state.label} {corner.name}", "cell_arc.sp", corner.temp, vectors=saves,
-                     study="cells", cell=kit.full_name(cell), arc=state.label, pin=state.pin.lower(),
-                     output=state.output.lower(), sides=sides, other_loads=others,
-                     pins=" ".join(p.lower() for p in pins), saves=" ".join(saves), steps="\n".join(steps),
-                     **_common(corner))
+        ramp, lead, phase, step = group_timing(states, arc_states, slew, load, header)
+        steps += [f"alter @cload{index}[capacitance] = {load:.6e}" for index in range(len(arc_states))]
+        steps += edge_transients([f"vin{index}" for index in range(len(arc_states))], corner.vdd, lead, ramp, phase,
+                                 step)
+    label = "+".join(state.label for state in arc_states)
+    return deck.make(f"{tag} {cell} {label} {corner.name}", "cell_arc.sp", corner.temp, vectors=saves,
+                     study="cells", part=cell, copies=len(arc_states), cell=kit.full_name(cell), arc=label, instances="\n".join(lines),
+                     saves=" ".join(saves), steps="\n".join(steps), **_common(corner))
 
 
 def edge_vectors(state, inputs, in_edge):
@@ -366,19 +393,22 @@ def _check_settled(t, vout, end, states, state, in_edge, what):
                                    f"of {level / vdd:.1%})")
 
 
-def measure_point(plots, corner, state, slew, load, states, header):
-    """Delays, slews, energies and input charges of both output edges, each from its own transient."""
+def measure_point(plots, corner, state, slew, load, states, header, index=0, lead=None):
+    """Delays, slews, energies and input charges of both output edges, each from its own transient.
+
+    index names the copy of the cell in an arc deck, and lead the deck's own where it holds several states."""
     if len(plots) != 2:
         raise CellError(f"{state.label} at {slew:.3e} s, {load:.3e} F: {len(plots)} transients for two edges")
-    ramp, lead, phase, _ = _timing(states, state, slew, load, header)
+    if lead is None:
+        lead = _timing(states, state, slew, load, header)[1]
     vdd = corner.vdd
     result = {}
     for plot, in_edge, out_edge in zip(plots, ("rise", "fall"), state.edges()):
         t = plot["time"].real
-        vin = plot[state.pin].real
-        vout = plot[state.output].real
-        supply = -plot["i(vpwr)"].real * vdd
-        charge = -plot["i(vin)"].real
+        vin = plot[f"s{index}_{state.pin.lower()}"].real
+        vout = plot[f"s{index}_{state.output.lower()}"].real
+        supply = -plot[f"i(vpwr{index})"].real * vdd
+        charge = -plot[f"i(vin{index})"].real
         start, end = 0.5 * lead, float(t[-1])
         _check_settled(t, vout, end, states, state, in_edge, f"{state.label} {out_edge} at {slew:.3e} s, {load:.3e} F")
         lower, upper = header.slew_thresholds[out_edge]
@@ -424,6 +454,7 @@ def floor_deck(cell, corner, arc_states, states, header):
         saves += [node[state.pin], node[state.output]]
     steps = edge_transients([f"vin{index}" for index in range(len(arc_states))], corner.vdd, lead, ramp, phase, step)
     made = deck.make(f"floor {cell} {corner.name}", "cell_floor.sp", corner.temp, vectors=saves, study="cells",
+                     part=cell, copies=len(arc_states),
                      cell=kit.full_name(cell), instances="\n".join(lines), saves=" ".join(saves),
                      steps="\n".join(steps), **_common(corner))
     return made, (ramp, lead, phase)
@@ -596,27 +627,31 @@ class Study:
         return found
 
     def _run_points(self, jobs):
-        """jobs: list of (cell, state, points, tag); returns for each job its measured dicts or the error."""
+        """jobs: list of (cell, arc states, points, tag), the states of one arc simulated together; returns for
+        each job, point by point, a measured dict for each state, or the error."""
         decks = []
-        for cell, state, points, tag in jobs:
+        for cell, arc_states, points, tag in jobs:
             st = self.states[cell]
             try:
-                decks.append(arc_deck(cell, self.corner, state, st.inputs, st.outputs, points, st, self.header, tag))
+                decks.append(arc_deck(cell, self.corner, arc_states, st.inputs, st.outputs, points, st, self.header,
+                                      tag))
             except LEFT_OUT as error:
                 decks.append(error)
         made = [d for d in decks if isinstance(d, deck.Deck)]
         plots = self.runner.read(made, f"cells {self.corner.name}", keep_going=True) if made else {}
         results = []
-        for (cell, state, points, _), d in zip(jobs, decks):
+        for (cell, arc_states, points, _), d in zip(jobs, decks):
             try:
                 if not isinstance(d, deck.Deck):
                     raise d
                 found = _plots(plots[d.digest], 2 * len(points), d)
                 measured = []
-                for index, (slew, load) in enumerate(points):
+                for number, (slew, load) in enumerate(points):
+                    lead = group_timing(self.states[cell], arc_states, slew, load, self.header)[1]
                     try:
-                        measured.append(measure_point(found[2 * index:2 * index + 2], self.corner, state, slew,
-                                                      load, self.states[cell], self.header))
+                        measured.append([measure_point(found[2 * number:2 * number + 2], self.corner, state, slew,
+                                                       load, self.states[cell], self.header, index, lead)
+                                         for index, state in enumerate(arc_states)])
                     except measure.MeasureError as error:
                         raise measure.MeasureError(f"{d.name} at slew {slew:.4g} s, load {load:.4g} F: "
                                                    f"{error}") from None
@@ -668,21 +703,22 @@ class Study:
                 plans[cell] = (function, arcs, slew_axis(self.top, self.floor["slew"]), loads)
             except LEFT_OUT as error:
                 self._leave_out(cell, str(error), plans)
-        self._choose_states(plans)
         done = self._slew_ceiling(plans, transitions)
         return self._tables(plans, done)
 
     def _probe_top(self, plans, slews):
         """Largest output transition of each cell at its top load, each arc state driven at the slew given."""
-        jobs = [(cell, state, [(slews[cell], loads[-1])], "range")
-                for cell, (_, arcs, _, loads) in plans.items() for arc in arcs for state in arc.states]
+        jobs = [(cell, arc.states, [(slews[cell], loads[-1])], "range")
+                for cell, (_, arcs, _, loads) in plans.items() for arc in arcs]
         found = {}
-        for (cell, state, _, _), values in zip(jobs, self._run_points(jobs)):
+        for (cell, arc_states, _, _), values in zip(jobs, self._run_points(jobs)):
             if isinstance(values, Exception):
-                self._leave_out(cell, f"range probe of {state.label}: {values}", plans)
+                self._leave_out(cell, f"range probe of {arc_states[0].pin} to {arc_states[0].output}: {values}",
+                                plans)
                 continue
             if cell in plans:
-                found[cell] = max(found.get(cell, 0.0), values[0]["slew_rise"], values[0]["slew_fall"])
+                found[cell] = max([found.get(cell, 0.0)] + [v[q] for v in values[0]
+                                                              for q in ("slew_rise", "slew_fall")])
         return {cell: value for cell, value in found.items() if cell in plans}
 
     def _slew_top(self, plans):
@@ -712,26 +748,29 @@ class Study:
 
         The zero moves with the load, so the tables end below it and each output's load ends where its output
         transition reaches that slew."""
-        jobs = [(cell, state, [(slew, loads[0]) for slew in slews], "ceiling")
-                for cell, (_, arcs, slews, loads) in plans.items() for arc in arcs for state in arc.states]
+        jobs = [(cell, arc.states, [(slew, loads[0]) for slew in slews], "ceiling")
+                for cell, (_, arcs, slews, loads) in plans.items() for arc in arcs]
         measured = self._run_points(jobs) if jobs else []
         zeros, done = [], {}
         self.zeros = []
-        for (cell, state, points, _), values in zip(jobs, measured):
+        for (cell, arc_states, points, _), values in zip(jobs, measured):
             if isinstance(values, Exception):
-                self._leave_out(cell, f"slew ceiling probe of {state.label}: {values}", plans)
+                self._leave_out(cell, f"slew ceiling probe of {arc_states[0].pin} to {arc_states[0].output}: "
+                                      f"{values}", plans)
                 continue
-            done[(cell, state.label)] = dict(zip(points, values))
-            for quantity in ("delay_rise", "delay_fall"):
-                found = delay_zero([p[0] for p in points], [v[quantity] for v in values])
-                if found is None:
-                    continue
-                zero, slope = found
-                beyond = zero_beyond_reach(zero, slope)
-                self.zeros.append({"cell": cell, "arc": state.label, "quantity": quantity, "slew": float(zero),
-                                   "slope": float(slope), "ceiling": bool(beyond)})
-                if beyond:
-                    zeros.append((zero, cell, state.label, quantity))
+            for index, state in enumerate(arc_states):
+                done[(cell, state.label)] = dict(zip(points, (v[index] for v in values)))
+            for index, state in enumerate(arc_states):
+                for quantity in ("delay_rise", "delay_fall"):
+                    found = delay_zero([p[0] for p in points], [v[index][quantity] for v in values])
+                    if found is None:
+                        continue
+                    zero, slope = found
+                    beyond = zero_beyond_reach(zero, slope)
+                    self.zeros.append({"cell": cell, "arc": state.label, "quantity": quantity, "slew": float(zero),
+                                       "slope": float(slope), "ceiling": bool(beyond)})
+                    if beyond:
+                        zeros.append((zero, cell, state.label, quantity))
         done = {key: values for key, values in done.items() if key[0] in plans}
         if not zeros:
             return done
@@ -767,35 +806,6 @@ class Study:
                      f"{fastest['arc']} {fastest['edge']} at {LOAD_MIN:g} F)")
         return fastest, failures
 
-    def _choose_states(self, plans):
-        """A unate arc with several side states keeps the slowest, screened at the table centre."""
-        jobs, owners = [], []
-        for cell, (_, arcs, slews, loads) in plans.items():
-            for arc in arcs:
-                if arc.conditional or len(arc.states) == 1:
-                    continue
-                point = [(slews[POINTS // 2], loads[POINTS // 2])]
-                for state in arc.states:
-                    jobs.append((cell, state, point, "screen"))
-                    owners.append(arc)
-        if not jobs:
-            return
-        measured = self._run_points(jobs)
-        best, failed = {}, {}
-        for (cell, state, _, _), arc, values in zip(jobs, owners, measured):
-            if isinstance(values, Exception):
-                failed.setdefault(cell, f"side-state screen: {values}")
-                continue
-            delay = max(values[0]["delay_rise"], values[0]["delay_fall"])
-            if id(arc) not in best or delay > best[id(arc)][0]:
-                best[id(arc)] = (delay, state)
-        for cell, reason in failed.items():
-            self._leave_out(cell, reason, plans)
-        for cell, (_, arcs, _, _) in plans.items():
-            for arc in arcs:
-                if id(arc) in best:
-                    arc.states = [best[id(arc)][1]]
-
     def _tables(self, plans, done=None):
         tables = {}
         for cell, (_, arcs, slews, loads) in plans.items():
@@ -820,7 +830,7 @@ class Study:
                 continue
             defaults = {}
             for arc in arcs:
-                if arc.conditional:
+                if len(arc.states) > 1:
                     defaults[(arc.pin, arc.output)] = default_table([own[s.label] for s in arc.states])
             capacitance = self._capacitance(cell, arcs, tables)
             st = self.states[cell]
@@ -831,21 +841,38 @@ class Study:
                                        defaults, capacitance, worst, first.slews, first.loads)
         return results
 
-    def _fill(self, tables, only=None):
-        jobs, keys = [], []
-        for key, (state, table, done) in tables.items():
-            if only is not None and key not in only:
+    def _arc_points(self, tables, wanted, tag, what, keys=None):
+        """Runs the points that each table still wants, one deck an arc with its side states together.
+
+        Returns {key: {point: measured}} and, by cell, the first failure."""
+        members, points = {}, {}
+        for key, (state, table, _) in tables.items():
+            if keys is not None and key not in keys:
                 continue
-            points = [p for p in _grid(table.slews, table.loads) if p not in done]
-            if points:
-                jobs.append((key[0], state, points, "table"))
-                keys.append(key)
-        failed = {}
-        for key, (_, _, points, _), measured in zip(keys, jobs, self._run_points(jobs) if jobs else []):
+            group = _group(key, state)
+            members.setdefault(group, []).append(key)
+            found = points.setdefault(group, [])
+            found += [p for p in wanted(key) if p not in found]
+        jobs, owners = [], []
+        for group, keys_of in members.items():
+            if points[group]:
+                jobs.append((group[0], [tables[k][0] for k in keys_of], points[group], tag))
+                owners.append(keys_of)
+        results, failed = {}, {}
+        for keys_of, (cell, _, wanted_points, _), measured in zip(owners, jobs, self._run_points(jobs) if jobs else []):
             if isinstance(measured, Exception):
-                failed.setdefault(key[0], f"table of {key[1]}: {measured}")
+                failed.setdefault(cell, f"{what} of {keys_of[0][1]}: {measured}")
                 continue
-            tables[key][2].update(dict(zip(points, measured)))
+            for index, key in enumerate(keys_of):
+                results[key] = {point: values[index] for point, values in zip(wanted_points, measured)}
+        return results, failed
+
+    def _fill(self, tables, only=None):
+        found, failed = self._arc_points(
+            tables, lambda key: [p for p in _grid(tables[key][1].slews, tables[key][1].loads) if p not in tables[key][2]],
+            "table", "table", only)
+        for key, measured in found.items():
+            tables[key][2].update(measured)
         for cell, reason in failed.items():
             self._leave_out(cell, reason, tables=tables)
         for key, (state, table, done) in tables.items():
@@ -856,23 +883,16 @@ class Study:
     def _refine(self, tables):
         """Simulates every cell centre; where interpolation misses, adds the midpoint on the axis that bends.
 
-        Rows and columns go to the tables of the arc that missed alone. The side states of a non-unate arc share
-        their indices, and their pointwise slowest table is held to the same bound at the same centres."""
+        Rows and columns go to the tables of the arc that missed alone. The side states of an arc share their
+        indices, and their pointwise slowest table is held to the same bound at the same centres."""
         quantities = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
         seen = {key: {} for key in tables}
         for round_ in range(REFINE_ROUNDS + 1):
-            jobs, keys = [], []
-            for key, (state, table, _) in tables.items():
-                points = [p for p in _grid(centres(table.slews), centres(table.loads)) if p not in seen[key]]
-                if points:
-                    jobs.append((key[0], state, points, "centre"))
-                    keys.append(key)
-            failed = {}
-            for key, (_, _, points, _), values in zip(keys, jobs, self._run_points(jobs) if jobs else []):
-                if isinstance(values, Exception):
-                    failed.setdefault(key[0], f"cell centres of {key[1]}: {values}")
-                    continue
-                seen[key].update(zip(points, values))
+            found, failed = self._arc_points(
+                tables, lambda key: [p for p in _grid(centres(tables[key][1].slews), centres(tables[key][1].loads))
+                                     if p not in seen[key]], "centre", "cell centres")
+            for key, measured in found.items():
+                seen[key].update(measured)
             for cell, reason in failed.items():
                 self._leave_out(cell, reason, tables=tables)
             errors = self._errors(tables, seen, quantities)
@@ -914,14 +934,20 @@ class Study:
 
     @staticmethod
     def _errors(tables, seen, quantities):
-        """Centre errors of every table, and of each non-unate arc's pointwise slowest table.
+        """Centre errors of every written table: each state's of a non-unate arc, the only one of a single-state
+        arc, and the pointwise slowest of every arc with several states.
 
-        Returns key -> (arc group, table, errors); a slowest table's key is the cell with the arc's pin and output."""
+        A unate arc with several side states is written as its pointwise slowest alone, so its states' own tables
+        are not judged. Returns key -> (arc group, table, errors); a slowest table's key is the cell with the arc's
+        pin and output."""
         found, members = {}, {}
-        for key, (state, table, _) in tables.items():
-            found[key] = (_group(key, state), table, Study._centre_errors(table, seen[key], quantities))
+        for key, (state, _, _) in tables.items():
             members.setdefault(_group(key, state), []).append(key)
         for group, keys in members.items():
+            senses = {tables[k][0].sense for k in keys}
+            if len(keys) == 1 or len(senses) > 1:
+                for key in keys:
+                    found[key] = (group, tables[key][1], Study._centre_errors(tables[key][1], seen[key], quantities))
             if len(keys) < 2:
                 continue
             merged = default_table([tables[k][1] for k in keys])
@@ -934,7 +960,7 @@ class Study:
                 for quantity in quantities:
                     estimate = bilinear(merged.slews, merged.loads, merged.values[quantity], slew, load)
                     values = [p[quantity] for p in points]
-                    # the unconditional arc's delay is the slowest state's, and its slew may be any state's
+                    # the unconditional table's delay is the slowest state's, and its slew may be any state's
                     if quantity.startswith("delay"):
                         actual = max(values)
                     else:
@@ -1015,8 +1041,14 @@ def default_table(tables):
     for other in tables[1:]:
         if not (np.array_equal(other.slews, first.slews) and np.array_equal(other.loads, first.loads)):
             raise CellError("side-state tables of one arc have different indices")
+    shape = (len(first.slews), len(first.loads))
     merged = Table(first.slews.copy(), first.loads.copy())
     for edge in ("rise", "fall"):
+        for index, table in enumerate(tables):
+            for quantity in (f"delay_{edge}", f"slew_{edge}", f"energy_{edge}"):
+                values = table.values.get(quantity)
+                if values is None or np.shape(values) != shape or not np.all(np.isfinite(values)):
+                    raise CellError(f"side state {index} of an arc lacks a value of {quantity} at some point")
         stack = np.stack([t.values[f"delay_{edge}"] for t in tables])
         choice = np.argmax(stack, axis=0)
         for quantity in (f"delay_{edge}", f"slew_{edge}", f"energy_{edge}"):

@@ -9,11 +9,14 @@ from pathlib import Path
 from . import cells, corners, coverage, devices, extract, generator, kit, liberty, montecarlo, report, synth
 from .run import Runner
 
-CI_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1")
+# a21oi_2 and mux2i_1 bring unate arcs with several side states and a non-unate select, where the kit's tables
+# judge them
+CI_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1", "a21oi_2", "mux2i_1")
 # at 0.40 V the sample runs every path of the study once: a single-state arc, a side state, a non-unate arc with
 # its conditional tables, and the ceiling; the whole set runs under `make run`. buf_2 stays because ABC's mapper
 # aborts on a library without a buffer.
 CI_LOW_CELLS = ("inv_8", "buf_2", "nand2_1", "xor2_1")
+RUN_CELLS = generator.LIBRARY_CELLS
 CI_CORNERS = ("tt_025C_1v80_zbb", "tt_025C_0v40_zbb")
 CI_FBB = "tt_025C_0v40_fbb"
 CI_GENERATOR_TEMPS = (-15.0, 25.0, 75.0)
@@ -24,28 +27,27 @@ SIGNOFF = "signoff/ridge_low.toml"
 # the committed bias of an fbb corner in signoff may differ from the generator's loaded output by this much
 BIAS_TOLERANCE_V = 0.0005
 PLAIN_LIB = "lib_plain"
-MAP_DESIGN = ("rtl/cmp4.v", "cmp4")
+MAP_DESIGNS = (("rtl/cmp4.v", "cmp4"), generator.ADDER)
 ROOT = Path(__file__).resolve().parent.parent
 # ngspice's share of the CI budget: 35 minutes on two cores, which leaves room for pytest, signoff and the Monte
 # Carlo within CI's hour
 CI_BUDGET_CPU_S = 4200.0
 # The budget is judged on counts, because the same decks and transients took from 4513 to 5676 CPU-s in three
-# clean runs on this machine. Since the decks load the continuous models and hold one edge a transient, a deck's
-# start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a
-# generator or device deck its study's CPU over its decks, each the mean of `ridge-bias ci` in a fresh build folder
-# on the working tree that followed commit 5b315b9 and the clean run of `bash .ci/run` on commit a7d44dc.
-DECK_START_S = 2.46
-TRANSIENT_S = {"tt_025C_1v80_zbb": 0.168, "tt_025C_0v40_zbb": 0.151, "tt_025C_0v40_fbb": 0.153}
-STUDY_COSTS = {"generator": (5.24, 0.0), "devices": (3.51, 0.0)}
+# clean runs on this machine. A deck's start is the mean of the DC states decks, a transient (one copy of a cell
+# through one edge) the rest of its corner's CPU over its transients, and a generator or device deck its study's CPU
+# over its decks, all from `ridge-bias ci` in a fresh build folder on the working tree that followed commit e6f136b,
+# with the shorter edge windows and the side states of an arc in one deck.
+DECK_START_S = 1.20
+TRANSIENT_S = {"tt_025C_1v80_zbb": 0.124, "tt_025C_0v40_zbb": 0.0835, "tt_025C_0v40_fbb": 0.0830}
+STUDY_COSTS = {"generator": (3.88, 0.0), "devices": (2.57, 0.0)}
 # Monte Carlo samples and those of them that carry the paths and the reference arcs. A sample deck with them costs
 # about 18 CPU-s against 2.9 for one of bias and thresholds alone, so CI gives them to the first 10 of its 200 process
 # samples, as many as its budget holds
 MC_CI = {"process": (200, 10), "mismatch": (50, 0)}
 MC_RUN = {"process": (500, 200), "mismatch": (200, 200)}
 # a Monte Carlo deck is charged the mean of the study's decks of bias and thresholds alone, and each transient the
-# rest of the timed decks' CPU over their transients, from `ridge-bias ci` in a fresh build folder on the working
-# tree that became the commit building the study
-STUDY_COSTS.update({"montecarlo process": (2.85, 2.52), "montecarlo mismatch": (2.41, 0.0)})
+# rest of the timed decks' CPU over their transients, from the same run
+STUDY_COSTS.update({"montecarlo process": (2.79, 3.54), "montecarlo mismatch": (2.54, 0.0)})
 
 
 def extracted(build):
@@ -315,28 +317,35 @@ def plain_library(runner, build, command):
     chosen = kit.simulated_netlist()
     kit.simulate(kit.cell_netlist())
     try:
-        return characterise(runner, [REFERENCE], CI_CELLS, build, str(Path(build) / PLAIN_LIB), command)
+        return characterise(runner, [REFERENCE], RUN_CELLS, build, str(Path(build) / PLAIN_LIB), command)
     finally:
         kit.simulate(chosen)
 
 
-def save_summary(build, summary, ledger):
+def save_summary(build, summary, ledger, mapped=None):
     path = Path(build) / "report" / "cells.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"corners": summary, "cost": ledger.rows}, indent=1) + "\n")
+    path.write_text(json.dumps({"corners": summary, "cost": ledger.rows, "cost_by_cell": ledger.parts,
+                                "mapped": mapped or {}}, indent=1) + "\n")
     return path
 
 
 def map_libraries(summary, build):
+    """Maps the small design and the adder onto every library written; fails naming each that can't be mapped."""
     libraries = [entry["library"] for entry in summary.values() if entry["library"]]
     if not libraries:
         raise SystemExit("no library was written, so no design can be mapped")
-    verilog, top = MAP_DESIGN
-    counts = synth.map_all(libraries, str(ROOT / verilog), top, str(Path(build) / "synth"))
-    for library, cells_used in counts.items():
-        print(f"yosys mapped {top} onto {Path(library).name}: {sum(cells_used.values())} cells "
-              f"({', '.join(f'{k} {v}' for k, v in sorted(cells_used.items()))})", flush=True)
-    return counts
+    found = {}
+    for verilog, top in MAP_DESIGNS:
+        try:
+            counts = synth.map_all(libraries, str(ROOT / verilog), top, str(Path(build) / "synth" / top))
+        except synth.SynthError as error:
+            raise SystemExit(str(error)) from None
+        for library, cells_used in counts.items():
+            print(f"yosys mapped {top} onto {Path(library).name}: {sum(cells_used.values())} cells "
+                  f"({', '.join(f'{k} {v}' for k, v in sorted(cells_used.items()))})", flush=True)
+        found[top] = {Path(library).stem: cells_used for library, cells_used in counts.items()}
+    return found
 
 
 def main(argv=None):
@@ -420,24 +429,29 @@ def dispatch(argv=None):
         run_generator(runner, args.build, command, ci=False)
         runner.report()
         return 0
+    mapped = None
     if args.study == "cells":
         out = args.out or str(Path(args.build) / (PLAIN_LIB if args.plain else "lib"))
-        summary = characterise(runner, args.corner or CI_CORNERS, args.cell or CI_CELLS, args.build, out, command)
+        names = args.corner or CI_CORNERS
+        # an fbb corner takes the bias that signoff simulates for it
+        biases = {name: signoff_bias(ROOT / SIGNOFF, name) for name in names if name.endswith("_fbb")}
+        summary = characterise(runner, names, args.cell or CI_CELLS, args.build, out, command, biases)
     else:
-        low = CI_LOW_CELLS if args.study == "ci" else CI_CELLS
+        ci = args.study == "ci"
+        high, low = (CI_CELLS, CI_LOW_CELLS) if ci else (RUN_CELLS, RUN_CELLS)
         lib = str(Path(args.build) / "lib")
-        summary = characterise(runner, [REFERENCE], CI_CELLS, args.build, lib, command)
+        summary = characterise(runner, [REFERENCE], high, args.build, lib, command)
         summary.update(characterise(runner, [c for c in CI_CORNERS if c != REFERENCE], low, args.build, lib, command))
-        result = run_generator(runner, args.build, command, ci=args.study == "ci")
+        result = run_generator(runner, args.build, command, ci=ci)
         summary.update(fbb_libraries(runner, result, [CI_FBB], low, args.build, command))
-        map_libraries(summary, args.build)
+        mapped = map_libraries(summary, args.build)
         found = run_devices(runner, args.build, command)
-        run_montecarlo(runner, args.build, command, found.fits, ci=args.study == "ci")
+        run_montecarlo(runner, args.build, command, found.fits, ci=ci)
         if args.study == "all":
             plain_library(runner, args.build, command)
     runner.report()
     if args.study != "cells" or not (args.out or args.plain):
-        save_summary(args.build, summary, runner.ledger)
+        save_summary(args.build, summary, runner.ledger, mapped)
     if args.study == "ci":
         check_budget(runner.ledger)
     return 0

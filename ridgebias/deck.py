@@ -34,6 +34,8 @@ class Deck:
     vectors: tuple = ()
     study: str = ""
     temps: tuple = ()      # every analysis's temperature in order, where a deck steps it
+    part: str = ""         # what the ledger also counts it under, such as a cell
+    copies: int = 1        # copies of a cell that each transient holds, each counted as a transient of its own
     digest: str = field(default="", init=False)
 
     def __post_init__(self):
@@ -66,7 +68,7 @@ def render(text, **values):
     return PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
 
 
-def make(name, template_name, temp, vectors=(), study="", generator=False, **values):
+def make(name, template_name, temp, vectors=(), study="", generator=False, part="", copies=1, **values):
     text = render(template(template_name), temp=f"{temp:g}", **values)
     if not text.lstrip().startswith("*"):
         raise DeckError(f"{name}: a deck starts with its title line")
@@ -78,7 +80,8 @@ def make(name, template_name, temp, vectors=(), study="", generator=False, **val
     check_junctions(text, name)
     if generator:
         check_generator_gmin(text, name)
-    return Deck(name=name, text=text, temp=float(temp), vectors=tuple(vectors), study=study)
+    return Deck(name=name, text=text, temp=float(temp), vectors=tuple(vectors), study=study, part=part,
+                copies=copies)
 
 
 def junctions(w, extent=DIFFUSION_UM):

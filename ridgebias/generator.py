@@ -29,6 +29,9 @@ LIBRARY_SUPPLIES = (0.30, 0.40, 0.50, 0.60, 0.80)
 LIBRARY_TEMPS = (-15.0, 25.0, 75.0)
 LEVEL_TEMP = 25.0
 ADDER = ("rtl/ks8.v", "ks8")
+# the adder that loads the wells is mapped onto these cells alone, whatever else the library holds, so that
+# the load and the fbb bias stay put as cells join the library
+LOAD_CELLS = ("inv_8", "nand3_4", "buf_2", "nand2_1", "xor2_1")
 # the adder's inputs while it loads the wells: a = 0x5a, b = 0x33, carry_in = 0
 REST = {"a": 0x5A, "b": 0x33, "carry_in": 0}
 REFERENCE_CANDIDATES = tuple(range(1, 129))
@@ -105,7 +108,7 @@ class Load:
 
 def adder_load(library, workdir, rest=REST):
     verilog, top = ADDER
-    synth.map_design(library, ROOT / verilog, top, workdir)
+    synth.map_design(library, ROOT / verilog, top, workdir, only=[kit.full_name(cell) for cell in LOAD_CELLS])
     mapped = netlist.read_mapped(Path(workdir) / f"{top}_mapped.v", top)
     # beside the extraction it comes from, so that every study on the build includes the same file, but never
     # into the kit's tree when the plain netlist is simulated

@@ -1,11 +1,18 @@
+import csv
+import io
 import json
 import math
+import statistics
 from pathlib import Path
 
 from . import corners, kit
 from .cells import GATE_PCT, GATE_S, INTERVAL_FACTOR, REFINE_PCT, REFINE_S
 
 SIGNOFF_REPORT = Path("signoff") / "ridge" / "report.json"
+REFERENCE_TABLE = Path("signoff") / "ridge" / "models" / "reference.tt_025C_1v80_zbb.csv"
+# the median of the reference table's points must give signoff's own figure to this many percentage points, which
+# its six printed figures allow
+MEDIAN_AGREEMENT_PCT = 0.01
 PLAIN_REPORT = Path("signoff") / "ridge_plain" / "report.json"
 MODEL_TEMPERATURES = corners.MODEL_TEMPERATURES
 CORNER_KEYS = ("vdd", "temp", "vpb", "vnb", "cells", "excluded", "slew_floor", "slew_ceiling", "coverage")
@@ -37,6 +44,30 @@ def kit_median(signoff):
     return found
 
 
+def cell_medians(text, figure):
+    """Median error of each cell's delays and slews against the kit's tables, from signoff's reference table.
+
+    The median over every point must agree with signoff's own figure, or the table was not read as signoff
+    counted it."""
+    rows = list(csv.DictReader(io.StringIO(text)))
+    if not rows or not {"cell", "own_ps", "kit_ps"} <= set(rows[0]):
+        raise ReportError("signoff's reference table lacks its cell, own_ps and kit_ps columns or its rows")
+    errors = {}
+    for number, row in enumerate(rows, 2):
+        try:
+            own, kit_value = float(row["own_ps"]), float(row["kit_ps"])
+        except (TypeError, ValueError):
+            raise ReportError(f"signoff's reference table, line {number}: {row!r} is not a pair of numbers") from None
+        if not (math.isfinite(own) and math.isfinite(kit_value)) or kit_value == 0 or not row["cell"]:
+            raise ReportError(f"signoff's reference table, line {number}: {row!r} can't give an error")
+        errors.setdefault(row["cell"], []).append(100 * abs(own / kit_value - 1))
+    whole = statistics.median([e for found in errors.values() for e in found])
+    if abs(whole - figure) > MEDIAN_AGREEMENT_PCT:
+        raise ReportError(f"the median of signoff's reference table, {whole:.4f}%, is not its figure of "
+                          f"{figure:.4f}%")
+    return {cell: (len(found), statistics.median(found)) for cell, found in errors.items()}
+
+
 def median_line(key, value, config, signoff):
     bound = "10% for extracted netlists" if "extracted" in key else "25% for plain netlists"
     return (f"The median error of delays and slews against the kit's own tables ({key}) is {value:.2f}% "
@@ -66,7 +97,7 @@ def _time(seconds):
     return f"{seconds * 1e12:.3g} ps"
 
 
-def render(cells, signoff):
+def render(cells, signoff, medians=None):
     if not isinstance(cells, dict) or not isinstance(signoff, dict):
         raise ReportError("the cell summary and signoff's report must each be a JSON object")
     corners = cells.get("corners")
@@ -94,13 +125,20 @@ def render(cells, signoff):
     lines += ["## Kit reference", ""]
     lines += [median_line(key, value, "signoff/ridge.toml", signoff) for key, value in sorted(kit_median(signoff).items())]
     lines += [""]
+    if medians:
+        lines += ["Each cell's median error, taken as |own / kit - 1| over the points of signoff's reference table "
+                  "(build/signoff/ridge/models/reference.tt_025C_1v80_zbb.csv), whose median over all points gives "
+                  "signoff's figure:", "", "| cell | points | median error |", "|---|---|---|"]
+        lines += [f"| {cell.replace(kit.LIBRARY + '__', '')} | {count} | {median:.2f}% |"
+                  for cell, (count, median) in medians.items()]
+        lines += [""]
 
     lines += ["## Tables and unseen points", "",
               "Each table starts at 7 loads by 7 slews, with more slews where the axis reaches down to the slew "
               "floor. Every cell centre is simulated, and a row or column is added to the tables of an arc where "
               f"bilinear interpolation misses by more than {REFINE_PCT:.2f}% or {REFINE_S * 1e12:.2f} ps. "
-              "A non-unate arc's unconditional table is held at the same centres to its slowest state's delay and to "
-              "its states' range of slews. A centre answers for its whole interval at "
+              "The pointwise slowest table of an arc with several side states is held at the same centres to its "
+              "slowest state's delay and to its states' range of slews. A centre answers for its whole interval at "
               f"{INTERVAL_FACTOR:g} times its error, and the worst such figure of the final tables is the "
               f"unseen-points figure (bound {GATE_PCT:g}% or {GATE_S * 1e12:g} ps).", "",
               "The table lists, for each cell, the centre whose error stands nearest its bound, and its share of the "
@@ -144,9 +182,18 @@ def render(cells, signoff):
         lines += [f"| {name} | {e['cell']} | {e['reason']} |" for name, e in left]
     else:
         lines.append("No cell was left out of a written library.")
+    mapped = cells.get("mapped") or {}
+    if mapped:
+        lines += ["", "## Mapping", "", "Yosys and ABC map each design onto every written library. The cells that "
+                  "ABC used:", "", "| design | library | cells |", "|---|---|---|"]
+        for design, libraries in mapped.items():
+            for library, used in libraries.items():
+                names = ", ".join(f"{name.replace(kit.LIBRARY + '__', '')} {count}"
+                                  for name, count in sorted(used.items()))
+                lines.append(f"| {design} | {library} | {names} |")
     lines += ["", "## Cost", "", "| study | decks run | from cache | failed | transients | CPU-s |",
               "|---|---|---|---|---|---|"]
-    for study, row in cost.items():
+    for study, row in list(cost.items()) + list((cells.get("cost_by_cell") or {}).items()):
         lines.append(f"| {study} | {row['decks']} | {row['cached']} | {row['failed']} | {row['transients']} "
                      f"| {row['cpu']:.0f} |")
     return "\n".join(lines) + "\n"
@@ -186,7 +233,13 @@ def write(build):
     build = Path(build)
     cells = _load(build / "report" / "cells.json", "the cell summary")
     signoff = _load(build / SIGNOFF_REPORT, "signoff's report")
-    text = render(cells, signoff)
+    figures = kit_median(signoff)
+    table = build / REFERENCE_TABLE
+    if not table.is_file():
+        raise ReportError(f"signoff's reference table is missing ({table})")
+    if len(figures) != 1:
+        raise ReportError(f"signoff's report holds {len(figures)} kit medians, where the reference table has one")
+    text = render(cells, signoff, cell_medians(table.read_text(), next(iter(figures.values()))))
     out = build / "report" / "summary.md"
     out.write_text(text)
     return out

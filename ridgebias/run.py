@@ -139,23 +139,32 @@ def _attempt(function, job):
 
 
 class Ledger:
+    """Decks, transients and CPU of each study, and of each part of a study (a cell) where decks name one."""
+
     def __init__(self):
         self.rows = {}
+        self.parts = {}
 
-    def _row(self, study):
-        return self.rows.setdefault(study, {"decks": 0, "cached": 0, "failed": 0, "transients": 0, "cpu": 0.0})
+    @staticmethod
+    def _row(rows, key):
+        return rows.setdefault(key, {"decks": 0, "cached": 0, "failed": 0, "transients": 0, "cpu": 0.0})
 
-    def fail(self, study):
-        self._row(study)["failed"] += 1
+    def fail(self, study, part=""):
+        for rows, key in self._keys(study, part):
+            self._row(rows, key)["failed"] += 1
 
-    def add(self, study, outcome):
-        row = self._row(study)
-        if outcome.cached:
-            row["cached"] += 1
-        else:
-            row["decks"] += 1
-            row["transients"] += outcome.transients
-            row["cpu"] += outcome.cpu
+    def add(self, study, outcome, part=""):
+        for rows, key in self._keys(study, part):
+            row = self._row(rows, key)
+            if outcome.cached:
+                row["cached"] += 1
+            else:
+                row["decks"] += 1
+                row["transients"] += outcome.transients
+                row["cpu"] += outcome.cpu
+
+    def _keys(self, study, part):
+        return [(self.rows, study)] + ([(self.parts, f"{study} {part}")] if part else [])
 
     def lines(self):
         return [f"{study}: {r['decks']} decks run ({r['cached']} from cache, {r['failed']} failed), "
@@ -174,7 +183,7 @@ class Runner:
         unique = {}
         for deck in decks:
             unique.setdefault(deck.digest, deck)
-        jobs = [(d.text, d.digest, tuple(d.temps) or d.temp, d.vectors, str(self.build), d.transients)
+        jobs = [(d.text, d.digest, tuple(d.temps) or d.temp, d.vectors, str(self.build), d.transients * d.copies)
                 for d in unique.values()]
         results = {}
         if len(jobs) <= 1 or self.jobs == 1:
@@ -184,9 +193,9 @@ class Runner:
                 outcomes = list(pool.map(_attempt, [simulate] * len(jobs), jobs))
         for deck, outcome in zip(unique.values(), outcomes):
             if isinstance(outcome, RunError):
-                self.ledger.fail(study or deck.study or "decks")
+                self.ledger.fail(study or deck.study or "decks", deck.part)
             else:
-                self.ledger.add(study or deck.study or "decks", outcome)
+                self.ledger.add(study or deck.study or "decks", outcome, deck.part)
             results[deck.digest] = outcome
         if not keep_going:
             for outcome in results.values():

@@ -40,7 +40,7 @@ def _quote(path):
     return f'"{text}"'
 
 
-def script(liberty, verilog, top, netlist, stat):
+def script(liberty, verilog, top, netlist, stat, avoid=()):
     lib = _quote(liberty)
     lines = [f"read_verilog {_quote(verilog)}",
              f"synth -top {top} -flatten"]
@@ -48,7 +48,7 @@ def script(liberty, verilog, top, netlist, stat):
     # flops map only where the library has them; a design flop left over is then caught as a foreign cell
     if has_sequential(liberty):
         lines.append(f"dfflibmap -liberty {lib}")
-    lines += [f"abc -liberty {lib}",
+    lines += [f"abc -liberty {lib}" + "".join(f" -dont_use {name}" for name in avoid),
               "opt_clean",
               f"tee -q -o {_quote(stat)} stat -json -liberty {lib}",
               f"write_verilog -noattr {_quote(netlist)}"]
@@ -82,9 +82,18 @@ def netlist_counts(path):
     return dict(counts), len(logic)
 
 
-def map_design(liberty, verilog, top, workdir):
-    """Maps top onto the Liberty cells with Yosys and ABC; returns the cell count of each type used."""
+def map_design(liberty, verilog, top, workdir, only=None):
+    """Maps top onto the Liberty cells with Yosys and ABC; returns the cell count of each type used.
+
+    With only, ABC is given just those cells of the library, each of which must be in it."""
     cells = set(library_cells(liberty))
+    avoid = ()
+    if only is not None:
+        absent = sorted(set(only) - cells)
+        if absent:
+            raise SynthError(f"{Path(liberty).name} lacks {', '.join(absent)}")
+        avoid = sorted(cells - set(only))
+        cells = set(only)
     if not Path(verilog).is_file():
         raise SynthError(f"no Verilog file {verilog}")
     workdir = Path(workdir).resolve()
@@ -96,7 +105,7 @@ def map_design(liberty, verilog, top, workdir):
     stat = workdir / "stat.json"
     for stale in (log, netlist, stat):
         stale.unlink(missing_ok=True)
-    (workdir / "map.ys").write_text(script(liberty, verilog, top, netlist, stat))
+    (workdir / "map.ys").write_text(script(liberty, verilog, top, netlist, stat, avoid))
 
     try:
         done = subprocess.run(["yosys", "-q", "-l", str(log), "-s", "map.ys"], cwd=workdir, env=_environment(),
@@ -119,7 +128,8 @@ def map_design(liberty, verilog, top, workdir):
         raise SynthError(f"the mapped {top} holds no cells (log {log})")
     foreign = sorted(kind for kind in counts if kind not in cells)
     if foreign:
-        raise SynthError(f"the mapped {top} still holds cells not in {Path(liberty).name}: "
+        where = f"in {Path(liberty).name}" if only is None else f"among the cells given from {Path(liberty).name}"
+        raise SynthError(f"the mapped {top} still holds cells not {where}: "
                          f"{', '.join(foreign)} (log {log})")
     if not netlist.is_file():
         raise SynthError(f"Yosys wrote no netlist (log {log})")

@@ -76,7 +76,7 @@ def main(argv=None):
 
     # both ways
     def deck(chunk, tag):
-        return cells.arc_deck(CELL, corner, state, states.inputs, states.outputs, chunk, states, header, tag)
+        return cells.arc_deck(CELL, corner, [state], states.inputs, states.outputs, chunk, states, header, tag)
 
     whole = [(deck(points, "bench whole"), points)]
     single = [(deck([p], "bench point"), [p]) for p in points]

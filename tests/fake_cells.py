@@ -5,8 +5,7 @@ import numpy as np
 from ridgebias import corners
 from ridgebias.run import RunError
 
-PULSE = re.compile(r"alter @vin\[pulse\] = \[ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) \]")
-LOAD = re.compile(r"alter @cload\[capacitance\] = (\S+)")
+LOAD = re.compile(r"alter @cload(\d+)\[capacitance\] = (\S+)")
 FLOOR_PULSE = re.compile(r"alter @vin(\d+)\[pulse\] = \[ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) \]")
 SELF_LOAD = 1e-15
 
@@ -79,20 +78,25 @@ class FakeRunner:
         return vin, np.interp(t, [at, at + length], [before, after])
 
     def _arc(self, deck, corner):
+        """Every copy of an arc deck (s0_, s1_, ...) as the same one-input cell."""
         cell = deck.name.split()[1]
-        plots, load, pulse = [], None, None
+        plots, loads, pulses = [], {}, {}
         for line in deck.text.splitlines():
             if LOAD.match(line):
-                load = float(LOAD.match(line).group(1))
-            elif PULSE.match(line):
-                pulse = [float(v) for v in PULSE.match(line).groups()]
+                index, value = LOAD.match(line).groups()
+                loads[index] = float(value)
+            elif FLOOR_PULSE.match(line):
+                index, *values = FLOOR_PULSE.match(line).groups()
+                pulses[index] = [float(v) for v in values]
             elif line.startswith("tran "):
-                low, high, start, ramp = pulse[:4]
                 t = np.linspace(0.0, float(line.split()[2]), 20001)
-                vin, vout = self._edge(t, low, high, start, ramp, load, self.high.get(cell, 1.0),
-                                       self.drop.get(cell, 0.0))
-                plots.append(Plot({"time": t, "a": vin, "y": vout, "i(vpwr)": np.full_like(t, -1e-12),
-                                   "i(vin)": np.gradient(vin, t) * -1e-15}))
+                plot = Plot({"time": t})
+                for index, (low, high, start, ramp, *_) in pulses.items():
+                    vin, vout = self._edge(t, low, high, start, ramp, loads[index], self.high.get(cell, 1.0),
+                                           self.drop.get(cell, 0.0))
+                    plot.update({f"s{index}_a": vin, f"s{index}_y": vout, f"i(vpwr{index})": np.full_like(t, -1e-12),
+                                 f"i(vin{index})": np.gradient(vin, t) * -1e-15})
+                plots.append(plot)
         return plots
 
     def read(self, decks, study=None, keep_going=False):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ridgebias import corners, coverage, deck, kit
+from ridgebias import corners, coverage, deck, extract, kit
 from ridgebias.interp import bilinear
 from ridgebias.run import Runner
 from spice_log import levels, printed
@@ -75,8 +75,11 @@ def case(tmp_path_factory):
     step = min(ramp, min(library_values.values())) / 50
     vdd = corner.vdd
     pins = " ".join({"A": "a", "Y": "y"}.get(p, p.lower()) for p in kit.subckt_pins(CELL))
+
+    # the sample was characterised from the project's extraction, so the direct run simulates the same netlist
+    netlist = extract.run([CELL], tmp_path_factory.mktemp("extract"))
     text = deck.render((CASES / "below_grid_inv.sp").read_text(), cell=kit.full_name(CELL), corner=CORNER,
-                       model_lib=kit.model_lib(), section=corner.section, cell_netlist=kit.cell_netlist(),
+                       model_lib=kit.model_lib(), section=corner.section, cell_netlist=netlist,
                        temp=f"{corner.temp:g}", vdd=f"{vdd:g}", pins=pins, load=f"{LOAD:.6e}",
                        rise_start=seconds(rise_start), rise_end=seconds(rise_start + ramp),
                        fall_start=seconds(fall_start), fall_end=seconds(fall_start + ramp), step=seconds(step),

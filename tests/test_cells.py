@@ -167,6 +167,24 @@ def test_default_table_is_the_pointwise_slowest(flip):
     assert np.array_equal(merged.slews, SLEWS) and np.array_equal(merged.loads, LOADS)
 
 
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("quantity", ["delay_fall", "slew_rise", "energy_fall"])
+def test_default_table_with_a_states_point_missing_fails(flip, quantity):
+    first = side_table([[1, 5, 3], [4, 2, 6]], [[9, 1, 9], [1, 9, 1]], tag=1)
+    second = side_table([[2, 4, 3.5], [3, 5, 1]], [[8, 2, 8], [2, 8, 2]], tag=2)
+    second.values[quantity][1, 2] = np.nan
+    with pytest.raises(CellError, match=f"lacks a value of {quantity}"):
+        cells.default_table([second, first] if flip else [first, second])
+
+
+def test_default_table_with_a_states_quantity_missing_fails():
+    first = side_table([[1, 5, 3], [4, 2, 6]], [[9, 1, 9], [1, 9, 1]], tag=1)
+    second = side_table([[2, 4, 3.5], [3, 5, 1]], [[8, 2, 8], [2, 8, 2]], tag=2)
+    del second.values["slew_fall"]
+    with pytest.raises(CellError, match="lacks a value of slew_fall"):
+        cells.default_table([first, second])
+
+
 @pytest.mark.parametrize("axis", ["slews", "loads"])
 def test_default_table_of_different_indices_fails(axis):
     first = side_table([[1, 2, 3], [4, 5, 6]], [[1, 2, 3], [4, 5, 6]], tag=1)
@@ -223,6 +241,26 @@ def test_unconditional_arc_slew_may_be_any_states(flip, slew, error):
         inside = min(max(estimate, low * 1e-11), high * 1e-11)
         assert found == pytest.approx(abs(estimate - inside), rel=1e-9, abs=1e-24)
         assert actual == pytest.approx(inside, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_unate_arc_with_several_states_is_judged_by_its_slowest_alone(flip):
+    first = side_table([[1, 5, 3], [4, 2, 6]], [[9, 1, 9], [1, 9, 1]], tag=1)
+    second = side_table([[2, 4, 3.5], [3, 5, 1]], [[8, 2, 8], [2, 8, 2]], tag=2)
+    states = [ArcState("B1", "Y", "negative_unate", {"A1": 0, "A2": 0}),
+              ArcState("B1", "Y", "negative_unate", {"A1": 1, "A2": 0})]
+    pairs = list(zip(states, (first, second), (centre_values(7.0, 1.5), centre_values(4.0, 1.5))))
+    tables, seen = {}, {}
+    centres = cells._grid(cells.centres(SLEWS), cells.centres(LOADS))
+    for state, table, centre in (reversed(pairs) if flip else pairs):
+        tables[("a21oi_2", state.label)] = (state, table, {})
+        seen[("a21oi_2", state.label)] = {point: centre for point in centres}
+    errors = cells.Study._errors(tables, seen, ("delay_rise", "delay_fall", "slew_rise", "slew_fall"))
+    assert list(errors) == [("a21oi_2", "B1_Y")]
+    group, merged, rows = errors[("a21oi_2", "B1_Y")]
+    assert group == ("a21oi_2", "B1", "Y")
+    actual = {round(l, 18): a for s, l, q, _, _, a in rows if q == "delay_rise"}
+    assert actual[round(1.5e-15, 18)] == pytest.approx(7e-12, rel=1e-12, abs=0)
 
 
 def test_unconditional_arc_without_a_states_centre_fails():
@@ -319,8 +357,8 @@ def test_timing_window_of_the_weaker_edge_above_the_load_floor(load, settle_load
     settle = 0.6 * settle_load * 0.4 / DRIVES[(1, 1)]
     assert ramp == pytest.approx(3e-10 / 0.6, rel=1e-6, abs=0)
     assert lead == pytest.approx(0.05 * ramp + settle, rel=1e-6, abs=0)
-    assert phase == pytest.approx(2 * ramp + 14 * settle, rel=1e-6, abs=0)
-    assert step == pytest.approx(max(min(ramp, settle) / 25, 2 * phase / 4000), rel=1e-6, abs=0)
+    assert phase == pytest.approx(2 * ramp + 8 * settle, rel=1e-6, abs=0)
+    assert step == pytest.approx(max(min(ramp, settle) / 25, (2 * ramp + 14 * settle) / 2000), rel=1e-6, abs=0)
 
 
 def test_load_axis_ends_at_the_kits_max_capacitance():
@@ -463,7 +501,8 @@ def arc_plot(states, state, slew, load, low_final, high_final):
                                       (vdd, 0, states.levels[(1, 1)]["Y"], high_final)):
         vin = np.interp(t, [lead, lead + ramp], [start, end])
         vout = np.interp(t, [middle, middle + edge], [before, after])
-        plots.append({"time": t, "A": vin, "Y": vout, "i(vpwr)": np.full_like(t, -1e-12), "i(vin)": np.zeros_like(t)})
+        plots.append({"time": t, "s0_a": vin, "s0_y": vout, "i(vpwr0)": np.full_like(t, -1e-12),
+                      "i(vin0)": np.zeros_like(t)})
     return plots
 
 
@@ -547,8 +586,8 @@ def test_timing_step_follows_the_faster_edge_of_a_slow_input():
     fast = 0.6 * 8e-15 * 0.4 / DRIVES[(0, 1)]
     slow = 0.6 * 8e-15 * 0.4 / DRIVES[(1, 1)]
     assert ramp > slow > fast
-    assert phase == pytest.approx(2 * ramp + 14 * slow, rel=1e-6, abs=0)
-    assert step == pytest.approx(max(fast / 25, 2 * phase / cells.STEPS), rel=1e-6, abs=0)
+    assert phase == pytest.approx(2 * ramp + 8 * slow, rel=1e-6, abs=0)
+    assert step == pytest.approx(max(fast / 25, (2 * ramp + 14 * slow) / 2000), rel=1e-6, abs=0)
     assert step < slow / 25
 
 
@@ -602,7 +641,8 @@ def probing_study(corner, answers):
     work.floor = {"slew": 1e-12}
 
     def run_points(jobs):
-        return [[answers(cell, state, slew, load) for slew, load in points] for cell, state, points, _ in jobs]
+        return [[[answers(cell, state, slew, load) for state in arc_states] for slew, load in points]
+                for cell, arc_states, points, _ in jobs]
 
     work._run_points = run_points
     return work

@@ -21,21 +21,21 @@ def transients_for(corner, seconds):
 
 def test_estimate_by_hand():
     ledger = ledger_with((LOW, 10, 1000, 1), (HIGH, 4, 200, 0))
-    hand = 2.46 * 11 + 0.151 * 1000 + 2.46 * 4 + 0.168 * 200
+    hand = 1.20 * 11 + 0.0835 * 1000 + 1.20 * 4 + 0.124 * 200
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_generator_decks_are_costed_whole():
     ledger = ledger_with((LOW, 1, 10, 0))
     ledger.rows["generator"] = {"decks": 20, "cached": 3, "failed": 1, "transients": 3, "cpu": 1.0}
-    hand = 2.46 * 1 + 0.151 * 10 + 5.24 * 21
+    hand = 1.20 * 1 + 0.0835 * 10 + 3.88 * 21
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_device_decks_are_costed_whole():
     ledger = ledger_with((HIGH, 2, 5, 0))
     ledger.rows["devices"] = {"decks": 46, "cached": 3, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 2.46 * 2 + 0.168 * 5 + 3.51 * 46
+    hand = 1.20 * 2 + 0.124 * 5 + 2.57 * 46
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
@@ -93,5 +93,11 @@ def test_monte_carlo_decks_and_transients_are_costed():
     ledger = ledger_with((LOW, 1, 0, 0))
     ledger.rows["montecarlo process"] = {"decks": 204, "cached": 2, "failed": 1, "transients": 78, "cpu": 1.0}
     ledger.rows["montecarlo mismatch"] = {"decks": 53, "cached": 0, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 2.46 * 1 + 2.85 * 205 + 2.52 * 78 + 2.41 * 53
+    hand = 1.20 * 1 + 2.79 * 205 + 3.54 * 78 + 2.54 * 53
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
+
+
+def test_the_main_jobs_fbb_corner_simulates_the_bias_that_ci_checks():
+    for corner in ("tt_025C_0v40_fbb",):
+        assert cli.signoff_bias(cli.ROOT / "signoff" / "ridge_run_low.toml", corner) == \
+            cli.signoff_bias(cli.ROOT / cli.SIGNOFF, corner)

@@ -38,7 +38,7 @@ def runs(tmp_path_factory):
         arcs = cells.arcs_of(ref.inputs, ref.outputs, ref.logic())
         states.load_floor = cells.load_axis(CELL)[-1] / cells.LOAD_FLOOR_SHARE
         state = arcs[0].states[0]
-        made = cells.arc_deck(CELL, corner, state, states.inputs, states.outputs, [(slew, load)], states, header)
+        made = cells.arc_deck(CELL, corner, [state], states.inputs, states.outputs, [(slew, load)], states, header)
         fine = deck.Deck(f"{made.name} finer", finer(made.text), made.temp, made.vectors)
         outcomes = runner.run([made, fine], study="edge resolution")
         found[name] = [cells.measure_point(raw.read(outcomes[d.digest].raw)[:2], corner, state, slew, load, states,

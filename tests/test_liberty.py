@@ -54,6 +54,25 @@ def xor():
                       XOR_SLEWS, XOR_LOADS)
 
 
+def a21oi():
+    """a21oi_2, whose B1 to Y arc is unate with three side states."""
+    inputs = ["A1", "A2", "B1"]
+    truth = {(a1, a2, b1): (int(not ((a1 and a2) or b1)),) for a1 in (0, 1) for a2 in (0, 1) for b1 in (0, 1)}
+    arcs = cells.arcs_of(inputs, ["Y"], truth)
+    tables = {s.label: filled(XOR_SLEWS, XOR_LOADS, 11.0 + 2 * n)
+              for n, s in enumerate(s for a in arcs for s in a.states)}
+    # the first state of B1 is the slowest at one point of each edge, the last elsewhere
+    first = next(a for a in arcs if a.pin == "B1").states[0].label
+    for quantity in ("delay_rise", "delay_fall"):
+        tables[first].values[quantity][0, 0] *= 10
+    defaults = {(a.pin, a.output): cells.default_table([tables[s.label] for s in a.states])
+                for a in arcs if len(a.states) > 1}
+    leakage = {v: 1e-12 * (1 + n) for n, v in enumerate(truth)}
+    return CellResult("a21oi_2", CORNER, inputs, ["Y"], {"Y": "(!A1&!B1) | (!A2&!B1)"},
+                      states("a21oi_2", inputs, ["Y"], leakage), arcs, tables, defaults,
+                      {p: {"rise": 2e-15, "fall": 3e-15} for p in inputs}, {}, XOR_SLEWS, XOR_LOADS)
+
+
 @pytest.fixture(scope="module")
 def header():
     return kit.header()
@@ -177,6 +196,24 @@ def test_conditional_arcs_write_when_and_sdf_cond(text):
     assert sorted(attribute(p, "when") for p in powers if "when" in p) == ["!B", "B"] and len(powers) == 3
 
 
+def test_unate_arc_with_several_states_writes_its_pointwise_slowest_alone(header):
+    result = a21oi()
+    arc = next(a for a in result.arcs if a.pin == "B1")
+    assert len(arc.states) == 3 and not arc.conditional
+    slowest = result.defaults[("B1", "Y")]
+    assert not any(np.array_equal(result.tables[s.label].values["delay_rise"], slowest.values["delay_rise"])
+                   for s in arc.states)
+    cell = block(liberty.Writer(CORNER, header, "ridge-bias test").text([result]), 'cell ("sky130_fd_sc_hd__a21oi_2")')
+    timings = [t for t in groups(cell, "timing ()") if attribute(t, "related_pin") == "B1"]
+    assert len(timings) == 1
+    assert "when" not in timings[0] and attribute(timings[0], "timing_sense") == "negative_unate"
+    for group, quantity in (("cell_rise", "delay_rise"), ("fall_transition", "slew_fall")):
+        _, _, _, values = table_of(timings[0], group)
+        assert np.allclose(values, slowest.values[quantity] / 1e-9, rtol=1e-6, atol=0)
+    powers = [p for p in groups(cell, "internal_power ()") if attribute(p, "related_pin") == "B1"]
+    assert len(powers) == 1 and "when" not in powers[0]
+
+
 def test_templates_exist_for_each_shape(text):
     used = set(re.findall(r'(?:cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) '
                           r'\("(\w+)"\)', text))
@@ -219,3 +256,11 @@ def test_garbled_table_fails(header, garble, message):
     table.values["slew_fall"] = garble(table.values["slew_fall"])
     with pytest.raises(liberty.LibertyError, match=f"fall_transition table .*{message}"):
         liberty.Writer(CORNER, header, "ridge-bias test").text([result])
+
+
+def test_header_names_the_netlist_simulated(header, tmp_path):
+    assert "on cells from the kit's plain SPICE netlist" in liberty.Writer(CORNER, header, "t").text([inverter()])
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* extracted\n")
+    kit.simulate(extracted)
+    assert "on cells from the project's Magic extraction" in liberty.Writer(CORNER, header, "t").text([inverter()])

@@ -104,7 +104,7 @@ def simulated(tmp_path_factory):
                if (a.pin, a.output) == ("A", "Y"))
     state = next(s for s in arc.states if s.side == {"B": 1})
     assert state.sense == "negative_unate"
-    small, large = study._run_points([(CELL, state, [(SLEW, SMALL_LOAD), (SLEW, LARGE_LOAD)], "probe")])[0]
+    (small,), (large,) = study._run_points([(CELL, [state], [(SLEW, SMALL_LOAD), (SLEW, LARGE_LOAD)], "probe")])[0]
 
     currents = results(outcomes[second_leakage.digest].log, leakage_names())
     leakage, vpwr = {}, {}

@@ -127,9 +127,53 @@ def test_corner_without_its_temperature_fails():
         report.render(cells, SIGNOFF)
 
 
-def place(build, cells=CELLS, signoff=SIGNOFF):
+# errors of 5%, 20% and 10.615846%, so that the median over all points is signoff's figure above
+REFERENCE_ROWS = ["sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_fall,0 0,105,100",
+                  "sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_rise,0 0,80,100",
+                  "sky130_fd_sc_hd__nand2_1,A-Y,combinational,cell_rise,1 2,110.615846,100"]
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
+
+
+def reference(rows=REFERENCE_ROWS):
+    return "\n".join([HEADER] + rows) + "\n"
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_cell_medians_against_a_hand_calculation(flip):
+    rows = list(reversed(REFERENCE_ROWS)) if flip else REFERENCE_ROWS
+    found = report.cell_medians(reference(rows), 10.615846)
+    assert found["sky130_fd_sc_hd__inv_8"] == (2, pytest.approx(12.5, rel=1e-9, abs=0))
+    assert found["sky130_fd_sc_hd__nand2_1"] == (1, pytest.approx(10.615846, rel=1e-9, abs=0))
+
+
+@pytest.mark.parametrize("figure, agrees", [(10.615846 + 0.0099, True), (10.615846 + 0.0101, False),
+                                            (10.615846 - 0.0101, False)])
+def test_cell_medians_against_signoffs_figure_just_inside_and_just_past(figure, agrees):
+    if agrees:
+        assert report.cell_medians(reference(), figure)
+    else:
+        with pytest.raises(ReportError, match="is not its figure"):
+            report.cell_medians(reference(), figure)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "lacks its cell"),
+    ("cell,arc,own\nx,y,1\n", "lacks its cell"),
+    (reference(REFERENCE_ROWS + ["sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_fall,0 1,n/a,100"]), "line 5"),
+    (reference(REFERENCE_ROWS + ["sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_fall,0 1,100"]), "line 5"),
+    (reference(REFERENCE_ROWS + ["sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_fall,0 1,100,0"]), "line 5"),
+])
+def test_garbled_reference_table_fails(text, message):
+    with pytest.raises(ReportError, match=message):
+        report.cell_medians(text, 10.615846)
+
+
+def place(build, cells=CELLS, signoff=SIGNOFF, table=reference()):
     (build / "report").mkdir(parents=True)
     (build / report.SIGNOFF_REPORT).parent.mkdir(parents=True)
+    if table is not None:
+        (build / report.REFERENCE_TABLE).parent.mkdir(parents=True)
+        (build / report.REFERENCE_TABLE).write_text(table)
     if cells is not None:
         (build / "report" / "cells.json").write_text(cells if isinstance(cells, str) else json.dumps(cells))
     if signoff is not None:
@@ -141,6 +185,13 @@ def test_write_from_disk(tmp_path):
     out = report.write(tmp_path)
     assert out == tmp_path / "report" / "summary.md"
     assert "is 10.62%" in out.read_text()
+    assert "| inv_8 | 2 | 12.50% |" in out.read_text()
+
+
+def test_write_without_the_reference_table_fails(tmp_path):
+    place(tmp_path, table=None)
+    with pytest.raises(ReportError, match="reference table is missing"):
+        report.write(tmp_path)
 
 
 @pytest.mark.parametrize("cells, signoff, message", [
@@ -179,3 +230,14 @@ def test_plain_report_from_signoff(tmp_path):
 def test_plain_report_without_signoff_fails(tmp_path):
     with pytest.raises(ReportError, match="plain library is missing"):
         report.plain(tmp_path)
+
+
+def test_render_lists_the_cells_that_abc_used_and_the_cost_of_each_cell():
+    cells = copy.deepcopy(CELLS)
+    cells["mapped"] = {"ks8": {"ridge_hd__tt_025C_0v40_zbb": {"sky130_fd_sc_hd__xor2_1": 15,
+                                                              "sky130_fd_sc_hd__nand2_1": 25}}}
+    cells["cost_by_cell"] = {"cells tt_025C_0v40_zbb nand2_1": {"decks": 5, "cached": 0, "failed": 0,
+                                                                 "transients": 100, "cpu": 20.4}}
+    text = report.render(cells, SIGNOFF)
+    assert "| ks8 | ridge_hd__tt_025C_0v40_zbb | nand2_1 25, xor2_1 15 |" in text
+    assert "| cells tt_025C_0v40_zbb nand2_1 | 5 | 0 | 0 | 100 | 20 |" in text

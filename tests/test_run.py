@@ -220,6 +220,19 @@ def test_ledger_counts_decks_transients_and_cpu(runner):
     assert rerun.ledger.lines() == ["rc: 0 decks run (1 from cache, 0 failed), 0 transients, 0.0 CPU-s"]
 
 
+def test_ledger_counts_each_part_beside_its_study(runner):
+    first = Deck("rc a", RC, 25, vectors=("v(out)",), study="cells", part="inv_8", copies=3)
+    second = Deck("rc b", rc("tran 10p 2n", "tran 10p 3n"), 25, vectors=("v(out)",), study="cells", part="buf_2")
+    bad = Deck("rc c", rc("r1 in out 1k", "r1 in out 1k\nx1 out nothere"), 25, study="cells", part="buf_2")
+    runner.run([first, second, bad], keep_going=True)
+    rows, parts = runner.ledger.rows, runner.ledger.parts
+    # each of the first deck's two transients holds three copies of a cell, so it counts six
+    assert rows["cells"]["decks"] == 2 and rows["cells"]["failed"] == 1 and rows["cells"]["transients"] == 8
+    assert (parts["cells inv_8"]["decks"], parts["cells inv_8"]["transients"]) == (1, 6)
+    assert (parts["cells buf_2"]["decks"], parts["cells buf_2"]["failed"]) == (1, 1)
+    assert parts["cells inv_8"]["cpu"] + parts["cells buf_2"]["cpu"] == pytest.approx(rows["cells"]["cpu"], rel=1e-9)
+
+
 @pytest.mark.parametrize("jobs", [1, 2])
 @pytest.mark.parametrize("flip", [False, True])
 def test_keep_going_returns_the_failure_beside_the_good_deck(tmp_path, jobs, flip):

@@ -37,6 +37,18 @@ def test_cmp4_maps_onto_library_cells(tmp_path):
     assert {"sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__nand2_1"} <= set(counts)
 
 
+def test_only_the_cells_given_are_mapped(tmp_path):
+    given = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_2"]
+    counts = synth.map_design(LIBRARY, DESIGN, "cmp4", tmp_path, only=given)
+    assert counts and set(counts) <= set(given)
+    assert "-dont_use sky130_fd_sc_hd__xor2_1" in (tmp_path / "map.ys").read_text()
+
+
+def test_a_cell_given_that_the_library_lacks_fails(tmp_path):
+    with pytest.raises(synth.SynthError, match="lacks sky130_fd_sc_hd__fa_1"):
+        synth.map_design(LIBRARY, DESIGN, "cmp4", tmp_path, only=["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__fa_1"])
+
+
 def test_smallest_mapping_library_maps(tmp_path):
     lib = only_cells(tmp_path, {"inv_8", "nand2_1", "buf_2"})
     counts = synth.map_design(lib, DESIGN, "cmp4", tmp_path / "run")

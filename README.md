@@ -2,7 +2,7 @@
 
 ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, and short reports.
 
-The cell study, the generator study, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library of the CI sample. The other fbb libraries, the writers of the macro's Liberty and the delay distribution, and the adder proof are not built yet, and each stands as a `todo:` row in signoff/pending.
+The cell study of all nine library cells, the generator study, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. The corners of the grid other than the three below, the writers of the macro's Liberty and the delay distribution, and the adder proof are not built yet, and each stands as a `todo:` row in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -10,7 +10,7 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises them at every built operating point, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, writes build/lib/, build/generator/ and build/report/, and characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/ for `signoff run signoff/ridge_plain.toml` |
+| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises all nine at every built operating point, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, writes build/lib/, build/generator/ and build/report/, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, and runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_run_low.toml and signoff/ridge_plain.toml |
 | `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator, the device fits and the CI Monte Carlo afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
@@ -33,11 +33,11 @@ The wells of an fbb corner are the loaded generator's outputs at that supply and
 
 ## Cells
 
-The CI sample is sky130_fd_sc_hd__inv_8, __nand3_4, __buf_2, __nand2_1 and __xor2_1 at tt_025C_1v80_zbb (signoff/ridge.toml), and inv_8, buf_2, nand2_1 and xor2_1 at the 0.40 V corners (signoff/ridge_low.toml), which run every path of the study once. `make run` characterises all five at every corner. The cells are simulated with the models of libs.tech/combined/continuous/sky130.lib.spice from netlists that `ridge-bias extract` has Magic extract from the kit's layouts (libs.ref/sky130_fd_sc_hd/mag), with junction geometry and wiring capacitance. The kit's plain SPICE netlist is simulated only for the comparison with the kit's tables under the plain bound. The method is described in doc/characterisation.rst.
+The library cells are sky130_fd_sc_hd__fa_1, __a21oi_2, __mux2i_1, __nand3_4, __inv_8 and __o2bb2ai_1, which the specification names, and __buf_2, __nand2_1 and __xor2_1, without which ABC can't map a design. The CI sample is inv_8, nand3_4, buf_2, nand2_1, xor2_1, a21oi_2 and mux2i_1 at tt_025C_1v80_zbb (signoff/ridge.toml), and inv_8, buf_2, nand2_1 and xor2_1 at the 0.40 V corners (signoff/ridge_low.toml), which run every path of the study once. `make run` characterises all nine at every corner (signoff/ridge_run.toml and signoff/ridge_run_low.toml). The cells are simulated with the models of libs.tech/combined/continuous/sky130.lib.spice from netlists that `ridge-bias extract` has Magic extract from the kit's layouts (libs.ref/sky130_fd_sc_hd/mag), with junction geometry and wiring capacitance. The kit's plain SPICE netlist is simulated only for the comparison with the kit's tables under the plain bound. The method is described in doc/characterisation.rst.
 
 ## Generator
 
-The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. Every transistor that the project draws carries the junction area and perimeter of its width, and the deck renderer refuses one without them. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it, scans the levels of every library cell at each biased point and runs the power-up transients. `ridge-bias generator --size` searches the output stage again. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
+The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. Every transistor that the project draws carries the junction area and perimeter of its width, and the deck renderer refuses one without them. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library (other cells of that library are withheld from ABC, so that the load does not move as cells join it), scans the levels of every library cell at each biased point and runs the power-up transients. `ridge-bias generator --size` searches the output stage again. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
 
 ## Device fits
 

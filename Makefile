@@ -18,6 +18,7 @@ run: venv
 	signoff run signoff/ridge_run.toml
 	signoff run signoff/ridge_run_low.toml
 	signoff run signoff/ridge_plain.toml
+	$(BIN)/ridge-bias report --signoff ridge_run
 	$(BIN)/ridge-bias report --plain
 
 test: venv

@@ -296,3 +296,28 @@ These cases were found by running what is built, on clean clones of main.
      - medium
      - The comparisons are ``lt`` and ``gt``.
      - tests/test_montecarlo.py refuses ``<`` or ``>`` in a sample deck's control lines other than its alter lines.
+
+Review of the changed plan for the remaining steps
+--------------------------------------------------
+
+These cases were found by one reviewer reading the changed plan for the Monte Carlo, the side-state rule, the CI sample, the macro Liberty and the SG13G2 generator against the specification, and each was checked with short ngspice runs. The first was found by characterising fa_1, a21oi_2, mux2i_1 and o2bb2ai_1 and running signoff on them. The cases that concern the Monte Carlo and the SG13G2 generator are entered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 24 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A unate arc with several side states kept the state that was slowest at its table centre. At tt_025C_1v80_zbb signoff found fa_1 B to COUT rising 9.0% fast at 347 ps and 1.303 fF (12.3% at 573.3 ps and 0.9015 fF, between points) against the state A=1, CIN=0, and mux2i_1 A0 to Y falling 10.3% fast at 28.33 ps and 9.585 fF (18.7% at 686.5 ps and 4.22 fF) against A1=0.
+     - high
+     - Every side state of an arc is simulated at every point, one copy of the cell a state in one deck, and a unate arc with several states is written as the pointwise slowest, each edge with that state's slew and energy. The refinement and the unseen-points gate work on that table.
+     - tests/test_cells.py (the pointwise choice with crossing tables in either order, a state's point or quantity missing, a unate arc judged by its slowest table alone) and tests/test_liberty.py (one timing group without ``when``). ``signoff run signoff/ridge_run.toml`` on the nine cells written by ``ridge-bias cells`` with the code of commit f764041: SIGNOFF PASS, arcs 427 of 427. At the four points above the written tables now lie -0.59%, -2.47%, -0.15% and -1.36% from the slowest state in the project's own arc decks.
+   * - 2
+     - Nine cells at tt_025C_1v80_zbb in CI came to about 2,600 CPU-seconds by counts, and the whole sample to about 5,600 against its budget of 4,200, before the side-state rule added some 900 more.
+     - high
+     - CI adds a21oi_2 and mux2i_1 at 1.8 V, and fa_1 and o2bb2ai_1 join the nine-cell libraries of ``make run``. The costs were measured again on the present decks, and each edge window now ends eight estimates past the ramps instead of fourteen, with the same time points up to its end. A transient is counted for each copy of a cell in a deck of several side states.
+     - ``ridge-bias ci`` counts the sample against its budget. In a fresh build folder on the working tree that followed commit e6f136b the sample measured 3563 CPU-seconds, and the same decks counted 4972 at the costs recorded before.

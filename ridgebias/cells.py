@@ -366,8 +366,8 @@ def arc_deck(cell, corner, arc_states, inputs, outputs, points, states, header, 
                                  step)
     label = "+".join(state.label for state in arc_states)
     return deck.make(f"{tag} {cell} {label} {corner.name}", "cell_arc.sp", corner.temp, vectors=saves,
-                     study="cells", part=cell, copies=len(arc_states), cell=kit.full_name(cell), arc=label, instances="\n".join(lines),
-                     saves=" ".join(saves), steps="\n".join(steps), **_common(corner))
+                     study="cells", part=cell, copies=len(arc_states), cell=kit.full_name(cell), arc=label,
+                     instances="\n".join(lines), saves=" ".join(saves), steps="\n".join(steps), **_common(corner))
 
 
 def edge_vectors(state, inputs, in_edge):
@@ -760,7 +760,6 @@ class Study:
                 continue
             for index, state in enumerate(arc_states):
                 done[(cell, state.label)] = dict(zip(points, (v[index] for v in values)))
-            for index, state in enumerate(arc_states):
                 for quantity in ("delay_rise", "delay_fall"):
                     found = delay_zero([p[0] for p in points], [v[index][quantity] for v in values])
                     if found is None:
@@ -859,7 +858,8 @@ class Study:
                 jobs.append((group[0], [tables[k][0] for k in keys_of], points[group], tag))
                 owners.append(keys_of)
         results, failed = {}, {}
-        for keys_of, (cell, _, wanted_points, _), measured in zip(owners, jobs, self._run_points(jobs) if jobs else []):
+        measured_all = self._run_points(jobs) if jobs else []
+        for keys_of, (cell, _, wanted_points, _), measured in zip(owners, jobs, measured_all):
             if isinstance(measured, Exception):
                 failed.setdefault(cell, f"{what} of {keys_of[0][1]}: {measured}")
                 continue
@@ -868,9 +868,11 @@ class Study:
         return results, failed
 
     def _fill(self, tables, only=None):
-        found, failed = self._arc_points(
-            tables, lambda key: [p for p in _grid(tables[key][1].slews, tables[key][1].loads) if p not in tables[key][2]],
-            "table", "table", only)
+        def missing(key):
+            _, table, done = tables[key]
+            return [p for p in _grid(table.slews, table.loads) if p not in done]
+
+        found, failed = self._arc_points(tables, missing, "table", "table", only)
         for key, measured in found.items():
             tables[key][2].update(measured)
         for cell, reason in failed.items():

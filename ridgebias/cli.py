@@ -375,6 +375,8 @@ def dispatch(argv=None):
     sub.add_parser("devices", help="the device fits, the recomputed V_thp0 and V_thn0 and the mean-bias prediction")
     report_parser = sub.add_parser("report", help="the summary of the last run, with signoff's figures")
     report_parser.add_argument("--plain", action="store_true", help="the plain-netlist library's kit median")
+    report_parser.add_argument("--signoff", default=report.CONFIGURATION,
+                               help="the signoff configuration whose figures the summary carries (default ridge)")
     bench_parser = sub.add_parser("bench-generator", help="signoff's bench of the generator macro, at the corner it sets")
     bench_parser.add_argument("--loaded", action="store_true", help="with the wells of the generator study's load")
     sub.add_parser("bench-devices", help="signoff's bench of the device study's figures")
@@ -384,7 +386,7 @@ def dispatch(argv=None):
     command = "ridge-bias " + " ".join(argv if argv is not None else sys.argv[1:])
     if args.study == "report":
         try:
-            print(report.plain(args.build) if args.plain else report.write(args.build))
+            print(report.plain(args.build) if args.plain else report.write(args.build, args.signoff))
         except report.ReportError as error:
             raise SystemExit(str(error)) from None
         return 0

@@ -8,8 +8,9 @@ from pathlib import Path
 from . import corners, kit
 from .cells import GATE_PCT, GATE_S, INTERVAL_FACTOR, REFINE_PCT, REFINE_S
 
-SIGNOFF_REPORT = Path("signoff") / "ridge" / "report.json"
-REFERENCE_TABLE = Path("signoff") / "ridge" / "models" / "reference.tt_025C_1v80_zbb.csv"
+CONFIGURATION = "ridge"
+SIGNOFF_REPORT = Path("signoff") / CONFIGURATION / "report.json"
+REFERENCE_TABLE = Path("signoff") / CONFIGURATION / "models" / "reference.tt_025C_1v80_zbb.csv"
 # the median of the reference table's points must give signoff's own figure to this many percentage points, which
 # its six printed figures allow
 MEDIAN_AGREEMENT_PCT = 0.01
@@ -97,7 +98,7 @@ def _time(seconds):
     return f"{seconds * 1e12:.3g} ps"
 
 
-def render(cells, signoff, medians=None):
+def render(cells, signoff, medians=None, configuration=CONFIGURATION):
     if not isinstance(cells, dict) or not isinstance(signoff, dict):
         raise ReportError("the cell summary and signoff's report must each be a JSON object")
     corners = cells.get("corners")
@@ -106,7 +107,7 @@ def render(cells, signoff, medians=None):
         raise ReportError("the cell summary lacks its corners or its cost")
     lines = ["# Cell characterisation", ""]
     lines += ["Made by `ridge-bias report` from build/report/cells.json (written by the last `ridge-bias ci` "
-              "or `ridge-bias all`) and from the report of `signoff run signoff/ridge.toml`.", ""]
+              f"or `ridge-bias all`) and from the report of `signoff run signoff/{configuration}.toml`.", ""]
     lines += ["## Operating points", "",
               "| corner | VDD (V) | temperature (C) | VPB (V) | VNB (V) | cells written | cells left out |",
               "|---|---|---|---|---|---|---|"]
@@ -123,11 +124,13 @@ def render(cells, signoff, medians=None):
               f"{MODEL_TEMPERATURES[1]:g} C, the extremes of the kit's own hd Liberty corners).", ""]
 
     lines += ["## Kit reference", ""]
-    lines += [median_line(key, value, "signoff/ridge.toml", signoff) for key, value in sorted(kit_median(signoff).items())]
+    lines += [median_line(key, value, f"signoff/{configuration}.toml", signoff)
+              for key, value in sorted(kit_median(signoff).items())]
     lines += [""]
     if medians:
         lines += ["Each cell's median error, taken as |own / kit - 1| over the points of signoff's reference table "
-                  "(build/signoff/ridge/models/reference.tt_025C_1v80_zbb.csv), whose median over all points gives "
+                  f"(build/signoff/{configuration}/models/reference.tt_025C_1v80_zbb.csv), whose median over all "
+                  "points gives "
                   "signoff's figure:", "", "| cell | points | median error |", "|---|---|---|"]
         lines += [f"| {cell.replace(kit.LIBRARY + '__', '')} | {count} | {median:.2f}% |"
                   for cell, (count, median) in medians.items()]
@@ -229,17 +232,19 @@ def range_section(corners):
     return lines
 
 
-def write(build):
+def write(build, configuration=CONFIGURATION):
+    """The summary of the last cell run with the figures of signoff's run of signoff/CONFIGURATION.toml, as
+    build/report/summary.md for the CI sample's configuration and summary_CONFIGURATION.md for another."""
     build = Path(build)
     cells = _load(build / "report" / "cells.json", "the cell summary")
-    signoff = _load(build / SIGNOFF_REPORT, "signoff's report")
+    signoff = _load(build / "signoff" / configuration / "report.json", "signoff's report")
     figures = kit_median(signoff)
-    table = build / REFERENCE_TABLE
+    table = build / "signoff" / configuration / REFERENCE_TABLE.relative_to(SIGNOFF_REPORT.parent)
     if not table.is_file():
         raise ReportError(f"signoff's reference table is missing ({table})")
     if len(figures) != 1:
         raise ReportError(f"signoff's report holds {len(figures)} kit medians, where the reference table has one")
-    text = render(cells, signoff, cell_medians(table.read_text(), next(iter(figures.values()))))
-    out = build / "report" / "summary.md"
+    text = render(cells, signoff, cell_medians(table.read_text(), next(iter(figures.values()))), configuration)
+    out = build / "report" / ("summary.md" if configuration == CONFIGURATION else f"summary_{configuration}.md")
     out.write_text(text)
     return out

@@ -241,3 +241,15 @@ def test_render_lists_the_cells_that_abc_used_and_the_cost_of_each_cell():
     text = report.render(cells, SIGNOFF)
     assert "| ks8 | ridge_hd__tt_025C_0v40_zbb | nand2_1 25, xor2_1 15 |" in text
     assert "| cells tt_025C_0v40_zbb nand2_1 | 5 | 0 | 0 | 100 | 20 |" in text
+
+
+def test_write_for_another_configuration(tmp_path):
+    place(tmp_path)
+    other = tmp_path / "signoff" / "ridge_run"
+    (other / "models").mkdir(parents=True)
+    (other / "report.json").write_text(json.dumps(SIGNOFF))
+    (other / "models" / "reference.tt_025C_1v80_zbb.csv").write_text(reference())
+    out = report.write(tmp_path, "ridge_run")
+    assert out == tmp_path / "report" / "summary_ridge_run.md"
+    assert "`signoff run signoff/ridge_run.toml`" in out.read_text()
+    assert "| inv_8 | 2 | 12.50% |" in out.read_text()

@@ -10,7 +10,7 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises all nine at every built operating point, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, writes build/lib/, build/generator/ and build/report/, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, and runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_run_low.toml and signoff/ridge_plain.toml |
+| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises all nine at every built operating point, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, writes build/lib/, build/generator/ and build/report/, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_run_low.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md |
 | `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator, the device fits and the CI Monte Carlo afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.

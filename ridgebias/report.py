@@ -69,6 +69,26 @@ def cell_medians(text, figure):
     return {cell: (len(found), statistics.median(found)) for cell, found in errors.items()}
 
 
+def reference_medians(build, configuration, signoff):
+    """Each cell's median error from the reference table of signoff's run of signoff/CONFIGURATION.toml."""
+    figures = kit_median(signoff)
+    table = Path(build) / "signoff" / configuration / REFERENCE_TABLE.relative_to(SIGNOFF_REPORT.parent)
+    if not table.is_file():
+        raise ReportError(f"signoff's reference table is missing ({table})")
+    if len(figures) != 1:
+        raise ReportError(f"signoff's report holds {len(figures)} kit medians, where the reference table has one")
+    return cell_medians(table.read_text(), next(iter(figures.values())))
+
+
+def median_table(medians, configuration):
+    lines = ["Each cell's median error, taken as |own / kit - 1| over the points of signoff's reference table "
+             f"(build/signoff/{configuration}/models/reference.tt_025C_1v80_zbb.csv), whose median over all points "
+             "gives signoff's figure:", "", "| cell | points | median error |", "|---|---|---|"]
+    lines += [f"| {cell.replace(kit.LIBRARY + '__', '')} | {count} | {median:.2f}% |"
+              for cell, (count, median) in medians.items()]
+    return lines + [""]
+
+
 def median_line(key, value, config, signoff):
     bound = "10% for extracted netlists" if "extracted" in key else "25% for plain netlists"
     return (f"The median error of delays and slews against the kit's own tables ({key}) is {value:.2f}% "
@@ -85,6 +105,7 @@ def plain(build):
              "has no junction geometry and no wiring.", ""]
     lines += [median_line(key, value, "signoff/ridge_plain.toml", signoff)
               for key, value in sorted(kit_median(signoff).items())]
+    lines += [""] + median_table(reference_medians(build, PLAIN_REPORT.parent.name, signoff), PLAIN_REPORT.parent.name)
     out = build / "report" / "plain_reference.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
@@ -128,13 +149,7 @@ def render(cells, signoff, medians=None, configuration=CONFIGURATION):
               for key, value in sorted(kit_median(signoff).items())]
     lines += [""]
     if medians:
-        lines += ["Each cell's median error, taken as |own / kit - 1| over the points of signoff's reference table "
-                  f"(build/signoff/{configuration}/models/reference.tt_025C_1v80_zbb.csv), whose median over all "
-                  "points gives "
-                  "signoff's figure:", "", "| cell | points | median error |", "|---|---|---|"]
-        lines += [f"| {cell.replace(kit.LIBRARY + '__', '')} | {count} | {median:.2f}% |"
-                  for cell, (count, median) in medians.items()]
-        lines += [""]
+        lines += median_table(medians, configuration)
 
     lines += ["## Tables and unseen points", "",
               "Each table starts at 7 loads by 7 slews, with more slews where the axis reaches down to the slew "
@@ -238,13 +253,7 @@ def write(build, configuration=CONFIGURATION):
     build = Path(build)
     cells = _load(build / "report" / "cells.json", "the cell summary")
     signoff = _load(build / "signoff" / configuration / "report.json", "signoff's report")
-    figures = kit_median(signoff)
-    table = build / "signoff" / configuration / REFERENCE_TABLE.relative_to(SIGNOFF_REPORT.parent)
-    if not table.is_file():
-        raise ReportError(f"signoff's reference table is missing ({table})")
-    if len(figures) != 1:
-        raise ReportError(f"signoff's report holds {len(figures)} kit medians, where the reference table has one")
-    text = render(cells, signoff, cell_medians(table.read_text(), next(iter(figures.values()))), configuration)
+    text = render(cells, signoff, reference_medians(build, configuration, signoff), configuration)
     out = build / "report" / ("summary.md" if configuration == CONFIGURATION else f"summary_{configuration}.md")
     out.write_text(text)
     return out

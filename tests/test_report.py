@@ -223,8 +223,19 @@ def test_plain_report_from_signoff(tmp_path):
     folder = tmp_path / "signoff" / "ridge_plain"
     folder.mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps(SIGNOFF))
+    (folder / "models").mkdir()
+    (folder / "models" / "reference.tt_025C_1v80_zbb.csv").write_text(reference())
     text = report.plain(tmp_path).read_text()
     assert "is 10.62% (bound 25% for plain netlists)" in text and "signoff/ridge_plain.toml" in text
+    assert "| nand2_1 | 1 | 10.62% |" in text and "build/signoff/ridge_plain/models" in text
+
+
+def test_plain_report_without_its_reference_table_fails(tmp_path):
+    folder = tmp_path / "signoff" / "ridge_plain"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(SIGNOFF))
+    with pytest.raises(ReportError, match="reference table is missing"):
+        report.plain(tmp_path)
 
 
 def test_plain_report_without_signoff_fails(tmp_path):

@@ -315,7 +315,7 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - A unate arc with several side states kept the state that was slowest at its table centre. At tt_025C_1v80_zbb signoff found fa_1 B to COUT rising 9.0% fast at 347 ps and 1.303 fF (12.3% at 573.3 ps and 0.9015 fF, between points) against the state A=1, CIN=0, and mux2i_1 A0 to Y falling 10.3% fast at 28.33 ps and 9.585 fF (18.7% at 686.5 ps and 4.22 fF) against A1=0.
      - high
      - Every side state of an arc is simulated at every point, one copy of the cell a state in one deck, and a unate arc with several states is written as the pointwise slowest, each edge with that state's slew and energy. The refinement and the unseen-points gate work on that table.
-     - tests/test_cells.py (the pointwise choice with crossing tables in either order, a state's point or quantity missing, a unate arc judged by its slowest table alone) and tests/test_liberty.py (one timing group without ``when``). ``signoff run signoff/ridge_run.toml`` on the nine cells written by ``ridge-bias cells`` with the code of commit f764041: SIGNOFF PASS, arcs 427 of 427. At the four points above the written tables now lie -0.59%, -2.47%, -0.15% and -1.36% from the slowest state in the project's own arc decks.
+     - tests/test_cells.py (the pointwise choice with crossing tables in either order, a state's point or quantity missing, a unate arc judged by its slowest table alone) and tests/test_liberty.py (one timing group without ``when``). ``signoff run signoff/ridge_run.toml`` on the nine cells written by ``ridge-bias cells`` with the cell code of commit f764041: SIGNOFF PASS, arcs 427 of 427, and ``signoff run signoff/ridge_run_low.toml`` at both 0.40 V corners: SIGNOFF PASS, arcs 852 of 852 (reports/nine_cells.md). At the four points above the written tables now lie -0.59%, -2.47%, -0.15% and -1.36% from the slowest state in the project's own arc decks.
    * - 2
      - Nine cells at tt_025C_1v80_zbb in CI came to about 2,600 CPU-seconds by counts, and the whole sample to about 5,600 against its budget of 4,200, before the side-state rule added some 900 more.
      - high

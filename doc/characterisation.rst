@@ -87,7 +87,7 @@ Until commit 5b315b9 the ceiling was set wherever a delay turned negative, and i
      - 92 ns
      - 14.5 us
 
-At tt_025C_1v80_zbb the tables then run through inv_8's zero, and all five cells met the gate, inv_8 at 0.89 of its bound (10.9%, 1.55 ps, within the 2 ps). signoff's median error against the kit's tables at tt_025C_1v80 was 8.10% against the extracted bound of 10%, and the plain netlist's, from commit d4e7986, 16.33% against 25% (reports/plain_reference.md).
+At tt_025C_1v80_zbb the tables then run through inv_8's zero, and all five cells met the gate, inv_8 at 0.89 of its bound (10.9%, 1.55 ps, within the 2 ps). signoff's median error against the kit's tables at tt_025C_1v80 was 8.10% against the extracted bound of 10%, and the plain netlist's, from commit d4e7986, 16.33% against 25%. With a21oi_2 and mux2i_1 in the CI sample it is 6.77% (clean run of commit 7d68517), over the nine library cells 7.14% (reports/nine_cells.md), and the plain netlist's over the nine 10.53% (reports/plain_reference.md).
 
 The limits of 25 points and eight rounds were raised from 15 points and five rounds for inv_8 at tt_025C_0v40_zbb. They are counts, so a run never stops on time. With them, the slew floor and the step of step 8, ``ridge-bias ci`` in a fresh build folder on an 8-core machine took 3515 CPU-seconds of ngspice in 132 decks (code of commit 50a33ad), against 2531 in 120 decks before (commit 54b383d), inside the CI budget of 4200.
 

@@ -320,4 +320,4 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - Nine cells at tt_025C_1v80_zbb in CI came to about 2,600 CPU-seconds by counts, and the whole sample to about 5,600 against its budget of 4,200, before the side-state rule added some 900 more.
      - high
      - CI adds a21oi_2 and mux2i_1 at 1.8 V, and fa_1 and o2bb2ai_1 join the nine-cell libraries of ``make run``. The costs were measured again on the present decks, and each edge window now ends eight estimates past the ramps instead of fourteen, with the same time points up to its end. A transient is counted for each copy of a cell in a deck of several side states.
-     - ``ridge-bias ci`` counts the sample against its budget. In a fresh build folder on the working tree that followed commit e6f136b the sample measured 3563 CPU-seconds, and the same decks counted 4972 at the costs recorded before.
+     - ``ridge-bias ci`` counts the sample against its budget. In a fresh build folder on the working tree that followed commit e6f136b the sample measured 3563 CPU-seconds, and the same decks counted 4972 at the costs recorded before. The clean run of ``bash .ci/run`` on commit f63d6a8 counted 3559 CPU-seconds against the budget of 4200 and measured 4080, in 1386 s on 8 cores (reports/ci_sample.md). No run on two cores was made.

@@ -1,6 +1,6 @@
 # CI sample report
 
-The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit a7d44dc, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine. That run took 1198 s of wall time in all (749 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator and device studies, Yosys mapping, the test of a point between the indices against a direct run, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its two open rows on signoff/pending, and the report). The sample counted 3298 CPU-seconds of ngspice at the costs then recorded, against a budget of 4200, and measured 3258. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study. The benchmark section is from an earlier commit, on the kit's plain netlist and the combined model file with two edges a transient, and is kept as it was.
+The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit f63d6a8, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine with nothing else running. That run took 1386 s of wall time in all (879 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator and device studies, the Yosys mapping of rtl/cmp4.v and rtl/ks8.v, the Monte Carlo, 3 tests that read the written libraries, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its three open rows on signoff/pending and its 4 faults caught, and the report). The sample counted 3559 CPU-seconds of ngspice at the recorded costs, against a budget of 4200, and measured 4080. A transient in the cost table is one copy of a cell through one edge, and a row that names a cell counts that cell's decks alone. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study. The benchmark section is from an earlier commit, on the kit's plain netlist and the combined model file with two edges a transient, and is kept as it was.
 
 ## Table cost benchmark
 
@@ -17,7 +17,7 @@ One deck per point costs 13.5 times the CPU per table entry of one deck per tabl
 
 | corner | VDD (V) | temperature (C) | VPB (V) | VNB (V) | cells written | cells left out |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_zbb | 1.80 | 25 | 1.800 | 0.000 | 5 | 0 |
+| tt_025C_1v80_zbb | 1.80 | 25 | 1.800 | 0.000 | 7 | 0 |
 | tt_025C_0v40_zbb | 0.40 | 25 | 0.400 | 0.000 | 4 | 0 |
 | tt_025C_0v40_fbb | 0.40 | 25 | 0.011 | 0.393 | 4 | 0 |
 
@@ -25,11 +25,23 @@ Every temperature lies inside the range of the sky130 models (-40 C to 100 C, th
 
 ## Kit reference
 
-The median error of delays and slews against the kit's own tables (kit_median_error_tt_025C_1v80_zbb_extracted_pct) is 8.10% (bound 10% for extracted netlists), as measured by `signoff run signoff/ridge.toml` (verdict PASS).
+The median error of delays and slews against the kit's own tables (kit_median_error_tt_025C_1v80_zbb_extracted_pct) is 6.77% (bound 10% for extracted netlists), as measured by `signoff run signoff/ridge.toml` (verdict PASS).
+
+Each cell's median error, taken as |own / kit - 1| over the points of signoff's reference table (build/signoff/ridge/models/reference.tt_025C_1v80_zbb.csv), whose median over all points gives signoff's figure:
+
+| cell | points | median error |
+|---|---|---|
+| a21oi_2 | 1060 | 3.38% |
+| buf_2 | 168 | 8.44% |
+| inv_8 | 624 | 4.20% |
+| mux2i_1 | 1100 | 5.14% |
+| nand2_1 | 716 | 8.57% |
+| nand3_4 | 960 | 6.76% |
+| xor2_1 | 1536 | 10.02% |
 
 ## Tables and unseen points
 
-Each table starts at 7 loads by 7 slews, with more slews where the axis reaches down to the slew floor. Every cell centre is simulated, and a row or column is added to the tables of an arc where bilinear interpolation misses by more than 3.91% or 1.57 ps. A non-unate arc's unconditional table is held at the same centres to its slowest state's delay and to its states' range of slews. A centre answers for its whole interval at 1.15 times its error, and the worst such figure of the final tables is the unseen-points figure (bound 5% or 2 ps).
+Each table starts at 7 loads by 7 slews, with more slews where the axis reaches down to the slew floor. Every cell centre is simulated, and a row or column is added to the tables of an arc where bilinear interpolation misses by more than 3.91% or 1.57 ps. The pointwise slowest table of an arc with several side states is held at the same centres to its slowest state's delay and to its states' range of slews. A centre answers for its whole interval at 1.15 times its error, and the worst such figure of the final tables is the unseen-points figure (bound 5% or 2 ps).
 
 The table lists, for each cell, the centre whose error stands nearest its bound, and its share of the bound at that factor.
 
@@ -40,6 +52,8 @@ The table lists, for each cell, the centre whose error stands nearest its bound,
 | tt_025C_1v80_zbb | buf_2 | 9 x 7 | 3.72% (10.4 ps) | 0.86 | A_X delay_rise |
 | tt_025C_1v80_zbb | nand2_1 | 12 x 11 | 3.69% (1.91 ps) | 0.85 | A_Y_B1 delay_fall |
 | tt_025C_1v80_zbb | xor2_1 | 10 x 8 | 3.61% (6.17 ps) | 0.83 | A_X_B1 delay_fall |
+| tt_025C_1v80_zbb | a21oi_2 | 11 x 9 | 3.76% (5.51 ps) | 0.87 | A1_Y_A21_B10 delay_fall |
+| tt_025C_1v80_zbb | mux2i_1 | 11 x 8 | 3.70% (8.17 ps) | 0.85 | S_Y_A00_A11 delay_fall |
 | tt_025C_0v40_zbb | inv_8 | 17 x 14 | 3.87% (1.57 us) | 0.89 | A_Y delay_fall |
 | tt_025C_0v40_zbb | buf_2 | 13 x 9 | 3.11% (139 ns) | 0.72 | A_X slew_fall |
 | tt_025C_0v40_zbb | nand2_1 | 15 x 11 | 3.49% (3.51 us) | 0.80 | B_Y_A1 slew_fall |
@@ -47,7 +61,7 @@ The table lists, for each cell, the centre whose error stands nearest its bound,
 | tt_025C_0v40_fbb | inv_8 | 15 x 13 | 3.34% (39.8 ns) | 0.77 | A_Y delay_fall |
 | tt_025C_0v40_fbb | buf_2 | 11 x 10 | 3.90% (10.3 ns) | 0.90 | A_X slew_fall |
 | tt_025C_0v40_fbb | nand2_1 | 14 x 10 | 3.67% (113 ns) | 0.84 | B_Y_A1 slew_rise |
-| tt_025C_0v40_fbb | xor2_1 | 13 x 7 | 3.62% (52.4 ns) | 0.83 | A_X_B1 slew_fall |
+| tt_025C_0v40_fbb | xor2_1 | 13 x 7 | 3.62% (52.5 ns) | 0.83 | A_X_B1 slew_fall |
 
 ## Slew index floor
 
@@ -70,6 +84,8 @@ Every table of a library ends at its max_transition, and each output's max_capac
 | tt_025C_1v80_zbb | buf_2 | 1.98 ns | 1.5 ns | X | 315.9 fF | 315.9 fF |
 | tt_025C_1v80_zbb | nand2_1 | 1.98 ns | 1.5 ns | Y | 166.6 fF | 166.6 fF |
 | tt_025C_1v80_zbb | xor2_1 | 1.98 ns | 1.5 ns | X | 76.91 fF | 76.91 fF |
+| tt_025C_1v80_zbb | a21oi_2 | 1.98 ns | 1.5 ns | Y | 128.2 fF | 128.2 fF |
+| tt_025C_1v80_zbb | mux2i_1 | 1.98 ns | 1.5 ns | Y | 68.67 fF | 68.67 fF |
 | tt_025C_0v40_zbb | inv_8 | 564 us | 1.5 ns | Y | 1035 fF | 1035 fF |
 | tt_025C_0v40_zbb | buf_2 | 564 us | 1.5 ns | X | 315.9 fF | 315.9 fF |
 | tt_025C_0v40_zbb | nand2_1 | 564 us | 1.5 ns | Y | 166.6 fF | 166.6 fF |
@@ -83,12 +99,51 @@ Every table of a library ends at its max_transition, and each output's max_capac
 
 No cell was left out of a written library.
 
+## Mapping
+
+Yosys and ABC map each design onto every written library. The cells that ABC used:
+
+| design | library | cells |
+|---|---|---|
+| cmp4 | ridge_hd__tt_025C_1v80_zbb | a21oi_2 4, inv_8 7, nand2_1 12, xor2_1 14 |
+| cmp4 | ridge_hd__tt_025C_0v40_zbb | inv_8 8, nand2_1 17, xor2_1 15 |
+| cmp4 | ridge_hd__tt_025C_0v40_fbb | inv_8 8, nand2_1 17, xor2_1 15 |
+| ks8 | ridge_hd__tt_025C_1v80_zbb | a21oi_2 2, inv_8 6, nand2_1 23, xor2_1 15 |
+| ks8 | ridge_hd__tt_025C_0v40_zbb | inv_8 4, nand2_1 26, xor2_1 16 |
+| ks8 | ridge_hd__tt_025C_0v40_fbb | inv_8 4, nand2_1 26, xor2_1 16 |
+
 ## Cost
 
 | study | decks run | from cache | failed | transients | CPU-s |
 |---|---|---|---|---|---|
-| cells tt_025C_1v80_zbb | 89 | 8 | 0 | 5007 | 1111 |
-| cells tt_025C_0v40_zbb | 76 | 0 | 0 | 5474 | 996 |
-| generator | 45 | 14 | 0 | 3 | 255 |
-| cells tt_025C_0v40_fbb | 68 | 4 | 0 | 4188 | 724 |
-| devices | 46 | 3 | 0 | 0 | 171 |
+| cells tt_025C_1v80_zbb | 121 | 8 | 0 | 9762 | 1688 |
+| cells tt_025C_0v40_zbb | 58 | 0 | 0 | 5486 | 591 |
+| generator | 43 | 16 | 0 | 3 | 246 |
+| cells tt_025C_0v40_fbb | 52 | 4 | 0 | 4200 | 516 |
+| devices | 46 | 5 | 0 | 0 | 123 |
+| montecarlo process | 204 | 0 | 0 | 78 | 781 |
+| montecarlo mismatch | 53 | 1 | 0 | 0 | 137 |
+| cells tt_025C_1v80_zbb inv_8 | 11 | 2 | 0 | 894 | 180 |
+| cells tt_025C_1v80_zbb nand3_4 | 23 | 0 | 0 | 1398 | 330 |
+| cells tt_025C_1v80_zbb buf_2 | 7 | 2 | 0 | 228 | 28 |
+| cells tt_025C_1v80_zbb nand2_1 | 18 | 2 | 0 | 1044 | 80 |
+| cells tt_025C_1v80_zbb xor2_1 | 16 | 2 | 0 | 1460 | 270 |
+| cells tt_025C_1v80_zbb a21oi_2 | 23 | 0 | 0 | 2774 | 512 |
+| cells tt_025C_1v80_zbb mux2i_1 | 23 | 0 | 0 | 1964 | 288 |
+| cells tt_025C_0v40_zbb inv_8 | 11 | 0 | 0 | 1094 | 179 |
+| cells tt_025C_0v40_zbb buf_2 | 11 | 0 | 0 | 500 | 48 |
+| cells tt_025C_0v40_zbb nand2_1 | 16 | 0 | 0 | 1416 | 85 |
+| cells tt_025C_0v40_zbb xor2_1 | 20 | 0 | 0 | 2476 | 278 |
+| generator fa_1 | 3 | 1 | 0 | 0 | 5 |
+| generator a21oi_2 | 2 | 2 | 0 | 0 | 3 |
+| generator mux2i_1 | 2 | 2 | 0 | 0 | 3 |
+| generator nand3_4 | 2 | 2 | 0 | 0 | 3 |
+| generator inv_8 | 2 | 2 | 0 | 0 | 3 |
+| generator o2bb2ai_1 | 3 | 1 | 0 | 0 | 4 |
+| generator buf_2 | 2 | 2 | 0 | 0 | 4 |
+| generator nand2_1 | 2 | 2 | 0 | 0 | 3 |
+| generator xor2_1 | 2 | 2 | 0 | 0 | 2 |
+| cells tt_025C_0v40_fbb inv_8 | 10 | 1 | 0 | 896 | 154 |
+| cells tt_025C_0v40_fbb buf_2 | 10 | 1 | 0 | 494 | 51 |
+| cells tt_025C_0v40_fbb nand2_1 | 15 | 1 | 0 | 1134 | 83 |
+| cells tt_025C_0v40_fbb xor2_1 | 17 | 1 | 0 | 1676 | 228 |

@@ -9,8 +9,10 @@ from . import corners, kit
 from .cells import GATE_PCT, GATE_S, INTERVAL_FACTOR, REFINE_PCT, REFINE_S
 
 CONFIGURATION = "ridge"
+# signoff's table of every point compared with the kit's, in the folder of each configuration's run
+REFERENCE_NAME = Path("models") / "reference.tt_025C_1v80_zbb.csv"
 SIGNOFF_REPORT = Path("signoff") / CONFIGURATION / "report.json"
-REFERENCE_TABLE = Path("signoff") / CONFIGURATION / "models" / "reference.tt_025C_1v80_zbb.csv"
+REFERENCE_TABLE = Path("signoff") / CONFIGURATION / REFERENCE_NAME
 # the median of the reference table's points must give signoff's own figure to this many percentage points, which
 # its six printed figures allow
 MEDIAN_AGREEMENT_PCT = 0.01
@@ -72,7 +74,7 @@ def cell_medians(text, figure):
 def reference_medians(build, configuration, signoff):
     """Each cell's median error from the reference table of signoff's run of signoff/CONFIGURATION.toml."""
     figures = kit_median(signoff)
-    table = Path(build) / "signoff" / configuration / REFERENCE_TABLE.relative_to(SIGNOFF_REPORT.parent)
+    table = Path(build) / "signoff" / configuration / REFERENCE_NAME
     if not table.is_file():
         raise ReportError(f"signoff's reference table is missing ({table})")
     if len(figures) != 1:
@@ -82,7 +84,7 @@ def reference_medians(build, configuration, signoff):
 
 def median_table(medians, configuration):
     lines = ["Each cell's median error, taken as |own / kit - 1| over the points of signoff's reference table "
-             f"(build/signoff/{configuration}/models/reference.tt_025C_1v80_zbb.csv), whose median over all points "
+             f"(build/signoff/{configuration}/{REFERENCE_NAME}), whose median over all points "
              "gives signoff's figure:", "", "| cell | points | median error |", "|---|---|---|"]
     lines += [f"| {cell.replace(kit.LIBRARY + '__', '')} | {count} | {median:.2f}% |"
               for cell, (count, median) in medians.items()]
@@ -105,7 +107,8 @@ def plain(build):
              "has no junction geometry and no wiring.", ""]
     lines += [median_line(key, value, "signoff/ridge_plain.toml", signoff)
               for key, value in sorted(kit_median(signoff).items())]
-    lines += [""] + median_table(reference_medians(build, PLAIN_REPORT.parent.name, signoff), PLAIN_REPORT.parent.name)
+    configuration = PLAIN_REPORT.parent.name
+    lines += [""] + median_table(reference_medians(build, configuration, signoff), configuration)
     out = build / "report" / "plain_reference.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")

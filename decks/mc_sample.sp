@@ -10,17 +10,10 @@ vdd vdd 0 {vdd}
 xpbb vdd 0 pbb_n1 pbb_n2 vpb ridge_fbb_pbb
 xnbb vdd 0 nbb_n1 nbb_n2 vnb ridge_fbb_nbb
 {load}
-{wells}
 
 * threshold sweeps, nmos gates at g and pmos gates at -g in their own sense
 vg g 0 0
 {sweeps}
-
-* inverter path, fanout of four
-{path}
-
-* reference arcs at their tables' centres
-{references}
 
 .control
 set filetype=binary

@@ -40,14 +40,17 @@ CI_BUDGET_CPU_S = 4200.0
 DECK_START_S = 1.20
 TRANSIENT_S = {"tt_025C_1v80_zbb": 0.124, "tt_025C_0v40_zbb": 0.0835, "tt_025C_0v40_fbb": 0.0830}
 STUDY_COSTS = {"generator": (3.88, 0.0), "devices": (2.57, 0.0)}
-# Monte Carlo samples and those of them that carry the paths and the reference arcs. A sample deck with them costs
-# about 18 CPU-s against 2.9 for one of bias and thresholds alone, so CI gives them to the first 10 of its 200 process
-# samples, as many as its budget holds
-MC_CI = {"process": (200, 10), "mismatch": (50, 0)}
-MC_RUN = {"process": (500, 200), "mismatch": (200, 200)}
-# a Monte Carlo deck is charged the mean of the study's decks of bias and thresholds alone, and each transient the
-# rest of the timed decks' CPU over their transients, from the same run
-STUDY_COSTS.update({"montecarlo process": (2.79, 3.54), "montecarlo mismatch": (2.54, 0.0)})
+# Monte Carlo samples and those of them that carry the paths and the reference arcs, by study, and the decks of
+# sweeps alone on the kit's own mc section. The die study's timed samples give its sampled delay sigma a standard
+# error near 10% at 50 and 5% at 200
+MC_CI = {"die": (200, 50), "die_mm": (10, 10), "mismatch": (50, 0)}
+MC_RUN = {"die": (500, 200), "die_mm": (200, 200), "mismatch": (200, 200)}
+MC_KIT_SAMPLES = {"ci": 50, "run": 200}
+# a Monte Carlo deck is charged the mean of the die study's decks of bias and thresholds alone, and each transient
+# the rest of its study's CPU over its transients, from `ridge-bias ci` in a fresh build folder on the working tree
+# that became the commit drawing a die a sample; a mismatch or mc sweep deck is charged its study's CPU over its decks
+STUDY_COSTS.update({"montecarlo die": (1.44, 0.859), "montecarlo die_mm": (1.44, 0.910),
+                    "montecarlo mismatch": (2.72, 0.0), "montecarlo mc sweeps": (1.40, 0.0)})
 
 
 def extracted(build):
@@ -206,9 +209,9 @@ def run_devices(runner, build, command):
     return result
 
 
-def montecarlo_studies(runner, build, fits, ci, log=print, measured=False):
-    """The process and mismatch studies, as CI or as the main job runs them; with measured, their comparisons
-    again from what the last run kept, without a simulator."""
+def montecarlo_studies(runner, build, fits, ci, log=print, measured=False, work=None):
+    """The die, die with mismatch and mismatch studies, as CI or as the main job runs them; with measured, their
+    comparisons again from what the last run kept, without a simulator."""
     load_library = Path(build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
     reference = Path(build) / "lib" / f"ridge_hd__{montecarlo.REFERENCE_LIBRARY}.lib"
     for path in (load_library, reference):
@@ -218,27 +221,27 @@ def montecarlo_studies(runner, build, fits, ci, log=print, measured=False):
     counts = MC_CI if ci else MC_RUN
     results = []
     for study, (samples, timed) in counts.items():
-        if ci:
+        if ci or study == montecarlo.MISMATCH:
             grid = {"delay_points": (montecarlo.REFERENCE_POINT,) if timed else ()}
-        elif study == montecarlo.MISMATCH:
-            grid = {"delay_points": (montecarlo.REFERENCE_POINT,)}
         else:
             grid = {"temps": montecarlo.TEMPS,
                     "delay_points": tuple((v, t) for t in montecarlo.TEMPS for v in montecarlo.SUPPLIES)}
-        kept = montecarlo.load_measured(Path(build) / "montecarlo" / f"{study}.pickle") if measured else None
+        folder = Path(work) if work else Path(build) / "montecarlo"
+        kept = montecarlo.load_measured(folder / f"{study}.pickle") if measured else None
+        kit_samples = MC_KIT_SAMPLES["ci" if ci else "run"] if study == montecarlo.DIE else 0
         found = montecarlo.Study(runner, load_library, reference, kept.fits if kept else fits, study, samples, timed,
                                  wells=wells if study == montecarlo.MISMATCH else None, build=build, log=log,
-                                 **grid)
+                                 kit_samples=kit_samples, work=folder, **grid)
         results.append(found.compare(kept) if kept else found.run())
     return results
 
 
-def run_montecarlo(runner, build, command, fits, ci):
+def run_montecarlo(runner, build, command, fits, ci, work=None, name="montecarlo"):
     try:
-        results = montecarlo_studies(runner, build, fits, ci)
+        results = montecarlo_studies(runner, build, fits, ci, work=work)
     except (montecarlo.MonteCarloError, generator.GeneratorError, devices.DeviceError) as error:
         raise SystemExit(f"monte carlo: {error}") from None
-    path = montecarlo.write(results, build, command)
+    path = montecarlo.write(results, build, command, name)
     print(f"monte carlo report: {path}", flush=True)
     for result in results:
         for name, value in result.figures().items():
@@ -373,6 +376,8 @@ def dispatch(argv=None):
     gen_parser.add_argument("--size", action="store_true",
                             help="search the output stage multipliers by the level scan, and print them")
     sub.add_parser("devices", help="the device fits, the recomputed V_thp0 and V_thn0 and the mean-bias prediction")
+    sub.add_parser("montecarlo", help="the main job's Monte Carlo alone, on the libraries that BUILD/lib holds, "
+                                      "kept apart from the CI sample's")
     report_parser = sub.add_parser("report", help="the summary of the last run, with signoff's figures")
     report_parser.add_argument("--plain", action="store_true", help="the plain-netlist library's kit median")
     report_parser.add_argument("--signoff", default=report.CONFIGURATION,
@@ -416,6 +421,12 @@ def dispatch(argv=None):
     runner = Runner(args.build, args.jobs)
     if args.study == "devices":
         run_devices(runner, args.build, command)
+        runner.report()
+        return 0
+    if args.study == "montecarlo":
+        found = run_devices(runner, args.build, command)
+        run_montecarlo(runner, args.build, command, found.fits, ci=False,
+                       work=Path(args.build) / "montecarlo" / "run", name="montecarlo_run")
         runner.report()
         return 0
     if args.study == "generator" and args.size:

@@ -3,17 +3,22 @@ import math
 import os
 import pickle
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
-from scipy import special, stats
+from scipy import integrate, special, stats
 
-from . import coverage, deck, devices, generator, kit, logic, measure, netlist
+from . import coverage, deck, devices, die, generator, kit, logic, measure, netlist
 from .run import RunError
 
-PROCESS, MISMATCH = "process", "mismatch"
-SECTIONS = {PROCESS: "mc", MISMATCH: "tt_mm"}
+DIE, DIE_MM, MISMATCH = "die", "die_mm", "mismatch"
+SECTIONS = {DIE: "die", DIE_MM: "die_mm", MISMATCH: "tt_mm"}
+# studies whose samples each load a die of their own, drawn from the kit's process statistics
+DRAWN = (DIE, DIE_MM)
+# the kit's own Monte Carlo section, whose draws are made again for every device instance under ngspice
+KIT_SECTION = "mc"
+KIT_STUDY = "montecarlo mc sweeps"
 SEED_BASE = 1000
 SUPPLIES = generator.LIBRARY_SUPPLIES
 TEMPS = generator.LIBRARY_TEMPS
@@ -34,7 +39,7 @@ ABSTOL = generator.ABSTOL
 TRANSIENT_ABSTOL = 1e-18
 SWEEP_DRAIN = devices.MISMATCH_DRAIN
 GATE_SWEEP = (-0.5, 0.5, 0.01)
-SWEEP_ROLES = ("PBB M_A2", "PBB M_B2", "NBB M_A2", "NBB M_B2")
+SWEEP_ROLES = ("PBB M_A2", "PBB M_B2", "NBB M_A2", "NBB M_B2", "PBB M_A1", "NBB M_A1")
 CELL_ROLES = {"rise": "PBB M_A2", "fall": "NBB M_A2"}      # the cells' PMOS and NMOS are these devices
 CLASS_NETWORK = {"rise": "PBB", "fall": "NBB"}
 
@@ -47,8 +52,12 @@ WINDOW_FACTOR = 3.0
 STEPS_PER_EDGE = 10
 MAX_STEPS = 4000
 # the typical decks size their windows from the library's fbb tables, which a withdrawn bias outlasts about tenfold
-# at 0.40 V and 25 C
+# at 0.40 V and 25 C; a typical deck that does not cross at a point runs again with that point's windows grown
 ROUGH_FACTOR = 15.0
+WINDOW_GROWTH = 10.0
+TYPICAL_ROUNDS = 3
+SAMPLE_ROUNDS = 3
+QUANTILES = (0.00135, 0.02275, 0.15866, 0.5, 0.84134, 0.97725, 0.99865)
 HISTOGRAM_BINS = np.linspace(-0.2, 0.2, 9)
 
 
@@ -215,7 +224,7 @@ def reference_arcs(library, header, names=REFERENCE_CELLS):
 
 @dataclass(frozen=True)
 class Plan:
-    """What a sample deck holds; equal plans give decks that differ only in section and seed."""
+    """What a sample deck holds; equal plans give decks that differ only in model library, section and seed."""
     study: str
     temps: tuple
     supplies: tuple
@@ -226,6 +235,7 @@ class Plan:
     fanout_load: float = 0.0   # F, the input capacitance of one path cell
     wells: tuple = None        # (VPB, VNB) of the library, where the cells' wells don't follow the generators
     sizes: generator.Sizes = generator.SIZES
+    sweeps: bool = True        # False where the kit's mismatch would give each sweep device a draw of its own
 
     def estimate(self, key):
         for found, value in self.estimates:
@@ -316,12 +326,40 @@ def timing(plan, vdd, temp, group, sources, state):
     return stop, max(least / STEPS_PER_EDGE, stop / MAX_STEPS)
 
 
-def steps_of(plan, header):
+def timed_circuits(plan, label, model_lib, section, cells, seed):
+    """Group -> the circuit of its transients, each a circuit of its own after the generators' circuit.
+
+    A path or the arcs then carry only their own cells in every step, their wells sources set from the generators'
+    operating point, instead of the generators, their load, the sweeps and the other groups."""
+    first = plan.delay_points[0][1]
+    common = [f".lib {model_lib} {section}", f".include {cells}", f".temp {first:g}",
+              f".option {seed} gmin={GMIN:g} abstol={TRANSIENT_ABSTOL:g} itl1=1000 itl2=1000 itl4=100 itl6=1000",
+              f"vdd vdd 0 {REFERENCE_POINT[0]:g}"]
+    wells = (["vwp vwp 0 0", "vwn vwn 0 0"] if plan.wells is None else
+             [f"vwp vwp 0 {plan.wells[0]:g}", f"vwn vwn 0 {plan.wells[1]:g}"])
+    fbb, zbb = PATH_PREFIXES
+    found = {fbb: wells + _path_lines(fbb, ("vwp", "vwn"), plan.fanout_load),
+             zbb: _path_lines(zbb, ("vdd", "0"), plan.fanout_load)}
+    if plan.arcs:
+        found["arcs"] = wells + [line for number, arc in enumerate(plan.arcs) for line in _arc_lines(number, arc,
+                                                                                                     ("vwp", "vwn"))]
+    return {group: [f"circbyline {line}" for line in [f"* ridge-bias monte carlo {label} {group}"] + common + body
+                    + [".end"]] for group, body in found.items()}
+
+
+def group_saves(plan, group):
+    if group in PATH_PREFIXES:
+        return ["vdd"] + [f"{group}{s}" for s in ["in"] + list(range(1, PATH_STAGES + 1))] + [f"i(v{group}pwr)"]
+    return ["vdd"] + [f"r{n}_{k}" for n in range(len(plan.arcs)) for k in ("in", "out")]
+
+
+def steps_of(plan, header, circuits=None):
     """Control lines, the temperature of every analysis, and the plot that each write adds, in order.
 
-    A sample's transients carry the generators, their load and the sweeps, so their steps are most of its cost.
-    Each transient's window and step follow the state of the sample's own generators, read from an operating point,
-    because a withdrawn bias slows the cells tenfold at 0.40 V; the input edges are the same in either state."""
+    The first circuit holds the generators, their load and the sweeps, and gives at each delay point the sample's
+    well voltages and generator state from an operating point. The transients run in circuits of their own, whose
+    wells are sources set to those voltages. Each transient's window and step follow that state, because a withdrawn
+    bias slows the cells tenfold at 0.40 V; the input edges are the same in either state."""
     lines, layout, temps = [], [], []
     vdd_now = REFERENCE_POINT[0]
     for number, temp in enumerate(plan.temps):
@@ -329,36 +367,49 @@ def steps_of(plan, header):
             lines.append(f"set temp = {temp:g}")
         lines += [f"dc vdd {SUPPLIES[0]:g} {SUPPLIES[-1]:g} 0.1", "write out.raw"]
         layout.append(Step("bias", temp))
-        start, stop, step = GATE_SWEEP
-        lines += [f"dc vg {start:g} {stop:g} {step:g}", "write out.raw"]
-        layout.append(Step("sweep", temp))
-        temps += [temp, temp]
-        points = [p for p in plan.delay_points if p[1] == temp]
-        if not points:
-            continue
-        # bypass skips the static generators, load and sweeps at every step; the DC analyses keep it off
-        lines.append(f"option abstol={TRANSIENT_ABSTOL:g} bypass=1")
-        for vdd, _ in points:
+        temps.append(temp)
+        if plan.sweeps:
+            start, stop, step = GATE_SWEEP
+            lines += [f"dc vg {start:g} {stop:g} {step:g}", "write out.raw"]
+            layout.append(Step("sweep", temp))
+            temps.append(temp)
+        for index, (vdd, point_temp) in enumerate(plan.delay_points):
+            if point_temp != temp:
+                continue
             if vdd != vdd_now:
                 lines.append(f"alter vdd dc = {vdd:g}")
                 vdd_now = vdd
-            # a vector lives in its plot, so the state is kept in a variable for the later transients; < and >
-            # redirect output in the control language, so the comparisons are lt and gt
-            lines += ["op", f"let state = (v(pbb_n2) lt {vdd / 2:g}) * (v(nbb_n2) gt {vdd / 2:g})",
-                      "set applied = $&state"]
+            # a vector lives in its plot, so the wells and the state are kept in variables for the later circuits;
+            # < and > redirect output in the control language, so the comparisons are lt and gt
+            lines += ["op", "let well_p = v(vpb)", f"set wp{index} = $&well_p", "let well_n = v(vnb)",
+                      f"set wn{index} = $&well_n",
+                      f"let state = (v(pbb_n2) lt {vdd / 2:g}) * (v(nbb_n2) gt {vdd / 2:g})",
+                      f"set applied{index} = $&state"]
             temps.append(temp)
-            for group, sources in groups_at(plan, vdd, temp, header):
-                fast = timing(plan, vdd, temp, group, sources, "applied")
-                slow = timing(plan, vdd, temp, group, sources, "any")
-                for edge, (low, high) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
-                    lines += [_pulse(source, low, high, lead, ramp, slow[0]) for source, lead, ramp in sources]
-                    lines += ["if $applied", f"tran {fast[1]:.4e} {fast[0]:.6e} 0 {fast[1]:.4e}", "else",
+
+    for group, circuit in (circuits or {}).items():
+        lines += list(circuit) + ["save " + " ".join(group_saves(plan, group))]
+        for index, (vdd, temp) in enumerate(plan.delay_points):
+            sources = dict(groups_at(plan, vdd, temp, header)).get(group)
+            if sources is None:
+                continue
+            lines += [f"set temp = {temp:g}", f"alter vdd dc = {vdd:g}"]
+            if plan.wells is None and group != PATH_PREFIXES[1]:
+                lines += [f"alter vwp dc = $wp{index}", f"alter vwn dc = $wn{index}"]
+            fast = timing(plan, vdd, temp, group, sources, "applied")
+            slow = timing(plan, vdd, temp, group, sources, "any")
+            for edge, (low, high) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+                lines += [_pulse(source, low, high, lead, ramp, slow[0]) for source, lead, ramp in sources]
+                if plan.wells is None:
+                    lines += [f"if $applied{index}", f"tran {fast[1]:.4e} {fast[0]:.6e} 0 {fast[1]:.4e}", "else",
                               f"tran {slow[1]:.4e} {slow[0]:.6e} 0 {slow[1]:.4e}", "end", "write out.raw"]
-                    layout.append(Step("edges", temp, vdd, edge, tuple((src, (lead, ramp, slow[0]))
-                                                                      for src, lead, ramp in sources)))
-                    temps.append(temp)
-                lines += [_quiet(source) for source, _, _ in sources]
-        lines.append(f"option abstol={ABSTOL:g} bypass=0")
+                else:
+                    # the library's wells hold the bias applied whatever the sample's generators do
+                    lines += [f"tran {fast[1]:.4e} {fast[0]:.6e} 0 {fast[1]:.4e}", "write out.raw"]
+                layout.append(Step("edges", temp, vdd, edge, tuple((src, (lead, ramp, slow[0]))
+                                                                  for src, lead, ramp in sources)))
+                temps.append(temp)
+            lines += [_quiet(source) for source, _, _ in sources]
     return lines, layout, tuple(temps)
 
 
@@ -368,36 +419,26 @@ SWEEP_VECTORS = ("v(g)",) + tuple(f"i(vs{n})" for n in range(len(SWEEP_ROLES)))
 PATH_PREFIXES = ("pf", "pz")      # the path on the generators' wells and the same path at zero bias
 
 
-def sample_deck(plan, header, load, section, seed=None, force=None, label=None):
-    """One deck a sample: loaded generators, threshold sweeps, and where the plan has delay points the path and
-    the reference arcs."""
+def sample_deck(plan, header, load, section, seed=None, force=None, label=None, model_lib=None):
+    """One deck a sample: loaded generators and threshold sweeps, and where the plan has delay points a second
+    circuit with the path and the reference arcs."""
     devices_list = devices.devices_of(plan.sizes)
-    if plan.wells is None:
-        wells, wells_text = ("vpb", "vnb"), ""
-    else:
-        wells = ("vpb_lib", "vnb_lib")
-        wells_text = f"vpb_lib vpb_lib 0 {plan.wells[0]:g}\nvnb_lib vnb_lib 0 {plan.wells[1]:g}\n"
-    path, arcs, saves = [], [], list(BIAS_VECTORS) + list(SWEEP_VECTORS)
-    if plan.delay_points:
-        path = _path_lines(PATH_PREFIXES[0], wells, plan.fanout_load)
-        path += _path_lines(PATH_PREFIXES[1], ("vdd", "0"), plan.fanout_load)
-        for number, arc in enumerate(plan.arcs):
-            arcs += _arc_lines(number, arc, wells)
-        saves += [f"{p}{s}" for p in PATH_PREFIXES for s in ["in"] + list(range(1, PATH_STAGES + 1))]
-        saves += [f"i(v{p}pwr)" for p in PATH_PREFIXES]
-        saves += [f"r{n}_{k}" for n in range(len(plan.arcs)) for k in ("in", "out")]
-    steps, layout, temps = steps_of(plan, header)
+    model_lib = model_lib or kit.model_lib()
+    saves = list(BIAS_VECTORS) + (list(SWEEP_VECTORS) if plan.sweeps else [])
+    tag = label or f"{plan.study} {section} seed {seed}"
+    seed_option = f"seed={seed}" if seed is not None else ""
+    circuits = timed_circuits(plan, tag, model_lib, section, load.cells, seed_option) if plan.delay_points else {}
+    steps, layout, temps = steps_of(plan, header, circuits)
     text = "\n".join(steps)
     if re.search(r"^\s*(reset|alterparam)\b", text, re.MULTILINE):
         raise MonteCarloError("a sample deck may not call reset or alterparam, which draw new random values")
-    tag = label or f"{plan.study} {section} seed {seed}"
     made = deck.make(f"monte carlo {tag}", "mc_sample.sp", plan.temps[0], vectors=("v(vdd)",),
-                     study=f"montecarlo {plan.study}", generator=True, label=tag, model_lib=kit.model_lib(),
-                     section=section, cells=load.cells, seed=f"seed={seed}" if seed is not None else "",
-                     gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}", generator_text=generator.subckts(plan.sizes),
-                     vdd=f"{REFERENCE_POINT[0]:g}", load=load.lines() + (FORCE[force] if force else ""),
-                     wells=wells_text, sweeps="\n".join(_sweep_lines(devices_list)), path="\n".join(path),
-                     references="\n".join(arcs), saves=" ".join(saves), steps=text)
+                     study=f"montecarlo {plan.study}", generator=True, label=tag, model_lib=model_lib,
+                     section=section, cells=load.cells, seed=seed_option, gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}",
+                     generator_text=generator.subckts(plan.sizes), vdd=f"{REFERENCE_POINT[0]:g}",
+                     load=load.lines() + (FORCE[force] if force else ""),
+                     sweeps="\n".join(_sweep_lines(devices_list)) if plan.sweeps else "", saves=" ".join(saves),
+                     steps=text)
     made.temps = temps
     return made, layout
 
@@ -464,6 +505,14 @@ def read_sample(plots, layout, plan, header, seed):
         except (KeyError, ValueError, generator.GeneratorError) as error:
             raise MonteCarloError(f"seed {seed}, {step.kind} at {step.temp:g} C: {error}") from None
     return sample
+
+
+def _group_of(what):
+    """The transient group of a measured quantity's name."""
+    for prefix in PATH_PREFIXES:
+        if what.startswith(path_name(prefix)):
+            return prefix
+    return "arcs"
 
 
 def path_name(prefix):
@@ -536,65 +585,77 @@ def threshold_shift(vgs, current, typical_vgs, typical_current, window, slope_fa
 
 # predictions
 
-def stage_moments(rate, shift, sigma, count, states):
-    """Mean and second moment of one stage's delay T e^(rate V), V the mean shift of `count` devices in parallel,
-    each normal (shift, sigma) on its own; states gives (probability, T) of the generator's states."""
-    spread = sigma / math.sqrt(count)
-    first = math.exp(rate * shift + (rate * spread) ** 2 / 2)
-    second = math.exp(2 * rate * shift + 2 * (rate * spread) ** 2)
-    return (first * sum(p * t for p, t in states), second * sum(p * t * t for p, t in states))
+def _orthant(mean, cov, thresholds, applied):
+    """P(x_k >= t_k where applied[k], x_k < t_k elsewhere) of a normal x of one or two dimensions."""
+    signs = np.array([-1.0 if a else 1.0 for a in applied])
+    mean, cov = np.asarray(mean, float) * signs, np.asarray(cov, float) * np.outer(signs, signs)
+    limits = np.asarray(thresholds, float) * signs
+    spread = np.sqrt(np.diag(cov))
+    if np.any(spread <= 0):
+        raise MonteCarloError("a generator's deciding threshold has no spread")
+    if len(limits) == 1:
+        return float(special.ndtr((limits[0] - mean[0]) / spread[0]))
+    rho = cov[0, 1] / (spread[0] * spread[1])
+    if abs(rho) > 1 - 1e-9:
+        raise MonteCarloError("the two generators' deciding thresholds move as one")
+    z = (limits - mean) / spread
+    return bivariate_cdf(z[0], z[1], rho)
 
 
-def path_moments(stages, models):
-    """Mean and sigma of a sum of stages whose devices draw on their own, each stage's typical delay set by the
-    state of its class's network, the two networks taken as independent.
+def bivariate_cdf(a, b, rho):
+    """P(X <= a, Y <= b) of standard normals of correlation rho, as one integral over X."""
+    if a == -math.inf or b == -math.inf:
+        return 0.0
+    root = math.sqrt(1 - rho * rho)
+    value, _ = integrate.quad(lambda x: math.exp(-x * x / 2) / math.sqrt(2 * math.pi)
+                              * special.ndtr((b - rho * x) / root), -math.inf, a, epsabs=1e-13, epsrel=1e-10,
+                              limit=200)
+    return float(min(max(value, 0.0), 1.0))
 
-    stages: (class, devices in parallel, typical delay off, on); models: class -> (rate, shift, sigma, share on)."""
+
+def die_path_moments(stages, rates, mean, cov, thresholds):
+    """Mean and sigma of a sum of stages on one die (eq. 20 and 22 taken over a path).
+
+    The die is a normal vector z = (s_rise, x_rise, s_fall, x_fall): s the threshold shift of the cells' device of
+    a class (PMOS for a rising output) and x that of its network's deciding threshold, applied where x >= its
+    threshold. A stage of class c takes T_on or T_off by its network's state, times e^(rate_c s_c).
+    stages: (class, T_off, T_on); rates and thresholds: class -> value."""
     if not stages:
         raise MonteCarloError("a delay of no stage")
+    mean, cov = np.asarray(mean, float), np.asarray(cov, float)
+    if mean.shape != (4,) or cov.shape != (4, 4) or not (np.all(np.isfinite(mean)) and np.all(np.isfinite(cov))):
+        raise MonteCarloError("the die's shifts are not a finite vector of four and its covariance")
+    classes = ("rise", "fall")
+    decide = [1, 3]
+    limits = [thresholds[c] for c in classes]
+
+    def expect(weights, states):
+        b = np.zeros(4)
+        for cls, weight in weights:
+            b[0 if cls == "rise" else 2] += weight
+        shifted = mean + cov @ b
+        scale = math.exp(float(b @ mean + 0.5 * b @ cov @ b))
+        return scale * _orthant(shifted[decide], cov[np.ix_(decide, decide)], limits, states)
+
+    states = [(p, n) for p in (False, True) for n in (False, True)]
     first = second = 0.0
-    for rise_on in (False, True):
-        for fall_on in (False, True):
-            on = {"rise": rise_on, "fall": fall_on}
-            weight = 1.0
-            for cls, state in on.items():
-                share = models[cls][3]
-                weight *= share if state else 1 - share
-            if weight == 0:
-                continue
-            mean = variance = 0.0
-            for cls, count, off, applied in stages:
-                rate, shift, sigma, _ = models[cls]
-                m1, m2 = stage_moments(rate, shift, sigma, count, [(1.0, applied if on[cls] else off)])
-                mean += m1
-                variance += m2 - m1 * m1
-            first += weight * mean
-            second += weight * (mean * mean + variance)
+    for state in states:
+        on = dict(zip(classes, state))
+        for cls, off, applied in stages:
+            first += (applied if on[cls] else off) * expect([(cls, rates[cls])], state)
+        for cls_i, off_i, on_i in stages:
+            for cls_j, off_j, on_j in stages:
+                t = (on_i if on[cls_i] else off_i) * (on_j if on[cls_j] else off_j)
+                second += t * expect([(cls_i, rates[cls_i]), (cls_j, rates[cls_j])], state)
     return first, math.sqrt(max(second - first * first, 0.0))
 
 
-def parallel_devices(cell, pin, out_edge, netlist_text=None):
-    """Devices of the type that drives an output edge (PMOS for rise) whose gate is the input pin."""
-    text = netlist_text if netlist_text is not None else kit.simulated_netlist().read_text()
-    name = kit.full_name(cell).lower()
-    inside, count = False, 0
-    for line in deck.statements(text):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == name
-        elif head == ".ends":
-            inside = False
-        elif inside and head[0] in "xm" and len(words) > 5:
-            model = next((w.lower() for w in words[5:] if "fet" in w.lower()), "")
-            kind = "pfet" if out_edge == "rise" else "nfet"
-            if kind in model and words[2] == pin:
-                count += 1
-    if not count:
-        raise MonteCarloError(f"{cell}: no {'pmos' if out_edge == 'rise' else 'nmos'} has its gate on {pin}")
-    return count
+def quantiles(values, probabilities=QUANTILES):
+    """The sample's quantiles at the given probabilities, linear between order statistics."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MonteCarloError(f"quantiles need two finite values or more, not {values.size}")
+    return [float(q) for q in np.quantile(values, probabilities)]
 
 
 def standard_errors(values):
@@ -714,15 +775,18 @@ class Result:
     delay_samples: int = 0
     timed: dict = field(default_factory=dict)        # seed -> {quantity: delay} at the reference point
     stimulus: dict = field(default_factory=dict)     # the path's input ramp and fanout capacitance
+    kit_spreads: dict = field(default_factory=dict)  # (role, temp) -> (mean shift, sigma) on the kit's mc section
+    terms: list = field(default_factory=list)        # every drawn term and its drawn mean and spread
+    quantiles: dict = field(default_factory=dict)    # (quantity, delay or slew, vdd, temp) -> values at QUANTILES
 
     def figures(self):
-        prefix = "mc" if self.study == PROCESS else "mc_mismatch"
+        prefix = {DIE: "mc", DIE_MM: "mc_die_mm", MISMATCH: "mc_mismatch"}[self.study]
         found = {}
         for network in devices.NETWORKS:
             points = [p for p in self.bias if p.what == network]
             if points:
                 found[f"{prefix}_{network.lower()}_mean_bias_v"] = abs(worst(points, lambda p: p.error).error)
-        if self.study == PROCESS:
+        if self.study == DIE:
             for name, points in (("delay_mean_pct", self.delay_mean), ("delay_sigma_pct", self.delay_sigma)):
                 if points:
                     found[f"{prefix}_{name}"] = 100 * abs(worst(points, lambda p: p.error).error)
@@ -744,6 +808,9 @@ class Measured:
     load_error: float
     failures: list
     fits: dict
+    kit_sweeps: list = field(default_factory=list)   # Sample of each sweep deck on the kit's own mc section
+    drawn_values: dict = field(default_factory=dict)  # seed -> term -> value of each die
+    terms: list = field(default_factory=list)         # (Vary, file, nominal) of every drawn term
 
 
 def save_measured(measured, path):
@@ -773,8 +840,9 @@ def _applied(network, n2, vdd):
 
 
 class Study:
-    def __init__(self, runner, load_library, reference_library, fits, study, samples, delay_samples=None, temps=CI_TEMPS, supplies=SUPPLIES, delay_points=CI_DELAY_POINTS, wells=None,
-                 build="build", work=None, sizes=generator.SIZES, log=print):
+    def __init__(self, runner, load_library, reference_library, fits, study, samples, delay_samples=None,
+                 temps=CI_TEMPS, supplies=SUPPLIES, delay_points=CI_DELAY_POINTS, wells=None, build="build", work=None,
+                 sizes=generator.SIZES, log=print, kit_samples=0):
         self.runner = runner
         self.load_library = Path(load_library)
         self.reference_library = Path(reference_library)
@@ -792,12 +860,15 @@ class Study:
         self.work = Path(work) if work else self.build / "montecarlo"
         self.sizes = sizes
         self.log = log
+        self.kit_samples = kit_samples
         self.header = kit.header()
         self.devices = devices.devices_of(sizes)
         if study not in SECTIONS:
             raise MonteCarloError(f"no Monte Carlo study {study}")
         if study == MISMATCH and wells is None:
             raise MonteCarloError("the mismatch study drives the cells' wells at the library's bias, which is not given")
+        if study in DRAWN and wells is not None:
+            raise MonteCarloError(f"the {study} study's cells take their wells from the sample's own generators")
         generator.check_temps(self.temps)
 
     def fit_of(self, role):
@@ -837,15 +908,18 @@ class Study:
             self._arcs = tuple(reference_arcs(self.reference, self.header))
         return self._arcs
 
+    @property
+    def sweeps(self):
+        return self.study != DIE_MM
+
     def plan(self, estimates, delays=True):
         if not delays:
-            return Plan(self.study, self.temps, self.supplies, (), (), (), 0.0, self.wells, self.sizes)
+            return Plan(self.study, self.temps, self.supplies, (), (), (), 0.0, self.wells, self.sizes, self.sweeps)
         arcs = self.arcs() if REFERENCE_POINT in self.delay_points else ()
         return Plan(self.study, self.temps, self.supplies, self.delay_points, arcs, tuple(estimates.items()),
-                    fanout_capacitance(self.reference, self.header), self.wells, self.sizes)
+                    fanout_capacitance(self.reference, self.header), self.wells, self.sizes, self.sweeps)
 
-    def typical(self, load):
-        """The typical decks, free and with the generators' second stages forced, and the windows they give."""
+    def rough_windows(self):
         rough = {}
         reference = stage_estimate(self.reference, self.header) if self.delay_points else 0.0
         for point in self.delay_points:
@@ -859,18 +933,35 @@ class Study:
                 rough[(point, *key)] = (stage, ROUGH_FACTOR * stage)
             rough[(point, "arcs", "applied")] = (min(arcs) / 2, 2 * max(arcs))
             rough[(point, "arcs", "any")] = (min(arcs), ROUGH_FACTOR * max(arcs))
-        plan = self.plan(rough, delays=bool(self.delay_points))
-        made = {force: sample_deck(plan, self.header, load, "tt", force=force,
-                                   label=f"{self.study} typical {force or 'free'}") for force in (None, "on", "off")}
-        outcomes = self.runner.run([d for d, _ in made.values()], f"montecarlo {self.study}")
-        found = {}
-        from . import raw
-        for force, (made_deck, layout) in made.items():
-            sample = read_sample(raw.read(outcomes[made_deck.digest].raw), layout, plan, self.header, None)
-            found[force or "free"] = sample
+        return rough
 
-        # a delay that even the typical deck never gives (forward bias at -15 C and 0.30 V) keeps its rough window,
-        # and the samples record their own failures there
+    def typical(self, load):
+        """The typical decks, free and with the generators' second stages forced, and the windows they give.
+
+        A point whose typical decks don't cross inside their windows runs again with that point's windows grown,
+        up to TYPICAL_ROUNDS rounds, so that every point's windows come from its own typical decks."""
+        rough = self.rough_windows()
+        from . import raw
+        for round_number in range(TYPICAL_ROUNDS):
+            plan = self.plan(rough, delays=bool(self.delay_points))
+            made = {force: sample_deck(plan, self.header, load, "tt", force=force,
+                                       label=f"{self.study} typical {force or 'free'}")
+                    for force in (None, "on", "off")}
+            outcomes = self.runner.run([d for d, _ in made.values()], f"montecarlo {self.study}")
+            found = {force or "free": read_sample(raw.read(outcomes[d.digest].raw), layout, plan, self.header, None)
+                     for force, (d, layout) in made.items()}
+            short = {(point, _group_of(what)) for sample in found.values() for what, point, _ in sample.failures}
+            if not short or round_number == TYPICAL_ROUNDS - 1:
+                break
+            for point, group in short:
+                for state in ("applied", "any"):
+                    least, most = rough[(point, group, state)]
+                    rough[(point, group, state)] = (least, WINDOW_GROWTH * most)
+            self.log(f"monte carlo {self.study}: typical decks did not cross at {len(short)} groups of points, run "
+                     f"again with their windows {WINDOW_GROWTH:g} times longer", flush=True)
+
+        # a delay that even the last typical deck never gives keeps its rough window, and the samples record their
+        # own failures there
         estimates = {k: v for k, v in rough.items() if k[1] == "slew"}
         for point in self.delay_points:
             for state, decks in (("applied", ("on",)), ("any", ("on", "off", "free"))):
@@ -881,8 +972,8 @@ class Study:
                         rough[(point, prefix, state)]
                 values = [v for name in decks for k, v in list(found[name].delays.items())
                           + list(found[name].slews.items()) if k[1:3] == point and not k[0].startswith("path")]
-                if values:
-                    estimates[(point, "arcs", state)] = (min(values), max(values))
+                estimates[(point, "arcs", state)] = (min(values), max(values)) if values else \
+                    rough[(point, "arcs", state)]
         return found, estimates
 
     def run(self):
@@ -890,31 +981,116 @@ class Study:
         save_measured(measured, self.work / f"{self.study}.pickle")
         return self.compare(measured)
 
+    def library(self, seed):
+        """The model library and section of a sample: a die of its own, or the kit's mismatch section."""
+        if self.study in DRAWN:
+            try:
+                path, _ = die.write_die(seed, texts=self._die_texts, terms=self._die_terms)
+            except die.DieError as error:
+                raise MonteCarloError(f"seed {seed}: {error}") from None
+            return path, SECTIONS[self.study]
+        return kit.model_lib(), SECTIONS[self.study]
+
     def measure(self):
         """Every sample deck run and read, with the typical decks and the fits that the comparisons need."""
+        if self.study in DRAWN:
+            try:
+                self._die_texts = die.kit_texts()
+                self._die_terms = die.read_terms(self._die_texts)
+            except die.DieError as error:
+                raise MonteCarloError(str(error)) from None
         load, load_error = self.load()
         typical, estimates = self.typical(load)
         plans = (self.plan(estimates), self.plan(estimates, delays=False))
-        section = SECTIONS[self.study]
-        made = [sample_deck(plans[index >= self.delay_samples], self.header, load, section, SEED_BASE + index)
-                for index in range(self.samples)]
-        self.log(f"monte carlo {self.study}: {len(made)} sample decks from the kit's {section} section, the first "
-                 f"{self.delay_samples} with the path and the reference arcs", flush=True)
-        outcomes = self.runner.run([d for d, _ in made], f"montecarlo {self.study}", keep_going=True)
+        made, libraries = {}, {}
+        for index in range(self.samples):
+            libraries[index] = self.library(SEED_BASE + index)
+            plan = plans[index >= self.delay_samples]
+            made[index] = (*sample_deck(plan, self.header, load, libraries[index][1], SEED_BASE + index,
+                                        model_lib=libraries[index][0]), plan)
+        source = "a die each drawn from the kit's process statistics" if self.study in DRAWN else \
+            f"the kit's {SECTIONS[self.study]} section"
+        self.log(f"monte carlo {self.study}: {len(made)} sample decks, {source}, the first {self.delay_samples} "
+                 "with the path and the reference arcs", flush=True)
+        kit_decks = self.kit_sweep_decks() if self.study == DIE else []
+        from . import raw
+        read, failed = {}, {}
+        for round_number in range(SAMPLE_ROUNDS):
+            outcomes = self.runner.run([d for d, _, _ in made.values()], f"montecarlo {self.study}", keep_going=True)
+            again = {}
+            for index, (made_deck, layout, plan) in made.items():
+                seed = SEED_BASE + index
+                outcome = outcomes[made_deck.digest]
+                if isinstance(outcome, RunError):
+                    failed[index] = (seed, "deck", None, str(outcome))
+                    read.pop(index, None)
+                    continue
+                sample = read_sample(raw.read(outcome.raw), layout, plan, self.header, seed)
+                read[index] = sample
+                # a die slower than the typical decks' windows allow runs again with the windows of its missed
+                # groups grown
+                short = {(point, _group_of(what)) for what, point, _ in sample.failures}
+                if short and round_number < SAMPLE_ROUNDS - 1:
+                    grown = dict(plan.estimates)
+                    for point, group in short:
+                        for state in ("applied", "any"):
+                            least, most = grown[(point, group, state)]
+                            grown[(point, group, state)] = (least, WINDOW_GROWTH * most)
+                    plan = replace(plan, estimates=tuple(grown.items()))
+                    again[index] = (*sample_deck(plan, self.header, load, libraries[index][1], seed,
+                                                 model_lib=libraries[index][0]), plan)
+            if not again:
+                break
+            self.log(f"monte carlo {self.study}: {len(again)} samples did not cross inside their windows, run again "
+                     f"with those windows {WINDOW_GROWTH:g} times longer", flush=True)
+            made = again
         failures = [(f"typical {name}", *f) for name, sample in typical.items() for f in sample.failures]
         samples = []
-        from . import raw
-        for index, (made_deck, layout) in enumerate(made):
-            seed = SEED_BASE + index
+        for index in range(self.samples):
+            if index in read:
+                samples.append(read[index])
+                failures += [(read[index].seed, *f) for f in read[index].failures]
+            else:
+                failures.append(failed[index])
+        if kit_decks:
+            outcomes = self.runner.run([d for d, _ in kit_decks], KIT_STUDY, keep_going=True)
+        kit_samples = []
+        for index, (made_deck, layout) in enumerate(kit_decks):
             outcome = outcomes[made_deck.digest]
             if isinstance(outcome, RunError):
-                failures.append((seed, "deck", None, str(outcome)))
-                continue
-            sample = read_sample(raw.read(outcome.raw), layout, plans[index >= self.delay_samples], self.header, seed)
-            failures += [(seed, *f) for f in sample.failures]
-            samples.append(sample)
+                raise MonteCarloError(f"the {KIT_SECTION} section's sweep deck of seed {SEED_BASE + index}: {outcome}")
+            kit_samples.append(read_sample(raw.read(outcome.raw), layout, plans[1], self.header, SEED_BASE + index))
+        values = {}
+        if self.study in DRAWN:
+            values = {s.seed: die.draw(self._die_terms, s.seed) for s in samples}
         return Measured(self.study, self.samples, self.delay_samples, samples, typical, plans[0], load_error,
-                        failures, self.fits)
+                        failures, self.fits, kit_samples, values,
+                        [(t.vary, t.file, t.nominal) for t in getattr(self, "_die_terms", [])])
+
+    def kit_sweep_decks(self, count=None):
+        """Decks of the threshold sweeps alone on the kit's own mc section, for the second row of the spreads."""
+        count = self.kit_samples if count is None else count
+        devices_list = devices.devices_of(self.sizes)
+        lines, layout, temps = [], [], []
+        for number, temp in enumerate(self.temps):
+            if number:
+                lines.append(f"set temp = {temp:g}")
+            start, stop, step = GATE_SWEEP
+            lines += [f"dc vg {start:g} {stop:g} {step:g}", "write out.raw"]
+            layout.append(Step("sweep", temp))
+            temps.append(temp)
+        made = []
+        for index in range(count):
+            seed = SEED_BASE + index
+            found = deck.make(f"monte carlo {KIT_SECTION} sweeps seed {seed}", "mc_sweeps.sp", self.temps[0],
+                              vectors=SWEEP_VECTORS, study=KIT_STUDY,
+                              label=f"{KIT_SECTION} section sweeps seed {seed}", model_lib=kit.model_lib(),
+                              section=KIT_SECTION, seed=f"seed={seed}", gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}",
+                              sweeps="\n".join(_sweep_lines(devices_list)), saves=" ".join(SWEEP_VECTORS),
+                              steps="\n".join(lines))
+            found.temps = tuple(temps)
+            made.append((found, layout))
+        return made
 
     def compare(self, measured):
         """The comparisons of one study from its measured samples; no deck is run."""
@@ -928,13 +1104,21 @@ class Study:
                         decks=self.samples, failures=list(measured.failures))
         if len(samples) < 2:
             raise MonteCarloError(f"{len(samples)} of {self.samples} samples ran; statistics need two or more")
-        self.shifts(samples, typical["free"], result)
-        self.compare_bias(samples, typical, result)
+        if self.sweeps:
+            self.shifts(samples, typical["free"], result)
+            self.compare_bias(samples, typical, result)
+        if self.study == DIE:
+            if self.kit_samples and len(measured.kit_sweeps) != self.kit_samples:
+                raise MonteCarloError(f"{len(measured.kit_sweeps)} sweep decks of the kit's {KIT_SECTION} section "
+                                      f"were kept, against {self.kit_samples}")
+            if measured.kit_sweeps:
+                result.kit_spreads = self.spreads_of(measured.kit_sweeps, typical["free"])
+            result.terms = term_rows(measured)
         timed = [s for s in samples if s.seed < SEED_BASE + self.delay_samples] if self.delay_points else []
         if self.delay_points and len(timed) < 2:
             raise MonteCarloError(f"{len(timed)} samples carry delays; statistics need two or more")
-        if self.study == PROCESS and self.delay_points:
-            self.compare_delays(timed, typical, plan, result)
+        if self.study == DIE and self.delay_points:
+            self.compare_delays(timed, samples, typical, plan, result)
         elif self.delay_points:
             self.report_delays(timed, plan, result)
         result.delay_samples = len(timed)
@@ -947,7 +1131,9 @@ class Study:
 
     # thresholds
 
-    def shifts(self, samples, typical, result):
+    def spreads_of(self, samples, typical):
+        """(role, temp) -> (mean shift, sigma) over samples, each sample's shifts kept in it."""
+        found = {}
         for temp in self.temps:
             for role in SWEEP_ROLES:
                 fit = self.fit_of(role)
@@ -960,7 +1146,11 @@ class Study:
                     ours = sample.sweeps[(role, temp)]
                     sample.shifts[(role, temp)] = threshold_shift(*ours, vgs, current, (low, high), slope_factor, temp)
                     values.append(sample.shifts[(role, temp)])
-                result.spreads[(role, temp)] = (float(np.mean(values)), float(np.std(values, ddof=1)))
+                found[(role, temp)] = (float(np.mean(values)), float(np.std(values, ddof=1)))
+        return found
+
+    def shifts(self, samples, typical, result):
+        result.spreads = self.spreads_of(samples, typical)
 
     def thresholds(self, network, vdd, temp, n1):
         """The typical sensing threshold at VDS = VDD/2 and V_th0 (eq. 10 or its NBB counterpart)."""
@@ -969,11 +1159,26 @@ class Study:
         vth0 = spec["vth0"](vdd, n1, temp, sensing, sink, getattr(self.sizes, spec["multiplier"]))
         return sensing.operating(vdd / 2, temp)[0], vth0
 
-    def compare_bias(self, samples, typical, result):
-        """Eq. 11 and 12 with the spread of each device on its own.
+    def sink_weight(self, network, vdd, temp):
+        """m of the sensing device over m of the sink at VDS = VDD/2, the weight of the sink's shift in eq. 10."""
+        spec = devices.NETWORKS[network]
+        ms = self.fit_of(spec["sensing"]).operating(vdd / 2, temp)[1]
+        mk = self.fit_of(spec["sink"]).operating(vdd / 2, temp)[1]
+        return ms / mk
 
-        The kit's statistical sections draw their parameters again for every device instance under ngspice, in the
-        mc section as in tt_mm, so the sweep instances give the spread of a generator's devices, not their values."""
+    def deciding(self, sample, network, vdd, temp):
+        """A die's shift of its network's deciding threshold: the sensing device's less the weighted sink's."""
+        spec = devices.NETWORKS[network]
+        return (sample.shifts[(spec["sensing"], temp)]
+                - self.sink_weight(network, vdd, temp) * sample.shifts[(spec["sink"], temp)])
+
+    def compare_bias(self, samples, typical, result):
+        """Eq. 11 and 12.
+
+        On a die every device of a type shares one draw, so the deciding threshold of each sample is its sensing
+        device's shift less the sink's weighted by eq. 10, and its spread is taken over the samples. Under tt_mm each
+        device draws on its own, so the sensing and the sink spreads are combined, the sink's over the root of its
+        copies."""
         for network, spec in devices.NETWORKS.items():
             for temp in self.temps:
                 for vdd in self.supplies:
@@ -983,17 +1188,22 @@ class Study:
                     mean, _, error, _ = standard_errors(values)
                     threshold, centre = self.thresholds(network, vdd, temp, typical["free"].n1[key])
                     sensing = result.spreads[(spec["sensing"], temp)]
-                    sink = result.spreads[(spec["sink"], temp)]
-                    ms = self.fit_of(spec["sensing"]).operating(vdd / 2, temp)[1]
-                    mk = self.fit_of(spec["sink"]).operating(vdd / 2, temp)[1]
-                    copies = getattr(self.sizes, spec["multiplier"])
-                    sigma = math.hypot(sensing[1], ms / mk * sink[1] / math.sqrt(copies))
-                    mu = threshold + sensing[0] - ms / mk * sink[0]
+                    if self.study in DRAWN:
+                        shifts = [self.deciding(s, network, vdd, temp) for s in samples]
+                        mu, sigma = threshold + float(np.mean(shifts)), float(np.std(shifts, ddof=1))
+                    else:
+                        sink = result.spreads[(spec["sink"], temp)]
+                        weight = self.sink_weight(network, vdd, temp)
+                        copies = getattr(self.sizes, spec["multiplier"])
+                        sigma = math.hypot(sensing[1], weight * sink[1] / math.sqrt(copies))
+                        mu = threshold + sensing[0] - weight * sink[0]
                     predicted = devices.mean_bias(centre, mu, sigma, on, off)
                     share = np.mean([_applied(network, s.n2[key], vdd) for s in samples])
+                    n1 = [s.n1[key] for s in samples]
                     result.counts.append((network, vdd, temp, mean, off + share * (on - off)))
                     result.bias.append(Point(network, vdd, temp, len(values), mean, error, predicted, BIAS_LIMIT_V,
                                              extra={"vth0": centre, "mean": mu, "sigma": sigma, "on": on, "off": off,
+                                                    "sensing_sigma": sensing[1], "n1_sigma": float(np.std(n1, ddof=1)),
                                                     "applied": float(share),
                                                     "predicted_share": 0.5 * float(special.erfc(
                                                         (centre - mu) / (math.sqrt(2) * sigma)))}))
@@ -1016,33 +1226,39 @@ class Study:
         return (f"{arc.label} {arc.out_edge(edge)}", vdd, temp, edge)
 
     def stages_of(self, typical, plan, source, vdd, temp, edge):
-        """(class, devices in parallel, typical delay off, typical delay on) of every stage of one quantity."""
+        """(class, typical delay off, typical delay on) of every stage of one quantity; the path at zero bias takes
+        the free deck's delays in either state."""
         if isinstance(source, str):
             off = typical["free" if source == PATH_PREFIXES[1] else "off"].stages[(source, vdd, temp, edge)]
             on = typical["free" if source == PATH_PREFIXES[1] else "on"].stages[(source, vdd, temp, edge)]
             found, out = [], edge
             for before, after in zip(off, on):
                 out = "fall" if out == "rise" else "rise"
-                found.append((out, parallel_devices(PATH_CELL, "A", out), before, after))
+                found.append((out, before, after))
             return found
         arc = plan.arcs[source]
         key = self._key(plan, source, vdd, temp, edge)
-        out = arc.out_edge(edge)
-        return [(out, parallel_devices(arc.cell, arc.pin, out), typical["off"].delays[key],
-                 typical["on"].delays[key])]
+        return [(arc.out_edge(edge), typical["off"].delays[key], typical["on"].delays[key])]
 
-    def class_model(self, result, cls, vdd, temp):
-        """Rate 1/(m v_T), mean shift and spread of the class's device, and the predicted share with its bias on."""
-        role, network = CELL_ROLES[cls], CLASS_NETWORK[cls]
-        slope_factor = self.fit_of(role).operating(vdd / 2, temp)[1]
-        shift, sigma = result.spreads[(role, temp)]
-        point = next(p for p in result.bias if (p.what, p.vdd, p.temp) == (network, vdd, temp))
-        return 1 / (slope_factor * devices.thermal_voltage(temp)), shift, sigma, point.extra["predicted_share"]
+    def die_model(self, samples, typical, vdd, temp):
+        """Rates 1/(m v_T), the mean and covariance of (s_rise, x_rise, s_fall, x_fall) over the dies, and each
+        network's deciding threshold in the same terms, at one point."""
+        rows, rates, limits = [], {}, {}
+        for cls in ("rise", "fall"):
+            role, network = CELL_ROLES[cls], CLASS_NETWORK[cls]
+            rates[cls] = 1 / (self.fit_of(role).operating(vdd / 2, temp)[1] * devices.thermal_voltage(temp))
+            threshold, centre = self.thresholds(network, vdd, temp, typical["free"].n1[(network, vdd, temp)])
+            limits[cls] = centre - threshold
+        for sample in samples:
+            rows.append([sample.shifts[(CELL_ROLES["rise"], temp)], self.deciding(sample, "PBB", vdd, temp),
+                         sample.shifts[(CELL_ROLES["fall"], temp)], self.deciding(sample, "NBB", vdd, temp)])
+        rows = np.array(rows)
+        return rates, rows.mean(axis=0), np.cov(rows, rowvar=False), limits
 
-    def compare_delays(self, samples, typical, plan, result):
+    def compare_delays(self, timed, samples, typical, plan, result):
         errors = {}
         for vdd, temp in self.delay_points:
-            models = {c: self.class_model(result, c, vdd, temp) for c in ("rise", "fall")}
+            rates, mean_vector, cov, limits = self.die_model(samples, typical, vdd, temp)
             for name, source, edge in self.quantities(plan, vdd, temp):
                 key = self._key(plan, source, vdd, temp, edge)
                 failed = [f for f in result.failures if f[1] == name and f[2] == (vdd, temp)]
@@ -1050,13 +1266,13 @@ class Study:
                     result.left_out.append((name, (vdd, temp), f"{len(failed)} samples failed, first seed "
                                                                 f"{failed[0][0]}: {failed[0][3]}"))
                     continue
-                values = np.array([s.delays[key] for s in samples])
+                values = np.array([s.delays[key] for s in timed])
                 try:
                     stages = self.stages_of(typical, plan, source, vdd, temp, edge)
                 except KeyError:
                     result.left_out.append((name, (vdd, temp), "a typical deck gives no delay there"))
                     continue
-                mean, sigma = path_moments(stages, models)
+                mean, sigma = die_path_moments(stages, rates, mean_vector, cov, limits)
                 sampled, spread, error, spread_error = standard_errors(values)
                 result.delay_mean.append(Point(name, vdd, temp, len(values), sampled, error, mean, DELAY_MEAN_LIMIT,
                                                relative=True))
@@ -1072,7 +1288,7 @@ class Study:
                         out = arc.out_edge(edge)
                         table = arc.delay[0 if out == "rise" else 1]
                         result.library_check.append((arc.label, out, table, typical["free"].delays[key]))
-            found = headline_figures(samples, vdd, temp)
+            found = headline_figures(timed, vdd, temp)
             if found:
                 result.headline[(vdd, temp)] = found
         result.histograms = {name: histogram(values) for name, values in errors.items()}
@@ -1092,6 +1308,22 @@ class Study:
                                                DELAY_MEAN_LIMIT, relative=True))
                 result.delay_sigma.append(Point(name, vdd, temp, len(values), sigma, sigma_error, float("nan"),
                                                 DELAY_SIGMA_LIMIT, relative=True))
+                result.quantiles[(name, "delay", vdd, temp)] = quantiles(values)
+                slews = [s.slews[key] for s in samples if key in s.slews]
+                if slews and len(slews) == len(values):
+                    result.quantiles[(name, "slew", vdd, temp)] = quantiles(slews)
+
+
+def term_rows(measured):
+    """Each drawn term with its spread and the mean and spread of its drawn values over the samples that ran."""
+    rows = []
+    for vary, file, nominal in measured.terms:
+        values = np.array([measured.drawn_values[s.seed][vary.name] for s in measured.drawn])
+        if vary.dist == "lnorm":
+            values = np.log(values / nominal)
+        rows.append((vary.name, vary.dist, vary.std, vary.percent, file, nominal, float(values.mean()),
+                     float(values.std(ddof=1))))
+    return rows
 
 
 def headline_figures(samples, vdd, temp):
@@ -1144,41 +1376,83 @@ def summary(result):
         "failures": result.failures, "left_out": result.left_out, "histograms": result.histograms,
         "lognormal": [[*k, *v] for k, v in result.lognormal.items()],
         "headline": [[*k, v] for k, v in result.headline.items()], "library_check": result.library_check,
-        "timed": result.timed, "stimulus": result.stimulus}
+        "timed": result.timed, "stimulus": result.stimulus,
+        "kit_spreads": [[*k, *v] for k, v in result.kit_spreads.items()], "terms": result.terms,
+        "quantiles": [[*k, v] for k, v in result.quantiles.items()], "probabilities": list(QUANTILES)}
+
+
+TITLES = {DIE: "Die", DIE_MM: "Die with the kit's mismatch", MISMATCH: "Mismatch"}
+SOURCES = {DIE: "a die each from the kit's process statistics (die section)",
+           DIE_MM: "a die each from the kit's process statistics with the kit's mismatch (die_mm section)",
+           MISMATCH: "the kit's tt_mm section"}
+
+
+def _device_label(role, sizes=generator.SIZES):
+    device = devices.device_for(devices.devices_of(sizes), role)
+    return f"{device.model} {device.w:g}/{device.l:g} um ({role})"
 
 
 def report_text(results, command):
     lines = ["# Monte Carlo", "", f"Made by `{command}`."]
     for result in results:
-        name = "Process" if result.study == PROCESS else "Mismatch"
-        lines += ["", f"## {name} ({result.section} section)", "",
-                  f"{result.samples} sample decks, seeds {SEED_BASE} to {SEED_BASE + result.samples - 1}; "
-                  f"{result.delay_samples} of them carry the inverter path and the reference arcs. The generators "
-                  f"are loaded with the mapped adder's wells as one cell an input state "
+        lines += ["", f"## {TITLES[result.study]}", "",
+                  f"{result.samples} sample decks, seeds {SEED_BASE} to {SEED_BASE + result.samples - 1}, "
+                  f"{SOURCES[result.study]}; {result.delay_samples} of them carry the inverter path and the reference "
+                  "arcs. The generators are loaded with the mapped adder's wells as one cell an input state "
                   f"({1000 * result.load_error:.2f} mV from the whole adder at the typical corner, against "
                   f"{1000 * LOAD_LIMIT_V:g} mV).", ""]
-        rows = [(p.what, f"{p.temp:g}", f"{p.vdd:.2f}", p.count, f"{p.sampled:.4f} ± {p.error_of_sample:.4f}",
-                 f"{p.predicted:.4f}", f"{p.error:+.4f}", f"{1000 * p.extra['sigma']:.2f}",
-                 f"{p.extra['applied']:.3f}", "yes" if p.passes else "no") for p in result.bias]
-        lines += ["### Mean bias", "",
-                  "The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 12 with the "
-                  "typical deck's V_th0 and forced on and off levels, and the spread of the sensing device combined "
-                  "with the sink's, both from the samples' own sweeps, as every device draws on its own. The share "
-                  f"applied counts the samples whose V_N2 lies on the applied side. The bound is {BIAS_LIMIT_V:g} V.",
-                  "",
-                  _table(("network", "temp (C)", "VDD (V)", "samples", "sampled (V)", "predicted (V)", "error (V)",
-                          "spread (mV)", "share applied", "within"), rows), ""]
-        rows = [(n, f"{t:g}", f"{v:.2f}", f"{a:.4f}", f"{b:.4f}", f"{b - a:+.4f}") for n, v, t, a, b in result.counts]
-        lines += ["The same mean counted a second way: the share of samples whose V_N2 lies on the applied side of "
-                  "VDD/2, times the forced on level, plus the off level for the rest.", "",
-                  _table(("network", "temp (C)", "VDD (V)", "sampled mean (V)", "by the count (V)", "difference (V)"),
-                         rows), ""]
-        rows = [(r, f"{t:g}", f"{1000 * m:+.2f}", f"{1000 * s:.2f}") for (r, t), (m, s) in result.spreads.items()]
-        lines += ["### Threshold shifts", "", "Each sample's threshold less the typical one, fitted over the typical "
-                  f"window at VDS = {SWEEP_DRAIN:g} V.", "",
-                  _table(("device", "temp (C)", "mean (mV)", "sigma (mV)"), rows), ""]
+        if result.terms:
+            rows = [(name, dist, f"{std:g}{'%' if percent else ''}", file, f"{nominal:g}", f"{mean:+.4g}",
+                     f"{spread:.4g}") for name, dist, std, percent, file, nominal, mean, spread in result.terms]
+            lines += ["### Drawn terms", "",
+                      "Every vary line of the process block of the kit's statistics, drawn once a die from the "
+                      "sample's seed. A gauss term is nominal + std z, or nominal (1 + std z / 100) where std is a "
+                      "percentage, and an lnorm term nominal e^(std z); the drawn mean and sigma are of the value, "
+                      "or of ln(value/nominal) for lnorm, over the samples that ran.", "",
+                      _table(("term", "distribution", "std", "file", "nominal", "drawn mean", "drawn sigma"), rows),
+                      ""]
+        if result.spreads:
+            rows = []
+            for (role, temp), (mean, sigma) in result.spreads.items():
+                kit_row = result.kit_spreads.get((role, temp))
+                rows.append((_device_label(role), f"{temp:g}", f"{1000 * mean:+.2f}", f"{1000 * sigma:.2f}",
+                             f"{1000 * kit_row[0]:+.2f}" if kit_row else "-",
+                             f"{1000 * kit_row[1]:.2f}" if kit_row else "-"))
+            second = (f" The last two columns come from decks of the sweeps alone on the kit's own {KIT_SECTION} "
+                      "section with the same seeds, whose draws ngspice makes again for every device instance."
+                      if result.kit_spreads else "")
+            lines += ["### Threshold shifts", "",
+                      "Each sample's equivalent threshold less the typical one, fitted over the typical window at "
+                      f"VDS = {SWEEP_DRAIN:g} V from the sample's own sweep.{second}", "",
+                      _table(("device", "temp (C)", "mean (mV)", "sigma (mV)", f"{KIT_SECTION} mean (mV)",
+                              f"{KIT_SECTION} sigma (mV)"), rows), ""]
+        if result.bias:
+            rows = [(p.what, f"{p.temp:g}", f"{p.vdd:.2f}", p.count, f"{p.sampled:.4f} ± {p.error_of_sample:.4f}",
+                     f"{p.predicted:.4f}", f"{p.error:+.4f}", f"{1000 * p.extra['sensing_sigma']:.2f}",
+                     f"{1000 * p.extra['sigma']:.2f}", f"{1000 * p.extra['n1_sigma']:.2f}",
+                     f"{p.extra['applied']:.3f}", "yes" if p.passes else "no") for p in result.bias]
+            spread = ("On a die every device of a type shares one draw, so each sample's deciding threshold is its "
+                      "sensing device's shift less the sink's, weighted by m of the sensing device over m of the "
+                      "sink as in eq. 10, and its spread is taken over the samples." if result.study in DRAWN else
+                      "Every device draws on its own, so the sensing spread is combined with the sink's over the "
+                      "root of its copies.")
+            lines += ["### Mean bias", "",
+                      "The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 12 with the "
+                      "typical deck's V_th0 and forced on and off levels and the spreads from the samples' own "
+                      f"sweeps. {spread} V_N1 is the typical deck's in eq. 10; its sigma over the samples is shown. "
+                      "The share applied counts the samples whose V_N2 lies on the applied side. The bound is "
+                      f"{BIAS_LIMIT_V:g} V.", "",
+                      _table(("network", "temp (C)", "VDD (V)", "samples", "sampled (V)", "predicted (V)",
+                              "error (V)", "sensing sigma (mV)", "deciding sigma (mV)", "V_N1 sigma (mV)",
+                              "share applied", "within"), rows), ""]
+            rows = [(n, f"{t:g}", f"{v:.2f}", f"{a:.4f}", f"{b:.4f}", f"{b - a:+.4f}")
+                    for n, v, t, a, b in result.counts]
+            lines += ["The same mean counted a second way: the share of samples whose V_N2 lies on the applied side "
+                      "of VDD/2, times the forced on level, plus the off level for the rest.", "",
+                      _table(("network", "temp (C)", "VDD (V)", "sampled mean (V)", "by the count (V)",
+                              "difference (V)"), rows), ""]
         if result.delay_mean:
-            judged = result.study == PROCESS
+            judged = result.study == DIE
             rows = []
             for mean, sigma in zip(result.delay_mean, result.delay_sigma):
                 rows.append((mean.what, f"{mean.temp:g}", f"{mean.vdd:.2f}", mean.count,
@@ -1190,13 +1464,14 @@ def report_text(results, command):
                              f"{sigma.error:+.1%}" if judged else "-"))
             lines += ["### Delay", "",
                       ("The sampled mean and sigma of each delay with their standard errors, beside eq. 20 and 22 "
-                       "with the typical deck's delays at the forced levels in place of D_0 e^(-gamma V_BS / "
-                       "(m v_T)), m from the device fits, the spread of the cells' device over the root of the "
-                       "devices in parallel, and the share of each network applied from eq. 11 and 12, independent "
-                       "of the cells. A path sums its stages over the joint states of the two networks. Bounds: mean "
-                       f"{DELAY_MEAN_LIMIT:.0%}, sigma {DELAY_SIGMA_LIMIT:.0%}." if judged else
-                       "Mismatch delays are reported, not compared: the generator then senses a device other than "
-                       "the cells'."), "",
+                       "taken over the path. A stage's delay is the typical deck's at the forced level of its "
+                       "network, in place of D_0 e^(-gamma V_BS / (m v_T)), times e^(s / (m v_T)), s the die's shift "
+                       "of the cells' device and m from the device fits; its network is applied where the die's "
+                       "deciding threshold lies past V_th0. The shifts of both cell devices and both deciding "
+                       "thresholds are taken as one normal vector with the mean and covariance of the samples' own "
+                       f"sweeps. Bounds: mean {DELAY_MEAN_LIMIT:.0%}, sigma {DELAY_SIGMA_LIMIT:.0%}." if judged else
+                       "These delays are reported, not compared with eq. 20 and 22: the kit's mismatch gives each "
+                       "cell device a draw of its own, which the generator does not sense."), "",
                       _table(("delay", "temp (C)", "VDD (V)", "samples", "mean (us)", "predicted (us)", "error",
                               "sigma (us)", "predicted (us)", "error"), rows), ""]
         if result.lognormal:
@@ -1212,6 +1487,14 @@ def report_text(results, command):
                       "Each sample's delay over the model's mean delay at its point, less one; counts per bin, the "
                       "edge bins holding all beyond.", "",
                       _table(("delay", *labels), rows), ""]
+        if result.quantiles:
+            rows = [(n, kind, f"{t:g}", f"{v:.2f}", *(f"{q * 1e6:.4g}" for q in values))
+                    for (n, kind, v, t), values in result.quantiles.items()]
+            lines += ["### Quantiles", "",
+                      "The sampled delay and slew at the probabilities of -3 to +3 standard normal deviates, linear "
+                      "between the order statistics, in us.", "",
+                      _table(("quantity", "kind", "temp (C)", "VDD (V)", *(f"{p:.5g}" for p in QUANTILES)), rows),
+                      ""]
         if result.library_check:
             rows = [(a, e, f"{t * 1e6:.4g}", f"{d * 1e6:.4g}", f"{d / t - 1:+.1%}")
                     for a, e, t, d in result.library_check]
@@ -1258,16 +1541,16 @@ def histogram_svg(name, counts, bins=HISTOGRAM_BINS):
     return "\n".join(parts) + "\n"
 
 
-def write(results, build, command):
+def write(results, build, command, name="montecarlo"):
     folder = Path(build) / "report"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "montecarlo.json").write_text(json.dumps([summary(r) for r in results], indent=1, default=str) + "\n")
-    plots = folder / "montecarlo"
+    (folder / f"{name}.json").write_text(json.dumps([summary(r) for r in results], indent=1, default=str) + "\n")
+    plots = folder / name
     plots.mkdir(exist_ok=True)
     for result in results:
         for name, counts in result.histograms.items():
             (plots / f"{result.study}_{re.sub(r'[^A-Za-z0-9]+', '_', name)}.svg").write_text(
                 histogram_svg(name, counts))
-    path = folder / "montecarlo.md"
+    path = folder / f"{name}.md"
     path.write_text(report_text(results, command))
     return path

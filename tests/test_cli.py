@@ -91,9 +91,11 @@ def test_kit_shortfall_of_a_pin_the_library_lacks():
 
 def test_monte_carlo_decks_and_transients_are_costed():
     ledger = ledger_with((LOW, 1, 0, 0))
-    ledger.rows["montecarlo process"] = {"decks": 204, "cached": 2, "failed": 1, "transients": 78, "cpu": 1.0}
+    ledger.rows["montecarlo die"] = {"decks": 204, "cached": 2, "failed": 1, "transients": 78, "cpu": 1.0}
+    ledger.rows["montecarlo die_mm"] = {"decks": 16, "cached": 1, "failed": 0, "transients": 96, "cpu": 1.0}
     ledger.rows["montecarlo mismatch"] = {"decks": 53, "cached": 0, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 1.20 * 1 + 2.79 * 205 + 3.54 * 78 + 2.54 * 53
+    ledger.rows["montecarlo mc sweeps"] = {"decks": 50, "cached": 0, "failed": 0, "transients": 0, "cpu": 1.0}
+    hand = 1.20 * 1 + 1.44 * 205 + 0.859 * 78 + 1.44 * 16 + 0.910 * 96 + 2.72 * 53 + 1.40 * 50
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 

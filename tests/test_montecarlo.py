@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -27,71 +28,112 @@ def normal_average(function, mean, sigma, split):
                for a, b in ((low, cut), (cut, high)) if b > a)
 
 
-def test_stage_moments_against_the_integrals():
-    states = [(0.3, OFF), (0.7, ON)]
-    delay_first = lambda v: math.exp(RATE * v)
-    first = normal_average(delay_first, SHIFT_MEAN, SIGMA, SHIFT_MEAN)
-    second = normal_average(lambda v: delay_first(v) ** 2, SHIFT_MEAN, SIGMA, SHIFT_MEAN)
-    m1, m2 = mc.stage_moments(RATE, SHIFT_MEAN, SIGMA, 1, states)
-    levels = 0.3 * OFF + 0.7 * ON
-    assert m1 == pytest.approx(first * levels, rel=0.01, abs=0)
-    assert m2 == pytest.approx(second * (0.3 * OFF ** 2 + 0.7 * ON ** 2), rel=0.01, abs=0)
+def _die(mean_rise=0.002, sigma_rise=SIGMA, sigma_fall=2 * SIGMA):
+    """A die whose rising class decides on its own cell device's shift, and an independent falling network."""
+    mean = np.array([mean_rise, mean_rise, 0.0, 0.0])
+    cov = np.diag([sigma_rise ** 2, sigma_rise ** 2, sigma_fall ** 2, sigma_fall ** 2])
+    cov[0, 1] = cov[1, 0] = sigma_rise ** 2
+    cov[2, 3] = cov[3, 2] = sigma_fall ** 2
+    return mean, cov
 
 
-def test_stage_moments_of_parallel_devices_narrow_as_their_count():
-    one = mc.stage_moments(RATE, 0.0, SIGMA, 1, [(1.0, ON)])
-    eight = mc.stage_moments(RATE, 0.0, SIGMA / math.sqrt(8), 1, [(1.0, ON)])
-    assert mc.stage_moments(RATE, 0.0, SIGMA, 8, [(1.0, ON)]) == pytest.approx(eight)
-    assert eight[1] - eight[0] ** 2 < one[1] - one[0] ** 2
+@pytest.mark.parametrize("threshold", [-0.004, 0.0, 0.006])
+def test_one_stage_follows_eq_20_and_22(threshold):
+    # one stage whose generator senses the cell's own device, as the FBB paper's inverter
+    mean, cov = _die()
+    rates = {"rise": RATE, "fall": RATE}
+    found_mean, found_sigma = mc.die_path_moments([("rise", OFF, ON)], rates, mean, cov,
+                                                  {"rise": threshold, "fall": 0.0})
+    mu, sigma = mean[0], SIGMA
+    below = stats.norm.cdf((threshold - mu - RATE * sigma ** 2) / sigma)
+    first = math.exp(RATE * mu + (RATE * sigma) ** 2 / 2) * (OFF * below + ON * (1 - below))
+    below2 = stats.norm.cdf((threshold - mu - 2 * RATE * sigma ** 2) / sigma)
+    second = math.exp(2 * RATE * mu + 2 * (RATE * sigma) ** 2) * (OFF ** 2 * below2 + ON ** 2 * (1 - below2))
+    assert found_mean == pytest.approx(first, rel=1e-7)
+    assert found_sigma == pytest.approx(math.sqrt(second - first ** 2), rel=1e-6)
 
 
-def test_path_moments_against_sampled_draws():
+def test_one_stage_against_the_integrals():
+    mean, cov = _die()
+    threshold = 0.003
+    delay = lambda v: math.exp(RATE * v) * (ON if v >= threshold else OFF)
+    first = normal_average(delay, mean[0], SIGMA, threshold)
+    second = normal_average(lambda v: delay(v) ** 2, mean[0], SIGMA, threshold)
+    found_mean, found_sigma = mc.die_path_moments([("rise", OFF, ON)], {"rise": RATE, "fall": RATE}, mean, cov,
+                                                  {"rise": threshold, "fall": 0.0})
+    assert found_mean == pytest.approx(first, rel=1e-6)
+    assert found_sigma == pytest.approx(math.sqrt(second - first ** 2), rel=1e-5)
+
+
+def test_die_path_moments_against_sampled_draws():
     rng = np.random.default_rng(7)
-    models = {"rise": (RATE, 0.001, SIGMA, 0.8), "fall": (0.9 * RATE, -0.002, 2 * SIGMA, 0.3)}
-    stages = [("fall", 2, 3e-6, 1e-6), ("rise", 1, 5e-6, 2e-6), ("fall", 4, 2e-6, 0.5e-6)]
+    spread = np.array([0.020, 0.024, 0.015, 0.050])
+    correlation = np.array([[1.0, 0.95, 0.3, 0.1], [0.95, 1.0, 0.25, -0.2], [0.3, 0.25, 1.0, 0.4],
+                            [0.1, -0.2, 0.4, 1.0]])
+    cov = correlation * np.outer(spread, spread)
+    mean = np.array([0.003, -0.002, 0.001, 0.004])
+    rates = {"rise": RATE, "fall": 0.9 * RATE}
+    limits = {"rise": 0.01, "fall": -0.02}
+    stages = [("fall", 3e-6, 1e-6), ("rise", 5e-6, 2e-6), ("fall", 2e-6, 0.5e-6)]
     count = 400_000
-    rise_on = rng.random(count) < 0.8
-    fall_on = rng.random(count) < 0.3
+    draws = rng.multivariate_normal(mean, cov, count)
     total = np.zeros(count)
-    for cls, devices_count, off, on in stages:
-        rate, shift, sigma, _ = models[cls]
-        shifts = rng.normal(shift, sigma, (devices_count, count)).mean(axis=0)
-        state = rise_on if cls == "rise" else fall_on
-        total += np.where(state, on, off) * np.exp(rate * shifts)
-    mean, sigma = mc.path_moments(stages, models)
-    assert mean == pytest.approx(total.mean(), rel=0.005)
-    assert sigma == pytest.approx(total.std(), rel=0.01)
+    for cls, off, on in stages:
+        shift, deciding = (draws[:, 0], draws[:, 1]) if cls == "rise" else (draws[:, 2], draws[:, 3])
+        total += np.where(deciding >= limits[cls], on, off) * np.exp(rates[cls] * shift)
+    found_mean, found_sigma = mc.die_path_moments(stages, rates, mean, cov, limits)
+    assert found_mean == pytest.approx(total.mean(), rel=0.005)
+    assert found_sigma == pytest.approx(total.std(), rel=0.01)
 
 
-def test_path_moments_of_no_stage_fail():
+def test_die_path_moments_of_no_stage_or_a_garbled_die_fail():
+    mean, cov = _die()
+    args = ({"rise": RATE, "fall": RATE}, mean, cov, {"rise": 0.0, "fall": 0.0})
+    with pytest.raises(MCError, match="no stage"):
+        mc.die_path_moments([], *args)
+    bad = cov.copy()
+    bad[0, 0] = np.nan
+    with pytest.raises(MCError, match="finite"):
+        mc.die_path_moments([("rise", OFF, ON)], args[0], mean, bad, args[3])
+    with pytest.raises(MCError, match="finite"):
+        mc.die_path_moments([("rise", OFF, ON)], args[0], mean[:3], cov, args[3])
+    # the two networks' deciding thresholds moving as one can't be split into four states
+    tied = cov.copy()
+    tied[np.ix_([1, 3], [1, 3])] = SIGMA ** 2
+    with pytest.raises(MCError, match="move as one"):
+        mc.die_path_moments([("rise", OFF, ON)], args[0], mean, tied, args[3])
+    flat = cov.copy()
+    flat[3, 3] = 0.0
+    with pytest.raises(MCError, match="no spread"):
+        mc.die_path_moments([("rise", OFF, ON)], args[0], mean, flat, args[3])
+
+
+@pytest.mark.parametrize("rho", [-0.7, 0.0, 0.5, 0.9])
+def test_bivariate_cdf_at_the_origin(rho):
+    assert mc.bivariate_cdf(0.0, 0.0, rho) == pytest.approx(0.25 + math.asin(rho) / (2 * math.pi), abs=1e-10)
+
+
+@pytest.mark.parametrize("a,b", [(0.7, -1.3), (-1.3, 0.7)])
+def test_bivariate_cdf_of_independent_normals_is_the_product_in_either_order(a, b):
+    assert mc.bivariate_cdf(a, b, 0.0) == pytest.approx(stats.norm.cdf(a) * stats.norm.cdf(b), abs=1e-10)
+    assert mc.bivariate_cdf(a, -math.inf, 0.3) == 0.0
+
+
+def test_quantiles_between_order_statistics():
+    values = [4.0, 1.0, 3.0, 2.0, 5.0]
+    assert mc.quantiles(values, (0.0, 0.5, 0.875, 1.0)) == pytest.approx([1.0, 3.0, 4.5, 5.0])
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, float("nan")], []])
+def test_quantiles_of_too_few_or_garbled_values_fail(values):
     with pytest.raises(MCError):
-        mc.path_moments([], {})
+        mc.quantiles(values)
 
 
-NETLIST = """.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
-X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X2 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X3 Y B n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-.ends
-.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
-X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X3 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-.ends
-"""
-
-
-@pytest.mark.parametrize("cell,pin,edge,count", [("nand2_1", "A", "rise", 1), ("nand2_1", "B", "fall", 1),
-                                                 ("inv_2", "A", "rise", 2), ("inv_2", "A", "fall", 2)])
-def test_parallel_devices_count_the_gates_on_the_pin(cell, pin, edge, count):
-    assert mc.parallel_devices(cell, pin, edge, NETLIST) == count
-
-
-def test_parallel_devices_of_a_pin_that_drives_no_gate_fail():
-    with pytest.raises(MCError):
-        mc.parallel_devices("nand2_1", "C", "rise", NETLIST)
+@pytest.mark.parametrize("what,group", [("path fbb rise", "pf"), ("path zbb fall", "pz"),
+                                        ("nand2_1 A->Y rise", "arcs")])
+def test_group_of_a_quantity(what, group):
+    assert mc._group_of(what) == group
 
 
 # threshold shift of one sample
@@ -422,36 +464,62 @@ def _plan(delay_points=((0.4, 25.0),), temps=(25.0,), wells=None):
     for group in mc.PATH_PREFIXES + ("arcs",):
         estimates[((0.4, 25.0), group, "applied")] = (1e-6, 3e-6)
         estimates[((0.4, 25.0), group, "any")] = (1e-6, 30e-6)
-    return mc.Plan(mc.PROCESS, temps, mc.SUPPLIES, delay_points, (ARC,) if delay_points else (),
+    return mc.Plan(mc.DIE, temps, mc.SUPPLIES, delay_points, (ARC,) if delay_points else (),
                    tuple(estimates.items()), 12e-15, wells)
 
 
+def _circuits(plan):
+    return mc.timed_circuits(plan, "test", "/m/die.lib", "die", "/c.sp", "seed=1000") if plan.delay_points else {}
+
+
 def test_steps_list_every_analysis_temperature_and_keep_the_draw():
-    lines, layout, temps = mc.steps_of(_plan(temps=(25.0, -15.0), delay_points=((0.4, 25.0),)), _Header())
+    plan = _plan(temps=(25.0, -15.0), delay_points=((0.4, 25.0),))
+    lines, layout, temps = mc.steps_of(plan, _Header(), _circuits(plan))
     text = "\n".join(lines)
     kinds = [s.kind for s in layout]
-    assert kinds == ["bias", "sweep"] + ["edges"] * 6 + ["bias", "sweep"]
+    assert kinds == ["bias", "sweep", "bias", "sweep"] + ["edges"] * 6
     # the operating point that reads the generators' state is an analysis but writes no plot
-    assert temps == (25.0,) * 9 + (-15.0,) * 2
+    assert temps == (25.0,) * 3 + (-15.0,) * 2 + (25.0,) * 6
     assert "set temp = -15" in text and "reset" not in text and "alterparam" not in text
-    assert text.count("if $applied") == 6 and text.count("\nelse\n") == 6
+    assert text.count("if $applied0") == 6 and text.count("\nelse\n") == 6
     # < and > would redirect the control language's output to a file
     assert not any(mark in line for line in lines if not line.startswith("alter") for mark in "<>")
+
+
+def test_transients_run_in_circuits_of_their_own_on_the_sample_wells():
+    plan = _plan()
+    lines, layout, _ = mc.steps_of(plan, _Header(), _circuits(plan))
+    starts = [n for n, line in enumerate(lines) if line.startswith("circbyline * ")]
+    first_tran = next(n for n, line in enumerate(lines) if line.startswith("tran"))
+    op = next(n for n, line in enumerate(lines) if line == "op")
+    assert len(starts) == 3 and op < starts[0] < first_tran
+    assert "circbyline .lib /m/die.lib die" in lines
+    # the forward-biased path and the arcs take the wells that the generators' operating point gave
+    assert lines.count("alter vwp dc = $wp0") == 2 and lines.count("alter vwn dc = $wn0") == 2
+    generators = [line for line in lines if line.startswith("circbyline") and "ridge_fbb" in line]
+    assert not generators
+    assert [s.windows[0][0] for s in layout if s.kind == "edges"] == ["vpfin"] * 2 + ["vpzin"] * 2 + ["vr0"] * 2
 
 
 def test_a_deck_of_bias_alone_has_no_transient():
     lines, layout, temps = mc.steps_of(_plan(delay_points=()), _Header())
     assert [s.kind for s in layout] == ["bias", "sweep"] and len(temps) == 2
     assert not any(line.startswith("tran") for line in lines)
+    assert not any(line.startswith("circbyline") for line in lines)
 
 
-def test_a_sample_deck_that_would_draw_again_is_refused(monkeypatch):
-    load = mc.generator.Load(".subckt l vdd vss vpb vnb\n.ends l\n", "xload vdd 0 vpb vnb l\n", {}, cells="/x.sp")
+def test_a_deck_without_sweeps_writes_no_sweep():
+    plan = dataclasses.replace(_plan(delay_points=()), sweeps=False)
+    lines, layout, temps = mc.steps_of(plan, _Header())
+    assert [s.kind for s in layout] == ["bias"] and temps == (25.0,)
+    assert not any(line.startswith("dc vg") for line in lines)
+
+
+def test_a_sample_deck_that_would_draw_again_is_refused(monkeypatch, tmp_path):
     original = mc.steps_of
-    monkeypatch.setattr(mc, "steps_of", lambda plan, header: (original(plan, header)[0] + ["reset"],
-                                                             *original(plan, header)[1:]))
+    monkeypatch.setattr(mc, "steps_of", lambda *args: (original(*args)[0] + ["reset"], *original(*args)[1:]))
     with pytest.raises(MCError, match="reset or alterparam"):
-        mc.sample_deck(_plan(delay_points=()), _Header(), load, "mc", 1000)
+        mc.sample_deck(_plan(delay_points=()), _Header(), _load(tmp_path), "mc", 1000)
 
 
 def _load(tmp_path):
@@ -471,9 +539,16 @@ def test_sample_deck_counts_one_transient_of_each_branch(tmp_path):
 def test_mismatch_wells_are_sources_at_the_library_bias(tmp_path):
     load = _load(tmp_path)
     made, _ = mc.sample_deck(_plan(wells=(0.011, 0.393)), _Header(), load, "tt_mm", 1000)
-    assert "vpb_lib vpb_lib 0 0.011" in made.text and "vnb_lib vnb_lib 0 0.393" in made.text
-    cells = [line for line in made.text.splitlines() if line.startswith(("xpf", "xr"))]
-    assert cells and all("vpb_lib" in line and " vpb " not in line for line in cells)
+    assert made.text.count("circbyline vwp vwp 0 0.011") == 2 and made.text.count("circbyline vwn vwn 0 0.393") == 2
+    assert "alter vwp" not in made.text and "if $applied" not in made.text
+    cells = [line for line in made.text.splitlines() if line.startswith(("circbyline xpf", "circbyline xr"))]
+    assert cells and all("vwp" in line and "vwn" in line for line in cells)
+
+
+def test_a_die_study_refuses_the_library_wells(tmp_path):
+    with pytest.raises(MCError, match="own generators"):
+        mc.Study(None, tmp_path / "a.lib", tmp_path / "b.lib", {}, mc.DIE, 4, 0, delay_points=(),
+                 wells=(0.011, 0.393))
 
 
 def test_a_sample_with_a_plot_short_fails():
@@ -529,26 +604,51 @@ def test_headline_figures_by_hand():
 def _measured(samples=3):
     plan = _plan(delay_points=())
     drawn = [mc.Sample(mc.SEED_BASE + k) for k in range(samples)]
-    return mc.Measured(mc.PROCESS, samples, 0, drawn, {}, plan, 0.001, [], {})
+    return mc.Measured(mc.DIE, samples, 0, drawn, {}, plan, 0.001, [], {})
 
 
 def test_measured_samples_come_back_whole(tmp_path):
-    path = tmp_path / "montecarlo" / "process.pickle"
+    path = tmp_path / "montecarlo" / "die.pickle"
     mc.save_measured(_measured(), path)
     found = mc.load_measured(path)
-    assert (found.study, found.samples, [s.seed for s in found.drawn]) == (mc.PROCESS, 3, [1000, 1001, 1002])
+    assert (found.study, found.samples, [s.seed for s in found.drawn]) == (mc.DIE, 3, [1000, 1001, 1002])
     assert found.plan == _measured().plan
 
 
 def test_missing_or_garbled_measured_samples_fail(tmp_path):
     with pytest.raises(MCError, match="no measured"):
-        mc.load_measured(tmp_path / "process.pickle")
-    (tmp_path / "process.pickle").write_bytes(b"not a pickle")
+        mc.load_measured(tmp_path / "die.pickle")
+    (tmp_path / "die.pickle").write_bytes(b"not a pickle")
     with pytest.raises(MCError, match="can't be read"):
-        mc.load_measured(tmp_path / "process.pickle")
+        mc.load_measured(tmp_path / "die.pickle")
 
 
 def test_comparisons_of_another_sample_count_are_refused(tmp_path):
-    study = mc.Study(None, tmp_path / "a.lib", tmp_path / "b.lib", {}, mc.PROCESS, 4, 0, delay_points=())
+    study = mc.Study(None, tmp_path / "a.lib", tmp_path / "b.lib", {}, mc.DIE, 4, 0, delay_points=())
     with pytest.raises(MCError, match="holds 3 samples"):
         study.compare(_measured(3))
+
+
+def test_term_rows_give_each_terms_drawn_mean_and_sigma():
+    measured = _measured(3)
+    gauss = mc.die.Vary("sw_polycd", "gauss", 1.5e-9)
+    lognormal = mc.die.Vary("sw_rcvia", "lnorm", 0.26)
+    measured.terms = [(gauss, "parameters_fet_tt.spice", 0.0), (lognormal, "parameters_res_nom.spice", 4.5)]
+    measured.drawn_values = {seed: {"sw_polycd": value, "sw_rcvia": 4.5 * math.exp(value * 1e8)}
+                             for seed, value in zip((1000, 1001, 1002), (1e-9, 2e-9, 6e-9))}
+    rows = mc.term_rows(measured)
+    assert [r[0] for r in rows] == ["sw_polycd", "sw_rcvia"]
+    assert rows[0][6] == pytest.approx(3e-9) and rows[0][7] == pytest.approx(math.sqrt(7) * 1e-9)
+    # a lognormal term is summed as ln(value / nominal)
+    assert rows[1][6] == pytest.approx(0.3) and rows[1][7] == pytest.approx(math.sqrt(7) * 0.1)
+
+
+def test_kit_sweep_decks_load_the_kits_own_mc_section(tmp_path):
+    study = mc.Study(None, tmp_path / "a.lib", tmp_path / "b.lib", {}, mc.DIE, 4, 0, delay_points=(),
+                     temps=(25.0, -15.0), kit_samples=2)
+    made = study.kit_sweep_decks()
+    assert len(made) == 2
+    text = made[1][0].text
+    assert " mc\n" in text.splitlines()[1] + "\n" and "seed=1001" in text
+    assert [s.kind for s in made[1][1]] == ["sweep", "sweep"] and made[1][0].temps == (25.0, -15.0)
+    assert made[1][0].study == mc.KIT_STUDY

@@ -4,15 +4,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ridgebias import deck, generator, kit, measure, montecarlo as mc
+from ridgebias import deck, die, generator, kit, measure, montecarlo as mc
 from ridgebias.run import Runner
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 SEED = mc.SEED_BASE
-# ngspice draws the kit's statistical parameters device by device in netlist order, so the deck alone keeps every
-# device that precedes the path in a sample deck and drops those after it; it takes its own steps, and its wells
-# carry no reference arcs, so its delay may differ by those
+# the deck alone holds the path on its generators' own wells, where the study holds it in a circuit of its own with
+# sources at the generators' operating point; it takes its own steps, so its delay may differ by those
 ALONE_SHARE = 0.01
 # the count and the sampled mean differ only by the spread of the samples' on levels; a factor of two on the level
 # or a swapped sense moves them apart by a fifth of VDD or more
@@ -32,7 +31,7 @@ def study(name):
 
 
 def test_the_sampled_mean_bias_matches_the_count_of_applied_samples():
-    result = study(mc.PROCESS)
+    result = study(mc.DIE)
     vdd, temp = mc.REFERENCE_POINT
     rows = [r for r in result["counts"] if r[1] == vdd and r[2] == temp]
     assert len(rows) == 2
@@ -42,10 +41,10 @@ def test_the_sampled_mean_bias_matches_the_count_of_applied_samples():
 
 
 def test_one_sample_alone_gives_its_path_delay(tmp_path):
-    result = study(mc.PROCESS)
+    result = study(mc.DIE)
     timed = result["timed"].get(str(SEED))
     if not timed:
-        pytest.fail(f"seed {SEED} carries no delay in the process study")
+        pytest.fail(f"seed {SEED} carries no delay in the die study")
     stimulus = result["stimulus"]
     library = BUILD / "lib" / "ridge_hd__tt_025C_1v80_zbb.lib"
     kit.simulate((BUILD / "extract" / "cells.spice").resolve())
@@ -53,12 +52,13 @@ def test_one_sample_alone_gives_its_path_delay(tmp_path):
     groups, counts = mc.adder_groups(library, tmp_path / "synth")
     load = mc.reduced_load(groups, counts, full.cells)
     vdd, temp = mc.REFERENCE_POINT
+    library_path, _ = die.write_die(SEED)
     ramp, lead = stimulus["ramp_s"], stimulus["lead_s"]
     stop = lead + ramp + 40 * ramp
     step = ramp / 200
     text = "\n".join([
         f"* seed {SEED} alone: the path on its own generators",
-        f".lib {kit.model_lib()} {mc.SECTIONS[mc.PROCESS]}",
+        f".lib {library_path} {mc.SECTIONS[mc.DIE]}",
         f".include {load.cells}",
         f".temp {temp:g}",
         f".option seed={SEED} gmin={mc.GMIN:g} abstol={mc.ABSTOL:g} itl1=1000 itl2=1000 itl4=100 itl6=1000",

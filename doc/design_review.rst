@@ -282,15 +282,15 @@ These cases were found by running what is built, on clean clones of main.
      - Each ends in one line naming the problem and a non-zero exit. A library is written to a file of its own and moved into place whole, and a run that keeps no cell leaves the old one. The cell study refuses a temperature outside -40 C to 100 C.
      - tests/test_bad_input.py.
    * - 19
-     - Under ngspice the kit's ``mc`` section draws its process parameters (poly and active critical dimension) again for every device instance. Two identical nfet_01v8 at 0.65/0.15 um in one deck of seed 1002 carried 11.6 pA and 13.0 pA, where the ``tt`` section gives 12.9 pA for both. The plan took a process sample as one draw shared by every device of a type, read from the sample's own sweeps.
+     - Under ngspice the kit's ``mc`` section draws its process parameters (poly and active critical dimension) again for every device instance. Two identical nfet_01v8 at 0.65/0.15 um in one deck of seed 1002 carried 5.48 pA and 5.13 pA. That section's junction and LDD terms, ``GAUSS(0, 0.025, 1)``, never vary, because ngspice reads them as relative to a nominal of 0, and its die threshold and oxide terms are 0, with their spreads only in the commented statistics block of models_global.spice. A process sample was therefore no die, and the generator could not be seen sensing the cells' shift.
      - high
-     - The process study is judged as the mismatch study is. The sweep instances give each device's spread, eq. 11 and 12 combine the sensing and the sink spreads, and eq. 20 and 22 take a stage's spread over the square root of its parallel devices, with the generator's state independent of the cells'. The FBB paper's premise, a generator that senses the cells' own global shift, can't be simulated with this kit's models under ngspice.
-     - doc/montecarlo.rst. tests/test_montecarlo.py checks the stage moments against numerical integrals and the path moments against 400,000 draws.
+     - Each sample draws a die of its own in Python from every vary line of the kit's process statistics block, as the block defines gauss, lnorm and percent, and writes it into its copies of the parameter files under build/models/die, which every device of its deck shares. Random calls take ngspice's meanings (AGAUSS absolute, GAUSS relative to the parameter's nominal) and must agree with their vary lines. The die study judges eq. 11 and 12 with each sample's deciding threshold, and eq. 20 and 22 with the cells' devices and the generators' deciding thresholds as one normal vector, so the generator senses the cells' own shift. The die with the kit's mismatch gives the delay quantiles and is not judged.
+     - tests/test_die.py (two identical devices of a die deck within 1e-9 and apart under ``tt_mm``, the ``nominal`` section against ``tt``, the drawn means and sigmas over the CI sample, and each garbled or unknown vary line or random call). tests/test_montecarlo.py (one stage against eq. 20 and 22 and a numerical integral, a path on a correlated die against 400,000 draws).
    * - 20
-     - A sample deck with the paths and the arcs took 60 to 80 CPU-seconds, because every step of its transients evaluates the static generators, their load and the sweeps. Two hundred would take four times the CI budget.
+     - A sample deck with the paths and the arcs took 18 CPU-seconds, because every step of its transients evaluated the static generators, their load and the sweeps. Ten timed samples were as many as the CI budget held, and ten give a sampled sigma a standard error of 24%. At -15 C the windows came from the 0.40 V tables, and the paths at 0.30 V and 0.40 V did not cross inside them.
      - medium
-     - The transients run with ngspice's device bypass (13.8 against 68.3 CPU-seconds for one deck, delays within 0.012%, DC raw data identical with it off), each transient's window and step follow the sample's own generator state, and the paths and the arcs run in transients of their own timescales. In CI 10 of the 200 process samples carry delays, as many as the budget of 4200 CPU-seconds holds.
-     - The Monte Carlo report's sample counts and the CI cost table in doc/characterisation.rst.
+     - The paths and the arcs run in circuits of their own in the same ngspice run, their wells sources set from the generators' operating point. The die decks load no random call, so a deck starts in a fifth of the time. CI times 50 die samples at 0.40 V and 25 C. Each point's windows come from its own typical decks, run again with longer windows where they don't cross, and a sample that does not cross runs again with its missed windows longer, each up to three rounds.
+     - tests/test_montecarlo.py (the transients' circuits, their wells and their order). tests/test_montecarlo_built.py (seed 1000's path alone on its generators' own wells within 1% of the study's delay). The CI cost table in doc/characterisation.rst.
    * - 21
      - ``<`` and ``>`` redirect output in ngspice's control language, so ``let state = (v(pbb_n2) < 0.2)`` wrote a file and left the state undefined, and every sample took the slow branch of its transients without an error.
      - medium

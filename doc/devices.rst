@@ -112,12 +112,12 @@ so the mean delay is mu_ZBB f_D1 with mu_ZBB = D_0 e^(a mu + a^2 sigma^2 / 2), a
 Threshold spread
 ~~~~~~~~~~~~~~~~
 
-Until the Monte Carlo of the kit's process section exists, the spread is the mismatch of the sensing stage. One deck of the kit's ``tt_mm`` section (seed 1000) holds 40 copies of a device at 25 C and VDS = 0.20 V. Each copy's threshold is fitted with m and I0 of the typical fit, and sigma is their sample deviation. A network's spread combines its M_A2 and its M_B2, whose threshold enters V_th0 weighted by m_A2/m_B2 and whose copies in parallel average their mismatch. The same spread is used at every temperature.
+The device study's spread is the mismatch of the sensing stage, and the Monte Carlo (doc/montecarlo.rst) draws the process die. One deck of the kit's ``tt_mm`` section (seed 1000) holds 40 copies of a device at 25 C and VDS = 0.20 V. Each copy's threshold is fitted with m and I0 of the typical fit, and sigma is their sample deviation. A network's spread combines its M_A2 and its M_B2, whose threshold enters V_th0 weighted by m_A2/m_B2 and whose copies in parallel average their mismatch. The same spread is used at every temperature.
 
 Judged figures
 --------------
 
-The side of V_th0 is judged at every grid point of the library supplies (0.30 V to 0.80 V) and temperatures (-15, 25 and 75 C): eq. 11 and the typical loaded generator must put the bias on the same side of the middle of V_on and V_off. Where the sensing threshold lies at least four spreads from V_th0 the spread moves the prediction by less than 3.2e-5 of V_on - V_off, so the prediction is also compared there with the typical loaded output, as a share of V_on - V_off. Where the spread matters, at the PBB transition at 25 C, a second simulation stands in for the mean: the typical loaded generator with a source in series with M_A2's gate, swept by 0.12 V each way and averaged over the same normal spread. Its mean is compared with eq. 11 as a share of V_on - V_off, and its slope, differenced 2 mV each way, with the sensitivity. The specification's 0.05 V applies to the sampled mean of the Monte Carlo, which is not built yet.
+The side of V_th0 is judged at every grid point of the library supplies (0.30 V to 0.80 V) and temperatures (-15, 25 and 75 C): eq. 11 and the typical loaded generator must put the bias on the same side of the middle of V_on and V_off. Where the sensing threshold lies at least four spreads from V_th0 the spread moves the prediction by less than 3.2e-5 of V_on - V_off, so the prediction is also compared there with the typical loaded output, as a share of V_on - V_off. Where the spread matters, at the PBB transition at 25 C, a second simulation stands in for the mean: the typical loaded generator with a source in series with M_A2's gate, swept by 0.12 V each way and averaged over the same normal spread. Its mean is compared with eq. 11 as a share of V_on - V_off, and its slope, differenced 2 mV each way, with the sensitivity. The specification's 0.05 V applies to the sampled mean of the Monte Carlo (doc/montecarlo.rst).
 
 ``ridge-bias bench-devices`` prints these figures for the ``devices`` bench of signoff/fbb_gen.toml. It runs the study again, reading each deck from the cache where ``ridge-bias ci`` ran it.
 

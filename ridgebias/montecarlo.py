@@ -778,6 +778,7 @@ class Result:
     kit_spreads: dict = field(default_factory=dict)  # (role, temp) -> (mean shift, sigma) on the kit's mc section
     terms: list = field(default_factory=list)        # every drawn term and its drawn mean and spread
     quantiles: dict = field(default_factory=dict)    # (quantity, delay or slew, vdd, temp) -> values at QUANTILES
+    stage_check: list = field(default_factory=list)  # (quantity, vdd, temp, median, sigma, agreeing, samples)
 
     def figures(self):
         prefix = {DIE: "mc", DIE_MM: "mc_die_mm", MISMATCH: "mc_mismatch"}[self.study]
@@ -1255,6 +1256,23 @@ class Study:
         rows = np.array(rows)
         return rates, rows.mean(axis=0), np.cov(rows, rowvar=False), limits
 
+    def stage_check(self, timed, key, stages, rates, limits):
+        """Each sample's delay over the stage model at its own generator state and threshold shifts: the median and
+        the sigma of that ratio, and the samples whose deciding thresholds put both networks on the side that their
+        V_N2 shows."""
+        _, vdd, temp, _ = key
+        ratios, agree = [], 0
+        for sample in timed:
+            state = {"rise": _applied("PBB", sample.n2[("PBB", vdd, temp)], vdd),
+                     "fall": _applied("NBB", sample.n2[("NBB", vdd, temp)], vdd)}
+            decided = {cls: self.deciding(sample, CLASS_NETWORK[cls], vdd, temp) >= limits[cls] for cls in state}
+            agree += state == decided
+            model = sum((on if state[cls] else off) * math.exp(rates[cls] * sample.shifts[(CELL_ROLES[cls], temp)])
+                        for cls, off, on in stages)
+            ratios.append(sample.delays[key] / model)
+        ratios = np.array(ratios)
+        return float(np.median(ratios)), float(ratios.std(ddof=1)), agree, len(timed)
+
     def compare_delays(self, timed, samples, typical, plan, result):
         errors = {}
         for vdd, temp in self.delay_points:
@@ -1273,6 +1291,7 @@ class Study:
                     result.left_out.append((name, (vdd, temp), "a typical deck gives no delay there"))
                     continue
                 mean, sigma = die_path_moments(stages, rates, mean_vector, cov, limits)
+                result.stage_check.append((name, vdd, temp, *self.stage_check(timed, key, stages, rates, limits)))
                 sampled, spread, error, spread_error = standard_errors(values)
                 result.delay_mean.append(Point(name, vdd, temp, len(values), sampled, error, mean, DELAY_MEAN_LIMIT,
                                                relative=True))
@@ -1378,7 +1397,8 @@ def summary(result):
         "headline": [[*k, v] for k, v in result.headline.items()], "library_check": result.library_check,
         "timed": result.timed, "stimulus": result.stimulus,
         "kit_spreads": [[*k, *v] for k, v in result.kit_spreads.items()], "terms": result.terms,
-        "quantiles": [[*k, v] for k, v in result.quantiles.items()], "probabilities": list(QUANTILES)}
+        "quantiles": [[*k, v] for k, v in result.quantiles.items()], "probabilities": list(QUANTILES),
+        "stage_check": result.stage_check}
 
 
 TITLES = {DIE: "Die", DIE_MM: "Die with the kit's mismatch", MISMATCH: "Mismatch"}
@@ -1474,6 +1494,16 @@ def report_text(results, command):
                        "cell device a draw of its own, which the generator does not sense."), "",
                       _table(("delay", "temp (C)", "VDD (V)", "samples", "mean (us)", "predicted (us)", "error",
                               "sigma (us)", "predicted (us)", "error"), rows), ""]
+        if result.stage_check:
+            rows = [(n, f"{t:g}", f"{v:.2f}", f"{median:.3f}", f"{sigma:.3f}", f"{agree} of {count}")
+                    for n, v, t, median, sigma, agree, count in result.stage_check]
+            lines += ["### Stage model on each sample", "",
+                      "Each timed sample's delay over the stage model at the sample's own generator state (its V_N2 "
+                      "against VDD/2) and its own threshold shifts, so that the spread of the die is taken out: the "
+                      "median and sigma of that ratio, and the samples whose deciding thresholds put both networks "
+                      "on the side that their V_N2 shows.", "",
+                      _table(("delay", "temp (C)", "VDD (V)", "median ratio", "sigma of the ratio",
+                              "states decided alike"), rows), ""]
         if result.lognormal:
             rows = [(n, f"{t:g}", f"{v:.2f}", f"{shape:.4f}", f"{median * 1e6:.4g}", f"{distance:.3f}")
                     for (n, v, t), (shape, median, distance) in result.lognormal.items()]

@@ -652,3 +652,29 @@ def test_kit_sweep_decks_load_the_kits_own_mc_section(tmp_path):
     assert " mc\n" in text.splitlines()[1] + "\n" and "seed=1001" in text
     assert [s.kind for s in made[1][1]] == ["sweep", "sweep"] and made[1][0].temps == (25.0, -15.0)
     assert made[1][0].study == mc.KIT_STUDY
+
+
+def test_stage_check_takes_each_samples_own_state_and_shifts(tmp_path, monkeypatch):
+    study = mc.Study(None, tmp_path / "a.lib", tmp_path / "b.lib", {}, mc.DIE, 2, 2, delay_points=())
+    point = (0.4, 25.0)
+    key = ("inv_8 A->Y rise", *point, "fall")
+    samples = []
+    # the first sample has its PBB applied (V_N2 low) and a slow die, the second withdrawn and a fast one
+    for seed, (n2, shift, deciding, delay) in enumerate([(0.05, 0.01, 0.02, 2.0), (0.35, -0.01, -0.03, 9.0)]):
+        sample = mc.Sample(seed)
+        sample.n2 = {("PBB", *point): n2, ("NBB", *point): 0.35}
+        sample.shifts = {(mc.CELL_ROLES["rise"], 25.0): shift, (mc.CELL_ROLES["fall"], 25.0): 0.0}
+        sample.deciding = deciding
+        sample.delays = {key: delay}
+        samples.append(sample)
+    monkeypatch.setattr(study, "deciding", lambda sample, network, vdd, temp:
+                        sample.deciding if network == "PBB" else 1.0)
+    rates = {"rise": 30.0, "fall": 30.0}
+    median, sigma, agree, count = study.stage_check(samples, key, [("rise", 10.0, 1.0)], rates,
+                                                    {"rise": 0.0, "fall": 0.0})
+    ratios = [2.0 / (1.0 * math.exp(0.3)), 9.0 / (10.0 * math.exp(-0.3))]
+    assert median == pytest.approx(np.median(ratios)) and sigma == pytest.approx(np.std(ratios, ddof=1))
+    assert (agree, count) == (2, 2)
+    # a deciding threshold on the other side of its V_N2 is counted apart
+    samples[1].deciding = 0.03
+    assert study.stage_check(samples, key, [("rise", 10.0, 1.0)], rates, {"rise": 0.0, "fall": 0.0})[2] == 1

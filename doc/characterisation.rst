@@ -128,7 +128,7 @@ Every library is read back as soon as it is written, and the run fails when the 
 
 ``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1, xor2_1, a21oi_2 and mux2i_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. a21oi_2 and mux2i_1 bring unate arcs with several side states and a non-unate select where the kit's tables judge them. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v and rtl/ks8.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all nine at every corner.
 
-The cost is counted, not timed. A transient is one copy of a cell through one edge, so a deck of three side states counts three for each ``tran``. Each cell deck run is charged 1.20 s for its start and each transient the recorded cost of its corner (0.124 s at tt_025C_1v80_zbb, 0.0835 s at tt_025C_0v40_zbb and 0.0830 s at tt_025C_0v40_fbb), each generator deck 3.88 s and each device deck 2.57 s whole. The Monte Carlo (doc/montecarlo.rst) charges each process deck 2.79 s, each mismatch deck 2.54 s and each of its transients 3.54 s. All are from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit e6f136b, with the shorter windows of step 8 and the side states of an arc in one deck, which measured 3563 CPU-seconds in all. The start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a study's deck its CPU over its decks. The same decks counted 4972 CPU-seconds at the costs recorded before, which were measured before the decks loaded the filtered model library and with the longer windows.
+The cost is counted, not timed. A transient is one copy of a cell through one edge, so a deck of three side states counts three for each ``tran``. Each cell deck run is charged 1.20 s for its start and each transient the recorded cost of its corner (0.124 s at tt_025C_1v80_zbb, 0.0835 s at tt_025C_0v40_zbb and 0.0830 s at tt_025C_0v40_fbb), each generator deck 3.88 s and each device deck 2.57 s whole. These are from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit e6f136b, with the shorter windows of step 8 and the side states of an arc in one deck, which measured 3563 CPU-seconds in all. The Monte Carlo (doc/montecarlo.rst) charges each deck of the die studies 1.44 s, each transient 0.859 s in the die study and 0.910 s in the die with mismatch, each mismatch deck 2.72 s and each sweep deck of the kit's ``mc`` section 1.40 s, from ``ridge-bias ci`` in a fresh build folder on the working tree that became commit 21ecb6d (3792 CPU-seconds measured in all, 918 of them in the Monte Carlo). The start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a study's deck its CPU over its decks. The same decks counted 4972 CPU-seconds at the costs recorded before, which were measured before the decks loaded the filtered model library and with the longer windows.
 
 .. list-table::
    :header-rows: 1

@@ -34,9 +34,9 @@ LOAD_LIMIT_V = 0.010
 
 GMIN = deck.GENERATOR_GMIN
 ABSTOL = generator.ABSTOL
-# transients of the cells' edges stall at the generator's abstol; 1e-18 A still lies a thousand times below the
-# least current that the deck reads
-TRANSIENT_ABSTOL = 1e-18
+# the timed circuits hold cells alone: at 1e-18 A the path's transient at -15 C and 0.80 V stopped on a timestep too
+# small, and 1e-16 A lies a hundred times below the least standing current they read (2e-14 A there)
+TRANSIENT_ABSTOL = 1e-16
 SWEEP_DRAIN = devices.MISMATCH_DRAIN
 GATE_SWEEP = (-0.5, 0.5, 0.01)
 SWEEP_ROLES = ("PBB M_A2", "PBB M_B2", "NBB M_A2", "NBB M_B2", "PBB M_A1", "NBB M_A1")

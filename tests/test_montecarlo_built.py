@@ -79,3 +79,15 @@ def test_one_sample_alone_gives_its_path_delay(tmp_path):
     t = plot["time"].real
     delay = measure.delay(t, plot["pfin"].real, plot["pf4"].real, "rise", "rise", vdd, 0.5, 0.5, 0.5 * lead, t[-1])
     assert delay == pytest.approx(timed["path fbb rise"], rel=ALONE_SHARE)
+
+
+def test_the_die_threshold_sigma_of_the_cells_pmos_by_hand():
+    # the kit scales pfet_01v8_hvt's die threshold term, std 9 mV, by its size terms, about 3.04 at 1/0.15 um; the
+    # critical dimensions and the oxide add a little, so the sampled sigma must lie near the term alone
+    w, l = 1.0, 0.15
+    scale = (0.023 * 8 / l + 0.977) * (0.024 * 7 / w + 0.976) * (0.00055 * 56 / (w * l) + 0.99945)
+    expected = 0.009 * scale
+    result = study(mc.DIE)
+    vdd, temp = mc.REFERENCE_POINT
+    sigma = next(row[3] for row in result["spreads"] if row[0] == mc.CELL_ROLES["rise"] and row[1] == temp)
+    assert sigma == pytest.approx(expected, rel=0.25)

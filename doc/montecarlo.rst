@@ -41,7 +41,7 @@ Each sample of the die studies therefore draws its own die in Python, once, from
    * - ``dist=lnorm std=s``
      - nominal e^(s z)
 
-The std is taken with ``process_mc_factor`` = 1, the value of every kit section. The nominal is the parameter's own value in parameters_fet_tt.spice, parameters_res_nom.spice, parameters_cap_nom.spice or models_global.spice. Each random call in those files must agree with its vary line under ngspice's meanings: ``AGAUSS(0, s, 1)`` is an absolute sigma, ``GAUSS(0, r, 1)`` a sigma relative to the parameter's nominal (a percentage of 100 r), ``EXP(AGAUSS(0, s, 1))`` a lognormal of sigma s. Read as an absolute sigma, ``GAUSS(0, 0.025, 1)`` would make sw_nsd_pw_cj 18.5 times its nominal. A vary line or random call of another form, a random call that no vary line names or whose spread differs from it, a vary line whose parameter no file defines, or a missing or unreadable file fails the study.
+The std is taken with ``process_mc_factor`` = 1, the value of every kit section. The nominal is the parameter's own value in parameters_fet_tt.spice, parameters_res_nom.spice, parameters_cap_nom.spice or models_global.spice. Each random call in those files must agree with its vary line under ngspice's meanings: ``AGAUSS(0, s, 1)`` is an absolute sigma, ``GAUSS(0, r, 1)`` a sigma relative to the parameter's nominal (a percentage of 100 r), ``EXP(AGAUSS(0, s, 1))`` a lognormal of sigma s. Read as an absolute sigma, ``GAUSS(0, 0.025, 1)`` would make sw_nsd_pw_cj 18.5 times its nominal. The kit's ngspice files add the lognormal factor to the nominal (``{4.5} + ...*EXP(AGAUSS(0, 0.26, 1))`` for sw_rcvia), which would double such a term under its ``mc`` section; the die takes nominal e^(s z), as the block defines it. These lognormal terms are of resistors and capacitors, which no deck of the study holds. A vary line or random call of another form, a random call that no vary line names or whose spread differs from it, a vary line whose parameter no file defines, or a missing or unreadable file fails the study.
 
 The drawn values are written into the sample's copies of those four files under build/models/die/SEED, each as ``{nominal + process_mc_factor*MC_PR_SWITCH*(delta)}``. The whole right side is braced because ngspice refuses ``{...} + ...`` once no random call is left. The copy's library has three sections: ``die`` (MC_PR_SWITCH = 1, MC_MM_SWITCH = 0), ``die_mm`` (both 1) and ``nominal`` (both 0). The AGAUSS calls inside the device subcircuits are the kit's per-instance mismatch and stay with ngspice, so ``die_mm`` adds it to the die. A sample deck never loads the kit's ``mc`` section.
 

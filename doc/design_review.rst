@@ -300,7 +300,7 @@ These cases were found by running what is built, on clean clones of main.
 Review of the changed plan for the remaining steps
 --------------------------------------------------
 
-These cases were found by one reviewer reading the changed plan for the Monte Carlo, the side-state rule, the CI sample, the macro Liberty and the SG13G2 generator against the specification, and each was checked with short ngspice runs. The first was found by characterising fa_1, a21oi_2, mux2i_1 and o2bb2ai_1 and running signoff on them. The cases that concern the Monte Carlo and the SG13G2 generator are entered with those parts.
+These cases were found by one reviewer reading the changed plan for the Monte Carlo, the side-state rule, the CI sample, the macro Liberty and the SG13G2 generator against the specification, and each was checked with short ngspice runs. The first was found by characterising fa_1, a21oi_2, mux2i_1 and o2bb2ai_1 and running signoff on them, and the third to the fifth by running the die Monte Carlo. The cases that concern the Monte Carlo and the SG13G2 generator are entered with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +321,18 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - high
      - CI adds a21oi_2 and mux2i_1 at 1.8 V, and fa_1 and o2bb2ai_1 join the nine-cell libraries of ``make run``. The costs were measured again on the present decks, and each edge window now ends eight estimates past the ramps instead of fourteen, with the same time points up to its end. A transient is counted for each copy of a cell in a deck of several side states.
      - ``ridge-bias ci`` counts the sample against its budget. In a fresh build folder on the working tree that followed commit e6f136b the sample measured 3563 CPU-seconds, and the same decks counted 4972 at the costs recorded before. The clean run of ``bash .ci/run`` on commit f63d6a8 counted 3559 CPU-seconds against the budget of 4200 and measured 4080, in 1386 s on 8 cores (reports/ci_sample.md). No run on two cores was made.
+   * - 3
+     - With a die drawn from the kit's process statistics, the NBB sink (pfet_01v8_lvt 1/8 um) moves by 48.9 mV of equivalent threshold against 17.9 mV for the cells' NMOS, because the kit's pfet_01v8_lvt die term has a std of 23 mV. The NBB's deciding threshold then spreads 53.8 mV, correlates with the cells' NMOS by 0.39 only, and applies the bias in 69% of the dies at 0.40 V and 25 C, where the typical generator applies it.
+     - medium
+     - None in the characteriser: the sink's device type is the generator's design (doc/generator.rst). The die study reports the deciding spread of each network beside its sensing device's, and eq. 12 takes it, so the mean bias stays within 0.02 V.
+     - The die study's mean-bias table and threshold shifts in ``ridge-bias ci`` (reports/montecarlo.md).
+   * - 4
+     - Given each die's own generator state and threshold shifts, a stage of T e^(s/(m v_T)) misses single sampled delays with a spread of 10% to 34%, and the forward-biased path lies 13% to 18% below it at the median. Eq. 20 and 22 then miss the forward-biased path's mean and sigma by up to 58% at 0.40 V and 25 C, where the arcs lie within 23%.
+     - high
+     - None yet: a stage's delay also follows the opposing device and its input slew, which the model leaves out. Both delay rows stand on signoff/pending with their measured values.
+     - The stage model table of the die study in ``ridge-bias ci``.
+   * - 5
+     - With the paths in circuits of their own, the forward-biased path at -15 C and 0.80 V stopped on a timestep too small at an abstol of 1e-18 A, while its standing current is 2e-14 A.
+     - medium
+     - The timed circuits take an abstol of 1e-16 A.
+     - The Monte Carlo of ``make run`` (``ridge-bias montecarlo``) at every point of the grid.

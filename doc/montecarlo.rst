@@ -75,7 +75,7 @@ The typical generator with the reduced load is compared with the generator loade
 Windows
 -------
 
-A transient's window and step follow the sample's generator state, because a withdrawn bias slows the cells about tenfold at 0.40 V. Three typical decks of the ``tt`` section, the generators free and with their second stages forced on and off, size the windows and give the typical delays of the model. They start from the library's fbb tables scaled to each point; a point whose typical decks don't cross inside their windows runs again with that point's windows ten times longer, up to three rounds. A sample then takes three times the typical decks' slowest delay, and a sample that still does not cross runs again with the windows of its missed groups ten times longer, up to three rounds. A sample that does not cross in its last round is a failure recorded with its output level at the window's end, and its delay is left out of the comparison at that point, which the report lists by name. A sample deck that ngspice can't finish is a failure with the reason. Neither gets a value.
+A transient's window and step follow the sample's generator state, because a withdrawn bias slows the cells about tenfold at 0.40 V. Typical decks of the ``tt`` section size the windows and give the typical delays of the model: the generators free, with both second stages forced on, with both forced off, and with one forced on and the other off. The first three size the windows. They start from the library's fbb tables scaled to each point; a point whose typical decks don't cross inside their windows runs again with that point's windows ten times longer, up to three rounds. A sample then takes three times the typical decks' slowest delay, and a sample that still does not cross runs again with the windows of its missed groups ten times longer, up to three rounds. A sample that does not cross in its last round is a failure recorded with its output level at the window's end, and its delay is left out of the comparison at that point, which the report lists by name. A sample deck that ngspice can't finish is a failure with the reason. Neither gets a value.
 
 Predictions
 -----------
@@ -84,7 +84,7 @@ Each sample's threshold shift is fitted from its own sweep, as the mean differen
 
 On a die every device of a type shares one draw, so a network's deciding threshold moves by x = s_A2 - (m_A2/m_B2) s_B2, its sensing device's shift less its sink's weighted as in eq. 10, with m at VDS = VDD/2. Eq. 11 and 12 take V_th0 from eq. 10 and its NBB counterpart at the typical deck's V_N1, the typical sensing threshold moved by the mean of x, and the spread of x over the samples. The on and off levels are the typical deck's outputs with the second stage forced. Under ``tt_mm`` every device draws on its own, so the mismatch study combines the sensing spread with the sink's over the root of its copies.
 
-A stage's delay is T e^(s/(m v_T)), s the die's shift of the cells' device of its class (PMOS for a rising output, the PBB M_A2 device, NMOS the NBB M_A2 device), m from the device fit at VDS = VDD/2, and T the typical deck's delay with its network forced on or off, which stands in for D_0 e^(-gamma V_BS / (m v_T)). A network is on where its x lies past V_th0 less the typical threshold. The shifts of the two cell devices and the two deciding thresholds are taken as one normal vector with the mean and covariance of the samples' own sweeps, so the cells and the generator that senses them move together, as eq. 20 and 22 assume. The first and second moments of a path then follow exactly: each product of stages weighs e^(b.mu + b'Cb/2) with the probability of the networks' joint state under the mean moved by Cb, a normal integral of two dimensions. For one stage whose generator senses the cell's own device this is eq. 20 and 22. tests/test_montecarlo.py checks one stage against that closed form and a numerical integral, and a path of three stages on a correlated die against 400,000 draws.
+A stage's delay is T e^(s/(m v_T)), s the die's shift of the cells' device of its class (PMOS for a rising output, the PBB M_A2 device, NMOS the NBB M_A2 device), m from the device fit at VDS = VDD/2, and T the typical deck's delay in the joint state of both networks, which stands in for D_0 e^(-gamma V_BS / (m v_T)). A stage's delay follows both networks, because the opposing device and the slew of its input, which the previous stage of the other class drives, move with their biases. A network is on where its x lies past V_th0 less the typical threshold. The shifts of the two cell devices and the two deciding thresholds are taken as one normal vector with the mean and covariance of the samples' own sweeps, so the cells and the generator that senses them move together, as eq. 20 and 22 assume. The first and second moments of a path then follow exactly, summed over the four joint states: each product of stages weighs e^(b.mu + b'Cb/2) with the probability of the networks' joint state under the mean moved by Cb, a normal integral of two dimensions. For one stage whose generator senses the cell's own device this is eq. 20 and 22. tests/test_montecarlo.py checks one stage against that closed form and a numerical integral, and a path of three stages on a correlated die against 400,000 draws.
 
 Counts
 ------

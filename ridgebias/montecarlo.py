@@ -413,7 +413,11 @@ def steps_of(plan, header, circuits=None):
     return lines, layout, tuple(temps)
 
 
-FORCE = {"on": devices.FORCE_ON, "off": devices.FORCE_OFF}
+FORCE = {"on": devices.FORCE_ON, "off": devices.FORCE_OFF,
+         "on_off": "vforce_p pbb_n2 0 0\nvforce_n nbb_n2 0 0\n", "off_on": "vforce_p pbb_n2 vdd 0\nvforce_n nbb_n2 vdd 0\n"}
+# the typical deck of each joint state of the two networks, (PBB applied, NBB applied)
+JOINT = {(True, True): "on", (False, False): "off", (True, False): "on_off", (False, True): "off_on"}
+STATES = tuple(JOINT)
 BIAS_VECTORS = generator.OUTPUTS
 SWEEP_VECTORS = ("v(g)",) + tuple(f"i(vs{n})" for n in range(len(SWEEP_ROLES)))
 PATH_PREFIXES = ("pf", "pz")      # the path on the generators' wells and the same path at zero bias
@@ -613,40 +617,42 @@ def bivariate_cdf(a, b, rho):
     return float(min(max(value, 0.0), 1.0))
 
 
+def by_class(cls, off, on):
+    """Delays of a stage that follow its own class's network alone, by joint state."""
+    return cls, {state: on if state[0 if cls == "rise" else 1] else off for state in STATES}
+
+
 def die_path_moments(stages, rates, mean, cov, thresholds):
     """Mean and sigma of a sum of stages on one die (eq. 20 and 22 taken over a path).
 
     The die is a normal vector z = (s_rise, x_rise, s_fall, x_fall): s the threshold shift of the cells' device of
     a class (PMOS for a rising output) and x that of its network's deciding threshold, applied where x >= its
-    threshold. A stage of class c takes T_on or T_off by its network's state, times e^(rate_c s_c).
-    stages: (class, T_off, T_on); rates and thresholds: class -> value."""
+    threshold. A stage of class c takes its typical delay in the joint state of the two networks, times
+    e^(rate_c s_c). stages: (class, {(PBB applied, NBB applied): delay}); rates and thresholds: class -> value."""
     if not stages:
         raise MonteCarloError("a delay of no stage")
     mean, cov = np.asarray(mean, float), np.asarray(cov, float)
     if mean.shape != (4,) or cov.shape != (4, 4) or not (np.all(np.isfinite(mean)) and np.all(np.isfinite(cov))):
         raise MonteCarloError("the die's shifts are not a finite vector of four and its covariance")
-    classes = ("rise", "fall")
     decide = [1, 3]
-    limits = [thresholds[c] for c in classes]
+    limits = [thresholds["rise"], thresholds["fall"]]
 
-    def expect(weights, states):
+    def expect(weights, state):
         b = np.zeros(4)
         for cls, weight in weights:
             b[0 if cls == "rise" else 2] += weight
         shifted = mean + cov @ b
         scale = math.exp(float(b @ mean + 0.5 * b @ cov @ b))
-        return scale * _orthant(shifted[decide], cov[np.ix_(decide, decide)], limits, states)
+        return scale * _orthant(shifted[decide], cov[np.ix_(decide, decide)], limits, state)
 
-    states = [(p, n) for p in (False, True) for n in (False, True)]
     first = second = 0.0
-    for state in states:
-        on = dict(zip(classes, state))
-        for cls, off, applied in stages:
-            first += (applied if on[cls] else off) * expect([(cls, rates[cls])], state)
-        for cls_i, off_i, on_i in stages:
-            for cls_j, off_j, on_j in stages:
-                t = (on_i if on[cls_i] else off_i) * (on_j if on[cls_j] else off_j)
-                second += t * expect([(cls_i, rates[cls_i]), (cls_j, rates[cls_j])], state)
+    for state in STATES:
+        for cls, delays in stages:
+            first += delays[state] * expect([(cls, rates[cls])], state)
+        for cls_i, delays_i in stages:
+            for cls_j, delays_j in stages:
+                second += delays_i[state] * delays_j[state] * expect([(cls_i, rates[cls_i]), (cls_j, rates[cls_j])],
+                                                                     state)
     return first, math.sqrt(max(second - first * first, 0.0))
 
 
@@ -961,6 +967,15 @@ class Study:
             self.log(f"monte carlo {self.study}: typical decks did not cross at {len(short)} groups of points, run "
                      f"again with their windows {WINDOW_GROWTH:g} times longer", flush=True)
 
+        # the joint states with one network applied give the model's delays there; they run on the windows of the
+        # last round, which the samples' windows come from too
+        if self.delay_points:
+            mixed = {force: sample_deck(plan, self.header, load, "tt", force=force,
+                                        label=f"{self.study} typical {force}") for force in ("on_off", "off_on")}
+            outcomes = self.runner.run([d for d, _ in mixed.values()], f"montecarlo {self.study}")
+            found.update({force: read_sample(raw.read(outcomes[d.digest].raw), layout, plan, self.header, None)
+                          for force, (d, layout) in mixed.items()})
+
         # a delay that even the last typical deck never gives keeps its rough window, and the samples record their
         # own failures there
         estimates = {k: v for k, v in rough.items() if k[1] == "slew"}
@@ -1227,19 +1242,22 @@ class Study:
         return (f"{arc.label} {arc.out_edge(edge)}", vdd, temp, edge)
 
     def stages_of(self, typical, plan, source, vdd, temp, edge):
-        """(class, typical delay off, typical delay on) of every stage of one quantity; the path at zero bias takes
-        the free deck's delays in either state."""
+        """(class, {joint state: typical delay}) of every stage of one quantity, each state's delay from the typical
+        deck with both second stages forced to it; the path at zero bias takes the free deck's in every state."""
+        missing = [name for name in JOINT.values() if name not in typical]
+        if missing:
+            raise MonteCarloError(f"no typical deck forced {', '.join(missing)}")
+        decks = {state: typical["free" if source == PATH_PREFIXES[1] else JOINT[state]] for state in STATES}
         if isinstance(source, str):
-            off = typical["free" if source == PATH_PREFIXES[1] else "off"].stages[(source, vdd, temp, edge)]
-            on = typical["free" if source == PATH_PREFIXES[1] else "on"].stages[(source, vdd, temp, edge)]
+            parts = {state: deck_.stages[(source, vdd, temp, edge)] for state, deck_ in decks.items()}
             found, out = [], edge
-            for before, after in zip(off, on):
+            for index in range(PATH_STAGES):
                 out = "fall" if out == "rise" else "rise"
-                found.append((out, before, after))
+                found.append((out, {state: parts[state][index] for state in STATES}))
             return found
         arc = plan.arcs[source]
         key = self._key(plan, source, vdd, temp, edge)
-        return [(arc.out_edge(edge), typical["off"].delays[key], typical["on"].delays[key])]
+        return [(arc.out_edge(edge), {state: deck_.delays[key] for state, deck_ in decks.items()})]
 
     def die_model(self, samples, typical, vdd, temp):
         """Rates 1/(m v_T), the mean and covariance of (s_rise, x_rise, s_fall, x_fall) over the dies, and each
@@ -1267,8 +1285,9 @@ class Study:
                      "fall": _applied("NBB", sample.n2[("NBB", vdd, temp)], vdd)}
             decided = {cls: self.deciding(sample, CLASS_NETWORK[cls], vdd, temp) >= limits[cls] for cls in state}
             agree += state == decided
-            model = sum((on if state[cls] else off) * math.exp(rates[cls] * sample.shifts[(CELL_ROLES[cls], temp)])
-                        for cls, off, on in stages)
+            joint = (state["rise"], state["fall"])
+            model = sum(delays[joint] * math.exp(rates[cls] * sample.shifts[(CELL_ROLES[cls], temp)])
+                        for cls, delays in stages)
             ratios.append(sample.delays[key] / model)
         ratios = np.array(ratios)
         return float(np.median(ratios)), float(ratios.std(ddof=1)), agree, len(timed)

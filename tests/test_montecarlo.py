@@ -42,7 +42,7 @@ def test_one_stage_follows_eq_20_and_22(threshold):
     # one stage whose generator senses the cell's own device, as the FBB paper's inverter
     mean, cov = _die()
     rates = {"rise": RATE, "fall": RATE}
-    found_mean, found_sigma = mc.die_path_moments([("rise", OFF, ON)], rates, mean, cov,
+    found_mean, found_sigma = mc.die_path_moments([mc.by_class("rise", OFF, ON)], rates, mean, cov,
                                                   {"rise": threshold, "fall": 0.0})
     mu, sigma = mean[0], SIGMA
     below = stats.norm.cdf((threshold - mu - RATE * sigma ** 2) / sigma)
@@ -59,7 +59,7 @@ def test_one_stage_against_the_integrals():
     delay = lambda v: math.exp(RATE * v) * (ON if v >= threshold else OFF)
     first = normal_average(delay, mean[0], SIGMA, threshold)
     second = normal_average(lambda v: delay(v) ** 2, mean[0], SIGMA, threshold)
-    found_mean, found_sigma = mc.die_path_moments([("rise", OFF, ON)], {"rise": RATE, "fall": RATE}, mean, cov,
+    found_mean, found_sigma = mc.die_path_moments([mc.by_class("rise", OFF, ON)], {"rise": RATE, "fall": RATE}, mean, cov,
                                                   {"rise": threshold, "fall": 0.0})
     assert found_mean == pytest.approx(first, rel=1e-6)
     assert found_sigma == pytest.approx(math.sqrt(second - first ** 2), rel=1e-5)
@@ -75,13 +75,19 @@ def test_die_path_moments_against_sampled_draws():
     rates = {"rise": RATE, "fall": 0.9 * RATE}
     limits = {"rise": 0.01, "fall": -0.02}
     stages = [("fall", 3e-6, 1e-6), ("rise", 5e-6, 2e-6), ("fall", 2e-6, 0.5e-6)]
+    # the middle stage is slower still where its own network is applied and the other withdrawn
+    joint = [mc.by_class(*stage) for stage in stages]
+    joint[1][1][(True, False)] = 3e-6
     count = 400_000
     draws = rng.multivariate_normal(mean, cov, count)
     total = np.zeros(count)
-    for cls, off, on in stages:
-        shift, deciding = (draws[:, 0], draws[:, 1]) if cls == "rise" else (draws[:, 2], draws[:, 3])
-        total += np.where(deciding >= limits[cls], on, off) * np.exp(rates[cls] * shift)
-    found_mean, found_sigma = mc.die_path_moments(stages, rates, mean, cov, limits)
+    rise_on, fall_on = draws[:, 1] >= limits["rise"], draws[:, 3] >= limits["fall"]
+    for cls, delays in joint:
+        shift = draws[:, 0] if cls == "rise" else draws[:, 2]
+        level = sum(np.where(rise_on == p, 1.0, 0.0) * np.where(fall_on == n, 1.0, 0.0) * delays[(p, n)]
+                    for p, n in mc.STATES)
+        total += level * np.exp(rates[cls] * shift)
+    found_mean, found_sigma = mc.die_path_moments(joint, rates, mean, cov, limits)
     assert found_mean == pytest.approx(total.mean(), rel=0.005)
     assert found_sigma == pytest.approx(total.std(), rel=0.01)
 
@@ -94,18 +100,18 @@ def test_die_path_moments_of_no_stage_or_a_garbled_die_fail():
     bad = cov.copy()
     bad[0, 0] = np.nan
     with pytest.raises(MCError, match="finite"):
-        mc.die_path_moments([("rise", OFF, ON)], args[0], mean, bad, args[3])
+        mc.die_path_moments([mc.by_class("rise", OFF, ON)], args[0], mean, bad, args[3])
     with pytest.raises(MCError, match="finite"):
-        mc.die_path_moments([("rise", OFF, ON)], args[0], mean[:3], cov, args[3])
+        mc.die_path_moments([mc.by_class("rise", OFF, ON)], args[0], mean[:3], cov, args[3])
     # the two networks' deciding thresholds moving as one can't be split into four states
     tied = cov.copy()
     tied[np.ix_([1, 3], [1, 3])] = SIGMA ** 2
     with pytest.raises(MCError, match="move as one"):
-        mc.die_path_moments([("rise", OFF, ON)], args[0], mean, tied, args[3])
+        mc.die_path_moments([mc.by_class("rise", OFF, ON)], args[0], mean, tied, args[3])
     flat = cov.copy()
     flat[3, 3] = 0.0
     with pytest.raises(MCError, match="no spread"):
-        mc.die_path_moments([("rise", OFF, ON)], args[0], mean, flat, args[3])
+        mc.die_path_moments([mc.by_class("rise", OFF, ON)], args[0], mean, flat, args[3])
 
 
 @pytest.mark.parametrize("rho", [-0.7, 0.0, 0.5, 0.9])
@@ -670,11 +676,35 @@ def test_stage_check_takes_each_samples_own_state_and_shifts(tmp_path, monkeypat
     monkeypatch.setattr(study, "deciding", lambda sample, network, vdd, temp:
                         sample.deciding if network == "PBB" else 1.0)
     rates = {"rise": 30.0, "fall": 30.0}
-    median, sigma, agree, count = study.stage_check(samples, key, [("rise", 10.0, 1.0)], rates,
+    median, sigma, agree, count = study.stage_check(samples, key, [mc.by_class("rise", 10.0, 1.0)], rates,
                                                     {"rise": 0.0, "fall": 0.0})
     ratios = [2.0 / (1.0 * math.exp(0.3)), 9.0 / (10.0 * math.exp(-0.3))]
     assert median == pytest.approx(np.median(ratios)) and sigma == pytest.approx(np.std(ratios, ddof=1))
     assert (agree, count) == (2, 2)
     # a deciding threshold on the other side of its V_N2 is counted apart
     samples[1].deciding = 0.03
-    assert study.stage_check(samples, key, [("rise", 10.0, 1.0)], rates, {"rise": 0.0, "fall": 0.0})[2] == 1
+    assert study.stage_check(samples, key, [mc.by_class("rise", 10.0, 1.0)], rates, {"rise": 0.0, "fall": 0.0})[2] == 1
+
+
+def test_stages_take_each_joint_state_from_its_own_forced_deck(tmp_path):
+    study = mc.Study(None, tmp_path / "a.lib", tmp_path / "b.lib", {}, mc.DIE, 2, 2, delay_points=())
+    point = (0.4, 25.0)
+    typical = {}
+    for number, name in enumerate(("free", "on", "off", "on_off", "off_on")):
+        sample = mc.Sample(None)
+        for prefix in mc.PATH_PREFIXES:
+            sample.stages[(prefix, *point, "rise")] = [10 * number + stage for stage in range(mc.PATH_STAGES)]
+        typical[name] = sample
+    found = study.stages_of(typical, _plan(), "pf", *point, "rise")
+    # a rising input makes the first stage's output fall
+    assert [cls for cls, _ in found] == ["fall", "rise", "fall", "rise"]
+    assert found[1][1] == {(True, True): 11, (False, False): 21, (True, False): 31, (False, True): 41}
+    zero_bias = study.stages_of(typical, _plan(), "pz", *point, "rise")
+    assert all(set(delays.values()) == {stage} for stage, (_, delays) in enumerate(zero_bias))
+
+
+def test_stages_without_a_forced_deck_fail(tmp_path):
+    study = mc.Study(None, tmp_path / "a.lib", tmp_path / "b.lib", {}, mc.DIE, 2, 2, delay_points=())
+    typical = {name: mc.Sample(None) for name in ("free", "on", "off", "off_on")}
+    with pytest.raises(MCError, match="forced on_off"):
+        study.stages_of(typical, _plan(), "pf", 0.4, 25.0, "rise")

@@ -1597,9 +1597,9 @@ def write(results, build, command, name="montecarlo"):
     plots = folder / name
     plots.mkdir(exist_ok=True)
     for result in results:
-        for name, counts in result.histograms.items():
-            (plots / f"{result.study}_{re.sub(r'[^A-Za-z0-9]+', '_', name)}.svg").write_text(
-                histogram_svg(name, counts))
+        for quantity, counts in result.histograms.items():
+            (plots / f"{result.study}_{re.sub(r'[^A-Za-z0-9]+', '_', quantity)}.svg").write_text(
+                histogram_svg(quantity, counts))
     path = folder / f"{name}.md"
     path.write_text(report_text(results, command))
     return path

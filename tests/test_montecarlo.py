@@ -708,3 +708,12 @@ def test_stages_without_a_forced_deck_fail(tmp_path):
     typical = {name: mc.Sample(None) for name in ("free", "on", "off", "off_on")}
     with pytest.raises(MCError, match="forced on_off"):
         study.stages_of(typical, _plan(), "pf", 0.4, 25.0, "rise")
+
+
+def test_the_report_takes_its_own_name_whatever_the_histograms(tmp_path):
+    result = mc.Result(mc.DIE, 2, "die", load_error=0.001)
+    result.histograms = {"path fbb rise": [1, 0, 0, 0, 0, 0, 0, 1]}
+    path = mc.write([result], tmp_path, "test", "montecarlo_run")
+    assert path == tmp_path / "report" / "montecarlo_run.md" and path.is_file()
+    assert (tmp_path / "report" / "montecarlo_run.json").is_file()
+    assert (tmp_path / "report" / "montecarlo_run" / "die_path_fbb_rise.svg").is_file()

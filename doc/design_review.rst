@@ -300,7 +300,7 @@ These cases were found by running what is built, on clean clones of main.
 Review of the changed plan for the remaining steps
 --------------------------------------------------
 
-These cases were found by one reviewer reading the changed plan for the Monte Carlo, the side-state rule, the CI sample, the macro Liberty and the SG13G2 generator against the specification, and each was checked with short ngspice runs. The first was found by characterising fa_1, a21oi_2, mux2i_1 and o2bb2ai_1 and running signoff on them, and the third to the fifth by running the die Monte Carlo. The cases that concern the Monte Carlo and the SG13G2 generator are entered with those parts.
+These cases were found by one reviewer reading the changed plan for the Monte Carlo, the side-state rule, the CI sample, the macro Liberty and the SG13G2 generator against the specification, and each was checked with short ngspice runs. The first was found by characterising fa_1, a21oi_2, mux2i_1 and o2bb2ai_1 and running signoff on them, and the third to the sixth by running the die Monte Carlo. The cases that concern the Monte Carlo and the SG13G2 generator are entered with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -336,3 +336,8 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - medium
      - The timed circuits take an abstol of 1e-16 A.
      - The Monte Carlo of ``make run`` (``ridge-bias montecarlo``) at every point of the grid.
+   * - 6
+     - In a clean clone whose folder name held capitals, the first circuits loaded with ``circbyline`` could not find their include file, because ngspice folds the case of a ``circbyline`` line, its paths included.
+     - high
+     - Each timed circuit is written to a file under build/circuits named by the hash of its text and loaded with ``source``, which keeps the case.
+     - tests/test_montecarlo.py (the circuits' paths keep their case, a file's name follows its text) and the clean run of ``bash .ci/run``.

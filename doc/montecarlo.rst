@@ -54,7 +54,7 @@ Sample decks
 
 Each sample is one deck of decks/mc_sample.sp with ``seed = 1000 + index``. Its first circuit holds the PBB and NBB generators with ``gmin=1e-18``, loaded with the wells of the mapped adder as one kit cell for each cell and input state of rtl/ks8.v at rest (46 cells in 11 instances, its count as the instance multiplier), and, outside die_mm, the threshold sweeps. It runs a DC sweep of VDD from 0.30 V to 0.80 V and the gate sweep at each temperature, and at each delay point an operating point whose V_BSP, V_BSN and generator state are kept in control-language variables.
 
-The transients then run in circuits of their own, loaded in the same ngspice run with ``circbyline``: the inverter path on well sources set to that operating point's V_BSP and V_BSN, the same path at zero bias, and the reference arcs on the same well sources. A transient then carries only the cells of its group, not the generators, their load and the sweeps. In the mismatch study the well sources hold the tt_025C_0v40_fbb library's bias, so that the cells' delay spread comes from their own devices.
+The transients then run in circuits of their own, loaded in the same ngspice run with ``source`` from files under build/circuits named by the hash of their text (``circbyline`` would fold the case of their include paths): the inverter path on well sources set to that operating point's V_BSP and V_BSN, the same path at zero bias, and the reference arcs on the same well sources. A transient then carries only the cells of its group, not the generators, their load and the sweeps. In the mismatch study the well sources hold the tt_025C_0v40_fbb library's bias, so that the cells' delay spread comes from their own devices.
 
 .. list-table::
    :header-rows: 1

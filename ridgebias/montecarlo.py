@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import os
@@ -42,6 +43,9 @@ GATE_SWEEP = (-0.5, 0.5, 0.01)
 SWEEP_ROLES = ("PBB M_A2", "PBB M_B2", "NBB M_A2", "NBB M_B2", "PBB M_A1", "NBB M_A1")
 CELL_ROLES = {"rise": "PBB M_A2", "fall": "NBB M_A2"}      # the cells' PMOS and NMOS are these devices
 CLASS_NETWORK = {"rise": "PBB", "fall": "NBB"}
+
+# the timed circuits, loaded by the sample decks' control lines
+CIRCUITS = kit.MODELS_DIR.parent / "circuits"
 
 PATH_CELL = "inv_8"
 PATH_STAGES = 4
@@ -327,7 +331,7 @@ def timing(plan, vdd, temp, group, sources, state):
 
 
 def timed_circuits(plan, label, model_lib, section, cells, seed):
-    """Group -> the circuit of its transients, each a circuit of its own after the generators' circuit.
+    """Group -> the netlist of its transients, each a circuit of its own after the generators' circuit.
 
     A path or the arcs then carry only their own cells in every step, their wells sources set from the generators'
     operating point, instead of the generators, their load, the sweeps and the other groups."""
@@ -343,8 +347,25 @@ def timed_circuits(plan, label, model_lib, section, cells, seed):
     if plan.arcs:
         found["arcs"] = wells + [line for number, arc in enumerate(plan.arcs) for line in _arc_lines(number, arc,
                                                                                                      ("vwp", "vwn"))]
-    return {group: [f"circbyline {line}" for line in [f"* ridge-bias monte carlo {label} {group}"] + common + body
-                    + [".end"]] for group, body in found.items()}
+    return {group: "\n".join([f"* ridge-bias monte carlo {label} {group}"] + common + body + [".end"]) + "\n"
+            for group, body in found.items()}
+
+
+def sourced(circuits, folder=None):
+    """Group -> the control line that loads its circuit, each written to a file named by its own hash.
+
+    ngspice folds the case of a circbyline line, paths included, while source keeps it."""
+    folder = Path(folder) if folder else CIRCUITS
+    folder.mkdir(parents=True, exist_ok=True)
+    found = {}
+    for group, text in circuits.items():
+        path = folder / f"{hashlib.sha256(text.encode()).hexdigest()[:24]}.cir"
+        if not path.is_file() or path.read_text() != text:
+            partial = path.with_name(f".{path.name}.{os.getpid()}")
+            partial.write_text(text)
+            os.replace(partial, path)
+        found[group] = [f"source {path}"]
+    return found
 
 
 def group_saves(plan, group):
@@ -431,7 +452,8 @@ def sample_deck(plan, header, load, section, seed=None, force=None, label=None, 
     saves = list(BIAS_VECTORS) + (list(SWEEP_VECTORS) if plan.sweeps else [])
     tag = label or f"{plan.study} {section} seed {seed}"
     seed_option = f"seed={seed}" if seed is not None else ""
-    circuits = timed_circuits(plan, tag, model_lib, section, load.cells, seed_option) if plan.delay_points else {}
+    circuits = sourced(timed_circuits(plan, tag, model_lib, section, load.cells, seed_option)) \
+        if plan.delay_points else {}
     steps, layout, temps = steps_of(plan, header, circuits)
     text = "\n".join(steps)
     if re.search(r"^\s*(reset|alterparam)\b", text, re.MULTILINE):

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -474,13 +475,15 @@ def _plan(delay_points=((0.4, 25.0),), temps=(25.0,), wells=None):
                    tuple(estimates.items()), 12e-15, wells)
 
 
-def _circuits(plan):
-    return mc.timed_circuits(plan, "test", "/m/die.lib", "die", "/c.sp", "seed=1000") if plan.delay_points else {}
+def _circuits(plan, folder):
+    if not plan.delay_points:
+        return {}
+    return mc.sourced(mc.timed_circuits(plan, "test", "/m/Die.lib", "die", "/c/Cells.sp", "seed=1000"), folder)
 
 
-def test_steps_list_every_analysis_temperature_and_keep_the_draw():
+def test_steps_list_every_analysis_temperature_and_keep_the_draw(tmp_path):
     plan = _plan(temps=(25.0, -15.0), delay_points=((0.4, 25.0),))
-    lines, layout, temps = mc.steps_of(plan, _Header(), _circuits(plan))
+    lines, layout, temps = mc.steps_of(plan, _Header(), _circuits(plan, tmp_path))
     text = "\n".join(lines)
     kinds = [s.kind for s in layout]
     assert kinds == ["bias", "sweep", "bias", "sweep"] + ["edges"] * 6
@@ -492,26 +495,34 @@ def test_steps_list_every_analysis_temperature_and_keep_the_draw():
     assert not any(mark in line for line in lines if not line.startswith("alter") for mark in "<>")
 
 
-def test_transients_run_in_circuits_of_their_own_on_the_sample_wells():
+def test_transients_run_in_circuits_of_their_own_on_the_sample_wells(tmp_path):
     plan = _plan()
-    lines, layout, _ = mc.steps_of(plan, _Header(), _circuits(plan))
-    starts = [n for n, line in enumerate(lines) if line.startswith("circbyline * ")]
+    lines, layout, _ = mc.steps_of(plan, _Header(), _circuits(plan, tmp_path))
+    starts = [n for n, line in enumerate(lines) if line.startswith("source ")]
     first_tran = next(n for n, line in enumerate(lines) if line.startswith("tran"))
     op = next(n for n, line in enumerate(lines) if line == "op")
     assert len(starts) == 3 and op < starts[0] < first_tran
-    assert "circbyline .lib /m/die.lib die" in lines
+    circuits = [Path(lines[n].split(" ", 1)[1]).read_text() for n in starts]
+    # ngspice folds the case of circbyline lines, so the circuits are files whose paths keep theirs
+    assert all(".lib /m/Die.lib die\n" in text and ".include /c/Cells.sp\n" in text for text in circuits)
+    assert not any("ridge_fbb" in text for text in circuits)
     # the forward-biased path and the arcs take the wells that the generators' operating point gave
     assert lines.count("alter vwp dc = $wp0") == 2 and lines.count("alter vwn dc = $wn0") == 2
-    generators = [line for line in lines if line.startswith("circbyline") and "ridge_fbb" in line]
-    assert not generators
     assert [s.windows[0][0] for s in layout if s.kind == "edges"] == ["vpfin"] * 2 + ["vpzin"] * 2 + ["vr0"] * 2
+
+
+def test_a_circuit_file_is_named_by_its_text(tmp_path):
+    first = mc.sourced({"pf": "* a\n.end\n"}, tmp_path)["pf"]
+    again = mc.sourced({"pf": "* a\n.end\n"}, tmp_path)["pf"]
+    other = mc.sourced({"pf": "* b\n.end\n"}, tmp_path)["pf"]
+    assert first == again and first != other
 
 
 def test_a_deck_of_bias_alone_has_no_transient():
     lines, layout, temps = mc.steps_of(_plan(delay_points=()), _Header())
     assert [s.kind for s in layout] == ["bias", "sweep"] and len(temps) == 2
     assert not any(line.startswith("tran") for line in lines)
-    assert not any(line.startswith("circbyline") for line in lines)
+    assert not any(line.startswith("source") for line in lines)
 
 
 def test_a_deck_without_sweeps_writes_no_sweep():
@@ -545,9 +556,11 @@ def test_sample_deck_counts_one_transient_of_each_branch(tmp_path):
 def test_mismatch_wells_are_sources_at_the_library_bias(tmp_path):
     load = _load(tmp_path)
     made, _ = mc.sample_deck(_plan(wells=(0.011, 0.393)), _Header(), load, "tt_mm", 1000)
-    assert made.text.count("circbyline vwp vwp 0 0.011") == 2 and made.text.count("circbyline vwn vwn 0 0.393") == 2
+    circuits = "".join(Path(line.split(" ", 1)[1]).read_text() for line in made.text.splitlines()
+                       if line.startswith("source "))
+    assert circuits.count("vwp vwp 0 0.011") == 2 and circuits.count("vwn vwn 0 0.393") == 2
     assert "alter vwp" not in made.text and "if $applied" not in made.text
-    cells = [line for line in made.text.splitlines() if line.startswith(("circbyline xpf", "circbyline xr"))]
+    cells = [line for line in circuits.splitlines() if line.startswith(("xpf", "xr"))]
     assert cells and all("vwp" in line and "vwn" in line for line in cells)
 
 

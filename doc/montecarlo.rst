@@ -108,7 +108,7 @@ Counts
      - 200 samples timed at 0.40 V and 25 C
      - -15, 25 and 75 C; delays at every supply, arcs at 0.40 V and 25 C
 
-With 50 timed samples a sampled delay sigma carries a standard error near 10% of its value (24% with ten), which the report prints beside it.
+With 50 timed samples a sampled delay sigma carries a standard error near 10% of its value (24% with ten), which the report prints beside it. ``ridge-bias montecarlo`` runs the Monte Carlo of ``make run`` alone on the libraries that a build folder holds, into build/montecarlo/run and build/report/montecarlo_run.md, apart from the CI sample's; reports/montecarlo_run.md holds one such run.
 
 Judged figures
 --------------

@@ -45,7 +45,7 @@ The PBB and NBB generators of the forward body bias paper are built from sky130_
 
 ## Monte Carlo
 
-The Monte Carlo draws a die for each sample from the kit's process statistics (every `vary` line of the commented statistics block of models_global.spice, drawn once from the sample's seed and written into its own copy of the parameter files), so that every device of a sample shares its die, as the FBB paper's generator assumes. In CI it runs 200 such samples, the first 50 timed, 10 timed samples of the die with the kit's mismatch and 50 samples of the kit's `tt_mm` section, each a deck of its own with seed 1000 plus its index. A deck holds the loaded generators and threshold sweeps, and a timed one also an inverter path and the reference arcs of inv_8 and nand2_1 in circuits of their own whose wells take the generators' operating point. The study compares the sampled mean bias with eq. 11 and 12 and the sampled delay mean and sigma with eq. 20 and 22, each point with its standard error, and reports the drawn terms, the equivalent threshold sigma of each device beside that of the kit's own `mc` section, the delay quantiles, the lognormal fit of each delay, error histograms and the FBB paper's headline figures. `make run` runs 500, 200 and 200 samples over the whole grid, and `ridge-bias montecarlo` runs that Monte Carlo alone on the libraries already written. doc/montecarlo.rst describes the method. The report is build/report/montecarlo.md, and reports/montecarlo.md holds that of one clean CI run.
+The Monte Carlo draws a die for each sample from the kit's process statistics (every `vary` line of the commented statistics block of models_global.spice, drawn once from the sample's seed and written into its own copy of the parameter files), so that every device of a sample shares its die, as the FBB paper's generator assumes. In CI it runs 200 such samples, the first 50 timed, 10 timed samples of the die with the kit's mismatch and 50 samples of the kit's `tt_mm` section, each a deck of its own with seed 1000 plus its index. A deck holds the loaded generators and threshold sweeps, and a timed one also an inverter path and the reference arcs of inv_8 and nand2_1 in circuits of their own whose wells take the generators' operating point. The study compares the sampled mean bias with eq. 11 and 12 and the sampled delay mean and sigma with eq. 20 and 22, each point with its standard error, and reports the drawn terms, the equivalent threshold sigma of each device beside that of the kit's own `mc` section, the delay quantiles, the lognormal fit of each delay, error histograms and the FBB paper's headline figures. `make run` runs 500, 200 and 200 samples over the whole grid, and `ridge-bias montecarlo` runs that Monte Carlo alone on the libraries already written. doc/montecarlo.rst describes the method. The report is build/report/montecarlo.md, reports/montecarlo.md holds that of one clean CI run, and reports/montecarlo_run.md that of the main job's Monte Carlo run whole.
 
 ## Layout
 

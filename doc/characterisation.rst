@@ -138,41 +138,49 @@ The cost is counted, not timed. A transient is one copy of a cell through one ed
      - a7d44dc
      - 3d78126
      - f63d6a8
+     - 45d12ca
    * - cell decks run (1.8 V, 0.40 V zbb, 0.40 V fbb)
      - 45, 69, 74
      - 89, 76, 68
      - 89, 76, 68
      - 121, 58, 52 (an arc's side states in one deck)
+     - 121, 58, 52
    * - transients
      - 1140, 3162, 2889 (two edges each)
      - 5007, 5474, 4188 (one edge each)
      - 5012, 5478, 4192 (one edge each)
      - 9762, 5486, 4200 (one copy of a cell through one edge each)
+     - 9762, 5486, 4200
    * - generator and device decks
      - 45 and 46
      - 45 and 46
      - 45 and 46
      - 43 and 46
-   * - Monte Carlo decks (process, mismatch) and transients
+     - 43 and 46
+   * - Monte Carlo decks and transients
      - none
      - none
-     - 204 and 53, 78 transients
-     - 204 and 53, 78 transients
+     - process 204 and mismatch 53, 78 transients
+     - process 204 and mismatch 53, 78 transients
+     - die 210 with 354 transients, die with mismatch 18 with 108, mismatch 53, mc sweeps 50
    * - CPU-seconds by counts
      - 5429
      - 3298 (3279 at the costs above)
      - 4187
      - 3559
+     - 3524
    * - CPU-seconds measured
      - 4554
      - 3258
      - 4466
      - 4080
+     - 3979
    * - wall time on 8 cores
      - 1271 s
      - 1198 s
      - 1438 s
      - 1386 s
+     - 1424 s
 
 A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in three clean runs of commits 4554dc1, 70f6516 and 5b809e8. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads the reference library with OpenSTA and Yosys, compares it with the kit's own tables and simulates grid and between points again, and ``signoff run signoff/ridge_low.toml`` does the same for the 0.40 V libraries without the kit's tables.
 

@@ -320,7 +320,7 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - Nine cells at tt_025C_1v80_zbb in CI came to about 2,600 CPU-seconds by counts, and the whole sample to about 5,600 against its budget of 4,200, before the side-state rule added some 900 more.
      - high
      - CI adds a21oi_2 and mux2i_1 at 1.8 V, and fa_1 and o2bb2ai_1 join the nine-cell libraries of ``make run``. The costs were measured again on the present decks, and each edge window now ends eight estimates past the ramps instead of fourteen, with the same time points up to its end. A transient is counted for each copy of a cell in a deck of several side states.
-     - ``ridge-bias ci`` counts the sample against its budget. In a fresh build folder on the working tree that followed commit e6f136b the sample measured 3563 CPU-seconds, and the same decks counted 4972 at the costs recorded before. The clean run of ``bash .ci/run`` on commit f63d6a8 counted 3559 CPU-seconds against the budget of 4200 and measured 4080, in 1386 s on 8 cores (reports/ci_sample.md). No run on two cores was made.
+     - ``ridge-bias ci`` counts the sample against its budget. In a fresh build folder on the working tree that followed commit e6f136b the sample measured 3563 CPU-seconds, and the same decks counted 4972 at the costs recorded before. The clean run of ``bash .ci/run`` on commit f63d6a8 counted 3559 CPU-seconds against the budget of 4200 and measured 4080, in 1386 s on 8 cores (the cost table of doc/characterisation.rst). No run on two cores was made.
    * - 3
      - With a die drawn from the kit's process statistics, the NBB sink (pfet_01v8_lvt 1/8 um) moves by 48.9 mV of equivalent threshold against 17.9 mV for the cells' NMOS, because the kit's pfet_01v8_lvt die term has a std of 23 mV. The NBB's deciding threshold then spreads 53.8 mV, correlates with the cells' NMOS by 0.39 only, and applies the bias in 69% of the dies at 0.40 V and 25 C, where the typical generator applies it.
      - medium

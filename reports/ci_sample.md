@@ -1,6 +1,6 @@
 # CI sample report
 
-The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit f63d6a8, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine with nothing else running. That run took 1386 s of wall time in all (879 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator and device studies, the Yosys mapping of rtl/cmp4.v and rtl/ks8.v, the Monte Carlo, 3 tests that read the written libraries, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its three open rows on signoff/pending and its 4 faults caught, and the report). The sample counted 3559 CPU-seconds of ngspice at the recorded costs, against a budget of 4200, and measured 4080. A transient in the cost table is one copy of a cell through one edge, and a row that names a cell counts that cell's decks alone. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study. The benchmark section is from an earlier commit, on the kit's plain netlist and the combined model file with two edges a transient, and is kept as it was.
+The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit 45d12ca, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine with nothing else running. That run took 1424 s of wall time in all (926 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator and device studies, the Yosys mapping of rtl/cmp4.v and rtl/ks8.v, the Monte Carlo, 4 tests that read the written libraries, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its four open rows on signoff/pending and its 4 faults caught, and the report). The sample counted 3524 CPU-seconds of ngspice at the recorded costs, against a budget of 4200, and measured 3979. A transient in the cost table is one copy of a cell through one edge, and a row that names a cell counts that cell's decks alone. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study, and reports/montecarlo.md the Monte Carlo report of the same run. The benchmark section is from an earlier commit, on the kit's plain netlist and the combined model file with two edges a transient, and is kept as it was.
 
 ## Table cost benchmark
 
@@ -116,34 +116,36 @@ Yosys and ABC map each design onto every written library. The cells that ABC use
 
 | study | decks run | from cache | failed | transients | CPU-s |
 |---|---|---|---|---|---|
-| cells tt_025C_1v80_zbb | 121 | 8 | 0 | 9762 | 1688 |
-| cells tt_025C_0v40_zbb | 58 | 0 | 0 | 5486 | 591 |
-| generator | 43 | 16 | 0 | 3 | 246 |
-| cells tt_025C_0v40_fbb | 52 | 4 | 0 | 4200 | 516 |
-| devices | 46 | 5 | 0 | 0 | 123 |
-| montecarlo process | 204 | 0 | 0 | 78 | 781 |
-| montecarlo mismatch | 53 | 1 | 0 | 0 | 137 |
-| cells tt_025C_1v80_zbb inv_8 | 11 | 2 | 0 | 894 | 180 |
-| cells tt_025C_1v80_zbb nand3_4 | 23 | 0 | 0 | 1398 | 330 |
-| cells tt_025C_1v80_zbb buf_2 | 7 | 2 | 0 | 228 | 28 |
-| cells tt_025C_1v80_zbb nand2_1 | 18 | 2 | 0 | 1044 | 80 |
-| cells tt_025C_1v80_zbb xor2_1 | 16 | 2 | 0 | 1460 | 270 |
-| cells tt_025C_1v80_zbb a21oi_2 | 23 | 0 | 0 | 2774 | 512 |
-| cells tt_025C_1v80_zbb mux2i_1 | 23 | 0 | 0 | 1964 | 288 |
-| cells tt_025C_0v40_zbb inv_8 | 11 | 0 | 0 | 1094 | 179 |
-| cells tt_025C_0v40_zbb buf_2 | 11 | 0 | 0 | 500 | 48 |
-| cells tt_025C_0v40_zbb nand2_1 | 16 | 0 | 0 | 1416 | 85 |
-| cells tt_025C_0v40_zbb xor2_1 | 20 | 0 | 0 | 2476 | 278 |
+| cells tt_025C_1v80_zbb | 121 | 8 | 0 | 9762 | 1661 |
+| cells tt_025C_0v40_zbb | 58 | 0 | 0 | 5486 | 676 |
+| generator | 43 | 16 | 0 | 3 | 210 |
+| cells tt_025C_0v40_fbb | 52 | 4 | 0 | 4200 | 488 |
+| devices | 46 | 6 | 0 | 0 | 142 |
+| montecarlo die | 210 | 0 | 0 | 354 | 500 |
+| montecarlo mc sweeps | 50 | 0 | 0 | 0 | 57 |
+| montecarlo die_mm | 18 | 1 | 0 | 108 | 111 |
+| montecarlo mismatch | 53 | 1 | 0 | 0 | 133 |
+| cells tt_025C_1v80_zbb inv_8 | 11 | 2 | 0 | 894 | 182 |
+| cells tt_025C_1v80_zbb nand3_4 | 23 | 0 | 0 | 1398 | 323 |
+| cells tt_025C_1v80_zbb buf_2 | 7 | 2 | 0 | 228 | 27 |
+| cells tt_025C_1v80_zbb nand2_1 | 18 | 2 | 0 | 1044 | 75 |
+| cells tt_025C_1v80_zbb xor2_1 | 16 | 2 | 0 | 1460 | 239 |
+| cells tt_025C_1v80_zbb a21oi_2 | 23 | 0 | 0 | 2774 | 538 |
+| cells tt_025C_1v80_zbb mux2i_1 | 23 | 0 | 0 | 1964 | 276 |
+| cells tt_025C_0v40_zbb inv_8 | 11 | 0 | 0 | 1094 | 192 |
+| cells tt_025C_0v40_zbb buf_2 | 11 | 0 | 0 | 500 | 60 |
+| cells tt_025C_0v40_zbb nand2_1 | 16 | 0 | 0 | 1416 | 103 |
+| cells tt_025C_0v40_zbb xor2_1 | 20 | 0 | 0 | 2476 | 321 |
 | generator fa_1 | 3 | 1 | 0 | 0 | 5 |
 | generator a21oi_2 | 2 | 2 | 0 | 0 | 3 |
 | generator mux2i_1 | 2 | 2 | 0 | 0 | 3 |
 | generator nand3_4 | 2 | 2 | 0 | 0 | 3 |
 | generator inv_8 | 2 | 2 | 0 | 0 | 3 |
 | generator o2bb2ai_1 | 3 | 1 | 0 | 0 | 4 |
-| generator buf_2 | 2 | 2 | 0 | 0 | 4 |
+| generator buf_2 | 2 | 2 | 0 | 0 | 3 |
 | generator nand2_1 | 2 | 2 | 0 | 0 | 3 |
 | generator xor2_1 | 2 | 2 | 0 | 0 | 2 |
-| cells tt_025C_0v40_fbb inv_8 | 10 | 1 | 0 | 896 | 154 |
-| cells tt_025C_0v40_fbb buf_2 | 10 | 1 | 0 | 494 | 51 |
-| cells tt_025C_0v40_fbb nand2_1 | 15 | 1 | 0 | 1134 | 83 |
-| cells tt_025C_0v40_fbb xor2_1 | 17 | 1 | 0 | 1676 | 228 |
+| cells tt_025C_0v40_fbb inv_8 | 10 | 1 | 0 | 896 | 152 |
+| cells tt_025C_0v40_fbb buf_2 | 10 | 1 | 0 | 494 | 53 |
+| cells tt_025C_0v40_fbb nand2_1 | 15 | 1 | 0 | 1134 | 74 |
+| cells tt_025C_0v40_fbb xor2_1 | 17 | 1 | 0 | 1676 | 210 |

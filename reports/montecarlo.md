@@ -1,87 +1,162 @@
 # Monte Carlo
 
-The sections below are the Monte Carlo report of the clean run of `bash .ci/run` on commit 3d78126 (an empty HOME, CI=true, 8 cores), written again from the samples that run kept in build/montecarlo/ by `montecarlo.report_text` of the commit that adds this file, whose wording of the method differs. The histogram plots are under build/report/montecarlo/ of a run and are not committed.
+The sections below are build/report/montecarlo.md of the clean run of `bash .ci/run` on commit 45d12ca (an empty HOME, CI=true, 8 cores), written by `ridge-bias --jobs 8 ci`. The histogram plots are under build/report/montecarlo/ of a run and are not committed. reports/montecarlo_run.md holds the Monte Carlo of `make run`.
 
 Made by `ridge-bias --jobs 8 ci`.
 
-## Process (mc section)
+## Die
 
-200 sample decks, seeds 1000 to 1199; 10 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
+200 sample decks, seeds 1000 to 1199, a die each from the kit's process statistics (die section); 50 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
+
+### Drawn terms
+
+Every vary line of the process block of the kit's statistics, drawn once a die from the sample's seed. A gauss term is nominal + std z, or nominal (1 + std z / 100) where std is a percentage, and an lnorm term nominal e^(std z); the drawn mean and sigma are of the value, or of ln(value/nominal) for lnorm, over the samples that ran.
+
+| term | distribution | std | file | nominal | drawn mean | drawn sigma |
+|---|---|---|---|---|---|---|
+| sw_tox_lv_mc | gauss | 3.75e-11 | models_global.spice | 0 | +4.867e-12 | 3.937e-11 |
+| sw_tox_hv_mc | gauss | 1.25e-10 | models_global.spice | 0 | -5.801e-12 | 1.157e-10 |
+| sw_polycd | gauss | 1.5e-09 | parameters_fet_tt.spice | 0 | +1.057e-11 | 1.622e-09 |
+| sw_activecd | gauss | 5e-09 | parameters_fet_tt.spice | 0 | +5.079e-10 | 4.899e-09 |
+| sw_fox_cap | gauss | 0.0475 | parameters_cap_nom.spice | 1 | +0.9971 | 0.05177 |
+| sw_li_cap | lnorm | 0.1 | parameters_cap_nom.spice | 1 | +0.001741 | 0.1019 |
+| sw_fox_poly_cap | gauss | 0.0475 | parameters_cap_nom.spice | 1 | +1.004 | 0.04448 |
+| sw_nw_rs_mult | lnorm | 0.12 | parameters_fet_tt.spice | 1 | -0.004661 | 0.1179 |
+| sw_pw_rs_mc | gauss | 6.6% | models_global.spice | 1 | +0.9998 | 0.06624 |
+| sw_nldd | gauss | 2.5% | parameters_fet_tt.spice | 1 | +1.001 | 0.0232 |
+| sw_nsd_pw_cj | gauss | 2.5% | parameters_fet_tt.spice | 0.00135 | +0.00135 | 3.641e-05 |
+| sw_psd_nw_cj | gauss | 2.5% | parameters_fet_tt.spice | 0.0007408 | +0.0007425 | 1.785e-05 |
+| sw_nw_pw_cj | gauss | 2.5% | parameters_fet_tt.spice | 9e-05 | +8.999e-05 | 2.332e-06 |
+| sw_pw_dnw_cj | gauss | 2.5% | parameters_fet_tt.spice | 0.0003824 | +0.000382 | 9.898e-06 |
+| sw_dnw_sub_cj | gauss | 2.5% | parameters_fet_tt.spice | 7.743e-05 | +7.748e-05 | 1.833e-06 |
+| sw_vth0_sky130_fd_pr__nfet_01v8_mc | gauss | 0.006 | models_global.spice | 0 | -0.0009254 | 0.005871 |
+| sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc | gauss | 0.006 | models_global.spice | 0 | +0.0004424 | 0.005492 |
+| sw_vth0_sky130_fd_pr__nfet_g5v0d10v5_mc | gauss | 0.01 | models_global.spice | 0 | -0.0007305 | 0.01073 |
+| sw_vth0_sky130_fd_pr__nfet_01v8_nat_mc | gauss | 0.006 | models_global.spice | 0 | +9.95e-05 | 0.005551 |
+| sw_vth0_sky130_fd_pr__nfet_g5v0d16v0_mc | gauss | 0.035 | models_global.spice | 0 | -0.003736 | 0.03089 |
+| sw_vth0_sky130_fd_pr__nfet_01v8_zvt | gauss | 0.007 | parameters_fet_tt.spice | 0 | +0.0008614 | 0.007654 |
+| sw_vth0_sky130_fd_pr__pfet_01v8_mc | gauss | 0.009 | models_global.spice | 0 | -0.0001967 | 0.009206 |
+| sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc | gauss | 0.023 | models_global.spice | 0 | -0.002798 | 0.02551 |
+| sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | gauss | 0.009 | models_global.spice | 0 | +0.001355 | 0.008348 |
+| sw_vth0_sky130_fd_pr__pfet_g5v0d10v5_mc | gauss | 0.02 | models_global.spice | 0 | -0.002399 | 0.02149 |
+| sw_vth0_sky130_fd_pr__pfet_g5v0d16v0_mc | gauss | 0.03 | models_global.spice | 0 | -0.001526 | 0.02943 |
+| sw_cap_mim_ca | gauss | 2.7% | parameters_cap_nom.spice | 2e-15 | +1.998e-15 | 5.329e-17 |
+| sw_cap_mim_dw | gauss | 2.4e-08 | parameters_cap_nom.spice | 1.5e-07 | +1.477e-07 | 2.335e-08 |
+| sw_sky130_fd_pr__res_generic_m1_rs | gauss | 5% | parameters_res_nom.spice | 0.124 | +0.124 | 0.005762 |
+| sw_sky130_fd_pr__res_generic_m2_rs | gauss | 5% | parameters_res_nom.spice | 0.124 | +0.1245 | 0.00641 |
+| sw_sky130_fd_pr__res_generic_m3_rs | gauss | 5% | parameters_res_nom.spice | 0.046 | +0.04619 | 0.002354 |
+| sw_sky130_fd_pr__res_generic_m4_rs | gauss | 5% | parameters_res_nom.spice | 0.046 | +0.04592 | 0.002238 |
+| sw_m3_dw | gauss | 1.6e-08 | parameters_res_nom.spice | 0 | +1.105e-09 | 1.508e-08 |
+| sw_m4_dw | gauss | 1.6e-08 | parameters_res_nom.spice | 0 | -6.631e-10 | 1.541e-08 |
+| sw_rcvia | lnorm | 0.26 | parameters_res_nom.spice | 4.5 | +0.01025 | 0.2668 |
+| sw_rcvia2 | lnorm | 0.21 | parameters_res_nom.spice | 3.41 | +0.01987 | 0.1942 |
+| sw_rcvia3 | lnorm | 0.21 | parameters_res_nom.spice | 3.41 | -0.00396 | 0.2054 |
+| sw_rcvia4 | lnorm | 0.21 | parameters_res_nom.spice | 3.41 | -0.007477 | 0.2271 |
+| sw_rcl1 | lnorm | 0.39 | parameters_res_nom.spice | 9.3 | +0.007328 | 0.3712 |
+| sw_rl1 | gauss | 5% | parameters_res_nom.spice | 12.3 | +12.33 | 0.6499 |
+| sw_rnw | gauss | 3.75% | parameters_res_nom.spice | 1700 | +1706 | 68.08 |
+| sw_rp1 | gauss | 2.5% | parameters_res_nom.spice | 48.2 | +48.13 | 1.194 |
+| sw_rcn | lnorm | 0.9 | parameters_res_nom.spice | 182 | -0.006519 | 0.9005 |
+| sw_rcp1 | lnorm | 0.86 | parameters_res_nom.spice | 145 | +0.05399 | 0.8388 |
+| sw_rdp | gauss | 3.75% | parameters_res_nom.spice | 197 | +197.1 | 6.557 |
+| sw_rdn | gauss | 2.5% | parameters_res_nom.spice | 120 | +119.8 | 3.041 |
+| sw_poly_head_res | gauss | 2.5% | parameters_res_nom.spice | 1 | +1.002 | 0.02548 |
+| sw_sky130_fd_pr__res_high_po_rs | gauss | 3.5% | parameters_res_nom.spice | 325 | +324 | 10.77 |
+| sw_sky130_fd_pr__res_xhigh_po_rs | gauss | 4% | parameters_res_nom.spice | 2000 | +1999 | 79.73 |
+
+### Threshold shifts
+
+Each sample's equivalent threshold less the typical one, fitted over the typical window at VDS = 0.2 V from the sample's own sweep. The last two columns come from decks of the sweeps alone on the kit's own mc section with the same seeds, whose draws ngspice makes again for every device instance.
+
+| device | temp (C) | mean (mV) | sigma (mV) | mc mean (mV) | mc sigma (mV) |
+|---|---|---|---|---|---|
+| pfet_01v8_hvt 1/0.15 um (PBB M_A2) | 25 | -4.21 | 24.90 | -1.38 | 5.25 |
+| nfet_01v8 0.42/20 um (PBB M_B2) | 25 | -1.59 | 9.03 | -0.01 | 1.46 |
+| nfet_01v8 0.65/0.15 um (NBB M_A2) | 25 | -2.75 | 17.90 | -0.20 | 1.92 |
+| pfet_01v8_lvt 1/8 um (NBB M_B2) | 25 | +5.59 | 48.91 | +0.02 | 0.24 |
+| pfet_01v8 1/0.15 um (PBB M_A1) | 25 | +0.38 | 28.50 | -0.15 | 11.76 |
+| nfet_01v8 1/0.15 um (NBB M_A1) | 25 | -2.17 | 14.63 | -0.05 | 5.16 |
 
 ### Mean bias
 
-The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 12 with the typical deck's V_th0 and forced on and off levels, and the spread of the sensing device combined with the sink's, both from the samples' own sweeps, as every device draws on its own. The share applied counts the samples whose V_N2 lies on the applied side. The bound is 0.05 V.
+The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 12 with the typical deck's V_th0 and forced on and off levels and the spreads from the samples' own sweeps. On a die every device of a type shares one draw, so each sample's deciding threshold is its sensing device's shift less the sink's, weighted by m of the sensing device over m of the sink as in eq. 10, and its spread is taken over the samples. V_N1 is the typical deck's in eq. 10; its sigma over the samples is shown. The share applied counts the samples whose V_N2 lies on the applied side. The bound is 0.05 V.
 
-| network | temp (C) | VDD (V) | samples | sampled (V) | predicted (V) | error (V) | spread (mV) | share applied | within |
-|---|---|---|---|---|---|---|---|---|---|
-| PBB | 25 | 0.30 | 200 | 0.2978 ± 0.0000 | 0.2967 | -0.0010 | 5.09 | 1.000 | yes |
-| PBB | 25 | 0.40 | 200 | 0.3895 ± 0.0034 | 0.3937 | +0.0042 | 5.09 | 0.985 | yes |
-| PBB | 25 | 0.50 | 200 | 0.0024 ± 0.0024 | 0.0000 | -0.0024 | 5.09 | 0.005 | yes |
-| PBB | 25 | 0.60 | 200 | 0.0000 ± 0.0000 | 0.0000 | -0.0000 | 5.09 | 0.000 | yes |
-| PBB | 25 | 0.80 | 200 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 5.09 | 0.000 | yes |
-| NBB | 25 | 0.30 | 200 | 0.2944 ± 0.0001 | 0.2936 | -0.0009 | 1.70 | 1.000 | yes |
-| NBB | 25 | 0.40 | 200 | 0.3926 ± 0.0001 | 0.3915 | -0.0010 | 1.70 | 1.000 | yes |
-| NBB | 25 | 0.50 | 200 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 1.70 | 0.000 | yes |
-| NBB | 25 | 0.60 | 200 | 0.0000 ± 0.0000 | 0.0000 | -0.0000 | 1.70 | 0.000 | yes |
-| NBB | 25 | 0.80 | 200 | 0.0000 ± 0.0000 | 0.0000 | -0.0000 | 1.70 | 0.000 | yes |
+| network | temp (C) | VDD (V) | samples | sampled (V) | predicted (V) | error (V) | sensing sigma (mV) | deciding sigma (mV) | V_N1 sigma (mV) | share applied | within |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| PBB | 25 | 0.30 | 200 | 0.2770 ± 0.0054 | 0.2819 | +0.0049 | 24.90 | 26.23 | 1.56 | 0.930 | yes |
+| PBB | 25 | 0.40 | 200 | 0.2752 ± 0.0129 | 0.2798 | +0.0046 | 24.90 | 26.23 | 3.71 | 0.705 | yes |
+| PBB | 25 | 0.50 | 200 | 0.0887 ± 0.0134 | 0.0908 | +0.0021 | 24.90 | 26.23 | 7.25 | 0.185 | yes |
+| PBB | 25 | 0.60 | 200 | -0.0000 ± 0.0000 | 0.0015 | +0.0015 | 24.90 | 26.23 | 9.57 | 0.000 | yes |
+| PBB | 25 | 0.80 | 200 | 0.0000 ± 0.0000 | 0.0000 | -0.0000 | 24.90 | 26.23 | 9.32 | 0.000 | yes |
+| NBB | 25 | 0.30 | 200 | 0.2714 ± 0.0055 | 0.2670 | -0.0043 | 17.90 | 53.77 | 6.17 | 0.920 | yes |
+| NBB | 25 | 0.40 | 200 | 0.2685 ± 0.0129 | 0.2488 | -0.0196 | 17.90 | 53.84 | 6.97 | 0.690 | yes |
+| NBB | 25 | 0.50 | 200 | 0.1216 ± 0.0149 | 0.1225 | +0.0009 | 17.90 | 53.90 | 6.94 | 0.250 | yes |
+| NBB | 25 | 0.60 | 200 | 0.0285 ± 0.0088 | 0.0264 | -0.0021 | 17.90 | 53.97 | 6.80 | 0.050 | yes |
+| NBB | 25 | 0.80 | 200 | 0.0000 ± 0.0000 | 0.0001 | +0.0001 | 17.90 | 54.08 | 6.52 | 0.000 | yes |
 
 The same mean counted a second way: the share of samples whose V_N2 lies on the applied side of VDD/2, times the forced on level, plus the off level for the rest.
 
 | network | temp (C) | VDD (V) | sampled mean (V) | by the count (V) | difference (V) |
 |---|---|---|---|---|---|
-| PBB | 25 | 0.30 | 0.2978 | 0.2967 | -0.0010 |
-| PBB | 25 | 0.40 | 0.3895 | 0.3879 | -0.0016 |
-| PBB | 25 | 0.50 | 0.0024 | 0.0024 | +0.0000 |
-| PBB | 25 | 0.60 | 0.0000 | 0.0000 | -0.0000 |
-| PBB | 25 | 0.80 | 0.0000 | 0.0000 | +0.0000 |
-| NBB | 25 | 0.30 | 0.2944 | 0.2936 | -0.0009 |
-| NBB | 25 | 0.40 | 0.3926 | 0.3915 | -0.0010 |
-| NBB | 25 | 0.50 | 0.0000 | 0.0000 | +0.0000 |
-| NBB | 25 | 0.60 | 0.0000 | 0.0000 | -0.0000 |
+| PBB | 25 | 0.30 | 0.2770 | 0.2770 | -0.0001 |
+| PBB | 25 | 0.40 | 0.2752 | 0.2789 | +0.0037 |
+| PBB | 25 | 0.50 | 0.0887 | 0.0906 | +0.0019 |
+| PBB | 25 | 0.60 | -0.0000 | 0.0000 | +0.0000 |
+| PBB | 25 | 0.80 | 0.0000 | 0.0000 | -0.0000 |
+| NBB | 25 | 0.30 | 0.2714 | 0.2709 | -0.0005 |
+| NBB | 25 | 0.40 | 0.2685 | 0.2709 | +0.0024 |
+| NBB | 25 | 0.50 | 0.1216 | 0.1215 | -0.0001 |
+| NBB | 25 | 0.60 | 0.0285 | 0.0284 | -0.0002 |
 | NBB | 25 | 0.80 | 0.0000 | 0.0000 | -0.0000 |
-
-### Threshold shifts
-
-Each sample's threshold less the typical one, fitted over the typical window at VDS = 0.2 V.
-
-| device | temp (C) | mean (mV) | sigma (mV) |
-|---|---|---|---|
-| PBB M_A2 | 25 | +0.02 | 4.93 |
-| PBB M_B2 | 25 | -0.13 | 1.46 |
-| NBB M_A2 | 25 | +0.06 | 1.68 |
-| NBB M_B2 | 25 | +0.01 | 0.24 |
 
 ### Delay
 
-The sampled mean and sigma of each delay with their standard errors, beside eq. 20 and 22 with the typical deck's delays at the forced levels in place of D_0 e^(-gamma V_BS / (m v_T)), m from the device fits, the spread of the cells' device over the root of the devices in parallel, and the share of each network applied from eq. 11 and 12, independent of the cells. A path sums its stages over the joint states of the two networks. Bounds: mean 10%, sigma 25%.
+The sampled mean and sigma of each delay with their standard errors, beside eq. 20 and 22 taken over the path. A stage's delay is the typical deck's at the forced level of its network, in place of D_0 e^(-gamma V_BS / (m v_T)), times e^(s / (m v_T)), s the die's shift of the cells' device and m from the device fits; its network is applied where the die's deciding threshold lies past V_th0. The shifts of both cell devices and both deciding thresholds are taken as one normal vector with the mean and covariance of the samples' own sweeps. Bounds: mean 10%, sigma 25%.
 
 | delay | temp (C) | VDD (V) | samples | mean (us) | predicted (us) | error | sigma (us) | predicted (us) | error |
 |---|---|---|---|---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 10 | 5.816 ± 0.028 | 5.883 | +1.1% | 0.0895 ± 0.021 | 0.778 | +768.6% |
-| path fbb fall | 25 | 0.40 | 10 | 6.756 ± 0.019 | 6.816 | +0.9% | 0.0614 ± 0.014 | 0.717 | +1067.8% |
-| path zbb rise | 25 | 0.40 | 10 | 68.14 ± 0.69 | 69.46 | +1.9% | 2.18 ± 0.51 | 1.67 | -23.6% |
-| path zbb fall | 25 | 0.40 | 10 | 81.9 ± 0.56 | 83.94 | +2.5% | 1.76 ± 0.41 | 1.61 | -8.7% |
-| inv_8 A->Y fall | 25 | 0.40 | 10 | 0.6693 ± 0.0011 | 0.6716 | +0.3% | 0.00333 ± 0.00079 | 0.0108 | +223.7% |
-| inv_8 A->Y rise | 25 | 0.40 | 10 | 1.624 ± 0.0087 | 1.635 | +0.7% | 0.0276 ± 0.0065 | 0.293 | +959.1% |
-| nand2_1 A->Y fall | 25 | 0.40 | 10 | 1.25 ± 0.014 | 1.231 | -1.6% | 0.0442 ± 0.01 | 0.0559 | +26.6% |
-| nand2_1 A->Y rise | 25 | 0.40 | 10 | 2.725 ± 0.051 | 2.808 | +3.0% | 0.16 ± 0.038 | 0.703 | +338.1% |
-| nand2_1 B->Y fall | 25 | 0.40 | 10 | 1.314 ± 0.013 | 1.332 | +1.4% | 0.0398 ± 0.0094 | 0.0605 | +52.2% |
-| nand2_1 B->Y rise | 25 | 0.40 | 10 | 2.816 ± 0.035 | 2.874 | +2.1% | 0.112 ± 0.026 | 0.749 | +568.4% |
+| path fbb rise | 25 | 0.40 | 50 | 14.16 ± 1.6 | 17.25 | +21.8% | 11.4 ± 1.1 | 13.5 | +18.4% |
+| path fbb fall | 25 | 0.40 | 50 | 15.44 ± 1.8 | 20.06 | +30.0% | 12.9 ± 1.3 | 18.1 | +40.3% |
+| path zbb rise | 25 | 0.40 | 50 | 91.14 ± 8.4 | 77.36 | -15.1% | 59.6 ± 6 | 45.2 | -24.1% |
+| path zbb fall | 25 | 0.40 | 50 | 109.2 ± 10 | 92.15 | -15.6% | 72.2 ± 7.3 | 46.2 | -36.0% |
+| inv_8 A->Y fall | 25 | 0.40 | 50 | 1.361 ± 0.16 | 1.319 | -3.1% | 1.11 ± 0.11 | 1.02 | -8.6% |
+| inv_8 A->Y rise | 25 | 0.40 | 50 | 3.083 ± 0.36 | 3.655 | +18.5% | 2.52 ± 0.25 | 2.79 | +10.8% |
+| nand2_1 A->Y fall | 25 | 0.40 | 50 | 4.689 ± 0.79 | 4.395 | -6.3% | 5.56 ± 0.56 | 4.86 | -12.6% |
+| nand2_1 A->Y rise | 25 | 0.40 | 50 | 5.466 ± 0.66 | 6.411 | +17.3% | 4.69 ± 0.47 | 5.03 | +7.1% |
+| nand2_1 B->Y fall | 25 | 0.40 | 50 | 4.87 ± 0.8 | 4.572 | -6.1% | 5.67 ± 0.57 | 4.97 | -12.3% |
+| nand2_1 B->Y rise | 25 | 0.40 | 50 | 5.609 ± 0.69 | 6.536 | +16.5% | 4.85 ± 0.49 | 5.12 | +5.7% |
+
+### Stage model on each sample
+
+Each timed sample's delay over the stage model at the sample's own generator state (its V_N2 against VDD/2) and its own threshold shifts, so that the spread of the die is taken out: the median and sigma of that ratio, and the samples whose deciding thresholds put both networks on the side that their V_N2 shows.
+
+| delay | temp (C) | VDD (V) | median ratio | sigma of the ratio | states decided alike |
+|---|---|---|---|---|---|
+| path fbb rise | 25 | 0.40 | 0.926 | 0.164 | 47 of 50 |
+| path fbb fall | 25 | 0.40 | 0.919 | 0.159 | 47 of 50 |
+| path zbb rise | 25 | 0.40 | 1.029 | 0.098 | 47 of 50 |
+| path zbb fall | 25 | 0.40 | 1.057 | 0.218 | 47 of 50 |
+| inv_8 A->Y fall | 25 | 0.40 | 1.062 | 0.311 | 47 of 50 |
+| inv_8 A->Y rise | 25 | 0.40 | 0.910 | 0.255 | 47 of 50 |
+| nand2_1 A->Y fall | 25 | 0.40 | 1.014 | 0.228 | 47 of 50 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.918 | 0.241 | 47 of 50 |
+| nand2_1 B->Y fall | 25 | 0.40 | 1.019 | 0.230 | 47 of 50 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.919 | 0.241 | 47 of 50 |
 
 ### Lognormal fits
 
 | delay | temp (C) | VDD (V) | sigma of ln t | median (us) | KS distance |
 |---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 0.0145 | 5.816 | 0.223 |
-| path fbb fall | 25 | 0.40 | 0.0086 | 6.755 | 0.232 |
-| path zbb rise | 25 | 0.40 | 0.0305 | 68.11 | 0.170 |
-| path zbb fall | 25 | 0.40 | 0.0204 | 81.88 | 0.198 |
-| inv_8 A->Y fall | 25 | 0.40 | 0.0047 | 0.6693 | 0.117 |
-| inv_8 A->Y rise | 25 | 0.40 | 0.0161 | 1.624 | 0.238 |
-| nand2_1 A->Y fall | 25 | 0.40 | 0.0329 | 1.249 | 0.187 |
-| nand2_1 A->Y rise | 25 | 0.40 | 0.0578 | 2.721 | 0.254 |
-| nand2_1 B->Y fall | 25 | 0.40 | 0.0286 | 1.313 | 0.152 |
-| nand2_1 B->Y rise | 25 | 0.40 | 0.0386 | 2.814 | 0.196 |
+| path fbb rise | 25 | 0.40 | 0.6194 | 11.38 | 0.097 |
+| path fbb fall | 25 | 0.40 | 0.6001 | 12.45 | 0.141 |
+| path zbb rise | 25 | 0.40 | 0.5612 | 77.22 | 0.057 |
+| path zbb fall | 25 | 0.40 | 0.5767 | 91.86 | 0.058 |
+| inv_8 A->Y fall | 25 | 0.40 | 0.6458 | 1.071 | 0.251 |
+| inv_8 A->Y rise | 25 | 0.40 | 0.6028 | 2.475 | 0.215 |
+| nand2_1 A->Y fall | 25 | 0.40 | 1.0161 | 2.674 | 0.223 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.6295 | 4.299 | 0.212 |
+| nand2_1 B->Y fall | 25 | 0.40 | 0.9938 | 2.841 | 0.223 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.6330 | 4.4 | 0.211 |
 
 ### Error histograms
 
@@ -89,16 +164,16 @@ Each sample's delay over the model's mean delay at its point, less one; counts p
 
 | delay | below -15% | -15% to -10% | -10% to -5% | -5% to +0% | +0% to +5% | +5% to +10% | +10% to +15% | from +15% |
 |---|---|---|---|---|---|---|---|---|
-| path fbb rise | 0 | 0 | 0 | 9 | 1 | 0 | 0 | 0 |
-| path fbb fall | 0 | 0 | 0 | 9 | 1 | 0 | 0 | 0 |
-| path zbb rise | 0 | 0 | 1 | 7 | 2 | 0 | 0 | 0 |
-| path zbb fall | 0 | 0 | 1 | 7 | 2 | 0 | 0 | 0 |
-| inv_8 A->Y fall | 0 | 0 | 0 | 7 | 3 | 0 | 0 | 0 |
-| inv_8 A->Y rise | 0 | 0 | 0 | 8 | 2 | 0 | 0 | 0 |
-| nand2_1 A->Y fall | 0 | 0 | 0 | 4 | 5 | 1 | 0 | 0 |
-| nand2_1 A->Y rise | 1 | 0 | 1 | 5 | 3 | 0 | 0 | 0 |
-| nand2_1 B->Y fall | 0 | 0 | 1 | 6 | 3 | 0 | 0 | 0 |
-| nand2_1 B->Y rise | 0 | 1 | 0 | 7 | 2 | 0 | 0 | 0 |
+| path fbb rise | 36 | 1 | 1 | 1 | 1 | 0 | 1 | 9 |
+| path fbb fall | 39 | 0 | 1 | 0 | 0 | 1 | 0 | 9 |
+| path zbb rise | 20 | 3 | 1 | 2 | 1 | 1 | 1 | 21 |
+| path zbb fall | 21 | 2 | 0 | 3 | 0 | 1 | 2 | 21 |
+| inv_8 A->Y fall | 31 | 0 | 0 | 1 | 1 | 0 | 1 | 16 |
+| inv_8 A->Y rise | 37 | 0 | 1 | 2 | 0 | 1 | 0 | 9 |
+| nand2_1 A->Y fall | 31 | 0 | 1 | 0 | 0 | 0 | 1 | 17 |
+| nand2_1 A->Y rise | 37 | 0 | 1 | 1 | 1 | 1 | 0 | 9 |
+| nand2_1 B->Y fall | 31 | 0 | 0 | 1 | 0 | 0 | 1 | 17 |
+| nand2_1 B->Y rise | 37 | 0 | 1 | 1 | 1 | 1 | 0 | 9 |
 
 ### Library at the reference point
 
@@ -106,24 +181,24 @@ The tt_025C_0v40_fbb library's delay at each table centre beside the typical dec
 
 | arc | output edge | library (us) | typical deck (us) | difference |
 |---|---|---|---|---|
-| inv_8 A->Y | fall | 0.6689 | 0.6704 | +0.2% |
-| inv_8 A->Y | rise | 1.669 | 1.627 | -2.5% |
-| nand2_1 A->Y | fall | 1.22 | 1.227 | +0.6% |
-| nand2_1 A->Y | rise | 2.836 | 2.767 | -2.4% |
-| nand2_1 B->Y | fall | 1.321 | 1.328 | +0.5% |
-| nand2_1 B->Y | rise | 2.902 | 2.831 | -2.4% |
+| inv_8 A->Y | fall | 0.6689 | 0.6691 | +0.0% |
+| inv_8 A->Y | rise | 1.669 | 1.615 | -3.3% |
+| nand2_1 A->Y | fall | 1.22 | 1.22 | +0.0% |
+| nand2_1 A->Y | rise | 2.836 | 2.736 | -3.5% |
+| nand2_1 B->Y | fall | 1.321 | 1.321 | -0.0% |
+| nand2_1 B->Y | rise | 2.902 | 2.799 | -3.6% |
 
 ### Headline figures at 0.40 V, 25 C
 
-The inverter path on its sample's generators against the same path at zero bias, 10 samples, delay the mean of rise and fall, energy the charge from VDD over both transients beyond the standing current, times VDD. Reported beside the FBB paper's Table I, never judged.
+The inverter path on its sample's generators against the same path at zero bias, 50 samples, delay the mean of rise and fall, energy the charge from VDD over both transients beyond the standing current, times VDD. Reported beside the FBB paper's Table I, never judged.
 
 | figure | these samples | FBB paper |
 |---|---|---|
-| delay_sigma_ratio | 24.2 | 7 to 9 |
-| relative_sigma_ratio | 2.03 | - |
-| delay_reduction | +91.6% | 63%, 75% |
-| energy_increase | -1.0% | 33%, 23% |
-| edp_improvement | +91.7% | 23% (-15 to 75 C), 42% (-15 to 45 C) |
+| delay_sigma_ratio | 5.45 | 7 to 9 |
+| relative_sigma_ratio | 0.806 | - |
+| delay_reduction | +85.2% | 63%, 75% |
+| energy_increase | -2.2% | 33%, 23% |
+| edp_improvement | +85.4% | 23% (-15 to 75 C), 42% (-15 to 45 C) |
 
 ### Failures
 
@@ -134,34 +209,119 @@ No sample failed.
 
 | figure | value |
 |---|---|
-| mc_pbb_mean_bias_v | 0.004161 |
-| mc_nbb_mean_bias_v | 0.001029 |
-| mc_delay_mean_pct | 3.036 |
-| mc_delay_sigma_pct | 1068 |
+| mc_pbb_mean_bias_v | 0.004914 |
+| mc_nbb_mean_bias_v | 0.01963 |
+| mc_delay_mean_pct | 29.95 |
+| mc_delay_sigma_pct | 40.33 |
 | mc_reduced_load_mv | 6.839 |
 | mc_failed_samples | 0 |
 
 
-## Mismatch (tt_mm section)
+## Die with the kit's mismatch
 
-50 sample decks, seeds 1000 to 1049; 0 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
+10 sample decks, seeds 1000 to 1009, a die each from the kit's process statistics with the kit's mismatch (die_mm section); 10 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
+
+### Delay
+
+These delays are reported, not compared with eq. 20 and 22: the kit's mismatch gives each cell device a draw of its own, which the generator does not sense.
+
+| delay | temp (C) | VDD (V) | samples | mean (us) | predicted (us) | error | sigma (us) | predicted (us) | error |
+|---|---|---|---|---|---|---|---|---|---|
+| path fbb rise | 25 | 0.40 | 10 | 18.88 ± 4.2 | - | - | 13.4 ± 3.2 | - | - |
+| path fbb fall | 25 | 0.40 | 10 | 23.09 ± 5.6 | - | - | 17.6 ± 4.2 | - | - |
+| path zbb rise | 25 | 0.40 | 10 | 115.4 ± 32 | - | - | 99.9 ± 24 | - | - |
+| path zbb fall | 25 | 0.40 | 10 | 134.5 ± 34 | - | - | 108 ± 25 | - | - |
+| inv_8 A->Y fall | 25 | 0.40 | 10 | 1.435 ± 0.31 | - | - | 0.979 ± 0.23 | - | - |
+| inv_8 A->Y rise | 25 | 0.40 | 10 | 4.688 ± 1.2 | - | - | 3.9 ± 0.92 | - | - |
+| nand2_1 A->Y fall | 25 | 0.40 | 10 | 9.462 ± 3.7 | - | - | 11.7 ± 2.7 | - | - |
+| nand2_1 A->Y rise | 25 | 0.40 | 10 | 9.098 ± 2.3 | - | - | 7.34 ± 1.7 | - | - |
+| nand2_1 B->Y fall | 25 | 0.40 | 10 | 11.5 ± 6.1 | - | - | 19.3 ± 4.5 | - | - |
+| nand2_1 B->Y rise | 25 | 0.40 | 10 | 9.114 ± 2.4 | - | - | 7.73 ± 1.8 | - | - |
+
+### Lognormal fits
+
+| delay | temp (C) | VDD (V) | sigma of ln t | median (us) | KS distance |
+|---|---|---|---|---|---|
+| path fbb rise | 25 | 0.40 | 0.5595 | 15.89 | 0.191 |
+| path fbb fall | 25 | 0.40 | 0.6066 | 18.85 | 0.149 |
+| path zbb rise | 25 | 0.40 | 0.7789 | 84.22 | 0.178 |
+| path zbb fall | 25 | 0.40 | 0.7256 | 102.5 | 0.188 |
+| inv_8 A->Y fall | 25 | 0.40 | 0.6663 | 1.152 | 0.275 |
+| inv_8 A->Y rise | 25 | 0.40 | 0.7565 | 3.514 | 0.205 |
+| nand2_1 A->Y fall | 25 | 0.40 | 1.3288 | 4.196 | 0.239 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.7721 | 6.828 | 0.225 |
+| nand2_1 B->Y fall | 25 | 0.40 | 1.3921 | 4.082 | 0.295 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.7311 | 6.921 | 0.151 |
+
+### Quantiles
+
+The sampled delay and slew at the probabilities of -3 to +3 standard normal deviates, linear between the order statistics, in us.
+
+| quantity | kind | temp (C) | VDD (V) | 0.00135 | 0.02275 | 0.15866 | 0.5 | 0.84134 | 0.97725 | 0.99865 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| path fbb rise | delay | 25 | 0.40 | 6.727 | 7.274 | 9.795 | 15.75 | 25.06 | 47.77 | 52.09 |
+| path fbb fall | delay | 25 | 0.40 | 7.814 | 8.322 | 11.33 | 18.3 | 33.38 | 60.63 | 65.66 |
+| path zbb rise | delay | 25 | 0.40 | 29.96 | 30.79 | 41.97 | 68.6 | 229.4 | 297.1 | 306.3 |
+| path zbb fall | delay | 25 | 0.40 | 39.92 | 40.99 | 50.25 | 89.26 | 249.4 | 329.7 | 348.7 |
+| inv_8 A->Y fall | delay | 25 | 0.40 | 0.5367 | 0.5435 | 0.6001 | 1.066 | 2.582 | 2.969 | 3.05 |
+| inv_8 A->Y fall | slew | 25 | 0.40 | 0.226 | 0.2266 | 0.2302 | 0.735 | 2.838 | 3.408 | 3.54 |
+| inv_8 A->Y rise | delay | 25 | 0.40 | 1.201 | 1.283 | 1.691 | 3.5 | 7.553 | 12.51 | 13.49 |
+| inv_8 A->Y rise | slew | 25 | 0.40 | 0.865 | 0.9649 | 1.498 | 3.935 | 9.884 | 16.07 | 17.3 |
+| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.974 | 0.9934 | 1.092 | 3.909 | 20.92 | 31.78 | 34.02 |
+| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.459 | 0.4833 | 0.5923 | 4.071 | 28.32 | 44.1 | 47.17 |
+| nand2_1 A->Y rise | delay | 25 | 0.40 | 2.243 | 2.372 | 3.067 | 8.304 | 12.61 | 23.68 | 26.21 |
+| nand2_1 A->Y rise | slew | 25 | 0.40 | 1.972 | 2.155 | 3.155 | 10.71 | 17.22 | 31.93 | 35.3 |
+| nand2_1 B->Y fall | delay | 25 | 0.40 | 1.012 | 1.045 | 1.214 | 3.295 | 18.78 | 54.51 | 61.9 |
+| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.3557 | 0.3968 | 0.6154 | 3.245 | 24.95 | 73.26 | 82.95 |
+| nand2_1 B->Y rise | delay | 25 | 0.40 | 2.197 | 2.401 | 3.641 | 7.101 | 13.33 | 25.33 | 27.63 |
+| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.979 | 2.276 | 3.936 | 9.001 | 18.39 | 33.86 | 36.86 |
+
+### Failures
+
+No sample failed.
+
+
+### Figures
+
+| figure | value |
+|---|---|
+| mc_die_mm_reduced_load_mv | 6.839 |
+| mc_die_mm_failed_samples | 0 |
+
+
+## Mismatch
+
+50 sample decks, seeds 1000 to 1049, the kit's tt_mm section; 0 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
+
+### Threshold shifts
+
+Each sample's equivalent threshold less the typical one, fitted over the typical window at VDS = 0.2 V from the sample's own sweep.
+
+| device | temp (C) | mean (mV) | sigma (mV) | mc mean (mV) | mc sigma (mV) |
+|---|---|---|---|---|---|
+| pfet_01v8_hvt 1/0.15 um (PBB M_A2) | 25 | -3.91 | 13.75 | - | - |
+| nfet_01v8 0.42/20 um (PBB M_B2) | 25 | +0.38 | 1.46 | - | - |
+| nfet_01v8 0.65/0.15 um (NBB M_A2) | 25 | -5.85 | 36.85 | - | - |
+| pfet_01v8_lvt 1/8 um (NBB M_B2) | 25 | +0.08 | 3.93 | - | - |
+| pfet_01v8 1/0.15 um (PBB M_A1) | 25 | +0.90 | 15.31 | - | - |
+| nfet_01v8 1/0.15 um (NBB M_A1) | 25 | +2.02 | 21.18 | - | - |
 
 ### Mean bias
 
-The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 12 with the typical deck's V_th0 and forced on and off levels, and the spread of the sensing device combined with the sink's, both from the samples' own sweeps, as every device draws on its own. The share applied counts the samples whose V_N2 lies on the applied side. The bound is 0.05 V.
+The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 12 with the typical deck's V_th0 and forced on and off levels and the spreads from the samples' own sweeps. Every device draws on its own, so the sensing spread is combined with the sink's over the root of its copies. V_N1 is the typical deck's in eq. 10; its sigma over the samples is shown. The share applied counts the samples whose V_N2 lies on the applied side. The bound is 0.05 V.
 
-| network | temp (C) | VDD (V) | samples | sampled (V) | predicted (V) | error (V) | spread (mV) | share applied | within |
-|---|---|---|---|---|---|---|---|---|---|
-| PBB | 25 | 0.30 | 50 | 0.2918 ± 0.0060 | 0.2974 | +0.0056 | 13.80 | 0.980 | yes |
-| PBB | 25 | 0.40 | 50 | 0.3315 ± 0.0207 | 0.3265 | -0.0050 | 13.80 | 0.840 | yes |
-| PBB | 25 | 0.50 | 50 | 0.0277 ± 0.0157 | 0.0175 | -0.0101 | 13.80 | 0.040 | yes |
-| PBB | 25 | 0.60 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 13.80 | 0.000 | yes |
-| PBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 13.80 | 0.000 | yes |
-| NBB | 25 | 0.30 | 50 | 0.2886 ± 0.0059 | 0.2875 | -0.0011 | 37.06 | 0.980 | yes |
-| NBB | 25 | 0.40 | 50 | 0.2985 ± 0.0240 | 0.2801 | -0.0184 | 37.06 | 0.760 | yes |
-| NBB | 25 | 0.50 | 50 | 0.0984 ± 0.0279 | 0.0889 | -0.0095 | 37.06 | 0.200 | yes |
-| NBB | 25 | 0.60 | 50 | 0.0114 ± 0.0114 | 0.0049 | -0.0065 | 37.06 | 0.020 | yes |
-| NBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 37.07 | 0.000 | yes |
+| network | temp (C) | VDD (V) | samples | sampled (V) | predicted (V) | error (V) | sensing sigma (mV) | deciding sigma (mV) | V_N1 sigma (mV) | share applied | within |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| PBB | 25 | 0.30 | 50 | 0.2918 ± 0.0060 | 0.2974 | +0.0056 | 13.75 | 13.80 | 5.90 | 0.980 | yes |
+| PBB | 25 | 0.40 | 50 | 0.3315 ± 0.0207 | 0.3265 | -0.0050 | 13.75 | 13.80 | 5.84 | 0.840 | yes |
+| PBB | 25 | 0.50 | 50 | 0.0277 ± 0.0157 | 0.0175 | -0.0101 | 13.75 | 13.80 | 5.59 | 0.040 | yes |
+| PBB | 25 | 0.60 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 13.75 | 13.80 | 5.50 | 0.000 | yes |
+| PBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 13.75 | 13.80 | 4.78 | 0.000 | yes |
+| NBB | 25 | 0.30 | 50 | 0.2886 ± 0.0059 | 0.2875 | -0.0011 | 36.85 | 37.06 | 8.31 | 0.980 | yes |
+| NBB | 25 | 0.40 | 50 | 0.2985 ± 0.0240 | 0.2801 | -0.0184 | 36.85 | 37.06 | 9.23 | 0.760 | yes |
+| NBB | 25 | 0.50 | 50 | 0.0984 ± 0.0279 | 0.0889 | -0.0095 | 36.85 | 37.06 | 9.38 | 0.200 | yes |
+| NBB | 25 | 0.60 | 50 | 0.0114 ± 0.0114 | 0.0049 | -0.0065 | 36.85 | 37.06 | 9.44 | 0.020 | yes |
+| NBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 36.85 | 37.07 | 9.49 | 0.000 | yes |
 
 The same mean counted a second way: the share of samples whose V_N2 lies on the applied side of VDD/2, times the forced on level, plus the off level for the rest.
 
@@ -177,17 +337,6 @@ The same mean counted a second way: the share of samples whose V_N2 lies on the 
 | NBB | 25 | 0.50 | 0.0984 | 0.0972 | -0.0012 |
 | NBB | 25 | 0.60 | 0.0114 | 0.0113 | -0.0001 |
 | NBB | 25 | 0.80 | 0.0000 | 0.0000 | -0.0000 |
-
-### Threshold shifts
-
-Each sample's threshold less the typical one, fitted over the typical window at VDS = 0.2 V.
-
-| device | temp (C) | mean (mV) | sigma (mV) |
-|---|---|---|---|
-| PBB M_A2 | 25 | -3.91 | 13.75 |
-| PBB M_B2 | 25 | +0.38 | 1.46 |
-| NBB M_A2 | 25 | -5.85 | 36.85 |
-| NBB M_B2 | 25 | +0.08 | 3.93 |
 
 ### Failures
 

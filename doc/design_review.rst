@@ -327,10 +327,10 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - None in the characteriser: the sink's device type is the generator's design (doc/generator.rst). The die study reports the deciding spread of each network beside its sensing device's, and eq. 12 takes it, so the mean bias stays within 0.02 V.
      - The die study's mean-bias table and threshold shifts in ``ridge-bias ci`` (reports/montecarlo.md).
    * - 4
-     - Given each die's own generator state and threshold shifts, a stage of T e^(s/(m v_T)) misses single sampled delays with a spread of 10% to 34%, and the forward-biased path lies 13% to 18% below it at the median. Eq. 20 and 22 then miss the forward-biased path's mean and sigma by up to 58% at 0.40 V and 25 C, where the arcs lie within 23%.
+     - With each stage's delay taken from typical decks whose two networks were forced the same way, the Monte Carlo of ``make run`` missed eq. 20 by up to 638% (the forward-biased path at -15 C and 0.50 V), where the PBB is applied in most dies and the NBB withdrawn. Given each die's own generator state and threshold shifts, single sampled delays still spread 10% to 31% about the stage model T e^(s/(m v_T)).
      - high
-     - None yet: a stage's delay also follows the opposing device and its input slew, which the model leaves out. Both delay rows stand on signoff/pending with their measured values.
-     - The stage model table of the die study in ``ridge-bias ci``.
+     - Each stage takes the typical delay of the joint state of both networks, from two more typical decks with one network forced on and the other off, because a stage's delay also follows its opposing device and the slew of its input. The worst mean error over that grid fell to 25.0%. The misses that remain stand on signoff/pending with their measured values.
+     - tests/test_montecarlo.py (each joint state's delay from its own forced deck, a path on a correlated die against 400,000 draws). The stage model table of the die study (reports/montecarlo.md, reports/montecarlo_run.md).
    * - 5
      - With the paths in circuits of their own, the forward-biased path at -15 C and 0.80 V stopped on a timestep too small at an abstol of 1e-18 A, while its standing current is 2e-14 A.
      - medium

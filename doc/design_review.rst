@@ -48,8 +48,8 @@ First review
    * - 7
      - Fifty samples give a standard error of 0.032 V on the mean bias at 0.45 V against a 0.05 V bound.
      - medium
-     - CI runs 200 process samples and prints the standard error at every point.
-     - ``ridge-bias ci`` runs 200 process samples and 50 mismatch samples at 25 C, and the Monte Carlo report prints each point's standard error beside its sampled mean (doc/montecarlo.rst). A second seed block has not been run.
+     - CI runs 200 die samples and prints the standard error at every point.
+     - ``ridge-bias ci`` runs 200 die samples and 50 mismatch samples at 25 C, and the Monte Carlo report prints each point's standard error beside its sampled mean (doc/montecarlo.rst). A second seed block has not been run.
    * - 8
      - Two planted faults would not move their compared values: V_BSN read as V_BSP changes nothing where both agree, and a frozen thermal voltage is absorbed by a fit at one temperature.
      - medium

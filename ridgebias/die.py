@@ -79,7 +79,7 @@ def read_statistics(text):
             block = head[:-1]
             continue
         if head == "}":
-            block = None if block != "statistics" else block
+            block = None
             continue
         if block != "process":
             continue
@@ -127,7 +127,8 @@ def read_terms(texts):
 
     A random call that no vary line names, or one whose spread differs from its vary line, fails, and so does a
     vary line whose parameter no file defines."""
-    varies = {v.name.lower(): v for v in read_statistics(texts[GLOBAL])}
+    order = read_statistics(texts[GLOBAL])
+    varies = {v.name.lower(): v for v in order}
     terms = {}
     for number, line in enumerate(texts[GLOBAL].splitlines(), 1):
         match = _GLOBAL_TERM.match(line.strip())
@@ -166,7 +167,7 @@ def read_terms(texts):
     missing = [v.name for key, v in varies.items() if key not in terms]
     if missing:
         raise DieError(f"no file defines the varied parameters {', '.join(missing)}")
-    return [terms[v.name.lower()] for v in read_statistics(texts[GLOBAL])]
+    return [terms[v.name.lower()] for v in order]
 
 
 def kit_texts(source=None):

@@ -972,9 +972,10 @@ class Study:
         rough = self.rough_windows()
         from . import raw
         for round_number in range(TYPICAL_ROUNDS):
-            plan = self.plan(rough, delays=bool(self.delay_points))
+            # the typical decks keep the sweeps in every study and name none, so that the die studies share them
+            plan = replace(self.plan(rough, delays=bool(self.delay_points)), sweeps=True)
             made = {force: sample_deck(plan, self.header, load, "tt", force=force,
-                                       label=f"{self.study} typical {force or 'free'}")
+                                       label=f"typical {force or 'free'}")
                     for force in (None, "on", "off")}
             outcomes = self.runner.run([d for d, _ in made.values()], f"montecarlo {self.study}")
             found = {force or "free": read_sample(raw.read(outcomes[d.digest].raw), layout, plan, self.header, None)
@@ -993,7 +994,7 @@ class Study:
         # last round, which the samples' windows come from too
         if self.delay_points:
             mixed = {force: sample_deck(plan, self.header, load, "tt", force=force,
-                                        label=f"{self.study} typical {force}") for force in ("on_off", "off_on")}
+                                        label=f"typical {force}") for force in ("on_off", "off_on")}
             outcomes = self.runner.run([d for d, _ in mixed.values()], f"montecarlo {self.study}")
             found.update({force: read_sample(raw.read(outcomes[d.digest].raw), layout, plan, self.header, None)
                           for force, (d, layout) in mixed.items()})
@@ -1020,14 +1021,15 @@ class Study:
         return self.compare(measured)
 
     def library(self, seed):
-        """The model library and section of a sample: a die of its own, or the kit's mismatch section."""
+        """The model library and section of a sample, a die of its own or the kit's mismatch section, and the die's
+        drawn values."""
         if self.study in DRAWN:
             try:
-                path, _ = die.write_die(seed, texts=self._die_texts, terms=self._die_terms)
+                path, values = die.write_die(seed, texts=self._die_texts, terms=self._die_terms)
             except die.DieError as error:
                 raise MonteCarloError(f"seed {seed}: {error}") from None
-            return path, SECTIONS[self.study]
-        return kit.model_lib(), SECTIONS[self.study]
+            return path, SECTIONS[self.study], values
+        return kit.model_lib(), SECTIONS[self.study], {}
 
     def measure(self):
         """Every sample deck run and read, with the typical decks and the fits that the comparisons need."""
@@ -1098,9 +1100,7 @@ class Study:
             if isinstance(outcome, RunError):
                 raise MonteCarloError(f"the {KIT_SECTION} section's sweep deck of seed {SEED_BASE + index}: {outcome}")
             kit_samples.append(read_sample(raw.read(outcome.raw), layout, plans[1], self.header, SEED_BASE + index))
-        values = {}
-        if self.study in DRAWN:
-            values = {s.seed: die.draw(self._die_terms, s.seed) for s in samples}
+        values = {s.seed: libraries[s.seed - SEED_BASE][2] for s in samples} if self.study in DRAWN else {}
         return Measured(self.study, self.samples, self.delay_samples, samples, typical, plans[0], load_error,
                         failures, self.fits, kit_samples, values,
                         [(t.vary, t.file, t.nominal) for t in getattr(self, "_die_terms", [])])

@@ -8,7 +8,7 @@ Simulation set-up
 
 Decks load the models with ``.lib`` of libs.tech/combined/continuous/sky130.lib.spice (section ``tt``) and include the cells as the project extracts them from the kit's layouts. ``ridge-bias extract`` (which ``ridge-bias cells``, ``ci``, ``all`` and ``generator`` run first) has Magic read each library cell from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc, through magic/extract.tcl, and write a flat netlist with each device's junction area and perimeter and the wiring capacitance (C only) into build/extract/. Magic writes its .ext files there too, never beside the kit's layouts. Each extraction is checked against the kit's SPICE netlist: the same ports, which are then put in the kit's order, and the same devices by type, width and length, each with ad, as, pd and ps. signoff/ridge.toml names the same files (``extracted``), so the netlist that is characterised is the one that signoff simulates, and the kit median is held to the extracted bound of 10%.
 
-The kit's plain SPICE netlist has no junction geometry and no wiring. It is characterised only at tt_025C_1v80_zbb, by ``ridge-bias all`` (``ridge-bias cells --plain`` alone), into build/lib_plain/, and signoff/ridge_plain.toml compares it with the kit's tables against the plain bound of 25%. ``make run`` writes its figure to build/report/plain_reference.md. Every cell deck sets ``gmin=1e-15``, and the DC decks, which read leakage and well currents of femtoamperes once the junctions carry their geometry, set ``abstol=1e-21``. The study fails a cell whose supply current lies within a thousand times that abstol. signoff/ridge.toml passes the same option to signoff, because at 0.40 V the default of 1e-12 moves slow edges of small loads by about 4% (inv_8 fall slew at 29.7 us input slew and 1.17 fF: 6.10 us at 1e-15 against 6.34 us at 1e-12).
+The kit's plain SPICE netlist has no junction geometry and no wiring. It is characterised only at tt_025C_1v80_zbb, by ``ridge-bias all`` (``ridge-bias cells --plain`` alone), into build/lib_plain/, and signoff/ridge_plain.toml compares it with the kit's tables against the plain bound of 25%. ``make run`` writes its figure to build/report/plain_reference.md. Every cell deck sets ``gmin=1e-15``, and the DC decks, which read leakage and well currents of femtoamperes once the junctions carry their geometry, set ``abstol=1e-21``. The study fails a cell whose leakage in any input state lies within a thousand times that abstol at VDD. VPWR's share alone only comes off the switching energy and is not held to it: at tt_n15C_0v80_zbb a21oi_2 with every input high draws -6.9e-19 A from VPWR, a sign that changes with abstol, beside 1.7e-15 A into VPB. signoff/ridge.toml passes the same option to signoff, because at 0.40 V the default of 1e-12 moves slow edges of small loads by about 4% (inv_8 fall slew at 29.7 us input slew and 1.17 fF: 6.10 us at 1e-15 against 6.34 us at 1e-12).
 
 VPWR, VGND, VPB and VNB are driven by their own sources. At a ``zbb`` corner VPB is at VDD and VNB at ground.
 
@@ -41,13 +41,13 @@ Steps of the study
 5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the largest ``max_capacitance`` that the kit's tt_025C_1v80 Liberty states on any output of the cell. The same loads serve every corner. The slew index of every cell of a library ends at the library's slew top and runs geometrically over 7 points with a span of 150. Points are then added below in the same ratio until the first lies at or below 0.8 of the slew floor. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
 6. **Slew top.** Each side state of each arc is simulated at its cell's largest load, first at the input slew that the drive current predicts and then at 1.1 times the largest output transition that the first probe found. The slew top is 1.1 times the largest output transition of the second probe, and at tt_025C_1v80_zbb at least the kit's own ``max_transition`` (1.5 ns). A path of the library's own cells then hands every input a slew inside its tables.
 7. **Slew ceiling.** Each side state of each arc is simulated at the smallest load over the whole slew index. Where a delay turns negative at a slew s0 with a slope k (delay over input slew), the gate's absolute bound of 2 ps holds the delay over a band of 4 ps / |k| around the zero, and the refinement can place rows no closer than the first slew interval over 2\ :sup:`8` (0.51% of s0). Where the band is the narrower, the cell centres next to the zero are held to 5% of a vanishing delay and the gate can't be met, so the least such s0 of the library, times 0.8, becomes the corner's slew ceiling. The slew top then falls to the ceiling, and each cell's load index ends where its output transition, taken as proportional to load from the slew-top probe, reaches the ceiling over 1.1. Elsewhere the tables run through the zero, and step 9 places a row on it.
-8. **Tables.** Each arc is one deck holding all its side states, and ``alter`` steps the ramp and the load between transients. Each transient holds one input edge, and starts from the operating point of the vector that the edge leaves. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load to cover the cell's own capacitance. The window follows the slower output edge and ends eight of its estimates after two ramp times. The largest step is a 25th of the faster edge or of the input ramp, whichever is shorter, but no less than a 2000th of two ramp times and fourteen estimates. Where an arc has several side states, the deck takes the longest window and the finest step of its states. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
+8. **Tables.** Each arc is one deck holding all its side states, and ``alter`` steps the ramp and the load between transients. Each transient holds one input edge, and starts from the operating point of the vector that the edge leaves. Windows and the largest time step are set from the drive current, with a floor of a tenth of the largest load of the kit's range to cover the cell's own capacitance, which stays where the ceiling of step 7 shortens the load index. The window follows the slower output edge and ends five of its estimates after two ramp times. A point whose output has not settled at the window end runs again in a deck of its own with four times that window after the ramp, then sixteen times, with the same step, and only then is its cell left out. The largest step is a 25th of the faster edge or of the input ramp, whichever is shorter, but no less than a 2000th of two ramp times and fourteen estimates. Where an arc has several side states, the deck takes the longest window and the finest step of its states. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
 9. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 3.91% or 1.57 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. The new rows and columns go to the tables of the arc that missed alone, and the side states of an arc share theirs. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). These bounds are 0.9 of the gate's 5% or 2 ps over the interval factor of step 10, because signoff's own transient differs from this study's by up to 0.4% at grid points.
 10. **Unseen-points gate.** After refinement, each simulated centre of the written tables answers for its whole table cell at 1.15 times its own error, and the worst such figure is the cell's unseen-points figure. The pointwise slowest table of an arc with several side states is held at the same centres, its delay to the slowest state's and its slew to the range of the states' slews, since any of the states may be the one that switches. The side states' own tables of a unate arc are not written, so they are not judged. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
 
 The factor of 1.15 is measured. For the worst centre of each cell at each corner of the CI sample (13 in all, from the ``ridge-bias ci`` run of the working tree that followed commit 5b315b9, with the refinement bounds then at 4.5% and 1.8 ps), a 7 by 7 grid of points across its table cell was simulated and compared with the written library, 52 quantities in all. The largest error on a grid stood at most 0.124 of the gate's bound above its centre's, and at most 1.15 times it (nand2_1 A to Y falling at tt_025C_1v80_zbb, 0.947 of the bound at a third of the load interval and two thirds of the slew interval, against 0.823 at the centre). Bilinear interpolation leaves an error that is the sum of a curvature term along each axis, and where the two bend in opposite senses or the curvature changes across the cell, the centre does not carry the largest error. No point of the 52 grids passed the bound.
 
-Until commit e6f136b the window ran fourteen estimates past the ramps, and most of a transient's time points lay in its quiet tail. In the ``ridge-bias ci`` run of the working tree that followed that commit, the latest of the sample's 19,372 edges came within 2% of its final value 4.1 estimates after the ramps, so the window now ends at eight. The step keeps its floor from the longer window, so the time points up to the new end are the same. The 240 transients of the a21oi_2 B1 deck at tt_025C_1v80_zbb, run again with the shorter window, gave the same delays and slews to the last bit with 72% of the time points, and over the whole sample 68% of the time points lie inside the shorter windows.
+Until commit e6f136b the window ran fourteen estimates past the ramps, and most of a transient's time points lay in its quiet tail. In the ``ridge-bias ci`` run of the working tree that followed that commit, the latest of the sample's 19,372 edges came within 2% of its final value 4.1 estimates after the ramps, so the window ended at eight. For the cost of the operating-point grid it now ends at five, and a point that has not settled by then runs again with a longer window (step 8). Before the load floor was kept at the kit's range, ``ridge-bias cells`` with the code of commit d187a92 at tt_n15C_0v30_zbb, where the ceiling capped the load index, left six cells out whose rising outputs stood between 75% and 98% of their level at the window end. The step keeps its floor from the longer window, so the time points up to the new end are the same. The 240 transients of the a21oi_2 B1 deck at tt_025C_1v80_zbb, run again with the shorter window, gave the same delays and slews to the last bit with 72% of the time points, and over the whole sample 68% of the time points lie inside the shorter windows.
 
 Each edge starts from rest because a cell's inner nodes settle far later than its output. Before commit a7d44dc one transient held both edges, the falling input a window after the rising one. At tt_025C_0v40_fbb with the wells at VPB 0.154 V and VNB 0.247 V (the study of commit 3aefb8e, run again in a separate work tree), xor2_1's rising output X for B falling at an input slew of 12.06 us and 0.797 fF, with A = 1, measured 3.04 us in that transient, and 2.94, 2.89 and 2.88 us with the gap between the edges stretched 4, 16 and 50 times. A run from rest gave 2.88 us, against 3.06 us interpolated from the library. Over a grid of 9 by 9 points across that table cell, the study's own transients lay within 1.22% of the interpolated values, the largest at the centre. The gate had compared like with like, and the 6.2% was the unsettled start of the second edge, not interpolation. At the bias of the present fbb corner (VPB 0.011 V, VNB 0.393 V) the library of the two-edge transients missed the same point by 12.2% (3.35 us against 2.98 us from rest). tests/test_library_points.py runs the point from rest against the written library after ``ridge-bias ci``. In the clean run of commit a7d44dc the library gave 2.991 us of output slew against 2.983 us from rest (0.26%), and 8.69 us of delay against 8.72 us.
 

@@ -28,8 +28,11 @@ LOAD_FLOOR_SHARE = 10.0
 STEPS = 4000
 # The window ends this many edge estimates after the input ramps. Over the 19,372 edges of the CI sample (ridge-bias
 # ci on the working tree after commit e6f136b) the latest output came within 2% of its final value 4.1 estimates
-# after them.
-WINDOW_ESTIMATES = 8
+# after them. A point whose output has not settled at the window end runs again in a deck of its own with the
+# window after the ramp this many times longer, up to this many times, before its cell is left out.
+WINDOW_ESTIMATES = 5
+WINDOW_GROWTH = 4.0
+WINDOW_ROUNDS = 2
 # the largest step keeps its floor of a 2000th of the window of 14 estimates that the tables were first made with,
 # so that a shorter window gives the same time points up to its end
 STEP_SPAN_ESTIMATES = 14
@@ -45,6 +48,10 @@ FLOOR_SHARE = 0.8
 
 class CellError(Exception):
     pass
+
+
+class Unsettled(measure.MeasureError):
+    """An output that has not reached its DC level at the window end."""
 
 
 # failures that leave one cell out of one library while the study goes on
@@ -202,9 +209,12 @@ def read_states(cell, corner, plots, inputs, outputs):
         levels[key] = {o: float(plot[f"{o.lower()}_dut"][0].real) for o in outputs}
         leakage[key] = -sum(volts[s] * float(plot[f"i(v{s}_dut)"][0].real) for s in volts)
         vpwr[key] = -corner.vdd * float(plot["i(vpwr_dut)"][0].real)
-        if abs(vpwr[key]) < 1000 * ABSTOL * corner.vdd:
-            raise CellError(f"{cell} at {corner.name}: the supply current {vpwr[key] / corner.vdd:.3g} A of "
-                            f"{key} lies within a thousand times abstol ({ABSTOL:g} A)")
+        # the leakage that the library states must stand far above abstol; VPWR's share alone only comes off the
+        # switching energy, and at tt_n15C_0v80_zbb a21oi_2 with every input high draws -6.9e-19 A from VPWR
+        # (its sign changes with abstol) beside 1.7e-15 A into VPB
+        if abs(leakage[key]) < 1000 * ABSTOL * corner.vdd:
+            raise CellError(f"{cell} at {corner.name}: the leakage {leakage[key]:.3g} W of {key} lies within a "
+                            f"thousand times abstol ({ABSTOL:g} A) at VDD")
         well[key] = (-float(plot["i(vpb_dut)"][0].real), float(plot["i(vnb_dut)"][0].real))
         drive[key] = {o: abs(float(plot[f"i(vforce_{o.lower()})"][0].real)) for o in outputs}
     return States(cell, corner, inputs, outputs, levels, leakage, vpwr, well, drive)
@@ -306,14 +316,16 @@ def capped_top(top_load, transition, ceiling):
     return top_load * ceiling / (transition * RANGE_MARGIN)
 
 
-def _timing(states, state, slew, load, header):
+def _timing(states, state, slew, load, header, stretch=1.0):
+    """Input ramp, lead, window after the lead, and largest step; stretch lengthens the window after the ramp,
+    and keeps the step, so that the time points up to the shorter window's end stay the same."""
     lower, upper = header.slew_thresholds["rise"]
     ramp = measure.ramp_time(slew, lower, upper, header.slew_derate)
     # the cell's own output and stack capacitance dominate small loads, so the window never shrinks below the floor
     estimates = [slew_estimate(states, state, e, max(load, states.load_floor)) for e in ("rise", "fall")]
     settle = max(estimates)
     lead = 0.05 * ramp + settle
-    phase = 2 * ramp + WINDOW_ESTIMATES * settle
+    phase = 2 * ramp + WINDOW_ESTIMATES * settle * stretch
     # the window follows the slower edge and the step the faster one, or a step sized for the slower edge
     # leaves the faster one a few points (buf_2 fall at tt_n15C_0v30_zbb measured 8% slow)
     step = max(min(ramp, min(estimates)) / 25, 2 * (2 * ramp + STEP_SPAN_ESTIMATES * settle) / STEPS)
@@ -333,15 +345,15 @@ def edge_transients(sources, vdd, lead, ramp, phase, step):
     return lines
 
 
-def group_timing(states, arc_states, slew, load, header):
+def group_timing(states, arc_states, slew, load, header, stretch=1.0):
     """One input ramp for several side states in one transient: the longest lead and window, the finest step."""
-    timings = [_timing(states, state, slew, load, header) for state in arc_states]
+    timings = [_timing(states, state, slew, load, header, stretch) for state in arc_states]
     return timings[0][0], max(t[1] for t in timings), max(t[2] for t in timings), min(t[3] for t in timings)
 
 
-def arc_deck(cell, corner, arc_states, inputs, outputs, points, states, header, tag="table"):
+def arc_deck(cell, corner, arc_states, inputs, outputs, points, states, header, tag="table", stretch=1.0):
     """The side states of one arc side by side, one copy of the cell a state with its own supply and input source,
-    every copy driven by the same ramp into the same load in each transient."""
+    every copy driven by the same ramp into the same load in each transient; stretch lengthens every window."""
     pins = kit.subckt_pins(cell)
     first = arc_states[0]
     if any((s.pin, s.output) != (first.pin, first.output) for s in arc_states):
@@ -360,7 +372,7 @@ def arc_deck(cell, corner, arc_states, inputs, outputs, points, states, header, 
         saves += [node[state.pin], node[state.output], f"i(vpwr{index})", f"i(vin{index})"]
     steps = []
     for slew, load in points:
-        ramp, lead, phase, step = group_timing(states, arc_states, slew, load, header)
+        ramp, lead, phase, step = group_timing(states, arc_states, slew, load, header, stretch)
         steps += [f"alter @cload{index}[capacitance] = {load:.6e}" for index in range(len(arc_states))]
         steps += edge_transients([f"vin{index}" for index in range(len(arc_states))], corner.vdd, lead, ramp, phase,
                                  step)
@@ -388,7 +400,7 @@ def _check_settled(t, vout, end, states, state, in_edge, what):
     final = measure.value_at(t, vout, end)
     vdd = states.corner.vdd
     if not measure.reached(final, level, start, SETTLE_MARGIN):
-        raise measure.MeasureError(f"{what} did not settle ({final / vdd:.1%} of VDD at the window end, "
+        raise Unsettled(f"{what} did not settle ({final / vdd:.1%} of VDD at the window end, "
                                    f"{abs(final - level) / abs(level - start):.1%} of the swing from its DC level "
                                    f"of {level / vdd:.1%})")
 
@@ -628,13 +640,46 @@ class Study:
 
     def _run_points(self, jobs):
         """jobs: list of (cell, arc states, points, tag), the states of one arc simulated together; returns for
-        each job, point by point, a measured dict for each state, or the error."""
+        each job, point by point, a measured dict for each state, or the error.
+
+        A point whose output has not settled runs again with a longer window, WINDOW_ROUNDS times at most."""
+        found = self._run_once(jobs, 1.0)
+        for round_ in range(1, WINDOW_ROUNDS + 1):
+            again, owners = [], []
+            for number, ((cell, arc_states, points, tag), measured) in enumerate(zip(jobs, found)):
+                if isinstance(measured, Exception):
+                    continue
+                late = [p for p, v in zip(points, measured) if isinstance(v, Unsettled)]
+                if late:
+                    again.append((cell, arc_states, late, f"{tag}-window{round_}"))
+                    owners.append(number)
+            if not again:
+                break
+            stretch = WINDOW_GROWTH ** round_
+            self.log(f"{self.corner.name}: {sum(len(j[2]) for j in again)} points run again with {stretch:g} times "
+                     f"the window")
+            for number, job, measured in zip(owners, again, self._run_once(again, stretch)):
+                if isinstance(measured, Exception):
+                    found[number] = measured
+                    continue
+                redone = dict(zip(job[2], measured))
+                found[number] = [redone.get(p, v) for p, v in zip(jobs[number][2], found[number])]
+        results = []
+        for (cell, arc_states, points, _), measured in zip(jobs, found):
+            if not isinstance(measured, Exception):
+                measured = next((v for v in measured if isinstance(v, Exception)), measured)
+            results.append(measured)
+        return results
+
+    def _run_once(self, jobs, stretch):
+        """One deck a job; for each job a list with, point by point, the measured states or the point's error, or
+        the deck's error."""
         decks = []
         for cell, arc_states, points, tag in jobs:
             st = self.states[cell]
             try:
                 decks.append(arc_deck(cell, self.corner, arc_states, st.inputs, st.outputs, points, st, self.header,
-                                      tag))
+                                      tag, stretch))
             except LEFT_OUT as error:
                 decks.append(error)
         made = [d for d in decks if isinstance(d, deck.Deck)]
@@ -645,19 +690,20 @@ class Study:
                 if not isinstance(d, deck.Deck):
                     raise d
                 found = _plots(plots[d.digest], 2 * len(points), d)
-                measured = []
-                for number, (slew, load) in enumerate(points):
-                    lead = group_timing(self.states[cell], arc_states, slew, load, self.header)[1]
-                    try:
-                        measured.append([measure_point(found[2 * number:2 * number + 2], self.corner, state, slew,
-                                                       load, self.states[cell], self.header, index, lead)
-                                         for index, state in enumerate(arc_states)])
-                    except measure.MeasureError as error:
-                        raise measure.MeasureError(f"{d.name} at slew {slew:.4g} s, load {load:.4g} F: "
-                                                   f"{error}") from None
-                results.append(measured)
             except LEFT_OUT as error:
                 results.append(error)
+                continue
+            measured = []
+            for number, (slew, load) in enumerate(points):
+                lead = group_timing(self.states[cell], arc_states, slew, load, self.header)[1]
+                try:
+                    measured.append([measure_point(found[2 * number:2 * number + 2], self.corner, state, slew,
+                                                   load, self.states[cell], self.header, index, lead)
+                                     for index, state in enumerate(arc_states)])
+                except measure.MeasureError as error:
+                    kind = Unsettled if isinstance(error, Unsettled) else measure.MeasureError
+                    measured.append(kind(f"{d.name} at slew {slew:.4g} s, load {load:.4g} F: {error}"))
+            results.append(measured)
         return results
 
     def run(self):
@@ -790,7 +836,9 @@ class Study:
             except LEFT_OUT as error:
                 self._leave_out(cell, str(error), plans)
                 continue
-            self.states[cell].load_floor = loads[-1] / LOAD_FLOOR_SHARE
+            # the load floor stands for the cell's own output and stack capacitance, which the ceiling does not
+            # change: at tt_n15C_0v30_zbb a floor taken from the capped axis left six cells' rising outputs short
+            # of their level at the window end
             plans[cell] = (function, arcs, slews, loads)
             for key in [k for k in done if k[0] == cell]:
                 del done[key]

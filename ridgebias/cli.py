@@ -4,9 +4,11 @@ import os
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, corners, coverage, devices, extract, generator, kit, liberty, montecarlo, report, synth
+from . import cells, corners, coverage, devices, extract, generator, grid, kit, liberty, montecarlo, report, synth
+from . import run as runs
 from .run import Runner
 
 # a21oi_2 and mux2i_1 bring unate arcs with several side states and a non-unate select, where the kit's tables
@@ -171,6 +173,25 @@ def characterise(runner, corner_names, cell_names, build, out, command, biases=N
     return summary
 
 
+def characterise_many(runner, corner_names, cell_names, build, out, command, biases=None):
+    """Every corner in a thread of its own, on the runner's one pool; the summaries in the order given."""
+    if len(corner_names) < 2:
+        return characterise(runner, corner_names, cell_names, build, out, command, biases)
+    threads = ThreadPoolExecutor(max_workers=len(corner_names))
+    try:
+        jobs = [threads.submit(characterise, runner, [name], cell_names, build, out, command, biases)
+                for name in corner_names]
+        summary = {}
+        for job in jobs:
+            summary.update(job.result())
+    except BaseException:
+        runs.stop_all()
+        threads.shutdown(wait=False, cancel_futures=True)
+        raise
+    threads.shutdown()
+    return summary
+
+
 def run_generator(runner, build, command, ci):
     library = Path(build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
     if not library.is_file():
@@ -317,12 +338,63 @@ def fbb_libraries(runner, result, names, cell_names, build, command):
 
 def plain_library(runner, build, command):
     """The reference corner from the kit's plain netlist, for the plain bound against the kit's own tables."""
-    chosen = kit.simulated_netlist()
-    kit.simulate(kit.cell_netlist())
-    try:
+    with kit.simulating(kit.cell_netlist()):
         return characterise(runner, [REFERENCE], RUN_CELLS, build, str(Path(build) / PLAIN_LIB), command)
-    finally:
-        kit.simulate(chosen)
+
+
+# the operating-point grid of the main job: every supply and temperature of the generator study with the wells at
+# the rails, and with the loaded generator's bias wherever it applies one
+GRID_SUPPLIES = generator.LIBRARY_SUPPLIES
+GRID_TEMPS = generator.LIBRARY_TEMPS
+
+
+def grid_names(bias):
+    return [corners.corner_name(temp, vdd, bias) for temp in GRID_TEMPS for vdd in GRID_SUPPLIES]
+
+
+def main_job(runner, build, command):
+    """The main job: the reference library, then the generator, the grid's corners, the device study and the
+    Monte Carlo side by side on one pool of ngspice workers, and the plain-netlist library beside them.
+
+    Returns the summary of every corner written, and the generator's points of the grid where it withdraws both
+    biases."""
+    lib = str(Path(build) / "lib")
+    summary = characterise(runner, [REFERENCE], RUN_CELLS, build, lib, command)
+    threads = ThreadPoolExecutor(max_workers=2 * len(grid_names("zbb")) + 4)
+    try:
+        generator_job = threads.submit(run_generator, runner, build, command, False)
+        devices_job = threads.submit(run_devices, runner, build, command)
+        plain_job = threads.submit(plain_library, runner, build, command)
+        corner_jobs = {name: threads.submit(characterise, runner, [name], RUN_CELLS, build, lib, command)
+                       for name in grid_names("zbb")}
+        result = generator_job.result()
+        withdrawn = {}
+        for name in grid_names("fbb"):
+            found = result.point(name)
+            if not found.biased:
+                print(f"{name}: the generator withdraws both biases, so the library equals {name[:-3]}zbb and none "
+                      f"is written", flush=True)
+                withdrawn[name] = found
+                continue
+            if name == CI_FBB:
+                check_bias((found.vpb, found.vnb), signoff_bias(ROOT / SIGNOFF, name), name)
+            corner_jobs[name] = threads.submit(characterise, runner, [name], RUN_CELLS, build, lib, command,
+                                               {name: (found.vpb, found.vnb)})
+        # the Monte Carlo's wells are the CI sample's, and its timed samples take the fbb library of that corner
+        corner_jobs[CI_FBB].result()
+        found = devices_job.result()
+        montecarlo_job = threads.submit(run_montecarlo, runner, build, command, found.fits, False)
+        for name, job in corner_jobs.items():
+            summary.update(job.result())
+        montecarlo_job.result()
+        plain_job.result()
+    except BaseException:
+        # the workers go first, so that every study waiting on them ends at once
+        runs.stop_all()
+        threads.shutdown(wait=False, cancel_futures=True)
+        raise
+    threads.shutdown()
+    return summary, withdrawn
 
 
 def save_summary(build, summary, ledger, mapped=None):
@@ -352,10 +424,16 @@ def map_libraries(summary, build):
 
 
 def main(argv=None):
+    runs.handle_stop()
     try:
         return dispatch(argv)
     except (corners.CornerError, kit.KitError) as error:
         raise SystemExit(str(error)) from None
+    except KeyboardInterrupt:
+        print("stopped; every deck that finished is in the cache, and the next run reads it from there", flush=True)
+        raise SystemExit(130) from None
+    finally:
+        runs.stop_all()
 
 
 def dispatch(argv=None):
@@ -448,20 +526,24 @@ def dispatch(argv=None):
         names = args.corner or CI_CORNERS
         # an fbb corner takes the bias that signoff simulates for it
         biases = {name: signoff_bias(ROOT / SIGNOFF, name) for name in names if name.endswith("_fbb")}
-        summary = characterise(runner, names, args.cell or CI_CELLS, args.build, out, command, biases)
-    else:
-        ci = args.study == "ci"
-        high, low = (CI_CELLS, CI_LOW_CELLS) if ci else (RUN_CELLS, RUN_CELLS)
+        summary = characterise_many(runner, names, args.cell or CI_CELLS, args.build, out, command, biases)
+    elif args.study == "ci":
         lib = str(Path(args.build) / "lib")
-        summary = characterise(runner, [REFERENCE], high, args.build, lib, command)
-        summary.update(characterise(runner, [c for c in CI_CORNERS if c != REFERENCE], low, args.build, lib, command))
-        result = run_generator(runner, args.build, command, ci=ci)
-        summary.update(fbb_libraries(runner, result, [CI_FBB], low, args.build, command))
+        summary = characterise(runner, [REFERENCE], CI_CELLS, args.build, lib, command)
+        summary.update(characterise(runner, [c for c in CI_CORNERS if c != REFERENCE], CI_LOW_CELLS, args.build, lib,
+                                    command))
+        result = run_generator(runner, args.build, command, ci=True)
+        summary.update(fbb_libraries(runner, result, [CI_FBB], CI_LOW_CELLS, args.build, command))
         mapped = map_libraries(summary, args.build)
         found = run_devices(runner, args.build, command)
-        run_montecarlo(runner, args.build, command, found.fits, ci=ci)
-        if args.study == "all":
-            plain_library(runner, args.build, command)
+        run_montecarlo(runner, args.build, command, found.fits, ci=True)
+    else:
+        start = time.time()
+        summary, withdrawn = main_job(runner, args.build, command)
+        mapped = map_libraries(summary, args.build)
+        path = grid.write({name: entry for name, entry in summary.items() if name != REFERENCE}, withdrawn,
+                          runner.ledger, args.build, command, time.time() - start, ROOT)
+        print(f"grid report: {path}", flush=True)
     runner.report()
     if args.study != "cells" or not (args.out or args.plain):
         save_summary(args.build, summary, runner.ledger, mapped)

@@ -63,3 +63,9 @@ def check_temperature(corner, limits=MODEL_TEMPERATURES):
 
 def liberty_name(value):
     return f"{value:.2f}".replace(".", "v")
+
+
+def corner_name(temp, vdd, bias):
+    """The name of the tt corner at temp and vdd with the wells at the rails (zbb) or at the generator's (fbb)."""
+    degrees = f"n{-temp:02.0f}" if temp < 0 else f"{temp:03.0f}"
+    return f"tt_{degrees}C_{liberty_name(vdd)}_{bias}"

@@ -1,5 +1,7 @@
 import os
 import re
+import threading
+from contextlib import contextmanager
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -109,7 +111,16 @@ def _model_texts(source, folder):
     return banner.format("sky130.lib.spice") + "".join(lines), banner.format(FET_MODELS) + filter_models(fets)
 
 
+_WRITING = threading.Lock()
+
+
 def _write_changed(path, text):
+    # studies of several corners ask for the model library at once from threads of their own
+    with _WRITING:
+        _write_changed_alone(path, text)
+
+
+def _write_changed_alone(path, text):
     # write through a temporary file, and only on a change, because the deck cache keys included files by their
     # stamps and a new stamp makes every deck hash the library again
     try:
@@ -143,12 +154,28 @@ def simulate(path):
     _SIMULATED[:] = [Path(path).resolve()]
 
 
+_LOCAL = threading.local()
+
+
+@contextmanager
+def simulating(path):
+    """In this thread alone, cell decks include this netlist while the block runs, so that a study of the kit's
+    plain netlist may run beside studies of the extraction."""
+    before = getattr(_LOCAL, "path", None)
+    _LOCAL.path = Path(path).resolve()
+    try:
+        yield
+    finally:
+        _LOCAL.path = before
+
+
 def simulated_netlist():
-    if not _SIMULATED:
+    chosen = getattr(_LOCAL, "path", None) or (_SIMULATED[0] if _SIMULATED else None)
+    if chosen is None:
         raise KitError("no cell netlist is chosen for simulation; the cells are extracted first")
-    if not _SIMULATED[0].is_file():
-        raise KitError(f"the cell netlist {_SIMULATED[0]} does not exist")
-    return _SIMULATED[0]
+    if not chosen.is_file():
+        raise KitError(f"the cell netlist {chosen} does not exist")
+    return chosen
 
 
 def kit_liberty(corner=REFERENCE_CORNER):

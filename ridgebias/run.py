@@ -1,12 +1,15 @@
+import ctypes
 import fcntl
 import itertools
 import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
+import threading
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,10 +22,19 @@ ERROR_LINE = re.compile(
 TEMP_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-0-9.eE+]+)")
 SPICEINIT = "set num_threads=1\n"
 _CLAIMED = {}
+# the ngspice process that this worker runs now, which a stop ends
+_CURRENT = {}
+# every runner of this process with a live pool, so that a stop can end their workers
+_LIVE = set()
+PR_SET_PDEATHSIG = 1
 
 
 class RunError(Exception):
     pass
+
+
+class Stopped(Exception):
+    """The run was stopped, and its runner takes no more decks."""
 
 
 @dataclass
@@ -52,6 +64,42 @@ def _worker_dir(build):
         (path / ".spiceinit").write_text(SPICEINIT)
         _CLAIMED[key] = (path, handle)
         return path
+
+
+_LIBC = ctypes.CDLL(None, use_errno=True)
+
+
+def _die_with_parent(sig):
+    """Asks Linux to send sig to this process when the thread that started it ends."""
+    if _LIBC.prctl(PR_SET_PDEATHSIG, int(sig), 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+
+
+def _ngspice_start():
+    # an ngspice whose worker ends, however it ends, is killed with it
+    _die_with_parent(signal.SIGKILL)
+
+
+def _worker_stop(signum, frame):
+    # the interrupted code may hold the process's own locks, so the handler only signals and leaves
+    found = _CURRENT.get("process")
+    if found is not None:
+        try:
+            os.kill(found.pid, signal.SIGKILL)
+        except OSError:
+            pass
+    os._exit(128 + signum)
+
+
+def _worker_id(_):
+    return os.getpid()
+
+
+def _worker_start():
+    """A pool worker ends with the process that started it and ends its ngspice when it is stopped."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _worker_stop)
+    _die_with_parent(signal.SIGTERM)
 
 
 def check_log(text, temp, where):
@@ -93,16 +141,25 @@ def simulate(job):
     if (cache / "out.raw").is_file():
         return Outcome(digest, cache / "out.raw", cache / "deck.log", 0.0, True, transients)
     folder = _worker_dir(build)
+    lock = _CLAIMED[(str(build), os.getpid())][1]
     for stale in ("out.raw", "deck.log", "deck.sp"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "deck.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "deck.log", "w") as log:
+        # ngspice holds the run folder's lock too, so that no other run claims the folder while it writes there
         try:
-            code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                       env={**os.environ, "OMP_NUM_THREADS": "1"}, pass_fds=(lock.fileno(),),
+                                       preexec_fn=_ngspice_start)
         except OSError as error:
             raise RunError(f"deck {digest[:12]}: ngspice is not runnable: {error}") from None
+        _CURRENT["process"] = process
+        try:
+            code = process.wait()
+        finally:
+            _CURRENT.pop("process", None)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     keep = Path(build) / "failed" / digest
@@ -172,42 +229,123 @@ class Ledger:
 
 
 class Runner:
-    def __init__(self, build="build", jobs=None, quiet=False):
+    """Runs decks on one pool of worker processes that lives as long as the runner, so that several studies may
+    hand it decks from threads of their own while it keeps every core busy."""
+
+    def __init__(self, build="build", jobs=None, quiet=False, log=print):
         self.build = Path(build).resolve()
         self.jobs = jobs or os.cpu_count() or 1
         self.ledger = Ledger()
         self.quiet = quiet
+        self.log = log
+        self._lock = threading.Lock()
+        self._inline = threading.Lock()
+        self._pool = None
+        self._stopped = False
+
+    def _executor(self):
+        with self._lock:
+            if self._stopped:
+                raise Stopped("the run was stopped")
+            if self._pool is None:
+                self._pool = ProcessPoolExecutor(max_workers=self.jobs, initializer=_worker_start)
+                # every worker is started now, from this thread, so that each ends with this process
+                list(self._pool.map(_worker_id, range(self.jobs)))
+                _LIVE.add(self)
+            return self._pool
 
     def run(self, decks, study=None, keep_going=False):
         """Outcomes by digest. With keep_going a failed deck's entry is its RunError, raised otherwise."""
         unique = {}
         for deck in decks:
             unique.setdefault(deck.digest, deck)
-        jobs = [(d.text, d.digest, tuple(d.temps) or d.temp, d.vectors, str(self.build), d.transients * d.copies)
-                for d in unique.values()]
+        jobs = {d.digest: (d.text, d.digest, tuple(d.temps) or d.temp, d.vectors, str(self.build),
+                           d.transients * d.copies) for d in unique.values()}
         results = {}
-        if len(jobs) <= 1 or self.jobs == 1:
-            outcomes = [_attempt(simulate, job) for job in jobs]
-        else:
-            with ProcessPoolExecutor(max_workers=min(self.jobs, len(jobs))) as pool:
-                outcomes = list(pool.map(_attempt, [simulate] * len(jobs), jobs))
-        for deck, outcome in zip(unique.values(), outcomes):
-            if isinstance(outcome, RunError):
-                self.ledger.fail(study or deck.study or "decks", deck.part)
-            else:
-                self.ledger.add(study or deck.study or "decks", outcome, deck.part)
-            results[deck.digest] = outcome
+        if self.jobs == 1:
+            with self._inline:
+                for digest, job in jobs.items():
+                    results[digest] = self._count(unique[digest], _attempt(simulate, job), study)
+        elif jobs:
+            pool = self._executor()
+            pending = {pool.submit(_attempt, simulate, job): digest for digest, job in jobs.items()}
+            left = {}
+            for digest in pending.values():
+                key = self._progress_key(unique[digest], study)
+                left[key] = left.get(key, 0) + 1
+            while pending:
+                done, _ = wait(pending, return_when=FIRST_COMPLETED)
+                for future in done:
+                    digest = pending.pop(future)
+                    results[digest] = self._count(unique[digest], future.result(), study)
+                    key = self._progress_key(unique[digest], study)
+                    left[key] -= 1
+                    if not left[key] and key[1]:
+                        self._progress(key, sum(left.values()))
         if not keep_going:
             for outcome in results.values():
                 if isinstance(outcome, RunError):
                     raise outcome
-        return results
+        return {digest: results[digest] for digest in unique}
+
+    @staticmethod
+    def _progress_key(deck, study):
+        return study or deck.study or "decks", deck.part
+
+    def _progress(self, key, to_do):
+        """One line as a part (a cell) of a study finishes its decks of this call."""
+        if self.quiet:
+            return
+        with self._lock:
+            row = self.ledger.parts.get(f"{key[0]} {key[1]}", {})
+            self.log(f"{key[0]} {key[1]}: {row.get('decks', 0) + row.get('cached', 0)} decks done "
+                     f"({row.get('cached', 0)} from cache, {row.get('failed', 0)} failed), {to_do} of this round "
+                     f"to do", flush=True)
+
+    def _count(self, deck, outcome, study):
+        with self._lock:
+            if isinstance(outcome, RunError):
+                self.ledger.fail(study or deck.study or "decks", deck.part)
+            else:
+                self.ledger.add(study or deck.study or "decks", outcome, deck.part)
+        return outcome
 
     def read(self, decks, study=None, keep_going=False):
         outcomes = self.run(decks, study, keep_going)
         return {d.digest: outcomes[d.digest] if isinstance(outcomes[d.digest], RunError)
                 else raw.read(outcomes[d.digest].raw) for d in decks}
 
+    def close(self, stop=False):
+        """Ends the pool's workers, and with them their ngspice processes; with stop, no deck runs after."""
+        with self._lock:
+            self._stopped = self._stopped or stop
+            pool, self._pool = self._pool, None
+            _LIVE.discard(self)
+        if pool is None:
+            return
+        workers = list(getattr(pool, "_processes", {}).values())
+        for worker in workers:
+            if worker.is_alive():
+                worker.terminate()
+        for worker in workers:
+            worker.join(10)
+        pool.shutdown(wait=False, cancel_futures=True)
+
     def report(self, stream=sys.stdout):
         for line in self.ledger.lines():
             print(line, file=stream)
+
+
+def stop_all():
+    """Ends every live runner's workers and their ngspice processes; a run that is stopped calls this."""
+    for runner in list(_LIVE):
+        runner.close(stop=True)
+
+
+def _stop_signal(signum, frame):
+    raise KeyboardInterrupt(f"signal {signum}")
+
+
+def handle_stop():
+    """A SIGTERM stops the run as an interrupt does, so that it ends its own ngspice processes."""
+    signal.signal(signal.SIGTERM, _stop_signal)

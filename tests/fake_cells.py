@@ -23,11 +23,13 @@ class FakeRunner:
 
     high: the DC share of VDD that the output holds when high, by cell. fail: a word in a deck's name that
     makes that deck fail. drive: output current at half supply, so that the study's windows fit the edges.
-    drop: the share of the swing by which a cell's rising output of a table stops short of its DC level."""
+    drop: the share of the swing by which a cell's rising output of a table stops short of its DC level. slow: the
+    factor by which a cell's table edges are slower than its drive tells."""
 
-    def __init__(self, high=None, fail=None, drive=1e-6, drop=None):
+    def __init__(self, high=None, fail=None, drive=1e-6, drop=None, slow=None):
         self.high = high or {}
         self.drop = drop or {}
+        self.slow = slow or {}
         self.fail = fail
         self.drive = drive
         self.names = []
@@ -65,10 +67,10 @@ class FakeRunner:
                 plots.append(plot)
         return plots
 
-    def _edge(self, t, low, high, start, ramp, load, level, short=0.0):
+    def _edge(self, t, low, high, start, ramp, load, level, short=0.0, slow=1.0):
         """One input edge from rest and the inverted output, its 50% crossing delayed from the input's."""
         slew_in = 0.6 * ramp
-        tau = (load + SELF_LOAD) * abs(high - low) / self.drive
+        tau = slow * (load + SELF_LOAD) * abs(high - low) / self.drive
         delay, slew = 0.7 * tau + 0.05 * slew_in, 0.6 * tau + 0.1 * slew_in
         vin = np.interp(t, [start, start + ramp], [low, high])
         length = slew / 0.6
@@ -93,7 +95,7 @@ class FakeRunner:
                 plot = Plot({"time": t})
                 for index, (low, high, start, ramp, *_) in pulses.items():
                     vin, vout = self._edge(t, low, high, start, ramp, loads[index], self.high.get(cell, 1.0),
-                                           self.drop.get(cell, 0.0))
+                                           self.drop.get(cell, 0.0), self.slow.get(cell, 1.0))
                     plot.update({f"s{index}_a": vin, f"s{index}_y": vout, f"i(vpwr{index})": np.full_like(t, -1e-12),
                                  f"i(vin{index})": np.gradient(vin, t) * -1e-15})
                 plots.append(plot)

@@ -357,8 +357,19 @@ def test_timing_window_of_the_weaker_edge_above_the_load_floor(load, settle_load
     settle = 0.6 * settle_load * 0.4 / DRIVES[(1, 1)]
     assert ramp == pytest.approx(3e-10 / 0.6, rel=1e-6, abs=0)
     assert lead == pytest.approx(0.05 * ramp + settle, rel=1e-6, abs=0)
-    assert phase == pytest.approx(2 * ramp + 8 * settle, rel=1e-6, abs=0)
+    assert phase == pytest.approx(2 * ramp + 5 * settle, rel=1e-6, abs=0)
     assert step == pytest.approx(max(min(ramp, settle) / 25, (2 * ramp + 14 * settle) / 2000), rel=1e-6, abs=0)
+
+
+def test_a_stretched_window_keeps_the_lead_and_the_step():
+    header = kit.header()
+    states = nand2(load_floor=5e-15)
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    ramp, lead, phase, step = cells._timing(states, state, 3e-10, 1e-15, header)
+    again = cells._timing(states, state, 3e-10, 1e-15, header, stretch=4.0)
+    settle = 0.6 * 5e-15 * 0.4 / DRIVES[(1, 1)]
+    assert again[:2] == (ramp, lead) and again[3] == step
+    assert again[2] == pytest.approx(2 * ramp + 20 * settle, rel=1e-9, abs=0)
 
 
 def test_load_axis_ends_at_the_kits_max_capacitance():
@@ -586,7 +597,7 @@ def test_timing_step_follows_the_faster_edge_of_a_slow_input():
     fast = 0.6 * 8e-15 * 0.4 / DRIVES[(0, 1)]
     slow = 0.6 * 8e-15 * 0.4 / DRIVES[(1, 1)]
     assert ramp > slow > fast
-    assert phase == pytest.approx(2 * ramp + 8 * slow, rel=1e-6, abs=0)
+    assert phase == pytest.approx(2 * ramp + 5 * slow, rel=1e-6, abs=0)
     assert step == pytest.approx(max(fast / 25, (2 * ramp + 14 * slow) / 2000), rel=1e-6, abs=0)
     assert step < slow / 25
 
@@ -691,3 +702,28 @@ def test_ceiling_takes_the_least_zero_beyond_reach_in_either_order(order):
     assert reach == {"nand2_1": True, "inv_8": False}
     assert work.ceiling == pytest.approx(cells.CEILING_SHARE * 4e-6, rel=0.05)
     assert work.top == work.ceiling
+
+
+# the leakage floor of the DC states deck
+
+def states_plots(pwr_amps, pb_amps):
+    """Four operating points of a nand2 deck at 0.40 V: the sources' own currents, flowing out of their plus node."""
+    plot = {"y_dut": np.array([0.4]), "i(vpwr_dut)": np.array([-pwr_amps]), "i(vgnd_dut)": np.array([pwr_amps]),
+            "i(vpb_dut)": np.array([-pb_amps]), "i(vnb_dut)": np.array([0.0]), "i(vforce_y)": np.array([1e-6])}
+    return [plot] * 4
+
+
+# 1000 abstol at 0.40 V is 4e-19 W, which 0.40 V times the currents below just misses and just passes
+@pytest.mark.parametrize("pwr, pb, fails", [
+    (0.9e-18, 0.0, True), (1.1e-18, 0.0, False), (0.0, 0.9e-18, True), (0.0, 1.1e-18, False),
+    (1e-25, 1e-15, False), (-1e-25, 1e-15, False),
+])
+def test_states_leakage_just_past_a_thousand_abstol(pwr, pb, fails):
+    plots = states_plots(pwr, pb)
+    if fails:
+        with pytest.raises(CellError, match="within a thousand times abstol"):
+            cells.read_states("nand2_1", CORNER, plots, ["A", "B"], ["Y"])
+    else:
+        found = cells.read_states("nand2_1", CORNER, plots, ["A", "B"], ["Y"])
+        assert found.leakage[(1, 1)] == pytest.approx(0.4 * (pwr + pb), rel=1e-9, abs=0)
+        assert found.vpwr[(1, 1)] == pytest.approx(0.4 * pwr, rel=1e-9, abs=0)

@@ -99,7 +99,10 @@ def test_monte_carlo_decks_and_transients_are_costed():
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
-def test_the_main_jobs_fbb_corner_simulates_the_bias_that_ci_checks():
-    for corner in ("tt_025C_0v40_fbb",):
-        assert cli.signoff_bias(cli.ROOT / "signoff" / "ridge_run_low.toml", corner) == \
-            cli.signoff_bias(cli.ROOT / cli.SIGNOFF, corner)
+def test_the_grid_holds_every_supply_and_temperature_of_the_generator_study_in_both_bias_states():
+    for bias in ("zbb", "fbb"):
+        names = cli.grid_names(bias)
+        assert len(names) == 15 == len(set(names))
+        assert "tt_n15C_0v30_" + bias in names and "tt_075C_0v80_" + bias in names
+        assert "tt_025C_0v40_" + bias in names
+    assert cli.CI_FBB in cli.grid_names("fbb")

@@ -228,3 +228,37 @@ def test_limits_of_a_cell_the_liberty_lacks(tmp_path, shipped_header):
 def test_pins_from_a_netlist_that_is_missing(tmp_path):
     with pytest.raises(KitError, match="no cell netlist at"):
         kit.subckt_pins("inv_8", tmp_path / "nokit.spice")
+
+
+def test_a_thread_may_simulate_another_netlist_while_the_rest_keep_theirs(tmp_path):
+    import threading
+
+    chosen, plain = tmp_path / "extracted.spice", tmp_path / "plain.spice"
+    chosen.write_text("* extracted\n")
+    plain.write_text("* plain\n")
+    before = kit.simulated_netlist()
+    kit.simulate(chosen)
+    inside, gate, seen = [], threading.Event(), []
+
+    def other():
+        with kit.simulating(plain):
+            inside.append(kit.simulated_netlist())
+            gate.wait()
+        inside.append(kit.simulated_netlist())
+
+    try:
+        thread = threading.Thread(target=other)
+        thread.start()
+        seen.append(kit.simulated_netlist())
+        gate.set()
+        thread.join()
+    finally:
+        kit.simulate(before)
+    assert inside == [plain.resolve(), chosen.resolve()]
+    assert seen == [chosen.resolve()]
+
+
+def test_a_missing_netlist_chosen_for_a_thread_fails(tmp_path):
+    with kit.simulating(tmp_path / "nothere.spice"):
+        with pytest.raises(kit.KitError, match="does not exist"):
+            kit.simulated_netlist()

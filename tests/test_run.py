@@ -1,4 +1,10 @@
 import fcntl
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
 
 import pytest
 
@@ -269,3 +275,122 @@ def test_pool_runs_each_deck_once(tmp_path):
 def test_no_deck_gives_no_outcome(tmp_path):
     runner = run.Runner(tmp_path / "build", jobs=4)
     assert runner.run([]) == {} and runner.read([], keep_going=True) == {}
+
+
+# a run stopped and started again
+
+SLOW = """* run case slow {number}
+vin in 0 pulse(0 1 0 1n 1n 2n 6n)
+r1 in out {number}k
+c1 out 0 0.1p
+.temp 25
+
+.control
+set filetype=binary
+save v(out)
+option interp
+tran 1n 60n 0 0.1p
+write out.raw
+.endc
+.end
+"""
+DRIVER = """import sys
+from ridgebias import run
+from ridgebias.deck import Deck
+run.handle_stop()
+runner = run.Runner(sys.argv[1], jobs=2, quiet=True)
+decks = [Deck(f"slow {n}", sys.argv[2].format(number=n), 25, vectors=("v(out)",)) for n in range(1, 7)]
+try:
+    runner.run(decks)
+except KeyboardInterrupt:
+    run.stop_all()
+    sys.exit(130)
+"""
+ROOT = Path(__file__).resolve().parent.parent
+POLLS = 1200
+
+
+def slow_decks():
+    return [Deck(f"slow {n}", SLOW.format(number=n), 25, vectors=("v(out)",)) for n in range(1, 7)]
+
+
+def ngspice_under(folder):
+    """Process ids of every ngspice whose working folder lies under folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().split(b"\0")[0]
+            cwd = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if command.endswith(b"ngspice") and Path(cwd).is_relative_to(folder):
+            found.append(int(entry.name))
+    return found
+
+
+def start_driver(tmp_path):
+    build = tmp_path / "build"
+    script = tmp_path / "driver.py"
+    script.write_text(DRIVER)
+    process = subprocess.Popen([sys.executable, str(script), str(build), SLOW], cwd=tmp_path,
+                               env={**os.environ, "PYTHONPATH": str(ROOT)})
+    for _ in range(POLLS):
+        if len(list((build / "cache").glob("*/out.raw"))) >= 2 if (build / "cache").is_dir() else False:
+            break
+        time.sleep(0.1)
+    else:
+        process.kill()
+        pytest.fail("the driver finished no two decks")
+    return build, process
+
+
+def wait_for_none(folder):
+    for _ in range(POLLS):
+        if not ngspice_under(folder):
+            return []
+        time.sleep(0.05)
+    return ngspice_under(folder)
+
+
+@pytest.mark.parametrize("sig", [signal.SIGTERM, signal.SIGINT])
+def test_run_cut_short_ends_its_ngspice_and_the_next_run_reuses_every_finished_deck(tmp_path, sig):
+    build, process = start_driver(tmp_path)
+    assert ngspice_under(build)
+    process.send_signal(sig)
+    assert process.wait() == 130
+    assert wait_for_none(build) == []
+    finished = len(list((build / "cache").glob("*/out.raw")))
+    assert 2 <= finished < 6
+
+    again = run.Runner(build, jobs=2, quiet=True)
+    outcomes = again.run(slow_decks(), study="slow")
+    again.close()
+    assert sum(o.cached for o in outcomes.values()) == finished
+    assert again.ledger.rows["slow"]["decks"] == 6 - finished
+
+
+def test_killed_run_takes_its_ngspice_with_it(tmp_path):
+    build, process = start_driver(tmp_path)
+    process.kill()
+    process.wait()
+    assert wait_for_none(build) == []
+
+
+def test_a_line_of_progress_as_each_part_finishes_its_decks(tmp_path):
+    lines = []
+    runner = run.Runner(tmp_path / "build", jobs=2, log=lambda text, **kw: lines.append(text))
+    decks = [Deck(f"rc {r}", rc("r1 in out 1k", f"r1 in out {r}"), 25, vectors=("v(out)",), study="cells x",
+                  part=part) for r, part in (("1k", "inv_8"), ("2k", "inv_8"), ("3k", "buf_2"))]
+    runner.run(decks)
+    runner.run(decks[:1])
+    runner.close()
+    # whichever part finishes first has the other's deck or decks still to do
+    first, second = lines[:2]
+    assert {line.split(":")[0] for line in lines[:2]} == {"cells x inv_8", "cells x buf_2"}
+    assert second.endswith(", 0 of this round to do")
+    assert first.endswith(", 1 of this round to do") or first.endswith(", 2 of this round to do")
+    assert "cells x inv_8: 2 decks done (0 from cache, 0 failed)" in " ".join(lines[:2])
+    assert "cells x buf_2: 1 decks done (0 from cache, 0 failed)" in " ".join(lines[:2])
+    assert lines[2] == "cells x inv_8: 3 decks done (1 from cache, 0 failed), 0 of this round to do"

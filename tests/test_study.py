@@ -53,6 +53,28 @@ def test_an_unsettled_point_names_the_cell_and_the_point():
     assert "did not settle" in work.excluded[0].reason and " at slew " in work.excluded[0].reason
 
 
+def test_a_late_edge_runs_again_with_a_longer_window_and_its_cell_is_written():
+    runner = FakeRunner(slow={"inv_2": 4.0})
+    work = study(runner)
+    found = work.run()
+    assert sorted(found) == CELLS and work.excluded == []
+    again = [name for name in runner.names if "-window" in name]
+    assert again and all(name.split()[1] == "inv_2" for name in again)
+    assert not any("-window2" in name for name in again)
+    # the table holds the slower edges: 4 times inv_1's delay at the same point
+    first, second = found["inv_1"].tables["A_Y"], found["inv_2"].tables["A_Y"]
+    assert second.values["delay_fall"][0, -1] > 3 * first.values["delay_fall"][0, -1]
+
+
+def test_an_edge_that_never_settles_runs_the_last_window_and_is_left_out():
+    runner = FakeRunner(high={"inv_2": 0.95}, drop={"inv_2": 0.021})
+    work = study(runner)
+    work.run()
+    assert [e.cell for e in work.excluded] == ["inv_2"]
+    assert any(f"-window{cells.WINDOW_ROUNDS}" in name for name in runner.names)
+    assert not any(f"-window{cells.WINDOW_ROUNDS + 1}" in name for name in runner.names)
+
+
 def test_every_cell_failing_writes_nothing():
     work = study(FakeRunner(fail="floor"))
     assert work.run() == {}

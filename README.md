@@ -2,7 +2,7 @@
 
 ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, and short reports.
 
-The cell study of all nine library cells, the generator study, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. The corners of the grid other than the three below, the writers of the macro's Liberty and the delay distribution, and the adder proof are not built yet, and each stands as a `todo:` row in signoff/pending.
+The cell study of all nine library cells, the generator study, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. `make run` characterises the nine cells at every operating point of the grid (0.30 to 0.80 V at -15, 25 and 75 C, with the wells at the rails and at the loaded generator's outputs); that grid has not yet been run whole, so its corners other than the three below still stand as `todo:corner` rows in signoff/pending. The writers of the macro's Liberty and the delay distribution, and the adder proof, are not built yet, and each stands as a `todo:` row there too.
 
 ## Set-up on a fresh machine
 
@@ -10,7 +10,7 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises all nine at every built operating point, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, writes build/lib/, build/generator/ and build/report/, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_run_low.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md |
+| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises all nine at tt_025C_1v80_zbb and at every operating point of the grid, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, all on one pool of ngspice workers, writes build/lib/, build/generator/ and build/report/ (grid.md per corner: cells written and left out, range, worst unseen-points figure, wells and cost), writes signoff/ridge_grid.toml from the run's corners and biases, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_grid.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md. It prints a line as each cell of each corner finishes a round of decks; stopped with Ctrl-C or SIGTERM it ends its own ngspice processes, and run again it reads every finished deck from the cache under build/cache |
 | `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator, the device fits and the CI Monte Carlo afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
@@ -33,7 +33,7 @@ The wells of an fbb corner are the loaded generator's outputs at that supply and
 
 ## Cells
 
-The library cells are sky130_fd_sc_hd__fa_1, __a21oi_2, __mux2i_1, __nand3_4, __inv_8 and __o2bb2ai_1, which the specification names, and __buf_2, __nand2_1 and __xor2_1, without which ABC can't map a design. The CI sample is inv_8, nand3_4, buf_2, nand2_1, xor2_1, a21oi_2 and mux2i_1 at tt_025C_1v80_zbb (signoff/ridge.toml), and inv_8, buf_2, nand2_1 and xor2_1 at the 0.40 V corners (signoff/ridge_low.toml), which run every path of the study once. `make run` characterises all nine at every corner (signoff/ridge_run.toml and signoff/ridge_run_low.toml). The cells are simulated with the models of libs.tech/combined/continuous/sky130.lib.spice from netlists that `ridge-bias extract` has Magic extract from the kit's layouts (libs.ref/sky130_fd_sc_hd/mag), with junction geometry and wiring capacitance. The kit's plain SPICE netlist is simulated only for the comparison with the kit's tables under the plain bound. The method is described in doc/characterisation.rst.
+The library cells are sky130_fd_sc_hd__fa_1, __a21oi_2, __mux2i_1, __nand3_4, __inv_8 and __o2bb2ai_1, which the specification names, and __buf_2, __nand2_1 and __xor2_1, without which ABC can't map a design. The CI sample is inv_8, nand3_4, buf_2, nand2_1, xor2_1, a21oi_2 and mux2i_1 at tt_025C_1v80_zbb (signoff/ridge.toml), and inv_8, buf_2, nand2_1 and xor2_1 at the 0.40 V corners (signoff/ridge_low.toml), which run every path of the study once. `make run` characterises all nine at every corner (signoff/ridge_run.toml and signoff/ridge_grid.toml, which `ridge-bias all` writes). The cells are simulated with the models of libs.tech/combined/continuous/sky130.lib.spice from netlists that `ridge-bias extract` has Magic extract from the kit's layouts (libs.ref/sky130_fd_sc_hd/mag), with junction geometry and wiring capacitance. The kit's plain SPICE netlist is simulated only for the comparison with the kit's tables under the plain bound. The method is described in doc/characterisation.rst.
 
 ## Generator
 

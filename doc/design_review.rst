@@ -341,3 +341,18 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - high
      - Each timed circuit is written to a file under build/circuits named by the hash of its text and loaded with ``source``, which keeps the case.
      - tests/test_montecarlo.py (the circuits' paths keep their case, a file's name follows its text) and the clean run of ``bash .ci/run``.
+   * - 7
+     - At tt_n15C_0v30_zbb the slew ceiling capped the load index, and the load floor that sizes each window followed the capped axis, so the windows stood on the smallest loads alone. ``ridge-bias cells`` with the code of commit d187a92 left fa_1, mux2i_1, nand3_4, o2bb2ai_1, nand2_1 and xor2_1 out there, each with a rising output between 75% and 98% of its level at the window end at the fastest slew and 0.5 fF.
+     - high
+     - The load floor stays at a tenth of the kit's largest load, because the ceiling does not change the cell's own capacitance. A point whose output has not settled runs again in a deck of its own with four and then sixteen times the window after the ramp, with the same step, before its cell is left out, and the window itself now ends five estimates after the ramps.
+     - tests/test_study.py (a late edge runs again and its cell is written; an edge that never settles runs the last window and is left out) and tests/test_cells.py (a stretched window keeps the lead and the step).
+   * - 8
+     - At tt_n15C_0v30_zbb and tt_n15C_0v80_zbb a21oi_2 was left out because the current it draws from VPWR with every input high (4.3e-19 A and -8.7e-19 A, 2^-60 A, whose sign changes with abstol) lay within a thousand times abstol, while the leakage that the library states for that state is 1.4e-15 W, most of it into VPB.
+     - medium
+     - The thousand-times check holds the leakage that the library states, from all four supplies. VPWR's share alone only comes off the switching energy, where 1e-18 W over a window is far below an edge's energy.
+     - tests/test_cells.py (the leakage just either side of a thousand times abstol, through VPWR and through VPB, and a VPWR current of either sign below it beside a well current above).
+   * - 9
+     - A killed run once left ngspice writing into a worker folder that the next run had claimed, because the folder's lock died with the worker while its ngspice lived on.
+     - high
+     - One pool of workers lives as long as the run. ngspice inherits its folder's lock and is killed when its worker ends; a worker ends when the run does; SIGTERM stops the run as Ctrl-C does, and a stopped run ends its workers and their ngspice. Finished decks stay in the cache, which the next run reads.
+     - tests/test_run.py (a run cut short by SIGTERM or SIGINT leaves no ngspice and the next run reads every finished deck from the cache; a run killed outright takes its ngspice with it).

@@ -353,20 +353,23 @@ def grid_names(bias):
 
 
 def main_job(runner, build, command):
-    """The main job: the reference library, then the generator, the grid's corners, the device study and the
-    Monte Carlo side by side on one pool of ngspice workers, and the plain-netlist library beside them.
+    """The main job: the reference library, the grid's zbb corners and the plain-netlist library, then the
+    generator, the device study, the fbb corners and the Monte Carlo as each can start, side by side on one pool
+    of ngspice workers.
 
     Returns the summary of every corner written, and the generator's points of the grid where it withdraws both
     biases."""
     lib = str(Path(build) / "lib")
-    summary = characterise(runner, [REFERENCE], RUN_CELLS, build, lib, command)
-    threads = ThreadPoolExecutor(max_workers=2 * len(grid_names("zbb")) + 4)
+    threads = ThreadPoolExecutor(max_workers=2 * len(grid_names("zbb")) + 5)
     try:
-        generator_job = threads.submit(run_generator, runner, build, command, False)
-        devices_job = threads.submit(run_devices, runner, build, command)
+        reference_job = threads.submit(characterise, runner, [REFERENCE], RUN_CELLS, build, lib, command)
         plain_job = threads.submit(plain_library, runner, build, command)
         corner_jobs = {name: threads.submit(characterise, runner, [name], RUN_CELLS, build, lib, command)
                        for name in grid_names("zbb")}
+        # the generator's load and the device study are mapped onto the reference library
+        summary = reference_job.result()
+        generator_job = threads.submit(run_generator, runner, build, command, False)
+        devices_job = threads.submit(run_devices, runner, build, command)
         result = generator_job.result()
         withdrawn = {}
         for name in grid_names("fbb"):

@@ -106,3 +106,76 @@ def test_the_grid_holds_every_supply_and_temperature_of_the_generator_study_in_b
         assert "tt_n15C_0v30_" + bias in names and "tt_075C_0v80_" + bias in names
         assert "tt_025C_0v40_" + bias in names
     assert cli.CI_FBB in cli.grid_names("fbb")
+
+
+# the main job's order, on stand-ins for each study
+
+class Fits:
+    fits = "fits"
+
+
+def main_job_stand_ins(monkeypatch, biased, fail=None):
+    """Replaces every study of the main job; returns the calls in the order they started."""
+    import threading
+
+    from ridgebias import generator
+
+    calls, lock = [], threading.Lock()
+    bias = cli.signoff_bias(cli.ROOT / cli.SIGNOFF, cli.CI_FBB)
+
+    def record(*what):
+        with lock:
+            calls.append(what)
+
+    def characterise(runner, names, cells, build, out, command, biases=None):
+        record("cells", names[0], (biases or {}).get(names[0]))
+        if fail == names[0]:
+            raise SystemExit(f"{names[0]}: planted failure")
+        return {names[0]: {"library": f"{out}/{names[0]}.lib"}}
+
+    def points():
+        found = []
+        for name in cli.grid_names("fbb"):
+            corner = cli.corners.parse(name, 0.0, 0.0)
+            on = name in biased
+            vbsp = corner.vdd - bias[0] if name == cli.CI_FBB else 0.1
+            vbsn = bias[1] if name == cli.CI_FBB else 0.2
+            found.append(generator.Point(name, corner.vdd, corner.temp, vbsp, vbsn, on, on))
+        return found
+
+    def run_generator(runner, build, command, ci):
+        record("generator")
+        return generator.Result(None, {}, None, {}, {}, points(), [], {})
+
+    monkeypatch.setattr(cli, "characterise", characterise)
+    monkeypatch.setattr(cli, "run_generator", run_generator)
+    monkeypatch.setattr(cli, "run_devices", lambda *a: record("devices") or Fits())
+    monkeypatch.setattr(cli, "run_montecarlo", lambda *a: record("montecarlo"))
+    monkeypatch.setattr(cli, "plain_library", lambda *a: record("plain"))
+    stopped = []
+    monkeypatch.setattr(cli.runs, "stop_all", lambda: stopped.append(True))
+    return calls, stopped
+
+
+def test_the_main_job_writes_fbb_corners_where_the_generator_biases_and_lists_the_rest(monkeypatch):
+    biased = {cli.CI_FBB, "tt_075C_0v30_fbb"}
+    calls, stopped = main_job_stand_ins(monkeypatch, biased)
+    summary, withdrawn = cli.main_job(None, "build", "ridge-bias all")
+    assert list(summary)[0] == cli.REFERENCE
+    assert list(summary)[1:16] == cli.grid_names("zbb")
+    assert set(list(summary)[16:]) == biased
+    assert set(withdrawn) == set(cli.grid_names("fbb")) - biased
+    fbb_calls = {call[1]: call[2] for call in calls if call[0] == "cells" and call[1].endswith("_fbb")}
+    assert fbb_calls[cli.CI_FBB] == cli.signoff_bias(cli.ROOT / cli.SIGNOFF, cli.CI_FBB)
+    assert fbb_calls["tt_075C_0v30_fbb"] == (round(0.3 - 0.1, 3), 0.2)
+    order = [call[0] if call[0] != "cells" else call[1] for call in calls]
+    assert order.index("generator") > order.index(cli.REFERENCE)
+    assert order.index("montecarlo") > max(order.index("devices"), order.index(cli.CI_FBB))
+    assert stopped == []
+
+
+def test_a_failing_corner_stops_every_study_of_the_main_job(monkeypatch):
+    calls, stopped = main_job_stand_ins(monkeypatch, {cli.CI_FBB}, fail="tt_025C_0v50_zbb")
+    with pytest.raises(SystemExit, match="tt_025C_0v50_zbb: planted failure"):
+        cli.main_job(None, "build", "ridge-bias all")
+    assert stopped == [True]

@@ -121,6 +121,15 @@ Libraries
 
 Each operating point and bias state gives build/lib/ridge_hd__CORNER.lib. Cells keep their kit names and pg_pin groups. ``nom_voltage``, ``nom_temperature``, the operating conditions and the ``voltage_map`` of VPWR, VGND, VPB and VNB take the corner's values, The area of each cell is taken from the kit's LEF. Each library states its range in Liberty's own names. ``default_max_transition`` and the ``max_transition`` of every input are the library's slew top, which is the last slew index of every table. The ``max_capacitance`` of each output is the largest load, up to the last load index, at which every transition table of the output, at every input slew up to the slew top, stays within that ``max_transition`` under bilinear interpolation. Each table carries its own indices, and a template exists for each table shape.
 
+The main job and its grid
+-------------------------
+
+``ridge-bias all`` (the first step of ``make run``) characterises the nine cells at tt_025C_1v80_zbb and at every operating point of the grid: tt at 0.30, 0.40, 0.50, 0.60 and 0.80 V and -15, 25 and 75 C with the wells at the rails (15 corners), and the same points with the wells at the loaded generator's outputs of the same run wherever it applies a bias. Where the generator withdraws both biases the fbb library would equal the zbb one, so none is written and the grid report says so. The reference corner, the 15 zbb corners and the plain-netlist library start together; the generator and the device study start when the reference library, onto which their load is mapped, is written; each fbb corner starts when the generator gives its wells; and the Monte Carlo starts when the device fits and the library of tt_025C_0v40_fbb are there. Each study runs in a thread of its own and hands its decks to one pool of ngspice workers, one a core, that lives as long as the run, so the rounds of one corner no longer leave cores idle while its slowest deck finishes.
+
+As each cell of each corner finishes its decks of a round, the run prints one line: the corner and cell, the decks done so far, how many of them came from the cache or failed, and how many decks of that round the study still waits for. Ctrl-C or SIGTERM stops the run: it ends its workers, each of which kills its ngspice, and an ngspice whose worker dies by any other way is killed with it. Each ngspice also holds its worker's folder lock, so no other run claims a folder that it still writes in. Every finished deck is in the cache, and the next run reads it from there (tests/test_run.py cuts a run short both ways and kills one outright).
+
+The run writes build/report/grid.md and grid.json: per corner the cells written and left out, the library's ``max_transition`` and the range of its outputs' ``max_capacitance``, the worst unseen-points figure, VPB and VNB, and the corner's decks, transients and CPU-seconds; then the corners whose bias is withdrawn, every cell left out with its reason, and the run's wall time and CPU. It also writes signoff/ridge_grid.toml, signoff's configuration of every grid library that it wrote, with each corner's wells from the run (ridgebias/grid.py is its generator, and its first line says so), and build/report/grid_pending.txt with the row that signoff/pending needs for each cell or corner left out (``ridge_grid:liberty:CELL/CORNER/present``). ``make run`` then runs signoff on signoff/ridge_run.toml, signoff/ridge_grid.toml and signoff/ridge_plain.toml.
+
 Checks
 ------
 

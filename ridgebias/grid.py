@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 from . import cells, kit
-from .report import _capacitance, _time
+from .report import _capacitance, _time, left_out_section
 
 CONFIGURATION = "ridge_grid"
 FULL_NAMES = [kit.full_name(cell) for cell in ("fa_1", "a21oi_2", "mux2i_1", "nand3_4", "inv_8", "o2bb2ai_1",
@@ -77,13 +77,7 @@ def render(summary, withdrawn, cost, command, wall, cores):
                   for name, found in withdrawn.items()]
     else:
         lines.append("The generator applies a bias at every operating point of the grid.")
-    left = [(name, e) for name, entry in summary.items() for e in entry["excluded"]]
-    lines += ["", "## Cells left out", ""]
-    if left:
-        lines += ["| corner | cell | reason |", "|---|---|---|"]
-        lines += [f"| {name} | {e['cell']} | {e['reason']} |" for name, e in left]
-    else:
-        lines.append("No cell was left out of a written library.")
+    lines += left_out_section(summary)
     total = sum(row["cpu"] for row in cost.values())
     lines += ["", "## Run", "", f"{wall / 60:.0f} minutes of wall time, {total:.0f} CPU-seconds of ngspice in all "
               f"studies of the run, on {cores} cores.", "", "| study | decks run | from cache | failed | transients "

@@ -196,13 +196,7 @@ def render(cells, signoff, medians=None, configuration=CONFIGURATION):
                      f"| {_time(reach['first_slew_index'])} | {_time(reach['smallest_transition'])} "
                      f"| {reach['smallest_transition_at']} | {_time(ceiling) if ceiling else 'none'} |")
     lines += range_section(corners)
-    left = [(name, e) for name, entry in corners.items() for e in entry["excluded"]]
-    lines += ["", "## Cells left out", ""]
-    if left:
-        lines += ["| corner | cell | reason |", "|---|---|---|"]
-        lines += [f"| {name} | {e['cell']} | {e['reason']} |" for name, e in left]
-    else:
-        lines.append("No cell was left out of a written library.")
+    lines += left_out_section(corners)
     mapped = cells.get("mapped") or {}
     if mapped:
         lines += ["", "## Mapping", "", "Yosys and ABC map each design onto every written library. The cells that "
@@ -218,6 +212,18 @@ def render(cells, signoff, medians=None, configuration=CONFIGURATION):
         lines.append(f"| {study} | {row['decks']} | {row['cached']} | {row['failed']} | {row['transients']} "
                      f"| {row['cpu']:.0f} |")
     return "\n".join(lines) + "\n"
+
+
+def left_out_section(corners):
+    """Every cell left out of a corner's library, with its reason."""
+    left = [(name, e) for name, entry in corners.items() for e in entry["excluded"]]
+    lines = ["", "## Cells left out", ""]
+    if left:
+        lines += ["| corner | cell | reason |", "|---|---|---|"]
+        lines += [f"| {name} | {e['cell']} | {e['reason']} |" for name, e in left]
+    else:
+        lines.append("No cell was left out of a written library.")
+    return lines
 
 
 def _capacitance(farads):

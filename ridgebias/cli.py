@@ -352,6 +352,16 @@ def grid_names(bias):
     return [corners.corner_name(temp, vdd, bias) for temp in GRID_TEMPS for vdd in GRID_SUPPLIES]
 
 
+# the studies that others wait for: the reference library, which the generator's load and the device study are
+# mapped onto, the generator, whose wells the fbb corners take, and the device study and the fbb library at 0.40 V
+# and 25 C, which the Monte Carlo takes; the Monte Carlo itself, the largest block, starts as soon as it can
+CRITICAL = (f"cells {REFERENCE}", "generator", "devices", f"cells {CI_FBB}", "montecarlo")
+
+
+def main_job_rank(study):
+    return 0 if any(study == name or study.startswith(name + " ") for name in CRITICAL) else 1
+
+
 def main_job(runner, build, command):
     """The main job: the reference library, the grid's zbb corners and the plain-netlist library, then the
     generator, the device study, the fbb corners and the Monte Carlo as each can start, side by side on one pool
@@ -360,6 +370,7 @@ def main_job(runner, build, command):
     Returns the summary of every corner written, and the generator's points of the grid where it withdraws both
     biases."""
     lib = str(Path(build) / "lib")
+    runner.rank = main_job_rank
     threads = ThreadPoolExecutor(max_workers=2 * len(grid_names("zbb")) + 5)
     try:
         reference_job = threads.submit(characterise, runner, [REFERENCE], RUN_CELLS, build, lib, command)

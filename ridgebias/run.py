@@ -1,5 +1,7 @@
 import ctypes
+import dataclasses
 import fcntl
+import heapq
 import itertools
 import os
 import re
@@ -228,20 +230,54 @@ class Ledger:
                 f"{r['transients']} transients, {r['cpu']:.1f} CPU-s" for study, r in self.rows.items()]
 
 
+class Gate:
+    """At most slots decks in flight; a free slot goes to the waiter of the lowest rank, and within a rank to the
+    first that asked."""
+
+    def __init__(self, slots):
+        self.slots = slots
+        self.busy = 0
+        self.waiting = []
+        self.ticket = itertools.count()
+        self.changed = threading.Condition()
+
+    def acquire(self, rank):
+        with self.changed:
+            mine = (rank, next(self.ticket))
+            heapq.heappush(self.waiting, mine)
+            while self.busy >= self.slots or self.waiting[0] != mine:
+                self.changed.wait()
+            heapq.heappop(self.waiting)
+            self.busy += 1
+            self.changed.notify_all()
+
+    def release(self):
+        with self.changed:
+            self.busy -= 1
+            self.changed.notify_all()
+
+
 class Runner:
     """Runs decks on one pool of worker processes that lives as long as the runner, so that several studies may
-    hand it decks from threads of their own while it keeps every core busy."""
+    hand it decks from threads of their own while it keeps every core busy.
 
-    def __init__(self, build="build", jobs=None, quiet=False, log=print):
+    rank gives each study's decks their place in the queue (lowest first), so that the studies that others wait
+    for run first; a deck that another study has in flight is waited for, not run twice."""
+
+    def __init__(self, build="build", jobs=None, quiet=False, log=print, rank=None):
         self.build = Path(build).resolve()
         self.jobs = jobs or os.cpu_count() or 1
         self.ledger = Ledger()
         self.quiet = quiet
         self.log = log
+        self.rank = rank or (lambda study: 0)
         self._lock = threading.Lock()
         self._inline = threading.Lock()
         self._pool = None
         self._stopped = False
+        self._gate = Gate(self.jobs)
+        self._flight = threading.Lock()
+        self._flying = {}
 
     def _executor(self):
         with self._lock:
@@ -267,8 +303,12 @@ class Runner:
                 for digest, job in jobs.items():
                     results[digest] = self._count(unique[digest], _attempt(simulate, job), study)
         elif jobs:
-            pool = self._executor()
-            pending = {pool.submit(_attempt, simulate, job): digest for digest, job in jobs.items()}
+            pending, shared = {}, set()
+            for digest, job in jobs.items():
+                future, mine = self._submit(digest, job, self.rank(study or unique[digest].study))
+                if not mine:
+                    shared.add(digest)
+                pending[future] = digest
             left = {}
             for digest in pending.values():
                 key = self._progress_key(unique[digest], study)
@@ -277,7 +317,11 @@ class Runner:
                 done, _ = wait(pending, return_when=FIRST_COMPLETED)
                 for future in done:
                     digest = pending.pop(future)
-                    results[digest] = self._count(unique[digest], future.result(), study)
+                    outcome = future.result()
+                    if digest in shared and not isinstance(outcome, RunError):
+                        # another study ran it, so here it counts as read from the cache
+                        outcome = dataclasses.replace(outcome, cached=True, cpu=0.0)
+                    results[digest] = self._count(unique[digest], outcome, study)
                     key = self._progress_key(unique[digest], study)
                     left[key] -= 1
                     if not left[key] and key[1]:
@@ -287,6 +331,35 @@ class Runner:
                 if isinstance(outcome, RunError):
                     raise outcome
         return {digest: results[digest] for digest in unique}
+
+    def _submit(self, digest, job, rank):
+        """Waits for a free slot in rank order and hands the deck to the pool; a deck that another study has in
+        flight is shared instead. Returns the future and whether this call started it."""
+        with self._flight:
+            found = self._flying.get(digest)
+        if found is not None:
+            return found, False
+        self._gate.acquire(rank)
+        try:
+            with self._flight:
+                found = self._flying.get(digest)
+                if found is None:
+                    future = self._executor().submit(_attempt, simulate, job)
+                    self._flying[digest] = future
+        except BaseException:
+            self._gate.release()
+            raise
+        if found is not None:
+            self._gate.release()
+            return found, False
+        future.add_done_callback(lambda done: self._landed(digest, done))
+        return future, True
+
+    def _landed(self, digest, future):
+        with self._flight:
+            if self._flying.get(digest) is future:
+                del self._flying[digest]
+        self._gate.release()
 
     @staticmethod
     def _progress_key(deck, study):

@@ -1,3 +1,5 @@
+import types
+
 import pytest
 
 from ridgebias import cli
@@ -160,7 +162,7 @@ def main_job_stand_ins(monkeypatch, biased, fail=None):
 def test_the_main_job_writes_fbb_corners_where_the_generator_biases_and_lists_the_rest(monkeypatch):
     biased = {cli.CI_FBB, "tt_075C_0v30_fbb"}
     calls, stopped = main_job_stand_ins(monkeypatch, biased)
-    summary, withdrawn = cli.main_job(None, "build", "ridge-bias all")
+    summary, withdrawn = cli.main_job(types.SimpleNamespace(), "build", "ridge-bias all")
     assert list(summary)[0] == cli.REFERENCE
     assert list(summary)[1:16] == cli.grid_names("zbb")
     assert set(list(summary)[16:]) == biased
@@ -177,5 +179,14 @@ def test_the_main_job_writes_fbb_corners_where_the_generator_biases_and_lists_th
 def test_a_failing_corner_stops_every_study_of_the_main_job(monkeypatch):
     calls, stopped = main_job_stand_ins(monkeypatch, {cli.CI_FBB}, fail="tt_025C_0v50_zbb")
     with pytest.raises(SystemExit, match="tt_025C_0v50_zbb: planted failure"):
-        cli.main_job(None, "build", "ridge-bias all")
+        cli.main_job(types.SimpleNamespace(), "build", "ridge-bias all")
     assert stopped == [True]
+
+
+@pytest.mark.parametrize("study, rank", [
+    ("cells tt_025C_1v80_zbb", 0), ("cells tt_025C_0v40_fbb", 0), ("generator", 0), ("devices", 0),
+    ("montecarlo die", 0), ("montecarlo mc sweeps", 0), ("cells tt_025C_0v40_zbb", 1),
+    ("cells tt_075C_0v30_fbb", 1), ("generators", 1), ("montecarlos", 1), ("cells", 1),
+])
+def test_the_studies_that_others_wait_for_go_first(study, rank):
+    assert cli.main_job_rank(study) == rank

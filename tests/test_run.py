@@ -394,3 +394,56 @@ def test_a_line_of_progress_as_each_part_finishes_its_decks(tmp_path):
     assert "cells x inv_8: 2 decks done (0 from cache, 0 failed)" in " ".join(lines[:2])
     assert "cells x buf_2: 1 decks done (0 from cache, 0 failed)" in " ".join(lines[:2])
     assert lines[2] == "cells x inv_8: 3 decks done (1 from cache, 0 failed), 0 of this round to do"
+
+
+# the queue of a runner shared by several studies
+
+@pytest.mark.parametrize("ranks", [(1, 0), (0, 1)])
+def test_a_free_slot_goes_to_the_lower_rank_then_to_the_first_that_asked(ranks):
+    import threading
+
+    gate = run.Gate(1)
+    gate.acquire(0)
+    order, started = [], []
+
+    def wait_for(name, rank):
+        started.append(name)
+        gate.acquire(rank)
+        order.append(name)
+        gate.release()
+
+    threads = []
+    for name, rank in (("first", ranks[0]), ("second", ranks[1]), ("third", max(ranks))):
+        threads.append(threading.Thread(target=wait_for, args=(name, rank)))
+        threads[-1].start()
+        while len(started) < len(threads) or len(gate.waiting) < len(threads):
+            time.sleep(0.01)
+    gate.release()
+    for thread in threads:
+        thread.join()
+    low = "first" if ranks[0] < ranks[1] else "second"
+    high = [name for name in ("first", "second", "third") if name != low]
+    assert order == [low] + high
+
+
+def test_a_deck_in_flight_for_one_study_is_shared_by_another(tmp_path):
+    import threading
+
+    runner = run.Runner(tmp_path / "build", jobs=2, quiet=True)
+    deck = slow_decks()[0]
+    found = {}
+
+    def study(name):
+        found[name] = runner.run([deck], study=name)[deck.digest]
+
+    threads = [threading.Thread(target=study, args=(name,)) for name in ("one", "two")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    runner.close()
+    rows = runner.ledger.rows
+    assert rows["one"]["decks"] + rows["two"]["decks"] == 1
+    assert rows["one"]["cached"] + rows["two"]["cached"] == 1
+    assert rows["one"]["cpu"] + rows["two"]["cpu"] == found["one"].cpu + found["two"].cpu > 0
+    assert len(list((tmp_path / "build" / "cache").iterdir())) == 1

@@ -356,3 +356,8 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - high
      - One pool of workers lives as long as the run. ngspice inherits its folder's lock and is killed when its worker ends; a worker ends when the run does; SIGTERM stops the run as Ctrl-C does, and a stopped run ends its workers and their ngspice. Finished decks stay in the cache, which the next run reads.
      - tests/test_run.py (a run cut short by SIGTERM or SIGINT leaves no ngspice and the next run reads every finished deck from the cache; a run killed outright takes its ngspice with it).
+   * - 10
+     - At tt_n15C_0v80_zbb the largest step of a table transient is a 2000th of a window set by the slow rising edge and by the load floor of a tenth of the kit's largest load (103 fF for inv_8), while inv_8's falling output at a 1 ns input and 1.14 fF takes 0.2 ns: the window ran 878 ns with a 0.68 ns step, one to three time points fell between the slew thresholds, and the measured slew jumped between 0.17 and 0.39 ns along the slew index. ``ridge-bias cells`` with the code of commit d187a92 refined inv_8, nand2_1, xor2_1 and mux2i_1 to 25 points there and left them out.
+     - high
+     - Not fixed. With windows from the cell's own capacitance read off the slew floor and a step from each transient's own output edge, the table transients at that corner took 7530 time points each against 802; with that window alone buf_2's falling slew at tt_n15C_0v30_zbb moved 4.7% from a ten times finer step. Both were tried on the working tree and taken back. The case stands on signoff/pending.
+     - tests/test_edge_resolution.py at tt_n15C_0v80_zbb, a listed miss (buf_2's rising delay 1.3% from a ten times finer step).

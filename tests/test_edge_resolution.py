@@ -8,7 +8,9 @@ from ridgebias.run import Runner
 CELL = "buf_2"
 REFERENCE = "tt_025C_1v80_zbb"
 # slow input edges, where the output edge is far shorter than the window
-POINTS = {"tt_025C_0v40_zbb": (1e-4, 5e-15), "tt_n15C_0v30_zbb": (2.39e-2, 1.526e-14)}
+POINTS = {"tt_025C_0v40_zbb": (1e-4, 5e-15), "tt_n15C_0v30_zbb": (2.39e-2, 1.526e-14),
+          # a fast edge at a small load, where a step sized for the slow rising edge left the fall a few points
+          "tt_n15C_0v80_zbb": (6.1e-10, 1.143e-15)}
 FINER = 10
 SHARE = 0.01
 QUANTITIES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
@@ -46,8 +48,14 @@ def runs(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("name", list(POINTS))
-@pytest.mark.parametrize("quantity", QUANTITIES)
+# a listed miss (signoff/pending, tests:edge_resolution:tt_n15C_0v80_zbb): the study's step, a 2000th of the window
+# that the slow rising edge and the load floor set, leaves buf_2's rising delay there 1.3% from a ten times finer step
+MISSES = {("tt_n15C_0v80_zbb", "delay_rise")}
+CASES = [pytest.param(name, quantity, marks=pytest.mark.xfail(strict=True, reason="listed miss: step too coarse"))
+         if (name, quantity) in MISSES else (name, quantity) for name in POINTS for quantity in QUANTITIES]
+
+
+@pytest.mark.parametrize("name, quantity", CASES)
 def test_study_step_matches_a_ten_times_finer_step(runs, name, quantity):
     study, fine = (values[quantity] for values in runs[name])
     assert abs(study - fine) <= SHARE * abs(fine), (name, quantity, study, fine)

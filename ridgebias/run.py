@@ -245,8 +245,15 @@ class Gate:
         with self.changed:
             mine = (rank, next(self.ticket))
             heapq.heappush(self.waiting, mine)
-            while self.busy >= self.slots or self.waiting[0] != mine:
-                self.changed.wait()
+            try:
+                while self.busy >= self.slots or self.waiting[0] != mine:
+                    self.changed.wait()
+            except BaseException:
+                # a waiter stopped while it waits gives up its place, or the ones behind it would wait for ever
+                self.waiting.remove(mine)
+                heapq.heapify(self.waiting)
+                self.changed.notify_all()
+                raise
             heapq.heappop(self.waiting)
             self.busy += 1
             self.changed.notify_all()

@@ -447,3 +447,21 @@ def test_a_deck_in_flight_for_one_study_is_shared_by_another(tmp_path):
     assert rows["one"]["cached"] + rows["two"]["cached"] == 1
     assert rows["one"]["cpu"] + rows["two"]["cpu"] == found["one"].cpu + found["two"].cpu > 0
     assert len(list((tmp_path / "build" / "cache").iterdir())) == 1
+
+
+def test_a_waiter_stopped_while_it_waits_gives_up_its_place():
+    gate = run.Gate(1)
+    gate.acquire(0)
+    calls = []
+
+    def stop_once(*args, **kwargs):
+        calls.append(True)
+        raise KeyboardInterrupt("stopped")
+
+    gate.changed.wait = stop_once
+    with pytest.raises(KeyboardInterrupt):
+        gate.acquire(0)
+    assert calls and gate.waiting == []
+    gate.release()
+    gate.acquire(1)
+    assert gate.busy == 1

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -24,18 +25,35 @@ INTERVAL_FACTOR = 1.15
 REFINE_PCT = 4.5 / INTERVAL_FACTOR
 REFINE_S = 1.8e-12 / INTERVAL_FACTOR
 REFINE_ROUNDS = 8
+# the load that stands for a cell's own capacitance in the floor's window, before the floor has measured its edges
 LOAD_FLOOR_SHARE = 10.0
-STEPS = 4000
-# The window ends this many edge estimates after the input ramps. Over the 19,372 edges of the CI sample (ridge-bias
-# ci on the working tree after commit e6f136b) the latest output came within 2% of its final value 4.1 estimates
-# after them. A point whose output has not settled at the window end runs again in a deck of its own with the
-# window after the ramp this many times longer, up to this many times, before its cell is left out.
-WINDOW_ESTIMATES = 5
+# The window ends this many estimates of the transient's own output edge after the input ramps, and starts a
+# quarter of one before the input edge. Over the 40,150 edges of the nine cells at tt_025C_0v30_zbb,
+# tt_n15C_0v30_zbb and tt_n15C_0v80_zbb with windows of five (ridge-bias cells on the working tree that followed
+# commit cb7c76f) the latest output came within 2% of its final value 1.91 estimates after the ramps. A point whose
+# output has not settled at the window end runs again in a deck of its own with the window after the ramp four
+# times longer, and one whose output edge has fewer than EDGE_POINTS time points between its slew thresholds with a
+# step four times finer, over at most RERUN_ROUNDS rounds before its cell is left out.
+WINDOW_ESTIMATES = 3
+LEAD_ESTIMATES = 0.25
+# the floor's window stands on estimates at the load floor, which the edges of the tables once needed 4.1 of
+FLOOR_ESTIMATES = 5
 WINDOW_GROWTH = 4.0
-WINDOW_ROUNDS = 2
-# the largest step keeps its floor of a 2000th of the window of 14 estimates that the tables were first made with,
-# so that a shorter window gives the same time points up to its end
+STEP_GROWTH = 4.0
+RERUN_ROUNDS = 3
+# The largest step is a 40th of the transient's own output edge or of its input ramp, whichever is shorter. At
+# tt_n15C_0v30_zbb inv_8's falling output at 471 us and 4.31 fF, with one to three time points between its slew
+# thresholds under a step sized for the rising edge, read 28% slow in slew and 7.7% fast in delay; and at
+# tt_n15C_0v80_zbb its rising delay at 1 ns and 1.14 fF read 1.2% fast at a 25th of the edge alone, which is six
+# times the ramp.
+EDGE_STEPS = 40
+EDGE_POINTS = 10
+# the step never falls below a 2000th of a window of 14 estimates, so that a shorter window keeps the same time
+# points up to its end, and a slow ramp is not cut into more points than its output edge needs
 STEP_SPAN_ESTIMATES = 14
+MAX_STEPS = 2000
+# the floor deck resolves the fastest edges of the corner before any estimate of them is measured
+FLOOR_STEPS = 8000
 GATE_PCT = 5.0
 GATE_S = 2e-12
 SETTLE_MARGIN = 0.02
@@ -52,6 +70,10 @@ class CellError(Exception):
 
 class Unsettled(measure.MeasureError):
     """An output that has not reached its DC level at the window end."""
+
+
+class Unresolved(measure.MeasureError):
+    """An output edge with too few time points between its slew thresholds for its step."""
 
 
 # failures that leave one cell out of one library while the study goes on
@@ -71,6 +93,7 @@ class States:
     well: dict            # vector -> (amps out of VPB, amps into VNB)
     drive: dict           # vector -> {output: amps at half supply}
     load_floor: float = 0.0
+    edges: dict = field(default_factory=dict)   # (state label, output edge) -> (delay, slew) at the slew floor
 
     def logic(self):
         table = {}
@@ -316,44 +339,70 @@ def capped_top(top_load, transition, ceiling):
     return top_load * ceiling / (transition * RANGE_MARGIN)
 
 
-def _timing(states, state, slew, load, header, stretch=1.0):
-    """Input ramp, lead, window after the lead, and largest step; stretch lengthens the window after the ramp,
-    and keeps the step, so that the time points up to the shorter window's end stay the same."""
+def edge_timing(states, state, in_edge, slew, load, header, stretch=1.0, fine=1.0):
+    """Input ramp, lead, window after the lead and largest step of the transient of one input edge.
+
+    Window and step follow that transient's own output edge: its delay and slew at the slew floor, where the cell's
+    own capacitance dominates, and the drive current over the load beyond the floor's. stretch lengthens the window
+    after the ramp and keeps the step, so that the time points up to the shorter window's end stay the same; fine
+    divides the step."""
     lower, upper = header.slew_thresholds["rise"]
     ramp = measure.ramp_time(slew, lower, upper, header.slew_derate)
-    # the cell's own output and stack capacitance dominate small loads, so the window never shrinks below the floor
-    estimates = [slew_estimate(states, state, e, max(load, states.load_floor)) for e in ("rise", "fall")]
-    settle = max(estimates)
-    lead = 0.05 * ramp + settle
+    out_edge = state.edges()[0 if in_edge == "rise" else 1]
+    found = states.edges.get((state.label, out_edge))
+    if found is None:
+        raise CellError(f"{states.cell}: {state.label} {out_edge} has no edge at the slew floor")
+    delay, edge = found
+    edge += slew_estimate(states, state, out_edge, max(load - LOAD_MIN, 0.0))
+    settle = max(delay, 0.0) + edge
+    lead = 0.05 * ramp + LEAD_ESTIMATES * settle
     phase = 2 * ramp + WINDOW_ESTIMATES * settle * stretch
-    # the window follows the slower edge and the step the faster one, or a step sized for the slower edge
-    # leaves the faster one a few points (buf_2 fall at tt_n15C_0v30_zbb measured 8% slow)
-    step = max(min(ramp, min(estimates)) / 25, 2 * (2 * ramp + STEP_SPAN_ESTIMATES * settle) / STEPS)
+    step = max(min(edge, ramp) / EDGE_STEPS, (2 * ramp + STEP_SPAN_ESTIMATES * settle) / MAX_STEPS) / fine
     return ramp, lead, phase, step
 
 
-def edge_transients(sources, vdd, lead, ramp, phase, step):
-    """Control lines of one transient an input edge, rising then falling.
+def _timing(states, state, slew, load, header, stretch=1.0, fine=1.0):
+    """The timing of the input's rising transient, then of its falling one."""
+    return [edge_timing(states, state, edge, slew, load, header, stretch, fine) for edge in ("rise", "fall")]
+
+
+def edge_transients(sources, vdd, timings, nudge=False):
+    """Control lines of one transient an input edge, rising then falling, each with its own timing; nudge ends
+    every transient one step later.
 
     Each starts from the operating point of the vector it leaves, because after an edge the output settles long
     before the cell's inner nodes, which shifted a following edge's slew by 6%."""
     lines = []
-    for low, high in ((0, vdd), (vdd, 0)):
+    for (low, high), (ramp, lead, phase, step) in zip(((0, vdd), (vdd, 0)), timings):
         lines += [f"alter @{source}[pulse] = [ {low:g} {high:g} {lead:.6e} {ramp:.6e} {ramp:.6e} {4 * phase:.6e} "
                   f"{8 * phase:.6e} ]" for source in sources]
-        lines += [f"tran {step:.4e} {lead + phase:.6e} 0 {step:.4e}", "write out.raw"]
+        lines += [f"tran {step:.4e} {lead + phase + (step if nudge else 0.0):.6e} 0 {step:.4e}", "write out.raw"]
     return lines
 
 
-def group_timing(states, arc_states, slew, load, header, stretch=1.0):
-    """One input ramp for several side states in one transient: the longest lead and window, the finest step."""
-    timings = [_timing(states, state, slew, load, header, stretch) for state in arc_states]
-    return timings[0][0], max(t[1] for t in timings), max(t[2] for t in timings), min(t[3] for t in timings)
+# ngspice 45 can stop a transient with a time step below its least one when its last time point falls a few
+# zeptoseconds short of the stop time (o2bb2ai_1 at tt_n15C_0v80_zbb: 6.3e-22 s left of 0.432 us), so a deck that
+# stops so runs once more with every transient a step longer
+END_FAILURE = re.compile(r"TRAN:\s+Timestep too small")
 
 
-def arc_deck(cell, corner, arc_states, inputs, outputs, points, states, header, tag="table", stretch=1.0):
+def ended_short(outcome):
+    return isinstance(outcome, RunError) and bool(END_FAILURE.search(str(outcome)))
+
+
+def group_timing(states, arc_states, slew, load, header, stretch=1.0, fine=1.0):
+    """One input ramp for several side states in one transient: for each input edge the longest lead and window and
+    the finest step."""
+    timings = [_timing(states, state, slew, load, header, stretch, fine) for state in arc_states]
+    return [(found[0][0], max(t[1] for t in found), max(t[2] for t in found), min(t[3] for t in found))
+            for found in zip(*timings)]
+
+
+def arc_deck(cell, corner, arc_states, inputs, outputs, points, states, header, tag="table", scales=None,
+             nudge=False):
     """The side states of one arc side by side, one copy of the cell a state with its own supply and input source,
-    every copy driven by the same ramp into the same load in each transient; stretch lengthens every window."""
+    every copy driven by the same ramp into the same load in each transient; scales gives a point's window stretch
+    and step division where they are not 1."""
     pins = kit.subckt_pins(cell)
     first = arc_states[0]
     if any((s.pin, s.output) != (first.pin, first.output) for s in arc_states):
@@ -372,10 +421,10 @@ def arc_deck(cell, corner, arc_states, inputs, outputs, points, states, header, 
         saves += [node[state.pin], node[state.output], f"i(vpwr{index})", f"i(vin{index})"]
     steps = []
     for slew, load in points:
-        ramp, lead, phase, step = group_timing(states, arc_states, slew, load, header, stretch)
+        stretch, fine = (scales or {}).get((slew, load), (1.0, 1.0))
+        timings = group_timing(states, arc_states, slew, load, header, stretch, fine)
         steps += [f"alter @cload{index}[capacitance] = {load:.6e}" for index in range(len(arc_states))]
-        steps += edge_transients([f"vin{index}" for index in range(len(arc_states))], corner.vdd, lead, ramp, phase,
-                                 step)
+        steps += edge_transients([f"vin{index}" for index in range(len(arc_states))], corner.vdd, timings, nudge)
     label = "+".join(state.label for state in arc_states)
     return deck.make(f"{tag} {cell} {label} {corner.name}", "cell_arc.sp", corner.temp, vectors=saves,
                      study="cells", part=cell, copies=len(arc_states), cell=kit.full_name(cell), arc=label,
@@ -405,24 +454,35 @@ def _check_settled(t, vout, end, states, state, in_edge, what):
                                    f"of {level / vdd:.1%})")
 
 
-def measure_point(plots, corner, state, slew, load, states, header, index=0, lead=None):
+def check_resolved(t, vout, edge, vdd, header, start, end, what):
+    """The output edge must hold EDGE_POINTS time points between its slew thresholds."""
+    lower, upper = header.slew_thresholds[edge]
+    found = measure.edge_points(t, vout, edge, vdd, lower, upper, start, end)
+    if found < EDGE_POINTS:
+        raise Unresolved(f"{what} holds {found} time points between its slew thresholds, fewer than {EDGE_POINTS}")
+
+
+def measure_point(plots, corner, state, slew, load, states, header, index=0, leads=None):
     """Delays, slews, energies and input charges of both output edges, each from its own transient.
 
-    index names the copy of the cell in an arc deck, and lead the deck's own where it holds several states."""
+    index names the copy of the cell in an arc deck, and leads the leads of the deck's two transients where it
+    holds several states."""
     if len(plots) != 2:
         raise CellError(f"{state.label} at {slew:.3e} s, {load:.3e} F: {len(plots)} transients for two edges")
-    if lead is None:
-        lead = _timing(states, state, slew, load, header)[1]
+    if leads is None:
+        leads = [timing[1] for timing in _timing(states, state, slew, load, header)]
     vdd = corner.vdd
     result = {}
-    for plot, in_edge, out_edge in zip(plots, ("rise", "fall"), state.edges()):
+    for plot, in_edge, out_edge, lead in zip(plots, ("rise", "fall"), state.edges(), leads):
         t = plot["time"].real
         vin = plot[f"s{index}_{state.pin.lower()}"].real
         vout = plot[f"s{index}_{state.output.lower()}"].real
         supply = -plot[f"i(vpwr{index})"].real * vdd
         charge = -plot[f"i(vin{index})"].real
         start, end = 0.5 * lead, float(t[-1])
-        _check_settled(t, vout, end, states, state, in_edge, f"{state.label} {out_edge} at {slew:.3e} s, {load:.3e} F")
+        what = f"{state.label} {out_edge} at {slew:.3e} s, {load:.3e} F"
+        _check_settled(t, vout, end, states, state, in_edge, what)
+        check_resolved(t, vout, out_edge, vdd, header, start, end, what)
         lower, upper = header.slew_thresholds[out_edge]
         result[f"delay_{out_edge}"] = measure.delay(t, vin, vout, in_edge, out_edge, vdd,
                                                     header.input_threshold[in_edge],
@@ -443,17 +503,25 @@ def _vpwr_leakage(states, vector):
     return states.vpwr[vector]
 
 
-def floor_deck(cell, corner, arc_states, states, header):
+def floor_timing(states, arc_states, header, fine=1.0):
+    """Input ramp, lead, window and largest step of a floor deck: a near step, and a window that the slower edge of
+    every state sets at the load floor, which stands for the cell's own capacitance before the floor measures it."""
+    lower, upper = header.slew_thresholds["rise"]
+    edges = [(state, edge) for state in arc_states for edge in ("rise", "fall")]
+    fastest = min(slew_estimate(states, state, edge, LOAD_MIN) for state, edge in edges)
+    ramp = measure.ramp_time(FLOOR_INPUT_SHARE * fastest, lower, upper, header.slew_derate)
+    settle = max(slew_estimate(states, state, edge, max(LOAD_MIN, states.load_floor)) for state, edge in edges)
+    lead = 0.05 * ramp + settle
+    phase = 2 * ramp + FLOOR_ESTIMATES * settle
+    step = (2 * ramp + STEP_SPAN_ESTIMATES * settle) / FLOOR_STEPS / fine
+    return ramp, lead, phase, step
+
+
+def floor_deck(cell, corner, arc_states, states, header, fine=1.0, nudge=False):
     """Every side state of every arc of one cell side by side, each at the smallest load, driven by a near step."""
     pins = kit.subckt_pins(cell)
     supply = {p: p.lower() for p in kit.POWER_PINS}
-    fastest = min(slew_estimate(states, s, e, LOAD_MIN) for s in arc_states for e in ("rise", "fall"))
-    slew = FLOOR_INPUT_SHARE * fastest
-    timings = [_timing(states, s, slew, LOAD_MIN, header) for s in arc_states]
-    ramp = timings[0][0]
-    lead = max(t[1] for t in timings)
-    phase = max(t[2] for t in timings)
-    step = min(t[3] for t in timings)
+    ramp, lead, phase, step = floor_timing(states, arc_states, header, fine)
     lines, saves = [], []
     for index, state in enumerate(arc_states):
         node = {p: f"s{index}_{p.lower()}" for p in pins if p not in supply}
@@ -464,7 +532,8 @@ def floor_deck(cell, corner, arc_states, states, header):
         lines.append(f"x{index} " + " ".join(supply.get(p) or node[p] for p in pins) + f" {kit.full_name(cell)}")
         lines += [f"c{index}_{o.lower()} {node[o]} 0 {LOAD_MIN:g}" for o in states.outputs]
         saves += [node[state.pin], node[state.output]]
-    steps = edge_transients([f"vin{index}" for index in range(len(arc_states))], corner.vdd, lead, ramp, phase, step)
+    steps = edge_transients([f"vin{index}" for index in range(len(arc_states))], corner.vdd,
+                            [(ramp, lead, phase, step)] * 2, nudge)
     made = deck.make(f"floor {cell} {corner.name}", "cell_floor.sp", corner.temp, vectors=saves, study="cells",
                      part=cell, copies=len(arc_states),
                      cell=kit.full_name(cell), instances="\n".join(lines), saves=" ".join(saves),
@@ -473,18 +542,24 @@ def floor_deck(cell, corner, arc_states, states, header):
 
 
 def measure_floor(plots, corner, arc_states, states, timing, header):
-    """Output slews of both edges of every instance of a floor deck, one transient an edge: [(state, edge, seconds)]."""
+    """Delay and output slew of both edges of every instance of a floor deck, one transient an edge:
+    [(state, edge, delay, slew)]."""
     ramp, lead, phase = timing
     found = []
     for index, state in enumerate(arc_states):
         for plot, in_edge, out_edge in zip(plots, ("rise", "fall"), state.edges()):
             t = plot["time"].real
+            vin = plot[f"s{index}_{state.pin.lower()}"].real
             vout = plot[f"s{index}_{state.output.lower()}"].real
             start, end = 0.5 * lead, float(t[-1])
-            _check_settled(t, vout, end, states, state, in_edge, f"{state.label} {out_edge} at the slew floor")
+            what = f"{state.label} {out_edge} at the slew floor"
+            _check_settled(t, vout, end, states, state, in_edge, what)
+            check_resolved(t, vout, out_edge, corner.vdd, header, start, end, what)
             lower, upper = header.slew_thresholds[out_edge]
-            found.append((state, out_edge, measure.slew(t, vout, out_edge, corner.vdd, lower, upper,
-                                                        header.slew_derate, start, end)))
+            delay = measure.delay(t, vin, vout, in_edge, out_edge, corner.vdd, header.input_threshold[in_edge],
+                                  header.output_threshold[out_edge], start, end)
+            found.append((state, out_edge, delay, measure.slew(t, vout, out_edge, corner.vdd, lower, upper,
+                                                               header.slew_derate, start, end)))
     return found
 
 
@@ -534,29 +609,48 @@ def split_axes(table, slew, load, quantity, tolerance):
 
 
 def slew_floor(runner, corner, entries, header):
-    """Fastest output slew at the smallest load over every side state of every arc of the cells given.
+    """Fastest output slew at the smallest load over every side state of every arc of the cells given, with each
+    state's delay and slew there kept in its States for the windows and steps of the tables.
 
-    entries: (cell, arc states, States) for each cell of the library. Returns the fastest edge, or None when no
-    cell could be measured, and the reason for each cell that could not."""
-    decks, owners, failures = [], [], {}
-    for cell, arc_states, states in entries:
-        try:
-            made, timing = floor_deck(cell, corner, arc_states, states, header)
-        except LEFT_OUT as error:
-            failures[cell] = f"slew floor: {error}"
-            continue
-        decks.append(made)
-        owners.append((cell, arc_states, states, timing))
-    plots = runner.read(decks, f"cells {corner.name}", keep_going=True) if decks else {}
+    entries: (cell, arc states, States) for each cell of the library. A cell whose floor edge holds too few time
+    points runs again with a finer step, RERUN_ROUNDS times at most. Returns the fastest edge, or None when no cell
+    could be measured, and the reason for each cell that could not."""
+    failures, measured = {}, {}
+    waiting = list(entries)
+    for round_ in range(RERUN_ROUNDS + 1):
+        fine = STEP_GROWTH ** round_
+        decks, owners = [], []
+        for cell, arc_states, states in waiting:
+            try:
+                made, timing = floor_deck(cell, corner, arc_states, states, header, fine)
+            except LEFT_OUT as error:
+                failures[cell] = f"slew floor: {error}"
+                continue
+            decks.append(made)
+            owners.append((cell, arc_states, states, timing))
+        plots = runner.read(decks, f"cells {corner.name}", keep_going=True) if decks else {}
+        for number, (made, (cell, arc_states, states, timing)) in enumerate(zip(decks, owners)):
+            if ended_short(plots[made.digest]):
+                decks[number], _ = floor_deck(cell, corner, arc_states, states, header, fine, nudge=True)
+                plots.update(runner.read([decks[number]], f"cells {corner.name}", keep_going=True))
+        waiting = []
+        for made, (cell, arc_states, states, timing) in zip(decks, owners):
+            try:
+                found = _plots(plots[made.digest], 2, made)
+                measured[cell] = (states, measure_floor(found, corner, arc_states, states, timing, header))
+            except Unresolved as error:
+                if round_ == RERUN_ROUNDS:
+                    failures[cell] = f"slew floor: {error}"
+                else:
+                    waiting.append((cell, arc_states, states))
+            except LEFT_OUT as error:
+                failures[cell] = f"slew floor: {error}"
+        if not waiting:
+            break
     fastest = None
-    for made, (cell, arc_states, states, timing) in zip(decks, owners):
-        try:
-            found = _plots(plots[made.digest], 2, made)
-            edges = measure_floor(found, corner, arc_states, states, timing, header)
-        except LEFT_OUT as error:
-            failures[cell] = f"slew floor: {error}"
-            continue
-        for state, edge, slew in edges:
+    for cell, (states, edges) in measured.items():
+        for state, edge, delay, slew in edges:
+            states.edges[(state.label, edge)] = (delay, slew)
             if fastest is None or slew < fastest["slew"]:
                 fastest = {"slew": slew, "cell": cell, "arc": state.label, "edge": edge}
     return fastest, failures
@@ -575,6 +669,16 @@ class Excluded:
     cell: str
     corner: str
     reason: str
+
+
+def by_sense(arc_states):
+    """The side states of an arc in one list a sense, so that the copies of one deck switch their outputs the same
+    way: a non-unate arc's copies that rise and fall together would take the slower edge's window at the faster
+    edge's step (25,000 time points a transient for mux2i_1's select at tt_n15C_0v30_zbb)."""
+    found = {}
+    for state in arc_states:
+        found.setdefault(state.sense, []).append(state)
+    return list(found.values())
 
 
 def _group(key, state):
@@ -642,50 +746,72 @@ class Study:
         """jobs: list of (cell, arc states, points, tag), the states of one arc simulated together; returns for
         each job, point by point, a measured dict for each state, or the error.
 
-        A point whose output has not settled runs again with a longer window, WINDOW_ROUNDS times at most."""
-        found = self._run_once(jobs, 1.0)
-        for round_ in range(1, WINDOW_ROUNDS + 1):
-            again, owners = [], []
+        A point whose output has not settled runs again with a longer window, and one whose output edge is too
+        coarse with a finer step, in RERUN_ROUNDS rounds at most; each keeps what an earlier round gave it."""
+        found = self._run_once(jobs)
+        scales = [{} for _ in jobs]
+        for round_ in range(1, RERUN_ROUNDS + 1):
+            again, owners, late, coarse = [], [], 0, 0
             for number, ((cell, arc_states, points, tag), measured) in enumerate(zip(jobs, found)):
                 if isinstance(measured, Exception):
                     continue
-                late = [p for p, v in zip(points, measured) if isinstance(v, Unsettled)]
-                if late:
-                    again.append((cell, arc_states, late, f"{tag}-window{round_}"))
+                redo = {}
+                for point, value in zip(points, measured):
+                    if not isinstance(value, (Unsettled, Unresolved)):
+                        continue
+                    stretch, fine = scales[number].get(point, (1.0, 1.0))
+                    if isinstance(value, Unsettled):
+                        stretch *= WINDOW_GROWTH
+                        late += 1
+                    else:
+                        fine *= STEP_GROWTH
+                        coarse += 1
+                    redo[point] = (stretch, fine)
+                if redo:
+                    scales[number].update(redo)
+                    again.append((cell, arc_states, list(redo), f"{tag}-again{round_}", redo))
                     owners.append(number)
             if not again:
                 break
-            stretch = WINDOW_GROWTH ** round_
-            self.log(f"{self.corner.name}: {sum(len(j[2]) for j in again)} points run again with {stretch:g} times "
-                     f"the window")
-            for number, job, measured in zip(owners, again, self._run_once(again, stretch)):
+            self.log(f"{self.corner.name}: {late} points run again with a longer window and {coarse} with a finer "
+                     f"step (round {round_})")
+            for number, job, measured in zip(owners, again, self._run_once(again)):
                 if isinstance(measured, Exception):
                     found[number] = measured
                     continue
                 redone = dict(zip(job[2], measured))
                 found[number] = [redone.get(p, v) for p, v in zip(jobs[number][2], found[number])]
         results = []
-        for (cell, arc_states, points, _), measured in zip(jobs, found):
+        for (cell, arc_states, points, *_), measured in zip(jobs, found):
             if not isinstance(measured, Exception):
                 measured = next((v for v in measured if isinstance(v, Exception)), measured)
             results.append(measured)
         return results
 
-    def _run_once(self, jobs, stretch):
+    def _run_once(self, jobs):
         """One deck a job; for each job a list with, point by point, the measured states or the point's error, or
-        the deck's error."""
+        the deck's error. A job may end with the window stretch and step division of each of its points."""
         decks = []
-        for cell, arc_states, points, tag in jobs:
+        for cell, arc_states, points, tag, *scales in jobs:
             st = self.states[cell]
             try:
                 decks.append(arc_deck(cell, self.corner, arc_states, st.inputs, st.outputs, points, st, self.header,
-                                      tag, stretch))
+                                      tag, scales[0] if scales else None))
             except LEFT_OUT as error:
                 decks.append(error)
         made = [d for d in decks if isinstance(d, deck.Deck)]
         plots = self.runner.read(made, f"cells {self.corner.name}", keep_going=True) if made else {}
+        again = []
+        for number, ((cell, arc_states, points, tag, *scales), d) in enumerate(zip(jobs, decks)):
+            if isinstance(d, deck.Deck) and ended_short(plots[d.digest]):
+                st = self.states[cell]
+                decks[number] = arc_deck(cell, self.corner, arc_states, st.inputs, st.outputs, points, st,
+                                         self.header, tag, scales[0] if scales else None, nudge=True)
+                again.append(decks[number])
+        if again:
+            plots.update(self.runner.read(again, f"cells {self.corner.name}", keep_going=True))
         results = []
-        for (cell, arc_states, points, _), d in zip(jobs, decks):
+        for (cell, arc_states, points, *_), d in zip(jobs, decks):
             try:
                 if not isinstance(d, deck.Deck):
                     raise d
@@ -695,13 +821,13 @@ class Study:
                 continue
             measured = []
             for number, (slew, load) in enumerate(points):
-                lead = group_timing(self.states[cell], arc_states, slew, load, self.header)[1]
+                leads = [timing[1] for timing in group_timing(self.states[cell], arc_states, slew, load, self.header)]
                 try:
                     measured.append([measure_point(found[2 * number:2 * number + 2], self.corner, state, slew,
-                                                   load, self.states[cell], self.header, index, lead)
+                                                   load, self.states[cell], self.header, index, leads)
                                      for index, state in enumerate(arc_states)])
                 except measure.MeasureError as error:
-                    kind = Unsettled if isinstance(error, Unsettled) else measure.MeasureError
+                    kind = type(error) if isinstance(error, (Unsettled, Unresolved)) else measure.MeasureError
                     measured.append(kind(f"{d.name} at slew {slew:.4g} s, load {load:.4g} F: {error}"))
             results.append(measured)
         return results
@@ -754,8 +880,8 @@ class Study:
 
     def _probe_top(self, plans, slews):
         """Largest output transition of each cell at its top load, each arc state driven at the slew given."""
-        jobs = [(cell, arc.states, [(slews[cell], loads[-1])], "range")
-                for cell, (_, arcs, _, loads) in plans.items() for arc in arcs]
+        jobs = [(cell, states, [(slews[cell], loads[-1])], "range")
+                for cell, (_, arcs, _, loads) in plans.items() for arc in arcs for states in by_sense(arc.states)]
         found = {}
         for (cell, arc_states, _, _), values in zip(jobs, self._run_points(jobs)):
             if isinstance(values, Exception):
@@ -794,8 +920,8 @@ class Study:
 
         The zero moves with the load, so the tables end below it and each output's load ends where its output
         transition reaches that slew."""
-        jobs = [(cell, arc.states, [(slew, loads[0]) for slew in slews], "ceiling")
-                for cell, (_, arcs, slews, loads) in plans.items() for arc in arcs]
+        jobs = [(cell, states, [(slew, loads[0]) for slew in slews], "ceiling")
+                for cell, (_, arcs, slews, loads) in plans.items() for arc in arcs for states in by_sense(arc.states)]
         measured = self._run_points(jobs) if jobs else []
         zeros, done = [], {}
         self.zeros = []
@@ -902,9 +1028,11 @@ class Study:
             found += [p for p in wanted(key) if p not in found]
         jobs, owners = [], []
         for group, keys_of in members.items():
-            if points[group]:
-                jobs.append((group[0], [tables[k][0] for k in keys_of], points[group], tag))
-                owners.append(keys_of)
+            if not points[group]:
+                continue
+            for states in by_sense([tables[k][0] for k in keys_of]):
+                jobs.append((group[0], states, points[group], tag))
+                owners.append([k for k in keys_of if tables[k][0] in states])
         results, failed = {}, {}
         measured_all = self._run_points(jobs) if jobs else []
         for keys_of, (cell, _, wanted_points, _), measured in zip(owners, jobs, measured_all):

@@ -126,11 +126,15 @@ def characterise(runner, corner_names, cell_names, build, out, command, biases=N
         study = cells.Study(runner, corner, reference, cell_names, header)
         results = study.run()
         kept = [results[c] for c in cell_names if c in results]
+        writer = liberty.Writer(corner, header, command)
+        kept, dropped = writer.in_range(kept)
+        for cell, reason in dropped.items():
+            study._leave_out(cell, f"range: {reason}")
         path = Path(out) / f"{liberty.library_name(corner)}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         reach = None
         if kept:
-            text = liberty.Writer(corner, header, command).text(kept)
+            text = writer.text(kept)
 
             # the library is replaced whole and never unlinked first, so that a run that fails or keeps no cell
             # leaves the last complete one; the partial file carries the process id, as another run may write

@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import kit, logic
-from .interp import InterpolationError, largest_load
+from .interp import InterpolationError, bilinear, largest_load
 from .corners import Corner
 
 COPIED = ("delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
@@ -162,12 +162,34 @@ class Writer:
                 except InterpolationError as error:
                     raise LibertyError(f"{result.cell} {output} {group} {error}") from None
                 if load is None:
-                    raise LibertyError(f"{result.cell} {output}: {quantity} passes the max_transition of "
-                                       f"{self.limit:.4g} s at the least load")
+                    worst = max(bilinear(table.slews, table.loads, table.values[quantity], slew, table.loads[0])
+                                for slew in [s for s in table.slews if s < self.limit] + [self.limit])
+                    raise LibertyError(f"{result.cell} {output}: {quantity} reaches {worst:.4g} s at the least "
+                                       f"load, past the max_transition of {self.limit:.4g} s")
                 found.append(load)
         if not found:
             raise LibertyError(f"{result.cell} {output}: no timing table")
         return min(found)
+
+    def in_range(self, results):
+        """The results whose every output can state a max_capacitance within the library's max_transition, which
+        follows the cells kept, and for each other cell the reason."""
+        kept, dropped = list(results), {}
+        while kept:
+            self.limit = min(t.slews[-1] for r in kept for t in r.tables.values())
+            failing = {}
+            for result in kept:
+                for output in result.outputs:
+                    try:
+                        self.max_capacitance(result, output)
+                    except LibertyError as error:
+                        failing[result.cell] = str(error)
+                        break
+            if not failing:
+                break
+            dropped.update(failing)
+            kept = [r for r in kept if r.cell not in failing]
+        return kept, dropped
 
     def text(self, results):
         if not results:

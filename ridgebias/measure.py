@@ -78,6 +78,24 @@ def slew(t, v, edge, vdd, lower, upper, derate=1.0, after=None, before=None):
     return (end - start) / derate
 
 
+def edge_points(t, v, edge, vdd, lower, upper, after=None, before=None):
+    """Time points strictly between the slew thresholds on the edge that slew() measures."""
+    if vdd <= 0:
+        raise MeasureError("supply must be positive")
+    if not 0.0 < lower < upper < 1.0:
+        raise MeasureError(f"slew thresholds {lower}, {upper} are not ordered inside the swing")
+    t, v = _check(t, v)
+    if edge == "rise":
+        end = last_crossing(t, v, upper * vdd, "rise", after, before)
+        start = last_crossing(t, v, lower * vdd, "rise", after, end)
+    elif edge == "fall":
+        end = last_crossing(t, v, lower * vdd, "fall", after, before)
+        start = last_crossing(t, v, upper * vdd, "fall", after, end)
+    else:
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    return int(np.count_nonzero((t > start) & (t < end)))
+
+
 def ramp_time(slew_index, lower, upper, derate=1.0):
     """Full rail-to-rail time of a straight ramp whose derated threshold slew is slew_index."""
     if not 0.0 < lower < upper < 1.0:

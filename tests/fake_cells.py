@@ -10,6 +10,12 @@ FLOOR_PULSE = re.compile(r"alter @vin(\d+)\[pulse\] = \[ (\S+) (\S+) (\S+) (\S+)
 SELF_LOAD = 1e-15
 
 
+def time_points(line):
+    """Time points of a tran line at its largest step, as ngspice gives them where nothing shortens the step."""
+    step, stop = (float(word) for word in line.split()[1:3])
+    return np.linspace(0.0, stop, int(round(stop / step)) + 1)
+
+
 class Plot(dict):
     def __getitem__(self, name):
         return dict.__getitem__(self, name.lower())
@@ -24,10 +30,13 @@ class FakeRunner:
     high: the DC share of VDD that the output holds when high, by cell. fail: a word in a deck's name that
     makes that deck fail. drive: output current at half supply, so that the study's windows fit the edges.
     drop: the share of the swing by which a cell's rising output of a table stops short of its DC level. slow: the
-    factor by which a cell's table edges are slower than its drive tells."""
+    factor by which a cell's table edges are slower than its drive tells, below 1 where they are faster. Time
+    points fall at each transient's largest step. short: a word in a deck's name, and how many of the decks that
+    bear it stop a few zeptoseconds short of a transient's end."""
 
-    def __init__(self, high=None, fail=None, drive=1e-6, drop=None, slow=None):
+    def __init__(self, high=None, fail=None, drive=1e-6, drop=None, slow=None, short=None):
         self.high = high or {}
+        self.short = dict(short or {})
         self.drop = drop or {}
         self.slow = slow or {}
         self.fail = fail
@@ -59,7 +68,7 @@ class FakeRunner:
                 index, *values = FLOOR_PULSE.match(line).groups()
                 pulses[index] = [float(v) for v in values]
             elif line.startswith("tran "):
-                t = np.linspace(0.0, float(line.split()[2]), 20001)
+                t = time_points(line)
                 plot = Plot({"time": t})
                 for index, (low, high, start, ramp, *_) in pulses.items():
                     plot[f"s{index}_a"], plot[f"s{index}_y"] = self._edge(t, low, high, start, ramp, 0.5e-15,
@@ -91,7 +100,7 @@ class FakeRunner:
                 index, *values = FLOOR_PULSE.match(line).groups()
                 pulses[index] = [float(v) for v in values]
             elif line.startswith("tran "):
-                t = np.linspace(0.0, float(line.split()[2]), 20001)
+                t = time_points(line)
                 plot = Plot({"time": t})
                 for index, (low, high, start, ramp, *_) in pulses.items():
                     vin, vout = self._edge(t, low, high, start, ramp, loads[index], self.high.get(cell, 1.0),
@@ -111,6 +120,13 @@ class FakeRunner:
                 if not keep_going:
                     raise error
                 found[deck.digest] = error
+                continue
+            word = next((w for w, left in self.short.items() if left and w in deck.name), None)
+            if word:
+                self.short[word] -= 1
+                found[deck.digest] = RunError(f"deck {deck.digest[:12]} (log none): ngspice exited 1: doAnalyses: "
+                                              f"TRAN:  Timestep too small; time = 4.32004e-07, timestep = 6.337e-22: "
+                                              f'trouble with node "v2_b2#branch"')
                 continue
             kind = deck.name.split()[0]
             if kind == "states":

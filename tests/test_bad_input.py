@@ -43,6 +43,9 @@ class Writer:
     def __init__(self, corner, header, command):
         pass
 
+    def in_range(self, kept):
+        return kept, {}
+
     def text(self, kept):
         return NEW
 

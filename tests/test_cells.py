@@ -11,13 +11,18 @@ CLEAN = {(0, 0): 0.4, (0, 1): 0.4, (1, 0): 0.4, (1, 1): 0.0}
 DRIVES = {(0, 0): 4e-6, (0, 1): 2e-6, (1, 0): 3e-6, (1, 1): 1e-6}
 
 
-def nand2(levels=None, drives=None, load_floor=0.0):
+# delay and slew at the slew floor of each state and output edge, all unequal
+FLOOR_EDGES = {("A_Y_B1", "fall"): (2e-10, 1e-10), ("A_Y_B1", "rise"): (5e-10, 4e-10),
+               ("B_Y_A1", "fall"): (3e-10, 1.5e-10), ("B_Y_A1", "rise"): (6e-10, 4.5e-10)}
+
+
+def nand2(levels=None, drives=None, load_floor=0.0, edges=None):
     levels = levels or CLEAN
     drives = drives or DRIVES
     return cells.States("nand2_1", CORNER, ["A", "B"], ["Y"], {v: {"Y": volts} for v, volts in levels.items()},
                         leakage={v: 1e-12 for v in levels}, vpwr={v: 1e-12 for v in levels},
                         well={v: (0.0, 0.0) for v in levels}, drive={v: {"Y": amps} for v, amps in drives.items()},
-                        load_floor=load_floor)
+                        load_floor=load_floor, edges=dict(FLOOR_EDGES if edges is None else edges))
 
 
 def truth(inputs, function):
@@ -348,28 +353,98 @@ def test_zero_drive_fails():
         cells.drive_current(states, state, "rise")
 
 
-@pytest.mark.parametrize("load, settle_load", [(1e-15, 5e-15), (8e-15, 8e-15)])
-def test_timing_window_of_the_weaker_edge_above_the_load_floor(load, settle_load):
+@pytest.mark.parametrize("in_edge, out_edge, vector", [("rise", "fall", (1, 1)), ("fall", "rise", (0, 1))])
+@pytest.mark.parametrize("load", [cells.LOAD_MIN, 8e-15])
+def test_edge_timing_follows_the_transients_own_output_edge(in_edge, out_edge, vector, load):
     header = kit.header()
     states = nand2(load_floor=5e-15)
     state = ArcState("A", "Y", "negative_unate", {"B": 1})
-    ramp, lead, phase, step = cells._timing(states, state, 3e-10, load, header)
-    settle = 0.6 * settle_load * 0.4 / DRIVES[(1, 1)]
+    ramp, lead, phase, step = cells.edge_timing(states, state, in_edge, 3e-10, load, header)
+    delay, slew = FLOOR_EDGES[("A_Y_B1", out_edge)]
+    edge = slew + 0.6 * (load - cells.LOAD_MIN) * 0.4 / DRIVES[vector]
+    settle = delay + edge
     assert ramp == pytest.approx(3e-10 / 0.6, rel=1e-6, abs=0)
-    assert lead == pytest.approx(0.05 * ramp + settle, rel=1e-6, abs=0)
-    assert phase == pytest.approx(2 * ramp + 5 * settle, rel=1e-6, abs=0)
-    assert step == pytest.approx(max(min(ramp, settle) / 25, (2 * ramp + 14 * settle) / 2000), rel=1e-6, abs=0)
+    assert lead == pytest.approx(0.05 * ramp + 0.25 * settle, rel=1e-6, abs=0)
+    assert phase == pytest.approx(2 * ramp + 3 * settle, rel=1e-6, abs=0)
+    assert step == pytest.approx(max(min(edge, ramp) / 40, (2 * ramp + 14 * settle) / 2000), rel=1e-6, abs=0)
+    assert cells._timing(states, state, 3e-10, load, header)[0 if in_edge == "rise" else 1] == (ramp, lead, phase,
+                                                                                               step)
 
 
-def test_a_stretched_window_keeps_the_lead_and_the_step():
+def test_a_slow_ramp_sets_the_step_by_its_window():
     header = kit.header()
-    states = nand2(load_floor=5e-15)
+    states = nand2()
     state = ArcState("A", "Y", "negative_unate", {"B": 1})
-    ramp, lead, phase, step = cells._timing(states, state, 3e-10, 1e-15, header)
-    again = cells._timing(states, state, 3e-10, 1e-15, header, stretch=4.0)
-    settle = 0.6 * 5e-15 * 0.4 / DRIVES[(1, 1)]
+    ramp, lead, phase, step = cells.edge_timing(states, state, "rise", 3e-6, cells.LOAD_MIN, header)
+    delay, slew = FLOOR_EDGES[("A_Y_B1", "fall")]
+    assert step == pytest.approx((2 * ramp + 14 * (delay + slew)) / 2000, rel=1e-9, abs=0)
+    assert step > slew / 40
+
+
+def test_a_fast_ramp_sets_the_step_by_its_own_length():
+    header = kit.header()
+    states = nand2()
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    ramp, lead, phase, step = cells.edge_timing(states, state, "fall", 1.8e-10, cells.LOAD_MIN, header)
+    delay, slew = FLOOR_EDGES[("A_Y_B1", "rise")]
+    assert ramp < slew and step == pytest.approx(ramp / 40, rel=1e-9, abs=0)
+
+
+def test_a_state_without_its_floor_edge_fails():
+    states = nand2(edges={k: v for k, v in FLOOR_EDGES.items() if k != ("A_Y_B1", "rise")})
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    cells.edge_timing(states, state, "rise", 3e-10, 1e-15, kit.header())
+    with pytest.raises(CellError, match="A_Y_B1 rise has no edge at the slew floor"):
+        cells.edge_timing(states, state, "fall", 3e-10, 1e-15, kit.header())
+
+
+def test_a_stretched_window_keeps_the_lead_and_the_step_and_a_finer_step_only_the_step():
+    header = kit.header()
+    states = nand2()
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    ramp, lead, phase, step = cells.edge_timing(states, state, "rise", 3e-10, 1e-15, header)
+    again = cells.edge_timing(states, state, "rise", 3e-10, 1e-15, header, stretch=4.0)
+    delay, slew = FLOOR_EDGES[("A_Y_B1", "fall")]
+    settle = delay + slew + 0.6 * 0.5e-15 * 0.4 / DRIVES[(1, 1)]
     assert again[:2] == (ramp, lead) and again[3] == step
-    assert again[2] == pytest.approx(2 * ramp + 20 * settle, rel=1e-9, abs=0)
+    assert again[2] == pytest.approx(2 * ramp + 12 * settle, rel=1e-9, abs=0)
+    finer = cells.edge_timing(states, state, "rise", 3e-10, 1e-15, header, fine=4.0)
+    assert finer[:3] == (ramp, lead, phase) and finer[3] == pytest.approx(step / 4, rel=1e-12, abs=0)
+
+
+def test_side_states_share_each_transients_longest_window_and_finest_step():
+    header = kit.header()
+    states = nand2()
+    a_state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    b_state = ArcState("B", "Y", "negative_unate", {"A": 1})
+    both = cells.group_timing(states, [a_state, b_state], 3e-10, 2e-15, header)
+    each = [cells._timing(states, s, 3e-10, 2e-15, header) for s in (a_state, b_state)]
+    for number in range(2):
+        found = [timing[number] for timing in each]
+        assert both[number] == (found[0][0], max(t[1] for t in found), max(t[2] for t in found),
+                                min(t[3] for t in found))
+
+
+def test_a_nudged_deck_ends_every_transient_one_step_later():
+    timings = [(1e-9, 2e-9, 8e-9, 1e-11), (1e-9, 3e-9, 9e-9, 2e-11)]
+    plain = cells.edge_transients(["vin0"], 0.4, timings)
+    nudged = cells.edge_transients(["vin0"], 0.4, timings, nudge=True)
+    assert [line for line in plain if line.startswith("tran ")] == ["tran 1.0000e-11 1.000000e-08 0 1.0000e-11",
+                                                                     "tran 2.0000e-11 1.200000e-08 0 2.0000e-11"]
+    assert [line for line in nudged if line.startswith("tran ")] == ["tran 1.0000e-11 1.001000e-08 0 1.0000e-11",
+                                                                      "tran 2.0000e-11 1.202000e-08 0 2.0000e-11"]
+    assert [line for line in plain if not line.startswith("tran ")] == [
+        line for line in nudged if not line.startswith("tran ")]
+
+
+@pytest.mark.parametrize("text, short", [
+    ('ngspice exited 1: doAnalyses: TRAN:  Timestep too small; time = 4.32004e-07, timestep = 6.337e-22', True),
+    ("ngspice error: Error: Transient op failed, timestep too small", False),
+    ("ngspice error: singular matrix", False),
+])
+def test_only_a_transient_that_stops_on_its_time_step_is_run_again(text, short):
+    assert cells.ended_short(cells.RunError(f"deck 0123 (log none): {text}")) is short
+    assert cells.ended_short(text) is False
 
 
 def test_load_axis_ends_at_the_kits_max_capacitance():
@@ -445,14 +520,17 @@ def edge_wave(t, start, slew, rising, vdd=0.4):
     return vdd * (share if rising else 1 - share)
 
 
-def floor_plot(timing, slews, settle=1.0):
-    """Inverting outputs of each instance, falling in the first transient and rising in the second."""
+def floor_plot(timing, slews, settle=1.0, points=100001):
+    """Inverting outputs of each instance, falling in the first transient and rising in the second, their edges
+    starting as the input ramps end."""
     ramp, lead, phase = timing
-    t = np.linspace(0.0, lead + phase, 100001)
+    t = np.linspace(0.0, lead + phase, points)
     falling, rising = {"time": t}, {"time": t}
-    for index, (fall, rise) in enumerate(slews):
-        falling[f"s{index}_y"] = edge_wave(t, lead, fall, False)
-        rising[f"s{index}_y"] = edge_wave(t, lead, rise, True) * settle
+    for index, ((fall, rise), pin) in enumerate(zip(slews, ("a", "b"))):
+        falling[f"s{index}_{pin}"] = np.interp(t, [lead, lead + ramp], [0.0, 0.4])
+        rising[f"s{index}_{pin}"] = np.interp(t, [lead, lead + ramp], [0.4, 0.0])
+        falling[f"s{index}_y"] = edge_wave(t, lead + ramp, fall, False)
+        rising[f"s{index}_y"] = edge_wave(t, lead + ramp, rise, True) * settle
     return [falling, rising]
 
 
@@ -480,6 +558,11 @@ def test_slew_floor_takes_the_fastest_edge_of_any_cell(flip, monkeypatch):
     assert failures == {}
     assert found["slew"] == pytest.approx(3e-10, rel=1e-3)
     assert (found["cell"], found["arc"], found["edge"]) == ("nand2_2" if not flip else "nand2_1", "A_Y_B1", "rise")
+    # each state's own edges stay with the states for the windows of its tables
+    ramp = timing[0]
+    delay, slew = states.edges[("B_Y_A1", "fall")]
+    assert slew == pytest.approx(5e-10 if flip else 4.5e-10, rel=1e-3)
+    assert delay == pytest.approx(ramp / 2 + slew / 1.2, rel=1e-3)
 
 
 def test_slew_floor_of_an_edge_that_does_not_settle_fails(monkeypatch):
@@ -494,22 +577,65 @@ def test_slew_floor_of_an_edge_that_does_not_settle_fails(monkeypatch):
     assert "A_Y_B1 rise at the slew floor did not settle" in failures["nand2_2"]
 
 
+class RoundRunner:
+    """The plots of each call in turn, and the tran lines of every deck it was given."""
+
+    def __init__(self, rounds):
+        self.rounds = list(rounds)
+        self.steps = []
+
+    def read(self, decks, study=None, keep_going=False):
+        plots = self.rounds.pop(0)
+        found = {}
+        for d in decks:
+            self.steps.append([float(line.split()[1]) for line in d.text.splitlines() if line.startswith("tran ")])
+            found[d.digest] = plots[d.name.split()[1]]
+        return found
+
+
+@pytest.mark.parametrize("rounds, resolved", [(1, True), (cells.RERUN_ROUNDS, True), (cells.RERUN_ROUNDS + 1, False)])
+def test_a_coarse_floor_edge_runs_again_with_a_finer_step(rounds, resolved, monkeypatch):
+    states = nand2(load_floor=5e-15)
+    monkeypatch.setattr(kit, "subckt_pins", lambda cell: ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    _, timing = cells.floor_deck("nand2_1", CORNER, nand2_arc_states(), states, kit.header())
+    slews = [(4e-10, 9e-10), (5e-10, 8e-10)]
+    length = timing[1] + timing[2]
+    # seven or eight time points fall between the thresholds of the fastest edge of the coarse plot
+    coarse = floor_plot(timing, slews, points=int(length / (4e-10 / 7.5)))
+    fine = floor_plot(timing, slews)
+    runner = RoundRunner([{"nand2_1": coarse}] * rounds + [{"nand2_1": fine}])
+    found, failures = cells.slew_floor(runner, CORNER, [("nand2_1", nand2_arc_states(), states)], kit.header())
+    assert len(runner.steps) == min(rounds + 1, cells.RERUN_ROUNDS + 1)
+    for number, steps in enumerate(runner.steps):
+        assert steps[0] == pytest.approx(runner.steps[0][0] / cells.STEP_GROWTH ** number, rel=1e-3)
+    if resolved:
+        assert failures == {} and found["slew"] == pytest.approx(4e-10, rel=1e-3)
+    else:
+        assert found is None and len(runner.steps) == cells.RERUN_ROUNDS + 1
+        assert "fewer than 10" in failures["nand2_1"] and "time points between its slew thresholds" in failures["nand2_1"]
+
+
 def test_slew_floor_without_an_arc_has_no_edge():
     assert cells.slew_floor(FakeRunner({}), CORNER, [], kit.header()) == (None, {})
 
 
 # settling against the DC level
 
-def arc_plot(states, state, slew, load, low_final, high_final):
-    """One transient an input edge, with an inverted output that ends its window at the level given."""
-    ramp, lead, phase, _ = cells._timing(states, state, slew, load, kit.header())
-    t = np.linspace(0.0, lead + phase, 10001)
+def arc_plot(states, state, slew, load, low_final, high_final, inside=None):
+    """One transient an input edge, with an inverted output that ends its window at the level given; inside sets
+    the number of time points strictly between the output's 20% and 80% crossings."""
+    timings = cells._timing(states, state, slew, load, kit.header())
     vdd = states.corner.vdd
-    edge = phase / 20
-    middle = lead + ramp / 2
     plots = []
-    for start, end, before, after in ((0, vdd, states.levels[(0, 1)]["Y"], low_final),
-                                      (vdd, 0, states.levels[(1, 1)]["Y"], high_final)):
+    for (ramp, lead, phase, _), (start, end, before, after) in zip(
+            timings, ((0, vdd, states.levels[(0, 1)]["Y"], low_final), (vdd, 0, states.levels[(1, 1)]["Y"], high_final))):
+        t = np.linspace(0.0, lead + phase, 10001)
+        edge = phase / 20
+        middle = lead + ramp / 2
+        if inside is not None:
+            step = t[1]
+            edge = inside * step / 0.6
+            middle = (int(lead / step) + 0.5) * step - 0.2 * edge
         vin = np.interp(t, [lead, lead + ramp], [start, end])
         vout = np.interp(t, [middle, middle + edge], [before, after])
         plots.append({"time": t, "s0_a": vin, "s0_y": vout, "i(vpwr0)": np.full_like(t, -1e-12),
@@ -533,6 +659,21 @@ def test_edge_settles_within_two_percent_of_the_swing_of_its_dc_level(edge, shor
     else:
         with pytest.raises(cells.measure.MeasureError, match=f"A_Y_B1 {edge} .* did not settle .*2.1% of the swing"):
             cells.measure_point(plot, CORNER, state, 3e-10, 2e-15, states, kit.header())
+
+
+@pytest.mark.parametrize("inside, resolved", [(cells.EDGE_POINTS, True), (cells.EDGE_POINTS - 1, False)])
+def test_an_edge_with_too_few_time_points_between_its_thresholds_is_unresolved(inside, resolved):
+    states = nand2()
+    state = ArcState("A", "Y", "negative_unate", {"B": 1})
+    plots = arc_plot(states, state, 3e-10, 2e-15, 0.0, 0.4, inside=inside)
+    for plot, edge in zip(plots, ("fall", "rise")):
+        lower, upper = kit.header().slew_thresholds[edge]
+        assert cells.measure.edge_points(plot["time"], plot["s0_y"], edge, 0.4, lower, upper) == inside
+    if resolved:
+        cells.measure_point(plots, CORNER, state, 3e-10, 2e-15, states, kit.header())
+    else:
+        with pytest.raises(cells.Unresolved, match=f"A_Y_B1 fall .* holds {inside} time points .*fewer than 10"):
+            cells.measure_point(plots, CORNER, state, 3e-10, 2e-15, states, kit.header())
 
 
 @pytest.mark.parametrize("count", [1, 3])
@@ -587,19 +728,6 @@ def test_grow_adds_a_point_off_the_middle():
     axis = np.array([1.0, 2.0, 4.0, 8.0])
     grown = cells._grow(axis, {2.5: 9.0, 3.0: 4.0, 0.5: 20.0, 8.0: 7.0, 9.0: 30.0})
     assert np.array_equal(grown, [1.0, 2.0, 2.5, 3.0, 4.0, 8.0])
-
-
-def test_timing_step_follows_the_faster_edge_of_a_slow_input():
-    header = kit.header()
-    states = nand2(load_floor=5e-15)
-    state = ArcState("A", "Y", "negative_unate", {"B": 1})
-    ramp, lead, phase, step = cells._timing(states, state, 3e-9, 8e-15, header)
-    fast = 0.6 * 8e-15 * 0.4 / DRIVES[(0, 1)]
-    slow = 0.6 * 8e-15 * 0.4 / DRIVES[(1, 1)]
-    assert ramp > slow > fast
-    assert phase == pytest.approx(2 * ramp + 5 * slow, rel=1e-6, abs=0)
-    assert step == pytest.approx(max(fast / 25, (2 * ramp + 14 * slow) / 2000), rel=1e-6, abs=0)
-    assert step < slow / 25
 
 
 # slew ceiling

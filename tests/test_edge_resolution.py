@@ -5,12 +5,14 @@ import pytest
 from ridgebias import cells, corners, deck, kit, raw
 from ridgebias.run import Runner
 
-CELL = "buf_2"
 REFERENCE = "tt_025C_1v80_zbb"
 # slow input edges, where the output edge is far shorter than the window
-POINTS = {"tt_025C_0v40_zbb": (1e-4, 5e-15), "tt_n15C_0v30_zbb": (2.39e-2, 1.526e-14),
-          # a fast edge at a small load, where a step sized for the slow rising edge left the fall a few points
-          "tt_n15C_0v80_zbb": (6.1e-10, 1.143e-15)}
+POINTS = {("buf_2", "tt_025C_0v40_zbb"): (1e-4, 5e-15), ("buf_2", "tt_n15C_0v30_zbb"): (2.39e-2, 1.526e-14),
+          # fast edges at small loads, where a step sized for the slow rising edge left the fall a few points: buf_2
+          # and inv_8 at tt_n15C_0v80_zbb, inv_8 where its falling slew once read 28% slow, and the point where
+          # signoff found inv_8's table 7.2% off between points at tt_025C_0v30_zbb
+          ("buf_2", "tt_n15C_0v80_zbb"): (6.1e-10, 1.143e-15), ("inv_8", "tt_n15C_0v80_zbb"): (1e-9, 1.14e-15),
+          ("inv_8", "tt_n15C_0v30_zbb"): (4.713e-4, 4.311e-15), ("inv_8", "tt_025C_0v30_zbb"): (1.468e-5, 0.946e-15)}
 FINER = 10
 SHARE = 0.01
 QUANTITIES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
@@ -32,33 +34,30 @@ def runs(tmp_path_factory):
     runner = Runner(tmp_path_factory.mktemp("build"), jobs=4, quiet=True)
     reference = corners.parse(REFERENCE)
     found = {}
-    for name, (slew, load) in POINTS.items():
+    for (cell, name), (slew, load) in POINTS.items():
         corner = corners.parse(name)
-        study = cells.Study(runner, corner, reference, [CELL], header, log=lambda text: None)
-        ref = study._states(reference)[CELL]
-        states = study._states(corner)[CELL]
+        study = cells.Study(runner, corner, reference, [cell], header, log=lambda text: None)
+        ref = study._states(reference)[cell]
+        states = study._states(corner)[cell]
         arcs = cells.arcs_of(ref.inputs, ref.outputs, ref.logic())
-        states.load_floor = cells.load_axis(CELL)[-1] / cells.LOAD_FLOOR_SHARE
+        states.load_floor = cells.load_axis(cell)[-1] / cells.LOAD_FLOOR_SHARE
+        fastest, failures = cells.slew_floor(runner, corner, [(cell, [s for a in arcs for s in a.states], states)],
+                                             header)
+        assert fastest and not failures, failures
         state = arcs[0].states[0]
-        made = cells.arc_deck(CELL, corner, [state], states.inputs, states.outputs, [(slew, load)], states, header)
+        made = cells.arc_deck(cell, corner, [state], states.inputs, states.outputs, [(slew, load)], states, header)
         fine = deck.Deck(f"{made.name} finer", finer(made.text), made.temp, made.vectors)
         outcomes = runner.run([made, fine], study="edge resolution")
-        found[name] = [cells.measure_point(raw.read(outcomes[d.digest].raw)[:2], corner, state, slew, load, states,
-                                           header) for d in (made, fine)]
+        found[(cell, name)] = [cells.measure_point(raw.read(outcomes[d.digest].raw)[:2], corner, state, slew, load,
+                                                   states, header) for d in (made, fine)]
     return found
 
 
-# a listed miss (signoff/pending, tests:edge_resolution:tt_n15C_0v80_zbb): the study's step, a 2000th of the window
-# that the slow rising edge and the load floor set, leaves buf_2's rising delay there 1.3% from a ten times finer step
-MISSES = {("tt_n15C_0v80_zbb", "delay_rise")}
-CASES = [pytest.param(name, quantity, marks=pytest.mark.xfail(strict=True, reason="listed miss: step too coarse"))
-         if (name, quantity) in MISSES else (name, quantity) for name in POINTS for quantity in QUANTITIES]
-
-
-@pytest.mark.parametrize("name, quantity", CASES)
-def test_study_step_matches_a_ten_times_finer_step(runs, name, quantity):
-    study, fine = (values[quantity] for values in runs[name])
-    assert abs(study - fine) <= SHARE * abs(fine), (name, quantity, study, fine)
+@pytest.mark.parametrize("cell, name", list(POINTS))
+@pytest.mark.parametrize("quantity", QUANTITIES)
+def test_study_step_matches_a_ten_times_finer_step(runs, cell, name, quantity):
+    study, fine = (values[quantity] for values in runs[(cell, name)])
+    assert abs(study - fine) <= SHARE * abs(fine), (cell, name, quantity, study, fine)
 
 
 def test_finer_changes_only_the_step():

@@ -241,6 +241,34 @@ def test_opensta_reads_the_library(text, tmp_path):
     assert "cells 2" in output, output
 
 
+def slow_at_the_least_load(result, share):
+    """The result with its output's rising transition at the least load and the last slew index raised to share
+    times that index."""
+    for table in result.tables.values():
+        table.values["slew_rise"][-1, 0] = share * table.slews[-1]
+    for table in result.defaults.values():
+        table.values["slew_rise"][-1, 0] = share * table.slews[-1]
+    return result
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_cell_past_the_max_transition_at_its_least_load_is_left_out_of_the_range(header, order):
+    slow = slow_at_the_least_load(xor(), 1.001)
+    results = [inverter(), slow] if order == 0 else [slow, inverter()]
+    writer = liberty.Writer(CORNER, header, "ridge-bias test")
+    kept, dropped = writer.in_range(results)
+    assert [r.cell for r in kept] == ["inv_8"] and list(dropped) == ["xor2_1"]
+    assert re.search(r"X: slew_rise reaches 3\.003e-10 s at the least load, past the max_transition of 3e-10 s",
+                     dropped["xor2_1"]), dropped
+    with pytest.raises(liberty.LibertyError, match="past the max_transition"):
+        liberty.Writer(CORNER, header, "ridge-bias test").text(results)
+
+
+def test_a_cell_just_within_the_max_transition_at_its_least_load_stays(header):
+    kept, dropped = liberty.Writer(CORNER, header, "t").in_range([inverter(), slow_at_the_least_load(xor(), 0.999)])
+    assert [r.cell for r in kept] == ["inv_8", "xor2_1"] and dropped == {}
+
+
 def test_no_cells_fails(header):
     with pytest.raises(liberty.LibertyError, match="no cell to write"):
         liberty.Writer(CORNER, header, "ridge-bias test").text([])

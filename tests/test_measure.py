@@ -196,6 +196,36 @@ def test_slew_derate_not_positive(derate):
         measure.slew(t, v, "rise", VDD, 0.2, 0.8, derate)
 
 
+# time points on an edge
+
+def test_edge_points_counts_the_samples_between_the_thresholds_of_the_last_edge():
+    # sampled every 0.1 s: a first rise whose thresholds fall on samples (1.4 and 2.6 s), a fall, and a second rise
+    # whose thresholds fall between them (21.35 and 22.55 s)
+    t = np.round(np.arange(0.0, 30.0001, 0.1), 9)
+    v = np.interp(t, [0, 1, 3, 10, 12, 20.95, 22.95, 30], [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+    assert measure.edge_points(t, v, "rise", VDD, 0.2, 0.8) == 12
+    assert measure.edge_points(t, v, "rise", VDD, 0.2, 0.8, 0, 8) == 11
+    assert measure.edge_points(t, v, "fall", VDD, 0.2, 0.8) == 11
+    assert measure.edge_points(t, v, "rise", VDD, 0.25, 0.8, 0, 8) == 10
+
+
+def test_edge_points_of_an_edge_one_sample_wide():
+    t, v = np.array([0.0, 1.0, 2.0, 3.0]), np.array([0.0, 0.0, VDD, VDD])
+    assert measure.edge_points(t, v, "rise", VDD, 0.2, 0.8) == 0
+
+
+def test_edge_points_without_the_edge_or_with_a_garbled_input_fails():
+    t, v = pwl([0, 1, 6, 10], [0, 0, 0.7 * VDD, 0.7 * VDD])
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        measure.edge_points(t, v, "rise", VDD, 0.2, 0.8)
+    with pytest.raises(MeasureError, match="edge must be rise or fall"):
+        measure.edge_points(t, v, "up", VDD, 0.2, 0.8)
+    with pytest.raises(MeasureError, match="thresholds"):
+        measure.edge_points(t, v, "rise", VDD, 0.8, 0.2)
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.edge_points(t, np.where(t > 5, np.nan, v), "rise", VDD, 0.2, 0.8)
+
+
 # settled levels
 
 def test_settled_high_just_past_each_side_of_the_limit():

@@ -96,12 +96,14 @@ def simulated(tmp_path_factory):
     outcomes = runner.run([states_deck, second_leakage, second_energy], study="power second")
     states = cells.read_states(CELL, corner, raw.read(outcomes[states_deck.digest].raw), inputs, outputs)
 
-    # project figures at both loads in one arc deck
+    # project figures at both loads in one arc deck, with windows from the cell's own floor
     states.load_floor = LOAD_FLOOR
     study = cells.Study(runner, corner, corner, [CELL], header=header)
     study.states = {CELL: states}
-    arc = next(a for a in cells.arcs_of(states.inputs, states.outputs, states.logic())
-               if (a.pin, a.output) == ("A", "Y"))
+    arcs = cells.arcs_of(states.inputs, states.outputs, states.logic())
+    fastest, failures = cells.slew_floor(runner, corner, [(CELL, [s for a in arcs for s in a.states], states)], header)
+    assert fastest and not failures, failures
+    arc = next(a for a in arcs if (a.pin, a.output) == ("A", "Y"))
     state = next(s for s in arc.states if s.side == {"B": 1})
     assert state.sense == "negative_unate"
     (small,), (large,) = study._run_points([(CELL, [state], [(SLEW, SMALL_LOAD), (SLEW, LARGE_LOAD)], "probe")])[0]

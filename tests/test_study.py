@@ -58,21 +58,59 @@ def test_a_late_edge_runs_again_with_a_longer_window_and_its_cell_is_written():
     work = study(runner)
     found = work.run()
     assert sorted(found) == CELLS and work.excluded == []
-    again = [name for name in runner.names if "-window" in name]
+    again = [name for name in runner.names if "-again" in name]
     assert again and all(name.split()[1] == "inv_2" for name in again)
-    assert not any("-window2" in name for name in again)
     # the table holds the slower edges: 4 times inv_1's delay at the same point
     first, second = found["inv_1"].tables["A_Y"], found["inv_2"].tables["A_Y"]
     assert second.values["delay_fall"][0, -1] > 3 * first.values["delay_fall"][0, -1]
 
 
-def test_an_edge_that_never_settles_runs_the_last_window_and_is_left_out():
+def test_a_coarse_edge_runs_again_with_a_finer_step_and_its_cell_is_written():
+    # edges ten times faster than the floor and the drive tell hold a few time points at the first step
+    runner = FakeRunner(slow={"inv_2": 0.1})
+    work = study(runner)
+    found = work.run()
+    assert sorted(found) == CELLS and work.excluded == []
+    again = [name for name in runner.names if "-again" in name]
+    assert again and all(name.split()[1] == "inv_2" for name in again)
+    first, second = found["inv_1"].tables["A_Y"], found["inv_2"].tables["A_Y"]
+    assert second.values["slew_fall"][0, -1] < 0.5 * first.values["slew_fall"][0, -1]
+
+
+def test_an_edge_that_is_never_resolved_is_left_out():
+    runner = FakeRunner(slow={"inv_2": 1e-5})
+    work = study(runner)
+    found = work.run()
+    assert list(found) == ["inv_1"]
+    assert "time points between its slew thresholds" in work.excluded[0].reason
+    assert any(f"-again{cells.RERUN_ROUNDS}" in name for name in runner.names)
+    assert not any(f"-again{cells.RERUN_ROUNDS + 1}" in name for name in runner.names)
+
+
+def test_an_edge_that_never_settles_runs_the_last_round_and_is_left_out():
     runner = FakeRunner(high={"inv_2": 0.95}, drop={"inv_2": 0.021})
     work = study(runner)
     work.run()
     assert [e.cell for e in work.excluded] == ["inv_2"]
-    assert any(f"-window{cells.WINDOW_ROUNDS}" in name for name in runner.names)
-    assert not any(f"-window{cells.WINDOW_ROUNDS + 1}" in name for name in runner.names)
+    assert any(f"-again{cells.RERUN_ROUNDS}" in name for name in runner.names)
+    assert not any(f"-again{cells.RERUN_ROUNDS + 1}" in name for name in runner.names)
+
+
+@pytest.mark.parametrize("word", ["table inv_2", "centre inv_2", "floor inv_2"])
+def test_a_deck_that_stops_short_of_its_end_runs_once_more_a_step_longer(word):
+    runner = FakeRunner(short={word: 1})
+    work = study(runner)
+    found = work.run()
+    assert sorted(found) == CELLS and work.excluded == []
+    assert sum(word in name for name in runner.names) >= 2
+
+
+@pytest.mark.parametrize("word", ["table inv_2", "floor inv_2"])
+def test_a_deck_that_stops_short_twice_leaves_its_cell_out(word):
+    work = study(FakeRunner(short={word: 2}))
+    found = work.run()
+    assert list(found) == ["inv_1"]
+    assert "Timestep too small" in work.excluded[0].reason
 
 
 def test_every_cell_failing_writes_nothing():

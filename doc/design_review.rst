@@ -357,7 +357,17 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - One pool of workers lives as long as the run. ngspice inherits its folder's lock and is killed when its worker ends; a worker ends when the run does; SIGTERM stops the run as Ctrl-C does, and a stopped run ends its workers and their ngspice. Finished decks stay in the cache, which the next run reads.
      - tests/test_run.py (a run cut short by SIGTERM or SIGINT leaves no ngspice and the next run reads every finished deck from the cache; a run killed outright takes its ngspice with it).
    * - 10
-     - At tt_n15C_0v80_zbb the largest step of a table transient is a 2000th of a window set by the slow rising edge and by the load floor of a tenth of the kit's largest load (103 fF for inv_8), while inv_8's falling output at a 1 ns input and 1.14 fF takes 0.2 ns: the window ran 878 ns with a 0.68 ns step, one to three time points fell between the slew thresholds, and the measured slew jumped between 0.17 and 0.39 ns along the slew index. ``ridge-bias cells`` with the code of commit d187a92 refined inv_8, nand2_1, xor2_1 and mux2i_1 to 25 points there and left them out.
+     - At tt_n15C_0v80_zbb the largest step of a table transient is a 2000th of a window set by the slow rising edge and by the load floor of a tenth of the kit's largest load (103 fF for inv_8), while inv_8's falling output at a 1 ns input and 1.14 fF takes 0.2 ns: the window ran 878 ns with a 0.68 ns step, one to three time points fell between the slew thresholds, and the measured slew jumped between 0.17 and 0.39 ns along the slew index. ``ridge-bias cells`` with the code of commit d187a92 refined inv_8, nand2_1, xor2_1 and mux2i_1 to 25 points there and left them out. The same step made signoff's miss of inv_8 at tt_025C_0v30_zbb (row 7's table of that corner): the table read 6.435 us of falling slew where a step forty times finer gives 6.002 us.
      - high
-     - Not fixed. With windows from the cell's own capacitance read off the slew floor and a step from each transient's own output edge, the table transients at that corner took 7530 time points each against 802; with that window alone buf_2's falling slew at tt_n15C_0v30_zbb moved 4.7% from a ten times finer step. Both were tried on the working tree and taken back. The case stands on signoff/pending.
-     - tests/test_edge_resolution.py at tt_n15C_0v80_zbb, a listed miss (buf_2's rising delay 1.3% from a ten times finer step).
+     - Each transient takes its window and step from its own output edge, built on the delay and slew that the slew floor measures for each state and edge at 0.5 fF, and the step also resolves the input ramp. An edge with fewer than ten time points between its slew thresholds runs again with a step four times finer, and the floor deck does the same. The side states of a non-unate arc go into one deck for each sense, because with both senses in one deck the step of the faster edge over the window of the slower one took 25,000 time points a transient for mux2i_1's select at tt_n15C_0v30_zbb. With the working tree that became commit b72959b signoff passed every arc of tt_025C_0v30_zbb (all nine cells) and tt_n15C_0v30_zbb (six cells, where the code of commit cb7c76f wrote three).
+     - tests/test_edge_resolution.py (six points of buf_2 and inv_8 within 1% of a step ten times finer), tests/test_cells.py and tests/test_study.py (windows and steps of each transient, a coarse edge run again with a finer step and written, an edge that is never resolved left out), and the signoff of the grid of ``make run``.
+   * - 11
+     - At tt_n15C_0v30_zbb the outputs of mux2i_1, o2bb2ai_1 and xor2_1 rise more slowly than the library's max_transition (the slew ceiling, 20.58 ms) at the least load when their input ramps at that slew (23.95, 23.35 and 20.86 ms). The Liberty writer can state no max_capacitance for such an output, raised an error and stopped the whole run.
+     - high
+     - Before a library is written, a cell whose output passes the library's max_transition at its least load is left out of it with that figure, and the library's max_transition follows the cells kept.
+     - tests/test_liberty.py (a cell 0.1% past the max_transition at its least load left out in either order, one 0.1% within it kept).
+   * - 12
+     - ngspice 45 stopped a centre deck of o2bb2ai_1 at tt_n15C_0v80_zbb with "Timestep too small" at 0.432004 us, 6.3e-22 s short of the transient's stop time, and the cell was left out. The same deck with that stop time 0.23% later ran through.
+     - medium
+     - A deck that stops on a transient's last time point runs once more with every transient one step longer; a second such stop leaves the cell out.
+     - tests/test_study.py (a table, centre and floor deck stopping once are run again and the cell written, twice and the cell left out) and tests/test_cells.py (the longer transients, and which errors count).

@@ -35,12 +35,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # Carlo within CI's hour
 CI_BUDGET_CPU_S = 4200.0
 # The budget is judged on counts, because the same decks and transients took from 4513 to 5676 CPU-s in three
-# clean runs on this machine. A deck's start is the mean of the DC states decks, a transient (one copy of a cell
-# through one edge) the rest of its corner's CPU over its transients, and a generator or device deck its study's CPU
-# over its decks, all from `ridge-bias ci` in a fresh build folder on the working tree that followed commit e6f136b,
-# with the shorter edge windows and the side states of an arc in one deck.
-DECK_START_S = 1.20
-TRANSIENT_S = {"tt_025C_1v80_zbb": 0.124, "tt_025C_0v40_zbb": 0.0835, "tt_025C_0v40_fbb": 0.0830}
+# clean runs on this machine. A deck's start is the mean of the DC states decks and a transient (one copy of a cell
+# through one edge) the rest of its corner's CPU over its transients, from `ridge-bias ci` in a fresh build folder
+# on commit b72959b, whose windows and steps follow each transient's own output edge; a generator or device deck is
+# its study's CPU over its decks, from the run of the working tree that followed commit e6f136b.
+DECK_START_S = 0.91
+TRANSIENT_S = {"tt_025C_1v80_zbb": 0.054, "tt_025C_0v40_zbb": 0.0336, "tt_025C_0v40_fbb": 0.0346}
 STUDY_COSTS = {"generator": (3.88, 0.0), "devices": (2.57, 0.0)}
 # Monte Carlo samples and those of them that carry the paths and the reference arcs, by study, and the decks of
 # sweeps alone on the kit's own mc section. The die study's timed samples give its sampled delay sigma a standard

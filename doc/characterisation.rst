@@ -128,7 +128,7 @@ The main job and its grid
 
 As each cell of each corner finishes its decks of a round, the run prints one line: the corner and cell, the decks done so far, how many of them came from the cache or failed, and how many decks of that round the study still waits for. Ctrl-C or SIGTERM stops the run: it ends its workers, each of which kills its ngspice, and an ngspice whose worker dies by any other way is killed with it. Each ngspice also holds its worker's folder lock, so no other run claims a folder that it still writes in. Every finished deck is in the cache, and the next run reads it from there (tests/test_run.py cuts a run short both ways and kills one outright).
 
-The run writes build/report/grid.md and grid.json: per corner the cells written and left out, the library's ``max_transition`` and the range of its outputs' ``max_capacitance``, the worst unseen-points figure, VPB and VNB, and the corner's decks, transients and CPU-seconds; then the corners whose bias is withdrawn, every cell left out with its reason, and the run's wall time and CPU. It also writes signoff/ridge_grid.toml, signoff's configuration of every grid library that it wrote, with each corner's wells from the run (ridgebias/grid.py is its generator, and its first line says so), and build/report/grid_pending.txt with the row that signoff/pending needs for each cell or corner left out (``ridge_grid:liberty:CELL/CORNER/present``). ``make run`` then runs signoff on signoff/ridge_run.toml, signoff/ridge_grid.toml and signoff/ridge_plain.toml.
+The run writes build/report/grid.md and grid.json: per corner the cells written and left out, the library's ``max_transition`` and the range of its outputs' ``max_capacitance``, the worst unseen-points figure, VPB and VNB, and the corner's decks, transients and CPU-seconds; then the corners whose bias is withdrawn, every cell left out with its reason, and the run's wall time and CPU. It also writes signoff/ridge_grid.toml, signoff's configuration of every grid library that it wrote, with each corner's wells from the run (ridgebias/grid.py is its generator, and its first line says so), and build/report/grid_pending.txt with the row that signoff/pending needs for each cell or corner left out (``ridge_grid:liberty:CELL/CORNER/present``). The same rows replace the ``ridge_grid`` rows of signoff/pending, so that the list holds what the last run left out and no row stands under which nothing fails. ``make run`` then runs signoff on signoff/ridge_run.toml, signoff/ridge_grid.toml and signoff/ridge_plain.toml.
 
 Checks
 ------

@@ -113,9 +113,25 @@ def configuration(summary, command):
     return "\n".join(lines) + "\n", pending
 
 
+def merge_pending(text, rows):
+    """signoff/pending with its rows of this configuration replaced by rows, which go where the first of them stood,
+    or else before the first todo row."""
+    lines = text.splitlines(keepends=True)
+    mine = [n for n, line in enumerate(lines) if line.startswith(f"{CONFIGURATION}:")]
+    kept = [line for line in lines if not line.startswith(f"{CONFIGURATION}:")]
+    if mine:
+        at = mine[0]
+    else:
+        at = next((n for n, line in enumerate(kept) if line.startswith("todo:")), len(kept))
+    if kept and at == len(kept) and not kept[-1].endswith("\n"):
+        kept[-1] += "\n"
+    return "".join(kept[:at] + [f"{key}  {reason}\n" for key, reason in rows] + kept[at:])
+
+
 def write(summary, withdrawn, ledger, build, command, wall, root):
     """Writes build/report/grid.md and grid.json, and the signoff configuration signoff/ridge_grid.toml with its
-    pending rows beside it in build/report/grid_pending.txt. summary holds the grid's corners alone."""
+    pending rows beside it in build/report/grid_pending.txt and in signoff/pending, where they replace the rows of
+    the last run. summary holds the grid's corners alone."""
     build = Path(build)
     folder = build / "report"
     folder.mkdir(parents=True, exist_ok=True)
@@ -128,4 +144,8 @@ def write(summary, withdrawn, ledger, build, command, wall, root):
     config, pending = configuration(summary, command)
     (Path(root) / "signoff" / f"{CONFIGURATION}.toml").write_text(config)
     (folder / "grid_pending.txt").write_text("".join(f"{key}  {reason}\n" for key, reason in pending))
+    listed = Path(root) / "signoff" / "pending"
+    if not listed.is_file():
+        raise GridError(f"{listed} is missing")
+    listed.write_text(merge_pending(listed.read_text(), pending))
     return folder / "grid.md"

@@ -340,7 +340,8 @@ def capped_top(top_load, transition, ceiling):
 
 
 def edge_timing(states, state, in_edge, slew, load, header, stretch=1.0, fine=1.0):
-    """Input ramp, lead, window after the lead and largest step of the transient of one input edge.
+    """Input ramp, quiet time before the input edge, window after it and largest step of the transient of one
+    input edge.
 
     Window and step follow that transient's own output edge: its delay and slew at the slew floor, where the cell's
     own capacitance dominates, and the drive current over the load beyond the floor's. stretch lengthens the window
@@ -465,8 +466,8 @@ def check_resolved(t, vout, edge, vdd, header, start, end, what):
 def measure_point(plots, corner, state, slew, load, states, header, index=0, leads=None):
     """Delays, slews, energies and input charges of both output edges, each from its own transient.
 
-    index names the copy of the cell in an arc deck, and leads the leads of the deck's two transients where it
-    holds several states."""
+    index names the copy of the cell in an arc deck, and leads gives the quiet time before the input edge of each
+    of the deck's two transients where it holds several states."""
     if len(plots) != 2:
         raise CellError(f"{state.label} at {slew:.3e} s, {load:.3e} F: {len(plots)} transients for two edges")
     if leads is None:

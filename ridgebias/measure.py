@@ -60,39 +60,32 @@ def delay(t, vin, vout, in_edge, out_edge, vdd, in_threshold, out_threshold, aft
     return end - start
 
 
-def slew(t, v, edge, vdd, lower, upper, derate=1.0, after=None, before=None):
+def _edge_span(t, v, edge, vdd, lower, upper, after, before):
+    """Times of the last edge's crossings of the lower and upper slew thresholds, first one first."""
     if vdd <= 0:
         raise MeasureError("supply must be positive")
     if not 0.0 < lower < upper < 1.0:
         raise MeasureError(f"slew thresholds {lower}, {upper} are not ordered inside the swing")
-    if derate <= 0:
-        raise MeasureError("slew derate must be positive")
     if edge == "rise":
         end = last_crossing(t, v, upper * vdd, "rise", after, before)
-        start = last_crossing(t, v, lower * vdd, "rise", after, end)
-    elif edge == "fall":
+        return last_crossing(t, v, lower * vdd, "rise", after, end), end
+    if edge == "fall":
         end = last_crossing(t, v, lower * vdd, "fall", after, before)
-        start = last_crossing(t, v, upper * vdd, "fall", after, end)
-    else:
-        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+        return last_crossing(t, v, upper * vdd, "fall", after, end), end
+    raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+
+
+def slew(t, v, edge, vdd, lower, upper, derate=1.0, after=None, before=None):
+    if derate <= 0:
+        raise MeasureError("slew derate must be positive")
+    start, end = _edge_span(t, v, edge, vdd, lower, upper, after, before)
     return (end - start) / derate
 
 
 def edge_points(t, v, edge, vdd, lower, upper, after=None, before=None):
     """Time points strictly between the slew thresholds on the edge that slew() measures."""
-    if vdd <= 0:
-        raise MeasureError("supply must be positive")
-    if not 0.0 < lower < upper < 1.0:
-        raise MeasureError(f"slew thresholds {lower}, {upper} are not ordered inside the swing")
-    t, v = _check(t, v)
-    if edge == "rise":
-        end = last_crossing(t, v, upper * vdd, "rise", after, before)
-        start = last_crossing(t, v, lower * vdd, "rise", after, end)
-    elif edge == "fall":
-        end = last_crossing(t, v, lower * vdd, "fall", after, before)
-        start = last_crossing(t, v, upper * vdd, "fall", after, end)
-    else:
-        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    start, end = _edge_span(t, v, edge, vdd, lower, upper, after, before)
+    t, _ = _check(t, v)
     return int(np.count_nonzero((t > start) & (t < end)))
 
 

@@ -371,23 +371,18 @@ def test_edge_timing_follows_the_transients_own_output_edge(in_edge, out_edge, v
                                                                                                step)
 
 
-def test_a_slow_ramp_sets_the_step_by_its_window():
-    header = kit.header()
+# a slow ramp takes the window's floor of a 2000th of two ramps and fourteen settling times, and a ramp shorter than
+# the output edge a 40th of itself
+@pytest.mark.parametrize("in_edge, out_edge, slew", [("rise", "fall", 3e-6), ("fall", "rise", 1.8e-10)])
+def test_the_step_of_a_slow_and_of_a_fast_ramp(in_edge, out_edge, slew):
     states = nand2()
     state = ArcState("A", "Y", "negative_unate", {"B": 1})
-    ramp, lead, phase, step = cells.edge_timing(states, state, "rise", 3e-6, cells.LOAD_MIN, header)
-    delay, slew = FLOOR_EDGES[("A_Y_B1", "fall")]
-    assert step == pytest.approx((2 * ramp + 14 * (delay + slew)) / 2000, rel=1e-9, abs=0)
-    assert step > slew / 40
-
-
-def test_a_fast_ramp_sets_the_step_by_its_own_length():
-    header = kit.header()
-    states = nand2()
-    state = ArcState("A", "Y", "negative_unate", {"B": 1})
-    ramp, lead, phase, step = cells.edge_timing(states, state, "fall", 1.8e-10, cells.LOAD_MIN, header)
-    delay, slew = FLOOR_EDGES[("A_Y_B1", "rise")]
-    assert ramp < slew and step == pytest.approx(ramp / 40, rel=1e-9, abs=0)
+    ramp, lead, phase, step = cells.edge_timing(states, state, in_edge, slew, cells.LOAD_MIN, kit.header())
+    delay, edge = FLOOR_EDGES[("A_Y_B1", out_edge)]
+    if ramp > edge:
+        assert step == pytest.approx((2 * ramp + 14 * (delay + edge)) / 2000, rel=1e-9, abs=0) and step > edge / 40
+    else:
+        assert step == pytest.approx(ramp / 40, rel=1e-9, abs=0)
 
 
 def test_a_state_without_its_floor_edge_fails():

@@ -53,28 +53,19 @@ def test_an_unsettled_point_names_the_cell_and_the_point():
     assert "did not settle" in work.excluded[0].reason and " at slew " in work.excluded[0].reason
 
 
-def test_a_late_edge_runs_again_with_a_longer_window_and_its_cell_is_written():
-    runner = FakeRunner(slow={"inv_2": 4.0})
-    work = study(runner)
-    found = work.run()
-    assert sorted(found) == CELLS and work.excluded == []
-    again = [name for name in runner.names if "-again" in name]
-    assert again and all(name.split()[1] == "inv_2" for name in again)
-    # the table holds the slower edges: 4 times inv_1's delay at the same point
-    first, second = found["inv_1"].tables["A_Y"], found["inv_2"].tables["A_Y"]
-    assert second.values["delay_fall"][0, -1] > 3 * first.values["delay_fall"][0, -1]
-
-
-def test_a_coarse_edge_runs_again_with_a_finer_step_and_its_cell_is_written():
-    # edges ten times faster than the floor and the drive tell hold a few time points at the first step
-    runner = FakeRunner(slow={"inv_2": 0.1})
+# edges four times slower than the floor and the drive tell end past their window, and edges ten times faster hold a
+# few time points at the first step; the table keeps the edges that the cell makes
+@pytest.mark.parametrize("slow, quantity", [(4.0, "delay_fall"), (0.1, "slew_fall")])
+def test_a_late_or_coarse_edge_runs_again_and_its_cell_is_written(slow, quantity):
+    runner = FakeRunner(slow={"inv_2": slow})
     work = study(runner)
     found = work.run()
     assert sorted(found) == CELLS and work.excluded == []
     again = [name for name in runner.names if "-again" in name]
     assert again and all(name.split()[1] == "inv_2" for name in again)
     first, second = found["inv_1"].tables["A_Y"], found["inv_2"].tables["A_Y"]
-    assert second.values["slew_fall"][0, -1] < 0.5 * first.values["slew_fall"][0, -1]
+    ratio = second.values[quantity][0, -1] / first.values[quantity][0, -1]
+    assert ratio > 3 if slow > 1 else ratio < 0.5
 
 
 def test_an_edge_that_is_never_resolved_is_left_out():

@@ -41,13 +41,13 @@ Steps of the study
 5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the largest ``max_capacitance`` that the kit's tt_025C_1v80 Liberty states on any output of the cell. The same loads serve every corner. The slew index of every cell of a library ends at the library's slew top and runs geometrically over 7 points with a span of 150. Points are then added below in the same ratio until the first lies at or below 0.8 of the slew floor. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
 6. **Slew top.** Each side state of each arc is simulated at its cell's largest load, first at the input slew that the drive current predicts and then at 1.1 times the largest output transition that the first probe found. The slew top is 1.1 times the largest output transition of the second probe, and at tt_025C_1v80_zbb at least the kit's own ``max_transition`` (1.5 ns). A path of the library's own cells then hands every input a slew inside its tables.
 7. **Slew ceiling.** Each side state of each arc is simulated at the smallest load over the whole slew index. Where a delay turns negative at a slew s0 with a slope k (delay over input slew), the gate's absolute bound of 2 ps holds the delay over a band of 4 ps / |k| around the zero, and the refinement can place rows no closer than the first slew interval over 2\ :sup:`8` (0.51% of s0). Where the band is the narrower, the cell centres next to the zero are held to 5% of a vanishing delay and the gate can't be met, so the least such s0 of the library, times 0.8, becomes the corner's slew ceiling. The slew top then falls to the ceiling, and each cell's load index ends where its output transition, taken as proportional to load from the slew-top probe, reaches the ceiling over 1.1. Elsewhere the tables run through the zero, and step 9 places a row on it.
-8. **Tables.** Each arc is one deck holding its side states, and ``alter`` steps the ramp and the load between transients. Each transient holds one input edge, and starts from the operating point of the vector that the edge leaves. The window and the largest time step of each transient follow its own output edge. Its edge time is the floor's slew for that state and edge plus the drive estimate (0.6 C VDD over the drive current) of the load beyond 0.5 fF, and its settling time is the floor's delay plus the edge time. The window starts a quarter of a settling time and a twentieth of the ramp before the input edge, and ends three settling times after two ramp times. The largest step is a 40th of the edge time or of the input ramp, whichever is shorter, but no less than a 2000th of two ramp times and fourteen settling times. Where a deck holds several side states, each transient takes the longest window and the finest step of its states. The side states of a non-unate arc go into one deck for each sense, because copies whose outputs rise and fall in the same transient would take the slower edge's window at the faster edge's step (25,000 time points a transient for mux2i_1's select at tt_n15C_0v30_zbb). A point whose output has not settled at the window end runs again in a deck of its own with four times that window after the ramp and the same step, and a point whose output edge holds fewer than ten time points between its slew thresholds runs again with a step four times finer. After three such rounds its cell is left out. ngspice 45 can stop a transient with a time step below its least one when its last time point falls a few zeptoseconds short of the stop time, so a deck that stops so runs once more with every transient one step longer. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
+8. **Tables.** Each arc is one deck holding its side states, and ``alter`` steps the ramp and the load between transients. Each transient holds one input edge, and starts from the operating point of the vector that the edge leaves. The window and the largest time step of each transient follow its own output edge. Its edge time is the floor's slew for that state and edge plus the drive estimate (0.6 C VDD over the drive current) of the load beyond 0.5 fF, and its settling time is the floor's delay plus the edge time. The window starts a quarter of a settling time and a twentieth of the ramp before the input edge, and ends three settling times after the ramp. The largest step is a 40th of the edge time or of the input ramp, whichever is shorter, but no less than a 2000th of two ramp times and fourteen settling times. Where a deck holds several side states, each transient takes the longest window and the finest step of its states. The side states of a non-unate arc go into one deck for each sense, because copies whose outputs rise and fall in the same transient would take the slower edge's window at the faster edge's step (25,000 time points a transient for mux2i_1's select at tt_n15C_0v30_zbb). A point whose output has not settled at the window end runs again in a deck of its own with four times that window after the ramp and the same step, and a point whose output edge holds fewer than ten time points between its slew thresholds runs again with a step four times finer. After three such rounds its cell is left out. ngspice 45 can stop a transient with a time step below its least one when its last time point falls a few zeptoseconds short of the stop time, so a deck that stops so runs once more with every transient one step longer. An edge has settled when its output lies, at the end of its window, within 2% of the swing of the DC level that the cell holds in the final input state, taken from the corner's DC states. The level check admits outputs up to 10% from the rail (nand2_1 holds 95.1% of VDD at tt_n15C_0v30_zbb), so settling is judged against the cell's own level and not the rail. The delay and slew thresholds stay the header's fractions of VDD.
 9. **Refinement.** Every cell centre of every table (the midpoint of both intervals) is simulated in a further deck. Where bilinear interpolation misses by more than 3.91% or 1.57 ps, the midpoint is added on the axis whose second difference explains the miss, largest misses first, up to 25 points an axis and eight rounds. The new rows and columns go to the tables of the arc that missed alone, and the side states of an arc share theirs. Where the missed delay changes sign along the slew inside the interval, the new row is placed where it crosses zero instead (see below). These bounds are 0.9 of the gate's 5% or 2 ps over the interval factor of step 10, because signoff's own transient differs from this study's by up to 0.4% at grid points.
 10. **Unseen-points gate.** After refinement, each simulated centre of the written tables answers for its whole table cell at 1.15 times its own error, and the worst such figure is the cell's unseen-points figure. The pointwise slowest table of an arc with several side states is held at the same centres, its delay to the slowest state's and its slew to the range of the states' slews, since any of the states may be the one that switches. The side states' own tables of a unate arc are not written, so they are not judged. A cell whose figure passes 5% or 2 ps is left out of the library and listed with that error.
 
 The factor of 1.15 is measured. For the worst centre of each cell at each corner of the CI sample (13 in all, from the ``ridge-bias ci`` run of the working tree that followed commit 5b315b9, with the refinement bounds then at 4.5% and 1.8 ps), a 7 by 7 grid of points across its table cell was simulated and compared with the written library, 52 quantities in all. The largest error on a grid stood at most 0.124 of the gate's bound above its centre's, and at most 1.15 times it (nand2_1 A to Y falling at tt_025C_1v80_zbb, 0.947 of the bound at a third of the load interval and two thirds of the slew interval, against 0.823 at the centre). Bilinear interpolation leaves an error that is the sum of a curvature term along each axis, and where the two bend in opposite senses or the curvature changes across the cell, the centre does not carry the largest error. No point of the 52 grids passed the bound.
 
-Until commit b72959b both transients of a point took the window of the slower output edge, estimated at a load no smaller than a tenth of the kit's largest, and a step no finer than a 2000th of that window. At a corner where one edge is far faster than the other, the faster edge then held one to three time points between its slew thresholds, and the table was wrong where the study's own centres, simulated with the same step, agreed with it. At tt_n15C_0v30_zbb inv_8's falling output at a 471 us input and 4.31 fF read 28% slow in slew and 7.7% fast in delay against a step forty times finer, and ``ridge-bias cells`` with the code of commit cb7c76f left six of the nine cells out there on falling slews between points. At tt_025C_0v30_zbb signoff found inv_8's falling slew 7.2% off between points (6.435 us from the table at 14.68 us and 0.946 fF against 6.001 us), where the same point with a step forty times finer gives 6.002 us. tests/test_edge_resolution.py holds both points, a third of inv_8 at tt_n15C_0v80_zbb and three of buf_2 within 1% of a step ten times finer with the present windows and steps, the largest difference 0.26% (buf_2's rising delay at tt_n15C_0v80_zbb). With both transients on one window the step of a 25th of the edge alone left that rising delay of inv_8 1.2% fast where the edge is six times the ramp, so the step also follows the ramp. Over the 40,150 edges of the nine cells at tt_025C_0v30_zbb, tt_n15C_0v30_zbb and tt_n15C_0v80_zbb with windows of five settling times (``ridge-bias cells`` on the working tree that followed commit cb7c76f), the latest output came within 2% of its final value 1.91 settling times after the ramps, so the window ends at three. The step keeps its floor from a window of fourteen settling times, so a stretched window has the same time points up to the shorter one's end.
+Until commit b72959b both transients of a point took the window of the slower output edge, estimated at a load no smaller than a tenth of the kit's largest, and a step no finer than a 2000th of that window. At a corner where one edge is far faster than the other, the faster edge then held one to three time points between its slew thresholds, and the table was wrong where the study's own centres, simulated with the same step, agreed with it. At tt_n15C_0v30_zbb inv_8's falling output at a 471 us input and 4.31 fF read 28% slow in slew and 7.7% fast in delay against a step forty times finer, and ``ridge-bias cells`` with the code of commit cb7c76f left six of the nine cells out there on falling slews between points. At tt_025C_0v30_zbb signoff found inv_8's falling slew 7.2% off between points (6.435 us from the table at 14.68 us and 0.946 fF against 6.001 us), where the same point with a step forty times finer gives 6.002 us. tests/test_edge_resolution.py holds both points, a third of inv_8 at tt_n15C_0v80_zbb and three of buf_2 within 1% of a step ten times finer with the present windows and steps, the largest difference 0.26% (buf_2's rising delay at tt_n15C_0v80_zbb). With both transients on one window the step of a 25th of the edge alone left that rising delay of inv_8 1.2% fast where the edge is six times the ramp, so the step also follows the ramp. Over the 40,150 edges of the nine cells at tt_025C_0v30_zbb, tt_n15C_0v30_zbb and tt_n15C_0v80_zbb with windows of five settling times after two ramp times (``ridge-bias cells`` on the working tree that followed commit cb7c76f), the latest output came within 2% of its final value 1.91 settling times after the ramp, and over the 55,654 edges of a first ``make run`` on commit c110103, stopped after 17 minutes with windows of three settling times after two ramp times, 2.34 (nand3_4 at tt_025C_1v80_zbb), so the window ends three settling times after the ramp. In that run the transients whose ramp was ten or more settling times long held 36% of all time points. The step keeps its floor from a window of fourteen settling times, so a stretched window has the same time points up to the shorter one's end.
 
 Each edge starts from rest because a cell's inner nodes settle far later than its output. Before commit a7d44dc one transient held both edges, the falling input a window after the rising one. At tt_025C_0v40_fbb with the wells at VPB 0.154 V and VNB 0.247 V (the study of commit 3aefb8e, run again in a separate work tree), xor2_1's rising output X for B falling at an input slew of 12.06 us and 0.797 fF, with A = 1, measured 3.04 us in that transient, and 2.94, 2.89 and 2.88 us with the gap between the edges stretched 4, 16 and 50 times. A run from rest gave 2.88 us, against 3.06 us interpolated from the library. Over a grid of 9 by 9 points across that table cell, the study's own transients lay within 1.22% of the interpolated values, the largest at the centre. The gate had compared like with like, and the 6.2% was the unsettled start of the second edge, not interpolation. At the bias of the present fbb corner (VPB 0.011 V, VNB 0.393 V) the library of the two-edge transients missed the same point by 12.2% (3.35 us against 2.98 us from rest). tests/test_library_points.py runs the point from rest against the written library after ``ridge-bias ci``. In the clean run of commit a7d44dc the library gave 2.991 us of output slew against 2.983 us from rest (0.26%), and 8.69 us of delay against 8.72 us.
 

@@ -27,10 +27,12 @@ REFINE_S = 1.8e-12 / INTERVAL_FACTOR
 REFINE_ROUNDS = 8
 # the load that stands for a cell's own capacitance in the floor's window, before the floor has measured its edges
 LOAD_FLOOR_SHARE = 10.0
-# The window ends this many estimates of the transient's own output edge after the input ramps, and starts a
+# The window ends this many estimates of the transient's own output edge after the input ramp, and starts a
 # quarter of one before the input edge. Over the 40,150 edges of the nine cells at tt_025C_0v30_zbb,
-# tt_n15C_0v30_zbb and tt_n15C_0v80_zbb with windows of five (ridge-bias cells on the working tree that followed
-# commit cb7c76f) the latest output came within 2% of its final value 1.91 estimates after the ramps. A point whose
+# tt_n15C_0v30_zbb and tt_n15C_0v80_zbb with windows of five after two ramp times (ridge-bias cells on the working
+# tree that followed commit cb7c76f) the latest output came within 2% of its final value 1.91 estimates after the
+# ramp, and over 55,654 edges of a first make run on commit c110103, with three after two ramp times, 2.34 (nand3_4
+# at tt_025C_1v80_zbb). A point whose
 # output has not settled at the window end runs again in a deck of its own with the window after the ramp four
 # times longer, and one whose output edge has fewer than EDGE_POINTS time points between its slew thresholds with a
 # step four times finer, over at most RERUN_ROUNDS rounds before its cell is left out.
@@ -357,7 +359,7 @@ def edge_timing(states, state, in_edge, slew, load, header, stretch=1.0, fine=1.
     edge += slew_estimate(states, state, out_edge, max(load - LOAD_MIN, 0.0))
     settle = max(delay, 0.0) + edge
     lead = 0.05 * ramp + LEAD_ESTIMATES * settle
-    phase = 2 * ramp + WINDOW_ESTIMATES * settle * stretch
+    phase = ramp + WINDOW_ESTIMATES * settle * stretch
     step = max(min(edge, ramp) / EDGE_STEPS, (2 * ramp + STEP_SPAN_ESTIMATES * settle) / MAX_STEPS) / fine
     return ramp, lead, phase, step
 

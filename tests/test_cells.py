@@ -365,7 +365,7 @@ def test_edge_timing_follows_the_transients_own_output_edge(in_edge, out_edge, v
     settle = delay + edge
     assert ramp == pytest.approx(3e-10 / 0.6, rel=1e-6, abs=0)
     assert lead == pytest.approx(0.05 * ramp + 0.25 * settle, rel=1e-6, abs=0)
-    assert phase == pytest.approx(2 * ramp + 3 * settle, rel=1e-6, abs=0)
+    assert phase == pytest.approx(ramp + 3 * settle, rel=1e-6, abs=0)
     assert step == pytest.approx(max(min(edge, ramp) / 40, (2 * ramp + 14 * settle) / 2000), rel=1e-6, abs=0)
     assert cells._timing(states, state, 3e-10, load, header)[0 if in_edge == "rise" else 1] == (ramp, lead, phase,
                                                                                                step)
@@ -402,7 +402,7 @@ def test_a_stretched_window_keeps_the_lead_and_the_step_and_a_finer_step_only_th
     delay, slew = FLOOR_EDGES[("A_Y_B1", "fall")]
     settle = delay + slew + 0.6 * 0.5e-15 * 0.4 / DRIVES[(1, 1)]
     assert again[:2] == (ramp, lead) and again[3] == step
-    assert again[2] == pytest.approx(2 * ramp + 12 * settle, rel=1e-9, abs=0)
+    assert again[2] == pytest.approx(ramp + 12 * settle, rel=1e-9, abs=0)
     finer = cells.edge_timing(states, state, "rise", 3e-10, 1e-15, header, fine=4.0)
     assert finer[:3] == (ramp, lead, phase) and finer[3] == pytest.approx(step / 4, rel=1e-12, abs=0)
 

@@ -37,7 +37,7 @@ Steps of the study
 1. **DC states.** One deck a cell runs an operating point for every input vector. A free copy of the cell gives the output levels and the leakage, and a second copy with its outputs held at VDD/2 gives the drive current of each state. The logic function is read from these levels at tt_025C_1v80_zbb and written as a minimal sum of products.
 2. **Level check.** At the corner being characterised, every output in every state must lie within 10% of the rail that the function names. A cell that misses is left out of that library and listed with its worst level.
 3. **Arcs.** An arc is an input-output pair whose output toggles with the input under some side state. Every side state of an arc is simulated at every point, one copy of the cell a state in the same deck, each with its own supply and input source and all driven by the same ramp into the same load. A unate arc with several side states (a21oi_2's B1, mux2i_1's A0 and A1, fa_1's COUT arcs and all four arcs of o2bb2ai_1) is written as one table that takes, at every point and for each edge, the slowest state's delay together with that state's slew and energy. A non-unate arc (xor2_1, mux2i_1's S, fa_1's SUM) gets one table per side state with ``when`` and ``sdf_cond``, and an unconditional ``non_unate`` table made by the same pointwise rule.
-4. **Slew floor.** One deck a cell holds a copy of the cell for every side state of every arc, each driving 0.5 fF from an input edge a tenth as long as the fastest drive estimate. Each input edge runs in a transient of its own from rest, as in step 8, with a window of five drive estimates at a tenth of the kit's largest load, which stands for the cell's own capacitance, and a largest step of an 8000th of two ramp times and fourteen such estimates. Where an edge holds fewer than ten time points between its slew thresholds, the cell's floor deck runs again with a step four times finer, three times at most. The floor keeps each state's delay and slew for each edge, on which step 8 builds its windows. The least output slew over every cell, arc and edge of the library is the corner's slew floor.
+4. **Slew floor.** One deck a cell holds a copy of the cell for every side state of every arc, each driving 0.5 fF from an input edge a tenth as long as the fastest drive estimate. Each input edge runs in a transient of its own from rest, as in step 8, with a window of five drive estimates at a tenth of the kit's largest load, which stands for the cell's own capacitance, and a largest step of an 8000th of two ramp times and fourteen such estimates. Where an edge has not settled at the window end, the cell's floor deck runs again with a window four times longer, and where an edge holds fewer than ten time points between its slew thresholds, with a step four times finer, in three rounds at most. The floor keeps each state's delay and slew for each edge, on which step 8 builds its windows. The least output slew over every cell, arc and edge of the library is the corner's slew floor.
 5. **Indices.** The load index runs geometrically over 7 points from 0.5 fF to the largest ``max_capacitance`` that the kit's tt_025C_1v80 Liberty states on any output of the cell. The same loads serve every corner. The slew index of every cell of a library ends at the library's slew top and runs geometrically over 7 points with a span of 150. Points are then added below in the same ratio until the first lies at or below 0.8 of the slew floor. The factor of 0.8 is needed because the least output slew need not follow the fastest input (inv_8 at tt_025C_1v80_zbb fell in 2.68 ps from a 2.72 ps input against 2.72 ps from the floor's near step).
 6. **Slew top.** Each side state of each arc is simulated at its cell's largest load, first at the input slew that the drive current predicts and then at 1.1 times the largest output transition that the first probe found. The slew top is 1.1 times the largest output transition of the second probe, and at tt_025C_1v80_zbb at least the kit's own ``max_transition`` (1.5 ns). A path of the library's own cells then hands every input a slew inside its tables.
 7. **Slew ceiling.** Each side state of each arc is simulated at the smallest load over the whole slew index. Where a delay turns negative at a slew s0 with a slope k (delay over input slew), the gate's absolute bound of 2 ps holds the delay over a band of 4 ps / |k| around the zero, and the refinement can place rows no closer than the first slew interval over 2\ :sup:`8` (0.51% of s0). Where the band is the narrower, the cell centres next to the zero are held to 5% of a vanishing delay and the gate can't be met, so the least such s0 of the library, times 0.8, becomes the corner's slew ceiling. The slew top then falls to the ceiling, and each cell's load index ends where its output transition, taken as proportional to load from the slew-top probe, reaches the ceiling over 1.1. Elsewhere the tables run through the zero, and step 9 places a row on it.

@@ -371,3 +371,8 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - medium
      - A deck that stops on a transient's last time point runs once more with every transient one step longer; a second such stop leaves the cell out.
      - tests/test_study.py (a table, centre and floor deck stopping once are run again and the cell written, twice and the cell left out) and tests/test_cells.py (the longer transients, and which errors count).
+   * - 13
+     - In a first ``make run`` on commit 3ec52f8, fa_1 was left out of tt_n15C_0v50_fbb because its SUM output for A falling (B=1, CIN=0) stood 3.8% of VDD from its DC level at the end of the slew floor's window. The floor deck had no longer window to run again with.
+     - medium
+     - A floor edge that has not settled runs the cell's floor deck again with a window four times longer, as the tables do.
+     - tests/test_cells.py (a floor edge short of its level runs again with the longer window and the same step, and is measured).

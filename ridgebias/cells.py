@@ -506,25 +506,26 @@ def _vpwr_leakage(states, vector):
     return states.vpwr[vector]
 
 
-def floor_timing(states, arc_states, header, fine=1.0):
+def floor_timing(states, arc_states, header, fine=1.0, stretch=1.0):
     """Input ramp, lead, window and largest step of a floor deck: a near step, and a window that the slower edge of
-    every state sets at the load floor, which stands for the cell's own capacitance before the floor measures it."""
+    every state sets at the load floor, which stands for the cell's own capacitance before the floor measures it.
+    stretch lengthens the window and fine divides the step."""
     lower, upper = header.slew_thresholds["rise"]
     edges = [(state, edge) for state in arc_states for edge in ("rise", "fall")]
     fastest = min(slew_estimate(states, state, edge, LOAD_MIN) for state, edge in edges)
     ramp = measure.ramp_time(FLOOR_INPUT_SHARE * fastest, lower, upper, header.slew_derate)
     settle = max(slew_estimate(states, state, edge, max(LOAD_MIN, states.load_floor)) for state, edge in edges)
     lead = 0.05 * ramp + settle
-    phase = 2 * ramp + FLOOR_ESTIMATES * settle
+    phase = 2 * ramp + FLOOR_ESTIMATES * settle * stretch
     step = (2 * ramp + STEP_SPAN_ESTIMATES * settle) / FLOOR_STEPS / fine
     return ramp, lead, phase, step
 
 
-def floor_deck(cell, corner, arc_states, states, header, fine=1.0, nudge=False):
+def floor_deck(cell, corner, arc_states, states, header, fine=1.0, nudge=False, stretch=1.0):
     """Every side state of every arc of one cell side by side, each at the smallest load, driven by a near step."""
     pins = kit.subckt_pins(cell)
     supply = {p: p.lower() for p in kit.POWER_PINS}
-    ramp, lead, phase, step = floor_timing(states, arc_states, header, fine)
+    ramp, lead, phase, step = floor_timing(states, arc_states, header, fine, stretch)
     lines, saves = [], []
     for index, state in enumerate(arc_states):
         node = {p: f"s{index}_{p.lower()}" for p in pins if p not in supply}
@@ -615,37 +616,39 @@ def slew_floor(runner, corner, entries, header):
     """Fastest output slew at the smallest load over every side state of every arc of the cells given, with each
     state's delay and slew there kept in its States for the windows and steps of the tables.
 
-    entries: (cell, arc states, States) for each cell of the library. A cell whose floor edge holds too few time
-    points runs again with a finer step, RERUN_ROUNDS times at most. Returns the fastest edge, or None when no cell
-    could be measured, and the reason for each cell that could not."""
+    entries: (cell, arc states, States) for each cell of the library. A cell whose floor edge has not settled
+    runs again with a longer window, and one whose edge holds too few time points with a finer step, RERUN_ROUNDS
+    times at most. Returns the fastest edge, or None when no cell could be measured, and the reason for each cell
+    that could not."""
     failures, measured = {}, {}
-    waiting = list(entries)
+    waiting = [(cell, arc_states, states, 1.0, 1.0) for cell, arc_states, states in entries]
     for round_ in range(RERUN_ROUNDS + 1):
-        fine = STEP_GROWTH ** round_
         decks, owners = [], []
-        for cell, arc_states, states in waiting:
+        for cell, arc_states, states, fine, stretch in waiting:
             try:
-                made, timing = floor_deck(cell, corner, arc_states, states, header, fine)
+                made, timing = floor_deck(cell, corner, arc_states, states, header, fine, stretch=stretch)
             except LEFT_OUT as error:
                 failures[cell] = f"slew floor: {error}"
                 continue
             decks.append(made)
-            owners.append((cell, arc_states, states, timing))
+            owners.append((cell, arc_states, states, fine, stretch, timing))
         plots = runner.read(decks, f"cells {corner.name}", keep_going=True) if decks else {}
-        for number, (made, (cell, arc_states, states, timing)) in enumerate(zip(decks, owners)):
+        for number, (made, (cell, arc_states, states, fine, stretch, timing)) in enumerate(zip(decks, owners)):
             if ended_short(plots[made.digest]):
-                decks[number], _ = floor_deck(cell, corner, arc_states, states, header, fine, nudge=True)
+                decks[number], _ = floor_deck(cell, corner, arc_states, states, header, fine, True, stretch)
                 plots.update(runner.read([decks[number]], f"cells {corner.name}", keep_going=True))
         waiting = []
-        for made, (cell, arc_states, states, timing) in zip(decks, owners):
+        for made, (cell, arc_states, states, fine, stretch, timing) in zip(decks, owners):
             try:
                 found = _plots(plots[made.digest], 2, made)
                 measured[cell] = (states, measure_floor(found, corner, arc_states, states, timing, header))
-            except Unresolved as error:
+            except (Unsettled, Unresolved) as error:
                 if round_ == RERUN_ROUNDS:
                     failures[cell] = f"slew floor: {error}"
+                elif isinstance(error, Unsettled):
+                    waiting.append((cell, arc_states, states, fine, stretch * WINDOW_GROWTH))
                 else:
-                    waiting.append((cell, arc_states, states))
+                    waiting.append((cell, arc_states, states, fine * STEP_GROWTH, stretch))
             except LEFT_OUT as error:
                 failures[cell] = f"slew floor: {error}"
         if not waiting:

@@ -577,13 +577,14 @@ class RoundRunner:
 
     def __init__(self, rounds):
         self.rounds = list(rounds)
-        self.steps = []
+        self.steps, self.stops = [], []
 
     def read(self, decks, study=None, keep_going=False):
         plots = self.rounds.pop(0)
         found = {}
         for d in decks:
             self.steps.append([float(line.split()[1]) for line in d.text.splitlines() if line.startswith("tran ")])
+            self.stops.append([float(line.split()[2]) for line in d.text.splitlines() if line.startswith("tran ")])
             found[d.digest] = plots[d.name.split()[1]]
         return found
 
@@ -608,6 +609,20 @@ def test_a_coarse_floor_edge_runs_again_with_a_finer_step(rounds, resolved, monk
     else:
         assert found is None and len(runner.steps) == cells.RERUN_ROUNDS + 1
         assert "fewer than 10" in failures["nand2_1"] and "time points between its slew thresholds" in failures["nand2_1"]
+
+
+def test_a_floor_edge_that_has_not_settled_runs_again_with_a_longer_window(monkeypatch):
+    states = nand2(load_floor=5e-15)
+    monkeypatch.setattr(kit, "subckt_pins", lambda cell: ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    _, timing = cells.floor_deck("nand2_1", CORNER, nand2_arc_states(), states, kit.header())
+    slews = [(4e-10, 9e-10), (5e-10, 8e-10)]
+    runner = RoundRunner([{"nand2_1": floor_plot(timing, slews, settle=0.97)}, {"nand2_1": floor_plot(timing, slews)}])
+    found, failures = cells.slew_floor(runner, CORNER, [("nand2_1", nand2_arc_states(), states)], kit.header())
+    assert failures == {} and found["slew"] == pytest.approx(4e-10, rel=1e-3)
+    ramp, lead, phase = timing
+    assert runner.steps[1] == runner.steps[0]
+    settle = (phase - 2 * ramp) / cells.FLOOR_ESTIMATES
+    assert runner.stops[1][0] == pytest.approx(runner.stops[0][0] + 3 * cells.FLOOR_ESTIMATES * settle, rel=1e-5)
 
 
 def test_slew_floor_without_an_arc_has_no_edge():

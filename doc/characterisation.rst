@@ -94,12 +94,12 @@ The limits of 25 points and eight rounds were raised from 15 points and five rou
 The cold, low-supply corner
 ---------------------------
 
-At tt_n15C_0v30_zbb the sign change spreads across the whole table. In arc decks of the study stepped over nine input slews from 4 ms to 64 ms, the delay of inv_8's falling output crosses zero near 19 ms at 2.44 fF, 24 ms at 4.89 fF, 35 ms at 10 fF and 57 ms at 20 fF. Every load column then needs a row at its own zero, and 25 rows are not enough. The gate can't be reached there, so inv_8 and nand2_1 stay out of that corner's library with their measured errors, and the gate is not changed. buf_2 reaches the gate at that corner once its faster edge is resolved (step 6), and xor2_1 fails the level check. The outcome of each run stands in signoff/pending under the corner's row.
+At tt_n15C_0v30_zbb the sign change spreads across the whole table. In arc decks of the study stepped over nine input slews from 4 ms to 64 ms, the delay of inv_8's falling output crosses zero near 19 ms at 2.44 fF, 24 ms at 4.89 fF, 35 ms at 10 fF and 57 ms at 20 fF. Every load column then needs a row at its own zero, and 25 rows are not enough. With the plain netlist and the windows of that time the gate could not be reached there. From the extraction, with the slew ceiling of step 7 and each transient's step taken from its own edge (step 8), ``make run`` on commit 6f8a61b wrote fa_1, a21oi_2, nand3_4, inv_8, buf_2 and nand2_1 at that corner, the worst within 0.87 of the gate's bound (reports/grid.md). mux2i_1, o2bb2ai_1 and xor2_1 were left out there because their rising outputs at the least load, driven at the library's max_transition, rise more slowly than it (see below). Each cell that a run leaves out stands in signoff/pending by name with its reason.
 
 Cells left out
 --------------
 
-A cell is left out of a corner's library, and listed with the reason, when its level check fails, when the unseen-points gate misses, when one of its decks fails, or when one of its points can't be measured (an edge that does not settle or does not cross). The reason names the phase, the deck and, for a point, its slew and load. The study goes on with the other cells and corners, and a failure of one cell never stops another. CI fails when a CI cell is left out without a row on signoff/pending, because signoff checks that every cell of the configuration is in the library.
+A cell is left out of a corner's library, and listed with the reason, when its level check fails, when the unseen-points gate misses, when one of its decks fails, when one of its points can't be measured (an edge that does not settle, does not cross or is not resolved), or when an output of it, at the least load and an input at the library's max_transition, passes that max_transition, because no ``max_capacitance`` inside the library's range can then be stated for it. The library's max_transition is the least last slew index of the cells kept. In ``make run`` on commit 6f8a61b the last rule left out 14 cells at the four coldest or most forward-biased corners (mux2i_1, o2bb2ai_1 and xor2_1 at tt_n15C_0v30_zbb, with rising outputs up to 16% past the max_transition of 20.6 ms; reports/grid.md). Stating a lower max_transition on such a cell's inputs would keep it, and is not built. The reason names the phase, the deck and, for a point, its slew and load. The study goes on with the other cells and corners, and a failure of one cell never stops another. CI fails when a CI cell is left out without a row on signoff/pending, because signoff checks that every cell of the configuration is in the library.
 
 Power and capacitance
 ---------------------

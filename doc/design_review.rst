@@ -357,9 +357,9 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - One pool of workers lives as long as the run. ngspice inherits its folder's lock and is killed when its worker ends; a worker ends when the run does; SIGTERM stops the run as Ctrl-C does, and a stopped run ends its workers and their ngspice. Finished decks stay in the cache, which the next run reads.
      - tests/test_run.py (a run cut short by SIGTERM or SIGINT leaves no ngspice and the next run reads every finished deck from the cache; a run killed outright takes its ngspice with it).
    * - 10
-     - At tt_n15C_0v80_zbb the largest step of a table transient is a 2000th of a window set by the slow rising edge and by the load floor of a tenth of the kit's largest load (103 fF for inv_8), while inv_8's falling output at a 1 ns input and 1.14 fF takes 0.2 ns: the window ran 878 ns with a 0.68 ns step, one to three time points fell between the slew thresholds, and the measured slew jumped between 0.17 and 0.39 ns along the slew index. ``ridge-bias cells`` with the code of commit d187a92 refined inv_8, nand2_1, xor2_1 and mux2i_1 to 25 points there and left them out. The same step made signoff's miss of inv_8 at tt_025C_0v30_zbb (row 7's table of that corner): the table read 6.435 us of falling slew where a step forty times finer gives 6.002 us.
+     - At tt_n15C_0v80_zbb the largest step of a table transient is a 2000th of a window set by the slow rising edge and by the load floor of a tenth of the kit's largest load (103 fF for inv_8), while inv_8's falling output at a 1 ns input and 1.14 fF takes 0.2 ns: the window ran 878 ns with a 0.68 ns step, one to three time points fell between the slew thresholds, and the measured slew jumped between 0.17 and 0.39 ns along the slew index. ``ridge-bias cells`` with the code of commit d187a92 refined inv_8, nand2_1, xor2_1 and mux2i_1 to 25 points there and left them out. The same step made signoff's miss of inv_8 at tt_025C_0v30_zbb in the run of commit a1f5969: the table read 6.435 us of falling slew at 14.68 us and 0.946 fF, where a step forty times finer gives 6.002 us.
      - high
-     - Each transient takes its window and step from its own output edge, built on the delay and slew that the slew floor measures for each state and edge at 0.5 fF, and the step also resolves the input ramp. An edge with fewer than ten time points between its slew thresholds runs again with a step four times finer, and the floor deck does the same. The side states of a non-unate arc go into one deck for each sense, because with both senses in one deck the step of the faster edge over the window of the slower one took 25,000 time points a transient for mux2i_1's select at tt_n15C_0v30_zbb. With the working tree that became commit b72959b signoff passed every arc of tt_025C_0v30_zbb (all nine cells) and tt_n15C_0v30_zbb (six cells, where the code of commit cb7c76f wrote three).
+     - Each transient takes its window and step from its own output edge, built on the delay and slew that the slew floor measures for each state and edge at 0.5 fF, and the step also resolves the input ramp. An edge with fewer than ten time points between its slew thresholds runs again with a step four times finer, and the floor deck does the same. The side states of a non-unate arc go into one deck for each sense, because with both senses in one deck the step of the faster edge over the window of the slower one took 25,000 time points a transient for mux2i_1's select at tt_n15C_0v30_zbb. With the working tree that became commit b72959b signoff passed every arc of tt_025C_0v30_zbb (all nine cells) and tt_n15C_0v30_zbb (six cells, where the code of commit cb7c76f wrote three), and in ``make run`` on commit 6f8a61b every delay and slew of the 23 grid libraries (reports/grid.md).
      - tests/test_edge_resolution.py (six points of buf_2 and inv_8 within 1% of a step ten times finer), tests/test_cells.py and tests/test_study.py (windows and steps of each transient, a coarse edge run again with a finer step and written, an edge that is never resolved left out), and the signoff of the grid of ``make run``.
    * - 11
      - At tt_n15C_0v30_zbb the outputs of mux2i_1, o2bb2ai_1 and xor2_1 rise more slowly than the library's max_transition (the slew ceiling, 20.58 ms) at the least load when their input ramps at that slew (23.95, 23.35 and 20.86 ms). The Liberty writer can state no max_capacitance for such an output, raised an error and stopped the whole run.

@@ -114,11 +114,13 @@ def configuration(summary, command):
 
 
 def merge_pending(text, rows):
-    """signoff/pending with its rows of this configuration replaced by rows, which go where the first of them stood,
-    or else before the first todo row."""
+    """signoff/pending with the rows of what this configuration left out replaced by rows, which go where the first
+    of them stood, or else before the first todo row. Other rows of the configuration, such as signoff's findings
+    on a written library, stay."""
+    prefix = f"{CONFIGURATION}:liberty:"
     lines = text.splitlines(keepends=True)
-    mine = [n for n, line in enumerate(lines) if line.startswith(f"{CONFIGURATION}:")]
-    kept = [line for line in lines if not line.startswith(f"{CONFIGURATION}:")]
+    mine = [n for n, line in enumerate(lines) if line.startswith(prefix)]
+    kept = [line for line in lines if not line.startswith(prefix)]
     if mine:
         at = mine[0]
     else:

@@ -98,17 +98,21 @@ def test_the_configuration_reads_as_signoff_reads_it_and_lists_what_is_left_out(
 
 
 @pytest.mark.parametrize("text, expected", [
-    ("a  1\nridge_grid:x  old\nb  2\nridge_grid:y  old\ntodo:z  3\n", "a  1\nridge_grid:n  new\nb  2\ntodo:z  3\n"),
-    ("a  1\ntodo:z  3\n", "a  1\nridge_grid:n  new\ntodo:z  3\n"),
-    ("a  1", "a  1\nridge_grid:n  new\n"),
-    ("", "ridge_grid:n  new\n"),
+    ("a  1\nridge_grid:liberty:x  old\nb  2\nridge_grid:liberty:y  old\ntodo:z  3\n",
+     "a  1\nridge_grid:liberty:n  new\nb  2\ntodo:z  3\n"),
+    ("a  1\ntodo:z  3\n", "a  1\nridge_grid:liberty:n  new\ntodo:z  3\n"),
+    ("a  1", "a  1\nridge_grid:liberty:n  new\n"),
+    ("", "ridge_grid:liberty:n  new\n"),
+    ("ridge_grid:arcs:e  found\nridge_grid:liberty:x  old\ntodo:z  3\n",
+     "ridge_grid:arcs:e  found\nridge_grid:liberty:n  new\ntodo:z  3\n"),
 ])
 def test_merge_pending_replaces_the_rows_of_the_last_run(text, expected):
-    assert grid.merge_pending(text, [("ridge_grid:n", "new")]) == expected
+    assert grid.merge_pending(text, [("ridge_grid:liberty:n", "new")]) == expected
 
 
-def test_merge_pending_without_rows_drops_the_old_ones():
-    assert grid.merge_pending("a  1\nridge_grid:x  old\n", []) == "a  1\n"
+def test_merge_pending_without_rows_drops_the_old_ones_and_keeps_signoffs_findings():
+    assert grid.merge_pending("a  1\nridge_grid:liberty:x  old\nridge_grid:arcs:e  found\n", []) == \
+        "a  1\nridge_grid:arcs:e  found\n"
 
 
 def test_write_without_a_pending_list_fails(tmp_path):

@@ -2,7 +2,7 @@
 
 ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, and short reports.
 
-The cell study of all nine library cells, the generator study, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. `make run` characterises the nine cells at every operating point of the grid (0.30 to 0.80 V at -15, 25 and 75 C, with the wells at the rails and at the loaded generator's outputs); that grid has not yet been run whole, so its corners other than the three below still stand as `todo:corner` rows in signoff/pending. The writers of the macro's Liberty and the delay distribution, and the adder proof, are not built yet, and each stands as a `todo:` row there too.
+The cell study of all nine library cells, the generator study, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. `make run` characterises the nine cells at every operating point of the grid (0.30 to 0.80 V at -15, 25 and 75 C, with the wells at the rails and at the loaded generator's outputs); reports/grid.md holds one whole run of it, and the cells that it left out stand in signoff/pending with their reasons. The writers of the macro's Liberty and the delay distribution, and the adder proof, are not built yet, and each stands as a `todo:` row there too.
 
 ## Set-up on a fresh machine
 
@@ -10,7 +10,7 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises all nine at tt_025C_1v80_zbb and at every operating point of the grid, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, all on one pool of ngspice workers, writes build/lib/, build/generator/ and build/report/ (grid.md per corner: cells written and left out, range, worst unseen-points figure, wells and cost), writes signoff/ridge_grid.toml from the run's corners and biases, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_grid.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md. It prints a line as each cell of each corner finishes a round of decks; stopped with Ctrl-C or SIGTERM it ends its own ngspice processes, and run again it reads every finished deck from the cache under build/cache |
+| `make run` | the main job on embedded defaults, about two hours on an eight-core machine (116 minutes on a clean clone of commit 6f8a61b, 113 of them in `ridge-bias all` for 52,809 CPU-seconds of ngspice, reports/grid.md): extracts the library cells with Magic, characterises all nine at tt_025C_1v80_zbb and at every operating point of the grid, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, all on one pool of ngspice workers, writes build/lib/, build/generator/ and build/report/ (grid.md per corner: cells written and left out, range, worst unseen-points figure, wells and cost), writes signoff/ridge_grid.toml from the run's corners and biases, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_grid.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md. It prints a line as each cell of each corner finishes a round of decks; stopped with Ctrl-C or SIGTERM it ends its own ngspice processes, and run again it reads every finished deck from the cache under build/cache |
 | `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator, the device fits and the CI Monte Carlo afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
@@ -29,7 +29,7 @@ An operating point is named as the kit names its corners, with the bias state ap
 | tt_025C_0v40_zbb | 0.40 V | 25 C | 0.40 V | 0 V | yes |
 | tt_025C_0v40_fbb | 0.40 V | 25 C | 0.011 V | 0.393 V | yes |
 
-`make run` adds the rest of the grid: tt at 0.30, 0.40, 0.50, 0.60 and 0.80 V and -15, 25 and 75 C with the wells at the rails, and the same points with the wells at the loaded generator's outputs of the same run wherever it applies a bias; where it withdraws both, no fbb library is written. The wells of an fbb corner are the loaded generator's outputs at that supply and temperature. `ridge-bias ci` fails when they differ from the parameters of that corner in signoff/ridge_low.toml by more than 0.5 mV.
+`make run` adds the rest of the grid: tt at 0.30, 0.40, 0.50, 0.60 and 0.80 V and -15, 25 and 75 C with the wells at the rails, and the same points with the wells at the loaded generator's outputs of the same run wherever it applies a bias; where it withdraws both, no fbb library is written. At today's sizes that gives 15 zbb and 8 fbb corners (tt_n15C_0v30 to 0v60, tt_025C_0v30 and 0v40, tt_075C_0v30 and 0v40), and reports/grid.md lists per corner the cells written and left out, the stated range, the worst unseen-points figure, the wells and the cost. The wells of an fbb corner are the loaded generator's outputs at that supply and temperature. `ridge-bias ci` fails when they differ from the parameters of that corner in signoff/ridge_low.toml by more than 0.5 mV.
 
 ## Cells
 

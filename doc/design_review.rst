@@ -69,7 +69,7 @@ First review
      - The cost model counted transients, while each ngspice start costs about 7 s of CPU.
      - high
      - Costs in CPU-seconds; one deck a table stepped with ``alter``.
-     - Each table is one deck that steps the input edge and the load with ``alter``. The runner prints decks, transients and CPU-seconds per study, and ``ridge-bias ci`` fails when the CI sample's decks and transients, each at its recorded cost, pass its budget. The benchmark scripts/bench_table.py measured one deck a point at 13.3 times the CPU per table entry of one deck a table (reports/ci_sample.md).
+     - Each table is one deck that steps the input edge and the load with ``alter``. The runner prints decks, transients and CPU-seconds per study, and ``ridge-bias ci`` fails when the CI sample's decks and transients, each at its recorded cost, pass its budget. The benchmark scripts/bench_table.py measured one deck a point at 6.0 to 8.4 times the CPU per table entry of one deck a table, on the extraction and the plain netlist at tt_025C_0v40_zbb and tt_025C_1v80_zbb on commit 72769f9 (reports/ci_sample.md); tests/test_bench_table.py runs it on a two by two table.
    * - 12
      - A CI library of inv_8 and nand3_4 alone can't be mapped by ABC, so the Yosys check and the timed path could not run.
      - high

@@ -1,17 +1,19 @@
 # CI sample report
 
-The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit 45d12ca, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine with nothing else running. That run took 1424 s of wall time in all (926 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator and device studies, the Yosys mapping of rtl/cmp4.v and rtl/ks8.v, the Monte Carlo, 4 tests that read the written libraries, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its four open rows on signoff/pending and its 4 faults caught, and the report). The sample counted 3524 CPU-seconds of ngspice at the recorded costs, against a budget of 4200, and measured 3979. A transient in the cost table is one copy of a cell through one edge, and a row that names a cell counts that cell's decks alone. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study, and reports/montecarlo.md the Monte Carlo report of the same run. The benchmark section is from an earlier commit, on the kit's plain netlist and the combined model file with two edges a transient, and is kept as it was.
+The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit 45d12ca, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine with nothing else running. That run took 1424 s of wall time in all (926 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator and device studies, the Yosys mapping of rtl/cmp4.v and rtl/ks8.v, the Monte Carlo, 4 tests that read the written libraries, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its four open rows on signoff/pending and its 4 faults caught, and the report). The sample counted 3524 CPU-seconds of ngspice at the recorded costs, against a budget of 4200, and measured 3979. A transient in the cost table is one copy of a cell through one edge, and a row that names a cell counts that cell's decks alone. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study, and reports/montecarlo.md the Monte Carlo report of the same run. The benchmark section is from its own run, named there.
 
 ## Table cost benchmark
 
-`build/venv/bin/python scripts/bench_table.py --jobs 8`, run on commit b1fe9f9 with an empty bench folder, characterises the nand3_4 A to Y table (side state B=1, C=1) at tt_025C_0v40_zbb both ways. Both ways gave the same delays and slews.
+`build/venv/bin/python scripts/bench_table.py --jobs 8 --build BENCH`, run on commit 72769f9 with an empty bench folder and nothing else running on this 8-core machine, characterises the nand3_4 A to Y table (side state B=1, C=1) both ways at tt_025C_0v40_zbb and tt_025C_1v80_zbb, on the project's extraction and, with `--plain`, on the kit's plain netlist. The windows and steps are the study's own, from the cell's slew floor. Both ways gave the same delays and slews to the last printed digit at every point. The start is the CPU of the table deck with its transients replaced by one operating point.
 
-| way | decks | transients | CPU-s | CPU-s per table entry |
-|---|---|---|---|---|
-| one deck for the table | 1 | 49 | 36.8 | 0.751 |
-| one deck per point | 49 | 49 | 496.5 | 10.134 |
+| netlist | corner | table | one deck for the table: decks, transients, CPU-s, CPU-s per entry | one deck per point: decks, transients, CPU-s, CPU-s per entry | ratio | ngspice start (CPU-s) |
+|---|---|---|---|---|---|---|
+| extracted | tt_025C_0v40_zbb | 7 x 7 | 1, 98, 5.53, 0.113 | 49, 98, 46.69, 0.953 | 8.44 | 0.69 |
+| extracted | tt_025C_1v80_zbb | 7 x 7 | 1, 98, 6.87, 0.140 | 49, 98, 45.30, 0.924 | 6.59 | 0.70 |
+| plain | tt_025C_0v40_zbb | 8 x 7 | 1, 112, 9.26, 0.165 | 56, 112, 55.88, 0.998 | 6.03 | 1.01 |
+| plain | tt_025C_1v80_zbb | 7 x 7 | 1, 98, 7.72, 0.158 | 49, 98, 48.61, 0.992 | 6.30 | 1.03 |
 
-One deck per point costs 13.5 times the CPU per table entry of one deck per table, because each ngspice start loads the sky130 models again.
+One deck per point costs 6.0 to 8.4 times the CPU per table entry of one deck per table, because each ngspice start loads the models and the cell again, and a start now costs several times a transient. The 13.5 of commit b1fe9f9 came from the kit's plain netlist with the combined model file, two edges in a transient and the longer windows of that time. tests/test_bench_table.py runs the benchmark on a two by two table at both corners and on the plain netlist at one.
 
 ## Operating points
 

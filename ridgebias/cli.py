@@ -22,6 +22,10 @@ RUN_CELLS = generator.LIBRARY_CELLS
 CI_CORNERS = ("tt_025C_1v80_zbb", "tt_025C_0v40_zbb")
 CI_FBB = "tt_025C_0v40_fbb"
 CI_GENERATOR_TEMPS = (-15.0, 25.0, 75.0)
+# CI's settling transients: power-up to 0.30 V at each temperature, and one step each way at -15 C, where the
+# PBB settles slowest; the rest runs under `make run`
+CI_SETTLING = tuple(generator.settle_runs(power_ups=(0.30,), steps=())) + tuple(
+    generator.settle_runs(temps=(-15.0,), power_ups=()))
 REFERENCE = "tt_025C_1v80_zbb"
 # the adder that loads the generator is mapped onto the five cells at the kit's own corner
 LOAD_LIBRARY = REFERENCE
@@ -38,10 +42,12 @@ CI_BUDGET_CPU_S = 4200.0
 # clean runs on this machine. A deck's start is the mean of the DC states decks and a transient (one copy of a cell
 # through one edge) the rest of its corner's CPU over its transients, from `ridge-bias ci` in a fresh build folder
 # on commit b72959b, whose windows and steps follow each transient's own output edge; a generator or device deck is
-# its study's CPU over its decks, from the run of the working tree that followed commit e6f136b.
+# its study's CPU over its decks, from the run of the working tree that followed commit e6f136b. A settling
+# transient is charged 7.20 CPU-s beyond its deck's start, so that a settling deck counts the 11.08 CPU-s that
+# CI's five took on average in `ridge-bias --jobs 1 generator` on the working tree that followed commit 01c571b.
 DECK_START_S = 0.91
 TRANSIENT_S = {"tt_025C_1v80_zbb": 0.054, "tt_025C_0v40_zbb": 0.0336, "tt_025C_0v40_fbb": 0.0346}
-STUDY_COSTS = {"generator": (3.88, 0.0), "devices": (2.57, 0.0)}
+STUDY_COSTS = {"generator": (3.88, 7.20), "devices": (2.57, 0.0)}
 # Monte Carlo samples and those of them that carry the paths and the reference arcs, by study, and the decks of
 # sweeps alone on the kit's own mc section. The die study's timed samples give its sampled delay sigma a standard
 # error near 10% at 50 and 5% at 200
@@ -203,16 +209,21 @@ def run_generator(runner, build, command, ci):
     generator.check_temps(generator.TEMPS)
     if ci:
         study = generator.Study(runner, library, temps=CI_GENERATOR_TEMPS, level_points=[(0.40, 25.0)],
-                                well_points=[(0.40, 25.0)], build=build)
+                                well_points=[(0.40, 25.0)], settle=CI_SETTLING, build=build)
     else:
         study = generator.Study(runner, library, well_points=[(0.40, t) for t in generator.LIBRARY_TEMPS],
                                 build=build)
     result = study.run()
     path = generator.write(result, build, command)
-    macro = Path(build) / "generator" / f"{generator.MACRO}.sp"
-    macro.write_text(generator.macro_netlist(result.sizes))
-    (macro.parent / f"{generator.LOAD}.sp").write_text(generator.load_netlist(result.load))
+    netlist = Path(build) / "generator" / f"{generator.MACRO}.sp"
+    netlist.write_text(generator.macro_netlist(result.sizes))
+    (netlist.parent / f"{generator.LOAD}.sp").write_text(generator.load_netlist(result.load))
     print(f"generator report: {path}", flush=True)
+    for found in result.settling:
+        if not found.settled:
+            late = [name for name, time in found.times.items() if time is None]
+            print(f"  not settled within {found.window:g} s: {', '.join(late)} after the {found.run.kind} to "
+                  f"{found.run.vdd:g} V at {found.run.temp:g} C", flush=True)
     for found in result.points:
         state = f"VPB {found.vpb:.3f} V, VNB {found.vnb:.3f} V" if found.biased else "bias withdrawn"
         print(f"  {found.corner}: {state}" + "".join(f"; left out {c}: {r}" for c, r in found.left_out.items()),

@@ -703,7 +703,8 @@ class Study:
             decks[("transition", temp)] = generator.dc_deck(temp, self.sizes, sweep=TRANSITION_SWEEP,
                                                             label=f"transition {temp:g}C", study="devices")
         for temp in self.grid_temps:
-            decks[("loaded", temp)] = generator.dc_deck(temp, self.sizes, load, study="devices")
+            # metered as the generator study runs it, so that the two share one deck
+            decks[("loaded", temp)] = generator.dc_deck(temp, self.sizes, load, study="devices", metered=True)
             decks[("on", temp)] = generator.dc_deck(temp, self.sizes, load, extra=FORCE_ON,
                                                     label=f"forced on {temp:g}C", study="devices")
             decks[("off", temp)] = generator.dc_deck(temp, self.sizes, load, extra=FORCE_OFF,

@@ -18,10 +18,14 @@ ABSTOL = 1e-21
 GMIN_POINT = (0.40, 25.0)
 # a tenfold smaller gmin may move an output by at most this share of VDD
 GMIN_SHARE = 0.01
-SETTLE_VDD = 0.30
+# settling: power-up from 0 V to each supply, and steps of the supply both ways, loaded
+SETTLE_POWER_UPS = (0.30, 0.50, 0.80)
+SETTLE_STEPS = ((0.30, 0.80), (0.80, 0.30))
 SETTLE_TEMPS = (-15.0, 25.0, 75.0)
-SETTLE_SHARE = 0.01
 SETTLE_STOP_S = 40.0
+SETTLE_POINTS = 4000
+# an output has settled from the time after which it stays this close to its DC level at the final supply
+SETTLE_BAND_V = 0.010
 # a network counts as biased when its forward bias is at least this share of VDD
 APPLIED_SHARE = 0.1
 LIBRARY_CELLS = ("fa_1", "a21oi_2", "mux2i_1", "nand3_4", "inv_8", "o2bb2ai_1", "buf_2", "nand2_1", "xor2_1")
@@ -188,22 +192,36 @@ def load_of(mapped, rest=REST):
     return Load(netlist.spice_subckt(mapped), instance, netlist.counts(mapped))
 
 
-def _common(gmin=GMIN):
-    return dict(model_lib=kit.model_lib(), section="tt", gmin=f"{gmin:g}", abstol=f"{ABSTOL:g}")
+# the macro's supply and outputs as the deck wires them: straight to the supply and the wells, or through meters
+DIRECT = dict(macro_vdd="vdd", pbb_out="vpb", nbb_out="vnb")
+METERED = dict(macro_vdd="macro_vpwr", pbb_out="macro_vbsp", nbb_out="macro_vbsn")
+METERS = ("vpwr_meter vdd macro_vpwr 0\n"
+          "vbsp_meter macro_vbsp vpb 0\n"
+          "vbsn_meter macro_vbsn vnb 0\n")
+METER_VECTORS = ("i(vpwr_meter)", "i(vbsp_meter)", "i(vbsn_meter)")
+
+
+def _common(gmin=GMIN, metered=False):
+    return dict(model_lib=kit.model_lib(), section="tt", gmin=f"{gmin:g}", abstol=f"{ABSTOL:g}",
+                **(METERED if metered else DIRECT))
 
 
 OUTPUTS = ("v(vdd)", "pbb_n1", "pbb_n2", "vpb", "nbb_n1", "nbb_n2", "vnb", "i(vdd)")
 
 
 def dc_deck(temp, sizes=SIZES, load=None, gmin=GMIN, sweep=SWEEP, label=None, extra="", text=None,
-            analysis=None, vectors=OUTPUTS, study="generator"):
+            analysis=None, vectors=OUTPUTS, study="generator", metered=False):
+    """A DC analysis of both generators; metered, the macro's supply and output currents are read apart from the
+    load's."""
     start, stop, step = sweep
     includes = f".include {load.cells}" if load else ""
     tag = label or f"{'loaded' if load else 'unloaded'} {temp:g}C"
-    return deck.make(f"generator dc {tag}", "generator_dc.sp", temp, vectors=vectors, study=study,
+    return deck.make(f"generator dc {tag}", "generator_dc.sp", temp,
+                     vectors=vectors + (METER_VECTORS if metered else ()), study=study,
                      generator=True, label=tag, includes=includes, generator_text=text or subckts(sizes),
-                     vdd=f"{start:g}", load=(load.lines() if load else "") + extra, saves="",
-                     analysis=analysis or f"dc vdd {start:g} {stop:g} {step:g}", **_common(gmin))
+                     vdd=f"{start:g}", load=(METERS if metered else "") + (load.lines() if load else "") + extra,
+                     saves=" ".join(METER_VECTORS) if metered else "",
+                     analysis=analysis or f"dc vdd {start:g} {stop:g} {step:g}", **_common(gmin, metered))
 
 
 @dataclass
@@ -217,6 +235,9 @@ class Curves:
     nbb_n2: np.ndarray
     vnb: np.ndarray
     supply: np.ndarray     # amps out of VDD
+    macro: np.ndarray = None    # amps into the macro's VPWR, where the deck meters it
+    nwell: np.ndarray = None    # amps that the n-wells return through VBSP
+    pwell: np.ndarray = None    # amps that VBSN delivers into the p-wells
 
     @property
     def vbsp(self):
@@ -256,8 +277,15 @@ def read_curves(plot, temp):
     if least < 1000 * ABSTOL:
         raise GeneratorError(f"generator sweep at {temp:g} C reads a supply current of {least:.3g} A, less than a "
                              f"thousand times its abstol of {ABSTOL:g} A")
+    meters = {}
+    if any(name in plot for name in METER_VECTORS):
+        try:
+            meters = {name: np.asarray(plot[name].real, float) for name in METER_VECTORS}
+        except Exception as error:
+            raise GeneratorError(f"generator sweep at {temp:g} C: {error}") from None
     return Curves(temp, found["v(vdd)"], found["pbb_n1"], found["pbb_n2"], found["vpb"], found["nbb_n1"],
-                  found["nbb_n2"], found["vnb"], -found["i(vdd)"])
+                  found["nbb_n2"], found["vnb"], -found["i(vdd)"],
+                  *((meters["i(vpwr_meter)"], -meters["i(vbsp_meter)"], meters["i(vbsn_meter)"]) if meters else ()))
 
 
 def first_rise(axis, values):
@@ -346,30 +374,84 @@ def trip_points(plot, vdd=TARGET_VDD, candidates=TRIP_CANDIDATES):
 
 # settling
 
-def settle_deck(temp, sizes=SIZES, load=None, vdd=SETTLE_VDD, stop=SETTLE_STOP_S):
+@dataclass(frozen=True)
+class Transient:
+    """A supply ramp of 1 us to vdd: from 0 V with every node at 0 V, or a step from the operating point at start."""
+    temp: float
+    vdd: float
+    start: float = 0.0
+
+    @property
+    def kind(self):
+        if self.start == 0:
+            return "power-up"
+        return "step up" if self.vdd > self.start else "step down"
+
+
+def settle_runs(temps=SETTLE_TEMPS, power_ups=SETTLE_POWER_UPS, steps=SETTLE_STEPS):
+    return ([Transient(temp, vdd) for temp in temps for vdd in power_ups]
+            + [Transient(temp, stop, start) for temp in temps for start, stop in steps])
+
+
+def settle_deck(run, sizes=SIZES, load=None, stop=SETTLE_STOP_S):
     includes = f".include {load.cells}" if load else ""
-    tag = f"settle {vdd:g}V {temp:g}C {'loaded' if load else 'unloaded'}"
-    return deck.make(f"generator {tag}", "generator_dc.sp", temp, vectors=("time",) + OUTPUTS,
+    state = "loaded" if load else "unloaded"
+    tag = (f"settle {run.vdd:g}V {run.temp:g}C {state}" if run.kind == "power-up"
+           else f"settle {run.start:g}V to {run.vdd:g}V {run.temp:g}C {state}")
+    step = stop / SETTLE_POINTS
+    return deck.make(f"generator {tag}", "generator_dc.sp", run.temp, vectors=("time",) + OUTPUTS,
                      study="generator", generator=True, label=tag, includes=includes,
-                     generator_text=subckts(sizes), vdd=f"pwl(0 0 1u {vdd:g})", load=load.lines() if load else "",
-                     saves="", analysis=f"tran {stop / 4000:g} {stop:g} 0 {stop / 4000:g} uic", **_common())
+                     generator_text=subckts(sizes), vdd=f"pwl(0 {run.start:g} 1u {run.vdd:g})",
+                     load=load.lines() if load else "", saves="",
+                     analysis=f"tran {step:g} {stop:g} 0 {step:g}" + (" uic" if run.kind == "power-up" else ""),
+                     **_common())
 
 
-def settle_time(t, v, final, vdd, share=SETTLE_SHARE):
-    """Time after which v stays within share * vdd of its final value; fails when the end is still outside."""
+class Unsettled(GeneratorError):
+    pass
+
+
+def settle_time(t, v, final, band=SETTLE_BAND_V):
+    """Time after which v stays within band of its final value; Unsettled when the end is still outside."""
     t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.size < 2 or t.shape != v.shape or not np.all(np.isfinite(v)):
+    if t.size < 2 or t.shape != v.shape or not np.all(np.isfinite(v)) or not np.all(np.isfinite(t)):
         raise GeneratorError("a settling waveform is empty, ragged or holds a non-finite value")
-    outside = np.abs(v - final) > share * vdd
+    if not band > 0:
+        raise GeneratorError(f"a settling band of {band:g} V")
+    outside = np.abs(v - final) > band
     if outside[-1]:
-        raise GeneratorError(f"not settled within {share:.0%} of VDD by {t[-1]:g} s "
-                             f"({v[-1]:.4g} V against {final:.4g} V)")
+        raise Unsettled(f"not within {band * 1e3:g} mV of {final:.4g} V by {t[-1]:g} s, at {v[-1]:.4g} V")
     if not outside.any():
         return 0.0
     last = int(np.nonzero(outside)[0][-1])
-    target = final + math.copysign(share * vdd, v[last] - final)
+    target = final + math.copysign(band, v[last] - final)
     a, b = v[last], v[last + 1]
     return float(t[last] + (t[last + 1] - t[last]) * (target - a) / (b - a)) if b != a else float(t[last + 1])
+
+
+SETTLED_OUTPUTS = ("V_BSP", "V_BSN")
+
+
+def settling(run, plot, curve, stop=SETTLE_STOP_S):
+    """The settling of V_BSP and V_BSN in one transient against the loaded DC levels at its final supply."""
+    try:
+        t = np.asarray(plot["time"].real, float)
+        vdd = np.asarray(plot["v(vdd)"].real, float)
+        waves = {"V_BSP": vdd - np.asarray(plot["vpb"].real, float), "V_BSN": np.asarray(plot["vnb"].real, float)}
+    except Exception as error:
+        raise GeneratorError(f"settling {run.kind} to {run.vdd:g} V at {run.temp:g} C: {error}") from None
+    if t.size < 2 or not t[-1] >= stop * (1 - 1e-9):
+        raise GeneratorError(f"settling {run.kind} to {run.vdd:g} V at {run.temp:g} C ends at "
+                             f"{t[-1] if t.size else 0:g} s, short of its {stop:g} s window")
+    final = {"V_BSP": curve.at(run.vdd, "vbsp"), "V_BSN": curve.at(run.vdd, "vbsn")}
+    times, last = {}, {}
+    for name in SETTLED_OUTPUTS:
+        last[name] = float(waves[name][-1])
+        try:
+            times[name] = settle_time(t, waves[name], final[name])
+        except Unsettled:
+            times[name] = None
+    return Settling(run, final, times, last, float(t[-1]))
 
 
 # one-point checks
@@ -578,14 +660,20 @@ def size_output_stage(runner, load, reference, sizes=SIZES, cell_names=LIBRARY_C
 
 @dataclass
 class Settling:
-    temp: float
-    vdd: float
-    times: dict          # output -> seconds to stay within SETTLE_SHARE of VDD
+    run: Transient
+    final: dict          # output -> DC level at the final supply, V
+    times: dict          # output -> seconds after which it stays within SETTLE_BAND_V, None where it never does
+    last: dict           # output -> its value at the end of the window, V
+    window: float
+
+    @property
+    def settled(self):
+        return all(value is not None for value in self.times.values())
 
 
 class Study:
     def __init__(self, runner, library, sizes=SIZES, temps=TEMPS, level_points=None, well_points=None,
-                 cell_names=LIBRARY_CELLS, settle_temps=SETTLE_TEMPS, build="build", log=print):
+                 cell_names=LIBRARY_CELLS, settle=None, build="build", log=print):
         self.runner = runner
         self.library = library
         self.sizes = sizes
@@ -593,7 +681,7 @@ class Study:
         self.level_points = level_points
         self.well_points = well_points if well_points is not None else ((0.40, 25.0),)
         self.cell_names = tuple(cell_names)
-        self.settle_temps = tuple(settle_temps)
+        self.settle_runs = tuple(settle_runs() if settle is None else settle)
         self.build = Path(build)
         self.log = log
         self.reference = corners.parse("tt_025C_1v80_zbb")
@@ -617,7 +705,7 @@ class Study:
         decks = {}
         for temp in self.temps:
             decks[("unloaded", temp)] = dc_deck(temp, self.sizes)
-            decks[("loaded", temp)] = dc_deck(temp, self.sizes, load)
+            decks[("loaded", temp)] = dc_deck(temp, self.sizes, load, metered=True)
         vdd, temp = GMIN_POINT
         one = (vdd, vdd, 0.01)
         decks[("gmin", temp)] = dc_deck(temp, self.sizes, load, gmin=GMIN / 10, sweep=one, label="gmin check")
@@ -626,18 +714,13 @@ class Study:
         plots = self.runner.read(list(decks.values()), "generator")
         return {key: read_curves(plots[made.digest][0], key[1]) for key, made in decks.items()}
 
-    def settle(self, load, loaded):
-        decks = {temp: settle_deck(temp, self.sizes, load) for temp in self.settle_temps}
+    def settle(self, load, curves):
+        missing = sorted({run.temp for run in self.settle_runs} - set(self.temps))
+        if missing:
+            raise GeneratorError(f"settling at {missing} C, where the study has no loaded sweep")
+        decks = {run: settle_deck(run, self.sizes, load) for run in self.settle_runs}
         plots = self.runner.read(list(decks.values()), "generator")
-        found = []
-        for temp, made in decks.items():
-            plot = plots[made.digest][0]
-            final = loaded[("loaded", temp)]
-            times = {}
-            for name, node in (("V_BSP", "vpb"), ("V_BSN", "vnb"), ("PBB V_N2", "pbb_n2"), ("NBB V_N2", "nbb_n2")):
-                times[name] = settle_time(plot["time"].real, plot[node].real, final.at(SETTLE_VDD, node), SETTLE_VDD)
-            found.append(Settling(temp, SETTLE_VDD, times))
-        return found
+        return [settling(run, plots[made.digest][0], curves[("loaded", run.temp)]) for run, made in decks.items()]
 
     def levels(self, points):
         for found in points:
@@ -676,7 +759,7 @@ class Study:
         for vdd, temp in level_points:
             points.append(bias_point(curves[("loaded", temp)], vdd))
         self.levels(points)
-        settling = self.settle(load, curves) if self.settle_temps else []
+        settling = self.settle(load, curves) if self.settle_runs else []
         well_curves = self.wells() if self.well_points else {}
         return Result(self.sizes, sizing, load, curves, change, points, settling, well_curves)
 
@@ -776,7 +859,9 @@ def summary(result):
                     "vpb": p.vpb, "vnb": p.vnb, "pbb": p.pbb, "nbb": p.nbb, "left_out": p.left_out,
                     "inputs_at": p.inputs_at}
                    for p in result.points],
-        "settling_s": [{"temp": s.temp, "vdd": s.vdd, **s.times} for s in result.settling],
+        "settling": [{"temp": s.run.temp, "from_v": s.run.start, "to_v": s.run.vdd, "kind": s.run.kind,
+                      "window_s": s.window, "final_v": s.final, "time_s": s.times, "last_v": s.last}
+                     for s in result.settling],
     }
 
 
@@ -865,14 +950,18 @@ def report_text(result, command):
         if kind not in ("loaded", "unloaded"):
             continue
         for vdd in LIBRARY_SUPPLIES:
+            macro = curve.at(vdd, "macro") if curve.macro is not None else None
+            if kind == "unloaded":
+                macro = curve.at(vdd, "supply")
             rows.append((f"{temp:g}", f"{vdd:.2f}", kind, f"{curve.at(vdd, 'pbb_n1'):.3f}",
                          f"{curve.at(vdd, 'pbb_n2'):.3f}", f"{curve.at(vdd, 'vbsp'):.3f}",
                          f"{curve.at(vdd, 'nbb_n1'):.3f}", f"{curve.at(vdd, 'nbb_n2'):.3f}",
-                         f"{curve.at(vdd, 'vbsn'):.3f}", f"{curve.at(vdd, 'supply') * 1e9:.3g}"))
+                         f"{curve.at(vdd, 'vbsn'):.3f}", f"{curve.at(vdd, 'supply') * 1e9:.3g}",
+                         f"{macro * 1e9:.3g}" if macro is not None else "not metered"))
     lines += [_table(("temp (C)", "VDD (V)", "load", "PBB V_N1", "PBB V_N2", "V_BSP", "NBB V_N1", "NBB V_N2",
-                      "V_BSN", "I_VDD (nA)"), rows), ""]
-    lines += ["The supply current of a loaded row includes the adder's own leakage; the unloaded row is the "
-              "macro's leakage.", ""]
+                      "V_BSN", "I_VDD (nA)", "macro I_VPWR (nA)"), rows), ""]
+    lines += ["I_VDD of a loaded row includes the adder's own supply current. The macro's own current into VPWR is "
+              "metered apart in the loaded sweep, and in the unloaded one it is the whole supply current.", ""]
     if ("loaded", LEVEL_TEMP) in result.curves and ("unloaded", LEVEL_TEMP) in result.curves:
         loaded, unloaded = result.curves[("loaded", LEVEL_TEMP)], result.curves[("unloaded", LEVEL_TEMP)]
         costs = [f"{unloaded.at(v, 'vbsp') - loaded.at(v, 'vbsp'):.3f} V of V_BSP and "
@@ -899,13 +988,7 @@ def report_text(result, command):
     lines += [f"A tenfold smaller gmin ({GMIN / 10:g} S) moves no output by more than {worst[1] * 1e3:.3f} mV "
               f"({worst[0]}) at {gmin_vdd:.2f} V and {gmin_temp:g} C, loaded.", ""]
     if result.settling:
-        lines += ["## Settling", "", f"Power-up from 0 V to {SETTLE_VDD:.2f} V in 1 us, loaded; the time after "
-                  f"which each node stays within {SETTLE_SHARE:.0%} of VDD of its DC level.", ""]
-        names = list(result.settling[0].times)
-        rows = [(f"{s.temp:g}",) + tuple(f"{s.times[n]:.3g}" for n in names) for s in result.settling]
-        lines += [_table(("temp (C)",) + tuple(f"{n} (s)" for n in names), rows), ""]
-        worst = max(((s.times[n], n, s.temp) for s in result.settling for n in names))
-        lines += [f"The worst is {worst[0]:.3g} s ({worst[1]} at {worst[2]:g} C).", ""]
+        lines += settling_section(result.settling)
     if result.wells:
         lines += ["## Well currents", "",
                   "Mean over input vectors of the current out of VPB and into VNB of each cell, each well "
@@ -920,14 +1003,45 @@ def report_text(result, command):
     return "\n".join(lines)
 
 
-def write(result, build, command):
+def settling_section(found):
+    """The settling table; a run still outside its band at the end of its window is listed with its last value."""
+    lines = ["## Settling", "",
+             f"Each transient ramps the supply in 1 us, from 0 V with every node at 0 V (power-up) or from the "
+             f"operating point at its first supply (step), with the adder's wells on the outputs, and runs for "
+             f"{found[0].window:g} s. An output has settled at the time after which it stays within "
+             f"{SETTLE_BAND_V * 1e3:g} mV of its loaded DC level at the final supply.", ""]
+    rows = []
+    for s in found:
+        cells = []
+        for name in SETTLED_OUTPUTS:
+            time = s.times[name]
+            cells += [f"{s.final[name]:.3f}", f"{time:.3g}" if time is not None else "not settled"]
+        rows.append((s.run.kind, f"{s.run.start:.2f}", f"{s.run.vdd:.2f}", f"{s.run.temp:g}", *cells))
+    lines += [_table(("run", "from (V)", "to (V)", "temp (C)", "V_BSP final (V)", "V_BSP (s)", "V_BSN final (V)",
+                      "V_BSN (s)"), rows), ""]
+    late = [(s, name) for s in found for name in SETTLED_OUTPUTS if s.times[name] is None]
+    if late:
+        lines += ["Not settled within the window:", ""]
+        lines += [f"- {name}, {s.run.kind} from {s.run.start:.2f} V to {s.run.vdd:.2f} V at {s.run.temp:g} C: "
+                  f"{s.last[name]:.4f} V at {s.window:g} s against {s.final[name]:.4f} V" for s, name in late]
+        lines.append("")
+    timed = [(s.times[name], name, s) for s in found for name in SETTLED_OUTPUTS if s.times[name] is not None]
+    if timed:
+        worst = max(timed, key=lambda item: item[0])
+        lines += [f"The slowest output that settled is {worst[1]} after the {worst[2].run.kind} from "
+                  f"{worst[2].run.start:.2f} V to {worst[2].run.vdd:.2f} V at {worst[2].run.temp:g} C, "
+                  f"{worst[0]:.3g} s.", ""]
+    return lines
+
+
+def write(result, build, command, sections=()):
     folder = Path(build) / "generator"
     write_curves(result, folder)
     plot_svg(result, folder / "bias.svg")
     report = Path(build) / "report"
     report.mkdir(parents=True, exist_ok=True)
     (report / "generator.json").write_text(json.dumps(summary(result), indent=1) + "\n")
-    (report / "generator.md").write_text(report_text(result, command))
+    (report / "generator.md").write_text(report_text(result, command) + "".join("\n" + text for text in sections))
     return report / "generator.md"
 
 

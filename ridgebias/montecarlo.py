@@ -911,7 +911,7 @@ class Study:
         reduced = reduced_load(groups, counts, full.cells)
         decks = {}
         for temp in self.temps:
-            decks[("full", temp)] = generator.dc_deck(temp, self.sizes, full, study="devices")
+            decks[("full", temp)] = generator.dc_deck(temp, self.sizes, full, study="devices", metered=True)
             decks[("reduced", temp)] = generator.dc_deck(temp, self.sizes, reduced, label=f"reduced load {temp:g}C",
                                                          study=f"montecarlo {self.study}")
         plots = self.runner.read(list(decks.values()))

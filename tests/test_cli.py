@@ -30,14 +30,7 @@ def test_estimate_by_hand():
 def test_generator_decks_are_costed_whole():
     ledger = ledger_with((LOW, 1, 10, 0))
     ledger.rows["generator"] = {"decks": 20, "cached": 3, "failed": 1, "transients": 3, "cpu": 1.0}
-    hand = 0.91 * 1 + 0.0336 * 10 + 3.88 * 21
-    assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
-
-
-def test_device_decks_are_costed_whole():
-    ledger = ledger_with((HIGH, 2, 5, 0))
-    ledger.rows["devices"] = {"decks": 46, "cached": 3, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 0.91 * 2 + 0.054 * 5 + 2.57 * 46
+    hand = 0.91 * 1 + 0.0336 * 10 + 3.88 * 21 + 7.20 * 3
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 

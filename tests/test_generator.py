@@ -80,32 +80,119 @@ def test_applied_just_either_side_of_its_share():
 # settling
 
 def test_settle_time_of_an_exponential_against_hand_calculation():
-    tau, final, vdd = 0.2, 0.3, 0.3
+    tau, final = 0.2, 0.3
     t = np.linspace(0, 5, 50001)
     v = final * (1 - np.exp(-t / tau))
-    assert g.settle_time(t, v, final, vdd) == pytest.approx(tau * math.log(final / (0.01 * vdd)), rel=1e-4)
+    assert g.settle_time(t, v, final) == pytest.approx(tau * math.log(final / 0.010), rel=1e-4)
 
 
 def test_settle_time_counts_the_last_excursion():
     t = np.linspace(0, 10, 1001)
     v = np.where((t > 4) & (t < 6), 0.2, 0.1)
-    assert g.settle_time(t, v, 0.1, 0.3) == pytest.approx(6.0, abs=0.011)
-    assert g.settle_time(t, np.full(t.shape, 0.1), 0.1, 0.3) == 0.0
+    assert g.settle_time(t, v, 0.1) == pytest.approx(6.0, abs=0.011)
+    assert g.settle_time(t, np.full(t.shape, 0.1), 0.1) == 0.0
 
 
-def test_settle_time_not_settled_at_end_raises():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_just_either_side_of_its_band_at_the_end(sign):
     t = np.linspace(0, 1, 101)
     v = np.full(t.shape, 0.1)
-    v[-1] = 0.1 + 0.0031
-    with pytest.raises(g.GeneratorError, match="not settled"):
-        g.settle_time(t, v, 0.1, 0.3)
-    v[-1] = 0.1 + 0.0029
-    assert g.settle_time(t, v, 0.1, 0.3) == pytest.approx(0.0, abs=0.011)
+    v[-1] = 0.1 + sign * 0.0101
+    with pytest.raises(g.Unsettled, match="not within 10 mV"):
+        g.settle_time(t, v, 0.1)
+    v[-1] = 0.1 + sign * 0.0099
+    assert g.settle_time(t, v, 0.1) == pytest.approx(0.0, abs=0.011)
 
 
-def test_settle_time_of_garbled_waveform_raises():
-    with pytest.raises(g.GeneratorError):
-        g.settle_time(np.arange(3.0), np.array([0.0, np.nan, 0.1]), 0.1, 0.3)
+@pytest.mark.parametrize("t, v", [(np.arange(3.0), np.array([0.0, np.nan, 0.1])), (np.arange(3.0), np.zeros(2)),
+                                  (np.zeros(1), np.zeros(1))])
+def test_settle_time_of_garbled_waveform_raises(t, v):
+    with pytest.raises(g.GeneratorError) as raised:
+        g.settle_time(t, v, 0.1)
+    assert not isinstance(raised.value, g.Unsettled)
+
+
+class Plot(dict):
+    def __getitem__(self, name):
+        return dict.__getitem__(self, name)
+
+
+def transient(vpb, vnb, vdd=0.3, stop=g.SETTLE_STOP_S, points=4001):
+    t = np.linspace(0, stop, points)
+    return Plot({"time": t, "v(vdd)": np.full(t.shape, vdd), "vpb": vpb(t), "vnb": vnb(t)})
+
+
+def test_settling_gives_a_time_to_a_settled_output_and_the_last_value_of_one_that_is_not():
+    run = g.Transient(25.0, 0.30)
+    curve = curves(vpb=VDD - 0.25, vnb=np.full(VDD.shape, 0.28))
+    # V_BSP = 0.3 - vpb reaches 0.25 V with a time constant of 1 s; V_BSN stops 11 mV short of 0.28 V
+    plot = transient(lambda t: 0.3 - 0.25 * (1 - np.exp(-t)), lambda t: np.full(t.shape, 0.269))
+    found = g.settling(run, plot, curve)
+    assert found.times["V_BSP"] == pytest.approx(math.log(0.25 / 0.010), abs=0.011)
+    assert found.times["V_BSN"] is None and found.last["V_BSN"] == pytest.approx(0.269, rel=1e-9, abs=0)
+    assert found.final == {"V_BSP": pytest.approx(0.25, rel=1e-9, abs=0), "V_BSN": pytest.approx(0.28, rel=1e-9, abs=0)}
+    assert not found.settled and found.window == g.SETTLE_STOP_S
+
+
+def test_settling_of_a_step_takes_the_levels_at_its_final_supply():
+    run = g.Transient(25.0, 0.80, 0.30)
+    curve = curves(vpb=np.where(VDD > 0.45, VDD, VDD - 0.25), vnb=np.where(VDD > 0.45, 0.0, 0.28))
+    plot = transient(lambda t: np.full(t.shape, 0.795), lambda t: np.full(t.shape, 0.009), vdd=0.8)
+    found = g.settling(run, plot, curve)
+    assert found.final["V_BSP"] == pytest.approx(0.0, abs=1e-12) and found.final["V_BSN"] == pytest.approx(0.0, abs=1e-12)
+    assert found.times == {"V_BSP": 0.0, "V_BSN": 0.0} and found.settled
+
+
+def test_settling_that_ends_short_of_its_window_or_lacks_a_vector_fails():
+    run = g.Transient(25.0, 0.30)
+    curve = curves()
+    short = transient(lambda t: np.zeros(t.shape), lambda t: np.zeros(t.shape), stop=g.SETTLE_STOP_S * 0.99)
+    with pytest.raises(g.GeneratorError, match="short of its 40 s window"):
+        g.settling(run, short, curve)
+    plot = transient(lambda t: np.zeros(t.shape), lambda t: np.zeros(t.shape))
+    del plot["vnb"]
+    with pytest.raises(g.GeneratorError, match="power-up to 0.3 V at 25 C"):
+        g.settling(run, plot, curve)
+
+
+def test_settling_runs_and_their_decks():
+    runs = g.settle_runs()
+    assert len(runs) == 15 == len(set(runs))
+    assert [r.kind for r in runs].count("power-up") == 9
+    assert g.Transient(-15.0, 0.80, 0.30) in runs and g.Transient(75.0, 0.30, 0.80) in runs
+    up = g.settle_deck(g.Transient(-15.0, 0.50))
+    assert "pwl(0 0 1u 0.5)" in up.text and up.text.count(" uic") == 1 and up.transients == 1
+    down = g.settle_deck(g.Transient(-15.0, 0.30, 0.80))
+    assert "pwl(0 0.8 1u 0.3)" in down.text and " uic" not in down.text
+    assert "tran 0.01 40 0 0.01" in down.text
+    assert g.Transient(25.0, 0.30, 0.80).kind == "step down" and g.Transient(25.0, 0.80, 0.30).kind == "step up"
+
+
+def test_ci_settles_at_every_temperature_and_steps_both_ways_once():
+    runs = cli.CI_SETTLING
+    assert {r.temp for r in runs if r.kind == "power-up"} == {-15.0, 25.0, 75.0}
+    assert sorted(r.kind for r in runs if r.kind != "power-up") == ["step down", "step up"]
+    assert set(runs) <= set(g.settle_runs())
+
+
+def test_settling_at_a_temperature_without_a_loaded_sweep_fails():
+    study = g.Study(None, None, temps=(25.0,), settle=[g.Transient(-15.0, 0.30)])
+    with pytest.raises(g.GeneratorError, match="no loaded sweep"):
+        study.settle(None, {})
+
+
+def settled(temp, vdd, start, bsp, bsn):
+    return g.Settling(g.Transient(temp, vdd, start), {"V_BSP": 0.1, "V_BSN": 0.2}, {"V_BSP": bsp, "V_BSN": bsn},
+                      {"V_BSP": 0.1, "V_BSN": 0.25}, 40.0)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_settling_section_lists_an_unsettled_run_and_names_the_slowest_in_both_orders(flip):
+    found = [settled(-15.0, 0.30, 0.80, 2.5, None), settled(25.0, 0.80, 0.30, 0.01, 3.5)]
+    text = "\n".join(g.settling_section(found[::-1] if flip else found))
+    assert "| step down | 0.80 | 0.30 | -15 | 0.100 | 2.5 | 0.200 | not settled |" in text
+    assert "- V_BSN, step down from 0.80 V to 0.30 V at -15 C: 0.2500 V at 40 s against 0.2000 V" in text
+    assert "V_BSN after the step up from 0.30 V to 0.80 V at 25 C, 3.5 s" in text
 
 
 # one-point checks
@@ -141,7 +228,7 @@ def test_operating_point_that_is_a_sweep_raises():
 
 def test_every_generator_deck_sets_its_gmin():
     made = [g.dc_deck(25.0), g.reference_deck(25.0, candidates=(1, 2)), g.trip_deck(candidates=(1, 2)),
-            g.settle_deck(-15.0)]
+            g.settle_deck(g.Transient(-15.0, 0.30)), g.settle_deck(g.Transient(25.0, 0.30, 0.80))]
     for found in made:
         assert f"gmin={g.GMIN:g}" in found.text
         deck.check_generator_gmin(found.text, found.name)
@@ -403,3 +490,37 @@ def test_well_junction_of_a_row_of_cells():
     assert " rs=" not in lines[1]
     with pytest.raises(g.GeneratorError, match="without cells"):
         g.well_junction({})
+
+
+# the macro's own currents
+
+def test_a_metered_deck_wires_the_macro_through_its_meters_and_a_plain_one_does_not(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text("* cells\n")
+    load = g.Load(".subckt ks8 a VPWR VGND VPB VNB\n.ends\n", "xload 0 vdd 0 vpb vnb ks8\n", {}, cells=cells)
+    metered = g.dc_deck(25.0, load=load, metered=True)
+    assert "xpbb macro_vpwr 0 pbb_n1 pbb_n2 macro_vbsp ridge_fbb_pbb" in metered.text
+    assert "xnbb macro_vpwr 0 nbb_n1 nbb_n2 macro_vbsn ridge_fbb_nbb" in metered.text
+    assert "vpwr_meter vdd macro_vpwr 0" in metered.text and "vbsn_meter macro_vbsn vnb 0" in metered.text
+    assert set(g.METER_VECTORS) <= set(metered.vectors)
+    plain = g.dc_deck(25.0, load=load)
+    assert "xpbb vdd 0 pbb_n1 pbb_n2 vpb ridge_fbb_pbb" in plain.text and "vpwr_meter" not in plain.text
+
+
+def test_meters_read_with_their_senses():
+    plot = Plot({name: np.full(3, 0.2) for name in g.OUTPUTS})
+    plot["v(vdd)"] = np.array([0.3, 0.4, 0.5])
+    plot["i(vdd)"] = np.full(3, -5e-9)
+    plot["i(vpwr_meter)"] = np.full(3, 2e-9)
+    plot["i(vbsp_meter)"] = np.full(3, -3e-9)
+    plot["i(vbsn_meter)"] = np.full(3, 1e-9)
+    found = g.read_curves(plot, 25.0)
+    assert found.at(0.4, "macro") == pytest.approx(2e-9, rel=1e-12)
+    assert found.at(0.4, "nwell") == pytest.approx(3e-9, rel=1e-12)
+    assert found.at(0.4, "pwell") == pytest.approx(1e-9, rel=1e-12)
+    del plot["i(vbsn_meter)"]
+    with pytest.raises(g.GeneratorError, match="at 25 C"):
+        g.read_curves(plot, 25.0)
+    for name in ("i(vpwr_meter)", "i(vbsp_meter)"):
+        del plot[name]
+    assert g.read_curves(plot, 25.0).macro is None

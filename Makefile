@@ -13,11 +13,13 @@ $(BIN)/ridge-bias: pyproject.toml
 
 venv: $(BIN)/ridge-bias
 
-# ridge-bias all writes signoff/ridge_grid.toml from the corners and biases of its run
+# ridge-bias all writes signoff/ridge_grid.toml from the corners and biases of its run, and
+# signoff/fbb_gen_grid.toml from the operating points of its generator study
 run: venv
 	$(BIN)/ridge-bias --jobs $(JOBS) all
 	signoff run signoff/ridge_run.toml
 	signoff run signoff/ridge_grid.toml
+	signoff run signoff/fbb_gen_grid.toml
 	signoff run signoff/ridge_plain.toml
 	$(BIN)/ridge-bias report --signoff ridge_run
 	$(BIN)/ridge-bias report --plain

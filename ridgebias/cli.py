@@ -7,7 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, corners, coverage, devices, extract, generator, grid, kit, liberty, montecarlo, report, synth
+from . import cells, corners, coverage, devices, extract, generator, grid, kit, liberty, macro, montecarlo, report, synth
 from . import run as runs
 from .run import Runner
 
@@ -44,10 +44,11 @@ CI_BUDGET_CPU_S = 4200.0
 # on commit b72959b, whose windows and steps follow each transient's own output edge; a generator or device deck is
 # its study's CPU over its decks, from the run of the working tree that followed commit e6f136b. A settling
 # transient is charged 7.20 CPU-s beyond its deck's start, so that a settling deck counts the 11.08 CPU-s that
-# CI's five took on average in `ridge-bias --jobs 1 generator` on the working tree that followed commit 01c571b.
+# CI's five took on average, and the macro's operating point the 2.72 CPU-s that it took, both in
+# `ridge-bias --jobs 1 generator` on the working tree that followed commit 01c571b.
 DECK_START_S = 0.91
 TRANSIENT_S = {"tt_025C_1v80_zbb": 0.054, "tt_025C_0v40_zbb": 0.0336, "tt_025C_0v40_fbb": 0.0346}
-STUDY_COSTS = {"generator": (3.88, 7.20), "devices": (2.57, 0.0)}
+STUDY_COSTS = {"generator": (3.88, 7.20), "devices": (2.57, 0.0), "macro": (2.72, 0.0)}
 # Monte Carlo samples and those of them that carry the paths and the reference arcs, by study, and the decks of
 # sweeps alone on the kit's own mc section. The die study's timed samples give its sampled delay sigma a standard
 # error near 10% at 50 and 5% at 200
@@ -214,11 +215,22 @@ def run_generator(runner, build, command, ci):
         study = generator.Study(runner, library, well_points=[(0.40, t) for t in generator.LIBRARY_TEMPS],
                                 build=build)
     result = study.run()
-    path = generator.write(result, build, command)
     netlist = Path(build) / "generator" / f"{generator.MACRO}.sp"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(generator.macro_netlist(result.sizes))
-    (netlist.parent / f"{generator.LOAD}.sp").write_text(generator.load_netlist(result.load))
+    load = netlist.parent / f"{generator.LOAD}.sp"
+    load.write_text(generator.load_netlist(result.load))
+
+    # the macro's Liberty: the CI point alone in CI, every point of the grid and its signoff configuration else
+    try:
+        section, libraries = macro.write_all(result, build, command, kit.header(),
+                                             names=[macro.CHECK_POINT] if ci else None, root=None if ci else ROOT,
+                                             runner=runner, netlists=(netlist, load))
+    except macro.MacroError as error:
+        raise SystemExit(f"macro library: {error}") from None
+    path = generator.write(result, build, command, sections=[section])
     print(f"generator report: {path}", flush=True)
+    print(f"macro libraries: {len(libraries)} in {Path(build) / 'lib'}", flush=True)
     for found in result.settling:
         if not found.settled:
             late = [name for name, time in found.times.items() if time is None]

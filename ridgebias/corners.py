@@ -65,7 +65,12 @@ def liberty_name(value):
     return f"{value:.2f}".replace(".", "v")
 
 
+def point_name(temp, vdd):
+    """The kit's name of the tt operating point at temp and vdd, as the macro's library takes it."""
+    degrees = f"n{-temp:02.0f}" if temp < 0 else f"{temp:03.0f}"
+    return f"tt_{degrees}C_{liberty_name(vdd)}"
+
+
 def corner_name(temp, vdd, bias):
     """The name of the tt corner at temp and vdd with the wells at the rails (zbb) or at the generator's (fbb)."""
-    degrees = f"n{-temp:02.0f}" if temp < 0 else f"{temp:03.0f}"
-    return f"tt_{degrees}C_{liberty_name(vdd)}_{bias}"
+    return f"{point_name(temp, vdd)}_{bias}"

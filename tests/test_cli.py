@@ -34,6 +34,20 @@ def test_generator_decks_are_costed_whole():
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
+def test_the_macro_check_is_costed_by_its_decks():
+    ledger = ledger_with((LOW, 1, 10, 0))
+    ledger.rows["macro"] = {"decks": 1, "cached": 0, "failed": 1, "transients": 0, "cpu": 1.0}
+    hand = 0.91 * 1 + 0.0336 * 10 + 2.72 * 2
+    assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
+
+
+def test_device_decks_are_costed_whole():
+    ledger = ledger_with((HIGH, 2, 5, 0))
+    ledger.rows["devices"] = {"decks": 46, "cached": 3, "failed": 0, "transients": 0, "cpu": 1.0}
+    hand = 0.91 * 2 + 0.054 * 5 + 2.57 * 46
+    assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
+
+
 def test_budget_just_inside_passes():
     count = transients_for(LOW, cli.CI_BUDGET_CPU_S - 0.1)
     assert cli.check_budget(ledger_with((LOW, 0, count, 0))) == pytest.approx(cli.CI_BUDGET_CPU_S - 0.1, rel=1e-6,

@@ -74,3 +74,11 @@ def test_liberty_name():
     assert corners.liberty_name(0.4) == "0v40"
     assert corners.liberty_name(1.8) == "1v80"
     assert corners.liberty_name(0.3) == "0v30"
+
+
+@pytest.mark.parametrize("temp, vdd, name", [(-15.0, 0.30, "tt_n15C_0v30"), (25.0, 0.40, "tt_025C_0v40"),
+                                             (75.0, 0.80, "tt_075C_0v80")])
+def test_point_name_is_the_corner_name_without_its_bias(temp, vdd, name):
+    assert corners.point_name(temp, vdd) == name
+    assert corners.corner_name(temp, vdd, "fbb") == name + "_fbb"
+    assert corners.parse(name + "_zbb").kit_name == name

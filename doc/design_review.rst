@@ -59,7 +59,7 @@ First review
      - Settling was measured at 25 C only, and only generator decks had the low gmin.
      - medium
      - Settling at -15, 25 and 75 C; every deck that holds a generator sets gmin = 1e-18 and the renderer refuses one that doesn't.
-     - The renderer's refusal is tested in tests/test_deck.py (no gmin, 1e-17, 1.01e-18, gmin only in a comment), and tests/test_generator.py checks every generator deck and the signoff bench. ``ridge-bias ci`` runs the loaded power-up to 0.30 V at -15, 25 and 75 C and reports the worst settling time (2.79 s, the PBB's N2 at -15 C). Every Monte Carlo deck holds generators and sets gmin = 1e-18 through the same renderer (tests/test_montecarlo.py).
+     - The renderer's refusal is tested in tests/test_deck.py (no gmin, 1e-17, 1.01e-18, gmin only in a comment), and tests/test_generator.py checks every generator deck and the signoff bench. ``ridge-bias ci`` runs the loaded power-up to 0.30 V at -15, 25 and 75 C and both supply steps at -15 C, and reports each output's time to 10 mV of its final level. The full study (doc/generator.rst, Settling) runs fifteen such transients, and in the run of commit c645f7c the slowest was V_BSP after the step down to 0.30 V at -15 C, 6.3 s. Every Monte Carlo deck holds generators and sets gmin = 1e-18 through the same renderer (tests/test_montecarlo.py).
    * - 10
      - A distribution CSV and LVF tables sampled at every table point would take 29,400 transients in CI.
      - high
@@ -109,7 +109,7 @@ These cases were found by reading the plan and the specification. Each holds for
      - Power-up at 0.30 V never exercises the removal of bias. After a step to 0.50 or 0.80 V, N2 stays low until leakage charges the buffer gate, and the wells are driven forward meanwhile.
      - high
      - Loaded transients for power-up at 0.50 and 0.80 V and for supply steps between 0.30 and 0.80 V, at three temperatures, reporting settling, well current and cell levels.
-     - Not built. ``todo:generator:settling``.
+     - The generator study runs power-up to 0.30, 0.50 and 0.80 V and steps between 0.30 V and 0.80 V both ways at -15, 25 and 75 C, loaded, and reports each output's time to 10 mV of its final level; a run that does not settle within its 40 s is listed with its last value (tests/test_generator.py). In ``ridge-bias --jobs 1 generator`` on commit c645f7c every run settled. After the step up at -15 C the PBB withdrew its bias within 56 ms, and after the step down it took 6.3 s to apply it again. The well current and the cell levels during a transient are not reported. The level scan holds every cell at the DC point of each supply.
    * - 5
      - Eq. 11 averages a bias of 0 or VDD, but the loaded buffer must stop short of VDD to keep cell levels. At 0.40 V and 25 C V_BSP is at most about 0.336 V, so a prediction of 0.40 V misses the 0.05 V bound whatever the sample count.
      - high

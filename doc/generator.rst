@@ -125,7 +125,72 @@ At every loaded fbb point where a generator applies its bias, each library cell 
 Settling
 --------
 
-Power-up is a transient from 0 V to 0.30 V in 1 us at -15, 25 and 75 C with the adder's wells as load. The settling time of a node is the time after which it stays within 1% of VDD of its DC level at 0.30 V, and the study fails when a node is still outside that band at the end of the 40 s transient. The slowest node is the PBB's N2 at -15 C, where the sink's femtoamperes charge the gate capacitance of buffer 1.
+The settling transients are loaded by the adder's wells and run at -15, 25 and 75 C. A power-up ramps the supply from 0 V to 0.30, 0.50 or 0.80 V in 1 us with every node starting at 0 V, and a step ramps it from 0.30 V to 0.80 V or back in 1 us, starting from the operating point at the first supply. Each transient lasts 40 s with a time step of at most 10 ms. An output has settled at the time after which V_BSP or V_BSN stays within 10 mV of its loaded DC level at the final supply, taken from the loaded sweep. A run that is still outside that band at the end of its window is given no time. The report lists it with its last value, and the study goes on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Where
+     - Slowest output (s)
+   * - power-up to 0.30 V
+     - -15 C
+     - 1.99 (V_BSP)
+   * - power-up to 0.50 V
+     - -15 C
+     - 1.84 (V_BSP)
+   * - power-up to 0.80 V
+     - -15 C
+     - 0.00041 (V_BSN)
+   * - step from 0.30 V to 0.80 V
+     - -15 C
+     - 0.056 (V_BSP)
+   * - step from 0.80 V to 0.30 V
+     - -15 C
+     - 6.3 (V_BSP)
+
+The table gives the coldest point, where every run is slowest. After the step down the withdrawn PBB must apply its bias again, and its N2 falls only as fast as the femtoamperes of the long sink discharge the gate of buffer 1. After the step up the bias is withdrawn within 56 ms, during which the wells stay forward-biased at the higher supply. Every one of the fifteen runs settled within its window in ``ridge-bias --jobs 1 generator`` on commit c645f7c, and reports/generator.md holds each time. When that command first ran them, on the working tree that followed commit 01c571b, a transient took 9.2 to 15.6 CPU-seconds, 166 in all. CI runs the power-up to 0.30 V at the three temperatures and both steps at -15 C, and ``make run`` and ``ridge-bias generator`` run all fifteen.
+
+Macro library
+-------------
+
+build/lib/ridge_fbb_gen__POINT.lib describes the macro at one operating point, named as the kit names its corners (tt_025C_0v40, for example). ``ridge-bias generator`` and ``ridge-bias all`` write it at each of the fifteen points of the library grid from the generator study of the same run, and ``ridge-bias ci`` writes it at tt_025C_0v40. The header takes the units and thresholds of the kit's hd Liberty and the operating conditions of the point. The one cell, ridge_fbb_gen, is ``dont_use``, ``dont_touch`` and ``is_macro_cell``, and has no signal pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pg_pin
+     - pg_type
+     - direction
+     - voltage_map
+   * - VPWR
+     - primary_power
+     -
+     - VDD
+   * - VGND
+     - primary_ground
+     -
+     - 0
+   * - VBSP
+     - nwell
+     - output
+     - the loaded PBB output, which is the VPB of the biased cells
+   * - VBSN
+     - pwell
+     - output
+     - the loaded NBB output, which is the VNB of the biased cells
+
+The voltage_map of VBSP and VBSN holds the loaded outputs to 1 mV, as the fbb library of the same point takes them. Where the generator withdraws a bias, the output lies within 0.5 mV of its rail at every point of the grid, so it reads VDD on VBSP or 0 on VBSN, and the file and the report name each withdrawn output.
+
+The leakage is the current into the macro's VPWR at rest, with the adder's wells on its outputs as the generator study loads them, times VDD. The study's loaded sweeps meter that current apart from the load's, through zero-volt sources in series with the macro's VPWR, VBSP and VBSN. The current that VBSN delivers into the p-wells comes from VPWR and is part of the leakage. The current that the n-wells return through VBSP flows to VGND, part of it from the p-wells through the junction between the wells, and is not drawn from VPWR. The report gives it beside the leakage, with the load's own supply current. At 0.40 V and 25 C (reports/generator.md) the macro draws 14.13 nA (5.65 nW), of which 14.09 nA goes into the p-wells, while the n-wells return 16.61 nA and the load draws 14.99 nA from its own supply. Unloaded, the macro draws 0.038 nA there.
+
+The macro has no layout, so its area is the sum over its transistors of W (L + 2 x 0.26 um) times the multiplier, the gate and both diffusions as the netlist's junction areas draw them, which is 1090 um2. Wells, the deep n-well of the NBB reference, spacing and wiring are not counted, and the file says so.
+
+Every run of the generator study reads the written library at tt_025C_0v40 back and compares it with an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load (build/generator/ridge_fbb_load.sp), at the supply and temperature of that point. Each voltage_map must agree within 1 mV and the leakage within 2%, so a factor of 2 or VBSP and VBSN swapped (0.38 V apart there) fails the run. On commit c645f7c the library differed by -0.22 mV on VBSP, +0.22 mV on VBSN and less than 0.001% on leakage.
+
+sta/macro_leakage.tcl reads a cell library and the macro library of one point, links a netlist that holds the macro beside a mapped design, and reports leakage power, with the paths in the environment (RIDGE_CELL_LIB, RIDGE_MACRO_LIB, RIDGE_NETLISTS and RIDGE_TOP). After ``ridge-bias ci`` the built tests run it on tt_025C_0v40_fbb with rtl/cmp4.v as Yosys maps it, and sta/cmp4_fbb.v, which places the macro beside it. They fail on any warning or error from OpenSTA, and when the macro's leakage in its report differs from the library. OpenSTA counts the macro in the Macro group of report_power and lists VBSP and VBSN as bias pins.
+
+signoff/fbb_gen.toml names the library at tt_025C_0v40, so that signoff's liberty check reads it there. signoff/fbb_gen_grid.toml, which the generator study writes from its points, names it at all fifteen and holds signoff's loaded bench to each point's voltage_map within 10 mV, and ``make run`` runs it. On the libraries of commit c645f7c it ended in SIGNOFF PASS, with every bench output within 0.48 mV of its voltage_map, which is rounded to 1 mV.
 
 Sign-off
 --------

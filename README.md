@@ -2,7 +2,7 @@
 
 ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, and short reports.
 
-The cell study of all nine library cells, the generator study, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. `make run` characterises the nine cells at every operating point of the grid (0.30 to 0.80 V at -15, 25 and 75 C, with the wells at the rails and at the loaded generator's outputs); that grid has not yet been run whole, so its corners other than the three below still stand as `todo:corner` rows in signoff/pending. The writers of the macro's Liberty and the delay distribution, and the adder proof, are not built yet, and each stands as a `todo:` row there too.
+The cell study of all nine library cells, the generator study with its settling transients, the macro's Liberty, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. `make run` characterises the nine cells at every operating point of the grid (0.30 to 0.80 V at -15, 25 and 75 C, with the wells at the rails and at the loaded generator's outputs); that grid has not yet been run whole, so its corners other than the three below still stand as `todo:corner` rows in signoff/pending. The writer of the delay distribution and the adder proof are not built yet, and each stands as a `todo:` row there too.
 
 ## Set-up on a fresh machine
 
@@ -10,14 +10,14 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises all nine at tt_025C_1v80_zbb and at every operating point of the grid, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, all on one pool of ngspice workers, writes build/lib/, build/generator/ and build/report/ (grid.md per corner: cells written and left out, range, worst unseen-points figure, wells and cost), writes signoff/ridge_grid.toml from the run's corners and biases, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_grid.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md. It prints a line as each cell of each corner finishes a round of decks; stopped with Ctrl-C or SIGTERM it ends its own ngspice processes, and run again it reads every finished deck from the cache under build/cache |
-| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator, the device fits and the CI Monte Carlo afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
+| `make run` | the main job on embedded defaults: extracts the library cells with Magic, characterises all nine at tt_025C_1v80_zbb and at every operating point of the grid, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, all on one pool of ngspice workers, writes build/lib/ (the cell libraries and the macro's Liberty of every operating point), build/generator/ and build/report/ (grid.md per corner: cells written and left out, range, worst unseen-points figure, wells and cost), writes signoff/ridge_grid.toml from the run's corners and biases and signoff/fbb_gen_grid.toml from the generator study's operating points, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_grid.toml, signoff/fbb_gen_grid.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md. It prints a line as each cell of each corner finishes a round of decks; stopped with Ctrl-C or SIGTERM it ends its own ngspice processes, and run again it reads every finished deck from the cache under build/cache |
+| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and its macro library at tt_025C_0v40, the device fits and the CI Monte Carlo afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries (among them OpenSTA on the macro beside a mapped design, through sta/macro_leakage.tcl) and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: it reads each written Liberty with OpenSTA and Yosys, compares the tables at tt_025C_1v80 with the kit's own, and simulates delays, slews, capacitance, leakage and energy again in ngspice. It also runs the generator macro's bench at ten corners and holds its outputs to the macro's specification, and holds the device study's and the Monte Carlo's figures to their limits (signoff/fbb_gen.toml). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on signoff/pending, which is the one list of what is not met or not built.
+`signoff` is a tool that the project needs: it reads each written Liberty with OpenSTA and Yosys, compares the tables at tt_025C_1v80 with the kit's own, and simulates delays, slews, capacitance, leakage and energy again in ngspice. It also runs the generator macro's bench at ten corners and holds its outputs to the macro's specification, reads the macro's Liberty at tt_025C_0v40, and holds the device study's and the Monte Carlo's figures to their limits (signoff/fbb_gen.toml). signoff/fbb_gen_grid.toml holds the loaded bench to the macro's Liberty at every operating point of `make run`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on signoff/pending, which is the one list of what is not met or not built.
 
 ## Operating points
 
@@ -37,7 +37,9 @@ The library cells are sky130_fd_sc_hd__fa_1, __a21oi_2, __mux2i_1, __nand3_4, __
 
 ## Generator
 
-The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. Every transistor that the project draws carries the junction area and perimeter of its width, and the deck renderer refuses one without them. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library (other cells of that library are withheld from ABC, so that the load does not move as cells join it), scans the levels of every library cell at each biased point and runs the power-up transients. `ridge-bias generator --size` searches the output stage again. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
+The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. Every transistor that the project draws carries the junction area and perimeter of its width, and the deck renderer refuses one without them. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library (other cells of that library are withheld from ABC, so that the load does not move as cells join it), and scans the levels of every library cell at each biased point. `ridge-bias generator --size` searches the output stage again. The study runs the loaded settling transients (power-up to 0.30, 0.50 and 0.80 V and supply steps between 0.30 and 0.80 V both ways, at -15, 25 and 75 C) and gives the time for V_BSP and V_BSN to come within 10 mV of their final values.
+
+The macro's Liberty, build/lib/ridge_fbb_gen__POINT.lib, is written at every operating point of the grid from the generator study of the same run. Its one cell has pg_pin groups for the generated body outputs, VBSP of pg_type nwell and VBSN of pg_type pwell, both of direction output, beside VPWR and VGND. It carries the macro's leakage at that point and a voltage_map entry for each of the four, with VBSP and VBSN at the loaded outputs. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
 
 ## Device fits
 
@@ -55,6 +57,7 @@ The Monte Carlo draws a die for each sample from the kit's process statistics (e
 | decks/ | SPICE deck templates |
 | rtl/ | small designs for the Yosys mapping check, and the 8-bit adder whose wells load the generator |
 | scripts/ | the table-cost benchmark |
+| sta/ | OpenSTA Tcl and the netlist that places the macro beside a mapped design |
 | signoff/ | signoff configuration and the pending list |
 | libs/ | small committed Liberty samples, each naming the command that made it |
 | doc/ | reference manual and the design review table |

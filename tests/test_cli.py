@@ -30,7 +30,14 @@ def test_estimate_by_hand():
 def test_generator_decks_are_costed_whole():
     ledger = ledger_with((LOW, 1, 10, 0))
     ledger.rows["generator"] = {"decks": 20, "cached": 3, "failed": 1, "transients": 3, "cpu": 1.0}
-    hand = 0.91 * 1 + 0.0336 * 10 + 3.88 * 21
+    hand = 0.91 * 1 + 0.0336 * 10 + 3.88 * 21 + 7.20 * 3
+    assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
+
+
+def test_the_macro_check_is_costed_by_its_decks():
+    ledger = ledger_with((LOW, 1, 10, 0))
+    ledger.rows["macro"] = {"decks": 1, "cached": 0, "failed": 1, "transients": 0, "cpu": 1.0}
+    hand = 0.91 * 1 + 0.0336 * 10 + 2.72 * 2
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 

@@ -137,7 +137,7 @@ Every library is read back as soon as it is written, and the run fails when the 
 
 ``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1, xor2_1, a21oi_2 and mux2i_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. a21oi_2 and mux2i_1 bring unate arcs with several side states and a non-unate select where the kit's tables judge them. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v and rtl/ks8.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all nine at every corner.
 
-The cost is counted, not timed. A transient is one copy of a cell through one edge, so a deck of three side states counts three for each ``tran``. Each cell deck run is charged 0.91 s for its start and each transient the recorded cost of its corner (0.054 s at tt_025C_1v80_zbb, 0.0336 s at tt_025C_0v40_zbb and 0.0346 s at tt_025C_0v40_fbb), from ``ridge-bias ci`` in a fresh build folder on commit b72959b, whose windows and steps follow each transient's own output edge (step 8); that run measured 1814 CPU-seconds in all, of which the three cell corners took 656, 254 and 208. Each generator deck is charged 3.88 s and each device deck 2.57 s whole, from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit e6f136b. The Monte Carlo (doc/montecarlo.rst) charges each deck of the die studies 1.44 s, each transient 0.859 s in the die study and 0.910 s in the die with mismatch, each mismatch deck 2.72 s and each sweep deck of the kit's ``mc`` section 1.40 s, from ``ridge-bias ci`` in a fresh build folder on the working tree that became commit 21ecb6d (3792 CPU-seconds measured in all, 918 of them in the Monte Carlo). The start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a study's deck its CPU over its decks. The same decks counted 4972 CPU-seconds at the costs recorded before, which were measured before the decks loaded the filtered model library and with the longer windows.
+The cost is counted, not timed. A transient is one copy of a cell through one edge, so a deck of three side states counts three for each ``tran``. Each cell deck run is charged 0.87 s for its start and each transient the recorded cost of its corner (0.035 s at tt_025C_1v80_zbb, 0.0216 s at tt_025C_0v40_zbb and 0.0211 s at tt_025C_0v40_fbb), from the clean run of ``bash .ci/run`` on commit f6e8464, whose windows and steps follow each transient's own output edge (step 8); that run measured 1432 CPU-seconds in all, of which the three cell corners took 466, 186 and 149. The same decks took 656, 254 and 208 CPU-seconds on commit b72959b, whose windows ran three settling times past two ramp times. Each generator deck is charged 3.88 s and each device deck 2.57 s whole, from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit e6f136b. The Monte Carlo (doc/montecarlo.rst) charges each deck of the die studies 1.44 s, each transient 0.859 s in the die study and 0.910 s in the die with mismatch, each mismatch deck 2.72 s and each sweep deck of the kit's ``mc`` section 1.40 s, from ``ridge-bias ci`` in a fresh build folder on the working tree that became commit 21ecb6d (3792 CPU-seconds measured in all, 918 of them in the Monte Carlo). The start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a study's deck its CPU over its decks. The same decks counted 4972 CPU-seconds at the costs recorded before, which were measured before the decks loaded the filtered model library and with the longer windows.
 
 .. list-table::
    :header-rows: 1
@@ -148,48 +148,56 @@ The cost is counted, not timed. A transient is one copy of a cell through one ed
      - 3d78126
      - f63d6a8
      - 45d12ca
+     - f6e8464
    * - cell decks run (1.8 V, 0.40 V zbb, 0.40 V fbb)
      - 45, 69, 74
      - 89, 76, 68
      - 89, 76, 68
      - 121, 58, 52 (an arc's side states in one deck)
      - 121, 58, 52
+     - 142, 77, 69 (windows and steps of each transient's own edge)
    * - transients
      - 1140, 3162, 2889 (two edges each)
      - 5007, 5474, 4188 (one edge each)
      - 5012, 5478, 4192 (one edge each)
      - 9762, 5486, 4200 (one copy of a cell through one edge each)
      - 9762, 5486, 4200
+     - 9762, 5488, 4202
    * - generator and device decks
      - 45 and 46
      - 45 and 46
      - 45 and 46
      - 43 and 46
      - 43 and 46
+     - 45 and 46, and the macro's operating point
    * - Monte Carlo decks and transients
      - none
      - none
      - process 204 and mismatch 53, 78 transients
      - process 204 and mismatch 53, 78 transients
      - die 210 with 354 transients, die with mismatch 18 with 108, mismatch 53, mc sweeps 50
+     - die 210 with 354 transients, die with mismatch 13 with 78, mismatch 53, mc sweeps 50
    * - CPU-seconds by counts
      - 5429
      - 3298 (3279 at the costs above)
      - 4187
      - 3559
      - 3524
+     - 2361
    * - CPU-seconds measured
      - 4554
      - 3258
      - 4466
      - 4080
      - 3979
+     - 1432
    * - wall time on 8 cores
      - 1271 s
      - 1198 s
      - 1438 s
      - 1386 s
      - 1424 s
+     - 661 s
 
 A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in three clean runs of commits 4554dc1, 70f6516 and 5b809e8. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads the reference library with OpenSTA and Yosys, compares it with the kit's own tables and simulates grid and between points again, and ``signoff run signoff/ridge_low.toml`` does the same for the 0.40 V libraries without the kit's tables.
 

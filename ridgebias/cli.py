@@ -40,14 +40,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CI_BUDGET_CPU_S = 4200.0
 # The budget is judged on counts, because the same decks and transients took from 4513 to 5676 CPU-s in three
 # clean runs on this machine. A deck's start is the mean of the DC states decks and a transient (one copy of a cell
-# through one edge) the rest of its corner's CPU over its transients, from `ridge-bias ci` in a fresh build folder
-# on commit b72959b, whose windows and steps follow each transient's own output edge; a generator or device deck is
+# through one edge) the rest of its corner's CPU over its transients, from the clean run of `bash .ci/run` on commit
+# f6e8464, whose windows end three settling times after the input ramp; a generator or device deck is
 # its study's CPU over its decks, from the run of the working tree that followed commit e6f136b. A settling
 # transient is charged 7.20 CPU-s beyond its deck's start, so that a settling deck counts the 11.08 CPU-s that
 # CI's five took on average, and the macro's operating point the 2.72 CPU-s that it took, both in
 # `ridge-bias --jobs 1 generator` on the working tree that followed commit 01c571b.
-DECK_START_S = 0.91
-TRANSIENT_S = {"tt_025C_1v80_zbb": 0.054, "tt_025C_0v40_zbb": 0.0336, "tt_025C_0v40_fbb": 0.0346}
+DECK_START_S = 0.87
+TRANSIENT_S = {"tt_025C_1v80_zbb": 0.035, "tt_025C_0v40_zbb": 0.0216, "tt_025C_0v40_fbb": 0.0211}
 STUDY_COSTS = {"generator": (3.88, 7.20), "devices": (2.57, 0.0), "macro": (2.72, 0.0)}
 # Monte Carlo samples and those of them that carry the paths and the reference arcs, by study, and the decks of
 # sweeps alone on the kit's own mc section. The die study's timed samples give its sampled delay sigma a standard

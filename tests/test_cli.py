@@ -23,28 +23,28 @@ def transients_for(corner, seconds):
 
 def test_estimate_by_hand():
     ledger = ledger_with((LOW, 10, 1000, 1), (HIGH, 4, 200, 0))
-    hand = 0.91 * 11 + 0.0336 * 1000 + 0.91 * 4 + 0.054 * 200
+    hand = 0.87 * 11 + 0.0216 * 1000 + 0.87 * 4 + 0.035 * 200
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_generator_decks_are_costed_whole():
     ledger = ledger_with((LOW, 1, 10, 0))
     ledger.rows["generator"] = {"decks": 20, "cached": 3, "failed": 1, "transients": 3, "cpu": 1.0}
-    hand = 0.91 * 1 + 0.0336 * 10 + 3.88 * 21 + 7.20 * 3
+    hand = 0.87 * 1 + 0.0216 * 10 + 3.88 * 21 + 7.20 * 3
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_the_macro_check_is_costed_by_its_decks():
     ledger = ledger_with((LOW, 1, 10, 0))
     ledger.rows["macro"] = {"decks": 1, "cached": 0, "failed": 1, "transients": 0, "cpu": 1.0}
-    hand = 0.91 * 1 + 0.0336 * 10 + 2.72 * 2
+    hand = 0.87 * 1 + 0.0216 * 10 + 2.72 * 2
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
 def test_device_decks_are_costed_whole():
     ledger = ledger_with((HIGH, 2, 5, 0))
     ledger.rows["devices"] = {"decks": 46, "cached": 3, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 0.91 * 2 + 0.054 * 5 + 2.57 * 46
+    hand = 0.87 * 2 + 0.035 * 5 + 2.57 * 46
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
@@ -104,7 +104,7 @@ def test_monte_carlo_decks_and_transients_are_costed():
     ledger.rows["montecarlo die_mm"] = {"decks": 16, "cached": 1, "failed": 0, "transients": 96, "cpu": 1.0}
     ledger.rows["montecarlo mismatch"] = {"decks": 53, "cached": 0, "failed": 0, "transients": 0, "cpu": 1.0}
     ledger.rows["montecarlo mc sweeps"] = {"decks": 50, "cached": 0, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 0.91 * 1 + 1.44 * 205 + 0.859 * 78 + 1.44 * 16 + 0.910 * 96 + 2.72 * 53 + 1.40 * 50
+    hand = 0.87 * 1 + 1.44 * 205 + 0.859 * 78 + 1.44 * 16 + 0.910 * 96 + 2.72 * 53 + 1.40 * 50
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 

@@ -1,6 +1,6 @@
 # CI sample report
 
-The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit 45d12ca, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine with nothing else running. That run took 1424 s of wall time in all (926 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator and device studies, the Yosys mapping of rtl/cmp4.v and rtl/ks8.v, the Monte Carlo, 4 tests that read the written libraries, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its four open rows on signoff/pending and its 4 faults caught, and the report). The sample counted 3524 CPU-seconds of ngspice at the recorded costs, against a budget of 4200, and measured 3979. A transient in the cost table is one copy of a cell through one edge, and a row that names a cell counts that cell's decks alone. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study, and reports/montecarlo.md the Monte Carlo report of the same run. The benchmark section is from its own run, named there.
+The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit f6e8464, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine with nothing else running. That run took 661 s of wall time in all (1077 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator study with its settling transients and the macro's Liberty at tt_025C_0v40, the device study, the Yosys mapping of rtl/cmp4.v and rtl/ks8.v, the Monte Carlo, 6 tests that read the written libraries, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its four open rows on signoff/pending and its 4 faults caught, and the report). The sample counted 2361 CPU-seconds of ngspice at the costs then recorded, against a budget of 4200, and measured 1432; the costs recorded since are this run's own. A transient in the cost table is one copy of a cell through one edge, and a row that names a cell counts that cell's decks alone. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study, and reports/montecarlo.md the Monte Carlo report of this run. The benchmark section is from its own run, named there.
 
 ## Table cost benchmark
 
@@ -27,18 +27,18 @@ Every temperature lies inside the range of the sky130 models (-40 C to 100 C, th
 
 ## Kit reference
 
-The median error of delays and slews against the kit's own tables (kit_median_error_tt_025C_1v80_zbb_extracted_pct) is 6.77% (bound 10% for extracted netlists), as measured by `signoff run signoff/ridge.toml` (verdict PASS).
+The median error of delays and slews against the kit's own tables (kit_median_error_tt_025C_1v80_zbb_extracted_pct) is 6.78% (bound 10% for extracted netlists), as measured by `signoff run signoff/ridge.toml` (verdict PASS).
 
 Each cell's median error, taken as |own / kit - 1| over the points of signoff's reference table (build/signoff/ridge/models/reference.tt_025C_1v80_zbb.csv), whose median over all points gives signoff's figure:
 
 | cell | points | median error |
 |---|---|---|
 | a21oi_2 | 1060 | 3.38% |
-| buf_2 | 168 | 8.44% |
+| buf_2 | 168 | 8.10% |
 | inv_8 | 624 | 4.20% |
 | mux2i_1 | 1100 | 5.14% |
 | nand2_1 | 716 | 8.57% |
-| nand3_4 | 960 | 6.76% |
+| nand3_4 | 960 | 6.79% |
 | xor2_1 | 1536 | 10.02% |
 
 ## Tables and unseen points
@@ -49,21 +49,21 @@ The table lists, for each cell, the centre whose error stands nearest its bound,
 
 | corner | cell | points (slew x load) | error | share of bound | arc and quantity |
 |---|---|---|---|---|---|
-| tt_025C_1v80_zbb | inv_8 | 17 x 12 | 10.94% (1.55 ps) | 0.89 | A_Y delay_fall |
-| tt_025C_1v80_zbb | nand3_4 | 11 x 10 | 3.88% (4.07 ps) | 0.89 | A_Y_B1_C1 delay_fall |
+| tt_025C_1v80_zbb | inv_8 | 17 x 12 | 10.95% (1.55 ps) | 0.89 | A_Y delay_fall |
+| tt_025C_1v80_zbb | nand3_4 | 11 x 10 | 3.89% (4.08 ps) | 0.89 | A_Y_B1_C1 delay_fall |
 | tt_025C_1v80_zbb | buf_2 | 9 x 7 | 3.72% (10.4 ps) | 0.86 | A_X delay_rise |
 | tt_025C_1v80_zbb | nand2_1 | 12 x 11 | 3.69% (1.91 ps) | 0.85 | A_Y_B1 delay_fall |
 | tt_025C_1v80_zbb | xor2_1 | 10 x 8 | 3.61% (6.17 ps) | 0.83 | A_X_B1 delay_fall |
 | tt_025C_1v80_zbb | a21oi_2 | 11 x 9 | 3.76% (5.51 ps) | 0.87 | A1_Y_A21_B10 delay_fall |
-| tt_025C_1v80_zbb | mux2i_1 | 11 x 8 | 3.70% (8.17 ps) | 0.85 | S_Y_A00_A11 delay_fall |
-| tt_025C_0v40_zbb | inv_8 | 17 x 14 | 3.87% (1.57 us) | 0.89 | A_Y delay_fall |
-| tt_025C_0v40_zbb | buf_2 | 13 x 9 | 3.11% (139 ns) | 0.72 | A_X slew_fall |
-| tt_025C_0v40_zbb | nand2_1 | 15 x 11 | 3.49% (3.51 us) | 0.80 | B_Y_A1 slew_fall |
-| tt_025C_0v40_zbb | xor2_1 | 15 x 9 | 3.26% (502 ns) | 0.75 | A_X_B1 slew_fall |
+| tt_025C_1v80_zbb | mux2i_1 | 11 x 8 | 3.70% (8.16 ps) | 0.85 | S_Y_A00_A11 delay_fall |
+| tt_025C_0v40_zbb | inv_8 | 17 x 14 | 3.87% (1.58 us) | 0.89 | A_Y delay_fall |
+| tt_025C_0v40_zbb | buf_2 | 13 x 9 | 3.26% (145 ns) | 0.75 | A_X slew_fall |
+| tt_025C_0v40_zbb | nand2_1 | 15 x 11 | 3.48% (3.49 us) | 0.80 | B_Y_A1 slew_fall |
+| tt_025C_0v40_zbb | xor2_1 | 15 x 9 | 3.26% (503 ns) | 0.75 | A_X_B1 slew_fall |
 | tt_025C_0v40_fbb | inv_8 | 15 x 13 | 3.34% (39.8 ns) | 0.77 | A_Y delay_fall |
-| tt_025C_0v40_fbb | buf_2 | 11 x 10 | 3.90% (10.3 ns) | 0.90 | A_X slew_fall |
+| tt_025C_0v40_fbb | buf_2 | 11 x 10 | 3.86% (10.3 ns) | 0.89 | A_X slew_fall |
 | tt_025C_0v40_fbb | nand2_1 | 14 x 10 | 3.67% (113 ns) | 0.84 | B_Y_A1 slew_rise |
-| tt_025C_0v40_fbb | xor2_1 | 13 x 7 | 3.62% (52.5 ns) | 0.83 | A_X_B1 slew_fall |
+| tt_025C_0v40_fbb | xor2_1 | 13 x 7 | 3.61% (52.3 ns) | 0.83 | A_X_B1 slew_fall |
 
 ## Slew index floor
 
@@ -71,9 +71,9 @@ The first slew index of every table lies at or below the fastest output slew tha
 
 | corner | fastest output slew | from | highest first slew index | smallest transition | in | slew ceiling |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_zbb | 4.7 ps | inv_8 A_Y fall | 2.49 ps | 4.7 ps | sky130_fd_sc_hd__inv_8/Y fall_transition | none |
-| tt_025C_0v40_zbb | 466 ns | inv_8 A_Y fall | 307 ns | 454 ns | sky130_fd_sc_hd__inv_8/Y fall_transition | none |
-| tt_025C_0v40_fbb | 28.6 ns | inv_8 A_Y fall | 18.2 ns | 27.6 ns | sky130_fd_sc_hd__inv_8/Y fall_transition | 14.5 us |
+| tt_025C_1v80_zbb | 4.67 ps | inv_8 A_Y fall | 2.49 ps | 4.66 ps | sky130_fd_sc_hd__inv_8/Y fall_transition | none |
+| tt_025C_0v40_zbb | 456 ns | inv_8 A_Y fall | 307 ns | 456 ns | sky130_fd_sc_hd__inv_8/Y fall_transition | none |
+| tt_025C_0v40_fbb | 27.5 ns | inv_8 A_Y fall | 18.2 ns | 27.5 ns | sky130_fd_sc_hd__inv_8/Y fall_transition | 14.5 us |
 
 ## Range
 
@@ -92,9 +92,9 @@ Every table of a library ends at its max_transition, and each output's max_capac
 | tt_025C_0v40_zbb | buf_2 | 564 us | 1.5 ns | X | 315.9 fF | 315.9 fF |
 | tt_025C_0v40_zbb | nand2_1 | 564 us | 1.5 ns | Y | 166.6 fF | 166.6 fF |
 | tt_025C_0v40_zbb | xor2_1 | 564 us | 1.5 ns | X | 76.91 fF | 76.91 fF |
-| tt_025C_0v40_fbb | inv_8 | 14.5 us | 1.5 ns | Y | 537.9 fF | 1035 fF |
+| tt_025C_0v40_fbb | inv_8 | 14.5 us | 1.5 ns | Y | 537.8 fF | 1035 fF |
 | tt_025C_0v40_fbb | buf_2 | 14.5 us | 1.5 ns | X | 132.9 fF | 315.9 fF |
-| tt_025C_0v40_fbb | nand2_1 | 14.5 us | 1.5 ns | Y | 66.88 fF | 166.6 fF |
+| tt_025C_0v40_fbb | nand2_1 | 14.5 us | 1.5 ns | Y | 66.86 fF | 166.6 fF |
 | tt_025C_0v40_fbb | xor2_1 | 14.5 us | 1.5 ns | X | 28.57 fF | 76.91 fF |
 
 ## Cells left out
@@ -118,36 +118,37 @@ Yosys and ABC map each design onto every written library. The cells that ABC use
 
 | study | decks run | from cache | failed | transients | CPU-s |
 |---|---|---|---|---|---|
-| cells tt_025C_1v80_zbb | 121 | 8 | 0 | 9762 | 1661 |
-| cells tt_025C_0v40_zbb | 58 | 0 | 0 | 5486 | 676 |
-| generator | 43 | 16 | 0 | 3 | 210 |
-| cells tt_025C_0v40_fbb | 52 | 4 | 0 | 4200 | 488 |
-| devices | 46 | 6 | 0 | 0 | 142 |
-| montecarlo die | 210 | 0 | 0 | 354 | 500 |
-| montecarlo mc sweeps | 50 | 0 | 0 | 0 | 57 |
-| montecarlo die_mm | 18 | 1 | 0 | 108 | 111 |
-| montecarlo mismatch | 53 | 1 | 0 | 0 | 133 |
-| cells tt_025C_1v80_zbb inv_8 | 11 | 2 | 0 | 894 | 182 |
-| cells tt_025C_1v80_zbb nand3_4 | 23 | 0 | 0 | 1398 | 323 |
-| cells tt_025C_1v80_zbb buf_2 | 7 | 2 | 0 | 228 | 27 |
-| cells tt_025C_1v80_zbb nand2_1 | 18 | 2 | 0 | 1044 | 75 |
-| cells tt_025C_1v80_zbb xor2_1 | 16 | 2 | 0 | 1460 | 239 |
-| cells tt_025C_1v80_zbb a21oi_2 | 23 | 0 | 0 | 2774 | 538 |
-| cells tt_025C_1v80_zbb mux2i_1 | 23 | 0 | 0 | 1964 | 276 |
-| cells tt_025C_0v40_zbb inv_8 | 11 | 0 | 0 | 1094 | 192 |
-| cells tt_025C_0v40_zbb buf_2 | 11 | 0 | 0 | 500 | 60 |
-| cells tt_025C_0v40_zbb nand2_1 | 16 | 0 | 0 | 1416 | 103 |
-| cells tt_025C_0v40_zbb xor2_1 | 20 | 0 | 0 | 2476 | 321 |
-| generator fa_1 | 3 | 1 | 0 | 0 | 5 |
-| generator a21oi_2 | 2 | 2 | 0 | 0 | 3 |
-| generator mux2i_1 | 2 | 2 | 0 | 0 | 3 |
-| generator nand3_4 | 2 | 2 | 0 | 0 | 3 |
-| generator inv_8 | 2 | 2 | 0 | 0 | 3 |
-| generator o2bb2ai_1 | 3 | 1 | 0 | 0 | 4 |
-| generator buf_2 | 2 | 2 | 0 | 0 | 3 |
-| generator nand2_1 | 2 | 2 | 0 | 0 | 3 |
-| generator xor2_1 | 2 | 2 | 0 | 0 | 2 |
-| cells tt_025C_0v40_fbb inv_8 | 10 | 1 | 0 | 896 | 152 |
-| cells tt_025C_0v40_fbb buf_2 | 10 | 1 | 0 | 494 | 53 |
-| cells tt_025C_0v40_fbb nand2_1 | 15 | 1 | 0 | 1134 | 74 |
-| cells tt_025C_0v40_fbb xor2_1 | 17 | 1 | 0 | 1676 | 210 |
+| cells tt_025C_1v80_zbb | 142 | 8 | 0 | 9762 | 466 |
+| cells tt_025C_0v40_zbb | 77 | 0 | 0 | 5488 | 186 |
+| generator | 45 | 16 | 0 | 5 | 128 |
+| macro | 1 | 0 | 0 | 0 | 3 |
+| cells tt_025C_0v40_fbb | 69 | 4 | 0 | 4202 | 149 |
+| devices | 46 | 6 | 0 | 0 | 64 |
+| montecarlo die | 210 | 0 | 0 | 354 | 296 |
+| montecarlo mc sweeps | 50 | 0 | 0 | 0 | 33 |
+| montecarlo die_mm | 13 | 6 | 0 | 78 | 37 |
+| montecarlo mismatch | 53 | 1 | 0 | 0 | 71 |
+| cells tt_025C_1v80_zbb nand2_1 | 18 | 2 | 0 | 1044 | 28 |
+| cells tt_025C_1v80_zbb nand3_4 | 23 | 0 | 0 | 1398 | 105 |
+| cells tt_025C_1v80_zbb xor2_1 | 30 | 2 | 0 | 1460 | 63 |
+| cells tt_025C_1v80_zbb mux2i_1 | 30 | 0 | 0 | 1964 | 81 |
+| cells tt_025C_1v80_zbb buf_2 | 7 | 2 | 0 | 228 | 9 |
+| cells tt_025C_1v80_zbb inv_8 | 11 | 2 | 0 | 894 | 52 |
+| cells tt_025C_1v80_zbb a21oi_2 | 23 | 0 | 0 | 2774 | 129 |
+| cells tt_025C_0v40_zbb nand2_1 | 16 | 0 | 0 | 1416 | 29 |
+| cells tt_025C_0v40_zbb xor2_1 | 38 | 0 | 0 | 2476 | 90 |
+| cells tt_025C_0v40_zbb inv_8 | 12 | 0 | 0 | 1096 | 49 |
+| cells tt_025C_0v40_zbb buf_2 | 11 | 0 | 0 | 500 | 18 |
+| generator a21oi_2 | 2 | 2 | 0 | 0 | 2 |
+| generator nand2_1 | 2 | 2 | 0 | 0 | 2 |
+| generator inv_8 | 2 | 2 | 0 | 0 | 2 |
+| generator xor2_1 | 2 | 2 | 0 | 0 | 1 |
+| generator mux2i_1 | 2 | 2 | 0 | 0 | 1 |
+| generator buf_2 | 2 | 2 | 0 | 0 | 1 |
+| generator nand3_4 | 2 | 2 | 0 | 0 | 2 |
+| generator o2bb2ai_1 | 3 | 1 | 0 | 0 | 3 |
+| generator fa_1 | 3 | 1 | 0 | 0 | 3 |
+| cells tt_025C_0v40_fbb inv_8 | 11 | 1 | 0 | 898 | 42 |
+| cells tt_025C_0v40_fbb buf_2 | 10 | 1 | 0 | 494 | 15 |
+| cells tt_025C_0v40_fbb nand2_1 | 15 | 1 | 0 | 1134 | 24 |
+| cells tt_025C_0v40_fbb xor2_1 | 33 | 1 | 0 | 1676 | 68 |

@@ -1,6 +1,6 @@
 # Monte Carlo
 
-The sections below are build/report/montecarlo.md of the clean run of `bash .ci/run` on commit 45d12ca (an empty HOME, CI=true, 8 cores), written by `ridge-bias --jobs 8 ci`. The histogram plots are under build/report/montecarlo/ of a run and are not committed. reports/montecarlo_run.md holds the Monte Carlo of `make run`.
+The sections below are build/report/montecarlo.md of the clean run of `bash .ci/run` on commit f6e8464 (an empty HOME, CI=true, 8 cores), written by `ridge-bias --jobs 8 ci`. The histogram plots are under build/report/montecarlo/ of a run and are not committed. reports/montecarlo_run.md holds the Monte Carlo of `make run`.
 
 Made by `ridge-bias --jobs 8 ci`.
 
@@ -119,12 +119,12 @@ The sampled mean and sigma of each delay with their standard errors, beside eq. 
 | path fbb fall | 25 | 0.40 | 50 | 15.44 ± 1.8 | 20.06 | +30.0% | 12.9 ± 1.3 | 18.1 | +40.3% |
 | path zbb rise | 25 | 0.40 | 50 | 91.14 ± 8.4 | 77.36 | -15.1% | 59.6 ± 6 | 45.2 | -24.1% |
 | path zbb fall | 25 | 0.40 | 50 | 109.2 ± 10 | 92.15 | -15.6% | 72.2 ± 7.3 | 46.2 | -36.0% |
-| inv_8 A->Y fall | 25 | 0.40 | 50 | 1.361 ± 0.16 | 1.319 | -3.1% | 1.11 ± 0.11 | 1.02 | -8.6% |
+| inv_8 A->Y fall | 25 | 0.40 | 50 | 1.361 ± 0.16 | 1.318 | -3.1% | 1.11 ± 0.11 | 1.02 | -8.6% |
 | inv_8 A->Y rise | 25 | 0.40 | 50 | 3.083 ± 0.36 | 3.655 | +18.5% | 2.52 ± 0.25 | 2.79 | +10.8% |
-| nand2_1 A->Y fall | 25 | 0.40 | 50 | 4.689 ± 0.79 | 4.395 | -6.3% | 5.56 ± 0.56 | 4.86 | -12.6% |
-| nand2_1 A->Y rise | 25 | 0.40 | 50 | 5.466 ± 0.66 | 6.411 | +17.3% | 4.69 ± 0.47 | 5.03 | +7.1% |
-| nand2_1 B->Y fall | 25 | 0.40 | 50 | 4.87 ± 0.8 | 4.572 | -6.1% | 5.67 ± 0.57 | 4.97 | -12.3% |
-| nand2_1 B->Y rise | 25 | 0.40 | 50 | 5.609 ± 0.69 | 6.536 | +16.5% | 4.85 ± 0.49 | 5.12 | +5.7% |
+| nand2_1 A->Y fall | 25 | 0.40 | 50 | 4.689 ± 0.79 | 4.394 | -6.3% | 5.55 ± 0.56 | 4.85 | -12.6% |
+| nand2_1 A->Y rise | 25 | 0.40 | 50 | 5.465 ± 0.66 | 6.41 | +17.3% | 4.69 ± 0.47 | 5.02 | +7.1% |
+| nand2_1 B->Y fall | 25 | 0.40 | 50 | 4.869 ± 0.8 | 4.571 | -6.1% | 5.67 ± 0.57 | 4.97 | -12.3% |
+| nand2_1 B->Y rise | 25 | 0.40 | 50 | 5.608 ± 0.69 | 6.535 | +16.5% | 4.84 ± 0.49 | 5.12 | +5.7% |
 
 ### Stage model on each sample
 
@@ -135,7 +135,7 @@ Each timed sample's delay over the stage model at the sample's own generator sta
 | path fbb rise | 25 | 0.40 | 0.926 | 0.164 | 47 of 50 |
 | path fbb fall | 25 | 0.40 | 0.919 | 0.159 | 47 of 50 |
 | path zbb rise | 25 | 0.40 | 1.029 | 0.098 | 47 of 50 |
-| path zbb fall | 25 | 0.40 | 1.057 | 0.218 | 47 of 50 |
+| path zbb fall | 25 | 0.40 | 1.056 | 0.218 | 47 of 50 |
 | inv_8 A->Y fall | 25 | 0.40 | 1.062 | 0.311 | 47 of 50 |
 | inv_8 A->Y rise | 25 | 0.40 | 0.910 | 0.255 | 47 of 50 |
 | nand2_1 A->Y fall | 25 | 0.40 | 1.014 | 0.228 | 47 of 50 |
@@ -151,12 +151,12 @@ Each timed sample's delay over the stage model at the sample's own generator sta
 | path fbb fall | 25 | 0.40 | 0.6001 | 12.45 | 0.141 |
 | path zbb rise | 25 | 0.40 | 0.5612 | 77.22 | 0.057 |
 | path zbb fall | 25 | 0.40 | 0.5767 | 91.86 | 0.058 |
-| inv_8 A->Y fall | 25 | 0.40 | 0.6458 | 1.071 | 0.251 |
+| inv_8 A->Y fall | 25 | 0.40 | 0.6457 | 1.071 | 0.251 |
 | inv_8 A->Y rise | 25 | 0.40 | 0.6028 | 2.475 | 0.215 |
-| nand2_1 A->Y fall | 25 | 0.40 | 1.0161 | 2.674 | 0.223 |
+| nand2_1 A->Y fall | 25 | 0.40 | 1.0160 | 2.674 | 0.223 |
 | nand2_1 A->Y rise | 25 | 0.40 | 0.6295 | 4.299 | 0.212 |
-| nand2_1 B->Y fall | 25 | 0.40 | 0.9938 | 2.841 | 0.223 |
-| nand2_1 B->Y rise | 25 | 0.40 | 0.6330 | 4.4 | 0.211 |
+| nand2_1 B->Y fall | 25 | 0.40 | 0.9938 | 2.84 | 0.223 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.6330 | 4.399 | 0.211 |
 
 ### Error histograms
 
@@ -181,12 +181,12 @@ The tt_025C_0v40_fbb library's delay at each table centre beside the typical dec
 
 | arc | output edge | library (us) | typical deck (us) | difference |
 |---|---|---|---|---|
-| inv_8 A->Y | fall | 0.6689 | 0.6691 | +0.0% |
-| inv_8 A->Y | rise | 1.669 | 1.615 | -3.3% |
+| inv_8 A->Y | fall | 0.6689 | 0.669 | +0.0% |
+| inv_8 A->Y | rise | 1.668 | 1.615 | -3.2% |
 | nand2_1 A->Y | fall | 1.22 | 1.22 | +0.0% |
-| nand2_1 A->Y | rise | 2.836 | 2.736 | -3.5% |
+| nand2_1 A->Y | rise | 2.835 | 2.736 | -3.5% |
 | nand2_1 B->Y | fall | 1.321 | 1.321 | -0.0% |
-| nand2_1 B->Y | rise | 2.902 | 2.799 | -3.6% |
+| nand2_1 B->Y | rise | 2.901 | 2.798 | -3.5% |
 
 ### Headline figures at 0.40 V, 25 C
 
@@ -232,11 +232,11 @@ These delays are reported, not compared with eq. 20 and 22: the kit's mismatch g
 | path zbb rise | 25 | 0.40 | 10 | 115.4 ± 32 | - | - | 99.9 ± 24 | - | - |
 | path zbb fall | 25 | 0.40 | 10 | 134.5 ± 34 | - | - | 108 ± 25 | - | - |
 | inv_8 A->Y fall | 25 | 0.40 | 10 | 1.435 ± 0.31 | - | - | 0.979 ± 0.23 | - | - |
-| inv_8 A->Y rise | 25 | 0.40 | 10 | 4.688 ± 1.2 | - | - | 3.9 ± 0.92 | - | - |
-| nand2_1 A->Y fall | 25 | 0.40 | 10 | 9.462 ± 3.7 | - | - | 11.7 ± 2.7 | - | - |
-| nand2_1 A->Y rise | 25 | 0.40 | 10 | 9.098 ± 2.3 | - | - | 7.34 ± 1.7 | - | - |
+| inv_8 A->Y rise | 25 | 0.40 | 10 | 4.687 ± 1.2 | - | - | 3.9 ± 0.92 | - | - |
+| nand2_1 A->Y fall | 25 | 0.40 | 10 | 9.461 ± 3.7 | - | - | 11.6 ± 2.7 | - | - |
+| nand2_1 A->Y rise | 25 | 0.40 | 10 | 9.097 ± 2.3 | - | - | 7.33 ± 1.7 | - | - |
 | nand2_1 B->Y fall | 25 | 0.40 | 10 | 11.5 ± 6.1 | - | - | 19.3 ± 4.5 | - | - |
-| nand2_1 B->Y rise | 25 | 0.40 | 10 | 9.114 ± 2.4 | - | - | 7.73 ± 1.8 | - | - |
+| nand2_1 B->Y rise | 25 | 0.40 | 10 | 9.113 ± 2.4 | - | - | 7.73 ± 1.8 | - | - |
 
 ### Lognormal fits
 
@@ -244,14 +244,14 @@ These delays are reported, not compared with eq. 20 and 22: the kit's mismatch g
 |---|---|---|---|---|---|
 | path fbb rise | 25 | 0.40 | 0.5595 | 15.89 | 0.191 |
 | path fbb fall | 25 | 0.40 | 0.6066 | 18.85 | 0.149 |
-| path zbb rise | 25 | 0.40 | 0.7789 | 84.22 | 0.178 |
+| path zbb rise | 25 | 0.40 | 0.7790 | 84.22 | 0.178 |
 | path zbb fall | 25 | 0.40 | 0.7256 | 102.5 | 0.188 |
 | inv_8 A->Y fall | 25 | 0.40 | 0.6663 | 1.152 | 0.275 |
 | inv_8 A->Y rise | 25 | 0.40 | 0.7565 | 3.514 | 0.205 |
 | nand2_1 A->Y fall | 25 | 0.40 | 1.3288 | 4.196 | 0.239 |
-| nand2_1 A->Y rise | 25 | 0.40 | 0.7721 | 6.828 | 0.225 |
-| nand2_1 B->Y fall | 25 | 0.40 | 1.3921 | 4.082 | 0.295 |
-| nand2_1 B->Y rise | 25 | 0.40 | 0.7311 | 6.921 | 0.151 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.7721 | 6.827 | 0.225 |
+| nand2_1 B->Y fall | 25 | 0.40 | 1.3921 | 4.081 | 0.295 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.7311 | 6.92 | 0.151 |
 
 ### Quantiles
 
@@ -259,22 +259,22 @@ The sampled delay and slew at the probabilities of -3 to +3 standard normal devi
 
 | quantity | kind | temp (C) | VDD (V) | 0.00135 | 0.02275 | 0.15866 | 0.5 | 0.84134 | 0.97725 | 0.99865 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| path fbb rise | delay | 25 | 0.40 | 6.727 | 7.274 | 9.795 | 15.75 | 25.06 | 47.77 | 52.09 |
-| path fbb fall | delay | 25 | 0.40 | 7.814 | 8.322 | 11.33 | 18.3 | 33.38 | 60.63 | 65.66 |
-| path zbb rise | delay | 25 | 0.40 | 29.96 | 30.79 | 41.97 | 68.6 | 229.4 | 297.1 | 306.3 |
-| path zbb fall | delay | 25 | 0.40 | 39.92 | 40.99 | 50.25 | 89.26 | 249.4 | 329.7 | 348.7 |
-| inv_8 A->Y fall | delay | 25 | 0.40 | 0.5367 | 0.5435 | 0.6001 | 1.066 | 2.582 | 2.969 | 3.05 |
-| inv_8 A->Y fall | slew | 25 | 0.40 | 0.226 | 0.2266 | 0.2302 | 0.735 | 2.838 | 3.408 | 3.54 |
-| inv_8 A->Y rise | delay | 25 | 0.40 | 1.201 | 1.283 | 1.691 | 3.5 | 7.553 | 12.51 | 13.49 |
-| inv_8 A->Y rise | slew | 25 | 0.40 | 0.865 | 0.9649 | 1.498 | 3.935 | 9.884 | 16.07 | 17.3 |
-| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.974 | 0.9934 | 1.092 | 3.909 | 20.92 | 31.78 | 34.02 |
-| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.459 | 0.4833 | 0.5923 | 4.071 | 28.32 | 44.1 | 47.17 |
-| nand2_1 A->Y rise | delay | 25 | 0.40 | 2.243 | 2.372 | 3.067 | 8.304 | 12.61 | 23.68 | 26.21 |
-| nand2_1 A->Y rise | slew | 25 | 0.40 | 1.972 | 2.155 | 3.155 | 10.71 | 17.22 | 31.93 | 35.3 |
-| nand2_1 B->Y fall | delay | 25 | 0.40 | 1.012 | 1.045 | 1.214 | 3.295 | 18.78 | 54.51 | 61.9 |
-| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.3557 | 0.3968 | 0.6154 | 3.245 | 24.95 | 73.26 | 82.95 |
-| nand2_1 B->Y rise | delay | 25 | 0.40 | 2.197 | 2.401 | 3.641 | 7.101 | 13.33 | 25.33 | 27.63 |
-| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.979 | 2.276 | 3.936 | 9.001 | 18.39 | 33.86 | 36.86 |
+| path fbb rise | delay | 25 | 0.40 | 6.727 | 7.273 | 9.795 | 15.75 | 25.06 | 47.77 | 52.1 |
+| path fbb fall | delay | 25 | 0.40 | 7.814 | 8.321 | 11.33 | 18.3 | 33.38 | 60.63 | 65.66 |
+| path zbb rise | delay | 25 | 0.40 | 29.97 | 30.79 | 41.97 | 68.6 | 229.4 | 297.1 | 306.3 |
+| path zbb fall | delay | 25 | 0.40 | 39.93 | 40.99 | 50.26 | 89.26 | 249.4 | 329.7 | 348.7 |
+| inv_8 A->Y fall | delay | 25 | 0.40 | 0.5366 | 0.5435 | 0.6 | 1.066 | 2.582 | 2.968 | 3.05 |
+| inv_8 A->Y fall | slew | 25 | 0.40 | 0.226 | 0.2266 | 0.2301 | 0.735 | 2.838 | 3.408 | 3.539 |
+| inv_8 A->Y rise | delay | 25 | 0.40 | 1.201 | 1.283 | 1.691 | 3.5 | 7.552 | 12.5 | 13.49 |
+| inv_8 A->Y rise | slew | 25 | 0.40 | 0.8649 | 0.9648 | 1.497 | 3.935 | 9.883 | 16.07 | 17.3 |
+| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.9739 | 0.9933 | 1.092 | 3.909 | 20.92 | 31.77 | 34.01 |
+| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.459 | 0.4833 | 0.5922 | 4.07 | 28.31 | 44.09 | 47.16 |
+| nand2_1 A->Y rise | delay | 25 | 0.40 | 2.243 | 2.372 | 3.066 | 8.303 | 12.61 | 23.67 | 26.2 |
+| nand2_1 A->Y rise | slew | 25 | 0.40 | 1.971 | 2.154 | 3.155 | 10.71 | 17.22 | 31.92 | 35.3 |
+| nand2_1 B->Y fall | delay | 25 | 0.40 | 1.012 | 1.045 | 1.214 | 3.294 | 18.77 | 54.5 | 61.89 |
+| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.3557 | 0.3967 | 0.6153 | 3.244 | 24.94 | 73.25 | 82.94 |
+| nand2_1 B->Y rise | delay | 25 | 0.40 | 2.197 | 2.401 | 3.64 | 7.1 | 13.32 | 25.32 | 27.63 |
+| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.978 | 2.276 | 3.935 | 8.999 | 18.39 | 33.86 | 36.85 |
 
 ### Failures
 

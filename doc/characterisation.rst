@@ -124,7 +124,7 @@ Each operating point and bias state gives build/lib/ridge_hd__CORNER.lib. Cells 
 The main job and its grid
 -------------------------
 
-``ridge-bias all`` (the first step of ``make run``) characterises the nine cells at tt_025C_1v80_zbb and at every operating point of the grid: tt at 0.30, 0.40, 0.50, 0.60 and 0.80 V and -15, 25 and 75 C with the wells at the rails (15 corners), and the same points with the wells at the loaded generator's outputs of the same run wherever it applies a bias. Where the generator withdraws both biases the fbb library would equal the zbb one, so none is written and the grid report says so. The reference corner, the 15 zbb corners and the plain-netlist library start together; the generator and the device study start when the reference library, onto which their load is mapped, is written; each fbb corner starts when the generator gives its wells; and the Monte Carlo starts when the device fits and the library of tt_025C_0v40_fbb are there. Each study runs in a thread of its own and hands its decks to one pool of ngspice workers, one a core, that lives as long as the run, so the rounds of one corner no longer leave cores idle while its slowest deck finishes.
+``ridge-bias all`` (the first step of ``make run``) characterises the nine cells at tt_025C_1v80_zbb and at every operating point of the grid: tt at 0.30, 0.40, 0.50, 0.60 and 0.80 V and -15, 25 and 75 C with the wells at the rails (15 corners), and the same points with the wells at the loaded generator's outputs of the same run wherever it applies a bias. Where the generator withdraws both biases the fbb library would equal the zbb one, so none is written and the grid report says so. The reference corner, the 15 zbb corners and the plain-netlist library start together; the generator and the device study start when the reference library, onto which their load is mapped, is written; each fbb corner starts when the generator gives its wells; and the Monte Carlo starts when the device fits and every library of the grid are there, because the delay distribution model takes each point's reference loads from that point's library (doc/distribution.rst). Each study runs in a thread of its own and hands its decks to one pool of ngspice workers, one a core, that lives as long as the run, so the rounds of one corner no longer leave cores idle while its slowest deck finishes.
 
 As each cell of each corner finishes its decks of a round, the run prints one line: the corner and cell, the decks done so far, how many of them came from the cache or failed, and how many decks of that round the study still waits for. Ctrl-C or SIGTERM stops the run: it ends its workers, each of which kills its ngspice, and an ngspice whose worker dies by any other way is killed with it. Each ngspice also holds its worker's folder lock, so no other run claims a folder that it still writes in. Every finished deck is in the cache, and the next run reads it from there (tests/test_run.py cuts a run short both ways and kills one outright).
 
@@ -137,7 +137,7 @@ Every library is read back as soon as it is written, and the run fails when the 
 
 ``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1, xor2_1, a21oi_2 and mux2i_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. a21oi_2 and mux2i_1 bring unate arcs with several side states and a non-unate select where the kit's tables judge them. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v and rtl/ks8.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all nine at every corner.
 
-The cost is counted, not timed. A transient is one copy of a cell through one edge, so a deck of three side states counts three for each ``tran``. Each cell deck run is charged 0.87 s for its start and each transient the recorded cost of its corner (0.035 s at tt_025C_1v80_zbb, 0.0216 s at tt_025C_0v40_zbb and 0.0211 s at tt_025C_0v40_fbb), from the clean run of ``bash .ci/run`` on commit f6e8464, whose windows and steps follow each transient's own output edge (step 8); that run measured 1432 CPU-seconds in all, of which the three cell corners took 466, 186 and 149. The same decks took 656, 254 and 208 CPU-seconds on commit b72959b, whose windows ran three settling times past two ramp times. Each generator deck is charged 3.88 s and each device deck 2.57 s whole, from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit e6f136b. The Monte Carlo (doc/montecarlo.rst) charges each deck of the die studies 1.44 s, each transient 0.859 s in the die study and 0.910 s in the die with mismatch, each mismatch deck 2.72 s and each sweep deck of the kit's ``mc`` section 1.40 s, from ``ridge-bias ci`` in a fresh build folder on the working tree that became commit 21ecb6d (3792 CPU-seconds measured in all, 918 of them in the Monte Carlo). The start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a study's deck its CPU over its decks. The same decks counted 4972 CPU-seconds at the costs recorded before, which were measured before the decks loaded the filtered model library and with the longer windows.
+The cost is counted, not timed. A transient is one copy of a cell through one edge, so a deck of three side states counts three for each ``tran``. Each cell deck run is charged 0.87 s for its start and each transient the recorded cost of its corner (0.035 s at tt_025C_1v80_zbb, 0.0216 s at tt_025C_0v40_zbb and 0.0211 s at tt_025C_0v40_fbb), from the clean run of ``bash .ci/run`` on commit f6e8464, whose windows and steps follow each transient's own output edge (step 8); that run measured 1432 CPU-seconds in all, of which the three cell corners took 466, 186 and 149. The same decks took 656, 254 and 208 CPU-seconds on commit b72959b, whose windows ran three settling times past two ramp times. Each generator deck is charged 3.88 s and each device deck 2.57 s whole, from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit e6f136b. The Monte Carlo (doc/montecarlo.rst) charges each deck of the die studies 0.61 s, each transient 1.23 s in the die study and 1.49 s in the die with mismatch, whose transients also hold the distribution model's arcs and the adder's path, each mismatch deck 2.72 s and each of its transients 1.01 s, each sweep deck of the kit's ``mc`` section 0.68 s and the playback deck 6.9 s, from the clean run of ``bash .ci/run`` on commit aa7438f (8 cores, nothing else running; 3987 CPU-seconds measured in all, 3504 counted at the costs recorded before, which came from runs with part of the decks in the cache). The start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a study's deck its CPU over its decks. The same decks counted 4972 CPU-seconds at the costs recorded before, which were measured before the decks loaded the filtered model library and with the longer windows.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +149,7 @@ The cost is counted, not timed. A transient is one copy of a cell through one ed
      - f63d6a8
      - 45d12ca
      - f6e8464
+     - e3140f9
    * - cell decks run (1.8 V, 0.40 V zbb, 0.40 V fbb)
      - 45, 69, 74
      - 89, 76, 68
@@ -156,12 +157,14 @@ The cost is counted, not timed. A transient is one copy of a cell through one ed
      - 121, 58, 52 (an arc's side states in one deck)
      - 121, 58, 52
      - 142, 77, 69 (windows and steps of each transient's own edge)
+     - 142, 77, 69
    * - transients
      - 1140, 3162, 2889 (two edges each)
      - 5007, 5474, 4188 (one edge each)
      - 5012, 5478, 4192 (one edge each)
      - 9762, 5486, 4200 (one copy of a cell through one edge each)
      - 9762, 5486, 4200
+     - 9762, 5488, 4202
      - 9762, 5488, 4202
    * - generator and device decks
      - 45 and 46
@@ -170,6 +173,7 @@ The cost is counted, not timed. A transient is one copy of a cell through one ed
      - 43 and 46
      - 43 and 46
      - 45 and 46, and the macro's operating point
+     - 45 and 46, and the macro's operating point
    * - Monte Carlo decks and transients
      - none
      - none
@@ -177,6 +181,7 @@ The cost is counted, not timed. A transient is one copy of a cell through one ed
      - process 204 and mismatch 53, 78 transients
      - die 210 with 354 transients, die with mismatch 18 with 108, mismatch 53, mc sweeps 50
      - die 210 with 354 transients, die with mismatch 13 with 78, mismatch 53, mc sweeps 50
+     - die 210 with 472 transients, die with mismatch 92 with 920, mismatch 55 with 440, mc sweeps 50, the playback deck
    * - CPU-seconds by counts
      - 5429
      - 3298 (3279 at the costs above)
@@ -184,6 +189,7 @@ The cost is counted, not timed. A transient is one copy of a cell through one ed
      - 3559
      - 3524
      - 2361
+     - 3504
    * - CPU-seconds measured
      - 4554
      - 3258
@@ -191,6 +197,7 @@ The cost is counted, not timed. A transient is one copy of a cell through one ed
      - 4080
      - 3979
      - 1432
+     - 3706
    * - wall time on 8 cores
      - 1271 s
      - 1198 s
@@ -198,6 +205,7 @@ The cost is counted, not timed. A transient is one copy of a cell through one ed
      - 1386 s
      - 1424 s
      - 661 s
+     - 2366 s with two ngspice workers (``JOBS=2``), another job on six cores for its first 18 minutes
 
 A corner or study without a recorded cost fails the check, so a new CI corner is costed first. Timed CPU-seconds can't serve as the gate because the same decks and transients took 4513, 5676 and 5379 CPU-seconds in three clean runs of commits 4554dc1, 70f6516 and 5b809e8. The measured figure is printed beside the estimate. ``signoff run signoff/ridge.toml`` then reads the reference library with OpenSTA and Yosys, compares it with the kit's own tables and simulates grid and between points again, and ``signoff run signoff/ridge_low.toml`` does the same for the 0.40 V libraries without the kit's tables.
 

@@ -64,7 +64,7 @@ First review
      - A distribution CSV and LVF tables sampled at every table point would take 29,400 transients in CI.
      - high
      - Quantiles at one reference slew and load per arc; LVF scales the nominal table by the reference ratio, checked at a second point.
-     - Not built. ``todo:writers:distribution``, ``todo:writers:lvf``.
+     - The distribution model times each arc at one reference point in every timed sample (doc/distribution.rst), 16 arc transients a sample in CI. LVF is not built (``todo:writers:lvf``).
    * - 11
      - The cost model counted transients, while each ngspice start costs about 7 s of CPU.
      - high
@@ -119,7 +119,7 @@ These cases were found by reading the plan and the specification. Each holds for
      - Playback inserts each cell's quantile at its reference slew and load, whatever the cell drives on the path, so a nand2_1 row taken at 38 fF adds about 80 us where its real load is several times smaller.
      - medium
      - Each quantile is scaled by the nominal Liberty delay at the path's own slew and load over that at the reference point, and the path comparison gets a stated bound.
-     - Not built. ``todo:writers:playback``.
+     - tests/test_playback.py (the scaling along a path's slews and loads, the rule against a hand calculation). The playback of ``ridge-bias ci`` holds both paths to the specification's 10% over whole timed paths (reports/distribution.md); the adder's path misses and stands in signoff/pending (this section's row 16 below).
 
 Review of the generator and the device study
 --------------------------------------------
@@ -376,3 +376,18 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - medium
      - A floor edge that has not settled runs the cell's floor deck again with a window four times longer, as the tables do.
      - tests/test_cells.py (a floor edge short of its level runs again with the longer window and the same step, and is measured).
+   * - 14
+     - Rows timed from an ideal input ramp miss the paths that they are played back into. Over the 200 die_mm samples of ``make run`` on commit 6f8a61b, the sum of the inv_8 rows' quantiles, scaled to each stage, put the inverter path's median 30% to 41% low and its 95% quantile 23% low, because on a die whose PMOS is slow the slow rising edge of one stage slows the falling stage that it drives, which an ideal ramp never does.
+     - high
+     - Every distribution arc is driven through two inv_8 stages, each loaded by three inv_8 input pins besides the next, and the die_mm block's paths are driven through the same two stages, so that a row's input moves with the die as a stage's input does.
+     - tests/test_mcparts.py (the driver stages of an arc). The playback of ``ridge-bias ci``: the inverter path within 5.1% at its 5, 50 and 95% quantiles over 80 samples (reports/distribution.md).
+   * - 15
+     - The die-only sigma is not the shared part of a die_mm delay, because the generator's own mismatch also moves every cell's wells together. In ``ridge-bias ci`` inv_8 A to Y falling spreads 3.37 us over the die-only block and 3.20 us over the die_mm block, which would leave its independent part an imaginary number, and 43 of the 80 die_mm dies withdraw a bias at 0.40 V and 25 C.
+     - medium
+     - The independent part of each stage is the cells' own mismatch, the delay sigma over the mismatch block's timed samples (``tt_mm``, wells at the library's bias), written beside the die-only sigma.
+     - tests/test_playback.py (the rule with no, half and whole own mismatch, in both stage orders). tests/test_distribution.py (the columns of both sigmas).
+   * - 16
+     - Played back from the rows, the adder's worst path (16 stages, 14 of them nand2_1 loaded by 1.94 fF or 5.55 fF) misses by up to 33.6% at its median over the 80 samples of ``ridge-bias ci``. Scaled from the rows at their 13 fF table centre, its nand2_1 stages at 1.94 fF come out 28% to 33% low at their median and those at 5.55 fF 14% to 20% high, so a stage's spread does not follow its nominal delay from one load to the other. The inverter path, whose stages sit near their rows' load, passes.
+     - high
+     - None that holds the bound. The rows of every stage of that path are left out of the model at every point, and the path stands in signoff/pending with its worst figure, which ``ridge-bias ci`` checks.
+     - ``distribution:tt_025C_0v40_fbb:path_adder`` in signoff/pending. tests/test_cli.py (a miss that is not listed and a listed path that passes each fail).

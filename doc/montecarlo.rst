@@ -17,10 +17,10 @@ Studies
      - eq. 11 and 12 against the sampled mean bias, eq. 20 and 22 against the sampled delays
    * - die_mm
      - the same die with the kit's mismatch (section ``die_mm``)
-     - no; it gives the delay and slew quantiles that the distribution model carries
+     - no; it gives the quantiles of the delay distribution model (doc/distribution.rst) and the transistor-level paths that its playback is held to
    * - mismatch
      - the kit's ``tt_mm`` section, the cells' wells at the tt_025C_0v40_fbb library's bias
-     - eq. 11 and 12 against the sampled mean bias
+     - eq. 11 and 12 against the sampled mean bias; its timed samples give the model's sigma of the cells' own mismatch
 
 A die
 -----
@@ -67,6 +67,10 @@ The transients then run in circuits of their own, loaded in the same ngspice run
      - four sky130_fd_sc_hd__inv_8 in a chain, each loaded by the next and by three more inputs (four at the end) as capacitors of the library's pin capacitance
    * - reference arcs
      - inv_8 A to Y and nand2_1 A and B to Y at the centre of their tables in the tt_025C_0v40_fbb library
+   * - distribution arcs
+     - every arc of inv_8 and of the adder path's cells, each driven through two inv_8 stages loaded as path stages and loaded by its table's centre in the library of its point (doc/distribution.rst); die_mm at every timed point, the die and mismatch studies at 0.40 V and 25 C alone
+   * - adder path
+     - die_mm alone: the worst path that OpenSTA finds through rtl/ks8.v mapped onto the tt_025C_0v40_fbb library (16 stages from a[0] to sum[7] in CI), side inputs held, each stage loaded by the next and by capacitors for the rest of its net; the inverter path of die_mm is driven through the same two inv_8 stages
 
 A deck never calls ``reset`` or ``alterparam``, because either draws new values under ``tt_mm``, and the renderer refuses one that does. Temperatures are stepped with ``set temp``, and the runner checks the temperature that ngspice reports for every analysis, in order, against the deck's own list. The comparisons of the state are ``lt`` and ``gt``, because ``<`` and ``>`` redirect output in ngspice's control language.
 
@@ -99,16 +103,16 @@ Counts
      - Grid
    * - ``ridge-bias ci``
      - 200 samples, the first 50 timed; 50 sweep decks on the kit's ``mc`` section
-     - 10 samples, all timed
-     - 50 samples, none timed
+     - 80 samples, all timed
+     - 50 samples, all timed
      - 25 C; mean bias at 0.30, 0.40, 0.50, 0.60 and 0.80 V, delays at 0.40 V
    * - ``ridge-bias all``
      - 500 samples, the first 200 timed at every point; 200 sweep decks on ``mc``
      - 200 samples, all timed at every point
      - 200 samples timed at 0.40 V and 25 C
-     - -15, 25 and 75 C; delays at every supply, arcs at 0.40 V and 25 C
+     - -15, 25 and 75 C; delays at every supply, the distribution arcs of die_mm too, reference arcs and the adder path at 0.40 V and 25 C
 
-With 50 timed samples a sampled delay sigma carries a standard error near 10% of its value (24% with ten), which the report prints beside it. ``ridge-bias montecarlo`` runs the Monte Carlo of ``make run`` alone on the libraries that a build folder holds, into build/montecarlo/run and build/report/montecarlo_run.md, apart from the CI sample's; reports/montecarlo_run.md holds one such run.
+With 50 timed samples a sampled delay sigma carries a standard error near 10% of its value (24% with ten), which the report prints beside it. ``ridge-bias montecarlo`` runs the Monte Carlo of ``make run`` alone on the libraries that a build folder holds, into build/montecarlo/run and build/report/montecarlo_run.md, apart from the CI sample's, and writes its delay distribution model into build/dist/run; reports/montecarlo_run.md holds one such run. In ``make run`` the Monte Carlo starts once every library of the grid is written, because the distribution arcs of each point take their reference load from that point's own library.
 
 Judged figures
 --------------

@@ -7,7 +7,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, corners, coverage, devices, extract, generator, grid, kit, liberty, macro, montecarlo, report, synth
+from . import cells, corners, coverage, devices, distribution, extract, generator, grid, kit, liberty, macro
+from . import mcparts, montecarlo, playback, report, synth
 from . import run as runs
 from .run import Runner
 
@@ -51,15 +52,18 @@ TRANSIENT_S = {"tt_025C_1v80_zbb": 0.035, "tt_025C_0v40_zbb": 0.0216, "tt_025C_0
 STUDY_COSTS = {"generator": (3.88, 7.20), "devices": (2.57, 0.0), "macro": (2.72, 0.0)}
 # Monte Carlo samples and those of them that carry the paths and the reference arcs, by study, and the decks of
 # sweeps alone on the kit's own mc section. The die study's timed samples give its sampled delay sigma a standard
-# error near 10% at 50 and 5% at 200
-MC_CI = {"die": (200, 50), "die_mm": (10, 10), "mismatch": (50, 0)}
+# error near 10% at 50 and 5% at 200. The delay distribution model takes its quantiles from die_mm, where 72
+# samples is the least count that bounds the 95% confidence interval of its 5% and 95% quantiles on both sides,
+# and the sigma of the cells' own mismatch from the mismatch study's timed samples
+MC_CI = {"die": (200, 50), "die_mm": (80, 80), "mismatch": (50, 50)}
 MC_RUN = {"die": (500, 200), "die_mm": (200, 200), "mismatch": (200, 200)}
 MC_KIT_SAMPLES = {"ci": 50, "run": 200}
-# a Monte Carlo deck is charged the mean of the die study's decks of bias and thresholds alone, and each transient
-# the rest of its study's CPU over its transients, from `ridge-bias ci` in a fresh build folder on the working tree
-# that became the commit drawing a die a sample; a mismatch or mc sweep deck is charged its study's CPU over its decks
-STUDY_COSTS.update({"montecarlo die": (1.44, 0.859), "montecarlo die_mm": (1.44, 0.910),
-                    "montecarlo mismatch": (2.72, 0.0), "montecarlo mc sweeps": (1.40, 0.0)})
+# a Monte Carlo deck is charged the mean of the die study's decks of bias and thresholds alone and each transient
+# the rest of its study's CPU over its transients, a mismatch deck 2.72 s as before the mismatch samples were timed
+# and each of its transients the rest, an mc sweep deck its study's CPU over its decks and the playback deck its
+# CPU, from the clean run of `bash .ci/run` on commit aa7438f
+STUDY_COSTS.update({"montecarlo die": (0.61, 1.23), "montecarlo die_mm": (0.61, 1.49),
+                    "montecarlo mismatch": (2.72, 1.01), "montecarlo mc sweeps": (0.68, 0.0), "playback": (6.9, 0.0)})
 
 
 def extracted(build):
@@ -267,6 +271,8 @@ def montecarlo_studies(runner, build, fits, ci, log=print, measured=False, work=
             raise SystemExit(f"the Monte Carlo needs {path}; run `ridge-bias ci` first")
     wells = signoff_bias(ROOT / SIGNOFF, montecarlo.REFERENCE_LIBRARY)
     counts = MC_CI if ci else MC_RUN
+    folder = Path(work) if work else Path(build) / "montecarlo"
+    adder, dist_cells = ((), ()) if measured else adder_path(reference, folder / "adder")
     results = []
     for study, (samples, timed) in counts.items():
         if ci or study == montecarlo.MISMATCH:
@@ -274,14 +280,143 @@ def montecarlo_studies(runner, build, fits, ci, log=print, measured=False, work=
         else:
             grid = {"temps": montecarlo.TEMPS,
                     "delay_points": tuple((v, t) for t in montecarlo.TEMPS for v in montecarlo.SUPPLIES)}
-        folder = Path(work) if work else Path(build) / "montecarlo"
         kept = montecarlo.load_measured(folder / f"{study}.pickle") if measured else None
         kit_samples = MC_KIT_SAMPLES["ci" if ci else "run"] if study == montecarlo.DIE else 0
         found = montecarlo.Study(runner, load_library, reference, kept.fits if kept else fits, study, samples, timed,
                                  wells=wells if study == montecarlo.MISMATCH else None, build=build, log=log,
-                                 kit_samples=kit_samples, work=folder, **grid)
+                                 kit_samples=kit_samples, work=folder,
+                                 dist_libraries={} if measured else point_libraries(build, dist_points(study, grid)),
+                                 dist_cells=dist_cells, adder=adder if study == montecarlo.DIE_MM else (), **grid)
         results.append(found.compare(kept) if kept else found.run())
     return results
+
+
+def dist_points(study, grid):
+    """The points at which a study times the distribution model's arcs: every point of the block with the die and
+    the kit's mismatch, and the reference point alone in the others, whose sigma only the reference point needs."""
+    points = grid["delay_points"]
+    return points if study == montecarlo.DIE_MM else [p for p in points if p == montecarlo.REFERENCE_POINT]
+
+
+def point_libraries(build, points):
+    """The library of each Monte Carlo point: the fbb corner's, or the zbb corner's where the generator withdraws
+    both biases and no fbb library is written."""
+    found = {}
+    for vdd, temp in points:
+        paths = [Path(build) / "lib" / f"ridge_hd__{corners.corner_name(temp, vdd, bias)}.lib" for bias in ("fbb", "zbb")]
+        path = next((p for p in paths if p.is_file()), None)
+        if path is None:
+            raise SystemExit(f"the distribution model at {vdd:g} V, {temp:g} C needs {paths[0]} or {paths[1].name}")
+        found[(vdd, temp)] = path
+    return found
+
+
+def adder_path(reference, workdir):
+    """The adder's worst path on the reference library, and the cells whose arcs the distribution model times."""
+    header = kit.header()
+    library = coverage.read(Path(reference).read_text())
+    slew = montecarlo.stage_estimate(library, header)
+    load = montecarlo.FANOUT * montecarlo.fanout_capacitance(library, header)
+    verilog, top = generator.ADDER
+    try:
+        return mcparts.adder_path(reference, ROOT / verilog, top, Path(workdir), slew, load)
+    except mcparts.PartError as error:
+        raise SystemExit(f"monte carlo: {error}") from None
+
+
+DIST_CI = "distribution"
+DIST_RUN = "distribution_run"
+
+
+def kept_blocks(folder):
+    return {study: montecarlo.load_measured(Path(folder) / f"{study}.pickle")
+            for study in (montecarlo.DIE_MM, montecarlo.DIE, montecarlo.MISMATCH)}
+
+
+def run_distribution(runner, build, command, run_name, work=None, apart=""):
+    """The delay distribution model from the Monte Carlo blocks that the run kept, and its playback; apart keeps
+    the files of `ridge-bias montecarlo` beside the CI sample's."""
+    folder = Path(work) if work else Path(build) / "montecarlo"
+    try:
+        blocks = kept_blocks(folder)
+        libraries = point_libraries(build, [point for point, _ in blocks[montecarlo.DIE_MM].plan.dist])
+        written, comparisons, left = playback.run_model(runner, blocks, libraries, Path(build) / "dist" / apart,
+                                                        run_name, kit.header())
+        text = playback.report_text(written, comparisons, left, blocks, command)
+    except (montecarlo.MonteCarloError, distribution.DistributionError, playback.PlaybackError) as error:
+        raise SystemExit(f"distribution: {error}") from None
+    path = Path(build) / "report" / ("distribution_run.md" if apart else "distribution.md")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"distribution model: {len(written)} files in {Path(build) / 'dist'}, report {path}", flush=True)
+    for c in comparisons:
+        print(f"  playback {c.path} {c.start} {c.probability:.0%}: {c.played * 1e6:.4g} us against "
+              f"{c.sampled * 1e6:.4g} us sampled, {c.error:+.1%} ({'pass' if c.passes else 'miss'})", flush=True)
+    return comparisons, left
+
+
+def distribution_rows(comparisons, left, prefix, corner=montecarlo.REFERENCE_LIBRARY):
+    """The pending row of each path whose rows are left out, with its worst figure."""
+    rows = []
+    for name, keys in sorted(left.items()):
+        worst = max((c for c in comparisons if c.path == name), key=lambda c: abs(c.error))
+        rows.append((f"{prefix}:{corner}:{name.replace(' ', '_')}",
+                     f"{worst.error:+.1%} at the {worst.probability:.0%} quantile, {worst.start} start "
+                     f"({worst.played * 1e6:.4g} us played back against {worst.sampled * 1e6:.4g} us over "
+                     f"{worst.samples} transistor-level samples); its rows are left out of the model: "
+                     + ", ".join(playback.row_label(key) for key in keys)))
+    return rows
+
+
+def merge_distribution(comparisons, left, pending=None):
+    """The pending rows of the main job's model replace those of its last run."""
+    pending = Path(pending) if pending else ROOT / "signoff" / "pending"
+    if not pending.is_file():
+        raise SystemExit(f"{pending} is missing")
+    pending.write_text(grid.merge_pending(pending.read_text(), distribution_rows(comparisons, left, DIST_RUN),
+                                          prefix=f"{DIST_RUN}:"))
+
+
+def replay(runner, build, run=False):
+    """The model's file at the reference point played back against the block that made it, without writing it
+    again."""
+    folder = Path(build) / "montecarlo" / ("run" if run else "")
+    path = Path(build) / "dist" / ("run" if run else "") / f"{montecarlo.REFERENCE_LIBRARY}.csv"
+    try:
+        mixed = montecarlo.load_measured(folder / f"{montecarlo.DIE_MM}.pickle")
+        library = point_libraries(build, [montecarlo.REFERENCE_POINT])[montecarlo.REFERENCE_POINT]
+        _, rows = distribution.read(path)
+        units = kit.header()
+        rows = {distribution.row_key(r): r for r in rows}
+        names = playback.complete(mixed, rows)
+        comparisons = playback.compare(runner, mixed, rows, playback.Nominal(coverage.read(library.read_text()),
+                                                                             units), names)
+    except (montecarlo.MonteCarloError, distribution.DistributionError, playback.PlaybackError) as error:
+        raise SystemExit(f"playback: {error}") from None
+    for name, _ in playback.PATHS:
+        if name not in names:
+            print(f"{name}: not played back, because the model leaves out rows of its stages")
+    for c in comparisons:
+        print(f"{c.path} {c.start} {c.probability:.0%}: {c.played * 1e6:.4g} us against {c.sampled * 1e6:.4g} us "
+              f"sampled, {c.error:+.1%} ({'pass' if c.passes else 'miss'})")
+    return comparisons
+
+
+def check_distribution(comparisons, left, pending=None):
+    """Every path that misses stands on signoff/pending, and none that passes does."""
+    pending = Path(pending) if pending else ROOT / "signoff" / "pending"
+    if not pending.is_file():
+        raise SystemExit(f"{pending} is missing")
+    prefix = f"{DIST_CI}:{montecarlo.REFERENCE_LIBRARY}:"
+    listed = {line.split()[0] for line in pending.read_text().splitlines() if line.startswith(prefix)}
+    wanted = dict(distribution_rows(comparisons, left, DIST_CI))
+    missing = sorted(set(wanted) - listed)
+    if missing:
+        raise SystemExit("distribution: the model misses and signoff/pending does not list it: "
+                         + "; ".join(f"{key}  {wanted[key]}" for key in missing))
+    stale = sorted(listed - set(wanted))
+    if stale:
+        raise SystemExit(f"distribution: signoff/pending lists {', '.join(stale)}, whose paths pass")
 
 
 def run_montecarlo(runner, build, command, fits, ci, work=None, name="montecarlo"):
@@ -381,7 +516,7 @@ def grid_names(bias):
 
 # the studies that others wait for: the reference library, which the generator's load and the device study are
 # mapped onto, the generator, whose wells the fbb corners take, and the device study and the fbb library at 0.40 V
-# and 25 C, which the Monte Carlo takes; the Monte Carlo itself, the largest block, starts as soon as it can
+# and 25 C, which the Monte Carlo takes
 CRITICAL = (f"cells {REFERENCE}", "generator", "devices", f"cells {CI_FBB}", "montecarlo")
 
 
@@ -391,8 +526,8 @@ def main_job_rank(study):
 
 def main_job(runner, build, command):
     """The main job: the reference library, the grid's zbb corners and the plain-netlist library, then the
-    generator, the device study, the fbb corners and the Monte Carlo as each can start, side by side on one pool
-    of ngspice workers.
+    generator, the device study and the fbb corners as each can start, side by side on one pool of ngspice
+    workers, and the Monte Carlo once every library is written.
 
     Returns the summary of every corner written, and the generator's points of the grid where it withdraws both
     biases."""
@@ -421,13 +556,12 @@ def main_job(runner, build, command):
                 check_bias((found.vpb, found.vnb), signoff_bias(ROOT / SIGNOFF, name), name)
             corner_jobs[name] = threads.submit(characterise, runner, [name], RUN_CELLS, build, lib, command,
                                                {name: (found.vpb, found.vnb)})
-        # the Monte Carlo's wells are the CI sample's, and its timed samples take the fbb library of that corner
-        corner_jobs[CI_FBB].result()
-        found = devices_job.result()
-        montecarlo_job = threads.submit(run_montecarlo, runner, build, command, found.fits, False)
+        # the distribution model times its arcs at the centre of every point's own library, so the Monte Carlo
+        # waits for them all
         for name, job in corner_jobs.items():
             summary.update(job.result())
-        montecarlo_job.result()
+        found = devices_job.result()
+        run_montecarlo(runner, build, command, found.fits, False)
         plain_job.result()
     except BaseException:
         # the workers go first, so that every study waiting on them ends at once
@@ -497,6 +631,10 @@ def dispatch(argv=None):
     sub.add_parser("devices", help="the device fits, the recomputed V_thp0 and V_thn0 and the mean-bias prediction")
     sub.add_parser("montecarlo", help="the main job's Monte Carlo alone, on the libraries that BUILD/lib holds, "
                                       "kept apart from the CI sample's")
+    play_parser = sub.add_parser("playback", help="the delay distribution model at the reference point played back "
+                                                  "in ngspice against the transistor-level paths of its block")
+    play_parser.add_argument("--run", action="store_true", help="the model of `ridge-bias montecarlo`, not the CI "
+                                                                "sample's")
     report_parser = sub.add_parser("report", help="the summary of the last run, with signoff's figures")
     report_parser.add_argument("--plain", action="store_true", help="the plain-netlist library's kit median")
     report_parser.add_argument("--signoff", default=report.CONFIGURATION,
@@ -544,8 +682,14 @@ def dispatch(argv=None):
         return 0
     if args.study == "montecarlo":
         found = run_devices(runner, args.build, command)
-        run_montecarlo(runner, args.build, command, found.fits, ci=False,
-                       work=Path(args.build) / "montecarlo" / "run", name="montecarlo_run")
+        work = Path(args.build) / "montecarlo" / "run"
+        run_montecarlo(runner, args.build, command, found.fits, ci=False, work=work, name="montecarlo_run")
+        comparisons, left = run_distribution(runner, args.build, command, "montecarlo", work, "run")
+        merge_distribution(comparisons, left)
+        runner.report()
+        return 0
+    if args.study == "playback":
+        replay(runner, args.build, run=args.run)
         runner.report()
         return 0
     if args.study == "generator" and args.size:
@@ -578,9 +722,11 @@ def dispatch(argv=None):
         mapped = map_libraries(summary, args.build)
         found = run_devices(runner, args.build, command)
         run_montecarlo(runner, args.build, command, found.fits, ci=True)
+        played = run_distribution(runner, args.build, command, "ci")
     else:
         start = time.time()
         summary, withdrawn = main_job(runner, args.build, command)
+        merge_distribution(*run_distribution(runner, args.build, command, "all"))
         mapped = map_libraries(summary, args.build)
         path = grid.write({name: entry for name, entry in summary.items() if name != REFERENCE}, withdrawn,
                           runner.ledger, args.build, command, time.time() - start, ROOT)
@@ -590,6 +736,7 @@ def dispatch(argv=None):
         save_summary(args.build, summary, runner.ledger, mapped)
     if args.study == "ci":
         check_budget(runner.ledger)
+        check_distribution(*played)
     return 0
 
 

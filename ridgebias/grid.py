@@ -113,11 +113,10 @@ def configuration(summary, command):
     return "\n".join(lines) + "\n", pending
 
 
-def merge_pending(text, rows):
-    """signoff/pending with the rows of what this configuration left out replaced by rows, which go where the first
-    of them stood, or else before the first todo row. Other rows of the configuration, such as signoff's findings
-    on a written library, stay."""
-    prefix = f"{CONFIGURATION}:liberty:"
+def merge_pending(text, rows, prefix=f"{CONFIGURATION}:liberty:"):
+    """signoff/pending with the rows under prefix, what this configuration left out, replaced by rows, which go
+    where the first of them stood, or else before the first todo row. Other rows of the configuration, such as
+    signoff's findings on a written library, stay."""
     lines = text.splitlines(keepends=True)
     mine = [n for n, line in enumerate(lines) if line.startswith(prefix)]
     kept = [line for line in lines if not line.startswith(prefix)]

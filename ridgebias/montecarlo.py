@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate, special, stats
 
-from . import coverage, deck, devices, die, generator, kit, logic, measure, netlist
+from . import coverage, deck, devices, die, generator, kit, logic, mcparts, measure, netlist
 from .run import RunError
 
 DIE, DIE_MM, MISMATCH = "die", "die_mm", "mismatch"
@@ -240,12 +240,21 @@ class Plan:
     wells: tuple = None        # (VPB, VNB) of the library, where the cells' wells don't follow the generators
     sizes: generator.Sizes = generator.SIZES
     sweeps: bool = True        # False where the kit's mismatch would give each sweep device a draw of its own
+    dist: tuple = ()           # (point, DistArcs) of the distribution model's arcs at each point that times them
+    adder: tuple = ()          # Stages of the adder's path, timed at the reference point
+    driven: bool = False       # the paths' inputs come through a path cell instead of straight from the source
 
     def estimate(self, key):
         for found, value in self.estimates:
             if found == key:
                 return value
         raise MonteCarloError(f"no delay estimate for {key}")
+
+    def dist_at(self, point):
+        for found, arcs in self.dist:
+            if found == point:
+                return arcs
+        return ()
 
 
 @dataclass(frozen=True)
@@ -261,10 +270,14 @@ def _pins(cell, values):
     return " ".join(values.get(p, values.get(p.lower(), p.lower())) for p in kit.subckt_pins(cell))
 
 
-def _path_lines(prefix, wells, fanout_load):
-    """A chain of path cells, each loaded by the inputs of FANOUT cells: the next stage and capacitors."""
+def _path_lines(prefix, wells, fanout_load, driven=False):
+    """A chain of path cells, each loaded by the inputs of FANOUT cells: the next stage and capacitors; a driven
+    path takes its input edge from one more path cell."""
     cell = kit.full_name(PATH_CELL)
-    lines = [f"v{prefix}pwr vdd {prefix}pwr 0", f"v{prefix}in {prefix}in 0 pulse(0 0 0 1 1 1 1)"]
+    source = f"{prefix}src" if driven else f"{prefix}in"
+    lines = [f"v{prefix}pwr vdd {prefix}pwr 0", f"v{prefix}in {source} 0 pulse(0 0 0 1 1 1 1)"]
+    if driven:
+        lines += mcparts.driver_lines(prefix, source, f"{prefix}in", wells, (FANOUT - 1) * fanout_load)
     node = f"{prefix}in"
     for stage in range(1, PATH_STAGES + 1):
         out = f"{prefix}{stage}"
@@ -318,14 +331,28 @@ def groups_at(plan, vdd, temp, header):
     if (vdd, temp) == REFERENCE_POINT and plan.arcs:
         found.append(("arcs", [(f"vr{index}", _ramp(arc.slew, header), _ramp(arc.slew, header))
                                for index, arc in enumerate(plan.arcs)]))
+    arcs = plan.dist_at((vdd, temp))
+    if arcs:
+        index = plan.delay_points.index((vdd, temp))
+        found.append((f"{mcparts.DIST}{index}", [(f"vd{n}", ramp, ramp) for n in range(len(arcs))]))
+    if (vdd, temp) == REFERENCE_POINT and plan.adder:
+        found.append((mcparts.ADDER, [(f"v{mcparts.ADDER}in", ramp, ramp)]))
     return found
+
+
+def window_group(group):
+    """The group whose windows a transient group takes: every point's distribution arcs share theirs."""
+    return mcparts.DIST if group.startswith(mcparts.DIST) else group
 
 
 def timing(plan, vdd, temp, group, sources, state):
     """Stop time and largest step of a group's transient, for samples with both networks applied or any other."""
+    group = window_group(group)
     least, most = plan.estimate(((vdd, temp), group, state))
     start = max(lead + ramp for _, lead, ramp in sources)
-    span = PATH_STAGES * most if group in PATH_PREFIXES else most
+    # a distribution arc's input comes through its driver stages, and the adder's estimate is its whole path
+    span = PATH_STAGES * most if group in PATH_PREFIXES else \
+        (mcparts.DRIVER_STAGES + 1) * most if group == mcparts.DIST else most
     stop = start + WINDOW_FACTOR * span
     return stop, max(least / STEPS_PER_EDGE, stop / MAX_STEPS)
 
@@ -342,11 +369,19 @@ def timed_circuits(plan, label, model_lib, section, cells, seed):
     wells = (["vwp vwp 0 0", "vwn vwn 0 0"] if plan.wells is None else
              [f"vwp vwp 0 {plan.wells[0]:g}", f"vwn vwn 0 {plan.wells[1]:g}"])
     fbb, zbb = PATH_PREFIXES
-    found = {fbb: wells + _path_lines(fbb, ("vwp", "vwn"), plan.fanout_load),
-             zbb: _path_lines(zbb, ("vdd", "0"), plan.fanout_load)}
+    found = {fbb: wells + _path_lines(fbb, ("vwp", "vwn"), plan.fanout_load, plan.driven),
+             zbb: _path_lines(zbb, ("vdd", "0"), plan.fanout_load, plan.driven)}
     if plan.arcs:
         found["arcs"] = wells + [line for number, arc in enumerate(plan.arcs) for line in _arc_lines(number, arc,
                                                                                                      ("vwp", "vwn"))]
+    for index, point in enumerate(plan.delay_points):
+        arcs = plan.dist_at(point)
+        if arcs:
+            found[f"{mcparts.DIST}{index}"] = wells + mcparts.dist_lines(arcs, ("vwp", "vwn"),
+                                                                          (FANOUT - 1) * plan.fanout_load)
+    if plan.adder:
+        found[mcparts.ADDER] = wells + mcparts.adder_lines(plan.adder, ("vwp", "vwn"), plan.driven,
+                                                           (FANOUT - 1) * plan.fanout_load)
     return {group: "\n".join([f"* ridge-bias monte carlo {label} {group}"] + common + body + [".end"]) + "\n"
             for group, body in found.items()}
 
@@ -371,6 +406,10 @@ def sourced(circuits, folder=None):
 def group_saves(plan, group):
     if group in PATH_PREFIXES:
         return ["vdd"] + [f"{group}{s}" for s in ["in"] + list(range(1, PATH_STAGES + 1))] + [f"i(v{group}pwr)"]
+    if group == mcparts.ADDER:
+        return ["vdd"] + mcparts.adder_saves(plan.adder)
+    if group.startswith(mcparts.DIST):
+        return ["vdd"] + mcparts.dist_saves(plan.dist_at(plan.delay_points[int(group[len(mcparts.DIST):])]))
     return ["vdd"] + [f"r{n}_{k}" for n in range(len(plan.arcs)) for k in ("in", "out")]
 
 
@@ -481,6 +520,7 @@ class Sample:
     shifts: dict = field(default_factory=dict)      # (role, temp) -> threshold less the typical one, V
     delays: dict = field(default_factory=dict)      # (quantity, vdd, temp, input edge) -> delay, s
     slews: dict = field(default_factory=dict)
+    inputs: dict = field(default_factory=dict)      # the input slew of each distribution arc, s
     stages: dict = field(default_factory=dict)      # (path prefix, vdd, temp, input edge) -> stage delays, s
     energy: dict = field(default_factory=dict)      # (path prefix, vdd, temp, input edge) -> J from VDD
     failures: list = field(default_factory=list)    # (quantity, point, reason)
@@ -522,7 +562,14 @@ def read_sample(plots, layout, plan, header, seed):
             elif step.kind == "edges":
                 for source, window in step.windows:
                     if source in (f"v{p}in" for p in PATH_PREFIXES):
-                        _read_path(sample, plot, step, window, source[1:-2], header)
+                        _read_path(sample, plot, step, window, source[1:-2], header, plan.driven)
+                    elif source == f"v{mcparts.ADDER}in":
+                        mcparts.read_adder(sample, plot, step, window, plan.adder, header, _level_text,
+                                           plan.driven)
+                    elif source.startswith("vd"):
+                        index = int(source[2:])
+                        mcparts.read_dist(sample, plot, step, window, plan.dist_at((step.vdd, step.temp))[index],
+                                          index, header, _level_text)
                     else:
                         index = int(source[2:])
                         _read_arc(sample, plot, step, window, index, plan.arcs[index], header)
@@ -538,6 +585,10 @@ def _group_of(what):
     for prefix in PATH_PREFIXES:
         if what.startswith(path_name(prefix)):
             return prefix
+    if what.startswith("path adder"):
+        return mcparts.ADDER
+    if what.startswith("dist "):
+        return mcparts.DIST
     return "arcs"
 
 
@@ -545,13 +596,14 @@ def path_name(prefix):
     return f"path {'fbb' if prefix == PATH_PREFIXES[0] else 'zbb'}"
 
 
-def _read_path(sample, plot, step, window, prefix, header):
+def _read_path(sample, plot, step, window, prefix, header, driven=False):
     t = np.asarray(plot["time"].real, float)
     vin = np.asarray(plot[f"{prefix}in"].real, float)
     lead, _, end = window
     vdd = step.vdd
-    key = (prefix, vdd, step.temp, step.edge)
-    node_in, edge_in, parts = vin, step.edge, []
+    start = mcparts.after_drivers(step.edge) if driven else step.edge
+    key = (prefix, vdd, step.temp, start)
+    node_in, edge_in, parts = vin, start, []
     try:
         for stage in range(1, PATH_STAGES + 1):
             out = np.asarray(plot[f"{prefix}{stage}"].real, float)
@@ -559,11 +611,11 @@ def _read_path(sample, plot, step, window, prefix, header):
             parts.append(_crossing_delay(t, node_in, out, edge_in, edge_out, vdd, header, 0.5 * lead, end))
             node_in, edge_in = out, edge_out
     except measure.MeasureError as error:
-        sample.failures.append((f"{path_name(prefix)} {step.edge}", (vdd, step.temp),
+        sample.failures.append((f"{path_name(prefix)} {start}", (vdd, step.temp),
                                 f"{error}; " + _level_text(out, vdd)))
         return
     sample.stages[key] = parts
-    sample.delays[(f"{path_name(prefix)} {step.edge}", vdd, step.temp, step.edge)] = float(sum(parts))
+    sample.delays[(f"{path_name(prefix)} {start}", vdd, step.temp, start)] = float(sum(parts))
     # the switching energy alone, as the windows of the two paths differ in length
     current = -np.asarray(plot[f"i(v{prefix}pwr)"].real, float)
     sample.energy[key] = vdd * measure.integral(t, current - current[0], 0.0, float(t[-1]))
@@ -840,6 +892,7 @@ class Measured:
     kit_sweeps: list = field(default_factory=list)   # Sample of each sweep deck on the kit's own mc section
     drawn_values: dict = field(default_factory=dict)  # seed -> term -> value of each die
     terms: list = field(default_factory=list)         # (Vary, file, nominal) of every drawn term
+    decks: dict = field(default_factory=dict)         # seed -> digest of the deck whose samples were kept
 
 
 def save_measured(measured, path):
@@ -871,7 +924,7 @@ def _applied(network, n2, vdd):
 class Study:
     def __init__(self, runner, load_library, reference_library, fits, study, samples, delay_samples=None,
                  temps=CI_TEMPS, supplies=SUPPLIES, delay_points=CI_DELAY_POINTS, wells=None, build="build", work=None,
-                 sizes=generator.SIZES, log=print, kit_samples=0):
+                 sizes=generator.SIZES, log=print, kit_samples=0, dist_libraries=None, dist_cells=(), adder=()):
         self.runner = runner
         self.load_library = Path(load_library)
         self.reference_library = Path(reference_library)
@@ -890,6 +943,9 @@ class Study:
         self.sizes = sizes
         self.log = log
         self.kit_samples = kit_samples
+        self.dist_libraries = {point: Path(path) for point, path in (dist_libraries or {}).items()}
+        self.dist_cells = tuple(dist_cells)
+        self.adder = tuple(adder)
         self.header = kit.header()
         self.devices = devices.devices_of(sizes)
         if study not in SECTIONS:
@@ -945,8 +1001,35 @@ class Study:
         if not delays:
             return Plan(self.study, self.temps, self.supplies, (), (), (), 0.0, self.wells, self.sizes, self.sweeps)
         arcs = self.arcs() if REFERENCE_POINT in self.delay_points else ()
+        adder = self.adder if REFERENCE_POINT in self.delay_points else ()
         return Plan(self.study, self.temps, self.supplies, self.delay_points, arcs, tuple(estimates.items()),
-                    fanout_capacitance(self.reference, self.header), self.wells, self.sizes, self.sweeps)
+                    fanout_capacitance(self.reference, self.header), self.wells, self.sizes, self.sweeps,
+                    self.dist(), adder, self.study == DIE_MM)
+
+    def dist(self):
+        """(point, arcs) of the distribution model at every delay point whose library is given."""
+        if not hasattr(self, "_dist"):
+            found = []
+            for point in self.delay_points:
+                path = self.dist_libraries.get(point)
+                if path is None or not self.dist_cells:
+                    continue
+                try:
+                    library = coverage.read(path.read_text())
+                    present = {c.args[0] for c in library.children("cell")}
+                    # a cell that the point's library leaves out has no reference point there
+                    cells = [c for c in self.dist_cells if kit.full_name(c) in present]
+                    missing = [c for c in self.dist_cells if c not in cells]
+                    if missing:
+                        self.log(f"monte carlo {self.study}: {path.name} leaves out {', '.join(missing)}, and the "
+                                 f"distribution model has no rows for {'them' if len(missing) > 1 else 'it'} there",
+                                 flush=True)
+                    if cells:
+                        found.append((point, tuple(mcparts.dist_arcs(library, self.header, cells))))
+                except (OSError, coverage.CoverageError, mcparts.PartError) as error:
+                    raise MonteCarloError(f"{path}: {error}") from None
+            self._dist = tuple(found)
+        return self._dist
 
     def rough_windows(self):
         rough = {}
@@ -962,6 +1045,14 @@ class Study:
                 rough[(point, *key)] = (stage, ROUGH_FACTOR * stage)
             rough[(point, "arcs", "applied")] = (min(arcs) / 2, 2 * max(arcs))
             rough[(point, "arcs", "any")] = (min(arcs), ROUGH_FACTOR * max(arcs))
+            dist = [v for found, arcs_there in self.dist() if found == point for arc in arcs_there
+                    for v in arc.delay + arc.transition] + [stage]
+            rough[(point, mcparts.DIST, "applied")] = (min(dist) / 2, 2 * max(dist))
+            rough[(point, mcparts.DIST, "any")] = (min(dist), ROUGH_FACTOR * max(dist))
+            if self.adder:
+                length = len(self.adder) * max(dist)
+                rough[(point, mcparts.ADDER, "applied")] = (min(dist) / 2, 2 * length)
+                rough[(point, mcparts.ADDER, "any")] = (min(dist), ROUGH_FACTOR * length)
         return rough
 
     def typical(self, load):
@@ -1009,10 +1100,18 @@ class Study:
                               if k[0] == prefix and k[1:3] == point for d in parts]
                     estimates[(point, prefix, state)] = (min(stages), max(stages)) if stages else \
                         rough[(point, prefix, state)]
-                values = [v for name in decks for k, v in list(found[name].delays.items())
-                          + list(found[name].slews.items()) if k[1:3] == point and not k[0].startswith("path")]
-                estimates[(point, "arcs", state)] = (min(values), max(values)) if values else \
-                    rough[(point, "arcs", state)]
+                for group in ("arcs", mcparts.DIST):
+                    values = [v for name in decks for k, v in list(found[name].delays.items())
+                              + list(found[name].slews.items()) if k[1:3] == point and _group_of(k[0]) == group]
+                    if (point, group, state) in rough:
+                        estimates[(point, group, state)] = (min(values), max(values)) if values else \
+                            rough[(point, group, state)]
+                if (point, mcparts.ADDER, state) in rough:
+                    paths = [parts for name in decks for k, parts in found[name].stages.items()
+                             if k[0] == mcparts.ADDER and k[1:3] == point]
+                    estimates[(point, mcparts.ADDER, state)] = \
+                        (min(min(p) for p in paths), max(sum(p) for p in paths)) if paths else \
+                        rough[(point, mcparts.ADDER, state)]
         return found, estimates
 
     def run(self):
@@ -1054,7 +1153,7 @@ class Study:
                  "with the path and the reference arcs", flush=True)
         kit_decks = self.kit_sweep_decks() if self.study == DIE else []
         from . import raw
-        read, failed = {}, {}
+        read, failed, digests = {}, {}, {}
         for round_number in range(SAMPLE_ROUNDS):
             outcomes = self.runner.run([d for d, _, _ in made.values()], f"montecarlo {self.study}", keep_going=True)
             again = {}
@@ -1067,6 +1166,7 @@ class Study:
                     continue
                 sample = read_sample(raw.read(outcome.raw), layout, plan, self.header, seed)
                 read[index] = sample
+                digests[seed] = made_deck.digest
                 # a die slower than the typical decks' windows allow runs again with the windows of its missed
                 # groups grown
                 short = {(point, _group_of(what)) for what, point, _ in sample.failures}
@@ -1103,7 +1203,7 @@ class Study:
         values = {s.seed: libraries[s.seed - SEED_BASE][2] for s in samples} if self.study in DRAWN else {}
         return Measured(self.study, self.samples, self.delay_samples, samples, typical, plans[0], load_error,
                         failures, self.fits, kit_samples, values,
-                        [(t.vary, t.file, t.nominal) for t in getattr(self, "_die_terms", [])])
+                        [(t.vary, t.file, t.nominal) for t in getattr(self, "_die_terms", [])], digests)
 
     def kit_sweep_decks(self, count=None):
         """Decks of the threshold sweeps alone on the kit's own mc section, for the second row of the spreads."""

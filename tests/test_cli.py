@@ -102,9 +102,11 @@ def test_monte_carlo_decks_and_transients_are_costed():
     ledger = ledger_with((LOW, 1, 0, 0))
     ledger.rows["montecarlo die"] = {"decks": 204, "cached": 2, "failed": 1, "transients": 78, "cpu": 1.0}
     ledger.rows["montecarlo die_mm"] = {"decks": 16, "cached": 1, "failed": 0, "transients": 96, "cpu": 1.0}
-    ledger.rows["montecarlo mismatch"] = {"decks": 53, "cached": 0, "failed": 0, "transients": 0, "cpu": 1.0}
+    ledger.rows["montecarlo mismatch"] = {"decks": 53, "cached": 0, "failed": 0, "transients": 40, "cpu": 1.0}
     ledger.rows["montecarlo mc sweeps"] = {"decks": 50, "cached": 0, "failed": 0, "transients": 0, "cpu": 1.0}
-    hand = 0.87 * 1 + 1.44 * 205 + 0.859 * 78 + 1.44 * 16 + 0.910 * 96 + 2.72 * 53 + 1.40 * 50
+    ledger.rows["playback"] = {"decks": 1, "cached": 0, "failed": 0, "transients": 1, "cpu": 1.0}
+    hand = (0.87 * 1 + 0.61 * 205 + 1.23 * 78 + 0.61 * 16 + 1.49 * 96 + 2.72 * 53 + 1.01 * 40 + 0.68 * 50
+            + 6.9 * 1)
     assert cli.cost_estimate(ledger) == pytest.approx(hand, rel=1e-12)
 
 
@@ -197,3 +199,65 @@ def test_a_failing_corner_stops_every_study_of_the_main_job(monkeypatch):
 ])
 def test_the_studies_that_others_wait_for_go_first(study, rank):
     assert cli.main_job_rank(study) == rank
+
+
+# the delay distribution model's pending rows
+
+def comparison(path, error):
+    from ridgebias import playback
+    return playback.Comparison(path, "rise", 0.5, 1.0, 1.0 + error, 1.0, (0.9, 1.1), 40, 0)
+
+
+MISSED = [comparison("path fbb", 0.02), comparison("path adder", 0.101), comparison("path adder", -0.2)]
+LEFT = {"path adder": [("nand2_1", "A", "Y", "", "fall")]}
+KEY = "distribution:tt_025C_0v40_fbb:path_adder"
+
+
+def test_a_listed_miss_passes(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"todo:x  y\n{KEY}  -20.0% at the 50% quantile\n")
+    cli.check_distribution(MISSED, LEFT, pending)
+
+
+def test_a_miss_that_is_not_listed_fails_with_its_figure(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("todo:x  y\n")
+    with pytest.raises(SystemExit, match=r"path_adder  -20\.0% at the 50% quantile"):
+        cli.check_distribution(MISSED, LEFT, pending)
+
+
+def test_a_listed_path_that_passes_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"{KEY}  old\n")
+    with pytest.raises(SystemExit, match="whose paths pass"):
+        cli.check_distribution([comparison("path adder", 0.099)], {}, pending)
+
+
+def test_a_missing_pending_list_fails(tmp_path):
+    with pytest.raises(SystemExit, match="missing"):
+        cli.check_distribution(MISSED, LEFT, tmp_path / "pending")
+
+
+def test_the_worst_figure_of_a_path_names_its_row():
+    rows = cli.distribution_rows(list(reversed(MISSED)), LEFT, "distribution")
+    assert rows == [(KEY, rows[0][1])]
+    assert rows[0][1].startswith("-20.0% at the 50% quantile")
+    assert rows[0][1].endswith("nand2_1 A->Y fall")
+
+
+def test_the_main_job_replaces_its_own_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("a  1\ndistribution_run:tt_025C_0v40_fbb:path_fbb  old\ntodo:x  y\n")
+    cli.merge_distribution(MISSED, LEFT, pending)
+    lines = pending.read_text().splitlines()
+    assert lines[0] == "a  1"
+    assert lines[1].startswith("distribution_run:tt_025C_0v40_fbb:path_adder  -20.0%")
+    assert lines[2] == "todo:x  y"
+
+
+def test_only_the_block_with_mismatch_times_the_model_at_every_point():
+    from ridgebias import montecarlo
+    grid = {"delay_points": ((0.3, -15.0), montecarlo.REFERENCE_POINT, (0.8, 75.0))}
+    assert cli.dist_points(montecarlo.DIE_MM, grid) == grid["delay_points"]
+    assert cli.dist_points(montecarlo.DIE, grid) == [montecarlo.REFERENCE_POINT]
+    assert cli.dist_points(montecarlo.MISMATCH, {"delay_points": ()}) == []

@@ -294,12 +294,16 @@ write out.raw
 .endc
 .end
 """
-DRIVER = """import sys
+DRIVER = """import signal
+import sys
 from ridgebias import run
 from ridgebias.deck import Deck
+# a shell starts a background job with SIGINT ignored, and the test's driver must take it as a terminal's Ctrl-C
+signal.signal(signal.SIGINT, signal.default_int_handler)
 run.handle_stop()
 runner = run.Runner(sys.argv[1], jobs=2, quiet=True)
-decks = [Deck(f"slow {n}", sys.argv[2].format(number=n), 25, vectors=("v(out)",)) for n in range(1, 7)]
+decks = [Deck(f"slow {n}", sys.argv[2].format(number=n), 25, vectors=("v(out)",))
+         for n in range(1, int(sys.argv[3]) + 1)]
 try:
     runner.run(decks)
 except KeyboardInterrupt:
@@ -308,10 +312,12 @@ except KeyboardInterrupt:
 """
 ROOT = Path(__file__).resolve().parent.parent
 POLLS = 1200
+# enough decks that a loaded machine can't finish them all between the second deck and the signal
+SLOW_DECKS = 10
 
 
 def slow_decks():
-    return [Deck(f"slow {n}", SLOW.format(number=n), 25, vectors=("v(out)",)) for n in range(1, 7)]
+    return [Deck(f"slow {n}", SLOW.format(number=n), 25, vectors=("v(out)",)) for n in range(1, SLOW_DECKS + 1)]
 
 
 def ngspice_under(folder):
@@ -334,7 +340,7 @@ def start_driver(tmp_path):
     build = tmp_path / "build"
     script = tmp_path / "driver.py"
     script.write_text(DRIVER)
-    process = subprocess.Popen([sys.executable, str(script), str(build), SLOW], cwd=tmp_path,
+    process = subprocess.Popen([sys.executable, str(script), str(build), SLOW, str(SLOW_DECKS)], cwd=tmp_path,
                                env={**os.environ, "PYTHONPATH": str(ROOT)})
     for _ in range(POLLS):
         if len(list((build / "cache").glob("*/out.raw"))) >= 2 if (build / "cache").is_dir() else False:
@@ -362,13 +368,13 @@ def test_run_cut_short_ends_its_ngspice_and_the_next_run_reuses_every_finished_d
     assert process.wait() == 130
     assert wait_for_none(build) == []
     finished = len(list((build / "cache").glob("*/out.raw")))
-    assert 2 <= finished < 6
+    assert 2 <= finished < SLOW_DECKS
 
     again = run.Runner(build, jobs=2, quiet=True)
     outcomes = again.run(slow_decks(), study="slow")
     again.close()
     assert sum(o.cached for o in outcomes.values()) == finished
-    assert again.ledger.rows["slow"]["decks"] == 6 - finished
+    assert again.ledger.rows["slow"]["decks"] == SLOW_DECKS - finished
 
 
 def test_killed_run_takes_its_ngspice_with_it(tmp_path):

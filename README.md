@@ -1,8 +1,8 @@
 # ridge-bias
 
-ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, and short reports.
+ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, a CSV model of delay distributions that it plays back in ngspice, and short reports.
 
-The cell study of all nine library cells, the generator study with its settling transients, the macro's Liberty, the device fits and the Monte Carlo studies are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. `make run` characterises the nine cells at every operating point of the grid (0.30 to 0.80 V at -15, 25 and 75 C, with the wells at the rails and at the loaded generator's outputs); reports/grid.md holds one whole run of it, and the cells that it left out stand in signoff/pending with their reasons. The writer of the delay distribution and the adder proof are not built yet, and each stands as a `todo:` row there too.
+The cell study of all nine library cells, the generator study with its settling transients, the macro's Liberty, the device fits, the Monte Carlo studies and the delay distribution model with its playback are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. `make run` characterises the nine cells at every operating point of the grid (0.30 to 0.80 V at -15, 25 and 75 C, with the wells at the rails and at the loaded generator's outputs); reports/grid.md holds one whole run of it, and the cells that it left out stand in signoff/pending with their reasons. The adder proof and the LVF tables are not built yet, and each stands as a `todo:` row there too.
 
 ## Set-up on a fresh machine
 
@@ -10,8 +10,8 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults, about two hours on an eight-core machine (116 minutes on a clean clone of commit 6f8a61b, 113 of them in `ridge-bias all` for 52,809 CPU-seconds of ngspice, reports/grid.md; that commit did not yet write the macro's Liberty): extracts the library cells with Magic, characterises all nine at tt_025C_1v80_zbb and at every operating point of the grid, runs the generator study and the device study at every temperature and the Monte Carlo over the whole grid, all on one pool of ngspice workers, writes build/lib/ (the cell libraries and the macro's Liberty of every operating point), build/generator/ and build/report/ (grid.md per corner: cells written and left out, range, worst unseen-points figure, wells and cost), writes signoff/ridge_grid.toml from the run's corners and biases and signoff/fbb_gen_grid.toml from the generator study's operating points, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_grid.toml, signoff/fbb_gen_grid.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md. It prints a line as each cell of each corner finishes a round of decks; stopped with Ctrl-C or SIGTERM it ends its own ngspice processes, and run again it reads every finished deck from the cache under build/cache |
-| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and its macro library at tt_025C_0v40, the device fits and the CI Monte Carlo afresh, maps a small design onto every written library with Yosys, runs the tests that read the written libraries (among them OpenSTA on the macro beside a mapped design, through sta/macro_leakage.tcl) and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
+| `make run` | the main job on embedded defaults, about two hours on an eight-core machine before the delay distribution model (116 minutes on a clean clone of commit 6f8a61b, 113 of them in `ridge-bias all` for 52,809 CPU-seconds of ngspice, reports/grid.md; that commit did not yet write the macro's Liberty) and by estimate near four hours with it, not run whole since (doc/distribution.rst, Runs): extracts the library cells with Magic, characterises all nine at tt_025C_1v80_zbb and at every operating point of the grid, runs the generator study and the device study at every temperature and, once every library is written, the Monte Carlo over the whole grid, all on one pool of ngspice workers, writes the delay distribution model at every point of the Monte Carlo into build/dist/ and plays it back at 0.40 V and 25 C, writes build/lib/ (the cell libraries and the macro's Liberty of every operating point), build/generator/ and build/report/ (grid.md per corner: cells written and left out, range, worst unseen-points figure, wells and cost), writes signoff/ridge_grid.toml from the run's corners and biases and signoff/fbb_gen_grid.toml from the generator study's operating points, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_grid.toml, signoff/fbb_gen_grid.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md. It prints a line as each cell of each corner finishes a round of decks; stopped with Ctrl-C or SIGTERM it ends its own ngspice processes, and run again it reads every finished deck from the cache under build/cache |
+| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and its macro library at tt_025C_0v40, the device fits, the CI Monte Carlo and the delay distribution model at tt_025C_0v40_fbb afresh, plays the model back in ngspice, maps a small design onto every written library with Yosys, runs the tests that read the written libraries (among them OpenSTA on the macro beside a mapped design, through sta/macro_leakage.tcl) and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml and signoff/fbb_gen.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
 
@@ -47,7 +47,18 @@ The macro's Liberty, build/lib/ridge_fbb_gen__POINT.lib, is written at every ope
 
 ## Monte Carlo
 
-The Monte Carlo draws a die for each sample from the kit's process statistics (every `vary` line of the commented statistics block of models_global.spice, drawn once from the sample's seed and written into its own copy of the parameter files), so that every device of a sample shares its die, as the FBB paper's generator assumes. In CI it runs 200 such samples, the first 50 timed, 10 timed samples of the die with the kit's mismatch and 50 samples of the kit's `tt_mm` section, each a deck of its own with seed 1000 plus its index. A deck holds the loaded generators and threshold sweeps, and a timed one also an inverter path and the reference arcs of inv_8 and nand2_1 in circuits of their own whose wells take the generators' operating point. The study compares the sampled mean bias with eq. 11 and 12 and the sampled delay mean and sigma with eq. 20 and 22, each point with its standard error, and reports the drawn terms, the equivalent threshold sigma of each device beside that of the kit's own `mc` section, the delay quantiles, the lognormal fit of each delay, error histograms and the FBB paper's headline figures. `make run` runs 500, 200 and 200 samples over the whole grid, and `ridge-bias montecarlo` runs that Monte Carlo alone on the libraries already written. doc/montecarlo.rst describes the method. The report is build/report/montecarlo.md, reports/montecarlo.md holds that of one clean CI run, and reports/montecarlo_run.md that of the main job's Monte Carlo run whole.
+The Monte Carlo draws a die for each sample from the kit's process statistics (every `vary` line of the commented statistics block of models_global.spice, drawn once from the sample's seed and written into its own copy of the parameter files), so that every device of a sample shares its die, as the FBB paper's generator assumes. In CI it runs 200 such samples, the first 50 timed, 80 timed samples of the die with the kit's mismatch and 50 timed samples of the kit's `tt_mm` section, each a deck of its own with seed 1000 plus its index. A deck holds the loaded generators and threshold sweeps, and a timed one also an inverter path, the reference arcs of inv_8 and nand2_1 and the arcs of the delay distribution model in circuits of their own whose wells take the generators' operating point; a sample of the die with mismatch also holds the adder's worst path. The study compares the sampled mean bias with eq. 11 and 12 and the sampled delay mean and sigma with eq. 20 and 22, each point with its standard error, and reports the drawn terms, the equivalent threshold sigma of each device beside that of the kit's own `mc` section, the delay quantiles, the lognormal fit of each delay, error histograms and the FBB paper's headline figures. `make run` runs 500, 200 and 200 samples over the whole grid, and `ridge-bias montecarlo` runs that Monte Carlo alone on the libraries already written. doc/montecarlo.rst describes the method. The report is build/report/montecarlo.md, reports/montecarlo.md holds that of one clean CI run, and reports/montecarlo_run.md that of the main job's Monte Carlo run whole.
+
+## Delay distribution model
+
+build/dist/CORNER.csv holds, for each operating point of the Monte Carlo, one row per cell, arc (with its Liberty `when` where it has one) and output edge at the arc's reference slew and load, over the timed samples of the die with the kit's mismatch. The first line names the run, the corner, its VPB and VNB, the block's sample count, the units (those of the Liberty header) and the quantile rule. The columns are the reference slew and load, the samples that gave a value and those that failed, the delay's mean and sigma, its sigma over the die-only block and over the cells' own mismatch, its 1, 5, 25, 50, 75, 95 and 99% quantiles (the 1% and 99% empty under 200 samples), and the same of the output slew. A row of the CI sample's file (build/dist/tt_025C_0v40_fbb.csv from the clean run of `bash .ci/run` on commit e3140f9), cut after its delay columns:
+
+```
+cell,pin,output,when,edge,slew,load,samples,failed,delay_mean,delay_sigma,delay_die_sigma,delay_own_sigma,delay_q01,delay_q05,delay_q25,delay_q50,delay_q75,delay_q95,delay_q99,...
+inv_8,A,Y,,fall,1626.44,0.0524868,80,0,3219.03,3198.83,3369.2,122.569,,872.081,1237.46,2259.09,3651.32,11329.5,,...
+```
+
+inv_8 A to Y falls in a median of 2.26 us at 0.40 V and 25 C, with 5% of the dies faster than 0.87 us and 5% slower than 11.3 us. `ridge-bias playback` rebuilds the Monte Carlo's inverter path and the adder's worst path from the file as ideal delay lines, runs them in ngspice and compares their 5, 50 and 95% quantiles with the same paths' transistor-level samples, within 10%. The rows of a path that misses are left out of the file and stand in signoff/pending. doc/distribution.rst gives the format, the reference point and the rule that combines the stages, and reports/distribution.md the report of one CI run.
 
 ## Layout
 

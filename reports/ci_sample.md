@@ -1,6 +1,6 @@
 # CI sample report
 
-The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit f6e8464, run as `bash .ci/run` with an empty HOME and CI=true on an 8-core machine with nothing else running. That run took 661 s of wall time in all (1077 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator study with its settling transients and the macro's Liberty at tt_025C_0v40, the device study, the Yosys mapping of rtl/cmp4.v and rtl/ks8.v, the Monte Carlo, 6 tests that read the written libraries, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its four open rows on signoff/pending and its 4 faults caught, and the report). The sample counted 2361 CPU-seconds of ngspice at the costs then recorded, against a budget of 4200, and measured 1432; the costs recorded since are this run's own. A transient in the cost table is one copy of a cell through one edge, and a row that names a cell counts that cell's decks alone. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study, and reports/montecarlo.md the Monte Carlo report of this run. The benchmark section is from its own run, named there.
+The sections below the benchmark are `build/report/summary.md` as written by `ridge-bias report` in a clean clone of commit e3140f9, run as `JOBS=2 bash .ci/run` with an empty HOME and CI=true on an 8-core machine, so that two ngspice workers ran; another job used six of the cores for the first 18 minutes. That run took 2366 s of wall time in all (1171 tests, the extraction of the library cells with Magic, the characterisation of three corners from the extracted cells, the generator study with its settling transients and the macro's Liberty at tt_025C_0v40, the device study, the Yosys mapping of rtl/cmp4.v and rtl/ks8.v, the Monte Carlo, the delay distribution model and its playback, 9 tests that read the written libraries, `signoff run` on signoff/ridge.toml and signoff/ridge_low.toml, which each ended in SIGNOFF PASS, and on signoff/fbb_gen.toml, which ended in SIGNOFF OPEN with its open rows on signoff/pending and its 4 faults caught, and the report). The sample counted 3504 CPU-seconds of ngspice against a budget of 4200 and measured 3706. A transient in the cost table is one copy of a cell through one edge, and a row that names a cell counts that cell's decks alone. The generator's own figures from that run are in build/report/generator.md; reports/generator.md holds those of the full generator study, reports/montecarlo.md the Monte Carlo report of this run and reports/distribution.md its delay distribution report. The benchmark section is from its own run, named there.
 
 ## Table cost benchmark
 
@@ -118,37 +118,38 @@ Yosys and ABC map each design onto every written library. The cells that ABC use
 
 | study | decks run | from cache | failed | transients | CPU-s |
 |---|---|---|---|---|---|
-| cells tt_025C_1v80_zbb | 142 | 8 | 0 | 9762 | 466 |
-| cells tt_025C_0v40_zbb | 77 | 0 | 0 | 5488 | 186 |
-| generator | 45 | 16 | 0 | 5 | 128 |
+| cells tt_025C_1v80_zbb | 142 | 8 | 0 | 9762 | 540 |
+| cells tt_025C_0v40_zbb | 77 | 0 | 0 | 5488 | 209 |
+| generator | 45 | 16 | 0 | 5 | 113 |
 | macro | 1 | 0 | 0 | 0 | 3 |
-| cells tt_025C_0v40_fbb | 69 | 4 | 0 | 4202 | 149 |
-| devices | 46 | 6 | 0 | 0 | 64 |
-| montecarlo die | 210 | 0 | 0 | 354 | 296 |
-| montecarlo mc sweeps | 50 | 0 | 0 | 0 | 33 |
-| montecarlo die_mm | 13 | 6 | 0 | 78 | 37 |
-| montecarlo mismatch | 53 | 1 | 0 | 0 | 71 |
-| cells tt_025C_1v80_zbb nand2_1 | 18 | 2 | 0 | 1044 | 28 |
-| cells tt_025C_1v80_zbb nand3_4 | 23 | 0 | 0 | 1398 | 105 |
-| cells tt_025C_1v80_zbb xor2_1 | 30 | 2 | 0 | 1460 | 63 |
-| cells tt_025C_1v80_zbb mux2i_1 | 30 | 0 | 0 | 1964 | 81 |
-| cells tt_025C_1v80_zbb buf_2 | 7 | 2 | 0 | 228 | 9 |
-| cells tt_025C_1v80_zbb inv_8 | 11 | 2 | 0 | 894 | 52 |
-| cells tt_025C_1v80_zbb a21oi_2 | 23 | 0 | 0 | 2774 | 129 |
+| cells tt_025C_0v40_fbb | 69 | 4 | 0 | 4202 | 146 |
+| devices | 46 | 6 | 0 | 0 | 62 |
+| montecarlo die | 210 | 0 | 0 | 472 | 703 |
+| montecarlo mc sweeps | 50 | 0 | 0 | 0 | 32 |
+| montecarlo die_mm | 92 | 1 | 0 | 920 | 1307 |
+| montecarlo mismatch | 55 | 1 | 0 | 440 | 583 |
+| playback | 1 | 0 | 0 | 1 | 7 |
+| cells tt_025C_1v80_zbb xor2_1 | 30 | 2 | 0 | 1460 | 75 |
+| cells tt_025C_1v80_zbb nand3_4 | 23 | 0 | 0 | 1398 | 119 |
+| cells tt_025C_1v80_zbb buf_2 | 7 | 2 | 0 | 228 | 10 |
+| cells tt_025C_1v80_zbb nand2_1 | 18 | 2 | 0 | 1044 | 32 |
+| cells tt_025C_1v80_zbb inv_8 | 11 | 2 | 0 | 894 | 59 |
+| cells tt_025C_1v80_zbb a21oi_2 | 23 | 0 | 0 | 2774 | 152 |
+| cells tt_025C_1v80_zbb mux2i_1 | 30 | 0 | 0 | 1964 | 93 |
+| cells tt_025C_0v40_zbb inv_8 | 12 | 0 | 0 | 1096 | 59 |
+| cells tt_025C_0v40_zbb buf_2 | 11 | 0 | 0 | 500 | 19 |
+| cells tt_025C_0v40_zbb xor2_1 | 38 | 0 | 0 | 2476 | 101 |
 | cells tt_025C_0v40_zbb nand2_1 | 16 | 0 | 0 | 1416 | 29 |
-| cells tt_025C_0v40_zbb xor2_1 | 38 | 0 | 0 | 2476 | 90 |
-| cells tt_025C_0v40_zbb inv_8 | 12 | 0 | 0 | 1096 | 49 |
-| cells tt_025C_0v40_zbb buf_2 | 11 | 0 | 0 | 500 | 18 |
-| generator a21oi_2 | 2 | 2 | 0 | 0 | 2 |
-| generator nand2_1 | 2 | 2 | 0 | 0 | 2 |
-| generator inv_8 | 2 | 2 | 0 | 0 | 2 |
-| generator xor2_1 | 2 | 2 | 0 | 0 | 1 |
-| generator mux2i_1 | 2 | 2 | 0 | 0 | 1 |
 | generator buf_2 | 2 | 2 | 0 | 0 | 1 |
+| generator mux2i_1 | 2 | 2 | 0 | 0 | 1 |
 | generator nand3_4 | 2 | 2 | 0 | 0 | 2 |
-| generator o2bb2ai_1 | 3 | 1 | 0 | 0 | 3 |
-| generator fa_1 | 3 | 1 | 0 | 0 | 3 |
-| cells tt_025C_0v40_fbb inv_8 | 11 | 1 | 0 | 898 | 42 |
-| cells tt_025C_0v40_fbb buf_2 | 10 | 1 | 0 | 494 | 15 |
+| generator o2bb2ai_1 | 3 | 1 | 0 | 0 | 2 |
+| generator a21oi_2 | 2 | 2 | 0 | 0 | 2 |
+| generator inv_8 | 2 | 2 | 0 | 0 | 1 |
+| generator nand2_1 | 2 | 2 | 0 | 0 | 1 |
+| generator xor2_1 | 2 | 2 | 0 | 0 | 1 |
+| generator fa_1 | 3 | 1 | 0 | 0 | 2 |
+| cells tt_025C_0v40_fbb inv_8 | 11 | 1 | 0 | 898 | 43 |
 | cells tt_025C_0v40_fbb nand2_1 | 15 | 1 | 0 | 1134 | 24 |
-| cells tt_025C_0v40_fbb xor2_1 | 33 | 1 | 0 | 1676 | 68 |
+| cells tt_025C_0v40_fbb buf_2 | 10 | 1 | 0 | 494 | 15 |
+| cells tt_025C_0v40_fbb xor2_1 | 33 | 1 | 0 | 1676 | 63 |

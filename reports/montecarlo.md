@@ -1,8 +1,8 @@
 # Monte Carlo
 
-The sections below are build/report/montecarlo.md of the clean run of `bash .ci/run` on commit f6e8464 (an empty HOME, CI=true, 8 cores), written by `ridge-bias --jobs 8 ci`. The histogram plots are under build/report/montecarlo/ of a run and are not committed. reports/montecarlo_run.md holds the Monte Carlo of `make run`.
+The sections below are build/report/montecarlo.md of the clean run of `bash .ci/run` on commit e3140f9 (an empty HOME, CI=true, JOBS=2), written by `ridge-bias --jobs 2 ci`. The histogram plots are under build/report/montecarlo/ of a run and are not committed. reports/montecarlo_run.md holds the Monte Carlo of `make run`.
 
-Made by `ridge-bias --jobs 8 ci`.
+Made by `ridge-bias --jobs 2 ci`.
 
 ## Die
 
@@ -219,7 +219,7 @@ No sample failed.
 
 ## Die with the kit's mismatch
 
-10 sample decks, seeds 1000 to 1009, a die each from the kit's process statistics with the kit's mismatch (die_mm section); 10 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
+80 sample decks, seeds 1000 to 1079, a die each from the kit's process statistics with the kit's mismatch (die_mm section); 80 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
 
 ### Delay
 
@@ -227,31 +227,31 @@ These delays are reported, not compared with eq. 20 and 22: the kit's mismatch g
 
 | delay | temp (C) | VDD (V) | samples | mean (us) | predicted (us) | error | sigma (us) | predicted (us) | error |
 |---|---|---|---|---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 10 | 18.88 ± 4.2 | - | - | 13.4 ± 3.2 | - | - |
-| path fbb fall | 25 | 0.40 | 10 | 23.09 ± 5.6 | - | - | 17.6 ± 4.2 | - | - |
-| path zbb rise | 25 | 0.40 | 10 | 115.4 ± 32 | - | - | 99.9 ± 24 | - | - |
-| path zbb fall | 25 | 0.40 | 10 | 134.5 ± 34 | - | - | 108 ± 25 | - | - |
-| inv_8 A->Y fall | 25 | 0.40 | 10 | 1.435 ± 0.31 | - | - | 0.979 ± 0.23 | - | - |
-| inv_8 A->Y rise | 25 | 0.40 | 10 | 4.687 ± 1.2 | - | - | 3.9 ± 0.92 | - | - |
-| nand2_1 A->Y fall | 25 | 0.40 | 10 | 9.461 ± 3.7 | - | - | 11.6 ± 2.7 | - | - |
-| nand2_1 A->Y rise | 25 | 0.40 | 10 | 9.097 ± 2.3 | - | - | 7.33 ± 1.7 | - | - |
-| nand2_1 B->Y fall | 25 | 0.40 | 10 | 11.5 ± 6.1 | - | - | 19.3 ± 4.5 | - | - |
-| nand2_1 B->Y rise | 25 | 0.40 | 10 | 9.113 ± 2.4 | - | - | 7.73 ± 1.8 | - | - |
+| path fbb rise | 25 | 0.40 | 80 | 19.02 ± 2.1 | - | - | 18.7 ± 1.5 | - | - |
+| path fbb fall | 25 | 0.40 | 80 | 19.59 ± 2.2 | - | - | 19.8 ± 1.6 | - | - |
+| path zbb rise | 25 | 0.40 | 80 | 98.45 ± 7.3 | - | - | 65.4 ± 5.2 | - | - |
+| path zbb fall | 25 | 0.40 | 80 | 98.03 ± 6.5 | - | - | 58 ± 4.6 | - | - |
+| inv_8 A->Y fall | 25 | 0.40 | 80 | 1.028 ± 0.078 | - | - | 0.694 ± 0.055 | - | - |
+| inv_8 A->Y rise | 25 | 0.40 | 80 | 4.665 ± 0.55 | - | - | 4.91 ± 0.39 | - | - |
+| nand2_1 A->Y fall | 25 | 0.40 | 80 | 5.41 ± 0.91 | - | - | 8.11 ± 0.65 | - | - |
+| nand2_1 A->Y rise | 25 | 0.40 | 80 | 8.438 ± 1 | - | - | 9.05 ± 0.72 | - | - |
+| nand2_1 B->Y fall | 25 | 0.40 | 80 | 6.198 ± 1.2 | - | - | 10.6 ± 0.85 | - | - |
+| nand2_1 B->Y rise | 25 | 0.40 | 80 | 9.397 ± 1.3 | - | - | 11.6 ± 0.93 | - | - |
 
 ### Lognormal fits
 
 | delay | temp (C) | VDD (V) | sigma of ln t | median (us) | KS distance |
 |---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 0.5595 | 15.89 | 0.191 |
-| path fbb fall | 25 | 0.40 | 0.6066 | 18.85 | 0.149 |
-| path zbb rise | 25 | 0.40 | 0.7790 | 84.22 | 0.178 |
-| path zbb fall | 25 | 0.40 | 0.7256 | 102.5 | 0.188 |
-| inv_8 A->Y fall | 25 | 0.40 | 0.6663 | 1.152 | 0.275 |
-| inv_8 A->Y rise | 25 | 0.40 | 0.7565 | 3.514 | 0.205 |
-| nand2_1 A->Y fall | 25 | 0.40 | 1.3288 | 4.196 | 0.239 |
-| nand2_1 A->Y rise | 25 | 0.40 | 0.7721 | 6.827 | 0.225 |
-| nand2_1 B->Y fall | 25 | 0.40 | 1.3921 | 4.081 | 0.295 |
-| nand2_1 B->Y rise | 25 | 0.40 | 0.7311 | 6.92 | 0.151 |
+| path fbb rise | 25 | 0.40 | 0.8579 | 12.9 | 0.115 |
+| path fbb fall | 25 | 0.40 | 0.8781 | 13.03 | 0.129 |
+| path zbb rise | 25 | 0.40 | 0.5492 | 83.72 | 0.060 |
+| path zbb fall | 25 | 0.40 | 0.5262 | 84.92 | 0.062 |
+| inv_8 A->Y fall | 25 | 0.40 | 0.5372 | 0.8703 | 0.247 |
+| inv_8 A->Y rise | 25 | 0.40 | 0.8466 | 3.096 | 0.181 |
+| nand2_1 A->Y fall | 25 | 0.40 | 1.1210 | 2.566 | 0.182 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.8841 | 5.474 | 0.163 |
+| nand2_1 B->Y fall | 25 | 0.40 | 1.1153 | 2.78 | 0.241 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.8788 | 5.878 | 0.188 |
 
 ### Quantiles
 
@@ -259,22 +259,22 @@ The sampled delay and slew at the probabilities of -3 to +3 standard normal devi
 
 | quantity | kind | temp (C) | VDD (V) | 0.00135 | 0.02275 | 0.15866 | 0.5 | 0.84134 | 0.97725 | 0.99865 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| path fbb rise | delay | 25 | 0.40 | 6.727 | 7.273 | 9.795 | 15.75 | 25.06 | 47.77 | 52.1 |
-| path fbb fall | delay | 25 | 0.40 | 7.814 | 8.321 | 11.33 | 18.3 | 33.38 | 60.63 | 65.66 |
-| path zbb rise | delay | 25 | 0.40 | 29.97 | 30.79 | 41.97 | 68.6 | 229.4 | 297.1 | 306.3 |
-| path zbb fall | delay | 25 | 0.40 | 39.93 | 40.99 | 50.26 | 89.26 | 249.4 | 329.7 | 348.7 |
-| inv_8 A->Y fall | delay | 25 | 0.40 | 0.5366 | 0.5435 | 0.6 | 1.066 | 2.582 | 2.968 | 3.05 |
-| inv_8 A->Y fall | slew | 25 | 0.40 | 0.226 | 0.2266 | 0.2301 | 0.735 | 2.838 | 3.408 | 3.539 |
-| inv_8 A->Y rise | delay | 25 | 0.40 | 1.201 | 1.283 | 1.691 | 3.5 | 7.552 | 12.5 | 13.49 |
-| inv_8 A->Y rise | slew | 25 | 0.40 | 0.8649 | 0.9648 | 1.497 | 3.935 | 9.883 | 16.07 | 17.3 |
-| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.9739 | 0.9933 | 1.092 | 3.909 | 20.92 | 31.77 | 34.01 |
-| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.459 | 0.4833 | 0.5922 | 4.07 | 28.31 | 44.09 | 47.16 |
-| nand2_1 A->Y rise | delay | 25 | 0.40 | 2.243 | 2.372 | 3.066 | 8.303 | 12.61 | 23.67 | 26.2 |
-| nand2_1 A->Y rise | slew | 25 | 0.40 | 1.971 | 2.154 | 3.155 | 10.71 | 17.22 | 31.92 | 35.3 |
-| nand2_1 B->Y fall | delay | 25 | 0.40 | 1.012 | 1.045 | 1.214 | 3.294 | 18.77 | 54.5 | 61.89 |
-| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.3557 | 0.3967 | 0.6153 | 3.244 | 24.94 | 73.25 | 82.94 |
-| nand2_1 B->Y rise | delay | 25 | 0.40 | 2.197 | 2.401 | 3.64 | 7.1 | 13.32 | 25.32 | 27.63 |
-| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.978 | 2.276 | 3.935 | 8.999 | 18.39 | 33.86 | 36.85 |
+| path fbb rise | delay | 25 | 0.40 | 2.671 | 3.876 | 5.486 | 11.22 | 33.55 | 70.33 | 76.3 |
+| path fbb fall | delay | 25 | 0.40 | 2.577 | 3.767 | 5.443 | 11.2 | 33.81 | 77 | 81.12 |
+| path zbb rise | delay | 25 | 0.40 | 21.6 | 34.96 | 50.36 | 83.15 | 140.4 | 317.2 | 377.6 |
+| path zbb fall | delay | 25 | 0.40 | 22.64 | 36.54 | 52.65 | 80.72 | 144.5 | 257.7 | 330.1 |
+| inv_8 A->Y fall | delay | 25 | 0.40 | 0.4385 | 0.4907 | 0.5711 | 0.6705 | 1.636 | 2.717 | 3.73 |
+| inv_8 A->Y fall | slew | 25 | 0.40 | 0.2224 | 0.2258 | 0.23 | 0.2435 | 1.525 | 3.003 | 4.536 |
+| inv_8 A->Y rise | delay | 25 | 0.40 | 1.11 | 1.179 | 1.429 | 2.258 | 8.564 | 18.53 | 19.78 |
+| inv_8 A->Y rise | slew | 25 | 0.40 | 0.733 | 0.8347 | 1.197 | 2.234 | 11.35 | 25.92 | 27.84 |
+| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.5682 | 0.7443 | 0.9899 | 1.578 | 7.852 | 30.43 | 36.83 |
+| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.3669 | 0.4007 | 0.5521 | 1.174 | 9.548 | 40.06 | 49.28 |
+| nand2_1 A->Y rise | delay | 25 | 0.40 | 1.397 | 1.801 | 2.293 | 4.048 | 16.08 | 33.14 | 45.99 |
+| nand2_1 A->Y rise | slew | 25 | 0.40 | 0.8843 | 1.405 | 2.136 | 4.63 | 23.98 | 45.47 | 74.98 |
+| nand2_1 B->Y fall | delay | 25 | 0.40 | 0.8418 | 0.8849 | 1.148 | 1.712 | 11.77 | 38.71 | 60.52 |
+| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.3135 | 0.3304 | 0.5416 | 1.22 | 14.21 | 51.44 | 81.5 |
+| nand2_1 B->Y rise | delay | 25 | 0.40 | 1.809 | 1.994 | 2.676 | 4.393 | 15.79 | 46.54 | 58.15 |
+| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.461 | 1.662 | 2.619 | 5.144 | 22.15 | 69.06 | 96.6 |
 
 ### Failures
 
@@ -291,7 +291,7 @@ No sample failed.
 
 ## Mismatch
 
-50 sample decks, seeds 1000 to 1049, the kit's tt_mm section; 0 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
+50 sample decks, seeds 1000 to 1049, the kit's tt_mm section; 50 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
 
 ### Threshold shifts
 
@@ -337,6 +337,61 @@ The same mean counted a second way: the share of samples whose V_N2 lies on the 
 | NBB | 25 | 0.50 | 0.0984 | 0.0972 | -0.0012 |
 | NBB | 25 | 0.60 | 0.0114 | 0.0113 | -0.0001 |
 | NBB | 25 | 0.80 | 0.0000 | 0.0000 | -0.0000 |
+
+### Delay
+
+These delays are reported, not compared with eq. 20 and 22: the kit's mismatch gives each cell device a draw of its own, which the generator does not sense.
+
+| delay | temp (C) | VDD (V) | samples | mean (us) | predicted (us) | error | sigma (us) | predicted (us) | error |
+|---|---|---|---|---|---|---|---|---|---|
+| path fbb rise | 25 | 0.40 | 50 | 5.571 ± 0.037 | - | - | 0.264 ± 0.027 | - | - |
+| path fbb fall | 25 | 0.40 | 50 | 6.64 ± 0.052 | - | - | 0.364 ± 0.037 | - | - |
+| path zbb rise | 25 | 0.40 | 50 | 61.64 ± 0.66 | - | - | 4.68 ± 0.47 | - | - |
+| path zbb fall | 25 | 0.40 | 50 | 77.43 ± 0.98 | - | - | 6.91 ± 0.7 | - | - |
+| inv_8 A->Y fall | 25 | 0.40 | 50 | 0.6363 ± 0.0063 | - | - | 0.0447 ± 0.0045 | - | - |
+| inv_8 A->Y rise | 25 | 0.40 | 50 | 1.632 ± 0.017 | - | - | 0.119 ± 0.012 | - | - |
+| nand2_1 A->Y fall | 25 | 0.40 | 50 | 1.38 ± 0.055 | - | - | 0.389 ± 0.039 | - | - |
+| nand2_1 A->Y rise | 25 | 0.40 | 50 | 2.859 ± 0.076 | - | - | 0.538 ± 0.054 | - | - |
+| nand2_1 B->Y fall | 25 | 0.40 | 50 | 1.438 ± 0.055 | - | - | 0.388 ± 0.039 | - | - |
+| nand2_1 B->Y rise | 25 | 0.40 | 50 | 3.06 ± 0.11 | - | - | 0.811 ± 0.082 | - | - |
+
+### Lognormal fits
+
+| delay | temp (C) | VDD (V) | sigma of ln t | median (us) | KS distance |
+|---|---|---|---|---|---|
+| path fbb rise | 25 | 0.40 | 0.0478 | 5.565 | 0.134 |
+| path fbb fall | 25 | 0.40 | 0.0543 | 6.63 | 0.122 |
+| path zbb rise | 25 | 0.40 | 0.0771 | 61.46 | 0.108 |
+| path zbb fall | 25 | 0.40 | 0.0885 | 77.13 | 0.095 |
+| inv_8 A->Y fall | 25 | 0.40 | 0.0714 | 0.6347 | 0.115 |
+| inv_8 A->Y rise | 25 | 0.40 | 0.0718 | 1.628 | 0.074 |
+| nand2_1 A->Y fall | 25 | 0.40 | 0.2628 | 1.332 | 0.090 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.1877 | 2.809 | 0.106 |
+| nand2_1 B->Y fall | 25 | 0.40 | 0.2559 | 1.391 | 0.106 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.2522 | 2.962 | 0.083 |
+
+### Quantiles
+
+The sampled delay and slew at the probabilities of -3 to +3 standard normal deviates, linear between the order statistics, in us.
+
+| quantity | kind | temp (C) | VDD (V) | 0.00135 | 0.02275 | 0.15866 | 0.5 | 0.84134 | 0.97725 | 0.99865 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| path fbb rise | delay | 25 | 0.40 | 4.952 | 4.958 | 5.349 | 5.612 | 5.785 | 5.991 | 5.995 |
+| path fbb fall | delay | 25 | 0.40 | 5.844 | 6.055 | 6.224 | 6.636 | 6.983 | 7.285 | 7.594 |
+| path zbb rise | delay | 25 | 0.40 | 50.52 | 51.11 | 57.93 | 62.57 | 65.55 | 68.71 | 72.48 |
+| path zbb fall | delay | 25 | 0.40 | 63.06 | 66.53 | 69.29 | 77.27 | 83.84 | 89.65 | 96.08 |
+| inv_8 A->Y fall | delay | 25 | 0.40 | 0.5235 | 0.5396 | 0.5947 | 0.6418 | 0.6808 | 0.698 | 0.7187 |
+| inv_8 A->Y fall | slew | 25 | 0.40 | 0.2305 | 0.2306 | 0.2314 | 0.2329 | 0.2444 | 0.2533 | 0.2696 |
+| inv_8 A->Y rise | delay | 25 | 0.40 | 1.368 | 1.432 | 1.524 | 1.618 | 1.74 | 1.883 | 1.95 |
+| inv_8 A->Y rise | slew | 25 | 0.40 | 1.11 | 1.195 | 1.32 | 1.451 | 1.616 | 1.813 | 1.907 |
+| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.7289 | 0.8116 | 1.066 | 1.328 | 1.63 | 2.162 | 2.761 |
+| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.4187 | 0.4237 | 0.6236 | 0.8872 | 1.297 | 2.112 | 2.786 |
+| nand2_1 A->Y rise | delay | 25 | 0.40 | 2.054 | 2.078 | 2.229 | 2.789 | 3.483 | 3.748 | 4.025 |
+| nand2_1 A->Y rise | slew | 25 | 0.40 | 1.829 | 1.862 | 2.08 | 2.884 | 3.893 | 4.284 | 4.69 |
+| nand2_1 B->Y fall | delay | 25 | 0.40 | 0.9035 | 0.9149 | 1.05 | 1.348 | 1.878 | 2.359 | 2.448 |
+| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.3258 | 0.3999 | 0.4845 | 0.7862 | 1.462 | 1.863 | 2.471 |
+| nand2_1 B->Y rise | delay | 25 | 0.40 | 1.703 | 1.997 | 2.249 | 2.913 | 3.942 | 4.629 | 5.714 |
+| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.331 | 1.735 | 2.12 | 3.054 | 4.568 | 5.594 | 7.244 |
 
 ### Failures
 

@@ -135,9 +135,9 @@ Checks
 
 Every library is read back as soon as it is written, and the run fails when the file can't be read or when either of two checks fails. Its highest first slew index must not lie above the smallest value of any of its transition tables. And no output's largest transition at its ``max_capacitance`` may lie above the library's ``max_transition`` (the least of ``default_max_transition`` and every input's ``max_transition``), so that a path of the library's own cells within its limits never leaves the tables. That check also fails a library that lacks one of these attributes, or whose tables stop short of an input's ``max_transition`` or an output's ``max_capacitance``. Limits are written to seven figures, so a value within one part in a million of its limit passes. At tt_025C_1v80_zbb the run also fails when a ``max_transition`` or ``max_capacitance`` lies below the kit's own for that pin.
 
-``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1, xor2_1, a21oi_2 and mux2i_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. a21oi_2 and mux2i_1 bring unate arcs with several side states and a non-unate select where the kit's tables judge them. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v and rtl/ks8.v onto every library with Yosys and ABC (failing on any cell left unmapped), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all nine at every corner.
+``ridge-bias ci`` characterises the CI sample afresh: inv_8, nand3_4, buf_2, nand2_1, xor2_1, a21oi_2 and mux2i_1 at tt_025C_1v80_zbb, and inv_8, buf_2, nand2_1 and xor2_1 at tt_025C_0v40_zbb. a21oi_2 and mux2i_1 bring unate arcs with several side states and a non-unate select where the kit's tables judge them. It runs the generator study at -15, 25 and 75 C, characterises the same four cells at tt_025C_0v40_fbb at the loaded generator's output, maps rtl/cmp4.v and rtl/ks8.v onto every library with Yosys and ABC (failing on any cell left unmapped), runs the adder proof at tt_025C_0v40_fbb (doc/proof.rst), and fails when the sample's cost passes its budget of 4200 CPU-seconds (35 minutes on two cores). The four cells at 0.40 V run every path of the study once (a single-state arc, a side state, a non-unate arc with its conditional tables, and the ceiling), and ABC's mapper aborts on a library without a buffer, so buf_2 stays. ``make run`` characterises all nine at every corner.
 
-The cost is counted, not timed. A transient is one copy of a cell through one edge, so a deck of three side states counts three for each ``tran``. Each cell deck run is charged 0.87 s for its start and each transient the recorded cost of its corner (0.035 s at tt_025C_1v80_zbb, 0.0216 s at tt_025C_0v40_zbb and 0.0211 s at tt_025C_0v40_fbb), from the clean run of ``bash .ci/run`` on commit f6e8464, whose windows and steps follow each transient's own output edge (step 8); that run measured 1432 CPU-seconds in all, of which the three cell corners took 466, 186 and 149. The same decks took 656, 254 and 208 CPU-seconds on commit b72959b, whose windows ran three settling times past two ramp times. Each generator deck is charged 3.88 s and each device deck 2.57 s whole, from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit e6f136b. The Monte Carlo (doc/montecarlo.rst) charges each deck of the die studies 0.61 s, each transient 1.23 s in the die study and 1.49 s in the die with mismatch, whose transients also hold the distribution model's arcs and the adder's path, each mismatch deck 2.72 s and each of its transients 1.01 s, each sweep deck of the kit's ``mc`` section 0.68 s and the playback deck 6.9 s, from the clean run of ``bash .ci/run`` on commit aa7438f (8 cores, nothing else running; 3987 CPU-seconds measured in all, 3504 counted at the costs recorded before, which came from runs with part of the decks in the cache). The start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a study's deck its CPU over its decks. The same decks counted 4972 CPU-seconds at the costs recorded before, which were measured before the decks loaded the filtered model library and with the longer windows.
+The cost is counted, not timed. A transient is one copy of a cell through one edge, so a deck of three side states counts three for each ``tran``. Each cell deck run is charged 0.87 s for its start and each transient the recorded cost of its corner (0.035 s at tt_025C_1v80_zbb, 0.0216 s at tt_025C_0v40_zbb and 0.0211 s at tt_025C_0v40_fbb), from the clean run of ``bash .ci/run`` on commit f6e8464, whose windows and steps follow each transient's own output edge (step 8); that run measured 1432 CPU-seconds in all, of which the three cell corners took 466, 186 and 149. The same decks took 656, 254 and 208 CPU-seconds on commit b72959b, whose windows ran three settling times past two ramp times. Each generator deck is charged 3.88 s and each device deck 2.57 s whole, from ``ridge-bias ci`` in a fresh build folder on the working tree that followed commit e6f136b. The Monte Carlo (doc/montecarlo.rst) charges each deck of the die studies 0.61 s, each transient 1.23 s in the die study and 1.49 s in the die with mismatch, whose transients also hold the distribution model's arcs and the adder's path, each mismatch deck 2.72 s and each of its transients 1.01 s, each sweep deck of the kit's ``mc`` section 0.68 s and the playback deck 6.9 s, from the clean run of ``bash .ci/run`` on commit aa7438f (8 cores, nothing else running; 3987 CPU-seconds measured in all, 3504 counted at the costs recorded before, which came from runs with part of the decks in the cache). The start is the mean of the DC states decks, a transient the rest of its corner's CPU over its transients, and a study's deck its CPU over its decks. The proof's deck, the whole mapped adder through both edges of its path, is charged 56.0 s, the mean of its decks at tt_025C_0v40_fbb and tt_025C_0v40_zbb in ``ridge-bias --jobs 2 proof`` on the working tree that followed commit 5f194ae. The same decks counted 4972 CPU-seconds at the costs recorded before, which were measured before the decks loaded the filtered model library and with the longer windows.
 
 .. list-table::
    :header-rows: 1

@@ -74,7 +74,7 @@ First review
      - A CI library of inv_8 and nand3_4 alone can't be mapped by ABC, so the Yosys check and the timed path could not run.
      - high
      - The CI sample adds buf_2, nand2_1 and xor2_1, and one adder path.
-     - ``ridge-bias ci`` maps rtl/cmp4.v onto every library it writes (ridgebias/synth.py, tests/test_synth.py, where a library without a buffer, an inverter or a two-input NAND fails). The adder path is not built: ``todo:proof:ks8``.
+     - ``ridge-bias ci`` maps rtl/cmp4.v onto every library it writes (ridgebias/synth.py, tests/test_synth.py, where a library without a buffer, an inverter or a two-input NAND fails). ``ridge-bias ci`` also maps rtl/ks8.v onto its tt_025C_0v40_fbb library of four cells and holds the adder's longest sensitisable path within 10% of a transistor-level run (doc/proof.rst, tests/test_proof.py).
 
 Second review
 -------------
@@ -391,3 +391,18 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - high
      - None that holds the bound. The rows of every stage of that path are left out of the model at every point, and the path stands in signoff/pending with its worst figure, which ``ridge-bias ci`` checks.
      - ``distribution:tt_025C_0v40_fbb:path_adder`` in signoff/pending. tests/test_cli.py (a miss that is not listed and a listed path that passes each fail).
+   * - 17
+     - With ``(* keep *)`` on the prefix wires of rtl/ks8.v, ABC keeps the wires but computes 17 of the 34 black-cell nets again from the adder's inputs on the CI sample's tt_025C_0v40_zbb library (g2[2] from a[1], a[2], b[1] and b[2], not from g1[2]), so OpenSTA would time a network other than the Kogge-Stone one.
+     - high
+     - Each black cell is a module under ``keep_hierarchy``, which ABC maps on its own, and the mapping flattens the design after ABC. The mapped netlist is checked for a black cell at spans 1, 2 and 4 of every bit before it is timed.
+     - tests/test_proof.py (the kept network passes, the adder mapped without its hierarchy fails, and a level whose net is that of the level below fails).
+   * - 18
+     - At the cell decks' abstol of 1e-21 A, ngspice stops the whole mapped adder at its first time step ("Timestep too small; initial timepoint: trouble with node vcarry_in#branch", tt_025C_0v40_zbb).
+     - medium
+     - The proof's deck reads voltages alone and takes abstol = 1e-15 A. A step twice as coarse (a tenth of the fastest slew on the path, not a twentieth) and windows of twice OpenSTA's delay of each edge's own path, not three times the longer one, moved its two path delays by 0.003% and 0.10% at tt_025C_0v40_zbb and cut its cost to 55 CPU-seconds.
+     - The proof of ``ridge-bias ci`` (reports/proof.md), and tests/test_proof_built.py, where an ngspice measure on the same deck gives the path delays within 1%.
+   * - 19
+     - Timed from the unconditional tables, which for xor2_1 are the slowest of its side states, the adder's rising path at tt_025C_0v40_zbb takes 577.3 us in OpenSTA against 564.3 us at transistor level, where the state that the path holds gives 564.7 us.
+     - medium
+     - The path is timed with its side inputs set by case analysis and the default arcs of non-unate pins disabled, so that only the ``when`` tables that hold stay, and the bound is held on that figure. The unconditional figure is reported beside it.
+     - The proof's report, which gives both figures for every point.

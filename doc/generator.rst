@@ -107,7 +107,7 @@ Every deck that holds a generator sets ``gmin=1e-18``, because the sink carries 
 The wells as a load
 -------------------
 
-Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library. The library's other cells are withheld from ABC (``-dont_use``), so that the load, and with it the bias of every fbb library, does not move as cells join the library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, so the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The bias of every fbb library is the loaded output at that library's supply and temperature.
+Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library. The library's other cells are withheld from ABC (``-dont_use``), so that the load, and with it the bias of every fbb library, does not move as cells join the library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. The mapping removes the ``keep_hierarchy`` of the adder's black cells, which the proof needs (doc/proof.rst), so ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, and the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The proof's adder, which keeps its black cells, holds 118 cells on the CI sample's four cells at tt_025C_0v40_fbb, and the output stage has not been sized for it (``todo:generator:proof-load``). The bias of every fbb library is the loaded output at that library's supply and temperature.
 
 The study also reports the current that each library cell draws from each well against the forward bias, averaged over its input vectors, from a DC sweep of each well alone (decks/cell_wells.sp).
 

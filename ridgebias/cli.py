@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells, corners, coverage, devices, distribution, extract, generator, grid, kit, liberty, macro
-from . import mcparts, montecarlo, playback, report, synth
+from . import mcparts, montecarlo, playback, proof, report, synth
 from . import run as runs
 from .run import Runner
 
@@ -64,6 +64,10 @@ MC_KIT_SAMPLES = {"ci": 50, "run": 200}
 # CPU, from the clean run of `bash .ci/run` on commit aa7438f
 STUDY_COSTS.update({"montecarlo die": (0.61, 1.23), "montecarlo die_mm": (0.61, 1.49),
                     "montecarlo mismatch": (2.72, 1.01), "montecarlo mc sweeps": (0.68, 0.0), "playback": (6.9, 0.0)})
+# the proof's deck, the whole mapped adder through both edges of its path, is charged the mean of its two decks at
+# tt_025C_0v40_fbb and tt_025C_0v40_zbb in `ridge-bias --jobs 2 proof` on the working tree that followed commit
+# 5f194ae
+STUDY_COSTS["proof"] = (56.0, 0.0)
 
 
 def extracted(build):
@@ -402,6 +406,47 @@ def replay(runner, build, run=False):
     return comparisons
 
 
+def proof_corners(build, summary=None):
+    """The corners of `make run`'s proof: zbb at each of its supplies, and fbb where the run's summary, or else
+    BUILD/lib, holds that library, because the generator withdraws the bias at the others."""
+    names = []
+    for vdd in proof.SUPPLIES:
+        names.append(corners.corner_name(proof.TEMP, vdd, "zbb"))
+        fbb = corners.corner_name(proof.TEMP, vdd, "fbb")
+        written = ((summary.get(fbb) or {}).get("library") if summary is not None
+                   else (Path(build) / "lib" / f"ridge_hd__{fbb}.lib").is_file())
+        if written:
+            names.append(fbb)
+    return names
+
+
+def run_proof(runner, build, command, names):
+    """The adder proof at each corner named, from the libraries in BUILD/lib; returns its misses."""
+    libraries = [Path(build) / "lib" / f"ridge_hd__{name}.lib" for name in names]
+    absent = [path for path in libraries if not path.is_file()]
+    if absent:
+        raise SystemExit(f"the proof needs {', '.join(str(p) for p in absent)}; run `ridge-bias ci`, "
+                         f"`ridge-bias all` or `ridge-bias cells` at those corners first")
+    results = proof.run_points(runner, libraries, Path(build) / "proof")
+    path = proof.write(build, results, command)
+    print(f"proof report: {path}", flush=True)
+    for name, result in results.items():
+        if isinstance(result, Exception):
+            print(f"proof {name}: not proved: {result}", flush=True)
+            continue
+        for edge in result.spice:
+            print(f"proof {name}: {result.path.start} to {result.path.end}, {edge} start, "
+                  f"{result.timing[edge][1].delay * 1e6:.4g} us in OpenSTA with case analysis "
+                  f"({result.timing[edge][0].delay * 1e6:.4g} us without), {result.spice[edge][0] * 1e6:.4g} us "
+                  f"at transistor level, {result.error(edge):+.2%}", flush=True)
+    return proof.misses(results)
+
+
+def check_proof(missed):
+    if missed:
+        raise SystemExit("the adder proof misses its bound over a whole timed path:\n" + "\n".join(missed))
+
+
 def check_distribution(comparisons, left, pending=None):
     """Every path that misses stands on signoff/pending, and none that passes does."""
     pending = Path(pending) if pending else ROOT / "signoff" / "pending"
@@ -635,6 +680,11 @@ def dispatch(argv=None):
                                                   "in ngspice against the transistor-level paths of its block")
     play_parser.add_argument("--run", action="store_true", help="the model of `ridge-bias montecarlo`, not the CI "
                                                                 "sample's")
+    proof_parser = sub.add_parser("proof", help="the adder mapped, timed by OpenSTA and run at transistor level on "
+                                                "the libraries that BUILD/lib holds")
+    proof_parser.add_argument("--corner", action="append",
+                              help="a corner of BUILD/lib (default zbb at 0.40, 0.50 and 0.80 V, 25 C, and fbb "
+                                   "where that library is written)")
     report_parser = sub.add_parser("report", help="the summary of the last run, with signoff's figures")
     report_parser.add_argument("--plain", action="store_true", help="the plain-netlist library's kit median")
     report_parser.add_argument("--signoff", default=report.CONFIGURATION,
@@ -692,6 +742,11 @@ def dispatch(argv=None):
         replay(runner, args.build, run=args.run)
         runner.report()
         return 0
+    if args.study == "proof":
+        missed = run_proof(runner, args.build, command, args.corner or proof_corners(args.build))
+        runner.report()
+        check_proof(missed)
+        return 0
     if args.study == "generator" and args.size:
         library = Path(args.build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
         if not library.is_file():
@@ -723,6 +778,7 @@ def dispatch(argv=None):
         found = run_devices(runner, args.build, command)
         run_montecarlo(runner, args.build, command, found.fits, ci=True)
         played = run_distribution(runner, args.build, command, "ci")
+        proved = run_proof(runner, args.build, command, [CI_FBB])
     else:
         start = time.time()
         summary, withdrawn = main_job(runner, args.build, command)
@@ -731,12 +787,15 @@ def dispatch(argv=None):
         path = grid.write({name: entry for name, entry in summary.items() if name != REFERENCE}, withdrawn,
                           runner.ledger, args.build, command, time.time() - start, ROOT)
         print(f"grid report: {path}", flush=True)
+        proved = run_proof(runner, args.build, command, proof_corners(args.build, summary))
     runner.report()
     if args.study != "cells" or not (args.out or args.plain):
         save_summary(args.build, summary, runner.ledger, mapped)
     if args.study == "ci":
         check_budget(runner.ledger)
         check_distribution(*played)
+    if args.study in ("ci", "all"):
+        check_proof(proved)
     return 0
 
 

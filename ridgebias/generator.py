@@ -112,8 +112,9 @@ class Load:
 
 def adder_load(library, workdir, rest=REST):
     verilog, top = ADDER
-    synth.map_design(library, ROOT / verilog, top, workdir, only=[kit.full_name(cell) for cell in LOAD_CELLS])
-    mapped = netlist.read_mapped(Path(workdir) / f"{top}_mapped.v", top)
+    synth.map_design(library, ROOT / verilog, top, workdir, only=[kit.full_name(cell) for cell in LOAD_CELLS],
+                     keep=False)
+    mapped = netlist.read_mapped(Path(workdir) / f"{top}_mapped.json", top)
     # beside the extraction it comes from, so that every study on the build includes the same file, but never
     # into the kit's tree when the plain netlist is simulated
     source = kit.simulated_netlist()

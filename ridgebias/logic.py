@@ -1,6 +1,8 @@
 import re
 from itertools import combinations, product
 
+import numpy as np
+
 
 class LogicError(Exception):
     pass
@@ -94,6 +96,20 @@ def evaluate(expression, values):
     text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
     try:
         return bool(eval(text, {"__builtins__": {}}, {k: bool(v) for k, v in values.items()}))
+    except NameError as error:
+        raise LogicError(f"function {expression!r}: {error}") from None
+    except SyntaxError:
+        raise LogicError(f"function {expression!r} is not a sum of products") from None
+
+
+def evaluate_array(expression, values):
+    """The same function over arrays of input bits, one element a vector."""
+    if not re.fullmatch(r"[A-Za-z0-9_!&|() ]+", expression):
+        raise LogicError(f"function {expression!r} holds a character other than pins, !, &, | and parentheses")
+    text = expression.replace("!", "~")
+    try:
+        return np.asarray(eval(text, {"__builtins__": {}}, {k: np.asarray(v, bool) for k, v in values.items()}),
+                          bool)
     except NameError as error:
         raise LogicError(f"function {expression!r}: {error}") from None
     except SyntaxError:

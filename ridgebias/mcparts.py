@@ -238,7 +238,7 @@ def adder_path(library_path, verilog, top, workdir, input_slew, output_load):
     distribution model must time for its playback (the inverter path's and the path's)."""
     from . import paths, synth
     try:
-        synth.map_design(library_path, verilog, top, workdir)
+        synth.map_design(library_path, verilog, top, workdir, keep=False)
         _, _, stages = paths.worst_path(library_path, workdir / f"{top}_mapped.v", top, input_slew, output_load,
                                         workdir)
     except (synth.SynthError, paths.PathError) as error:

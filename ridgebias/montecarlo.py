@@ -96,24 +96,10 @@ def settle_logic(mapped, functions, rest):
         if bus not in rest:
             raise MonteCarloError(f"input {port.name} of {mapped.top} has no rest value")
         values[port.net] = (rest[bus] >> (int(bit.rstrip("]")) if bit else 0)) & 1
-    waiting = list(mapped.instances)
-    while waiting:
-        left = []
-        for instance in waiting:
-            outputs = functions.get(kit.full_name(instance.cell))
-            if outputs is None:
-                raise MonteCarloError(f"{instance.cell} is not in the library that maps the load")
-            inputs = {p: n for p, n in instance.pins.items() if p not in outputs}
-            if not all(n in values for n in inputs.values()):
-                left.append(instance)
-                continue
-            state = {p: values[n] for p, n in inputs.items()}
-            for pin, function in outputs.items():
-                values[instance.pins[pin]] = int(logic.evaluate(function, state))
-        if len(left) == len(waiting):
-            raise MonteCarloError(f"{len(left)} cells of {mapped.top} are in a loop or read an undriven net")
-        waiting = left
-    return values
+    try:
+        return netlist.settle(mapped, functions, values, lambda function, state: int(logic.evaluate(function, state)))
+    except (netlist.NetlistError, logic.LogicError) as error:
+        raise MonteCarloError(str(error)) from None
 
 
 def load_groups(mapped, functions, rest):
@@ -151,7 +137,7 @@ def reduced_load(groups, counts, cells_path, name="ridge_mc_load"):
 def adder_groups(library, workdir, rest=generator.REST):
     """The groups of the adder that generator.adder_load has mapped into workdir."""
     _, top = generator.ADDER
-    mapped = netlist.read_mapped(Path(workdir) / f"{top}_mapped.v", top)
+    mapped = netlist.read_mapped(Path(workdir) / f"{top}_mapped.json", top)
     functions = cell_functions(coverage.read(Path(library).read_text()))
     return load_groups(mapped, functions, rest), netlist.counts(mapped)
 
@@ -777,6 +763,13 @@ def histogram(errors, bins=HISTOGRAM_BINS):
 
 def stage_estimate(library, header, cell=PATH_CELL, fanout=FANOUT):
     """A path stage's delay or slew, whichever is larger, from the library's own tables at a fanout of four."""
+    return max(fanout_stage(library, header, cell, fanout).values())
+
+
+def fanout_stage(library, header, cell=PATH_CELL, fanout=FANOUT, rounds=4):
+    """Delays and slews in s (cell_rise, cell_fall, rise_transition, fall_transition) of a chain of the cell, each
+    loaded by fanout of its input pins, from the library's own tables; the input slew is the output's, settled
+    over rounds."""
     from . import interp
     templates = {g.args[0]: g for g in library.children("lu_table_template")}
     full, group = library_cell(library, cell)
@@ -786,10 +779,10 @@ def stage_estimate(library, header, cell=PATH_CELL, fanout=FANOUT):
     tables = {kind: coverage._table(timing.children(kind)[0], templates, full)
               for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     slew = tables["cell_rise"][0][len(tables["cell_rise"][0]) // 2]
-    for _ in range(4):
+    for _ in range(rounds):
         found = {k: interp.bilinear(t[0], t[1], t[3], slew, load) for k, t in tables.items()}
         slew = max(found["rise_transition"], found["fall_transition"])
-    return max(found.values()) * header.time
+    return {kind: value * header.time for kind, value in found.items()}
 
 
 def fanout_capacitance(library, header, cell=PATH_CELL):

@@ -33,15 +33,19 @@ class Stage:
 
 
 def worst_path(library, netlist, top, input_slew, output_load, workdir):
-    """Start port, end port and stages of the design's worst path by OpenSTA, with the start rising."""
+    """Start port, end port and stages of the design's worst path by OpenSTA, with the start rising.
+
+    OpenSTA reads the Verilog netlist, and the cells are read from the Yosys JSON beside it."""
     sta = shutil.which("sta")
     if sta is None:
         raise PathError("OpenSTA (sta) is not on PATH")
-    library, workdir = Path(library), Path(workdir)
+    library, netlist, workdir = Path(library), Path(netlist), Path(workdir)
+    if not netlist.is_file():
+        raise PathError(f"no mapped netlist {netlist}")
     try:
         cells = coverage.read(library.read_text())
         units = kit.header(library)
-        mapped = read_mapped(netlist, top)
+        mapped = read_mapped(netlist.with_suffix(".json"), top)
     except (OSError, coverage.CoverageError, kit.KitError, NetlistError) as error:
         raise PathError(str(error)) from None
 

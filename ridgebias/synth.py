@@ -8,11 +8,6 @@ from pathlib import Path
 CELL_GROUP = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{', re.MULTILINE)
 SEQUENTIAL_GROUP = re.compile(r"^\s*(ff|latch|ff_bank|latch_bank)\s*\(", re.MULTILINE)
 ERROR_LINE = re.compile(r"\bERROR:")
-INSTANCE = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\(\s*$", re.MULTILINE)
-ASSIGN = re.compile(r"^\s*assign\s+(?:\\\S+\s+|[^=\\\n])+=\s*(.*?);\s*$", re.MULTILINE)
-ESCAPED = re.compile(r"\\\S+")
-OPERATOR = re.compile(r"[~&|^?!+\-*/%<>]")
-KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
 
 
 class SynthError(Exception):
@@ -40,17 +35,33 @@ def _quote(path):
     return f'"{text}"'
 
 
-def script(liberty, verilog, top, netlist, stat, avoid=()):
+def script(liberty, verilog, top, netlist, stat, avoid=(), keep=True):
+    """Yosys script that maps top and writes it as Verilog to netlist and as JSON beside it."""
     lib = _quote(liberty)
-    lines = [f"read_verilog {_quote(verilog)}",
-             f"synth -top {top} -flatten"]
+    lines = [f"read_verilog {_quote(verilog)}"]
+    if not keep:
+        lines += ["attrmap -remove keep -remove keep_hierarchy", "attrmap -modattr -remove keep_hierarchy"]
+    lines.append(f"synth -top {top} -flatten")
 
     # flops map only where the library has them; a design flop left over is then caught as a foreign cell
     if has_sequential(liberty):
         lines.append(f"dfflibmap -liberty {lib}")
     lines += [f"abc -liberty {lib}" + "".join(f" -dont_use {name}" for name in avoid),
+
+              # a submodule under keep_hierarchy is mapped on its own, so that ABC keeps its boundary, and is
+              # flattened only after; flatten leaves a $scopeinfo cell, which holds no logic, for each submodule
+              # that it dissolves
+              "setattr -mod -unset keep_hierarchy",
+              "flatten",
+              "delete t:$scopeinfo",
               "opt_clean",
+
+              # write_verilog makes up its own _N_ names for private wires and cells, which write_json does not
+              # share, so both writers get the names that rename gives; OpenSTA reports the Verilog's names and
+              # the cells are looked up by them in the JSON
+              "rename -enumerate",
               f"tee -q -o {_quote(stat)} stat -json -liberty {lib}",
+              f"write_json {_quote(Path(netlist).with_suffix('.json'))}",
               f"write_verilog -noattr {_quote(netlist)}"]
     return "\n".join(lines) + "\n"
 
@@ -75,17 +86,23 @@ def _stat_counts(path, log):
         raise SynthError(f"unreadable statistics {path}: {error} (log {log})") from None
 
 
-def netlist_counts(path):
-    text = Path(path).read_text(errors="replace")
-    counts = Counter(kind.lstrip("\\") for kind, _ in INSTANCE.findall(text) if kind not in KEYWORDS)
-    logic = [value for value in ASSIGN.findall(text) if OPERATOR.search(ESCAPED.sub("net", value))]
-    return dict(counts), len(logic)
+def _json_counts(path, top, log):
+    if not path.is_file():
+        raise SynthError(f"Yosys wrote no JSON netlist (log {log})")
+    try:
+        kinds = [cell["type"] for cell in json.loads(path.read_text())["modules"][top]["cells"].values()]
+        if not all(isinstance(kind, str) for kind in kinds):
+            raise TypeError("a cell type is not a string")
+        return dict(Counter(kinds))
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SynthError(f"unreadable JSON netlist {path}: {type(error).__name__} {error} (log {log})") from None
 
 
-def map_design(liberty, verilog, top, workdir, only=None):
+def map_design(liberty, verilog, top, workdir, only=None, keep=True):
     """Maps top onto the Liberty cells with Yosys and ABC; returns the cell count of each type used.
 
-    With only, ABC is given just those cells of the library, each of which must be in it."""
+    With only, ABC is given just those cells of the library, each of which must be in it. With keep=False the
+    design's keep and keep_hierarchy attributes are dropped as it is read, so that ABC maps it freely."""
     cells = set(library_cells(liberty))
     avoid = ()
     if only is not None:
@@ -102,10 +119,11 @@ def map_design(liberty, verilog, top, workdir, only=None):
     workdir.mkdir(parents=True, exist_ok=True)
     log = workdir / "yosys.log"
     netlist = workdir / f"{top}_mapped.v"
+    written = netlist.with_suffix(".json")
     stat = workdir / "stat.json"
-    for stale in (log, netlist, stat):
+    for stale in (log, netlist, written, stat):
         stale.unlink(missing_ok=True)
-    (workdir / "map.ys").write_text(script(liberty, verilog, top, netlist, stat, avoid))
+    (workdir / "map.ys").write_text(script(liberty, verilog, top, netlist, stat, avoid, keep))
 
     try:
         done = subprocess.run(["yosys", "-q", "-l", str(log), "-s", "map.ys"], cwd=workdir, env=_environment(),
@@ -126,18 +144,18 @@ def map_design(liberty, verilog, top, workdir, only=None):
     counts = _stat_counts(stat, log)
     if not counts:
         raise SynthError(f"the mapped {top} holds no cells (log {log})")
+    where = f"in {Path(liberty).name}" if only is None else f"among the cells given from {Path(liberty).name}"
     foreign = sorted(kind for kind in counts if kind not in cells)
     if foreign:
-        where = f"in {Path(liberty).name}" if only is None else f"among the cells given from {Path(liberty).name}"
-        raise SynthError(f"the mapped {top} still holds cells not {where}: "
-                         f"{', '.join(foreign)} (log {log})")
+        raise SynthError(f"the mapped {top} still holds cells not {where}: {', '.join(foreign)} (log {log})")
     if not netlist.is_file():
         raise SynthError(f"Yosys wrote no netlist (log {log})")
-    written, logic = netlist_counts(netlist)
-    if logic:
-        raise SynthError(f"{netlist} holds {logic} assign statements with logic operators")
-    if written != counts:
-        raise SynthError(f"{netlist} instances {written} differ from the statistics {counts}")
+    found = _json_counts(written, top, log)
+    foreign = sorted(kind for kind in found if kind not in cells)
+    if foreign:
+        raise SynthError(f"{written.name} holds cells not {where}: {', '.join(foreign)} (log {log})")
+    if found != counts:
+        raise SynthError(f"{written.name} cells {found} differ from the statistics {counts} (log {log})")
     return counts
 
 

@@ -1,3 +1,20 @@
+// a black cell of the prefix network; it keeps its hierarchy through ABC, which would otherwise map the adder as a
+// ripple chain
+(* keep_hierarchy *)
+module ks8_black (
+    input  wire g_high,
+    input  wire p_high,
+    input  wire g_low,
+    input  wire p_low,
+    output wire g,
+    output wire p
+);
+
+    assign g = g_high | (p_high & g_low);
+    assign p = p_high & p_low;
+
+endmodule
+
 module ks8 (
     input  wire [7:0] a,
     input  wire [7:0] b,
@@ -23,8 +40,8 @@ module ks8 (
                 assign g1[i] = g0[i];
                 assign p1[i] = p0[i];
             end else begin : black
-                assign g1[i] = g0[i] | (p0[i] & g0[i - 1]);
-                assign p1[i] = p0[i] & p0[i - 1];
+                ks8_black cell (.g_high(g0[i]), .p_high(p0[i]), .g_low(g0[i - 1]), .p_low(p0[i - 1]),
+                                .g(g1[i]), .p(p1[i]));
             end
         end
 
@@ -34,8 +51,8 @@ module ks8 (
                 assign g2[i] = g1[i];
                 assign p2[i] = p1[i];
             end else begin : black
-                assign g2[i] = g1[i] | (p1[i] & g1[i - 2]);
-                assign p2[i] = p1[i] & p1[i - 2];
+                ks8_black cell (.g_high(g1[i]), .p_high(p1[i]), .g_low(g1[i - 2]), .p_low(p1[i - 2]),
+                                .g(g2[i]), .p(p2[i]));
             end
         end
 
@@ -45,8 +62,8 @@ module ks8 (
                 assign g4[i] = g2[i];
                 assign p4[i] = p2[i];
             end else begin : black
-                assign g4[i] = g2[i] | (p2[i] & g2[i - 4]);
-                assign p4[i] = p2[i] & p2[i - 4];
+                ks8_black cell (.g_high(g2[i]), .p_high(p2[i]), .g_low(g2[i - 4]), .p_low(p2[i - 4]),
+                                .g(g4[i]), .p(p4[i]));
             end
         end
     endgenerate

@@ -1,17 +1,6 @@
 # worst unconstrained path of a mapped design, and the edge at each of its pins
-foreach name {RIDGE_LIB RIDGE_NETLIST RIDGE_TOP RIDGE_INPUT_SLEW RIDGE_OUTPUT_LOAD RIDGE_REPORT} {
-    if {![info exists ::env($name)]} {
-        puts "Error: $name is not set"
-        exit 1
-    }
-}
-
-read_liberty $::env(RIDGE_LIB)
-read_verilog $::env(RIDGE_NETLIST)
-link_design $::env(RIDGE_TOP)
-
-set_input_transition $::env(RIDGE_INPUT_SLEW) [all_inputs]
-set_load $::env(RIDGE_OUTPUT_LOAD) [all_outputs]
+set ridge_needs {RIDGE_REPORT}
+source [file join [file dirname [info script]] design.tcl]
 
 report_checks -path_delay max -unconstrained -format json > $::env(RIDGE_REPORT)
 

@@ -261,3 +261,35 @@ def test_only_the_block_with_mismatch_times_the_model_at_every_point():
     assert cli.dist_points(montecarlo.DIE_MM, grid) == grid["delay_points"]
     assert cli.dist_points(montecarlo.DIE, grid) == [montecarlo.REFERENCE_POINT]
     assert cli.dist_points(montecarlo.MISMATCH, {"delay_points": ()}) == []
+
+
+def test_the_proof_runs_zbb_at_each_supply_and_fbb_where_its_library_is_written(tmp_path):
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "ridge_hd__tt_025C_0v40_fbb.lib").write_text("")
+    assert cli.proof_corners(tmp_path) == ["tt_025C_0v40_zbb", "tt_025C_0v40_fbb", "tt_025C_0v50_zbb",
+                                           "tt_025C_0v80_zbb"]
+
+
+def test_the_main_job_proves_fbb_where_its_run_wrote_the_library(tmp_path):
+    summary = {"tt_025C_0v40_fbb": {"library": "ridge_hd__tt_025C_0v40_fbb.lib"}, "tt_025C_0v50_fbb": {"library": None}}
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "ridge_hd__tt_025C_0v50_fbb.lib").write_text("")
+    assert cli.proof_corners(tmp_path, summary) == ["tt_025C_0v40_zbb", "tt_025C_0v40_fbb", "tt_025C_0v50_zbb",
+                                                    "tt_025C_0v80_zbb"]
+
+
+def test_the_proof_without_its_library_fails(tmp_path):
+    with pytest.raises(SystemExit, match="the proof needs"):
+        cli.run_proof(None, tmp_path, "ridge-bias proof", ["tt_025C_0v40_fbb"])
+
+
+def test_a_proof_miss_fails_and_none_passes():
+    cli.check_proof([])
+    with pytest.raises(SystemExit, match="misses its bound"):
+        cli.check_proof(["tt_025C_0v40_fbb: +10.01%"])
+
+
+def test_the_proof_deck_is_costed():
+    ledger = Ledger()
+    ledger.rows["proof"] = {"decks": 1, "cached": 0, "failed": 0, "transients": 1, "cpu": 99999.0}
+    assert cli.cost_estimate(ledger) == pytest.approx(cli.STUDY_COSTS["proof"][0])

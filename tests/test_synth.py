@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import stat
@@ -11,6 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 LIBRARY = CASES / "synth_small.lib"
 DESIGN = ROOT / "rtl" / "cmp4.v"
+ADDER = ROOT / "rtl" / "ks8.v"
+KEPT = CASES / "synth_keep.v"
+KEEP = r"\(\* *keep(_hierarchy)? *\*\)\s*"
+KEEP_HIERARCHY = r"\(\* *keep_hierarchy *\*\)\s*"
 KINDS = {"inv_8", "nand2_1", "buf_2", "xor2_1", "nand3_4"}
 
 
@@ -32,8 +37,9 @@ def test_cmp4_maps_onto_library_cells(tmp_path):
     assert {n.split("__")[1] for n in names} == KINDS
     assert counts and set(counts) <= names
     assert all(count > 0 for count in counts.values())
-    written, logic = synth.netlist_counts(tmp_path / "cmp4_mapped.v")
-    assert written == counts and logic == 0
+    cells = json.loads((tmp_path / "cmp4_mapped.json").read_text())["modules"]["cmp4"]["cells"]
+    assert len(cells) == sum(counts.values()) and all(re.fullmatch(r"_\d+_", name) for name in cells)
+    assert (tmp_path / "cmp4_mapped.v").is_file()
     assert {"sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__nand2_1"} <= set(counts)
 
 
@@ -120,32 +126,57 @@ def test_error_line_with_zero_exit_fails(tmp_path, monkeypatch):
 
 
 STAT = '{"design": {"num_cells_by_type": {"sky130_fd_sc_hd__inv_8": 1}}}'
-INVERTER = "module cmp4(a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__inv_8 _1_ (\n    .A(a),\n    .Y(y)\n  );\n"
+VERILOG = ("module cmp4(a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__inv_8 _1_ (\n    .A(a),\n    .Y(y)\n  );\n"
+           "endmodule\n")
 
 
-@pytest.mark.parametrize("stat_text, netlist_text, message", [
-    (None, INVERTER + "endmodule\n", "wrote no statistics"),
-    ('{"design": {"num_cells', INVERTER + "endmodule\n", "unreadable statistics"),
-    ('{"modules": {}}', INVERTER + "endmodule\n", "unreadable statistics"),
-    (STAT, None, "wrote no netlist"),
-    (STAT, INVERTER + "  assign z = ~a;\nendmodule\n", "1 assign statements with logic operators"),
-    (STAT, INVERTER + "  sky130_fd_sc_hd__inv_8 _2_ (\n    .A(y),\n    .Y(z)\n  );\nendmodule\n",
-     "differ from the statistics"),
+def mapped_json(*kinds):
+    cells = {f"_{number}_": {"hide_name": 0, "type": kind, "parameters": {}, "attributes": {},
+                             "connections": {"A": [2], "Y": [3]}} for number, kind in enumerate(kinds, 1)}
+    return json.dumps({"modules": {"cmp4": {"ports": {}, "cells": cells, "netnames": {}}}})
+
+
+INVERTER = mapped_json("sky130_fd_sc_hd__inv_8")
+
+
+@pytest.mark.parametrize("stat_text, verilog_text, json_text, message", [
+    (None, VERILOG, INVERTER, "wrote no statistics"),
+    ('{"design": {"num_cells', VERILOG, INVERTER, "unreadable statistics"),
+    ('{"modules": {}}', VERILOG, INVERTER, "unreadable statistics"),
+    (STAT, None, INVERTER, "wrote no netlist"),
+    (STAT, VERILOG, None, "wrote no JSON netlist"),
+    (STAT, VERILOG, INVERTER[:40], "unreadable JSON netlist"),
+    (STAT, VERILOG, INVERTER.replace('"cells"', '"cell"'), "unreadable JSON netlist .*KeyError 'cells'"),
+    (STAT, VERILOG, INVERTER.replace('"modules": {"cmp4"', '"modules": {"ks8"'), "unreadable JSON netlist"),
+    (STAT, VERILOG, INVERTER.replace('"sky130_fd_sc_hd__inv_8"', "8"), "a cell type is not a string"),
+    (STAT, VERILOG, mapped_json("$_AND_"), r"cmp4_mapped\.json holds cells not in synth_small\.lib: \$_AND_"),
+    (STAT, VERILOG, mapped_json("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_8"), "differ from the statistics"),
 ])
-def test_stat_and_netlist_checks(tmp_path, monkeypatch, stat_text, netlist_text, message):
+def test_stat_and_netlist_checks(tmp_path, monkeypatch, stat_text, verilog_text, json_text, message):
     body = ""
-    if stat_text is not None:
-        body += f"cat > stat.json <<'END'\n{stat_text}\nEND\n"
-    if netlist_text is not None:
-        body += f"cat > cmp4_mapped.v <<'END'\n{netlist_text}END\n"
+    for name, text in (("stat.json", stat_text), ("cmp4_mapped.v", verilog_text), ("cmp4_mapped.json", json_text)):
+        if text is not None:
+            body += f"cat > {name} <<'END'\n{text}\nEND\n"
     fake_yosys(tmp_path, monkeypatch, body + "exit 0\n")
     with pytest.raises(synth.SynthError, match=message):
         synth.map_design(LIBRARY, DESIGN, "cmp4", tmp_path / "run")
 
 
+def test_a_foreign_cell_among_the_cells_given_fails(tmp_path, monkeypatch):
+    fake_yosys(tmp_path, monkeypatch, f"cat > stat.json <<'END'\n{STAT}\nEND\n"
+                                      f"cat > cmp4_mapped.v <<'END'\n{VERILOG}END\n"
+                                      f"cat > cmp4_mapped.json <<'END'\n{mapped_json('sky130_fd_sc_hd__buf_2')}\n"
+                                      "END\nexit 0\n")
+    with pytest.raises(synth.SynthError, match=r"json holds cells not among the cells given from synth_small\.lib: "
+                                               r"sky130_fd_sc_hd__buf_2"):
+        synth.map_design(LIBRARY, DESIGN, "cmp4", tmp_path / "run",
+                         only=["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand2_1"])
+
+
 def test_fake_yosys_files_pass_when_consistent(tmp_path, monkeypatch):
     fake_yosys(tmp_path, monkeypatch, f"cat > stat.json <<'END'\n{STAT}\nEND\n"
-                                      f"cat > cmp4_mapped.v <<'END'\n{INVERTER}endmodule\nEND\nexit 0\n")
+                                      f"cat > cmp4_mapped.v <<'END'\n{VERILOG}END\n"
+                                      f"cat > cmp4_mapped.json <<'END'\n{INVERTER}\nEND\nexit 0\n")
     assert synth.map_design(LIBRARY, DESIGN, "cmp4", tmp_path / "run") == {"sky130_fd_sc_hd__inv_8": 1}
 
 
@@ -173,12 +204,49 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
         synth.map_design(LIBRARY, DESIGN, "cmp4", tmp_path / "run")
 
 
-def test_netlist_counts_find_leftover_logic(tmp_path):
-    netlist = tmp_path / "n.v"
-    netlist.write_text("module t(a, b, y, z);\n  input a;\n  input b;\n  output y;\n  output z;\n"
-                       "  sky130_fd_sc_hd__inv_8 _1_ (\n    .A(a),\n    .Y(y)\n  );\n"
-                       "  assign z = a & b;\n  assign \\w-1  = a;\nendmodule\n")
-    assert synth.netlist_counts(netlist) == ({"sky130_fd_sc_hd__inv_8": 1}, 1)
+def test_both_netlists_take_the_enumerated_names(tmp_path):
+    lines = synth.script(LIBRARY, DESIGN, "cmp4", tmp_path / "n.v", tmp_path / "s.json").splitlines()
+    rename = lines.index("rename -enumerate")
+    json_line = lines.index(f'write_json "{tmp_path / "n.json"}"')
+    verilog_line = lines.index(f'write_verilog -noattr "{tmp_path / "n.v"}"')
+    assert lines[rename - 1] == "opt_clean" and rename < json_line and rename < verilog_line
+    assert not any(line.startswith("attrmap") for line in lines)
+
+
+def test_keep_false_drops_keep_as_the_design_is_read(tmp_path):
+    lines = synth.script(LIBRARY, DESIGN, "cmp4", tmp_path / "n.v", tmp_path / "s.json", keep=False).splitlines()
+    assert lines[0].startswith("read_verilog ")
+    assert lines[1:3] == ["attrmap -remove keep -remove keep_hierarchy", "attrmap -modattr -remove keep_hierarchy"]
+    assert lines[3].startswith("synth -top cmp4")
+
+
+def without(tmp_path, source, pattern):
+    path = tmp_path / source.name
+    path.write_text(re.sub(pattern, "", source.read_text()))
+    return path
+
+
+def test_keep_false_maps_as_without_the_keep_attributes(tmp_path):
+    plain = without(tmp_path, KEPT, KEEP)
+    free = synth.map_design(LIBRARY, plain, "synth_keep", tmp_path / "plain")
+    assert synth.map_design(LIBRARY, KEPT, "synth_keep", tmp_path / "free", keep=False) == free
+
+
+def test_kept_wires_and_submodules_hold_through_the_mapping(tmp_path):
+    held = synth.map_design(LIBRARY, KEPT, "synth_keep", tmp_path / "held")
+    cells = json.loads((tmp_path / "held" / "synth_keep_mapped.json").read_text())["modules"]["synth_keep"]["cells"]
+    assert {cell["type"] for cell in cells.values()} <= set(synth.library_cells(LIBRARY))
+    free = synth.map_design(LIBRARY, KEPT, "synth_keep", tmp_path / "free", keep=False)
+    assert sum(held.values()) >= sum(free.values())
+    wires = synth.map_design(LIBRARY, without(tmp_path, KEPT, KEEP_HIERARCHY), "synth_keep", tmp_path / "wires")
+    assert sum(wires.values()) > sum(free.values())
+    nets = json.loads((tmp_path / "wires" / "synth_keep_mapped.json").read_text())["modules"]["synth_keep"]["netnames"]
+    assert "both" in nets
+
+
+def test_keep_false_maps_the_adder_as_without_its_keep_attributes(tmp_path):
+    plain = synth.map_design(LIBRARY, without(tmp_path, ADDER, KEEP), "ks8", tmp_path / "plain")
+    assert synth.map_design(LIBRARY, ADDER, "ks8", tmp_path / "free", keep=False) == plain
 
 
 def test_map_all_names_each_failing_library(tmp_path):

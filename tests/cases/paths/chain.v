@@ -1,4 +1,6 @@
 // a four-cell case for tests/test_paths.py; its worst path runs a -> g1 -> g2 -> g3 -> y
+// chain.json beside it is Yosys's JSON of this file, written in this folder by
+// yosys -p 'read_liberty -lib ../synth_small.lib; read_verilog chain.v; hierarchy -top chain; select chain; write_json -selected chain.json'
 module chain (a, b, c, w, y, z);
     input a;
     input b;

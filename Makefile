@@ -17,9 +17,12 @@ venv: $(BIN)/ridge-bias
 # signoff/fbb_gen_grid.toml from the operating points of its generator study
 run: venv
 	$(BIN)/ridge-bias --jobs $(JOBS) all
+	$(BIN)/ridge-bias --jobs $(JOBS) generator --kit sg13g2
+	$(BIN)/ridge-bias compare-kits
 	signoff run signoff/ridge_run.toml
 	signoff run signoff/ridge_grid.toml
 	signoff run signoff/fbb_gen_grid.toml
+	signoff run signoff/fbb_gen_sg13g2.toml
 	signoff run signoff/ridge_plain.toml
 	$(BIN)/ridge-bias report --signoff ridge_run
 	$(BIN)/ridge-bias report --plain
@@ -31,6 +34,8 @@ test: venv
 	signoff run signoff/ridge.toml
 	signoff run signoff/ridge_low.toml
 	signoff run signoff/fbb_gen.toml
+	$(BIN)/ridge-bias compare-kits
+	signoff run signoff/fbb_gen_sg13g2.toml
 	$(BIN)/ridge-bias report
 
 bench: venv

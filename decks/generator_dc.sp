@@ -2,7 +2,7 @@
 .lib {model_lib} {section}
 {includes}
 .temp {temp}
-.option gmin={gmin} abstol={abstol} itl1=1000 itl2=1000 itl6=1000
+.option gmin={gmin} abstol={abstol} itl1=1000 itl2=1000 itl6=1000{options}
 
 {generator_text}
 
@@ -12,7 +12,7 @@ xnbb {macro_vdd} 0 nbb_n1 nbb_n2 {nbb_out} ridge_fbb_nbb
 {load}
 
 .control
-set filetype=binary
+{control}set filetype=binary
 save v(vdd) pbb_n1 pbb_n2 vpb nbb_n1 nbb_n2 vnb i(vdd) {saves}
 {analysis}
 write out.raw

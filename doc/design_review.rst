@@ -406,3 +406,23 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - medium
      - The path is timed with its side inputs set by case analysis and the default arcs of non-unate pins disabled, so that only the ``when`` tables that hold stay, and the bound is held on that figure. The unconditional figure is reported beside it.
      - The proof's report, which gives both figures for every point.
+   * - 20
+     - sg13_lv_nmos takes SI units: a deck written in sky130's um, w=1 l=0.13, simulates a device a metre wide (-2.40 mA at VGS = 0.2 V where w=1u l=0.13u carries 2.52 nA), with no error or warning.
+     - high
+     - The kit is a parameter of the renderer, which writes each kit's own units and refuses an SG13G2 size outside the kit's limits, and a partial set of junction parameters, which the device subcircuits would take as 0.
+     - tests/test_generator_sg13g2.py (the SG13G2 deck against a hand-written deck in metres, w=1 refused) and tests/test_generator.py (sky130's decks unchanged).
+   * - 21
+     - The PSP devices take no gmin, so sky130's check at a tenfold smaller gmin proves nothing for SG13G2. With 1e-12 S shunts on N1 and N2 at 0.40 V and -15 C, PBB V_N2 moves 7.95 mV and NBB V_N2 16.93 mV, against 1% of VDD, because about a picoampere holds N2 there.
+     - medium
+     - The SG13G2 study solves a shunted copy at -15 C and signoff/fbb_gen_sg13g2.toml holds each move to 4 mV. The four rows that fail stand in signoff/pending with their figures. No sizing has yet been found that holds N2 against the shunt.
+     - ``fbb_gen_sg13g2:spec:*_shunt*`` in signoff/pending; tests/test_kit_study.py (the figures written, a deck that cannot run failing).
+   * - 22
+     - Loading ``mos_tt_stat`` and then ``mos_tt_mismatch`` in one deck silently gives plain tt, with ngspice warning that the subcircuits are redefined.
+     - high
+     - The runner fails every deck whose log holds a redefinition, and the sink study loads one statistical section a deck.
+     - tests/test_generator_sg13g2.py (a log with the warning fails) and tests/test_sinks.py.
+   * - 23
+     - Every candidate PBB sink of SG13G2 either spreads from die to die about three times as far as the sensing PMOS (sg13_lv_nmos, 0.51 to 0.55 against 0.168 in log10 over 50 dies) or carries under ten times its junction at -15 C (sg13_hv_nmos), so the PBB transition follows the NMOS die.
+     - medium
+     - None yet. The report says that the SG13G2 PBB tracks the NMOS die, and eq. 11 must carry the sink's spread in the release's second part.
+     - ``todo:release:sg13g2-nbb-sink`` and ``todo:release:sg13g2-devices`` in signoff/pending; the sink table of reports/generator_sg13g2.md.

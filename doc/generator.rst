@@ -224,3 +224,61 @@ The unloaded outputs swing to the rail, while the loaded ones stop where the buf
 The planted fault tests/faults/vbsn_read_as_vbsp.patch makes the raw reader return V_BSP for V_BSN. At 0.30 V and 0.40 V and 75 C the PBB has withdrawn while the NBB applies its bias, so the fault fails nbb_switched_on there. The reader's comparison with spicelib (tests/test_raw.py) reads a sweep of the same generator at 75 C, tests/cases/raw_generator.raw, whose V_BSP and V_BSN differ at the lowest supplies.
 
 The fbb library of the CI sample, tt_025C_0v40_fbb, is judged in signoff/ridge_low.toml with VPB and VNB from corner parameters. ``ridge-bias ci`` fails when those parameters differ from the loaded output by more than 0.5 mV, so the library and signoff always simulate the same wells.
+
+SG13G2 generator
+----------------
+
+The same two generators are built from the IHP SG13G2 kit's low-voltage devices, sg13_lv_pmos and sg13_lv_nmos (decks/generator_sg13g2.sp), and ``ridge-bias generator --kit sg13g2`` runs the study on them. The kit is a parameter of the study and of the deck renderer (ridgebias/kits.py), not a copy of the sky130 code, and sky130's decks render byte for byte as before (tests/test_generator.py compares their digests). The kits differ in the following ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - sky130
+     - SG13G2
+   * - models
+     - libs.tech/combined/continuous, section ``tt``
+     - libs.tech/ngspice/models/cornerMOSlv.lib, section ``mos_tt``, with the compiled PSP models that the kit's own .spiceinit names, loaded by ``pre_osdi`` at the head of each deck's control section
+   * - geometry
+     - um, under the models' own scale
+     - metres; ``w=1 l=0.13`` is a device a metre wide with no error or warning, so the renderer refuses a size outside the kit's limits
+   * - junctions
+     - ad, as, pd and ps drawn on every device
+     - none given, because the device subcircuits compute them; a partial set is refused
+   * - small-current check
+     - the loaded generator at 0.40 V and 25 C solved again at gmin = 1e-19 S, every node within 1% of VDD of its value at 1e-18 S
+     - the PSP devices take no gmin, so N1 and N2 of both networks are shunted by 1e-12 S at -15 C instead
+
+The sizes follow sky130's rules (reports/generator_sg13g2.md). The sensing devices are fingers of sg13g2_inv_8, sg13_lv_pmos at 1.12/0.13 um and sg13_lv_nmos at 0.74/0.13 um. The sink search tries one device at sky130's width from the kit's longest length down, then at the kit's widest finger. The PBB sink is sg13_lv_nmos at 0.42/10 um with mul_A = 15, which places the transition at 0.4475 V at 25 C. No sg13_lv_pmos 1 um wide places the NBB transition at any length from 1 to 10 um, so the NBB sink is sg13_lv_pmos at 10/3 um with mul_A = 75 (0.4498 V). Buffer 1 takes 8 PMOS copies.
+
+The sink rule is extended by the die spread (ridgebias/sinks.py). A sink must carry at least ten times its own drain junction at VGS = 0 at -15, 25 and 75 C, and the standard deviation of log10 of its current over 50 dies of ``mos_tt_stat`` (a deck a die, seeds 1000 to 1049) must be at most half that of the sensing device, because the transition follows whichever of the two moves more. Every sg13_lv_nmos spreads 0.51 to 0.55 against 0.168 for the sensing PMOS, and sg13_hv_nmos carries under ten times its junction at -15 C, so no PBB sink passes and the SG13G2 PBB tracks the NMOS die. The NBB sink spreads 0.182 against a limit of 0.262 but carries only 8.82 times its junction at 75 C. sg13_lv_pmos at 1/1 um passes both rules but places no transition. Both stand in signoff/pending (``todo:release:sg13g2-nbb-sink``).
+
+The kit's standard cells tie every bulk to VDD or VSS and have no well pins, so no library of biased SG13G2 cells is written. The generator is loaded by rtl/ks8.v mapped by Yosys onto the kit's own sg13g2_stdcell Liberty with its hierarchy removed (40 cells), in a netlist that ridgebias/sg13g2_cells.py writes from the kit's own with every PMOS bulk moved to a VPB pin and every NMOS bulk to a VNB pin. Its first lines say that it describes cells whose wells are separated from the rails, which the kit's layouts don't draw. No junction between the wells is drawn, because the layouts hold no isolated p-well to size one from. At 0.40 V under full forward bias the load draws 8.4 pA, 0.58 nA and 35 nA from its n-wells at -15, 25 and 75 C, and it moves no output by as much as 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - V_BSP transition, loaded
+     - V_BSN transition, loaded
+   * - -15 C
+     - 0.445 V
+     - 0.625 V
+   * - 5 C
+     - 0.455 V
+     - 0.535 V
+   * - 25 C
+     - 0.444 V
+     - 0.484 V
+   * - 50 C
+     - 0.405 V
+     - 0.485 V
+   * - 75 C
+     - 0.335 V
+     - 0.505 V
+
+The SG13G2 sensing stage has little gain, so V_N2 drifts near VDD/2 and buffer 1's switching point sets where the outputs switch. At -15 C the NBB output switches 100 mV above its V_N2 crossing, and at some points buffer 1 draws crowbar current (957 nA at 0.40 V and 50 C). The power-ups to 0.30 V settle within 0.784 ms, V_BSP at -15 C being the slowest. The shunts move PBB V_N2 by 7.95 mV and NBB V_N2 by 16.93 mV at 0.40 V and -15 C, against 4 mV, because a picoampere holds N2 there. Those rows stand in signoff/pending.
+
+The level scan solves 15 cells (those of the load and the kit's counterparts of sky130's library cells) at every input vector with the wells at the loaded VPB and VNB. Every cell keeps its levels at 0.30 and 0.40 V at 25 C, where the bias applies, and also with the wells at full forward bias (VPB = 0, VNB = VDD) at every library supply, the worst being 9.9 mV and 792.2 mV at 0.80 V. Buffer 2 therefore takes the 64 copies of its area limit, which the doubling rule would reach.
+
+signoff/fbb_gen_sg13g2.toml (kit ``ihp-sg13g2``) holds the SG13G2 macro, through ``ridge-bias bench-generator --kit sg13g2`` and its ``--loaded`` form, to switching rows unloaded and loaded on both sides of each transition at -15, 25 and 75 C, to the loaded bias at 0.40 V and 25 C, and to the shunt move of each N node at 0.40 V and -15 C. ``ridge-bias ci`` runs a lean form of the study (the reference and trip decks, the sweeps at -15, 25 and 75 C, the loaded shunt check and the loaded power-up to 0.30 V at -15 C), and ``ridge-bias compare-kits`` writes both kits' loaded curves side by side into build/report/kits.md and kits.svg (reports/kits.md). The SG13G2 device fits and Monte Carlo are the release's second part and stand in signoff/pending.

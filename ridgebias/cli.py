@@ -7,8 +7,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, corners, coverage, devices, distribution, extract, generator, grid, kit, liberty, macro
-from . import mcparts, montecarlo, playback, proof, report, synth
+from . import cells, corners, coverage, devices, distribution, extract, generator, grid, kit, kits, liberty
+from . import kit_compare, macro, mcparts, montecarlo, netlist, playback, proof, report, sg13g2_cells, sinks
+from . import synth
 from . import run as runs
 from .run import Runner
 
@@ -27,6 +28,9 @@ CI_GENERATOR_TEMPS = (-15.0, 25.0, 75.0)
 # PBB settles slowest; the rest runs under `make run`
 CI_SETTLING = tuple(generator.settle_runs(power_ups=(0.30,), steps=())) + tuple(
     generator.settle_runs(temps=(-15.0,), power_ups=()))
+# the SG13G2 generator in CI: the reference and trip decks, the sweeps at CI's three temperatures loaded and
+# unloaded, the loaded shunt check and the loaded power-up to 0.30 V at -15 C, where V_BSP settles slowest
+CI_KIT_SETTLING = (generator.Transient(-15.0, 0.30),)
 REFERENCE = "tt_025C_1v80_zbb"
 # the adder that loads the generator is mapped onto the five cells at the kit's own corner
 LOAD_LIBRARY = REFERENCE
@@ -68,6 +72,11 @@ STUDY_COSTS.update({"montecarlo die": (0.61, 1.23), "montecarlo die_mm": (0.61, 
 # tt_025C_0v40_fbb and tt_025C_0v40_zbb in `ridge-bias --jobs 2 proof` on the working tree that followed commit
 # 5f194ae
 STUDY_COSTS["proof"] = (56.0, 0.0)
+# each deck kind of CI's SG13G2 generator is charged the mean of the decks of that kind that CI runs, a power-up
+# whole, in `ridge-bias --jobs 2 generator --kit sg13g2` on the working tree that followed commit 215192f
+STUDY_COSTS.update({"generator sg13g2 reference search": (7.33, 0.0), "generator sg13g2 trip search": (13.81, 0.0),
+                    "generator sg13g2 dc sweep unloaded": (0.24, 0.0), "generator sg13g2 dc sweep loaded": (13.84, 0.0),
+                    "generator sg13g2 shunt check": (14.11, 0.0), "generator sg13g2 power-up transient": (23.90, 0.0)})
 
 
 def extracted(build):
@@ -251,6 +260,53 @@ def run_generator(runner, build, command, ci):
     return result
 
 
+def kit_study(runner, build, chosen, ci):
+    """The generator study of a kit other than sky130, loaded by the adder mapped onto the kit's own cells; ci
+    gives CI's lean form."""
+    if chosen is not kits.SG13G2:
+        raise SystemExit(f"the generator study has no load of {chosen.name} cells")
+    sizes = generator.SIZE_SETS[chosen.name]
+    try:
+        load = sg13g2_cells.adder_load(generator.kit_folder(build, chosen) / "synth")
+    except (synth.SynthError, netlist.NetlistError, sg13g2_cells.CellsError) as error:
+        raise SystemExit(f"{chosen.name} generator load: {error}") from None
+    if ci:
+        return generator.KitStudy(runner, sizes, load, temps=CI_GENERATOR_TEMPS, settle=CI_KIT_SETTLING,
+                                  build=build, lean=True)
+    names = sg13g2_cells.level_cells(load)
+
+    def scan(vdd, temp, vpb, vnb):
+        return sg13g2_cells.scan(runner, vdd, temp, vpb, vnb, names, load.cells)
+
+    return generator.KitStudy(runner, sizes, load, scan=scan, build=build)
+
+
+def run_kit_generator(runner, build, command, chosen, ci):
+    study = kit_study(runner, build, chosen, ci)
+    try:
+        result = study.run()
+    except (generator.GeneratorError, sinks.SinkError, sg13g2_cells.CellsError, runs.RunError) as error:
+        raise SystemExit(f"{chosen.name} generator: {error}") from None
+    print(f"{chosen.name} generator report: {generator.write_kit(result, build, command)}", flush=True)
+
+    # signoff holds the shunt check to its limit, so a move past it is printed and the run goes on
+    for line in generator.failed_checks(result):
+        print(f"  {line}; signoff/fbb_gen_{chosen.name}.toml holds it", flush=True)
+    for found in result.points:
+        scan = (result.scans or {}).get(found.corner)
+        if scan is None:
+            print(f"  {found.corner}: bias withdrawn, not scanned", flush=True)
+            continue
+        zero, one = scan.worst()
+        print(f"  {found.corner}: VPB {found.vpb:.3f} V, VNB {found.vnb:.3f} V, highest 0 {zero * 1e3:.1f} mV, "
+              f"lowest 1 {one * 1e3:.1f} mV" + "".join(f"; left out {c}: {r}" for c, r in found.left_out.items()),
+              flush=True)
+    if result.output_stage:
+        print(f"  buffer 2: {result.output_stage['pbb_mul_out']} and {result.output_stage['nbb_mul_out']} copies "
+              f"({result.output_stage['method']})", flush=True)
+    return result
+
+
 def run_devices(runner, build, command):
     library = Path(build) / "lib" / f"ridge_hd__{LOAD_LIBRARY}.lib"
     if not library.is_file():
@@ -404,6 +460,25 @@ def replay(runner, build, run=False):
         print(f"{c.path} {c.start} {c.probability:.0%}: {c.played * 1e6:.4g} us against {c.sampled * 1e6:.4g} us "
               f"sampled, {c.error:+.1%} ({'pass' if c.passes else 'miss'})")
     return comparisons
+
+
+def compare_kits(build, command):
+    """build/report/kits.md and kits.svg from the sky130 and SG13G2 generator studies of the same build."""
+    build = Path(build)
+    try:
+        found = [kit_compare.read_kit("sky130", build / "generator", build / "report" / "generator.json"),
+                 kit_compare.read_kit("sg13g2", build / "generator_sg13g2", build / "generator_sg13g2" /
+                                      "generator.json")]
+        folder = build / "report"
+        folder.mkdir(parents=True, exist_ok=True)
+        kit_compare.plot_svg(found, folder / "kits.svg")
+        text = kit_compare.section(found, f"`{command}` on the generator studies of this build")
+    except kit_compare.CompareError as error:
+        raise SystemExit(f"compare-kits: {error}") from None
+    path = folder / "kits.md"
+    path.write_text("# Body-bias generators of two kits\n\n" + text + "\nkits.svg beside this report plots both "
+                    "kits' loaded V_BSP and V_BSN against VDD at -15, 25 and 75 C.\n")
+    return path
 
 
 def proof_corners(build, summary=None):
@@ -672,7 +747,11 @@ def dispatch(argv=None):
     sub.add_parser("all", help="the main job on embedded defaults")
     gen_parser = sub.add_parser("generator", help="the PBB and NBB generators over supply and temperature")
     gen_parser.add_argument("--size", action="store_true",
-                            help="search the output stage multipliers by the level scan, and print them")
+                            help="search the output stage multipliers by the level scan, and print them; with "
+                                 "another kit, run its sink, reference and trip searches and size its output stage")
+    gen_parser.add_argument("--kit", default=kits.SKY130.name,
+                            help=f"the kit whose devices build the generators ({', '.join(kits.KITS)}; default "
+                                 f"{kits.SKY130.name})")
     sub.add_parser("devices", help="the device fits, the recomputed V_thp0 and V_thn0 and the mean-bias prediction")
     sub.add_parser("montecarlo", help="the main job's Monte Carlo alone, on the libraries that BUILD/lib holds, "
                                       "kept apart from the CI sample's")
@@ -691,8 +770,12 @@ def dispatch(argv=None):
                                help="the signoff configuration whose figures the summary carries (default ridge)")
     bench_parser = sub.add_parser("bench-generator", help="signoff's bench of the generator macro, at the corner it sets")
     bench_parser.add_argument("--loaded", action="store_true", help="with the wells of the generator study's load")
+    bench_parser.add_argument("--kit", default=kits.SKY130.name,
+                              help=f"the kit whose macro the bench runs (default {kits.SKY130.name})")
     sub.add_parser("bench-devices", help="signoff's bench of the device study's figures")
     sub.add_parser("bench-montecarlo", help="signoff's bench of the Monte Carlo comparisons")
+    sub.add_parser("compare-kits", help="both kits' loaded generators side by side, from the generator studies "
+                                        "that BUILD holds")
     args = parser.parse_args(argv)
 
     command = "ridge-bias " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -703,9 +786,11 @@ def dispatch(argv=None):
             raise SystemExit(str(error)) from None
         return 0
     if args.study == "bench-generator":
+        chosen = kits.get(args.kit)
+        folder = Path(args.build) / "generator" if chosen is kits.SKY130 else generator.kit_folder(args.build, chosen)
         try:
-            load = Path(args.build) / "generator" / f"{generator.LOAD}.sp" if args.loaded else None
-            figures = generator.run_bench(os.environ, load)
+            load = folder / f"{generator.load_name(chosen)}.sp" if args.loaded else None
+            figures = generator.run_bench(os.environ, load, chosen)
         except generator.GeneratorError as error:
             raise SystemExit(str(error)) from None
         for name, value in figures.items():
@@ -718,8 +803,28 @@ def dispatch(argv=None):
     if args.study == "bench-montecarlo":
         kit.simulate((Path(args.build) / "extract" / extract.LIBRARY_FILE).resolve())
         return bench_montecarlo(args.build)
+    if args.study == "compare-kits":
+        print(f"kit comparison: {compare_kits(args.build, command)}")
+        return 0
     if args.study == "extract":
         extracted(args.build)
+        return 0
+    if args.study == "generator" and args.kit != kits.SKY130.name:
+        chosen = kits.get(args.kit)
+        runner = Runner(args.build, args.jobs)
+        if args.size:
+            study = kit_study(runner, args.build, chosen, ci=False)
+            try:
+                study.sizes, _ = study.search()
+                study.sizes, _ = study.output_stage()
+            except generator.GeneratorError as error:
+                raise SystemExit(str(error)) from None
+            print(", ".join(f"{key} = {getattr(study.sizes, key)}"
+                            for key in generator.SEARCHED + ("pbb_mul_out", "nbb_mul_out")))
+            runner.report()
+            return 0
+        run_kit_generator(runner, args.build, command, chosen, ci=False)
+        runner.report()
         return 0
     if args.study == "cells" and args.plain:
         kit.simulate(kit.cell_netlist())
@@ -779,6 +884,7 @@ def dispatch(argv=None):
         run_montecarlo(runner, args.build, command, found.fits, ci=True)
         played = run_distribution(runner, args.build, command, "ci")
         proved = run_proof(runner, args.build, command, [CI_FBB])
+        run_kit_generator(runner, args.build, command, kits.SG13G2, ci=True)
     else:
         start = time.time()
         summary, withdrawn = main_job(runner, args.build, command)

@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from . import kits
+
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 PLACEHOLDER = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?", re.IGNORECASE)
@@ -14,8 +16,11 @@ GENERATOR_GMIN = 1e-18
 # diffusion beyond the gate at an unshared end, as the kit's hd layouts draw it; Magic's extraction of
 # sky130_fd_sc_hd__inv_8 gives its end devices as = 0.26 um2 and ps = 2.52 um at W = 1 um
 DIFFUSION_UM = 0.26
-TRANSISTOR = re.compile(r"^\s*[xm]\S*\s.*\bsky130_fd_pr__[np]fet\w*", re.IGNORECASE)
 JUNCTION_KEYS = ("ad", "as", "pd", "ps")
+GIVEN = re.compile(r"\b(ad|as|pd|ps)\s*=\s*(?![\s=]|$)(?!(?:ad|as|pd|ps)\s*=)", re.IGNORECASE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 
 # a file stamped within this window may change again under the same stamp, so it is hashed afresh and not cached
 RACY_NS = 2_000_000_000
@@ -68,7 +73,7 @@ def render(text, **values):
     return PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
 
 
-def make(name, template_name, temp, vectors=(), study="", generator=False, part="", copies=1, **values):
+def make(name, template_name, temp, vectors=(), study="", generator=False, part="", copies=1, kit=None, **values):
     text = render(template(template_name), temp=f"{temp:g}", **values)
     if not text.lstrip().startswith("*"):
         raise DeckError(f"{name}: a deck starts with its title line")
@@ -77,7 +82,8 @@ def make(name, template_name, temp, vectors=(), study="", generator=False, part=
         match = INCLUDE.match(line)
         if match and not os.path.isabs(match.group(2).strip("'\"")):
             raise DeckError(f"{name}: include path {match.group(2)} is not absolute")
-    check_junctions(text, name)
+    check_junctions(text, name, kit)
+    check_geometry(text, name, kit)
     if generator:
         check_generator_gmin(text, name)
     return Deck(name=name, text=text, temp=float(temp), vectors=tuple(vectors), study=study, part=part,
@@ -105,16 +111,57 @@ def statements(text):
         yield statement
 
 
-def check_junctions(text, name="deck"):
-    """Every transistor drawn in the deck itself carries ad, as, pd and ps, else BSIM4 takes 1e-14 A a junction."""
+def check_junctions(text, name="deck", kit=None):
+    """Every sky130 transistor drawn in the deck itself carries ad, as, pd and ps, else BSIM4 takes 1e-14 A a
+    junction. A transistor of a kit whose subcircuits compute their junctions carries all four or none, because
+    those subcircuits take as to mean that all four are given."""
+    checked = [kits.SKY130] + ([kit] if kit is not None and kit is not kits.SKY130 else [])
     for statement in statements(text):
-        if not TRANSISTOR.match(statement):
+        owner = next((k for k in checked if k.transistor(statement)), None)
+        if owner is None:
             continue
-        given = {key.lower() for key in re.findall(r"\b(ad|as|pd|ps)\s*=\s*(?![\s=]|$)(?!(?:ad|as|pd|ps)\s*=)",
-                                                   statement, re.IGNORECASE)}
+        given = {key.lower() for key in GIVEN.findall(statement)}
         missing = [key for key in JUNCTION_KEYS if key not in given]
-        if missing:
+        if owner.junctions == "drawn" and missing:
             raise DeckError(f"{name}: transistor without {', '.join(missing)}: {statement.split()[0]}")
+        if owner.junctions == "model" and given and missing:
+            raise DeckError(f"{name}: {owner.name} transistor with {', '.join(sorted(given))} but without "
+                            f"{', '.join(missing)}, which its subcircuit then takes as 0: {statement.split()[0]}")
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, or None where the text is not one (an expression, say)."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        return None
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def check_geometry(text, name="deck", kit=None):
+    """The kit's transistors take their width and length in its own unit, within the sizes that it draws.
+
+    sg13_lv_nmos takes metres and runs w=1 l=0.13, a device a metre wide, without an error, so a size written in
+    um is caught here."""
+    if kit is None or not kit.widths_um:
+        return
+    for statement in statements(text):
+        if not kit.transistor(statement):
+            continue
+        device = statement.split()[0]
+        found = dict((key.lower(), value) for key, value in
+                     re.findall(r"\b(w|l|ng)\s*=\s*(\S+)", statement, re.IGNORECASE))
+        fingers = spice_number(found.get("ng", "1"))
+        for key, (least, most) in (("w", kit.widths_um), ("l", kit.lengths_um)):
+            if key not in found:
+                raise DeckError(f"{name}: {kit.name} transistor without {key}: {device}")
+            value = spice_number(found[key])
+            if value is None or fingers is None:
+                raise DeckError(f"{name}: {key}={found[key]} of {device} is not a plain number")
+            scale = fingers if key == "w" else 1
+            low, high = kit.length(least), kit.length(most) * scale
+            if not low * (1 - 1e-9) <= value <= high * (1 + 1e-9):
+                raise DeckError(f"{name}: {key}={found[key]} of {device} lies outside {low:g} to {high:g}, the "
+                                f"{kit.name} sizes in its unit of {kit.geometry_unit:g} m")
 
 
 def check_generator_gmin(text, name="deck"):

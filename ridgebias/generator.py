@@ -3,10 +3,11 @@ import json
 import math
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
+from typing import ClassVar
 
 import numpy as np
 
-from . import cells, corners, deck, kit, logic, netlist, report, synth, wells
+from . import cells, corners, deck, kit, kits, logic, netlist, raw, report, sinks, synth, wells
 
 TEMPS = (-15.0, 5.0, 25.0, 50.0, 75.0)
 SWEEP = (0.30, 0.80, 0.01)
@@ -52,6 +53,12 @@ class GeneratorError(Exception):
 @dataclass(frozen=True)
 class Sizes:
     """Device sizes in um; multipliers are device counts in parallel."""
+    kit: ClassVar[kits.Kit] = kits.SKY130
+    template: ClassVar[str] = "generator.sp"
+    # the short model names of the devices that the sizes do not name
+    models: ClassVar[dict] = {"reference_p": "pfet_01v8", "reference_n": "nfet_01v8", "sense_p": "pfet_01v8_hvt",
+                              "sense_n": "nfet_01v8", "buffer_n": "nfet_01v8", "buffer_p": "pfet_01v8"}
+
     a1_w: float = 1.0
     a1_l: float = 0.15
     b1_w: float = 1.0
@@ -89,12 +96,77 @@ class Sizes:
             found[f"{group}_pd"] = f"{2 * (w + deck.DIFFUSION_UM):.6g}"
         return found
 
+    @property
+    def sensing(self):
+        return FIXED
+
+    def transistor(self, name, nodes, model, w, l, m=None):
+        """One device of the kit, from its short model name and its size in um."""
+        words = [name, nodes, self.kit.device(model), f"w={self.kit.length(w):g}", f"l={self.kit.length(l):g}"]
+        if self.kit.junctions == "drawn":
+            words.append(deck.junctions(w))
+        if m is not None:
+            words.append(f"m={m}")
+        return " ".join(words)
+
+
+@dataclass(frozen=True)
+class Sg13g2Sizes(Sizes):
+    """The same generator from the SG13G2 kit's low-voltage devices, in um as sky130's; the decks take metres."""
+    kit: ClassVar[kits.Kit] = kits.SG13G2
+    template: ClassVar[str] = "generator_sg13g2.sp"
+    models: ClassVar[dict] = {"reference_p": "sg13_lv_pmos", "reference_n": "sg13_lv_nmos",
+                              "sense_p": "sg13_lv_pmos", "sense_n": "sg13_lv_nmos", "buffer_n": "sg13_lv_nmos",
+                              "buffer_p": "sg13_lv_pmos"}
+
+    # the sinks, mul_A, mul_trip and buffer 2 that `ridge-bias --jobs 2 generator --kit sg13g2 --size` placed on
+    # the working tree that followed commit 215192f; the study fails when its searches place others
+    a1_w: float = 1.0
+    a1_l: float = 0.13
+    b1_w: float = 1.0
+    b1_l: float = 0.13
+    pbb_mul_a: int = 15
+    nbb_mul_a: int = 75
+    pbb_b2_model: str = "sg13_lv_nmos"
+    pbb_b2_w: float = 0.42
+    pbb_b2_l: float = 10.0
+    mul_n: int = 1
+    nbb_b2_model: str = "sg13_lv_pmos"
+    nbb_b2_w: float = 10.0
+    nbb_b2_l: float = 3.0
+    mul_p: int = 1
+    inv_n_w: float = 0.42
+    inv_n_l: float = 4.0
+    inv_p_w: float = 1.0
+    inv_p_l: float = 0.25
+    mul_trip: int = 8
+    pbb_mul_out: int = 64
+    nbb_mul_out: int = 64
+
+    def values(self):
+        found = {}
+        for key, value in asdict(self).items():
+            found[key] = f"{self.kit.length(value):g}" if key.endswith(("_w", "_l")) else str(value)
+        for group, (w, l) in (("a2p", self.sensing["M_A2"]), ("a2n", self.sensing["NBB M_A2"])):
+            found[f"{group}_w"], found[f"{group}_l"] = f"{self.kit.length(w):g}", f"{self.kit.length(l):g}"
+        found["pbb_out_p"] = str(self.mul_trip * self.pbb_mul_out)
+        found["nbb_out_p"] = str(self.mul_trip * self.nbb_mul_out)
+        return found
+
+    @property
+    def sensing(self):
+        return SG13G2_SENSING
+
 
 SIZES = Sizes()
+# the cells' own devices, those of sg13g2_inv_8 a finger
+SG13G2_SENSING = {"M_A2": (1.12, 0.13), "NBB M_A2": (0.74, 0.13)}
+SG13G2_SIZES = Sg13g2Sizes()
+SIZE_SETS = {"sky130": SIZES, "sg13g2": SG13G2_SIZES}
 
 
 def subckts(sizes=SIZES):
-    return deck.render(deck.template("generator.sp"), **sizes.values())
+    return deck.render(deck.template(sizes.template), **sizes.values())
 
 
 @dataclass
@@ -202,8 +274,16 @@ METERS = ("vpwr_meter vdd macro_vpwr 0\n"
 METER_VECTORS = ("i(vpwr_meter)", "i(vbsp_meter)", "i(vbsn_meter)")
 
 
-def _common(gmin=GMIN, metered=False):
-    return dict(model_lib=kit.model_lib(), section="tt", gmin=f"{gmin:g}", abstol=f"{ABSTOL:g}",
+# The default chgtol of 1e-14 C lies above the femtocoulombs on N1 and N2, so the truncation error there goes
+# unchecked, and the loaded SG13G2 power-up to 0.30 V at 75 C stopped on a timestep too small at pbb_n1; gear
+# integration failed the same run at 25 C.
+KIT_OPTIONS = {"sg13g2": "chgtol=1e-20"}
+
+
+def _common(gmin=GMIN, metered=False, kit=kits.SKY130):
+    options = f" {KIT_OPTIONS[kit.name]}" if kit.name in KIT_OPTIONS else ""
+    return dict(model_lib=kit.model_lib(), section=kit.sections["typical"], gmin=f"{gmin:g}", abstol=f"{ABSTOL:g}",
+                options=options, control="".join(line + "\n" for line in kit.control_lines()),
                 **(METERED if metered else DIRECT))
 
 
@@ -222,7 +302,8 @@ def dc_deck(temp, sizes=SIZES, load=None, gmin=GMIN, sweep=SWEEP, label=None, ex
                      generator=True, label=tag, includes=includes, generator_text=text or subckts(sizes),
                      vdd=f"{start:g}", load=(METERS if metered else "") + (load.lines() if load else "") + extra,
                      saves=" ".join(METER_VECTORS) if metered else "",
-                     analysis=analysis or f"dc vdd {start:g} {stop:g} {step:g}", **_common(gmin, metered))
+                     analysis=analysis or f"dc vdd {start:g} {stop:g} {step:g}", kit=sizes.kit,
+                     **_common(gmin, metered, sizes.kit))
 
 
 @dataclass
@@ -314,28 +395,27 @@ def applied(bias, vdd):
 
 def reference_deck(temp, sizes=SIZES, candidates=REFERENCE_CANDIDATES):
     """A reference and second stage of each generator for each candidate reference multiplier mul_A."""
-    pbb_sink = (f"sky130_fd_pr__{sizes.pbb_b2_model} w={sizes.pbb_b2_w:g} l={sizes.pbb_b2_l:g} "
-                f"{deck.junctions(sizes.pbb_b2_w)} m={sizes.mul_n}")
-    nbb_sink = (f"sky130_fd_pr__{sizes.nbb_b2_model} w={sizes.nbb_b2_w:g} l={sizes.nbb_b2_l:g} "
-                f"{deck.junctions(sizes.nbb_b2_w)} m={sizes.mul_p}")
-    a1 = f"w={sizes.a1_w:g} l={sizes.a1_l:g} {deck.junctions(sizes.a1_w)}"
-    b1 = f"w={sizes.b1_w:g} l={sizes.b1_l:g} {deck.junctions(sizes.b1_w)}"
+    device, models = sizes.transistor, sizes.models
+    (a2p_w, a2p_l), (a2n_w, a2n_l) = sizes.sensing["M_A2"], sizes.sensing["NBB M_A2"]
     lines, saves = [], []
     for k in candidates:
-        lines += [f"xpa1_{k} pr{k} pr{k} vdd vdd sky130_fd_pr__pfet_01v8 {a1} m={k}",
-                  f"xpb1_{k} 0 vdd pr{k} 0 sky130_fd_pr__pfet_01v8 {b1}",
-                  f"xpa2_{k} ps{k} pr{k} vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 {deck.junctions(1.0)}",
-                  f"xpb2_{k} ps{k} 0 0 0 {pbb_sink}",
-                  f"xna1_{k} nr{k} nr{k} 0 0 sky130_fd_pr__nfet_01v8 {a1} m={k}",
-                  f"xnb1_{k} vdd 0 nr{k} vdd sky130_fd_pr__nfet_01v8 {b1}",
-                  f"xna2_{k} ns{k} nr{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 {deck.junctions(0.65)}",
-                  f"xnb2_{k} ns{k} vdd vdd vdd {nbb_sink}"]
+        lines += [device(f"xpa1_{k}", f"pr{k} pr{k} vdd vdd", models["reference_p"], sizes.a1_w, sizes.a1_l, k),
+                  device(f"xpb1_{k}", f"0 vdd pr{k} 0", models["reference_p"], sizes.b1_w, sizes.b1_l),
+                  device(f"xpa2_{k}", f"ps{k} pr{k} vdd vdd", models["sense_p"], a2p_w, a2p_l),
+                  device(f"xpb2_{k}", f"ps{k} 0 0 0", sizes.pbb_b2_model, sizes.pbb_b2_w, sizes.pbb_b2_l,
+                         sizes.mul_n),
+                  device(f"xna1_{k}", f"nr{k} nr{k} 0 0", models["reference_n"], sizes.a1_w, sizes.a1_l, k),
+                  device(f"xnb1_{k}", f"vdd 0 nr{k} vdd", models["reference_n"], sizes.b1_w, sizes.b1_l),
+                  device(f"xna2_{k}", f"ns{k} nr{k} 0 0", models["sense_n"], a2n_w, a2n_l),
+                  device(f"xnb2_{k}", f"ns{k} vdd vdd vdd", sizes.nbb_b2_model, sizes.nbb_b2_w, sizes.nbb_b2_l,
+                         sizes.mul_p)]
         saves += [f"ps{k}", f"ns{k}"]
     start, stop, step = SWEEP
     return deck.make(f"generator reference {temp:g}C", "generator_dc.sp", temp, vectors=OUTPUTS + tuple(saves),
                      study="generator", generator=True, label=f"reference {temp:g}C", includes="",
                      generator_text=subckts(sizes), vdd=f"{start:g}", load="\n".join(lines),
-                     saves=" ".join(saves), analysis=f"dc vdd {start:g} {stop:g} {step:g}", **_common())
+                     saves=" ".join(saves), analysis=f"dc vdd {start:g} {stop:g} {step:g}", kit=sizes.kit,
+                     **_common(kit=sizes.kit))
 
 
 def reference_transitions(plot, candidates=REFERENCE_CANDIDATES):
@@ -353,24 +433,154 @@ def nearest(found, target=TARGET_VDD):
 
 
 def trip_deck(sizes=SIZES, candidates=TRIP_CANDIDATES, vdd=TARGET_VDD, temp=TARGET_TEMP):
+    device, models = sizes.transistor, sizes.models
     lines, saves = [], []
     for k in candidates:
-        lines += [f"xtn{k} t{k} vin 0 0 sky130_fd_pr__nfet_01v8 w={sizes.inv_n_w:g} l={sizes.inv_n_l:g} "
-                  f"{deck.junctions(sizes.inv_n_w)}",
-                  f"xtp{k} t{k} vin vdd vdd sky130_fd_pr__pfet_01v8 w={sizes.inv_p_w:g} l={sizes.inv_p_l:g} "
-                  f"{deck.junctions(sizes.inv_p_w)} m={k}"]
+        lines += [device(f"xtn{k}", f"t{k} vin 0 0", models["buffer_n"], sizes.inv_n_w, sizes.inv_n_l),
+                  device(f"xtp{k}", f"t{k} vin vdd vdd", models["buffer_p"], sizes.inv_p_w, sizes.inv_p_l, k)]
         saves.append(f"t{k}")
     lines.append("vin vin 0 0")
     return deck.make(f"generator trip {temp:g}C", "generator_dc.sp", temp, vectors=("v(vin)",) + tuple(saves),
                      study="generator", generator=True, label=f"trip {vdd:g}V {temp:g}C", includes="",
                      generator_text=subckts(sizes), vdd=f"{vdd:g}", load="\n".join(lines),
                      saves="v(vin) " + " ".join(saves),
-                     analysis=f"dc vin 0 {vdd:g} {vdd / 450:g}", **_common())
+                     analysis=f"dc vin 0 {vdd:g} {vdd / 450:g}", kit=sizes.kit, **_common(kit=sizes.kit))
 
 
 def trip_points(plot, vdd=TARGET_VDD, candidates=TRIP_CANDIDATES):
     vin = np.asarray(plot["v(vin)"].real, float)
     return {k: first_rise(vin, 0.5 - np.asarray(plot[f"t{k}"].real, float) / vdd) for k in candidates}
+
+
+# sink search
+
+GENERATORS = ("pbb", "nbb")
+# the sink is one device at sky130's width and the longest of these lengths that places the transition with a
+# reference multiplier; where none does, it takes the kit's widest finger
+SINK_LENGTHS_UM = (10.0, 8.0, 6.0, 5.0, 4.0, 3.0, 2.5, 2.0, 1.5, 1.0)
+SINK_TEMPS = (-15.0, 25.0, 75.0)
+
+
+@dataclass(frozen=True)
+class Sink:
+    generator: str
+    model: str
+    w: float     # um
+    l: float
+
+    @property
+    def label(self):
+        return f"{self.model} {self.w:g}/{self.l:g}"
+
+
+def sink_of(sizes, generator):
+    return Sink(generator, *(getattr(sizes, f"{generator}_b2_{key}") for key in ("model", "w", "l")))
+
+
+def with_sink(sizes, sink):
+    return replace(sizes, **{f"{sink.generator}_b2_model": sink.model, f"{sink.generator}_b2_w": sink.w,
+                             f"{sink.generator}_b2_l": sink.l})
+
+
+def sink_candidates(sizes, generator, lengths=SINK_LENGTHS_UM):
+    """Rounds of candidates: sky130's width first, then the kit's widest finger, each longest first."""
+    if not sizes.kit.widths_um or not sizes.kit.lengths_um:
+        raise GeneratorError(f"the {sizes.kit.name} kit holds no device sizes to search sinks in")
+    model = getattr(sizes, f"{generator}_b2_model")
+    most = sizes.kit.lengths_um[1]
+    widths = dict.fromkeys((getattr(SIZES, f"{generator}_b2_w"), sizes.kit.widths_um[1]))
+    return [[Sink(generator, model, w, l) for l in lengths if l <= most] for w in widths]
+
+
+def junction_deck(temp, sinks, sizes, vds=TARGET_VDD / 2):
+    """Each sink alone at VGS = 0 and |VDS| = vds, with its source and its bulk metered apart."""
+    lines, saves = [], []
+    for k, sink in enumerate(sinks):
+        # the pbb sink pulls N2 to ground and the nbb sink to VDD, as the subcircuits wire them
+        sign = 1 if sink.generator == "pbb" else -1
+        lines += [f"vd{k} d{k} 0 {sign * vds:g}", f"vs{k} s{k} 0 0", f"vb{k} b{k} 0 0",
+                  sizes.transistor(f"xsink{k}", f"d{k} 0 s{k} b{k}", sink.model, sink.w, sink.l)]
+        saves += [f"i(vs{k})", f"i(vb{k})"]
+    return deck.make(f"generator sinks {temp:g}C", "generator_sinks.sp", temp, vectors=tuple(saves),
+                     study="generator", generator=True, label=f"{temp:g}C", devices="\n".join(lines),
+                     saves=" ".join(saves), kit=sizes.kit, **_common(kit=sizes.kit))
+
+
+def junction_ratios(plot, sinks, temp):
+    """Channel over drain junction of each sink."""
+    found = []
+    for k, sink in enumerate(sinks):
+        channel, junction = (abs(float(plot[name].real[0])) for name in (f"i(vs{k})", f"i(vb{k})"))
+        least = min(channel, junction)
+        if not least > 1000 * ABSTOL:
+            raise GeneratorError(f"sink {sink.label} at {temp:g} C reads {least:.3g} A, less than a thousand times "
+                                 f"its abstol of {ABSTOL:g} A")
+        found.append(channel / junction)
+    return found
+
+
+@dataclass
+class SinkSearch:
+    rows: dict       # generator -> [(Sink, transitions by mul_A, channel over junction by temperature)]
+    chosen: dict     # generator -> Sink
+
+    @staticmethod
+    def places(transitions, target=TARGET_VDD):
+        found = [v for v in transitions.values() if v is not None]
+        return bool(found) and min(found) <= target <= max(found)
+
+    def data(self):
+        rows = {}
+        for name, entries in self.rows.items():
+            rows[name] = []
+            for sink, found, ratios in entries:
+                crossed = [v for v in found.values() if v is not None]
+                best = nearest(found) if crossed else None
+                rows[name].append({"sink": sink.label, "w_um": sink.w, "l_um": sink.l,
+                                   "lowest": min(crossed) if crossed else None,
+                                   "highest": max(crossed) if crossed else None, "places": self.places(found),
+                                   "mul_a": best, "transition": found[best] if best else None,
+                                   "channel_over_junction": {f"{t:g}": r for t, r in ratios.items()}})
+        return {"rows": rows, "chosen": {name: sink.label for name, sink in self.chosen.items()}}
+
+
+def sink_search(study, sizes, lengths=SINK_LENGTHS_UM, temps=SINK_TEMPS, candidates=REFERENCE_CANDIDATES):
+    """The first sink of each generator, in the rounds of sink_candidates, whose reference multipliers place
+    the transition across TARGET_VDD at 25 C and whose channel outweighs its drain junction at every temperature.
+
+    A deck holds a candidate of each generator side by side, since the two networks share no node."""
+    rounds = {name: sink_candidates(sizes, name, lengths) for name in GENERATORS}
+    rows, chosen = {name: [] for name in GENERATORS}, {}
+    for number in range(max(len(found) for found in rounds.values())):
+        trying = {name: rounds[name][number] for name in GENERATORS
+                  if name not in chosen and number < len(rounds[name])}
+        if not trying:
+            break
+        count = max(len(found) for found in trying.values())
+        decks = []
+        for index in range(count):
+            trial = sizes
+            for found in trying.values():
+                if index < len(found):
+                    trial = with_sink(trial, found[index])
+            decks.append(reference_deck(TARGET_TEMP, trial, candidates))
+        everyone = [sink for found in trying.values() for sink in found]
+        junctions = {temp: junction_deck(temp, everyone, sizes) for temp in temps}
+        plots = study.read({"sink search": decks, "sink junctions": list(junctions.values())})
+        ratios = {temp: junction_ratios(plots[made.digest][0], everyone, temp) for temp, made in junctions.items()}
+        for name, found in trying.items():
+            for index, sink in enumerate(found):
+                pbb, nbb = reference_transitions(plots[decks[index].digest][0], candidates)
+                transitions = pbb if name == "pbb" else nbb
+                where = everyone.index(sink)
+                by_temp = {temp: ratios[temp][where] for temp in temps}
+                rows[name].append((sink, transitions, by_temp))
+                if name not in chosen and SinkSearch.places(transitions) and all(r > 1 for r in by_temp.values()):
+                    chosen[name] = sink
+    missing = [name for name in GENERATORS if name not in chosen]
+    if missing:
+        raise GeneratorError(f"no sink candidate places the {', '.join(missing)} transition at {TARGET_VDD:g} V")
+    return SinkSearch(rows, chosen)
 
 
 # settling
@@ -405,7 +615,7 @@ def settle_deck(run, sizes=SIZES, load=None, stop=SETTLE_STOP_S):
                      generator_text=subckts(sizes), vdd=f"pwl(0 {run.start:g} 1u {run.vdd:g})",
                      load=load.lines() if load else "", saves="",
                      analysis=f"tran {step:g} {stop:g} 0 {step:g}" + (" uic" if run.kind == "power-up" else ""),
-                     **_common())
+                     kit=sizes.kit, **_common(kit=sizes.kit))
 
 
 class Unsettled(GeneratorError):
@@ -638,8 +848,21 @@ def holds_levels(runner, points, reference, cell_names):
 def size_output_stage(runner, load, reference, sizes=SIZES, cell_names=LIBRARY_CELLS, temp=LEVEL_TEMP,
                       supplies=LIBRARY_SUPPLIES, largest=LARGEST_OUT, log=print):
     """Doubles each drive multiplier in turn while every library cell keeps its levels under the loaded bias."""
+    def holds(trial):
+        return holds_levels(runner, loaded_points(runner, trial, load, temp, supplies), reference, cell_names)
+
+    return grow_output_stage(holds, sizes, largest, log)[0]
+
+
+def grow_output_stage(holds, sizes, largest=LARGEST_OUT, log=print):
+    """From one copy of buffer 1, doubles the PBB and then the NBB multiplier in turn while holds(trial) finds
+    every level kept, up to largest; a multiplier that fails is tried again after the other one grows.
+
+    holds returns whether the trial keeps every level and the misses. Returns the sizes and each trial as
+    (multiplier, copies, misses)."""
     trial = replace(sizes, pbb_mul_out=1, nbb_mul_out=1)
-    passed, misses = holds_levels(runner, loaded_points(runner, trial, load, temp, supplies), reference, cell_names)
+    passed, misses = holds(trial)
+    trials = [("unit", 1, list(misses))]
     if not passed:
         raise GeneratorError("the unit drive devices already break levels: " + "; ".join(misses))
     grew = True
@@ -649,12 +872,12 @@ def size_output_stage(runner, load, reference, sizes=SIZES, cell_names=LIBRARY_C
             if getattr(trial, name) * 2 > largest:
                 continue
             wider = replace(trial, **{name: getattr(trial, name) * 2})
-            points = loaded_points(runner, wider, load, temp, supplies)
-            passed, misses = holds_levels(runner, points, reference, cell_names)
+            passed, misses = holds(wider)
+            trials.append((name, getattr(wider, name), list(misses)))
             log(f"{name} = {getattr(wider, name)}: " + ("levels hold" if passed else misses[0]))
             if passed:
                 trial, grew = wider, True
-    return trial
+    return trial, trials
 
 
 # study
@@ -689,7 +912,7 @@ class Study:
 
     def check_sizes(self):
         reference, trip = reference_deck(TARGET_TEMP, self.sizes), trip_deck(self.sizes)
-        plots = self.runner.read([reference, trip], "generator")
+        plots = self.read({"reference search": [reference], "trip search": [trip]})
         pbb, nbb = reference_transitions(plots[reference.digest][0])
         trips = trip_points(plots[trip.digest][0])
         found = {"pbb_mul_a": nearest(pbb), "nbb_mul_a": nearest(nbb), "mul_trip": nearest(trips, TARGET_VDD / 2)}
@@ -715,13 +938,17 @@ class Study:
         plots = self.runner.read(list(decks.values()), "generator")
         return {key: read_curves(plots[made.digest][0], key[1]) for key, made in decks.items()}
 
-    def settle(self, load, curves):
+    def read(self, groups):
+        """Plots by digest of the decks of every kind in groups, run side by side."""
+        return self.runner.read([made for decks in groups.values() for made in decks], "generator")
+
+    def settle(self, load, curves, kind="loaded"):
         missing = sorted({run.temp for run in self.settle_runs} - set(self.temps))
         if missing:
-            raise GeneratorError(f"settling at {missing} C, where the study has no loaded sweep")
+            raise GeneratorError(f"settling at {missing} C, where the study has no {kind} sweep")
         decks = {run: settle_deck(run, self.sizes, load) for run in self.settle_runs}
-        plots = self.runner.read(list(decks.values()), "generator")
-        return [settling(run, plots[made.digest][0], curves[("loaded", run.temp)]) for run, made in decks.items()]
+        plots = self.read({f"{run_kinds(self.settle_runs)} transient": list(decks.values())})
+        return [settling(run, plots[made.digest][0], curves[(kind, run.temp)]) for run, made in decks.items()]
 
     def levels(self, points):
         for found in points:
@@ -765,6 +992,255 @@ class Study:
         return Result(self.sizes, sizing, load, curves, change, points, settling, well_curves)
 
 
+SEARCHED = tuple(f"{name}_b2_{key}" for name in GENERATORS for key in ("model", "w", "l")) + (
+    "pbb_mul_a", "nbb_mul_a", "mul_trip")
+
+
+def run_kinds(runs):
+    return " and ".join(dict.fromkeys(run.kind for run in runs))
+
+
+SHUNT_S = 1e-12
+SHUNT_TEMP = -15.0
+SHUNTED_NODES = ("pbb_n1", "pbb_n2", "nbb_n1", "nbb_n2")
+SG13G2_SETTLING = tuple(settle_runs(power_ups=(0.30,), steps=()))
+
+
+def shunts(conductance=SHUNT_S, nodes=SHUNTED_NODES):
+    return "".join(f"rshunt_{node} {node} 0 {1 / conductance:g}\n" for node in nodes)
+
+
+def shunt_change(base, shunted, vdd, share=GMIN_SHARE):
+    """The move of every node at vdd when N1 and N2 are shunted to ground, and whether each stays within the
+    share of VDD that the smaller gmin is held to."""
+    change = {name: abs(shunted.at(vdd, name) - base.at(vdd, name)) for name in NODES}
+    worst = max(change, key=change.get)
+    if not np.array_equal(base.vdd, shunted.vdd):
+        raise GeneratorError("the shunted sweep runs over other supplies than its base")
+    largest = {}
+    for name in NODES:
+        moved = np.abs(np.asarray(getattr(shunted, name)) - np.asarray(getattr(base, name)))
+        where = int(np.argmax(moved))
+        largest[name] = {"change_v": float(moved[where]), "vdd": float(base.vdd[where])}
+    return {"vdd": vdd, "temp": base.temp, "change_v": change, "worst": worst, "limit_v": share * vdd,
+            "passed": change[worst] <= share * vdd, "largest": largest,
+            "transitions": {"base": transitions_of(base), "shunted": transitions_of(shunted)}}
+
+
+def failed_checks(result):
+    return [f"a {SHUNT_S:g} S shunt on N1 and N2 moves {found['worst']} of the {kind} generator by "
+            f"{found['change_v'][found['worst']] * 1e3:.2f} mV at {found['vdd']:g} V and {found['temp']:g} C, over "
+            f"{found['limit_v'] * 1e3:g} mV" for kind, found in (result.shunt or {}).items() if not found["passed"]]
+
+
+def transitions_of(curve):
+    return {"pbb_n2": transition(curve.vdd, curve.pbb_n2), "nbb_n2": transition(curve.vdd, curve.nbb_n2, True),
+            "vbsp": transition(curve.vdd, curve.vbsp, True), "vbsn": transition(curve.vdd, curve.vbsn, True)}
+
+
+FULL_BIAS_REASON = ("every cell keeps its levels with its wells at full forward bias (VPB = 0, VNB = VDD) at "
+                    "{temp:g} C at every library supply, and a loaded output lies between the rails, so buffer 2 "
+                    "takes the {largest} copies of its area limit, the most that the doubling rule tries, without "
+                    "its trials")
+
+
+class KitStudy(Study):
+    """The generator of a kit other than sky130, SG13G2 by default: its sizes and their searches, sweeps unloaded
+    and loaded by the kit's cells, the shunt check, settling, the level scan of the kit's cells under the loaded
+    bias and the output stage that it sizes, and the sink rules.
+
+    scan(vdd, temp, vpb, vnb) is the level scan of the kit's cells, returning their levels, their worst levels
+    (worst()) and the cells left out (left_out). lean is CI's form: the sizes are checked by the reference and
+    trip decks alone, and it runs no sink search, sink rules, level scan or operating point, and the shunt check
+    loaded alone."""
+
+    def __init__(self, runner, sizes=SG13G2_SIZES, load=None, temps=TEMPS, settle=None, build="build", log=print,
+                 scan=None, lean=False):
+        super().__init__(runner, None, sizes, temps, level_points=[], well_points=(), cell_names=(),
+                         settle=SG13G2_SETTLING if settle is None else settle, build=build, log=log)
+        self.load = load
+        self.scan = scan
+        self.lean = lean
+        self.costs = {}
+
+    def read(self, groups):
+        """Plots by digest; each kind of deck is its own row of the runner's ledger, so that CI can cost it."""
+        tagged = [replace(made, study=f"generator {self.sizes.kit.name} {kind}")
+                  for kind, decks in groups.items() for made in decks]
+        outcomes = self.runner.run(tagged)
+        for kind, decks in groups.items():
+            for made in decks:
+                self.costs.setdefault(kind, {})[made.digest] = deck_cpu(outcomes[made.digest])
+        return {digest: raw.read(outcome.raw) for digest, outcome in outcomes.items()}
+
+    def place(self, trial):
+        """The reference multipliers and the buffer 1 multiplier that the reference and trip decks place with
+        trial's sinks, and their figures."""
+        reference, trip = reference_deck(TARGET_TEMP, trial), trip_deck(trial)
+        plots = self.read({"reference search": [reference], "trip search": [trip]})
+        pbb, nbb = reference_transitions(plots[reference.digest][0])
+        trips = trip_points(plots[trip.digest][0])
+        found = replace(trial, pbb_mul_a=nearest(pbb), nbb_mul_a=nearest(nbb), mul_trip=nearest(trips, TARGET_VDD / 2))
+        pbb_a, nbb_a = found.pbb_mul_a, found.nbb_mul_a
+        return found, {"pbb_transition": pbb[pbb_a], "nbb_transition": nbb[nbb_a], "trip": trips[found.mul_trip],
+                       "neighbours": {"pbb_mul_a": [pbb.get(pbb_a - 1), pbb.get(pbb_a + 1)],
+                                      "nbb_mul_a": [nbb.get(nbb_a - 1), nbb.get(nbb_a + 1)],
+                                      "mul_trip": [trips.get(found.mul_trip // 2), trips.get(found.mul_trip * 2)]}}
+
+    def search(self):
+        """The sizes that the sink, reference and trip searches place, and their figures."""
+        sinks_found = sink_search(self, self.sizes)
+        trial = self.sizes
+        for sink in sinks_found.chosen.values():
+            trial = with_sink(trial, sink)
+        found, sizing = self.place(trial)
+        sizing["sinks"] = sinks_found.data()
+        return found, sizing
+
+    def check_sizes(self):
+        found, sizing = self.place(self.sizes) if self.lean else self.search()
+        checked = ("pbb_mul_a", "nbb_mul_a", "mul_trip") if self.lean else SEARCHED
+        stale = [f"{k} is {getattr(self.sizes, k)}, the search places it at {getattr(found, k)}" for k in checked
+                 if getattr(self.sizes, k) != getattr(found, k)]
+        if stale:
+            raise GeneratorError("generator sizes are out of date: " + "; ".join(stale))
+        return sizing
+
+    def sweeps(self, load):
+        decks, kinds = {}, {}
+        for temp in self.temps:
+            decks[("unloaded", temp)], kinds[("unloaded", temp)] = dc_deck(temp, self.sizes), "dc sweep unloaded"
+            if load:
+                decks[("loaded", temp)] = dc_deck(temp, self.sizes, load, metered=True)
+                kinds[("loaded", temp)] = "dc sweep loaded"
+        vdd, temp = GMIN_POINT
+        one = (vdd, vdd, 0.01)
+        for kind in self.checked_kinds(load):
+            chosen = load if kind == "loaded" else None
+            if temp in self.temps and not self.lean:
+                decks[(f"point {kind}", temp)] = dc_deck(temp, self.sizes, chosen, sweep=one,
+                                                         label=f"point {kind}")
+                kinds[(f"point {kind}", temp)] = "operating point"
+            decks[(f"shunt {kind}", SHUNT_TEMP)] = dc_deck(SHUNT_TEMP, self.sizes, chosen, extra=shunts(),
+                                                           label=f"shunt check {kind}")
+            kinds[(f"shunt {kind}", SHUNT_TEMP)] = "shunt check"
+        groups = {}
+        for key, kind in kinds.items():
+            groups.setdefault(kind, []).append(decks[key])
+        plots = self.read(groups)
+        return {key: read_curves(plots[made.digest][0], key[1]) for key, made in decks.items()}
+
+    def checked_kinds(self, load):
+        if self.lean:
+            return ("loaded",)
+        return ("loaded", "unloaded") if load else ("unloaded",)
+
+    def scan_levels(self, curves):
+        """The level scan at each library supply at LEVEL_TEMP where the loaded generator applies a bias, with its
+        wells at the loaded VPB and VNB."""
+        points, scans = [], {}
+        for vdd in LIBRARY_SUPPLIES:
+            found = bias_point(curves[("loaded", LEVEL_TEMP)], vdd)
+            if found.biased:
+                scans[found.corner] = self.scan(vdd, LEVEL_TEMP, found.vpb, found.vnb)
+                found.left_out = dict(scans[found.corner].left_out)
+            points.append(found)
+        return points, scans
+
+    def loaded_sweep(self, trial, temp=LEVEL_TEMP):
+        made = dc_deck(temp, trial, self.load, metered=True)
+        return read_curves(self.read({"output stage sweep": [made]})[made.digest][0], temp)
+
+    def trial_holds(self, trial):
+        """A loaded sweep of trial at LEVEL_TEMP and the level scan at each library supply that it biases."""
+        curve, misses = self.loaded_sweep(trial), []
+        for vdd in LIBRARY_SUPPLIES:
+            found = bias_point(curve, vdd)
+            if found.biased:
+                left_out = self.scan(vdd, LEVEL_TEMP, found.vpb, found.vnb).left_out
+                misses += [f"{found.corner} {cell}: {reason}" for cell, reason in sorted(left_out.items())]
+        return not misses, misses
+
+    def output_stage(self):
+        """Buffer 2 by sky130's rule, the largest power of two up to LARGEST_OUT at which every cell keeps its
+        levels under the loaded bias; where every cell keeps them at full forward bias at every library supply,
+        that bound itself without the rule's trials. Returns the sizes and the figures."""
+        full = {vdd: self.scan(vdd, LEVEL_TEMP, 0.0, vdd) for vdd in LIBRARY_SUPPLIES}
+        trials = []
+        if not any(found.left_out for found in full.values()):
+            method = "full forward bias"
+            chosen = replace(self.sizes, pbb_mul_out=LARGEST_OUT, nbb_mul_out=LARGEST_OUT)
+        else:
+            method = "doubling"
+            chosen, trials = grow_output_stage(self.trial_holds, self.sizes, log=self.log)
+        return chosen, {"method": method, "temp": LEVEL_TEMP, "largest": LARGEST_OUT,
+                "pbb_mul_out": chosen.pbb_mul_out, "nbb_mul_out": chosen.nbb_mul_out,
+                "full_bias": {f"{vdd:.2f}": scan_data(found) for vdd, found in full.items()},
+                "trials": [{"multiplier": name, "copies": copies, "misses": misses} for name, copies, misses in trials]}
+
+    def sink_rules(self):
+        """The sink rules over the kit's candidates and the generator's own sinks."""
+        if self.sizes.kit is not sinks.KIT:
+            raise GeneratorError(f"the sink rules are written for {sinks.KIT.name}, not {self.sizes.kit.name}")
+        used = {name: sinks.Device(*(getattr(self.sizes, f"{name}_b2_{key}") for key in ("model", "w", "l")))
+                for name in GENERATORS}
+        slots = sinks.layout(sinks=sinks.with_sinks({name: (device,) for name, device in used.items()}))
+        return sinks.run(self.runner, slots=slots), used
+
+    def run(self):
+        check_temps(self.temps, self.sizes.kit)
+        if SHUNT_TEMP not in self.temps:
+            raise GeneratorError(f"the shunt check runs at {SHUNT_TEMP:g} C, where the study has no sweep")
+        if self.lean and not self.load:
+            raise GeneratorError("the lean form checks the loaded generator, and no load was given")
+        if not self.lean and (self.scan is None or not self.load or LEVEL_TEMP not in self.temps):
+            raise GeneratorError(f"the full study scans the levels of a load's cells at {LEVEL_TEMP:g} C, and needs "
+                                 f"the load, the scan and that temperature")
+        sizing = self.check_sizes()
+        load = self.load
+        if load:
+            self.log("generator load: " + ", ".join(f"{k} {v}" for k, v in sorted(load.counts.items())))
+        curves = self.sweeps(load)
+        vdd, temp = GMIN_POINT
+        if temp in self.temps and not self.lean:
+            for kind in ("loaded", "unloaded") if load else ("unloaded",):
+                compare_point(curves[(kind, temp)], curves[(f"point {kind}", temp)], vdd)
+
+        # a shunt that moves a node past its limit is a figure of the report and of signoff, not a stop
+        shunt = {kind: shunt_change(curves[(kind, SHUNT_TEMP)], curves[(f"shunt {kind}", SHUNT_TEMP)], vdd)
+                 for kind in self.checked_kinds(load)}
+
+        points, scans, stage, rules = [], {}, None, None
+        if not self.lean:
+            points, scans = self.scan_levels(curves)
+            placed, stage = self.output_stage()
+            stale = [f"{k} is {getattr(self.sizes, k)}, the level scan places it at {getattr(placed, k)}"
+                     for k in ("pbb_mul_out", "nbb_mul_out") if getattr(self.sizes, k) != getattr(placed, k)]
+            if stale:
+                raise GeneratorError("generator sizes are out of date: " + "; ".join(stale))
+        kind = "loaded" if load else "unloaded"
+        found = self.settle(load, curves, kind) if self.settle_runs else []
+        if not self.lean:
+            rules = self.sink_rules()
+        return Result(self.sizes, sizing, load, curves, {}, points, found, {}, shunt=shunt, costs=self.costs,
+                      scans=scans, output_stage=stage, sink_rules=rules, lean=self.lean)
+
+
+def scan_data(found):
+    highest_zero, lowest_one = found.worst()
+    return {"vdd": found.vdd, "temp": found.temp, "vpb": found.vpb, "vnb": found.vnb, "highest_zero_v": highest_zero,
+            "lowest_one_v": lowest_one, "cells": len(found.levels), "left_out": dict(found.left_out)}
+
+
+def deck_cpu(outcome):
+    """CPU-seconds of a deck's own run, also where this run read it from the cache."""
+    path = Path(outcome.raw).parent / "cpu"
+    try:
+        return float(path.read_text())
+    except (OSError, ValueError):
+        raise GeneratorError(f"no CPU time beside {outcome.raw}") from None
+
+
 @dataclass
 class Result:
     sizes: Sizes
@@ -775,6 +1251,12 @@ class Result:
     points: list
     settling: list
     wells: dict
+    shunt: dict = None      # kind -> the shunt check, where the kit's models take no gmin
+    costs: dict = None      # kind of deck -> digest -> CPU-seconds
+    scans: dict = None      # corner -> the level scan of a kit's cells there
+    output_stage: dict = None
+    sink_rules: tuple = None     # the sink study and each generator's own sink
+    lean: bool = False
 
     def point(self, corner):
         for found in self.points:
@@ -786,8 +1268,8 @@ class Result:
 MODEL_TEMPS = report.MODEL_TEMPERATURES
 
 
-def check_temps(temps):
-    low, high = MODEL_TEMPS
+def check_temps(temps, kit=kits.SKY130):
+    low, high = kit.corner_temps or MODEL_TEMPS
     outside = [t for t in temps if not low <= t <= high]
     if outside:
         raise GeneratorError(f"temperatures {outside} lie outside {low:g} to {high:g} C, where the kit's own "
@@ -820,10 +1302,34 @@ SIZE_ROWS = (
 FIXED = {"M_A2": (1.0, 0.15), "NBB M_A2": (0.65, 0.15)}
 
 
+SG13G2_SIZE_ROWS = (
+    ("M_A1", "sg13_lv_pmos", "a1_w", "a1_l", "pbb_mul_a",
+     "eq. 3: the same device as M_B1, mul_A times wider; mul_A places V_N2 = VDD/2 nearest 0.45 V at 25 C in a "
+     "DC sweep of 128 candidates"),
+    ("M_B1", "sg13_lv_pmos, n-well at ground", "b1_w", "b1_l", None,
+     "eq. 2: forward-biased by V_N1 to lower its threshold"),
+    ("M_A2", "sg13_lv_pmos", None, None, None, "eq. 9 and 10: the cells' own PMOS, a finger of sg13g2_inv_8"),
+    ("M_B2", "pbb_b2_model", "pbb_b2_w", "pbb_b2_l", "mul_n", "eq. 9 and 10: one device, from the sink search"),
+    ("buffer 1 NMOS", "sg13_lv_nmos", "inv_n_w", "inv_n_l", None,
+     "eq. 4: long, so the PMOS sets the switching point"),
+    ("buffer 1 PMOS", "sg13_lv_pmos", "inv_p_w", "inv_p_l", "mul_trip",
+     "eq. 4: the multiplier places the switching point nearest VDD/2 at 0.45 V and 25 C"),
+    ("buffer 2", "buffer 1 repeated", None, None, "pbb_mul_out",
+     "loaded levels: the largest power of two up to 64 at which every scanned cell keeps 90% levels at 25 C"),
+    ("NBB M_A1", "sg13_lv_nmos", "a1_w", "a1_l", "nbb_mul_a", "eq. 3, mirrored; mul_A places the NBB transition "
+     "nearest 0.45 V at 25 C"),
+    ("NBB M_B1", "sg13_lv_nmos, isolated p-well at VDD", "b1_w", "b1_l", None, "eq. 2, mirrored"),
+    ("NBB M_A2", "sg13_lv_nmos", None, None, None, "eq. 12: the cells' own NMOS, a finger of sg13g2_inv_8"),
+    ("NBB M_B2", "nbb_b2_model", "nbb_b2_w", "nbb_b2_l", "mul_p", "eq. 12: one device, from the sink search"),
+    ("NBB buffer 2", "buffer 1 repeated", None, None, "nbb_mul_out", "as the PBB buffer 2"),
+)
+ROWS = {"sky130": SIZE_ROWS, "sg13g2": SG13G2_SIZE_ROWS}
+
+
 def size_table(sizes):
     rows = []
-    for device, kind, width, length, mult, reason in SIZE_ROWS:
-        w, l = FIXED.get(device, (None, None))
+    for device, kind, width, length, mult, reason in ROWS[sizes.kit.name]:
+        w, l = sizes.sensing.get(device, (None, None))
         w = getattr(sizes, width) if width else w
         l = getattr(sizes, length) if length else l
         kind = getattr(sizes, kind, kind)
@@ -850,10 +1356,11 @@ def summary(result):
         transitions.setdefault(f"{temp:g}", {})[kind] = {
             "pbb_n2": transition(curve.vdd, curve.pbb_n2), "nbb_n2": transition(curve.vdd, curve.nbb_n2, True),
             "vbsp": transition(curve.vdd, curve.vbsp, True), "vbsn": transition(curve.vdd, curve.vbsn, True)}
-    return {
+    found = {
+        "kit": result.sizes.kit.name,
         "sizes": asdict(result.sizes),
         "sizing": result.sizing,
-        "load": result.load.counts,
+        "load": result.load.counts if result.load else None,
         "transitions": transitions,
         "gmin_change_v": result.gmin_change,
         "points": [{"corner": p.corner, "vdd": p.vdd, "temp": p.temp, "vbsp": p.vbsp, "vbsn": p.vbsn,
@@ -864,6 +1371,32 @@ def summary(result):
                       "window_s": s.window, "final_v": s.final, "time_s": s.times, "last_v": s.last}
                      for s in result.settling],
     }
+    if result.shunt is not None:
+        found["shunt_check"] = result.shunt
+    if result.scans is not None:
+        found["level_scans"] = {corner: scan_data(scan) for corner, scan in result.scans.items()}
+    if result.output_stage is not None:
+        found["output_stage"] = result.output_stage
+    if result.sink_rules is not None:
+        study, used = result.sink_rules
+        found["sink_rules"] = {
+            "tracks": {name: study.choice(name).tracks for name in GENERATORS},
+            "chosen": {name: study.choice(name).chosen.device.label if study.choice(name).chosen else None
+                       for name in GENERATORS},
+            "used": {name: sink_verdict(study, name, device) for name, device in used.items()},
+            "seeds": [study.seeds[0], study.seeds[-1]]}
+    if result.costs is not None:
+        found["form"] = "lean" if result.lean else "full"
+        found["cpu_s"] = {kind: sorted(costs.values()) for kind, costs in result.costs.items()}
+    return found
+
+
+def sink_verdict(study, name, device):
+    figures, sense = sinks.figures_of(study, name, device), study.sensing[name]
+    return {"sink": device.label, "junction_rule": sinks.junction_rule(figures),
+            "spread_rule": sinks.spread_rule(figures, sense), "spread": figures.spread,
+            "sensing_spread": sense.spread,
+            "channel_over_junction": {f"{t:g}": figures.ratio(t) for t in sinks.TEMPS}}
 
 
 def write_curves(result, folder):
@@ -901,7 +1434,7 @@ def plot_svg(result, path):
     for tick in np.arange(0.3, 0.81, 0.1):
         parts.append(f'<text x="{x(tick)}" y="{y(0) + 16}" text-anchor="middle">{tick:.1f}</text>')
         parts.append(f'<text x="{margin - 6}" y="{y(tick) + 4}" text-anchor="end">{tick:.1f}</text>')
-    temps = sorted({temp for kind, temp in result.curves if kind == "loaded"})
+    temps = sorted({temp for kind, temp in result.curves if kind in ("loaded", "unloaded")})
     for index, temp in enumerate(temps):
         colour = colours[index % len(colours)]
         for kind, stroke in (("unloaded", 1), ("loaded", 2.5)):
@@ -934,33 +1467,13 @@ def report_text(result, command):
              "The supply at which V_N2 crosses VDD/2 (PBB rising, NBB falling), and the supply at which each "
              "buffered output falls through VDD/2 of forward bias. 'none' means no crossing from 0.30 to 0.80 V.",
              ""]
-    rows = []
-    for temp, kinds in sorted(data["transitions"].items(), key=lambda item: float(item[0])):
-        un, lo = kinds.get("unloaded", {}), kinds.get("loaded", {})
-        rows.append((temp, _mv(un.get("pbb_n2")), _mv(un.get("nbb_n2")), _mv(un.get("vbsp")), _mv(un.get("vbsn")),
-                     _mv(lo.get("vbsp")), _mv(lo.get("vbsn"))))
-    lines += [_table(("temp (C)", "PBB V_N2 (mV)", "NBB V_N2 (mV)", "V_BSP unloaded", "V_BSN unloaded",
-                      "V_BSP loaded", "V_BSN loaded"), rows), ""]
+    lines += [transition_table(data), ""]
     lines += ["## Bias at the library supplies", "",
               f"Loaded by the wells of {ADDER[1]} ("
               + ", ".join(f"{k.split('__')[-1]} {v}" for k, v in sorted(result.load.counts.items()))
               + f"), its inputs held at a = 0x{REST['a']:02x}, b = 0x{REST['b']:02x}, carry_in = {REST['carry_in']}.",
               ""]
-    rows = []
-    for (kind, temp), curve in sorted(result.curves.items(), key=lambda item: (item[0][1], item[0][0])):
-        if kind not in ("loaded", "unloaded"):
-            continue
-        for vdd in LIBRARY_SUPPLIES:
-            macro = curve.at(vdd, "macro") if curve.macro is not None else None
-            if kind == "unloaded":
-                macro = curve.at(vdd, "supply")
-            rows.append((f"{temp:g}", f"{vdd:.2f}", kind, f"{curve.at(vdd, 'pbb_n1'):.3f}",
-                         f"{curve.at(vdd, 'pbb_n2'):.3f}", f"{curve.at(vdd, 'vbsp'):.3f}",
-                         f"{curve.at(vdd, 'nbb_n1'):.3f}", f"{curve.at(vdd, 'nbb_n2'):.3f}",
-                         f"{curve.at(vdd, 'vbsn'):.3f}", f"{curve.at(vdd, 'supply') * 1e9:.3g}",
-                         f"{macro * 1e9:.3g}" if macro is not None else "not metered"))
-    lines += [_table(("temp (C)", "VDD (V)", "load", "PBB V_N1", "PBB V_N2", "V_BSP", "NBB V_N1", "NBB V_N2",
-                      "V_BSN", "I_VDD (nA)", "macro I_VPWR (nA)"), rows), ""]
+    lines += [bias_table(result), ""]
     lines += ["I_VDD of a loaded row includes the adder's own supply current. The macro's own current into VPWR is "
               "metered apart in the loaded sweep, and in the unloaded one it is the whole supply current.", ""]
     if ("loaded", LEVEL_TEMP) in result.curves and ("unloaded", LEVEL_TEMP) in result.curves:
@@ -1004,13 +1517,41 @@ def report_text(result, command):
     return "\n".join(lines)
 
 
-def settling_section(found):
+def transition_table(data):
+    rows, loaded = [], any("loaded" in kinds for kinds in data["transitions"].values())
+    for temp, kinds in sorted(data["transitions"].items(), key=lambda item: float(item[0])):
+        un, lo = kinds.get("unloaded", {}), kinds.get("loaded", {})
+        rows.append((temp, _mv(un.get("pbb_n2")), _mv(un.get("nbb_n2")), _mv(un.get("vbsp")), _mv(un.get("vbsn")))
+                    + ((_mv(lo.get("vbsp")), _mv(lo.get("vbsn"))) if loaded else ()))
+    return _table(("temp (C)", "PBB V_N2 (mV)", "NBB V_N2 (mV)", "V_BSP unloaded", "V_BSN unloaded")
+                  + (("V_BSP loaded", "V_BSN loaded") if loaded else ()), rows)
+
+
+def bias_table(result, supplies=LIBRARY_SUPPLIES):
+    rows = []
+    for (kind, temp), curve in sorted(result.curves.items(), key=lambda item: (item[0][1], item[0][0])):
+        if kind not in ("loaded", "unloaded"):
+            continue
+        for vdd in supplies:
+            macro = curve.at(vdd, "macro") if curve.macro is not None else None
+            if kind == "unloaded":
+                macro = curve.at(vdd, "supply")
+            rows.append((f"{temp:g}", f"{vdd:.2f}", kind, f"{curve.at(vdd, 'pbb_n1'):.3f}",
+                         f"{curve.at(vdd, 'pbb_n2'):.3f}", f"{curve.at(vdd, 'vbsp'):.3f}",
+                         f"{curve.at(vdd, 'nbb_n1'):.3f}", f"{curve.at(vdd, 'nbb_n2'):.3f}",
+                         f"{curve.at(vdd, 'vbsn'):.3f}", f"{curve.at(vdd, 'supply') * 1e9:.3g}",
+                         f"{macro * 1e9:.3g}" if macro is not None else "not metered"))
+    return _table(("temp (C)", "VDD (V)", "load", "PBB V_N1", "PBB V_N2", "V_BSP", "NBB V_N1", "NBB V_N2",
+                   "V_BSN", "I_VDD (nA)", "macro I_VPWR (nA)"), rows)
+
+
+def settling_section(found, where="with the adder's wells on the outputs", level="loaded"):
     """The settling table; a run still outside its band at the end of its window is listed with its last value."""
     lines = ["## Settling", "",
              f"Each transient ramps the supply in 1 us, from 0 V with every node at 0 V (power-up) or from the "
-             f"operating point at its first supply (step), with the adder's wells on the outputs, and runs for "
+             f"operating point at its first supply (step), {where}, and runs for "
              f"{found[0].window:g} s. An output has settled at the time after which it stays within "
-             f"{SETTLE_BAND_V * 1e3:g} mV of its loaded DC level at the final supply.", ""]
+             f"{SETTLE_BAND_V * 1e3:g} mV of its {level} DC level at the final supply.", ""]
     rows = []
     for s in found:
         cells = []
@@ -1035,6 +1576,188 @@ def settling_section(found):
     return lines
 
 
+def kit_report_text(result, command, run_name=None):
+    """The report of a kit other than sky130: sizes and their searches, sweeps, shunt check, level scan and output
+    stage, settling, sink rules and cost. run_name names the run in the sink rules' section."""
+    data, sizes, chosen = summary(result), result.sizes, result.sizes.kit
+    sizing, low, high = data["sizing"], *chosen.corner_temps
+    near = sizing["neighbours"]
+    lines = [f"# Generator, {chosen.name}", "",
+             f"Made by `{command}`. The kit's typical models ({Path(chosen.model_file).name}, section "
+             f"{chosen.sections['typical']}, with the compiled models that its own .spiceinit loads) were used at "
+             f"every temperature, and each temperature lies between {low:g} C and {high:g} C, the range of the "
+             f"kit's own {chosen.cells} Liberty corners. The devices take their sizes in metres and compute their "
+             f"own junction areas and perimeters. Every generator deck sets gmin = {GMIN:g} S, which the PSP "
+             f"devices do not take, so N1 and N2 are checked with shunt resistors instead.", ""]
+    if result.lean:
+        lines += ["This is CI's lean form. The reference and trip decks check the committed multipliers, the sweeps "
+                  "run at " + ", ".join(f"{t:g}" for t in sorted({t for _, t in result.curves})) + " C, and the "
+                  "shunt check runs loaded alone. The sink search, the sink rules, the level scan and its output "
+                  "stage and the operating points run under the full study, `ridge-bias generator --kit "
+                  f"{chosen.name}`.", ""]
+    lines += ["## Sizes", "",
+              _table(("device", "type", "W/L (um)", "multiplier", "fixed by"), size_table(sizes)), "",
+              f"The sweep at 25 C places the PBB transition at {sizing['pbb_transition']:.4f} V with "
+              f"mul_A = {sizes.pbb_mul_a} ({_volt_list(near['pbb_mul_a'])} with one less and one more) and the NBB "
+              f"transition at {sizing['nbb_transition']:.4f} V with mul_A = {sizes.nbb_mul_a} "
+              f"({_volt_list(near['nbb_mul_a'])}). Buffer 1 switches at {sizing['trip']:.4f} V of a 0.45 V supply "
+              f"with {sizes.mul_trip} PMOS copies ({_volt_list(near['mul_trip'])} with half and twice as many).", ""]
+    if "sinks" in sizing:
+        lines += sink_search_section(sizing["sinks"], chosen)
+    lines += ["## Transition supply", "",
+              "The supply at which V_N2 crosses VDD/2 (PBB rising, NBB falling), and the supply at which each "
+              "buffered output falls through VDD/2 of forward bias. 'none' means no crossing from 0.30 to 0.80 V.",
+              "", transition_table(data), ""]
+    lines += ["## Bias at the library supplies", "",
+              ("Loaded by " + ", ".join(f"{k} {v}" for k, v in sorted(result.load.counts.items())) + "."
+               if result.load else "Unloaded: no load of the kit's cells was given to this run."), "",
+              bias_table(result), ""]
+    vdd, temp = GMIN_POINT
+    if ("point unloaded", temp) in result.curves:
+        lines += [f"At {vdd:.2f} V and {temp:g} C each sweep agrees with a separate operating point within "
+                  f"{POINT_V * 1e3:g} mV on every node and {POINT_SHARE:.0%} on the supply current.", ""]
+    if result.scans is not None and not result.lean:
+        lines += level_section(result)
+    if result.output_stage is not None:
+        lines += output_stage_section(result.output_stage)
+    lines += shunt_section(result.shunt, chosen)
+    if result.settling:
+        lines += settling_section(result.settling, "with the wells of the load on the outputs" if result.load
+                                  else "unloaded", "loaded" if result.load else "unloaded")
+    if result.sink_rules is not None:
+        study, used = result.sink_rules
+        lines += [sinks.section(study, run_name or f"`{command}`", heading="## Sink rules", used=used).rstrip(), ""]
+    lines += cost_section(result.costs or {})
+    return "\n".join(lines)
+
+
+def sink_search_section(found, chosen):
+    lines = ["### Sink search", "",
+             f"Each sink is one device, tried at sky130's width and each length from the kit's longest down "
+             f"({', '.join(f'{l:g}' for l in SINK_LENGTHS_UM)} um), then at the kit's widest finger "
+             f"({chosen.widths_um[1]:g} um). The first that places the transition, that is whose "
+             f"{len(REFERENCE_CANDIDATES)} reference multipliers give transitions on both sides of {TARGET_VDD:g} V "
+             f"at 25 C, and whose channel carries more than its own drain junction at VGS = 0 and VDS = VDD/2 at "
+             f"{', '.join(f'{t:g}' for t in SINK_TEMPS)} C, is the sink.", ""]
+    rows = []
+    for name, entries in found["rows"].items():
+        for row in entries:
+            span = (f"{row['lowest']:.3f} to {row['highest']:.3f}" if row["lowest"] is not None
+                    else "no crossing")
+            best = f"{row['mul_a']} ({row['transition']:.4f} V)" if row["mul_a"] else "none"
+            ratios = " / ".join(f"{value:.3g}" for value in row["channel_over_junction"].values())
+            rows.append((name.upper(), row["sink"], span, best, ratios,
+                         "chosen" if row["sink"] == found["chosen"][name] else ""))
+    return lines + [_table(("network", "sink (W/L um)", "transitions over mul_A (V)", "nearest mul_A",
+                            "channel over junction at " + " / ".join(f"{t:g}" for t in SINK_TEMPS) + " C", ""),
+                           rows), ""]
+
+
+def _levels_mv(found):
+    return f"{found['highest_zero_v'] * 1e3:.1f}", f"{found['lowest_one_v'] * 1e3:.1f}"
+
+
+def _left_out_text(left_out):
+    return "; ".join(f"{cell} ({reason})" for cell, reason in sorted(left_out.items())) or "none"
+
+
+def level_section(result):
+    scans = {corner: scan_data(found) for corner, found in result.scans.items()}
+    counts = sorted({found["cells"] for found in scans.values()})
+    rows = []
+    for point in result.points:
+        found = scans.get(point.corner)
+        if found is None:
+            rows.append((point.corner, f"{point.vpb:.3f}", f"{point.vnb:.3f}", "withdrawn, not scanned", "", "", ""))
+            continue
+        rows.append((point.corner, f"{found['vpb']:.3f}", f"{found['vnb']:.3f}", "fbb", *_levels_mv(found),
+                     _left_out_text(found["left_out"])))
+    cells = f"{counts[0]} cells" if len(counts) == 1 else "the cells"
+    return ["## Level scan", "",
+            f"At each library supply at {LEVEL_TEMP:g} C where the loaded generator applies a bias, {cells} (those "
+            f"of the load and the kit's counterparts of sky130's library cells) are solved at every input vector "
+            f"with their wells at the loaded VPB and VNB and their inputs at the rails. The logic of each vector "
+            f"comes from the cell at the kit's 1.2 V with its wells at the rails, and a cell whose output misses its "
+            f"rail by more than 10% of VDD is left out. The worst levels are the highest logic-0 and the lowest "
+            f"logic-1 output over every cell and vector.", "",
+            _table(("corner", "VPB (V)", "VNB (V)", "state", "highest 0 (mV)", "lowest 1 (mV)",
+                    "cells left out"), rows), ""]
+
+
+def output_stage_section(stage):
+    lines = ["## Output stage", "",
+             f"Buffer 2 follows sky130's rule: from one copy of buffer 1, the PBB and the NBB multiplier are doubled "
+             f"in turn while every cell of the level scan keeps its levels at every library supply at "
+             f"{stage['temp']:g} C that the loaded generator biases, up to {stage['largest']} copies. The scan was "
+             f"first run with the wells at full forward bias, VPB = 0 V and VNB = VDD:", ""]
+    rows = [(vdd, *_levels_mv(found), _left_out_text(found["left_out"]))
+            for vdd, found in stage["full_bias"].items()]
+    lines += [_table(("VDD (V)", "highest 0 (mV)", "lowest 1 (mV)", "cells left out"), rows), ""]
+    if stage["method"] == "full forward bias":
+        reason = FULL_BIAS_REASON.format(temp=stage["temp"], largest=stage["largest"])
+        return lines + [f"So {reason}: {stage['pbb_mul_out']} PBB and {stage['nbb_mul_out']} NBB copies.", ""]
+    rows = [(trial["multiplier"], trial["copies"], "; ".join(trial["misses"]) or "levels hold")
+            for trial in stage["trials"]]
+    return lines + ["A cell breaks its levels there, so each trial ran a loaded sweep at "
+                    f"{stage['temp']:g} C and the scan at each supply that it biases:", "",
+                    _table(("multiplier", "copies", "outcome"), rows), "",
+                    f"Buffer 2 takes {stage['pbb_mul_out']} PBB and {stage['nbb_mul_out']} NBB copies.", ""]
+
+
+def _volt_list(values):
+    return " and ".join(f"{v:.4f} V" if v is not None else "none" for v in values)
+
+
+def shunt_section(checks, kit=kits.SG13G2):
+    lines = ["## Shunt check", "",
+             f"The sweep at {SHUNT_TEMP:g} C is run again with {SHUNT_S:g} S from each of N1 and N2 of both "
+             f"networks to ground. Every node is held to {GMIN_SHARE:.0%} of VDD at "
+             f"{GMIN_POINT[0]:.2f} V, as sky130's generator is held at a tenfold smaller gmin. A move past the "
+             f"limit does not stop the study: the move of each N node at {GMIN_POINT[0]:.2f} V and {SHUNT_TEMP:g} C "
+             f"is also a row of signoff/fbb_gen_{kit.name}.toml, whose bench solves the macro beside a shunted "
+             f"copy and holds each move to the same limit.", ""]
+    for kind, found in checks.items():
+        rows = [(name, f"{found['change_v'][name] * 1e3:.3f}", f"{found['largest'][name]['change_v'] * 1e3:.3f}",
+                 f"{found['largest'][name]['vdd']:.2f}") for name in NODES]
+        lines += [f"{kind.capitalize()}:", "",
+                  _table(("node", f"move at {found['vdd']:.2f} V (mV)", "largest move (mV)", "at VDD (V)"), rows),
+                  ""]
+        base, shunted = found["transitions"]["base"], found["transitions"]["shunted"]
+        rows = [(name, _mv(base[name]), _mv(shunted[name])) for name in base]
+        lines += [_table(("transition", "without shunts (mV)", "with shunts (mV)"), rows), ""]
+        verdict = "passes" if found["passed"] else "fails"
+        lines += [f"The {kind} check {verdict}: the largest move at {found['vdd']:.2f} V is "
+                  f"{found['change_v'][found['worst']] * 1e3:.3f} mV of {found['worst']} against a limit of "
+                  f"{found['limit_v'] * 1e3:g} mV.", ""]
+    return lines
+
+
+def cost_section(costs):
+    rows = [(kind, len(found), f"{min(found.values()):.2f} to {max(found.values()):.2f}",
+             f"{sum(found.values()):.1f}") for kind, found in costs.items() if found]
+    return ["## Cost", "",
+            "CPU-seconds of each deck's own ngspice run, one thread a run; a deck read from the cache counts the "
+            "run that wrote it.", "",
+            _table(("deck", "decks", "CPU-s each", "CPU-s in all"), rows), ""]
+
+
+def kit_folder(build, kit):
+    return Path(build) / f"generator_{kit.name}"
+
+
+def write_kit(result, build, command):
+    """The report, figures, curves and plot, and the macro and load netlists that signoff's benches include."""
+    folder = kit_folder(build, result.sizes.kit)
+    write_curves(result, folder)
+    plot_svg(result, folder / "bias.svg")
+    (folder / "generator.json").write_text(json.dumps(summary(result), indent=1) + "\n")
+    (folder / "report.md").write_text(kit_report_text(result, command))
+    (folder / f"{macro_name(result.sizes.kit)}.sp").write_text(macro_netlist(result.sizes))
+    if result.load:
+        (folder / f"{load_name(result.sizes.kit)}.sp").write_text(load_netlist(result.load, result.sizes.kit))
+    return folder / "report.md"
+
+
 def write(result, build, command, sections=()):
     folder = Path(build) / "generator"
     write_curves(result, folder)
@@ -1051,93 +1774,137 @@ def write(result, build, command, sections=()):
 MACRO = "ridge_fbb_gen"
 BENCH_FIGURES = (("pbb_vn1", "v(xdut.pbb_n1)"), ("pbb_vn2", "v(xdut.pbb_n2)"), ("vbsp", "vbsp"),
                  ("nbb_vn1", "v(xdut.nbb_n1)"), ("nbb_vn2", "v(xdut.nbb_n2)"), ("vbsn", "vbsn"))
-
-
-def macro_netlist(sizes=SIZES):
-    return "\n".join([
-        f"* {MACRO}: the PBB and NBB generators as one macro, written by ridge-bias from decks/generator.sp",
-        subckts(sizes),
-        f".subckt {MACRO} VPWR VGND VBSP VBSN",
-        "xpbb VPWR VGND pbb_n1 pbb_n2 VBSP ridge_fbb_pbb",
-        "xnbb VPWR VGND nbb_n1 nbb_n2 VBSN ridge_fbb_nbb",
-        f".ends {MACRO}", ""])
-
-
 LOAD = "ridge_fbb_load"
 
 
-def load_netlist(load):
+def macro_name(kit=kits.SKY130):
+    return MACRO if kit is kits.SKY130 else f"{MACRO}_{kit.name}"
+
+
+def load_name(kit=kits.SKY130):
+    return LOAD if kit is kits.SKY130 else f"{LOAD}_{kit.name}"
+
+
+def macro_netlist(sizes=SIZES):
+    name = macro_name(sizes.kit)
+    return "\n".join([
+        f"* {name}: the PBB and NBB generators as one macro, written by ridge-bias from decks/{sizes.template}",
+        subckts(sizes),
+        f".subckt {name} VPWR VGND VBSP VBSN",
+        "xpbb VPWR VGND pbb_n1 pbb_n2 VBSP ridge_fbb_pbb",
+        "xnbb VPWR VGND nbb_n1 nbb_n2 VBSN ridge_fbb_nbb",
+        f".ends {name}", ""])
+
+
+def load_netlist(load, kit=kits.SKY130):
     """The wells of the stated design as one subcircuit on VDD, VPB and VNB, for the loaded bench."""
+    name = load_name(kit)
     words = load.instance.replace("\n+", " ").split()
     if words[-5:-1] != ["vdd", "0", "vpb", "vnb"]:
         raise GeneratorError("the load's instance does not end in its supplies vdd, 0, vpb and vnb")
     instance = netlist._wrapped(words[:-3] + ["vpb_load", "vnb_load", words[-1]])
-    return "\n".join([
-        f"* {LOAD}: the wells of {ADDER[1]} as mapped for the generator study, written by ridge-bias",
-        f".include {load.cells}",
-        load.subckt.rstrip(),
-        f".subckt {LOAD} vdd vpb_load vnb_load",
-        instance.rstrip(),
-        load.junction.replace("dwells vnb vpb ", "dwells vnb_load vpb_load ").rstrip(),
-        f".ends {LOAD}", ""])
+    lines = [f"* {name}: the wells of {ADDER[1]} as mapped for the generator study, written by ridge-bias",
+             f".include {load.cells}",
+             load.subckt.rstrip(),
+             f".subckt {name} vdd vpb_load vnb_load",
+             instance.rstrip()]
+    if load.junction:
+        lines.append(load.junction.replace("dwells vnb vpb ", "dwells vnb_load vpb_load ").rstrip())
+    return "\n".join(lines + [f".ends {name}", ""])
 
 
-def bench_deck(header, netlist_path, vdd, load_path=None):
-    load = [f".include {load_path}", f"xload vdd vbsp_node vbsn_node {LOAD}"] if load_path else []
+def bench_deck(header, netlist_path, vdd, load_path=None, kit=kits.SKY130):
+    """The bench's operating point. Where the kit's models take no gmin, a second copy of both generators, with
+    N1 and N2 shunted as in the study's shunt check and loaded alike, runs beside the macro."""
+    load_cell = load_name(kit)
+    load = [f".include {load_path}", f"xload vdd vbsp_node vbsn_node {load_cell}"] if load_path else []
+    vectors = [vector for _, vector in BENCH_FIGURES]
+    shunted = []
+    if kit.gmin_check == "shunt":
+        shunted = ["xpbb_shunted vdd 0 shunted_pbb_n1 shunted_pbb_n2 shunted_vbsp_node ridge_fbb_pbb",
+                   "xnbb_shunted vdd 0 shunted_nbb_n1 shunted_nbb_n2 shunted_vbsn_node ridge_fbb_nbb",
+                   shunts(nodes=[f"shunted_{node}" for node in SHUNTED_NODES]).rstrip()]
+        if load_path:
+            shunted.append(f"xload_shunted vdd shunted_vbsp_node shunted_vbsn_node {load_cell}")
+        vectors += [f"v(shunted_{node})" for node in SHUNTED_NODES]
     return "\n".join([
-        f"* ridge-bias {MACRO} bench{' loaded' if load_path else ''}",
+        f"* ridge-bias {macro_name(kit)} bench{' loaded' if load_path else ''}",
         f".include {header}",
         f".include {netlist_path}",
         f".option gmin={GMIN:g} abstol={ABSTOL:g}",
         f"vdd vdd 0 {vdd:g}",
-        f"xdut vdd 0 vbsp_node vbsn_node {MACRO}",
+        f"xdut vdd 0 vbsp_node vbsn_node {macro_name(kit)}",
         *load,
+        *shunted,
         ".control",
+        *kit.control_lines(),
         "set filetype=binary",
         "op",
         "let vbsp = v(vdd) - v(vbsp_node)",
         "let vbsn = v(vbsn_node)",
-        "write out.raw " + " ".join(vector for _, vector in BENCH_FIGURES),
+        "write out.raw " + " ".join(vectors),
         ".endc",
         ".end", ""])
 
 
-def bench_figures(plot, vdd):
-    """The bench's figures from its operating point; the shares are of VDD."""
+def bench_figures(plot, vdd, kit=kits.SKY130):
+    """The bench's figures from its operating point; the shares are of VDD, and the shunt figures the move of
+    each shunted node in volts."""
     found = {}
-    for name, vector in BENCH_FIGURES:
+
+    def one(vector):
         values = plot[vector]
         if values.size != 1 or not np.isfinite(values[0].real):
             raise GeneratorError(f"bench vector {vector} is not one finite value")
-        found[name] = float(values[0].real)
+        return float(values[0].real)
+
+    for name, vector in BENCH_FIGURES:
+        found[name] = one(vector)
     found["vbsp_share"] = found["vbsp"] / vdd
     found["vbsn_share"] = found["vbsn"] / vdd
     found["vpb"] = vdd - found["vbsp"]
     found["vnb"] = found["vbsn"]
+    if kit.gmin_check == "shunt":
+        for node in SHUNTED_NODES:
+            found[f"{node}_shunt_v"] = abs(one(f"v(shunted_{node})") - one(f"v(xdut.{node})"))
     return found
 
 
-def run_bench(environ, load_path=None):
+def run_bench(environ, load_path=None, kit=kits.SKY130):
     """The signoff bench: one operating point of the macro at the corner that signoff sets, loaded or not."""
     import subprocess
-    from . import raw
+    from . import run
     try:
         folder = Path(environ["SIGNOFF_DIR"])
         header, netlist_path = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
         vdd = float(environ["SIGNOFF_VDD"])
+        temp = float(environ["SIGNOFF_TEMP"]) if kit is not kits.SKY130 else None
     except (KeyError, ValueError) as error:
-        raise GeneratorError(f"the bench needs SIGNOFF_DIR, _HEADER, _NETLIST and _VDD: {error}") from None
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+        raise GeneratorError(f"the bench needs SIGNOFF_DIR, _HEADER, _NETLIST, _VDD and _TEMP: {error}") from None
     if load_path is not None and not Path(load_path).is_file():
         raise GeneratorError(f"the loaded bench needs {load_path}; run the generator study first")
+    for path, what in ((header, "header"), (netlist_path, "netlist")):
+        if not Path(path).is_file():
+            raise GeneratorError(f"the bench has no {what} at {path}")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "bench.sp").write_text(bench_deck(header, netlist_path, vdd,
-                                                Path(load_path).resolve() if load_path else None))
+                                                Path(load_path).resolve() if load_path else None, kit))
     (folder / "out.raw").unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
-    (folder / "bench.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines() if "error" in line.lower()]
+    text = done.stdout + done.stderr
+    (folder / "bench.log").write_text(text)
+    bad = [line for line in text.splitlines() if "error" in line.lower()]
     if done.returncode != 0 or bad:
         raise GeneratorError(f"ngspice failed on the bench ({folder / 'bench.log'}): "
                              + (bad[0] if bad else f"exit {done.returncode}"))
-    return bench_figures(raw.read(folder / "out.raw")[0], vdd)
+    if temp is not None:
+        try:
+            run.check_log(text, temp, f"the bench ({folder / 'bench.log'})")
+        except run.RunError as error:
+            raise GeneratorError(str(error)) from None
+    try:
+        plots = raw.read(folder / "out.raw")
+    except (OSError, raw.RawError) as error:
+        raise GeneratorError(f"the bench's raw file: {error}") from None
+    return bench_figures(plots[0], vdd, kit)

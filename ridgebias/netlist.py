@@ -2,6 +2,7 @@ import json
 import re
 from collections import Counter
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 from . import kit
@@ -18,6 +19,98 @@ KINDS = {dict: "an object", list: "a list", str: "a string"}
 
 class NetlistError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Library:
+    """A standard-cell library as the reader takes it: the prefix of its cell names, its SPICE netlist, and each
+    power pin with the role among VPWR, VGND, VPB and VNB that it plays in a subckt of the mapped design."""
+    name: str
+    prefix: str
+    power: tuple               # (pin, role) pairs
+    netlist: Path = None       # None: the kit's sky130_fd_sc_hd netlist, with the pin lists of kit.subckt_pins
+
+    @property
+    def power_pins(self):
+        return tuple(pin for pin, _ in self.power)
+
+    def role(self, pin):
+        return dict(self.power).get(pin)
+
+    def full_name(self, cell):
+        if self.netlist is None:
+            return kit.full_name(cell)
+        return cell if cell.startswith(self.prefix) else self.prefix + cell
+
+    def cell_netlist(self):
+        return kit.cell_netlist() if self.netlist is None else Path(self.netlist)
+
+    def pins(self, cell):
+        if self.netlist is None:
+            return kit.subckt_pins(cell)
+        return self._cell(cell)[0]
+
+    def outputs(self, cell):
+        if self.netlist is None:
+            return kit.output_pins(cell)
+        return self._cell(cell)[1]
+
+    def _cell(self, cell):
+        path = self.cell_netlist()
+        try:
+            stat = path.stat()
+        except OSError:
+            raise kit.KitError(f"no cell netlist at {path}") from None
+        found = _subckts(str(path), (stat.st_ino, stat.st_size, stat.st_mtime_ns), self.power_pins)
+        name = self.full_name(cell)
+        if name not in found:
+            raise kit.KitError(f"no .subckt {name} in {path.name}")
+        return found[name]
+
+
+SKY130_HD = Library(kit.LIBRARY, kit.LIBRARY + "__", tuple((pin, pin) for pin in SUPPLY))
+
+
+@lru_cache(maxsize=None)
+def _subckts(path, stamp, power):
+    """Each .subckt's pins and its output pins, those that reach a transistor's drain or source, by name."""
+    found, name, diffusion = {}, None, set()
+    for line in _joined(Path(path).read_text(errors="replace")):
+        parts = line.split()
+        head = parts[0].lower() if parts else ""
+        if head == ".subckt":
+            if len(parts) < 2:
+                raise kit.KitError(f"{Path(path).name}: a .subckt without a name")
+            if name is not None:
+                raise kit.KitError(f"{Path(path).name}: .subckt {parts[1]} inside {name}")
+            name, diffusion = parts[1], set()
+            found[name] = tuple(part for part in parts[2:] if "=" not in part and part.lower() != "params:")
+        elif head == ".ends" and name is not None:
+            pins = found[name]
+            found[name] = (pins, tuple(p for p in pins if p in diffusion and p not in power))
+            name = None
+        elif name is not None and head[:1] in ("x", "m") and len(parts) >= 5:
+            diffusion.update((parts[1], parts[3]))
+    if name is not None:
+        raise kit.KitError(f"{Path(path).name}: .subckt {name} has no .ends")
+    return found
+
+
+def _joined(text):
+    """Statements with their continuation lines joined; comment lines between them are dropped."""
+    statement = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and statement is not None:
+            statement += " " + stripped[1:]
+            continue
+        if statement is not None:
+            yield statement
+        statement = stripped
+    if statement is not None:
+        yield statement
 
 
 @dataclass(frozen=True)
@@ -41,6 +134,11 @@ class Mapped:
     instances: list
     source: Path = None
     names: dict = field(default_factory=dict)   # each bit of a public net name, as "g1[3]", to its net
+    library: Library = None                     # the cells' library; None is sky130_fd_sc_hd
+
+
+def _library_of(mapped, library=None):
+    return library or mapped.library or SKY130_HD
 
 
 def _safe(text):
@@ -124,19 +222,22 @@ class _Reader:
         return [offset + width - 1 - i if upto else offset + i for i in range(width)]
 
 
-def read_mapped(path, top):
+def read_mapped(path, top, library=None):
     """Reads the flattened top from a netlist that Yosys wrote with write_json.
 
     Ports come bit by bit, least significant bit first as in Yosys write_spice. Nets carry SPICE-safe names, the
     most readable that Yosys gives them, and constant nets are named VGND and VPWR. Unused outputs of cells get
-    their own nets.
+    their own nets. The cells come from library, sky130_fd_sc_hd by default.
     """
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no mapped netlist {path}")
-    netlist = kit.cell_netlist()
+    cell_library = library or SKY130_HD
+    netlist = cell_library.cell_netlist()
     if not netlist.is_file():
-        raise kit.KitError(f"no kit cell netlist {netlist.name} under $PDK_ROOT")
+        if cell_library.netlist is None:
+            raise kit.KitError(f"no kit cell netlist {netlist.name} under $PDK_ROOT")
+        raise kit.KitError(f"no cell netlist {netlist}")
     reader = _Reader(path)
     try:
         design = json.loads(path.read_text(errors="replace"), object_pairs_hook=_unique_keys)
@@ -189,17 +290,17 @@ def read_mapped(path, top):
         entry = reader.table(entry, f"cell {name}")
         cell = reader.member(entry, "type", str, f"cell {name}")
         label = f"{cell} {name}"
-        if not cell.startswith(kit.LIBRARY + "__"):
-            reader.fail(f"cell {name} has the unknown cell type {cell}, which is no {kit.LIBRARY} cell")
+        if not cell.startswith(cell_library.prefix):
+            reader.fail(f"cell {name} has the unknown cell type {cell}, which is no {cell_library.name} cell")
         if reader.table(entry.get("parameters", {}), f"{label} parameters"):
             reader.fail(f"{label} carries parameters")
         try:
-            pins, outputs = kit.subckt_pins(cell), set(kit.output_pins(cell))
+            pins, outputs = cell_library.pins(cell), set(cell_library.outputs(cell))
         except kit.KitError as error:
             reader.fail(f"cell {name} has the unknown cell type {cell} ({error})")
         connected = {}
         for pin, bits in reader.member(entry, "connections", dict, label).items():
-            if pin in kit.POWER_PINS:
+            if pin in cell_library.power_pins:
                 reader.fail(f"{label} connects power pin {pin}, which the subckt ties itself")
             if pin not in pins:
                 reader.fail(f"{label} has pin {pin!r}, which the kit cell lacks")
@@ -210,7 +311,7 @@ def read_mapped(path, top):
                 reader.fail(f"{label} pin {pin} is tied to the unknown constant {bits[0]}")
             connected[pin] = bits[0] if bits else None
         for pin in pins:
-            if pin not in kit.POWER_PINS and pin not in outputs and connected.get(pin) is None:
+            if pin not in cell_library.power_pins and pin not in outputs and connected.get(pin) is None:
                 reader.fail(f"{label} leaves input {pin} unconnected")
         raw.append((cell, name, pins, outputs, connected))
 
@@ -232,7 +333,7 @@ def read_mapped(path, top):
         place = places.take(_bit_safe(name, None))
         wiring = {}
         for pin in pins:
-            if pin in kit.POWER_PINS:
+            if pin in cell_library.power_pins:
                 continue
             bit = connected.get(pin)
             wiring[pin] = net_of(bit) if bit is not None else spice.take(f"open_{place.strip('_')}_{pin.lower()}")
@@ -259,7 +360,8 @@ def read_mapped(path, top):
             reader.fail(f"output {port.name} is not driven")
 
     names = {text: net_of(bit) for text, bit in public.items()}
-    return Mapped(top, ports, [instance for instance, _ in instances], path, names)
+    return Mapped(top, ports, [instance for instance, _ in instances], path, names,
+                  None if library is None else cell_library)
 
 
 def _wrapped(words, width=100):
@@ -274,8 +376,10 @@ def _wrapped(words, width=100):
     return "\n".join(lines)
 
 
-def spice_subckt(mapped, name=None, power=("VPWR", "VGND", "VPB", "VNB")):
-    """Text of a .subckt of kit cells; its ports are the top's port bits and then the four supplies."""
+def spice_subckt(mapped, name=None, power=("VPWR", "VGND", "VPB", "VNB"), library=None):
+    """Text of a .subckt of library cells; its ports are the top's port bits and then the four supplies, in the
+    order of the roles VPWR, VGND, VPB and VNB. The library is the one that the netlist was read with unless given."""
+    library = _library_of(mapped, library)
     name = name or _safe(mapped.top)
     power = tuple(power)
     if len(power) != 4 or len({p.lower() for p in power}) != 4 or any(_safe(p) != p for p in power):
@@ -289,13 +393,14 @@ def spice_subckt(mapped, name=None, power=("VPWR", "VGND", "VPB", "VNB")):
     lines = [_wrapped([".subckt", name] + [p.net for p in mapped.ports] + list(power))]
     for instance in mapped.instances:
         words = [f"X{instance.name}"]
-        for pin in kit.subckt_pins(instance.cell):
-            if pin in SUPPLY:
-                words.append(power[SUPPLY[pin]])
+        for pin in library.pins(instance.cell):
+            role = library.role(pin)
+            if role is not None:
+                words.append(power[SUPPLY[role]])
             else:
                 net = instance.pins[pin]
                 words.append(supply.get(net, net))
-        words.append(kit.full_name(instance.cell))
+        words.append(library.full_name(instance.cell))
         lines.append(_wrapped(words))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -309,11 +414,12 @@ def settle(mapped, functions, values, evaluate):
     """Every net's value from the input nets' values, cell by cell in order. functions gives each cell's output
     pin -> function by full cell name, and evaluate(function, state) a function's value."""
     values = dict(values)
+    library = _library_of(mapped)
     waiting = list(mapped.instances)
     while waiting:
         left = []
         for instance in waiting:
-            outputs = functions.get(kit.full_name(instance.cell))
+            outputs = functions.get(library.full_name(instance.cell))
             if outputs is None:
                 raise NetlistError(f"{instance.cell} is not in the library")
             inputs = {pin: net for pin, net in instance.pins.items() if pin not in outputs}

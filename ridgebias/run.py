@@ -22,6 +22,9 @@ ERROR_LINE = re.compile(
     r"|no such vector|failed!|could not find|unknown subckt|unknown model|cannot open|\bignored\b",
     re.IGNORECASE)
 TEMP_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-0-9.eE+]+)")
+# ngspice keeps the first of two subcircuits of one name and only warns, so mos_tt_stat and then
+# mos_tt_mismatch in one deck run plain tt
+REDEFINITION = re.compile(r"\bredefinition of\b", re.IGNORECASE)
 SPICEINIT = "set num_threads=1\n"
 _CLAIMED = {}
 # the ngspice process that this worker runs now, which a stop ends
@@ -107,6 +110,9 @@ def _worker_start():
 def check_log(text, temp, where):
     """temp is the deck's one temperature, or the sequence of every analysis's where the deck steps it."""
     for line in text.splitlines():
+        if REDEFINITION.search(line):
+            raise RunError(f"{where}: a subcircuit is defined twice, so the deck runs other models than it loads: "
+                           f"{line.strip()}")
         if ERROR_LINE.search(line):
             raise RunError(f"{where}: ngspice error: {line.strip()}")
     temps = [float(t) for t in TEMP_LINE.findall(text)]

@@ -1,9 +1,10 @@
+import hashlib
 import math
 
 import numpy as np
 import pytest
 
-from ridgebias import cli, deck, generator as g
+from ridgebias import cli, deck, generator as g, kits
 
 VDD = np.round(np.arange(0.30, 0.8001, 0.01), 2)
 
@@ -428,10 +429,26 @@ def test_bench_without_its_environment_fails(tmp_path):
 def test_bench_whose_simulation_fails_raises(tmp_path):
     netlist_path = tmp_path / "macro.sp"
     netlist_path.write_text(g.macro_netlist())
-    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "nofile.sp"),
-               "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_VDD": "0.3"}
+    header = tmp_path / "header.sp"
+    header.write_text(f"* header\n.include {tmp_path / 'nofile.sp'}\n")
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist_path),
+               "SIGNOFF_VDD": "0.3"}
     with pytest.raises(g.GeneratorError, match="ngspice failed on the bench"):
         g.run_bench(environ)
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_bench_without_its_header_or_netlist_fails_before_ngspice(tmp_path, missing):
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.3", "SIGNOFF_TEMP": "25"}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        environ[name] = str(tmp_path / f"{name.lower()}.sp")
+        if name != missing:
+            (tmp_path / f"{name.lower()}.sp").write_text("* present\n")
+    what = "header" if missing == "SIGNOFF_HEADER" else "netlist"
+    for chosen in (kits.SKY130, kits.SG13G2):
+        with pytest.raises(g.GeneratorError, match=f"the bench has no {what} at"):
+            g.run_bench(environ, kit=chosen)
+    assert not (tmp_path / "bench.sp").exists()
 
 
 def test_loaded_bench_deck_puts_the_load_on_the_outputs():
@@ -524,3 +541,49 @@ def test_meters_read_with_their_senses():
     for name in ("i(vpwr_meter)", "i(vbsp_meter)"):
         del plot[name]
     assert g.read_curves(plot, 25.0).macro is None
+
+
+# sky130 decks against the renderer before the kit became a parameter
+
+BEFORE = {
+    "subckts": "6fcdcd5e4f5f8cab55670067cc2fed9db210be4cb2d3286b4339b5011add9a15",
+    "subckts_other": "9045c1b59791b787b9a46ae76bac2ae6f26e4051656d81cc7d3b6105aee8e634",
+    "dc_unloaded_25": "e52fd7c0420279e6be7ca377182029b719221be3bf70d258d50b0e7eeb481e4e",
+    "dc_loaded_metered_n15": "34204a5a826a4c5afcddf96f1b801375225daba0c1ce982fc36ace110e5f2851",
+    "dc_gmin_check": "37aaf32ab202fae6289a13e4f37a17d669690d403e625a6fbad00453a7b2f0c1",
+    "reference_25": "e27188be84b39d2d6a14cc9ed938f360a7716b3a923a7789afc7a3896e5313ee",
+    "trip": "ba76eb521aff9e06994b5a7164768658520a7cbdb3a9e0c1afe67fe30b78e7cd",
+    "settle_power_up": "c041a3e8e013153c0d282453004c66d0b2ffcab498c73f5dd31150fc5608815f",
+    "settle_step_down": "8e5938b08b68efd65ad6d5a0e1db4904d1323a348221f4b21da2e2ce108a401b",
+    "macro_netlist": "0fb904af4085faddd81398f1d27d2cffb99609baebbcf01d8705182fd30ad7c5",
+    "bench": "00b9cd6b4a8ee95bcb577e49fa0f51758db32eceb95c7f6d1924d550c5c02529",
+}
+
+
+def test_sky130_decks_render_as_before_the_kit_was_a_parameter(tmp_path):
+    # the digests are of each text with the model library and the load's cells named by placeholders
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    load = g.Load(".subckt ks8 a VPWR VGND VPB VNB\n.ends\n", "xload 0 vdd 0 vpb vnb ks8\n", {"inv_8": 4},
+                  cells=cells, junction="dwells vnb vpb ridge_pw2dn area=146 pj=227\n"
+                                        ".model ridge_pw2dn d level=3 js=1e-17\n")
+    other = g.replace(g.SIZES, mul_n=3, mul_p=5, pbb_mul_out=4, a1_w=2.0, pbb_b2_l=10.0)
+    texts = {
+        "subckts": g.subckts(),
+        "subckts_other": g.subckts(other),
+        "dc_unloaded_25": g.dc_deck(25.0).text,
+        "dc_loaded_metered_n15": g.dc_deck(-15.0, load=load, metered=True).text,
+        "dc_gmin_check": g.dc_deck(25.0, load=load, gmin=g.GMIN / 10, sweep=(0.40, 0.40, 0.01),
+                                   label="gmin check").text,
+        "reference_25": g.reference_deck(25.0).text,
+        "trip": g.trip_deck().text,
+        "settle_power_up": g.settle_deck(g.Transient(-15.0, 0.30), load=load).text,
+        "settle_step_down": g.settle_deck(g.Transient(25.0, 0.30, 0.80)).text,
+        "macro_netlist": g.macro_netlist(),
+        "bench": g.bench_deck("/h.sp", "/n.sp", 0.4, "/l.sp"),
+    }
+    library = str(g.kits.SKY130.model_lib())
+    for name, text in texts.items():
+        plain = text.replace(library, "{model_lib}").replace(str(cells), "{cells}")
+        assert hashlib.sha256(plain.encode()).hexdigest() == BEFORE[name], name
+    assert "pre_osdi" not in texts["dc_unloaded_25"]

@@ -74,17 +74,21 @@ def transitions(kit):
         raise CompareError(f"the {kit.name} figures hold no loaded transitions") from None
 
 
-def settling(kit):
-    """The latest time of each output to settle, over the study's power-ups, and the runs that never did."""
+def settling(kit, kind="power-up", supply=0.30):
+    """The latest time of each output to settle over the study's power-ups to one supply, which both kits run at
+    each temperature, and the runs that never did."""
     try:
-        runs = kit.figures["settling"]
         latest, never = {}, []
-        for run in runs:
+        for run in kit.figures["settling"]:
+            if run["kind"] != kind or abs(run["to_v"] - supply) > 1e-6:
+                continue
             for output, seconds in run["time_s"].items():
                 if seconds is None:
                     never.append(f"{output} {run['kind']} to {run['to_v']:g} V at {run['temp']:g} C")
                 else:
                     latest[output] = max(latest.get(output, 0.0), seconds)
+        if not latest and not never:
+            raise CompareError(f"the {kit.name} study ran no {kind} to {supply:g} V")
         return latest, never
     except (KeyError, TypeError, AttributeError):
         raise CompareError(f"the {kit.name} figures hold no readable settling") from None
@@ -94,22 +98,29 @@ def _volts(value):
     return "-" if value is None else f"{value:.3f}"
 
 
-def section(kits, run):
+def section(kits, run, temps=TEMPS):
     """The side-by-side section: transitions, loaded bias at 0.40 V and 25 C, and settling, of every kit."""
+    found = [transitions(kit) for kit in kits]
+    missing = [f"{kit.name} at {temp:g} C" for kit, entry in zip(kits, found) for temp in temps if temp not in entry]
+    if missing:
+        raise CompareError(f"no loaded transitions of {', '.join(missing)}")
+    names = [kit.name for kit in kits]
     lines = ["## The two kits side by side", "",
              f"Both generators are loaded by the wells of rtl/ks8.v mapped onto each kit's own cells, from {run}. "
-             f"A transition is the supply at which each bias is applied below and withdrawn above, in V; "
-             f"'-' is a bias that stays applied or withdrawn over the whole sweep. Every temperature lies inside "
-             f"each kit's model range.", "",
-             "| kit | temperature | PBB transition (V_BSP) | NBB transition (V_BSN) |", "|---|---|---|---|"]
-    for kit in kits:
-        found = transitions(kit)
-        for temp in sorted(found):
-            entry = found[temp]
-            lines.append(f"| {kit.name} | {temp:g} C | {_volts(entry.get('vbsp'))} | {_volts(entry.get('vbsn'))} |")
+             f"A transition is the supply in V at which each output falls through half of VDD, the bias being "
+             f"applied below it; '-' is an output that does not cross from 0.30 to 0.80 V. Every temperature lies "
+             f"inside each kit's model range.", "",
+             "| temperature | " + " | ".join(f"{name} V_BSP" for name in names) + " | "
+             + " | ".join(f"{name} V_BSN" for name in names) + " |",
+             "|---|" + "---|" * (2 * len(kits))]
+    for temp in temps:
+        lines.append(f"| {temp:g} C | " + " | ".join(_volts(entry[temp].get("vbsp")) for entry in found) + " | "
+                     + " | ".join(_volts(entry[temp].get("vbsn")) for entry in found) + " |")
     vdd, temp = BIAS_POINT
-    lines += ["", f"| kit | V_BSP at {vdd:.2f} V, {temp:g} C | V_BSN | latest settling of V_BSP | latest of V_BSN | "
-                  f"runs that never settle |", "|---|---|---|---|---|---|"]
+    lines += ["", f"Loaded outputs at {vdd:.2f} V and {temp:g} C, and the latest time over the power-ups to 0.30 V "
+                  f"at {', '.join(f'{t:g}' for t in temps)} C for each output to stay within 10 mV of its level.", "",
+              "| kit | V_BSP | V_BSN | V_BSP settles | V_BSN settles | power-ups that never settle |",
+              "|---|---|---|---|---|---|"]
     for kit in kits:
         curve = kit.curves[temp]
         latest, never = settling(kit)

@@ -30,7 +30,8 @@ def test_section_holds_both_kits(tmp_path):
         figures(tmp_path / f"{name}.json", [run(25.0, "power-up", 0.3, {"V_BSP": 2.0, "V_BSN": 0.5})])
     kits = [compare.read_kit(name, tmp_path / name, tmp_path / f"{name}.json") for name in ("sky130", "sg13g2")]
     text = compare.section(kits, "a test run")
-    assert "| sky130 | 25 C | 0.450 | - |" in text and "| sg13g2 | 25 C | 0.450 | - |" in text
+    assert "| temperature | sky130 V_BSP | sg13g2 V_BSP | sky130 V_BSN | sg13g2 V_BSN |" in text
+    assert "| 25 C | 0.450 | 0.450 | - | - |" in text
     assert "| sg13g2 | 0.380 V | 0.370 V | 2 s | 0.5 s | none |" in text
     compare.plot_svg(kits, tmp_path / "both.svg")
     assert (tmp_path / "both.svg").read_text().count("<polyline") == 12
@@ -44,6 +45,26 @@ def test_latest_settling_in_either_order(tmp_path, order):
     latest, never = compare.settling(compare.read_kit("kit", tmp_path / "kit", tmp_path / "kit.json"))
     assert latest == {"V_BSP": 7.5, "V_BSN": 1.0}
     assert never == ["V_BSN power-up to 0.3 V at -15 C"]
+
+
+def test_a_step_is_not_a_power_up(tmp_path):
+    curves(tmp_path / "kit")
+    figures(tmp_path / "kit.json", [run(-15.0, "step down", 0.3, {"V_BSP": 9.0, "V_BSN": 9.0}),
+                                    run(25.0, "power-up", 0.3, {"V_BSP": 2.0, "V_BSN": 1.0})])
+    latest, _ = compare.settling(compare.read_kit("kit", tmp_path / "kit", tmp_path / "kit.json"))
+    assert latest == {"V_BSP": 2.0, "V_BSN": 1.0}
+    figures(tmp_path / "kit.json", [run(25.0, "power-up", 0.8, {"V_BSP": 2.0, "V_BSN": 1.0})])
+    with pytest.raises(compare.CompareError, match="no power-up to 0.3 V"):
+        compare.settling(compare.read_kit("kit", tmp_path / "kit", tmp_path / "kit.json"))
+
+
+def test_a_kit_without_a_temperature_fails(tmp_path):
+    curves(tmp_path / "kit")
+    figures(tmp_path / "kit.json", [run(25.0, "power-up", 0.3, {"V_BSP": 2.0, "V_BSN": 1.0})])
+    found = compare.read_kit("kit", tmp_path / "kit", tmp_path / "kit.json")
+    del found.figures["transitions"]["75"]
+    with pytest.raises(compare.CompareError, match="no loaded transitions of kit at 75 C"):
+        compare.section([found], "a test run")
 
 
 @pytest.mark.parametrize("text, message", [

@@ -121,8 +121,8 @@ def kit_shortfall(reach):
     short = []
     for cell, limits in reach.items():
         own = kit.limits(cell)
-        for kind, kits in (("max_transition", own.max_transition), ("max_capacitance", own.max_capacitance)):
-            for pin, value in kits.items():
+        for kind, stated in (("max_transition", own.max_transition), ("max_capacitance", own.max_capacitance)):
+            for pin, value in stated.items():
                 found = limits[kind].get(pin)
                 if found is None or found < value * (1 - coverage.ROUNDING):
                     short.append(f"{cell}/{pin} {kind} {found if found is None else f'{found:.4g}'} against "
@@ -722,7 +722,7 @@ def main(argv=None):
     runs.handle_stop()
     try:
         return dispatch(argv)
-    except (corners.CornerError, kit.KitError) as error:
+    except (corners.CornerError, kit.KitError, generator.GeneratorError) as error:
         raise SystemExit(str(error)) from None
     except KeyboardInterrupt:
         print("stopped; every deck that finished is in the cache, and the next run reads it from there", flush=True)

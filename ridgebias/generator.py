@@ -120,28 +120,17 @@ class Sg13g2Sizes(Sizes):
                               "buffer_p": "sg13_lv_pmos"}
 
     # the sinks, mul_A, mul_trip and buffer 2 that `ridge-bias --jobs 2 generator --kit sg13g2 --size` placed on
-    # the working tree that followed commit 215192f; the study fails when its searches place others
-    a1_w: float = 1.0
+    # the working tree that followed commit 215192f; the study fails when its searches place others, and the
+    # sizes that this class does not name are sky130's
     a1_l: float = 0.13
-    b1_w: float = 1.0
     b1_l: float = 0.13
     pbb_mul_a: int = 15
     nbb_mul_a: int = 75
     pbb_b2_model: str = "sg13_lv_nmos"
-    pbb_b2_w: float = 0.42
     pbb_b2_l: float = 10.0
-    mul_n: int = 1
     nbb_b2_model: str = "sg13_lv_pmos"
     nbb_b2_w: float = 10.0
     nbb_b2_l: float = 3.0
-    mul_p: int = 1
-    inv_n_w: float = 0.42
-    inv_n_l: float = 4.0
-    inv_p_w: float = 1.0
-    inv_p_l: float = 0.25
-    mul_trip: int = 8
-    pbb_mul_out: int = 64
-    nbb_mul_out: int = 64
 
     def values(self):
         found = {}

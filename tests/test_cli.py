@@ -293,3 +293,12 @@ def test_the_proof_deck_is_costed():
     ledger = Ledger()
     ledger.rows["proof"] = {"decks": 1, "cached": 0, "failed": 0, "transients": 1, "cpu": 99999.0}
     assert cli.cost_estimate(ledger) == pytest.approx(cli.STUDY_COSTS["proof"][0])
+
+
+def test_a_generator_error_ends_in_a_message(monkeypatch):
+    def fail(argv):
+        raise cli.generator.GeneratorError("generator sizes are out of date: pbb_mul_a is 2")
+
+    monkeypatch.setattr(cli, "dispatch", fail)
+    with pytest.raises(SystemExit, match="generator sizes are out of date"):
+        cli.main([])

@@ -410,7 +410,7 @@ These cases were found by one reviewer reading the changed plan for the Monte Ca
      - sg13_lv_nmos takes SI units: a deck written in sky130's um, w=1 l=0.13, simulates a device a metre wide (-2.40 mA at VGS = 0.2 V where w=1u l=0.13u carries 2.52 nA), with no error or warning.
      - high
      - The kit is a parameter of the renderer, which writes each kit's own units and refuses an SG13G2 size outside the kit's limits, and a partial set of junction parameters, which the device subcircuits would take as 0.
-     - tests/test_generator_sg13g2.py (the SG13G2 deck against a hand-written deck in metres, w=1 refused) and tests/test_generator.py (sky130's decks unchanged).
+     - tests/test_generator_sg13g2.py (the SG13G2 deck against a deck in metres written into the test, w=1 refused) and tests/test_generator.py (sky130's decks unchanged).
    * - 21
      - The PSP devices take no gmin, so sky130's check at a tenfold smaller gmin proves nothing for SG13G2. With 1e-12 S shunts on N1 and N2 at 0.40 V and -15 C, PBB V_N2 moves 7.95 mV and NBB V_N2 16.93 mV, against 1% of VDD, because about a picoampere holds N2 there.
      - medium

@@ -8,7 +8,7 @@ from ridgebias.run import Runner
 
 VDD = np.round(np.arange(0.30, 0.8001, 0.01), 2)
 
-# the unloaded sweep at 25 C of the committed SG13G2 sizes, written out by hand in SI units
+# the unloaded sweep at 25 C of the committed SG13G2 sizes, as the renderer must give it in SI units
 WRITTEN = """* ridge-bias generator dc unloaded 25C
 .lib {model_lib} mos_tt
 .temp 25

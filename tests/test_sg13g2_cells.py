@@ -6,7 +6,7 @@ import pytest
 from ridgebias import generator, kit, netlist, raw, run
 from ridgebias import sg13g2_cells as cells
 
-HAND = """* hand-written cells
+HAND = """* two cells of the test
 .subckt hand_inv Y A VDD VSS
 XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
 XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
@@ -38,7 +38,7 @@ def test_rewiring_moves_each_bulk_to_its_well_pin():
     assert found[4] == [".subckt", "hand_nand2", "Y", "A", "B", "VDD", "VSS", "VPB", "VNB"]
     assert found[5][:6] == ["XN0", "Y", "A", "net1", "VNB", "sg13_lv_nmos"]
     assert [row[4] for row in found[6:9]] == ["VNB", "VPB", "VPB"]
-    assert cells.rewired(HAND).splitlines()[0] == "* hand-written cells"
+    assert cells.rewired(HAND).splitlines()[0] == "* two cells of the test"
 
 
 @pytest.mark.parametrize("line, message", [

@@ -14,7 +14,7 @@ $(BIN)/ridge-bias: pyproject.toml
 venv: $(BIN)/ridge-bias
 
 # ridge-bias all writes signoff/ridge_grid.toml from the corners and biases of its run, and
-# signoff/fbb_gen_grid.toml from the operating points of its generator study
+# signoff/fbb_gen_grid.toml and signoff/fbb_levels_grid.toml from the operating points of its generator study
 run: venv
 	$(BIN)/ridge-bias --jobs $(JOBS) all
 	$(BIN)/ridge-bias --jobs $(JOBS) generator --kit sg13g2
@@ -22,6 +22,7 @@ run: venv
 	signoff run signoff/ridge_run.toml
 	signoff run signoff/ridge_grid.toml
 	signoff run signoff/fbb_gen_grid.toml
+	signoff run signoff/fbb_levels_grid.toml
 	signoff run signoff/fbb_gen_sg13g2.toml
 	signoff run signoff/ridge_plain.toml
 	$(BIN)/ridge-bias report --signoff ridge_run
@@ -34,6 +35,7 @@ test: venv
 	signoff run signoff/ridge.toml
 	signoff run signoff/ridge_low.toml
 	signoff run signoff/fbb_gen.toml
+	signoff run signoff/fbb_levels.toml
 	$(BIN)/ridge-bias compare-kits
 	signoff run signoff/fbb_gen_sg13g2.toml
 	$(BIN)/ridge-bias report

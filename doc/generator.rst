@@ -122,6 +122,13 @@ Level scan
 
 At every loaded fbb point where a generator applies its bias, each library cell is solved at every input vector with its wells at the loaded values, and a cell whose output misses a rail by more than 10% of VDD is left out of that fbb library and listed with its level. The logic of each vector comes from the cell at 1.80 V with its wells at the rails. The scan starts with the inputs at the rails and is repeated with the inputs at the lowest logic-1 and the highest logic-0 level that the remaining cells output, because a cell in a design is driven by other cells. It ends when those levels move by at most 1 mV, and fails after five rounds. A point where both generators withdraw the bias has no fbb library, because it equals the zbb library. In the full study (reports/generator.md) every library cell keeps its levels at every biased point of the library grid, -15 C and 0.30 V included, where the loaded wells sit at VPB 0.000 V and VNB 0.298 V. With the kit's plain netlist, whose every junction carried 1e-14 A, the same scan had left out all nine cells there.
 
+Levels under mismatch
+---------------------
+
+The level scan holds the cells at their typical devices. A row of the macro's specification also holds each library cell under its own mismatch, because a cell whose typical level keeps a margin of a few per cent of VDD can compute wrong on ordinary silicon. At every biased point, 20 samples of the kit's ``tt_mm`` section are drawn, one deck a sample with seeds 1 to 20 (ridgebias/mismatch_levels.py, decks/cell_mismatch.sp). A deck holds every library cell once, with its inputs driven at the rails and its outputs unloaded, and solves each vector three times: at 1.80 V with the wells at the rails, which gives the vector's logic, then at the point's supply with the wells at the rails and at the loaded generator's wells. A flip is an output that the bias puts on the wrong side of VDD/2 in a sample that keeps it right with its wells at the rails. Every sample of every cell must have none.
+
+signoff judges the row through ``ridge-bias bench-levels``, which takes signoff's header with its own mismatch and seed. signoff/fbb_levels.toml, which ``ridge-bias ci`` writes, runs it at tt_075C_0v30_fbb, where the PBB has withdrawn and the NBB applies its bias, and at tt_025C_0v40_fbb. signoff/fbb_levels_grid.toml, which the full study writes, runs it at every biased point of the sweep at all five temperatures, and ``make run`` runs it. The full study also runs the row on its own decks and reports it. tests/test_mismatch_levels_built.py settles sample 2 at tt_075C_0v30_fbb again with a 200 s transient from rest, and the transient's outputs must lie within 1% of VDD of the operating point's.
+
 Settling
 --------
 

@@ -8,7 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells, corners, coverage, devices, distribution, extract, generator, grid, kit, kits, liberty
-from . import kit_compare, macro, mcparts, montecarlo, netlist, playback, proof, report, sg13g2_cells, sinks
+from . import kit_compare, macro, mcparts, mismatch_levels, montecarlo, netlist, playback, proof, report
+from . import sg13g2_cells, sinks
 from . import synth
 from . import run as runs
 from .run import Runner
@@ -35,6 +36,10 @@ REFERENCE = "tt_025C_1v80_zbb"
 # the adder that loads the generator is mapped onto the five cells at the kit's own corner
 LOAD_LIBRARY = REFERENCE
 SIGNOFF = "signoff/ridge_low.toml"
+# the row of the cells' levels under mismatch in CI: the hot corner where the PBB has withdrawn and the NBB applies
+# its bias, and the fbb corner of the CI libraries; ridge-bias ci writes signoff/fbb_levels.toml with their wells
+CI_LEVEL_POINTS = ((0.30, 75.0), (0.40, 25.0))
+LEVELS = {True: "fbb_levels", False: "fbb_levels_grid"}
 # the committed bias of an fbb corner in signoff may differ from the generator's loaded output by this much
 BIAS_TOLERANCE_V = 0.0005
 PLAIN_LIB = "lib_plain"
@@ -227,7 +232,7 @@ def run_generator(runner, build, command, ci):
     generator.check_temps(generator.TEMPS)
     if ci:
         study = generator.Study(runner, library, temps=CI_GENERATOR_TEMPS, level_points=[(0.40, 25.0)],
-                                well_points=[(0.40, 25.0)], settle=CI_SETTLING, build=build)
+                                well_points=[(0.40, 25.0)], settle=CI_SETTLING, build=build, mismatch=False)
     else:
         study = generator.Study(runner, library, well_points=[(0.40, t) for t in generator.LIBRARY_TEMPS],
                                 build=build)
@@ -247,6 +252,20 @@ def run_generator(runner, build, command, ci):
         raise SystemExit(f"macro library: {error}") from None
     path = generator.write(result, build, command, sections=[section])
     print(f"generator report: {path}", flush=True)
+    if ci:
+        points = generator.mismatch_points([generator.bias_point(result.curves[("loaded", temp)], vdd)
+                                            for vdd, temp in CI_LEVEL_POINTS])
+        about = "at the CI points of its generator study that a bias is applied at, with their loaded wells"
+    else:
+        points = list(result.rows)
+        about = "at the biased points of its generator study, with their loaded wells"
+        for line in mismatch_levels.misses(result.rows):
+            print(f"  {line}; signoff/{LEVELS[ci]}.toml holds it", flush=True)
+    try:
+        text = mismatch_levels.configuration(points, generator.LIBRARY_CELLS, command, about)
+    except mismatch_levels.LevelsError as error:
+        raise SystemExit(str(error)) from None
+    (ROOT / "signoff" / f"{LEVELS[ci]}.toml").write_text(text)
     print(f"macro libraries: {len(libraries)} in {Path(build) / 'lib'}", flush=True)
     for found in result.settling:
         if not found.settled:
@@ -598,12 +617,12 @@ def signoff_bias(path, corner):
     raise SystemExit(f"{path}: no corner {corner}")
 
 
-def check_bias(found, committed, corner, tolerance=BIAS_TOLERANCE_V):
+def check_bias(found, committed, corner, tolerance=BIAS_TOLERANCE_V, source=SIGNOFF):
     """The loaded generator output and the bias that signoff simulates must be the same circuit."""
     for well, fresh, kept in (("VPB", found[0], committed[0]), ("VNB", found[1], committed[1])):
         if abs(fresh - kept) > tolerance:
-            raise SystemExit(f"{corner}: the loaded generator gives {well} = {fresh:.3f} V, {SIGNOFF} holds "
-                             f"{kept:.3f} V; the library and signoff would simulate different wells")
+            raise SystemExit(f"{corner}: the loaded generator gives {well} = {fresh:.3f} V, {source} holds "
+                             f"{kept:.3f} V; the generator and signoff would simulate different wells")
 
 
 def fbb_libraries(runner, result, names, cell_names, build, command):
@@ -772,6 +791,10 @@ def dispatch(argv=None):
     bench_parser.add_argument("--loaded", action="store_true", help="with the wells of the generator study's load")
     bench_parser.add_argument("--kit", default=kits.SKY130.name,
                               help=f"the kit whose macro the bench runs (default {kits.SKY130.name})")
+    levels_parser = sub.add_parser("bench-levels", help="signoff's bench of the library cells' levels under the "
+                                                        "kit's mismatch, at the corner and wells it sets")
+    levels_parser.add_argument("--cell", action="append",
+                               help="a cell of the bench (default the nine library cells)")
     sub.add_parser("bench-devices", help="signoff's bench of the device study's figures")
     sub.add_parser("bench-montecarlo", help="signoff's bench of the Monte Carlo comparisons")
     sub.add_parser("compare-kits", help="both kits' loaded generators side by side, from the generator studies "
@@ -792,6 +815,14 @@ def dispatch(argv=None):
             load = folder / f"{generator.load_name(chosen)}.sp" if args.loaded else None
             figures = generator.run_bench(os.environ, load, chosen)
         except generator.GeneratorError as error:
+            raise SystemExit(str(error)) from None
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    if args.study == "bench-levels":
+        try:
+            figures = mismatch_levels.run_bench(os.environ, args.cell or generator.LIBRARY_CELLS)
+        except mismatch_levels.LevelsError as error:
             raise SystemExit(str(error)) from None
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

@@ -7,7 +7,7 @@ from typing import ClassVar
 
 import numpy as np
 
-from . import cells, corners, deck, kit, kits, logic, netlist, raw, report, sinks, synth, wells
+from . import cells, corners, deck, kit, kits, logic, mismatch_levels, netlist, raw, report, sinks, synth, wells
 
 TEMPS = (-15.0, 5.0, 25.0, 50.0, 75.0)
 SWEEP = (0.30, 0.80, 0.01)
@@ -822,6 +822,11 @@ def loaded_points(runner, sizes, load, temp, supplies):
     return [bias_point(curves, vdd) for vdd in supplies]
 
 
+def mismatch_points(points):
+    """The biased points among points, as the mismatch row takes them."""
+    return [mismatch_levels.Point(p.corner, p.vdd, p.temp, p.vpb, p.vnb) for p in points if p.biased]
+
+
 def holds_levels(runner, points, reference, cell_names):
     """True when every cell keeps its levels at every biased point; the reasons otherwise."""
     misses = []
@@ -886,7 +891,7 @@ class Settling:
 
 class Study:
     def __init__(self, runner, library, sizes=SIZES, temps=TEMPS, level_points=None, well_points=None,
-                 cell_names=LIBRARY_CELLS, settle=None, build="build", log=print):
+                 cell_names=LIBRARY_CELLS, settle=None, build="build", log=print, mismatch=True):
         self.runner = runner
         self.library = library
         self.sizes = sizes
@@ -898,6 +903,7 @@ class Study:
         self.build = Path(build)
         self.log = log
         self.reference = corners.parse("tt_025C_1v80_zbb")
+        self.mismatch = mismatch
 
     def check_sizes(self):
         reference, trip = reference_deck(TARGET_TEMP, self.sizes), trip_deck(self.sizes)
@@ -976,9 +982,13 @@ class Study:
         for vdd, temp in level_points:
             points.append(bias_point(curves[("loaded", temp)], vdd))
         self.levels(points)
+        rows = None
+        if self.mismatch:
+            swept = [bias_point(curves[("loaded", temp)], vdd) for temp in self.temps for vdd in LIBRARY_SUPPLIES]
+            rows = mismatch_levels.run_points(self.runner, mismatch_points(swept), self.cell_names)
         settling = self.settle(load, curves) if self.settle_runs else []
         well_curves = self.wells() if self.well_points else {}
-        return Result(self.sizes, sizing, load, curves, change, points, settling, well_curves)
+        return Result(self.sizes, sizing, load, curves, change, points, settling, well_curves, rows=rows)
 
 
 SEARCHED = tuple(f"{name}_b2_{key}" for name in GENERATORS for key in ("model", "w", "l")) + (
@@ -1046,7 +1056,8 @@ class KitStudy(Study):
     def __init__(self, runner, sizes=SG13G2_SIZES, load=None, temps=TEMPS, settle=None, build="build", log=print,
                  scan=None, lean=False):
         super().__init__(runner, None, sizes, temps, level_points=[], well_points=(), cell_names=(),
-                         settle=SG13G2_SETTLING if settle is None else settle, build=build, log=log)
+                         settle=SG13G2_SETTLING if settle is None else settle, build=build, log=log,
+                         mismatch=False)
         self.load = load
         self.scan = scan
         self.lean = lean
@@ -1246,6 +1257,7 @@ class Result:
     output_stage: dict = None
     sink_rules: tuple = None     # the sink study and each generator's own sink
     lean: bool = False
+    rows: dict = None       # mismatch_levels.Point -> the row of the cells' levels under mismatch there
 
     def point(self, corner):
         for found in self.points:
@@ -1490,6 +1502,8 @@ def report_text(result, command):
     worst = max(data["gmin_change_v"].items(), key=lambda item: item[1])
     lines += [f"A tenfold smaller gmin ({GMIN / 10:g} S) moves no output by more than {worst[1] * 1e3:.3f} mV "
               f"({worst[0]}) at {gmin_vdd:.2f} V and {gmin_temp:g} C, loaded.", ""]
+    if result.rows is not None:
+        lines += mismatch_levels.report_section(result.rows)
     if result.settling:
         lines += settling_section(result.settling)
     if result.wells:

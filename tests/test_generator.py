@@ -587,3 +587,10 @@ def test_sky130_decks_render_as_before_the_kit_was_a_parameter(tmp_path):
         plain = text.replace(library, "{model_lib}").replace(str(cells), "{cells}")
         assert hashlib.sha256(plain.encode()).hexdigest() == BEFORE[name], name
     assert "pre_osdi" not in texts["dc_unloaded_25"]
+
+
+def test_the_mismatch_row_takes_the_biased_points_with_their_wells():
+    biased = g.Point("tt_075C_0v30_fbb", 0.3, 75.0, 0.0, 0.2894, False, True)
+    withdrawn = g.Point("tt_075C_0v80_fbb", 0.8, 75.0, 0.0, 0.0, False, False)
+    found = g.mismatch_points([withdrawn, biased])
+    assert found == [g.mismatch_levels.Point("tt_075C_0v30_fbb", 0.3, 75.0, 0.3, 0.289)]

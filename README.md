@@ -10,8 +10,8 @@ The machine must have ngspice 45, Magic, Yosys, OpenSTA (`sta`), the `signoff` c
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on embedded defaults, about two hours on an eight-core machine before the delay distribution model (116 minutes on a clean clone of commit 6f8a61b, 113 of them in `ridge-bias all` for 52,809 CPU-seconds of ngspice, reports/grid.md; that commit did not yet write the macro's Liberty) and by estimate near four hours with it, not run whole since (doc/distribution.rst, Runs): extracts the library cells with Magic, characterises all nine at tt_025C_1v80_zbb and at every operating point of the grid, runs the generator study and the device study at every temperature and, once every library is written, the Monte Carlo over the whole grid, all on one pool of ngspice workers, writes the delay distribution model at every point of the Monte Carlo into build/dist/ and plays it back at 0.40 V and 25 C, runs the adder proof at 0.40, 0.50 and 0.80 V and 25 C, runs the SG13G2 generator study (`ridge-bias generator --kit sg13g2`) and writes both kits' generators side by side (`ridge-bias compare-kits`), writes build/lib/ (the cell libraries and the macro's Liberty of every operating point), build/generator/ and build/report/ (grid.md per corner: cells written and left out, range, worst unseen-points figure, wells and cost), writes signoff/ridge_grid.toml from the run's corners and biases and signoff/fbb_gen_grid.toml from the generator study's operating points, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_grid.toml, signoff/fbb_gen_grid.toml, signoff/fbb_gen_sg13g2.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md. It prints a line as each cell of each corner finishes a round of decks; stopped with Ctrl-C or SIGTERM it ends its own ngspice processes, and run again it reads every finished deck from the cache under build/cache |
-| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and its macro library at tt_025C_0v40, the device fits, the CI Monte Carlo and the delay distribution model at tt_025C_0v40_fbb afresh, plays the model back in ngspice, maps a small design onto every written library with Yosys, runs the adder proof at tt_025C_0v40_fbb, runs a lean form of the SG13G2 generator study, runs the tests that read the written libraries (among them OpenSTA on the macro beside a mapped design, through sta/macro_leakage.tcl) and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml, signoff/fbb_gen.toml and signoff/fbb_gen_sg13g2.toml |
+| `make run` | the main job on embedded defaults, about two hours on an eight-core machine before the delay distribution model (116 minutes on a clean clone of commit 6f8a61b, 113 of them in `ridge-bias all` for 52,809 CPU-seconds of ngspice, reports/grid.md; that commit did not yet write the macro's Liberty) and by estimate near four hours with it, not run whole since (doc/distribution.rst, Runs): extracts the library cells with Magic, characterises all nine at tt_025C_1v80_zbb and at every operating point of the grid, runs the generator study and the device study at every temperature and, once every library is written, the Monte Carlo over the whole grid, all on one pool of ngspice workers, writes the delay distribution model at every point of the Monte Carlo into build/dist/ and plays it back at 0.40 V and 25 C, runs the adder proof at 0.40, 0.50 and 0.80 V and 25 C, runs the SG13G2 generator study (`ridge-bias generator --kit sg13g2`) and writes both kits' generators side by side (`ridge-bias compare-kits`), writes build/lib/ (the cell libraries and the macro's Liberty of every operating point), build/generator/ and build/report/ (grid.md per corner: cells written and left out, range, worst unseen-points figure, wells and cost), writes signoff/ridge_grid.toml from the run's corners and biases and signoff/fbb_gen_grid.toml and signoff/fbb_levels_grid.toml from the generator study's operating points, characterises the kit's plain netlist at tt_025C_1v80_zbb into build/lib_plain/, runs `signoff run` on signoff/ridge_run.toml, signoff/ridge_grid.toml, signoff/fbb_gen_grid.toml, signoff/fbb_levels_grid.toml, signoff/fbb_gen_sg13g2.toml and signoff/ridge_plain.toml, and writes the summaries build/report/summary_ridge_run.md and build/report/plain_reference.md. It prints a line as each cell of each corner finishes a round of decks; stopped with Ctrl-C or SIGTERM it ends its own ngspice processes, and run again it reads every finished deck from the cache under build/cache |
+| `make test` | installs the package into build/venv, runs the tests, characterises the fixed CI sample, the generator and its macro library at tt_025C_0v40, the device fits, the CI Monte Carlo and the delay distribution model at tt_025C_0v40_fbb afresh, plays the model back in ngspice, maps a small design onto every written library with Yosys, runs the adder proof at tt_025C_0v40_fbb, runs a lean form of the SG13G2 generator study, runs the tests that read the written libraries (among them OpenSTA on the macro beside a mapped design, through sta/macro_leakage.tcl) and runs `signoff run` on signoff/ridge.toml, signoff/ridge_low.toml, signoff/fbb_gen.toml, signoff/fbb_levels.toml and signoff/fbb_gen_sg13g2.toml |
 
 `.ci/run` installs what it needs, calls `make test` and prints signoff/pending at the end.
 
@@ -37,7 +37,7 @@ The library cells are sky130_fd_sc_hd__fa_1, __a21oi_2, __mux2i_1, __nand3_4, __
 
 ## Generator
 
-The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. Every transistor that the project draws carries the junction area and perimeter of its width, and the deck renderer refuses one without them. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library (other cells of that library are withheld from ABC, so that the load does not move as cells join it, and the black cells' hierarchy is removed, so that ABC maps the ripple form of 46 cells on which the bias was taken; the proof's adder with its prefix network is larger, `todo:generator:proof-load`), and scans the levels of every library cell at each biased point. `ridge-bias generator --size` searches the output stage again. The study runs the loaded settling transients (power-up to 0.30, 0.50 and 0.80 V and supply steps between 0.30 and 0.80 V both ways, at -15, 25 and 75 C) and gives the time for V_BSP and V_BSN to come within 10 mV of their final values.
+The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. Every transistor that the project draws carries the junction area and perimeter of its width, and the deck renderer refuses one without them. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library (other cells of that library are withheld from ABC, so that the load does not move as cells join it, and the black cells' hierarchy is removed, so that ABC maps the ripple form of 46 cells on which the bias was taken; the proof's adder with its prefix network is larger, `todo:generator:proof-load`), and scans the levels of every library cell at each biased point, with typical devices and in 20 samples of the kit's mismatch, where no sample may compute wrong under the bias that computes right with its wells at the rails (signoff/fbb_levels.toml in CI, signoff/fbb_levels_grid.toml under `make run`). `ridge-bias generator --size` searches the output stage again. The study runs the loaded settling transients (power-up to 0.30, 0.50 and 0.80 V and supply steps between 0.30 and 0.80 V both ways, at -15, 25 and 75 C) and gives the time for V_BSP and V_BSN to come within 10 mV of their final values.
 
 The macro's Liberty, build/lib/ridge_fbb_gen__POINT.lib, is written at every operating point of the grid from the generator study of the same run. Its one cell has pg_pin groups for the generated body outputs, VBSP of pg_type nwell and VBSN of pg_type pwell, both of direction output, beside VPWR and VGND. It carries the macro's leakage at that point and a voltage_map entry for each of the four, with VBSP and VBSN at the loaded outputs. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
 

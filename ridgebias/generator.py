@@ -78,8 +78,9 @@ class Sizes:
     inv_p_w: float = 1.0
     inv_p_l: float = 0.25
     mul_trip: int = 8
+    # buffer 2 as `ridge-bias generator --size` places it
     pbb_mul_out: int = 64
-    nbb_mul_out: int = 64
+    nbb_mul_out: int = 8
 
     def values(self):
         found = {k: v if isinstance(v, str) else f"{v:g}" for k, v in asdict(self).items()}
@@ -131,6 +132,8 @@ class Sg13g2Sizes(Sizes):
     nbb_b2_model: str = "sg13_lv_pmos"
     nbb_b2_w: float = 10.0
     nbb_b2_l: float = 3.0
+    pbb_mul_out: int = 64
+    nbb_mul_out: int = 64
 
     def values(self):
         found = {}
@@ -816,10 +819,11 @@ def _temp_text(temp):
 
 # output stage sizing
 
-def loaded_points(runner, sizes, load, temp, supplies):
-    made = dc_deck(temp, sizes, load)
-    curves = read_curves(runner.read([made], "generator")[made.digest][0], temp)
-    return [bias_point(curves, vdd) for vdd in supplies]
+def loaded_points(runner, sizes, load, temps, supplies):
+    decks = {temp: dc_deck(temp, sizes, load) for temp in temps}
+    plots = runner.read(list(decks.values()), "generator")
+    return [bias_point(read_curves(plots[made.digest][0], temp), vdd) for temp, made in decks.items()
+            for vdd in supplies]
 
 
 def mismatch_points(points):
@@ -828,7 +832,8 @@ def mismatch_points(points):
 
 
 def holds_levels(runner, points, reference, cell_names):
-    """True when every cell keeps its levels at every biased point; the reasons otherwise."""
+    """True when every cell keeps its levels at every biased point, and no sample of the kit's mismatch computes
+    wrong under the bias where it computes right at the rails; the reasons otherwise."""
     misses = []
     for found in points:
         if not found.biased:
@@ -836,14 +841,18 @@ def holds_levels(runner, points, reference, cell_names):
         corner = corners.parse(found.corner, vpb=found.vpb, vnb=found.vnb)
         left_out, _ = iterated_level_scan(runner, corner, reference, cell_names)
         misses += [f"{found.corner} {cell}: {reason}" for cell, reason in left_out.items()]
+    biased = mismatch_points(points)
+    if biased:
+        misses += mismatch_levels.misses(mismatch_levels.run_points(runner, biased, cell_names))
     return not misses, misses
 
 
-def size_output_stage(runner, load, reference, sizes=SIZES, cell_names=LIBRARY_CELLS, temp=LEVEL_TEMP,
+def size_output_stage(runner, load, reference, sizes=SIZES, cell_names=LIBRARY_CELLS, temps=TEMPS,
                       supplies=LIBRARY_SUPPLIES, largest=LARGEST_OUT, log=print):
-    """Doubles each drive multiplier in turn while every library cell keeps its levels under the loaded bias."""
+    """Doubles each drive multiplier in turn while every library cell keeps its levels under the loaded bias, and
+    keeps its logic in every sample of the kit's mismatch, at every biased supply and temperature of the sweep."""
     def holds(trial):
-        return holds_levels(runner, loaded_points(runner, trial, load, temp, supplies), reference, cell_names)
+        return holds_levels(runner, loaded_points(runner, trial, load, temps, supplies), reference, cell_names)
 
     return grow_output_stage(holds, sizes, largest, log)[0]
 
@@ -1290,7 +1299,8 @@ SIZE_ROWS = (
     ("buffer 1 PMOS", "pfet_01v8", "inv_p_w", "inv_p_l", "mul_trip",
      "eq. 4: the multiplier places the switching point nearest VDD/2 at 0.45 V and 25 C"),
     ("buffer 2", "buffer 1 repeated", None, None, "pbb_mul_out",
-     "loaded levels: the largest power of two up to 64 at which every library cell keeps 90% levels at 25 C"),
+     "loaded levels: doubled in turn with the NBB's up to 64 while every library cell keeps 90% levels and no sample "
+     "of the kit's mismatch computes wrong under the bias, at every biased supply from -15 C to 75 C"),
     ("NBB M_A1", "nfet_01v8", "a1_w", "a1_l", "nbb_mul_a", "eq. 3, mirrored; mul_A places the NBB transition "
      "nearest 0.45 V at 25 C"),
     ("NBB M_B1", "nfet_01v8, p-well at VDD in a deep n-well", "b1_w", "b1_l", None, "eq. 2, mirrored"),
@@ -1483,7 +1493,9 @@ def report_text(result, command):
                  f"{unloaded.at(v, 'vbsn') - loaded.at(v, 'vbsn'):.3f} V of V_BSN at {v:.2f} V"
                  for v in LIBRARY_SUPPLIES if applied(unloaded.at(v, "vbsp"), v) or applied(unloaded.at(v, "vbsn"), v)]
         lines += [f"Buffer 2 ({result.sizes.pbb_mul_out} and {result.sizes.nbb_mul_out} copies of buffer 1) is sized "
-                  f"so that every library cell keeps its levels at {LEVEL_TEMP:g} C. Against the unloaded outputs "
+                  "so that every library cell keeps its levels, and no sample of the kit's mismatch computes "
+                  "wrong under the bias, at every biased supply and temperature of the sweep. Against the unloaded "
+                  f"outputs at {LEVEL_TEMP:g} C "
                   f"the load then costs " + ", and ".join(costs) + ".", ""]
     lines += ["## Libraries and levels", ""]
     rows = []

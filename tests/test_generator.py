@@ -567,19 +567,21 @@ def test_sky130_decks_render_as_before_the_kit_was_a_parameter(tmp_path):
     load = g.Load(".subckt ks8 a VPWR VGND VPB VNB\n.ends\n", "xload 0 vdd 0 vpb vnb ks8\n", {"inv_8": 4},
                   cells=cells, junction="dwells vnb vpb ridge_pw2dn area=146 pj=227\n"
                                         ".model ridge_pw2dn d level=3 js=1e-17\n")
-    other = g.replace(g.SIZES, mul_n=3, mul_p=5, pbb_mul_out=4, a1_w=2.0, pbb_b2_l=10.0)
+    # the sizes of the commit whose decks the digests were taken from, so that only the renderer is compared
+    sizes = g.replace(g.SIZES, nbb_mul_out=64)
+    other = g.replace(sizes, mul_n=3, mul_p=5, pbb_mul_out=4, a1_w=2.0, pbb_b2_l=10.0)
     texts = {
-        "subckts": g.subckts(),
+        "subckts": g.subckts(sizes),
         "subckts_other": g.subckts(other),
-        "dc_unloaded_25": g.dc_deck(25.0).text,
-        "dc_loaded_metered_n15": g.dc_deck(-15.0, load=load, metered=True).text,
-        "dc_gmin_check": g.dc_deck(25.0, load=load, gmin=g.GMIN / 10, sweep=(0.40, 0.40, 0.01),
+        "dc_unloaded_25": g.dc_deck(25.0, sizes).text,
+        "dc_loaded_metered_n15": g.dc_deck(-15.0, sizes, load=load, metered=True).text,
+        "dc_gmin_check": g.dc_deck(25.0, sizes, load=load, gmin=g.GMIN / 10, sweep=(0.40, 0.40, 0.01),
                                    label="gmin check").text,
-        "reference_25": g.reference_deck(25.0).text,
-        "trip": g.trip_deck().text,
-        "settle_power_up": g.settle_deck(g.Transient(-15.0, 0.30), load=load).text,
-        "settle_step_down": g.settle_deck(g.Transient(25.0, 0.30, 0.80)).text,
-        "macro_netlist": g.macro_netlist(),
+        "reference_25": g.reference_deck(25.0, sizes).text,
+        "trip": g.trip_deck(sizes).text,
+        "settle_power_up": g.settle_deck(g.Transient(-15.0, 0.30), sizes, load=load).text,
+        "settle_step_down": g.settle_deck(g.Transient(25.0, 0.30, 0.80), sizes).text,
+        "macro_netlist": g.macro_netlist(sizes),
         "bench": g.bench_deck("/h.sp", "/n.sp", 0.4, "/l.sp"),
     }
     library = str(g.kits.SKY130.model_lib())

@@ -19,12 +19,12 @@ First review
      - At 0.40 V and 25 C one nand3_4 and one inv_8 draw 59 nA from VPB and 20 nA into VNB under full bias (332 nA and 132 nA at -15 C), while a 5/2 um buffer NMOS sinks 8 nA within 30 mV of the rail, so the generator can't hold its outputs at the rail.
      - high
      - Generator decks are loaded with the measured well current of the proof's adder, and every fbb library takes the loaded output. Well currents are reported per cell.
-     - ``ridge-bias ci`` loads the generator with every cell of rtl/ks8.v as Yosys maps it onto tt_025C_1v80_zbb (46 cells), sweeps it at -15, 25 and 75 C and writes tt_025C_0v40_fbb at the loaded output, VPB 0.011 V and VNB 0.393 V against 0 V and 0.40 V unloaded, with the cells extracted from the kit's layouts and the junction between the wells in the load. It fails when the corner parameters in signoff/ridge_low.toml differ from the loaded output by more than 0.5 mV. At 0.30 V and -15 C the loaded output is VPB 0.000 V and VNB 0.298 V. Each library cell's well current against its forward bias is in the generator report (ridgebias/wells.py, tests/test_wells.py against operating points of the cell study).
+     - ``ridge-bias ci`` loads the generator with every cell of rtl/ks8.v as Yosys maps it onto tt_025C_1v80_zbb (46 cells), sweeps it at -15, 25 and 75 C and writes tt_025C_0v40_fbb at the loaded output, VPB 0.011 V and VNB 0.364 V against 0 V and 0.40 V unloaded, with the cells extracted from the kit's layouts and the junction between the wells in the load. It fails when the corner parameters in signoff/ridge_low.toml differ from the loaded output by more than 0.5 mV. At 0.30 V and -15 C the loaded output is VPB 0.000 V and VNB 0.285 V. Each library cell's well current against its forward bias is in the generator report (ridgebias/wells.py, tests/test_wells.py against operating points of the cell study).
    * - 2
      - Full forward bias breaks output levels: at tt_025C_0v40_fbb nand3_4 holds 84.1% of VDD and a21oi_2 74.1%; at -15 C inv_8 holds 61.6%.
      - high
      - A level scan of every library cell at each loaded fbb point. Cells that fail are left out and listed with their level.
-     - The generator study scans all nine library cells at every loaded point where a bias is applied (CI: tt_025C_0v40_fbb), and lists each cell that fails with its level. Buffer 2 is sized by that scan (``ridge-bias generator --size``). With the kit's plain netlist 16 copies on the PBB side left mux2i_1 at 87.6% of its swing at 0.30 V and 25 C and 8 on the NBB side left it at 89.6%, so 8 and 4 were kept. With the extracted cells every doubling up to the search's 64 copies held, and the full study leaves no cell out at any biased point. The cell study checks levels again before any table is made, with limits tested at 89.9% and 90.1% in tests/test_cells.py.
+     - The generator study scans all nine library cells at every loaded point where a bias is applied (CI: tt_025C_0v40_fbb), and lists each cell that fails with its level. Buffer 2 is sized by that scan and by the levels under mismatch (``ridge-bias generator --size``, row 22 of the findings from runs). With the kit's plain netlist 16 copies on the PBB side left mux2i_1 at 87.6% of its swing at 0.30 V and 25 C and 8 on the NBB side left it at 89.6%, so 8 and 4 were kept. With the extracted cells the typical scan held at every doubling up to the search's 64 copies, and the full study leaves no cell out at any biased point. The cell study checks levels again before any table is made, with limits tested at 89.9% and 90.1% in tests/test_cells.py.
    * - 3
      - A Monte Carlo sample whose output never crosses 50% has no delay, and no default may stand in.
      - high
@@ -296,6 +296,11 @@ These cases were found by running what is built, on clean clones of main.
      - medium
      - The comparisons are ``lt`` and ``gt``.
      - tests/test_montecarlo.py refuses ``<`` or ``>`` in a sample deck's control lines other than its alter lines.
+   * - 22
+     - At 0.30 V and 75 C the NBB alone forward-biased the wells (VNB 0.289 V), and fa_1 computed wrong in 3 of 20 mismatch samples.
+     - high
+     - Buffer 2 sized by a mismatch levels row at every temperature.
+     - signoff/fbb_levels.toml and signoff/fbb_levels_grid.toml.
 
 Review of the changed plan for the remaining steps
 --------------------------------------------------

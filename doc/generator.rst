@@ -113,21 +113,21 @@ The study also reports the current that each library cell draws from each well a
 
 The extracted cells' stack nodes are held only by the femtoamperes of their junctions when cold, so at the generator's gmin of 1e-18 S they float, and every point of the loaded sweep at -15 C fell back to a pseudo-transient of about a minute. The load's copy of the cells (build/extract/cells_shunted.spice) therefore has 1e-15 S from every net inside a cell to its VGND, the gmin at which the cell study runs the same cells. The -15 C sweep then takes 13 s, and at 25 C the loaded outputs at 0.30 V and 0.40 V are the same to 0.1 mV with and without the shunts.
 
-Buffer 2 sets how far the loaded wells are pulled. Full forward bias can break output levels, so buffer 2 is sized by the level scan below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn while every library cell keeps each output within 10% of its rail at the loaded bias at 0.30 V and 0.40 V and 25 C, up to 64 copies. ``ridge-bias generator --size`` runs that search. With the extracted cells every step held its levels, so buffer 2 has 64 copies on both sides, the most the search tries. At 0.40 V and 25 C the loaded generator then gives V_BSP = 0.389 V and V_BSN = 0.393 V against 0.400 V each unloaded, with the junction between the wells below in the load. With the kit's plain netlist, whose junctions all carry BSIM4's default of 1e-14 A, the same search stopped at 8 and 4 copies, and the load cost 0.154 V and 0.153 V of bias there.
+Buffer 2 sets how far the loaded wells are pulled. Full forward bias can break output levels, so buffer 2 is sized by the level scan and by the levels under mismatch below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn, up to 64 copies, while at every biased library supply at -15, 5, 25, 50 and 75 C every library cell keeps each output within 10% of its rail at the loaded bias and no sample of the kit's mismatch computes wrong under it. ``ridge-bias generator --size`` runs that search. The PBB grows to 64 copies, the most the search tries. The NBB stops at 8, because at 16 copies one sample of fa_1 computes wrong at 0.30 V and 50 C, where the PBB has withdrawn and the hot NMOS wells take 0.276 V of forward bias against unbiased PMOS stacks. A smaller output stage is the only lever there, because no sink of the kit makes the NBB transition fall with temperature (the NBB's moves by less than 65 mV from -15 C to 75 C, the PBB's by more than 300 mV), and the wells of the adder draw about as much current at 0.40 V and 25 C as at 0.30 V and 75 C, so the lost bias is shared by every point. At 0.40 V and 25 C the loaded generator gives V_BSP = 0.389 V and V_BSN = 0.364 V against 0.400 V each unloaded, with the junction between the wells below in the load, and at 0.30 V and 75 C V_BSN = 0.248 V. With the kit's plain netlist, whose junctions all carry BSIM4's default of 1e-14 A, the typical level scan alone had stopped the search at 8 and 4 copies.
 
 The junction between the wells is part of the load. Magic extracts the n-well to p-well boundary of a cell as a capacitance only, so the junction is drawn as the kit's diode for a p-well over its deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn), from VNB to VPB, with the current parameters of its model card read at run time (js = 1.4693e-17 A/um2, jsw = 7.41e-18 A/um, n = 1.0791, eg = 1.17 eV with gap1 and gap2, xti = 3, tref = 30 C). Its area is the adder's 112 um of cells times the 1.305 um of p-well below the n-well edge of the hd layouts (146 um2), and its perimeter that of one row (227 um). The card's series resistance of 9e-10 ohm is left out. It leaves a drop below double precision beside 0.4 V, so a source in series with the kit's own device reads 0 A while the device carries 2.57 nA, which is why the diode was once thought to conduct nothing. The model's current is also computed in closed form from the card, with its area in um2 and perimeter in um as ngspice reads them: 2.575 nA at 146 um2, 112 um, 0.4 V and 25 C against 2.571 nA in ngspice (tests/test_wells.py).
 
 Level scan
 ----------
 
-At every loaded fbb point where a generator applies its bias, each library cell is solved at every input vector with its wells at the loaded values, and a cell whose output misses a rail by more than 10% of VDD is left out of that fbb library and listed with its level. The logic of each vector comes from the cell at 1.80 V with its wells at the rails. The scan starts with the inputs at the rails and is repeated with the inputs at the lowest logic-1 and the highest logic-0 level that the remaining cells output, because a cell in a design is driven by other cells. It ends when those levels move by at most 1 mV, and fails after five rounds. A point where both generators withdraw the bias has no fbb library, because it equals the zbb library. In the full study (reports/generator.md) every library cell keeps its levels at every biased point of the library grid, -15 C and 0.30 V included, where the loaded wells sit at VPB 0.000 V and VNB 0.298 V. With the kit's plain netlist, whose every junction carried 1e-14 A, the same scan had left out all nine cells there.
+At every loaded fbb point where a generator applies its bias, each library cell is solved at every input vector with its wells at the loaded values, and a cell whose output misses a rail by more than 10% of VDD is left out of that fbb library and listed with its level. The logic of each vector comes from the cell at 1.80 V with its wells at the rails. The scan starts with the inputs at the rails and is repeated with the inputs at the lowest logic-1 and the highest logic-0 level that the remaining cells output, because a cell in a design is driven by other cells. It ends when those levels move by at most 1 mV, and fails after five rounds. A point where both generators withdraw the bias has no fbb library, because it equals the zbb library. In the full study (reports/generator.md) every library cell keeps its levels at every biased point of the library grid, -15 C and 0.30 V included, where the loaded wells sit at VPB 0.000 V and VNB 0.285 V. With the kit's plain netlist, whose every junction carried 1e-14 A, the same scan had left out all nine cells there.
 
 Levels under mismatch
 ---------------------
 
 The level scan holds the cells at their typical devices. A row of the macro's specification also holds each library cell under its own mismatch, because a cell whose typical level keeps a margin of a few per cent of VDD can compute wrong on ordinary silicon. At every biased point, 20 samples of the kit's ``tt_mm`` section are drawn, one deck a sample with seeds 1 to 20 (ridgebias/mismatch_levels.py, decks/cell_mismatch.sp). A deck holds every library cell once, with its inputs driven at the rails and its outputs unloaded, and solves each vector three times: at 1.80 V with the wells at the rails, which gives the vector's logic, then at the point's supply with the wells at the rails and at the loaded generator's wells. A flip is an output that the bias puts on the wrong side of VDD/2 in a sample that keeps it right with its wells at the rails. Every sample of every cell must have none.
 
-signoff judges the row through ``ridge-bias bench-levels``, which takes signoff's header with its own mismatch and seed. signoff/fbb_levels.toml, which ``ridge-bias ci`` writes, runs it at tt_075C_0v30_fbb, where the PBB has withdrawn and the NBB applies its bias, and at tt_025C_0v40_fbb. signoff/fbb_levels_grid.toml, which the full study writes, runs it at every biased point of the sweep at all five temperatures, and ``make run`` runs it. The full study also runs the row on its own decks and reports it. tests/test_mismatch_levels_built.py settles sample 2 at tt_075C_0v30_fbb again with a 200 s transient from rest, and the transient's outputs must lie within 1% of VDD of the operating point's.
+signoff judges the row through ``ridge-bias bench-levels``, which takes signoff's header with its own mismatch and seed. signoff/fbb_levels.toml, which ``ridge-bias ci`` writes, runs it at tt_075C_0v30_fbb, where the PBB has withdrawn and the NBB applies its bias, and at tt_025C_0v40_fbb. signoff/fbb_levels_grid.toml, which the full study writes, runs it at every biased point of the sweep at all five temperatures, and ``make run`` runs it. The full study also runs the row on its own decks and reports it, and the search for buffer 2 above takes it as one of its two conditions. In ``ridge-bias --jobs 7 generator`` on commit 31622bb no sample of any cell flips at any of the 13 biased points. The worst output under bias is o2bb2ai_1's at 0.30 V and 75 C, 19.1% of VDD from its rail in sample 13, and at the rails no output misses by more than 4.5% (mux2i_1 at 0.30 V and -15 C), so the typical level scan's 10% is not a limit of this row. tests/test_mismatch_levels_built.py settles sample 2 at tt_075C_0v30_fbb again with a 200 s transient from rest, and the transient's outputs must lie within 1% of VDD of the operating point's.
 
 Settling
 --------
@@ -148,15 +148,15 @@ The settling transients are loaded by the adder's wells and run at -15, 25 and 7
      - 1.84 (V_BSP)
    * - power-up to 0.80 V
      - -15 C
-     - 0.00041 (V_BSN)
+     - 0.00037 (V_BSN)
    * - step from 0.30 V to 0.80 V
      - -15 C
-     - 0.056 (V_BSP)
+     - 0.061 (V_BSP)
    * - step from 0.80 V to 0.30 V
      - -15 C
      - 6.3 (V_BSP)
 
-The table gives the coldest point, where every run is slowest. After the step down the withdrawn PBB must apply its bias again, and its N2 falls only as fast as the femtoamperes of the long sink discharge the gate of buffer 1. After the step up the bias is withdrawn within 56 ms, during which the wells stay forward-biased at the higher supply. Every one of the fifteen runs settled within its window in ``ridge-bias --jobs 1 generator`` on commit c645f7c, and reports/generator.md holds each time. When that command first ran them, on the working tree that followed commit 01c571b, a transient took 9.2 to 15.6 CPU-seconds, 166 in all. CI runs the power-up to 0.30 V at the three temperatures and both steps at -15 C, and ``make run`` and ``ridge-bias generator`` run all fifteen.
+The table gives the coldest point, where every run is slowest. After the step down the withdrawn PBB must apply its bias again, and its N2 falls only as fast as the femtoamperes of the long sink discharge the gate of buffer 1. After the step up the bias is withdrawn within 61 ms, during which the wells stay forward-biased at the higher supply. Every one of the fifteen runs settled within its window in ``ridge-bias --jobs 7 generator`` on commit 31622bb, and reports/generator.md holds each time. When that command first ran them, on the working tree that followed commit 01c571b, a transient took 9.2 to 15.6 CPU-seconds, 166 in all. CI runs the power-up to 0.30 V at the three temperatures and both steps at -15 C, and ``make run`` and ``ridge-bias generator`` run all fifteen.
 
 Macro library
 -------------
@@ -189,15 +189,15 @@ build/lib/ridge_fbb_gen__POINT.lib describes the macro at one operating point, n
 
 The voltage_map of VBSP and VBSN holds the loaded outputs to 1 mV, as the fbb library of the same point takes them. Where the generator withdraws a bias, the output lies within 0.5 mV of its rail at every point of the grid, so it reads VDD on VBSP or 0 on VBSN, and the file and the report name each withdrawn output.
 
-The leakage is the current into the macro's VPWR at rest, with the adder's wells on its outputs as the generator study loads them, times VDD. The study's loaded sweeps meter that current apart from the load's, through zero-volt sources in series with the macro's VPWR, VBSP and VBSN. The current that VBSN delivers into the p-wells comes from VPWR and is part of the leakage. The current that the n-wells return through VBSP flows to VGND, part of it from the p-wells through the junction between the wells, and is not drawn from VPWR. The report gives it beside the leakage, with the load's own supply current. At 0.40 V and 25 C (reports/generator.md) the macro draws 14.13 nA (5.65 nW), of which 14.09 nA goes into the p-wells, while the n-wells return 16.61 nA and the load draws 14.99 nA from its own supply. Unloaded, the macro draws 0.038 nA there.
+The leakage is the current into the macro's VPWR at rest, with the adder's wells on its outputs as the generator study loads them, times VDD. The study's loaded sweeps meter that current apart from the load's, through zero-volt sources in series with the macro's VPWR, VBSP and VBSN. The current that VBSN delivers into the p-wells comes from VPWR and is part of the leakage. The current that the n-wells return through VBSP flows to VGND, part of it from the p-wells through the junction between the wells, and is not drawn from VPWR. The report gives it beside the leakage, with the load's own supply current. At 0.40 V and 25 C (reports/generator.md) the macro draws 5.907 nA (2.363 nW), of which 5.871 nA goes into the p-wells, while the n-wells return 15.82 nA and the load draws 15.26 nA from its own supply. Unloaded, the macro draws 0.038 nA there.
 
-The macro has no layout, so its area is the sum over its transistors of W (L + 2 x 0.26 um) times the multiplier, the gate and both diffusions as the netlist's junction areas draw them, which is 1090 um2. Wells, the deep n-well of the NBB reference, spacing and wiring are not counted, and the file says so.
+The macro has no layout, so its area is the sum over its transistors of W (L + 2 x 0.26 um) times the multiplier, the gate and both diffusions as the netlist's junction areas draw them, which is 639 um2. Wells, the deep n-well of the NBB reference, spacing and wiring are not counted, and the file says so.
 
-Every run of the generator study reads the written library at tt_025C_0v40 back and compares it with an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load (build/generator/ridge_fbb_load.sp), at the supply and temperature of that point. Each voltage_map must agree within 1 mV and the leakage within 2%, so a factor of 2 or VBSP and VBSN swapped (0.38 V apart there) fails the run. On commit c645f7c the library differed by -0.22 mV on VBSP, +0.22 mV on VBSN and less than 0.001% on leakage.
+Every run of the generator study reads the written library at tt_025C_0v40 back and compares it with an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load (build/generator/ridge_fbb_load.sp), at the supply and temperature of that point. Each voltage_map must agree within 1 mV and the leakage within 2%, so a factor of 2 or VBSP and VBSN swapped (0.35 V apart there) fails the run. On commit 31622bb the library differed by +0.41 mV on VBSP, -0.16 mV on VBSN and less than 0.001% on leakage.
 
 sta/macro_leakage.tcl reads a cell library and the macro library of one point, links a netlist that holds the macro beside a mapped design, and reports leakage power, with the paths in the environment (RIDGE_CELL_LIB, RIDGE_MACRO_LIB, RIDGE_NETLISTS and RIDGE_TOP). After ``ridge-bias ci`` the built tests run it on tt_025C_0v40_fbb with rtl/cmp4.v as Yosys maps it, and sta/cmp4_fbb.v, which places the macro beside it. They fail on any warning or error from OpenSTA, and when the macro's leakage in its report differs from the library. OpenSTA counts the macro in the Macro group of report_power and lists VBSP and VBSN as bias pins.
 
-signoff/fbb_gen.toml names the library at tt_025C_0v40, so that signoff's liberty check reads it there. signoff/fbb_gen_grid.toml, which the generator study writes from its points, names it at all fifteen and holds signoff's loaded bench to each point's voltage_map within 10 mV, and ``make run`` runs it. On the libraries of commit c645f7c it ended in SIGNOFF PASS, with every bench output within 0.48 mV of its voltage_map, which is rounded to 1 mV.
+signoff/fbb_gen.toml names the library at tt_025C_0v40, so that signoff's liberty check reads it there. signoff/fbb_gen_grid.toml, which the generator study writes from its points, names it at all fifteen and holds signoff's loaded bench to each point's voltage_map within 10 mV, and ``make run`` runs it. On the libraries of commit 31622bb it ended in SIGNOFF PASS, with every bench output within 0.41 mV of its voltage_map, which is rounded to 1 mV.
 
 Sign-off
 --------
@@ -226,7 +226,7 @@ signoff/fbb_gen.toml judges the macro as a cell with no logic, through two bench
      - loaded VPB and VNB within 10 mV of the wells of tt_025C_0v40_fbb in signoff/ridge_low.toml
      - tt_025C_0v40
 
-The unloaded outputs swing to the rail, while the loaded ones stop where the buffer's current meets the wells' (0.389 V of V_BSP and 0.393 V of V_BSN at 0.40 V and 25 C), so only the loaded rows hold the bias that the fbb libraries use.
+The unloaded outputs swing to the rail, while the loaded ones stop where the buffer's current meets the wells' (0.389 V of V_BSP and 0.364 V of V_BSN at 0.40 V and 25 C), so only the loaded rows hold the bias that the fbb libraries use.
 
 The planted fault tests/faults/vbsn_read_as_vbsp.patch makes the raw reader return V_BSP for V_BSN. At 0.30 V and 0.40 V and 75 C the PBB has withdrawn while the NBB applies its bias, so the fault fails nbb_switched_on there. The reader's comparison with spicelib (tests/test_raw.py) reads a sweep of the same generator at 75 C, tests/cases/raw_generator.raw, whose V_BSP and V_BSN differ at the lowest supplies.
 

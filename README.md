@@ -27,7 +27,7 @@ An operating point is named as the kit names its corners, with the bias state ap
 |---|---|---|---|---|---|
 | tt_025C_1v80_zbb | 1.80 V | 25 C | 1.80 V | 0 V | yes |
 | tt_025C_0v40_zbb | 0.40 V | 25 C | 0.40 V | 0 V | yes |
-| tt_025C_0v40_fbb | 0.40 V | 25 C | 0.011 V | 0.393 V | yes |
+| tt_025C_0v40_fbb | 0.40 V | 25 C | 0.011 V | 0.364 V | yes |
 
 `make run` adds the rest of the grid: tt at 0.30, 0.40, 0.50, 0.60 and 0.80 V and -15, 25 and 75 C with the wells at the rails, and the same points with the wells at the loaded generator's outputs of the same run wherever it applies a bias; where it withdraws both, no fbb library is written. At today's sizes that gives 15 zbb and 8 fbb corners (tt_n15C_0v30 to 0v60, tt_025C_0v30 and 0v40, tt_075C_0v30 and 0v40), and reports/grid.md lists per corner the cells written and left out, the stated range, the worst unseen-points figure, the wells and the cost. The wells of an fbb corner are the loaded generator's outputs at that supply and temperature. `ridge-bias ci` fails when they differ from the parameters of that corner in signoff/ridge_low.toml by more than 0.5 mV.
 

@@ -41,13 +41,13 @@ The first line is a comment that names the run, the corner, the corner's VPB and
 
 Quantiles are empirical, Hyndman and Fan's definition 7: the p quantile of n sorted samples lies at rank h = (n - 1) p + 1, linear between the two order statistics around it. The 1% and 99% quantiles of a block of fewer than 200 samples are empty, never extrapolated. The report (build/report/distribution.md) gives each quantile at the reference point with its distribution-free 95% confidence interval: the order statistics whose ranks the binomial distribution of n and p places 2.5% into each tail, or unbounded on a side where no rank does. A block of 72 samples is the least that bounds both sides of the 5% and 95% quantiles, and CI runs 80.
 
-The CI sample's file begins as follows (the clean run of ``bash .ci/run`` on commit e3140f9)::
+The CI sample's file begins as follows (the clean run of ``bash .ci/run`` on commit 31622bb)::
 
-    # run ci, corner tt_025C_0v40_fbb, VPB 0.011 V, VNB 0.393 V, block 80 samples, time unit 1ns, capacitance unit 1pF, quantiles by order statistics (Hyndman and Fan definition 7), 1% and 99% empty under 200 samples
+    # run ci, corner tt_025C_0v40_fbb, VPB 0.011 V, VNB 0.364 V, block 80 samples, time unit 1ns, capacitance unit 1pF, quantiles by order statistics (Hyndman and Fan definition 7), 1% and 99% empty under 200 samples
     cell,pin,output,when,edge,slew,load,samples,failed,delay_mean,delay_sigma,delay_die_sigma,delay_own_sigma,delay_q01,delay_q05,delay_q25,delay_q50,delay_q75,delay_q95,delay_q99,transition_mean,transition_sigma,transition_q01,transition_q05,transition_q25,transition_q50,transition_q75,transition_q95,transition_q99
-    inv_8,A,Y,,fall,1626.44,0.0524868,80,0,3219.03,3198.83,3369.2,122.569,,872.081,1237.46,2259.09,3651.32,11329.5,,2376.37,2373.46,,436.364,700.31,1504.33,3412.89,6700.62,
+    inv_8,A,Y,,fall,1599.42,0.0644142,80,0,3758.63,3555,3519.15,134.443,,1011.05,1400.92,2555.59,4536.67,11936.3,,2526.7,2460.14,,465.34,716.461,1597.34,3765.73,6893.75,
 
-inv_8 A to Y falls in 2.26 us at the median over the 80 dies, 0.87 us at 5% and 11.3 us at 95%, behind an input edge of 1.63 us into 52.5 fF. Its sigma over the same dies without mismatch is 3.37 us, and over the cells' own mismatch alone 0.123 us.
+inv_8 A to Y falls in 2.56 us at the median over the 80 dies, 1.01 us at 5% and 11.9 us at 95%, behind an input edge of 1.60 us into 64.4 fF. Its sigma over the same dies without mismatch is 3.52 us, and over the cells' own mismatch alone 0.134 us.
 
 The reader refuses a file with a missing or extra column, a garbled or non-finite number, an empty required field, a failed count below zero or one that does not make up the block with the samples, tails written under 200 samples, and quantiles that fall with p.
 
@@ -68,7 +68,7 @@ The die-only sigma understates the shared part. In the die_mm block the generato
 
 Each of the three quantiles (5, 50 and 95%) of each path and start edge is compared with the same quantile over the block's transistor-level samples of that path, and the bound is the specification's 10% over whole timed paths. A path that misses has every row it uses left out of the model's file at every point, and stands in signoff/pending under ``distribution:tt_025C_0v40_fbb:`` with its worst figure. ``ridge-bias ci`` fails when a path misses and is not listed, or is listed and passes. The main job lists its misses under ``distribution_run:`` itself, as it does the cells it leaves out.
 
-In the clean run of commit e3140f9 the inverter path came within 5.1% at every quantile and start edge. The adder's path missed by up to 33.6% (its median with the start falling, 46.85 us against 70.61 us), and its rows stand in signoff/pending. Each of its misses lies inside the sampled quantile's own 95% interval, so 80 samples can't tell it from sampling, but the bound is held to the sampled figure all the same. Scaled from the rows at their 13 fF table centre, its nand2_1 stages at 1.94 fF come out 28% to 33% low at their median and those at 5.55 fF 14% to 20% high.
+In the clean run of commit 31622bb the inverter path came within 8.0% at every quantile and start edge. The adder's path missed by up to 32.7% (its median with the start falling, 49.48 us against 73.55 us), and its rows stand in signoff/pending. In the clean run of commit e3140f9, before buffer 2 was sized again, each of its misses lay inside the sampled quantile's own 95% interval, so 80 samples could not tell it from sampling, but the bound is held to the sampled figure all the same, and scaled from the rows at their 13 fF table centre, its nand2_1 stages at 1.94 fF came out 28% to 33% low at their median and those at 5.55 fF 14% to 20% high.
 
 tests/test_distribution_built.py checks the file with a second simulation: the median delay of inv_8 A to Y falling is the mean of two samples of the CI block, and each of their decks run again with an ngspice ``meas`` of that arc must give its delay within 1%, and the same holds for the median output slew, measured between the slew thresholds. In ``ridge-bias ci`` on the working tree of commit ab21d9f both passed, and the two delays agreed with their samples to the seven digits that ngspice prints.
 

@@ -40,7 +40,10 @@ def test_the_sampled_mean_bias_matches_the_count_of_applied_samples():
         assert sampled > vdd / 2, f"{network} is applied at the reference point"
 
 
-def test_one_sample_alone_gives_its_path_delay(tmp_path):
+def alone_delay(tmp_path, apart):
+    """Seed SEED's path fbb rise on its own generators; apart, the path's wells follow the generators' outputs
+    through unity buffers, so that its cells do not load them, as the study's sources at their operating point
+    do not."""
     result = study(mc.DIE)
     timed = result["timed"].get(str(SEED))
     if not timed:
@@ -56,6 +59,8 @@ def test_one_sample_alone_gives_its_path_delay(tmp_path):
     ramp, lead = stimulus["ramp_s"], stimulus["lead_s"]
     stop = lead + ramp + 40 * ramp
     step = ramp / 200
+    wells = ("path_vpb", "path_vnb") if apart else ("vpb", "vnb")
+    followers = ["epath_vpb path_vpb 0 vpb 0 1", "epath_vnb path_vnb 0 vnb 0 1"] if apart else []
     text = "\n".join([
         f"* seed {SEED} alone: the path on its own generators",
         f".lib {library_path} {mc.SECTIONS[mc.DIE]}",
@@ -67,9 +72,10 @@ def test_one_sample_alone_gives_its_path_delay(tmp_path):
         "xpbb vdd 0 pbb_n1 pbb_n2 vpb ridge_fbb_pbb",
         "xnbb vdd 0 nbb_n1 nbb_n2 vnb ridge_fbb_nbb",
         load.lines(),
+        *followers,
         "vg g 0 0",
         *mc._sweep_lines(mc.devices.devices_of()),
-        *mc._path_lines("pf", ("vpb", "vnb"), stimulus["fanout_load_f"]),
+        *mc._path_lines("pf", wells, stimulus["fanout_load_f"]),
         ".control", "set filetype=binary", "save pfin pf4",
         f"option abstol={mc.TRANSIENT_ABSTOL:g}",
         mc._pulse("vpfin", 0, vdd, lead, ramp, stop),
@@ -78,7 +84,19 @@ def test_one_sample_alone_gives_its_path_delay(tmp_path):
     plot = Runner(tmp_path / "build", jobs=1, quiet=True).read([made])[made.digest][0]
     t = plot["time"].real
     delay = measure.delay(t, plot["pfin"].real, plot["pf4"].real, "rise", "rise", vdd, 0.5, 0.5, 0.5 * lead, t[-1])
-    assert delay == pytest.approx(timed["path fbb rise"], rel=ALONE_SHARE)
+    return delay, timed["path fbb rise"]
+
+
+def test_one_sample_alone_gives_its_path_delay(tmp_path):
+    delay, timed = alone_delay(tmp_path, apart=True)
+    assert delay == pytest.approx(timed, rel=ALONE_SHARE)
+
+
+# a listed miss (signoff/pending, montecarlo:path-wells-load): xfail is strict, so CI fails once it passes
+@pytest.mark.xfail(strict=True, reason="the path's own cells on the generators' outputs slow it by more than 1%")
+def test_one_sample_alone_with_its_path_on_the_generators_wells(tmp_path):
+    delay, timed = alone_delay(tmp_path, apart=False)
+    assert delay == pytest.approx(timed, rel=ALONE_SHARE)
 
 
 def test_the_die_threshold_sigma_of_the_cells_pmos_by_hand():

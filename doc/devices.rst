@@ -74,7 +74,7 @@ At the transition V_N2 = VDD/2, so M_A2 and M_B2 both sit at a drain voltage of 
 
 where the first holds M_A2's and M_B2's values of the PBB generator and the second those of the NBB generator (its M_B2 is the PMOS). V_N1 is the simulated reference of the unloaded generator at that supply and temperature. The bias is applied when the sensing threshold lies at or above its V_th0.
 
-The typical generator is swept from 0.10 V to 0.80 V in 2 mV steps at each of the five temperatures. At the supply where its V_N2 crosses VDD/2, V_th0 less the sensing device's own fitted threshold is the transition error, which the macro's specification holds to 1 mV. Where V_N2 does not cross VDD/2 inside the sweep (the PBB generator at 75 C withdraws its bias down to 0.10 V), V_th0 is taken at the end of the sweep nearest a crossing, and the difference counts as an error only when it puts the threshold on the other side from the typical generator.
+The typical generator is swept from 0.10 V to 0.80 V in 2 mV steps at each of the five temperatures. At the supply where its V_N2 crosses VDD/2, V_th0 less the sensing device's own fitted threshold is the transition error, which the macro's specification holds to 1 mV. Where V_N2 does not cross VDD/2 inside the sweep (the PBB generator at 75 C, whose V_N2 stays above VDD/2 down to 0.10 V), V_th0 is taken at the end of the sweep nearest a crossing, and the difference counts as an error only when it puts the threshold on the other side from the typical generator.
 
 The report also gives the channel and the junction current of M_A2 and of one copy of M_B2 at each transition, read from their own sweeps at the operating point, and M_B2's channel current from its own fit beside the simulated one. The junction current is the sweep's least current at that drain voltage. At 25 C the channels carry 16 times (PBB) and 614 times (NBB) their junctions, and M_B2's fitted channel current lies within 1.4% of the simulated one.
 

@@ -6,7 +6,7 @@ The macro holds two generators of the forward body bias paper (section 2.1, Fig.
 Circuit
 -------
 
-In the PBB generator the reference is the diode-connected M_A1 from VDD to N1 and M_B1 from N1 to ground with its gate at VDD and its n-well at ground. The sensing PMOS M_A2, the cells' own pfet_01v8_hvt at 1/0.15 um, conducts from VDD to N2 with its gate at N1, against the long NMOS sink M_B2. A weak M_A2 (low supply, low temperature, slow PMOS) leaves N2 low, and the buffer then pulls the PMOS wells to ground. The NBB generator is the mirror image, with the cells' own nfet_01v8 at 0.65/0.15 um sensing and a long low-threshold PMOS sink, and its buffer pulls the NMOS wells to VDD. The NMOS M_B1 of the NBB reference has its p-well at VDD, so it sits in a deep n-well of its own.
+In the PBB generator the reference is the diode-connected M_A1 from VDD to N1 and M_B1 from N1 to ground with its gate at VDD and its n-well at ground. The sensing PMOS M_A2, the cells' own pfet_01v8_hvt at 1/0.15 um, conducts from VDD to N2 with its gate at N1, against the long NMOS sink M_B2. A weak M_A2 (low supply, low temperature, slow PMOS) leaves N2 low, and the buffer then pulls the PMOS wells to ground. The NBB generator is the mirror image, with the cells' own nfet_01v8 at 0.65/0.15 um sensing and a long low-threshold PMOS sink, and its buffer pulls the NMOS wells to VDD. The generator is characterised at tt alone. On a die whose NMOS are slow the NBB withdraws its bias at a lower supply than at tt, on one whose NMOS are fast it holds it to a higher one, and on one whose NMOS are slow and PMOS fast it holds it at every supply up to 0.80 V. The NMOS M_B1 of the NBB reference has its p-well at VDD, so it sits in a deep n-well of its own.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ Every device is a sky130_fd_pr device of the kit's combined models, section ``tt
      - nfet_01v8 (NBB: pfet_01v8_lvt)
      - 0.42/20 (NBB: 1/8)
      - 1
-     - eq. 9 and 10. One long device, so that process moves it little.
+     - eq. 9 and 10. One long device. Length does not shrink the kit's die-to-die threshold spread, and the NBB sink's is larger than that of the sensing NMOS. In an operating point of the two devices alone at 25 C, VDS = 0.225 V and the sensing device's gate at 0.1175 V, the sink carries 0.083, 11.5 and 59 times its tt current on the kit's ss, ff and fs sections, against 0.31, 4.2 and 0.11 times for the sensing NMOS, so the NBB transition follows the PMOS die more than the NMOS die.
    * - buffer 1
      - nfet_01v8 0.42/4, pfet_01v8 1/0.25
      -
@@ -96,7 +96,7 @@ The kit's pfet_01v8 conducts no more than its own drain junction at VGS = 0 at a
 Operation over supply and temperature
 -------------------------------------
 
-The sweep runs VDD from 0.30 V to 0.80 V in 10 mV steps, one deck a temperature, at -15, 5, 25, 50 and 75 C (CI runs -15, 25 and 75 C). At 25 C both generators apply the bias below 0.45 V and withdraw it above. Cold weakens the PMOS sensing device far more than the reference moves, so the PBB holds its bias up to 0.62 V at -15 C and 0.54 V at 5 C, withdraws it above 0.29 V at 50 C, and at 75 C has withdrawn at every supply down to 0.10 V. The NBB transition hardly moves with temperature (0.443 V at -15 C to 0.452 V at 75 C), because its sink, a low-threshold PMOS, gains with temperature nearly as fast as the sensing NMOS. The transition supply of each generator at each temperature is in the report.
+The sweep runs VDD from 0.30 V to 0.80 V in 10 mV steps, one deck a temperature, at -15, 5, 25, 50 and 75 C (CI runs -15, 25 and 75 C). At 25 C both generators apply the bias below 0.45 V and withdraw it above. Cold weakens the PMOS sensing device far more than the reference moves, so the PBB holds its bias up to 0.62 V at -15 C and 0.54 V at 5 C, withdraws it above 0.29 V at 50 C, and at 75 C has withdrawn at every supply of the sweep. Its V_N2 stays above VDD/2 down to 0.10 V, but at the lowest supplies the buffer no longer holds V_BSP near 0, and the output is biased there. The NBB transition hardly moves with temperature (0.443 V at -15 C to 0.452 V at 75 C), because its sink, a low-threshold PMOS, gains with temperature nearly as fast as the sensing NMOS. The transition supply of each generator at each temperature is in the report.
 
 The reference sits further from eq. 3 than the paper's argument assumes, because M_B1's source junction is forward-biased by its own well. In the PBB reference the source of M_B1 (at V_N1, 0.32 V at a supply of 0.40 V) sits above its n-well at ground, and in the NBB reference the source (at V_N1, 0.08 V to 0.12 V) sits below its p-well at VDD. Eq. 3 with the fitted slope factor, gamma and eta gives 0.342 V and 0.011 V at 0.40 V and 25 C, against 0.324 V and 0.098 V simulated (reports/devices.md). With M_B1's source junction shrunk to 1e-6 um2 in a trial deck, the simulated values moved to 0.328 V and 0.028 V at 25 C (0.326 V and 0.033 V at -15 C), so the junction accounts for most of the difference in the NBB reference.
 
@@ -107,7 +107,7 @@ Every deck that holds a generator sets ``gmin=1e-18``, because the sink carries 
 The wells as a load
 -------------------
 
-Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library. The library's other cells are withheld from ABC (``-dont_use``), so that the load, and with it the bias of every fbb library, does not move as cells join the library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. The mapping removes the ``keep_hierarchy`` of the adder's black cells, which the proof needs (doc/proof.rst), so ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, and the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The proof's adder, which keeps its black cells, holds 118 cells on the CI sample's four cells at tt_025C_0v40_fbb, and the output stage has not been sized for it (``todo:generator:proof-load``). The bias of every fbb library is the loaded output at that library's supply and temperature.
+Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library. The library's other cells are withheld from ABC (``-dont_use``), so that the load, and with it the bias of every fbb library, does not move as cells join the library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. The mapping removes the ``keep_hierarchy`` of the adder's black cells, which the proof needs (doc/proof.rst), so ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, and the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The proof's adder, which keeps its black cells, holds 118 cells on the CI sample's four cells at tt_025C_0v40_fbb, and the output stage has not been sized for it (``todo:generator:proof-load``). With that adder on its wells the generator gives less bias than the fbb libraries assume, and with buffer 2 at 64 copies a side the adder's timed paths ran slower than those libraries predict by more than the specification's 10%. The fbb libraries hold only for a design whose wells load the generator no more than the 46-cell ripple adder. The bias of every fbb library is the loaded output at that library's supply and temperature.
 
 The study also reports the current that each library cell draws from each well against the forward bias, averaged over its input vectors, from a DC sweep of each well alone (decks/cell_wells.sp).
 

@@ -2,7 +2,7 @@
 
 ridge-bias characterises an adaptive forward-body-bias (FBB) generator macro and the sky130 standard cells that it biases, for supplies from 0.8 V down to 0.3 V and temperatures from -15 C to 75 C. It renders ngspice decks from the templates in decks/, runs ngspice 45 in batch mode, reads every binary raw file with its own reader and measures the waveforms in NumPy. It writes Liberty that OpenSTA and Yosys read, a CSV model of delay distributions that it plays back in ngspice, and short reports.
 
-The cell study of all nine library cells, the generator study with its settling transients, the macro's Liberty, the device fits, the Monte Carlo studies and the delay distribution model with its playback are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C. `make run` characterises the nine cells at every operating point of the grid (0.30 to 0.80 V at -15, 25 and 75 C, with the wells at the rails and at the loaded generator's outputs); reports/grid.md holds one whole run of it, and the cells that it left out stand in signoff/pending with their reasons. The adder proof maps rtl/ks8.v onto the libraries, times it in OpenSTA and runs its longest sensitisable path at transistor level. The generator is also built from the IHP SG13G2 kit's devices and compared with sky130's. The LVF tables and the SG13G2 device fits and Monte Carlo are not built yet and stand as `todo:` rows there too.
+The cell study of all nine library cells, the generator study with its settling transients, the macro's Liberty, the device fits, the Monte Carlo studies and the delay distribution model with its playback are built. The generator's output, loaded by the wells of an 8-bit adder, sets the wells of the forward-bias (`fbb`) library at 0.40 V and 25 C, and that library holds only for a design whose wells load the generator no more than that adder. `make run` characterises the nine cells at every operating point of the grid (0.30 to 0.80 V at -15, 25 and 75 C, with the wells at the rails and at the loaded generator's outputs); reports/grid.md holds one whole run of it, and the cells that it left out stand in signoff/pending with their reasons. The adder proof maps rtl/ks8.v onto the libraries, times it in OpenSTA and runs its longest sensitisable path at transistor level. The generator is also built from the IHP SG13G2 kit's devices and compared with sky130's. The LVF tables and the SG13G2 device fits and Monte Carlo are not built yet and stand as `todo:` rows there too.
 
 ## Set-up on a fresh machine
 

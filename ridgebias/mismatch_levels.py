@@ -252,7 +252,7 @@ class Row:
 
 def run_points(runner, points, names, samples=SAMPLES, first=FIRST_SEED):
     """The row at each point: samples decks a point, seeds first onward."""
-    cells = [cell_of(name) for name in names]
+    cells = [cell_of(name, kit.simulated_netlist()) for name in names]
     decks = {(point, seed): study_deck(cells, point, seed) for point in points
              for seed in range(first, first + samples)}
     plots = runner.read(list(decks.values()), "levels")

@@ -617,12 +617,12 @@ def signoff_bias(path, corner):
     raise SystemExit(f"{path}: no corner {corner}")
 
 
-def check_bias(found, committed, corner, tolerance=BIAS_TOLERANCE_V, source=SIGNOFF):
+def check_bias(found, committed, corner, tolerance=BIAS_TOLERANCE_V):
     """The loaded generator output and the bias that signoff simulates must be the same circuit."""
     for well, fresh, kept in (("VPB", found[0], committed[0]), ("VNB", found[1], committed[1])):
         if abs(fresh - kept) > tolerance:
-            raise SystemExit(f"{corner}: the loaded generator gives {well} = {fresh:.3f} V, {source} holds "
-                             f"{kept:.3f} V; the generator and signoff would simulate different wells")
+            raise SystemExit(f"{corner}: the loaded generator gives {well} = {fresh:.3f} V, {SIGNOFF} holds "
+                             f"{kept:.3f} V; the library and signoff would simulate different wells")
 
 
 def fbb_libraries(runner, result, names, cell_names, build, command):

@@ -7,8 +7,8 @@
 {generator_text}
 
 vdd vdd 0 {vdd}
-xpbb {macro_vdd} 0 pbb_n1 pbb_n2 {pbb_out} ridge_fbb_pbb
-xnbb {macro_vdd} 0 nbb_n1 nbb_n2 {nbb_out} ridge_fbb_nbb
+xpbb {macro_vdd} 0 pbb_n1 pbb_n2 pbb_on {pbb_out} ridge_fbb_pbb
+xnbb {macro_vdd} 0 nbb_n1 nbb_n2 pbb_on {nbb_out} ridge_fbb_nbb
 {load}
 
 .control

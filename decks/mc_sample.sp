@@ -7,8 +7,8 @@
 {generator_text}
 
 vdd vdd 0 {vdd}
-xpbb vdd 0 pbb_n1 pbb_n2 vpb ridge_fbb_pbb
-xnbb vdd 0 nbb_n1 nbb_n2 vnb ridge_fbb_nbb
+xpbb vdd 0 pbb_n1 pbb_n2 pbb_on vpb ridge_fbb_pbb
+xnbb vdd 0 nbb_n1 nbb_n2 pbb_on vnb ridge_fbb_nbb
 {load}
 
 * threshold sweeps, nmos gates at g and pmos gates at -g in their own sense

@@ -19,7 +19,7 @@ First review
      - At 0.40 V and 25 C one nand3_4 and one inv_8 draw 59 nA from VPB and 20 nA into VNB under full bias (332 nA and 132 nA at -15 C), while a 5/2 um buffer NMOS sinks 8 nA within 30 mV of the rail, so the generator can't hold its outputs at the rail.
      - high
      - Generator decks are loaded with the measured well current of the proof's adder, and every fbb library takes the loaded output. Well currents are reported per cell.
-     - ``ridge-bias ci`` loads the generator with every cell of rtl/ks8.v as Yosys maps it onto tt_025C_1v80_zbb (46 cells), sweeps it at -15, 25 and 75 C and writes tt_025C_0v40_fbb at the loaded output, VPB 0.011 V and VNB 0.364 V against 0 V and 0.40 V unloaded, with the cells extracted from the kit's layouts and the junction between the wells in the load. It fails when the corner parameters in signoff/ridge_low.toml differ from the loaded output by more than 0.5 mV. At 0.30 V and -15 C the loaded output is VPB 0.000 V and VNB 0.285 V. Each library cell's well current against its forward bias is in the generator report (ridgebias/wells.py, tests/test_wells.py against operating points of the cell study).
+     - ``ridge-bias ci`` loads the generator with every cell of rtl/ks8.v as Yosys maps it onto tt_025C_1v80_zbb (46 cells), sweeps it at -15, 25 and 75 C and writes tt_025C_0v40_fbb at the loaded output, VPB 0.011 V and VNB 0.393 V against 0 V and 0.40 V unloaded, with the cells extracted from the kit's layouts and the junction between the wells in the load. It fails when the corner parameters in signoff/ridge_low.toml differ from the loaded output by more than 0.5 mV. At 0.30 V and -15 C the loaded output is VPB 0.000 V and VNB 0.298 V. Each library cell's well current against its forward bias is in the generator report (ridgebias/wells.py, tests/test_wells.py against operating points of the cell study).
    * - 2
      - Full forward bias breaks output levels: at tt_025C_0v40_fbb nand3_4 holds 84.1% of VDD and a21oi_2 74.1%; at -15 C inv_8 holds 61.6%.
      - high
@@ -54,7 +54,7 @@ First review
      - Two planted faults would not move their compared values: V_BSN read as V_BSP changes nothing where both agree, and a frozen thermal voltage is absorbed by a fit at one temperature.
      - medium
      - The reader comparison includes a project-written raw file whose V_BSP and V_BSN differ; the fit is joint over temperature with a bound on unseen temperatures.
-     - tests/cases/raw_generator.raw is a sweep of the project's generator deck at 75 C, where the PBB has withdrawn and the NBB holds its bias, so vbsp and vbsn differ at every point. tests/test_raw.py compares it with spicelib element by element. The fault vbsn_read_as_vbsp in signoff/fbb_gen.toml fails the spec row nbb_applied at 0.30 V and 75 C and passes clean. The fit is joint over -15, 25 and 75 C with one slope factor, and the fault frozen_thermal_voltage fails the row unseen_pfet_01v8_hvt_1x0p15. The fault erf_for_erfc fails pbb_mean_bias, judged at grid points at least four spreads from the transition.
+     - tests/cases/raw_generator.raw is a sweep of the project's generator deck at -15 C from 0.46 V to 0.60 V, where the PBB holds its bias and the NBB has withdrawn, so vbsp and vbsn differ at every point. tests/test_raw.py compares it with spicelib element by element. The fault vbsn_read_as_vbsp in signoff/fbb_gen.toml is to fail the spec row nbb_switched_off at 0.60 V and -15 C. The fit is joint over -15, 25 and 75 C with one slope factor, and the fault frozen_thermal_voltage fails the row unseen_pfet_01v8_hvt_1x0p15. The fault erf_for_erfc fails pbb_mean_bias, judged at grid points at least four spreads from the transition.
    * - 9
      - Settling was measured at 25 C only, and only generator decks had the low gmin.
      - medium
@@ -297,10 +297,10 @@ These cases were found by running what is built, on clean clones of main.
      - The comparisons are ``lt`` and ``gt``.
      - tests/test_montecarlo.py refuses ``<`` or ``>`` in a sample deck's control lines other than its alter lines.
    * - 22
-     - At 0.30 V and 75 C the NBB alone forward-biased the wells (VNB 0.289 V), and fa_1 computed wrong in 3 of 20 mismatch samples.
+     - At 0.30 V, 50 C and 75 C, the NBB alone biased the wells; fa_1 flipped in up to 14 of 100 mismatch samples that no sizing ran.
      - high
-     - Buffer 2 sized by a mismatch levels row at every temperature.
-     - signoff/fbb_levels.toml and signoff/fbb_levels_grid.toml.
+     - The PBB's decision gates the NBB's buffer 1.
+     - signoff/fbb_levels_grid.toml.
 
 Review of the changed plan for the remaining steps
 --------------------------------------------------

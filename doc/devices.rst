@@ -90,6 +90,8 @@ Let V be the sensing threshold, normal with mean mu and spread sigma. The loaded
 
 The derivative is the sensitivity. Eq. 13 of the paper puts the square outside the exponent's fraction, with a positive sign. The expressions above are used.
 
+The NBB's buffer 1 passes its second stage's decision only while the PBB applies its bias (doc/generator.rst), so the NBB's mean takes eq. 12's share times eq. 11's at the same supply and temperature, the two deciding thresholds taken as independent: V_off + (V_on - V_off) p_N p_P. An NBB grid point is judged as a share of V_on - V_off only where both thresholds lie at least four spreads from their V_th0. tests/test_devices.py holds a point where the PBB's threshold sits on its V_th0 to half the NBB's share, and one where the PBB has withdrawn to none.
+
 Delay and leakage
 ~~~~~~~~~~~~~~~~~
 

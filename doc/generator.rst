@@ -6,7 +6,7 @@ The macro holds two generators of the forward body bias paper (section 2.1, Fig.
 Circuit
 -------
 
-In the PBB generator the reference is the diode-connected M_A1 from VDD to N1 and M_B1 from N1 to ground with its gate at VDD and its n-well at ground. The sensing PMOS M_A2, the cells' own pfet_01v8_hvt at 1/0.15 um, conducts from VDD to N2 with its gate at N1, against the long NMOS sink M_B2. A weak M_A2 (low supply, low temperature, slow PMOS) leaves N2 low, and the buffer then pulls the PMOS wells to ground. The NBB generator is the mirror image, with the cells' own nfet_01v8 at 0.65/0.15 um sensing and a long low-threshold PMOS sink, and its buffer pulls the NMOS wells to VDD. The generator is characterised at tt alone. On a die whose NMOS are slow the NBB withdraws its bias at a lower supply than at tt, on one whose NMOS are fast it holds it to a higher one, and on one whose NMOS are slow and PMOS fast it holds it at every supply up to 0.80 V. The NMOS M_B1 of the NBB reference has its p-well at VDD, so it sits in a deep n-well of its own.
+In the PBB generator the reference is the diode-connected M_A1 from VDD to N1 and M_B1 from N1 to ground with its gate at VDD and its n-well at ground. The sensing PMOS M_A2, the cells' own pfet_01v8_hvt at 1/0.15 um, conducts from VDD to N2 with its gate at N1, against the long NMOS sink M_B2. A weak M_A2 (low supply, low temperature, slow PMOS) leaves N2 low, and the buffer then pulls the PMOS wells to ground. The NBB generator is the mirror image, with the cells' own nfet_01v8 at 0.65/0.15 um sensing and a long low-threshold PMOS sink, and its buffer pulls the NMOS wells to VDD. The NBB's buffer 1 is a NAND of its N2 and the PBB's buffer-1 output ON, which is high while the PBB applies its bias, so the NBB applies its bias only while the PBB applies its own. The paper's generators withdraw the bias at high temperature because the sensing device gains faster with temperature than the sink. The PBB does (its transition falls by more than 300 mV from -15 C to 75 C), but no sink of the kit does so for the NBB (below), whose transition stays near 0.45 V at every temperature. The generator is characterised at tt alone. On a die whose NMOS are slow the NBB's second stage withdraws its bias at a lower supply than at tt, on one whose NMOS are fast it holds it to a higher one, and on one whose NMOS are slow and PMOS fast it holds it at every supply up to 0.80 V, where the gate passes it only while the PBB applies its own. The NMOS M_B1 of the NBB reference has its p-well at VDD, so it sits in a deep n-well of its own.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,11 @@ Every device is a sky130_fd_pr device of the kit's combined models, section ``tt
      -
      - 1 on the NMOS, 8 on the PMOS
      - eq. 4. The PMOS multiplier among powers of two whose switching point lies nearest VDD/2 at 0.45 V and 25 C.
+   * - NBB buffer 1 gate
+     - nfet_01v8 0.42/4 in series with buffer 1's NMOS, pfet_01v8 1/0.25 beside its PMOS
+     -
+     - 8 on the NMOS, 1 on the PMOS
+     - makes the NBB's buffer 1 a NAND of N2 and the PBB's buffer-1 output. With as many NMOS copies as buffer 1 has PMOS, the stack moves buffer 1's switching point by less than 0.1 mV at 0.30 V and 0.45 V, -15 C and 25 C (a DC sweep of the two side by side).
    * - buffer 2
      - buffer 1 repeated
      -
@@ -96,7 +101,7 @@ The kit's pfet_01v8 conducts no more than its own drain junction at VGS = 0 at a
 Operation over supply and temperature
 -------------------------------------
 
-The sweep runs VDD from 0.30 V to 0.80 V in 10 mV steps, one deck a temperature, at -15, 5, 25, 50 and 75 C (CI runs -15, 25 and 75 C). At 25 C both generators apply the bias below 0.45 V and withdraw it above. Cold weakens the PMOS sensing device far more than the reference moves, so the PBB holds its bias up to 0.62 V at -15 C and 0.54 V at 5 C, withdraws it above 0.29 V at 50 C, and at 75 C has withdrawn at every supply of the sweep. Its V_N2 stays above VDD/2 down to 0.10 V, but at the lowest supplies the buffer no longer holds V_BSP near 0, and the output is biased there. The NBB transition hardly moves with temperature (0.443 V at -15 C to 0.452 V at 75 C), because its sink, a low-threshold PMOS, gains with temperature nearly as fast as the sensing NMOS. The transition supply of each generator at each temperature is in the report.
+The sweep runs VDD from 0.30 V to 0.80 V in 10 mV steps, one deck a temperature, at -15, 5, 25, 50 and 75 C (CI runs -15, 25 and 75 C). At 25 C both generators apply the bias below 0.45 V and withdraw it above. Cold weakens the PMOS sensing device far more than the reference moves, so the PBB holds its bias up to 0.62 V at -15 C and 0.54 V at 5 C, withdraws it above 0.29 V at 50 C, and at 75 C has withdrawn at every supply of the sweep. Its V_N2 stays above VDD/2 down to 0.10 V, but at the lowest supplies the buffer no longer holds V_BSP near 0, and the output is biased there. The NBB's V_N2 transition hardly moves with temperature (442.8 mV at -15 C to 452.5 mV at 75 C), because its sink, a low-threshold PMOS, gains with temperature nearly as fast as the sensing NMOS. Its buffer 1 passes that decision only while the PBB applies its bias, so V_BSN withdraws with V_BSP: at 50 C and 75 C neither network is biased at any supply of the sweep. The transition supply of each generator and output at each temperature is in the report.
 
 The reference sits further from eq. 3 than the paper's argument assumes, because M_B1's source junction is forward-biased by its own well. In the PBB reference the source of M_B1 (at V_N1, 0.32 V at a supply of 0.40 V) sits above its n-well at ground, and in the NBB reference the source (at V_N1, 0.08 V to 0.12 V) sits below its p-well at VDD. Eq. 3 with the fitted slope factor, gamma and eta gives 0.342 V and 0.011 V at 0.40 V and 25 C, against 0.324 V and 0.098 V simulated (reports/devices.md). With M_B1's source junction shrunk to 1e-6 um2 in a trial deck, the simulated values moved to 0.328 V and 0.028 V at 25 C (0.326 V and 0.033 V at -15 C), so the junction accounts for most of the difference in the NBB reference.
 
@@ -113,7 +118,7 @@ The study also reports the current that each library cell draws from each well a
 
 The extracted cells' stack nodes are held only by the femtoamperes of their junctions when cold, so at the generator's gmin of 1e-18 S they float, and every point of the loaded sweep at -15 C fell back to a pseudo-transient of about a minute. The load's copy of the cells (build/extract/cells_shunted.spice) therefore has 1e-15 S from every net inside a cell to its VGND, the gmin at which the cell study runs the same cells. The -15 C sweep then takes 13 s, and at 25 C the loaded outputs at 0.30 V and 0.40 V are the same to 0.1 mV with and without the shunts.
 
-Buffer 2 sets how far the loaded wells are pulled. Full forward bias can break output levels, so buffer 2 is sized by the level scan and by the levels under mismatch below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn, up to 64 copies, while at every biased library supply at -15, 5, 25, 50 and 75 C every library cell keeps each output within 10% of its rail at the loaded bias and no sample of the kit's mismatch computes wrong under it. ``ridge-bias generator --size`` runs that search. The PBB grows to 64 copies, the most the search tries. The NBB stops at 8, because at 16 copies one sample of fa_1 computes wrong at 0.30 V and 50 C, where the PBB has withdrawn and the hot NMOS wells take 0.276 V of forward bias against unbiased PMOS stacks. A smaller output stage is the only lever there, because no sink of the kit makes the NBB transition fall with temperature (the NBB's moves by less than 65 mV from -15 C to 75 C, the PBB's by more than 300 mV), and the wells of the adder draw about as much current at 0.40 V and 25 C as at 0.30 V and 75 C, so the lost bias is shared by every point. At 0.40 V and 25 C the loaded generator gives V_BSP = 0.389 V and V_BSN = 0.364 V against 0.400 V each unloaded, with the junction between the wells below in the load, and at 0.30 V and 75 C V_BSN = 0.248 V. With the kit's plain netlist, whose junctions all carry BSIM4's default of 1e-14 A, the typical level scan alone had stopped the search at 8 and 4 copies.
+Buffer 2 sets how far the loaded wells are pulled. Full forward bias can break output levels, so buffer 2 is sized by the level scan and by the levels under mismatch below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn, up to 64 copies, while at every biased library supply at -15, 5, 25, 50 and 75 C every library cell keeps each output within 10% of its rail at the loaded bias and no sample of the search's own 20 of the kit's mismatch (seeds 1 to 20, which the levels row below does not run) computes wrong under it. ``ridge-bias generator --size`` runs that search. ``ridge-bias --jobs 6 generator --size`` on the working tree that followed commit de42130, with the NBB gated as above, grew both to 64 copies, the most the search tries, in 30 minutes (2117 CPU-s of generator decks and 4305 of levels decks). At 0.40 V and 25 C the loaded generator gives V_BSP = 0.389 V and V_BSN = 0.393 V against 0.400 V each unloaded, with the junction between the wells below in the load, and at 0.30 V and -15 C V_BSN = 0.298 V. With the kit's plain netlist, whose junctions all carry BSIM4's default of 1e-14 A, the typical level scan alone had stopped the search at 8 and 4 copies.
 
 The junction between the wells is part of the load. Magic extracts the n-well to p-well boundary of a cell as a capacitance only, so the junction is drawn as the kit's diode for a p-well over its deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn), from VNB to VPB, with the current parameters of its model card read at run time (js = 1.4693e-17 A/um2, jsw = 7.41e-18 A/um, n = 1.0791, eg = 1.17 eV with gap1 and gap2, xti = 3, tref = 30 C). Its area is the adder's 112 um of cells times the 1.305 um of p-well below the n-well edge of the hd layouts (146 um2), and its perimeter that of one row (227 um). The card's series resistance of 9e-10 ohm is left out. It leaves a drop below double precision beside 0.4 V, so a source in series with the kit's own device reads 0 A while the device carries 2.57 nA, which is why the diode was once thought to conduct nothing. The model's current is also computed in closed form from the card, with its area in um2 and perimeter in um as ngspice reads them: 2.575 nA at 146 um2, 112 um, 0.4 V and 25 C against 2.571 nA in ngspice (tests/test_wells.py).
 
@@ -125,9 +130,11 @@ At every loaded fbb point where a generator applies its bias, each library cell 
 Levels under mismatch
 ---------------------
 
-The level scan holds the cells at their typical devices. A row of the macro's specification also holds each library cell under its own mismatch, because a cell whose typical level keeps a margin of a few per cent of VDD can compute wrong on ordinary silicon. At every biased point, 20 samples of the kit's ``tt_mm`` section are drawn, one deck a sample with seeds 1 to 20 (ridgebias/mismatch_levels.py, decks/cell_mismatch.sp). A deck holds every library cell once, with its inputs driven at the rails and its outputs unloaded, and solves each vector three times: at 1.80 V with the wells at the rails, which gives the vector's logic, then at the point's supply with the wells at the rails and at the loaded generator's wells. A flip is an output that the bias puts on the wrong side of VDD/2 in a sample that keeps it right with its wells at the rails. Every sample of every cell must have none.
+The level scan holds the cells at their typical devices. A row of the macro's specification also holds each library cell under its own mismatch, because a cell whose typical level keeps a margin of a few per cent of VDD can compute wrong on ordinary silicon. At every biased point, samples of the kit's ``tt_mm`` section are drawn, one deck a sample (ridgebias/mismatch_levels.py, decks/cell_mismatch.sp). A deck holds every library cell once, with its inputs driven at the rails and its outputs unloaded, and solves each vector three times: at 1.80 V with the wells at the rails, which gives the vector's logic, then at the point's supply with the wells at the rails and at the generator's wells. A flip is an output that the bias puts on the wrong side of VDD/2 in a sample that keeps it right with its wells at the rails. Every sample of every cell must have none.
 
-signoff judges the row through ``ridge-bias bench-levels``, which takes signoff's header with its own mismatch and seed. signoff/fbb_levels.toml, which ``ridge-bias ci`` writes, runs it at tt_075C_0v30_fbb, where the PBB has withdrawn and the NBB applies its bias, and at tt_025C_0v40_fbb. signoff/fbb_levels_grid.toml, which the full study writes, runs it at every biased point of the sweep at all five temperatures, and ``make run`` runs it. The full study also runs the row on its own decks and reports it, and the search for buffer 2 above takes it as one of its two conditions. In ``ridge-bias --jobs 7 generator`` on commit 31622bb no sample of any cell flips at any of the 13 biased points. The worst output under bias is o2bb2ai_1's at 0.30 V and 75 C, 19.1% of VDD from its rail in sample 13, and at the rails no output misses by more than 4.5% (mux2i_1 at 0.30 V and -15 C), so the typical level scan's 10% is not a limit of this row. tests/test_mismatch_levels_built.py settles sample 2 at tt_075C_0v30_fbb again with a 200 s transient from rest, and the transient's outputs must lie within 1% of VDD of the operating point's.
+The row runs seeds 21 to 120, and the search for buffer 2 above runs seeds 1 to 20, so the row's samples are not those that sized the output stage. It runs each point twice: with the wells at the outputs of the macro loaded by the adder, and at those of the macro unloaded (the point's name with ``_unloaded``), which stands for the lightest design, a single cell, whose well current does not pull the outputs from the rails. signoff judges the row through ``ridge-bias bench-levels``, which takes signoff's header with its own mismatch and seed; signoff numbers its samples from 1, so its rows run seeds 1 to 120. signoff/fbb_levels.toml, which ``ridge-bias ci`` writes, runs it at tt_025C_0v40_fbb, loaded and unloaded. signoff/fbb_levels_grid.toml, which the full study writes, runs it at every biased point of the sweep at all five temperatures, loaded and unloaded, and ``make run`` runs it. The full study also runs the row on its own decks and reports it.
+
+In ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, one sample of one cell flips at one point: seed 96 computes fa_1 wrong at 0.30 V and -15 C, both loaded (V_BSN 0.298 V, SUM at 0.0 mV for A=1, B=0, CIN=0, where 1 is due) and unloaded (COUT at 184.6 mV for the same vector). There both networks apply their bias. With VPB at 0 the sample computes right up to VNB = 0.270 V and flips from 0.2748 V, while nbb_switched_on holds the unloaded V_BSN at 90% of VDD, 0.270 V, or more there (operating points of fa_1 alone at VNB 0.200, 0.250, 0.2664, 0.270, 0.2748, 0.280 and 0.300 V in seeds 1 to 120, on the same tree); no other of those samples flips at any of those wells. It stands in signoff/pending as ``fbb_levels_grid:spec:fa_1_flips``. At every other biased point no sample of any cell flips, loaded or unloaded. The worst output under bias elsewhere is mux2i_1's at 0.30 V and 25 C unloaded, 12.4% of VDD from its rail in seed 118, and at the rails no output misses by more than 5.4% (mux2i_1 at 0.30 V and -15 C). tests/test_mismatch_levels_built.py settles sample 2 at tt_025C_0v40_fbb again with a 200 s transient from rest, and the transient's outputs must lie within 1% of VDD of the operating point's. A 200 s transient from rest of seed 96 at 0.30 V and -15 C, VPB 0 and VNB 0.285 V, on the same tree, left SUM at 0.0 mV as the operating point did.
 
 Settling
 --------
@@ -142,21 +149,21 @@ The settling transients are loaded by the adder's wells and run at -15, 25 and 7
      - Slowest output (s)
    * - power-up to 0.30 V
      - -15 C
-     - 1.99 (V_BSP)
+     - 2.01 (V_BSP)
    * - power-up to 0.50 V
      - -15 C
-     - 1.84 (V_BSP)
+     - 1.85 (V_BSP)
    * - power-up to 0.80 V
      - -15 C
-     - 0.00037 (V_BSN)
+     - 0.00028 (V_BSN)
    * - step from 0.30 V to 0.80 V
      - -15 C
-     - 0.061 (V_BSP)
+     - 0.056 (V_BSP)
    * - step from 0.80 V to 0.30 V
      - -15 C
-     - 6.3 (V_BSP)
+     - 6.32 (V_BSP; V_BSN 6.26)
 
-The table gives the coldest point, where every run is slowest. After the step down the withdrawn PBB must apply its bias again, and its N2 falls only as fast as the femtoamperes of the long sink discharge the gate of buffer 1. After the step up the bias is withdrawn within 61 ms, during which the wells stay forward-biased at the higher supply. Every one of the fifteen runs settled within its window in ``ridge-bias --jobs 7 generator`` on commit 31622bb, and reports/generator.md holds each time. When that command first ran them, on the working tree that followed commit 01c571b, a transient took 9.2 to 15.6 CPU-seconds, 166 in all. CI runs the power-up to 0.30 V at the three temperatures and both steps at -15 C, and ``make run`` and ``ridge-bias generator`` run all fifteen.
+The table gives the coldest point, where every run is slowest. After the step down the withdrawn PBB must apply its bias again, and its N2 falls only as fast as the femtoamperes of the long sink discharge the gate of buffer 1. The NBB, gated by the PBB's buffer 1, follows it 60 ms sooner. After the step up the bias is withdrawn within 56 ms, during which the wells stay forward-biased at the higher supply. Every one of the fifteen runs settled within its window in ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, and reports/generator.md holds each time. When that command first ran them, on the working tree that followed commit 01c571b, a transient took 9.2 to 15.6 CPU-seconds, 166 in all. CI runs the power-up to 0.30 V at the three temperatures and both steps at -15 C, and ``make run`` and ``ridge-bias generator`` run all fifteen.
 
 Macro library
 -------------
@@ -189,15 +196,15 @@ build/lib/ridge_fbb_gen__POINT.lib describes the macro at one operating point, n
 
 The voltage_map of VBSP and VBSN holds the loaded outputs to 1 mV, as the fbb library of the same point takes them. Where the generator withdraws a bias, the output lies within 0.5 mV of its rail at every point of the grid, so it reads VDD on VBSP or 0 on VBSN, and the file and the report name each withdrawn output.
 
-The leakage is the current into the macro's VPWR at rest, with the adder's wells on its outputs as the generator study loads them, times VDD. The study's loaded sweeps meter that current apart from the load's, through zero-volt sources in series with the macro's VPWR, VBSP and VBSN. The current that VBSN delivers into the p-wells comes from VPWR and is part of the leakage. The current that the n-wells return through VBSP flows to VGND, part of it from the p-wells through the junction between the wells, and is not drawn from VPWR. The report gives it beside the leakage, with the load's own supply current. At 0.40 V and 25 C (reports/generator.md) the macro draws 5.907 nA (2.363 nW), of which 5.871 nA goes into the p-wells, while the n-wells return 15.82 nA and the load draws 15.26 nA from its own supply. Unloaded, the macro draws 0.038 nA there.
+The leakage is the current into the macro's VPWR at rest, with the adder's wells on its outputs as the generator study loads them, times VDD. The study's loaded sweeps meter that current apart from the load's, through zero-volt sources in series with the macro's VPWR, VBSP and VBSN. The current that VBSN delivers into the p-wells comes from VPWR and is part of the leakage. The current that the n-wells return through VBSP flows to VGND, part of it from the p-wells through the junction between the wells, and is not drawn from VPWR. The report gives it beside the leakage, with the load's own supply current. At 0.40 V and 25 C (reports/generator.md) the macro draws 14.13 nA (5.65 nW), of which 14.09 nA goes into the p-wells, while the n-wells return 16.61 nA and the load draws 14.99 nA from its own supply. Unloaded, the macro draws 0.038 nA there.
 
-The macro has no layout, so its area is the sum over its transistors of W (L + 2 x 0.26 um) times the multiplier, the gate and both diffusions as the netlist's junction areas draw them, which is 639 um2. Wells, the deep n-well of the NBB reference, spacing and wiring are not counted, and the file says so.
+The macro has no layout, so its area is the sum over its transistors of W (L + 2 x 0.26 um) times the multiplier, the gate and both diffusions as the netlist's junction areas draw them, which is 1106 um2 (1105.913 in the library). Wells, the deep n-well of the NBB reference, spacing and wiring are not counted, and the file says so.
 
-Every run of the generator study reads the written library at tt_025C_0v40 back and compares it with an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load (build/generator/ridge_fbb_load.sp), at the supply and temperature of that point. Each voltage_map must agree within 1 mV and the leakage within 2%, so a factor of 2 or VBSP and VBSN swapped (0.35 V apart there) fails the run. On commit 31622bb the library differed by +0.41 mV on VBSP, -0.16 mV on VBSN and less than 0.001% on leakage.
+Every run of the generator study reads the written library at tt_025C_0v40 back and compares it with an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load (build/generator/ridge_fbb_load.sp), at the supply and temperature of that point. Each voltage_map must agree within 1 mV and the leakage within 2%, so a factor of 2 or VBSP and VBSN swapped (0.35 V apart there) fails the run. In ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, the library differed by -0.22 mV on VBSP, +0.22 mV on VBSN and less than 0.001% on leakage.
 
 sta/macro_leakage.tcl reads a cell library and the macro library of one point, links a netlist that holds the macro beside a mapped design, and reports leakage power, with the paths in the environment (RIDGE_CELL_LIB, RIDGE_MACRO_LIB, RIDGE_NETLISTS and RIDGE_TOP). After ``ridge-bias ci`` the built tests run it on tt_025C_0v40_fbb with rtl/cmp4.v as Yosys maps it, and sta/cmp4_fbb.v, which places the macro beside it. They fail on any warning or error from OpenSTA, and when the macro's leakage in its report differs from the library. OpenSTA counts the macro in the Macro group of report_power and lists VBSP and VBSN as bias pins.
 
-signoff/fbb_gen.toml names the library at tt_025C_0v40, so that signoff's liberty check reads it there. signoff/fbb_gen_grid.toml, which the generator study writes from its points, names it at all fifteen and holds signoff's loaded bench to each point's voltage_map within 10 mV, and ``make run`` runs it. On the libraries of commit 31622bb it ended in SIGNOFF PASS, with every bench output within 0.41 mV of its voltage_map, which is rounded to 1 mV.
+signoff/fbb_gen.toml names the library at tt_025C_0v40, so that signoff's liberty check reads it there. signoff/fbb_gen_grid.toml, which the generator study writes from its points, names it at all fifteen and holds signoff's loaded bench to each point's voltage_map within 10 mV, and ``make run`` runs it. On the libraries of ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, it ended in SIGNOFF PASS, with every bench output within 0.48 mV of its voltage_map, which is rounded to 1 mV.
 
 Sign-off
 --------
@@ -226,16 +233,16 @@ signoff/fbb_gen.toml judges the macro as a cell with no logic, through two bench
      - loaded VPB and VNB within 10 mV of the wells of tt_025C_0v40_fbb in signoff/ridge_low.toml
      - tt_025C_0v40
 
-The unloaded outputs swing to the rail, while the loaded ones stop where the buffer's current meets the wells' (0.389 V of V_BSP and 0.364 V of V_BSN at 0.40 V and 25 C), so only the loaded rows hold the bias that the fbb libraries use.
+The unloaded outputs swing to the rail, while the loaded ones stop where the buffer's current meets the wells' (0.389 V of V_BSP and 0.393 V of V_BSN at 0.40 V and 25 C), so only the loaded rows hold the bias that the fbb libraries use.
 
-The planted fault tests/faults/vbsn_read_as_vbsp.patch makes the raw reader return V_BSP for V_BSN. At 0.30 V and 0.40 V and 75 C the PBB has withdrawn while the NBB applies its bias, so the fault fails nbb_switched_on there. The reader's comparison with spicelib (tests/test_raw.py) reads a sweep of the same generator at 75 C, tests/cases/raw_generator.raw, whose V_BSP and V_BSN differ at the lowest supplies.
+The planted fault tests/faults/vbsn_read_as_vbsp.patch makes the raw reader return V_BSP for V_BSN. At 0.60 V and -15 C the PBB applies its bias while the NBB has withdrawn, so the fault fails nbb_switched_off there. The reader's comparison with spicelib (tests/test_raw.py) reads a sweep of the same generator at -15 C from 0.46 V to 0.60 V, tests/cases/raw_generator.raw, whose V_BSP and V_BSN differ at every point.
 
 The fbb library of the CI sample, tt_025C_0v40_fbb, is judged in signoff/ridge_low.toml with VPB and VNB from corner parameters. ``ridge-bias ci`` fails when those parameters differ from the loaded output by more than 0.5 mV, so the library and signoff always simulate the same wells.
 
 SG13G2 generator
 ----------------
 
-The same two generators are built from the IHP SG13G2 kit's low-voltage devices, sg13_lv_pmos and sg13_lv_nmos (decks/generator_sg13g2.sp), and ``ridge-bias generator --kit sg13g2`` runs the study on them. The kit is a parameter of the study and of the deck renderer (ridgebias/kits.py), not a copy of the sky130 code, and sky130's decks render byte for byte as before (tests/test_generator.py compares their digests). The kits differ in the following ways.
+The same two generators are built from the IHP SG13G2 kit's low-voltage devices, sg13_lv_pmos and sg13_lv_nmos (decks/generator_sg13g2.sp), and ``ridge-bias generator --kit sg13g2`` runs the study on them. The kit is a parameter of the study and of the deck renderer (ridgebias/kits.py), not a copy of the sky130 code, and tests/test_generator.py holds sky130's decks to digests of their texts. The SG13G2 NBB's buffer 1 stays an inverter: its subcircuit takes the PBB's buffer-1 output as a port and leaves it unused, because the gate answers sky130's levels under mismatch, which the SG13G2 study does not run. The kits differ in the following ways.
 
 .. list-table::
    :header-rows: 1

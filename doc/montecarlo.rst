@@ -86,7 +86,7 @@ Predictions
 
 Each sample's threshold shift is fitted from its own sweep, as the mean difference of the log current from the typical deck's sweep over the typical fit's window at that temperature, times m v_T of the fit.
 
-On a die every device of a type shares one draw, so a network's deciding threshold moves by x = s_A2 - (m_A2/m_B2) s_B2, its sensing device's shift less its sink's weighted as in eq. 10, with m at VDS = VDD/2. Eq. 11 and 12 take V_th0 from eq. 10 and its NBB counterpart at the typical deck's V_N1, the typical sensing threshold moved by the mean of x, and the spread of x over the samples. The on and off levels are the typical deck's outputs with the second stage forced. Under ``tt_mm`` every device draws on its own, so the mismatch study combines the sensing spread with the sink's over the root of its copies.
+On a die every device of a type shares one draw, so a network's deciding threshold moves by x = s_A2 - (m_A2/m_B2) s_B2, its sensing device's shift less its sink's weighted as in eq. 10, with m at VDS = VDD/2. Eq. 11 and 12 take V_th0 from eq. 10 and its NBB counterpart at the typical deck's V_N1, the typical sensing threshold moved by the mean of x, and the spread of x over the samples. The on and off levels are the typical deck's outputs with the second stage forced. Under ``tt_mm`` every device draws on its own, so the mismatch study combines the sensing spread with the sink's over the root of its copies. The NBB applies its bias only while the PBB applies its own, so the NBB's predicted share is the probability that both deciding thresholds lie on the applied side: on a die, where the two move together through the shared NMOS and PMOS draws, under the normal of the samples' mean and covariance of the pair, and under ``tt_mm``, where they draw apart, eq. 12's share times eq. 11's. A sample counts as NBB-applied only where both second stages decide for the bias (tests/test_montecarlo.py holds both against scipy's bivariate normal and a count). For the delays, the joint state with the PBB withdrawn and the NBB's second stage deciding for the bias takes the typical deck forced so, whose NBB output the gate holds at its off level, as the macro gives it.
 
 A stage's delay is T e^(s/(m v_T)), s the die's shift of the cells' device of its class (PMOS for a rising output, the PBB M_A2 device, NMOS the NBB M_A2 device), m from the device fit at VDS = VDD/2, and T the typical deck's delay in the joint state of both networks, which stands in for D_0 e^(-gamma V_BS / (m v_T)). A stage's delay follows both networks, because the opposing device and the slew of its input, which the previous stage of the other class drives, move with their biases. A network is on where its x lies past V_th0 less the typical threshold. The shifts of the two cell devices and the two deciding thresholds are taken as one normal vector with the mean and covariance of the samples' own sweeps, so the cells and the generator that senses them move together, as eq. 20 and 22 assume. The first and second moments of a path then follow exactly, summed over the four joint states: each product of stages weighs e^(b.mu + b'Cb/2) with the probability of the networks' joint state under the mean moved by Cb, a normal integral of two dimensions. For one stage whose generator senses the cell's own device this is eq. 20 and 22. tests/test_montecarlo.py checks one stage against that closed form and a numerical integral, and a path of three stages on a correlated die against 400,000 draws.
 

@@ -36,9 +36,9 @@ REFERENCE = "tt_025C_1v80_zbb"
 # the adder that loads the generator is mapped onto the five cells at the kit's own corner
 LOAD_LIBRARY = REFERENCE
 SIGNOFF = "signoff/ridge_low.toml"
-# the row of the cells' levels under mismatch in CI: the hot corner where the PBB has withdrawn and the NBB applies
-# its bias, and the fbb corner of the CI libraries; ridge-bias ci writes signoff/fbb_levels.toml with their wells
-CI_LEVEL_POINTS = ((0.30, 75.0), (0.40, 25.0))
+# the row of the cells' levels under mismatch in CI: the fbb corner of the CI libraries, with the wells of the loaded
+# and of the unloaded macro; ridge-bias ci writes signoff/fbb_levels.toml with them
+CI_LEVEL_POINTS = ((0.40, 25.0),)
 LEVELS = {True: "fbb_levels", False: "fbb_levels_grid"}
 # the committed bias of an fbb corner in signoff may differ from the generator's loaded output by this much
 BIAS_TOLERANCE_V = 0.0005
@@ -253,12 +253,13 @@ def run_generator(runner, build, command, ci):
     path = generator.write(result, build, command, sections=[section])
     print(f"generator report: {path}", flush=True)
     if ci:
-        points = generator.mismatch_points([generator.bias_point(result.curves[("loaded", temp)], vdd)
-                                            for vdd, temp in CI_LEVEL_POINTS])
-        about = "at the CI points of its generator study that a bias is applied at, with their loaded wells"
+        points = [point for point in generator.row_points(result.curves, CI_GENERATOR_TEMPS)
+                  if (point.vdd, point.temp) in CI_LEVEL_POINTS]
+        about = ("at the CI points of its generator study that a bias is applied at, with the wells of the loaded "
+                 "and of the unloaded macro")
     else:
         points = list(result.rows)
-        about = "at the biased points of its generator study, with their loaded wells"
+        about = "at the biased points of its generator study, with the wells of the loaded and of the unloaded macro"
         for line in mismatch_levels.misses(result.rows):
             print(f"  {line}; signoff/{LEVELS[ci]}.toml holds it", flush=True)
     try:

@@ -558,6 +558,8 @@ class GridPoint:
     off: float
     typical: float
     predicted: float
+    gate_offset: float = None    # NBB: the PBB's V_th0 less its threshold at the same point, which gates it
+    gate_sigma: float = None
 
     @property
     def offset(self):
@@ -565,7 +567,8 @@ class GridPoint:
 
     @property
     def away(self):
-        return bool(abs(self.offset) >= AWAY_SIGMAS * self.sigma)
+        gated = self.gate_offset is None or abs(self.gate_offset) >= AWAY_SIGMAS * self.gate_sigma
+        return bool(abs(self.offset) >= AWAY_SIGMAS * self.sigma and gated)
 
     @property
     def error(self):
@@ -756,7 +759,9 @@ class Study:
         return found
 
     def grid(self, fits, curves, sigmas):
-        found = []
+        """Eq. 11 and 12 at every grid point. The NBB applies its bias only while the PBB applies its own, so its
+        share is eq. 12's times eq. 11's at the same point, the two deciding thresholds taken as independent."""
+        found, pbb = [], {}
         for network, spec in NETWORKS.items():
             sensing, sink = self.fit_of(fits, spec["sensing"]), self.fit_of(fits, spec["sink"])
             for temp in self.grid_temps:
@@ -767,8 +772,16 @@ class Study:
                     threshold = sensing.operating(vdd / 2, temp)[0]
                     on, off = (curves[(state, temp)].at(vdd, spec["bias"]) for state in ("on", "off"))
                     typical = curves[("loaded", temp)].at(vdd, spec["bias"])
+                    share = mean_bias(vth0, threshold, sigmas[network], 1.0)
+                    gate = {}
+                    if network == "PBB":
+                        pbb[(temp, vdd)] = (share, vth0 - threshold)
+                    else:
+                        gate_share, gate_offset = pbb[(temp, vdd)]
+                        share *= gate_share
+                        gate = dict(gate_offset=gate_offset, gate_sigma=sigmas["PBB"])
                     found.append(GridPoint(network, temp, vdd, vth0, threshold, sigmas[network], on, off, typical,
-                                           mean_bias(vth0, threshold, sigmas[network], on, off)))
+                                           off + (on - off) * share, **gate))
         return found
 
     def sensitivity(self, fits, curves, load, sigma, transitions):
@@ -952,7 +965,10 @@ def report_text(result, command, temps=TEMPS):
                   "loaded output (above or below the middle of on and off). Where the threshold lies at least "
                   f"{AWAY_SIGMAS:g} spreads from V_th0, the error is also judged as a share of (on - off), against "
                   f"a limit of {MEAN_BIAS_SHARE:.0%}. The spread does not matter there, so the typical generator "
-                  "stands for the mean.", ""]
+                  "stands for the mean. The NBB's buffer 1 passes its decision only while the PBB applies its bias, "
+                  "so the NBB's share is eq. 12's times eq. 11's at the same point, the two deciding thresholds taken "
+                  "as independent, and an NBB point is judged as a share only where both thresholds lie that far "
+                  "from V_th0.", ""]
         rows = [(p.network, f"{p.temp:g}", f"{p.vdd:.2f}", f"{p.offset * 1e3:+.1f}", f"{p.on:.3f}", f"{p.off:.3f}",
                  f"{p.predicted:.3f}", f"{p.typical:.3f}", "miss" if p.side_miss else "same",
                  f"{p.share:+.2%}" if p.away else "near the transition") for p in result.grid]

@@ -80,7 +80,7 @@ class Sizes:
     mul_trip: int = 8
     # buffer 2 as `ridge-bias generator --size` places it
     pbb_mul_out: int = 64
-    nbb_mul_out: int = 8
+    nbb_mul_out: int = 64
 
     def values(self):
         found = {k: v if isinstance(v, str) else f"{v:g}" for k, v in asdict(self).items()}
@@ -442,6 +442,32 @@ def trip_deck(sizes=SIZES, candidates=TRIP_CANDIDATES, vdd=TARGET_VDD, temp=TARG
 def trip_points(plot, vdd=TARGET_VDD, candidates=TRIP_CANDIDATES):
     vin = np.asarray(plot["v(vin)"].real, float)
     return {k: first_rise(vin, 0.5 - np.asarray(plot[f"t{k}"].real, float) / vdd) for k in candidates}
+
+
+def gate_trip_deck(sizes=SIZES, vdd=TARGET_VDD, temp=TARGET_TEMP):
+    """Buffer 1 beside the NBB's gated buffer 1, a NAND whose other input is held at VDD as while the PBB applies
+    its bias, each from the sizes as the subcircuits draw them."""
+    device, models = sizes.transistor, sizes.models
+    n, p = models["buffer_n"], models["buffer_p"]
+    lines = [device("xtn", "inv vin 0 0", n, sizes.inv_n_w, sizes.inv_n_l),
+             device("xtp", "inv vin vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l, sizes.mul_trip),
+             device("xsn", "nand vin stack 0", n, sizes.inv_n_w, sizes.inv_n_l),
+             device("xgn", "stack vdd 0 0", n, sizes.inv_n_w, sizes.inv_n_l, sizes.mul_trip),
+             device("xsp", "nand vin vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l, sizes.mul_trip),
+             device("xgp", "nand vdd vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l), "vin vin 0 0"]
+    return deck.make(f"generator gate trip {temp:g}C", "generator_dc.sp", temp, vectors=("v(vin)", "inv", "nand"),
+                     study="generator", generator=True, label=f"gate trip {vdd:g}V {temp:g}C", includes="",
+                     generator_text=subckts(sizes), vdd=f"{vdd:g}", load="\n".join(lines), saves="v(vin) inv nand",
+                     analysis=f"dc vin 0 {vdd:g} {vdd / 450:g}", kit=sizes.kit, **_common(kit=sizes.kit))
+
+
+def gate_trips(plot, vdd=TARGET_VDD):
+    """The switching points of buffer 1 and of the gated buffer 1, or fails where either does not switch."""
+    vin = np.asarray(plot["v(vin)"].real, float)
+    found = {name: first_rise(vin, 0.5 - np.asarray(plot[name].real, float) / vdd) for name in ("inv", "nand")}
+    if None in found.values():
+        raise GeneratorError(f"buffer 1 or its gated copy does not switch in the sweep to {vdd:g} V")
+    return found
 
 
 # sink search
@@ -826,14 +852,24 @@ def loaded_points(runner, sizes, load, temps, supplies):
             for vdd in supplies]
 
 
-def mismatch_points(points):
-    """The biased points among points, as the mismatch row takes them."""
-    return [mismatch_levels.Point(p.corner, p.vdd, p.temp, p.vpb, p.vnb) for p in points if p.biased]
+def mismatch_points(points, suffix=""):
+    """The biased points among points, as the mismatch row takes them, each name with the suffix."""
+    return [mismatch_levels.Point(p.corner + suffix, p.vdd, p.temp, p.vpb, p.vnb) for p in points if p.biased]
+
+
+def row_points(curves, temps, supplies=LIBRARY_SUPPLIES):
+    """The biased points of the levels row: the loaded macro's wells, then the unloaded macro's, at each
+    temperature and supply."""
+    found = []
+    for kind, suffix in (("loaded", ""), ("unloaded", mismatch_levels.UNLOADED)):
+        found += mismatch_points([bias_point(curves[(kind, temp)], vdd) for temp in temps for vdd in supplies],
+                                 suffix)
+    return found
 
 
 def holds_levels(runner, points, reference, cell_names):
-    """True when every cell keeps its levels at every biased point, and no sample of the kit's mismatch computes
-    wrong under the bias where it computes right at the rails; the reasons otherwise."""
+    """True when every cell keeps its levels at every biased point, and no sample of the search's seeds of the kit's
+    mismatch computes wrong under the bias where it computes right at the rails; the reasons otherwise."""
     misses = []
     for found in points:
         if not found.biased:
@@ -850,7 +886,8 @@ def holds_levels(runner, points, reference, cell_names):
 def size_output_stage(runner, load, reference, sizes=SIZES, cell_names=LIBRARY_CELLS, temps=TEMPS,
                       supplies=LIBRARY_SUPPLIES, largest=LARGEST_OUT, log=print):
     """Doubles each drive multiplier in turn while every library cell keeps its levels under the loaded bias, and
-    keeps its logic in every sample of the kit's mismatch, at every biased supply and temperature of the sweep."""
+    keeps its logic in every sample of the search's seeds of the kit's mismatch (seeds 1 to 20, none of which the
+    levels row runs), at every biased supply and temperature of the sweep."""
     def holds(trial):
         return holds_levels(runner, loaded_points(runner, trial, load, temps, supplies), reference, cell_names)
 
@@ -916,9 +953,11 @@ class Study:
 
     def check_sizes(self):
         reference, trip = reference_deck(TARGET_TEMP, self.sizes), trip_deck(self.sizes)
-        plots = self.read({"reference search": [reference], "trip search": [trip]})
+        gate = gate_trip_deck(self.sizes)
+        plots = self.read({"reference search": [reference], "trip search": [trip, gate]})
         pbb, nbb = reference_transitions(plots[reference.digest][0])
         trips = trip_points(plots[trip.digest][0])
+        gated = gate_trips(plots[gate.digest][0])
         found = {"pbb_mul_a": nearest(pbb), "nbb_mul_a": nearest(nbb), "mul_trip": nearest(trips, TARGET_VDD / 2)}
         stale = [f"{k} is {getattr(self.sizes, k)}, the sweep places it at {v}" for k, v in found.items()
                  if getattr(self.sizes, k) != v]
@@ -926,7 +965,7 @@ class Study:
             raise GeneratorError("generator sizes are out of date: " + "; ".join(stale))
         pbb_a, nbb_a = self.sizes.pbb_mul_a, self.sizes.nbb_mul_a
         return {"pbb_transition": pbb[pbb_a], "nbb_transition": nbb[nbb_a], "trip": trips[self.sizes.mul_trip],
-                "neighbours": {"pbb_mul_a": [pbb.get(pbb_a - 1), pbb.get(pbb_a + 1)],
+                "gate_trip": gated["nand"], "neighbours": {"pbb_mul_a": [pbb.get(pbb_a - 1), pbb.get(pbb_a + 1)],
                                "nbb_mul_a": [nbb.get(nbb_a - 1), nbb.get(nbb_a + 1)]}}
 
     def sweeps(self, load):
@@ -993,8 +1032,8 @@ class Study:
         self.levels(points)
         rows = None
         if self.mismatch:
-            swept = [bias_point(curves[("loaded", temp)], vdd) for temp in self.temps for vdd in LIBRARY_SUPPLIES]
-            rows = mismatch_levels.run_points(self.runner, mismatch_points(swept), self.cell_names)
+            rows = mismatch_levels.run_points(self.runner, row_points(curves, self.temps), self.cell_names,
+                                              samples=mismatch_levels.ROW_SAMPLES, first=mismatch_levels.ROW_FIRST)
         settling = self.settle(load, curves) if self.settle_runs else []
         well_curves = self.wells() if self.well_points else {}
         return Result(self.sizes, sizing, load, curves, change, points, settling, well_curves, rows=rows)
@@ -1300,7 +1339,8 @@ SIZE_ROWS = (
      "eq. 4: the multiplier places the switching point nearest VDD/2 at 0.45 V and 25 C"),
     ("buffer 2", "buffer 1 repeated", None, None, "pbb_mul_out",
      "loaded levels: doubled in turn with the NBB's up to 64 while every library cell keeps 90% levels and no sample "
-     "of the kit's mismatch computes wrong under the bias, at every biased supply from -15 C to 75 C"),
+     "of the search's 20 of the kit's mismatch (seeds 1 to 20) computes wrong under the bias, at every biased supply "
+     "from -15 C to 75 C"),
     ("NBB M_A1", "nfet_01v8", "a1_w", "a1_l", "nbb_mul_a", "eq. 3, mirrored; mul_A places the NBB transition "
      "nearest 0.45 V at 25 C"),
     ("NBB M_B1", "nfet_01v8, p-well at VDD in a deep n-well", "b1_w", "b1_l", None, "eq. 2, mirrored"),
@@ -1308,6 +1348,12 @@ SIZE_ROWS = (
     ("NBB M_B2", "nbb_b2_model", "nbb_b2_w", "nbb_b2_l", "mul_p",
      "eq. 12: pfet_01v8 conducts no more than its own drain junction at VGS = 0 at any length from 0.35 um, so "
      "the sink is the kit's low-threshold PMOS"),
+    ("NBB buffer 1 gate NMOS", "nfet_01v8", "inv_n_w", "inv_n_l", "mul_trip",
+     "in series with buffer 1's NMOS, its gate on the PBB's buffer-1 output, so that the NBB applies its bias only "
+     "while the PBB applies its own; as many copies as the PMOS, so that the stack keeps buffer 1's switching point"),
+    ("NBB buffer 1 gate PMOS", "pfet_01v8", "inv_p_w", "inv_p_l", None,
+     "beside buffer 1's PMOS, its gate on the PBB's buffer-1 output: holds buffer 1's output high, and so the NBB's "
+     "output low, while the PBB withdraws its bias"),
     ("NBB buffer 2", "buffer 1 repeated", None, None, "nbb_mul_out", "loaded levels, as the PBB buffer 2"),
 )
 FIXED = {"M_A2": (1.0, 0.15), "NBB M_A2": (0.65, 0.15)}
@@ -1471,8 +1517,9 @@ def report_text(result, command):
              _table(("device", "type", "W/L (um)", "multiplier", "fixed by"), size_table(result.sizes)), "",
              f"The sweep at 25 C places the PBB transition at {data['sizing']['pbb_transition']:.3f} V with "
              f"mul_A = {result.sizes.pbb_mul_a} and the NBB transition at {data['sizing']['nbb_transition']:.3f} V "
-             f"with mul_A = {result.sizes.nbb_mul_a}. Buffer 1 switches at {data['sizing']['trip']:.3f} V of a "
-             f"0.45 V supply. Every device carries the junction area and perimeter of its width with "
+             f"with mul_A = {result.sizes.nbb_mul_a}. Buffer 1 switches at {data['sizing']['trip']:.4f} V of a "
+             f"0.45 V supply, and the NBB's buffer 1, gated by the PBB's, at {data['sizing']['gate_trip']:.4f} V "
+             f"while the PBB applies its bias. Every device carries the junction area and perimeter of its width with "
              f"{deck.DIFFUSION_UM:g} um of diffusion beyond the gate.", "",
              "## Transition supply", "",
              "The supply at which V_N2 crosses VDD/2 (PBB rising, NBB falling), and the supply at which each "
@@ -1806,8 +1853,8 @@ def macro_netlist(sizes=SIZES):
         f"* {name}: the PBB and NBB generators as one macro, written by ridge-bias from decks/{sizes.template}",
         subckts(sizes),
         f".subckt {name} VPWR VGND VBSP VBSN",
-        "xpbb VPWR VGND pbb_n1 pbb_n2 VBSP ridge_fbb_pbb",
-        "xnbb VPWR VGND nbb_n1 nbb_n2 VBSN ridge_fbb_nbb",
+        "xpbb VPWR VGND pbb_n1 pbb_n2 pbb_on VBSP ridge_fbb_pbb",
+        "xnbb VPWR VGND nbb_n1 nbb_n2 pbb_on VBSN ridge_fbb_nbb",
         f".ends {name}", ""])
 
 
@@ -1836,8 +1883,8 @@ def bench_deck(header, netlist_path, vdd, load_path=None, kit=kits.SKY130):
     vectors = [vector for _, vector in BENCH_FIGURES]
     shunted = []
     if kit.gmin_check == "shunt":
-        shunted = ["xpbb_shunted vdd 0 shunted_pbb_n1 shunted_pbb_n2 shunted_vbsp_node ridge_fbb_pbb",
-                   "xnbb_shunted vdd 0 shunted_nbb_n1 shunted_nbb_n2 shunted_vbsn_node ridge_fbb_nbb",
+        shunted = ["xpbb_shunted vdd 0 shunted_pbb_n1 shunted_pbb_n2 shunted_pbb_on shunted_vbsp_node ridge_fbb_pbb",
+                   "xnbb_shunted vdd 0 shunted_nbb_n1 shunted_nbb_n2 shunted_pbb_on shunted_vbsn_node ridge_fbb_nbb",
                    shunts(nodes=[f"shunted_{node}" for node in SHUNTED_NODES]).rstrip()]
         if load_path:
             shunted.append(f"xload_shunted vdd shunted_vbsp_node shunted_vbsn_node {load_cell}")

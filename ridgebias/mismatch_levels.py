@@ -8,9 +8,16 @@ from . import deck, kit, logic, raw, run
 
 # the cells' own mismatch: the kit's tt_mm section, drawn afresh for every device of a deck from its seed
 SECTION = "tt_mm"
+# the output-stage search of the generator runs these samples, seeds 1 to 20
 SAMPLES = 20
-# signoff numbers its samples from 1, and the study takes the same seeds
 FIRST_SEED = 1
+# the row itself runs samples that the search does not run, seeds 21 to 120
+ROW_FIRST = 21
+ROW_SAMPLES = 100
+# signoff numbers its samples from 1 with the same seeds, so its row runs every seed up to the row's last
+SIGNOFF_SAMPLES = ROW_FIRST + ROW_SAMPLES - 1
+# the point of an unloaded macro's wells bears the name of the loaded one with this suffix
+UNLOADED = "_unloaded"
 # the logic of each vector comes from the same sample at this supply with its wells at the rails
 LOGIC_VDD = 1.8
 LOGIC_SHARE = 0.1
@@ -279,15 +286,25 @@ def misses(rows):
     return found
 
 
+def seed_range(rows):
+    seeds = sorted({seed for row in rows.values() for seed in row.samples})
+    if not seeds:
+        raise LevelsError("the levels row holds no sample")
+    return seeds[0], seeds[-1], len(seeds)
+
+
 def report_section(rows):
+    first, last, count = seed_range(rows)
     lines = ["## Levels under the cells' mismatch", "",
-             f"Every library cell at each biased point of the sweep, in {SAMPLES} samples of the kit's {SECTION} "
-             f"section (a deck a sample, seeds {FIRST_SEED} to {FIRST_SEED + SAMPLES - 1}), its inputs driven at the "
-             f"rails and its outputs unloaded. The logic of each vector comes from the same sample at "
+             f"Every library cell at each biased point of the sweep, with the wells at the outputs of the macro loaded "
+             f"by the adder and, under the point's name with `{UNLOADED}`, of the macro unloaded, in {count} samples "
+             f"of the kit's {SECTION} section (a deck a sample, seeds {first} to {last}), its inputs driven at the "
+             f"rails and its outputs unloaded. The output-stage search runs seeds {FIRST_SEED} to "
+             f"{FIRST_SEED + SAMPLES - 1}. The logic of each vector comes from the same sample at "
              f"{LOGIC_VDD:.2f} V with its wells at the rails. A flip is an output that the bias puts on the wrong side "
              f"of VDD/2 while the same sample with its wells at the rails keeps it right, and signoff holds every "
-             f"sample of every cell to none (signoff/fbb_levels_grid.toml). The worst miss is an output's distance "
-             f"from the rail of its logic, as a share of VDD.", "",
+             f"sample of every cell to none (signoff/fbb_levels_grid.toml, seeds 1 to {SIGNOFF_SAMPLES}). The worst "
+             f"miss is an output's distance from the rail of its logic, as a share of VDD.", "",
              "| point | VPB (V) | VNB (V) | samples with a flip | worst miss under bias | worst miss at the rails |",
              "|---|---|---|---|---|---|"]
     for point, row in rows.items():
@@ -314,7 +331,7 @@ ROW_ABOUT = ("outputs of {cell} that the bias puts on the wrong side of VDD/2 in
              "keeps them right with its wells at the rails")
 
 
-def configuration(points, names, command, about):
+def configuration(points, names, command, about, samples=SIGNOFF_SAMPLES):
     """signoff's configuration of the row at the given points, each with its wells as corner parameters, and a row
     a cell; signoff samples a row only at the corners that it names."""
     if not points:
@@ -327,7 +344,7 @@ def configuration(points, names, command, about):
     for name in names:
         short = kit.full_name(name).removeprefix(kit.LIBRARY + "__")
         lines += ["[[spec]]", f'name = "{short}_flips"', f'figure = "levels.{short}_flips"', "max = 0",
-                  f"samples = {SAMPLES}", f"corners = [{where}]",
+                  f"samples = {samples}", f"corners = [{where}]",
                   'reason = "every corner of this file; signoff samples a row only at the corners that it names"',
                   f'about = "{ROW_ABOUT.format(cell=short)}"', ""]
     return "\n".join(lines).rstrip("\n") + "\n"

@@ -1309,7 +1309,12 @@ class Study:
         On a die every device of a type shares one draw, so the deciding threshold of each sample is its sensing
         device's shift less the sink's weighted by eq. 10, and its spread is taken over the samples. Under tt_mm each
         device draws on its own, so the sensing and the sink spreads are combined, the sink's over the root of its
-        copies."""
+        copies. The NBB's buffer 1 passes its decision only while the PBB applies its bias, so the NBB's share is the
+        probability that both deciding thresholds lie on the applied side: on a die, where the two move together
+        through the shared NMOS and PMOS draws, over the normal of their samples' mean and covariance; under tt_mm,
+        where they draw apart, eq. 12's share times eq. 11's. A sample counts as NBB-applied only where both second
+        stages decide for the bias."""
+        gates = {}
         for network, spec in devices.NETWORKS.items():
             for temp in self.temps:
                 for vdd in self.supplies:
@@ -1319,6 +1324,7 @@ class Study:
                     mean, _, error, _ = standard_errors(values)
                     threshold, centre = self.thresholds(network, vdd, temp, typical["free"].n1[key])
                     sensing = result.spreads[(spec["sensing"], temp)]
+                    shifts = None
                     if self.study in DRAWN:
                         shifts = [self.deciding(s, network, vdd, temp) for s in samples]
                         mu, sigma = threshold + float(np.mean(shifts)), float(np.std(shifts, ddof=1))
@@ -1328,16 +1334,29 @@ class Study:
                         copies = getattr(self.sizes, spec["multiplier"])
                         sigma = math.hypot(sensing[1], weight * sink[1] / math.sqrt(copies))
                         mu = threshold + sensing[0] - weight * sink[0]
-                    predicted = devices.mean_bias(centre, mu, sigma, on, off)
-                    share = np.mean([_applied(network, s.n2[key], vdd) for s in samples])
+                    decided = 0.5 * float(special.erfc((centre - mu) / (math.sqrt(2) * sigma)))
+                    applied = [_applied(network, s.n2[key], vdd) for s in samples]
+                    if network == "PBB":
+                        gates[(vdd, temp)] = (decided, applied, shifts, centre - threshold)
+                        both = decided
+                    else:
+                        gate, pbb, pbb_shifts, pbb_limit = gates[(vdd, temp)]
+                        applied = [a and b for a, b in zip(applied, pbb)]
+                        if shifts is None:
+                            both = decided * gate
+                        else:
+                            pair = np.array([pbb_shifts, shifts])
+                            both = _orthant(pair.mean(axis=1), np.cov(pair), (pbb_limit, centre - threshold),
+                                            (True, True))
+                    predicted = off + (on - off) * both
+                    share = np.mean(applied)
                     n1 = [s.n1[key] for s in samples]
                     result.counts.append((network, vdd, temp, mean, off + share * (on - off)))
                     result.bias.append(Point(network, vdd, temp, len(values), mean, error, predicted, BIAS_LIMIT_V,
                                              extra={"vth0": centre, "mean": mu, "sigma": sigma, "on": on, "off": off,
                                                     "sensing_sigma": sensing[1], "n1_sigma": float(np.std(n1, ddof=1)),
                                                     "applied": float(share),
-                                                    "predicted_share": 0.5 * float(special.erfc(
-                                                        (centre - mu) / (math.sqrt(2) * sigma)))}))
+                                                    "predicted_share": both}))
 
     # delays
 

@@ -3,10 +3,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-
 from scipy import integrate
 
-from ridgebias import devices as d, raw
+from ridgebias import devices as d, generator as g, raw
 
 CASES = Path(__file__).resolve().parent / "cases"
 VGS = np.round(np.arange(-0.3, 0.8001, 0.005), 3)
@@ -379,6 +378,45 @@ def test_grid_point_is_away_four_spreads_from_the_transition(offset, away):
     point = d.GridPoint("PBB", 25.0, 0.4, 0.6 + offset, 0.6, 0.02, 0.25, 0.0, 0.0, 0.0)
     assert point.away is away
 
+
+
+@pytest.mark.parametrize("gate,away", [(0.0801, True), (0.0799, False), (-0.0801, True), (-0.0799, False)])
+def test_an_nbb_point_is_away_only_where_its_gate_is_too(gate, away):
+    point = d.GridPoint("NBB", 25.0, 0.4, 0.7, 0.6, 0.02, 0.25, 0.0, 0.0, 0.0, gate_offset=gate, gate_sigma=0.02)
+    assert point.away is away
+
+
+class _Fit:
+    def operating(self, vds, temp):
+        return 0.6, 1.4
+
+
+class _Curve:
+    def __init__(self, values):
+        self.values = values
+
+    def at(self, vdd, name):
+        return self.values[name]
+
+
+def test_the_nbb_share_is_eq_12_times_the_pbb_share_of_eq_11(monkeypatch):
+    # at 0.3 V the PBB's threshold lies on its V_th0 (eq. 11 gives half) and the NBB's far on its applied side; at
+    # 0.4 V the PBB lies far on its withdrawn side, so the NBB withdraws too
+    vth0 = {("PBB", 0.3): 0.6, ("PBB", 0.4): 0.9, ("NBB", 0.3): 0.3, ("NBB", 0.4): 0.3}
+    for network in ("PBB", "NBB"):
+        monkeypatch.setitem(d.NETWORKS, network, dict(d.NETWORKS[network],
+                            vth0=lambda vdd, n1, temp, sensing, sink, m, n=network: vth0[(n, vdd)]))
+    study = object.__new__(d.Study)
+    study.sizes, study.grid_temps, study.grid_supplies = g.SIZES, (25.0,), (0.3, 0.4)
+    study.fit_of = lambda fits, role: _Fit()
+    levels = {"pbb_n1": 0.3, "nbb_n1": 0.1, "vbsp": 0.0, "vbsn": 0.0}
+    curves = {("transition", 25.0): _Curve(levels), ("loaded", 25.0): _Curve(levels),
+              ("on", 25.0): _Curve(dict(levels, vbsp=0.3, vbsn=0.28)), ("off", 25.0): _Curve(levels)}
+    found = {(p.network, p.vdd): p for p in study.grid({}, curves, {"PBB": 0.01, "NBB": 0.02})}
+    assert found[("PBB", 0.3)].predicted == pytest.approx(0.15, rel=1e-9)
+    assert found[("NBB", 0.3)].predicted == pytest.approx(0.14, rel=1e-6)
+    assert found[("NBB", 0.4)].predicted == pytest.approx(0.0, abs=1e-12)
+    assert not found[("NBB", 0.3)].away and found[("NBB", 0.4)].away
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_take_the_worst_transition_and_point(order):

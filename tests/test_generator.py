@@ -516,12 +516,12 @@ def test_a_metered_deck_wires_the_macro_through_its_meters_and_a_plain_one_does_
     cells.write_text("* cells\n")
     load = g.Load(".subckt ks8 a VPWR VGND VPB VNB\n.ends\n", "xload 0 vdd 0 vpb vnb ks8\n", {}, cells=cells)
     metered = g.dc_deck(25.0, load=load, metered=True)
-    assert "xpbb macro_vpwr 0 pbb_n1 pbb_n2 macro_vbsp ridge_fbb_pbb" in metered.text
-    assert "xnbb macro_vpwr 0 nbb_n1 nbb_n2 macro_vbsn ridge_fbb_nbb" in metered.text
+    assert "xpbb macro_vpwr 0 pbb_n1 pbb_n2 pbb_on macro_vbsp ridge_fbb_pbb" in metered.text
+    assert "xnbb macro_vpwr 0 nbb_n1 nbb_n2 pbb_on macro_vbsn ridge_fbb_nbb" in metered.text
     assert "vpwr_meter vdd macro_vpwr 0" in metered.text and "vbsn_meter macro_vbsn vnb 0" in metered.text
     assert set(g.METER_VECTORS) <= set(metered.vectors)
     plain = g.dc_deck(25.0, load=load)
-    assert "xpbb vdd 0 pbb_n1 pbb_n2 vpb ridge_fbb_pbb" in plain.text and "vpwr_meter" not in plain.text
+    assert "xpbb vdd 0 pbb_n1 pbb_n2 pbb_on vpb ridge_fbb_pbb" in plain.text and "vpwr_meter" not in plain.text
 
 
 def test_meters_read_with_their_senses():
@@ -543,32 +543,33 @@ def test_meters_read_with_their_senses():
     assert g.read_curves(plot, 25.0).macro is None
 
 
-# sky130 decks against the renderer before the kit became a parameter
+# sky130 decks against digests of their texts as rendered once the NBB's buffer 1 became a nand with the PBB's
+# buffer-1 output (issue 45), so that a change to the renderer shows
 
 BEFORE = {
-    "subckts": "6fcdcd5e4f5f8cab55670067cc2fed9db210be4cb2d3286b4339b5011add9a15",
-    "subckts_other": "9045c1b59791b787b9a46ae76bac2ae6f26e4051656d81cc7d3b6105aee8e634",
-    "dc_unloaded_25": "e52fd7c0420279e6be7ca377182029b719221be3bf70d258d50b0e7eeb481e4e",
-    "dc_loaded_metered_n15": "34204a5a826a4c5afcddf96f1b801375225daba0c1ce982fc36ace110e5f2851",
-    "dc_gmin_check": "37aaf32ab202fae6289a13e4f37a17d669690d403e625a6fbad00453a7b2f0c1",
-    "reference_25": "e27188be84b39d2d6a14cc9ed938f360a7716b3a923a7789afc7a3896e5313ee",
-    "trip": "ba76eb521aff9e06994b5a7164768658520a7cbdb3a9e0c1afe67fe30b78e7cd",
-    "settle_power_up": "c041a3e8e013153c0d282453004c66d0b2ffcab498c73f5dd31150fc5608815f",
-    "settle_step_down": "8e5938b08b68efd65ad6d5a0e1db4904d1323a348221f4b21da2e2ce108a401b",
-    "macro_netlist": "0fb904af4085faddd81398f1d27d2cffb99609baebbcf01d8705182fd30ad7c5",
+    "subckts": "7bbe30d5b887c5aaadc6aad75343a506795af9a7557dd7bcdd30e144fe10f283",
+    "subckts_other": "00a6bd47447d8795bf9aee99d925b2c0656a8ef2316bc786cf54edc6144945ed",
+    "dc_unloaded_25": "044f8588610acdc2a2215604f780a782bc73394c97adb3e111c958c903b7ad51",
+    "dc_loaded_metered_n15": "fb2bcbed9205cc4e51e756beee71e6bd94164f71c6a6aa4929ecbcc9d9a06c40",
+    "dc_gmin_check": "19e5cd010d05abf02e8c5bfdcc2fb45c826a074cbf52c03dd037aad118567ecd",
+    "reference_25": "84b1fe9ebec7885d29a010c7ca97e7916904e2277220d4a974db7f938d42d529",
+    "trip": "98c852ace19889ca8af26ab43bbed3c89360ec8b39341370be2438e914059b01",
+    "settle_power_up": "ca0d346645d52ca7c0686c30abf409df45d14a4b9e1e7bbc1ad3031eeaf55ef5",
+    "settle_step_down": "d9b35be63be8265484edfe6a6d8b61a3c870506b34a7d7f03f864453e9591bda",
+    "macro_netlist": "b98ece30315ff730371344591fac2840dada5c19f1927dbf9bedb66f492397d6",
     "bench": "00b9cd6b4a8ee95bcb577e49fa0f51758db32eceb95c7f6d1924d550c5c02529",
 }
 
 
-def test_sky130_decks_render_as_before_the_kit_was_a_parameter(tmp_path):
+def test_sky130_decks_render_as_their_digests(tmp_path):
     # the digests are of each text with the model library and the load's cells named by placeholders
     cells = tmp_path / "cells.spice"
     cells.write_text("* cells\n")
     load = g.Load(".subckt ks8 a VPWR VGND VPB VNB\n.ends\n", "xload 0 vdd 0 vpb vnb ks8\n", {"inv_8": 4},
                   cells=cells, junction="dwells vnb vpb ridge_pw2dn area=146 pj=227\n"
                                         ".model ridge_pw2dn d level=3 js=1e-17\n")
-    # the sizes of the commit whose decks the digests were taken from, so that only the renderer is compared
-    sizes = g.replace(g.SIZES, nbb_mul_out=64)
+    # fixed sizes, so that a change of sizes does not move the digests
+    sizes = g.replace(g.SIZES, pbb_mul_out=64, nbb_mul_out=64)
     other = g.replace(sizes, mul_n=3, mul_p=5, pbb_mul_out=4, a1_w=2.0, pbb_b2_l=10.0)
     texts = {
         "subckts": g.subckts(sizes),
@@ -596,3 +597,36 @@ def test_the_mismatch_row_takes_the_biased_points_with_their_wells():
     withdrawn = g.Point("tt_075C_0v80_fbb", 0.8, 75.0, 0.0, 0.0, False, False)
     found = g.mismatch_points([withdrawn, biased])
     assert found == [g.mismatch_levels.Point("tt_075C_0v30_fbb", 0.3, 75.0, 0.3, 0.289)]
+    assert g.mismatch_points([biased], "_unloaded")[0].name == "tt_075C_0v30_fbb_unloaded"
+
+
+def test_the_row_takes_the_loaded_then_the_unloaded_wells_at_their_biased_points():
+    vdd = np.array([0.3, 0.4, 0.5])
+    zero = np.zeros(3)
+
+    def curves(vnb):
+        return g.Curves(25.0, vdd, zero, zero, vdd.copy(), zero, zero, np.array(vnb), zero + 1e-9)
+
+    found = g.row_points({("loaded", 25.0): curves([0.25, 0.02, 0.0]),
+                          ("unloaded", 25.0): curves([0.3, 0.4, 0.0])}, [25.0], supplies=(0.3, 0.4, 0.5))
+    assert [(p.name, p.vdd, p.vnb) for p in found] == [("tt_025C_0v30_fbb", 0.3, 0.25),
+                                                       ("tt_025C_0v30_fbb_unloaded", 0.3, 0.3),
+                                                       ("tt_025C_0v40_fbb_unloaded", 0.4, 0.4)]
+
+
+def test_gated_buffer_1_switching_points_and_a_copy_that_never_switches():
+    vin = np.linspace(0, 0.45, 451)
+
+    class Plot(dict):
+        pass
+
+    # buffer 1 falls through VDD/2 at 0.2 V and its gated copy at 0.21 V
+    plot = Plot({"v(vin)": vin + 0j, "inv": np.where(vin < 0.2, 0.45, 0.0) + 0j,
+                 "nand": np.where(vin < 0.21, 0.45, 0.0) + 0j})
+    found = g.gate_trips(plot)
+    assert found["inv"] == pytest.approx(0.2, abs=1e-3) and found["nand"] == pytest.approx(0.21, abs=1e-3)
+    plot["nand"] = np.full(vin.size, 0.45) + 0j
+    with pytest.raises(g.GeneratorError, match="does not switch"):
+        g.gate_trips(plot)
+    deck_text = g.gate_trip_deck().text
+    assert "xgn stack vdd 0 0" in deck_text and "m=8" in deck_text

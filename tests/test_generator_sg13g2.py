@@ -13,17 +13,17 @@ WRITTEN = """* ridge-bias generator dc unloaded 25C
 .lib {model_lib} mos_tt
 .temp 25
 .option gmin=1e-18 abstol=1e-21 itl1=1000 itl2=1000 itl6=1000 chgtol=1e-20
-.subckt ridge_fbb_pbb vdd vss n1 n2 out
+.subckt ridge_fbb_pbb vdd vss n1 n2 on out
 xa1 n1 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u m=15
 xb1 vss vdd n1 vss sg13_lv_pmos w=1u l=0.13u
 xa2 n2 n1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xb2 n2 vss vss vss sg13_lv_nmos w=0.42u l=10u m=1
-xi1n n3 n2 vss vss sg13_lv_nmos w=0.42u l=4u
-xi1p n3 n2 vdd vdd sg13_lv_pmos w=1u l=0.25u m=8
-xo2n out n3 vss vss sg13_lv_nmos w=0.42u l=4u m=64
-xo2p out n3 vdd vdd sg13_lv_pmos w=1u l=0.25u m=512
+xi1n on n2 vss vss sg13_lv_nmos w=0.42u l=4u
+xi1p on n2 vdd vdd sg13_lv_pmos w=1u l=0.25u m=8
+xo2n out on vss vss sg13_lv_nmos w=0.42u l=4u m=64
+xo2p out on vdd vdd sg13_lv_pmos w=1u l=0.25u m=512
 .ends
-.subckt ridge_fbb_nbb vdd vss n1 n2 out
+.subckt ridge_fbb_nbb vdd vss n1 n2 on out
 xa1 n1 n1 vss vss sg13_lv_nmos w=1u l=0.13u m=75
 xb1 vdd vss n1 vdd sg13_lv_nmos w=1u l=0.13u
 xa2 n2 n1 vss vss sg13_lv_nmos w=0.74u l=0.13u
@@ -34,8 +34,8 @@ xo2n out n3 vss vss sg13_lv_nmos w=0.42u l=4u m=64
 xo2p out n3 vdd vdd sg13_lv_pmos w=1u l=0.25u m=512
 .ends
 vdd vdd 0 0.3
-xpbb vdd 0 pbb_n1 pbb_n2 vpb ridge_fbb_pbb
-xnbb vdd 0 nbb_n1 nbb_n2 vnb ridge_fbb_nbb
+xpbb vdd 0 pbb_n1 pbb_n2 pbb_on vpb ridge_fbb_pbb
+xnbb vdd 0 nbb_n1 nbb_n2 pbb_on vnb ridge_fbb_nbb
 .control
 pre_osdi {osdi}/psp103.osdi
 pre_osdi {osdi}/psp103_nqs.osdi

@@ -172,8 +172,10 @@ def test_configuration_names_every_corner_in_every_row():
     assert config["include"] == ml.COMMON
     assert [c["params"] for c in config["corner"]] == [{"vpb": 0.3, "vnb": 0.289}, {"vpb": 0.011, "vnb": 0.393}]
     assert [r["name"] for r in config["spec"]] == ["fa_1_flips", "inv_8_flips"]
-    assert all(r["corners"] == ["tt_075C_0v30_fbb", "tt_025C_0v40_fbb"] and r["samples"] == ml.SAMPLES
+    assert all(r["corners"] == ["tt_075C_0v30_fbb", "tt_025C_0v40_fbb"] and r["samples"] == ml.SIGNOFF_SAMPLES
                and r["max"] == 0 for r in config["spec"])
+    fewer = tomllib.loads(ml.configuration(points, ("fa_1",), "ridge-bias ci", "here", samples=20))
+    assert fewer["spec"][0]["samples"] == 20
     with pytest.raises(ml.LevelsError, match="no biased point"):
         ml.configuration([], ("fa_1",), "ridge-bias ci", "here")
 
@@ -185,3 +187,18 @@ def test_report_and_misses_name_the_first_flipped_seed():
     table = "\n".join(ml.report_section({POINT: row}))
     assert "| tt_075C_0v30_fbb | 0.300 | 0.289 | inv_8 1 of 2 (seed 3: Y at 120.0 mV for A=0) | 60.0% (inv_8, seed 3)" \
         in table
+
+
+def test_signoff_runs_every_seed_of_the_row_and_the_search_runs_none_of_them():
+    search = set(range(ml.FIRST_SEED, ml.FIRST_SEED + ml.SAMPLES))
+    row = set(range(ml.ROW_FIRST, ml.ROW_FIRST + ml.ROW_SAMPLES))
+    assert not search & row and len(row) >= 100
+    assert row <= set(range(1, ml.SIGNOFF_SAMPLES + 1))
+
+
+def test_the_report_names_the_seeds_that_its_rows_ran():
+    row = ml.Row(POINT, {22: {"inv_8": levels([0.3, 0.0], [0.29, 0.0])}, 21: {"inv_8": levels([0.3, 0.0], [0.3, 0.0])}})
+    assert ml.seed_range({POINT: row}) == (21, 22, 2)
+    assert "seeds 21 to 22" in "\n".join(ml.report_section({POINT: row}))
+    with pytest.raises(ml.LevelsError, match="no sample"):
+        ml.seed_range({POINT: ml.Row(POINT)})

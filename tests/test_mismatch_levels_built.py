@@ -17,7 +17,7 @@ SETTLE_S = 200.0
 pytestmark = pytest.mark.built
 
 
-def ci_point(name="tt_075C_0v30_fbb"):
+def ci_point(name="tt_025C_0v40_fbb"):
     config = tomllib.loads((ROOT / "signoff" / "fbb_levels.toml").read_text())
     corner = next((c for c in config["corner"] if c["name"] == name), None)
     if corner is None:

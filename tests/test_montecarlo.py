@@ -730,3 +730,58 @@ def test_the_report_takes_its_own_name_whatever_the_histograms(tmp_path):
     assert path == tmp_path / "report" / "montecarlo_run.md" and path.is_file()
     assert (tmp_path / "report" / "montecarlo_run.json").is_file()
     assert (tmp_path / "report" / "montecarlo_run" / "die_path_fbb_rise.svg").is_file()
+
+
+class _Levels:
+    def __init__(self, bias, n1=None, n2=None):
+        self.bias, self.n1, self.n2 = bias, n1 or {}, n2 or {}
+
+
+def test_the_nbb_mean_bias_is_predicted_and_counted_only_where_the_pbb_applies_its_bias():
+    # the PBB's threshold lies on its V_th0 (half its dies apply the bias), the NBB's far on its applied side; the
+    # sampled NBB applies its bias in the two dies of four whose PBB applies its own
+    study = object.__new__(mc.Study)
+    study.temps, study.supplies, study.study, study.sizes = (25.0,), (0.4,), "tt_mm", mc.generator.SIZES
+    study.thresholds = lambda network, vdd, temp, n1: (0.6, 0.6 if network == "PBB" else 0.3)
+    study.sink_weight = lambda network, vdd, temp: 1.0
+    pkey, nkey = ("PBB", 0.4, 25.0), ("NBB", 0.4, 25.0)
+    typical = {"on": _Levels({pkey: 0.39, nkey: 0.36}), "off": _Levels({pkey: 0.0, nkey: 0.0}),
+               "free": _Levels({}, n1={pkey: 0.32, nkey: 0.1})}
+    samples = [_Levels({pkey: p * 0.39, nkey: p * 0.36}, n1={pkey: 0.32, nkey: 0.1},
+                       n2={pkey: 0.0 if p else 0.4, nkey: 0.4}) for p in (1, 0, 1, 0)]
+    result = mc.Result("tt_mm", 4, "tt_mm")
+    result.spreads = {(role, 25.0): (0.0, 0.01) for role in ("PBB M_A2", "PBB M_B2", "NBB M_A2", "NBB M_B2")}
+    study.compare_bias(samples, typical, result)
+    nbb = [p for p in result.bias if p.extra["on"] == 0.36][0]
+    assert nbb.predicted == pytest.approx(0.36 * 0.5, rel=1e-6)
+    assert nbb.extra["applied"] == pytest.approx(0.5)
+    assert [c[4] for c in result.counts if c[0] == "NBB"] == [pytest.approx(0.18)]
+
+
+def test_on_a_die_the_nbb_share_takes_both_deciding_thresholds_jointly():
+    # the deciding shifts of five dies, correlated across the two networks
+    xp = np.array([-0.012, 0.004, -0.003, 0.011, 0.001])
+    xn = np.array([-0.008, 0.006, -0.006, 0.007, 0.004])
+    study = object.__new__(mc.Study)
+    study.temps, study.supplies, study.study, study.sizes = (25.0,), (0.4,), mc.DIE, mc.generator.SIZES
+    study.thresholds = lambda network, vdd, temp, n1: (0.6, 0.6 if network == "PBB" else 0.595)
+    study.deciding = lambda s, network, vdd, temp: s.x[network]
+    pkey, nkey = ("PBB", 0.4, 25.0), ("NBB", 0.4, 25.0)
+    typical = {"on": _Levels({pkey: 0.39, nkey: 0.36}), "off": _Levels({pkey: 0.0, nkey: 0.0}),
+               "free": _Levels({}, n1={pkey: 0.32, nkey: 0.1})}
+    samples = []
+    for p, n in zip(xp, xn):
+        sample = _Levels({pkey: 0.2, nkey: 0.2}, n1={pkey: 0.32, nkey: 0.1}, n2={pkey: 0.0, nkey: 0.4})
+        sample.x = {"PBB": p, "NBB": n}
+        samples.append(sample)
+    result = mc.Result(mc.DIE, 5, "die")
+    result.spreads = {(role, 25.0): (0.0, 0.01) for role in ("PBB M_A2", "PBB M_B2", "NBB M_A2", "NBB M_B2")}
+    study.compare_bias(samples, typical, result)
+    nbb = [p for p in result.bias if p.extra["on"] == 0.36][0]
+    # P(x_P >= 0 and x_N >= -0.005) over the samples' own normal, from scipy's bivariate normal
+    pair = np.array([xp, xn])
+    expected = stats.multivariate_normal(mean=-pair.mean(axis=1), cov=np.cov(pair)).cdf([0.0, 0.005])
+    assert nbb.extra["predicted_share"] == pytest.approx(expected, abs=1e-6)
+    assert nbb.predicted == pytest.approx(0.36 * expected, abs=1e-6)
+    alone = 0.5 * math.erfc((-0.005 - xn.mean()) / (math.sqrt(2) * xn.std(ddof=1)))
+    assert nbb.extra["predicted_share"] < alone - 0.1

@@ -82,8 +82,8 @@ def test_generator_vbsp_and_vbsn_are_kept_apart():
     assert not np.array_equal(plot["pbb_n1"], plot["nbb_n1"])
     assert np.allclose(plot["vdd"], plot["v(v-sweep)"])
 
-    # at 75 C the NBB generator holds its bias at the lowest supplies and the PBB generator has withdrawn
-    assert vbsn[0] > 0.9 * plot["vdd"][0] and vbsp[0] < 0.1 * plot["vdd"][0]
+    # at -15 C from 0.46 V the PBB generator holds its bias and the NBB generator has withdrawn
+    assert vbsp[0] > 0.9 * plot["vdd"][0] and vbsn[0] < 0.1 * plot["vdd"][0]
 
 
 # name mapping

@@ -1,7 +1,7 @@
 """Writes raw_generator.raw, and the deck that made it as raw_generator.sp, from the project's generator deck.
 
-The sweep is at 75 C, where the PBB generator withdraws its bias over the whole range and the NBB generator
-applies it at the lowest supplies, so V_BSP and V_BSN differ. Run it from the repository's root with the
+The sweep is at -15 C from 0.46 V to 0.60 V, where the PBB generator applies its bias and the NBB generator has
+withdrawn its own, so V_BSP and V_BSN differ. Run it from the repository's root with the
 package installed; the committed deck names the model file by $PDK_ROOT and $PDK, not by this machine's path."""
 import os
 import shutil
@@ -17,10 +17,10 @@ MODELS = "$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice"
 
 
 def main():
-    made = generator.dc_deck(75.0, sweep=(0.30, 0.80, 0.02), label="raw case 75C")
+    made = generator.dc_deck(-15.0, sweep=(0.46, 0.60, 0.02), label="raw case -15C")
     text = made.text.replace("write out.raw", "let vbsp = v(vdd) - v(vpb)\nlet vbsn = v(vnb)\n"
                              "write raw_generator.raw v(vdd) pbb_n1 pbb_n2 nbb_n1 nbb_n2 vbsp vbsn i(vdd)")
-    text = text.replace("* ridge-bias generator dc raw case 75C", "* raw case generator sweep with unequal vbsp and vbsn")
+    text = text.replace("* ridge-bias generator dc raw case -15C", "* raw case generator sweep with unequal vbsp and vbsn")
     with tempfile.TemporaryDirectory() as work:
         (Path(work) / ".spiceinit").write_text("set num_threads=1\n")
         (Path(work) / "raw_generator.sp").write_text(text)

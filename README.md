@@ -27,9 +27,9 @@ An operating point is named as the kit names its corners, with the bias state ap
 |---|---|---|---|---|---|
 | tt_025C_1v80_zbb | 1.80 V | 25 C | 1.80 V | 0 V | yes |
 | tt_025C_0v40_zbb | 0.40 V | 25 C | 0.40 V | 0 V | yes |
-| tt_025C_0v40_fbb | 0.40 V | 25 C | 0.011 V | 0.364 V | yes |
+| tt_025C_0v40_fbb | 0.40 V | 25 C | 0.011 V | 0.393 V | yes |
 
-`make run` adds the rest of the grid: tt at 0.30, 0.40, 0.50, 0.60 and 0.80 V and -15, 25 and 75 C with the wells at the rails, and the same points with the wells at the loaded generator's outputs of the same run wherever it applies a bias; where it withdraws both, no fbb library is written. At today's sizes that gives 15 zbb and 8 fbb corners (tt_n15C_0v30 to 0v60, tt_025C_0v30 and 0v40, tt_075C_0v30 and 0v40), and reports/grid.md lists per corner the cells written and left out, the stated range, the worst unseen-points figure, the wells and the cost. The wells of an fbb corner are the loaded generator's outputs at that supply and temperature. `ridge-bias ci` fails when they differ from the parameters of that corner in signoff/ridge_low.toml by more than 0.5 mV.
+`make run` adds the rest of the grid: tt at 0.30, 0.40, 0.50, 0.60 and 0.80 V and -15, 25 and 75 C with the wells at the rails, and the same points with the wells at the loaded generator's outputs of the same run wherever it applies a bias; where it withdraws both, no fbb library is written. At today's sizes that gives 15 zbb and 6 fbb corners (tt_n15C_0v30 to 0v60, tt_025C_0v30 and 0v40): the NBB applies its bias only while the PBB applies its own, so neither is applied at 75 C. reports/grid.md lists per corner the cells written and left out, the stated range, the worst unseen-points figure, the wells and the cost. It and signoff/ridge_grid.toml hold the make run of commit 6f8a61b, before that gate, with fbb corners at 75 C as well and the wells of that run (`run:grid-before-gate` in signoff/pending). The wells of an fbb corner are the loaded generator's outputs at that supply and temperature. `ridge-bias ci` fails when they differ from the parameters of that corner in signoff/ridge_low.toml by more than 0.5 mV.
 
 ## Cells
 
@@ -37,7 +37,7 @@ The library cells are sky130_fd_sc_hd__fa_1, __a21oi_2, __mux2i_1, __nand3_4, __
 
 ## Generator
 
-The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. Every transistor that the project draws carries the junction area and perimeter of its width, and the deck renderer refuses one without them. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library (other cells of that library are withheld from ABC, so that the load does not move as cells join it, and the black cells' hierarchy is removed, so that ABC maps the ripple form of 46 cells on which the bias was taken; the proof's adder with its prefix network is larger, `todo:generator:proof-load`), and scans the levels of every library cell at each biased point, with typical devices and in 20 samples of the kit's mismatch, where no sample may compute wrong under the bias that computes right with its wells at the rails (signoff/fbb_levels.toml in CI, signoff/fbb_levels_grid.toml under `make run`). `ridge-bias generator --size` searches the output stage again. The study runs the loaded settling transients (power-up to 0.30, 0.50 and 0.80 V and supply steps between 0.30 and 0.80 V both ways, at -15, 25 and 75 C) and gives the time for V_BSP and V_BSN to come within 10 mV of their final values.
+The PBB and NBB generators of the forward body bias paper are built from sky130_fd_pr devices in decks/generator.sp. Every transistor that the project draws carries the junction area and perimeter of its width, and the deck renderer refuses one without them. `ridge-bias generator` sweeps them from 0.30 V to 0.80 V at -15, 5, 25, 50 and 75 C, unloaded and loaded by the wells of rtl/ks8.v as Yosys maps it onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library (other cells of that library are withheld from ABC, so that the load does not move as cells join it, and the black cells' hierarchy is removed, so that ABC maps the ripple form of 46 cells on which the bias was taken; the proof's adder with its prefix network is larger, `todo:generator:proof-load`), and scans the levels of every library cell at each biased point, with typical devices and in samples of the kit's mismatch, where no sample may compute wrong under the bias that computes right with its wells at the rails. The output-stage search (`ridge-bias generator --size`) runs seeds 1 to 20 with the loaded wells; the row runs seeds 21 to 120 with the wells of the loaded and of the unloaded macro, and signoff runs seeds 1 to 120 (signoff/fbb_levels.toml at 0.40 V and 25 C in CI, signoff/fbb_levels_grid.toml at every biased point under `make run`). The study runs the loaded settling transients (power-up to 0.30, 0.50 and 0.80 V and supply steps between 0.30 and 0.80 V both ways, at -15, 25 and 75 C) and gives the time for V_BSP and V_BSN to come within 10 mV of their final values.
 
 The macro's Liberty, build/lib/ridge_fbb_gen__POINT.lib, is written at every operating point of the grid from the generator study of the same run. Its one cell has pg_pin groups for the generated body outputs, VBSP of pg_type nwell and VBSN of pg_type pwell, both of direction output, beside VPWR and VGND. It carries the macro's leakage at that point and a voltage_map entry for each of the four, with VBSP and VBSN at the loaded outputs. The design and its sizes are described in doc/generator.rst, and reports/generator.md holds the figures of one run.
 

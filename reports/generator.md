@@ -1,6 +1,6 @@
 # Generator
 
-Made by `ridge-bias --jobs 7 generator`. The typical (tt) models of the kit were used at every temperature, and each temperature lies between -40 C and 100 C, the range of the kit's own hd Liberty corners. Every generator deck ran at gmin = 1e-18 S.
+Made by `ridge-bias --jobs 8 generator`. The typical (tt) models of the kit were used at every temperature, and each temperature lies between -40 C and 100 C, the range of the kit's own hd Liberty corners. Every generator deck ran at gmin = 1e-18 S.
 
 ## Sizes
 
@@ -12,14 +12,16 @@ Made by `ridge-bias --jobs 7 generator`. The typical (tt) models of the kit were
 | M_B2 | nfet_01v8 | 0.42/20 | 1 | eq. 9 and 10: one long device, so that process moves it little |
 | buffer 1 NMOS | nfet_01v8 | 0.42/4 | 1 | eq. 4: long, so the PMOS sets the switching point |
 | buffer 1 PMOS | pfet_01v8 | 1/0.25 | 8 | eq. 4: the multiplier places the switching point nearest VDD/2 at 0.45 V and 25 C |
-| buffer 2 | buffer 1 repeated |  | 64 | loaded levels: doubled in turn with the NBB's up to 64 while every library cell keeps 90% levels and no sample of the kit's mismatch computes wrong under the bias, at every biased supply from -15 C to 75 C |
+| buffer 2 | buffer 1 repeated |  | 64 | loaded levels: doubled in turn with the NBB's up to 64 while every library cell keeps 90% levels and no sample of the search's 20 of the kit's mismatch (seeds 1 to 20) computes wrong under the bias, at every biased supply from -15 C to 75 C |
 | NBB M_A1 | nfet_01v8 | 1/0.15 | 32 | eq. 3, mirrored; mul_A places the NBB transition nearest 0.45 V at 25 C |
 | NBB M_B1 | nfet_01v8, p-well at VDD in a deep n-well | 1/0.15 | 1 | eq. 2, mirrored |
 | NBB M_A2 | nfet_01v8 | 0.65/0.15 | 1 | eq. 12: the cells' own NMOS at 0.65/0.15 um |
 | NBB M_B2 | pfet_01v8_lvt | 1/8 | 1 | eq. 12: pfet_01v8 conducts no more than its own drain junction at VGS = 0 at any length from 0.35 um, so the sink is the kit's low-threshold PMOS |
-| NBB buffer 2 | buffer 1 repeated |  | 8 | loaded levels, as the PBB buffer 2 |
+| NBB buffer 1 gate NMOS | nfet_01v8 | 0.42/4 | 8 | in series with buffer 1's NMOS, its gate on the PBB's buffer-1 output, so that the NBB applies its bias only while the PBB applies its own; as many copies as the PMOS, so that the stack keeps buffer 1's switching point |
+| NBB buffer 1 gate PMOS | pfet_01v8 | 1/0.25 | 1 | beside buffer 1's PMOS, its gate on the PBB's buffer-1 output: holds buffer 1's output high, and so the NBB's output low, while the PBB withdraws its bias |
+| NBB buffer 2 | buffer 1 repeated |  | 64 | loaded levels, as the PBB buffer 2 |
 
-The sweep at 25 C places the PBB transition at 0.448 V with mul_A = 2 and the NBB transition at 0.450 V with mul_A = 32. Buffer 1 switches at 0.224 V of a 0.45 V supply. Every device carries the junction area and perimeter of its width with 0.26 um of diffusion beyond the gate.
+The sweep at 25 C places the PBB transition at 0.448 V with mul_A = 2 and the NBB transition at 0.450 V with mul_A = 32. Buffer 1 switches at 0.2243 V of a 0.45 V supply, and the NBB's buffer 1, gated by the PBB's, at 0.2243 V while the PBB applies its bias. Every device carries the junction area and perimeter of its width with 0.26 um of diffusion beyond the gate.
 
 ## Transition supply
 
@@ -27,11 +29,11 @@ The supply at which V_N2 crosses VDD/2 (PBB rising, NBB falling), and the supply
 
 | temp (C) | PBB V_N2 (mV) | NBB V_N2 (mV) | V_BSP unloaded | V_BSN unloaded | V_BSP loaded | V_BSN loaded |
 |---|---|---|---|---|---|---|
-| -15 | 616.4 | 442.8 | 615.0 | 445.0 | 614.9 | 444.8 |
-| 5 | 538.9 | 446.9 | 535.0 | 445.0 | 534.9 | 444.6 |
-| 25 | 448.3 | 450.0 | 445.0 | 454.8 | 444.8 | 450.0 |
-| 50 | none | 452.4 | none | 445.0 | none | 444.3 |
-| 75 | none | 452.5 | none | 445.0 | none | 443.9 |
+| -15 | 616.4 | 442.8 | 615.0 | 445.0 | 614.9 | 445.0 |
+| 5 | 538.9 | 446.9 | 535.0 | 445.0 | 534.9 | 444.9 |
+| 25 | 448.3 | 450.0 | 445.0 | 445.0 | 444.8 | 444.9 |
+| 50 | none | 452.4 | none | none | none | none |
+| 75 | none | 452.5 | none | none | none | none |
 
 ## Bias at the library supplies
 
@@ -39,60 +41,60 @@ Loaded by the wells of ks8 (inv_8 4, nand2_1 25, nand3_4 2, xor2_1 15), its inpu
 
 | temp (C) | VDD (V) | load | PBB V_N1 | PBB V_N2 | V_BSP | NBB V_N1 | NBB V_N2 | V_BSN | I_VDD (nA) | macro I_VPWR (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| -15 | 0.30 | loaded | 0.247 | 0.001 | 0.300 | 0.034 | 0.296 | 0.285 | 0.0172 | 0.00614 |
-| -15 | 0.40 | loaded | 0.324 | 0.002 | 0.399 | 0.079 | 0.372 | 0.383 | 0.558 | 0.182 |
-| -15 | 0.50 | loaded | 0.392 | 0.006 | 0.498 | 0.129 | 0.030 | 0.000 | 12.9 | 0.00258 |
+| -15 | 0.30 | loaded | 0.247 | 0.001 | 0.300 | 0.034 | 0.296 | 0.298 | 0.0207 | 0.0095 |
+| -15 | 0.40 | loaded | 0.324 | 0.002 | 0.399 | 0.079 | 0.372 | 0.397 | 0.679 | 0.302 |
+| -15 | 0.50 | loaded | 0.392 | 0.006 | 0.498 | 0.129 | 0.030 | 0.000 | 12.9 | 0.00261 |
 | -15 | 0.60 | loaded | 0.449 | 0.145 | 0.593 | 0.180 | 0.004 | 0.000 | 379 | 0.0121 |
 | -15 | 0.80 | loaded | 0.543 | 0.798 | 0.000 | 0.282 | 0.000 | 0.000 | 0.295 | 0.295 |
-| -15 | 0.30 | unloaded | 0.247 | 0.001 | 0.300 | 0.034 | 0.296 | 0.300 | 0.000253 | 0.000253 |
-| -15 | 0.40 | unloaded | 0.324 | 0.002 | 0.400 | 0.079 | 0.372 | 0.400 | 0.000716 | 0.000716 |
-| -15 | 0.50 | unloaded | 0.392 | 0.006 | 0.500 | 0.129 | 0.030 | 0.000 | 0.00259 | 0.00259 |
+| -15 | 0.30 | unloaded | 0.247 | 0.001 | 0.300 | 0.034 | 0.296 | 0.300 | 0.000322 | 0.000322 |
+| -15 | 0.40 | unloaded | 0.324 | 0.002 | 0.400 | 0.079 | 0.372 | 0.400 | 0.000769 | 0.000769 |
+| -15 | 0.50 | unloaded | 0.392 | 0.006 | 0.500 | 0.129 | 0.030 | 0.000 | 0.00261 | 0.00261 |
 | -15 | 0.60 | unloaded | 0.449 | 0.145 | 0.600 | 0.180 | 0.004 | 0.000 | 0.0121 | 0.0121 |
 | -15 | 0.80 | unloaded | 0.543 | 0.798 | 0.000 | 0.282 | 0.000 | 0.000 | 0.295 | 0.295 |
-| 5 | 0.30 | loaded | 0.248 | 0.003 | 0.298 | 0.042 | 0.296 | 0.278 | 0.167 | 0.0548 |
-| 5 | 0.40 | loaded | 0.324 | 0.007 | 0.397 | 0.088 | 0.373 | 0.374 | 4.15 | 1.21 |
-| 5 | 0.50 | loaded | 0.391 | 0.036 | 0.493 | 0.138 | 0.037 | 0.000 | 71.4 | 0.019 |
-| 5 | 0.60 | loaded | 0.447 | 0.575 | 0.000 | 0.189 | 0.006 | 0.000 | 0.0773 | 0.0769 |
+| 5 | 0.30 | loaded | 0.248 | 0.003 | 0.298 | 0.042 | 0.296 | 0.296 | 0.21 | 0.0963 |
+| 5 | 0.40 | loaded | 0.324 | 0.007 | 0.397 | 0.088 | 0.373 | 0.395 | 5.33 | 2.4 |
+| 5 | 0.50 | loaded | 0.391 | 0.036 | 0.493 | 0.138 | 0.037 | 0.000 | 71.4 | 0.0191 |
+| 5 | 0.60 | loaded | 0.447 | 0.575 | 0.000 | 0.189 | 0.006 | 0.000 | 0.0774 | 0.077 |
 | 5 | 0.80 | loaded | 0.536 | 0.799 | 0.000 | 0.291 | 0.000 | 0.000 | 1.38 | 1.38 |
-| 5 | 0.30 | unloaded | 0.248 | 0.003 | 0.300 | 0.042 | 0.296 | 0.300 | 0.00234 | 0.00234 |
-| 5 | 0.40 | unloaded | 0.324 | 0.007 | 0.400 | 0.088 | 0.373 | 0.400 | 0.00589 | 0.00589 |
-| 5 | 0.50 | unloaded | 0.391 | 0.036 | 0.500 | 0.138 | 0.037 | 0.000 | 0.019 | 0.019 |
-| 5 | 0.60 | unloaded | 0.447 | 0.575 | 0.000 | 0.189 | 0.006 | 0.000 | 0.0769 | 0.0769 |
+| 5 | 0.30 | unloaded | 0.248 | 0.003 | 0.300 | 0.042 | 0.296 | 0.300 | 0.00266 | 0.00266 |
+| 5 | 0.40 | unloaded | 0.324 | 0.007 | 0.400 | 0.088 | 0.373 | 0.400 | 0.00621 | 0.00621 |
+| 5 | 0.50 | unloaded | 0.391 | 0.036 | 0.500 | 0.138 | 0.037 | 0.000 | 0.0191 | 0.0191 |
+| 5 | 0.60 | unloaded | 0.447 | 0.575 | 0.000 | 0.189 | 0.006 | 0.000 | 0.077 | 0.077 |
 | 5 | 0.80 | unloaded | 0.536 | 0.799 | 0.000 | 0.291 | 0.000 | 0.000 | 1.38 | 1.38 |
-| 25 | 0.30 | loaded | 0.249 | 0.011 | 0.294 | 0.050 | 0.296 | 0.271 | 1.15 | 0.355 |
-| 25 | 0.40 | loaded | 0.324 | 0.036 | 0.389 | 0.098 | 0.373 | 0.364 | 21.2 | 5.91 |
-| 25 | 0.50 | loaded | 0.389 | 0.460 | 0.000 | 0.148 | 0.044 | 0.000 | 0.109 | 0.107 |
-| 25 | 0.60 | loaded | 0.442 | 0.594 | 0.000 | 0.199 | 0.007 | 0.000 | 0.383 | 0.381 |
-| 25 | 0.80 | loaded | 0.528 | 0.800 | 0.000 | 0.301 | 0.000 | 0.000 | 5.25 | 5.24 |
-| 25 | 0.30 | unloaded | 0.249 | 0.011 | 0.300 | 0.050 | 0.296 | 0.300 | 0.0157 | 0.0157 |
-| 25 | 0.40 | unloaded | 0.324 | 0.036 | 0.400 | 0.098 | 0.373 | 0.400 | 0.0364 | 0.0364 |
-| 25 | 0.50 | unloaded | 0.389 | 0.460 | 0.000 | 0.148 | 0.044 | 0.000 | 0.107 | 0.107 |
-| 25 | 0.60 | unloaded | 0.442 | 0.594 | 0.000 | 0.199 | 0.007 | 0.000 | 0.381 | 0.381 |
-| 25 | 0.80 | unloaded | 0.528 | 0.800 | 0.000 | 0.301 | 0.000 | 0.000 | 5.24 | 5.24 |
-| 50 | 0.30 | loaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.261 | 2.53 | 2.47 |
-| 50 | 0.40 | loaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.352 | 29.7 | 29.5 |
-| 50 | 0.50 | loaded | 0.385 | 0.492 | 0.000 | 0.160 | 0.050 | 0.000 | 0.684 | 0.674 |
-| 50 | 0.60 | loaded | 0.435 | 0.598 | 0.000 | 0.211 | 0.009 | 0.000 | 2.12 | 2.11 |
-| 50 | 0.80 | loaded | 0.516 | 0.800 | 0.000 | 0.313 | 0.001 | 0.000 | 22.2 | 22.1 |
-| 50 | 0.30 | unloaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.300 | 0.12 | 0.12 |
-| 50 | 0.40 | unloaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.400 | 0.25 | 0.25 |
-| 50 | 0.50 | unloaded | 0.385 | 0.492 | 0.000 | 0.160 | 0.050 | 0.000 | 0.673 | 0.673 |
-| 50 | 0.60 | unloaded | 0.435 | 0.598 | 0.000 | 0.211 | 0.009 | 0.000 | 2.11 | 2.11 |
-| 50 | 0.80 | unloaded | 0.516 | 0.800 | 0.000 | 0.313 | 0.001 | 0.000 | 22.1 | 22.1 |
-| 75 | 0.30 | loaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.248 | 12.8 | 12.6 |
-| 75 | 0.40 | loaded | 0.321 | 0.390 | 0.000 | 0.122 | 0.369 | 0.334 | 113 | 113 |
-| 75 | 0.50 | loaded | 0.379 | 0.496 | 0.000 | 0.172 | 0.054 | 0.000 | 3.28 | 3.22 |
-| 75 | 0.60 | loaded | 0.425 | 0.599 | 0.000 | 0.223 | 0.010 | 0.000 | 9.11 | 9.04 |
-| 75 | 0.80 | loaded | 0.503 | 0.800 | 0.000 | 0.326 | 0.001 | 0.000 | 76.7 | 76.6 |
-| 75 | 0.30 | unloaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.300 | 0.598 | 0.598 |
-| 75 | 0.40 | unloaded | 0.321 | 0.390 | 0.000 | 0.122 | 0.369 | 0.400 | 1.27 | 1.27 |
-| 75 | 0.50 | unloaded | 0.379 | 0.496 | 0.000 | 0.172 | 0.054 | 0.000 | 3.21 | 3.21 |
-| 75 | 0.60 | unloaded | 0.425 | 0.599 | 0.000 | 0.223 | 0.010 | 0.000 | 9.03 | 9.03 |
-| 75 | 0.80 | unloaded | 0.503 | 0.800 | 0.000 | 0.326 | 0.001 | 0.000 | 76.6 | 76.6 |
+| 25 | 0.30 | loaded | 0.249 | 0.011 | 0.294 | 0.050 | 0.296 | 0.295 | 1.51 | 0.718 |
+| 25 | 0.40 | loaded | 0.324 | 0.036 | 0.389 | 0.098 | 0.373 | 0.393 | 29.1 | 14.1 |
+| 25 | 0.50 | loaded | 0.389 | 0.460 | 0.000 | 0.148 | 0.044 | 0.000 | 0.11 | 0.108 |
+| 25 | 0.60 | loaded | 0.442 | 0.594 | 0.000 | 0.199 | 0.007 | 0.000 | 0.384 | 0.382 |
+| 25 | 0.80 | loaded | 0.528 | 0.800 | 0.000 | 0.301 | 0.000 | 0.000 | 5.25 | 5.25 |
+| 25 | 0.30 | unloaded | 0.249 | 0.011 | 0.300 | 0.050 | 0.296 | 0.300 | 0.017 | 0.017 |
+| 25 | 0.40 | unloaded | 0.324 | 0.036 | 0.400 | 0.098 | 0.373 | 0.400 | 0.0378 | 0.0378 |
+| 25 | 0.50 | unloaded | 0.389 | 0.460 | 0.000 | 0.148 | 0.044 | 0.000 | 0.108 | 0.108 |
+| 25 | 0.60 | unloaded | 0.442 | 0.594 | 0.000 | 0.199 | 0.007 | 0.000 | 0.382 | 0.382 |
+| 25 | 0.80 | unloaded | 0.528 | 0.800 | 0.000 | 0.301 | 0.000 | 0.000 | 5.25 | 5.25 |
+| 50 | 0.30 | loaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.000 | 0.144 | 0.136 |
+| 50 | 0.40 | loaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.000 | 0.275 | 0.266 |
+| 50 | 0.50 | loaded | 0.385 | 0.492 | 0.000 | 0.160 | 0.050 | 0.000 | 0.699 | 0.688 |
+| 50 | 0.60 | loaded | 0.435 | 0.598 | 0.000 | 0.211 | 0.009 | 0.000 | 2.14 | 2.13 |
+| 50 | 0.80 | loaded | 0.516 | 0.800 | 0.000 | 0.313 | 0.001 | 0.000 | 22.2 | 22.2 |
+| 50 | 0.30 | unloaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.000 | 0.136 | 0.136 |
+| 50 | 0.40 | unloaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.000 | 0.265 | 0.265 |
+| 50 | 0.50 | unloaded | 0.385 | 0.492 | 0.000 | 0.160 | 0.050 | 0.000 | 0.688 | 0.688 |
+| 50 | 0.60 | unloaded | 0.435 | 0.598 | 0.000 | 0.211 | 0.009 | 0.000 | 2.12 | 2.12 |
+| 50 | 0.80 | unloaded | 0.516 | 0.800 | 0.000 | 0.313 | 0.001 | 0.000 | 22.2 | 22.2 |
+| 75 | 0.30 | loaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.000 | 0.81 | 0.766 |
+| 75 | 0.40 | loaded | 0.321 | 0.390 | 0.000 | 0.122 | 0.369 | 0.000 | 1.49 | 1.44 |
+| 75 | 0.50 | loaded | 0.379 | 0.496 | 0.000 | 0.172 | 0.054 | 0.000 | 3.43 | 3.37 |
+| 75 | 0.60 | loaded | 0.425 | 0.599 | 0.000 | 0.223 | 0.010 | 0.000 | 9.27 | 9.2 |
+| 75 | 0.80 | loaded | 0.503 | 0.800 | 0.000 | 0.326 | 0.001 | 0.000 | 76.8 | 76.8 |
+| 75 | 0.30 | unloaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.000 | 0.759 | 0.759 |
+| 75 | 0.40 | unloaded | 0.321 | 0.390 | 0.000 | 0.122 | 0.369 | 0.000 | 1.43 | 1.43 |
+| 75 | 0.50 | unloaded | 0.379 | 0.496 | 0.000 | 0.172 | 0.054 | 0.000 | 3.37 | 3.37 |
+| 75 | 0.60 | unloaded | 0.425 | 0.599 | 0.000 | 0.223 | 0.010 | 0.000 | 9.19 | 9.19 |
+| 75 | 0.80 | unloaded | 0.503 | 0.800 | 0.000 | 0.326 | 0.001 | 0.000 | 76.8 | 76.8 |
 
 I_VDD of a loaded row includes the adder's own supply current. The macro's own current into VPWR is metered apart in the loaded sweep, and in the unloaded one it is the whole supply current.
 
-Buffer 2 (64 and 8 copies of buffer 1) is sized so that every library cell keeps its levels, and no sample of the kit's mismatch computes wrong under the bias, at every biased supply and temperature of the sweep. Against the unloaded outputs at 25 C the load then costs 0.006 V of V_BSP and 0.029 V of V_BSN at 0.30 V, and 0.011 V of V_BSP and 0.036 V of V_BSN at 0.40 V.
+Buffer 2 (64 and 64 copies of buffer 1) is sized so that every library cell keeps its levels, and no sample of the kit's mismatch computes wrong under the bias, at every biased supply and temperature of the sweep. Against the unloaded outputs at 25 C the load then costs 0.006 V of V_BSP and 0.005 V of V_BSN at 0.30 V, and 0.011 V of V_BSP and 0.007 V of V_BSN at 0.40 V.
 
 ## Libraries and levels
 
@@ -100,43 +102,48 @@ Each biased point is scanned with the inputs at the rails and then at the lowest
 
 | corner | VPB (V) | VNB (V) | state | input levels at the end (mV) | cells left out by the level scan |
 |---|---|---|---|---|---|
-| tt_n15C_0v30_fbb | 0.000 | 0.285 | fbb | 0.2 / 289.8 | none |
-| tt_n15C_0v40_fbb | 0.001 | 0.383 | fbb | 0.1 / 394.3 | none |
+| tt_n15C_0v30_fbb | 0.000 | 0.298 | fbb | 0.3 / 289.6 | none |
+| tt_n15C_0v40_fbb | 0.001 | 0.397 | fbb | 0.2 / 394.3 | none |
 | tt_n15C_0v50_fbb | 0.002 | 0.000 | fbb | 0.0 / 494.3 | none |
 | tt_n15C_0v60_fbb | 0.007 | 0.000 | fbb | 0.0 / 589.7 | none |
 | tt_n15C_0v80_fbb | 0.800 | 0.000 | withdrawn, equals zbb | not scanned | none |
-| tt_025C_0v30_fbb | 0.006 | 0.271 | fbb | 2.0 / 283.7 | none |
-| tt_025C_0v40_fbb | 0.011 | 0.364 | fbb | 1.2 / 387.7 | none |
+| tt_025C_0v30_fbb | 0.006 | 0.295 | fbb | 4.4 / 283.1 | none |
+| tt_025C_0v40_fbb | 0.011 | 0.393 | fbb | 2.2 / 387.7 | none |
 | tt_025C_0v50_fbb | 0.500 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_025C_0v60_fbb | 0.600 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_025C_0v80_fbb | 0.800 | 0.000 | withdrawn, equals zbb | not scanned | none |
-| tt_075C_0v30_fbb | 0.300 | 0.248 | fbb | 13.7 / 296.0 | none |
-| tt_075C_0v40_fbb | 0.400 | 0.334 | fbb | 8.8 / 399.4 | none |
+| tt_075C_0v30_fbb | 0.300 | 0.000 | withdrawn, equals zbb | not scanned | none |
+| tt_075C_0v40_fbb | 0.400 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_075C_0v50_fbb | 0.500 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_075C_0v60_fbb | 0.600 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_075C_0v80_fbb | 0.800 | 0.000 | withdrawn, equals zbb | not scanned | none |
 
-A tenfold smaller gmin (1e-19 S) moves no output by more than 0.002 mV (pbb_n2) at 0.40 V and 25 C, loaded.
+A tenfold smaller gmin (1e-19 S) moves no output by more than 0.003 mV (pbb_n2) at 0.40 V and 25 C, loaded.
 
 ## Levels under the cells' mismatch
 
-Every library cell at each biased point of the sweep, in 20 samples of the kit's tt_mm section (a deck a sample, seeds 1 to 20), its inputs driven at the rails and its outputs unloaded. The logic of each vector comes from the same sample at 1.80 V with its wells at the rails. A flip is an output that the bias puts on the wrong side of VDD/2 while the same sample with its wells at the rails keeps it right, and signoff holds every sample of every cell to none (signoff/fbb_levels_grid.toml). The worst miss is an output's distance from the rail of its logic, as a share of VDD.
+Every library cell at each biased point of the sweep, with the wells at the outputs of the macro loaded by the adder and, under the point's name with `_unloaded`, of the macro unloaded, in 100 samples of the kit's tt_mm section (a deck a sample, seeds 21 to 120), its inputs driven at the rails and its outputs unloaded. The output-stage search runs seeds 1 to 20. The logic of each vector comes from the same sample at 1.80 V with its wells at the rails. A flip is an output that the bias puts on the wrong side of VDD/2 while the same sample with its wells at the rails keeps it right, and signoff holds every sample of every cell to none (signoff/fbb_levels_grid.toml, seeds 1 to 120). The worst miss is an output's distance from the rail of its logic, as a share of VDD.
 
 | point | VPB (V) | VNB (V) | samples with a flip | worst miss under bias | worst miss at the rails |
 |---|---|---|---|---|---|
-| tt_n15C_0v30_fbb | 0.000 | 0.285 | none | 8.5% (mux2i_1, seed 16) | 4.5% (mux2i_1, seed 16) |
-| tt_n15C_0v40_fbb | 0.001 | 0.383 | none | 2.4% (mux2i_1, seed 10) | 0.1% (mux2i_1, seed 16) |
-| tt_n15C_0v50_fbb | 0.002 | 0.000 | none | 1.7% (mux2i_1, seed 10) | 0.0% (mux2i_1, seed 16) |
-| tt_n15C_0v60_fbb | 0.007 | 0.000 | none | 2.2% (mux2i_1, seed 13) | 0.0% (mux2i_1, seed 16) |
-| tt_005C_0v30_fbb | 0.002 | 0.278 | none | 7.7% (mux2i_1, seed 16) | 2.0% (mux2i_1, seed 16) |
-| tt_005C_0v40_fbb | 0.003 | 0.374 | none | 3.5% (mux2i_1, seed 13) | 0.1% (mux2i_1, seed 16) |
-| tt_005C_0v50_fbb | 0.007 | 0.000 | none | 2.7% (mux2i_1, seed 13) | 0.0% (mux2i_1, seed 16) |
-| tt_025C_0v30_fbb | 0.006 | 0.271 | none | 8.7% (mux2i_1, seed 13) | 1.2% (mux2i_1, seed 16) |
-| tt_025C_0v40_fbb | 0.011 | 0.364 | none | 4.4% (mux2i_1, seed 13) | 0.1% (mux2i_1, seed 16) |
-| tt_050C_0v30_fbb | 0.300 | 0.261 | none | 11.8% (o2bb2ai_1, seed 13) | 0.7% (mux2i_1, seed 16) |
-| tt_050C_0v40_fbb | 0.400 | 0.352 | none | 6.0% (o2bb2ai_1, seed 13) | 0.0% (mux2i_1, seed 16) |
-| tt_075C_0v30_fbb | 0.300 | 0.248 | none | 19.1% (o2bb2ai_1, seed 13) | 0.5% (mux2i_1, seed 16) |
-| tt_075C_0v40_fbb | 0.400 | 0.334 | none | 10.1% (o2bb2ai_1, seed 13) | 0.0% (mux2i_1, seed 16) |
+| tt_n15C_0v30_fbb | 0.000 | 0.298 | fa_1 1 of 100 (seed 96: SUM at 0.0 mV for A=1, B=0, CIN=0) | 100.0% (fa_1, seed 96) | 5.4% (mux2i_1, seed 118) |
+| tt_n15C_0v40_fbb | 0.001 | 0.397 | none | 3.4% (mux2i_1, seed 118) | 0.1% (mux2i_1, seed 118) |
+| tt_n15C_0v50_fbb | 0.002 | 0.000 | none | 2.1% (mux2i_1, seed 118) | 0.0% (mux2i_1, seed 118) |
+| tt_n15C_0v60_fbb | 0.007 | 0.000 | none | 2.5% (mux2i_1, seed 118) | 0.0% (o2bb2ai_1, seed 52) |
+| tt_005C_0v30_fbb | 0.002 | 0.296 | none | 11.2% (mux2i_1, seed 118) | 2.1% (mux2i_1, seed 118) |
+| tt_005C_0v40_fbb | 0.003 | 0.395 | none | 4.5% (mux2i_1, seed 118) | 0.1% (mux2i_1, seed 118) |
+| tt_005C_0v50_fbb | 0.007 | 0.000 | none | 3.2% (mux2i_1, seed 118) | 0.0% (fa_1, seed 69) |
+| tt_025C_0v30_fbb | 0.006 | 0.295 | none | 11.6% (mux2i_1, seed 118) | 1.2% (xor2_1, seed 61) |
+| tt_025C_0v40_fbb | 0.011 | 0.393 | none | 5.6% (mux2i_1, seed 118) | 0.1% (xor2_1, seed 61) |
+| tt_n15C_0v30_fbb_unloaded | 0.000 | 0.300 | fa_1 1 of 100 (seed 96: COUT at 184.6 mV for A=1, B=0, CIN=0) | 100.0% (fa_1, seed 96) | 5.4% (mux2i_1, seed 118) |
+| tt_n15C_0v40_fbb_unloaded | 0.000 | 0.400 | none | 3.4% (mux2i_1, seed 118) | 0.1% (mux2i_1, seed 118) |
+| tt_n15C_0v50_fbb_unloaded | 0.000 | 0.000 | none | 2.2% (mux2i_1, seed 118) | 0.0% (mux2i_1, seed 118) |
+| tt_n15C_0v60_fbb_unloaded | 0.000 | 0.000 | none | 2.9% (mux2i_1, seed 118) | 0.0% (o2bb2ai_1, seed 52) |
+| tt_005C_0v30_fbb_unloaded | 0.000 | 0.300 | none | 11.5% (mux2i_1, seed 118) | 2.1% (mux2i_1, seed 118) |
+| tt_005C_0v40_fbb_unloaded | 0.000 | 0.400 | none | 4.8% (mux2i_1, seed 118) | 0.1% (mux2i_1, seed 118) |
+| tt_005C_0v50_fbb_unloaded | 0.000 | 0.000 | none | 3.7% (mux2i_1, seed 118) | 0.0% (fa_1, seed 69) |
+| tt_025C_0v30_fbb_unloaded | 0.000 | 0.300 | none | 12.4% (mux2i_1, seed 118) | 1.2% (xor2_1, seed 61) |
+| tt_025C_0v40_fbb_unloaded | 0.000 | 0.400 | none | 6.5% (mux2i_1, seed 118) | 0.1% (xor2_1, seed 61) |
 
 ## Settling
 
@@ -144,23 +151,23 @@ Each transient ramps the supply in 1 us, from 0 V with every node at 0 V (power-
 
 | run | from (V) | to (V) | temp (C) | V_BSP final (V) | V_BSP (s) | V_BSN final (V) | V_BSN (s) |
 |---|---|---|---|---|---|---|---|
-| power-up | 0.00 | 0.30 | -15 | 0.300 | 1.99 | 0.285 | 0.05 |
-| power-up | 0.00 | 0.50 | -15 | 0.498 | 1.84 | 0.000 | 0.0776 |
-| power-up | 0.00 | 0.80 | -15 | 0.000 | 0.000143 | 0.000 | 0.000367 |
-| power-up | 0.00 | 0.30 | 25 | 0.294 | 0.105 | 0.271 | 0.00309 |
-| power-up | 0.00 | 0.50 | 25 | 0.000 | 0.00186 | 0.000 | 0.00187 |
-| power-up | 0.00 | 0.80 | 25 | 0.000 | 5.46e-05 | 0.000 | 1.71e-05 |
-| power-up | 0.00 | 0.30 | 75 | 0.000 | 0.00278 | 0.248 | 0.000249 |
-| power-up | 0.00 | 0.50 | 75 | 0.000 | 0.00029 | 0.000 | 5.13e-05 |
-| power-up | 0.00 | 0.80 | 75 | 0.000 | 6.39e-06 | 0.000 | 2.07e-06 |
-| step up | 0.30 | 0.80 | -15 | 0.000 | 0.061 | 0.000 | 0.000852 |
-| step down | 0.80 | 0.30 | -15 | 0.300 | 6.3 | 0.285 | 0.324 |
-| step up | 0.30 | 0.80 | 25 | 0.000 | 0.000735 | 0.000 | 4.27e-05 |
-| step down | 0.80 | 0.30 | 25 | 0.294 | 0.37 | 0.271 | 0.0158 |
-| step up | 0.30 | 0.80 | 75 | 0.000 | 0 | 0.000 | 5e-06 |
-| step down | 0.80 | 0.30 | 75 | 0.000 | 0 | 0.248 | 0.000668 |
+| power-up | 0.00 | 0.30 | -15 | 0.300 | 2.01 | 0.298 | 0.284 |
+| power-up | 0.00 | 0.50 | -15 | 0.498 | 1.85 | 0.000 | 0.0197 |
+| power-up | 0.00 | 0.80 | -15 | 0.000 | 0.00017 | 0.000 | 0.000283 |
+| power-up | 0.00 | 0.30 | 25 | 0.294 | 0.108 | 0.295 | 0.0123 |
+| power-up | 0.00 | 0.50 | 25 | 0.000 | 0.00187 | 0.000 | 0.00189 |
+| power-up | 0.00 | 0.80 | 25 | 0.000 | 5e-05 | 0.000 | 2.53e-05 |
+| power-up | 0.00 | 0.30 | 75 | 0.000 | 0.00217 | 0.000 | 0.00646 |
+| power-up | 0.00 | 0.50 | 75 | 0.000 | 0.000285 | 0.000 | 0.000117 |
+| power-up | 0.00 | 0.80 | 75 | 0.000 | 5.72e-06 | 0.000 | 4.02e-06 |
+| step up | 0.30 | 0.80 | -15 | 0.000 | 0.056 | 0.000 | 0.000935 |
+| step down | 0.80 | 0.30 | -15 | 0.300 | 6.32 | 0.298 | 6.26 |
+| step up | 0.30 | 0.80 | 25 | 0.000 | 0.000901 | 0.000 | 6.24e-05 |
+| step down | 0.80 | 0.30 | 25 | 0.294 | 0.372 | 0.295 | 0.353 |
+| step up | 0.30 | 0.80 | 75 | 0.000 | 0 | 0.000 | 1.09e-06 |
+| step down | 0.80 | 0.30 | 75 | 0.000 | 0 | 0.000 | 1.75e-06 |
 
-The slowest output that settled is V_BSP after the step down from 0.80 V to 0.30 V at -15 C, 6.3 s.
+The slowest output that settled is V_BSP after the step down from 0.80 V to 0.30 V at -15 C, 6.32 s.
 
 ## Well currents
 
@@ -202,20 +209,20 @@ build/lib/ridge_fbb_gen__POINT.lib holds the macro at each operating point below
 
 | point | VBSP (V) | VBSN (V) | withdrawn | macro I_VPWR (nA) | leakage (nW) | into the p-wells (nA) | from the n-wells (nA) | load's supply (nA) |
 |---|---|---|---|---|---|---|---|---|
-| tt_n15C_0v30 | 0.000 | 0.285 | none | 0.006135 | 0.001841 | 0.005882 | 0.01051 | 0.0111 |
-| tt_n15C_0v40 | 0.001 | 0.383 | none | 0.1818 | 0.07273 | 0.1811 | 0.3841 | 0.3764 |
-| tt_n15C_0v50 | 0.002 | 0.000 | VBSN at VGND (0.000 V) | 0.002579 | 0.001289 | -1.667e-07 | 12.9 | 12.9 |
-| tt_n15C_0v60 | 0.007 | 0.000 | VBSN at VGND (0.000 V) | 0.0121 | 0.007259 | -1.768e-07 | 379.4 | 379.4 |
-| tt_n15C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 0.2952 | 0.2361 | -1.989e-07 | -1.97e-05 | 0.0001023 |
-| tt_025C_0v30 | 0.006 | 0.271 | none | 0.3548 | 0.1064 | 0.3391 | 0.8006 | 0.7903 |
-| tt_025C_0v40 | 0.011 | 0.364 | none | 5.907 | 2.363 | 5.871 | 15.82 | 15.26 |
-| tt_025C_0v50 | 0.500 | 0.000 | VBSP at VPWR (0.500 V), VBSN at VGND (0.000 V) | 0.1072 | 0.0536 | -4.023e-05 | -6.205e-05 | 0.001661 |
-| tt_025C_0v60 | 0.600 | 0.000 | VBSP at VPWR (0.600 V), VBSN at VGND (0.000 V) | 0.3811 | 0.2287 | -4.03e-05 | -7.073e-05 | 0.001942 |
-| tt_025C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 5.245 | 4.196 | -4.042e-05 | -8.71e-05 | 0.002567 |
-| tt_075C_0v30 | 0.300 | 0.248 | VBSP at VPWR (0.300 V) | 12.6 | 3.781 | 12 | -0.00691 | 0.2131 |
-| tt_075C_0v40 | 0.400 | 0.334 | VBSP at VPWR (0.400 V) | 112.7 | 45.09 | 111.4 | -0.006882 | 0.5454 |
-| tt_075C_0v50 | 0.500 | 0.000 | VBSP at VPWR (0.500 V), VBSN at VGND (0.000 V) | 3.219 | 1.61 | -0.0102 | -0.007021 | 0.05733 |
-| tt_075C_0v60 | 0.600 | 0.000 | VBSP at VPWR (0.600 V), VBSN at VGND (0.000 V) | 9.042 | 5.425 | -0.01021 | -0.007025 | 0.06473 |
-| tt_075C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 76.59 | 61.27 | -0.01024 | -0.007042 | 0.08088 |
+| tt_n15C_0v30 | 0.000 | 0.298 | none | 0.009496 | 0.002849 | 0.009172 | 0.01063 | 0.01123 |
+| tt_n15C_0v40 | 0.001 | 0.397 | none | 0.3019 | 0.1208 | 0.3011 | 0.3933 | 0.377 |
+| tt_n15C_0v50 | 0.002 | 0.000 | VBSN at VGND (0.000 V) | 0.002606 | 0.001303 | -1.667e-07 | 12.9 | 12.9 |
+| tt_n15C_0v60 | 0.007 | 0.000 | VBSN at VGND (0.000 V) | 0.01212 | 0.007274 | -1.768e-07 | 379.4 | 379.4 |
+| tt_n15C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 0.2952 | 0.2361 | -1.989e-07 | -1.97e-05 | 0.0001024 |
+| tt_025C_0v30 | 0.006 | 0.295 | none | 0.718 | 0.2154 | 0.701 | 0.8279 | 0.7885 |
+| tt_025C_0v40 | 0.011 | 0.393 | none | 14.13 | 5.65 | 14.09 | 16.61 | 14.99 |
+| tt_025C_0v50 | 0.500 | 0.000 | VBSP at VPWR (0.500 V), VBSN at VGND (0.000 V) | 0.1082 | 0.0541 | -4.023e-05 | -6.006e-05 | 0.001661 |
+| tt_025C_0v60 | 0.600 | 0.000 | VBSP at VPWR (0.600 V), VBSN at VGND (0.000 V) | 0.3822 | 0.2293 | -4.03e-05 | -6.83e-05 | 0.001942 |
+| tt_025C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 5.246 | 4.197 | -4.042e-05 | -8.325e-05 | 0.002567 |
+| tt_075C_0v30 | 0.300 | 0.000 | VBSP at VPWR (0.300 V), VBSN at VGND (0.000 V) | 0.766 | 0.2298 | -0.01003 | -0.007021 | 0.04377 |
+| tt_075C_0v40 | 0.400 | 0.000 | VBSP at VPWR (0.400 V), VBSN at VGND (0.000 V) | 1.437 | 0.5748 | -0.01017 | -0.007039 | 0.05035 |
+| tt_075C_0v50 | 0.500 | 0.000 | VBSP at VPWR (0.500 V), VBSN at VGND (0.000 V) | 3.372 | 1.686 | -0.0102 | -0.007022 | 0.05733 |
+| tt_075C_0v60 | 0.600 | 0.000 | VBSP at VPWR (0.600 V), VBSN at VGND (0.000 V) | 9.201 | 5.521 | -0.01021 | -0.007026 | 0.06473 |
+| tt_075C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 76.76 | 61.41 | -0.01024 | -0.007043 | 0.08088 |
 
-At tt_025C_0v40 an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load gives VBSP 0.0106 V, VBSN 0.3642 V and 5.907 nA into VPWR. The written library differs by +0.41 mV, -0.16 mV and +0.000% of leakage, against 1 mV and 2%.
+At tt_025C_0v40 an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load gives VBSP 0.0112 V, VBSN 0.3928 V and 14.13 nA into VPWR. The written library differs by -0.22 mV, +0.22 mV and +0.000% of leakage, against 1 mV and 2%.

@@ -54,7 +54,7 @@ First review
      - Two planted faults would not move their compared values: V_BSN read as V_BSP changes nothing where both agree, and a frozen thermal voltage is absorbed by a fit at one temperature.
      - medium
      - The reader comparison includes a project-written raw file whose V_BSP and V_BSN differ; the fit is joint over temperature with a bound on unseen temperatures.
-     - tests/cases/raw_generator.raw is a sweep of the project's generator deck at -15 C from 0.46 V to 0.60 V, where the PBB holds its bias and the NBB has withdrawn, so vbsp and vbsn differ at every point. tests/test_raw.py compares it with spicelib element by element. The fault vbsn_read_as_vbsp in signoff/fbb_gen.toml is to fail the spec row nbb_switched_off at 0.60 V and -15 C. The fit is joint over -15, 25 and 75 C with one slope factor, and the fault frozen_thermal_voltage fails the row unseen_pfet_01v8_hvt_1x0p15. The fault erf_for_erfc fails pbb_mean_bias, judged at grid points at least four spreads from the transition.
+     - tests/cases/raw_generator.raw is a sweep of the project's generator deck at -15 C from 0.46 V to 0.60 V, where the PBB holds its bias and the NBB has withdrawn, so vbsp and vbsn differ at every point. tests/test_raw.py compares it with spicelib element by element. The fault vbsn_read_as_vbsp in signoff/fbb_gen.toml fails the spec row nbb_switched_off at 0.60 V and -15 C. The fit is joint over -15, 25 and 75 C with one slope factor, and the fault frozen_thermal_voltage fails the row unseen_pfet_01v8_hvt_1x0p15. The fault erf_for_erfc fails pbb_mean_bias, judged at grid points at least four spreads from the transition.
    * - 9
      - Settling was measured at 25 C only, and only generator decks had the low gmin.
      - medium

@@ -41,36 +41,17 @@ The first line is a comment that names the run, the corner, the corner's VPB and
 
 Quantiles are empirical, Hyndman and Fan's definition 7: the p quantile of n sorted samples lies at rank h = (n - 1) p + 1, linear between the two order statistics around it. The 1% and 99% quantiles of a block of fewer than 200 samples are empty, never extrapolated. The report (build/report/distribution.md) gives each quantile at the reference point with its distribution-free 95% confidence interval: the order statistics whose ranks the binomial distribution of n and p places 2.5% into each tail, or unbounded on a side where no rank does. A block of 72 samples is the least that bounds both sides of the 5% and 95% quantiles, and CI runs 80.
 
-The CI sample's file begins as follows (the clean run of ``bash .ci/run`` on commit 31622bb)::
+The CI sample's file begins as follows (``ridge-bias --jobs 8 ci`` on the working tree that followed commit 7e55020, with the NBB gated by the PBB and buffer 2 at 64 copies a side)::
 
-    # run ci, corner tt_025C_0v40_fbb, VPB 0.011 V, VNB 0.364 V, block 80 samples, time unit 1ns, capacitance unit 1pF, quantiles by order statistics (Hyndman and Fan definition 7), 1% and 99% empty under 200 samples
+    # run ci, corner tt_025C_0v40_fbb, VPB 0.011 V, VNB 0.393 V, block 80 samples, time unit 1ns, capacitance unit 1pF, quantiles by order statistics (Hyndman and Fan definition 7), 1% and 99% empty under 200 samples
     cell,pin,output,when,edge,slew,load,samples,failed,delay_mean,delay_sigma,delay_die_sigma,delay_own_sigma,delay_q01,delay_q05,delay_q25,delay_q50,delay_q75,delay_q95,delay_q99,transition_mean,transition_sigma,transition_q01,transition_q05,transition_q25,transition_q50,transition_q75,transition_q95,transition_q99
-    inv_8,A,Y,,fall,1599.42,0.0644142,80,0,3758.63,3555,3519.15,134.443,,1011.05,1400.92,2555.59,4536.67,11936.3,,2526.7,2460.14,,465.34,716.461,1597.34,3765.73,6893.75,
+    xor2_1,A,X,B,fall,1385.17,0.00377958,80,0,8124.62,13339.2,5095.96,290.511,,822.504,1266.52,3331.07,9569.83,20691.1,,5174.27,9808.2,,404.521,686.917,2479.47,6883.56,12281.1,
 
-inv_8 A to Y falls in 2.56 us at the median over the 80 dies, 1.01 us at 5% and 11.9 us at 95%, behind an input edge of 1.60 us into 64.4 fF. Its sigma over the same dies without mismatch is 3.52 us, and over the cells' own mismatch alone 0.134 us.
+xor2_1 A to X with B high falls in 3.33 us at the median over the 80 dies, 0.82 us at 5% and 20.7 us at 95%, behind an input edge of 1.39 us into 3.78 fF. Its sigma over the same dies without mismatch is 5.10 us, and over the cells' own mismatch alone 0.29 us.
 
-The reader refuses a file with a missing or extra column, a garbled or non-finite number, an empty required field, a failed count below zero or one that does not make up the block with the samples, tails written under 200 samples, and quantiles that fall with p.
+In that run both paths miss, and their rows are left out of the file and stand in signoff/pending. The inverter path misses by +11.0% at the 95% quantile with the start rising (78.29 us played back against 70.53 us, whose own 95% interval runs from 60.6 to 144.7 us), where in the clean CI run of commit 31622bb, before the NBB was gated and with 8 NBB copies, it came within 8.0% at every quantile and start edge. The adder's path misses by up to 35.2% (its median with the start falling, 53.28 us against 82.18 us). In the clean run of commit e3140f9, before buffer 2 was sized again, each of the adder's misses lay inside the sampled quantile's own 95% interval, so 80 samples could not tell it from sampling, but the bound is held to the sampled figure all the same, and scaled from the rows at their 13 fF table centre, its nand2_1 stages at 1.94 fF came out 28% to 33% low at their median and those at 5.55 fF 14% to 20% high.
 
-Playback
---------
-
-``ridge-bias playback`` rebuilds the inverter path of the Monte Carlo and the adder's worst path from the file at tt_025C_0v40_fbb and runs each in ngspice, one deck holding every path, start edge and quantile side by side. A stage is a voltage-controlled source of gain 1 driving a lossless line (``z0=50``, ``td`` from the model) terminated in 50 ohm, so its far end is its input delayed by exactly TD. The path's delay is read from the raw file between the 50% crossings of its input and its last node.
-
-A stage takes the row of its cell, arc, ``when`` and output edge. Its delay is scaled from the row's reference point to the stage's own input slew and load by the nominal library's tables: the row's quantile times the library's delay at the stage's point over that at the row's. The stage's input slew passes along the path through the library's transition tables, starting from the transition of the two driving inv_8 stages at the path's input slew.
-
-The stages' quantiles are combined into the path's as follows. Each stage's deviation from its median, at probability p, splits into the share of its cells' own mismatch, k = delay_own_sigma / delay_sigma, which is independent from stage to stage, and the rest, sqrt(1 - k^2), which every stage of one die shares. The shared parts add, the independent parts add in quadrature, and the two add in quadrature:
-
-    Q(p) = sum M_i + sign(D) sqrt((sum sqrt(1 - k_i^2) d_i)^2 + sum (k_i d_i)^2), with d_i = f_i (Q_i(p) - M_i),
-
-where M_i is the stage's scaled median, f_i its scale and D the sum of the d_i. Each stage's TD is its median plus its share of the path's deviation, so the lines add up to Q(p).
-
-The die-only sigma understates the shared part. In the die_mm block the generator's own devices carry mismatch too, and it moves the wells of every cell of the die together. At 0.40 V and 25 C 37 of the 80 die_mm samples of the CI block keep both biases applied, while the die-only block's generators follow the die alone, and inv_8 A to Y falling spreads 3.37 us over the die-only block against 3.20 us over die_mm. The cells' own mismatch is therefore taken from the mismatch block, and delay_die_sigma is written beside it for a user who wants the die's share.
-
-Each of the three quantiles (5, 50 and 95%) of each path and start edge is compared with the same quantile over the block's transistor-level samples of that path, and the bound is the specification's 10% over whole timed paths. A path that misses has every row it uses left out of the model's file at every point, and stands in signoff/pending under ``distribution:tt_025C_0v40_fbb:`` with its worst figure. ``ridge-bias ci`` fails when a path misses and is not listed, or is listed and passes. The main job lists its misses under ``distribution_run:`` itself, as it does the cells it leaves out.
-
-In the clean run of commit 31622bb the inverter path came within 8.0% at every quantile and start edge. The adder's path missed by up to 32.7% (its median with the start falling, 49.48 us against 73.55 us), and its rows stand in signoff/pending. In the clean run of commit e3140f9, before buffer 2 was sized again, each of its misses lay inside the sampled quantile's own 95% interval, so 80 samples could not tell it from sampling, but the bound is held to the sampled figure all the same, and scaled from the rows at their 13 fF table centre, its nand2_1 stages at 1.94 fF came out 28% to 33% low at their median and those at 5.55 fF 14% to 20% high.
-
-tests/test_distribution_built.py checks the file with a second simulation: the median delay of inv_8 A to Y falling is the mean of two samples of the CI block, and each of their decks run again with an ngspice ``meas`` of that arc must give its delay within 1%, and the same holds for the median output slew, measured between the slew thresholds. In ``ridge-bias ci`` on the working tree of commit ab21d9f both passed, and the two delays agreed with their samples to the seven digits that ngspice prints.
+tests/test_distribution_built.py checks the file with a second simulation: the median delay of xor2_1 A to X falling with B high, an inverting arc that the file holds while inv_8's rows are left out, is the mean of two samples of the CI block, and each of their decks run again with an ngspice ``meas`` of that arc must give its delay within 1%, and the same holds for the median output slew, measured between the slew thresholds. After ``ridge-bias --jobs 8 ci`` on the working tree that followed commit 7e55020 both passed (``pytest -m built`` on that build); on the working tree of commit ab21d9f, with inv_8's row, the two delays had agreed with their samples to the seven digits that ngspice prints.
 
 Runs
 ----

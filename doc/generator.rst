@@ -6,7 +6,7 @@ The macro holds two generators of the forward body bias paper (section 2.1, Fig.
 Circuit
 -------
 
-In the PBB generator the reference is the diode-connected M_A1 from VDD to N1 and M_B1 from N1 to ground with its gate at VDD and its n-well at ground. The sensing PMOS M_A2, the cells' own pfet_01v8_hvt at 1/0.15 um, conducts from VDD to N2 with its gate at N1, against the long NMOS sink M_B2. A weak M_A2 (low supply, low temperature, slow PMOS) leaves N2 low, and the buffer then pulls the PMOS wells to ground. The NBB generator is the mirror image, with the cells' own nfet_01v8 at 0.65/0.15 um sensing and a long low-threshold PMOS sink, and its buffer pulls the NMOS wells to VDD. The NBB's buffer 1 is a NAND of its N2 and the PBB's buffer-1 output ON, which is high while the PBB applies its bias, so the NBB applies its bias only while the PBB applies its own. The paper's generators withdraw the bias at high temperature because the sensing device gains faster with temperature than the sink. The PBB does (its transition falls by more than 300 mV from -15 C to 75 C), but no sink of the kit does so for the NBB (below), whose transition stays near 0.45 V at every temperature. The generator is characterised at tt alone. On a die whose NMOS are slow the NBB's second stage withdraws its bias at a lower supply than at tt, on one whose NMOS are fast it holds it to a higher one, and on one whose NMOS are slow and PMOS fast it holds it at every supply up to 0.80 V, where the gate passes it only while the PBB applies its own. The NMOS M_B1 of the NBB reference has its p-well at VDD, so it sits in a deep n-well of its own.
+In the PBB generator the reference is the diode-connected M_A1 from VDD to N1 and M_B1 from N1 to ground with its gate at VDD and its n-well at ground. The sensing PMOS M_A2, the cells' own pfet_01v8_hvt at 1/0.15 um, conducts from VDD to N2 with its gate at N1, against the long NMOS sink M_B2. A weak M_A2 (low supply, low temperature, slow PMOS) leaves N2 low, and the buffer then pulls the PMOS wells to ground. The NBB generator is the mirror image, with the cells' own nfet_01v8 at 0.65/0.15 um sensing and a long low-threshold PMOS sink, and its buffer pulls the NMOS wells to VDD. The NBB's buffer 1 is a NAND of its N2 and the PBB's buffer-1 output ON, which is high while the PBB applies its bias, so the NBB applies its bias only while the PBB applies its own. The paper's generators withdraw the bias at high temperature because the sensing device gains faster with temperature than the sink. The PBB does (its transition falls by more than 300 mV from -15 C to 75 C), but no sink of the kit does so for the NBB (below), whose transition stays near 0.45 V at every temperature. The generator is characterised at tt alone. On a die whose NMOS are slow the NBB's second stage withdraws its bias at a lower supply than at tt, on one whose NMOS are fast it holds it to a higher one, and on one whose NMOS are slow and PMOS fast it holds it at every supply up to 0.80 V, where the gate passes it only while the PBB applies its own. The gate thus also withholds the NMOS bias on a die whose PMOS are fast enough for the PBB to withdraw, whatever its NMOS: over the 200 dies of the CI Monte Carlo at 0.40 V and 25 C the PBB applies its bias on 70.5% of them and the gated NBB on 49.0% (reports/montecarlo.md). The NMOS M_B1 of the NBB reference has its p-well at VDD, so it sits in a deep n-well of its own.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ Every deck that holds a generator sets ``gmin=1e-18``, because the sink carries 
 The wells as a load
 -------------------
 
-Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library. The library's other cells are withheld from ABC (``-dont_use``), so that the load, and with it the bias of every fbb library, does not move as cells join the library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. The mapping removes the ``keep_hierarchy`` of the adder's black cells, which the proof needs (doc/proof.rst), so ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, and the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The proof's adder, which keeps its black cells, holds 118 cells on the CI sample's four cells at tt_025C_0v40_fbb, and the output stage has not been sized for it (``todo:generator:proof-load``). With that adder on its wells the generator gives less bias than the fbb libraries assume, and with buffer 2 at 64 copies a side the adder's timed paths ran slower than those libraries predict by more than the specification's 10%. The fbb libraries hold only for a design whose wells load the generator no more than the 46-cell ripple adder. The bias of every fbb library is the loaded output at that library's supply and temperature.
+Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library. The library's other cells are withheld from ABC (``-dont_use``), so that the load, and with it the bias of every fbb library, does not move as cells join the library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. The mapping removes the ``keep_hierarchy`` of the adder's black cells, which the proof needs (doc/proof.rst), so ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, and the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The proof's adder, which keeps its black cells, holds 118 cells on the CI sample's four cells at tt_025C_0v40_fbb, and the output stage has not been sized for it (``todo:generator:proof-load``). With that adder and its junction between the wells on the outputs, at 0.40 V and 25 C, the generator gives VPB 0.024 V and VNB 0.384 V against the fbb library's 0.011 V and 0.393 V, and the proof's path a[4] to sum[7] runs 9.0% (rise start) and 8.5% (fall start) slower than with its wells at the library's bias, inside the specification's 10% there (the proof's deck of ``ridge-bias --jobs 8 ci`` on the working tree that followed commit 7e55020, run again with the macro and the junction in place of its well sources). No check holds that figure, and it was not taken at the other fbb points. The fbb libraries hold only for a design whose wells load the generator no more than the 46-cell ripple adder. The bias of every fbb library is the loaded output at that library's supply and temperature.
 
 The study also reports the current that each library cell draws from each well against the forward bias, averaged over its input vectors, from a DC sweep of each well alone (decks/cell_wells.sp).
 
@@ -134,7 +134,7 @@ The level scan holds the cells at their typical devices. A row of the macro's sp
 
 The row runs seeds 21 to 120, and the search for buffer 2 above runs seeds 1 to 20, so the row's samples are not those that sized the output stage. It runs each point twice: with the wells at the outputs of the macro loaded by the adder, and at those of the macro unloaded (the point's name with ``_unloaded``), which stands for the lightest design, a single cell, whose well current does not pull the outputs from the rails. signoff judges the row through ``ridge-bias bench-levels``, which takes signoff's header with its own mismatch and seed; signoff numbers its samples from 1, so its rows run seeds 1 to 120. signoff/fbb_levels.toml, which ``ridge-bias ci`` writes, runs it at tt_025C_0v40_fbb, loaded and unloaded. signoff/fbb_levels_grid.toml, which the full study writes, runs it at every biased point of the sweep at all five temperatures, loaded and unloaded, and ``make run`` runs it. The full study also runs the row on its own decks and reports it.
 
-In ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, one sample of one cell flips at one point: seed 96 computes fa_1 wrong at 0.30 V and -15 C, both loaded (V_BSN 0.298 V, SUM at 0.0 mV for A=1, B=0, CIN=0, where 1 is due) and unloaded (COUT at 184.6 mV for the same vector). There both networks apply their bias. With VPB at 0 the sample computes right up to VNB = 0.270 V and flips from 0.2748 V, while nbb_switched_on holds the unloaded V_BSN at 90% of VDD, 0.270 V, or more there (operating points of fa_1 alone at VNB 0.200, 0.250, 0.2664, 0.270, 0.2748, 0.280 and 0.300 V in seeds 1 to 120, on the same tree); no other of those samples flips at any of those wells. It stands in signoff/pending as ``fbb_levels_grid:spec:fa_1_flips``. At every other biased point no sample of any cell flips, loaded or unloaded. The worst output under bias elsewhere is mux2i_1's at 0.30 V and 25 C unloaded, 12.4% of VDD from its rail in seed 118, and at the rails no output misses by more than 5.4% (mux2i_1 at 0.30 V and -15 C). tests/test_mismatch_levels_built.py settles sample 2 at tt_025C_0v40_fbb again with a 200 s transient from rest, and the transient's outputs must lie within 1% of VDD of the operating point's. A 200 s transient from rest of seed 96 at 0.30 V and -15 C, VPB 0 and VNB 0.285 V, on the same tree, left SUM at 0.0 mV as the operating point did.
+In ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, one sample of one cell flips at one point: seed 96 computes fa_1 wrong at 0.30 V and -15 C, both loaded (V_BSN 0.298 V, SUM at 0.0 mV for A=1, B=0, CIN=0, where 1 is due) and unloaded (COUT at 184.6 mV for the same vector). There both networks apply their bias. With VPB at 0 the sample computes right up to VNB = 0.270 V and flips from 0.2748 V, while nbb_switched_on holds the unloaded V_BSN at 90% of VDD, 0.270 V, or more there (operating points of fa_1 alone at VNB 0.200, 0.250, 0.2664, 0.270, 0.2748, 0.280 and 0.300 V in seeds 1 to 120, on the same tree); no other of those samples flips at any of those wells. ``signoff run signoff/fbb_levels_grid.toml`` on the build of that run, seeds 1 to 120 at its 18 corners (2160 runs, 886 s on eight cores), failed fa_1_flips at sample 96 of tt_n15C_0v30_fbb and tt_n15C_0v30_fbb_unloaded alone, and it stands in signoff/pending as ``fbb_levels_grid:spec:fa_1_flips``. At every other biased point no sample of any cell flips, loaded or unloaded. The worst output under bias elsewhere is mux2i_1's at 0.30 V and 25 C unloaded, 12.4% of VDD from its rail in seed 118, and at the rails no output misses by more than 5.4% (mux2i_1 at 0.30 V and -15 C). tests/test_mismatch_levels_built.py settles sample 2 at tt_025C_0v40_fbb again with a 200 s transient from rest, and the transient's outputs must lie within 1% of VDD of the operating point's. A 200 s transient from rest of seed 96 at 0.30 V and -15 C, VPB 0 and VNB 0.285 V, on the same tree, left SUM at 0.0 mV as the operating point did.
 
 Settling
 --------

@@ -140,4 +140,4 @@ Judged figures
 
 The headline figures of the FBB paper's Table I (delay-variation ratio, delay reduction, energy increase, EDP) are recomputed from the timed die samples and reported, never judged.
 
-Every point of the report (build/report/montecarlo.md) prints the standard error of its sampled value. The sampled mean bias is also counted a second way, as the share of samples whose V_N2 lies on the applied side of VDD/2 times the forced on level plus the off level for the rest, and tests/test_montecarlo_built.py holds the two within 5 mV at 0.40 V and 25 C. The same file runs seed 1000's path alone on its die, on the generators' own wells in one circuit, and holds its delay within 1% of the study's. The fault ``erf_for_erfc_sampled`` plants erf in place of erfc in the prediction and fails ``mc_pbb_mean_bias``.
+Every point of the report (build/report/montecarlo.md) prints the standard error of its sampled value. The sampled mean bias is also counted a second way, as the share of samples whose V_N2 lies on the applied side of VDD/2 times the forced on level plus the off level for the rest, and tests/test_montecarlo_built.py holds the two within 5 mV at 0.40 V and 25 C. The same file runs seed 1000's path alone on its die and its generators in one circuit, once with its wells following the generators' outputs through unity buffers and once with its own cells' wells on those outputs, and holds each delay within 1% of the study's. The fault ``erf_for_erfc_sampled`` plants erf in place of erfc in the prediction and fails ``mc_pbb_mean_bias``.

@@ -1334,7 +1334,7 @@ class Study:
                         copies = getattr(self.sizes, spec["multiplier"])
                         sigma = math.hypot(sensing[1], weight * sink[1] / math.sqrt(copies))
                         mu = threshold + sensing[0] - weight * sink[0]
-                    decided = 0.5 * float(special.erfc((centre - mu) / (math.sqrt(2) * sigma)))
+                    decided = float(devices.mean_bias(centre, mu, sigma, 1.0))
                     applied = [_applied(network, s.n2[key], vdd) for s in samples]
                     if network == "PBB":
                         gates[(vdd, temp)] = (decided, applied, shifts, centre - threshold)

@@ -13,6 +13,10 @@ MODEL = BUILD / "dist" / f"{mc.REFERENCE_LIBRARY}.csv"
 # ngspice's measure and the study's own crossings read the same waveform, so they part only by the measure's
 # interpolation between time points
 SECOND_SHARE = 0.01
+# the row held to a second simulation: an inverting arc, whose output falls on its input's rising edge, that the model
+# holds; inv_8's rows are left out of the model while the inverter path misses (signoff/pending)
+ROW = ("xor2_1", "A", "X", "B")
+LABEL = "xor2_1 A->X when B"
 
 pytestmark = pytest.mark.built
 
@@ -30,7 +34,7 @@ def test_the_model_names_its_corner_and_the_library_bias():
     assert header["corner"] == mc.REFERENCE_LIBRARY
     assert (header["vpb"], header["vnb"]) == pytest.approx(distribution.library_bias(library.read_text()))
     assert header["block"] >= 20
-    assert any((r.cell, r.pin, r.edge) == ("inv_8", "A", "fall") for r in rows)
+    assert any((r.cell, r.pin, r.output, r.when, r.edge) == (*ROW, "fall") for r in rows)
 
 
 def again_with(mixed, seed, number, measure_line):
@@ -46,12 +50,14 @@ def again_with(mixed, seed, number, measure_line):
 
 
 @pytest.mark.parametrize("kind", ["delay", "transition"])
-def test_the_median_of_inv_8_falling_by_a_second_simulation(tmp_path, kind):
+def test_the_median_of_a_falling_row_by_a_second_simulation(tmp_path, kind):
     _, rows = model()
-    row = next(r for r in rows if (r.cell, r.pin, r.output, r.when, r.edge) == ("inv_8", "A", "Y", "", "fall"))
+    row = next((r for r in rows if (r.cell, r.pin, r.output, r.when, r.edge) == (*ROW, "fall")), None)
+    if row is None:
+        pytest.fail(f"{MODEL} holds no falling row of {LABEL}")
     mixed = mc.load_measured(BUILD / "montecarlo" / f"{mc.DIE_MM}.pickle")
     arcs = mixed.plan.dist_at(mc.REFERENCE_POINT)
-    number, arc = next((n, a) for n, a in enumerate(arcs) if a.label == "inv_8 A->Y")
+    number, arc = next((n, a) for n, a in enumerate(arcs) if a.label == LABEL)
     key = (arc.name("fall"), *mc.REFERENCE_POINT, "rise")
     last = mc.SEED_BASE + mixed.delay_samples
     found = {"delay": lambda s: s.delays, "transition": lambda s: s.slews}[kind]

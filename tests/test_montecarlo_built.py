@@ -37,7 +37,9 @@ def test_the_sampled_mean_bias_matches_the_count_of_applied_samples():
     assert len(rows) == 2
     for network, _, _, sampled, counted in rows:
         assert abs(sampled - counted) <= COUNT_LIMIT_V, network
-        assert sampled > vdd / 2, f"{network} is applied at the reference point"
+        # the NBB withdraws with the PBB on the dies whose PMOS are fast, so it is applied on about half the dies
+        # here; each network must still be biased in the mean (10% of VDD), or the two ways would agree at 0
+        assert sampled >= generator.APPLIED_SHARE * vdd, f"{network} is biased at the reference point"
 
 
 def alone_delay(tmp_path, apart):
@@ -92,8 +94,6 @@ def test_one_sample_alone_gives_its_path_delay(tmp_path):
     assert delay == pytest.approx(timed, rel=ALONE_SHARE)
 
 
-# a listed miss (signoff/pending, montecarlo:path-wells-load): xfail is strict, so CI fails once it passes
-@pytest.mark.xfail(strict=True, reason="the path's own cells on the generators' outputs slow it by more than 1%")
 def test_one_sample_alone_with_its_path_on_the_generators_wells(tmp_path):
     delay, timed = alone_delay(tmp_path, apart=False)
     assert delay == pytest.approx(timed, rel=ALONE_SHARE)

@@ -1,12 +1,12 @@
 # Monte Carlo
 
-The sections below are build/report/montecarlo.md of the run of `bash .ci/run` in a clean clone of commit 31622bb (an empty HOME, CI=true, JOBS=6, on an 8-core machine), written by `ridge-bias --jobs 6 ci`; that run then stopped at a built test of the Monte Carlo, which the commit after it lists as a miss (montecarlo:path-wells-load in signoff/pending). The histogram plots are under build/report/montecarlo/ of a run and are not committed. reports/montecarlo_run.md holds the Monte Carlo of `make run`.
+The sections below are build/report/montecarlo.md of `ridge-bias --jobs 8 ci` on the working tree that followed commit 7e55020, with the NBB gated by the PBB and buffer 2 at 64 copies a side, on an 8-core machine. The histogram plots are under build/report/montecarlo/ of a run and are not committed. reports/montecarlo_run.md holds the Monte Carlo of `make run` on commit 6f8a61b, before the gate.
 
-Made by `ridge-bias --jobs 6 ci`.
+Made by `ridge-bias --jobs 8 ci`.
 
 ## Die
 
-200 sample decks, seeds 1000 to 1199, a die each from the kit's process statistics (die section); 50 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (7.01 mV from the whole adder at the typical corner, against 10 mV).
+200 sample decks, seeds 1000 to 1199, a die each from the kit's process statistics (die section); 50 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
 
 ### Drawn terms
 
@@ -83,30 +83,30 @@ The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 1
 
 | network | temp (C) | VDD (V) | samples | sampled (V) | predicted (V) | error (V) | sensing sigma (mV) | deciding sigma (mV) | V_N1 sigma (mV) | share applied | within |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| PBB | 25 | 0.30 | 200 | 0.2772 ± 0.0054 | 0.2822 | +0.0050 | 24.90 | 26.23 | 1.56 | 0.930 | yes |
-| PBB | 25 | 0.40 | 200 | 0.2756 ± 0.0129 | 0.2804 | +0.0048 | 24.90 | 26.23 | 3.71 | 0.705 | yes |
-| PBB | 25 | 0.50 | 200 | 0.0888 ± 0.0134 | 0.0912 | +0.0024 | 24.90 | 26.23 | 7.25 | 0.185 | yes |
+| PBB | 25 | 0.30 | 200 | 0.2770 ± 0.0054 | 0.2819 | +0.0049 | 24.90 | 26.23 | 1.56 | 0.930 | yes |
+| PBB | 25 | 0.40 | 200 | 0.2752 ± 0.0129 | 0.2798 | +0.0046 | 24.90 | 26.23 | 3.71 | 0.705 | yes |
+| PBB | 25 | 0.50 | 200 | 0.0887 ± 0.0134 | 0.0908 | +0.0021 | 24.90 | 26.23 | 7.25 | 0.185 | yes |
 | PBB | 25 | 0.60 | 200 | -0.0000 ± 0.0000 | 0.0015 | +0.0015 | 24.90 | 26.23 | 9.57 | 0.000 | yes |
 | PBB | 25 | 0.80 | 200 | 0.0000 ± 0.0000 | 0.0000 | -0.0000 | 24.90 | 26.23 | 9.32 | 0.000 | yes |
-| NBB | 25 | 0.30 | 200 | 0.2483 ± 0.0051 | 0.2452 | -0.0031 | 17.90 | 53.77 | 6.17 | 0.920 | yes |
-| NBB | 25 | 0.40 | 200 | 0.2484 ± 0.0120 | 0.2304 | -0.0180 | 17.90 | 53.84 | 6.97 | 0.690 | yes |
-| NBB | 25 | 0.50 | 200 | 0.1114 ± 0.0137 | 0.1120 | +0.0005 | 17.90 | 53.90 | 6.94 | 0.250 | yes |
-| NBB | 25 | 0.60 | 200 | 0.0257 ± 0.0079 | 0.0237 | -0.0020 | 17.90 | 53.97 | 6.80 | 0.050 | yes |
-| NBB | 25 | 0.80 | 200 | 0.0000 ± 0.0000 | 0.0001 | +0.0001 | 17.90 | 54.08 | 6.52 | 0.000 | yes |
+| NBB | 25 | 0.30 | 200 | 0.2507 ± 0.0073 | 0.2525 | +0.0017 | 17.90 | 53.77 | 6.17 | 0.850 | yes |
+| NBB | 25 | 0.40 | 200 | 0.1900 ± 0.0139 | 0.1723 | -0.0177 | 17.90 | 53.84 | 6.97 | 0.490 | yes |
+| NBB | 25 | 0.50 | 200 | 0.0243 ± 0.0075 | 0.0197 | -0.0046 | 17.90 | 53.90 | 6.94 | 0.050 | yes |
+| NBB | 25 | 0.60 | 200 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 17.90 | 53.97 | 6.80 | 0.000 | yes |
+| NBB | 25 | 0.80 | 200 | 0.0000 ± 0.0000 | 0.0000 | -0.0000 | 17.90 | 54.08 | 6.52 | 0.000 | yes |
 
 The same mean counted a second way: the share of samples whose V_N2 lies on the applied side of VDD/2, times the forced on level, plus the off level for the rest.
 
 | network | temp (C) | VDD (V) | sampled mean (V) | by the count (V) | difference (V) |
 |---|---|---|---|---|---|
-| PBB | 25 | 0.30 | 0.2772 | 0.2772 | -0.0000 |
-| PBB | 25 | 0.40 | 0.2756 | 0.2795 | +0.0039 |
-| PBB | 25 | 0.50 | 0.0888 | 0.0911 | +0.0023 |
+| PBB | 25 | 0.30 | 0.2770 | 0.2770 | -0.0001 |
+| PBB | 25 | 0.40 | 0.2752 | 0.2789 | +0.0037 |
+| PBB | 25 | 0.50 | 0.0887 | 0.0906 | +0.0019 |
 | PBB | 25 | 0.60 | -0.0000 | 0.0000 | +0.0000 |
 | PBB | 25 | 0.80 | 0.0000 | 0.0000 | -0.0000 |
-| NBB | 25 | 0.30 | 0.2483 | 0.2487 | +0.0005 |
-| NBB | 25 | 0.40 | 0.2484 | 0.2508 | +0.0024 |
-| NBB | 25 | 0.50 | 0.1114 | 0.1110 | -0.0004 |
-| NBB | 25 | 0.60 | 0.0257 | 0.0255 | -0.0002 |
+| NBB | 25 | 0.30 | 0.2507 | 0.2503 | -0.0005 |
+| NBB | 25 | 0.40 | 0.1900 | 0.1924 | +0.0024 |
+| NBB | 25 | 0.50 | 0.0243 | 0.0243 | -0.0000 |
+| NBB | 25 | 0.60 | 0.0000 | 0.0000 | -0.0000 |
 | NBB | 25 | 0.80 | 0.0000 | 0.0000 | -0.0000 |
 
 ### Delay
@@ -115,16 +115,16 @@ The sampled mean and sigma of each delay with their standard errors, beside eq. 
 
 | delay | temp (C) | VDD (V) | samples | mean (us) | predicted (us) | error | sigma (us) | predicted (us) | error |
 |---|---|---|---|---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 50 | 14.39 ± 1.6 | 17.76 | +23.4% | 11.3 ± 1.1 | 13.8 | +21.7% |
-| path fbb fall | 25 | 0.40 | 50 | 15.73 ± 1.8 | 20.88 | +32.7% | 12.9 ± 1.3 | 18.7 | +45.1% |
-| path zbb rise | 25 | 0.40 | 50 | 90.91 ± 8.4 | 77.17 | -15.1% | 59.5 ± 6 | 45.1 | -24.1% |
-| path zbb fall | 25 | 0.40 | 50 | 108.9 ± 10 | 91.93 | -15.6% | 72.1 ± 7.3 | 46.1 | -36.0% |
-| inv_8 A->Y fall | 25 | 0.40 | 50 | 1.737 ± 0.18 | 1.69 | -2.7% | 1.3 ± 0.13 | 1.21 | -6.5% |
-| inv_8 A->Y rise | 25 | 0.40 | 50 | 3.754 ± 0.42 | 4.477 | +19.3% | 2.99 ± 0.3 | 3.38 | +12.8% |
-| nand2_1 A->Y fall | 25 | 0.40 | 50 | 5.827 ± 0.92 | 5.471 | -6.1% | 6.52 ± 0.66 | 5.7 | -12.5% |
-| nand2_1 A->Y rise | 25 | 0.40 | 50 | 6.708 ± 0.8 | 7.956 | +18.6% | 5.65 ± 0.57 | 6.23 | +10.2% |
-| nand2_1 B->Y fall | 25 | 0.40 | 50 | 6.044 ± 0.94 | 5.685 | -5.9% | 6.63 ± 0.67 | 5.83 | -12.1% |
-| nand2_1 B->Y rise | 25 | 0.40 | 50 | 6.877 ± 0.82 | 8.123 | +18.1% | 5.83 ± 0.59 | 6.37 | +9.3% |
+| path fbb rise | 25 | 0.40 | 50 | 15.72 ± 1.9 | 22.46 | +42.9% | 13.2 ± 1.3 | 21.1 | +59.9% |
+| path fbb fall | 25 | 0.40 | 50 | 17.05 ± 2.1 | 28.43 | +66.7% | 14.8 ± 1.5 | 31.1 | +109.4% |
+| path zbb rise | 25 | 0.40 | 50 | 91.14 ± 8.4 | 77.36 | -15.1% | 59.6 ± 6 | 45.2 | -24.1% |
+| path zbb fall | 25 | 0.40 | 50 | 109.2 ± 10 | 92.15 | -15.6% | 72.2 ± 7.3 | 46.2 | -36.0% |
+| inv_8 A->Y fall | 25 | 0.40 | 50 | 1.596 ± 0.17 | 1.852 | +16.1% | 1.22 ± 0.12 | 1.52 | +24.2% |
+| inv_8 A->Y rise | 25 | 0.40 | 50 | 3.103 ± 0.36 | 3.735 | +20.3% | 2.55 ± 0.26 | 2.91 | +14.3% |
+| nand2_1 A->Y fall | 25 | 0.40 | 50 | 5.92 ± 0.88 | 7.13 | +20.4% | 6.21 ± 0.63 | 7.07 | +13.9% |
+| nand2_1 A->Y rise | 25 | 0.40 | 50 | 5.536 ± 0.68 | 6.695 | +20.9% | 4.8 ± 0.48 | 5.47 | +13.9% |
+| nand2_1 B->Y fall | 25 | 0.40 | 50 | 6.128 ± 0.9 | 7.371 | +20.3% | 6.34 ± 0.64 | 7.26 | +14.5% |
+| nand2_1 B->Y rise | 25 | 0.40 | 50 | 5.688 ± 0.7 | 6.896 | +21.2% | 4.96 ± 0.5 | 5.68 | +14.4% |
 
 ### Stage model on each sample
 
@@ -132,31 +132,31 @@ Each timed sample's delay over the stage model at the sample's own generator sta
 
 | delay | temp (C) | VDD (V) | median ratio | sigma of the ratio | states decided alike |
 |---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 0.919 | 0.163 | 47 of 50 |
-| path fbb fall | 25 | 0.40 | 0.920 | 0.159 | 47 of 50 |
+| path fbb rise | 25 | 0.40 | 0.905 | 0.165 | 47 of 50 |
+| path fbb fall | 25 | 0.40 | 0.912 | 0.179 | 47 of 50 |
 | path zbb rise | 25 | 0.40 | 1.029 | 0.098 | 47 of 50 |
-| path zbb fall | 25 | 0.40 | 1.057 | 0.217 | 47 of 50 |
-| inv_8 A->Y fall | 25 | 0.40 | 1.063 | 0.315 | 47 of 50 |
-| inv_8 A->Y rise | 25 | 0.40 | 0.906 | 0.262 | 47 of 50 |
-| nand2_1 A->Y fall | 25 | 0.40 | 1.018 | 0.221 | 47 of 50 |
-| nand2_1 A->Y rise | 25 | 0.40 | 0.913 | 0.244 | 47 of 50 |
-| nand2_1 B->Y fall | 25 | 0.40 | 1.022 | 0.224 | 47 of 50 |
-| nand2_1 B->Y rise | 25 | 0.40 | 0.912 | 0.243 | 47 of 50 |
+| path zbb fall | 25 | 0.40 | 1.056 | 0.218 | 47 of 50 |
+| inv_8 A->Y fall | 25 | 0.40 | 1.062 | 0.299 | 47 of 50 |
+| inv_8 A->Y rise | 25 | 0.40 | 0.910 | 0.251 | 47 of 50 |
+| nand2_1 A->Y fall | 25 | 0.40 | 1.016 | 0.218 | 47 of 50 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.918 | 0.233 | 47 of 50 |
+| nand2_1 B->Y fall | 25 | 0.40 | 1.018 | 0.220 | 47 of 50 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.919 | 0.231 | 47 of 50 |
 
 ### Lognormal fits
 
 | delay | temp (C) | VDD (V) | sigma of ln t | median (us) | KS distance |
 |---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 0.6093 | 11.65 | 0.112 |
-| path fbb fall | 25 | 0.40 | 0.5962 | 12.74 | 0.132 |
-| path zbb rise | 25 | 0.40 | 0.5611 | 77.03 | 0.057 |
-| path zbb fall | 25 | 0.40 | 0.5766 | 91.64 | 0.058 |
-| inv_8 A->Y fall | 25 | 0.40 | 0.5852 | 1.426 | 0.237 |
-| inv_8 A->Y rise | 25 | 0.40 | 0.5899 | 3.043 | 0.216 |
-| nand2_1 A->Y fall | 25 | 0.40 | 0.9372 | 3.596 | 0.228 |
-| nand2_1 A->Y rise | 25 | 0.40 | 0.6219 | 5.31 | 0.213 |
-| nand2_1 B->Y fall | 25 | 0.40 | 0.9165 | 3.805 | 0.226 |
-| nand2_1 B->Y rise | 25 | 0.40 | 0.6261 | 5.427 | 0.211 |
+| path fbb rise | 25 | 0.40 | 0.6891 | 12.06 | 0.118 |
+| path fbb fall | 25 | 0.40 | 0.6691 | 13.13 | 0.172 |
+| path zbb rise | 25 | 0.40 | 0.5612 | 77.22 | 0.057 |
+| path zbb fall | 25 | 0.40 | 0.5767 | 91.86 | 0.058 |
+| inv_8 A->Y fall | 25 | 0.40 | 0.6954 | 1.238 | 0.215 |
+| inv_8 A->Y rise | 25 | 0.40 | 0.6076 | 2.483 | 0.216 |
+| nand2_1 A->Y fall | 25 | 0.40 | 1.0886 | 3.36 | 0.197 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.6388 | 4.324 | 0.215 |
+| nand2_1 B->Y fall | 25 | 0.40 | 1.0656 | 3.551 | 0.197 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.6431 | 4.428 | 0.214 |
 
 ### Error histograms
 
@@ -164,16 +164,16 @@ Each sample's delay over the model's mean delay at its point, less one; counts p
 
 | delay | below -15% | -15% to -10% | -10% to -5% | -5% to +0% | +0% to +5% | +5% to +10% | +10% to +15% | from +15% |
 |---|---|---|---|---|---|---|---|---|
-| path fbb rise | 36 | 1 | 2 | 1 | 0 | 0 | 1 | 9 |
-| path fbb fall | 39 | 0 | 1 | 0 | 0 | 0 | 2 | 8 |
+| path fbb rise | 39 | 0 | 0 | 0 | 1 | 0 | 0 | 10 |
+| path fbb fall | 41 | 1 | 0 | 0 | 0 | 0 | 0 | 8 |
 | path zbb rise | 20 | 3 | 1 | 2 | 1 | 1 | 1 | 21 |
 | path zbb fall | 21 | 2 | 0 | 3 | 0 | 1 | 2 | 21 |
-| inv_8 A->Y fall | 31 | 0 | 0 | 1 | 1 | 1 | 1 | 15 |
+| inv_8 A->Y fall | 30 | 0 | 0 | 1 | 1 | 3 | 2 | 13 |
 | inv_8 A->Y rise | 37 | 0 | 1 | 2 | 1 | 0 | 0 | 9 |
-| nand2_1 A->Y fall | 31 | 0 | 1 | 0 | 0 | 1 | 1 | 16 |
-| nand2_1 A->Y rise | 37 | 0 | 1 | 2 | 0 | 1 | 0 | 9 |
-| nand2_1 B->Y fall | 31 | 0 | 1 | 0 | 0 | 1 | 1 | 16 |
-| nand2_1 B->Y rise | 37 | 0 | 1 | 1 | 1 | 1 | 0 | 9 |
+| nand2_1 A->Y fall | 30 | 0 | 0 | 1 | 2 | 0 | 3 | 14 |
+| nand2_1 A->Y rise | 37 | 1 | 0 | 2 | 1 | 0 | 0 | 9 |
+| nand2_1 B->Y fall | 30 | 0 | 0 | 1 | 2 | 0 | 3 | 14 |
+| nand2_1 B->Y rise | 37 | 1 | 0 | 2 | 1 | 0 | 0 | 9 |
 
 ### Library at the reference point
 
@@ -181,12 +181,12 @@ The tt_025C_0v40_fbb library's delay at each table centre beside the typical dec
 
 | arc | output edge | library (us) | typical deck (us) | difference |
 |---|---|---|---|---|
-| inv_8 A->Y | fall | 0.9321 | 0.9323 | +0.0% |
-| inv_8 A->Y | rise | 2.08 | 2.008 | -3.5% |
-| nand2_1 A->Y | fall | 1.752 | 1.751 | -0.0% |
-| nand2_1 A->Y | rise | 3.549 | 3.414 | -3.8% |
-| nand2_1 B->Y | fall | 1.886 | 1.885 | -0.0% |
-| nand2_1 B->Y | rise | 3.629 | 3.489 | -3.9% |
+| inv_8 A->Y | fall | 0.6689 | 0.669 | +0.0% |
+| inv_8 A->Y | rise | 1.668 | 1.615 | -3.2% |
+| nand2_1 A->Y | fall | 1.22 | 1.22 | +0.0% |
+| nand2_1 A->Y | rise | 2.835 | 2.736 | -3.5% |
+| nand2_1 B->Y | fall | 1.321 | 1.321 | -0.0% |
+| nand2_1 B->Y | rise | 2.901 | 2.798 | -3.5% |
 
 ### Headline figures at 0.40 V, 25 C
 
@@ -194,11 +194,11 @@ The inverter path on its sample's generators against the same path at zero bias,
 
 | figure | these samples | FBB paper |
 |---|---|---|
-| delay_sigma_ratio | 5.45 | 7 to 9 |
-| relative_sigma_ratio | 0.821 | - |
-| delay_reduction | +84.9% | 63%, 75% |
-| energy_increase | -1.8% | 33%, 23% |
-| edp_improvement | +85.1% | 23% (-15 to 75 C), 42% (-15 to 45 C) |
+| delay_sigma_ratio | 4.71 | 7 to 9 |
+| relative_sigma_ratio | 0.771 | - |
+| delay_reduction | +83.6% | 63%, 75% |
+| energy_increase | -1.9% | 33%, 23% |
+| edp_improvement | +83.8% | 23% (-15 to 75 C), 42% (-15 to 45 C) |
 
 ### Failures
 
@@ -209,17 +209,17 @@ No sample failed.
 
 | figure | value |
 |---|---|
-| mc_pbb_mean_bias_v | 0.004953 |
-| mc_nbb_mean_bias_v | 0.01797 |
-| mc_delay_mean_pct | 32.75 |
-| mc_delay_sigma_pct | 45.1 |
-| mc_reduced_load_mv | 7.012 |
+| mc_pbb_mean_bias_v | 0.004914 |
+| mc_nbb_mean_bias_v | 0.01768 |
+| mc_delay_mean_pct | 66.75 |
+| mc_delay_sigma_pct | 109.4 |
+| mc_reduced_load_mv | 6.839 |
 | mc_failed_samples | 0 |
 
 
 ## Die with the kit's mismatch
 
-80 sample decks, seeds 1000 to 1079, a die each from the kit's process statistics with the kit's mismatch (die_mm section); 80 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (7.01 mV from the whole adder at the typical corner, against 10 mV).
+80 sample decks, seeds 1000 to 1079, a die each from the kit's process statistics with the kit's mismatch (die_mm section); 80 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
 
 ### Delay
 
@@ -227,31 +227,31 @@ These delays are reported, not compared with eq. 20 and 22: the kit's mismatch g
 
 | delay | temp (C) | VDD (V) | samples | mean (us) | predicted (us) | error | sigma (us) | predicted (us) | error |
 |---|---|---|---|---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 80 | 19.71 ± 2.2 | - | - | 19.6 ± 1.6 | - | - |
-| path fbb fall | 25 | 0.40 | 80 | 20.29 ± 2.3 | - | - | 20.8 ± 1.7 | - | - |
-| path zbb rise | 25 | 0.40 | 80 | 98.2 ± 7.3 | - | - | 65.3 ± 5.2 | - | - |
-| path zbb fall | 25 | 0.40 | 80 | 97.78 ± 6.5 | - | - | 57.8 ± 4.6 | - | - |
-| inv_8 A->Y fall | 25 | 0.40 | 80 | 1.338 ± 0.09 | - | - | 0.806 ± 0.064 | - | - |
-| inv_8 A->Y rise | 25 | 0.40 | 80 | 5.674 ± 0.66 | - | - | 5.93 ± 0.47 | - | - |
-| nand2_1 A->Y fall | 25 | 0.40 | 80 | 6.727 ± 1.1 | - | - | 9.55 ± 0.76 | - | - |
-| nand2_1 A->Y rise | 25 | 0.40 | 80 | 10.45 ± 1.3 | - | - | 11.3 ± 0.9 | - | - |
-| nand2_1 B->Y fall | 25 | 0.40 | 80 | 7.64 ± 1.4 | - | - | 12.5 ± 1 | - | - |
-| nand2_1 B->Y rise | 25 | 0.40 | 80 | 11.67 ± 1.6 | - | - | 14.7 ± 1.2 | - | - |
+| path fbb rise | 25 | 0.40 | 80 | 24.48 ± 3.2 | - | - | 28.5 ± 2.3 | - | - |
+| path fbb fall | 25 | 0.40 | 80 | 25.45 ± 3.3 | - | - | 29.8 ± 2.4 | - | - |
+| path zbb rise | 25 | 0.40 | 80 | 98.45 ± 7.3 | - | - | 65.4 ± 5.2 | - | - |
+| path zbb fall | 25 | 0.40 | 80 | 98.03 ± 6.5 | - | - | 58 ± 4.6 | - | - |
+| inv_8 A->Y fall | 25 | 0.40 | 80 | 1.523 ± 0.16 | - | - | 1.45 ± 0.12 | - | - |
+| inv_8 A->Y rise | 25 | 0.40 | 80 | 4.761 ± 0.57 | - | - | 5.1 ± 0.41 | - | - |
+| nand2_1 A->Y fall | 25 | 0.40 | 80 | 9.769 ± 1.4 | - | - | 12.1 ± 0.96 | - | - |
+| nand2_1 A->Y rise | 25 | 0.40 | 80 | 8.832 ± 1.1 | - | - | 9.98 ± 0.79 | - | - |
+| nand2_1 B->Y fall | 25 | 0.40 | 80 | 9.535 ± 1.4 | - | - | 12.3 ± 0.98 | - | - |
+| nand2_1 B->Y rise | 25 | 0.40 | 80 | 9.955 ± 1.5 | - | - | 13.1 ± 1 | - | - |
 
 ### Lognormal fits
 
 | delay | temp (C) | VDD (V) | sigma of ln t | median (us) | KS distance |
 |---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 0.8611 | 13.29 | 0.114 |
-| path fbb fall | 25 | 0.40 | 0.8811 | 13.42 | 0.135 |
-| path zbb rise | 25 | 0.40 | 0.5492 | 83.51 | 0.060 |
-| path zbb fall | 25 | 0.40 | 0.5263 | 84.71 | 0.062 |
-| inv_8 A->Y fall | 25 | 0.40 | 0.4831 | 1.171 | 0.238 |
-| inv_8 A->Y rise | 25 | 0.40 | 0.8340 | 3.803 | 0.182 |
-| nand2_1 A->Y fall | 25 | 0.40 | 1.0475 | 3.501 | 0.169 |
-| nand2_1 A->Y rise | 25 | 0.40 | 0.8801 | 6.78 | 0.165 |
-| nand2_1 B->Y fall | 25 | 0.40 | 1.0420 | 3.767 | 0.228 |
-| nand2_1 B->Y rise | 25 | 0.40 | 0.8788 | 7.267 | 0.188 |
+| path fbb rise | 25 | 0.40 | 0.9947 | 14.44 | 0.118 |
+| path fbb fall | 25 | 0.40 | 1.0204 | 14.67 | 0.157 |
+| path zbb rise | 25 | 0.40 | 0.5492 | 83.72 | 0.060 |
+| path zbb fall | 25 | 0.40 | 0.5262 | 84.92 | 0.062 |
+| inv_8 A->Y fall | 25 | 0.40 | 0.6984 | 1.154 | 0.197 |
+| inv_8 A->Y rise | 25 | 0.40 | 0.8583 | 3.121 | 0.182 |
+| nand2_1 A->Y fall | 25 | 0.40 | 1.3373 | 4.317 | 0.173 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.9085 | 5.567 | 0.164 |
+| nand2_1 B->Y fall | 25 | 0.40 | 1.2489 | 4.518 | 0.174 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.9081 | 5.993 | 0.190 |
 
 ### Quantiles
 
@@ -259,22 +259,22 @@ The sampled delay and slew at the probabilities of -3 to +3 standard normal devi
 
 | quantity | kind | temp (C) | VDD (V) | 0.00135 | 0.02275 | 0.15866 | 0.5 | 0.84134 | 0.97725 | 0.99865 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| path fbb rise | delay | 25 | 0.40 | 2.735 | 4.04 | 5.655 | 11.56 | 35.24 | 75.01 | 81.65 |
-| path fbb fall | delay | 25 | 0.40 | 2.633 | 3.894 | 5.554 | 11.48 | 36.19 | 81.35 | 85.43 |
-| path zbb rise | delay | 25 | 0.40 | 21.54 | 34.88 | 50.23 | 82.94 | 140.1 | 316.3 | 376.6 |
-| path zbb fall | delay | 25 | 0.40 | 22.58 | 36.44 | 52.52 | 80.52 | 144.2 | 257 | 329.3 |
-| inv_8 A->Y fall | delay | 25 | 0.40 | 0.637 | 0.6807 | 0.8089 | 0.9325 | 2.031 | 3.308 | 4.496 |
-| inv_8 A->Y fall | slew | 25 | 0.40 | 0.3051 | 0.307 | 0.3135 | 0.3383 | 1.819 | 3.584 | 5.41 |
-| inv_8 A->Y rise | delay | 25 | 0.40 | 1.407 | 1.489 | 1.787 | 2.766 | 10.39 | 22.69 | 24.34 |
-| inv_8 A->Y rise | slew | 25 | 0.40 | 0.8735 | 0.994 | 1.423 | 2.662 | 13.48 | 30.89 | 33.14 |
-| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.8154 | 1.079 | 1.433 | 2.431 | 9.425 | 36.23 | 43.87 |
-| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.4992 | 0.5541 | 0.8012 | 2.01 | 11.41 | 47.85 | 58.92 |
-| nand2_1 A->Y rise | delay | 25 | 0.40 | 1.792 | 2.273 | 2.884 | 4.98 | 19.91 | 40.26 | 58.97 |
-| nand2_1 A->Y rise | slew | 25 | 0.40 | 1.054 | 1.677 | 2.537 | 5.497 | 28.7 | 54.49 | 90.3 |
-| nand2_1 B->Y fall | delay | 25 | 0.40 | 1.202 | 1.206 | 1.607 | 2.386 | 14.04 | 45.95 | 71.8 |
-| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.4327 | 0.4785 | 0.7956 | 1.898 | 16.98 | 61.52 | 97.34 |
-| nand2_1 B->Y rise | delay | 25 | 0.40 | 2.287 | 2.499 | 3.337 | 5.407 | 19.2 | 59.08 | 77.04 |
-| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.73 | 1.98 | 3.126 | 6.069 | 26.39 | 82.44 | 114.8 |
+| path fbb rise | delay | 25 | 0.40 | 2.678 | 3.876 | 5.499 | 11.23 | 50.43 | 114 | 142.4 |
+| path fbb fall | delay | 25 | 0.40 | 2.586 | 3.775 | 5.456 | 11.24 | 54.49 | 120.9 | 144.2 |
+| path zbb rise | delay | 25 | 0.40 | 21.6 | 34.96 | 50.36 | 83.15 | 140.4 | 317.2 | 377.6 |
+| path zbb fall | delay | 25 | 0.40 | 22.64 | 36.54 | 52.65 | 80.72 | 144.5 | 257.7 | 330.1 |
+| inv_8 A->Y fall | delay | 25 | 0.40 | 0.4416 | 0.4998 | 0.5879 | 1.161 | 2.314 | 4.835 | 9.789 |
+| inv_8 A->Y fall | slew | 25 | 0.40 | 0.2224 | 0.2262 | 0.2313 | 0.807 | 2.464 | 6.002 | 12.95 |
+| inv_8 A->Y rise | delay | 25 | 0.40 | 1.11 | 1.179 | 1.43 | 2.259 | 8.881 | 19.55 | 20.82 |
+| inv_8 A->Y rise | slew | 25 | 0.40 | 0.7328 | 0.8345 | 1.197 | 2.235 | 11.11 | 25.66 | 27.51 |
+| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.5751 | 0.7655 | 1.053 | 5.587 | 21.63 | 41.55 | 47.41 |
+| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.3669 | 0.4012 | 0.5702 | 6.435 | 26.92 | 50.97 | 57.91 |
+| nand2_1 A->Y rise | delay | 25 | 0.40 | 1.397 | 1.801 | 2.291 | 4.05 | 17.36 | 33.94 | 54.58 |
+| nand2_1 A->Y rise | slew | 25 | 0.40 | 0.8834 | 1.404 | 2.137 | 4.631 | 23.77 | 45.45 | 75.44 |
+| nand2_1 B->Y fall | delay | 25 | 0.40 | 0.8474 | 0.8892 | 1.221 | 4.36 | 16.63 | 47.21 | 61.63 |
+| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.3136 | 0.3294 | 0.6657 | 4.175 | 20.52 | 64.88 | 81.8 |
+| nand2_1 B->Y rise | delay | 25 | 0.40 | 1.812 | 1.994 | 2.678 | 4.399 | 16.54 | 51.47 | 68.35 |
+| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.459 | 1.662 | 2.619 | 5.141 | 21.72 | 69.05 | 94.01 |
 
 ### Failures
 
@@ -285,13 +285,13 @@ No sample failed.
 
 | figure | value |
 |---|---|
-| mc_die_mm_reduced_load_mv | 7.012 |
+| mc_die_mm_reduced_load_mv | 6.839 |
 | mc_die_mm_failed_samples | 0 |
 
 
 ## Mismatch
 
-50 sample decks, seeds 1000 to 1049, the kit's tt_mm section; 50 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (7.01 mV from the whole adder at the typical corner, against 10 mV).
+50 sample decks, seeds 1000 to 1049, the kit's tt_mm section; 50 of them carry the inverter path and the reference arcs. The generators are loaded with the mapped adder's wells as one cell an input state (6.84 mV from the whole adder at the typical corner, against 10 mV).
 
 ### Threshold shifts
 
@@ -299,12 +299,12 @@ Each sample's equivalent threshold less the typical one, fitted over the typical
 
 | device | temp (C) | mean (mV) | sigma (mV) | mc mean (mV) | mc sigma (mV) |
 |---|---|---|---|---|---|
-| pfet_01v8_hvt 1/0.15 um (PBB M_A2) | 25 | -3.91 | 13.75 | - | - |
-| nfet_01v8 0.42/20 um (PBB M_B2) | 25 | +0.38 | 1.46 | - | - |
-| nfet_01v8 0.65/0.15 um (NBB M_A2) | 25 | -5.85 | 36.85 | - | - |
-| pfet_01v8_lvt 1/8 um (NBB M_B2) | 25 | +0.08 | 3.93 | - | - |
-| pfet_01v8 1/0.15 um (PBB M_A1) | 25 | +0.90 | 15.31 | - | - |
-| nfet_01v8 1/0.15 um (NBB M_A1) | 25 | +2.02 | 21.18 | - | - |
+| pfet_01v8_hvt 1/0.15 um (PBB M_A2) | 25 | -1.65 | 15.67 | - | - |
+| nfet_01v8 0.42/20 um (PBB M_B2) | 25 | -0.04 | 1.93 | - | - |
+| nfet_01v8 0.65/0.15 um (NBB M_A2) | 25 | +3.94 | 30.37 | - | - |
+| pfet_01v8_lvt 1/8 um (NBB M_B2) | 25 | -0.28 | 3.23 | - | - |
+| pfet_01v8 1/0.15 um (PBB M_A1) | 25 | -0.25 | 14.81 | - | - |
+| nfet_01v8 1/0.15 um (NBB M_A1) | 25 | +0.90 | 26.09 | - | - |
 
 ### Mean bias
 
@@ -312,30 +312,30 @@ The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 1
 
 | network | temp (C) | VDD (V) | samples | sampled (V) | predicted (V) | error (V) | sensing sigma (mV) | deciding sigma (mV) | V_N1 sigma (mV) | share applied | within |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| PBB | 25 | 0.30 | 50 | 0.2921 ± 0.0060 | 0.2976 | +0.0056 | 13.75 | 13.80 | 5.90 | 0.980 | yes |
-| PBB | 25 | 0.40 | 50 | 0.3321 ± 0.0207 | 0.3272 | -0.0049 | 13.75 | 13.80 | 5.84 | 0.840 | yes |
-| PBB | 25 | 0.50 | 50 | 0.0277 ± 0.0158 | 0.0176 | -0.0101 | 13.75 | 13.80 | 5.59 | 0.040 | yes |
-| PBB | 25 | 0.60 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 13.75 | 13.80 | 5.50 | 0.000 | yes |
-| PBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 13.75 | 13.80 | 4.78 | 0.000 | yes |
-| NBB | 25 | 0.30 | 50 | 0.2653 ± 0.0055 | 0.2640 | -0.0013 | 36.85 | 37.06 | 8.31 | 0.980 | yes |
-| NBB | 25 | 0.40 | 50 | 0.2770 ± 0.0223 | 0.2593 | -0.0176 | 36.85 | 37.06 | 9.23 | 0.760 | yes |
-| NBB | 25 | 0.50 | 50 | 0.0908 ± 0.0257 | 0.0812 | -0.0096 | 36.85 | 37.06 | 9.38 | 0.200 | yes |
-| NBB | 25 | 0.60 | 50 | 0.0103 ± 0.0103 | 0.0044 | -0.0058 | 36.85 | 37.06 | 9.44 | 0.020 | yes |
-| NBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 36.85 | 37.07 | 9.49 | 0.000 | yes |
+| PBB | 25 | 0.30 | 50 | 0.2918 ± 0.0060 | 0.2970 | +0.0052 | 15.67 | 15.76 | 5.90 | 0.980 | yes |
+| PBB | 25 | 0.40 | 50 | 0.3315 ± 0.0207 | 0.3315 | +0.0000 | 15.67 | 15.76 | 5.84 | 0.840 | yes |
+| PBB | 25 | 0.50 | 50 | 0.0277 ± 0.0157 | 0.0387 | +0.0110 | 15.67 | 15.76 | 5.59 | 0.040 | yes |
+| PBB | 25 | 0.60 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 15.67 | 15.76 | 5.50 | 0.000 | yes |
+| PBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 15.67 | 15.76 | 4.78 | 0.000 | yes |
+| NBB | 25 | 0.30 | 50 | 0.2826 ± 0.0082 | 0.2927 | +0.0101 | 30.37 | 30.55 | 8.31 | 0.960 | yes |
+| NBB | 25 | 0.40 | 50 | 0.2512 ± 0.0269 | 0.2781 | +0.0269 | 30.37 | 30.55 | 9.23 | 0.640 | yes |
+| NBB | 25 | 0.50 | 50 | 0.0097 ± 0.0097 | 0.0085 | -0.0012 | 30.37 | 30.55 | 9.38 | 0.020 | yes |
+| NBB | 25 | 0.60 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 30.37 | 30.55 | 9.44 | 0.000 | yes |
+| NBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | -0.0000 | 30.37 | 30.55 | 9.49 | 0.000 | yes |
 
 The same mean counted a second way: the share of samples whose V_N2 lies on the applied side of VDD/2, times the forced on level, plus the off level for the rest.
 
 | network | temp (C) | VDD (V) | sampled mean (V) | by the count (V) | difference (V) |
 |---|---|---|---|---|---|
-| PBB | 25 | 0.30 | 0.2921 | 0.2921 | +0.0001 |
-| PBB | 25 | 0.40 | 0.3321 | 0.3330 | +0.0009 |
-| PBB | 25 | 0.50 | 0.0277 | 0.0197 | -0.0080 |
+| PBB | 25 | 0.30 | 0.2918 | 0.2919 | +0.0001 |
+| PBB | 25 | 0.40 | 0.3315 | 0.3323 | +0.0008 |
+| PBB | 25 | 0.50 | 0.0277 | 0.0196 | -0.0081 |
 | PBB | 25 | 0.60 | 0.0000 | 0.0000 | +0.0000 |
 | PBB | 25 | 0.80 | 0.0000 | 0.0000 | +0.0000 |
-| NBB | 25 | 0.30 | 0.2653 | 0.2650 | -0.0003 |
-| NBB | 25 | 0.40 | 0.2770 | 0.2762 | -0.0007 |
-| NBB | 25 | 0.50 | 0.0908 | 0.0888 | -0.0020 |
-| NBB | 25 | 0.60 | 0.0103 | 0.0102 | -0.0001 |
+| NBB | 25 | 0.30 | 0.2826 | 0.2827 | +0.0001 |
+| NBB | 25 | 0.40 | 0.2512 | 0.2512 | +0.0000 |
+| NBB | 25 | 0.50 | 0.0097 | 0.0097 | +0.0000 |
+| NBB | 25 | 0.60 | 0.0000 | 0.0000 | -0.0000 |
 | NBB | 25 | 0.80 | 0.0000 | 0.0000 | -0.0000 |
 
 ### Delay
@@ -344,31 +344,31 @@ These delays are reported, not compared with eq. 20 and 22: the kit's mismatch g
 
 | delay | temp (C) | VDD (V) | samples | mean (us) | predicted (us) | error | sigma (us) | predicted (us) | error |
 |---|---|---|---|---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 50 | 5.8 ± 0.039 | - | - | 0.275 ± 0.028 | - | - |
-| path fbb fall | 25 | 0.40 | 50 | 6.868 ± 0.054 | - | - | 0.382 ± 0.039 | - | - |
-| path zbb rise | 25 | 0.40 | 50 | 61.49 ± 0.66 | - | - | 4.67 ± 0.47 | - | - |
-| path zbb fall | 25 | 0.40 | 50 | 77.25 ± 0.98 | - | - | 6.89 ± 0.7 | - | - |
-| inv_8 A->Y fall | 25 | 0.40 | 50 | 0.8874 ± 0.0086 | - | - | 0.0609 ± 0.0062 | - | - |
-| inv_8 A->Y rise | 25 | 0.40 | 50 | 2.036 ± 0.02 | - | - | 0.142 ± 0.014 | - | - |
-| nand2_1 A->Y fall | 25 | 0.40 | 50 | 2.009 ± 0.085 | - | - | 0.601 ± 0.061 | - | - |
-| nand2_1 A->Y rise | 25 | 0.40 | 50 | 3.58 ± 0.093 | - | - | 0.657 ± 0.066 | - | - |
-| nand2_1 B->Y fall | 25 | 0.40 | 50 | 2.071 ± 0.084 | - | - | 0.593 ± 0.06 | - | - |
-| nand2_1 B->Y rise | 25 | 0.40 | 50 | 3.825 ± 0.14 | - | - | 0.993 ± 0.1 | - | - |
+| path fbb rise | 25 | 0.40 | 50 | 5.571 ± 0.037 | - | - | 0.264 ± 0.027 | - | - |
+| path fbb fall | 25 | 0.40 | 50 | 6.64 ± 0.052 | - | - | 0.364 ± 0.037 | - | - |
+| path zbb rise | 25 | 0.40 | 50 | 61.64 ± 0.66 | - | - | 4.68 ± 0.47 | - | - |
+| path zbb fall | 25 | 0.40 | 50 | 77.43 ± 0.98 | - | - | 6.91 ± 0.7 | - | - |
+| inv_8 A->Y fall | 25 | 0.40 | 50 | 0.6363 ± 0.0063 | - | - | 0.0447 ± 0.0045 | - | - |
+| inv_8 A->Y rise | 25 | 0.40 | 50 | 1.632 ± 0.017 | - | - | 0.119 ± 0.012 | - | - |
+| nand2_1 A->Y fall | 25 | 0.40 | 50 | 1.38 ± 0.055 | - | - | 0.389 ± 0.039 | - | - |
+| nand2_1 A->Y rise | 25 | 0.40 | 50 | 2.859 ± 0.076 | - | - | 0.538 ± 0.054 | - | - |
+| nand2_1 B->Y fall | 25 | 0.40 | 50 | 1.438 ± 0.055 | - | - | 0.388 ± 0.039 | - | - |
+| nand2_1 B->Y rise | 25 | 0.40 | 50 | 3.06 ± 0.11 | - | - | 0.811 ± 0.082 | - | - |
 
 ### Lognormal fits
 
 | delay | temp (C) | VDD (V) | sigma of ln t | median (us) | KS distance |
 |---|---|---|---|---|---|
-| path fbb rise | 25 | 0.40 | 0.0477 | 5.793 | 0.126 |
-| path fbb fall | 25 | 0.40 | 0.0551 | 6.858 | 0.118 |
-| path zbb rise | 25 | 0.40 | 0.0771 | 61.31 | 0.108 |
-| path zbb fall | 25 | 0.40 | 0.0885 | 76.95 | 0.095 |
-| inv_8 A->Y fall | 25 | 0.40 | 0.0697 | 0.8853 | 0.111 |
-| inv_8 A->Y rise | 25 | 0.40 | 0.0688 | 2.031 | 0.072 |
-| nand2_1 A->Y fall | 25 | 0.40 | 0.2763 | 1.932 | 0.091 |
-| nand2_1 A->Y rise | 25 | 0.40 | 0.1827 | 3.521 | 0.107 |
-| nand2_1 B->Y fall | 25 | 0.40 | 0.2710 | 1.994 | 0.109 |
-| nand2_1 B->Y rise | 25 | 0.40 | 0.2464 | 3.708 | 0.082 |
+| path fbb rise | 25 | 0.40 | 0.0478 | 5.565 | 0.134 |
+| path fbb fall | 25 | 0.40 | 0.0543 | 6.63 | 0.122 |
+| path zbb rise | 25 | 0.40 | 0.0771 | 61.46 | 0.108 |
+| path zbb fall | 25 | 0.40 | 0.0885 | 77.13 | 0.095 |
+| inv_8 A->Y fall | 25 | 0.40 | 0.0714 | 0.6347 | 0.115 |
+| inv_8 A->Y rise | 25 | 0.40 | 0.0718 | 1.628 | 0.074 |
+| nand2_1 A->Y fall | 25 | 0.40 | 0.2628 | 1.332 | 0.090 |
+| nand2_1 A->Y rise | 25 | 0.40 | 0.1877 | 2.809 | 0.106 |
+| nand2_1 B->Y fall | 25 | 0.40 | 0.2559 | 1.391 | 0.106 |
+| nand2_1 B->Y rise | 25 | 0.40 | 0.2522 | 2.962 | 0.083 |
 
 ### Quantiles
 
@@ -376,22 +376,22 @@ The sampled delay and slew at the probabilities of -3 to +3 standard normal devi
 
 | quantity | kind | temp (C) | VDD (V) | 0.00135 | 0.02275 | 0.15866 | 0.5 | 0.84134 | 0.97725 | 0.99865 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| path fbb rise | delay | 25 | 0.40 | 5.157 | 5.165 | 5.573 | 5.852 | 6.019 | 6.221 | 6.246 |
-| path fbb fall | delay | 25 | 0.40 | 6.032 | 6.26 | 6.429 | 6.862 | 7.224 | 7.545 | 7.87 |
-| path zbb rise | delay | 25 | 0.40 | 50.39 | 50.98 | 57.79 | 62.41 | 65.39 | 68.54 | 72.29 |
-| path zbb fall | delay | 25 | 0.40 | 62.91 | 66.37 | 69.13 | 77.09 | 83.63 | 89.43 | 95.85 |
-| inv_8 A->Y fall | delay | 25 | 0.40 | 0.7341 | 0.756 | 0.8306 | 0.8948 | 0.948 | 0.9718 | 1.002 |
-| inv_8 A->Y fall | slew | 25 | 0.40 | 0.3135 | 0.3138 | 0.3152 | 0.3219 | 0.3461 | 0.3633 | 0.3918 |
-| inv_8 A->Y rise | delay | 25 | 0.40 | 1.721 | 1.797 | 1.907 | 2.019 | 2.166 | 2.336 | 2.417 |
-| inv_8 A->Y rise | slew | 25 | 0.40 | 1.32 | 1.421 | 1.57 | 1.726 | 1.922 | 2.157 | 2.268 |
-| nand2_1 A->Y fall | delay | 25 | 0.40 | 1.05 | 1.152 | 1.538 | 1.936 | 2.38 | 3.2 | 4.172 |
-| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.5966 | 0.6036 | 0.9252 | 1.352 | 2.004 | 3.297 | 4.348 |
-| nand2_1 A->Y rise | delay | 25 | 0.40 | 2.599 | 2.627 | 2.813 | 3.491 | 4.339 | 4.669 | 5.008 |
-| nand2_1 A->Y rise | slew | 25 | 0.40 | 2.184 | 2.223 | 2.484 | 3.443 | 4.648 | 5.117 | 5.603 |
-| nand2_1 B->Y fall | delay | 25 | 0.40 | 1.262 | 1.296 | 1.474 | 1.926 | 2.748 | 3.481 | 3.657 |
-| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.4571 | 0.5855 | 0.7179 | 1.204 | 2.263 | 2.9 | 3.859 |
-| nand2_1 B->Y rise | delay | 25 | 0.40 | 2.172 | 2.523 | 2.841 | 3.638 | 4.903 | 5.75 | 7.105 |
-| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.581 | 2.061 | 2.524 | 3.625 | 5.426 | 6.641 | 8.61 |
+| path fbb rise | delay | 25 | 0.40 | 4.952 | 4.958 | 5.349 | 5.612 | 5.785 | 5.991 | 5.995 |
+| path fbb fall | delay | 25 | 0.40 | 5.844 | 6.055 | 6.224 | 6.636 | 6.983 | 7.285 | 7.594 |
+| path zbb rise | delay | 25 | 0.40 | 50.52 | 51.11 | 57.93 | 62.57 | 65.55 | 68.71 | 72.48 |
+| path zbb fall | delay | 25 | 0.40 | 63.06 | 66.53 | 69.29 | 77.27 | 83.84 | 89.65 | 96.08 |
+| inv_8 A->Y fall | delay | 25 | 0.40 | 0.5235 | 0.5396 | 0.5947 | 0.6418 | 0.6808 | 0.698 | 0.7187 |
+| inv_8 A->Y fall | slew | 25 | 0.40 | 0.2305 | 0.2306 | 0.2314 | 0.2329 | 0.2444 | 0.2533 | 0.2696 |
+| inv_8 A->Y rise | delay | 25 | 0.40 | 1.368 | 1.432 | 1.524 | 1.618 | 1.74 | 1.883 | 1.95 |
+| inv_8 A->Y rise | slew | 25 | 0.40 | 1.11 | 1.195 | 1.32 | 1.451 | 1.616 | 1.813 | 1.907 |
+| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.7289 | 0.8116 | 1.066 | 1.328 | 1.63 | 2.162 | 2.761 |
+| nand2_1 A->Y fall | slew | 25 | 0.40 | 0.4187 | 0.4237 | 0.6236 | 0.8872 | 1.297 | 2.112 | 2.786 |
+| nand2_1 A->Y rise | delay | 25 | 0.40 | 2.054 | 2.078 | 2.229 | 2.789 | 3.483 | 3.748 | 4.025 |
+| nand2_1 A->Y rise | slew | 25 | 0.40 | 1.829 | 1.862 | 2.08 | 2.884 | 3.893 | 4.284 | 4.69 |
+| nand2_1 B->Y fall | delay | 25 | 0.40 | 0.9035 | 0.9149 | 1.05 | 1.348 | 1.878 | 2.359 | 2.448 |
+| nand2_1 B->Y fall | slew | 25 | 0.40 | 0.3258 | 0.3999 | 0.4845 | 0.7862 | 1.462 | 1.863 | 2.471 |
+| nand2_1 B->Y rise | delay | 25 | 0.40 | 1.703 | 1.997 | 2.249 | 2.913 | 3.942 | 4.629 | 5.714 |
+| nand2_1 B->Y rise | slew | 25 | 0.40 | 1.331 | 1.735 | 2.12 | 3.054 | 4.568 | 5.594 | 7.244 |
 
 ### Failures
 
@@ -402,7 +402,7 @@ No sample failed.
 
 | figure | value |
 |---|---|
-| mc_mismatch_pbb_mean_bias_v | 0.01011 |
-| mc_mismatch_nbb_mean_bias_v | 0.01761 |
-| mc_mismatch_reduced_load_mv | 7.012 |
+| mc_mismatch_pbb_mean_bias_v | 0.01101 |
+| mc_mismatch_nbb_mean_bias_v | 0.02688 |
+| mc_mismatch_reduced_load_mv | 6.839 |
 | mc_mismatch_failed_samples | 0 |

@@ -219,16 +219,16 @@ signoff/fbb_gen.toml judges the macro as a cell with no logic, through two bench
      - Corners
    * - pbb_switched_on, nbb_switched_on
      - unloaded V_BSP (V_BSN) at least 90% of VDD, a switching check
-     - below the transition of each network
+     - below the transition of each network, the NBB's where the PBB applies its bias
    * - pbb_switched_off, nbb_switched_off
      - unloaded V_BSP (V_BSN) at most 10% of VDD, a switching check
-     - above the transition of each network
+     - above the transition of each network, and the NBB's at 75 C, where the PBB has withdrawn
    * - pbb_loaded_applied, nbb_loaded_applied
      - loaded V_BSP (V_BSN) at least 10% of VDD, the share at which a network counts as biased
-     - the library supplies below the transition
+     - the library supplies below the transition, the NBB's where the PBB applies its bias
    * - pbb_loaded_withdrawn, nbb_loaded_withdrawn
      - loaded V_BSP (V_BSN) at most 10% of VDD
-     - the library supplies above the transition
+     - the library supplies above the transition, and the NBB's at 75 C
    * - loaded_vpb_library, loaded_vnb_library
      - loaded VPB and VNB within 10 mV of the wells of tt_025C_0v40_fbb in signoff/ridge_low.toml
      - tt_025C_0v40

@@ -20,9 +20,9 @@ xb1 vdd vss n1 vdd sky130_fd_pr__nfet_01v8 w={b1_w} l={b1_l} ad={b1_ad} as={b1_a
 xa2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad={a2n_ad} as={a2n_ad} pd={a2n_pd} ps={a2n_pd}
 xb2 n2 vdd vdd vdd sky130_fd_pr__{nbb_b2_model} w={nbb_b2_w} l={nbb_b2_l} ad={nbb_b2_ad} as={nbb_b2_ad} pd={nbb_b2_pd} ps={nbb_b2_pd} m={mul_p}
 xi1n n3 n2 ng vss sky130_fd_pr__nfet_01v8 w={inv_n_w} l={inv_n_l} ad={inv_n_ad} as={inv_n_ad} pd={inv_n_pd} ps={inv_n_pd}
-xg1n ng on vss vss sky130_fd_pr__nfet_01v8 w={inv_n_w} l={inv_n_l} ad={inv_n_ad} as={inv_n_ad} pd={inv_n_pd} ps={inv_n_pd} m={mul_trip}
+xg1n ng on vss vss sky130_fd_pr__nfet_01v8 w={inv_n_w} l={inv_n_l} ad={inv_n_ad} as={inv_n_ad} pd={inv_n_pd} ps={inv_n_pd}
 xi1p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w={inv_p_w} l={inv_p_l} ad={inv_p_ad} as={inv_p_ad} pd={inv_p_pd} ps={inv_p_pd} m={mul_trip}
-xg1p n3 on vdd vdd sky130_fd_pr__pfet_01v8 w={inv_p_w} l={inv_p_l} ad={inv_p_ad} as={inv_p_ad} pd={inv_p_pd} ps={inv_p_pd}
+xg1p n3 on vdd vdd sky130_fd_pr__pfet_01v8 w={inv_p_w} l={inv_p_l} ad={inv_p_ad} as={inv_p_ad} pd={inv_p_pd} ps={inv_p_pd} m={gate_p}
 xo2n out n3 vss vss sky130_fd_pr__nfet_01v8 w={inv_n_w} l={inv_n_l} ad={inv_n_ad} as={inv_n_ad} pd={inv_n_pd} ps={inv_n_pd} m={nbb_mul_out}
 xo2p out n3 vdd vdd sky130_fd_pr__pfet_01v8 w={inv_p_w} l={inv_p_l} ad={inv_p_ad} as={inv_p_ad} pd={inv_p_pd} ps={inv_p_pd} m={nbb_out_p}
 .ends

@@ -41,17 +41,17 @@ The first line is a comment that names the run, the corner, the corner's VPB and
 
 Quantiles are empirical, Hyndman and Fan's definition 7: the p quantile of n sorted samples lies at rank h = (n - 1) p + 1, linear between the two order statistics around it. The 1% and 99% quantiles of a block of fewer than 200 samples are empty, never extrapolated. The report (build/report/distribution.md) gives each quantile at the reference point with its distribution-free 95% confidence interval: the order statistics whose ranks the binomial distribution of n and p places 2.5% into each tail, or unbounded on a side where no rank does. A block of 72 samples is the least that bounds both sides of the 5% and 95% quantiles, and CI runs 80.
 
-The CI sample's file begins as follows (``ridge-bias --jobs 8 ci`` on the working tree that followed commit 7e55020, with the NBB gated by the PBB and buffer 2 at 64 copies a side)::
+The CI sample's file begins as follows (``ridge-bias --jobs 8 ci`` on the working tree that followed commit ccc13bd, with the NBB gated by the PBB and buffer 2 at 64 copies a side)::
 
     # run ci, corner tt_025C_0v40_fbb, VPB 0.011 V, VNB 0.393 V, block 80 samples, time unit 1ns, capacitance unit 1pF, quantiles by order statistics (Hyndman and Fan definition 7), 1% and 99% empty under 200 samples
     cell,pin,output,when,edge,slew,load,samples,failed,delay_mean,delay_sigma,delay_die_sigma,delay_own_sigma,delay_q01,delay_q05,delay_q25,delay_q50,delay_q75,delay_q95,delay_q99,transition_mean,transition_sigma,transition_q01,transition_q05,transition_q25,transition_q50,transition_q75,transition_q95,transition_q99
-    xor2_1,A,X,B,fall,1385.17,0.00377958,80,0,8124.62,13339.2,5095.96,290.511,,822.504,1266.52,3331.07,9569.83,20691.1,,5174.27,9808.2,,404.521,686.917,2479.47,6883.56,12281.1,
+    xor2_1,A,X,B,fall,1385.16,0.00377958,80,0,8124.63,13339.2,5095.93,290.511,,822.507,1266.52,3331.08,9569.83,20691.1,,5174.28,9808.23,,404.522,686.925,2479.47,6883.56,12281.1,
 
 xor2_1 A to X with B high falls in 3.33 us at the median over the 80 dies, 0.82 us at 5% and 20.7 us at 95%, behind an input edge of 1.39 us into 3.78 fF. Its sigma over the same dies without mismatch is 5.10 us, and over the cells' own mismatch alone 0.29 us.
 
 In that run both paths miss, and their rows are left out of the file and stand in signoff/pending. The inverter path misses by +11.0% at the 95% quantile with the start rising (78.29 us played back against 70.53 us, whose own 95% interval runs from 60.6 to 144.7 us), where in the clean CI run of commit 31622bb, before the NBB was gated and with 8 NBB copies, it came within 8.0% at every quantile and start edge. The adder's path misses by up to 35.2% (its median with the start falling, 53.28 us against 82.18 us). In the clean run of commit e3140f9, before buffer 2 was sized again, each of the adder's misses lay inside the sampled quantile's own 95% interval, so 80 samples could not tell it from sampling, but the bound is held to the sampled figure all the same, and scaled from the rows at their 13 fF table centre, its nand2_1 stages at 1.94 fF came out 28% to 33% low at their median and those at 5.55 fF 14% to 20% high.
 
-tests/test_distribution_built.py checks the file with a second simulation: the median delay of xor2_1 A to X falling with B high, an inverting arc that the file holds while inv_8's rows are left out, is the mean of two samples of the CI block, and each of their decks run again with an ngspice ``meas`` of that arc must give its delay within 1%, and the same holds for the median output slew, measured between the slew thresholds. After ``ridge-bias --jobs 8 ci`` on the working tree that followed commit 7e55020 both passed (``pytest -m built`` on that build); on the working tree of commit ab21d9f, with inv_8's row, the two delays had agreed with their samples to the seven digits that ngspice prints.
+tests/test_distribution_built.py checks the file with a second simulation: the median delay of xor2_1 A to X falling with B high, an inverting arc that the file holds while inv_8's rows are left out, is the mean of two samples of the CI block, and each of their decks run again with an ngspice ``meas`` of that arc must give its delay within 1%, and the same holds for the median output slew, measured between the slew thresholds. After ``ridge-bias --jobs 8 ci`` on the working tree that followed commit ccc13bd both passed (``pytest -m built`` on that build); on the working tree of commit ab21d9f, with inv_8's row, the two delays had agreed with their samples to the seven digits that ngspice prints.
 
 Runs
 ----

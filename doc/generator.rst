@@ -70,8 +70,8 @@ Every device is a sky130_fd_pr device of the kit's combined models, section ``tt
    * - NBB buffer 1 gate
      - nfet_01v8 0.42/4 in series with buffer 1's NMOS, pfet_01v8 1/0.25 beside its PMOS
      -
-     - 8 on the NMOS, 1 on the PMOS
-     - makes the NBB's buffer 1 a NAND of N2 and the PBB's buffer-1 output. With as many NMOS copies as buffer 1 has PMOS, the stack moves buffer 1's switching point by less than 0.1 mV at 0.30 V and 0.45 V, -15 C and 25 C (a DC sweep of the two side by side).
+     - 1 on the NMOS, 64 on the PMOS
+     - makes the NBB's buffer 1 a NAND of N2 and the PBB's buffer-1 output. Against its one NMOS the gate's PMOS outweighs the ratio of the PBB's buffer 2 (eight PMOS a NMOS) eight times, so on the PBB's buffer-1 output the gate switches above that buffer 2: as that output falls, the NBB withdraws before the PBB does, and as it rises the PBB applies its bias first. The study fails when the gate does not switch above buffer 2 at 0.30 V and 0.45 V at every temperature of its sweep, and reports where buffer 1 switches on N2 with its NMOS stacked.
    * - buffer 2
      - buffer 1 repeated
      -
@@ -112,13 +112,13 @@ Every deck that holds a generator sets ``gmin=1e-18``, because the sink carries 
 The wells as a load
 -------------------
 
-Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library. The library's other cells are withheld from ABC (``-dont_use``), so that the load, and with it the bias of every fbb library, does not move as cells join the library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. The mapping removes the ``keep_hierarchy`` of the adder's black cells, which the proof needs (doc/proof.rst), so ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, and the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The proof's adder, which keeps its black cells, holds 118 cells on the CI sample's four cells at tt_025C_0v40_fbb, and the output stage has not been sized for it (``todo:generator:proof-load``). With that adder and its junction between the wells on the outputs, at 0.40 V and 25 C, the generator gives VPB 0.024 V and VNB 0.384 V against the fbb library's 0.011 V and 0.393 V, and the proof's path a[4] to sum[7] runs 9.0% (rise start) and 8.5% (fall start) slower than with its wells at the library's bias, inside the specification's 10% there (the proof's deck of ``ridge-bias --jobs 8 ci`` on the working tree that followed commit 7e55020, run again with the macro and the junction in place of its well sources). No check holds that figure, and it was not taken at the other fbb points. The fbb libraries hold only for a design whose wells load the generator no more than the 46-cell ripple adder. The bias of every fbb library is the loaded output at that library's supply and temperature.
+Under forward bias the source and drain junctions of every cell conduct, so the buffer can't hold the rail. The generator decks are therefore loaded with the wells of rtl/ks8.v, an 8-bit Kogge-Stone adder that Yosys maps onto inv_8, nand3_4, buf_2, nand2_1 and xor2_1 of the tt_025C_1v80_zbb library. The library's other cells are withheld from ABC (``-dont_use``), so that the load, and with it the bias of every fbb library, does not move as cells join the library. Every cell of the mapped netlist is instantiated from the project's extraction of the kit's layouts (doc/characterisation.rst), with its junctions and wiring capacitance, its VPB on VBSP and its VNB on VBSN, and the adder's inputs are held at a = 0x5a, b = 0x33 and carry_in = 0. The mapping removes the ``keep_hierarchy`` of the adder's black cells, which the proof needs (doc/proof.rst), so ABC rebuilds the prefix network as a ripple chain of nand2_1 and xor2_1, and the load is 25 nand2_1, 15 xor2_1, 4 inv_8 and 2 nand3_4. The proof's adder, which keeps its black cells, holds 118 cells on the CI sample's four cells at tt_025C_0v40_fbb, and the output stage has not been sized for it (``todo:generator:proof-load``). With that adder and its junction between the wells on the outputs, at 0.40 V and 25 C, the generator gives VPB 0.024 V and VNB 0.384 V against the fbb library's 0.011 V and 0.393 V, and the proof's path a[4] to sum[7] runs 9.0% (rise start) and 8.5% (fall start) slower than with its wells at the library's bias, inside the specification's 10% there (the proof's deck of ``ridge-bias --jobs 8 ci`` on the working tree that followed commit ccc13bd, run again with the macro and the junction in place of its well sources). No check holds that figure, and it was not taken at the other fbb points. The fbb libraries hold only for a design whose wells load the generator no more than the 46-cell ripple adder. The bias of every fbb library is the loaded output at that library's supply and temperature.
 
 The study also reports the current that each library cell draws from each well against the forward bias, averaged over its input vectors, from a DC sweep of each well alone (decks/cell_wells.sp).
 
 The extracted cells' stack nodes are held only by the femtoamperes of their junctions when cold, so at the generator's gmin of 1e-18 S they float, and every point of the loaded sweep at -15 C fell back to a pseudo-transient of about a minute. The load's copy of the cells (build/extract/cells_shunted.spice) therefore has 1e-15 S from every net inside a cell to its VGND, the gmin at which the cell study runs the same cells. The -15 C sweep then takes 13 s, and at 25 C the loaded outputs at 0.30 V and 0.40 V are the same to 0.1 mV with and without the shunts.
 
-Buffer 2 sets how far the loaded wells are pulled. Full forward bias can break output levels, so buffer 2 is sized by the level scan and by the levels under mismatch below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn, up to 64 copies, while at every biased library supply at -15, 5, 25, 50 and 75 C every library cell keeps each output within 10% of its rail at the loaded bias and no sample of the search's own 20 of the kit's mismatch (seeds 1 to 20, which the levels row below does not run) computes wrong under it. ``ridge-bias generator --size`` runs that search. ``ridge-bias --jobs 6 generator --size`` on the working tree that followed commit de42130, with the NBB gated as above, grew both to 64 copies, the most the search tries, in 30 minutes (2117 CPU-s of generator decks and 4305 of levels decks). At 0.40 V and 25 C the loaded generator gives V_BSP = 0.389 V and V_BSN = 0.393 V against 0.400 V each unloaded, with the junction between the wells below in the load, and at 0.30 V and -15 C V_BSN = 0.298 V. With the kit's plain netlist, whose junctions all carry BSIM4's default of 1e-14 A, the typical level scan alone had stopped the search at 8 and 4 copies.
+Buffer 2 sets how far the loaded wells are pulled. Full forward bias can break output levels, so buffer 2 is sized by the level scan and by the levels under mismatch below. Starting from one copy of buffer 1, the PBB and the NBB multipliers are doubled in turn, up to 64 copies, while at every biased library supply at -15, 5, 25, 50 and 75 C every library cell keeps each output within 10% of its rail at the loaded bias and no sample of the search's own 20 of the kit's mismatch (seeds 1 to 20, which the levels row below does not run) computes wrong under it. ``ridge-bias generator --size`` runs that search. ``ridge-bias --jobs 6 generator --size`` on the working tree that followed commit de42130, with the NBB gated by eight NMOS and one PMOS, grew both to 64 copies, the most the search tries, in 30 minutes (2117 CPU-s of generator decks and 4305 of levels decks). It has not run again with today's gate (one NMOS, 64 PMOS), which moves the loaded wells at the grid's points by 1 mV at most (V_BSN 0.295 V to 0.294 V at 0.30 V and 25 C, every other point the same to 1 mV, in ``ridge-bias --jobs 8 generator`` on the two trees). At 0.40 V and 25 C the loaded generator gives V_BSP = 0.389 V and V_BSN = 0.393 V against 0.400 V each unloaded, with the junction between the wells below in the load, and at 0.30 V and -15 C V_BSN = 0.298 V. With the kit's plain netlist, whose junctions all carry BSIM4's default of 1e-14 A, the typical level scan alone had stopped the search at 8 and 4 copies.
 
 The junction between the wells is part of the load. Magic extracts the n-well to p-well boundary of a cell as a capacitance only, so the junction is drawn as the kit's diode for a p-well over its deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn), from VNB to VPB, with the current parameters of its model card read at run time (js = 1.4693e-17 A/um2, jsw = 7.41e-18 A/um, n = 1.0791, eg = 1.17 eV with gap1 and gap2, xti = 3, tref = 30 C). Its area is the adder's 112 um of cells times the 1.305 um of p-well below the n-well edge of the hd layouts (146 um2), and its perimeter that of one row (227 um). The card's series resistance of 9e-10 ohm is left out. It leaves a drop below double precision beside 0.4 V, so a source in series with the kit's own device reads 0 A while the device carries 2.57 nA, which is why the diode was once thought to conduct nothing. The model's current is also computed in closed form from the card, with its area in um2 and perimeter in um as ngspice reads them: 2.575 nA at 146 um2, 112 um, 0.4 V and 25 C against 2.571 nA in ngspice (tests/test_wells.py).
 
@@ -134,7 +134,7 @@ The level scan holds the cells at their typical devices. A row of the macro's sp
 
 The row runs seeds 21 to 120, and the search for buffer 2 above runs seeds 1 to 20, so the row's samples are not those that sized the output stage. It runs each point twice: with the wells at the outputs of the macro loaded by the adder, and at those of the macro unloaded (the point's name with ``_unloaded``), which stands for the lightest design, a single cell, whose well current does not pull the outputs from the rails. signoff judges the row through ``ridge-bias bench-levels``, which takes signoff's header with its own mismatch and seed; signoff numbers its samples from 1, so its rows run seeds 1 to 120. signoff/fbb_levels.toml, which ``ridge-bias ci`` writes, runs it at tt_025C_0v40_fbb, loaded and unloaded. signoff/fbb_levels_grid.toml, which the full study writes, runs it at every biased point of the sweep at all five temperatures, loaded and unloaded, and ``make run`` runs it. The full study also runs the row on its own decks and reports it.
 
-In ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, one sample of one cell flips at one point: seed 96 computes fa_1 wrong at 0.30 V and -15 C, both loaded (V_BSN 0.298 V, SUM at 0.0 mV for A=1, B=0, CIN=0, where 1 is due) and unloaded (COUT at 184.6 mV for the same vector). There both networks apply their bias. With VPB at 0 the sample computes right up to VNB = 0.270 V and flips from 0.2748 V, while nbb_switched_on holds the unloaded V_BSN at 90% of VDD, 0.270 V, or more there (operating points of fa_1 alone at VNB 0.200, 0.250, 0.2664, 0.270, 0.2748, 0.280 and 0.300 V in seeds 1 to 120, on the same tree); no other of those samples flips at any of those wells. ``signoff run signoff/fbb_levels_grid.toml`` on the build of that run, seeds 1 to 120 at its 18 corners (2160 runs, 886 s on eight cores), failed fa_1_flips at sample 96 of tt_n15C_0v30_fbb and tt_n15C_0v30_fbb_unloaded alone, and it stands in signoff/pending as ``fbb_levels_grid:spec:fa_1_flips``. At every other biased point no sample of any cell flips, loaded or unloaded. The worst output under bias elsewhere is mux2i_1's at 0.30 V and 25 C unloaded, 12.4% of VDD from its rail in seed 118, and at the rails no output misses by more than 5.4% (mux2i_1 at 0.30 V and -15 C). tests/test_mismatch_levels_built.py settles sample 2 at tt_025C_0v40_fbb again with a 200 s transient from rest, and the transient's outputs must lie within 1% of VDD of the operating point's. A 200 s transient from rest of seed 96 at 0.30 V and -15 C, VPB 0 and VNB 0.285 V, on the same tree, left SUM at 0.0 mV as the operating point did.
+In ``ridge-bias --jobs 8 generator`` on the working tree that followed commit ccc13bd, with today's gate, one sample of one cell flips at one point: seed 96 computes fa_1 wrong at 0.30 V and -15 C, both loaded (V_BSN 0.298 V, SUM at 0.0 mV for A=1, B=0, CIN=0, where 1 is due) and unloaded (COUT at 184.6 mV for the same vector). There both networks apply their bias. With VPB at 0 the sample computes right up to VNB = 0.270 V and flips from 0.2748 V, while nbb_switched_on holds the unloaded V_BSN at 90% of VDD, 0.270 V, or more there (operating points of fa_1 alone at VNB 0.200, 0.250, 0.2664, 0.270, 0.2748, 0.280 and 0.300 V in seeds 1 to 120, on the working tree that followed commit de42130; the cell decks hold no generator); no other of those samples flips at any of those wells. ``signoff run signoff/fbb_levels_grid.toml`` on the build of that run, seeds 1 to 120 at its 18 corners (2160 runs, 956 s on eight cores), failed fa_1_flips at sample 96 of tt_n15C_0v30_fbb and tt_n15C_0v30_fbb_unloaded alone, and it stands in signoff/pending as ``fbb_levels_grid:spec:fa_1_flips``. At every other biased point no sample of any cell flips, loaded or unloaded. The worst output under bias elsewhere is mux2i_1's at 0.30 V and 25 C unloaded, 12.4% of VDD from its rail in seed 118, and at the rails no output misses by more than 5.4% (mux2i_1 at 0.30 V and -15 C). tests/test_mismatch_levels_built.py settles sample 2 at tt_025C_0v40_fbb again with a 200 s transient from rest, and the transient's outputs must lie within 1% of VDD of the operating point's. A 200 s transient from rest of seed 96 at 0.30 V and -15 C, VPB 0 and VNB 0.285 V, on that tree, left SUM at 0.0 mV as the operating point did.
 
 Settling
 --------
@@ -149,21 +149,21 @@ The settling transients are loaded by the adder's wells and run at -15, 25 and 7
      - Slowest output (s)
    * - power-up to 0.30 V
      - -15 C
-     - 2.01 (V_BSP)
+     - 2.2 (V_BSN; V_BSP 1.99)
    * - power-up to 0.50 V
      - -15 C
      - 1.85 (V_BSP)
    * - power-up to 0.80 V
      - -15 C
-     - 0.00028 (V_BSN)
+     - 0.00023 (V_BSP)
    * - step from 0.30 V to 0.80 V
      - -15 C
-     - 0.056 (V_BSP)
+     - 0.057 (V_BSP)
    * - step from 0.80 V to 0.30 V
      - -15 C
-     - 6.32 (V_BSP; V_BSN 6.26)
+     - 6.52 (V_BSN; V_BSP 6.32)
 
-The table gives the coldest point, where every run is slowest. After the step down the withdrawn PBB must apply its bias again, and its N2 falls only as fast as the femtoamperes of the long sink discharge the gate of buffer 1. The NBB, gated by the PBB's buffer 1, follows it 60 ms sooner. After the step up the bias is withdrawn within 56 ms, during which the wells stay forward-biased at the higher supply. Every one of the fifteen runs settled within its window in ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, and reports/generator.md holds each time. When that command first ran them, on the working tree that followed commit 01c571b, a transient took 9.2 to 15.6 CPU-seconds, 166 in all. CI runs the power-up to 0.30 V at the three temperatures and both steps at -15 C, and ``make run`` and ``ridge-bias generator`` run all fifteen.
+The table gives the coldest point, where every run is slowest. After the step down the withdrawn PBB must apply its bias again, and its N2 falls only as fast as the femtoamperes of the long sink discharge the gate of buffer 1. The NBB, whose gate switches above the PBB's buffer 2, applies its bias 0.2 s after the PBB. After the step up the bias is withdrawn within 57 ms, during which the wells stay forward-biased at the higher supply. Every one of the fifteen runs settled within its window in ``ridge-bias --jobs 8 generator`` on the working tree that followed commit ccc13bd, with today's gate, and reports/generator.md holds each time. When that command first ran them, on the working tree that followed commit 01c571b, a transient took 9.2 to 15.6 CPU-seconds, 166 in all. CI runs the power-up to 0.30 V at the three temperatures and both steps at -15 C, and ``make run`` and ``ridge-bias generator`` run all fifteen.
 
 Macro library
 -------------
@@ -198,13 +198,13 @@ The voltage_map of VBSP and VBSN holds the loaded outputs to 1 mV, as the fbb li
 
 The leakage is the current into the macro's VPWR at rest, with the adder's wells on its outputs as the generator study loads them, times VDD. The study's loaded sweeps meter that current apart from the load's, through zero-volt sources in series with the macro's VPWR, VBSP and VBSN. The current that VBSN delivers into the p-wells comes from VPWR and is part of the leakage. The current that the n-wells return through VBSP flows to VGND, part of it from the p-wells through the junction between the wells, and is not drawn from VPWR. The report gives it beside the leakage, with the load's own supply current. At 0.40 V and 25 C (reports/generator.md) the macro draws 14.13 nA (5.65 nW), of which 14.09 nA goes into the p-wells, while the n-wells return 16.61 nA and the load draws 14.99 nA from its own supply. Unloaded, the macro draws 0.038 nA there.
 
-The macro has no layout, so its area is the sum over its transistors of W (L + 2 x 0.26 um) times the multiplier, the gate and both diffusions as the netlist's junction areas draw them, which is 1106 um2 (1105.913 in the library). Wells, the deep n-well of the NBB reference, spacing and wiring are not counted, and the file says so.
+The macro has no layout, so its area is the sum over its transistors of W (L + 2 x 0.26 um) times the multiplier, the gate and both diffusions as the netlist's junction areas draw them, which is 1141 um2 (1141.134 in the library). Wells, the deep n-well of the NBB reference, spacing and wiring are not counted, and the file says so.
 
-Every run of the generator study reads the written library at tt_025C_0v40 back and compares it with an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load (build/generator/ridge_fbb_load.sp), at the supply and temperature of that point. Each voltage_map must agree within 1 mV and the leakage within 2%, so a factor of 2 or VBSP and VBSN swapped (0.35 V apart there) fails the run. In ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, the library differed by -0.22 mV on VBSP, +0.22 mV on VBSN and less than 0.001% on leakage.
+Every run of the generator study reads the written library at tt_025C_0v40 back and compares it with an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load (build/generator/ridge_fbb_load.sp), at the supply and temperature of that point. Each voltage_map must agree within 1 mV and the leakage within 2%, so a factor of 2 or VBSP and VBSN swapped (0.35 V apart there) fails the run. In ``ridge-bias --jobs 8 generator`` on the working tree that followed commit ccc13bd, with today's gate, the library differed by -0.22 mV on VBSP, +0.22 mV on VBSN and less than 0.001% on leakage.
 
 sta/macro_leakage.tcl reads a cell library and the macro library of one point, links a netlist that holds the macro beside a mapped design, and reports leakage power, with the paths in the environment (RIDGE_CELL_LIB, RIDGE_MACRO_LIB, RIDGE_NETLISTS and RIDGE_TOP). After ``ridge-bias ci`` the built tests run it on tt_025C_0v40_fbb with rtl/cmp4.v as Yosys maps it, and sta/cmp4_fbb.v, which places the macro beside it. They fail on any warning or error from OpenSTA, and when the macro's leakage in its report differs from the library. OpenSTA counts the macro in the Macro group of report_power and lists VBSP and VBSN as bias pins.
 
-signoff/fbb_gen.toml names the library at tt_025C_0v40, so that signoff's liberty check reads it there. signoff/fbb_gen_grid.toml, which the generator study writes from its points, names it at all fifteen and holds signoff's loaded bench to each point's voltage_map within 10 mV, and ``make run`` runs it. On the libraries of ``ridge-bias --jobs 8 generator`` on the working tree that followed commit de42130, with the NBB gated, it ended in SIGNOFF PASS, with every bench output within 0.48 mV of its voltage_map, which is rounded to 1 mV.
+signoff/fbb_gen.toml names the library at tt_025C_0v40, so that signoff's liberty check reads it there. signoff/fbb_gen_grid.toml, which the generator study writes from its points, names it at all fifteen and holds signoff's loaded bench to each point's voltage_map within 10 mV, and ``make run`` runs it. On the libraries of ``ridge-bias --jobs 8 generator`` on the working tree that followed commit ccc13bd, with today's gate, it ended in SIGNOFF PASS, with every bench output within 0.50 mV of its voltage_map, which is rounded to 1 mV.
 
 Sign-off
 --------

@@ -78,9 +78,14 @@ class Sizes:
     inv_p_w: float = 1.0
     inv_p_l: float = 0.25
     mul_trip: int = 8
-    # buffer 2 as `ridge-bias generator --size` places it
+    # buffer 2 as `ridge-bias generator --size` placed it on the working tree that followed commit de42130, whose
+    # NBB gate had eight NMOS and one PMOS; today's gate moves the loaded wells at the grid's points by 1 mV at most
+    # (doc/generator.rst), and the search has not run again
     pbb_mul_out: int = 64
     nbb_mul_out: int = 64
+    # copies of the NBB gate's PMOS for each of buffer 1's PMOS: against its one NMOS the gate then outweighs the
+    # ratio of buffer 2 of the PBB eight times, so it switches above it on their common input
+    gate_ratio: int = 8
 
     def values(self):
         found = {k: v if isinstance(v, str) else f"{v:g}" for k, v in asdict(self).items()}
@@ -88,6 +93,7 @@ class Sizes:
         # buffer 2 is buffer 1 repeated, so it switches where buffer 1 does
         found["pbb_out_p"] = str(self.mul_trip * self.pbb_mul_out)
         found["nbb_out_p"] = str(self.mul_trip * self.nbb_mul_out)
+        found["gate_p"] = str(self.gate_copies)
 
         # junction area and perimeter of each device group
         widths = {"a1": self.a1_w, "b1": self.b1_w, "a2p": FIXED["M_A2"][0], "a2n": FIXED["NBB M_A2"][0],
@@ -100,6 +106,10 @@ class Sizes:
     @property
     def sensing(self):
         return FIXED
+
+    @property
+    def gate_copies(self):
+        return self.mul_trip * self.gate_ratio
 
     def transistor(self, name, nodes, model, w, l, m=None):
         """One device of the kit, from its short model name and its size in um."""
@@ -444,30 +454,51 @@ def trip_points(plot, vdd=TARGET_VDD, candidates=TRIP_CANDIDATES):
     return {k: first_rise(vin, 0.5 - np.asarray(plot[f"t{k}"].real, float) / vdd) for k in candidates}
 
 
+GATE_TRIP_VDD = 0.30
+
+
 def gate_trip_deck(sizes=SIZES, vdd=TARGET_VDD, temp=TARGET_TEMP):
-    """Buffer 1 beside the NBB's gated buffer 1, a NAND whose other input is held at VDD as while the PBB applies
-    its bias, each from the sizes as the subcircuits draw them."""
+    """From the sizes as the subcircuits draw them, side by side: buffer 1 (inv), the NBB's gated buffer 1 swept on
+    its N2 with the gate's input at VDD, as while the PBB applies its bias (nand), buffer 2 of the PBB swept on its
+    input, the PBB's buffer-1 output (out), and the gated buffer 1 swept on that same input with N2 at VDD (gate)."""
     device, models = sizes.transistor, sizes.models
     n, p = models["buffer_n"], models["buffer_p"]
     lines = [device("xtn", "inv vin 0 0", n, sizes.inv_n_w, sizes.inv_n_l),
-             device("xtp", "inv vin vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l, sizes.mul_trip),
-             device("xsn", "nand vin stack 0", n, sizes.inv_n_w, sizes.inv_n_l),
-             device("xgn", "stack vdd 0 0", n, sizes.inv_n_w, sizes.inv_n_l, sizes.mul_trip),
-             device("xsp", "nand vin vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l, sizes.mul_trip),
-             device("xgp", "nand vdd vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l), "vin vin 0 0"]
-    return deck.make(f"generator gate trip {temp:g}C", "generator_dc.sp", temp, vectors=("v(vin)", "inv", "nand"),
-                     study="generator", generator=True, label=f"gate trip {vdd:g}V {temp:g}C", includes="",
-                     generator_text=subckts(sizes), vdd=f"{vdd:g}", load="\n".join(lines), saves="v(vin) inv nand",
+             device("xtp", "inv vin vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l, sizes.mul_trip)]
+    for name, n2, on in (("nand", "vin", "vdd"), ("gate", "vdd", "vin")):
+        lines += [device(f"x{name}n", f"{name} {n2} {name}_stack 0", n, sizes.inv_n_w, sizes.inv_n_l),
+                  device(f"x{name}g", f"{name}_stack {on} 0 0", n, sizes.inv_n_w, sizes.inv_n_l),
+                  device(f"x{name}p", f"{name} {n2} vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l, sizes.mul_trip),
+                  device(f"x{name}q", f"{name} {on} vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l, sizes.gate_copies)]
+    lines += [device("xon", "out vin 0 0", n, sizes.inv_n_w, sizes.inv_n_l, sizes.pbb_mul_out),
+              device("xop", "out vin vdd vdd", p, sizes.inv_p_w, sizes.inv_p_l, sizes.mul_trip * sizes.pbb_mul_out),
+              "vin vin 0 0"]
+    saves = ("inv", "nand", "out", "gate")
+    return deck.make(f"generator gate trip {vdd:g}V {temp:g}C", "generator_dc.sp", temp,
+                     vectors=("v(vin)",) + saves, study="generator", generator=True,
+                     label=f"gate trip {vdd:g}V {temp:g}C", includes="", generator_text=subckts(sizes),
+                     vdd=f"{vdd:g}", load="\n".join(lines), saves="v(vin) " + " ".join(saves),
                      analysis=f"dc vin 0 {vdd:g} {vdd / 450:g}", kit=sizes.kit, **_common(kit=sizes.kit))
 
 
 def gate_trips(plot, vdd=TARGET_VDD):
-    """The switching points of buffer 1 and of the gated buffer 1, or fails where either does not switch."""
+    """The switching point of each stage of gate_trip_deck in V, or fails where one does not switch."""
     vin = np.asarray(plot["v(vin)"].real, float)
-    found = {name: first_rise(vin, 0.5 - np.asarray(plot[name].real, float) / vdd) for name in ("inv", "nand")}
-    if None in found.values():
-        raise GeneratorError(f"buffer 1 or its gated copy does not switch in the sweep to {vdd:g} V")
+    found = {name: first_rise(vin, 0.5 - np.asarray(plot[name].real, float) / vdd)
+             for name in ("inv", "nand", "out", "gate")}
+    missing = [name for name, value in found.items() if value is None]
+    if missing:
+        raise GeneratorError(f"{', '.join(missing)} does not switch in the sweep to {vdd:g} V")
     return found
+
+
+def check_gate_order(found, where):
+    """The NBB's gate must switch on the PBB's buffer-1 output above the PBB's buffer 2, so that as that output falls
+    the NBB withdraws first and as it rises the PBB applies first; fails otherwise."""
+    if not found["gate"] > found["out"]:
+        raise GeneratorError(f"at {where} the NBB's gate switches at {found['gate'] * 1e3:.1f} mV of the PBB's "
+                             f"buffer-1 output, not above the PBB's buffer 2 at {found['out'] * 1e3:.1f} mV, so the "
+                             f"NBB holds its bias where the PBB has withdrawn")
 
 
 # sink search
@@ -953,11 +984,17 @@ class Study:
 
     def check_sizes(self):
         reference, trip = reference_deck(TARGET_TEMP, self.sizes), trip_deck(self.sizes)
-        gate = gate_trip_deck(self.sizes)
-        plots = self.read({"reference search": [reference], "trip search": [trip, gate]})
+        gates = {(vdd, temp): gate_trip_deck(self.sizes, vdd, temp) for vdd in (GATE_TRIP_VDD, TARGET_VDD)
+                 for temp in self.temps}
+        plots = self.read({"reference search": [reference], "trip search": [trip, *gates.values()]})
         pbb, nbb = reference_transitions(plots[reference.digest][0])
         trips = trip_points(plots[trip.digest][0])
-        gated = gate_trips(plots[gate.digest][0])
+        gate_order = {}
+        for (vdd, temp), made in gates.items():
+            found = gate_trips(plots[made.digest][0], vdd)
+            check_gate_order(found, f"{vdd:g} V and {temp:g} C")
+            gate_order[f"{vdd:g} V {temp:g} C"] = found
+        gated = gate_order[f"{TARGET_VDD:g} V {TARGET_TEMP:g} C"]
         found = {"pbb_mul_a": nearest(pbb), "nbb_mul_a": nearest(nbb), "mul_trip": nearest(trips, TARGET_VDD / 2)}
         stale = [f"{k} is {getattr(self.sizes, k)}, the sweep places it at {v}" for k, v in found.items()
                  if getattr(self.sizes, k) != v]
@@ -965,7 +1002,7 @@ class Study:
             raise GeneratorError("generator sizes are out of date: " + "; ".join(stale))
         pbb_a, nbb_a = self.sizes.pbb_mul_a, self.sizes.nbb_mul_a
         return {"pbb_transition": pbb[pbb_a], "nbb_transition": nbb[nbb_a], "trip": trips[self.sizes.mul_trip],
-                "gate_trip": gated["nand"], "neighbours": {"pbb_mul_a": [pbb.get(pbb_a - 1), pbb.get(pbb_a + 1)],
+                "gate_trip": gated["nand"], "gate_order": gate_order, "neighbours": {"pbb_mul_a": [pbb.get(pbb_a - 1), pbb.get(pbb_a + 1)],
                                "nbb_mul_a": [nbb.get(nbb_a - 1), nbb.get(nbb_a + 1)]}}
 
     def sweeps(self, load):
@@ -1348,12 +1385,13 @@ SIZE_ROWS = (
     ("NBB M_B2", "nbb_b2_model", "nbb_b2_w", "nbb_b2_l", "mul_p",
      "eq. 12: pfet_01v8 conducts no more than its own drain junction at VGS = 0 at any length from 0.35 um, so "
      "the sink is the kit's low-threshold PMOS"),
-    ("NBB buffer 1 gate NMOS", "nfet_01v8", "inv_n_w", "inv_n_l", "mul_trip",
+    ("NBB buffer 1 gate NMOS", "nfet_01v8", "inv_n_w", "inv_n_l", None,
      "in series with buffer 1's NMOS, its gate on the PBB's buffer-1 output, so that the NBB applies its bias only "
-     "while the PBB applies its own; as many copies as the PMOS, so that the stack keeps buffer 1's switching point"),
-    ("NBB buffer 1 gate PMOS", "pfet_01v8", "inv_p_w", "inv_p_l", None,
+     "while the PBB applies its own"),
+    ("NBB buffer 1 gate PMOS", "pfet_01v8", "inv_p_w", "inv_p_l", "gate_copies",
      "beside buffer 1's PMOS, its gate on the PBB's buffer-1 output: holds buffer 1's output high, and so the NBB's "
-     "output low, while the PBB withdraws its bias"),
+     "output low, while the PBB withdraws its bias; gate_ratio times buffer 1's PMOS, so that as the PBB's buffer-1 "
+     "output falls the NBB withdraws before the PBB's buffer 2 does"),
     ("NBB buffer 2", "buffer 1 repeated", None, None, "nbb_mul_out", "loaded levels, as the PBB buffer 2"),
 )
 FIXED = {"M_A2": (1.0, 0.15), "NBB M_A2": (0.65, 0.15)}
@@ -1398,6 +1436,10 @@ def _table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def _gate_text(order, name):
+    return ", ".join(f"{found[name] * 1e3:.1f} mV at {where}" for where, found in order.items())
 
 
 def _mv(value):
@@ -1519,7 +1561,9 @@ def report_text(result, command):
              f"mul_A = {result.sizes.pbb_mul_a} and the NBB transition at {data['sizing']['nbb_transition']:.3f} V "
              f"with mul_A = {result.sizes.nbb_mul_a}. Buffer 1 switches at {data['sizing']['trip']:.4f} V of a "
              f"0.45 V supply, and the NBB's buffer 1, gated by the PBB's, at {data['sizing']['gate_trip']:.4f} V "
-             f"while the PBB applies its bias. Every device carries the junction area and perimeter of its width with "
+             f"while the PBB applies its bias. On the PBB's buffer-1 output the NBB's gate switches at "
+             f"{_gate_text(data['sizing']['gate_order'], 'gate')} and the PBB's buffer 2 at "
+             f"{_gate_text(data['sizing']['gate_order'], 'out')}, so the NBB withdraws first. Every device carries the junction area and perimeter of its width with "
              f"{deck.DIFFUSION_UM:g} um of diffusion beyond the gate.", "",
              "## Transition supply", "",
              "The supply at which V_N2 crosses VDD/2 (PBB rising, NBB falling), and the supply at which each "

@@ -544,19 +544,19 @@ def test_meters_read_with_their_senses():
 
 
 # sky130 decks against digests of their texts as rendered once the NBB's buffer 1 became a nand with the PBB's
-# buffer-1 output (issue 45), so that a change to the renderer shows
+# buffer-1 output, its gate PMOS at 64 copies and its gate NMOS at one (issue 45), so that a change to the renderer shows
 
 BEFORE = {
-    "subckts": "7bbe30d5b887c5aaadc6aad75343a506795af9a7557dd7bcdd30e144fe10f283",
-    "subckts_other": "00a6bd47447d8795bf9aee99d925b2c0656a8ef2316bc786cf54edc6144945ed",
-    "dc_unloaded_25": "044f8588610acdc2a2215604f780a782bc73394c97adb3e111c958c903b7ad51",
-    "dc_loaded_metered_n15": "fb2bcbed9205cc4e51e756beee71e6bd94164f71c6a6aa4929ecbcc9d9a06c40",
-    "dc_gmin_check": "19e5cd010d05abf02e8c5bfdcc2fb45c826a074cbf52c03dd037aad118567ecd",
-    "reference_25": "84b1fe9ebec7885d29a010c7ca97e7916904e2277220d4a974db7f938d42d529",
-    "trip": "98c852ace19889ca8af26ab43bbed3c89360ec8b39341370be2438e914059b01",
-    "settle_power_up": "ca0d346645d52ca7c0686c30abf409df45d14a4b9e1e7bbc1ad3031eeaf55ef5",
-    "settle_step_down": "d9b35be63be8265484edfe6a6d8b61a3c870506b34a7d7f03f864453e9591bda",
-    "macro_netlist": "b98ece30315ff730371344591fac2840dada5c19f1927dbf9bedb66f492397d6",
+    "subckts": "9971da67b4b17a8af9c7b2eed732c0f23ae57c8b0ec98e814c60587fbde4f585",
+    "subckts_other": "40846de3161beb790e2fdd297d108585db4bdac520dd7801afd58a423c206cd3",
+    "dc_unloaded_25": "a31fb948c06c2d38db2517f52e20b0b09ba0dbf6c0f6b10649c8c4a486ef01a2",
+    "dc_loaded_metered_n15": "559fecd5d443f2a71508b844ef8720c0857498ddbd1a7fd6d46d5b835a3efb22",
+    "dc_gmin_check": "c922b81c79ce580f47b1674bcb03bfae9d6e97766e5b27cc57744e07a3b9922d",
+    "reference_25": "af9fb2c87df0ead53848fa177bd84115aa9bbbe271ea0067a4d9405932da3ab8",
+    "trip": "962470c8530f8c9effe464a1425b09d04cf41155e0e95247a5420e001378167c",
+    "settle_power_up": "1aedc2c6f71044f614e7933ef88f1825dd1abe0ce1a5140154f624d20b0545b5",
+    "settle_step_down": "8c4c7879f6e29589b060feb8e8e7db23489079cfa15acbb42e7fcb9d8f245bd3",
+    "macro_netlist": "da484f4dc38925b6d40e093e238b90e55a1cf3556570df8dd0e43cf2dd09c567",
     "bench": "00b9cd6b4a8ee95bcb577e49fa0f51758db32eceb95c7f6d1924d550c5c02529",
 }
 
@@ -620,13 +620,25 @@ def test_gated_buffer_1_switching_points_and_a_copy_that_never_switches():
     class Plot(dict):
         pass
 
-    # buffer 1 falls through VDD/2 at 0.2 V and its gated copy at 0.21 V
-    plot = Plot({"v(vin)": vin + 0j, "inv": np.where(vin < 0.2, 0.45, 0.0) + 0j,
-                 "nand": np.where(vin < 0.21, 0.45, 0.0) + 0j})
+    # buffer 1 falls through VDD/2 at 0.2 V, its gated copy at 0.21 V, the PBB's buffer 2 at 0.22 V and the gate at
+    # 0.30 V
+    plot = Plot({"v(vin)": vin + 0j, **{name: np.where(vin < at, 0.45, 0.0) + 0j for name, at in
+                                        (("inv", 0.2), ("nand", 0.21), ("out", 0.22), ("gate", 0.30))}})
     found = g.gate_trips(plot)
-    assert found["inv"] == pytest.approx(0.2, abs=1e-3) and found["nand"] == pytest.approx(0.21, abs=1e-3)
+    assert [found[k] for k in ("inv", "nand", "out", "gate")] == pytest.approx([0.2, 0.21, 0.22, 0.3], abs=1e-3)
+    g.check_gate_order(found, "here")
     plot["nand"] = np.full(vin.size, 0.45) + 0j
-    with pytest.raises(g.GeneratorError, match="does not switch"):
+    with pytest.raises(g.GeneratorError, match="nand does not switch"):
         g.gate_trips(plot)
     deck_text = g.gate_trip_deck().text
-    assert "xgn stack vdd 0 0" in deck_text and "m=8" in deck_text
+    assert "xgateq gate vin vdd vdd" in deck_text and "m=64" in deck_text
+
+
+@pytest.mark.parametrize("gate,fails", [(0.2201, False), (0.2199, True), (0.22, True)])
+def test_the_gate_must_switch_above_the_pbb_buffer_2(gate, fails):
+    found = {"inv": 0.2, "nand": 0.2, "out": 0.22, "gate": gate}
+    if fails:
+        with pytest.raises(g.GeneratorError, match="holds its bias where the PBB has withdrawn"):
+            g.check_gate_order(found, "0.3 V and 25 C")
+    else:
+        g.check_gate_order(found, "0.3 V and 25 C")

@@ -86,8 +86,8 @@ def test_drawn_area_of_the_macro_against_its_sizes():
            + s.inv_n_w * (s.inv_n_l + ext) * s.pbb_mul_out + s.inv_p_w * (s.inv_p_l + ext) * s.mul_trip * s.pbb_mul_out)
     nbb = (s.a1_w * (s.a1_l + ext) * s.nbb_mul_a + 0.65 * (0.15 + ext) + s.nbb_b2_w * (s.nbb_b2_l + ext) * s.mul_p
            + s.inv_n_w * (s.inv_n_l + ext) * s.nbb_mul_out + s.inv_p_w * (s.inv_p_l + ext) * s.mul_trip * s.nbb_mul_out)
-    # the NBB's buffer 1 is a nand: an NMOS of mul_trip copies in series and one PMOS beside, gated by the PBB
-    gate = s.inv_n_w * (s.inv_n_l + ext) * s.mul_trip + s.inv_p_w * (s.inv_p_l + ext)
+    # the NBB's buffer 1 is a nand: one NMOS in series and a PMOS of gate_copies beside it, gated by the PBB
+    gate = s.inv_n_w * (s.inv_n_l + ext) + s.inv_p_w * (s.inv_p_l + ext) * s.mul_trip * s.gate_ratio
     assert macro.drawn_area(g.subckts()) == pytest.approx(pbb + nbb + 2 * common + gate, rel=1e-12)
 
 

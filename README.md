@@ -53,18 +53,18 @@ The Monte Carlo draws a die for each sample from the kit's process statistics (e
 
 ## Delay distribution model
 
-build/dist/CORNER.csv holds, for each operating point of the Monte Carlo, one row per cell, arc (with its Liberty `when` where it has one) and output edge at the arc's reference slew and load, over the timed samples of the die with the kit's mismatch. The first line names the run, the corner, its VPB and VNB, the block's sample count, the units (those of the Liberty header) and the quantile rule. The columns are the reference slew and load, the samples that gave a value and those that failed, the delay's mean and sigma, its sigma over the die-only block and over the cells' own mismatch, its 1, 5, 25, 50, 75, 95 and 99% quantiles (the 1% and 99% empty under 200 samples), and the same of the output slew. A row of the CI sample's file (build/dist/tt_025C_0v40_fbb.csv of `ridge-bias --jobs 8 ci` on the working tree that followed commit 7e55020), cut after its delay columns:
+build/dist/CORNER.csv holds, for each operating point of the Monte Carlo, one row per cell, arc (with its Liberty `when` where it has one) and output edge at the arc's reference slew and load, over the timed samples of the die with the kit's mismatch. The first line names the run, the corner, its VPB and VNB, the block's sample count, the units (those of the Liberty header) and the quantile rule. The columns are the reference slew and load, the samples that gave a value and those that failed, the delay's mean and sigma, its sigma over the die-only block and over the cells' own mismatch, its 1, 5, 25, 50, 75, 95 and 99% quantiles (the 1% and 99% empty under 200 samples), and the same of the output slew. A row of the CI sample's file (build/dist/tt_025C_0v40_fbb.csv of `ridge-bias --jobs 8 ci` on the working tree that followed commit ccc13bd), cut after its delay columns:
 
 ```
 cell,pin,output,when,edge,slew,load,samples,failed,delay_mean,delay_sigma,delay_die_sigma,delay_own_sigma,delay_q01,delay_q05,delay_q25,delay_q50,delay_q75,delay_q95,delay_q99,...
-xor2_1,A,X,B,fall,1385.17,0.00377958,80,0,8124.62,13339.2,5095.96,290.511,,822.504,1266.52,3331.07,9569.83,20691.1,,...
+xor2_1,A,X,B,fall,1385.16,0.00377958,80,0,8124.63,13339.2,5095.93,290.511,,822.507,1266.52,3331.08,9569.83,20691.1,,...
 ```
 
 xor2_1 A to X with B high falls in a median of 3.33 us at 0.40 V and 25 C, with 5% of the dies faster than 0.82 us and 5% slower than 20.7 us. `ridge-bias playback` rebuilds the Monte Carlo's inverter path and the adder's worst path from the file as ideal delay lines, runs them in ngspice and compares their 5, 50 and 95% quantiles with the same paths' transistor-level samples, within 10%. The rows of a path that misses are left out of the file and stand in signoff/pending. doc/distribution.rst gives the format, the reference point and the rule that combines the stages, and reports/distribution.md the report of one CI run.
 
 ## Adder proof
 
-`ridge-bias proof` maps rtl/ks8.v, an 8-bit Kogge-Stone adder whose black cells keep their hierarchy through ABC, onto each library with Yosys, checks that the mapped netlist holds a black cell at spans 1, 2 and 4 for every bit, and times it in OpenSTA through sta/proof.tcl. The longest path that a vector of the other inputs sensitises is timed with its side inputs set by case analysis and without, and the whole mapped adder is then run in ngspice with that vector, its wells at the library's bias. With no `--corner` it runs at tt_025C_0v40_zbb, tt_025C_0v50_zbb and tt_025C_0v80_zbb and at each fbb corner whose library build/lib holds, as `make run` does. On the build of `ridge-bias --jobs 8 ci` on the working tree that followed commit 7e55020:
+`ridge-bias proof` maps rtl/ks8.v, an 8-bit Kogge-Stone adder whose black cells keep their hierarchy through ABC, onto each library with Yosys, checks that the mapped netlist holds a black cell at spans 1, 2 and 4 for every bit, and times it in OpenSTA through sta/proof.tcl. The longest path that a vector of the other inputs sensitises is timed with its side inputs set by case analysis and without, and the whole mapped adder is then run in ngspice with that vector, its wells at the library's bias. With no `--corner` it runs at tt_025C_0v40_zbb, tt_025C_0v50_zbb and tt_025C_0v80_zbb and at each fbb corner whose library build/lib holds, as `make run` does. On the build of `ridge-bias --jobs 8 ci` on the working tree that followed commit ccc13bd:
 
 ```
 $ ridge-bias proof --corner tt_025C_0v40_fbb

@@ -17,11 +17,11 @@ Made by `ridge-bias --jobs 8 generator`. The typical (tt) models of the kit were
 | NBB M_B1 | nfet_01v8, p-well at VDD in a deep n-well | 1/0.15 | 1 | eq. 2, mirrored |
 | NBB M_A2 | nfet_01v8 | 0.65/0.15 | 1 | eq. 12: the cells' own NMOS at 0.65/0.15 um |
 | NBB M_B2 | pfet_01v8_lvt | 1/8 | 1 | eq. 12: pfet_01v8 conducts no more than its own drain junction at VGS = 0 at any length from 0.35 um, so the sink is the kit's low-threshold PMOS |
-| NBB buffer 1 gate NMOS | nfet_01v8 | 0.42/4 | 8 | in series with buffer 1's NMOS, its gate on the PBB's buffer-1 output, so that the NBB applies its bias only while the PBB applies its own; as many copies as the PMOS, so that the stack keeps buffer 1's switching point |
-| NBB buffer 1 gate PMOS | pfet_01v8 | 1/0.25 | 1 | beside buffer 1's PMOS, its gate on the PBB's buffer-1 output: holds buffer 1's output high, and so the NBB's output low, while the PBB withdraws its bias |
+| NBB buffer 1 gate NMOS | nfet_01v8 | 0.42/4 | 1 | in series with buffer 1's NMOS, its gate on the PBB's buffer-1 output, so that the NBB applies its bias only while the PBB applies its own |
+| NBB buffer 1 gate PMOS | pfet_01v8 | 1/0.25 | 64 | beside buffer 1's PMOS, its gate on the PBB's buffer-1 output: holds buffer 1's output high, and so the NBB's output low, while the PBB withdraws its bias; gate_ratio times buffer 1's PMOS, so that as the PBB's buffer-1 output falls the NBB withdraws before the PBB's buffer 2 does |
 | NBB buffer 2 | buffer 1 repeated |  | 64 | loaded levels, as the PBB buffer 2 |
 
-The sweep at 25 C places the PBB transition at 0.448 V with mul_A = 2 and the NBB transition at 0.450 V with mul_A = 32. Buffer 1 switches at 0.2243 V of a 0.45 V supply, and the NBB's buffer 1, gated by the PBB's, at 0.2243 V while the PBB applies its bias. Every device carries the junction area and perimeter of its width with 0.26 um of diffusion beyond the gate.
+The sweep at 25 C places the PBB transition at 0.448 V with mul_A = 2 and the NBB transition at 0.450 V with mul_A = 32. Buffer 1 switches at 0.2243 V of a 0.45 V supply, and the NBB's buffer 1, gated by the PBB's, at 0.2246 V while the PBB applies its bias. On the PBB's buffer-1 output the NBB's gate switches at 147.1 mV at 0.3 V -15 C, 164.3 mV at 0.3 V 5 C, 181.8 mV at 0.3 V 25 C, 204.9 mV at 0.3 V 50 C, 231.2 mV at 0.3 V 75 C, 227.7 mV at 0.45 V -15 C, 244.8 mV at 0.45 V 5 C, 262.2 mV at 0.45 V 25 C, 284.4 mV at 0.45 V 50 C, 307.7 mV at 0.45 V 75 C and the PBB's buffer 2 at 114.8 mV at 0.3 V -15 C, 129.2 mV at 0.3 V 5 C, 143.8 mV at 0.3 V 25 C, 162.3 mV at 0.3 V 50 C, 181.6 mV at 0.3 V 75 C, 195.3 mV at 0.45 V -15 C, 209.7 mV at 0.45 V 5 C, 224.3 mV at 0.45 V 25 C, 242.7 mV at 0.45 V 50 C, 261.6 mV at 0.45 V 75 C, so the NBB withdraws first. Every device carries the junction area and perimeter of its width with 0.26 um of diffusion beyond the gate.
 
 ## Transition supply
 
@@ -46,8 +46,8 @@ Loaded by the wells of ks8 (inv_8 4, nand2_1 25, nand3_4 2, xor2_1 15), its inpu
 | -15 | 0.50 | loaded | 0.392 | 0.006 | 0.498 | 0.129 | 0.030 | 0.000 | 12.9 | 0.00261 |
 | -15 | 0.60 | loaded | 0.449 | 0.145 | 0.593 | 0.180 | 0.004 | 0.000 | 379 | 0.0121 |
 | -15 | 0.80 | loaded | 0.543 | 0.798 | 0.000 | 0.282 | 0.000 | 0.000 | 0.295 | 0.295 |
-| -15 | 0.30 | unloaded | 0.247 | 0.001 | 0.300 | 0.034 | 0.296 | 0.300 | 0.000322 | 0.000322 |
-| -15 | 0.40 | unloaded | 0.324 | 0.002 | 0.400 | 0.079 | 0.372 | 0.400 | 0.000769 | 0.000769 |
+| -15 | 0.30 | unloaded | 0.247 | 0.001 | 0.300 | 0.034 | 0.296 | 0.300 | 0.000327 | 0.000327 |
+| -15 | 0.40 | unloaded | 0.324 | 0.002 | 0.400 | 0.079 | 0.372 | 0.400 | 0.000772 | 0.000772 |
 | -15 | 0.50 | unloaded | 0.392 | 0.006 | 0.500 | 0.129 | 0.030 | 0.000 | 0.00261 | 0.00261 |
 | -15 | 0.60 | unloaded | 0.449 | 0.145 | 0.600 | 0.180 | 0.004 | 0.000 | 0.0121 | 0.0121 |
 | -15 | 0.80 | unloaded | 0.543 | 0.798 | 0.000 | 0.282 | 0.000 | 0.000 | 0.295 | 0.295 |
@@ -56,39 +56,39 @@ Loaded by the wells of ks8 (inv_8 4, nand2_1 25, nand3_4 2, xor2_1 15), its inpu
 | 5 | 0.50 | loaded | 0.391 | 0.036 | 0.493 | 0.138 | 0.037 | 0.000 | 71.4 | 0.0191 |
 | 5 | 0.60 | loaded | 0.447 | 0.575 | 0.000 | 0.189 | 0.006 | 0.000 | 0.0774 | 0.077 |
 | 5 | 0.80 | loaded | 0.536 | 0.799 | 0.000 | 0.291 | 0.000 | 0.000 | 1.38 | 1.38 |
-| 5 | 0.30 | unloaded | 0.248 | 0.003 | 0.300 | 0.042 | 0.296 | 0.300 | 0.00266 | 0.00266 |
-| 5 | 0.40 | unloaded | 0.324 | 0.007 | 0.400 | 0.088 | 0.373 | 0.400 | 0.00621 | 0.00621 |
+| 5 | 0.30 | unloaded | 0.248 | 0.003 | 0.300 | 0.042 | 0.296 | 0.300 | 0.00267 | 0.00267 |
+| 5 | 0.40 | unloaded | 0.324 | 0.007 | 0.400 | 0.088 | 0.373 | 0.400 | 0.00623 | 0.00623 |
 | 5 | 0.50 | unloaded | 0.391 | 0.036 | 0.500 | 0.138 | 0.037 | 0.000 | 0.0191 | 0.0191 |
 | 5 | 0.60 | unloaded | 0.447 | 0.575 | 0.000 | 0.189 | 0.006 | 0.000 | 0.077 | 0.077 |
 | 5 | 0.80 | unloaded | 0.536 | 0.799 | 0.000 | 0.291 | 0.000 | 0.000 | 1.38 | 1.38 |
-| 25 | 0.30 | loaded | 0.249 | 0.011 | 0.294 | 0.050 | 0.296 | 0.295 | 1.51 | 0.718 |
+| 25 | 0.30 | loaded | 0.249 | 0.011 | 0.294 | 0.050 | 0.296 | 0.294 | 1.51 | 0.718 |
 | 25 | 0.40 | loaded | 0.324 | 0.036 | 0.389 | 0.098 | 0.373 | 0.393 | 29.1 | 14.1 |
 | 25 | 0.50 | loaded | 0.389 | 0.460 | 0.000 | 0.148 | 0.044 | 0.000 | 0.11 | 0.108 |
 | 25 | 0.60 | loaded | 0.442 | 0.594 | 0.000 | 0.199 | 0.007 | 0.000 | 0.384 | 0.382 |
 | 25 | 0.80 | loaded | 0.528 | 0.800 | 0.000 | 0.301 | 0.000 | 0.000 | 5.25 | 5.25 |
-| 25 | 0.30 | unloaded | 0.249 | 0.011 | 0.300 | 0.050 | 0.296 | 0.300 | 0.017 | 0.017 |
-| 25 | 0.40 | unloaded | 0.324 | 0.036 | 0.400 | 0.098 | 0.373 | 0.400 | 0.0378 | 0.0378 |
+| 25 | 0.30 | unloaded | 0.249 | 0.011 | 0.300 | 0.050 | 0.296 | 0.300 | 0.0171 | 0.0171 |
+| 25 | 0.40 | unloaded | 0.324 | 0.036 | 0.400 | 0.098 | 0.373 | 0.400 | 0.0379 | 0.0379 |
 | 25 | 0.50 | unloaded | 0.389 | 0.460 | 0.000 | 0.148 | 0.044 | 0.000 | 0.108 | 0.108 |
 | 25 | 0.60 | unloaded | 0.442 | 0.594 | 0.000 | 0.199 | 0.007 | 0.000 | 0.382 | 0.382 |
 | 25 | 0.80 | unloaded | 0.528 | 0.800 | 0.000 | 0.301 | 0.000 | 0.000 | 5.25 | 5.25 |
-| 50 | 0.30 | loaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.000 | 0.144 | 0.136 |
-| 50 | 0.40 | loaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.000 | 0.275 | 0.266 |
+| 50 | 0.30 | loaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.000 | 0.142 | 0.135 |
+| 50 | 0.40 | loaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.000 | 0.274 | 0.265 |
 | 50 | 0.50 | loaded | 0.385 | 0.492 | 0.000 | 0.160 | 0.050 | 0.000 | 0.699 | 0.688 |
 | 50 | 0.60 | loaded | 0.435 | 0.598 | 0.000 | 0.211 | 0.009 | 0.000 | 2.14 | 2.13 |
 | 50 | 0.80 | loaded | 0.516 | 0.800 | 0.000 | 0.313 | 0.001 | 0.000 | 22.2 | 22.2 |
-| 50 | 0.30 | unloaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.000 | 0.136 | 0.136 |
-| 50 | 0.40 | unloaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.000 | 0.265 | 0.265 |
+| 50 | 0.30 | unloaded | 0.249 | 0.183 | 0.000 | 0.061 | 0.295 | 0.000 | 0.134 | 0.134 |
+| 50 | 0.40 | unloaded | 0.323 | 0.374 | 0.000 | 0.110 | 0.372 | 0.000 | 0.264 | 0.264 |
 | 50 | 0.50 | unloaded | 0.385 | 0.492 | 0.000 | 0.160 | 0.050 | 0.000 | 0.688 | 0.688 |
 | 50 | 0.60 | unloaded | 0.435 | 0.598 | 0.000 | 0.211 | 0.009 | 0.000 | 2.12 | 2.12 |
 | 50 | 0.80 | unloaded | 0.516 | 0.800 | 0.000 | 0.313 | 0.001 | 0.000 | 22.2 | 22.2 |
-| 75 | 0.30 | loaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.000 | 0.81 | 0.766 |
-| 75 | 0.40 | loaded | 0.321 | 0.390 | 0.000 | 0.122 | 0.369 | 0.000 | 1.49 | 1.44 |
+| 75 | 0.30 | loaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.000 | 0.805 | 0.761 |
+| 75 | 0.40 | loaded | 0.321 | 0.390 | 0.000 | 0.122 | 0.369 | 0.000 | 1.48 | 1.43 |
 | 75 | 0.50 | loaded | 0.379 | 0.496 | 0.000 | 0.172 | 0.054 | 0.000 | 3.43 | 3.37 |
 | 75 | 0.60 | loaded | 0.425 | 0.599 | 0.000 | 0.223 | 0.010 | 0.000 | 9.27 | 9.2 |
 | 75 | 0.80 | loaded | 0.503 | 0.800 | 0.000 | 0.326 | 0.001 | 0.000 | 76.8 | 76.8 |
-| 75 | 0.30 | unloaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.000 | 0.759 | 0.759 |
+| 75 | 0.30 | unloaded | 0.249 | 0.281 | 0.000 | 0.072 | 0.294 | 0.000 | 0.754 | 0.754 |
 | 75 | 0.40 | unloaded | 0.321 | 0.390 | 0.000 | 0.122 | 0.369 | 0.000 | 1.43 | 1.43 |
-| 75 | 0.50 | unloaded | 0.379 | 0.496 | 0.000 | 0.172 | 0.054 | 0.000 | 3.37 | 3.37 |
+| 75 | 0.50 | unloaded | 0.379 | 0.496 | 0.000 | 0.172 | 0.054 | 0.000 | 3.36 | 3.36 |
 | 75 | 0.60 | unloaded | 0.425 | 0.599 | 0.000 | 0.223 | 0.010 | 0.000 | 9.19 | 9.19 |
 | 75 | 0.80 | unloaded | 0.503 | 0.800 | 0.000 | 0.326 | 0.001 | 0.000 | 76.8 | 76.8 |
 
@@ -107,7 +107,7 @@ Each biased point is scanned with the inputs at the rails and then at the lowest
 | tt_n15C_0v50_fbb | 0.002 | 0.000 | fbb | 0.0 / 494.3 | none |
 | tt_n15C_0v60_fbb | 0.007 | 0.000 | fbb | 0.0 / 589.7 | none |
 | tt_n15C_0v80_fbb | 0.800 | 0.000 | withdrawn, equals zbb | not scanned | none |
-| tt_025C_0v30_fbb | 0.006 | 0.295 | fbb | 4.4 / 283.1 | none |
+| tt_025C_0v30_fbb | 0.006 | 0.294 | fbb | 4.3 / 283.2 | none |
 | tt_025C_0v40_fbb | 0.011 | 0.393 | fbb | 2.2 / 387.7 | none |
 | tt_025C_0v50_fbb | 0.500 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_025C_0v60_fbb | 0.600 | 0.000 | withdrawn, equals zbb | not scanned | none |
@@ -118,7 +118,7 @@ Each biased point is scanned with the inputs at the rails and then at the lowest
 | tt_075C_0v60_fbb | 0.600 | 0.000 | withdrawn, equals zbb | not scanned | none |
 | tt_075C_0v80_fbb | 0.800 | 0.000 | withdrawn, equals zbb | not scanned | none |
 
-A tenfold smaller gmin (1e-19 S) moves no output by more than 0.003 mV (pbb_n2) at 0.40 V and 25 C, loaded.
+A tenfold smaller gmin (1e-19 S) moves no output by more than 0.002 mV (pbb_n2) at 0.40 V and 25 C, loaded.
 
 ## Levels under the cells' mismatch
 
@@ -133,7 +133,7 @@ Every library cell at each biased point of the sweep, with the wells at the outp
 | tt_005C_0v30_fbb | 0.002 | 0.296 | none | 11.2% (mux2i_1, seed 118) | 2.1% (mux2i_1, seed 118) |
 | tt_005C_0v40_fbb | 0.003 | 0.395 | none | 4.5% (mux2i_1, seed 118) | 0.1% (mux2i_1, seed 118) |
 | tt_005C_0v50_fbb | 0.007 | 0.000 | none | 3.2% (mux2i_1, seed 118) | 0.0% (fa_1, seed 69) |
-| tt_025C_0v30_fbb | 0.006 | 0.295 | none | 11.6% (mux2i_1, seed 118) | 1.2% (xor2_1, seed 61) |
+| tt_025C_0v30_fbb | 0.006 | 0.294 | none | 11.6% (mux2i_1, seed 118) | 1.2% (xor2_1, seed 61) |
 | tt_025C_0v40_fbb | 0.011 | 0.393 | none | 5.6% (mux2i_1, seed 118) | 0.1% (xor2_1, seed 61) |
 | tt_n15C_0v30_fbb_unloaded | 0.000 | 0.300 | fa_1 1 of 100 (seed 96: COUT at 184.6 mV for A=1, B=0, CIN=0) | 100.0% (fa_1, seed 96) | 5.4% (mux2i_1, seed 118) |
 | tt_n15C_0v40_fbb_unloaded | 0.000 | 0.400 | none | 3.4% (mux2i_1, seed 118) | 0.1% (mux2i_1, seed 118) |
@@ -151,23 +151,23 @@ Each transient ramps the supply in 1 us, from 0 V with every node at 0 V (power-
 
 | run | from (V) | to (V) | temp (C) | V_BSP final (V) | V_BSP (s) | V_BSN final (V) | V_BSN (s) |
 |---|---|---|---|---|---|---|---|
-| power-up | 0.00 | 0.30 | -15 | 0.300 | 2.01 | 0.298 | 0.284 |
-| power-up | 0.00 | 0.50 | -15 | 0.498 | 1.85 | 0.000 | 0.0197 |
-| power-up | 0.00 | 0.80 | -15 | 0.000 | 0.00017 | 0.000 | 0.000283 |
-| power-up | 0.00 | 0.30 | 25 | 0.294 | 0.108 | 0.295 | 0.0123 |
-| power-up | 0.00 | 0.50 | 25 | 0.000 | 0.00187 | 0.000 | 0.00189 |
-| power-up | 0.00 | 0.80 | 25 | 0.000 | 5e-05 | 0.000 | 2.53e-05 |
-| power-up | 0.00 | 0.30 | 75 | 0.000 | 0.00217 | 0.000 | 0.00646 |
-| power-up | 0.00 | 0.50 | 75 | 0.000 | 0.000285 | 0.000 | 0.000117 |
-| power-up | 0.00 | 0.80 | 75 | 0.000 | 5.72e-06 | 0.000 | 4.02e-06 |
-| step up | 0.30 | 0.80 | -15 | 0.000 | 0.056 | 0.000 | 0.000935 |
-| step down | 0.80 | 0.30 | -15 | 0.300 | 6.32 | 0.298 | 6.26 |
-| step up | 0.30 | 0.80 | 25 | 0.000 | 0.000901 | 0.000 | 6.24e-05 |
-| step down | 0.80 | 0.30 | 25 | 0.294 | 0.372 | 0.295 | 0.353 |
-| step up | 0.30 | 0.80 | 75 | 0.000 | 0 | 0.000 | 1.09e-06 |
-| step down | 0.80 | 0.30 | 75 | 0.000 | 0 | 0.000 | 1.75e-06 |
+| power-up | 0.00 | 0.30 | -15 | 0.300 | 1.99 | 0.298 | 2.2 |
+| power-up | 0.00 | 0.50 | -15 | 0.498 | 1.85 | 0.000 | 0.00037 |
+| power-up | 0.00 | 0.80 | -15 | 0.000 | 0.000227 | 0.000 | 1.83e-05 |
+| power-up | 0.00 | 0.30 | 25 | 0.294 | 0.106 | 0.294 | 0.108 |
+| power-up | 0.00 | 0.50 | 25 | 0.000 | 0.00273 | 0.000 | 0.000259 |
+| power-up | 0.00 | 0.80 | 25 | 0.000 | 6.93e-05 | 0.000 | 1.03e-05 |
+| power-up | 0.00 | 0.30 | 75 | 0.000 | 0.00243 | 0.000 | 0.000278 |
+| power-up | 0.00 | 0.50 | 75 | 0.000 | 0.000383 | 0.000 | 3.09e-05 |
+| power-up | 0.00 | 0.80 | 75 | 0.000 | 7.36e-06 | 0.000 | 2.41e-06 |
+| step up | 0.30 | 0.80 | -15 | 0.000 | 0.0571 | 0.000 | 0.000897 |
+| step down | 0.80 | 0.30 | -15 | 0.300 | 6.32 | 0.298 | 6.52 |
+| step up | 0.30 | 0.80 | 25 | 0.000 | 0.000893 | 0.000 | 6.26e-05 |
+| step down | 0.80 | 0.30 | 25 | 0.294 | 0.373 | 0.294 | 0.377 |
+| step up | 0.30 | 0.80 | 75 | 0.000 | 0 | 0.000 | 8.94e-07 |
+| step down | 0.80 | 0.30 | 75 | 0.000 | 0 | 0.000 | 2.08e-06 |
 
-The slowest output that settled is V_BSP after the step down from 0.80 V to 0.30 V at -15 C, 6.32 s.
+The slowest output that settled is V_BSN after the step down from 0.80 V to 0.30 V at -15 C, 6.52 s.
 
 ## Well currents
 
@@ -209,20 +209,20 @@ build/lib/ridge_fbb_gen__POINT.lib holds the macro at each operating point below
 
 | point | VBSP (V) | VBSN (V) | withdrawn | macro I_VPWR (nA) | leakage (nW) | into the p-wells (nA) | from the n-wells (nA) | load's supply (nA) |
 |---|---|---|---|---|---|---|---|---|
-| tt_n15C_0v30 | 0.000 | 0.298 | none | 0.009496 | 0.002849 | 0.009172 | 0.01063 | 0.01123 |
+| tt_n15C_0v30 | 0.000 | 0.298 | none | 0.009497 | 0.002849 | 0.009171 | 0.01063 | 0.01123 |
 | tt_n15C_0v40 | 0.001 | 0.397 | none | 0.3019 | 0.1208 | 0.3011 | 0.3933 | 0.377 |
-| tt_n15C_0v50 | 0.002 | 0.000 | VBSN at VGND (0.000 V) | 0.002606 | 0.001303 | -1.667e-07 | 12.9 | 12.9 |
-| tt_n15C_0v60 | 0.007 | 0.000 | VBSN at VGND (0.000 V) | 0.01212 | 0.007274 | -1.768e-07 | 379.4 | 379.4 |
-| tt_n15C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 0.2952 | 0.2361 | -1.989e-07 | -1.97e-05 | 0.0001024 |
-| tt_025C_0v30 | 0.006 | 0.295 | none | 0.718 | 0.2154 | 0.701 | 0.8279 | 0.7885 |
+| tt_n15C_0v50 | 0.002 | 0.000 | VBSN at VGND (0.000 V) | 0.002607 | 0.001303 | -1.667e-07 | 12.9 | 12.9 |
+| tt_n15C_0v60 | 0.007 | 0.000 | VBSN at VGND (0.000 V) | 0.01212 | 0.007272 | -1.768e-07 | 379.4 | 379.4 |
+| tt_n15C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 0.2952 | 0.2361 | -1.989e-07 | -1.935e-05 | 0.0001024 |
+| tt_025C_0v30 | 0.006 | 0.294 | none | 0.7177 | 0.2153 | 0.7006 | 0.8279 | 0.7885 |
 | tt_025C_0v40 | 0.011 | 0.393 | none | 14.13 | 5.65 | 14.09 | 16.61 | 14.99 |
-| tt_025C_0v50 | 0.500 | 0.000 | VBSP at VPWR (0.500 V), VBSN at VGND (0.000 V) | 0.1082 | 0.0541 | -4.023e-05 | -6.006e-05 | 0.001661 |
-| tt_025C_0v60 | 0.600 | 0.000 | VBSP at VPWR (0.600 V), VBSN at VGND (0.000 V) | 0.3822 | 0.2293 | -4.03e-05 | -6.83e-05 | 0.001942 |
-| tt_025C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 5.246 | 4.197 | -4.042e-05 | -8.325e-05 | 0.002567 |
-| tt_075C_0v30 | 0.300 | 0.000 | VBSP at VPWR (0.300 V), VBSN at VGND (0.000 V) | 0.766 | 0.2298 | -0.01003 | -0.007021 | 0.04377 |
-| tt_075C_0v40 | 0.400 | 0.000 | VBSP at VPWR (0.400 V), VBSN at VGND (0.000 V) | 1.437 | 0.5748 | -0.01017 | -0.007039 | 0.05035 |
+| tt_025C_0v50 | 0.500 | 0.000 | VBSP at VPWR (0.500 V), VBSN at VGND (0.000 V) | 0.1082 | 0.05409 | -4.023e-05 | -5.956e-05 | 0.001661 |
+| tt_025C_0v60 | 0.600 | 0.000 | VBSP at VPWR (0.600 V), VBSN at VGND (0.000 V) | 0.3822 | 0.2293 | -4.03e-05 | -6.77e-05 | 0.001942 |
+| tt_025C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 5.246 | 4.197 | -4.042e-05 | -8.245e-05 | 0.002567 |
+| tt_075C_0v30 | 0.300 | 0.000 | VBSP at VPWR (0.300 V), VBSN at VGND (0.000 V) | 0.7612 | 0.2284 | -0.01003 | -0.007021 | 0.04377 |
+| tt_075C_0v40 | 0.400 | 0.000 | VBSP at VPWR (0.400 V), VBSN at VGND (0.000 V) | 1.433 | 0.5734 | -0.01017 | -0.007039 | 0.05035 |
 | tt_075C_0v50 | 0.500 | 0.000 | VBSP at VPWR (0.500 V), VBSN at VGND (0.000 V) | 3.372 | 1.686 | -0.0102 | -0.007022 | 0.05733 |
-| tt_075C_0v60 | 0.600 | 0.000 | VBSP at VPWR (0.600 V), VBSN at VGND (0.000 V) | 9.201 | 5.521 | -0.01021 | -0.007026 | 0.06473 |
-| tt_075C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 76.76 | 61.41 | -0.01024 | -0.007043 | 0.08088 |
+| tt_075C_0v60 | 0.600 | 0.000 | VBSP at VPWR (0.600 V), VBSN at VGND (0.000 V) | 9.201 | 5.52 | -0.01021 | -0.007026 | 0.06473 |
+| tt_075C_0v80 | 0.800 | 0.000 | VBSP at VPWR (0.800 V), VBSN at VGND (0.000 V) | 76.76 | 61.41 | -0.01024 | -0.007044 | 0.08088 |
 
-At tt_025C_0v40 an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load gives VBSP 0.0112 V, VBSN 0.3928 V and 14.13 nA into VPWR. The written library differs by -0.22 mV, +0.22 mV and +0.000% of leakage, against 1 mV and 2%.
+At tt_025C_0v40 an operating point of the macro netlist alone (build/generator/ridge_fbb_gen.sp) with the same load gives VBSP 0.0112 V, VBSN 0.3928 V and 14.13 nA into VPWR. The written library differs by -0.22 mV, +0.22 mV and -0.000% of leakage, against 1 mV and 2%.

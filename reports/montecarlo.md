@@ -1,6 +1,6 @@
 # Monte Carlo
 
-The sections below are build/report/montecarlo.md of `ridge-bias --jobs 8 ci` on the working tree that followed commit 7e55020, with the NBB gated by the PBB and buffer 2 at 64 copies a side, on an 8-core machine. The histogram plots are under build/report/montecarlo/ of a run and are not committed. reports/montecarlo_run.md holds the Monte Carlo of `make run` on commit 6f8a61b, before the gate.
+The sections below are build/report/montecarlo.md of `ridge-bias --jobs 8 ci` on the working tree that followed commit ccc13bd, with the NBB gated by the PBB and buffer 2 at 64 copies a side, on an 8-core machine. The histogram plots are under build/report/montecarlo/ of a run and are not committed. reports/montecarlo_run.md holds the Monte Carlo of `make run` on commit 6f8a61b, before the gate.
 
 Made by `ridge-bias --jobs 8 ci`.
 
@@ -88,7 +88,7 @@ The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 1
 | PBB | 25 | 0.50 | 200 | 0.0887 ± 0.0134 | 0.0908 | +0.0021 | 24.90 | 26.23 | 7.25 | 0.185 | yes |
 | PBB | 25 | 0.60 | 200 | -0.0000 ± 0.0000 | 0.0015 | +0.0015 | 24.90 | 26.23 | 9.57 | 0.000 | yes |
 | PBB | 25 | 0.80 | 200 | 0.0000 ± 0.0000 | 0.0000 | -0.0000 | 24.90 | 26.23 | 9.32 | 0.000 | yes |
-| NBB | 25 | 0.30 | 200 | 0.2507 ± 0.0073 | 0.2525 | +0.0017 | 17.90 | 53.77 | 6.17 | 0.850 | yes |
+| NBB | 25 | 0.30 | 200 | 0.2496 ± 0.0074 | 0.2524 | +0.0028 | 17.90 | 53.77 | 6.17 | 0.850 | yes |
 | NBB | 25 | 0.40 | 200 | 0.1900 ± 0.0139 | 0.1723 | -0.0177 | 17.90 | 53.84 | 6.97 | 0.490 | yes |
 | NBB | 25 | 0.50 | 200 | 0.0243 ± 0.0075 | 0.0197 | -0.0046 | 17.90 | 53.90 | 6.94 | 0.050 | yes |
 | NBB | 25 | 0.60 | 200 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 17.90 | 53.97 | 6.80 | 0.000 | yes |
@@ -103,7 +103,7 @@ The same mean counted a second way: the share of samples whose V_N2 lies on the 
 | PBB | 25 | 0.50 | 0.0887 | 0.0906 | +0.0019 |
 | PBB | 25 | 0.60 | -0.0000 | 0.0000 | +0.0000 |
 | PBB | 25 | 0.80 | 0.0000 | 0.0000 | -0.0000 |
-| NBB | 25 | 0.30 | 0.2507 | 0.2503 | -0.0005 |
+| NBB | 25 | 0.30 | 0.2496 | 0.2503 | +0.0007 |
 | NBB | 25 | 0.40 | 0.1900 | 0.1924 | +0.0024 |
 | NBB | 25 | 0.50 | 0.0243 | 0.0243 | -0.0000 |
 | NBB | 25 | 0.60 | 0.0000 | 0.0000 | -0.0000 |
@@ -122,7 +122,7 @@ The sampled mean and sigma of each delay with their standard errors, beside eq. 
 | inv_8 A->Y fall | 25 | 0.40 | 50 | 1.596 ± 0.17 | 1.852 | +16.1% | 1.22 ± 0.12 | 1.52 | +24.2% |
 | inv_8 A->Y rise | 25 | 0.40 | 50 | 3.103 ± 0.36 | 3.735 | +20.3% | 2.55 ± 0.26 | 2.91 | +14.3% |
 | nand2_1 A->Y fall | 25 | 0.40 | 50 | 5.92 ± 0.88 | 7.13 | +20.4% | 6.21 ± 0.63 | 7.07 | +13.9% |
-| nand2_1 A->Y rise | 25 | 0.40 | 50 | 5.536 ± 0.68 | 6.695 | +20.9% | 4.8 ± 0.48 | 5.47 | +13.9% |
+| nand2_1 A->Y rise | 25 | 0.40 | 50 | 5.537 ± 0.68 | 6.695 | +20.9% | 4.8 ± 0.48 | 5.47 | +13.9% |
 | nand2_1 B->Y fall | 25 | 0.40 | 50 | 6.128 ± 0.9 | 7.371 | +20.3% | 6.34 ± 0.64 | 7.26 | +14.5% |
 | nand2_1 B->Y rise | 25 | 0.40 | 50 | 5.688 ± 0.7 | 6.896 | +21.2% | 4.96 ± 0.5 | 5.68 | +14.4% |
 
@@ -155,7 +155,7 @@ Each timed sample's delay over the stage model at the sample's own generator sta
 | inv_8 A->Y rise | 25 | 0.40 | 0.6076 | 2.483 | 0.216 |
 | nand2_1 A->Y fall | 25 | 0.40 | 1.0886 | 3.36 | 0.197 |
 | nand2_1 A->Y rise | 25 | 0.40 | 0.6388 | 4.324 | 0.215 |
-| nand2_1 B->Y fall | 25 | 0.40 | 1.0656 | 3.551 | 0.197 |
+| nand2_1 B->Y fall | 25 | 0.40 | 1.0656 | 3.552 | 0.197 |
 | nand2_1 B->Y rise | 25 | 0.40 | 0.6431 | 4.428 | 0.214 |
 
 ### Error histograms
@@ -210,8 +210,8 @@ No sample failed.
 | figure | value |
 |---|---|
 | mc_pbb_mean_bias_v | 0.004914 |
-| mc_nbb_mean_bias_v | 0.01768 |
-| mc_delay_mean_pct | 66.75 |
+| mc_nbb_mean_bias_v | 0.01767 |
+| mc_delay_mean_pct | 66.74 |
 | mc_delay_sigma_pct | 109.4 |
 | mc_reduced_load_mv | 6.839 |
 | mc_failed_samples | 0 |
@@ -263,15 +263,15 @@ The sampled delay and slew at the probabilities of -3 to +3 standard normal devi
 | path fbb fall | delay | 25 | 0.40 | 2.586 | 3.775 | 5.456 | 11.24 | 54.49 | 120.9 | 144.2 |
 | path zbb rise | delay | 25 | 0.40 | 21.6 | 34.96 | 50.36 | 83.15 | 140.4 | 317.2 | 377.6 |
 | path zbb fall | delay | 25 | 0.40 | 22.64 | 36.54 | 52.65 | 80.72 | 144.5 | 257.7 | 330.1 |
-| inv_8 A->Y fall | delay | 25 | 0.40 | 0.4416 | 0.4998 | 0.5879 | 1.161 | 2.314 | 4.835 | 9.789 |
+| inv_8 A->Y fall | delay | 25 | 0.40 | 0.4417 | 0.4998 | 0.5879 | 1.161 | 2.314 | 4.835 | 9.789 |
 | inv_8 A->Y fall | slew | 25 | 0.40 | 0.2224 | 0.2262 | 0.2313 | 0.807 | 2.464 | 6.002 | 12.95 |
 | inv_8 A->Y rise | delay | 25 | 0.40 | 1.11 | 1.179 | 1.43 | 2.259 | 8.881 | 19.55 | 20.82 |
 | inv_8 A->Y rise | slew | 25 | 0.40 | 0.7328 | 0.8345 | 1.197 | 2.235 | 11.11 | 25.66 | 27.51 |
-| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.5751 | 0.7655 | 1.053 | 5.587 | 21.63 | 41.55 | 47.41 |
+| nand2_1 A->Y fall | delay | 25 | 0.40 | 0.5752 | 0.7655 | 1.053 | 5.587 | 21.63 | 41.55 | 47.41 |
 | nand2_1 A->Y fall | slew | 25 | 0.40 | 0.3669 | 0.4012 | 0.5702 | 6.435 | 26.92 | 50.97 | 57.91 |
 | nand2_1 A->Y rise | delay | 25 | 0.40 | 1.397 | 1.801 | 2.291 | 4.05 | 17.36 | 33.94 | 54.58 |
 | nand2_1 A->Y rise | slew | 25 | 0.40 | 0.8834 | 1.404 | 2.137 | 4.631 | 23.77 | 45.45 | 75.44 |
-| nand2_1 B->Y fall | delay | 25 | 0.40 | 0.8474 | 0.8892 | 1.221 | 4.36 | 16.63 | 47.21 | 61.63 |
+| nand2_1 B->Y fall | delay | 25 | 0.40 | 0.8475 | 0.8892 | 1.221 | 4.36 | 16.63 | 47.21 | 61.63 |
 | nand2_1 B->Y fall | slew | 25 | 0.40 | 0.3136 | 0.3294 | 0.6657 | 4.175 | 20.52 | 64.88 | 81.8 |
 | nand2_1 B->Y rise | delay | 25 | 0.40 | 1.812 | 1.994 | 2.678 | 4.399 | 16.54 | 51.47 | 68.35 |
 | nand2_1 B->Y rise | slew | 25 | 0.40 | 1.459 | 1.662 | 2.619 | 5.141 | 21.72 | 69.05 | 94.01 |
@@ -318,7 +318,7 @@ The sampled mean of V_BSP and V_BSN with its standard error, beside eq. 11 and 1
 | PBB | 25 | 0.60 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 15.67 | 15.76 | 5.50 | 0.000 | yes |
 | PBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 15.67 | 15.76 | 4.78 | 0.000 | yes |
 | NBB | 25 | 0.30 | 50 | 0.2826 ± 0.0082 | 0.2927 | +0.0101 | 30.37 | 30.55 | 8.31 | 0.960 | yes |
-| NBB | 25 | 0.40 | 50 | 0.2512 ± 0.0269 | 0.2781 | +0.0269 | 30.37 | 30.55 | 9.23 | 0.640 | yes |
+| NBB | 25 | 0.40 | 50 | 0.2510 ± 0.0269 | 0.2781 | +0.0271 | 30.37 | 30.55 | 9.23 | 0.640 | yes |
 | NBB | 25 | 0.50 | 50 | 0.0097 ± 0.0097 | 0.0085 | -0.0012 | 30.37 | 30.55 | 9.38 | 0.020 | yes |
 | NBB | 25 | 0.60 | 50 | 0.0000 ± 0.0000 | 0.0000 | +0.0000 | 30.37 | 30.55 | 9.44 | 0.000 | yes |
 | NBB | 25 | 0.80 | 50 | 0.0000 ± 0.0000 | 0.0000 | -0.0000 | 30.37 | 30.55 | 9.49 | 0.000 | yes |
@@ -333,7 +333,7 @@ The same mean counted a second way: the share of samples whose V_N2 lies on the 
 | PBB | 25 | 0.60 | 0.0000 | 0.0000 | +0.0000 |
 | PBB | 25 | 0.80 | 0.0000 | 0.0000 | +0.0000 |
 | NBB | 25 | 0.30 | 0.2826 | 0.2827 | +0.0001 |
-| NBB | 25 | 0.40 | 0.2512 | 0.2512 | +0.0000 |
+| NBB | 25 | 0.40 | 0.2510 | 0.2512 | +0.0002 |
 | NBB | 25 | 0.50 | 0.0097 | 0.0097 | +0.0000 |
 | NBB | 25 | 0.60 | 0.0000 | 0.0000 | -0.0000 |
 | NBB | 25 | 0.80 | 0.0000 | 0.0000 | -0.0000 |
@@ -403,6 +403,6 @@ No sample failed.
 | figure | value |
 |---|---|
 | mc_mismatch_pbb_mean_bias_v | 0.01101 |
-| mc_mismatch_nbb_mean_bias_v | 0.02688 |
+| mc_mismatch_nbb_mean_bias_v | 0.02706 |
 | mc_mismatch_reduced_load_mv | 6.839 |
 | mc_mismatch_failed_samples | 0 |

@@ -49,9 +49,28 @@ The CI sample's file begins as follows (``ridge-bias --jobs 8 ci`` on the workin
 
 xor2_1 A to X with B high falls in 3.33 us at the median over the 80 dies, 0.82 us at 5% and 20.7 us at 95%, behind an input edge of 1.39 us into 3.78 fF. Its sigma over the same dies without mismatch is 5.10 us, and over the cells' own mismatch alone 0.29 us.
 
-In that run both paths miss, and their rows are left out of the file and stand in signoff/pending. The inverter path misses by +11.0% at the 95% quantile with the start rising (78.29 us played back against 70.53 us, whose own 95% interval runs from 60.6 to 144.7 us), where in the clean CI run of commit 31622bb, before the NBB was gated and with 8 NBB copies, it came within 8.0% at every quantile and start edge. The adder's path misses by up to 35.2% (its median with the start falling, 53.28 us against 82.18 us). In the clean run of commit e3140f9, before buffer 2 was sized again, each of the adder's misses lay inside the sampled quantile's own 95% interval, so 80 samples could not tell it from sampling, but the bound is held to the sampled figure all the same, and scaled from the rows at their 13 fF table centre, its nand2_1 stages at 1.94 fF came out 28% to 33% low at their median and those at 5.55 fF 14% to 20% high.
+The reader refuses a file whose first line is not the model's, with a missing, extra or reordered column, a garbled or non-finite number, an empty required field, a count that is not a whole number, a failed count below zero or one that does not make up the block with the samples, tails written under 200 samples or left empty at 200 or more, and quantiles that fall with p.
 
-tests/test_distribution_built.py checks the file with a second simulation: the median delay of xor2_1 A to X falling with B high, an inverting arc that the file holds while inv_8's rows are left out, is the mean of two samples of the CI block, and each of their decks run again with an ngspice ``meas`` of that arc must give its delay within 1%, and the same holds for the median output slew, measured between the slew thresholds. After ``ridge-bias --jobs 8 ci`` on the working tree that followed commit ccc13bd both passed (``pytest -m built`` on that build); on the working tree of commit ab21d9f, with inv_8's row, the two delays had agreed with their samples to the seven digits that ngspice prints.
+Playback
+--------
+
+``ridge-bias playback`` rebuilds the inverter path of the Monte Carlo and the adder's worst path from the file at tt_025C_0v40_fbb and runs each in ngspice, one deck holding every path, start edge and quantile side by side. A stage is a voltage-controlled source of gain 1 driving a lossless line (``z0=50``, ``td`` from the model) terminated in 50 ohm, so its far end is its input delayed by exactly TD. The path's delay is read from the raw file between the 50% crossings of its input and its last node.
+
+A stage takes the row of its cell, arc, ``when`` and output edge. Its delay is scaled from the row's reference point to the stage's own input slew and load by the nominal library's tables: the row's quantile times the library's delay at the stage's point over that at the row's. The stage's input slew passes along the path through the library's transition tables, starting from the transition of the two driving inv_8 stages at the path's input slew.
+
+The stages' quantiles are combined into the path's as follows. Each stage's deviation from its median, at probability p, splits into the share of its cells' own mismatch, k = delay_own_sigma / delay_sigma (at most 1), which is independent from stage to stage, and the rest, sqrt(1 - k^2), which every stage of one die shares. The shared parts add, the independent parts add in quadrature, and the two add in quadrature:
+
+    Q(p) = sum M_i + sign(D) sqrt((sum sqrt(1 - k_i^2) d_i)^2 + sum (k_i d_i)^2), with d_i = f_i (Q_i(p) - M_i),
+
+where M_i is the stage's scaled median, f_i its scale, Q_i(p) its row's quantile and D the sum of the d_i. Each stage's TD is its median plus its share of the path's deviation, in proportion to its d_i, so the lines add up to Q(p).
+
+The cells' own mismatch is taken from the mismatch block and not inferred from the die-only block. In the die_mm block the generator's own devices carry mismatch too, so the bias that it applies no longer follows the die alone, and it moves the wells of every cell of the die together. The die-only block does not hold that spread, and the rule counts it as shared. In ``ridge-bias --jobs 8 ci`` on the working tree that followed commit ccc13bd, the run whose row Format shows, xor2_1 A to X with B high falling spreads 13.34 us over the die_mm block, 5.10 us over the die-only block and 0.29 us over the mismatch block: the die-only and own sigmas in quadrature come to 5.10 us, 38% of the die_mm sigma, and k is 0.022. delay_die_sigma is written beside delay_own_sigma for a user who wants the die's share.
+
+Each of the three quantiles (5, 50 and 95%) of each path and start edge is compared with the same quantile over the block's transistor-level samples of that path, and the bound is the specification's 10% over whole timed paths. A path that misses has every row it uses left out of the model's file at every point, and stands in signoff/pending under ``distribution:tt_025C_0v40_fbb:`` with its worst figure. ``ridge-bias ci`` fails when a path misses and is not listed, or is listed and passes. The main job lists its misses under ``distribution_run:`` itself, as it does the cells it leaves out.
+
+In that run both paths miss, and their rows are left out of the file and stand in signoff/pending. The inverter path misses by +11.0% at the 95% quantile with the start rising (78.29 us played back against 70.53 us, whose own 95% interval runs from 60.6 to 144.7 us). The adder's path misses by up to 35.2% (its median with the start falling, 53.28 us against 82.18 us). reports/distribution.md gives every path, start edge and quantile of that run.
+
+tests/test_distribution_built.py checks the file with a second simulation: the median delay of xor2_1 A to X falling with B high, an inverting arc that the file holds while inv_8's rows are left out, is the mean of two samples of the CI block, and each of their decks run again with an ngspice ``meas`` of that arc must give its delay within 1%, and the same holds for the median output slew, measured between the slew thresholds. After that run both passed (``pytest -m built`` on that build).
 
 Runs
 ----

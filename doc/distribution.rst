@@ -64,11 +64,11 @@ The stages' quantiles are combined into the path's as follows. Each stage's devi
 
 where M_i is the stage's scaled median, f_i its scale, Q_i(p) its row's quantile and D the sum of the d_i. Each stage's TD is its median plus its share of the path's deviation, in proportion to its d_i, so the lines add up to Q(p).
 
-The cells' own mismatch is taken from the mismatch block and not inferred from the die-only block. In the die_mm block the generator's own devices carry mismatch too, so the bias that it applies no longer follows the die alone, and it moves the wells of every cell of the die together. The die-only block does not hold that spread, and the rule counts it as shared. In ``ridge-bias --jobs 8 ci`` on the working tree that followed commit ccc13bd, the run whose row Format shows, xor2_1 A to X with B high falling spreads 13.34 us over the die_mm block, 5.10 us over the die-only block and 0.29 us over the mismatch block: the die-only and own sigmas in quadrature come to 5.10 us, 38% of the die_mm sigma, and k is 0.022. delay_die_sigma is written beside delay_own_sigma for a user who wants the die's share.
+The cells' own mismatch is taken from the mismatch block and not inferred from the die-only block. In the die_mm block the generator's own devices carry mismatch too, so the bias that it applies no longer follows the die alone, and it moves the wells of every cell of the die together. The die-only block does not hold that spread, and the rule counts it as shared. For the row that Format shows, from ``ridge-bias --jobs 8 ci`` on the working tree that followed commit ccc13bd, the die-only and own sigmas in quadrature come to 38% of its 13.34 us sigma over the die_mm block, and k is 0.022. delay_die_sigma is written beside delay_own_sigma for a user who wants the die's share.
 
 Each of the three quantiles (5, 50 and 95%) of each path and start edge is compared with the same quantile over the block's transistor-level samples of that path, and the bound is the specification's 10% over whole timed paths. A path that misses has every row it uses left out of the model's file at every point, and stands in signoff/pending under ``distribution:tt_025C_0v40_fbb:`` with its worst figure. ``ridge-bias ci`` fails when a path misses and is not listed, or is listed and passes. The main job lists its misses under ``distribution_run:`` itself, as it does the cells it leaves out.
 
-In that run both paths miss, and their rows are left out of the file and stand in signoff/pending. The inverter path misses by +11.0% at the 95% quantile with the start rising (78.29 us played back against 70.53 us, whose own 95% interval runs from 60.6 to 144.7 us). The adder's path misses by up to 35.2% (its median with the start falling, 53.28 us against 82.18 us). reports/distribution.md gives every path, start edge and quantile of that run.
+In the same CI run both paths miss: their rows are left out of the file and stand in signoff/pending with their worst figures, and reports/distribution.md gives every path, start edge and quantile.
 
 tests/test_distribution_built.py checks the file with a second simulation: the median delay of xor2_1 A to X falling with B high, an inverting arc that the file holds while inv_8's rows are left out, is the mean of two samples of the CI block, and each of their decks run again with an ngspice ``meas`` of that arc must give its delay within 1%, and the same holds for the median output slew, measured between the slew thresholds. After that run both passed (``pytest -m built`` on that build).
 
